@@ -1,0 +1,59 @@
+# ==============================================================================
+# Makefile : Tabby-Clock tables, benches, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps check test signoff loop plots swap bench
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+deps:
+	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+	  apt-get update -qq && apt-get install -y -qq make python3-pip >/dev/null; fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: deps test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Main job and plots
+# ------------------------------------------------------------------------------
+
+loop: deps
+	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
+	$(PYTHON) bench/plot_loop.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+
+bench:
+	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+
+# Loop closed on behavioural stand-ins, then swapped to transistors a block at a time
+SWAP_ORDER := bias loop_filter pfd charge_pump prescaler divider clock_buffer ring_vco
+swap:
+	@mkdir -p build/swap; left="$(SWAP_ORDER)"; step=0; \
+	while :; do \
+	  list=$$(echo $$left | tr ' ' ','); \
+	  echo "== step $$step, stand-ins: $${list:-none}"; \
+	  $(PYTHON) bench/loop.py --stand-in "$$list" --corner $(CORNER) \
+	    --workdir build/swap/step$$step > build/swap/step$$step.log 2>&1; \
+	  echo "exit $$?"; grep -E '^(lock_us|static_phase_error_ps|power_mw|initial_error_ps) ' build/swap/step$$step.log; \
+	  [ -z "$$left" ] && break; left=$$(echo $$left | cut -s -d' ' -f2-); step=$$((step+1)); \
+	done
+
+include sweep/tables.mk

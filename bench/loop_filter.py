@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop_filter.py : filter impedance, hold preset and leakage
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from tabby.measure import MeasureError, crossings, settle_time  # noqa: E402
+from tabby.spice import SimulationError, Setup, read_wrdata, run  # noqa: E402
+
+F_START    = 1e3       # impedance sweep
+F_STOP     = 30e6
+HOLD_RISE  = 100e-9
+PRESET_END = 3e-6
+START      = 0.3       # vctrl and C1 before hold rises
+RAMP       = 1e-6      # supply ramp for the power-up preset
+TOLERANCE  = 5e-3      # preset band around vmid
+WINDOW     = 200e-9
+SWING      = 0.15      # lock window either side of vmid
+HOT        = 125       # leakage temperature, C
+ICP        = 14e-6     # nominal pump current, 7 legs
+TREF       = 20e-9
+
+# Bias outputs go into the consumers' diodes
+CP_DIODE  = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
+VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def common(setup, hold, supply=None):
+    """Supply, the real bias block with its loads, and the hold buffer."""
+    return f"""{setup.preamble()}
+vsupply  vdd 0 {supply or setup.vdd}
+
+* bias enabled through kit inverters
+xen1     en_n vdd  vdd 0  sg13g2_inv_1
+xen2     en   en_n vdd 0  sg13g2_inv_2
+xbias    en ibias_cp ibias_vco vmid vdd 0  bias
+xcp_diode  ibias_cp  ibias_cp  0 0  sg13_lv_nmos {CP_DIODE}
+xvco_diode ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+
+* hold through kit inverters
+vhold    hold_in 0 {hold}
+xhold1   hold_n hold_in vdd 0  sg13g2_inv_1
+xhold2   hold   hold_n  vdd 0  sg13g2_inv_2
+
+xw_vmid  vmid 0 cparasitic c=6f
+"""
+
+
+def ac_deck(setup, wrfile):
+    return f"""* loop filter impedance with hold low
+{common(setup, "dc 0")}
+vtest    vctrl 0 dc {setup.vdd / 2} ac 1
+xfilter  vctrl vmid hold vdd 0  loop_filter
+
+.control
+ac dec 20 {F_START:g} {F_STOP:g}
+let y_real = real(-i(vtest))
+let y_imag = imag(-i(vtest))
+wrdata {wrfile} y_real y_imag
+.endc
+.end
+"""
+
+
+def preset_deck(setup, wrfile, cold=False):
+    vdd = setup.vdd
+    if cold:
+        supply = f"pwl(0 0 {RAMP:g} {vdd})"
+        hold, title, initial = supply, "from power-up with hold high", ""
+    else:
+        hold = f"pulse(0 {vdd} {HOLD_RISE:g} 50p 50p 10u 20u)"
+        supply, title = None, f"from {START} V"
+        initial = f".ic v(vctrl)={START} v(xfilter.c1)={START}"
+    return f"""* loop filter preset {title}
+{common(setup, hold, supply)}
+xfilter  vctrl vmid hold vdd 0  loop_filter
+
+* ring V-to-I input and the idle pump switches
+xring_in   ring_in vctrl 0   0    sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xring_load ring_in ring_in vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpump_n    vctrl 0   vctrl 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpump_p    vctrl vdd vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw_vctrl   vctrl 0 cparasitic c=8f
+
+{initial}
+
+.control
+tran 1n {PRESET_END:g}
+wrdata {wrfile} v(hold) v(vctrl) v(xfilter.c1) v(vmid)
+.endc
+.end
+"""
+
+
+def leak_deck(setup):
+    """Hold low, vctrl held at both edges of the lock window, at the corner and hot."""
+    vdd = setup.vdd
+    return f"""* loop filter leakage with hold low
+{common(setup, "dc 0")}
+vlow     vlow  0 {vdd / 2 - SWING}
+vhigh    vhigh 0 {vdd / 2 + SWING}
+xlow     vlow  vmid hold vdd 0  loop_filter
+xhigh    vhigh vmid hold vdd 0  loop_filter
+
+.control
+op
+let leak_low_pa = i(vlow) * 1e12
+let leak_high_pa = i(vhigh) * 1e12
+print leak_low_pa leak_high_pa
+option temp={HOT}
+op
+let leak_hot_low_pa = i(vlow) * 1e12
+let leak_hot_high_pa = i(vhigh) * 1e12
+print leak_hot_low_pa leak_hot_high_pa
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def filter_admittance(freq, r1, c1, c2):
+    """C2 in parallel with R1 in series with C1."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def fit_filter(freq, admittance, residual_limit=0.01):
+    """R1, C1 and C2 from the admittance at vctrl, by a least-squares fit."""
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != y.shape or freq.size < 6:
+        raise MeasureError("frequency and admittance must be equal 1-D arrays of six or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y))):
+        raise MeasureError("admittance holds a non-finite value")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+
+    # start from the two ends of the sweep
+    w = 2 * np.pi * freq
+    total = y[0].imag / w[0]
+    c2 = y[-1].imag / w[-1]
+    g = y[-1].real
+    if not (total > c2 > 0 and g > 0):
+        raise MeasureError("admittance does not look like a series RC beside a capacitor")
+    guess = np.log([1 / g, total - c2, c2])
+
+    def residual(p):
+        error = (filter_admittance(freq, *np.exp(p)) - y) / np.abs(y)
+        return np.concatenate((error.real, error.imag))
+
+    fit = least_squares(residual, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    r1, c1, c2 = np.exp(fit.x)
+    rms = np.sqrt(np.mean(fit.fun ** 2))
+    if not fit.success or rms > residual_limit:
+        raise MeasureError(f"filter fit failed, relative residual {rms:.3g}")
+    corner = w * r1 * c1
+    if corner[0] > 0.3 or corner[-1] < 3:
+        raise MeasureError("sweep does not span the filter zero")
+    return float(r1), float(c1), float(c2)
+
+
+def settled(t, vctrl, c1, vmid, tolerance=TOLERANCE):
+    """Time from which vctrl and C1 both stay within tolerance of vmid."""
+    return max(settle_time(t, vctrl, vmid, tolerance), settle_time(t, c1, vmid, tolerance))
+
+
+def preset_time(t, hold, vctrl, c1, vmid, vdd, tolerance=TOLERANCE):
+    """Time from hold rising through vdd/2 until vctrl and C1 settle at vmid."""
+    edges = crossings(t, hold, vdd / 2, "rise")
+    if edges.size == 0:
+        raise MeasureError("hold never rises")
+    return settled(t, vctrl, c1, vmid, tolerance) - edges[0]
+
+
+def tail_mean(t, v, window=WINDOW):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    tail = t >= t[-1] - window
+    if t[-1] - t[0] < window or np.count_nonzero(tail) < 2:
+        raise MeasureError("record is shorter than the averaging window")
+    return float(np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+
+
+def leak_figures(values):
+    names = ("leak_low_pa", "leak_high_pa", "leak_hot_low_pa", "leak_hot_high_pa")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"leakage not printed: {', '.join(missing)}")
+    leak = max(abs(values["leak_low_pa"]), abs(values["leak_high_pa"]))
+    hot = max(abs(values["leak_hot_low_pa"]), abs(values["leak_hot_high_pa"]))
+    return {
+        "leak_pa": leak,
+        "leak_hot_pa": hot,
+        "leak_hot_ps": hot * 1e-12 / ICP * TREF * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    setup = Setup.from_env()
+    work = setup.workdir
+    figures = {}
+
+    wrfile = "filter_ac.txt"
+    run(ac_deck(setup, wrfile), "filter_ac", work)
+    freq, data = read_wrdata(work / wrfile, 2)
+    r1, c1, c2 = fit_filter(freq, data[:, 0] + 1j * data[:, 1])
+    figures["r1_kohm"] = r1 / 1e3
+    figures["c1_pf"] = c1 * 1e12
+    figures["c2_pf"] = c2 * 1e12
+    figures["zero_khz"] = 1 / (2 * np.pi * r1 * c1) / 1e3
+
+    wrfile = "filter_preset.txt"
+    run(preset_deck(setup, wrfile), "filter_preset", work)
+    t, data = read_wrdata(work / wrfile, 4)
+    vmid = tail_mean(t, data[:, 3])
+    figures["preset_ns"] = preset_time(t, data[:, 0], data[:, 1], data[:, 2], vmid,
+                                       setup.vdd) * 1e9
+    figures["vmid_v"] = vmid
+
+    wrfile = "filter_cold.txt"
+    run(preset_deck(setup, wrfile, cold=True), "filter_cold", work)
+    t, data = read_wrdata(work / wrfile, 4)
+    vmid = tail_mean(t, data[:, 3])
+    figures["preset_cold_ns"] = (settled(t, data[:, 1], data[:, 2], vmid) - RAMP) * 1e9
+
+    _, values = run(leak_deck(setup), "filter_leak", work)
+    figures.update(leak_figures(values))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"loop_filter: {error}", file=sys.stderr)
+        sys.exit(1)

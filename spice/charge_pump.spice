@@ -1,0 +1,243 @@
+* ==============================================================================
+* charge_pump.spice : four-leg steering charge pump
+* ==============================================================================
+
+.subckt charge_pump up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd vss
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+
+* en low holds both phases on the dummy side
+Xnand_up   up_n    up      en      vdd vss  sg13g2_nand2_2
+Xnand_dn   dn_n    dn      en      vdd vss  sg13g2_nand2_2
+Xinv_up    up_p    up_n            vdd vss  sg13g2_inv_1
+Xinv_dn    dn_p    dn_n            vdd vss  sg13g2_inv_1
+
+* An always-on TG stands in for the inverter on the other phase, so UP and UP_bar
+* cross within 5 ps. Its NMOS is narrowed to match the slow rise of inv_1.
+XMdly_upn  up_n    vdd     up_d    vss  sg13_lv_nmos  w=0.4u  l=0.13u ng=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMdly_upp  up_n    vss     up_d    vdd  sg13_lv_pmos  w=1.12u l=0.13u ng=1  as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMdly_dnn  dn_n    vdd     dn_d    vss  sg13_lv_nmos  w=0.4u  l=0.13u ng=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=1.12u l=0.13u ng=1  as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+
+Xdrv_up    sw_up   up_d            vdd vss  sg13g2_inv_4
+Xdrv_upb   sw_upb  up_p            vdd vss  sg13g2_inv_4
+Xdrv_dn    sw_dn   dn_d            vdd vss  sg13g2_inv_4
+Xdrv_dnb   sw_dnb  dn_p            vdd vss  sg13g2_inv_4
+
+Xinv_leg0  leg0_b  leg0            vdd vss  sg13g2_inv_1
+Xinv_leg1  leg1_b  leg1            vdd vss  sg13g2_inv_1
+Xinv_leg2  leg2_b  leg2            vdd vss  sg13g2_inv_1
+Xinv_leg3  leg3_b  leg3            vdd vss  sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* ibias enters the cascode gate node, so its 10 uA across Rcas (about 15 kOhm)
+* holds the sinks 0.15 V above vss, wide-swing with no extra branch
+XRcas      ibias   nbias   vss  rppd  w=0.5u l=29u
+* five units of the legs below, so every sink copies the reference at its own Vds
+XMref_c    nbias   ibias   ref_s   vss  sg13_lv_nmos  w=20u   l=1u    ng=5  as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMref      ref_s   nbias   vss     vss  sg13_lv_nmos  w=20u   l=4u    ng=5  as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* UP reference: two NMOS units into the PMOS diode, the same cascoded copy as the sinks
+XMpref_c   pbias   ibias   pref_s  vss  sg13_lv_nmos  w=8u    l=1u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMpref     pref_s  nbias   vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMpdiode   pbias   pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* ------------------------------------------------------------------------------
+* Leg enables
+* ------------------------------------------------------------------------------
+
+* An unused leg has its source gate at vdd and both sink gates at vss. With only the
+* cascode off, the unused sinks leaked 0.2 uA into vctrl at 125 C.
+XMen_p0n   pbias   leg0    pg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_p0p   pbias   leg0_b  pg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p0   pg0     leg0    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n0n   ibias   leg0    cg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n0p   ibias   leg0_b  cg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_n0   cg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s0n   nbias   leg0    sg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s0p   nbias   leg0_b  sg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_s0   sg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+XMen_p1n   pbias   leg1    pg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_p1p   pbias   leg1_b  pg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p1   pg1     leg1    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n1n   ibias   leg1    cg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n1p   ibias   leg1_b  cg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_n1   cg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s1n   nbias   leg1    sg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s1p   nbias   leg1_b  sg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_s1   sg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+XMen_p2n   pbias   leg2    pg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_p2p   pbias   leg2_b  pg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p2   pg2     leg2    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n2n   ibias   leg2    cg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n2p   ibias   leg2_b  cg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_n2   cg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s2n   nbias   leg2    sg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s2p   nbias   leg2_b  sg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_s2   sg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+XMen_p3n   pbias   leg3    pg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_p3p   pbias   leg3_b  pg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_p3   pg3     leg3    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n3n   ibias   leg3    cg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_n3p   ibias   leg3_b  cg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_n3   cg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s3n   nbias   leg3    sg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMen_s3p   nbias   leg3_b  sg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoff_s3   sg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------------------
+* Current legs
+* ------------------------------------------------------------------------------
+
+* 2 uA unit W/L 8u/4u, 0.25 uA/um: gm/ID 12, vdsat 0.16 V (0.20 V at ss),
+* table gmid_pmos_tt L=2u at the same W/L. L=4u for output resistance, no cascode
+* because only 0.29 V is left above vctrl = 0.85 V at 1.14 V
+XMsrc0     src0    pg0     vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsrc1     src1    pg1     vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMsrc2     src2    pg2     vdd     vdd  sg13_lv_pmos  w=32u   l=4u    ng=4  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMsrc3     src3    pg3     vdd     vdd  sg13_lv_pmos  w=64u   l=4u    ng=8  as=21.76p ad=21.76p ps=128.7u pd=128.7u
+
+* 2 uA unit W/L 4u/4u, 0.5 uA/um: gm/ID 14, vdsat 0.15 V, table gmid_nmos_tt L=2u
+* at the same W/L. Long for matching (Avt 3.9 mV um)
+XMsnk0     snk_s0  sg0     vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsnk1     snk_s1  sg1     vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsnk2     snk_s2  sg2     vss     vss  sg13_lv_nmos  w=16u   l=4u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMsnk3     snk_s3  sg3     vss     vss  sg13_lv_nmos  w=32u   l=4u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+* The NMOS output conductance is poor (gm/gds 30 at L=2u), so the sinks are cascoded.
+* 2 uA unit W/L 4u/1u: gm/ID 22, vdsat 0.12 V, table gmid_nmos_tt L=1u
+XMcas0     snk0    cg0     snk_s0  vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcas1     snk1    cg1     snk_s1  vss  sg13_lv_nmos  w=8u    l=1u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMcas2     snk2    cg2     snk_s2  vss  sg13_lv_nmos  w=16u   l=1u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMcas3     snk3    cg3     snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+* ------------------------------------------------------------------------------
+* Steering gates
+* ------------------------------------------------------------------------------
+
+* Unit TG 0.3u/0.13u, scaled with the leg, drops 10 to 25 mV near the rails and
+* about 50 mV at mid-range, where the headroom is plentiful.
+* Equal NMOS and PMOS widths keep their injected charge opposite and alike.
+XMup_o0n   src0    sw_up   vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_o0p   src0    sw_upb  vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0n   src0    sw_upb  dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0p   src0    sw_up   dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0n   snk0    sw_dn   vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0p   snk0    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0n   snk0    sw_dnb  dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0p   snk0    sw_dn   dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+XMup_o1n   src1    sw_up   vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_o1p   src1    sw_upb  vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1n   src1    sw_upb  dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1p   src1    sw_up   dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1n   snk1    sw_dn   vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1p   snk1    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1n   snk1    sw_dnb  dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1p   snk1    sw_dn   dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+XMup_o2n   src2    sw_up   vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_o2p   src2    sw_upb  vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_d2n   src2    sw_upb  dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_d2p   src2    sw_up   dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_o2n   snk2    sw_dn   vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_o2p   snk2    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_d2n   snk2    sw_dnb  dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_d2p   snk2    sw_dn   dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+XMup_o3n   src3    sw_up   vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_o3p   src3    sw_upb  vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3n   src3    sw_upb  dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3p   src3    sw_up   dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3n   snk3    sw_dn   vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3p   snk3    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3n   snk3    sw_dnb  dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3p   snk3    sw_dn   dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+
+* ------------------------------------------------------------------------------
+* Dummy follower
+* ------------------------------------------------------------------------------
+
+* NMOS pair for the upper half of the range, PMOS pair for the lower half,
+* outputs summed on dummy. Tails are two units each (4 uA).
+* pair 8u/2u at 2 uA: gm/ID 21, table gmid_nmos_tt L=2u. Loads long for low offset.
+XMfn_tail  fn_s    nbias   vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_inp   fn_m    vctrl   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_inm   dummy   dummy   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_ld1   fn_m    fn_m    vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_ld2   dummy   fn_m    vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* pair 16u/2u at 2 uA: gm/ID 19, table gmid_pmos_tt L=2u
+XMfp_tail  fp_s    pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfp_inp   fp_m    vctrl   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfp_inm   dummy   dummy   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfp_ld1   fp_m    fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfp_ld2   dummy   fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* 0.5 pF holds dummy while a pulse moves the whole leg current off it
+XCdummy    dummy   vss     cap_cmim  w=18u l=18u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* 1 fF a fanout plus 0.2 fF/um of estimated route
+Xw_up_n     up_n    vss  cparasitic  c=4f
+Xw_dn_n     dn_n    vss  cparasitic  c=4f
+Xw_up_p     up_p    vss  cparasitic  c=2f
+Xw_dn_p     dn_p    vss  cparasitic  c=2f
+Xw_up_d     up_d    vss  cparasitic  c=2f
+Xw_dn_d     dn_d    vss  cparasitic  c=2f
+Xw_sw_up    sw_up   vss  cparasitic  c=20f
+Xw_sw_upb   sw_upb  vss  cparasitic  c=20f
+Xw_sw_dn    sw_dn   vss  cparasitic  c=20f
+Xw_sw_dnb   sw_dnb  vss  cparasitic  c=20f
+Xw_leg0_b   leg0_b  vss  cparasitic  c=9f
+Xw_leg1_b   leg1_b  vss  cparasitic  c=9f
+Xw_leg2_b   leg2_b  vss  cparasitic  c=9f
+Xw_leg3_b   leg3_b  vss  cparasitic  c=9f
+Xw_ibias    ibias   vss  cparasitic  c=14f
+Xw_nbias    nbias   vss  cparasitic  c=19f
+Xw_ref_s    ref_s   vss  cparasitic  c=3f
+Xw_pbias    pbias   vss  cparasitic  c=18f
+Xw_pref_s   pref_s  vss  cparasitic  c=3f
+Xw_pg0      pg0     vss  cparasitic  c=5f
+Xw_pg1      pg1     vss  cparasitic  c=5f
+Xw_pg2      pg2     vss  cparasitic  c=5f
+Xw_pg3      pg3     vss  cparasitic  c=5f
+Xw_cg0      cg0     vss  cparasitic  c=5f
+Xw_sg0      sg0     vss  cparasitic  c=5f
+Xw_cg1      cg1     vss  cparasitic  c=5f
+Xw_sg1      sg1     vss  cparasitic  c=5f
+Xw_cg2      cg2     vss  cparasitic  c=5f
+Xw_sg2      sg2     vss  cparasitic  c=5f
+Xw_cg3      cg3     vss  cparasitic  c=5f
+Xw_sg3      sg3     vss  cparasitic  c=5f
+Xw_src0     src0    vss  cparasitic  c=6f
+Xw_src1     src1    vss  cparasitic  c=6f
+Xw_src2     src2    vss  cparasitic  c=6f
+Xw_src3     src3    vss  cparasitic  c=6f
+Xw_snk0     snk0    vss  cparasitic  c=6f
+Xw_snk1     snk1    vss  cparasitic  c=6f
+Xw_snk2     snk2    vss  cparasitic  c=6f
+Xw_snk3     snk3    vss  cparasitic  c=6f
+Xw_snk_s0   snk_s0  vss  cparasitic  c=3f
+Xw_snk_s1   snk_s1  vss  cparasitic  c=3f
+Xw_snk_s2   snk_s2  vss  cparasitic  c=3f
+Xw_snk_s3   snk_s3  vss  cparasitic  c=3f
+Xw_fn_s     fn_s    vss  cparasitic  c=4f
+Xw_fn_m     fn_m    vss  cparasitic  c=4f
+Xw_fp_s     fp_s    vss  cparasitic  c=4f
+Xw_fp_m     fp_m    vss  cparasitic  c=4f
+Xw_dummy    dummy   vss  cparasitic  c=31f
+Xw_vctrl    vctrl   vss  cparasitic  c=22f
+
+.ends charge_pump

@@ -1,0 +1,58 @@
+* ==============================================================================
+* loop_filter.spice : second-order passive filter with hold preset
+* ==============================================================================
+
+.subckt loop_filter vctrl vmid hold vdd vss
+
+* ------------------------------------------------------------------------------
+* R1, 24 kOhm
+* ------------------------------------------------------------------------------
+
+* four 6 kOhm segments, 2 um wide for flicker noise and matching
+xr1a   vctrl  r1a   vss  rppd w=2u l=46.2u
+xr1b   r1a    r1b   vss  rppd w=2u l=46.2u
+xr1c   r1b    r1c   vss  rppd w=2u l=46.2u
+xr1d   r1c    c1    vss  rppd w=2u l=46.2u
+
+* ------------------------------------------------------------------------------
+* C1, 22 pF, and C2, 0.6 pF
+* ------------------------------------------------------------------------------
+
+* 5.5 pF each, 60.5 um sides within the 75 um limit
+xc1a   c1     vss  cap_cmim w=60.5u l=60.5u
+xc1b   c1     vss  cap_cmim w=60.5u l=60.5u
+xc1c   c1     vss  cap_cmim w=60.5u l=60.5u
+xc1d   c1     vss  cap_cmim w=60.5u l=60.5u
+
+xc2    vctrl  vss  cap_cmim w=19.5u l=19.5u
+
+* ------------------------------------------------------------------------------
+* Hold switches
+* ------------------------------------------------------------------------------
+
+xinv   hold_bar hold vdd vss  sg13g2_inv_1
+
+* PMOS kept narrow because its drain junction to the n-well leaks about
+* 60 pA/um at 125 C into vctrl and C1, so the NMOS carries the preset.
+
+* C1 switch, 450 Ohm at midrail and tt against the 7.4 kOhm vmid source
+xhcn   c1     hold     vmid vss  sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xhcp   c1     hold_bar vmid vdd  sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* vctrl switch, 3.9 kOhm, sees only C2 and the ring input
+xhvn   vctrl  hold     vmid vss  sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xhvp   vctrl  hold_bar vmid vdd  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+xw_vctrl    vctrl    vss cparasitic c=8f
+xw_c1       c1       vss cparasitic c=25f
+xw_r1a      r1a      vss cparasitic c=2f
+xw_r1b      r1b      vss cparasitic c=2f
+xw_r1c      r1c      vss cparasitic c=2f
+xw_hold_bar hold_bar vss cparasitic c=10f
+xw_vmid     vmid     vss cparasitic c=6f
+
+.ends loop_filter

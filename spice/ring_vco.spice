@@ -1,0 +1,150 @@
+* ==============================================================================
+* ring_vco.spice : three-stage current-starved ring with 16 bands
+* ==============================================================================
+
+.subckt ring_vco vctrl band0 band1 band2 band3 ibias out vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias and V-to-I
+* ------------------------------------------------------------------------------
+
+* gm/ID 7.4 at 20 uA/um, table gmid_nmos_tt L=0.5u
+xmb    ibias   ibias   vss     vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fixed share 4 x 20 uA, holds kappa near 0.3 /V at tt
+xmf    sum     ibias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 11 at 4 uA/um (about 18 uA at vmid), table gmid_nmos_tt L=1u
+xmv    sum     vctrl   source  vss  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrv    source  vss     vss          rppd w=0.5u l=16u
+
+* The summing diode runs at gm/ID 13 (1.5 uA/um, table gmid_pmos_tt L=0.5u) and
+* drops about 0.5 V, so the V-to-I device stays saturated up to vctrl = 0.85 V.
+xma    sum     sum     vdd     vdd  sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=128.7u pd=128.7u
+xmc    nbias   sum     vdd     vdd  sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=128.7u pd=128.7u
+* starving references at gm/ID 7 (22 uA/um, table gmid_nmos_tt L=0.5u)
+xmnd   nbias   nbias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnc   pbias   nbias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 6.3 at 8 uA/um, table gmid_pmos_tt L=0.5u
+xmpd   pbias   pbias   vdd     vdd  sg13_lv_pmos w=12u l=0.5u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+
+* Sources are 4.7 x the references, about 0.45 mA at vmid. Switches at
+* L=0.26u with Wp = 3 Wn, sized with the sources for band 0 above 800 MHz at
+* vmid + 0.15 V (tt) with light starving. Fingers are at most 4 um because the
+* kit's PMOS model loses most of its current as one wide finger.
+* stage 1
+xps1   top1    pbias   vdd     vdd  sg13_lv_pmos w=56u l=0.5u ng=14 as=19.04p ad=19.04p ps=112.7u pd=112.7u
+xp1    stage2  stage1  top1    vdd  sg13_lv_pmos w=18u l=0.26u ng=5 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+xn1    stage2  stage1  bottom1 vss  sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xns1   bottom1 nbias   vss     vss  sg13_lv_nmos w=19u l=0.5u ng=5 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+
+* stage 2
+xps2   top2    pbias   vdd     vdd  sg13_lv_pmos w=56u l=0.5u ng=14 as=19.04p ad=19.04p ps=112.7u pd=112.7u
+xp2    stage3  stage2  top2    vdd  sg13_lv_pmos w=18u l=0.26u ng=5 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+xn2    stage3  stage2  bottom2 vss  sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xns2   bottom2 nbias   vss     vss  sg13_lv_nmos w=19u l=0.5u ng=5 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+
+* stage 3
+xps3   top3    pbias   vdd     vdd  sg13_lv_pmos w=56u l=0.5u ng=14 as=19.04p ad=19.04p ps=112.7u pd=112.7u
+xp3    stage1  stage3  top3    vdd  sg13_lv_pmos w=18u l=0.26u ng=5 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+xn3    stage1  stage3  bottom3 vss  sg13_lv_nmos w=6u l=0.26u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xns3   bottom3 nbias   vss     vss  sg13_lv_nmos w=19u l=0.5u ng=5 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+
+* ------------------------------------------------------------------------------
+* Capacitor bank
+* ------------------------------------------------------------------------------
+
+* Unit 0.8u x 2u, about 14 fF, steps band 0 to band 1 by about 7 % in period.
+* Long narrow capacitors keep the floating plate small, so an open switch
+* leaves little of the capacitor on the ring. Switch RC is about 20 ps.
+* stage 1
+xc1_0  bank1_0 stage1  bank1_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xs1_0  bank1_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc1_1  bank1_1 stage1  bank1_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xs1_1  bank1_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1_2  bank1_2 stage1  bank1_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xs1_2  bank1_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1_3  bank1_3 stage1  bank1_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+xs1_3  bank1_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* stage 2
+xc2_0  bank2_0 stage2  bank2_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xs2_0  bank2_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc2_1  bank2_1 stage2  bank2_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xs2_1  bank2_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc2_2  bank2_2 stage2  bank2_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xs2_2  bank2_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2_3  bank2_3 stage2  bank2_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+xs2_3  bank2_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* stage 3
+xc3_0  bank3_0 stage3  bank3_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xs3_0  bank3_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc3_1  bank3_1 stage3  bank3_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xs3_1  bank3_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc3_2  bank3_2 stage3  bank3_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xs3_2  bank3_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc3_3  bank3_3 stage3  bank3_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
+xs3_3  bank3_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ------------------------------------------------------------------------------
+* Output squarer
+* ------------------------------------------------------------------------------
+
+* Stages 2 and 3 carry a copy of the squarer input as a dummy load, so that
+* the three stages see the same capacitance.
+xqn1   square1 stage1  vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqp1   square1 stage1  vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqn2   square2 stage2  vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqp2   square2 stage2  vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqn3   square3 stage3  vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqp3   square3 stage3  vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* drives the prescaler and clock_buffer inputs, about 15 fF with the route
+xon    out     square1 vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xop    out     square1 vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* 1 fF a fanout plus 0.2 fF/um
+xw_vctrl   vctrl   vss cparasitic c=5f
+xw_ibias   ibias   vss cparasitic c=6f
+xw_source  source  vss cparasitic c=2f
+xw_sum     sum     vss cparasitic c=5f
+xw_nbias   nbias   vss cparasitic c=10f
+xw_pbias   pbias   vss cparasitic c=10f
+xw_band0   band0   vss cparasitic c=9f
+xw_band1   band1   vss cparasitic c=9f
+xw_band2   band2   vss cparasitic c=9f
+xw_band3   band3   vss cparasitic c=9f
+xw_stage1  stage1  vss cparasitic c=9f
+xw_stage2  stage2  vss cparasitic c=9f
+xw_stage3  stage3  vss cparasitic c=9f
+xw_top1    top1    vss cparasitic c=1.6f
+xw_top2    top2    vss cparasitic c=1.6f
+xw_top3    top3    vss cparasitic c=1.6f
+xw_bottom1 bottom1 vss cparasitic c=1.6f
+xw_bottom2 bottom2 vss cparasitic c=1.6f
+xw_bottom3 bottom3 vss cparasitic c=1.6f
+xw_bank1_0 bank1_0 vss cparasitic c=2.6f
+xw_bank1_1 bank1_1 vss cparasitic c=2.6f
+xw_bank1_2 bank1_2 vss cparasitic c=2.6f
+xw_bank1_3 bank1_3 vss cparasitic c=2.6f
+xw_bank2_0 bank2_0 vss cparasitic c=2.6f
+xw_bank2_1 bank2_1 vss cparasitic c=2.6f
+xw_bank2_2 bank2_2 vss cparasitic c=2.6f
+xw_bank2_3 bank2_3 vss cparasitic c=2.6f
+xw_bank3_0 bank3_0 vss cparasitic c=2.6f
+xw_bank3_1 bank3_1 vss cparasitic c=2.6f
+xw_bank3_2 bank3_2 vss cparasitic c=2.6f
+xw_bank3_3 bank3_3 vss cparasitic c=2.6f
+xw_square1 square1 vss cparasitic c=2f
+xw_square2 square2 vss cparasitic c=1f
+xw_square3 square3 vss cparasitic c=1f
+xw_out     out     vss cparasitic c=2f
+
+.ends ring_vco

@@ -1,0 +1,261 @@
+# ==============================================================================
+# delay.py : inverter and kit cell delay tables
+# ==============================================================================
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+from sweep import TABLES, TableError, mos, write_table
+from tabby.measure import MeasureError, crossings, edge_time
+from tabby.spice import ROOT, Setup, read_wrdata, run
+
+NMOS_WIDTHS = (0.5, 1.0, 2.0)
+LENGTHS     = (0.13, 0.26)
+LOADS       = (2, 5, 10, 20)
+
+STARVE_CURRENTS = (1, 2, 5, 10, 20, 50, 100)
+STARVE_LOAD     = 10
+STARVE_LENGTH   = 0.26
+STARVE_SWITCH   = 1.0
+STARVE_SOURCE   = 2.0
+
+CELLS      = ("sg13g2_inv_1", "sg13g2_inv_2")
+CELL_LOAD  = 5
+EDGE       = 50e-12
+
+INVERTER_COLUMNS = ("wn_um", "wp_um", "l_um", "cload_ff",
+                    "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
+INVERTER_FORMATS = ("{:.2f}", "{:.2f}", "{:.2f}", "{:g}",
+                    "{:.2f}", "{:.2f}", "{:.2f}", "{:.2f}", "{:.2f}")
+STARVED_COLUMNS  = ("istarve_ua", "cload_ff",
+                    "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
+STARVED_FORMATS  = ("{:g}", "{:g}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}")
+CELL_COLUMNS     = ("cell", "pin_in", "edge_in", "pin_out", "edge_out", "cload_ff",
+                    "delay_ps", "transition_ps")
+CELL_FORMATS     = ("{}", "{}", "{}", "{}", "{}", "{:g}", "{:.2f}", "{:.2f}")
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def edge_delays(t, cause, effect, level, cause_edge, effect_edge):
+    """Delay from every cause edge to the first effect edge after it.
+
+    The effect edge must come before the cause crosses the level again, otherwise the
+    pairing is lost (or the stage does not invert as expected) and the measurement fails."""
+    starts = crossings(t, cause, level, cause_edge)
+    if starts.size == 0:
+        raise MeasureError(f"no {cause_edge} edge on the input")
+    every = crossings(t, cause, level, "both")
+    ends = crossings(t, effect, level, effect_edge)
+    delays = []
+    for start in starts:
+        after = every[every > start]
+        limit = after[0] if after.size else np.inf
+        later = ends[(ends > start) & (ends < limit)]
+        if later.size == 0:
+            raise MeasureError(f"no {effect_edge} output edge follows the input edge at {start:.4g} s")
+        delays.append(later[0] - start)
+    return np.array(delays)
+
+
+def inverter_figures(t, vin, vout, vdd):
+    """Last-cycle delays and 10 to 90 % output edges of one inverting stage, in ps."""
+    half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    tphl = edge_delays(t, vin, vout, half, "rise", "fall")[-1]
+    tplh = edge_delays(t, vin, vout, half, "fall", "rise")[-1]
+    fall = edge_time(t, vout, low, high, "fall")[-1]
+    rise = edge_time(t, vout, low, high, "rise")[-1]
+    return tuple(1e12 * x for x in (tphl, tplh, (tphl + tplh) / 2, fall, rise))
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def inverter(name, source, drain, wn, length):
+    return [mos(f"{name}n", drain, source, "vss", "vss", "sg13_lv_nmos", wn, length),
+            mos(f"{name}p", drain, source, "vdd", "vdd", "sg13_lv_pmos", 2 * wn, length)]
+
+
+def pulse(name, node, delay, high, period):
+    return (f"V{name} {node} 0 PULSE(0 {{vdd}} {delay:g} {EDGE:g} {EDGE:g} "
+            f"{high:g} {period:g})")
+
+
+def supply():
+    return ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+
+
+def control(stop, step, wrfile, vectors):
+    return [".control", f"tran {step:g} {stop:g} 0 {step:g}",
+            f"wrdata {wrfile} " + " ".join(vectors), ".endc", ".end"]
+
+
+def inverter_deck(setup, wrfile):
+    """Every size and load in one deck, each DUT driven by an identical stage with the same load."""
+    period = 2e-9
+    lines = ["* inverter delay table", setup.preamble(), *supply(),
+             pulse("in", "in", 0.2e-9, period / 2 - EDGE, period)]
+    cases, vectors = [], []
+    for wn in NMOS_WIDTHS:
+        for length in LENGTHS:
+            for load in LOADS:
+                k = len(cases)
+                lines.append(f"Xshape{k} d{k} in vdd vss sg13g2_inv_1")
+                lines += inverter(f"drive{k}", f"d{k}", f"a{k}", wn, length)
+                lines += inverter(f"dut{k}", f"a{k}", f"y{k}", wn, length)
+                lines += [f"Ca{k} a{k} 0 {load}f", f"Cy{k} y{k} 0 {load}f"]
+                cases.append((wn, 2 * wn, length, load))
+                vectors += [f"v(a{k})", f"v(y{k})"]
+    lines += control(0.2e-9 + 2 * period, 0.5e-12, wrfile, vectors)
+    return "\n".join(lines) + "\n", cases, vectors
+
+
+def starved_deck(setup, current, wrfile):
+    """One starving current, with a 1:1 NMOS mirror and a 1:1 PMOS mirror setting both rails."""
+    # Slow the input with the current so that every edge settles inside a half period.
+    period = max(4e-9, 120e-9 / current)
+    wn, wp, ws, length = STARVE_SWITCH, 2 * STARVE_SWITCH, STARVE_SOURCE, STARVE_LENGTH
+    lines = ["* current-starved inverter delay", setup.preamble(), *supply(),
+             f"Iref vdd vbn {current}u",
+             mos("biasn", "vbn", "vbn", "vss", "vss", "sg13_lv_nmos", ws, length),
+             mos("copyn", "vbp", "vbn", "vss", "vss", "sg13_lv_nmos", ws, length),
+             mos("biasp", "vbp", "vbp", "vdd", "vdd", "sg13_lv_pmos", 2 * ws, length),
+             pulse("in", "in", 0.2e-9, period / 2 - EDGE, period),
+             "Xshape d in vdd vss sg13g2_inv_1"]
+    for name, source, drain in (("drive", "d", "a"), ("dut", "a", "y")):
+        lines += [
+            mos(f"{name}sn", f"{name}_n", "vbn", "vss", "vss", "sg13_lv_nmos", ws, length),
+            mos(f"{name}n", drain, source, f"{name}_n", "vss", "sg13_lv_nmos", wn, length),
+            mos(f"{name}p", drain, source, f"{name}_p", "vdd", "sg13_lv_pmos", wp, length),
+            mos(f"{name}sp", f"{name}_p", "vbp", "vdd", "vdd", "sg13_lv_pmos", 2 * ws, length),
+            f"C{name} {drain} 0 {STARVE_LOAD}f",
+        ]
+    lines += control(0.2e-9 + 2 * period, period / 4000, wrfile, ["v(a)", "v(y)"])
+    return "\n".join(lines) + "\n"
+
+
+def cell_deck(setup, wrfile):
+    """Kit inverters driven by an identical cell, and a toggling flop with a late reset."""
+    lines = ["* kit cell delays", setup.preamble(), *supply(),
+             pulse("in", "in", 0.2e-9, 1e-9 - EDGE, 2e-9)]
+    vectors = []
+    for cell in CELLS:
+        lines += [f"Xshape_{cell} d_{cell} in vdd vss sg13g2_inv_1",
+                  f"Xdrive_{cell} a_{cell} d_{cell} vdd vss {cell}",
+                  f"Xdut_{cell} y_{cell} a_{cell} vdd vss {cell}",
+                  f"Ca_{cell} a_{cell} 0 {CELL_LOAD}f",
+                  f"Cy_{cell} y_{cell} 0 {CELL_LOAD}f"]
+        vectors += [f"v(a_{cell})", f"v(y_{cell})"]
+
+    # Q toggles on every CLK rise because D is tied to Q_N. RESET_B is released before the
+    # first clock and falls again 1 ns after the third rise, while Q is high.
+    edge = f"{EDGE:g}"
+    lines += [f"Vclk clk_src 0 PULSE(0 {{vdd}} 2n {edge} {edge} {1.5e-9 - EDGE:g} 3e-9)",
+              "Xclk1 clk_b clk_src vdd vss sg13g2_inv_1",
+              "Xclk2 clk clk_b vdd vss sg13g2_inv_1",
+              "Vrst rst_src 0 PWL(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0)",
+              "Xrst1 rst_b rst_src vdd vss sg13g2_inv_1",
+              "Xrst2 rstn rst_b vdd vss sg13g2_inv_1",
+              "Xflop q qn clk qn rstn vdd vss sg13g2_dfrbp_1",
+              f"Cq q 0 {CELL_LOAD}f"]
+    vectors += ["v(clk)", "v(rstn)", "v(q)"]
+    lines += control(11e-9, 0.5e-12, wrfile, vectors)
+    return "\n".join(lines) + "\n", vectors
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def inverter_table(setup, workdir):
+    text, cases, vectors = inverter_deck(setup, "delay_inv.txt")
+    run(text, "delay_inv", workdir)
+    t, data = read_wrdata(workdir / "delay_inv.txt", len(vectors))
+    rows = []
+    for k, case in enumerate(cases):
+        rows.append(case + inverter_figures(t, data[:, 2 * k], data[:, 2 * k + 1], setup.vdd))
+    return rows
+
+
+def starved_table(setup, workdir):
+    rows = []
+    for current in STARVE_CURRENTS:
+        name = f"delay_starved_{current}ua"
+        run(starved_deck(setup, current, f"{name}.txt"), name, workdir)
+        t, data = read_wrdata(workdir / f"{name}.txt", 2)
+        rows.append((current, STARVE_LOAD) + inverter_figures(t, data[:, 0], data[:, 1], setup.vdd))
+    return rows
+
+
+def cell_table(setup, workdir):
+    text, vectors = cell_deck(setup, "delay_cells.txt")
+    run(text, "delay_cells", workdir)
+    t, data = read_wrdata(workdir / "delay_cells.txt", len(vectors))
+    vdd = setup.vdd
+    low, half, high = 0.1 * vdd, vdd / 2, 0.9 * vdd
+
+    rows = []
+    for k, cell in enumerate(CELLS):
+        tphl, tplh, _, fall, rise = inverter_figures(t, data[:, 2 * k], data[:, 2 * k + 1], vdd)
+        rows += [(cell, "A", "rise", "Y", "fall", CELL_LOAD, tphl, fall),
+                 (cell, "A", "fall", "Y", "rise", CELL_LOAD, tplh, rise)]
+
+    clk, rstn, q = (data[:, 2 * len(CELLS) + i] for i in range(3))
+    clock = t < 9e-9
+    to_q = edge_delays(t[clock], clk[clock], q[clock], half, "rise", "both")
+    if to_q.size != 3:
+        raise MeasureError(f"the flop gave {to_q.size} output edges for 3 clocks")
+    reset = edge_delays(t, rstn, q, half, "fall", "fall")[-1]
+    rise = edge_time(t, q, low, high, "rise")
+    fall = edge_time(t, q, low, high, "fall")
+    if rise.size != 2 or fall.size != 2:
+        raise MeasureError("the flop output does not show two rises and two falls")
+    rows += [("sg13g2_dfrbp_1", "CLK", "rise", "Q", "rise", CELL_LOAD, 1e12 * to_q[2], 1e12 * rise[1]),
+             ("sg13g2_dfrbp_1", "CLK", "rise", "Q", "fall", CELL_LOAD, 1e12 * to_q[1], 1e12 * fall[0]),
+             ("sg13g2_dfrbp_1", "RESET_B", "fall", "Q", "fall", CELL_LOAD, 1e12 * reset, 1e12 * fall[1])]
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+TABLES_MADE = {
+    "inv":     (inverter_table, INVERTER_COLUMNS, INVERTER_FORMATS),
+    "starved": (starved_table, STARVED_COLUMNS, STARVED_FORMATS),
+    "cells":   (cell_table, CELL_COLUMNS, CELL_FORMATS),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="inverter, starved inverter and kit cell delays")
+    parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--table", nargs="+", default=list(TABLES_MADE))
+    parser.add_argument("--out", type=pathlib.Path, default=TABLES)
+    parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "tables")
+    args = parser.parse_args(argv)
+
+    for corner in args.corner:
+        workdir = args.work / corner
+        setup = Setup.standalone(corner, workdir, cells=[])
+        for table in args.table:
+            if table not in TABLES_MADE:
+                raise TableError(f"no table {table}")
+            make, columns, formats = TABLES_MADE[table]
+            rows = make(setup, workdir)
+            name = f"delay_{table}_{corner}.csv"
+            note = (f"{name} generated by make tables (python3 -m sweep.delay) at corner {corner} "
+                    f"(mos_{setup.process}, {setup.vdd:.2f} V, {setup.temp:g} C)")
+            write_table(args.out / name, note, columns, rows, formats)
+            print(f"{args.out / name}: {len(rows)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

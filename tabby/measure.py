@@ -1,0 +1,164 @@
+# ==============================================================================
+# measure.py : edge, period, phase and power measurements
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    return t, v
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _check(t, v)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if edge == "rise":
+        index = index[rising]
+    elif edge == "fall":
+        index = index[~rising]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("a period needs two edges")
+    return np.diff(edges)
+
+
+def frequency(t, v, level, skip=2):
+    """Mean frequency from rising edges, skipping the first few."""
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges after the first {skip}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_time(t, v, low, high, edge="rise"):
+    """Transition times between two levels (10 to 90 % when given those), one per edge."""
+    if high <= low:
+        raise MeasureError("high level must exceed low level")
+    if edge == "rise":
+        start, end = crossings(t, v, low, "rise"), crossings(t, v, high, "rise")
+    elif edge == "fall":
+        start, end = crossings(t, v, high, "fall"), crossings(t, v, low, "fall")
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    times = []
+    for s in start:
+        later = end[end >= s]
+        if later.size:
+            times.append(later[0] - s)
+    if not times:
+        raise MeasureError("no complete edge between the levels")
+    return np.array(times)
+
+
+# ------------------------------------------------------------------------------
+# Phase and lock
+# ------------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Feedback edge minus its reference edge, one value per reference edge.
+
+    Each reference edge is paired with the feedback edge nearest to it within half a
+    period. A positive error means the feedback lags the reference."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no reference or feedback edges")
+    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    if fb_edges.size == 1:
+        nearest = np.zeros_like(ref_edges, dtype=int)
+    else:
+        left = fb_edges[index - 1]
+        right = fb_edges[index]
+        nearest = np.where(np.abs(ref_edges - left) <= np.abs(right - ref_edges), index - 1, index)
+    error = fb_edges[nearest] - ref_edges
+    keep = np.abs(error) < period / 2
+    return ref_edges[keep], error[keep]
+
+
+def lock_time(times, errors, window, hold_cycles):
+    """First time from which every later error stays inside the window, held for
+    at least hold_cycles more edges; None when the run never gets there."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size == 0:
+        raise MeasureError("times and errors must be equal non-empty arrays")
+    if window <= 0 or hold_cycles < 1:
+        raise MeasureError("window and hold must be positive")
+    outside = np.nonzero(np.abs(errors) >= window)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if errors.size - 1 - first < hold_cycles:
+        return None
+    return times[first]
+
+
+def static_phase_error(errors, cycles):
+    """Magnitude of the mean phase error over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles < 1 or errors.size < cycles:
+        raise MeasureError(f"need {cycles} settled cycles, have {errors.size}")
+    return abs(float(np.mean(errors[-cycles:])))
+
+
+def average_power(t, current, voltage, start, stop):
+    """Mean of voltage x current drawn from a supply between two times.
+
+    current is the current delivered by the supply (positive when it feeds the load)."""
+    t, current = _check(t, current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("power window lies outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    iw = np.interp(tw, t, current)
+    return float(voltage * np.trapezoid(iw, tw) / (stop - start))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settle_time(t, v, final, tolerance):
+    """Time from which v stays within tolerance of final, interpolated on the band edge.
+
+    The record must end inside the band. A record that never leaves it settles at t[0]."""
+    t, v = _check(t, v)
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+    error = v - final
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError("waveform ends outside the settling band")
+    edge = final + np.sign(error[last]) * tolerance
+    v0, v1 = v[last], v[last + 1]
+    return float(t[last] + (edge - v0) * (t[last + 1] - t[last]) / (v1 - v0))

@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_sweep.py : gm/ID and delay table derivations
+# ==============================================================================
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from sweep import TABLES, TableError, mos, read_table, write_table
+from sweep.delay import edge_delays, inverter_figures
+from sweep.gmid import derive
+from tabby.measure import MeasureError
+from tabby.spice import Setup
+
+UT = 0.025693
+
+
+# ------------------------------------------------------------------------------
+# Known I-V curves
+# ------------------------------------------------------------------------------
+
+def exponential(n=1.4, current=1e-9):
+    vgs = np.linspace(0.0, 0.4, 81)
+    ids = current * np.exp(vgs / (n * UT))
+    return vgs, ids, ids / (n * UT)
+
+
+def square_law(vt=0.4, k=200e-6):
+    vgs = np.linspace(0.45, 1.2, 151)
+    ids = k / 2 * (vgs - vt) ** 2
+    return vgs, ids, k * (vgs - vt)
+
+
+def test_weak_inversion_gm_id():
+    vgs, ids, gm = exponential()
+    columns = derive(vgs, ids, gm, 0.02 * ids, np.full_like(vgs, 1e-15))
+    assert columns["gm_id"] == pytest.approx(1 / (1.4 * UT), rel=1e-3)
+    assert columns["gm_gds"] == pytest.approx(np.full_like(vgs, 1 / (1.4 * UT * 0.02)), rel=1e-3)
+
+
+def test_strong_inversion_columns():
+    vgs, ids, gm = square_law()
+    cgg = np.full_like(vgs, 2e-15)
+    columns = derive(vgs, ids, gm, 0.1 * ids, cgg, width=2.0)
+    assert columns["gm_id"] == pytest.approx(2 / (vgs - 0.4), rel=1e-3)
+    assert columns["id_ua_um"] == pytest.approx(1e6 * ids / 2, rel=1e-9)
+    assert columns["ft_ghz"] == pytest.approx(1e-9 * gm / (2 * np.pi * 2e-15), rel=1e-9)
+    assert columns["ft_ghz"][-1] == pytest.approx(1e-9 * 200e-6 * 0.8 / (2 * np.pi * 2e-15), rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_gm_off_by_two_fails(scale):
+    vgs, ids, gm = square_law()
+    with pytest.raises(TableError, match="departs"):
+        derive(vgs, ids, scale * gm, 0.1 * ids, np.full_like(vgs, 1e-15))
+
+
+def test_lost_sign_fails():
+    vgs, ids, gm = exponential()
+    with pytest.raises(TableError, match="positive"):
+        derive(vgs, -ids, gm, 0.02 * ids, np.full_like(vgs, 1e-15))
+
+
+def test_falling_sweep_fails():
+    vgs, ids, gm = exponential()
+    with pytest.raises(TableError, match="rise"):
+        derive(-vgs, ids, gm, 0.02 * ids, np.full_like(vgs, 1e-15))
+
+
+def test_garbled_sweep_fails():
+    vgs, ids, gm = square_law()
+    ids[10] = np.nan
+    with pytest.raises(TableError):
+        derive(vgs, ids, gm, 0.1 * ids, np.full_like(vgs, 1e-15))
+    with pytest.raises(TableError):
+        derive(vgs, ids[:-1], gm, 0.1 * ids, np.full_like(vgs, 1e-15))
+
+
+# ------------------------------------------------------------------------------
+# Edge delays
+# ------------------------------------------------------------------------------
+
+def inverter_wave(tphl, tplh, fall, rise, vdd=1.2, period=2e-9, cycles=2):
+    """Input square wave of 20 ps edges and its inverted copy, edges given 0 to 100 %."""
+    t = np.arange(0, cycles * period, 0.1e-12)
+    edge = 20e-12
+    points_in, points_out = [(0, 0.0)], [(0, vdd)]
+    for k in range(cycles):
+        up, down = 0.2e-9 + k * period, 0.2e-9 + k * period + period / 2
+        points_in += [(up - edge / 2, 0.0), (up + edge / 2, vdd),
+                      (down - edge / 2, vdd), (down + edge / 2, 0.0)]
+        points_out += [(up + tphl - fall / 2, vdd), (up + tphl + fall / 2, 0.0),
+                       (down + tplh - rise / 2, 0.0), (down + tplh + rise / 2, vdd)]
+    vin = np.interp(t, *zip(*points_in))
+    vout = np.interp(t, *zip(*points_out))
+    return t, vin, vout
+
+
+@pytest.mark.parametrize("tphl, tplh", [(30e-12, 55e-12), (55e-12, 30e-12)])
+def test_inverter_figures(tphl, tplh):
+    t, vin, vout = inverter_wave(tphl, tplh, 40e-12, 70e-12)
+    hl, lh, mean, fall, rise = inverter_figures(t, vin, vout, 1.2)
+    assert hl == pytest.approx(1e12 * tphl, abs=0.05)
+    assert lh == pytest.approx(1e12 * tplh, abs=0.05)
+    assert mean == pytest.approx(1e12 * (tphl + tplh) / 2, abs=0.05)
+    assert fall == pytest.approx(0.8 * 40, abs=0.05)
+    assert rise == pytest.approx(0.8 * 70, abs=0.05)
+
+
+def test_first_effect_edge_is_taken():
+    t = np.linspace(0, 1e-9, 10001)
+    cause = np.where(t > 0.1e-9, 1.0, 0.0)
+    effect = np.where((t > 0.3e-9) & (t < 0.5e-9) | (t > 0.7e-9), 1.0, 0.0)
+    assert edge_delays(t, cause, effect, 0.5, "rise", "rise") == pytest.approx([0.2e-9], abs=0.2e-12)
+
+
+def test_stuck_output_fails():
+    t, vin, _ = inverter_wave(30e-12, 50e-12, 40e-12, 40e-12)
+    with pytest.raises(MeasureError):
+        inverter_figures(t, vin, np.full_like(t, 1.2), 1.2)
+
+
+def test_non_inverting_output_fails():
+    t, vin, _ = inverter_wave(30e-12, 50e-12, 40e-12, 40e-12)
+    with pytest.raises(MeasureError):
+        inverter_figures(t, vin, np.roll(vin, 300), 1.2)
+
+
+def test_junction_areas():
+    line = mos("m1", "d", "g", "s", "b", "sg13_lv_nmos", 2.0, 0.26)
+    assert line.startswith("Xm1 d g s b sg13_lv_nmos w=2u l=0.26u ng=1 ")
+    assert "as=0.68p ad=0.68p ps=4.68u pd=4.68u" in line
+
+
+# ------------------------------------------------------------------------------
+# Table files
+# ------------------------------------------------------------------------------
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "t.csv"
+    write_table(path, "made here", ("name", "x"), [("a", 1.5), ("b", 2.25)], ("{}", "{:g}"))
+    columns, table = read_table(path, text=("name",))
+    assert columns == ["name", "x"]
+    assert list(table["name"]) == ["a", "b"]
+    assert table["x"] == pytest.approx([1.5, 2.25])
+
+
+@pytest.mark.parametrize("body", [
+    "# note\nx,y\n1,2\n3\n",
+    "# note\nx,y\n1,2\n3,abc\n",
+    "# note\nx,y\n1,nan\n",
+    "x,y\n1,2\n3,4\n",
+    "# note\nx,y\n",
+])
+def test_garbled_table_fails(tmp_path, body):
+    path = tmp_path / "bad.csv"
+    path.write_text(body)
+    with pytest.raises(TableError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_table(tmp_path / "absent.csv")
+
+
+# ------------------------------------------------------------------------------
+# Generated tables
+# ------------------------------------------------------------------------------
+
+CORNERS = ("tt", "ss", "ff")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("stem", ["gmid_nmos", "gmid_pmos", "delay_inv", "delay_starved", "delay_cells"])
+def test_table_note(stem, corner):
+    path = TABLES / f"{stem}_{corner}.csv"
+    note = path.read_text().splitlines()[0]
+    assert "generated by make tables" in note
+    assert f"at corner {corner} " in note
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_gm_id_below_thermal_limit(device, corner, tmp_path):
+    temp = Setup.standalone(corner, tmp_path, cells=[]).temp
+    limit = 1 / (UT * (temp + 273.15) / 298.15)
+    _, table = read_table(TABLES / f"gmid_{device}_{corner}.csv")
+    assert 0.6 * limit < table["gm_id"].max() < limit
+
+
+def test_inverter_delay_orders_corners():
+    delays = {corner: read_table(TABLES / f"delay_inv_{corner}.csv")[1]["tpd_ps"] for corner in CORNERS}
+    assert np.all(delays["ff"] < delays["tt"])
+    assert np.all(delays["tt"] < delays["ss"])

@@ -1,0 +1,159 @@
+# ==============================================================================
+# test_vco.py : ring oscillator bench measurements
+# ==============================================================================
+
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from tabby.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "bench" / "vco.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VDD    = 1.2
+POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
+
+
+def square(frequency, cycles=20, steps=100, duty=0.5):
+    time = np.arange(cycles * steps) / (frequency * steps)
+    phase = (time * frequency) % 1.0
+    return time, np.where(phase < duty, VDD, 0.0)
+
+
+def table(rule):
+    return {(band, v): rule(band, v) for band in bench.BANDS for v in POINTS}
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+def test_frequency_and_power_of_a_known_run():
+    time, out = square(800e6)
+    current = np.full_like(time, 500e-6)
+    frequency, power = bench.measure_run(time, out, current, VDD)
+    assert frequency == pytest.approx(800e6, rel=1e-3)
+    assert power == pytest.approx(600e-6, rel=1e-6)
+
+
+def test_power_counts_whole_periods_only():
+    time, out = square(500e6, steps=200)
+    phase = (time * 500e6) % 1.0
+    current = np.where(phase < 0.25, 1e-3, 0.0)
+    _, power = bench.measure_run(time, out, current, VDD)
+    assert power == pytest.approx(0.25e-3 * VDD, rel=0.02)
+
+
+def test_start_up_periods_are_skipped():
+    slow_time, slow = square(200e6, cycles=3)
+    fast_time, fast = square(1e9, cycles=20)
+    time = np.concatenate((slow_time, slow_time[-1] + 1e-12 + fast_time))
+    out = np.concatenate((slow, fast))
+    frequency, _ = bench.measure_run(time, out, np.zeros_like(time), VDD, skip=4)
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["flat", "short", "nan_current", "short_current"])
+def test_a_run_without_a_clock_fails(case):
+    time, out = square(800e6)
+    current = np.zeros_like(time)
+    if case == "flat":
+        out = np.zeros_like(time)
+    elif case == "short":
+        time, out, current = time[:400], out[:400], current[:400]
+    elif case == "nan_current":
+        current[10] = np.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(MeasureError):
+        bench.measure_run(time, out, current, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Bands
+# ------------------------------------------------------------------------------
+
+def test_overlap_of_known_bands():
+    # every band spans 10 % over the window, and each is 4 % slower than the last
+    frequency = table(lambda band, v: 1e9 * 0.96 ** band * (1 + 0.2 * (v - 0.35)))
+    expected = (0.96 * 1.1 - 1) * 100
+    assert bench.overlap_pct(frequency, POINTS) == pytest.approx(expected)
+
+
+def test_overlap_takes_the_worst_pair_wherever_it_is():
+    for gap_band in (0, 14):
+        def rule(band, v):
+            step = 0.90 if band > gap_band else 1.0
+            return 1e9 * 0.98 ** band * step * (1 + 0.2 * (v - 0.35))
+        worst = (0.98 * 0.90 * 1.1 - 1) * 100
+        assert bench.overlap_pct(table(rule), POINTS) == pytest.approx(worst)
+
+
+def test_a_gap_between_bands_is_negative():
+    frequency = table(lambda band, v: 1e9 * 0.8 ** band * (1 + 0.2 * (v - 0.35)))
+    assert bench.overlap_pct(frequency, POINTS) == pytest.approx((0.8 * 1.1 - 1) * 100)
+    assert bench.overlap_pct(frequency, POINTS) < 0
+
+
+def test_kappa_of_an_exponential_curve():
+    frequency = table(lambda band, v: 5e8 * math.exp(0.4 * v))
+    values = bench.kappas(frequency, POINTS)
+    assert values.size == 16 * 4
+    assert values == pytest.approx(np.full(values.size, 0.4))
+
+
+def test_kappa_range_in_both_orders():
+    for high_band in (0, 15):
+        frequency = table(lambda band, v: 5e8 * math.exp((0.5 if band == high_band else 0.3) * v))
+        values = bench.kappas(frequency, POINTS)
+        assert values.min() == pytest.approx(0.3)
+        assert values.max() == pytest.approx(0.5)
+
+
+def test_falling_tuning_curve_gives_negative_kappa():
+    frequency = table(lambda band, v: 5e8 * math.exp(-0.4 * v))
+    assert bench.kappas(frequency, POINTS).max() == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_a_missing_frequency_fails(value):
+    frequency = table(lambda band, v: 5e8)
+    frequency[7, 0.6] = value
+    with pytest.raises(MeasureError):
+        bench.kappas(frequency, POINTS)
+    frequency[7, 0.35] = value
+    with pytest.raises(MeasureError):
+        bench.overlap_pct(frequency, POINTS)
+
+
+def test_an_absent_point_fails():
+    frequency = table(lambda band, v: 5e8)
+    del frequency[3, 0.85]
+    with pytest.raises(KeyError):
+        bench.overlap_pct(frequency, POINTS)
+
+
+def test_nearest_band_to_the_target_in_both_orders():
+    rising = {(band, 0.6): 600e6 + 20e6 * band for band in bench.BANDS}
+    falling = {(band, 0.6): 900e6 - 20e6 * band for band in bench.BANDS}
+    assert bench.nearest_band(rising, 0.6) == 10
+    assert bench.nearest_band(falling, 0.6) == 5
+
+
+# ------------------------------------------------------------------------------
+# Control points
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, points", [
+    (1.20, [0.35, 0.45, 0.6, 0.75, 0.85]),
+    (1.14, [0.35, 0.42, 0.57, 0.72, 0.85]),
+    (1.26, [0.35, 0.48, 0.63, 0.78, 0.85]),
+])
+def test_control_points_hold_the_window_and_the_lock_edges(vdd, points):
+    assert bench.control_points(vdd) == pytest.approx(points)
