@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tabby.measure import MeasureError, average_power, settle_time  # noqa: E402
 from tabby.spice import SimulationError, Setup, read_wrdata, run   # noqa: E402
 
-RAMP       = 1e-6      # supply ramp, 0 to VDD
+RAMP       = 50e-9     # fast supply ramp, 0 to VDD, the hardest case for timing
 SLOW_RAMP  = 20e-6     # slow ramp that the start-up must also survive
 SETTLE     = 5e-6      # run after each ramp
 OFF_START  = 1e-6      # en falls

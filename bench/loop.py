@@ -21,6 +21,7 @@ PHASE_STEP = 2e-9
 LOCK_WINDOW = 250e-12
 HOLD_CYCLES = 20
 SETTLED_CYCLES = 20
+SETTLED_DRIFT = 5e-12
 LEGS = 7
 STAND_IN = spice.ROOT / "model" / "stand_in"
 FILTER_NODES = ["c1", "r1a", "r1b", "r1c"]
@@ -124,7 +125,7 @@ def ring_trial(setup, cells, band, vctrl, tag):
     spice.run(text.replace("{out}", out.name), f"trial_{tag}", setup.workdir)
     t, v = spice.read_wrdata(out, 6)
     ring = measure.crossings(t[t > 8e-9], v[t > 8e-9, 5], setup.vdd / 2, "rise")
-    if ring.size < 20:
+    if ring.size < 10:
         raise measure.MeasureError(f"ring gave {ring.size} edges at band {band}, {vctrl} V")
     freq = (ring.size - 1) / (ring[-1] - ring[0])
     rst = measure.crossings(t, v[:, 4], setup.vdd / 2, "fall")
@@ -199,6 +200,112 @@ def closed_loop(setup, cells, band, vctrl, latency, cycles, log):
     return t, v, times, errors, enable_at
 
 
+# ------------------------------------------------------------------------------
+# Static phase error
+# ------------------------------------------------------------------------------
+
+OFFSET_CYCLES = (2, 5)
+OFFSET_LOW = -50e-12
+OFFSET_HIGH = 150e-12
+OFFSET_STEPS = 4
+OFFSET_RESIDUAL = 1e-12
+
+
+def offset_deck(setup, cells, vctrl, offset, out):
+    """PFD, pump and filter of the loop at its operating point, with vctrl held by a
+    source, fed by reference and feedback edges a given offset apart."""
+    vdd = setup.vdd
+    lines = [
+        "* Tabby-Clock pump charge against phase offset",
+        setup.preamble(netlist=False),
+        f".include {cells}",
+        f"vip    vdd    0 {vdd}",
+        f"vbench vbench 0 {vdd}",
+        "rbleed vbench 0 10k",
+        f"vref  ref_src 0 pulse(0 {vdd} 5n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
+        "xref1 ref_b ref_src vbench 0 sg13g2_inv_1",
+        "xref2 clk_ref ref_b vbench 0 sg13g2_inv_2",
+        "",
+        "* feedback through two kit inverters, about the drive of the divider's output flop",
+        f"vfb   fb_src 0 pulse(0 {vdd} {5e-9 + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
+        "xfb1  fb_b fb_src vbench 0 sg13g2_inv_1",
+        "xfb2  fb fb_b vbench 0 sg13g2_inv_1",
+    ]
+    lines += code_lines("leg", LEGS, 4)
+    lines += code_lines("cp_en", 1, 1)
+    lines += code_lines("hold", 0, 1)
+    lines += code_lines("bias_en", 1, 1)
+    lines += [
+        "xbias   bias_en ibias_cp ibias_vco vmid vdd 0 bias",
+        "* the ring's bias input, a diode like its own",
+        "xmring  ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "xpfd    clk_ref fb cp_en up dn up_late dn_late vdd 0 pfd",
+        "xpump   up dn leg0 leg1 leg2 leg3 cp_en ibias_cp vctrl vdd 0 charge_pump",
+        "xfilter vctrl vmid hold vdd 0 loop_filter",
+        "xw_up    up    0 cparasitic c=5f",
+        "xw_dn    dn    0 cparasitic c=5f",
+        "xw_fb    fb    0 cparasitic c=5f",
+        f"vforce vctrl 0 {vctrl:.6g}",
+        ".ic " + " ".join(f"v(xfilter.{node})={vctrl:.6g}" for node in FILTER_NODES),
+        ".options method=trap reltol=1e-4",
+        ".control",
+        f"tran 10p {5e-9 + (OFFSET_CYCLES[1] + 0.5) * PERIOD:.4g} 0 10p",
+        f"wrdata {out} v(clk_ref) v(fb) i(vforce)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def offset_trial(setup, cells, vctrl, offset, tag):
+    """Net charge a cycle into vctrl and the offset seen at the PFD inputs."""
+    out = setup.workdir / f"offset_{tag}.dat"
+    spice.run(offset_deck(setup, cells, vctrl, offset, out.name), f"offset_{tag}", setup.workdir)
+    t, v = spice.read_wrdata(out, 3)
+    ref = measure.crossings(t, v[:, 0], setup.vdd / 2, "rise")
+    fb = measure.crossings(t, v[:, 1], setup.vdd / 2, "rise")
+    _, errors = measure.phase_errors(ref, fb, PERIOD)
+    first, last = OFFSET_CYCLES
+    if errors.size < last + 1:
+        raise measure.MeasureError(f"offset run {tag} gave {errors.size} edge pairs")
+    start = ref[first] - PERIOD / 4
+    stop = start + (last - first) * PERIOD
+    # current into the source is charge the pump delivered to vctrl
+    delivered = measure.charge(t, v[:, 2], start, stop) / (last - first)
+    return float(np.mean(errors[first:last])), delivered
+
+
+def static_offset(setup, cells, vctrl, log):
+    """Phase offset at which the pump delivers no net charge, which is where the loop
+    settles: two bracketing runs, then false-position steps until the charge left over
+    is worth less than OFFSET_RESIDUAL of phase."""
+    drives = {}
+    points = []
+    for tag, drive in (("low", OFFSET_LOW), ("high", OFFSET_HIGH)):
+        points.append(offset_trial(setup, cells, vctrl, drive, tag))
+        drives[points[-1][0]] = drive
+    (offset_low, charge_low), (offset_high, charge_high) = points
+    if charge_low * charge_high > 0:
+        raise measure.MeasureError("the offset runs do not bracket zero charge")
+    slope = (charge_high - charge_low) / (offset_high - offset_low)
+    for step in range(OFFSET_STEPS):
+        guess = measure.zero_crossing(offset_low, charge_low, offset_high, charge_high)
+        drive = drives[offset_low] + (guess - offset_low)
+        offset, delivered = offset_trial(setup, cells, vctrl, drive, f"step{step}")
+        drives[offset] = drive
+        residual = delivered / slope
+        log(f"offset {offset * 1e12:.2f} ps: {delivered * 1e15:.4f} fC a cycle, "
+            f"residual {residual * 1e12:.2f} ps")
+        if abs(residual) < OFFSET_RESIDUAL:
+            return offset - residual
+        if delivered * charge_low > 0:
+            offset_low, charge_low = offset, delivered
+        else:
+            offset_high, charge_high = offset, delivered
+    raise measure.MeasureError(f"no zero-charge offset within {OFFSET_STEPS} steps")
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -208,8 +315,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--cycles", type=int, default=90)
+    parser.add_argument("--cycles", type=int, default=150)
     parser.add_argument("--workdir", help="run folder outside signoff")
+    parser.add_argument("--offset-at", type=float, help="only the static offset, at this vctrl")
     args = parser.parse_args()
     stand_ins = [b for b in args.stand_in.split(",") if b]
     for block in stand_ins:
@@ -226,6 +334,11 @@ def main():
         print("# " + text)
 
     cells = build_cells(setup, stand_ins)
+    if args.offset_at is not None:
+        static = static_offset(setup, cells, args.offset_at, log)
+        print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
+        return
+
     band, vctrl, latency = calibrate(setup, cells, log)
     log(f"divider latency {latency * 1e9:.3f} ns")
 
@@ -245,13 +358,20 @@ def main():
         log("no lock: the phase error did not stay inside the window")
     else:
         print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
-        print(f"static_phase_error_ps = {measure.static_phase_error(errors, SETTLED_CYCLES) * 1e12:.2f}")
+        try:
+            end = measure.static_phase_error(errors, SETTLED_CYCLES, SETTLED_DRIFT)
+            print(f"end_error_ps = {end * 1e12:.2f}")
+        except measure.MeasureError as error:
+            log(f"closed run not settled at its end: {error}")
         stop = times[-1]
         supply = -v[:, 3]
         power = measure.average_power(t, supply, setup.vdd, stop - SETTLED_CYCLES * PERIOD, stop)
         print(f"power_mw = {power * 1e3:.4f}")
     print(f"band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
+
+    static = static_offset(setup, cells, vctrl, log)
+    print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -120,12 +120,20 @@ def lock_time(times, errors, window, hold_cycles):
     return times[first]
 
 
-def static_phase_error(errors, cycles):
-    """Magnitude of the mean phase error over the last cycles."""
+def static_phase_error(errors, cycles, drift):
+    """Magnitude of the mean phase error over the last cycles.
+
+    The two halves of the window must agree within drift, otherwise the loop has not
+    settled and the mean would understate the static error."""
     errors = np.asarray(errors, dtype=float)
-    if cycles < 1 or errors.size < cycles:
+    if cycles < 2 or errors.size < cycles:
         raise MeasureError(f"need {cycles} settled cycles, have {errors.size}")
-    return abs(float(np.mean(errors[-cycles:])))
+    window = errors[-cycles:]
+    half = cycles // 2
+    moved = abs(float(np.mean(window[half:]) - np.mean(window[:half])))
+    if moved > drift:
+        raise MeasureError(f"phase error still moving by {moved:.3g} s across the window")
+    return abs(float(np.mean(window)))
 
 
 def average_power(t, current, voltage, start, stop):
@@ -162,3 +170,20 @@ def settle_time(t, v, final, tolerance):
     edge = final + np.sign(error[last]) * tolerance
     v0, v1 = v[last], v[last + 1]
     return float(t[last] + (edge - v0) * (t[last + 1] - t[last]) / (v1 - v0))
+
+
+def charge(t, current, start, stop):
+    """Charge delivered by a current between two times."""
+    t, current = _check(t, current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("charge window lies outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(tw, t, current), tw))
+
+
+def zero_crossing(x0, y0, x1, y1):
+    """x at which the line through two points crosses zero."""
+    if y1 == y0:
+        raise MeasureError("the two points do not define a slope")
+    return x0 - y0 * (x1 - x0) / (y1 - y0)

@@ -127,11 +127,20 @@ def test_lock_time_of_a_late_excursion_moves_later():
 
 def test_static_phase_error_is_the_settled_mean_magnitude():
     errors = np.concatenate([np.full(10, 1e-9), np.full(20, -60e-12)])
-    assert measure.static_phase_error(errors, 20) == pytest.approx(60e-12)
+    assert measure.static_phase_error(errors, 20, 5e-12) == pytest.approx(60e-12)
     errors = np.concatenate([np.full(10, -1e-9), np.full(20, 30e-12)])
-    assert measure.static_phase_error(errors, 20) == pytest.approx(30e-12)
+    assert measure.static_phase_error(errors, 20, 5e-12) == pytest.approx(30e-12)
     with pytest.raises(measure.MeasureError):
-        measure.static_phase_error(errors, 40)
+        measure.static_phase_error(errors, 40, 5e-12)
+
+
+def test_static_phase_error_refuses_a_drifting_tail():
+    rising = np.linspace(50e-12, 80e-12, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.static_phase_error(rising, 20, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.static_phase_error(rising[::-1], 20, 5e-12)
+    assert measure.static_phase_error(rising, 20, 20e-12) == pytest.approx(65e-12)
 
 
 def test_lock_time_rejects_garbled_input():
@@ -156,3 +165,25 @@ def test_average_power_window_must_lie_inside():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.average_power(t, np.ones(11), 1.2, 5e-9, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# Charge balance
+# ------------------------------------------------------------------------------
+
+def test_charge_of_known_pulses():
+    t = np.linspace(0, 100e-9, 100001)
+    current = np.where((t % 20e-9) < 1e-9, 14e-6, 0.0)
+    assert measure.charge(t, current, 0, 100e-9) == pytest.approx(5 * 14e-15, rel=1e-3)
+    assert measure.charge(t, -current, 0, 100e-9) == pytest.approx(-5 * 14e-15, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(t, current, 50e-9, 200e-9)
+
+
+def test_zero_crossing_both_orders_and_signs():
+    assert measure.zero_crossing(0.0, -1.0, 100.0, 3.0) == pytest.approx(25.0)
+    assert measure.zero_crossing(100.0, 3.0, 0.0, -1.0) == pytest.approx(25.0)
+    assert measure.zero_crossing(0.0, 1.0, 100.0, -3.0) == pytest.approx(25.0)
+    assert measure.zero_crossing(0.0, 2.0, 10.0, 1.0) == pytest.approx(20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_crossing(0.0, 1.0, 10.0, 1.0)

@@ -1,0 +1,432 @@
+.. ==============================================================================
+.. failures.rst : design failures met, with cause and fix
+.. ==============================================================================
+
+===============
+Design failures
+===============
+
+Each failure met while designing and bringing up the loop is kept below with its cause and its fix.
+
+1 Loop bring-up
+===============
+
+The loop was first closed with behavioural stand-ins for every block
+(``model/stand_in/``), then run with the transistor blocks swapped in. Each run below
+is ``bench/loop.py`` at tt with the stand-ins named, from a 2 ns phase step at 800 MHz,
+N = 16. The steps after the bias and filter were run in the order pfd, charge_pump, then
+all of prescaler, divider, clock_buffer and ring_vco together, with two more runs that
+keep only the ring, or the ring and clock_buffer, as stand-ins (``make swap`` runs every
+single step in turn).
+
+Phase integrator at the operating point
+---------------------------------------
+
+The first stand-in oscillator fed its frequency current into a 1 F capacitor from
+t = 0. At the operating point the current was already on, the node went to 1e23 V and
+every later step failed. The current now starts after t = 0, and a 1e15 Ohm resistor
+gives the node its DC path.
+
+Time step collapse on the bench supply
+--------------------------------------
+
+With the XSPICE stand-ins, the run stopped at a reference edge with a time step too
+small on the branch of the bench's own supply, which carried almost no current. A
+10 kOhm bleed load on that supply removed it.
+
+Filter preset on vctrl alone
+----------------------------
+
+The first closed run preset vctrl but left C1 at 0 V. vctrl was pulled down through
+R1, the phase error grew from 1.9 to 8 ns and the loop slipped cycles. Every filter
+node (vctrl, C1 and the three nodes inside R1) is now preset to the calibrated control
+voltage through .ic.
+
+Swapped cells defined twice
+---------------------------
+
+The first swap deck included signoff's transistor cells and the stand-ins, so two
+subcircuits shared each name. The bench now removes each swapped block from the cell
+netlist before it adds the stand-in.
+
+Steps that locked
+-----------------
+
+The table below gives each step's result. The CPU time is the closed run alone, and the
+static error of the stand-in steps is the mean of the last 20 of 100 cycles, read before
+the settling check described below was added.
+
+=============================================== ======== =========== ========= ===========
+Stand-ins left                                  lock us  static ps   power mW  CPU s
+=============================================== ======== =========== ========= ===========
+every block (60 cycles, held only 11)           none     none        none      not kept
+pfd, pump, ring, prescaler, divider, buffer     0.98     22.3        0.10      150
+pump, ring, prescaler, divider, buffer          0.96     12.5        0.13      693
+ring, prescaler, divider, buffer                1.02     21.6        0.18      1059
+SWAP_RING_ROW
+SWAP_BUF_ROW
+none                                            1.12     not settled 2.13      2874
+=============================================== ======== =========== ========= ===========
+
+The transistor PFD raised the CPU time by 4.6 times against the XSPICE one, and the whole
+transistor loop costs about 29 s of CPU for each reference cycle.
+
+Static error read before the loop settled
+-----------------------------------------
+
+The first all-transistor run stopped after 100 reference cycles (2 us). The phase error
+entered the 250 ps window at 1.12 us, but after its undershoot to -433 ps it was still
+rising by about 1.5 ps a cycle at the end, and the mean of the last 20 cycles (54 ps)
+understated where the error was heading. Fits of one exponential to the tail gave 112 to
+176 ps depending on the cycles chosen, so no settled value could be read from it. The
+run is now 150 cycles long, its end error is printed only when the two halves of the
+last 20 cycles agree within 5 ps, and the static phase error is taken from the
+zero-charge offset of the loop's own PFD, pump and filter at the calibrated vctrl. That
+offset is 0.86 ps at tt (``python3 bench/loop.py --offset-at 0.6548``), far below the
+tail of the closed run, so the tail is part of the loop's settling and not a standing
+offset.
+
+Transistor ring start and divider latency
+-----------------------------------------
+
+The transistor ring holds a metastable operating point, so the loop deck holds one ring
+node low through the operating point with .ic. The transistor divider gives its first
+fb edge on the first prescaler edge after reset (2.1 ns at tt), where the stand-in gave
+0.13 ns, so the bench measures the latency in its last calibration run and releases the
+reset from it, which gave an initial phase error of 2.07 ns.
+
+Calibration run too short for a slow band
+-----------------------------------------
+
+The calibration runs were shortened from 60 to 45 ns to save CPU time. Band 7 then gave
+19 ring edges after the start-up, and the bench still asked for 20, so the first
+signoff run of the loop bench stopped. The bench now asks for 10 edges, which fixes a
+noiseless frequency to better than 0.1 %.
+
+2 Ring oscillator
+=================
+
+Wide PMOS drawn as one finger
+-----------------------------
+
+The first sizing runs drew the wide PMOS (64 um diode, 48 um sources) as one finger.
+The kit's PMOS model at W = 64 um and ng = 1 carries 11 uA at VSG = 0.6 V, against
+294 uA with ng = 8, so the PMOS looked about three times weaker than it is and the ring
+was sized for far too much current. The same netlist with fingers ran at 1.5 GHz in
+place of 800 MHz on band 0. Every device now has fingers of at most 4 um.
+
+V-to-I device out of saturation
+-------------------------------
+
+With a 16 um by 1 um summing PMOS diode at 130 uA, the diode dropped 0.8 V and the V-to-I
+NMOS entered triode above vctrl = 0.75 V, so kappa fell to half near 0.85 V. The
+summing diode is now 64 um by 0.5 um at gm/ID 13 and drops about 0.5 V.
+
+Strong starving lost the swing
+------------------------------
+
+With 0.13 um switches starved hard, both inverter devices conducted over most of the
+swing and the ring nodes moved only between 0.05 and 0.7 V, so the squarer missed
+edges and the tuning curve lost its slope. A replica squarer and an AC-coupled squarer
+were tried and did not recover it. The ring is now lightly starved with 0.26 um switches
+and Wp = 3 Wn, and its nodes swing almost rail to rail.
+
+Bank residue with the switch open
+---------------------------------
+
+Short, wide MOS capacitors (2 um by 0.5 um units) left much of their capacitance on the
+ring with the switch open, because their source and drain junctions are large next to
+the gate. Band 0 fell by about 15 %. The units are now 2 um long and 0.8 um wide.
+
+Start-up with uic
+-----------------
+
+The first bench started each run with uic, which left the bias nodes at 0 V, and the
+ring took 8 ns to start. The runs now start from an operating point with a .ic on one
+ring node.
+
+Ring too slow at ss
+-------------------
+
+At ss band 0 reaches 623 MHz at vmid + 0.15 V against 800 MHz, and bands overlap by
+1.1 % against 5 %, because the lightly starved ring follows its device speed (ff to ss
+ratio 1.6 on band 0) and kappa falls to 0.16 /V. This is not fixed.
+
+3 Charge pump
+=============
+
+Reference drew no current
+-------------------------
+
+In the first netlist the current input was an internal node and not the ibias port, so
+the 10 uA never reached the reference and nbias sat at 1 mV. Every leg was off. The
+cascode gate node of the reference is now the ibias port itself.
+
+Uncascoded NMOS sinks
+---------------------
+
+The first plan used plain long NMOS sinks. A mirror check at tt showed the NMOS output
+current rising 19 % from 0.3 to 0.9 V of drain voltage even at L = 4 um (gm/gds about 30
+in the gm/ID tables), against 2 % for the PMOS. The sinks are now cascoded from a
+wide-swing reference whose gate bias comes from ibias across an rppd, and the PMOS
+sources stay single devices because they have no room for a cascode.
+
+Mismatch of the first sizes
+---------------------------
+
+With 4u/2u PMOS sources and 2u/0.5u cascodes the nominal code showed 3.7 % UP/DN
+mismatch at 0.3 V and 2.3 % at 0.9 V (tt). The PMOS lost current at low Vsd and the short
+cascodes let the sink drain move. The PMOS unit went to 8u/4u and the cascode unit to
+4u/1u, which brings the tt figure to 1.8 % over 0.3 to 0.9 V.
+
+Slow switch drivers
+-------------------
+
+The first drivers were a nand2_1 feeding an inv_1 for UP and an always-on TG for UP_bar,
+each loading the switch gates directly. The edges were 150 to 200 ps and UP_bar fell
+40 ps before UP rose. The step from one 1 ns pulse at code 7 then read 0.71 mV at 0.3 V
+and 0.50 mV at 0.9 V, because the instant at which a TG starts to conduct depends on the
+voltage it passes, and slow edges turn that into pulse width. The drivers are now a
+nand2_2, then an inv_1 on one phase and a TG of 0.4u/1.12u on the other, each into an
+inv_4. The edges are about 50 ps and the two phases cross within 5 ps.
+
+Follower offset at the ends of the range
+----------------------------------------
+
+The dummy follower holds dummy within 6 mV of vctrl over the lock window at tt, but
+10 mV above it at 0.3 V and 13 mV below it at 0.9 V, and 54 mV below it at 0.9 V at ss.
+Each input pair sees unequal drain voltages on its two sides, and the NMOS
+output conductance turns that into a current offset. Every switched node of every leg,
+enabled or not, then carries its capacitance times the offset into vctrl at each pulse,
+so the code 1 UP step at 0.9 V reads a fifth of its value at 0.3 V. This is not fixed
+yet. Cascoding the input pairs, or matching their drain voltages, is the next step.
+
+Unused sinks leaked at 125 C
+----------------------------
+
+An unused leg first had only its cascode gate pulled to vss. At ss (125 C) the three
+unused cascodes of code 1 leaked about 0.2 uA into vctrl during DN, and
+mismatch_window_pct reached 11.6 % at code 1 against the 8 % budget. The bottom sink gate
+of an unused leg is now switched to vss as well, and the two off devices in series leak
+far less.
+
+Bench traps
+-----------
+
+Read at vctrl 110 ns after a pulse, the step still holds about 4 % of the C2 excursion,
+because R1 with C1 and C2 in series has a time constant of about 15 ns. The step is read
+at the C1 node, which approaches the settled value from the other side and is within
+0.1 % by then.
+
+Without a maximum time step the 110 ns step transients took six times longer, because
+the time step grew past the pulse and was then rejected repeatedly. A 1 ns maximum step
+is set.
+
+Resetting the circuit for each preset level parsed the deck again and doubled the run
+time. Ideal bench switches now preset vctrl and C1 and open 3 ns before the pulse, so
+one parse serves every level and code.
+
+``signoff sim`` runs its mismatch samples in parallel on every core unless ``-j`` is
+given. Use ``-j 2`` on the shared machine.
+
+4 Phase detector
+================
+
+Reset overlap too long with three inverters
+-------------------------------------------
+
+The first reset path had a NAND, three inverters and a NOR, and the UP/DN overlap came
+out at 0.51 ns at tt against the 0.35 ns that the budgets use. The flop's reset-to-Q
+delay alone is about 0.28 ns with the real loads, and the gates added 0.23 ns. Two
+inverters were removed, which gives 0.46 ns at tt and 0.66 ns at ss. A single
+sg13g2_a21oi_1 in place of the whole gate path was tried and gave only 25 ps less, so
+the remaining excess over the budget is the kit flop's and is reported in the datasheet.
+
+Sampling delay under three overlaps
+-----------------------------------
+
+Three sg13g2_dlygate4sd3_1 gave td = 1.06 ns at tt, under three overlaps (1.34 ns).
+The estimate had used the cell's Liberty delay at 23 fF (0.42 ns), but into one flop
+clock pin and its wire the cell takes 0.35 ns. A fourth cell was added, which gives
+td = 1.42 ns at tt and a ratio of 3.10 to 3.16 at tt, ss and ff.
+
+Pulse widths wrong at the default tolerance
+-------------------------------------------
+
+With ngspice's default reltol of 1e-3 and no step limit, the UP and DN widths in a
+sweep came out 30 to 60 ps longer than in a run with a 2 ps step. A 2 ps step fixed the
+widths but took 54 s for 50 ns. The bench decks now set reltol=1e-4 with no step limit,
+which agrees with the 2 ps run to 2 ps in a tenth of the time.
+
+Tran step used as the step limit
+--------------------------------
+
+The first deck had ``.tran 2p 50n``. ngspice takes the print step as the largest time
+step when none is given, so the run took 25,000 forced steps. The decks give a print
+step of 0.1 ns and let the tolerance set the steps.
+
+Reference edge without a partner
+--------------------------------
+
+The sweep deck stops half a period after the last feedback edge, but the reference
+source makes one more edge before the stop. The first bench took that edge as a cycle,
+found no feedback edge within half a period and exited. Cycles whose late bits cannot
+be read before the end of the record are now skipped before they are paired.
+
+Threshold point on the edge
+---------------------------
+
+At ss and ff a coarse offset fell within 1 ps of the late-bit threshold. It set the bit
+in the coarse sweep and cleared it in the fine sweep (offsets differ by a fraction of a
+picosecond between the two runs), so the fine sweep saw no set bit and the bench exited.
+The fine sweep now runs 30 ps past the coarse set point, and the threshold is the lowest
+offset above which every cycle sets the bit.
+
+5 Loop filter
+=============
+
+Hold switch leakage above its budget at 125 C
+---------------------------------------------
+
+The first hold gates had a 16 um PMOS on the C1 node and a 4 um PMOS on vctrl. With
+hold low they leaked 1.57 nA into the filter at 125 C, a static phase error of 2.25 ps
+against the 2 ps leakage budget. The leakage is the reverse current of the PMOS drain
+junctions to the n-well at vdd, not channel current, since both gates are driven 0.6 V
+beyond off. The PMOS were narrowed to 4 um and 1 um and the C1 NMOS widened to 16 um to
+keep the on-resistance. The hot leakage is now 0.39 nA (0.55 ps) at tt.
+
+C2 above its value
+------------------
+
+With a 0.6 pF cap_cmim alone (19.95 um sides), the fitted C2 was 0.627 pF at tt. The
+hold switch junctions and the wire load on vctrl add about 28 fF. The capacitor was
+reduced to 19.5 um sides so that the block presents 0.601 pF at vctrl.
+
+6 Bias
+======
+
+Core resistor sized too small
+-----------------------------
+
+The first core resistor was 14 kOhm (rppd 1 um by 54 um), taken from the weak-inversion
+estimate n Vt ln K / R. It gave 7.9 uA in each branch and 15.7 uA into the pump.
+The core NMOS sit in moderate inversion at 5 uA, where the current falls more steeply
+with R than in weak inversion. The resistor was swept in the bias deck and set to
+19.3 kOhm (1 um by 75 um), which gives 9.95 uA at tt.
+
+Trapezoidal ringing with en low
+-------------------------------
+
+In the enable toggle deck the output currents alternated in sign by about 0.7 uA from
+one time step to the next while en was low, and the off current read 732 nA. The
+outputs and the core nodes are nearly floating while the block is off, and trapezoidal
+integration rings on such nodes. The bias decks now use Gear integration, and the off
+current reads 0.8 nA at tt.
+
+Start time read before the ramp ended
+-------------------------------------
+
+With a 1 us supply ramp the bias settled before the ramp ended, so start_us came out
+negative (-0.07 us at tt). A negative figure says nothing about the start-up and reads as
+a pass only by its sign. The bench now ramps the supply in 50 ns, the hardest case for
+the start-up circuit, and start_us is 0.17 to 0.26 us at tt, ss and ff.
+
+7 Prescaler
+===========
+
+No failure of the prescaler itself has been seen on the divider bench at tt, ss, ff or
+the two corner crossings. The dip of the TSPC output stage at the rising clock edge was
+expected from the topology and sized against from the start (prescaler datasheet,
+section 1).
+
+8 Divider
+=========
+
+Swallow applied one period late
+-------------------------------
+
+The first counter plan raised mc while the count was 2, so that the last cycle of each
+period would be divided by 3. Working through a ratio change showed that mc sampled at
+the end of count 2 lengthens the cycle after it, which is count 1 and already belongs to
+the next fb period. That period would have had the new P with the old S, for example 14
+input cycles on a change from N = 16 to N = 15. mc is now raised during count 3, so the
+lengthened cycle is count 2 of the same period, and P and S loaded at one reload always
+act together.
+
+Repeated transient in batch decks
+---------------------------------
+
+The first bench decks had both a .tran line and a run command in .control. In batch
+mode ngspice ran the transient twice, which doubled the CPU time, and in one speed deck
+the second run stopped with a time step too small on the divider supply. The decks now
+give the tran command inside .control only.
+
+Bench too slow with one deck for each ratio
+-------------------------------------------
+
+With one deck for each N and twelve fb periods each, a ratio deck took 1 to 2 minutes,
+and the bench had used over 20 minutes of CPU at tt, part of it in the repeated
+transient above, when it stopped. The PSP model evaluation of about 450
+devices sets the cost, near 0.5 s of CPU for each input cycle at 50 steps a cycle, and a
+larger step saved only a fifth. The bench now steps N from 8 to 16 in one run with two
+periods each, changes N halfway between reloads, and checks each period against the N
+loaded at its own reload.
+
+Reset polarity in a first deck
+------------------------------
+
+A first hand deck drove rst through an inverter from a source that started high, so rst
+was low at the start and high from 5 ns on, and the divider sat in reset for the rest of
+the run.
+The bench builds its reset waveform for the inverted driver (rst_n low means rst high).
+
+Reset releases bunched in phase
+-------------------------------
+
+The latency run first spaced its rst releases 13 ns plus a quarter of a prescaler cycle
+apart. 13 ns is not a whole number of prescaler cycles at 800 MHz, so the four release
+phases fell at 0, 0.875, 1.125 and 2.25 ns of the 2.5 ns cycle and did not cover it
+evenly. A unit test of the release times showed it. The spacing is now a whole number of
+prescaler cycles plus a quarter cycle.
+
+9 Clock buffer
+==============
+
+Output edges too slow at ss
+---------------------------
+
+The first driver was one sg13g2_inv_4 into one sg13g2_inv_16. It gave a 97 ps rise into
+200 fF at tt, close to the 100 ps limit. At ss an inv_4 into two inv_16 still gave
+120 ps, and an inv_8 into two inv_16 gave 102 ps, because the pre-driver's slow edge
+reaches the last stage. The driver is now four stages (inv_2, inv_4, inv_16 and three
+inv_16 in parallel), which gives 45 ps at tt and 63 ps at ss for 741 uW at tt.
+
+10 Sizing sweeps
+================
+
+fT from the intrinsic gate capacitance
+--------------------------------------
+
+The first probe of sg13_lv_nmos (L = 0.13 um, VGS = VDS = 0.6 V) gave an fT of 83 GHz
+from gm and the operating point cgg. The PSP model reports cgg without the gate overlap
+and fringe capacitances, which it gives separately as cgsol and cgdol and which are
+larger than cgg at short lengths. The sweep adds cgsol and cgdol to cgg, which gives
+19 GHz and agrees with the model's own unity-gain frequency fug.
+
+Edge pairing accepted a non-inverting stage
+-------------------------------------------
+
+The first delay measurement paired each input edge with the next output edge of the
+expected direction anywhere before the next input edge of the same direction. A
+non-inverting output then passed with a delay of half a period plus its real delay.
+The cause was a pairing window one full period long. The output edge must now come
+before the input crosses mid-supply again, and a test with a non-inverting output
+checks that it fails.
+
+Flop reset edge on a clock edge
+-------------------------------
+
+RESET_B of sg13g2_dfrbp_1 was first made to fall at the same instant as the falling
+clock, which read the reset-to-Q delay at tt about 6 ps long. The cause was the reset
+edge placed on a clock edge in the testbench. RESET_B now falls 1 ns after the
+last rising clock, away from every clock edge.

@@ -1,0 +1,42 @@
+# ==============================================================================
+# test_loop.py : loop bench netlist surgery and code drive
+# ==============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import loop  # noqa: E402
+
+
+class FakeSetup:
+    def __init__(self, workdir, netlist):
+        self.workdir = workdir
+        self.netlist = netlist
+
+
+def test_stand_in_replaces_only_the_named_block(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd a b\nxm1 a b transistor\n.ends pfd\n"
+                       ".subckt bias c d\nxm2 c d transistor\n.ends bias\n")
+    cells = loop.build_cells(FakeSetup(tmp_path, netlist), ["pfd"]).read_text()
+    assert "xm1 a b transistor" not in cells
+    assert "xm2 c d transistor" in cells
+    assert "adc_pfd" in cells
+    assert ".subckt tabby_pll" in cells
+
+
+def test_code_drive_is_lsb_first_through_inverters():
+    lines = loop.code_lines("band", 0b1000, 4)
+    assert lines[0].split()[1:3] == ["band0", "vbench"]
+    assert lines[3].split()[1:3] == ["band3", "0"]
+    lines = loop.code_lines("leg", 7, 4)
+    assert [line.split()[2] for line in lines] == ["0", "0", "0", "vbench"]
+
+
+def test_preset_covers_vctrl_and_every_filter_node():
+    nodes = loop.preset_nodes(0.65)
+    assert nodes["xpll.vctrl"] == pytest.approx(0.65)
+    assert all(nodes[f"xpll.xfilter.{node}"] == pytest.approx(0.65) for node in loop.FILTER_NODES)
