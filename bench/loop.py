@@ -56,10 +56,11 @@ def code_lines(name, value, bits):
     return lines
 
 
-def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset=None, probes=""):
+def opening(setup, cells, title):
+    """Title, models, cells, supplies and the reference through kit inverters."""
     vdd = setup.vdd
-    lines = [
-        "* Tabby-Clock loop bench",
+    return [
+        title,
         setup.preamble(netlist=False),
         f".include {cells}",
         "",
@@ -73,6 +74,12 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
         f"vref  ref_src 0 pulse(0 {vdd} 5n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
         "xref1 ref_b ref_src vbench 0 sg13g2_inv_1",
         "xref2 clk_ref ref_b vbench 0 sg13g2_inv_2",
+    ]
+
+
+def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset=None, probes=""):
+    vdd = setup.vdd
+    lines = opening(setup, cells, "* Tabby-Clock loop bench") + [
         "",
         "* control inputs",
         f"vrst  rst_src 0 pwl(0 0 {rst_fall:.4g} 0 {rst_fall + 50e-12:.4g} {vdd})",
@@ -166,8 +173,13 @@ def calibrate(setup, cells, log):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if abs(freq - TARGET) < 0.001 * TARGET:
             break
-        vctrl = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        vctrl = min(max(vctrl, 0.3), setup.vdd - 0.3)
+        if f1 == f0:
+            raise measure.MeasureError(f"band {band} does not tune near {vctrl:.3f} V")
+        wanted = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        vctrl = min(max(wanted, 0.3), setup.vdd - 0.3)
+        if vctrl != wanted and vctrl == v1:
+            raise measure.MeasureError(
+                f"band {band} reaches only {f1 / 1e6:.1f} MHz at {v1:.3f} V, short of the target")
     if abs(freq - TARGET) > 0.005 * TARGET or latency is None:
         raise measure.MeasureError(f"calibration ended at {freq / 1e6:.1f} MHz")
     return band, vctrl, latency
@@ -201,7 +213,7 @@ def closed_loop(setup, cells, band, vctrl, latency, cycles, log):
 
 
 # ------------------------------------------------------------------------------
-# Static phase error
+# Zero-charge offset, a diagnostic run
 # ------------------------------------------------------------------------------
 
 OFFSET_CYCLES = (2, 5)
@@ -215,16 +227,7 @@ def offset_deck(setup, cells, vctrl, offset, out):
     """PFD, pump and filter of the loop at its operating point, with vctrl held by a
     source, fed by reference and feedback edges a given offset apart."""
     vdd = setup.vdd
-    lines = [
-        "* Tabby-Clock pump charge against phase offset",
-        setup.preamble(netlist=False),
-        f".include {cells}",
-        f"vip    vdd    0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        "rbleed vbench 0 10k",
-        f"vref  ref_src 0 pulse(0 {vdd} 5n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
-        "xref1 ref_b ref_src vbench 0 sg13g2_inv_1",
-        "xref2 clk_ref ref_b vbench 0 sg13g2_inv_2",
+    lines = opening(setup, cells, "* Tabby-Clock pump charge against phase offset") + [
         "",
         "* feedback through two kit inverters, about the drive of the divider's output flop",
         f"vfb   fb_src 0 pulse(0 {vdd} {5e-9 + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
@@ -277,9 +280,12 @@ def offset_trial(setup, cells, vctrl, offset, tag):
 
 
 def static_offset(setup, cells, vctrl, log):
-    """Phase offset at which the pump delivers no net charge, which is where the loop
-    settles: two bracketing runs, then false-position steps until the charge left over
-    is worth less than OFFSET_RESIDUAL of phase."""
+    """Phase offset at which the pump delivers no net charge into a held vctrl: two
+    bracketing runs, then false-position steps until the charge left over is worth
+    less than OFFSET_RESIDUAL of phase.
+
+    The closed loop settles far from this offset at tt, so the run serves only to
+    separate the PFD and pump from the rest of the loop."""
     drives = {}
     points = []
     for tag, drive in (("low", OFFSET_LOW), ("high", OFFSET_HIGH)):
@@ -317,7 +323,8 @@ def main():
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
     parser.add_argument("--cycles", type=int, default=150)
     parser.add_argument("--workdir", help="run folder outside signoff")
-    parser.add_argument("--offset-at", type=float, help="only the static offset, at this vctrl")
+    parser.add_argument("--offset-at", type=float,
+                        help="diagnostic only: zero-charge offset of PFD and pump at this vctrl")
     args = parser.parse_args()
     stand_ins = [b for b in args.stand_in.split(",") if b]
     for block in stand_ins:
@@ -336,7 +343,7 @@ def main():
     cells = build_cells(setup, stand_ins)
     if args.offset_at is not None:
         static = static_offset(setup, cells, args.offset_at, log)
-        print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
+        print(f"zero_charge_offset_ps = {static * 1e12:.2f}")
         return
 
     band, vctrl, latency = calibrate(setup, cells, log)
@@ -359,19 +366,16 @@ def main():
     else:
         print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
         try:
-            end = measure.static_phase_error(errors, SETTLED_CYCLES, SETTLED_DRIFT)
-            print(f"end_error_ps = {end * 1e12:.2f}")
+            static = measure.static_phase_error(errors, SETTLED_CYCLES, SETTLED_DRIFT)
+            print(f"static_phase_error_ps = {static * 1e12:.2f}")
         except measure.MeasureError as error:
-            log(f"closed run not settled at its end: {error}")
+            log(f"no static phase error: {error}")
         stop = times[-1]
         supply = -v[:, 3]
         power = measure.average_power(t, supply, setup.vdd, stop - SETTLED_CYCLES * PERIOD, stop)
         print(f"power_mw = {power * 1e3:.4f}")
     print(f"band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
-
-    static = static_offset(setup, cells, vctrl, log)
-    print(f"static_phase_error_ps = {abs(static) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+PERIOD = 20e-9
+
 
 def main(run, out):
     run = pathlib.Path(run)
@@ -25,13 +27,20 @@ def main(run, out):
     top.set_ylabel("fb - ref (ns)")
     top.legend(loc="upper right", fontsize=8)
     top.grid(alpha=0.3)
-    keep = vctrl[:, 0] >= start
-    bottom.plot((vctrl[keep, 0] - start) * 1e6, vctrl[keep, 1], lw=1)
-    bottom.set_ylabel("vctrl (V)")
+    # mean over each reference period, so the pump ripple does not alias
+    edges = np.arange(start, vctrl[-1, 0], PERIOD)
+    bins = np.digitize(vctrl[:, 0], edges)
+    means = [(edges[k - 1] + PERIOD / 2, vctrl[bins == k, 1].mean())
+             for k in range(1, edges.size) if np.any(bins == k)]
+    means = np.array(means)
+    bottom.plot((means[:, 0] - start) * 1e6, means[:, 1], lw=1)
+    bottom.set_ylabel("vctrl, period mean (V)")
     bottom.set_xlabel("time after the first compared reference edge (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Transistor loop, 800 MHz, N = 16, schematic ({run.name})", fontsize=9)
-    figure.tight_layout()
+    figure.suptitle("Transistor loop at 800 MHz, N = 16, schematic with wire loads", fontsize=9)
+    figure.text(0.99, 0.005, f"bench/plot_loop.py from the loop run in {run.parent.name}/{run.name}",
+                ha="right", va="bottom", fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out)
 
 

@@ -9,8 +9,8 @@ Design review
 1 Findings on the architecture plan
 ===================================
 
-The plan was reviewed before design work by reviewers who had no part in it. Each
-finding below names the case that broke the plan, the fix adopted and the bench or
+The findings below came from concrete cases worked through the plan before design
+work began. Each names the case that broke the plan, the fix adopted and the bench or
 run that covers it. A finding whose covering test belongs to a part not yet built
 has its key in ``signoff/pending`` and says so in the last column.
 
@@ -85,7 +85,8 @@ has its key in ``signoff/pending`` and says so in the last column.
        setup, about 0.35 ns at tt and less at ss.
      - minor
      - td is at least three reset pulses at every corner.
-     - Bench pfd prints late_threshold_ps, td_ps and reset_pulse_ps.
+     - Bench pfd prints late_threshold_up_ps, late_threshold_dn_ps, td_ps and
+       reset_pulse_ps at each corner.
    * - R8
      - CI took 38 to 43 CPU-minutes a corner, about 35 minutes on 8 cores.
      - minor

@@ -14,10 +14,9 @@ Each failure met while designing and bringing up the loop is kept below with its
 The loop was first closed with behavioural stand-ins for every block
 (``model/stand_in/``), then run with the transistor blocks swapped in. Each run below
 is ``bench/loop.py`` at tt with the stand-ins named, from a 2 ns phase step at 800 MHz,
-N = 16. The steps after the bias and filter were run in the order pfd, charge_pump, then
-all of prescaler, divider, clock_buffer and ring_vco together, with two more runs that
-keep only the ring, or the ring and clock_buffer, as stand-ins (``make swap`` runs every
-single step in turn).
+N = 16. The swaps were run in the order bias and loop_filter, pfd, charge_pump, then
+prescaler and divider, clock_buffer, and last ring_vco. ``make swap`` runs the same
+sequence one block at a time.
 
 Phase integrator at the operating point
 ---------------------------------------
@@ -52,24 +51,26 @@ netlist before it adds the stand-in.
 Steps that locked
 -----------------
 
-The table below gives each step's result. The CPU time is the closed run alone, and the
-static error of the stand-in steps is the mean of the last 20 of 100 cycles, read before
+The table below gives each step's result. The CPU time is the closed run alone, and the end
+error of the stand-in steps is the mean of the last 20 of 100 cycles, read before
 the settling check described below was added.
 
 =============================================== ======== =========== ========= ===========
-Stand-ins left                                  lock us  static ps   power mW  CPU s
+Stand-ins left                                  lock us  end ps      power mW  CPU s
 =============================================== ======== =========== ========= ===========
 every block (60 cycles, held only 11)           none     none        none      not kept
 pfd, pump, ring, prescaler, divider, buffer     0.98     22.3        0.10      150
 pump, ring, prescaler, divider, buffer          0.96     12.5        0.13      693
 ring, prescaler, divider, buffer                1.02     21.6        0.18      1059
-SWAP_RING_ROW
-SWAP_BUF_ROW
+ring, buffer                                    1.10     not settled 0.37      1779
+ring                                            1.12     not settled 1.11      2465
 none                                            1.12     not settled 2.13      2874
 =============================================== ======== =========== ========= ===========
 
-The transistor PFD raised the CPU time by 4.6 times against the XSPICE one, and the whole
-transistor loop costs about 29 s of CPU for each reference cycle.
+The runs with a ring or buffer stand-in used a 25 ps maximum step and the others 20 ps,
+so their CPU times compare only roughly. The transistor PFD raised the CPU time by 4.6
+times against the XSPICE one, and the whole transistor loop costs about 29 s of CPU for
+each reference cycle at a 20 ps step.
 
 Static error read before the loop settled
 -----------------------------------------
@@ -79,12 +80,23 @@ entered the 250 ps window at 1.12 us, but after its undershoot to -433 ps it was
 rising by about 1.5 ps a cycle at the end, and the mean of the last 20 cycles (54 ps)
 understated where the error was heading. Fits of one exponential to the tail gave 112 to
 176 ps depending on the cycles chosen, so no settled value could be read from it. The
-run is now 150 cycles long, its end error is printed only when the two halves of the
-last 20 cycles agree within 5 ps, and the static phase error is taken from the
-zero-charge offset of the loop's own PFD, pump and filter at the calibrated vctrl. That
-offset is 0.86 ps at tt (``python3 bench/loop.py --offset-at 0.6548``), far below the
-tail of the closed run, so the tail is part of the loop's settling and not a standing
-offset.
+run is now 150 cycles long, and the static phase error is printed only when the two
+halves of the last 20 cycles agree within 5 ps. At tt the error peaks at 96 ps near
+cycle 110 and falls by about 0.35 ps a cycle to the end, where the window reads
+84.6 ps. Over the same time vctrl rises from 0.6548 V, the calibrated value, to 0.6601 V
+at 3 us, still by about 1.7 mV/us at the end, so the loop is tracking a slow drift of the
+oscillator's frequency at a fixed vctrl. A type-II loop holds a phase error in proportion
+to such a ramp, about 50 ps for this one with the loop's estimated natural frequency of
+0.48 MHz. The source of the drift has not been found.
+
+A diagnostic run that holds vctrl with a source and drives the loop's own PFD, pump and
+filter finds zero net charge at an offset of 0.86 ps at tt
+(``python3 bench/loop.py --offset-at 0.6548``). The closed loop stays far from that
+offset. The held test differs from the loop in three ways: vctrl does not move during
+and after each pulse, the feedback edge comes from two kit inverters and not from the
+divider's flop, and the ring and dividers do not run. Which of these holds the loop
+near 85 ps has not been run yet, and it is the first item of the static phase error
+work at the corners.
 
 Transistor ring start and divider latency
 -----------------------------------------

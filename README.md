@@ -32,27 +32,42 @@ netlist on the kit's sg13_lv devices, rppd and cap_cmim.
 The table below holds the figures of this release. Every figure is from the
 schematic with junction areas and estimated wire loads, simulated in ngspice
 with the kit's models. None is from an extracted layout yet. The run that made
-each figure is named in the last column (`signoff sim signoff/pll.toml BENCH
---corner C`, or the CI run of `signoff run signoff/pll.toml`).
+each figure is named in the last column, where `loop`, `vco`, `cp` and `bias`
+stand for `signoff sim signoff/pll.toml BENCH --corner C`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock time, 800 MHz from a 2 ns step (us) | LOCK_TT | not run | not run | at most 10 | loop |
-| Static phase error (ps) | SPE_TT | not run | not run | at most 120 (extracted pump) | loop |
-| Power at 800 MHz (mW) | POWER_TT | | | at most 14 | loop |
+| Lock time at 800 MHz from a 2 ns phase step (us) | 1.06 | no value | not run | at most 10 | loop |
+| Static phase error, mean of the last 20 of 150 cycles (ps) | 84.6 | no value | not run | at most 120, extracted pump | loop |
+| Power at 800 MHz, 200 fF load (mW) | 2.13 | | | at most 14 | loop |
 | Fastest band at vmid + 0.15 V (MHz) | 823.6 | 623.4 | 1034.9 | at least 800 | vco |
 | Slowest band at vmid - 0.15 V (MHz) | 327.0 | 272.6 | 363.8 | at most 400 | vco |
-| Least band overlap (%) | 7.07 | 1.13 | 12.47 | at least 5 | vco |
-| UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2 (stretch) | cp |
-| Bias start after a supply ramp (us) | -0.07 | -0.04 | -0.10 | at most 1 (stretch) | bias |
+| Least band overlap over 0.35 to 0.85 V (%) | 7.07 | 1.13 | 12.47 | at least 5 | vco |
+| UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2, stretch | cp |
+| UP/DN mismatch over the lock window, codes 1 to 15 (%) | 1.18 | 3.81 | 1.47 | at most 8, design budget | cp |
+| Bias start after a 50 ns supply ramp (us) | 0.210 | 0.255 | 0.172 | at most 1, stretch | bias |
 
-A negative start time means that both bias currents were within 5 % of their
-final values before the 1 us ramp ended. The loop bench's transistor deck took
-LOOP_CPU of CPU time at tt on one ngspice thread, after a calibration of
-CAL_CPU. LOOP_CPU_NOTE
+At ss the fastest band reaches only 657.9 MHz at the top of the control range,
+so the loop bench stops in its calibration and reports no lock (`loop` at ss).
+The loop was not run at ff outside CI. The static phase error at tt is the
+error after 3 us, when the loop is still tracking a slow drift of the
+oscillator (vctrl rises by about 1.7 mV/us at the end of the run), and is not a
+proven settled value. The lock transient at tt is plotted in
+`doc/lock_transient.png`, and the loop bench and its figures are described in
+`doc/loop.rst`.
 
-The rows not met, the parts not built and the faults not planted are listed in
-`signoff/pending` with their reasons, and CI prints that list.
+The loop bench's closed transistor run took 65 minutes of CPU time at tt
+(3,920 s on one ngspice thread), after a calibration of 6.4 minutes. This is
+over the 20-minute budget for the deck at tt, so the two-run form (a settling
+run with a behavioural ring and dividers, and ten transistor cycles started in
+lock) applies when the corners are closed. CI is
+estimated from these times at about 80 minutes on 8 cores, above its 30-minute
+aim, because the loop bench runs whole at every corner.
+
+Block figures, their benches and the design of each block are in
+`doc/blocks/`. The rows not met, the parts not built and the faults not
+planted are listed in `signoff/pending` with their reasons, and CI prints that
+list.
 
 ## 2 Sign-off
 
