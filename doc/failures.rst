@@ -115,6 +115,23 @@ The calibration runs were shortened from 60 to 45 ns to save CPU time. Band 7 th
 signoff run of the loop bench stopped. The bench now asks for 10 edges, which fixes a
 noiseless frequency to better than 0.1 %.
 
+Calibration past the end of the control range
+---------------------------------------------
+
+At ss the secant search for 800 MHz was clamped at the top of the control range
+(0.84 V) twice in a row. The two points then had the same frequency, the next step
+divided by zero and the deck was written with vctrl = nan, so ngspice stopped with a
+parse error in place of a calibration result. The search now stops with a plain
+message when the clamp holds it at the same voltage ("band 0 reaches only 657.9 MHz
+at 0.840 V"), and when two points give the same frequency.
+
+CPU time read as zero
+---------------------
+
+The first loop runs logged 0 s of CPU for the closed run, because the bench read its
+own process time and ngspice runs as a child process. The bench now reads the CPU time
+of its finished children.
+
 2 Ring oscillator
 =================
 
