@@ -98,7 +98,9 @@ xreset   rst rst_n vdd 0 sg13g2_inv_1
 
 {inputs(changes, vdd)}
 xpre     in mc clk vdd_pre 0 prescaler
-xdiv     clk p0 p1 p2 p3 s rst mc fb vdd_div 0 divider
+xload    load load_n vdd 0 sg13g2_inv_1
+vload    load_n 0 {vdd}
+xdiv     clk p0 p1 p2 p3 s load rst mc fb vdd_div 0 divider
 {loads}
 .control
 tran {period / STEPS:g} {tstop:g} 0 {period / STEPS:g}

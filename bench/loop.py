@@ -91,13 +91,14 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
     lines += code_lines("leg", LEGS, 4)
     lines += code_lines("p", RATIO // 2, 4)
     lines += code_lines("s", 0, 1)
+    lines += code_lines("ratio_load", 0, 1)
     lines += code_lines("hold", 0, 1)
     lines += code_lines("clk_en", 1, 1)
     lines += code_lines("bias_en", 1, 1)
     lines += [
         "",
         "* the IP and its output load",
-        "xpll clk_ref clk_out band0 band1 band2 band3 leg0 leg1 leg2 leg3 p0 p1 p2 p3 s div_rst",
+        "xpll clk_ref clk_out band0 band1 band2 band3 leg0 leg1 leg2 leg3 p0 p1 p2 p3 s ratio_load div_rst",
         "+ hold cp_en clk_en bias_en fb up_late dn_late gate_closed vctrl vdd 0 tabby_pll",
         "cload clk_out 0 200f",
     ]

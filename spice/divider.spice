@@ -2,7 +2,7 @@
 * divider.spice : program and swallow counter, N = 2P + S
 * ==============================================================================
 
-.subckt divider clk p0 p1 p2 p3 s rst mc fb vdd vss
+.subckt divider clk p0 p1 p2 p3 s load rst mc fb vdd vss
 
 * ------------------------------------------------------------------------------
 * Reset

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt tabby_pll clk_ref clk_out band0 band1 band2 band3 leg0 leg1 leg2 leg3
-+ p0 p1 p2 p3 s div_rst hold cp_en clk_en bias_en
++ p0 p1 p2 p3 s ratio_load div_rst hold cp_en clk_en bias_en
 + fb up_late dn_late gate_closed vctrl vdd vss
 
 * ------------------------------------------------------------------------------
@@ -26,7 +26,7 @@ xfilter vctrl vmid hold vdd vss  loop_filter
 
 xvco    vctrl band0 band1 band2 band3 ibias_vco ring vdd vss  ring_vco
 xpre    ring mc clk_div vdd vss  prescaler
-xdiv    clk_div p0 p1 p2 p3 s div_rst mc fb vdd vss  divider
+xdiv    clk_div p0 p1 p2 p3 s ratio_load div_rst mc fb vdd vss  divider
 xbuf    ring clk_en clk_out gate_closed vdd vss  clock_buffer
 
 * ------------------------------------------------------------------------------

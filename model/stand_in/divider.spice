@@ -3,7 +3,7 @@
 * ==============================================================================
 
 * Divides by P = 8 whatever the code, and only while rst is low.
-.subckt divider clk p0 p1 p2 p3 s rst mc fb vdd vss
+.subckt divider clk p0 p1 p2 p3 s load rst mc fb vdd vss
 aadc  [clk rst] [dclk drst] adc_div
 arun  drst run inv_div
 agate [dclk run] gated and_div
