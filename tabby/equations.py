@@ -1,0 +1,157 @@
+# ==============================================================================
+# equations.py : linear loop gain, bandwidth and phase margin
+# ==============================================================================
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from tabby import fit as fitting
+
+HALF_POWER = 1 / math.sqrt(2)
+GRID_START = 1e3                       # Hz, well under every loop zero
+GRID_STOP  = 1e9                       # Hz, well past every crossover
+GRID_STEPS = 4000                      # log-spaced points of the search grid
+
+
+class LoopError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Transfer functions
+# ------------------------------------------------------------------------------
+
+def _check(icp, r1, c1, c2, kvco_hz_per_v, n, tref):
+    values = dict(icp=icp, r1=r1, c1=c1, c2=c2, kvco_hz_per_v=kvco_hz_per_v, n=n, tref=tref)
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise LoopError(f"{name} must be a number, not {value!r}")
+        if not math.isfinite(value) or value < 0:
+            raise LoopError(f"{name} must be finite and not negative, not {value!r}")
+    for name in ("icp", "r1", "c1", "kvco_hz_per_v", "n"):
+        if values[name] == 0:
+            raise LoopError(f"{name} must be positive")
+
+
+def impedance(s, r1, c1, c2):
+    """Filter impedance at vctrl: R1 and C1 in series, C2 across them."""
+    s = np.asarray(s, dtype=complex)
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(s, icp, r1, c1, c2, kvco_hz_per_v, n, tref):
+    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(N s) e^(-s Tref/2)."""
+    _check(icp, r1, c1, c2, kvco_hz_per_v, n, tref)
+    s = np.asarray(s, dtype=complex)
+    detector = icp / (2 * math.pi)
+    oscillator = 2 * math.pi * kvco_hz_per_v / s
+    return detector * impedance(s, r1, c1, c2) * oscillator / n * np.exp(-s * tref / 2)
+
+
+def closed_loop(s, *loop):
+    gain = open_loop(s, *loop)
+    return gain / (1 + gain)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth and margin
+# ------------------------------------------------------------------------------
+
+def _grid():
+    return np.logspace(math.log10(GRID_START), math.log10(GRID_STOP), GRID_STEPS)
+
+
+def _root(function, grid, what):
+    """Frequency of the last sign change of function on the grid, refined by brentq."""
+    values = function(grid)
+    change = np.nonzero(np.sign(values[1:]) != np.sign(values[:-1]))[0]
+    if change.size == 0:
+        raise LoopError(f"no {what} between {GRID_START:g} and {GRID_STOP:g} Hz")
+    k = change[-1]
+    return float(brentq(lambda f: float(function(np.array([f]))[0]), grid[k], grid[k + 1],
+                        xtol=1e-6, rtol=1e-12))
+
+
+def closed_loop_bandwidth(icp, r1, c1, c2, kvco_hz_per_v, n, tref):
+    """-3 dB frequency in Hz of the closed-loop phase transfer.
+
+    The last downward crossing is taken, so that peaking above the zero does not end the
+    search early. A type-2 loop has |H| = 1 at low frequency, which the grid start
+    confirms."""
+    loop = (icp, r1, c1, c2, kvco_hz_per_v, n, tref)
+    grid = _grid()
+    low = abs(closed_loop(2j * math.pi * grid[0], *loop))
+    if not abs(low - 1) < 1e-3:
+        raise LoopError(f"|H| is {low:.4f} at {GRID_START:g} Hz, not 1")
+    if abs(closed_loop(2j * math.pi * grid[-1], *loop)) >= HALF_POWER:
+        raise LoopError(f"|H| is still above -3 dB at {GRID_STOP:g} Hz")
+    return _root(lambda f: np.abs(closed_loop(2j * np.pi * f, *loop)) - HALF_POWER,
+                 grid, "-3 dB point")
+
+
+def crossover(icp, r1, c1, c2, kvco_hz_per_v, n, tref):
+    """Frequency in Hz at which |G| = 1."""
+    loop = (icp, r1, c1, c2, kvco_hz_per_v, n, tref)
+    return _root(lambda f: np.log(np.abs(open_loop(2j * np.pi * f, *loop))),
+                 _grid(), "unity-gain crossover")
+
+
+def phase_margin(icp, r1, c1, c2, kvco_hz_per_v, n, tref):
+    """180 degrees plus the phase of G at crossover, the sampling delay included."""
+    loop = (icp, r1, c1, c2, kvco_hz_per_v, n, tref)
+    frequency = crossover(*loop)
+    w = 2 * math.pi * frequency
+    tz = r1 * c1
+    tp = r1 * c1 * c2 / (c1 + c2)
+    # phase written out rather than read from np.angle, which wraps past -180 degrees
+    phase = -math.pi + math.atan(w * tz) - math.atan(w * tp) - w * tref / 2
+    return math.degrees(phase + math.pi)
+
+
+# ------------------------------------------------------------------------------
+# Sweep over ratio and band
+# ------------------------------------------------------------------------------
+
+def operating_point(fit, n, band):
+    """Loop arguments at the lock point of one ratio and band, and its details."""
+    target = n * fitting.REFERENCE
+    vctrl = fitting.lock_point(fit, band, target)
+    kvco = fitting.kappa(fit, band, vctrl) * target
+    code = fitting.leg_code(band, n)
+    if code not in fitting.CODES:
+        raise LoopError(f"leg code {code} for band {band}, N = {n} lies outside 1 to 15")
+    icp = (fit.icp_up[code] + fit.icp_dn[code]) / 2
+    loop = (icp, fit.r1, fit.c1, fit.c2, kvco, n, fitting.TREF)
+    case = dict(n=n, band=band, vctrl=vctrl, kvco_hz_per_v=kvco, code=code, icp=icp)
+    return loop, case
+
+
+def worst(cases, key, largest=False):
+    """The case with the least (or largest) value of key, first one on a tie."""
+    if not cases:
+        raise LoopError("no case to pick from")
+    values = [case[key] for case in cases]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise LoopError(f"{key} holds a value that is not a finite number")
+    pick = max if largest else min
+    return cases[values.index(pick(values))]
+
+
+def sweep(fit, ratios=fitting.RATIOS):
+    """Bandwidth and margin at every ratio and every band calibration can choose for it."""
+    cases = []
+    for n in ratios:
+        for band in fitting.candidate_bands(fit, n):
+            loop, case = operating_point(fit, n, band)
+            case["bw_hz"] = closed_loop_bandwidth(*loop)
+            case["pm_deg"] = phase_margin(*loop)
+            case["crossover_hz"] = crossover(*loop)
+            cases.append(case)
+    narrow = worst(cases, "bw_hz")
+    wide = worst(cases, "bw_hz", largest=True)
+    margin = worst(cases, "pm_deg")
+    return dict(bw_min_mhz=narrow["bw_hz"] / 1e6, bw_max_mhz=wide["bw_hz"] / 1e6,
+                pm_min_deg=margin["pm_deg"], bw_min_case=narrow, bw_max_case=wide,
+                pm_min_case=margin, cases=cases)
