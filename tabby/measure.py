@@ -136,6 +136,75 @@ def static_phase_error(errors, cycles, drift):
     return abs(float(np.mean(window)))
 
 
+def settled_phase_error(errors, cycles, max_slope):
+    """Signed mean phase error over the last cycles, once the loop has settled.
+
+    Settled means that a straight line fitted to those cycles moves by at most
+    max_slope a cycle. A loop still moving raises, so no value is given."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors must be a 1-D array of finite values")
+    if cycles < 3 or errors.size < cycles:
+        raise MeasureError(f"need {cycles} cycles, have {errors.size}")
+    if not max_slope > 0:
+        raise MeasureError("slope limit must be positive")
+    window = errors[-cycles:]
+    slope = np.polyfit(np.arange(cycles), window, 1)[0]
+    if abs(slope) > max_slope:
+        raise MeasureError(f"phase error still moving by {slope:.3g} s a cycle")
+    return float(np.mean(window))
+
+
+def count_errors(fb_edges, ring_edges, n):
+    """Feedback periods whose count of ring edges differs from n.
+
+    A ring edge at or after one feedback edge and before the next belongs to that
+    period. Every period must lie inside the ring record."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if fb_edges.ndim != 1 or fb_edges.size < 2:
+        raise MeasureError("a feedback period needs two edges")
+    if ring_edges.ndim != 1 or ring_edges.size < 2:
+        raise MeasureError("no ring edges")
+    if n < 1 or np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(ring_edges) <= 0):
+        raise MeasureError("edges must rise in time and n must be positive")
+    if fb_edges[0] < ring_edges[0] or fb_edges[-1] > ring_edges[-1]:
+        raise MeasureError("feedback edges lie outside the ring record")
+    counts = np.diff(np.searchsorted(ring_edges, fb_edges, side="left"))
+    return int(np.count_nonzero(counts != n))
+
+
+def wrong_correction(errors, vctrl_start, vctrl_end, cycle=9):
+    """True when a run started with a phase offset corrects it the wrong way.
+
+    The error must be smaller in size by the given cycle, and vctrl must rise when
+    fb starts late (the ring speeds up with vctrl) and fall when it starts early."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= cycle or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"need {cycle + 1} finite phase errors, have {errors.size}")
+    values = (vctrl_start, vctrl_end)
+    if not all(np.isfinite(values)):
+        raise MeasureError("vctrl is not finite")
+    if errors[0] == 0:
+        raise MeasureError("the run starts with no phase offset")
+    shrinks = abs(errors[cycle]) < abs(errors[0])
+    right_way = np.sign(vctrl_end - vctrl_start) == np.sign(errors[0])
+    return bool(not (shrinks and right_way))
+
+
+def model_error_pct(reference, model, step):
+    """Largest cycle-by-cycle difference of two phase error records over the step, in %."""
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if reference.ndim != 1 or reference.shape != model.shape or reference.size == 0:
+        raise MeasureError("the two records must hold the same number of cycles")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(model))):
+        raise MeasureError("a phase error record holds a non-finite value")
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("the step must be a finite non-zero time")
+    return float(np.max(np.abs(model - reference)) / abs(step) * 100)
+
+
 def average_power(t, current, voltage, start, stop):
     """Mean of voltage x current drawn from a supply between two times.
 

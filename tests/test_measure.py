@@ -187,3 +187,132 @@ def test_zero_crossing_both_orders_and_signs():
     assert measure.zero_crossing(0.0, 2.0, 10.0, 1.0) == pytest.approx(20.0)
     with pytest.raises(measure.MeasureError):
         measure.zero_crossing(0.0, 1.0, 10.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Settled error by slope
+# ------------------------------------------------------------------------------
+
+def test_settled_phase_error_keeps_the_sign():
+    errors = np.concatenate([np.full(10, 1e-9), np.full(20, -60e-12)])
+    assert measure.settled_phase_error(errors, 20, 0.1e-12) == pytest.approx(-60e-12)
+    errors = np.concatenate([np.full(10, -1e-9), np.full(20, 30e-12)])
+    assert measure.settled_phase_error(errors, 20, 0.1e-12) == pytest.approx(30e-12)
+
+
+def test_settled_phase_error_judges_the_fitted_slope():
+    # 0.35 ps a cycle passed the old halves test at 5 ps, and must fail here
+    creeping = 80e-12 - 0.35e-12 * np.arange(20)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error(creeping, 20, 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error(creeping[::-1], 20, 0.1e-12)
+    slow = 80e-12 + 0.05e-12 * np.arange(20)
+    assert measure.settled_phase_error(slow, 20, 0.1e-12) == pytest.approx(80.475e-12)
+    assert measure.settled_phase_error(slow[::-1], 20, 0.1e-12) == pytest.approx(80.475e-12)
+
+
+def test_settled_phase_error_looks_at_the_last_cycles_only():
+    errors = np.concatenate([np.linspace(2e-9, 0, 50), np.full(20, 10e-12)])
+    assert measure.settled_phase_error(errors, 20, 0.1e-12) == pytest.approx(10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error(errors, 40, 0.1e-12)
+
+
+def test_settled_phase_error_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error(np.full(10, 1e-12), 20, 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error([1e-12] * 19 + [np.nan], 20, 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase_error(np.zeros(20), 20, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Ring edges a feedback period
+# ------------------------------------------------------------------------------
+
+def test_count_errors_of_a_clean_divider_is_zero():
+    ring = np.arange(400) * 1.25e-9 + 0.1e-9
+    fb = ring[5::16][:20] + 0.6e-9
+    assert measure.count_errors(fb, ring, 16) == 0
+    assert measure.count_errors(fb, ring, 8) == fb.size - 1
+
+
+def test_count_errors_finds_a_dropped_and_an_extra_edge():
+    ring = np.arange(400) * 1.25e-9
+    fb = ring[2::16][:20] + 0.6e-9
+    fb[5] += 1.25e-9
+    assert measure.count_errors(fb, ring, 16) == 2
+    fb = ring[2::16][:20] + 0.6e-9
+    fb[5] -= 1.25e-9
+    assert measure.count_errors(fb, ring, 16) == 2
+    fb = np.concatenate([ring[2:50:16], ring[50:200:15]]) + 0.6e-9
+    assert measure.count_errors(fb, ring, 16) == 9
+    assert measure.count_errors(fb, ring, 15) == 3
+
+
+def test_count_errors_rejects_garbled_input():
+    ring = np.arange(100) * 1.25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([10e-9], ring, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([10e-9, 30e-9], [], 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([30e-9, 10e-9], ring, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([10e-9, 300e-9], ring, 16)
+
+
+# ------------------------------------------------------------------------------
+# Correction of a phase offset
+# ------------------------------------------------------------------------------
+
+def test_wrong_correction_of_a_late_and_an_early_start():
+    shrinking = 0.5e-9 * np.exp(-np.arange(10) / 6.0)
+    assert not measure.wrong_correction(shrinking, 0.650, 0.652)
+    assert not measure.wrong_correction(-shrinking, 0.650, 0.648)
+    assert measure.wrong_correction(shrinking, 0.650, 0.648)
+    assert measure.wrong_correction(-shrinking, 0.650, 0.652)
+
+
+def test_wrong_correction_when_the_error_grows():
+    growing = 0.5e-9 * np.exp(np.arange(10) / 20.0)
+    assert measure.wrong_correction(growing, 0.650, 0.652)
+    assert measure.wrong_correction(-growing, 0.650, 0.648)
+    assert measure.wrong_correction(growing[::-1], 0.650, 0.652) is False
+
+
+def test_wrong_correction_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_correction(np.full(9, 1e-10), 0.65, 0.66)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_correction(np.zeros(10), 0.65, 0.66)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_correction(np.full(10, 1e-10), np.nan, 0.66)
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_model_error_is_the_largest_cycle_difference():
+    reference = 0.5e-9 * np.exp(-np.arange(10) / 6.0)
+    model = reference.copy()
+    model[3] += 50e-12
+    model[7] -= 80e-12
+    assert measure.model_error_pct(reference, model, 0.5e-9) == pytest.approx(16.0)
+    assert measure.model_error_pct(model, reference, 0.5e-9) == pytest.approx(16.0)
+    assert measure.model_error_pct(reference, model, -0.5e-9) == pytest.approx(16.0)
+    assert measure.model_error_pct(reference, 2 * reference, 0.5e-9) == pytest.approx(100.0)
+
+
+def test_model_error_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(np.zeros(10), np.zeros(9), 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([], [], 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(np.zeros(10), np.full(10, np.nan), 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(np.zeros(10), np.zeros(10), 0.0)
