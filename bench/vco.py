@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# vco.py : ring oscillator bands, range, gain and power
+# vco.py : ring oscillator bands, range, gain, drift and power
 # ==============================================================================
 
 import argparse
 import math
 import pathlib
+import resource
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -19,8 +21,7 @@ from tabby.spice import ROOT, SimulationError, Setup, read_wrdata, run  # noqa: 
 BANDS        = range(16)
 WINDOW       = (0.35, 0.85)            # tuning window at every corner
 LOCK_HALF    = 0.15                    # lock window is vmid +/- this
-IBIAS        = 20e-6
-TARGET       = 800e6                   # power is read on the band nearest this at vmid
+TARGET       = 800e6                   # power and the 800 MHz control point
 PLOT_POINTS  = 9
 
 # Period bound for each band, slow enough for band 0 at 0.35 V at ss, rising
@@ -32,7 +33,20 @@ CYCLES       = 12                      # periods simulated at the period bound
 STEPS        = 50                      # time steps a period at the fastest run
 FASTEST      = 0.55                    # fastest period over the bound, for the step
 
+# Drift runs at vmid, from the operating point
+DRIFT_BANDS  = (0, 15)
+DRIFT_START  = 20e-9                   # start-up left out
+DRIFT_SPAN   = 2e-6
+DRIFT_READS  = 10                      # windows the span is read in
+DRIFT_STEPS  = 30                      # time steps a period at the fastest run
+
 WORKERS      = 2
+
+# Stand-in for the pump's bias input, and the divider's clock net on the prescaler
+CP_DIODE     = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
+DIVIDER_NET  = 30e-15
+
+Run = namedtuple("Run", "band vctrl data stop step")
 
 
 # ------------------------------------------------------------------------------
@@ -49,68 +63,112 @@ def period_bound(band):
     return PERIOD_BAND0 * (1 + PERIOD_SLOPE * band)
 
 
+def band_run(band, vctrl, data):
+    bound = period_bound(band)
+    return Run(band, vctrl, data, bound * CYCLES, bound * FASTEST / STEPS)
+
+
+def drift_run(band, vctrl, data):
+    step = period_bound(band) * FASTEST / DRIFT_STEPS
+    return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, step)
+
+
 def deck(setup, title, runs):
-    """One deck with a run for each (band, vctrl, data file) in runs."""
+    """One deck with a transient for each run, the ring fed by the bias block."""
     vdd = setup.vdd
     lines = [f"* {title}", setup.preamble(), f"""
 vsupply  vdd     0 {vdd:g}
 vdut     vdd_dut 0 {vdd:g}
 vcontrol vctrl   0 {WINDOW[0]:g}
-ibias    vdd     ibias {IBIAS:g}
 
-* band code held by kit inverters, as from the logic
-vband0   band0_n 0 0
-vband1   band1_n 0 0
-vband2   band2_n 0 0
-vband3   band3_n 0 0
-xband0   band0   band0_n vdd 0 sg13g2_inv_1
-xband1   band1   band1_n vdd 0 sg13g2_inv_1
-xband2   band2   band2_n vdd 0 sg13g2_inv_1
-xband3   band3   band3_n vdd 0 sg13g2_inv_1
+* logic levels through kit inverters
+vbias_en bias_en_n 0 0
+xbias_en bias_en   bias_en_n vdd 0 sg13g2_inv_1
+vband0   band0_n   0 0
+vband1   band1_n   0 0
+vband2   band2_n   0 0
+vband3   band3_n   0 0
+xband0   band0     band0_n vdd 0 sg13g2_inv_1
+xband1   band1     band1_n vdd 0 sg13g2_inv_1
+xband2   band2     band2_n vdd 0 sg13g2_inv_1
+xband3   band3     band3_n vdd 0 sg13g2_inv_1
+vmc      mc_n      0 {vdd:g}
+xmc      mc        mc_n    vdd 0 sg13g2_inv_1
+vclk_en  clk_en_n  0 {vdd:g}
+xclk_en  clk_en    clk_en_n vdd 0 sg13g2_inv_1
 
-xdut     vctrl band0 band1 band2 band3 ibias out vdd_dut 0 ring_vco
+* bias
+xbias    bias_en ibias_cp ibias_vco vmid vdd 0 bias
+xcp      ibias_cp ibias_cp 0 0 sg13_lv_nmos {CP_DIODE}
 
-* prescaler and clock_buffer inputs, and the route to them
-xload1   prescale out vdd 0 sg13g2_inv_2
-xload2   buffer   out vdd 0 sg13g2_inv_1
-xw_route out 0 cparasitic c=6f
+* ring and its next stages
+xdut     vctrl band0 band1 band2 band3 ibias_vco ring vdd_dut 0 ring_vco
+xpre     ring mc clk_div vdd 0 prescaler
+xbuf     ring clk_en clk_out gate_closed vdd 0 clock_buffer
+
+* routes as in the top
+xw_vctrl     vctrl     0 cparasitic c=8f
+xw_vmid      vmid      0 cparasitic c=6f
+xw_ibias_cp  ibias_cp  0 cparasitic c=8f
+xw_ibias_vco ibias_vco 0 cparasitic c=8f
+xw_ring      ring      0 cparasitic c=6f
+xw_clk_div   clk_div   0 cparasitic c={DIVIDER_NET:g}
 
 .ic v(xdut.stage1)=0
 .options method=trap
 .control"""]
-    for band, vctrl, data in runs:
-        bound = period_bound(band)
-        lines.append(f"alter vcontrol dc={vctrl:g}")
+    for item in runs:
+        lines.append(f"alter vcontrol dc={item.vctrl:g}")
         for k in range(4):
-            lines.append(f"alter vband{k} dc={0 if (band >> k) & 1 else vdd:g}")
-        lines.append(f"tran {bound * FASTEST / STEPS:.4g} {bound * CYCLES:.4g} 0 "
-                     f"{bound * FASTEST / STEPS:.4g}")
-        lines.append(f"wrdata {data} v(out) i(vdut)")
+            lines.append(f"alter vband{k} dc={0 if (item.band >> k) & 1 else vdd:g}")
+        lines.append(f"tran {item.step:.4g} {item.stop:.4g} 0 {item.step:.4g}")
+        lines.append(f"wrdata {item.data} v(ring) i(vdut)")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(setup, points, workdir):
-    """Frequency and DUT supply current of every band at every control point."""
-    jobs = []
-    for part, bands in enumerate((BANDS[:8], BANDS[8:])):
-        runs = [(band, v, f"band{band}_v{index}.dat")
-                for band in bands for index, v in enumerate(points)]
-        jobs.append((f"vco_{part}", runs))
-
+def simulate(setup, decks, workdir, workers):
+    """Run (name, runs) decks; every run's time, ring voltage and DUT supply current."""
     def one(job):
         name, runs = job
-        run(deck(setup, f"vco bands {runs[0][0]} to {runs[-1][0]}", runs), name, workdir)
+        title = f"vco {name}, band {runs[0].band} to {runs[-1].band}"
+        run(deck(setup, title, runs), name, workdir)
         return runs
 
     results = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for runs in pool.map(one, jobs):
-            for band, v, data in runs:
-                time, values = read_wrdata(pathlib.Path(workdir) / data, 2)
-                results[band, v] = measure_run(time, values[:, 0], -values[:, 1], setup.vdd)
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        for runs in pool.map(one, decks):
+            for item in runs:
+                time, values = read_wrdata(pathlib.Path(workdir) / item.data, 2)
+                results[item.data] = time, values[:, 0], -values[:, 1]
     return results
+
+
+def split(runs, parts, prefix):
+    """Runs dealt into at most parts decks of nearly equal length."""
+    parts = max(1, min(parts, len(runs)))
+    return [(f"{prefix}_{k}", runs[k::parts]) for k in range(parts)]
+
+
+def band_runs(bands, points):
+    return [band_run(band, v, f"band{band}_v{v:.4f}.dat") for band in bands for v in points]
+
+
+def band_table(setup, bands, vctrl_points, workdir, workers=1):
+    """Frequency in Hz of each band at each control point, as array [band][point].
+
+    The ring is fed by the bias block and loaded by the prescaler and clock_buffer."""
+    bands = list(bands)
+    points = [round(float(v), 4) for v in vctrl_points]
+    runs = band_runs(bands, points)
+    results = simulate(setup, split(runs, workers, "table"), workdir, workers)
+    table = np.zeros((len(bands), len(points)))
+    for item in runs:
+        time, out, current = results[item.data]
+        frequency, _ = measure_run(time, out, current, setup.vdd)
+        table[bands.index(item.band), points.index(item.vctrl)] = frequency
+    return table
 
 
 # ------------------------------------------------------------------------------
@@ -134,6 +192,39 @@ def measure_run(time, out, current, vdd, skip=SKIP, least=6):
     i = np.interp(t, time, current)
     charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
     return frequency, vdd * charge / span
+
+
+def drift_ppm_per_us(edges, start, stop, reads=DRIFT_READS, least=20):
+    """Fitted slope of frequency over time, in ppm/us of the mean frequency.
+
+    The span from start to stop is cut into equal windows. Each window's period is the
+    slope of a line fitted to its edge times, so one misplaced edge at a window's end
+    does not pass into the drift."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and rising")
+    if not stop > start or reads < 3:
+        raise MeasureError("drift needs a span and three or more windows")
+    bounds = np.linspace(start, stop, reads + 1)
+    centres, frequencies = [], []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size < least + 1:
+            raise MeasureError(f"only {inside.size} edges between {low:.4g} and {high:.4g} s")
+        centres.append(np.mean(inside))
+        frequencies.append(1 / np.polyfit(np.arange(inside.size), inside, 1)[0])
+    slope = np.polyfit(centres, frequencies, 1)[0]
+    return float(slope / np.mean(frequencies))
+
+
+def worst_drift(drifts):
+    """Largest drift magnitude of (band, ppm/us) pairs, with its band."""
+    if not drifts:
+        raise MeasureError("no drift was measured")
+    band, value = max(drifts, key=lambda pair: abs(pair[1]))
+    if not math.isfinite(value):
+        raise MeasureError(f"band {band} drift is not finite")
+    return band, abs(value)
 
 
 def overlap_pct(frequency, points):
@@ -161,6 +252,17 @@ def kappas(frequency, points):
     return np.array(values)
 
 
+def control_for(frequency, band, points, target=TARGET):
+    """vctrl at which a band runs at target, interpolated in log f."""
+    values = np.array([frequency[band, v] for v in points], dtype=float)
+    if not np.all(values > 0) or np.any(np.diff(values) <= 0):
+        raise MeasureError(f"band {band} does not rise with vctrl")
+    if not values[0] <= target <= values[-1]:
+        raise MeasureError(f"band {band} does not reach {target / 1e6:.1f} MHz "
+                           f"between {points[0]} and {points[-1]} V")
+    return float(np.interp(math.log(target), np.log(values), points))
+
+
 def nearest_band(frequency, vmid, target=TARGET):
     return min(BANDS, key=lambda band: abs(frequency[band, vmid] - target))
 
@@ -169,40 +271,80 @@ def nearest_band(frequency, vmid, target=TARGET):
 # Figures and plot
 # ------------------------------------------------------------------------------
 
-def figures(setup, workdir):
-    points = control_points(setup.vdd)
-    vmid = round(setup.vdd / 2, 4)
-    results = simulate(setup, points, workdir)
-    frequency = {key: value[0] for key, value in results.items()}
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    lines = [f"f_high_mhz = {frequency[0, round(vmid + LOCK_HALF, 4)] / 1e6:.2f}",
-             f"f_low_mhz = {frequency[15, round(vmid - LOCK_HALF, 4)] / 1e6:.2f}",
-             f"overlap_min_pct = {overlap_pct(frequency, points):.2f}"]
+
+def figures(setup, workdir, workers=WORKERS):
+    start = child_cpu()
+    vdd = setup.vdd
+    points = control_points(vdd)
+    vmid = round(vdd / 2, 4)
+
+    # drift runs first, because they are the longest
+    drifts = [drift_run(band, vmid, f"drift_band{band}.dat") for band in DRIFT_BANDS]
+    top = band_run(0, vdd, "top_band0.dat")
+    decks = [(f"drift_{item.band}", [item]) for item in drifts]
+    decks += split(band_runs(BANDS, points) + [top], workers, "bands")
+    results = simulate(setup, decks, workdir, workers)
+
+    frequency, power = {}, {}
+    for band in BANDS:
+        for v in points:
+            time, out, current = results[f"band{band}_v{v:.4f}.dat"]
+            frequency[band, v], power[band, v] = measure_run(time, out, current, vdd)
+    f_top, _ = measure_run(*results[top.data], vdd)
+    slopes = []
+    for item in drifts:
+        time, out, _ = results[item.data]
+        edges = crossings(time, out, vdd / 2, "rise")
+        slopes.append((item.band, drift_ppm_per_us(edges, DRIFT_START, item.stop)))
+    drift_band, drift = worst_drift(slopes)
+
+    low, high = round(vmid - LOCK_HALF, 4), round(vmid + LOCK_HALF, 4)
+    lines = [f"f_high_mhz = {frequency[0, high] / 1e6:.2f}",
+             f"f_low_mhz = {frequency[15, low] / 1e6:.2f}",
+             f"overlap_min_pct = {overlap_pct(frequency, points):.2f}",
+             f"drift_ppm_per_us = {drift:.2f}"]
     for band in BANDS:
         lines.append(f"band_{band}_vmid_mhz = {frequency[band, vmid] / 1e6:.2f}")
     gains = kappas(frequency, points)
     lines.append(f"kappa_min_per_v = {gains.min():.3f}")
     lines.append(f"kappa_max_per_v = {gains.max():.3f}")
+    lock_gains = [math.log(frequency[band, high] / frequency[band, low]) / (high - low)
+                  for band in BANDS]
+    lines.append(f"kappa_lock_min_per_v = {min(lock_gains):.3f}")
+    lines.append(f"f_top_mhz = {f_top / 1e6:.2f}")
     band = nearest_band(frequency, vmid)
-    lines.append(f"power_uw = {results[band, vmid][1] * 1e6:.1f}")
+    lines.append(f"vctrl_800_v = {control_for(frequency, band, points):.4f}")
+    lines.append(f"power_uw = {power[band, vmid] * 1e6:.1f}")
+    lines.append(f"cpu_s = {child_cpu() - start:.1f}")
+
     notes = [f"vctrl points simulated (V): {' '.join(f'{v:.3f}' for v in points)}",
-             f"power read on band {band} at vmid"]
+             f"power and vctrl_800_v read on band {band}, the nearest to 800 MHz at vmid, "
+             f"ring current {power[band, vmid] / vdd * 1e6:.1f} uA",
+             "drift at vmid (ppm/us): " + ", ".join(f"band {b} {value:+.2f}"
+                                                   for b, value in slopes),
+             f"worst drift on band {drift_band}",
+             "kappa over the lock window (1/V): "
+             + " ".join(f"{value:.3f}" for value in lock_gains),
+             "f_top_mhz is band 0 at vctrl = VDD"]
     return lines, notes
 
 
-def plot(path):
+def plot(path, workdir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    setup = Setup.standalone("tt", ROOT / "build" / "vco_plot")
+    setup = Setup.standalone("tt", workdir)
     points = [round(v, 4) for v in np.linspace(*WINDOW, PLOT_POINTS)]
-    results = simulate(setup, points, setup.workdir)
+    table = band_table(setup, BANDS, points, setup.workdir, WORKERS)
     figure, axes = plt.subplots(figsize=(6, 4.5))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(BANDS)))
     for band in BANDS:
-        axes.plot(points, [results[band, v][0] / 1e6 for v in points],
-                  color=colours[band], label=str(band))
+        axes.plot(points, table[band] / 1e6, color=colours[band], label=str(band))
     vmid = setup.vdd / 2
     axes.axvspan(vmid - LOCK_HALF, vmid + LOCK_HALF, color="0.92")
     for limit in (400, 800):
@@ -219,9 +361,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=pathlib.Path,
                         help="write the tt tuning curves of every band to this PNG")
+    parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build" / "vco_plot",
+                        help="run folder of the plot")
     args = parser.parse_args()
     if args.plot:
-        plot(args.plot)
+        plot(args.plot, args.workdir)
         return
     setup = Setup.from_env()
     lines, notes = figures(setup, setup.workdir)

@@ -157,3 +157,112 @@ def test_nearest_band_to_the_target_in_both_orders():
 ])
 def test_control_points_hold_the_window_and_the_lock_edges(vdd, points):
     assert bench.control_points(vdd) == pytest.approx(points)
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def chirp_edges(frequency, ppm_per_us, stop):
+    """Rising edges of a clock whose frequency moves linearly with time."""
+    rate = ppm_per_us * 1e-6 / 1e-6
+    cycles = np.arange(int(frequency * stop * 1.01))
+    # phase f0 (t + rate t^2 / 2) reaches each whole cycle
+    edges = (-1 + np.sqrt(1 + 2 * rate * cycles / frequency)) / rate if rate else cycles / frequency
+    return edges[edges <= stop]
+
+
+@pytest.mark.parametrize("ppm", [1500.0, -1500.0, 40.0, -40.0])
+def test_drift_of_a_known_chirp(ppm):
+    edges = chirp_edges(800e6, ppm, 2.1e-6)
+    assert bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6) == pytest.approx(ppm, rel=0.02)
+
+
+def test_steady_clock_has_no_drift():
+    edges = chirp_edges(343e6, 0.0, 2.1e-6)
+    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) < 0.1
+
+
+def test_drift_ignores_edge_noise_at_window_ends():
+    # 20 ps of alternating error on every edge is 100 ppm over a 200 ns window read end to end
+    edges = chirp_edges(800e6, 0.0, 2.1e-6)
+    edges = edges + np.where(np.arange(edges.size) % 2, 20e-12, -20e-12)
+    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) < 5
+
+
+def test_drift_from_a_sampled_waveform():
+    time = np.arange(0, 2.1e-6, 20e-12)
+    phase = 400e6 * (time + 1500e-6 / 1e-6 * time ** 2 / 2)
+    out = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+    edges = bench.crossings(time, out, VDD / 2, "rise")
+    assert bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6) == pytest.approx(1500, rel=0.03)
+
+
+@pytest.mark.parametrize("case", ["stopped", "short_span", "nan", "backwards", "few_windows"])
+def test_drift_without_a_clock_fails(case):
+    edges = chirp_edges(800e6, 0.0, 2.1e-6)
+    start, stop, reads = 20e-9, 2.02e-6, 10
+    if case == "stopped":
+        edges = edges[edges < 1e-6]
+    elif case == "short_span":
+        stop = start
+    elif case == "nan":
+        edges[100] = np.nan
+    elif case == "backwards":
+        edges = edges[::-1]
+    else:
+        reads = 2
+    with pytest.raises(MeasureError):
+        bench.drift_ppm_per_us(edges, start, stop, reads)
+
+
+def test_worst_drift_in_both_orders():
+    assert bench.worst_drift([(0, -1500.0), (15, 1.0)]) == (0, 1500.0)
+    assert bench.worst_drift([(0, 1.0), (15, -1500.0)]) == (15, 1500.0)
+    assert bench.worst_drift([(0, 30.0), (15, -20.0)]) == (0, 30.0)
+
+
+@pytest.mark.parametrize("drifts", [[], [(0, float("nan")), (15, 1.0)]])
+def test_worst_drift_of_nothing_fails(drifts):
+    with pytest.raises(MeasureError):
+        bench.worst_drift(drifts)
+
+
+# ------------------------------------------------------------------------------
+# Control voltage for a frequency
+# ------------------------------------------------------------------------------
+
+def test_control_for_a_known_exponential_curve():
+    frequency = table(lambda band, v: 600e6 * math.exp(0.8 * (v - 0.35)) * 0.95 ** band)
+    expected = 0.35 + math.log(800 / 600) / 0.8
+    assert bench.control_for(frequency, 0, POINTS) == pytest.approx(expected, abs=1e-9)
+    expected = 0.35 + math.log(800 / (600 * 0.95)) / 0.8
+    assert bench.control_for(frequency, 1, POINTS) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("rule", [
+    lambda band, v: 500e6 * math.exp(0.4 * v),          # never reaches 800 MHz
+    lambda band, v: 1e9 * math.exp(-0.4 * v),           # falls with vctrl
+    lambda band, v: 0.0,                                # no clock
+])
+def test_control_for_an_unusable_band_fails(rule):
+    with pytest.raises(MeasureError):
+        bench.control_for(table(rule), 0, POINTS)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def test_runs_are_dealt_evenly_and_none_is_lost():
+    runs = bench.band_runs(bench.BANDS, POINTS)
+    decks = bench.split(runs, 3, "part")
+    assert sorted(len(part) for _, part in decks) == [26, 27, 27]
+    assert sorted(item.data for _, part in decks for item in part) == sorted(r.data for r in runs)
+    assert len({name for name, _ in decks}) == 3
+
+
+def test_drift_run_spans_two_microseconds_after_the_start_up():
+    item = bench.drift_run(0, 0.6, "drift.dat")
+    assert item.stop - bench.DRIFT_START == pytest.approx(2e-6)
+    assert item.step < bench.period_bound(0) / 20
