@@ -1,0 +1,392 @@
+# ==============================================================================
+# behaviour.py : behavioural loop decks, runs and their figures
+# ==============================================================================
+
+import dataclasses
+import math
+import os
+import pathlib
+import resource
+import shutil
+import subprocess
+
+import numpy as np
+
+from tabby import fit as fitting
+from tabby import measure, spice
+from tabby.spice import ROOT, SimulationError
+
+REFERENCE    = fitting.REFERENCE
+TREF         = fitting.TREF
+MODEL        = ROOT / "model"
+BUILT        = ROOT / "build" / "model"
+VERILOG_A    = ("oscillator", "loop_filter")
+BLOCKS       = ("pfd", "charge_pump", "loop_filter", "bias")
+STARTS       = ("step", "cold", "lock")
+GRID         = 5                       # tuning points a band in the oscillator model
+FIRST_EDGE   = 10e-9                   # first reference mid-edge
+EDGE         = 50e-12                  # reference source edge
+HOLD_CYCLES  = 2                       # cycles under hold before the step start
+WINDOW_MARGIN = 150e-12               # fine steps past the reset pulse
+LOCK_WINDOW  = 250e-12
+LOCK_HELD    = 20
+FILTER_NODES = ("c1", "r1a", "r1b", "r1c")
+SIGNALS      = ("locked", "hold", "cal_done", "cal_fail", "clk_en")
+
+
+class BehaviourError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Verilog-A models
+# ------------------------------------------------------------------------------
+
+def compile_models(workdir):
+    """Paths of the compiled oscillator and filter, from build/model/ when current,
+    otherwise compiled by openvaf into workdir."""
+    workdir = pathlib.Path(workdir).resolve()
+    paths = {}
+    for name in VERILOG_A:
+        source = MODEL / f"{name}.va"
+        if not source.exists():
+            raise BehaviourError(f"{source} is missing")
+        built = BUILT / f"{name}.osdi"
+        if built.exists() and built.stat().st_mtime >= source.stat().st_mtime:
+            paths[name] = built
+            continue
+        compiler = shutil.which("openvaf")
+        if compiler is None:
+            raise BehaviourError(f"openvaf is not installed and {built} is missing or stale; "
+                                 "run make models")
+        workdir.mkdir(parents=True, exist_ok=True)
+        target = workdir / f"{name}.osdi"
+        # generic code, because native tuning miscompiles on some hosts
+        proc = subprocess.run([compiler, "--target_cpu", "generic", str(source), "-o", str(target)],
+                              capture_output=True, text=True)
+        if proc.returncode != 0 or not target.exists():
+            raise BehaviourError(f"openvaf failed on {source}: {(proc.stdout + proc.stderr)[-400:]}")
+        paths[name] = target
+    return paths
+
+
+def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest=2e-12,
+                    window=None, name="osc_model"):
+    """Model card of the oscillator: ln f and kappa of every band at five points."""
+    low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
+    step = (high - low) / (GRID - 1)
+    grid = [low + k * step for k in range(GRID)]
+    lines = [f".model {name} oscillator",
+             f"+ vlow={low:.6g} vstep={step:.6g}",
+             f"+ latency={fit.divider_latency if latency is None else latency:.6g} "
+             f"phase0={phase0:.9g} tref={TREF:.6g} tfirst={first_edge:.6g}",
+             f"+ finest={finest:.3g} window={window:.6g}"]
+    for band in range(fitting.BANDS):
+        values = " ".join(f"lf{band}_{k}={math.log(fitting.frequency(fit, band, v)):.9g}"
+                          for k, v in enumerate(grid))
+        slopes = " ".join(f"kp{band}_{k}={fitting.kappa(fit, band, v):.6g}"
+                          for k, v in enumerate(grid))
+        lines += [f"+ {values}", f"+ {slopes}"]
+    return "\n".join(lines)
+
+
+def pump_parameters(fit):
+    """Subcircuit parameters of the behavioural pump."""
+    parts = [f"overlap={fit.reset_pulse:.6g}"]
+    for prefix, values in (("iup", fit.icp_up), ("idn", fit.icp_dn), ("q", fit.offset_charge)):
+        parts.append(" ".join(f"{prefix}{code}={value:.6g}" for code, value in enumerate(values)))
+    return "\n".join("+ " + part for part in parts)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class Drives:
+    """Static and timed logic inputs, through kit inverters when the kit is loaded."""
+
+    def __init__(self, vdd, kit):
+        self.vdd = vdd
+        self.kit = kit
+        self.lines = []
+
+    def bit(self, net, points):
+        """points: [(time, level)], level 0 or 1, starting at time 0."""
+        if points[0][0] != 0:
+            raise BehaviourError(f"{net} must be given from time 0")
+        invert = self.kit
+        levels = [(t, self.vdd * ((1 - v) if invert else v)) for t, v in points]
+        source = f"{net}_src" if self.kit else net
+        if len(levels) == 1:
+            self.lines.append(f"v{net} {source} 0 {levels[0][1]:.4g}")
+        else:
+            # 20 ps edges centred on each given time
+            pwl = [f"0 {levels[0][1]:.4g}"]
+            for (_, before), (t, after) in zip(levels, levels[1:]):
+                pwl += [f"{t - 10e-12:.6g} {before:.4g}", f"{t + 10e-12:.6g} {after:.4g}"]
+            self.lines.append(f"v{net} {source} 0 pwl({' '.join(pwl)})")
+        if self.kit:
+            self.lines.append(f"xdrv_{net} {net} {source} vbench 0 sg13g2_inv_1")
+
+    def word(self, nets, points):
+        for index, net in enumerate(nets):
+            self.bit(net, [(t, (value >> index) & 1) for t, value in points])
+
+
+def _phase_rate(fit, band, n, vctrl):
+    return fitting.frequency(fit, band, vctrl) / n
+
+
+def _ratio(n):
+    if n not in fitting.RATIOS:
+        raise BehaviourError(f"ratio {n} lies outside 8 to 16")
+    return n // 2, n % 2
+
+
+def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, start="step",
+              phase_error=2e-9, vctrl0=None, cycles=500, events=(), band=None, legs=None,
+              finest=2e-12, title=None):
+    """ngspice deck of the loop. Returns the deck text; its data file is loop.dat.
+
+    transistors names the blocks taken from the corner's netlist; the rest are
+    behavioural. events are (time, name, value) with name "n" for a ratio request
+    or "shift" for a ln f offset of the oscillator, ramped linearly between points."""
+    transistors = set(transistors)
+    unknown = transistors - set(BLOCKS)
+    if unknown:
+        raise BehaviourError(f"no transistor block {sorted(unknown)}")
+    if start not in STARTS:
+        raise BehaviourError(f"unknown start {start!r}")
+    if start == "cold" and not controller:
+        raise BehaviourError("a cold start needs the controller")
+    if start == "lock" and controller:
+        raise BehaviourError("a start in lock runs without the controller")
+    if cycles < 1:
+        raise BehaviourError("cycles must be positive")
+    fit.check()
+    workdir = pathlib.Path(workdir).resolve()
+    models = compile_models(workdir)
+    kit = bool(transistors)
+    vdd = setup.vdd if kit else fit.vdd
+    p, s = _ratio(n)
+    # Transistor pumps set their own steps at each pulse, so the model's fine
+    # window after each edge is needed only by the behavioural pump.
+    window = 0.0 if "charge_pump" in transistors else fit.reset_pulse + WINDOW_MARGIN
+    if band is None:
+        band = fitting.choose_band(fit, n)
+    if legs is None:
+        legs = fitting.leg_code(band, n)
+
+    # timing of the start
+    release = 0.0
+    first = FIRST_EDGE
+    phase0 = 0.0
+    rst_fall = 0.0
+    if start == "lock":
+        if vctrl0 is None:
+            vctrl0 = fitting.lock_point(fit, band, n * REFERENCE)
+        rate = _phase_rate(fit, band, n, vctrl0)
+        phase0 = 1 - (first + phase_error) * rate
+    elif start == "step":
+        first = FIRST_EDGE + HOLD_CYCLES * TREF
+        release = first - TREF / 2
+        rst_fall = first + phase_error - fit.divider_latency
+        if rst_fall <= 0:
+            raise BehaviourError("phase error too early for the divider latency")
+    stop = first + cycles * TREF + TREF / 4
+
+    lines = [title or f"* Tabby-Clock behavioural loop, start {start}, N = {n}"]
+    if kit:
+        lines += [setup.preamble(), ""]
+    for name in ("pfd", "charge_pump", "bias"):
+        if name not in transistors:
+            lines.append(f".include {MODEL / (name + '.spice')}")
+    lines.append(f".include {MODEL / 'oscillator.spice'}")
+    lines += ["", "* supplies", f"vip vdd 0 {vdd}"]
+    if kit:
+        lines += [f"vbench vbench 0 {vdd}",
+                  "* bleed load, the bench supply stalls the time step with no steady current",
+                  "rbleed vbench 0 10k"]
+
+    # reference
+    period = f"{TREF / 2 - EDGE:.6g} {TREF:.6g}"
+    lines += ["", "* reference"]
+    if kit:
+        lines += [f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {period})",
+                  "xref1 ref_b ref_src vbench 0 sg13g2_inv_1",
+                  "xref2 clk_ref ref_b vbench 0 sg13g2_inv_2"]
+    else:
+        lines.append(f"vref clk_ref 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {period})")
+
+    # logic inputs
+    drives = Drives(vdd, kit)
+    ratio_points = [(0.0, n)]
+    shift_points = [(0.0, 0.0)]
+    for time, name, value in sorted(events):
+        if name == "n":
+            _ratio(value)
+            ratio_points.append((time, value))
+        elif name == "shift":
+            shift_points.append((time, value))
+        else:
+            raise BehaviourError(f"unknown event {name!r}")
+    if not controller:
+        drives.word(["band0", "band1", "band2", "band3"], [(0.0, band)])
+        drives.word(["leg0", "leg1", "leg2", "leg3"], [(0.0, legs)])
+        drives.word(["p0", "p1", "p2", "p3"], [(t, v // 2) for t, v in ratio_points])
+        drives.bit("s", [(t, v % 2) for t, v in ratio_points])
+        if start == "lock":
+            drives.bit("hold", [(0.0, 0)])
+            drives.bit("cp_en", [(0.0, 1)])
+            drives.bit("div_rst", [(0.0, 0)])
+        else:
+            drives.bit("hold", [(0.0, 1), (release, 0)])
+            drives.bit("cp_en", [(0.0, 0), (release, 1)])
+            drives.bit("div_rst", [(0.0, 1), (rst_fall, 0)])
+        drives.bit("clk_en", [(0.0, 1)])
+    drives.bit("bias_en", [(0.0, 1)])
+    drives.bit("ratio_load", [(0.0, 0)])
+    lines += ["", "* logic inputs"] + drives.lines
+    lines.append("vshift shift 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in shift_points) + ")")
+
+    # blocks
+    lines += ["", "* bias"]
+    if "bias" in transistors:
+        lines.append("xbias bias_en ibias_cp ibias_vco vmid vdd 0 bias")
+    else:
+        lines.append("xbias bias_en ibias_cp ibias_vco vmid vdd 0 bias_model")
+
+    lines += ["", "* phase detector"]
+    fb_pfd = "fb"
+    if "pfd" in transistors:
+        # the divider's output flop, as two kit inverters
+        lines += ["xfb1 fb_b fb_div vdd 0 sg13g2_inv_1",
+                  "xfb2 fb fb_b vdd 0 sg13g2_inv_1",
+                  "xpfd clk_ref fb cp_en up dn up_late dn_late vdd 0 pfd"]
+        fb_div = "fb_div"
+    else:
+        fb_div = "fb"
+        lines.append(f"xpfd clk_ref fb cp_en up dn up_late dn_late vdd 0 pfd_model "
+                     f"level={vdd} reset={fit.reset_pulse:.6g} late={fit.late_threshold:.6g}")
+
+    lines += ["", "* pump"]
+    if "charge_pump" in transistors:
+        lines.append("xpump up dn leg0 leg1 leg2 leg3 cp_en ibias_cp vctrl vdd 0 charge_pump")
+    else:
+        lines += ["xpump up dn leg0 leg1 leg2 leg3 cp_en ibias_cp vctrl vdd 0 charge_pump_model",
+                  pump_parameters(fit)]
+
+    lines += ["", "* filter"]
+    preset = vctrl0 if start == "lock" else -1
+    if "loop_filter" in transistors:
+        lines.append("xfilter vctrl vmid hold vdd 0 loop_filter")
+        if start == "lock":
+            nodes = [f"v(vctrl)={vctrl0:.6g}"] + [f"v(xfilter.{node})={vctrl0:.6g}"
+                                                   for node in FILTER_NODES]
+            lines.append(".ic " + " ".join(nodes))
+    else:
+        lines += ["nfilter vctrl vmid hold vdd 0 filter_model",
+                  f".model filter_model loop_filter r1={fit.r1:.6g} c1_f={fit.c1:.6g} "
+                  f"c2_f={fit.c2:.6g} preset={preset:.6g}"]
+
+    lines += ["", "* oscillator and dividers",
+              f"xosc vctrl band0 band1 band2 band3 ibias_vco p0 p1 p2 p3 s ratio_load div_rst",
+              f"+ clk_en {fb_div} gate_closed phase shift vdd 0 oscillator_divider",
+              f"+ level={vdd} p_init={p} s_init={s}",
+              oscillator_card(fit, phase0=phase0, finest=finest, window=window)]
+
+    if kit:
+        lines += ["", "* wire loads, 1 fF a fanout plus 0.2 fF/um of route"]
+        for net, load in (("up", 5), ("dn", 5), ("vctrl", 8), ("vmid", 6), ("ibias_cp", 8),
+                          ("ibias_vco", 8), ("fb", 5)):
+            lines.append(f"xw_{net} {net} 0 cparasitic c={load}f")
+
+    probes = ["v(clk_ref)", "v(fb)", "v(vctrl)", "v(phase)", "v(up_late)", "v(dn_late)"]
+    probes += [f"v({net})" for net in ("hold", "cp_en", "clk_en")]
+    lines += ["", ".options method=trap reltol=1e-3",
+              ".control"]
+    lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
+    lines += [f"tran {TREF / 20:.4g} {stop:.6g} 0 {TREF / 20:.4g}",
+              f"wrdata loop.dat {' '.join(probes)}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Trace:
+    """Edges, per-cycle phase error and control voltage, and the logic's outputs."""
+    ref: np.ndarray
+    fb: np.ndarray
+    times: np.ndarray
+    errors: np.ndarray
+    vctrl: np.ndarray
+    start: float
+    signals: dict = dataclasses.field(default_factory=dict)
+    cpu_s: float = 0.0
+
+    def lock_time(self, window=LOCK_WINDOW, held=LOCK_HELD):
+        """Time from the start until the phase error stays inside window for held
+        more cycles, or None."""
+        locked = measure.lock_time(self.times, self.errors, window, held)
+        return None if locked is None else locked - self.start
+
+    def rises(self, name, after=None):
+        """Times at which a logic output rises, after a given time."""
+        if name not in self.signals:
+            raise measure.MeasureError(f"the run recorded no {name}")
+        t, value = self.signals[name]
+        edges = measure.crossings(t, value.astype(float), 0.5, "rise")
+        return edges if after is None else edges[edges > after]
+
+
+def trace_from(t, columns, names, vdd, start):
+    """Trace of a run's wrdata columns (clk_ref, fb and vctrl first)."""
+    if set(("clk_ref", "fb", "vctrl")) - set(names):
+        raise measure.MeasureError("a loop trace needs clk_ref, fb and vctrl")
+    column = {name: columns[:, index] for index, name in enumerate(names)}
+    ref = measure.crossings(t, column["clk_ref"], vdd / 2, "rise")
+    fb = measure.crossings(t, column["fb"], vdd / 2, "rise")
+    if ref.size < 2 or fb.size < 2:
+        raise measure.MeasureError(f"{ref.size} reference and {fb.size} feedback edges")
+    times, errors = measure.phase_errors(ref[ref > start], fb, TREF)
+    if times.size == 0:
+        raise measure.MeasureError("no feedback edge lies near a reference edge")
+    vctrl = np.interp(times, t, column["vctrl"])
+    signals = {name: (t, column[name] > vdd / 2) for name in names
+               if name not in ("clk_ref", "fb", "vctrl", "phase")}
+    if "band0" in column:
+        code = sum((column[f"band{bit}"] > vdd / 2).astype(int) << bit for bit in range(4))
+        signals["band"] = (t, code)
+    return Trace(ref, fb, times, errors, vctrl, start, signals)
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_loop(setup, fit, workdir, tag, **deck_args):
+    """Run one loop deck in workdir/tag and return its Trace."""
+    workdir = pathlib.Path(workdir).resolve() / tag
+    deck = loop_deck(setup, fit, workdir, **deck_args)
+    names = [line.split()[1:] for line in deck.splitlines() if line.startswith("wrdata ")][0]
+    names = [name[2:-1] for name in names[1:]]
+    before = _child_cpu()
+    spice.run(deck, "loop", workdir)
+    t, columns = spice.read_wrdata(workdir / "loop.dat", len(names))
+    start = _start_time(deck_args.get("start", "step"))
+    vdd = setup.vdd if deck_args.get("transistors") else fit.vdd
+    trace = trace_from(t, columns, names, vdd, start)
+    trace.cpu_s = _child_cpu() - before
+    return trace
+
+
+def _start_time(start):
+    """Time from which the loop runs closed: the pump's enable."""
+    if start == "step":
+        return FIRST_EDGE + HOLD_CYCLES * TREF - TREF / 2
+    return 0.0
