@@ -29,16 +29,16 @@ PLOT_POINTS  = 9
 PERIOD_BAND0 = 1.6e-9
 PERIOD_SLOPE = 0.12
 SKIP         = 3                       # start-up periods left out
-CYCLES       = 12                      # periods simulated at the period bound
+CYCLES       = 10                      # periods simulated at the period bound
 STEPS        = 50                      # time steps a period at the fastest run
-FASTEST      = 0.55                    # fastest period over the bound, for the step
+FASTEST      = 0.4                     # fastest period over the bound, for the step
 
 # Drift runs at vmid, from the operating point
 DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 2e-6
 DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 30                      # time steps a period at the fastest run
+DRIFT_STEPS  = 12                      # time steps a period at the fastest run
 
 WORKERS      = 2
 

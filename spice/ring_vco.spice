@@ -10,11 +10,13 @@
 
 * gm/ID 7.4 at 20 uA/um, table gmid_nmos_tt L=0.5u
 xmb    ibias   ibias   vss     vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* fixed share 4 x 20 uA, holds kappa near 0.3 /V at tt
+* fixed share 4 x ibias, sets band 15 at 0.35 V
 xmf    sum     ibias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 11 at 4 uA/um (about 18 uA at vmid), table gmid_nmos_tt L=1u
-xmv    sum     vctrl   source  vss  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrv    source  vss     vss          rppd w=0.5u l=16u
+* gm/ID 9 at 8 uA/um (about 60 uA at vmid), table gmid_nmos_tt L=1u
+xmv    sum     vctrl   source  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2.1 kOhm, so the V-to-I share is most of the ring current and kappa stays
+* near 0.3 /V at ss, where the ring follows its current least
+xrv    source  vss     vss          rppd w=0.5u l=4u
 
 * The summing diode runs at gm/ID 13 (1.5 uA/um, table gmid_pmos_tt L=0.5u) and
 * drops about 0.5 V, so the V-to-I device stays saturated up to vctrl = 0.85 V.
@@ -30,9 +32,9 @@ xmpd   pbias   pbias   vdd     vdd  sg13_lv_pmos w=12u l=0.5u ng=3 as=4.08p ad=4
 * Ring
 * ------------------------------------------------------------------------------
 
-* Sources are 4.7 x the references, about 0.45 mA at vmid. Switches at
-* L=0.26u with Wp = 3 Wn, sized with the sources for band 0 above 800 MHz at
-* vmid + 0.15 V (tt) with light starving. Fingers are at most 4 um because the
+* Sources are 4.7 x the references, about 0.65 mA at vmid (tt). Switches at
+* L=0.26u with Wp = 3 Wn, sized with the sources for band 0 above 840 MHz at
+* vmid + 0.15 V (ss). Fingers are at most 4 um because the
 * kit's PMOS model loses most of its current as one wide finger.
 * stage 1
 xps1   top1    pbias   vdd     vdd  sg13_lv_pmos w=56u l=0.5u ng=14 as=19.04p ad=19.04p ps=112.7u pd=112.7u
@@ -56,38 +58,65 @@ xns3   bottom3 nbias   vss     vss  sg13_lv_nmos w=19u l=0.5u ng=5 as=6.46p ad=6
 * Capacitor bank
 * ------------------------------------------------------------------------------
 
-* Unit 0.8u x 2u, about 14 fF, steps band 0 to band 1 by about 7 % in period.
-* Long narrow capacitors keep the floating plate small, so an open switch
-* leaves little of the capacitor on the ring. Switch RC is about 20 ps.
+* Each unit is an NMOS with its source and drain on the ring node and its gate
+* on a bank node driven to vdd (bit asserted) or vss. A unit that is off sits in
+* accumulation, so the ring node sees only its overlap and junction, and no
+* bank node is left floating in any band.
+
+* band code, inverted once for the local drivers
+xbp0   band_n0 band0   vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbn0   band_n0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbp1   band_n1 band1   vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbn1   band_n1 band1   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbp2   band_n2 band2   vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbn2   band_n2 band2   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbp3   band_n3 band3   vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbn3   band_n3 band3   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Unit 0.5u x 4u, about 30 fF in inversion. The long gate keeps the overlap and
+* junction of an off unit small against its on value. Driver PMOS scale with
+* the unit, because the on unit couples the ring swing into its bank node.
 * stage 1
-xc1_0  bank1_0 stage1  bank1_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xs1_0  bank1_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc1_1  bank1_1 stage1  bank1_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xs1_1  bank1_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc1_2  bank1_2 stage1  bank1_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xs1_2  bank1_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc1_3  bank1_3 stage1  bank1_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xs1_3  bank1_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc1_0  stage1  bank1_0 stage1  vss  sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdp1_0 bank1_0 band_n0 vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn1_0 bank1_0 band_n0 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1_1  stage1  bank1_1 stage1  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp1_1 bank1_1 band_n1 vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn1_1 bank1_1 band_n1 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1_2  stage1  bank1_2 stage1  vss  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdp1_2 bank1_2 band_n2 vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn1_2 bank1_2 band_n2 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1_3  stage1  bank1_3 stage1  vss  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdp1_3 bank1_3 band_n3 vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn1_3 bank1_3 band_n3 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage 2
-xc2_0  bank2_0 stage2  bank2_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xs2_0  bank2_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc2_1  bank2_1 stage2  bank2_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xs2_1  bank2_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc2_2  bank2_2 stage2  bank2_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xs2_2  bank2_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc2_3  bank2_3 stage2  bank2_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xs2_3  bank2_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc2_0  stage2  bank2_0 stage2  vss  sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdp2_0 bank2_0 band_n0 vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn2_0 bank2_0 band_n0 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc2_1  stage2  bank2_1 stage2  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp2_1 bank2_1 band_n1 vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn2_1 bank2_1 band_n1 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc2_2  stage2  bank2_2 stage2  vss  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdp2_2 bank2_2 band_n2 vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn2_2 bank2_2 band_n2 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc2_3  stage2  bank2_3 stage2  vss  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdp2_3 bank2_3 band_n3 vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn2_3 bank2_3 band_n3 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage 3
-xc3_0  bank3_0 stage3  bank3_0 vss  sg13_lv_nmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xs3_0  bank3_0 band0   vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc3_1  bank3_1 stage3  bank3_1 vss  sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xs3_1  bank3_1 band1   vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc3_2  bank3_2 stage3  bank3_2 vss  sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xs3_2  bank3_2 band2   vss     vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc3_3  bank3_3 stage3  bank3_3 vss  sg13_lv_nmos w=6.4u l=2u ng=2 as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xs3_3  bank3_3 band3   vss     vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xc3_0  stage3  bank3_0 stage3  vss  sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdp3_0 bank3_0 band_n0 vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn3_0 bank3_0 band_n0 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc3_1  stage3  bank3_1 stage3  vss  sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp3_1 bank3_1 band_n1 vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn3_1 bank3_1 band_n1 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc3_2  stage3  bank3_2 stage3  vss  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdp3_2 bank3_2 band_n2 vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn3_2 bank3_2 band_n2 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc3_3  stage3  bank3_3 stage3  vss  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdp3_3 bank3_3 band_n3 vdd     vdd  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn3_3 bank3_3 band_n3 vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Output squarer
@@ -121,6 +150,10 @@ xw_band0   band0   vss cparasitic c=9f
 xw_band1   band1   vss cparasitic c=9f
 xw_band2   band2   vss cparasitic c=9f
 xw_band3   band3   vss cparasitic c=9f
+xw_band_n0 band_n0 vss cparasitic c=3f
+xw_band_n1 band_n1 vss cparasitic c=3f
+xw_band_n2 band_n2 vss cparasitic c=3f
+xw_band_n3 band_n3 vss cparasitic c=3f
 xw_stage1  stage1  vss cparasitic c=9f
 xw_stage2  stage2  vss cparasitic c=9f
 xw_stage3  stage3  vss cparasitic c=9f
