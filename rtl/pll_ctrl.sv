@@ -109,10 +109,11 @@ module pll_ctrl (
   assign distance_now   = count_now > TARGET ? count_now - TARGET : TARGET - count_now;
   assign distance_first = first_count > TARGET ? first_count - TARGET : TARGET - first_count;
 
-  // Ties keep the slower band.
+  // Ties keep the faster band, so a dead divider that reads zero in both
+  // trials ends on band 0 and fails.
   always_comb
     if (distance_now < distance_first ||
-        (distance_now == distance_first && trial > first_band)) begin
+        (distance_now == distance_first && trial < first_band)) begin
       chosen_band  = trial;
       chosen_count = count_now;
     end else begin
