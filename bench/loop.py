@@ -1,5 +1,6 @@
+#!/usr/bin/env python3
 # ==============================================================================
-# loop.py : closed transistor loop at 800 MHz from a 2 ns phase step
+# loop.py : loop model, settling run and transistor cycles
 # ==============================================================================
 
 import argparse
@@ -7,25 +8,48 @@ import pathlib
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tabby import measure, spice  # noqa: E402
 
-REFERENCE = 50e6
-PERIOD = 1 / REFERENCE
-RATIO = 16
-TARGET = RATIO * REFERENCE
-PHASE_STEP = 2e-9
-LOCK_WINDOW = 250e-12
-HOLD_CYCLES = 20
+REFERENCE      = 50e6
+PERIOD         = 1 / REFERENCE
+RATIO          = 16
+TARGET         = RATIO * REFERENCE
+LEGS           = 7
+WORKERS        = 2
+
+# settling run
+PHASE_STEP     = 2e-9
+STEP_RANGE     = (1.5e-9, 2.5e-9)      # initial error the start must give
+LOCK_WINDOW    = 250e-12
+HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
-SETTLED_DRIFT = 5e-12
-LEGS = 7
-STAND_IN = spice.ROOT / "model" / "stand_in"
-FILTER_NODES = ["c1", "r1a", "r1b", "r1c"]
-RING_KICK = {"xpll.xvco.stage1": 0.0}
+SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
+SETTLE_CYCLES  = (200, 400, 800)       # run lengths tried in turn
+
+# ten cycles started in lock
+OFFSET         = 0.5e-9
+LOCK_CYCLES    = 10
+RESET_RELEASE  = 10e-9
+LEAD_IN        = 25e-9                 # first compared fb edge comes after this
+VCTRL_SAMPLE   = 1e-9                  # vctrl is read this long before a reference edge
+REF_SOURCE     = 5e-9                  # reference delay of the lead-in run
+
+# ring alone
+RING_SPAN      = 0.02                  # V between the two first ring runs
+RING_TOLERANCE = 2e-4                  # relative frequency error accepted
+RING_STEPS     = 3                     # secant steps after the first two runs
+SEARCH_STOP    = 60e-9
+KAPPA_GUESS    = 0.35                  # 1/V, first step only
+
+STAND_IN       = spice.ROOT / "model" / "stand_in"
+FILTER_NODES   = ["c1", "r1a", "r1b", "r1c"]
+RING_KICK      = {"xpll.xvco.stage1": 0.0}
+PROBES         = "v(clk_ref) v(fb) v(vctrl) i(vip) v(div_rst) v(xpll.ring) v(ref_src)"
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -56,8 +80,7 @@ def code_lines(name, value, bits):
     return lines
 
 
-def opening(setup, cells, title):
-    """Title, models, cells, supplies and the reference through kit inverters."""
+def supplies(setup, cells, title):
     vdd = setup.vdd
     return [
         title,
@@ -65,26 +88,36 @@ def opening(setup, cells, title):
         f".include {cells}",
         "",
         "* supplies",
-        f"vip   vdd    0 {vdd}",
+        f"vip    vdd    0 {vdd}",
         f"vbench vbench 0 {vdd}",
-        "* bleed load: with no steady current the bench supply branch stalled the\n* time step at reference edges",
+        "* bleed load: with no steady current the bench supply branch stalled the\n"
+        "* time step at reference edges",
         "rbleed vbench 0 10k",
+    ]
+
+
+def opening(setup, cells, title, ref_delay=REF_SOURCE):
+    """Title, models, cells, supplies and the reference through kit inverters."""
+    vdd = setup.vdd
+    return supplies(setup, cells, title) + [
         "",
         "* reference through kit inverters",
-        f"vref  ref_src 0 pulse(0 {vdd} 5n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
+        f"vref  ref_src 0 pulse(0 {vdd} {ref_delay:.6g} 50p 50p "
+        f"{PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
         "xref1 ref_b ref_src vbench 0 sg13g2_inv_1",
         "xref2 clk_ref ref_b vbench 0 sg13g2_inv_2",
     ]
 
 
-def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset=None, probes=""):
+def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset=None,
+         probes=PROBES, ref_delay=REF_SOURCE, out="{out}"):
     vdd = setup.vdd
-    lines = opening(setup, cells, "* Tabby-Clock loop bench") + [
+    lines = opening(setup, cells, "* Tabby-Clock loop bench", ref_delay) + [
         "",
         "* control inputs",
-        f"vrst  rst_src 0 pwl(0 0 {rst_fall:.4g} 0 {rst_fall + 50e-12:.4g} {vdd})",
+        f"vrst  rst_src 0 pwl(0 0 {rst_fall:.6g} 0 {rst_fall + 50e-12:.6g} {vdd})",
         "xrst  div_rst rst_src vbench 0 sg13g2_inv_1",
-        f"ven   en_src 0 pwl(0 {vdd} {enable_at:.4g} {vdd} {enable_at + 50e-12:.4g} 0)",
+        f"ven   en_src 0 pwl(0 {vdd} {enable_at:.6g} {vdd} {enable_at + 50e-12:.6g} 0)",
         "xen   cp_en en_src vbench 0 sg13g2_inv_1",
     ]
     lines += code_lines("band", band, 4)
@@ -111,8 +144,8 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
         "",
         ".options method=trap reltol=1e-3",
         ".control",
-        f"tran 25p {stop:.4g} 0 25p",
-        f"wrdata {{out}} v(clk_ref) v(fb) v(vctrl) i(vip) v(div_rst) {probes}",
+        f"tran 25p {stop:.6g} 0 25p",
+        f"wrdata {out} {probes}",
         "quit",
         ".endc",
         ".end",
@@ -120,18 +153,344 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
     return "\n".join(lines) + "\n"
 
 
+def preset_nodes(vctrl):
+    """Filter nodes preset to the calibrated control voltage."""
+    nodes = {"xpll.vctrl": vctrl}
+    for node in FILTER_NODES:
+        nodes[f"xpll.xfilter.{node}"] = vctrl
+    return nodes
+
+
 # ------------------------------------------------------------------------------
-# Calibration
+# Ring alone
+# ------------------------------------------------------------------------------
+
+def ring_deck(setup, cells, band, vctrl, stop, out):
+    """Ring at a forced vctrl, fed by the bias block and loaded by its next stages."""
+    lines = supplies(setup, cells, "* Tabby-Clock ring alone at a forced control voltage")
+    lines += ["", "* codes"]
+    lines += code_lines("band", band, 4)
+    lines += code_lines("mc", 0, 1)
+    lines += code_lines("clk_en", 1, 1)
+    lines += code_lines("bias_en", 1, 1)
+    lines += [
+        "",
+        "* ring, bias and next stages as wired in tabby_pll",
+        "xbias   bias_en ibias_cp ibias_vco vmid vdd 0 bias",
+        "xvco    vctrl band0 band1 band2 band3 ibias_vco ring vdd 0 ring_vco",
+        "xpre    ring mc clk_div vdd 0 prescaler",
+        "xbuf    ring clk_en clk_out gate_closed vdd 0 clock_buffer",
+        "cload   clk_out 0 200f",
+        "xw_ring      ring      0 cparasitic c=6f",
+        "xw_ibias_vco ibias_vco 0 cparasitic c=8f",
+        "xw_clk_div   clk_div   0 cparasitic c=4f",
+        "",
+        "* The divider costs three times the ring's CPU time, so a kit inverter stands",
+        "* for its clock pins and the pump's bias input is a diode.",
+        "xdivclk clk_div_b clk_div vdd 0 sg13g2_inv_2",
+        "xmcp    ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        f"vforce  vctrl 0 {vctrl:.6g}",
+        ".ic " + " ".join(f"v({node.replace('xpll.', '')})={value}"
+                          for node, value in RING_KICK.items()),
+        "",
+        ".options method=trap reltol=1e-3",
+        ".control",
+        f"tran 25p {stop:.6g} 0 25p",
+        f"wrdata {out} v(ring)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(setup, cells, band, vctrl, start, stop, tag):
+    """Ring frequency between two times of a run from its operating point."""
+    out = f"ring_{tag}.dat"
+    spice.run(ring_deck(setup, cells, band, vctrl, stop, out), f"ring_{tag}", setup.workdir)
+    t, v = spice.read_wrdata(setup.workdir / out, 1)
+    edges = measure.crossings(t, v[:, 0], setup.vdd / 2, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 10:
+        raise measure.MeasureError(f"ring gave {edges.size} edges at band {band}, {vctrl:.4f} V")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def search_band(setup, cells, log):
+    """Band by the count rule at vmid, from short runs of the ring alone."""
+    vmid = setup.vdd / 2
+    tried = {}
+
+    def trial(band):
+        if band not in tried:
+            tried[band] = ring_frequency(setup, cells, band, vmid, SEARCH_STOP / 3,
+                                         SEARCH_STOP, f"search{band}")
+            log(f"ring alone, band {band} at vmid: {tried[band] / 1e6:.2f} MHz")
+        return tried[band]
+
+    low, high = 0, 15
+    while low < high:
+        band = (low + high) // 2
+        if trial(band) > TARGET:
+            low = band + 1
+        else:
+            high = band
+    candidates = [b for b in (low - 1, low) if b >= 0]
+    band = min(candidates, key=lambda b: abs(trial(b) - TARGET))
+    return band, vmid + np.log(TARGET / tried[band]) / KAPPA_GUESS
+
+
+def ring_vctrl(setup, cells, band, guess, stop, log):
+    """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs."""
+    window = (LEAD_IN, stop)
+    points = [guess - RING_SPAN / 2, guess + RING_SPAN / 2]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        freqs = list(pool.map(lambda k: ring_frequency(setup, cells, band, points[k], *window,
+                                                       f"v{k}"), range(2)))
+    for v, f in zip(points, freqs):
+        log(f"ring alone, band {band} at {v:.5f} V: {f / 1e6:.3f} MHz")
+    for step in range(RING_STEPS):
+        (v0, f0), (v1, f1) = sorted(zip(points, freqs), key=lambda p: abs(p[1] - TARGET))[:2]
+        if f1 == f0:
+            raise measure.MeasureError(f"band {band} does not tune near {v0:.4f} V")
+        wanted = v0 + np.log(TARGET / f0) * (v1 - v0) / np.log(f1 / f0)
+        if not 0 < wanted < setup.vdd:
+            raise measure.MeasureError(f"band {band} needs {wanted:.3f} V for 800 MHz")
+        points.append(float(wanted))
+        freqs.append(ring_frequency(setup, cells, band, wanted, *window, f"v{step + 2}"))
+        log(f"ring alone, band {band} at {wanted:.5f} V: {freqs[-1] / 1e6:.3f} MHz")
+        if abs(freqs[-1] / TARGET - 1) <= RING_TOLERANCE:
+            return points[-1], freqs[-1]
+    raise measure.MeasureError(f"ring alone ended at {freqs[-1] / 1e6:.3f} MHz on band {band}")
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles started in lock
+# ------------------------------------------------------------------------------
+
+def cycle_stop(first_ref):
+    return first_ref + (LOCK_CYCLES - 0.5) * PERIOD
+
+
+def cycle_run(setup, cells, band, vctrl, ref_delay, first_ref, stop, tag):
+    """The whole IP on transistors, PFD and pump enabled half a period before first_ref."""
+    out = f"{tag}.dat"
+    text = deck(setup, cells, band, stop, RESET_RELEASE, first_ref - PERIOD / 2,
+                preset=preset_nodes(vctrl), ref_delay=ref_delay, out=out)
+    spice.run(text, tag, setup.workdir)
+    t, v = spice.read_wrdata(setup.workdir / out, 7)
+    level = setup.vdd / 2
+    return {"t": t, "vctrl": v[:, 2], "supply": -v[:, 3],
+            "ref": measure.crossings(t, v[:, 0], level, "rise"),
+            "fb": measure.crossings(t, v[:, 1], level, "rise"),
+            "ring": measure.crossings(t, v[:, 5], level, "rise"),
+            "source": measure.crossings(t, v[:, 6], level, "rise")}
+
+
+def placement(setup, cells, band, vctrl, log):
+    """fb edge to compare against and the reference chain's delay, from a lead-in run.
+
+    The lead-in run is the cycle runs' own deck with the pump never enabled, so the
+    divider's edges come at the same times up to the enable in every run."""
+    stop = LEAD_IN + PERIOD + 2e-9
+    lead = cycle_run(setup, cells, band, vctrl, REF_SOURCE, stop + PERIOD, stop, "lead_in")
+    fb = lead["fb"][lead["fb"] > LEAD_IN]
+    if fb.size == 0 or lead["ref"].size == 0 or lead["source"].size == 0:
+        raise measure.MeasureError("lead-in run gave no fb or reference edge")
+    chain = lead["ref"][0] - lead["source"][0]
+    log(f"lead-in: fb edge at {fb[0] * 1e9:.4f} ns, reference chain {chain * 1e12:.1f} ps")
+    return fb[0], chain
+
+
+def reference_delay(edge, chain):
+    """Delay of the reference source that puts a reference edge at the PFD at edge."""
+    # the source's mid-level crossing lies 25 ps into its 50 ps edge
+    return (edge - chain - 25e-12) % PERIOD
+
+
+def ten_cycles(setup, cells, band, vctrl, log):
+    """fb 0.5 ns late and 0.5 ns early, two runs in parallel."""
+    fb_edge, chain = placement(setup, cells, band, vctrl, log)
+    cases = {}
+    for name, sign in (("late", 1), ("early", -1)):
+        first_ref = fb_edge - sign * OFFSET
+        cases[name] = (first_ref, reference_delay(first_ref, chain))
+
+    def one(name):
+        first_ref, delay = cases[name]
+        return cycle_run(setup, cells, band, vctrl, delay, first_ref, cycle_stop(first_ref),
+                         f"cycles_{name}")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = dict(zip(cases, pool.map(one, cases)))
+
+    results = {}
+    for name, run in runs.items():
+        first_ref = cases[name][0]
+        ref = run["ref"][run["ref"] > first_ref - PERIOD / 4][:LOCK_CYCLES]
+        if ref.size < LOCK_CYCLES:
+            raise measure.MeasureError(f"{name} run gave {ref.size} reference edges")
+        times, errors = measure.phase_errors(ref, run["fb"], PERIOD)
+        if errors.size < LOCK_CYCLES:
+            raise measure.MeasureError(f"{name} run paired {errors.size} of its reference edges")
+        start = float(np.interp(ref[0] - VCTRL_SAMPLE, run["t"], run["vctrl"]))
+        end = float(run["vctrl"][-1])
+        fb = run["fb"][(run["fb"] > ref[0] - PERIOD / 2) & (run["fb"] < run["t"][-1])]
+        results[name] = {
+            "times": times, "errors": errors, "vctrl_start": start, "vctrl_end": end,
+            "count_errors": measure.count_errors(fb, run["ring"], RATIO),
+            "periods": fb.size - 1,
+            "wrong": measure.wrong_correction(errors, start, end),
+            "power": measure.average_power(run["t"], run["supply"], setup.vdd,
+                                           ref[0], ref[-1]),
+        }
+        np.savetxt(setup.workdir / f"cycles_{name}.csv", np.column_stack([times, errors]),
+                   header="reference edge (s), phase error fb - ref (s)", delimiter=",")
+    return results
+
+
+def report_cycles(results, setup):
+    for name, result in results.items():
+        errors = " ".join(f"{e * 1e12:.1f}" for e in result["errors"])
+        print(f"{name} run, phase error a cycle (ps): {errors}")
+        print(f"{name} run, vctrl {result['vctrl_start']:.5f} V to {result['vctrl_end']:.5f} V, "
+              f"{result['periods']} fb periods counted")
+    print(f"count_errors = {sum(r['count_errors'] for r in results.values())}")
+    print(f"sign_errors = {sum(r['wrong'] for r in results.values())}")
+    note = "" if setup.corner == "tt" else " (the power row is judged at tt)"
+    print(f"power read over the ten cycles of each run, the larger printed{note}")
+    print(f"power_mw = {max(r['power'] for r in results.values()) * 1e3:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+FAILURES = (ImportError, AttributeError, ValueError, spice.SimulationError)
+
+
+def model_figures(setup, log, failed):
+    """Fit, linear loop and behavioural runs; returns the fit, or None."""
+    try:
+        from tabby import fit as fitting
+        fitted = fitting.measure(setup, log, workers=WORKERS)
+    except FAILURES as error:
+        failed.append(f"fit: {error}")
+        return None
+
+    try:
+        from tabby import equations
+        sweep = equations.sweep(fitted)
+        for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+            print(f"{name} = {sweep[name]:.4f}")
+        for name in ("bw_min_case", "bw_max_case", "pm_min_case"):
+            log(f"{name.replace('_', ' ')}: {sweep[name]}")
+    except FAILURES as error:
+        failed.append(f"linear loop: {error}")
+
+    workdir = setup.workdir / "model"
+    workdir.mkdir(parents=True, exist_ok=True)
+    for name in ("relock_us", "cold_start_us"):
+        try:
+            from tabby import behaviour
+            value = getattr(behaviour, name)(setup, fitted, workdir, log)
+            print(f"{name} = {value:.4f}")
+        except FAILURES as error:
+            failed.append(f"{name}: {error}")
+    try:
+        from tabby import behaviour
+        log(f"drift case: {behaviour.drift_case(setup, fitted, workdir, log)}")
+    except FAILURES as error:
+        failed.append(f"drift case: {error}")
+    return fitted
+
+
+def model_agreement(setup, fitted, vctrl, results, failed):
+    """The behavioural loop from the same preset, cycle by cycle against the transistors."""
+    try:
+        from tabby import behaviour
+    except ImportError as error:
+        failed.append(f"model_error_pct: {error}")
+        return
+    worst = 0.0
+    for name, sign in (("late", 1), ("early", -1)):
+        trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"lock_{name}",
+                                   start="lock", controller=False, n=RATIO, vctrl0=vctrl,
+                                   phase_error=sign * OFFSET, cycles=LOCK_CYCLES)
+        model = np.asarray(trace.phase_error, dtype=float)[:LOCK_CYCLES]
+        reference = results[name]["errors"][:LOCK_CYCLES]
+        if model.size < LOCK_CYCLES:
+            raise measure.MeasureError(f"model {name} run gave {model.size} cycles")
+        times = np.asarray(trace.ref_edges, dtype=float)[:LOCK_CYCLES]
+        np.savetxt(setup.workdir / f"cycles_{name}_model.csv", np.column_stack([times, model]),
+                   header="reference edge (s), phase error fb - ref (s), model", delimiter=",")
+        print(f"{name} run, model phase error a cycle (ps): "
+              + " ".join(f"{e * 1e12:.1f}" for e in model))
+        worst = max(worst, measure.model_error_pct(reference, model, OFFSET))
+    print(f"model_error_pct = {worst:.2f}")
+
+
+def settling_run(setup, fitted, log, failed):
+    """PFD, pump, filter and bias on transistors, the rest behavioural, started as the
+    product starts."""
+    try:
+        from tabby import behaviour
+    except ImportError as error:
+        failed.append(f"settling run: {error}")
+        return
+    for cycles in SETTLE_CYCLES:
+        trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"settle_{cycles}",
+                                   transistors={"pfd", "charge_pump", "loop_filter", "bias"},
+                                   controller=True, start="step", n=RATIO,
+                                   phase_error=PHASE_STEP, cycles=cycles)
+        times = np.asarray(trace.ref_edges, dtype=float)
+        errors = np.asarray(trace.phase_error, dtype=float)
+        if errors.size == 0:
+            raise measure.MeasureError("settling run gave no phase error")
+        if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
+            raise measure.MeasureError(f"settling run starts {errors[0] * 1e9:.3f} ns off, "
+                                       f"outside 1.5 to 2.5 ns")
+        try:
+            static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+        except measure.MeasureError as error:
+            log(f"{cycles} cycles: {error}")
+            continue
+        break
+    else:
+        static = None
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
+    if locked is not None:
+        print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
+    else:
+        log("no lock: the phase error did not stay inside 250 ps")
+    if static is not None:
+        print(f"static_phase_error_ps = {static * 1e12:.2f}")
+    else:
+        log(f"no static phase error: not settled within {SETTLE_CYCLES[-1]} cycles")
+    declared = getattr(trace, "locked", None)
+    if declared is not None:
+        t, level = np.asarray(declared[0]), np.asarray(declared[1])
+        high = t[level > 0.5]
+        high = high[high > times[0]]
+        if high.size:
+            print(f"lock_declared_us = {(high[0] - times[0]) * 1e6:.4f}")
+        else:
+            log("the lock detector never declared lock")
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop
 # ------------------------------------------------------------------------------
 
 def ring_trial(setup, cells, band, vctrl, tag):
     """Open-loop run at a forced vctrl: ring frequency, reference edges and divider latency."""
     stop = 45e-9
+    out = f"trial_{tag}.dat"
     text = deck(setup, cells, band, stop, rst_fall=15e-9, enable_at=stop * 2,
-                vctrl_force=vctrl, probes="v(xpll.ring)")
-    out = setup.workdir / f"trial_{tag}.dat"
-    spice.run(text.replace("{out}", out.name), f"trial_{tag}", setup.workdir)
-    t, v = spice.read_wrdata(out, 6)
+                vctrl_force=vctrl, out=out)
+    spice.run(text, f"trial_{tag}", setup.workdir)
+    t, v = spice.read_wrdata(setup.workdir / out, 7)
     ring = measure.crossings(t[t > 8e-9], v[t > 8e-9, 5], setup.vdd / 2, "rise")
     if ring.size < 10:
         raise measure.MeasureError(f"ring gave {ring.size} edges at band {band}, {vctrl} V")
@@ -144,7 +503,7 @@ def ring_trial(setup, cells, band, vctrl, tag):
 
 
 def calibrate(setup, cells, log):
-    """Band search at vmid as the logic does it, then the vctrl that gives 800 MHz."""
+    """Band search at vmid, then the vctrl that gives 800 MHz, on the whole IP."""
     vmid = setup.vdd / 2
     low, high = 0, 15
     tried = {}
@@ -186,151 +545,73 @@ def calibrate(setup, cells, log):
     return band, vctrl, latency
 
 
-# ------------------------------------------------------------------------------
-# Closed loop
-# ------------------------------------------------------------------------------
-
-def preset_nodes(vctrl):
-    """Filter nodes preset to the calibrated control voltage."""
-    nodes = {"xpll.vctrl": vctrl}
-    for node in FILTER_NODES:
-        nodes[f"xpll.xfilter.{node}"] = vctrl
-    return nodes
-
-
-def closed_loop(setup, cells, band, vctrl, latency, cycles, log):
-    first_ref = 5e-9 + 2 * PERIOD
-    rst_fall = first_ref + PHASE_STEP - latency
+def full_loop(setup, cells, cycles, log):
+    """The closed loop on transistors from a 2 ns step, for runs outside CI."""
+    band, vctrl, latency = calibrate(setup, cells, log)
+    log(f"divider latency {latency * 1e9:.3f} ns")
+    first_ref = REF_SOURCE + 2 * PERIOD
     enable_at = first_ref - PERIOD / 2
     stop = first_ref + cycles * PERIOD
-    text = deck(setup, cells, band, stop, rst_fall, enable_at, preset=preset_nodes(vctrl))
-    out = setup.workdir / "loop.dat"
-    spice.run(text.replace("{out}", out.name), "loop", setup.workdir)
-    t, v = spice.read_wrdata(out, 5)
+    text = deck(setup, cells, band, stop, first_ref + PHASE_STEP - latency, enable_at,
+                preset=preset_nodes(vctrl), out="loop.dat")
+    spice.run(text, "loop", setup.workdir)
+    t, v = spice.read_wrdata(setup.workdir / "loop.dat", 7)
     ref = measure.crossings(t, v[:, 0], setup.vdd / 2, "rise")
     fb = measure.crossings(t, v[:, 1], setup.vdd / 2, "rise")
     times, errors = measure.phase_errors(ref[ref > enable_at], fb, PERIOD)
-    return t, v, times, errors, enable_at
+
+    np.savetxt(setup.workdir / "phase_error.csv", np.column_stack([times, errors]),
+               header="reference edge (s), phase error fb - ref (s)", delimiter=",")
+    keep = slice(None, None, max(1, t.size // 4000))
+    np.savetxt(setup.workdir / "vctrl.csv", np.column_stack([t[keep], v[keep, 2]]),
+               header="time (s), vctrl (V)", delimiter=",")
+
+    print(f"band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
+    if locked is None:
+        log("no lock: the phase error did not stay inside the window")
+        return
+    print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
+    try:
+        static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+        print(f"static_phase_error_ps = {static * 1e12:.2f}")
+    except measure.MeasureError as error:
+        log(f"no static phase error: {error}")
+    power = measure.average_power(t, -v[:, 3], setup.vdd, times[-1] - SETTLED_CYCLES * PERIOD,
+                                  times[-1])
+    print(f"power_mw = {power * 1e3:.4f}")
 
 
 # ------------------------------------------------------------------------------
-# Zero-charge offset, a diagnostic run
+# Main
 # ------------------------------------------------------------------------------
 
-OFFSET_CYCLES = (2, 5)
-OFFSET_LOW = -50e-12
-OFFSET_HIGH = 150e-12
-OFFSET_STEPS = 4
-OFFSET_RESIDUAL = 1e-12
-
-
-def offset_deck(setup, cells, vctrl, offset, out):
-    """PFD, pump and filter of the loop at its operating point, with vctrl held by a
-    source, fed by reference and feedback edges a given offset apart."""
-    vdd = setup.vdd
-    lines = opening(setup, cells, "* Tabby-Clock pump charge against phase offset") + [
-        "",
-        "* feedback through two kit inverters, about the drive of the divider's output flop",
-        f"vfb   fb_src 0 pulse(0 {vdd} {5e-9 + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
-        "xfb1  fb_b fb_src vbench 0 sg13g2_inv_1",
-        "xfb2  fb fb_b vbench 0 sg13g2_inv_1",
-    ]
-    lines += code_lines("leg", LEGS, 4)
-    lines += code_lines("cp_en", 1, 1)
-    lines += code_lines("hold", 0, 1)
-    lines += code_lines("bias_en", 1, 1)
-    lines += [
-        "xbias   bias_en ibias_cp ibias_vco vmid vdd 0 bias",
-        "* the ring's bias input, a diode like its own",
-        "xmring  ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "xpfd    clk_ref fb cp_en up dn up_late dn_late vdd 0 pfd",
-        "xpump   up dn leg0 leg1 leg2 leg3 cp_en ibias_cp vctrl vdd 0 charge_pump",
-        "xfilter vctrl vmid hold vdd 0 loop_filter",
-        "xw_up    up    0 cparasitic c=5f",
-        "xw_dn    dn    0 cparasitic c=5f",
-        "xw_fb    fb    0 cparasitic c=5f",
-        f"vforce vctrl 0 {vctrl:.6g}",
-        ".ic " + " ".join(f"v(xfilter.{node})={vctrl:.6g}" for node in FILTER_NODES),
-        ".options method=trap reltol=1e-4",
-        ".control",
-        f"tran 10p {5e-9 + (OFFSET_CYCLES[1] + 0.5) * PERIOD:.4g} 0 10p",
-        f"wrdata {out} v(clk_ref) v(fb) i(vforce)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def offset_trial(setup, cells, vctrl, offset, tag):
-    """Net charge a cycle into vctrl and the offset seen at the PFD inputs."""
-    out = setup.workdir / f"offset_{tag}.dat"
-    spice.run(offset_deck(setup, cells, vctrl, offset, out.name), f"offset_{tag}", setup.workdir)
-    t, v = spice.read_wrdata(out, 3)
-    ref = measure.crossings(t, v[:, 0], setup.vdd / 2, "rise")
-    fb = measure.crossings(t, v[:, 1], setup.vdd / 2, "rise")
-    _, errors = measure.phase_errors(ref, fb, PERIOD)
-    first, last = OFFSET_CYCLES
-    if errors.size < last + 1:
-        raise measure.MeasureError(f"offset run {tag} gave {errors.size} edge pairs")
-    start = ref[first] - PERIOD / 4
-    stop = start + (last - first) * PERIOD
-    # current into the source is charge the pump delivered to vctrl
-    delivered = measure.charge(t, v[:, 2], start, stop) / (last - first)
-    return float(np.mean(errors[first:last])), delivered
-
-
-def static_offset(setup, cells, vctrl, log):
-    """Phase offset at which the pump delivers no net charge into a held vctrl: two
-    bracketing runs, then false-position steps until the charge left over is worth
-    less than OFFSET_RESIDUAL of phase.
-
-    The closed loop settles far from this offset at tt, so the run serves only to
-    separate the PFD and pump from the rest of the loop."""
-    drives = {}
-    points = []
-    for tag, drive in (("low", OFFSET_LOW), ("high", OFFSET_HIGH)):
-        points.append(offset_trial(setup, cells, vctrl, drive, tag))
-        drives[points[-1][0]] = drive
-    (offset_low, charge_low), (offset_high, charge_high) = points
-    if charge_low * charge_high > 0:
-        raise measure.MeasureError("the offset runs do not bracket zero charge")
-    slope = (charge_high - charge_low) / (offset_high - offset_low)
-    for step in range(OFFSET_STEPS):
-        guess = measure.zero_crossing(offset_low, charge_low, offset_high, charge_high)
-        drive = drives[offset_low] + (guess - offset_low)
-        offset, delivered = offset_trial(setup, cells, vctrl, drive, f"step{step}")
-        drives[offset] = drive
-        residual = delivered / slope
-        log(f"offset {offset * 1e12:.2f} ps: {delivered * 1e15:.4f} fC a cycle, "
-            f"residual {residual * 1e12:.2f} ps")
-        if abs(residual) < OFFSET_RESIDUAL:
-            return offset - residual
-        if delivered * charge_low > 0:
-            offset_low, charge_low = offset, delivered
-        else:
-            offset_high, charge_high = offset, delivered
-    raise measure.MeasureError(f"no zero-charge offset within {OFFSET_STEPS} steps")
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_minutes():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--model", action="store_true", help="model figures only")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole loop on transistors from a 2 ns step, outside CI")
+    parser.add_argument("--stand-in", default="", help="blocks replaced by stand-ins, with --full")
+    parser.add_argument("--cycles", type=int, default=150, help="run length with --full")
+    parser.add_argument("--corner", default="tt", help="corner of a run outside signoff")
     parser.add_argument("--workdir", help="run folder outside signoff")
-    parser.add_argument("--offset-at", type=float,
-                        help="diagnostic only: zero-charge offset of PFD and pump at this vctrl")
     args = parser.parse_args()
     stand_ins = [b for b in args.stand_in.split(",") if b]
     for block in stand_ins:
         if block not in spice.LEAVES:
             parser.error(f"unknown block {block}")
+    if stand_ins and not args.full:
+        parser.error("--stand-in needs --full")
 
     setup = spice.Setup.from_env(args.corner, args.workdir)
     setup.workdir.mkdir(parents=True, exist_ok=True)
@@ -341,47 +622,49 @@ def main():
         journal.flush()
         print("# " + text)
 
+    failed = []
+    try:
+        run_bench(setup, args, stand_ins, log, failed)
+    finally:
+        print(f"cpu_min = {cpu_minutes():.2f}")
+    if failed:
+        print("failed or not run: " + "; ".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+def run_bench(setup, args, stand_ins, log, failed):
     cells = build_cells(setup, stand_ins)
-    if args.offset_at is not None:
-        static = static_offset(setup, cells, args.offset_at, log)
-        print(f"zero_charge_offset_ps = {static * 1e12:.2f}")
+    if args.full:
+        full_loop(setup, cells, args.cycles, log)
         return
 
-    band, vctrl, latency = calibrate(setup, cells, log)
-    log(f"divider latency {latency * 1e9:.3f} ns")
+    fitted = model_figures(setup, log, failed)
+    if args.model:
+        return
 
-    start = child_cpu()
-    t, v, times, errors, enable_at = closed_loop(setup, cells, band, vctrl, latency, args.cycles, log)
-    print(f"loop_cpu_s = {child_cpu() - start:.1f}")
-
-    np.savetxt(setup.workdir / "phase_error.csv", np.column_stack([times, errors]),
-               header="reference edge (s), phase error fb - ref (s)", delimiter=",")
-    keep = slice(None, None, max(1, t.size // 4000))
-    np.savetxt(setup.workdir / "vctrl.csv", np.column_stack([t[keep], v[keep, 2]]),
-               header="time (s), vctrl (V)", delimiter=",")
-
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
-    if locked is None:
-        log("no lock: the phase error did not stay inside the window")
+    # ten transistor cycles
+    stop = cycle_stop(LEAD_IN + PERIOD)
+    if fitted is not None:
+        from tabby import fit as fitting
+        band = fitting.choose_band(fitted, RATIO)
+        guess = fitting.lock_point(fitted, band, TARGET)
     else:
-        print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
-        try:
-            static = measure.static_phase_error(errors, SETTLED_CYCLES, SETTLED_DRIFT)
-            print(f"static_phase_error_ps = {static * 1e12:.2f}")
-        except measure.MeasureError as error:
-            log(f"no static phase error: {error}")
-        stop = times[-1]
-        supply = -v[:, 3]
-        power = measure.average_power(t, supply, setup.vdd, stop - SETTLED_CYCLES * PERIOD, stop)
-        print(f"power_mw = {power * 1e3:.4f}")
+        band, guess = search_band(setup, cells, log)
+    vctrl, _ = ring_vctrl(setup, cells, band, guess, stop, log)
     print(f"band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_vctrl_v = {vctrl:.5f}")
+    results = ten_cycles(setup, cells, band, vctrl, log)
+    report_cycles(results, setup)
 
+    if fitted is None:
+        failed.append("model_error_pct and the settling run, for want of a fit")
+        return
+    model_agreement(setup, fitted, vctrl, results, failed)
+    settling_run(setup, fitted, log, failed)
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

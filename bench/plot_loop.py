@@ -1,5 +1,6 @@
+#!/usr/bin/env python3
 # ==============================================================================
-# plot_loop.py : lock transient plot from a loop bench run
+# plot_loop.py : phase error plots from a loop bench run
 # ==============================================================================
 
 import pathlib
@@ -13,12 +14,48 @@ import numpy as np  # noqa: E402
 PERIOD = 20e-9
 
 
-def main(run, out):
-    run = pathlib.Path(run)
-    phase = np.loadtxt(run / "phase_error.csv", delimiter=",", ndmin=2)
-    vctrl = np.loadtxt(run / "vctrl.csv", delimiter=",", ndmin=2)
-    if phase.shape[0] < 2 or vctrl.shape[0] < 2:
-        raise SystemExit(f"{run}: too few points to plot")
+def load(path):
+    data = np.loadtxt(path, delimiter=",", ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise SystemExit(f"{path}: too few points to plot")
+    return data
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles started in lock
+# ------------------------------------------------------------------------------
+
+def plot_cycles(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, colour in (("late", "tab:red"), ("early", "tab:blue")):
+        data = load(run / f"cycles_{name}.csv")
+        cycles = np.arange(data.shape[0])
+        axes.plot(cycles, data[:, 1] * 1e12, "o-", color=colour, markersize=3,
+                  label=f"fb {name}, schematic")
+        model = run / f"cycles_{name}_model.csv"
+        if model.exists():
+            data = load(model)
+            axes.plot(np.arange(data.shape[0]), data[:, 1] * 1e12, "x--", color=colour,
+                      markersize=4, label=f"fb {name}, model")
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_xlabel("reference cycle after the PFD is enabled")
+    axes.set_ylabel("fb - ref (ps)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.suptitle("Ten cycles started in lock at 800 MHz, N = 16", fontsize=9)
+    figure.text(0.99, 0.005, f"bench/plot_loop.py from the loop run in {run.parent.name}/{run.name}",
+                ha="right", va="bottom", fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop
+# ------------------------------------------------------------------------------
+
+def plot_full(run, out):
+    phase = load(run / "phase_error.csv")
+    vctrl = load(run / "vctrl.csv")
     start = phase[0, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
@@ -42,6 +79,14 @@ def main(run, out):
                 ha="right", va="bottom", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out)
+
+
+def main(run, out):
+    run = pathlib.Path(run)
+    if (run / "phase_error.csv").exists():
+        plot_full(run, out)
+    else:
+        plot_cycles(run, out)
 
 
 if __name__ == "__main__":

@@ -1,79 +1,115 @@
 .. ==============================================================================
-.. loop.rst : transistor loop bench, method and results
+.. loop.rst : loop bench, model and transistor runs
 .. ==============================================================================
 
-====================
-Transistor loop test
-====================
+==========
+Loop bench
+==========
 
-1 Method
+1 Design
 ========
 
-The loop bench runs the whole IP in transistors, every block of ``spice/`` wired by
-``tabby_pll.spice``, at 800 MHz with N = 16 (P = 8, S = 0) and the nominal pump code 7.
-The reference is a 50 MHz pulse with 50 ps edges through an sg13g2_inv_1 and an
-sg13g2_inv_2. Static codes reach the IP through sg13g2_inv_1 cells from the bench's own
-supply, and clk_out drives 200 fF with the output enabled.
+The closed loop on transistors takes far longer than CI allows, so the loop is judged
+by two runs at every corner. The settling run closes the loop with the PFD, pump,
+filter and bias on transistors and the oscillator and dividers behavioural, fitted at
+the same corner, and follows the product's own start. Ten reference cycles with every
+block on transistors, started in lock with a phase offset of each sign, show that the
+divider counts right and that the loop corrects in the right direction. The model's
+response to the same offsets is compared with them cycle by cycle.
 
-The bench first calibrates as the logic will. It forces vctrl to vmid, runs the ring for
-45 ns on each trial band of a binary search, keeps the nearer of the two bands around
-800 MHz, and then finds the control voltage for 800 MHz by the secant method. The last
-calibration run also gives the divider's latency from reset release to its first fb
-edge.
+``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
+the corner, fits the model and prints the model's rows. Bench loop (no option) does the
+same and then runs the ring alone, the ten transistor cycles, the model comparison and
+the settling run. Neither bench reads a result of the other, and each prints its CPU
+time (own and children) as ``cpu_min``.
 
-The closed run presets vctrl and every node of the loop filter to that voltage, holds the
-PFD and pump off, and releases the divider reset so that the first fb edge lags its
-reference edge by 2 ns. The PFD is enabled half a reference period before that edge. The
-run lasts 150 reference cycles at a 25 ps maximum step (method trap).
+Every run is at 800 MHz with N = 16 (P = 8, S = 0) and pump code 7. The reference is a
+50 MHz pulse with 50 ps edges through an sg13g2_inv_1 and an sg13g2_inv_2, static codes
+reach the IP through sg13g2_inv_1 cells, and clk_out drives 200 fF with the output
+enabled. Edges are read at half the supply at the PFD inputs, and a positive phase
+error means that fb lags the reference.
 
-The static phase error is the mean error over the last 20 cycles, printed only when
-the means of the two halves of that window agree within 5 ps. The error still moves
-slowly at the end of the run, so this is the error after 3 us and not a proven
-settled value.
+2 Settling run
+==============
 
-A diagnostic run, ``python3 bench/loop.py --offset-at VCTRL``, holds vctrl with a
-source and drives the loop's own bias, PFD, pump and filter with reference and
-feedback edges a set offset apart. It finds the offset at which the pump delivers no
-net charge, which separates the PFD and pump from the rest of the loop. It is not
-part of the loop bench's figures.
+The settling run starts as the product does. The band is chosen by the count rule at
+vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
+falls, and the 2 ns phase error is then applied. The bench fails when the first error
+lies outside 1.5 to 2.5 ns. The run is 200 reference cycles long and is repeated with
+400 and then 800 cycles while the static error has not settled.
 
-The figures are read from the reference and fb edges at the PFD inputs, at half the
-supply, as below.
+The figures of the settling run are listed below.
 
 ====================== ====================================================================
 Figure                 Definition
 ====================== ====================================================================
-initial_error_ps       fb edge minus reference edge on the first compared cycle
-lock_us                time from the first compared reference edge to the edge from which
-                       the error stays inside 250 ps to the end of the run, at least 20
-                       more cycles
-static_phase_error_ps  magnitude of the mean error over the last 20 cycles, with the
-                       settling check above
-power_mw               mean power of the IP's supply over the last 20 cycles
-loop_cpu_s             CPU time of the closed run on one ngspice thread
+initial_error_ps       error of the first compared cycle after the step
+lock_us                from the first compared edge to the edge from which the error stays
+                       inside 250 ps for the rest of the run, at least 20 more cycles
+static_phase_error_ps  signed mean error over the last 20 cycles, given only when a line
+                       fitted to them moves by at most 0.1 ps a cycle
+lock_declared_us       from the first compared edge to the rise of locked from the lock
+                       detector, whose threshold is the late samplers' own
 ====================== ====================================================================
 
-2 Results
+3 Ten transistor cycles
+=======================
+
+3.1 Ring alone
+--------------
+
+The ring is first run alone at a forced vctrl, as transistors, fed by the bias block
+and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads of the
+top level. A kit inverter stands for the divider's clock pins because the divider
+would triple the run's CPU time. The band is the one the fit's count rule chooses. Two
+runs 20 mV apart around the fit's lock point are followed by secant steps until the
+ring runs within 0.02 % of 800 MHz. The frequency is read over the same span after the
+operating point as the cycle runs use, so that the ring is in the state it has there.
+Without a fit the band is found by a binary search of short runs at vmid.
+
+3.2 Runs
+--------
+
+Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctrl and
+every node of the filter are preset to the ring's 800 MHz voltage, the ring starts
+from one stage held low, and the divider leaves reset at 10 ns. A lead-in run of the
+same deck, with the pump never enabled, gives the time of the first fb edge after
+25 ns and the delay of the reference inverters. The reference is then placed 0.5 ns
+before that edge (fb late) in one run and 0.5 ns after it (fb early) in the other. The
+PFD and pump are enabled half a reference period before the first compared reference
+edge, and each run ends half a period after its tenth edge. The two runs are made in
+parallel.
+
+The figures of the ten cycles are listed below.
+
+================ ===========================================================================
+Figure           Definition
+================ ===========================================================================
+count_errors     fb periods of both runs whose count of ring rising edges differs from 16
+sign_errors      runs whose error on the tenth cycle is not smaller than on the first, or
+                 whose vctrl at the end has not moved the way that corrects the error
+                 (up when fb starts late), from 1 ns before the first compared edge
+power_mw         mean power of the IP's supply over the ten cycles, the larger of the two
+                 runs (the row is judged at tt)
+model_error_pct  largest difference between the model's error and the transistors' error
+                 on the same cycle, over both runs, as a percentage of 0.5 ns
+================ ===========================================================================
+
+The model comparison runs the behavioural loop from the same band, preset and offset,
+with no controller. The per-cycle errors of both runs are printed and written to
+``cycles_late.csv`` and ``cycles_early.csv`` in the run folder.
+
+4 Results
 =========
 
-The table below gives the figures at tt from
-``signoff sim signoff/pll.toml loop --corner tt``, on the schematic with wire loads.
-Calibration chose band 0 and a control voltage of 0.6548 V, and the divider's latency
-from reset release was 2.104 ns.
+RESULTS
 
-====================== ========== =====================================================
-Figure                 tt         Note
-====================== ========== =====================================================
-initial_error_ps       2073.6     fb lags the reference
-lock_us                1.06       limit at most 10
-static_phase_error_ps  84.6       limit at most 120 on the extracted pump, still
-                                  tracking a slow drift at 3 us
-power_mw               2.130      limit at most 14
-loop_cpu_s             3919.8     closed run alone, calibration took 6.4 minutes more
-====================== ========== =====================================================
+5 Whole transistor loop
+=======================
 
-At ss the same bench stops in calibration, because band 0 reaches only 657.9 MHz at
-the top of the control range (0.84 V), so no loop figure exists there. The error peaks
-at -399 ps near 0.7 us, enters the lock window at 1.06 us, peaks again at 96 ps near
-2.2 us and falls slowly after that, while vctrl keeps rising by about 1.7 mV/us. The
-plot is ``doc/lock_transient.png``, made by ``bench/plot_loop.py`` from the run folder.
+``python3 bench/loop.py --full`` keeps the first form of the bench outside CI. It
+calibrates on the whole IP with vctrl forced, by a binary band search at vmid and
+secant steps to 800 MHz, presets the filter to that voltage and runs 150 reference
+cycles from a 2 ns step. At tt it took 65 CPU-minutes, which is why CI uses the two
+runs above. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
+``model/stand_in/`` for bring-up.

@@ -40,3 +40,29 @@ def test_preset_covers_vctrl_and_every_filter_node():
     nodes = loop.preset_nodes(0.65)
     assert nodes["xpll.vctrl"] == pytest.approx(0.65)
     assert all(nodes[f"xpll.xfilter.{node}"] == pytest.approx(0.65) for node in loop.FILTER_NODES)
+
+
+def test_reference_edge_lands_where_asked():
+    delay = loop.reference_delay(32.1e-9, 60e-12)
+    assert 0 <= delay < loop.PERIOD
+    assert delay + 25e-12 + 60e-12 + loop.PERIOD == pytest.approx(32.1e-9)
+    assert loop.reference_delay(5.085e-9, 60e-12) == pytest.approx(5e-9)
+
+
+def test_ring_alone_is_fed_by_the_bias_block_and_loaded_by_its_stages(tmp_path):
+    class Corner:
+        vdd = 1.2
+
+        def preamble(self, netlist=True):
+            return "* models"
+
+    text = loop.ring_deck(Corner(), tmp_path / "cells.spice", 5, 0.65, 100e-9, "ring.dat")
+    lines = [line.split() for line in text.splitlines() if line and line[0] in "xXvViI"]
+    by_name = {line[0]: line for line in lines}
+    assert by_name["xbias"][-1] == "bias" and by_name["xvco"][-1] == "ring_vco"
+    assert by_name["xvco"][6] == by_name["xbias"][3] == "ibias_vco"
+    assert by_name["xpre"][1] == by_name["xbuf"][1] == "ring"
+    assert not any(line[0].lower().startswith("i") for line in lines)
+    assert by_name["vforce"][1:4] == ["vctrl", "0", "0.65"]
+    bands = [by_name[f"xtie_band{k}"][2] for k in range(4)]
+    assert bands == ["0", "vbench", "0", "vbench"]
