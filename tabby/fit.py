@@ -7,10 +7,7 @@ import importlib.util
 import json
 import math
 import pathlib
-import re
 import resource
-import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -18,8 +15,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from tabby.measure import MeasureError
-from tabby.spice import ROOT, SimulationError, read_wrdata, run
+from tabby import measure as waveform
+from tabby.spice import ROOT, read_wrdata, run
 
 REFERENCE    = 50e6
 TREF         = 1 / REFERENCE
@@ -31,6 +28,40 @@ WINDOW       = (0.35, 0.85)            # tuning window at every corner
 LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 RATIOS       = range(8, 17)
 NOMINAL_LEGS = 7
+
+# Pump runs: fb offsets either side of zero at the reference rate
+WIDTHS       = (0.5e-9, 2.0e-9)        # the two phase offsets of each direction
+SETTLE       = 1                       # zero-offset cycles before each code's offsets
+EDGE         = 50e-12
+FIRST_EDGE   = 5e-9
+PUMP_PERIOD  = 10e-9                   # pulses recover within 5 ns, so half Tref serves
+PUMP_STEP    = 10e-12
+PUMP_MAX_STEP = 100e-12
+PUMP_OFFSETS = [0] * SETTLE + [w * 1e12 for w in WIDTHS] + [-w * 1e12 for w in WIDTHS]
+LEAD         = 0.3                     # share of a period each charge window opens early
+
+# Ring runs: one transient a band, vctrl stepped through the points. The period
+# bound is slower than every band at 0.35 V at ss and grows by the share of one
+# bank unit, as in the oscillator bench.
+PERIOD_BAND0 = 1.6e-9
+PERIOD_SLOPE = 0.12
+RING_START   = 2.0                     # start-up bounds before the first point
+RING_SETTLE  = 1.0                     # bounds left out after each step of vctrl
+RING_MEASURE = 3.0                     # bounds read at each point
+RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55 bound
+DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
+
+LATE_SPAN    = 1500                    # ps, coarse sweep limit, twice the threshold at tt
+
+# Divider run: N = 16 on band 0 at vmid, read after the reset release
+DIVIDER_N    = 16
+RELEASE      = 3e-9
+FB_PERIODS   = 3
+SLOWEST_800  = 650e6                   # band 0 at vmid is above this at every corner
+DIVIDER_STEP = 25e-12
+
+# Stand-in for the ring's bias input, as bench loop_filter loads the bias block
+VCO_DIODE    = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
 
 class FitError(ValueError):
@@ -226,3 +257,430 @@ def leg_code(band, n):
         return NOMINAL_LEGS
     from sweep import leg_table
     return int(leg_table.leg_code(band, n))
+
+
+# ------------------------------------------------------------------------------
+# Fits of measured records
+# ------------------------------------------------------------------------------
+
+def charge_line(offsets, charges):
+    """Slope and intercept of charge against phase offset, from exactly two points."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != (2,) or charges.shape != (2,):
+        raise FitError("a charge line needs exactly two offsets and two charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise FitError("offset or charge is not finite")
+    if abs(offsets[1] - offsets[0]) < 1e-12:
+        raise FitError("the two offsets must differ")
+    slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    return float(slope), float(charges[0] - slope * offsets[0])
+
+
+def pump_fit(cycles, reset_pulse):
+    """Icp up, Icp dn and offset charge of one code from (offset, charge) cycles.
+
+    fb late (offset > 0) makes UP the wide pulse and fb early makes DN wide. Both lines
+    give Icp as their slope, and each intercept is the net charge at zero phase error.
+    The offset charge is what remains of their mean once the two currents over the
+    reset pulse are taken out, because a model that pulses its pump for the measured
+    widths makes that part itself."""
+    cycles = sorted(cycles)
+    late = [(x, q) for x, q in cycles if x > 0]
+    early = [(x, q) for x, q in cycles if x < 0]
+    if len(late) != 2 or len(early) != 2:
+        raise FitError(f"need two late and two early cycles, got {len(late)} and {len(early)}")
+    icp_up, zero_up = charge_line(*zip(*late))
+    icp_dn, zero_dn = charge_line(*zip(*early))
+    if not (icp_up > 0 and icp_dn > 0):
+        raise FitError(f"pump slope is not positive (up {icp_up:.3g} A, dn {icp_dn:.3g} A)")
+    zero = (zero_up + zero_dn) / 2
+    return icp_up, icp_dn, zero - (icp_up - icp_dn) * reset_pulse, zero
+
+
+def cycle_charges(t, current, ref_edges, fb_edges, period, lead=LEAD):
+    """Phase offset and net charge of every reference cycle in the record.
+
+    Each cycle's charge is integrated from lead x period before its reference edge for
+    one whole period, so a pulse and its recovery fall inside one window."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[ref_edges + (1 - lead) * period <= t[-1]]
+    times, offsets = waveform.phase_errors(ref_edges, fb_edges, period)
+    if times.size != ref_edges.size:
+        raise FitError("a reference edge has no feedback edge within half a period")
+    rows = []
+    for edge, offset in zip(times, offsets):
+        start = edge - lead * period
+        if start < t[0]:
+            continue
+        rows.append((float(offset), waveform.charge(t, current, start, start + period)))
+    return rows
+
+
+def divider_latency(t, reset, ring, fb, level, n):
+    """Time from the divider's reset release (rst falling) to the first fb rising edge.
+
+    Every fb period after the first must hold exactly n ring edges. The first is left
+    out, because reset leaves the program counter part-way through its count."""
+    releases = waveform.crossings(t, reset, level, "fall")
+    if releases.size != 1:
+        raise FitError(f"rst must fall once, it falls {releases.size} times")
+    ring_edges = waveform.crossings(t, ring, level, "rise")
+    fb_edges = waveform.crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges > releases[0]]
+    if fb_edges.size < 3:
+        raise FitError(f"only {fb_edges.size} fb edges after the reset release")
+    counts = np.diff(np.searchsorted(ring_edges, fb_edges[1:]))
+    if np.any(counts != n):
+        raise FitError(f"fb periods hold {counts.tolist()} ring edges, not {n}")
+    return float(fb_edges[0] - releases[0])
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def _bench(name):
+    """A block bench module, loaded from its file because bench/ is no package."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _bits(code, width=4):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def pump_deck(setup, codes, wrfile):
+    """Transistor PFD into the pump, fb stepped through the offsets, vctrl held at vmid.
+
+    The source on vctrl is the ammeter of the bench, not part of the IP."""
+    pfd = _bench("pfd")
+    if pfd.START != FIRST_EDGE:
+        raise FitError("the pfd bench's first edge has moved")
+    vdd = setup.vdd
+    fb = pfd.fb_pwl(vdd, PUMP_PERIOD, PUMP_OFFSETS)
+    stop = FIRST_EDGE + (len(PUMP_OFFSETS) - LEAD + 0.02) * PUMP_PERIOD
+    legs = "\n".join(f"vleg{k}    leg{k}_in 0 0\n"
+                     f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
+    # each code starts from its own operating point, because a leg switched on in a
+    # running transient leaves a tail of a microamp for tens of nanoseconds
+    runs = []
+    for code in codes:
+        runs += [f"alter vleg{k} dc={vdd * bit:g}" for k, bit in enumerate(_bits(code))]
+        runs += [f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}",
+                 f"wrdata {wrfile.format(code=code)} v(ref) v(fb) v(up) v(dn) i(vammeter)",
+                 "destroy all"]
+    body = "\n".join(runs)
+    return f"""* pump charge against phase offset, codes {codes[0]} to {codes[-1]}
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+vammeter  vctrl 0 {setup.vdd / 2:g}
+
+* clocks through kit inverters
+vref      ref_src 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PUMP_PERIOD / 2 - EDGE:g} {PUMP_PERIOD:g})
+vfb       fb_src  0 {fb}
+xref1     ref_n ref_src vdd 0  sg13g2_inv_1
+xref2     ref   ref_n   vdd 0  sg13g2_inv_2
+xfb1      fb_n  fb_src  vdd 0  sg13g2_inv_1
+xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
+
+* enables and legs from kit cells, as from the logic
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
+{legs}
+
+* bias, detector and pump as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+
+* lock samplers into the logic, and routes as in the top
+xupl_load upl_load up_late vdd 0  sg13g2_inv_1
+xdnl_load dnl_load dn_late vdd 0  sg13g2_inv_1
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+xw_up_late up_late  0  cparasitic c=10f
+xw_dn_late dn_late  0  cparasitic c=10f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_ibias  ibias_cp  0  cparasitic c=8f
+
+.options method=trap
+.control
+{body}
+.endc
+.end
+"""
+
+
+def period_bound(band):
+    return PERIOD_BAND0 * (1 + PERIOD_SLOPE * band)
+
+
+def ring_windows(band, points):
+    """Start of each vctrl point and the window its frequency is read in."""
+    bound = period_bound(band)
+    starts, windows = [], []
+    time = 0.0
+    for k, _ in enumerate(points):
+        starts.append(time)
+        time += ((RING_START if k == 0 else 0) + RING_SETTLE + RING_MEASURE) * bound
+        windows.append((time - RING_MEASURE * bound, time))
+    return starts, windows
+
+
+def ring_deck(setup, bands, points, wrfile):
+    """Ring fed by the bias block and loaded by its next stages, a transient a band."""
+    vdd = setup.vdd
+    runs = []
+    for band in bands:
+        starts, windows = ring_windows(band, points)
+        control = [(0.0, points[0])]
+        for start, (previous, level) in zip(starts[1:], zip(points, points[1:])):
+            control += [(start, previous), (start + EDGE, level)]
+        step = period_bound(band) / RING_STEPS
+        runs += [f"alter @vcontrol[pwl] = [ {' '.join(f'{t:.6g} {v:g}' for t, v in control)} ]"]
+        runs += [f"alter vband{k} dc={0 if bit else vdd:g}" for k, bit in enumerate(_bits(band))]
+        runs += [f"tran {step:.4g} {windows[-1][1]:.6g} 0 {step:.4g}",
+                 f"wrdata {wrfile.format(band=band)} v(ring)",
+                 "destroy all"]
+    bands_drive = "\n".join(f"vband{k}    band{k}_n 0 {vdd:g}\n"
+                            f"xband{k}    band{k} band{k}_n vdd 0  sg13g2_inv_1" for k in range(4))
+    body = "\n".join(runs)
+    return f"""* ring bands against vctrl, bands {bands[0]} to {bands[-1]}
+{setup.preamble()}
+vsupply   vdd   0 {vdd:g}
+vcontrol  vctrl 0 pwl(0 {points[0]:g} 1 {points[0]:g})
+
+* codes and enables from kit inverters, as from the logic
+{bands_drive}
+xen1      en_n   vdd  vdd 0  sg13g2_inv_1
+xen2      en     en_n vdd 0  sg13g2_inv_2
+xmc       mc     vdd  vdd 0  sg13g2_inv_1
+
+* bias, ring and its next stages as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
+xpre      ring mc clk_div vdd 0  prescaler
+xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
+
+* routes as in the top
+xw_vctrl  vctrl     0  cparasitic c=8f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_cp     ibias_cp  0  cparasitic c=8f
+xw_vco    ibias_vco 0  cparasitic c=8f
+xw_ring   ring      0  cparasitic c=6f
+xw_clk    clk_div   0  cparasitic c={DIVIDER_NET:g}
+
+.ic v(xvco.stage1)=0
+.options method=trap
+.control
+{body}
+.endc
+.end
+"""
+
+
+def ring_frequencies(t, ring, level, windows, least=3):
+    """Frequency in each window from the rising edges inside it."""
+    edges = waveform.crossings(t, ring, level, "rise")
+    values = []
+    for low, high in windows:
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < least:
+            raise FitError(f"only {inside.size} ring edges between {low:.4g} and {high:.4g} s")
+        values.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return values
+
+
+def divider_deck(setup, wrfile):
+    """Ring on band 0 at vmid through the prescaler and divider, fb into the PFD."""
+    vdd = setup.vdd
+    program, swallow = divmod(DIVIDER_N, 2)
+    codes = [("band", 0, 4), ("p", program, 4)]
+    drive = []
+    for name, value, width in codes:
+        for k, bit in enumerate(_bits(value, width)):
+            drive.append(f"x{name}{k}    {name}{k} {'0' if bit else 'vdd'} vdd 0  sg13g2_inv_1")
+    drive.append(f"xs        s    {'0' if swallow else 'vdd'} vdd 0  sg13g2_inv_1")
+    drive = "\n".join(drive)
+    stop = RELEASE + (FB_PERIODS + 0.5) * DIVIDER_N / SLOWEST_800
+    return f"""* divider latency on band 0 at vmid, N = {DIVIDER_N}
+{setup.preamble()}
+vsupply   vdd   0 {vdd:g}
+vcontrol  vctrl 0 {vdd / 2:g}
+
+* codes, enables and reset from kit inverters, as from the logic
+{drive}
+xen1      en_n   vdd  vdd 0  sg13g2_inv_1
+xen2      en     en_n vdd 0  sg13g2_inv_2
+xload     load   vdd  vdd 0  sg13g2_inv_1
+vreset    rst_n  0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd:g})
+xreset    rst    rst_n vdd 0  sg13g2_inv_1
+xpfd_en   pfd_en vdd  vdd 0  sg13g2_inv_1
+xref      ref    vdd  vdd 0  sg13g2_inv_1
+
+* bias, ring, dividers and output as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
+xpre      ring mc clk_div vdd 0  prescaler
+xdiv      clk_div p0 p1 p2 p3 s load rst mc fb vdd 0  divider
+xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
+xpfd      ref fb pfd_en up dn up_late dn_late vdd 0  pfd
+
+* routes as in the top
+xw_vctrl  vctrl   0  cparasitic c=8f
+xw_ring   ring    0  cparasitic c=6f
+xw_mc     mc      0  cparasitic c=3f
+xw_clk    clk_div 0  cparasitic c=4f
+xw_fb     fb      0  cparasitic c=5f
+xw_vmid   vmid    0  cparasitic c=6f
+xw_ibias  ibias_vco 0 cparasitic c=8f
+
+.ic v(xvco.stage1)=0
+.options method=trap
+.control
+tran {DIVIDER_STEP:g} {stop:g} 0 {DIVIDER_STEP:g}
+wrdata {wrfile} v(rst) v(ring) v(fb)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Block measurements
+# ------------------------------------------------------------------------------
+
+def _pump(setup, workdir, codes):
+    name = f"pump_{codes[0]}_{codes[-1]}"
+    run(pump_deck(setup, codes, "pump_{code}.dat"), name, workdir)
+    level = setup.vdd / 2
+    results, pulses = {}, []
+    for code in codes:
+        t, data = read_wrdata(workdir / f"pump_{code}.dat", 5)
+        ref, fb, up, dn, current = data.T
+        ref_edges = waveform.crossings(t, ref, level, "rise")
+        fb_edges = waveform.crossings(t, fb, level, "rise")
+        rows = cycle_charges(t, current, ref_edges, fb_edges, PUMP_PERIOD)
+        if len(rows) != len(PUMP_OFFSETS):
+            raise FitError(f"code {code}: {len(rows)} whole cycles in the record, "
+                           f"{len(PUMP_OFFSETS)} expected")
+        pulses.append(pfd_overlap(t, up, dn, level, ref_edges[0] + PUMP_PERIOD / 2))
+        results[code] = rows[SETTLE:]
+    return results, float(np.mean(pulses))
+
+
+def pfd_overlap(t, up, dn, level, start):
+    """Reset pulse: the time UP and DN are both high, mean over the cycles after start."""
+    return _bench("pfd").overlap(t, up, dn, level, start)
+
+
+def _threshold(setup, workdir):
+    """Late-bit threshold by the pfd bench's own coarse and fine offset sweeps."""
+    pfd = _bench("pfd")
+    level = setup.vdd / 2
+    tables = []
+    for name, offsets in (("coarse", None), ("fine", True)):
+        if offsets is None:
+            offsets = [x for x in pfd.coarse_offsets() if abs(x) <= LATE_SPAN]
+        else:
+            up_set, up_clear = pfd.threshold(tables[-1], 3, +1)
+            dn_set, dn_clear = pfd.threshold(tables[-1], 4, -1)
+            offsets = pfd.fine_offsets((up_clear, up_set), (dn_clear, dn_set))
+        wrfile = f"late_{name}.dat"
+        run(pfd.sweep_deck(setup, f"late threshold, {name} sweep", offsets, wrfile),
+            f"late_{name}", workdir)
+        t, data = read_wrdata(workdir / wrfile, pfd.COLUMNS)
+        ref, fb, en, up, dn, up_late, dn_late = data.T[:7]
+        enabled = waveform.crossings(t, en, level, "rise")
+        if enabled.size != 1:
+            raise FitError("en must rise once in the threshold sweep")
+        tables.append(pfd.cycles(t, ref, fb, up, dn, up_late, dn_late, level, pfd.TSWEEP,
+                                 enabled[0]))
+    up_fine, _ = pfd.threshold(tables[-1], 3, +1)
+    dn_fine, _ = pfd.threshold(tables[-1], 4, -1)
+    return min(up_fine, dn_fine) * 1e-12
+
+
+def _filter(setup, workdir):
+    bench = _bench("loop_filter")
+    run(bench.ac_deck(setup, "filter_ac.dat"), "filter_ac", workdir)
+    freq, data = read_wrdata(workdir / "filter_ac.dat", 2)
+    return bench.fit_filter(freq, data[:, 0] + 1j * data[:, 1])
+
+
+def _divider(setup, workdir):
+    run(divider_deck(setup, "divider.dat"), "divider", workdir)
+    t, data = read_wrdata(workdir / "divider.dat", 3)
+    return divider_latency(t, data[:, 0], data[:, 1], data[:, 2], setup.vdd / 2, DIVIDER_N)
+
+
+def _ring(setup, workdir, bands, points):
+    name = f"ring_{bands[0]}_{bands[-1]}"
+    run(ring_deck(setup, bands, points, "ring_{band}.dat"), name, workdir)
+    rows = {}
+    for band in bands:
+        t, data = read_wrdata(workdir / f"ring_{band}.dat", 1)
+        rows[band] = ring_frequencies(t, data[:, 0], setup.vdd / 2, ring_windows(band, points)[1])
+    return rows
+
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure(setup, log, workers=1):
+    """Fit of every block at setup's corner, from transistor decks on its netlist."""
+    start = _cpu()
+    workdir = pathlib.Path(setup.workdir) / "fit"
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = setup.vdd
+    vmid = vdd / 2
+    points = sorted({WINDOW[0], round(vmid - LOCK_HALF, 4), round(vmid, 4),
+                     round(vmid + LOCK_HALF, 4), WINDOW[1]})
+    groups = [list(CODES)[k::max(1, workers)] for k in range(max(1, workers))]
+    groups = [sorted(g) for g in groups if g]
+
+    bands = [list(range(BANDS))[k::max(1, workers)] for k in range(max(1, workers))]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        rings = [pool.submit(_ring, setup, workdir, b, points) for b in bands if b]
+        pumps = [pool.submit(_pump, setup, workdir, g) for g in groups]
+        late = pool.submit(_threshold, setup, workdir)
+        passives = pool.submit(_filter, setup, workdir)
+        latency = pool.submit(_divider, setup, workdir)
+        table = {}
+        for job in rings:
+            table.update(job.result())
+        pump, pulses = {}, []
+        for job in pumps:
+            cycles, pulse = job.result()
+            pump.update(cycles)
+            pulses.append(pulse)
+        late_threshold = late.result()
+        r1, c1, c2 = passives.result()
+        divider = latency.result()
+
+    reset_pulse = float(np.mean(pulses))
+    icp_up, icp_dn, offset = [0.0] * BANDS, [0.0] * BANDS, [0.0] * BANDS
+    for code in CODES:
+        icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse)
+        log(f"code {code:2d}: up {icp_up[code] * 1e6:6.3f} uA, dn {icp_dn[code] * 1e6:6.3f} uA, "
+            f"net charge at zero offset {zero * 1e15:+.3f} fC, "
+            f"offset charge {offset[code] * 1e15:+.3f} fC")
+
+    result = Fit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
+                 band_freq=[table[band] for band in range(BANDS)], icp_up=icp_up, icp_dn=icp_dn, offset_charge=offset,
+                 reset_pulse=reset_pulse, late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
+                 divider_latency=divider)
+    result.cpu_s = _cpu() - start
+    log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "
+        f"{late_threshold * 1e12:.0f} ps, R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+        f"C2 {c2 * 1e12:.3f} pF, divider latency {divider * 1e12:.0f} ps, "
+        f"cpu {result.cpu_s / 60:.2f} min")
+    return result

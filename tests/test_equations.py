@@ -116,6 +116,12 @@ def test_worst_of_missing_key_raises():
 POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
 
 
+@pytest.fixture(autouse=True)
+def nominal_legs(monkeypatch):
+    """Every band on the nominal code unless a test sets its own leg rule."""
+    monkeypatch.setattr(fitting, "leg_code", lambda band, n: fitting.NOMINAL_LEGS)
+
+
 def kappa_of(band):
     return 0.3 + 0.2 * band / 15
 

@@ -1,0 +1,237 @@
+# ==============================================================================
+# test_fit.py : tuning curves, band choice and block fits
+# ==============================================================================
+
+import importlib.machinery
+import math
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from tabby import fit as fitting
+from tabby.fit import FitError
+
+POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
+KAPPA = 0.4
+
+
+def table(kappa=KAPPA):
+    """Bands from 850 down to 380 MHz at vmid, each exactly exponential in vctrl."""
+    rows = []
+    for band in range(16):
+        centre = 850e6 * (380 / 850) ** (band / 15)
+        rows.append([centre * math.exp(kappa * (v - 0.6)) for v in POINTS])
+    return rows
+
+
+def make_fit(**changes):
+    values = dict(corner="tt", vdd=1.2, vmid=0.6, vctrl_points=POINTS, band_freq=table(),
+                  icp_up=[0.0] + [2e-6 * code for code in range(1, 16)],
+                  icp_dn=[0.0] + [2e-6 * code for code in range(1, 16)],
+                  offset_charge=[0.0] * 16, reset_pulse=0.45e-9, late_threshold=0.66e-9,
+                  r1=24e3, c1=22e-12, c2=0.6e-12, divider_latency=0.5e-9)
+    values.update(changes)
+    return fitting.Fit(**values)
+
+
+# ------------------------------------------------------------------------------
+# Tuning curves and band choice
+# ------------------------------------------------------------------------------
+
+def test_kappa_and_lock_point_of_a_known_curve():
+    fit = make_fit()
+    for band in (0, 7, 15):
+        assert fitting.kappa(fit, band, 0.52) == pytest.approx(KAPPA, rel=1e-6)
+    centre = 850e6 * (380 / 850) ** (3 / 15)
+    target = centre * math.exp(KAPPA * 0.1)
+    assert fitting.lock_point(fit, 3, target) == pytest.approx(0.7, abs=1e-6)
+    assert fitting.frequency(fit, 3, 0.7) == pytest.approx(target, rel=1e-9)
+
+
+def test_lock_point_out_of_reach_raises():
+    with pytest.raises(FitError):
+        fitting.lock_point(make_fit(), 15, 800e6)
+    with pytest.raises(FitError):
+        fitting.kappa(make_fit(), 0, 0.9)
+
+
+def test_choose_band_follows_the_count():
+    fit = make_fit()
+    for n in (8, 16):
+        band = fitting.choose_band(fit, n)
+        target = n * 50e6
+        at_vmid = [fitting.frequency(fit, b, 0.6) for b in range(16)]
+        assert band == min(range(16), key=lambda b: abs(at_vmid[b] - target))
+    assert fitting.choose_band(fit, 16) < fitting.choose_band(fit, 8)
+
+
+def test_band_beyond_the_end_raises():
+    rows = [[f * 2 for f in row] for row in table()]
+    with pytest.raises(FitError):
+        fitting.choose_band(make_fit(band_freq=rows), 8)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(band_freq=table()[:15]),
+    dict(band_freq=[row[::-1] for row in table()]),
+    dict(vctrl_points=[0.4, 0.45, 0.6, 0.75, 0.85]),
+    dict(icp_up=[0.0] * 16),
+    dict(offset_charge=[float("nan")] * 16),
+    dict(r1=-24e3),
+    dict(vmid=1.3),
+])
+def test_garbled_fit_raises(changes):
+    with pytest.raises(FitError):
+        make_fit(**changes)
+
+
+def test_fit_file_round_trip_and_garbled_file(tmp_path):
+    path = tmp_path / "fit.json"
+    make_fit().save(path)
+    assert fitting.Fit.load(path).band_freq == make_fit().band_freq
+    path.write_text('{"corner": "tt"')
+    with pytest.raises(FitError):
+        fitting.Fit.load(path)
+    with pytest.raises(FitError):
+        fitting.Fit.load(tmp_path / "missing.json")
+
+
+# ------------------------------------------------------------------------------
+# Leg code
+# ------------------------------------------------------------------------------
+
+def test_leg_code_is_nominal_without_the_table(monkeypatch):
+    monkeypatch.setattr(importlib.util, "find_spec", lambda name: None)
+    assert fitting.leg_code(3, 12) == fitting.NOMINAL_LEGS
+
+
+def test_leg_code_reads_the_table(monkeypatch):
+    table_module = types.ModuleType("sweep.leg_table")
+    table_module.__spec__ = importlib.machinery.ModuleSpec("sweep.leg_table", None)
+    table_module.leg_code = lambda band, n: band % 15 + 1
+    monkeypatch.setitem(sys.modules, "sweep.leg_table", table_module)
+    assert fitting.leg_code(4, 12) == 5
+    assert fitting.leg_code(14, 12) == 15
+
+
+# ------------------------------------------------------------------------------
+# Pump charge lines
+# ------------------------------------------------------------------------------
+
+def test_charge_line_in_both_orders():
+    for offsets, charges in (((0.5e-9, 2e-9), (8e-15, 29e-15)), ((2e-9, 0.5e-9), (29e-15, 8e-15))):
+        slope, intercept = fitting.charge_line(offsets, charges)
+        assert slope == pytest.approx(14e-6, rel=1e-9)
+        assert intercept == pytest.approx(1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ((1e-9, 1e-9), (1e-15, 2e-15)),
+    ((1e-9,), (1e-15,)),
+    ((1e-9, 2e-9, 3e-9), (1e-15, 2e-15, 3e-15)),
+    ((1e-9, float("nan")), (1e-15, 2e-15)),
+])
+def test_garbled_charge_line_raises(offsets, charges):
+    with pytest.raises(FitError):
+        fitting.charge_line(offsets, charges)
+
+
+def pump_cycles(up, down, pulse, extra, widths=(0.5e-9, 2e-9)):
+    """Charge of an ideal pump with both pulses lasting the reset pulse beyond the offset."""
+    cycles = []
+    for width in widths:
+        cycles.append((width, up * (width + pulse) - down * pulse + extra))
+        cycles.append((-width, up * pulse - down * (width + pulse) + extra))
+    return cycles
+
+
+def test_pump_fit_recovers_unequal_currents():
+    up, down, pulse, extra = 15e-6, 12e-6, 0.45e-9, -0.7e-15
+    icp_up, icp_dn, offset, zero = fitting.pump_fit(pump_cycles(up, down, pulse, extra), pulse)
+    assert icp_up == pytest.approx(up, rel=1e-9)
+    assert icp_dn == pytest.approx(down, rel=1e-9)
+    assert offset == pytest.approx(extra, rel=1e-6)
+    assert zero == pytest.approx((up - down) * pulse + extra, rel=1e-6)
+    # currents swapped between the directions swap in the fit
+    swapped = fitting.pump_fit(pump_cycles(down, up, pulse, extra), pulse)
+    assert swapped[0] == pytest.approx(down) and swapped[1] == pytest.approx(up)
+
+
+def test_pump_fit_reads_charge_sharing_as_offset_not_gain():
+    # one width alone would read 2 uA plus 2 fC at 0.5 ns as 6 uA
+    icp_up, _, offset, _ = fitting.pump_fit(pump_cycles(2e-6, 2e-6, 0.4e-9, 2e-15), 0.4e-9)
+    assert icp_up == pytest.approx(2e-6, rel=1e-9)
+    assert offset == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_pump_fit_with_missing_or_reversed_cycles_raises():
+    cycles = pump_cycles(14e-6, 14e-6, 0.45e-9, 0.0)
+    with pytest.raises(FitError):
+        fitting.pump_fit(cycles[:3], 0.45e-9)
+    reversed_sign = [(x, -q) for x, q in cycles]
+    with pytest.raises(FitError):
+        fitting.pump_fit(reversed_sign, 0.45e-9)
+
+
+# ------------------------------------------------------------------------------
+# Cycle charges and divider latency
+# ------------------------------------------------------------------------------
+
+def test_cycle_charges_of_known_pulses():
+    period = 10e-9
+    t = np.arange(0, 60e-9, 5e-12)
+    ref = 5e-9 + period * np.arange(5)
+    offsets = np.array([0.0, 0.5e-9, 2e-9, -0.5e-9, -2e-9])
+    fb = ref + offsets
+    current = np.zeros_like(t)
+    for edge, offset in zip(ref, offsets):
+        start, stop = min(edge, edge + offset), max(edge, edge + offset)
+        current[(t >= start) & (t < stop)] = 14e-6 * np.sign(offset)
+    rows = fitting.cycle_charges(t, current, ref, fb, period)
+    assert [x for x, _ in rows] == pytest.approx(offsets.tolist(), abs=1e-15)
+    assert [q for _, q in rows] == pytest.approx((14e-6 * offsets).tolist(), abs=0.1e-15)
+
+
+def test_cycle_charges_without_feedback_raises():
+    t = np.arange(0, 30e-9, 10e-12)
+    with pytest.raises(FitError):
+        fitting.cycle_charges(t, np.zeros_like(t), [5e-9, 15e-9], [5e-9], 10e-9)
+
+
+def square(t, edges, high):
+    v = np.zeros_like(t)
+    for edge in edges:
+        v[(t >= edge) & (t < edge + high)] = 1.2
+    return v
+
+
+def divider_record(ratio, release=3e-9, latency=1.85e-9):
+    """Ring at 800 MHz, rst falling at release, fb rising latency later and every ratio
+    ring edges after that."""
+    ring_period = 1.25e-9
+    t = np.arange(0, 100e-9, 2e-12)
+    ring_edges = 0.2e-9 + ring_period * np.arange(80)
+    fb_first = release + latency
+    later = ring_edges[ring_edges > fb_first - 0.3e-9][::ratio][1:] + 0.3e-9
+    fb_edges = np.concatenate(([fb_first], later))
+    reset = np.where(t < release, 1.2, 0.0)
+    return (t, reset, square(t, ring_edges, ring_period / 2),
+            square(t, fb_edges, ratio * ring_period / 2))
+
+
+def test_divider_latency_of_a_known_delay():
+    t, reset, ring, fb = divider_record(16)
+    assert fitting.divider_latency(t, reset, ring, fb, 0.6, 16) == pytest.approx(1.85e-9, abs=5e-12)
+
+
+def test_divider_latency_with_a_wrong_count_or_no_release_raises():
+    t, reset, ring, fb = divider_record(15)
+    with pytest.raises(FitError):
+        fitting.divider_latency(t, reset, ring, fb, 0.6, 16)
+    t, reset, ring, fb = divider_record(16)
+    with pytest.raises(FitError):
+        fitting.divider_latency(t, np.zeros_like(t), ring, fb, 0.6, 16)
+    with pytest.raises(FitError):
+        fitting.divider_latency(t, reset, ring, np.zeros_like(t), 0.6, 16)
