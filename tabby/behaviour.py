@@ -12,6 +12,7 @@ import subprocess
 
 import numpy as np
 
+from tabby import cosim
 from tabby import fit as fitting
 from tabby import measure, spice
 from tabby.spice import ROOT, SimulationError
@@ -31,7 +32,10 @@ WINDOW_MARGIN = 150e-12               # fine steps past the reset pulse
 LOCK_WINDOW  = 250e-12
 LOCK_HELD    = 20
 FILTER_NODES = ("c1", "r1a", "r1b", "r1c")
-SIGNALS      = ("locked", "hold", "cal_done", "cal_fail", "clk_en")
+SIGNALS      = ("locked", "hold", "cal_done", "cal_fail", "clk_en", "cp_en")
+RESET_RELEASE = 100e-9                 # rst_n rises after a few reference edges
+REQUEST_DELAY = TREF / 4               # n_req is raised this long after a reference edge
+TO_TRANSISTORS = ("leg0", "leg1", "leg2", "leg3", "hold", "cp_en", "bias_en")
 
 
 class BehaviourError(RuntimeError):
@@ -96,6 +100,55 @@ def pump_parameters(fit):
     for prefix, values in (("iup", fit.icp_up), ("idn", fit.icp_dn), ("q", fit.offset_charge)):
         parts.append(" ".join(f"{prefix}{code}={value:.6g}" for code, value in enumerate(values)))
     return "\n".join("+ " + part for part in parts)
+
+
+# ------------------------------------------------------------------------------
+# Lock detector alone
+# ------------------------------------------------------------------------------
+
+DETECTOR = """`timescale 1ns / 1ps
+
+module lock_detect_cosim (
+  input  logic clk_ref, rst_n, cp_en, up_late, dn_late,
+  output logic locked
+);
+
+  logic up_sync, dn_sync, lost;
+
+  sync2 up_sync2 (.clk(clk_ref), .rst_n, .d(up_late), .q(up_sync));
+  sync2 dn_sync2 (.clk(clk_ref), .rst_n, .d(dn_late), .q(dn_sync));
+
+  lock_detect detector (.clk(clk_ref), .rst_n, .enable(cp_en), .clear(1'b0),
+                        .up_late(up_sync), .dn_late(dn_sync), .locked, .lost);
+
+endmodule
+"""
+
+
+def detector_lines(workdir, vdd):
+    """pll_ctrl's own synchronisers and lock detector through d_cosim, for runs whose
+    codes are preset rather than searched."""
+    cosim.ngspice_library()
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    wrapper = workdir / "lock_detect_cosim.sv"
+    wrapper.write_text(DETECTOR)
+    image = workdir / "lock_detect_cosim"
+    rtl = ROOT / "rtl"
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "lock_detect_cosim", "-o", str(image),
+                           str(rtl / "sync2.sv"), str(rtl / "lock_detect.sv"), str(wrapper)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or not image.exists():
+        raise BehaviourError(f"iverilog failed on the lock detector: {proc.stderr.strip()}")
+    half = vdd / 2
+    return [
+        "adet_in [clk_ref rst_n cp_en up_late dn_late] [det_clk det_rst det_en det_up det_dn] det_adc",
+        "adet [det_clk det_rst det_en det_up det_dn] [det_locked] det_rtl",
+        "adet_out [det_locked] [locked] det_dac",
+        f".model det_adc adc_bridge(in_low={half:g} in_high={half:g} rise_delay=1p fall_delay=1p)",
+        f'.model det_rtl d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1e-12)',
+        f".model det_dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p)",
+    ]
 
 
 # ------------------------------------------------------------------------------
@@ -230,7 +283,28 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
             shift_points.append((time, value))
         else:
             raise BehaviourError(f"unknown event {name!r}")
-    if not controller:
+    logic = []
+    if controller and start == "cold":
+        # ratio requests, each strobed for one reference cycle
+        strobe = [(0.0, 0)]
+        for time, value in ratio_points[1:]:
+            strobe += [(time, 1), (time + TREF, 0)]
+        drives.word([f"n_target{k}" for k in range(5)], ratio_points)
+        drives.bit("n_req", strobe)
+        drives.bit("rst_n", [(0.0, 0), (RESET_RELEASE, 1)])
+        outputs = {bit: bit for bit in cosim.OUTPUTS}
+        outputs.update({f"legs{k}": f"leg{k}" for k in range(4)})
+        if kit:
+            # codes into transistor blocks pass two kit inverters
+            for bit, net in list(outputs.items()):
+                if net in TO_TRANSISTORS:
+                    outputs[bit] = f"{net}_rtl"
+                    logic += [f"xbuf1_{net} {net}_b {net}_rtl vdd 0 sg13g2_inv_1",
+                              f"xbuf2_{net} {net} {net}_b vdd 0 sg13g2_inv_1"]
+        nets = {bit: bit for bit in cosim.INPUTS if bit not in cosim.TIED}
+        nets.update(outputs)
+        logic = cosim.pll_ctrl_lines(workdir / "rtl", nets, vdd) + logic
+    if not (controller and start == "cold"):
         drives.word(["band0", "band1", "band2", "band3"], [(0.0, band)])
         drives.word(["leg0", "leg1", "leg2", "leg3"], [(0.0, legs)])
         drives.word(["p0", "p1", "p2", "p3"], [(t, v // 2) for t, v in ratio_points])
@@ -244,9 +318,17 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
             drives.bit("cp_en", [(0.0, 0), (release, 1)])
             drives.bit("div_rst", [(0.0, 1), (rst_fall, 0)])
         drives.bit("clk_en", [(0.0, 1)])
-    drives.bit("bias_en", [(0.0, 1)])
-    drives.bit("ratio_load", [(0.0, 0)])
+        drives.bit("bias_en", [(0.0, 1)])
+        # each ratio change is followed a cycle later by a load toggle
+        toggles = [(0.0, 0)] + [(time + TREF, index % 2)
+                                for index, (time, _) in enumerate(ratio_points[1:], 1)]
+        drives.bit("ratio_load", toggles)
+        if controller:
+            drives.bit("rst_n", [(0.0, 0), (RESET_RELEASE, 1)])
+            logic = detector_lines(workdir / "rtl", vdd)
     lines += ["", "* logic inputs"] + drives.lines
+    if logic:
+        lines += ["", "* control logic"] + logic
     lines.append("vshift shift 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in shift_points) + ")")
 
     # blocks
@@ -292,7 +374,7 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     lines += ["", "* oscillator and dividers",
               f"xosc vctrl band0 band1 band2 band3 ibias_vco p0 p1 p2 p3 s ratio_load div_rst",
               f"+ clk_en {fb_div} gate_closed phase shift vdd 0 oscillator_divider",
-              f"+ level={vdd} p_init={p} s_init={s}",
+              f"+ level={vdd} p_init={p} s_init={s} reload={2 * TREF / n:.6g}",
               oscillator_card(fit, phase0=phase0, finest=finest, window=window)]
 
     if kit:
@@ -303,6 +385,11 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
 
     probes = ["v(clk_ref)", "v(fb)", "v(vctrl)", "v(phase)", "v(up_late)", "v(dn_late)"]
     probes += [f"v({net})" for net in ("hold", "cp_en", "clk_en")]
+    if controller:
+        probes.append("v(locked)")
+    if controller and start == "cold":
+        probes += [f"v({net})" for net in ("cal_done", "cal_fail", "band0", "band1", "band2",
+                                            "band3")]
     lines += ["", ".options method=trap reltol=1e-3",
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
