@@ -366,7 +366,7 @@ def report_cycles(results, setup):
 # Model
 # ------------------------------------------------------------------------------
 
-FAILURES = (ImportError, AttributeError, ValueError, spice.SimulationError)
+FAILURES = (ImportError, AttributeError, ValueError, RuntimeError)
 
 
 def model_figures(setup, log, failed):
@@ -405,8 +405,9 @@ def model_figures(setup, log, failed):
     return fitted
 
 
-def model_agreement(setup, fitted, vctrl, results, failed):
-    """The behavioural loop from the same preset, cycle by cycle against the transistors."""
+def model_agreement(setup, fitted, band, vctrl, results, failed):
+    """The behavioural loop from the same band, preset and offset, cycle by cycle
+    against the transistors."""
     try:
         from tabby import behaviour
     except ImportError as error:
@@ -415,18 +416,19 @@ def model_agreement(setup, fitted, vctrl, results, failed):
     worst = 0.0
     for name, sign in (("late", 1), ("early", -1)):
         trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"lock_{name}",
-                                   start="lock", controller=False, n=RATIO, vctrl0=vctrl,
-                                   phase_error=sign * OFFSET, cycles=LOCK_CYCLES)
-        model = np.asarray(trace.phase_error, dtype=float)[:LOCK_CYCLES]
-        reference = results[name]["errors"][:LOCK_CYCLES]
+                                   start="lock", controller=False, n=RATIO, band=band,
+                                   legs=LEGS, vctrl0=vctrl, phase_error=sign * OFFSET,
+                                   cycles=LOCK_CYCLES + 1)
+        model = np.asarray(trace.errors, dtype=float)[:LOCK_CYCLES]
         if model.size < LOCK_CYCLES:
             raise measure.MeasureError(f"model {name} run gave {model.size} cycles")
-        times = np.asarray(trace.ref_edges, dtype=float)[:LOCK_CYCLES]
-        np.savetxt(setup.workdir / f"cycles_{name}_model.csv", np.column_stack([times, model]),
+        np.savetxt(setup.workdir / f"cycles_{name}_model.csv",
+                   np.column_stack([trace.times[:LOCK_CYCLES], model]),
                    header="reference edge (s), phase error fb - ref (s), model", delimiter=",")
         print(f"{name} run, model phase error a cycle (ps): "
               + " ".join(f"{e * 1e12:.1f}" for e in model))
-        worst = max(worst, measure.model_error_pct(reference, model, OFFSET))
+        worst = max(worst, measure.model_error_pct(results[name]["errors"][:LOCK_CYCLES],
+                                                   model, OFFSET))
     print(f"model_error_pct = {worst:.2f}")
 
 
@@ -438,13 +440,15 @@ def settling_run(setup, fitted, log, failed):
     except ImportError as error:
         failed.append(f"settling run: {error}")
         return
+    static = None
     for cycles in SETTLE_CYCLES:
         trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"settle_{cycles}",
                                    transistors={"pfd", "charge_pump", "loop_filter", "bias"},
                                    controller=True, start="step", n=RATIO,
                                    phase_error=PHASE_STEP, cycles=cycles)
-        times = np.asarray(trace.ref_edges, dtype=float)
-        errors = np.asarray(trace.phase_error, dtype=float)
+        times = np.asarray(trace.times, dtype=float)
+        errors = np.asarray(trace.errors, dtype=float)
+        log(f"settling run of {cycles} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
         if errors.size == 0:
             raise measure.MeasureError("settling run gave no phase error")
         if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
@@ -452,12 +456,12 @@ def settling_run(setup, fitted, log, failed):
                                        f"outside 1.5 to 2.5 ns")
         try:
             static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+            break
         except measure.MeasureError as error:
             log(f"{cycles} cycles: {error}")
-            continue
-        break
-    else:
-        static = None
+
+    np.savetxt(setup.workdir / "settling.csv", np.column_stack([times, errors]),
+               header="reference edge (s), phase error fb - ref (s)", delimiter=",")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
     if locked is not None:
@@ -468,15 +472,11 @@ def settling_run(setup, fitted, log, failed):
         print(f"static_phase_error_ps = {static * 1e12:.2f}")
     else:
         log(f"no static phase error: not settled within {SETTLE_CYCLES[-1]} cycles")
-    declared = getattr(trace, "locked", None)
-    if declared is not None:
-        t, level = np.asarray(declared[0]), np.asarray(declared[1])
-        high = t[level > 0.5]
-        high = high[high > times[0]]
-        if high.size:
-            print(f"lock_declared_us = {(high[0] - times[0]) * 1e6:.4f}")
-        else:
-            log("the lock detector never declared lock")
+    declared = trace.rises("locked", after=trace.start)
+    if declared.size:
+        print(f"lock_declared_us = {(declared[0] - times[0]) * 1e6:.4f}")
+    else:
+        log("the lock detector never declared lock")
 
 
 # ------------------------------------------------------------------------------
@@ -659,8 +659,12 @@ def run_bench(setup, args, stand_ins, log, failed):
     if fitted is None:
         failed.append("model_error_pct and the settling run, for want of a fit")
         return
-    model_agreement(setup, fitted, vctrl, results, failed)
-    settling_run(setup, fitted, log, failed)
+    for part in (lambda: model_agreement(setup, fitted, band, vctrl, results, failed),
+                 lambda: settling_run(setup, fitted, log, failed)):
+        try:
+            part()
+        except FAILURES as error:
+            failed.append(str(error))
 
 if __name__ == "__main__":
     try:
