@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_divider.py : ratio counting, latency and power of the divider bench
+# test_divider.py : ratio counting, reload, latency and power of the divider bench
 # ==============================================================================
 
 import importlib.util
@@ -19,14 +19,53 @@ PERIOD = 1.25e-9
 DELAY = 0.3e-9
 
 
-def ideal_run(ratios, start=bench.RELEASE, lead=2):
-    """Edges of a perfect divider: fb after `lead` input cycles, then one period a ratio."""
-    total = lead + sum(ratios) + 4
-    clock = start + PERIOD * (np.arange(total) + 0.5)
-    marks = lead + np.concatenate(([0], np.cumsum(ratios)))
-    fb = clock[marks] + DELAY
-    prescaler = clock[::2] + DELAY / 2
-    return clock, prescaler, fb, clock[-1]
+def ideal_run(ratios, toggles, periods, edges=bench.SURE_EDGES, garble=None):
+    """Edges of a divider that takes a toggle's ratio on the given clock edge after it.
+
+    Returns input, prescaler and fb edges and the stop time. garble maps a period
+    index to a count that replaces the loaded ratio."""
+    clock = [bench.RELEASE + 0.5 * PERIOD]
+    prescaler = [clock[0]]
+    fb = []
+
+    def advance(cycles):
+        for _ in range(cycles):
+            clock.append(clock[-1] + PERIOD)
+        prescaler.append(clock[-1])
+
+    for index in range(periods):
+        fb.append(prescaler[-1] + DELAY)
+        advance(2)
+        reload = prescaler[-1]
+        passed = [np.count_nonzero((np.array(prescaler) > t) & (np.array(prescaler) <= reload))
+                  for t in toggles]
+        loaded = sum(1 for count in passed if count >= edges)
+        ratio = (garble or {}).get(index, ratios[loaded])
+        program, swallow = divmod(ratio, 2)
+        for cycle in range(program - 1):
+            advance(2 + (swallow if cycle == 0 else 0))
+    fb.append(prescaler[-1] + DELAY)
+    advance(2)
+    return np.array(clock), np.array(prescaler), np.array(fb), clock[-1]
+
+
+def toggles_before(cycles, ratios=(15, 16, 15), targets=(2, 4)):
+    """Toggles a given number of prescaler cycles, less half a cycle, before the
+    reloads of the target periods of a divider that follows the rule."""
+    toggles = []
+    for count, target in zip(cycles, targets):
+        _, prescaler, fb, _ = ideal_run(ratios, toggles, target + 1)
+        reload = prescaler[prescaler > fb[target]][0]
+        toggles.append(reload - (count - 0.5) * 2 * PERIOD)
+    return toggles
+
+
+RATIOS = (15, 16, 15)
+TOGGLES = toggles_before([4, 4])
+
+
+def check(clock, prescaler, fb, stop, ratios=RATIOS, toggles=TOGGLES):
+    return bench.load_errors(clock, prescaler, fb, toggles, ratios, PERIOD, bench.RELEASE, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -48,63 +87,119 @@ def test_cycle_counts_rejects_bad_edges():
         bench.cycle_counts(clock[::-1], [0.5e-9, 8.5e-9])
 
 
-# ------------------------------------------------------------------------------
-# Ratio errors
-# ------------------------------------------------------------------------------
-
 def test_bits_of_ratio():
     assert bench.bits(13) == ([0, 1, 1, 0], 1)
     assert bench.bits(16) == ([0, 0, 0, 1], 0)
 
 
-def test_perfect_run_has_no_errors():
-    changes, _ = bench.schedule((8, 16), 1 / PERIOD, periods=3)
-    clock, prescaler, fb, stop = ideal_run([8, 8, 8, 16, 16, 16])
-    errors, checked = bench.ratio_errors(clock, prescaler, fb, changes, PERIOD,
-                                         bench.RELEASE, stop)
-    assert (errors, checked) == (0, 6)
+# ------------------------------------------------------------------------------
+# Load rule
+# ------------------------------------------------------------------------------
+
+def test_ideal_run_counts_the_ratios():
+    clock, prescaler, fb, _ = ideal_run(RATIOS, TOGGLES, 6)
+    assert list(bench.cycle_counts(clock, fb)) == [15, 15, 16, 16, 15, 15]
 
 
-@pytest.mark.parametrize("ratios", [[8, 8, 7, 16, 16, 16], [8, 8, 8, 16, 32, 16],
-                                    [8, 8, 16, 8, 16, 16], [16, 16, 16, 8, 8, 8]])
-def test_wrong_or_swapped_periods_count(ratios):
-    changes, _ = bench.schedule((8, 16), 1 / PERIOD, periods=3)
-    clock, prescaler, fb, stop = ideal_run(ratios)
-    errors, _ = bench.ratio_errors(clock, prescaler, fb, changes, PERIOD, bench.RELEASE, stop)
-    assert errors >= 1
+def test_rule_divider_has_no_errors():
+    ratio_bad, reload_bad, checked = check(*ideal_run(RATIOS, TOGGLES, 6))
+    assert (ratio_bad, reload_bad, checked) == (0, 0, 6)
+
+
+@pytest.mark.parametrize("edges", [1, 2, 4, 5])
+def test_early_or_late_load_is_a_reload_error(edges):
+    for toggles in (toggles_before([1, 4]), toggles_before([2, 4]),
+                    toggles_before([3, 4]), toggles_before([4, 4])):
+        good = ideal_run(RATIOS, toggles, 6)
+        bad = ideal_run(RATIOS, toggles, 6, edges=edges)
+        if list(bench.cycle_counts(good[0], good[2])) == list(bench.cycle_counts(bad[0], bad[2])):
+            continue
+        ratio_bad, reload_bad, _ = check(*bad, toggles=toggles)
+        assert ratio_bad == 0
+        assert reload_bad >= 1
+        return
+    pytest.fail("no toggle phase separates the two dividers")
+
+
+@pytest.mark.parametrize("ratios", [(15, 16, 15), (16, 15, 16), (8, 9, 8)])
+def test_wrong_count_is_both_errors(ratios):
+    run = ideal_run(ratios, TOGGLES, 6, garble={3: 2 * ratios[1]})
+    ratio_bad, reload_bad, _ = check(*run, ratios=ratios)
+    assert ratio_bad == 1 and reload_bad == 1
+
+
+def test_swapped_ratios_are_reload_errors():
+    clock, prescaler, fb, stop = ideal_run((16, 15, 16), TOGGLES, 6)
+    ratio_bad, reload_bad, _ = check(clock, prescaler, fb, stop, ratios=(15, 16, 15))
+    assert reload_bad >= 4
+    assert ratio_bad <= reload_bad
+
+
+def test_toggle_inside_guard_accepts_either():
+    prescaler = np.arange(20) * 2 * PERIOD
+    toggle = prescaler[5] - bench.GUARD / 2
+    assert bench.allowed_ratios(prescaler[7], prescaler, [toggle], (8, 9)) == {8, 9}
+    assert bench.allowed_ratios(prescaler[8], prescaler, [toggle], (8, 9)) == {9}
+    assert bench.allowed_ratios(prescaler[6], prescaler, [toggle], (8, 9)) == {8}
 
 
 def test_stalled_divider_counts_missing_periods():
-    changes, _ = bench.schedule((16,), 1 / PERIOD, periods=6)
-    clock, prescaler, fb, stop = ideal_run([16] * 6)
-    errors, checked = bench.ratio_errors(clock, prescaler, fb[:3], changes, PERIOD,
-                                         bench.RELEASE, stop)
+    clock, prescaler, fb, stop = ideal_run(RATIOS, TOGGLES, 6)
+    ratio_bad, reload_bad, checked = check(clock, prescaler, fb[:3], stop)
     assert checked == 2
-    assert 3 <= errors <= 4
-    errors, checked = bench.ratio_errors(clock, prescaler, fb[:1], changes, PERIOD,
-                                         bench.RELEASE, stop)
-    assert checked == 0 and errors >= 6
+    assert ratio_bad == reload_bad and 3 <= reload_bad <= 4
+    ratio_bad, reload_bad, checked = check(clock, prescaler, fb[:1], stop)
+    assert checked == 0 and reload_bad >= 5
 
 
-def test_change_near_reload_accepts_either_ratio():
-    changes = [(0.0, 8), (10e-9, 16)]
-    assert bench.ratio_in_force(10.2e-9, changes, PERIOD) == {8, 16}
-    assert bench.ratio_in_force(20e-9, changes, PERIOD) == {16}
-    assert bench.ratio_in_force(5e-9, changes, PERIOD) == {8}
-
-
-def test_schedule_keeps_changes_away_from_reloads():
-    frequency = 1 / PERIOD
-    changes, stop = bench.schedule(bench.RATIOS, frequency)
-    clock, prescaler, fb, _ = ideal_run([r for r in bench.RATIOS for _ in range(bench.PERIODS)])
-    for edge in fb:
-        reload = prescaler[prescaler > edge][0]
-        assert all(abs(reload - change) > 2 * PERIOD for change, _ in changes[1:])
-    assert stop > fb[-1]
+def test_no_fb_edge_or_wrong_toggles_fail():
+    clock, prescaler, fb, stop = ideal_run(RATIOS, TOGGLES, 6)
+    with pytest.raises(MeasureError):
+        check(clock, prescaler, fb[:0], stop)
+    with pytest.raises(MeasureError):
+        check(clock, prescaler, fb, stop, toggles=TOGGLES[:1])
+    with pytest.raises(MeasureError):
+        check(clock, prescaler, fb, bench.RELEASE)
 
 
 # ------------------------------------------------------------------------------
-# Latency and power
+# Schedule and inputs
+# ------------------------------------------------------------------------------
+
+def test_schedule_sets_codes_before_each_toggle():
+    frequency = 1 / PERIOD
+    changes, toggles, stop = bench.schedule(bench.RATIOS, frequency)
+    assert len(toggles) == len(bench.RATIOS) - 1
+    assert [ratio for _, ratio in changes] == list(bench.RATIOS)
+    for (when, _), toggle in zip(changes[1:], toggles):
+        assert toggle - when == pytest.approx(bench.LEAD * 2 * PERIOD)
+    assert np.all(np.diff(toggles) > 0) and stop > toggles[-1]
+
+
+def test_schedule_leaves_a_whole_period_after_either_load():
+    frequency = 1 / PERIOD
+    ratios = (8, 9, 10)
+    _, toggles, _ = bench.schedule(ratios, frequency, periods=1, phases=[0.5, 4.5])
+    assert toggles[1] - toggles[0] == pytest.approx((8 + 9 - 8) * PERIOD)
+    for toggle_set in ([0.5, 4.5], [4.5, 4.5], [2.0, 0.5]):
+        _, toggles, _ = bench.schedule(ratios, frequency, periods=1, phases=toggle_set)
+        clock, prescaler, fb, _ = ideal_run(ratios, toggles, 8)
+        assert set(bench.cycle_counts(clock, fb).tolist()) == set(ratios)
+    with pytest.raises(MeasureError):
+        bench.schedule(ratios, frequency, phases=[1.0])
+
+
+def test_load_input_toggles_once_per_change():
+    changes, toggles, _ = bench.schedule((8, 9, 10), 1 / PERIOD)
+    text = bench.inputs(changes, toggles, 1.2)
+    line = next(line for line in text.splitlines() if line.startswith("vload_n"))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert values[0] == pytest.approx(1.2)
+    assert sum(1 for a, b in zip(values, values[1:]) if a != b) == 2
+
+
+# ------------------------------------------------------------------------------
+# Latency, reset and power
 # ------------------------------------------------------------------------------
 
 def test_first_after_known_delays():
@@ -112,6 +207,14 @@ def test_first_after_known_delays():
     assert bench.first_after(edges, [0.5, 2.0, 6.9]) == pytest.approx([0.5, 1.0, 0.1])
     with pytest.raises(MeasureError):
         bench.first_after(edges, [8.0])
+
+
+def test_edges_inside_windows():
+    edges = [1.0, 2.5, 4.0, 6.0]
+    assert bench.edges_inside(edges, [(2.0, 3.0), (5.0, 7.0)]) == 2
+    assert bench.edges_inside(edges, [(4.5, 5.5)]) == 0
+    with pytest.raises(MeasureError):
+        bench.edges_inside(edges, [(3.0, 2.0)])
 
 
 def test_mean_power_known_and_sign():
@@ -151,9 +254,22 @@ class FakeSetup:
         return "* models and cells\n"
 
 
-def test_deck_runs_one_transient():
-    changes, stop = bench.schedule((8, 16), 800e6)
-    text = bench.deck(FakeSetup(), "check", changes, 800e6, bench.reset_once(1.2), stop, "x.txt")
-    lines = [line.strip().lower() for line in text.splitlines()]
-    assert sum(line.startswith("tran ") for line in lines) == 1
-    assert not any(line.startswith(".tran") or line == "run" for line in lines)
+def test_decks_run_one_transient():
+    changes, toggles, stop = bench.schedule((8, 16), 800e6)
+    texts = [bench.deck(FakeSetup(), "check", changes, toggles, 800e6,
+                        bench.reset_once(1.2), stop, "x.txt"),
+             bench.top_deck(FakeSetup(), "top", changes, toggles, stop, "x.txt")]
+    for text in texts:
+        lines = [line.strip().lower() for line in text.splitlines()]
+        assert sum(line.startswith("tran ") for line in lines) == 1
+        assert not any(line.startswith(".tran") or line == "run" for line in lines)
+        assert sum(line.startswith("xdiv ") for line in lines) == 1
+
+
+def test_top_deck_runs_band_0_at_vdd():
+    changes, toggles, stop = bench.schedule(bench.TOP_RATIOS, bench.F_TOP_GUESS)
+    text = bench.top_deck(FakeSetup(), "top", changes, toggles, stop, "x.txt")
+    ring = next(line.split() for line in text.splitlines() if line.startswith("xvco"))
+    assert ring[1] == "vdd" and ring[-1] == "ring_vco"
+    band = next(line.split() for line in text.splitlines() if line.startswith("vband_n"))
+    assert float(band[-1]) == pytest.approx(1.2)
