@@ -45,6 +45,7 @@ module pll_ctrl (
   logic        window, tag;
   logic        codes_pending;
   logic        clear_lock;
+  logic        retried;
 
   // ---------------------------------------------------------------------------
   // Synchronisers
@@ -156,6 +157,7 @@ module pll_ctrl (
       window        <= 1'b0;
       tag           <= 1'b0;
       clear_lock    <= 1'b0;
+      retried       <= 1'b0;
       cp_en         <= 1'b0;
       clk_en        <= 1'b0;
       bias_en       <= 1'b1;
@@ -254,6 +256,7 @@ module pll_ctrl (
 
         // pump running, output enabled at the first lock
         RUN: begin
+          retried <= 1'b0;
           if (locked) begin
             clk_en <= 1'b1;
             timer  <= '0;
@@ -279,7 +282,8 @@ module pll_ctrl (
 
         // output off until a new request
         FAIL: begin
-          timer <= '0;
+          timer   <= '0;
+          retried <= 1'b0;
           if (request) begin
             bias_en <= 1'b1;
             state   <= BIAS;
@@ -290,12 +294,20 @@ module pll_ctrl (
       endcase
     end
 
+  // An inner band beyond its half-width means a trial was misread, for example
+  // while fb stopped, so the search runs once more before the band is taken.
   task automatic finish(input logic [3:0] result, input logic [7:0] count,
                         input logic failed);
+    logic [7:0] half;
+    half      = 8'(band_half_width(result));
     comparing <= 1'b0;
     trial     <= result;
     if (request) begin
       state <= DRAIN;
+    end else if (!retried && result != 4'd0 && result != 4'd15 &&
+                 (count > TARGET + half || count < TARGET - half)) begin
+      retried <= 1'b1;
+      state   <= DRAIN;
     end else if (failed) begin
       cal_fail <= 1'b1;
       bias_en  <= 1'b0;
