@@ -399,6 +399,41 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     return "\n".join(lines) + "\n"
 
 
+def oscillator_deck(fit, workdir, band, n, vctrl, cycles):
+    """The oscillator-divider alone at a fixed vctrl, for checks of its frequency."""
+    workdir = pathlib.Path(workdir).resolve()
+    models = compile_models(workdir)
+    p, s = _ratio(n)
+    vdd = fit.vdd
+    lines = [f"* Tabby-Clock oscillator model, band {band}, N = {n}",
+             f".include {MODEL / 'oscillator.spice'}",
+             f"vip vdd 0 {vdd}",
+             f"vctrl vctrl 0 {vctrl:.6g}"]
+    for net, value in ([(f"band{k}", (band >> k) & 1) for k in range(4)]
+                       + [(f"p{k}", (p >> k) & 1) for k in range(4)]
+                       + [("s", s), ("ratio_load", 0), ("div_rst", 0), ("clk_en", 1)]):
+        lines.append(f"v{net} {net} 0 {vdd * value}")
+    lines += ["vshift shift 0 0",
+              "ibias vdd ibias_vco 20u",
+              "xosc vctrl band0 band1 band2 band3 ibias_vco p0 p1 p2 p3 s ratio_load div_rst",
+              "+ clk_en fb gate_closed phase shift vdd 0 oscillator_divider",
+              f"+ level={vdd} p_init={p} s_init={s} reload={2 * TREF / n:.6g}",
+              oscillator_card(fit, window=0.0),
+              ".control"]
+    lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
+    lines += [f"tran {TREF / 20:.4g} {FIRST_EDGE + cycles * TREF:.6g} 0 {TREF / 20:.4g}",
+              "wrdata loop.dat v(fb) v(phase)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_edges(fit, workdir, band, n, vctrl, cycles):
+    """Rising fb edge times of the oscillator-divider alone."""
+    workdir = pathlib.Path(workdir).resolve()
+    spice.run(oscillator_deck(fit, workdir, band, n, vctrl, cycles), "oscillator", workdir)
+    t, columns = spice.read_wrdata(workdir / "loop.dat", 2)
+    return measure.crossings(t, columns[:, 0], fit.vdd / 2, "rise")
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -477,3 +512,101 @@ def _start_time(start):
     if start == "step":
         return FIRST_EDGE + HOLD_CYCLES * TREF - TREF / 2
     return 0.0
+
+
+# ------------------------------------------------------------------------------
+# Figures of the model bench
+# ------------------------------------------------------------------------------
+
+RELOCK_STEPS   = ((8, 9), (9, 8), (15, 16), (16, 15))
+REQUEST_AT     = 16e-6                 # after the cold start has locked
+RELOCK_RUN     = 6e-6
+COLD_RUN       = 25e-6
+DRIFT_RAMP     = 5e-6
+DRIFT_RUN      = 30e-6
+
+
+def _cycles(stop):
+    return int(math.ceil((stop - FIRST_EDGE) / TREF))
+
+
+def _request_time(at):
+    """A request strobe raised a quarter period after a reference edge."""
+    return FIRST_EDGE + round((at - FIRST_EDGE) / TREF) * TREF + REQUEST_DELAY
+
+
+def cold_start_us(setup, fit, workdir, log, n=16, transistors=()):
+    """Reset release to output enabled (clk_en), band search included."""
+    trace = run_loop(setup, fit, workdir, f"cold_{n}", transistors=transistors,
+                     controller=True, start="cold", n=n, cycles=_cycles(COLD_RUN))
+    enabled = trace.rises("clk_en", RESET_RELEASE)
+    if enabled.size == 0:
+        raise measure.MeasureError(f"N = {n}: the output was not enabled within "
+                                   f"{COLD_RUN * 1e6:.0f} us of reset")
+    value = (enabled[0] - RESET_RELEASE) * 1e6
+    log(f"cold start N = {n}: output enabled {value:.3f} us after reset, "
+        f"{trace.cpu_s:.1f} CPU-s")
+    return value
+
+
+def relock_step(setup, fit, workdir, log, old, new, transistors=()):
+    """Request to lock declared after a ratio step, and whether the output stayed on."""
+    request = _request_time(REQUEST_AT)
+    trace = run_loop(setup, fit, workdir, f"relock_{old}_{new}", transistors=transistors,
+                     controller=True, start="cold", n=old, events=[(request, "n", new)],
+                     cycles=_cycles(request + RELOCK_RUN))
+    t, locked = trace.signals["locked"]
+    if not locked[np.searchsorted(t, request)]:
+        raise measure.MeasureError(f"N = {old} was not locked when {new} was requested")
+    t, enabled = trace.signals["clk_en"]
+    in_band = bool(np.all(enabled[t >= request]))
+    relocked = trace.rises("locked", request)
+    value = None if relocked.size == 0 else (relocked[0] - request) * 1e6
+    log(f"step {old} -> {new}: {'in band' if in_band else 'across bands'}, lock declared "
+        f"{'never' if value is None else f'{value:.3f} us'} after the request, "
+        f"{trace.cpu_s:.1f} CPU-s")
+    return value, in_band
+
+
+def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
+    """Worst relock of the in-band steps, from n_req to lock declared."""
+    worst = None
+    for old, new in steps:
+        value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)
+        if not in_band:
+            continue
+        if value is None:
+            raise measure.MeasureError(f"step {old} -> {new} did not relock within "
+                                       f"{RELOCK_RUN * 1e6:.0f} us")
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise measure.MeasureError("no step of " + ", ".join(f"{a} -> {b}" for a, b in steps)
+                                   + " stays inside its band at this corner")
+    return worst
+
+
+def drift_case(setup, fit, other, workdir, log, n=16):
+    """Calibrate on fit, then move the oscillator to other's curve at the same band.
+
+    The move is a ln f offset ramped over DRIFT_RAMP after lock. Returns whether lock
+    was lost, whether the band search ran again, and whether the run ends locked."""
+    band = fitting.choose_band(fit, n)
+    shift = (math.log(fitting.frequency(other, band, other.vmid))
+             - math.log(fitting.frequency(fit, band, fit.vmid)))
+    begin = _request_time(REQUEST_AT)
+    events = [(begin, "shift", 0.0), (begin + DRIFT_RAMP, "shift", shift)]
+    trace = run_loop(setup, fit, workdir, f"drift_{fit.corner}_{other.corner}",
+                     controller=True, start="cold", n=n, events=events,
+                     cycles=_cycles(DRIFT_RUN))
+    t, locked = trace.signals["locked"]
+    after = t >= begin
+    lost = bool(np.any(~locked[after]))
+    t_done, done = trace.signals["cal_done"]
+    searched = bool(np.any(~done[t_done >= begin]))
+    result = dict(shift_pct=100 * (math.exp(shift) - 1), lost=lost, searched=searched,
+                  locked_at_end=bool(locked[-1]), band_at_end=int(trace.signals["band"][1][-1]),
+                  cpu_s=trace.cpu_s)
+    log(f"drift {fit.corner} -> {other.corner} at N = {n}: ln f moved "
+        f"{result['shift_pct']:.2f} %, lock {'lost' if lost else 'held'}, band search "
+        f"{'rerun' if searched else 'not rerun'}, locked at the end: {result['locked_at_end']}")
+    return result
