@@ -156,7 +156,7 @@ def detector_lines(workdir, vdd):
 # ------------------------------------------------------------------------------
 
 class Drives:
-    """Static and timed logic inputs, through kit inverters when the kit is loaded."""
+    """Static and timed logic inputs, through kit inverters into transistor blocks."""
 
     def __init__(self, vdd, kit):
         self.vdd = vdd
@@ -167,9 +167,10 @@ class Drives:
         """points: [(time, level)], level 0 or 1, starting at time 0."""
         if points[0][0] != 0:
             raise BehaviourError(f"{net} must be given from time 0")
-        invert = self.kit
+        kit = self.kit and net in TO_TRANSISTORS
+        invert = kit
         levels = [(t, self.vdd * ((1 - v) if invert else v)) for t, v in points]
-        source = f"{net}_src" if self.kit else net
+        source = f"{net}_src" if kit else net
         if len(levels) == 1:
             self.lines.append(f"v{net} {source} 0 {levels[0][1]:.4g}")
         else:
@@ -178,7 +179,7 @@ class Drives:
             for (_, before), (t, after) in zip(levels, levels[1:]):
                 pwl += [f"{t - 10e-12:.6g} {before:.4g}", f"{t + 10e-12:.6g} {after:.4g}"]
             self.lines.append(f"v{net} {source} 0 pwl({' '.join(pwl)})")
-        if self.kit:
+        if kit:
             self.lines.append(f"xdrv_{net} {net} {source} vbench 0 sg13g2_inv_1")
 
     def word(self, nets, points):
