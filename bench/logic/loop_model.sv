@@ -74,7 +74,11 @@ module loop_model (
     ring_state = 1'b0;
     ring       = 1'b0;
     frequency_mhz = 0.0;
+
+    // start_ns is written by the testbench at time zero, so it is read later.
+    #(1.0);
     #(start_ns);
+    $display("note ring starts at %0.3f ns", $realtime);
     forever begin
       #(STEP_NS);
       charge        = charge + current * ($realtime - segment_start);

@@ -62,7 +62,7 @@ module tb_pll_ctrl;
     void'($value$plusargs("stop_from_us=%f", stop_from_us));
     void'($value$plusargs("stop_to_us=%f", stop_to_us));
     model.scale    = scale;
-    model.start_ns = 20.0 * phase_eighths / 8.0 + 3.0;
+    model.start_ns = 20.0 * phase_eighths / 8.0 + 2.0;
   endtask
 
   // ---------------------------------------------------------------------------
