@@ -38,7 +38,7 @@ DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 2e-6
 DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 12                      # time steps a period at the fastest run
+DRIFT_STEPS  = 24                      # time steps a period at the fastest run
 
 WORKERS      = 2
 

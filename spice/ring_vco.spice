@@ -10,29 +10,30 @@
 
 * gm/ID 7.4 at 20 uA/um, table gmid_nmos_tt L=0.5u
 xmb    ibias   ibias   vss     vss  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* fixed share 4 x ibias, sets band 15 at 0.35 V
-xmf    sum     ibias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 9 at 8 uA/um (about 60 uA at vmid), table gmid_nmos_tt L=1u
+* fixed share 3 x ibias, keeps the ring up at 0.35 V where the V-to-I is weak
+xmf    sum     ibias   vss     vss  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* gm/ID 8.4 at 8 uA/um (about 64 uA at vmid), table gmid_nmos_tt L=1u
 xmv    sum     vctrl   source  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 2.1 kOhm, so the V-to-I share is most of the ring current and kappa stays
-* near 0.3 /V at ss, where the ring follows its current least
+* 2.1 kOhm, so the V-to-I carries about half of the ring current at vmid and
+* kappa stays above 0.3 /V at ss, where the ring follows its current least
 xrv    source  vss     vss          rppd w=0.5u l=4u
 
-* The summing diode runs at gm/ID 13 (1.5 uA/um, table gmid_pmos_tt L=0.5u) and
-* drops about 0.5 V, so the V-to-I device stays saturated up to vctrl = 0.85 V.
+* The summing diode runs at gm/ID 12 (1.9 uA/um at vmid, table gmid_pmos_tt
+* L=0.5u) and drops about 0.55 V at 0.85 V, so the V-to-I device stays saturated
+* over the whole window.
 xma    sum     sum     vdd     vdd  sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=128.7u pd=128.7u
 xmc    nbias   sum     vdd     vdd  sg13_lv_pmos w=64u l=0.5u ng=16 as=21.76p ad=21.76p ps=128.7u pd=128.7u
-* starving references at gm/ID 7 (22 uA/um, table gmid_nmos_tt L=0.5u)
+* starving references at gm/ID 6 (31 uA/um at vmid, table gmid_nmos_tt L=0.5u)
 xmnd   nbias   nbias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnc   pbias   nbias   vss     vss  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 6.3 at 8 uA/um, table gmid_pmos_tt L=0.5u
+* gm/ID 5.6 at 10 uA/um, table gmid_pmos_tt L=0.5u
 xmpd   pbias   pbias   vdd     vdd  sg13_lv_pmos w=12u l=0.5u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
 
-* Sources are 4.7 x the references, about 0.65 mA at vmid (tt). Switches at
+* Sources are 4.7 x the references, about 0.6 mA at vmid (tt). Switches at
 * L=0.26u with Wp = 3 Wn, sized with the sources for band 0 above 840 MHz at
 * vmid + 0.15 V (ss). Fingers are at most 4 um because the
 * kit's PMOS model loses most of its current as one wide finger.
