@@ -1,0 +1,125 @@
+Loop model
+==========
+
+1 Design
+--------
+
+The loop model is the PLL in ngspice with behavioural blocks in place of the ring, the
+dividers and, where a run asks for it, the PFD, pump, filter and bias. Every parameter
+comes from a fit of the block benches at the run's corner (``tabby.fit.Fit``), and the
+control logic is the project's own pll_ctrl, run in Icarus through XSPICE d_cosim.
+
+The ring and the dividers are one Verilog-A oscillator compiled by OpenVAF. It holds
+the phase of fb, in fb cycles, on an internal node whose rate is f(vctrl, band) / N,
+so no ring edge is simulated. fb is a steep function of sin(2 pi phase) and rises each
+time the phase passes a whole number. Each band's tuning curve is given by ln f and its
+slope kappa at five evenly spaced vctrl points across the fitted range, joined by cubic
+Hermite segments and continued as straight lines in ln f outside it. N = 2P + S is
+read from p and s after the divider's reload rule, a ratio_load toggle opening held
+latches and the next fb edge clocking them in. While rst is high the phase waits one
+divider latency short of the next fb edge, so the first fb edge follows the release by
+the fitted latency. The oscillator loads ibias_vco with a square-law diode, so the bias
+block sees its load in the settling run.
+
+The oscillator bounds its own time step. Each step is at most half the time left to
+the next fb or reference edge and never less than 2 ps there. With the behavioural
+pump the step stays at 2 ps for the reset pulse plus 150 ps after each edge, because
+the pump pulses end between breakpoints and would otherwise be integrated coarsely.
+Without that window the static phase error of the test loop was 3.5 ps short of its
+known value.
+
+The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The PFD is
+made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
+carries the fitted reset pulse, and each late sampler clocks at the fitted threshold
+plus the reset pulse after its input edge. The pump is a B-source whose UP and DN
+currents are looked up by leg code, and whose offset charge flows while UP and DN
+overlap. The bias model sources 10 uA and 20 uA and gives vmid through 7.4 kOhm.
+
+2 Parts and parameters
+----------------------
+
+The parts of the model and the fitted values they take are listed below.
+
+=================== ============================ =============================================
+Part                File                         Parameters
+=================== ============================ =============================================
+Oscillator, divider model/oscillator.va,         band_freq at five points a band (lf, kp),
+                    model/oscillator.spice       divider_latency, vdd
+Loop filter         model/loop_filter.va         r1, c1, c2, hold switches 3.9 kOhm and
+                                                 450 Ohm
+PFD                 model/pfd.spice              reset_pulse, late_threshold
+Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge per leg code,
+                                                 reset_pulse
+Bias                model/bias.spice             10 uA, 20 uA, vmid = VDD/2 through 7.4 kOhm
+pll_ctrl            rtl/ through tabby/cosim.py  none, the RTL as it is
+=================== ============================ =============================================
+
+``make models`` compiles the Verilog-A into build/model/. A run uses those files when
+they are newer than their sources and otherwise compiles into its own folder. A run
+fails when neither is possible.
+
+3 Runs
+------
+
+``tabby.behaviour.loop_deck`` builds a deck and ``run_loop`` runs it and returns the
+reference and fb edges, the phase error and vctrl at every reference edge, and the
+logic outputs. The blocks named in ``transistors`` are taken from the corner's netlist,
+with their codes driven through kit inverters and fb passed through two kit inverters.
+The start modes are listed below.
+
+======= ==============================================================================
+Start   Sequence
+======= ==============================================================================
+lock    vctrl and C1 preset (the fitted lock point by default), pump on, the first fb
+        edge offset from the first reference edge by the given phase error
+step    band by the count rule, legs from the leg table, vctrl and C1 held at vmid for
+        two cycles, then hold released and pump enabled half a cycle before the first
+        reference edge, and fb placed the phase error after it by the divider reset
+cold    pll_ctrl from reset (rst_n rises at 100 ns): bias wait, band search, hold
+        release, lock detection and output enable
+======= ==============================================================================
+
+With the controller, a cold start runs the whole of pll_ctrl, and a step start runs
+pll_ctrl's own synchronisers and lock detector alone on up_late and dn_late, so that
+lock declared can be read from a preset start.
+
+4 Figures
+---------
+
+The figures below are from the model at tt with the hand-written fit in
+tests/cases/fit_tt.json (the ring's band table at vmid with kappa from 0.35 to 0.26 /V,
+the pump at 2.02 and 2.014 uA a unit with 0.04 fC a code, and the PFD and filter values
+of their datasheets), not from a fit measured by the benches. Each relock run starts
+cold at the first ratio, requests the second at 16 us and runs 6 us more.
+
+=========================== ========= ===============================================
+Figure                      Value     Condition
+=========================== ========= ===============================================
+relock_us, 16 to 15         3.555     in band, n_req to locked
+relock_us, 15 to 16         3.675     in band, n_req to locked
+relock 8 to 9, 9 to 8       none      across bands, search not done within 6 us
+cold_start_us, N = 16       11.55     rst_n rise to clk_en, band 0 chosen
+lock_us, step start         2.65      2.0 ns step at N = 16, band 0, leg code 3
+lock declared, step start   1.95 us   pll_ctrl's detector on the same run
+static error, lock start    -21.9 ps  expected -21.2 ps from the offset charge and
+                                      the UP/DN mismatch at leg code 3
+=========================== ========= ===============================================
+
+The CPU time of each kind of run, all behavioural unless noted, is given below.
+
+=================================== ==========
+Run                                 CPU time
+=================================== ==========
+lock start, 500 cycles              6.5 s
+step start, 500 cycles              7.7 s
+step start with the detector        10.9 s
+cold start, 25 us                   43 s
+one relock step, 22 us              37 to 51 s
+relock_us and cold_start_us         3.6 min
+=================================== ==========
+
+A step start with the PFD, pump, filter and bias on transistors took 76 to 93 CPU-s
+for 20 reference cycles at tt. A 5-cycle run of that deck accepted about 280 time points
+a cycle, rejected 30 % more, and spent 1.9 ms on device loading at each Newton iteration,
+so a 10 us settling run takes about 30 CPU-minutes in this form. The drift case has not
+been run, because it needs fits at two corners.
