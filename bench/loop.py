@@ -110,7 +110,7 @@ def opening(setup, cells, title, ref_delay=REF_SOURCE):
 
 
 def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset=None,
-         probes=PROBES, ref_delay=REF_SOURCE, out="{out}"):
+         probes=PROBES, ref_delay=REF_SOURCE, out="{out}", legs=LEGS):
     vdd = setup.vdd
     lines = opening(setup, cells, "* Tabby-Clock loop bench", ref_delay) + [
         "",
@@ -121,7 +121,7 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
         "xen   cp_en en_src vbench 0 sg13g2_inv_1",
     ]
     lines += code_lines("band", band, 4)
-    lines += code_lines("leg", LEGS, 4)
+    lines += code_lines("leg", legs, 4)
     lines += code_lines("p", RATIO // 2, 4)
     lines += code_lines("s", 0, 1)
     lines += code_lines("ratio_load", 0, 1)
@@ -272,11 +272,11 @@ def cycle_stop(first_ref):
     return first_ref + (LOCK_CYCLES - 0.5) * PERIOD
 
 
-def cycle_run(setup, cells, band, vctrl, ref_delay, first_ref, stop, tag):
+def cycle_run(setup, cells, band, legs, vctrl, ref_delay, first_ref, stop, tag):
     """The whole IP on transistors, PFD and pump enabled half a period before first_ref."""
     out = f"{tag}.dat"
     text = deck(setup, cells, band, stop, RESET_RELEASE, first_ref - PERIOD / 2,
-                preset=preset_nodes(vctrl), ref_delay=ref_delay, out=out)
+                preset=preset_nodes(vctrl), ref_delay=ref_delay, out=out, legs=legs)
     spice.run(text, tag, setup.workdir)
     t, v = spice.read_wrdata(setup.workdir / out, 7)
     level = setup.vdd / 2
@@ -287,13 +287,13 @@ def cycle_run(setup, cells, band, vctrl, ref_delay, first_ref, stop, tag):
             "source": measure.crossings(t, v[:, 6], level, "rise")}
 
 
-def placement(setup, cells, band, vctrl, log):
+def placement(setup, cells, band, legs, vctrl, log):
     """fb edge to compare against and the reference chain's delay, from a lead-in run.
 
     The lead-in run is the cycle runs' own deck with the pump never enabled, so the
     divider's edges come at the same times up to the enable in every run."""
     stop = LEAD_IN + PERIOD + 2e-9
-    lead = cycle_run(setup, cells, band, vctrl, REF_SOURCE, stop + PERIOD, stop, "lead_in")
+    lead = cycle_run(setup, cells, band, legs, vctrl, REF_SOURCE, stop + PERIOD, stop, "lead_in")
     fb = lead["fb"][lead["fb"] > LEAD_IN]
     if fb.size == 0 or lead["ref"].size == 0 or lead["source"].size == 0:
         raise measure.MeasureError("lead-in run gave no fb or reference edge")
@@ -308,9 +308,9 @@ def reference_delay(edge, chain):
     return (edge - chain - 25e-12) % PERIOD
 
 
-def ten_cycles(setup, cells, band, vctrl, log):
+def ten_cycles(setup, cells, band, legs, vctrl, log):
     """fb 0.5 ns late and 0.5 ns early, two runs in parallel."""
-    fb_edge, chain = placement(setup, cells, band, vctrl, log)
+    fb_edge, chain = placement(setup, cells, band, legs, vctrl, log)
     cases = {}
     for name, sign in (("late", 1), ("early", -1)):
         first_ref = fb_edge - sign * OFFSET
@@ -318,7 +318,7 @@ def ten_cycles(setup, cells, band, vctrl, log):
 
     def one(name):
         first_ref, delay = cases[name]
-        return cycle_run(setup, cells, band, vctrl, delay, first_ref, cycle_stop(first_ref),
+        return cycle_run(setup, cells, band, legs, vctrl, delay, first_ref, cycle_stop(first_ref),
                          f"cycles_{name}")
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -397,15 +397,10 @@ def model_figures(setup, log, failed):
             print(f"{name} = {value:.4f}")
         except FAILURES as error:
             failed.append(f"{name}: {error}")
-    try:
-        from tabby import behaviour
-        log(f"drift case: {behaviour.drift_case(setup, fitted, workdir, log)}")
-    except FAILURES as error:
-        failed.append(f"drift case: {error}")
     return fitted
 
 
-def model_agreement(setup, fitted, band, vctrl, results, failed):
+def model_agreement(setup, fitted, band, legs, vctrl, results, failed):
     """The behavioural loop from the same band, preset and offset, cycle by cycle
     against the transistors."""
     try:
@@ -417,7 +412,7 @@ def model_agreement(setup, fitted, band, vctrl, results, failed):
     for name, sign in (("late", 1), ("early", -1)):
         trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"lock_{name}",
                                    start="lock", controller=False, n=RATIO, band=band,
-                                   legs=LEGS, vctrl0=vctrl, phase_error=sign * OFFSET,
+                                   legs=legs, vctrl0=vctrl, phase_error=sign * OFFSET,
                                    cycles=LOCK_CYCLES + 1)
         model = np.asarray(trace.errors, dtype=float)[:LOCK_CYCLES]
         if model.size < LOCK_CYCLES:
@@ -648,18 +643,21 @@ def run_bench(setup, args, stand_ins, log, failed):
         from tabby import fit as fitting
         band = fitting.choose_band(fitted, RATIO)
         guess = fitting.lock_point(fitted, band, TARGET)
+        legs = fitting.leg_code(band, RATIO)
     else:
         band, guess = search_band(setup, cells, log)
+        legs = LEGS
     vctrl, _ = ring_vctrl(setup, cells, band, guess, stop, log)
     print(f"band = {band}")
+    print(f"legs = {legs}")
     print(f"preset_vctrl_v = {vctrl:.5f}")
-    results = ten_cycles(setup, cells, band, vctrl, log)
+    results = ten_cycles(setup, cells, band, legs, vctrl, log)
     report_cycles(results, setup)
 
     if fitted is None:
         failed.append("model_error_pct and the settling run, for want of a fit")
         return
-    for part in (lambda: model_agreement(setup, fitted, band, vctrl, results, failed),
+    for part in (lambda: model_agreement(setup, fitted, band, legs, vctrl, results, failed),
                  lambda: settling_run(setup, fitted, log, failed)):
         try:
             part()
