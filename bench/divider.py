@@ -22,7 +22,7 @@ SWEEP_RATIOS  = (8, 16)
 EDGE          = 50e-12
 RELEASE       = 3e-9     # rst falls here in every run
 PERIODS       = 1        # fb periods of each ratio before the next toggle
-SWEEP_PERIODS = 2
+SWEEP_PERIODS = 1
 STEPS         = 20       # time steps per input cycle
 RELEASES      = 4        # reset releases spread over one prescaler cycle
 RESET_HOLD    = 3e-9     # rst high between releases
@@ -35,10 +35,11 @@ PHASE_STEP    = 0.55
 LEAD          = 1.0      # p and s change this many prescaler cycles before the toggle
 GUARD         = 0.15e-9  # toggle this close to a clock edge may be taken either side
 SURE_EDGES    = 3        # the reload on this clock edge after the toggle takes the new ratio
+LATE_BELOW    = SURE_EDGES - 0.5
 
 # Top of the ring: band 0 with vctrl at VDD
 TOP_RATIOS    = (9, 16)
-TOP_PERIODS   = 2
+TOP_PERIODS   = 3
 F_TOP_GUESS   = 1.2e9    # schedules the toggle only, the ring sets the real rate
 F_TOP_STEP    = 2.0e9    # time step set for a ring up to this fast
 TOP_RELEASE   = 6e-9     # ring and bias settle first
@@ -65,9 +66,10 @@ def schedule(ratios, frequency, periods=PERIODS, release=RELEASE, phases=None):
     The first ratio is taken at reset. Each later one is set LEAD prescaler cycles
     before its toggle, and the toggle lands a given number of prescaler cycles ahead of
     the reload at which the previous ratio has run its periods. Times count from the
-    clock edge that raises fb, taken half a cycle after the release. Every load is
-    allowed one period more before the next toggle, so that each ratio runs at least
-    one whole period whichever reload takes it. Returns (change time, ratio) pairs,
+    clock edge that raises fb, taken half a cycle after the release, so a phase is
+    known only to about half a cycle. A toggle less than LATE_BELOW cycles ahead may
+    load one period later, and the next toggle then waits for that period, so that
+    each ratio runs at least one whole period. Returns (change time, ratio) pairs,
     toggle times and the stop time."""
     period = 1 / frequency
     cycle = 2 * period
@@ -82,7 +84,8 @@ def schedule(ratios, frequency, periods=PERIODS, release=RELEASE, phases=None):
             toggle = fb + cycle - phases[index - 1] * cycle
             changes.append((toggle - LEAD * cycle, ratio))
             toggles.append(toggle)
-            fb += ratios[index - 1] * period
+            if phases[index - 1] < LATE_BELOW:
+                fb += ratios[index - 1] * period
         fb += periods * ratio * period
     return changes, toggles, fb + ratios[-1] * period / 2
 
