@@ -22,10 +22,10 @@ deps:
 
 check: deps test signoff
 
-test:
+test: models
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: models
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
@@ -34,11 +34,11 @@ signoff:
 # Main job and plots
 # ------------------------------------------------------------------------------
 
-loop: deps
+loop: deps models
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) bench/plot_loop.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
 
-bench:
+bench: models
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 # Loop closed on behavioural stand-ins, then swapped to transistors a block at a time
@@ -55,3 +55,5 @@ swap:
 	done
 
 include sweep/tables.mk
+include rtl/rtl.mk
+include model/model.mk

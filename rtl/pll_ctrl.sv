@@ -193,9 +193,11 @@ module pll_ctrl (
           end
         end
 
-        // output gated before any code moves
+        // output gated before any code moves, lock cleared ahead of cp_en so
+        // that locked never outlasts the pump
         DRAIN: begin
-          clk_en <= 1'b0;
+          clk_en     <= 1'b0;
+          clear_lock <= 1'b1;
           timer  <= '0;
           if (gate_sync && !clk_en) begin
             if (request && !(n_req && valid_target)) begin

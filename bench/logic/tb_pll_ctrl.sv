@@ -115,6 +115,13 @@ module tb_pll_ctrl;
       end
     end
 
+  // lock held off while the pump is disabled, and for 32 fresh samples after
+  int locked_disabled = 0, cycles_enabled = 0;
+  always @(posedge clk_ref) begin
+    cycles_enabled = cp_en ? cycles_enabled + 1 : 0;
+    if (locked === 1'b1 && (cp_en !== 1'b1 || cycles_enabled < 32)) locked_disabled++;
+  end
+
   // output periods, a gap with the gate shut ends the run of periods
   real last_edge = -1.0, shortest = 1.0e9, longest_frequency = 0.0;
   bit  watching = 1'b0;
@@ -350,6 +357,8 @@ module tb_pll_ctrl;
           $sformatf("%0d changes", code_moves_open));
     check("counts_read", count_misses == 0 && (count_reads > 0 || fb_stop),
           $sformatf("%0d of %0d reads off", count_misses, count_reads));
+    check("lock_while_disabled", locked_disabled == 0,
+          $sformatf("%0d cycles locked with the pump off or fewer than 32 cycles on", locked_disabled));
     check("outputs_known", (^{band, legs, p, s, ratio_load, div_rst, hold, cp_en,
                                         clk_en, bias_en, locked, cal_done, cal_fail}) !== 1'bx,
           $sformatf("%b %b %b %b %b %b %b %b %b %b %b %b %b", band, legs, p, s, ratio_load,
