@@ -198,7 +198,7 @@ module pll_ctrl (
         DRAIN: begin
           clk_en     <= 1'b0;
           clear_lock <= 1'b1;
-          timer  <= '0;
+          timer      <= '0;
           if (gate_sync && !clk_en) begin
             if (request && !(n_req && valid_target)) begin
               request       <= 1'b0;
