@@ -459,3 +459,91 @@ RESET_B of sg13g2_dfrbp_1 was first made to fall at the same instant as the fall
 clock, which read the reset-to-Q delay at tt about 6 ps long. The cause was the reset
 edge placed on a clock edge in the testbench. RESET_B now falls 1 ns after the
 last rising clock, away from every clock edge.
+
+11 Control logic
+================
+
+The notes below come from the pll_ctrl testbench in Icarus (``python3 bench/logic.py``).
+
+No reset edge at time zero
+--------------------------
+
+The testbench first declared rst_n as 0, which Icarus does not treat as an edge. The fb
+counter, which has no fb clock during reset, was never cleared, so the counts and then
+the band were unknown. rst_n now starts unknown and is driven low at time zero.
+
+Icarus string case and unknown test
+-----------------------------------
+
+A case statement on a string stopped Icarus 13 with an operand width mismatch, and
+``$isunknown`` of a concatenation reported known values as unknown. The testbench uses
+an if chain for the scenario and a reduction XOR compared with x for the unknown test.
+
+Dead divider searched without end
+---------------------------------
+
+With fb never running every window read zero, and the tie rule kept the slower band, so
+the search ended on band 1 and repeated instead of setting cal_fail. Ties now keep the
+faster band, so a dead divider ends on band 0 beyond its half-width and sets cal_fail.
+
+Stopped fb left a wrong band in lock
+------------------------------------
+
+A trial during which fb stopped read as slow, and on the ring with gated bank units
+(kappa about 0.6 /V) the search ended on band 4 with a count of 87. The loop model
+then locked at 0.08 V, far outside the tuning window, and no recalibration followed.
+An inner band whose count lies outside its half-width now starts one more search.
+
+Phase sweep ran one phase
+-------------------------
+
+The loop model read its start delay at time zero, before the testbench wrote it, so
+the eight phases of the fb sweep against the window edge were one phase. The model
+reads the delay 1 ns later.
+
+Lock outlasted the pump by one cycle
+------------------------------------
+
+In both cross-band cases locked stayed high for one reference cycle after cp_en fell,
+because the detector saw the registered cp_en a cycle late. The drain state now clears
+the detector on entry, several cycles before cp_en falls, and every logic case checks
+that locked is low while cp_en is low and for 32 cycles after it rises.
+
+12 Loop model
+=============
+
+The notes below come from the behavioural loop in ngspice (``tabby/behaviour.py``).
+
+OpenVAF crash on a case of function calls
+-----------------------------------------
+
+OpenVAF 23.5.0 stopped with "attempted to read undefined value" on a case statement
+whose branches each called an analog function. Each band's curve is picked by an if
+chain instead.
+
+Coarse pump charge between time points
+--------------------------------------
+
+The static phase error of the behavioural loop came out 3.5 ps short of its known value
+(-17.6 against -21.1 ps), because the pump pulses ended between time points and their
+charge was integrated coarsely. The oscillator now bounds the step at 2 ps for the
+reset pulse and 150 ps after each edge, and the error agrees within 0.7 ps.
+
+Phase pin during reset release
+------------------------------
+
+The first step start gave an error about 100 ps late, because the phase pin still
+pulled towards the lock-start value while the divider reset was releasing. Outside the
+operating point the pin now pulls only towards the reset target.
+
+Co-simulated reset before the first clock
+-----------------------------------------
+
+With rst_n rising at 5 ns, before the first reference edge at 10 ns, pll_ctrl in Icarus
+never moved its outputs. rst_n is released at 100 ns, after a few reference edges.
+
+Operating point of the phase node
+---------------------------------
+
+``analysis("static")`` is not honoured in an OSDI operating point, and the phase node
+went to 5e19. The phase is pinned at time zero through ``$abstime`` instead.
