@@ -39,7 +39,7 @@ LATE_BELOW    = SURE_EDGES - 0.5
 
 # Top of the ring: band 0 with vctrl at VDD
 TOP_RATIOS    = (9, 16)
-TOP_PERIODS   = 3
+TOP_PERIODS   = 2
 F_TOP_GUESS   = 1.2e9    # schedules the toggle only, the ring sets the real rate
 F_TOP_STEP    = 2.0e9    # time step set for a ring up to this fast
 TOP_RELEASE   = 6e-9     # ring and bias settle first
