@@ -23,13 +23,34 @@ same and then runs the ring alone, the ten transistor cycles, the model comparis
 the settling run. Neither bench reads a result of the other, and each prints its CPU
 time (own and children) as ``cpu_min``.
 
-Every run is at 800 MHz with N = 16 (P = 8, S = 0) and pump code 7. The reference is a
+Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
+chooses and with the leg table's pump code for that band. The reference is a
 50 MHz pulse with 50 ps edges through an sg13g2_inv_1 and an sg13g2_inv_2, static codes
 reach the IP through sg13g2_inv_1 cells, and clk_out drives 200 fF with the output
 enabled. Edges are read at half the supply at the PFD inputs, and a positive phase
 error means that fb lags the reference.
 
-2 Settling run
+2 Model figures
+===============
+
+The fit measures the ring's band table, the pump's current and offset charge at every
+leg code, the PFD's reset pulse and late-sampler threshold, the filter and the divider's
+latency, all on the corner's netlist. The figures printed by both benches are listed
+below.
+
+============== ==========================================================================
+Figure         Definition
+============== ==========================================================================
+bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band the
+               search can choose, with the Tref/2 sampling delay
+bw_max_mhz     greatest bandwidth over the same cases
+pm_min_deg     least phase margin over the same cases
+relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
+               the request to lock declared by the detector
+cold_start_us  reset release to clk_en, band search included
+============== ==========================================================================
+
+3 Settling run
 ==============
 
 The settling run starts as the product does. The band is chosen by the count rule at
@@ -52,10 +73,10 @@ lock_declared_us       from the first compared edge to the rise of locked from t
                        detector, whose threshold is the late samplers' own
 ====================== ====================================================================
 
-3 Ten transistor cycles
+4 Ten transistor cycles
 =======================
 
-3.1 Ring alone
+4.1 Ring alone
 --------------
 
 The ring is first run alone at a forced vctrl, as transistors, fed by the bias block
@@ -67,7 +88,7 @@ ring runs within 0.02 % of 800 MHz. The frequency is read over the same span aft
 operating point as the cycle runs use, so that the ring is in the state it has there.
 Without a fit the band is found by a binary search of short runs at vmid.
 
-3.2 Runs
+4.2 Runs
 --------
 
 Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctrl and
@@ -99,12 +120,50 @@ The model comparison runs the behavioural loop from the same band, preset and of
 with no controller. The per-cycle errors of both runs are printed and written to
 ``cycles_late.csv`` and ``cycles_early.csv`` in the run folder.
 
-4 Results
+5 Results
 =========
 
-RESULTS
+The figures below come from one run of bench loop at tt on the schematic with wire
+loads (``python3 bench/loop.py --corner tt``, header and cells written from the locked
+corner table). The fit chose band 3 with pump code 4, and the ring alone ran at
+800.048 MHz at vctrl = 0.56381 V. The run took 32.7 CPU-minutes, of which the fit took
+11.3. The ss and ff corners were not run.
 
-5 Whole transistor loop
+============================ ========= ====================================================
+Figure                       tt        Run
+============================ ========= ====================================================
+bw_min_mhz                   1.369     model, N = 13, band 6
+bw_max_mhz                   1.807     model, N = 13, band 5
+pm_min_deg                   64.19     model, N = 13, band 6
+relock_us                    2.135     model, 15 to 16, the only step that stayed in its
+                                       band
+cold_start_us                10.67     model, N = 16
+count_errors                 0         schematic, 18 fb periods
+sign_errors                  0         schematic, two runs
+power_mw                     2.207     schematic
+model_error_pct              143.4     model against schematic
+lock_us                      none      settling run stopped (time step too small)
+static_phase_error_ps        none      settling run stopped
+============================ ========= ====================================================
+
+The transistor errors of the two runs are given below in ps, one value a reference
+cycle.
+
+===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Run   1     2     3     4     5     6     7     8     9     10
+===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+late  496.3 461.7 409.7 351.7 295.7 245.0 200.4 156.2 121.9 93.3
+early -500  -463  -402  -339  -276  -218  -166  -120  -80.3 -46.1
+===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+vctrl rose by 1.33 mV in the late run and fell by 1.74 mV in the early run. From the
+same preset the model's error grew from 499 to 810 ps in the late run and swung from
+-500 to +660 ps in the early run. Both records drift late by about 130 ps a cycle at
+first, so the model's oscillator runs about 0.7 % below 800 MHz at the voltage where the
+ring alone runs at 800 MHz, and the disagreement lies in the fitted tuning curve rather
+than in the loop.
+
+6 Whole transistor loop
 =======================
 
 ``python3 bench/loop.py --full`` keeps the first form of the bench outside CI. It
