@@ -149,12 +149,12 @@ static_phase_error_ps        none      settling run stopped
 The transistor errors of the two runs are given below in ps, one value a reference
 cycle.
 
-===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-Run   1     2     3     4     5     6     7     8     9     10
-===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-late  496.3 461.7 409.7 351.7 295.7 245.0 200.4 156.2 121.9 93.3
-early -500  -463  -402  -339  -276  -218  -166  -120  -80.3 -46.1
-===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Run    1      2      3      4      5      6      7      8      9      10
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+late   496.3  461.7  409.7  351.7  295.7  245.0  200.4  156.2  121.9  93.3
+early  -500.0 -463.3 -401.7 -338.6 -276.0 -217.9 -166.2 -119.8 -80.3  -46.1
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
 vctrl rose by 1.33 mV in the late run and fell by 1.74 mV in the early run. From the
 same preset the model's error grew from 499 to 810 ps in the late run and swung from
