@@ -15,7 +15,7 @@ xmf    sum     ibias   vss     vss  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.
 * gm/ID 8.4 at 8 uA/um (about 64 uA at vmid), table gmid_nmos_tt L=1u
 xmv    sum     vctrl   source  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2.1 kOhm, so the V-to-I carries about half of the ring current at vmid and
-* kappa stays above 0.3 /V at ss, where the ring follows its current least
+* kappa stays near 0.4 /V at ss, where the ring follows its current least
 xrv    source  vss     vss          rppd w=0.5u l=4u
 
 * The summing diode runs at gm/ID 12 (1.9 uA/um at vmid, table gmid_pmos_tt
@@ -35,8 +35,8 @@ xmpd   pbias   pbias   vdd     vdd  sg13_lv_pmos w=12u l=0.5u ng=3 as=4.08p ad=4
 
 * Sources are 4.7 x the references, about 0.6 mA at vmid (tt). Switches at
 * L=0.26u with Wp = 3 Wn, sized with the sources for band 0 above 840 MHz at
-* vmid + 0.15 V (ss). Fingers are at most 4 um because the
-* kit's PMOS model loses most of its current as one wide finger.
+* vmid + 0.15 V (ss). Fingers are at most 4 um because the kit's PMOS model
+* loses most of its current as one wide finger.
 * stage 1
 xps1   top1    pbias   vdd     vdd  sg13_lv_pmos w=56u l=0.5u ng=14 as=19.04p ad=19.04p ps=112.7u pd=112.7u
 xp1    stage2  stage1  top1    vdd  sg13_lv_pmos w=18u l=0.26u ng=5 as=6.12p ad=6.12p ps=36.68u pd=36.68u

@@ -6,16 +6,20 @@ Ring oscillator
 
 The oscillator is a ring of three single-ended inverters, each starved by a PMOS source
 to vdd and an NMOS source to vss. The inverter devices are 0.26 um long with Wp = 3 Wn
-(18 um and 6 um). The starving current is the sum of a fixed share of ibias (4 x 20 uA)
-and a V-to-I branch, an NMOS with its gate on vctrl over an 8 kOhm rppd. The sum passes
-a wide PMOS diode and is copied into the NMOS and PMOS references, and every starving
-source carries 4.7 times the reference, about 0.45 mA at vmid. The starving is light, so
-the relative gain kappa = (df/dV)/f stays between 0.25 and 0.35 /V at tt.
+(18 um and 6 um). The starving current is the sum of a fixed share of ibias (3 x ibias)
+and a V-to-I branch, an 8 um NMOS with its gate on vctrl over a 2.1 kOhm rppd. The
+V-to-I carries about 64 uA at vmid at tt, about half of the sum, so kappa over the lock
+window stays near 0.4 /V at ss, where the ring follows its current least. The sum passes a wide PMOS diode
+and is copied into the NMOS and PMOS references, and every starving source carries 4.7
+times the reference.
 
-Each ring node carries a 4-bit binary bank of NMOS capacitors of 0.8, 1.6, 3.2 and
-6.4 um by 2 um, each switched to vss by an NMOS of 0.5 to 4 um. A band bit that is
-asserted switches its capacitor in, so band 0 is the fastest and band 15 the slowest.
-The capacitors are long and narrow to keep the open-switch residue small.
+Each ring node carries a 4-bit binary bank of NMOS capacitors of 0.5, 1, 2 and 4 um by
+4 um. Source and drain of each unit sit on the ring node and its gate on a bank node,
+which a local inverter drives from the inverted band bit. An asserted bit puts the gate
+at vdd, and the unit adds its inversion capacitance, so band 0 is the fastest and band 15
+the slowest. A unit that is off has its gate at vss and sits in accumulation, so the ring
+node sees only its overlap and junction. Every bank node is driven in every band, which
+keeps the ring at its operating-point frequency from the first cycle.
 
 Ring node 1 drives a small inverter, and nodes 2 and 3 drive copies of it as dummy loads.
 That inverter drives an output inverter (2 um and 4 um) that makes the full-swing clock
@@ -31,7 +35,7 @@ Port        Dir    Function
 =========== ====== ================================================================
 vctrl       in     Control voltage, tuning window 0.35 to 0.85 V, rising frequency
 band0..3    in     Band code, band0 is the LSB, band 0 fastest and band 15 slowest
-ibias       in     20 uA sourced into the port, received in a diode-connected NMOS
+ibias       in     ibias_vco of the bias block, received in a diode-connected NMOS
 out         out    Full-swing clock into the prescaler and clock_buffer inputs
 vdd, vss    supply 1.2 V supply and ground
 =========== ====== ================================================================
@@ -40,53 +44,65 @@ vdd, vss    supply 1.2 V supply and ground
 ---------
 
 The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml vco --corner CORNER``. The bench feeds ibias from an ideal
-20 uA source, holds the band code through sg13g2_inv_1 cells and loads out with an
-sg13g2_inv_2, an sg13g2_inv_1 and 6 fF of route. Each band is simulated at vctrl of
-0.35 V, vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V, with vmid = VDD/2. A run starts
-from a kick on one ring node, and three start-up periods are left out. Power is the
-supply power of the whole block on the band nearest 800 MHz at vmid.
+``signoff sim signoff/pll.toml vco --corner CORNER``. The testbench feeds ibias from the
+bias block and holds the band code through sg13g2_inv_1 cells. out drives the prescaler
+(mc held low) and the clock_buffer (clk_en held low) with 6 fF of route, and the
+prescaler output carries 30 fF for the divider's clock net. Each band is simulated at
+vctrl of 0.35 V, vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V, with vmid = VDD/2, and
+three start-up periods are left out. Power is the supply power of the whole block on the
+band nearest 800 MHz at vmid, and vctrl_800_v is read on the same band.
 
-=================== ======== ========= ========= ========= ====================
-Figure              Unit     tt        ss        ff        Limit
-=================== ======== ========= ========= ========= ====================
-f_high_mhz          MHz      823.6     623.4     1034.9    at least 800
-f_low_mhz           MHz      327.0     272.6     363.8     at most 400
-overlap_min_pct     %        7.07      1.13      12.47     at least 5
-band_0_vmid_mhz     MHz      790.1     607.9     976.7
-band_15_vmid_mhz    MHz      344.6     280.8     391.5
-kappa_min_per_v     1/V      0.253     0.156     0.355
-kappa_max_per_v     1/V      0.350     0.198     0.490
-power_uw            uW       998.7     769.0     1286.1
-=================== ======== ========= ========= ========= ====================
+The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
+operating point. The span is read in ten windows, each window's period is fitted to its
+edge times, and the slope of frequency over time is given in ppm/us of the mean. The
+larger magnitude of the two bands is printed.
+
+==================== ======== ========= ========= ========= ====================
+Figure               Unit     tt        ss        ff        Limit
+==================== ======== ========= ========= ========= ====================
+f_high_mhz           MHz      1203.5    893.7     1581.0    at least 800
+f_low_mhz            MHz      280.6     246.0     320.8     at most 400
+overlap_min_pct      %        30.45     9.81      51.94     at least 5
+drift_ppm_per_us     ppm/us   0.81      0.74      10.09     at most 50
+band_0_vmid_mhz      MHz      1102.4    848.8     1410.7
+band_15_vmid_mhz     MHz      329.0     266.7     396.7
+kappa_min_per_v      1/V      0.430     0.268     0.555
+kappa_max_per_v      1/V      1.220     0.557     1.783
+kappa_lock_min_per_v 1/V      0.705     0.380     0.941
+f_top_mhz            MHz      1362.8    966.1     1853.2
+vctrl_800_v          V        0.567     0.655     0.681
+power_uw             uW       1113.2    860.6     1509.4
+cpu_s                s        1350      1170      1275
+==================== ======== ========= ========= ========= ====================
 
 The frequency of every band at vmid at tt is given below.
 
 ====== ========= ====== ========= ====== ========= ====== =========
 Band   MHz       Band   MHz       Band   MHz       Band   MHz
 ====== ========= ====== ========= ====== ========= ====== =========
-0      790.1     4      591.0     8      467.2     12     386.9
-1      736.0     5      558.4     9      446.2     13     372.2
-2      682.2     6      525.9     10     425.0     14     357.2
-3      639.9     7      499.7     11     407.4     15     344.6
+0      1102.4    4      753.3     8      521.7     12     392.1
+1      1005.8    5      678.9     9      481.0     13     368.3
+2      917.8     6      618.7     10     447.5     14     348.0
+3      825.8     7      564.2     11     416.9     15     329.0
 ====== ========= ====== ========= ====== ========= ====== =========
 
 The tuning curves of all 16 bands at tt, over 0.35 to 0.85 V in nine points, are plotted
 in ``doc/tuning_curves.png`` by ``python3 bench/vco.py --plot doc/tuning_curves.png``.
 
-4 Open rows at the corners
---------------------------
+4 Open points
+-------------
 
-At tt every row is met, but band 0 reaches 824 MHz at vmid + 0.15 V, short of the
-950 MHz aimed at for corner margin. At ss the ring misses range_high (623 MHz) and
-band_overlap (1.1 %). The lightly starved ring follows the speed of its devices, so its
-ff to ss frequency ratio is 1.61 on band 0 and 1.39 on band 15 at vmid, against about 1.5
-needed for the band plan to close. Kappa also falls to 0.16 /V at ss, which narrows each
-band below the bank step. Stronger starving with shorter switches raises the ring's
-headroom but was not carried through.
+Every row is met at the three corners. The tuning curves are steeper than the 0.3 to
+0.5 /V aimed at, because the ring follows its current closely once it is starved.
+Over the lock window kappa is 0.38 to 0.49 /V at ss, 0.71 to 0.91 /V at tt and 0.94 to
+1.22 /V at ff, so the loop sees a wider gain spread than planned and the leg table must
+take it up.
+The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
+1.3 x 1853 MHz at ff.
 
-Note that the bench holds ibias at 20 uA at every corner, while the beta multiplier's
-current rises when hot, which will speed the ring at ss in the loop.
+The testbench takes 20 to 23 CPU-minutes a corner. Each of the two 2 us drift runs costs
+3 to 5 minutes, and the clock_buffer's flip-flops, which tick on every ring cycle, set
+most of the step count in every run.
 
 5 Caveat on layout
 ------------------
