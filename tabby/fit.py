@@ -56,7 +56,7 @@ LATE_SPAN    = 1500                    # ps, coarse sweep limit, twice the thres
 # Divider run: N = 16 on band 0 at vmid, read after the reset release
 DIVIDER_N    = 16
 RELEASE      = 3e-9
-FB_PERIODS   = 3
+FB_PERIODS   = 2
 SLOWEST_800  = 650e6                   # band 0 at vmid is above this at every corner
 DIVIDER_STEP = 25e-12
 
@@ -507,7 +507,7 @@ def divider_deck(setup, wrfile):
             drive.append(f"x{name}{k}    {name}{k} {'0' if bit else 'vdd'} vdd 0  sg13g2_inv_1")
     drive.append(f"xs        s    {'0' if swallow else 'vdd'} vdd 0  sg13g2_inv_1")
     drive = "\n".join(drive)
-    stop = RELEASE + (FB_PERIODS + 0.5) * DIVIDER_N / SLOWEST_800
+    stop = RELEASE + (FB_PERIODS + 0.3) * DIVIDER_N / SLOWEST_800
     return f"""* divider latency on band 0 at vmid, N = {DIVIDER_N}
 {setup.preamble()}
 vsupply   vdd   0 {vdd:g}
