@@ -47,22 +47,33 @@ vdd, vss     supply 1.2 V supply and ground
 3 Figures
 ---------
 
-The prescaler shares the divider bench, which drives ``in`` from a 50 ps PULSE source
-through two sg13g2_inv_1 and loads ``out`` with the divider. The figures below are from
-the schematic with junction areas and wire loads, made by
+The prescaler shares the divider bench and always drives the divider as its load. In
+the top run its input is the project's ring on band 0 with vctrl at VDD, fed by the
+bias block, which is the fastest clock the prescaler can receive. The ring's rising
+edges are counted in every ``fb`` period at N = 9 and N = 16. The speed runs then drive
+``in`` from a 50 ps PULSE source through two sg13g2_inv_1 at 1.3 and 1.6 times the
+ring's measured top frequency, at N = 8 and N = 16. The requirement is that the run at
+1.3 times passes, which fmax_over_top of at least 1.3 shows.
+
+The figures below are from the schematic with junction areas and wire loads, made by
 ``signoff sim signoff/pll.toml divider --corner CORNER``.
 
-================== ====== ====== ====== ====== ==========================================
-Figure             Unit   tt     ss     ff     Meaning
-================== ====== ====== ====== ====== ==========================================
-fmax_mhz           MHz    2000   2000   2000   Highest swept input frequency at which
-                                               N = 8 and N = 16 divide correctly
-power_prescaler_uw uW     60.0   55.1   65.8   Prescaler supply at 800 MHz, N = 16
-================== ====== ====== ====== ====== ==========================================
+=================== ====== ====== ====== ====== ========================================
+Figure              Unit   tt     ss     ff     Meaning
+=================== ====== ====== ====== ====== ========================================
+ring_top_mhz        MHz    1359   965    1843   Ring on band 0 with vctrl at VDD
+count_errors_top           0      0      0      Periods on the ring not N ring cycles
+periods_checked_top        4      3      6      fb periods checked on the ring
+fmax_mhz            MHz    2170   1540   2950   Highest of 1.3 and 1.6 times
+                                                ring_top_mhz at which N = 8 and 16
+                                                divide correctly
+fmax_over_top              1.60   1.60   1.60   fmax_mhz over ring_top_mhz, at least 1.3
+power_prescaler_uw  uW     68.5   62.0   74.5   Prescaler supply at 800 MHz, N = 16
+=================== ====== ====== ====== ====== ========================================
 
-The sweep stops at 2 GHz, so fmax_mhz is a lower bound at every corner. The requirement
-is 1.3 times the ring's top frequency (band 0 at vctrl = VDD), which is 1.4 to 1.7 GHz
-at tt. The power budget of the prescaler is 0.6 mW.
+The ring figures follow the ring netlist and move whenever the ring is resized. The
+prescaler passed at 1.6 times the top of the present ring at every corner without a
+resize. The power budget of the prescaler is 0.6 mW.
 
 The dynamic nodes were checked once outside the bench at the leakiest case, ff at 125 C
 and 1.26 V. N = 8 and N = 16 still divided correctly with a 50 MHz input, far below the
@@ -73,4 +84,5 @@ ring's lowest band.
 
 The divider bench was run once outside CI at two crossings of the specification's
 ranges, with ``--at`` on the nearest corner. The results are in the divider datasheet,
-section 5. Neither case dropped an edge up to 2 GHz.
+section 5. Neither case dropped an edge up to 2 GHz. Those runs were made with the
+earlier bench, before the top run was added.
