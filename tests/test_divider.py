@@ -181,7 +181,9 @@ def test_schedule_leaves_a_whole_period_after_either_load():
     ratios = (8, 9, 10)
     _, toggles, _ = bench.schedule(ratios, frequency, periods=1, phases=[0.5, 4.5])
     assert toggles[1] - toggles[0] == pytest.approx((8 + 9 - 8) * PERIOD)
-    for toggle_set in ([0.5, 4.5], [4.5, 4.5], [2.0, 0.5]):
+    _, toggles, _ = bench.schedule(ratios, frequency, periods=1, phases=[3.0, 3.0])
+    assert toggles[1] - toggles[0] == pytest.approx(9 * PERIOD)
+    for toggle_set in ([0.5, 4.5], [4.5, 4.5], [2.0, 0.5], [2.6, 2.6], [3.0, 0.4]):
         _, toggles, _ = bench.schedule(ratios, frequency, periods=1, phases=toggle_set)
         clock, prescaler, fb, _ = ideal_run(ratios, toggles, 8)
         assert set(bench.cycle_counts(clock, fb).tolist()) == set(ratios)
