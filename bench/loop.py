@@ -29,7 +29,7 @@ LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = (200, 400, 800)       # run lengths tried in turn
+SETTLE_CYCLES  = 300                   # reference cycles of the settling run
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
@@ -369,8 +369,9 @@ def report_cycles(results, setup):
 FAILURES = (ImportError, AttributeError, ValueError, RuntimeError)
 
 
-def model_figures(setup, log, failed):
-    """Fit, linear loop and behavioural runs; returns the fit, or None."""
+def model_figures(setup, log, failed, behavioural=True):
+    """Fit, linear loop and, for bench model, the behavioural runs; returns the fit,
+    or None."""
     try:
         from tabby import fit as fitting
         fitted = fitting.measure(setup, log, workers=WORKERS)
@@ -388,6 +389,8 @@ def model_figures(setup, log, failed):
     except FAILURES as error:
         failed.append(f"linear loop: {error}")
 
+    if not behavioural:
+        return fitted
     workdir = setup.workdir / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     for name in ("relock_us", "cold_start_us"):
@@ -408,11 +411,16 @@ def model_agreement(setup, fitted, band, legs, vctrl, results, failed):
     except ImportError as error:
         failed.append(f"model_error_pct: {error}")
         return
+    # The model starts at its own lock point, because a start at the transistor
+    # ring's vctrl adds the fitted curve's small frequency error to every cycle.
+    from tabby import fit as fitting
+    own = fitting.lock_point(fitted, band, TARGET)
+    log(f"model preset {own:.5f} V against the transistor ring's {vctrl:.5f} V")
     worst = 0.0
     for name, sign in (("late", 1), ("early", -1)):
         trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"lock_{name}",
                                    start="lock", controller=False, n=RATIO, band=band,
-                                   legs=legs, vctrl0=vctrl, phase_error=sign * OFFSET,
+                                   legs=legs, vctrl0=own, phase_error=sign * OFFSET,
                                    cycles=LOCK_CYCLES + 1)
         model = np.asarray(trace.errors, dtype=float)[:LOCK_CYCLES]
         if model.size < LOCK_CYCLES:
@@ -436,24 +444,22 @@ def settling_run(setup, fitted, log, failed):
         failed.append(f"settling run: {error}")
         return
     static = None
-    for cycles in SETTLE_CYCLES:
-        trace = behaviour.run_loop(setup, fitted, setup.workdir / "model", f"settle_{cycles}",
-                                   transistors={"pfd", "charge_pump", "loop_filter", "bias"},
-                                   controller=True, start="step", n=RATIO,
-                                   phase_error=PHASE_STEP, cycles=cycles)
-        times = np.asarray(trace.times, dtype=float)
-        errors = np.asarray(trace.errors, dtype=float)
-        log(f"settling run of {cycles} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
-        if errors.size == 0:
-            raise measure.MeasureError("settling run gave no phase error")
-        if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
-            raise measure.MeasureError(f"settling run starts {errors[0] * 1e9:.3f} ns off, "
-                                       f"outside 1.5 to 2.5 ns")
-        try:
-            static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
-            break
-        except measure.MeasureError as error:
-            log(f"{cycles} cycles: {error}")
+    trace = behaviour.run_loop(setup, fitted, setup.workdir / "settle", "settle",
+                               transistors={"pfd", "charge_pump", "loop_filter", "bias"},
+                               controller=True, start="step", n=RATIO,
+                               phase_error=PHASE_STEP, cycles=SETTLE_CYCLES)
+    times = np.asarray(trace.times, dtype=float)
+    errors = np.asarray(trace.errors, dtype=float)
+    log(f"settling run of {SETTLE_CYCLES} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
+    if errors.size == 0:
+        raise measure.MeasureError("settling run gave no phase error")
+    if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
+        raise measure.MeasureError(f"settling run starts {errors[0] * 1e9:.3f} ns off, "
+                                   f"outside 1.5 to 2.5 ns")
+    try:
+        static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+    except measure.MeasureError as error:
+        log(f"{SETTLE_CYCLES} cycles: {error}")
 
     np.savetxt(setup.workdir / "settling.csv", np.column_stack([times, errors]),
                header="reference edge (s), phase error fb - ref (s)", delimiter=",")
@@ -466,7 +472,7 @@ def settling_run(setup, fitted, log, failed):
     if static is not None:
         print(f"static_phase_error_ps = {static * 1e12:.2f}")
     else:
-        log(f"no static phase error: not settled within {SETTLE_CYCLES[-1]} cycles")
+        log(f"no static phase error: not settled within {SETTLE_CYCLES} cycles")
     declared = trace.rises("locked", after=trace.start)
     if declared.size:
         print(f"lock_declared_us = {(declared[0] - times[0]) * 1e6:.4f}")
@@ -633,9 +639,16 @@ def run_bench(setup, args, stand_ins, log, failed):
         full_loop(setup, cells, args.cycles, log)
         return
 
-    fitted = model_figures(setup, log, failed)
+    fitted = model_figures(setup, log, failed, behavioural=args.model)
     if args.model:
         return
+
+    # the settling run goes alongside the transistor cycles
+    settling = None
+    if fitted is not None:
+        pool = ThreadPoolExecutor(1)
+        settling = pool.submit(settling_run, setup, fitted, log, failed)
+        pool.shutdown(wait=False)
 
     # ten transistor cycles
     stop = cycle_stop(LEAD_IN + PERIOD)
@@ -657,12 +670,14 @@ def run_bench(setup, args, stand_ins, log, failed):
     if fitted is None:
         failed.append("model_error_pct and the settling run, for want of a fit")
         return
-    for part in (lambda: model_agreement(setup, fitted, band, legs, vctrl, results, failed),
-                 lambda: settling_run(setup, fitted, log, failed)):
-        try:
-            part()
-        except FAILURES as error:
-            failed.append(str(error))
+    try:
+        model_agreement(setup, fitted, band, legs, vctrl, results, failed)
+    except FAILURES as error:
+        failed.append(str(error))
+    try:
+        settling.result()
+    except FAILURES as error:
+        failed.append(f"settling run: {error}")
 
 if __name__ == "__main__":
     try:

@@ -418,6 +418,30 @@ phases fell at 0, 0.875, 1.125 and 2.25 ns of the 2.5 ns cycle and did not cover
 evenly. A unit test of the release times showed it. The spacing is now a whole number of
 prescaler cycles plus a quarter cycle.
 
+Held ratio registers on the prescaler clock
+-------------------------------------------
+
+Holding P and S in scan flip-flops on the prescaler clock roughly doubled the cost of
+the 800 MHz ratio run at tt (253 s against 124 s). The held values now sit in latches
+opened by a one-cycle take pulse after the crossed load toggle, which keeps the ring
+clock off them, and the run dropped to 142 s at 20 steps a cycle.
+
+Toggle schedule against the first fb edge
+-----------------------------------------
+
+The bench's toggle schedule assumed the first fb edge came a whole prescaler cycle after
+reset, while it comes about half a cycle after. Toggles landed in the wrong zone, and at
+ff ratio 13 was overwritten before any reload. The schedule now takes the first edge
+half a cycle after release and allows one more period of the old ratio when a toggle
+lies under 2.5 cycles ahead of its reload.
+
+Speed sweep below the new ring's top
+------------------------------------
+
+With the redesigned ring at 1872 MHz at ff, the old sweep's top of 2.4 GHz was below
+1.3 times the ring's top, so the margin could not be shown. The sweep now runs at 1.3
+and 1.6 times the ring's top measured in the same bench.
+
 9 Clock buffer
 ==============
 
@@ -547,3 +571,72 @@ Operating point of the phase node
 
 ``analysis("static")`` is not honoured in an OSDI operating point, and the phase node
 went to 5e19. The phase is pinned at time zero through ``$abstime`` instead.
+
+13 Block fits
+=============
+
+The notes below come from ``fit.measure`` at tt, run outside signoff.
+
+Leg tail read as charge
+-----------------------
+
+With every pump code in one transient and the legs switched by PWL sources, a leg
+switched on left a tail of about 1 uA for tens of nanoseconds. That was read as charge,
+and the slope at code 7 came out negative. Each code now starts from its own operating
+point through ``alter``.
+
+Charge window caught the previous cycle
+---------------------------------------
+
+The charge window opened 1 ns before the reference edge, so the DN pulse with fb 2 ns
+early fell into the previous cycle's window. The window now opens 3 ns early.
+
+Divider latency defined twice
+-----------------------------
+
+The divider latency was first measured from the last ring edge to fb (587 ps at tt),
+while the behavioural oscillator uses rst falling to the first fb edge. The fit now
+measures the latter.
+
+14 Loop bench in two runs
+=========================
+
+The notes below come from ``bench/loop.py`` at tt, run outside signoff.
+
+Preset from an older ring
+-------------------------
+
+A first ten-cycle run was given the band and vctrl of the first ring (band 0 at
+0.6548 V), and the redesigned ring ran at 1.2 GHz there. The bench now takes the band
+from the fit's count rule and finds vctrl for 800 MHz on the ring alone.
+
+Divider in the ring-alone run
+-----------------------------
+
+The ring-alone run with the divider included cost three times the ring's own CPU time
+(0.67 against 0.22 CPU-s a nanosecond). A kit inverter stands for the divider's clock
+pins in that deck.
+
+First fb edge after reset release
+---------------------------------
+
+The divider's first fb edge depends on the ring's phase at reset release, so it can't be
+predicted to better than a ring period. A 33 ns lead-in run of the same deck, with the
+pump never enabled, gives the fb edge time, and the reference is placed 0.5 ns either
+side of it (starts of 496.3 and -500.0 ps at tt).
+
+Model started at the transistor ring's vctrl
+--------------------------------------------
+
+The first model comparison gave 143 %, because the model started at the vctrl where the
+transistor ring runs at 800 MHz, and there the fitted curve runs about 0.7 % slow, which
+adds about 130 ps of phase a cycle. The model now starts at its own lock point, so the
+comparison judges the loop's response and not the curve's offset.
+
+Settling run stopped at a falling fb edge
+-----------------------------------------
+
+The settling run (PFD, pump, filter and bias on transistors) stopped with a time step too
+small at 138 ns at tt, where the behavioural fb was falling. The oscillator bounded its
+steps only towards rising fb edges, so a 1 ns step could land inside the steep falling
+edge. It now bounds them towards either edge.

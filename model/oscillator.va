@@ -158,13 +158,15 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
     I(ibias, vss) <+ 0.5*ibias_beta*(vov > 0 ? vov*vov : 0.0) + 1e-9*V(ibias, vss);
 
     // edge steps
-    // Each step is at most half the time left to the next fb or reference edge, so
-    // the steps shrink towards an edge and the PFD sees it to within finest. The
-    // steps stay at finest for a window after each edge, so that the pump pulses,
-    // whose ends carry no breakpoint of their own, are integrated exactly.
+    // Each step is at most half the time left to the next fb edge, rising or
+    // falling, or reference edge, so the steps shrink towards an edge and the PFD
+    // sees it to within finest. A long step across the falling fb edge stopped
+    // transistor runs with a time step too small. The steps stay at finest for a
+    // window after each rising edge, so that the pump pulses, whose ends carry no
+    // breakpoint of their own, are integrated exactly.
     since_fb  = (V(phi) - floor(V(phi)))/rate;
     since_ref = $abstime - tfirst - tref*floor(($abstime - tfirst)/tref);
-    to_fb  = 1/rate - since_fb;
+    to_fb  = (0.5 - 0.5*(2*V(phi) - floor(2*V(phi))))/rate;
     to_ref = tref - since_ref;
     if (since_fb < window || since_ref < window)
       $bound_step(finest);
