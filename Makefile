@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop plots swap bench
+.PHONY: deps check test signoff loop cycles plots swap bench
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -34,9 +34,15 @@ signoff: models
 # Main job and plots
 # ------------------------------------------------------------------------------
 
+# Whole transistor loop from a 2 ns step, outside CI
 loop: deps models
+	$(PYTHON) bench/loop.py --full --corner $(CORNER) --workdir build/loop_full/$(CORNER)
+	$(PYTHON) bench/plot_loop.py build/loop_full/$(CORNER) doc/lock_transient.png
+
+# Bench loop in its two runs, with the ten cycles against the model
+cycles: deps models
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
-	$(PYTHON) bench/plot_loop.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) bench/plot_loop.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/ten_cycles.png
 
 bench: models
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER)
@@ -48,7 +54,7 @@ swap:
 	while :; do \
 	  list=$$(echo $$left | tr ' ' ','); \
 	  echo "== step $$step, stand-ins: $${list:-none}"; \
-	  $(PYTHON) bench/loop.py --stand-in "$$list" --corner $(CORNER) \
+	  $(PYTHON) bench/loop.py --full --stand-in "$$list" --corner $(CORNER) \
 	    --workdir build/swap/step$$step > build/swap/step$$step.log 2>&1; \
 	  echo "exit $$?"; grep -E '^(lock_us|static_phase_error_ps|power_mw|initial_error_ps) ' build/swap/step$$step.log; \
 	  [ -z "$$left" ] && break; left=$$(echo $$left | cut -s -d' ' -f2-); step=$$((step+1)); \
