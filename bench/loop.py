@@ -29,7 +29,7 @@ LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = 300                   # reference cycles of the settling run
+SETTLE_CYCLES  = 200                   # reference cycles of the settling run
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9

@@ -15,6 +15,7 @@ import numpy as np
 from tabby import cosim
 from tabby import fit as fitting
 from tabby import measure, spice
+from sweep import leg_table
 from tabby.spice import ROOT, SimulationError
 
 REFERENCE    = fitting.REFERENCE
@@ -520,6 +521,7 @@ def _start_time(start):
 # ------------------------------------------------------------------------------
 
 RELOCK_STEPS   = ((8, 9), (9, 8), (15, 16), (16, 15))
+SCREEN_MARGIN  = 1.5                   # counts beyond the half-width before a step is skipped
 REQUEST_AT     = 16e-6                 # after the cold start has locked
 RELOCK_RUN     = 6e-6
 COLD_RUN       = 25e-6
@@ -573,6 +575,13 @@ def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
     """Worst relock of the in-band steps, from n_req to lock declared."""
     worst = None
     for old, new in steps:
+        # A step whose predicted count lies well outside the band's half-width takes
+        # the full search, so it is not run. Near the edge the logic decides.
+        band = fitting.choose_band(fit, old)
+        count = fitting.counts(fit, new)[band]
+        if abs(count - fitting.COUNT_CYCLES) > leg_table.half_width(band) + SCREEN_MARGIN:
+            log(f"step {old} -> {new}: count {count:.1f} on band {band}, across bands, not run")
+            continue
         value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)
         if not in_band:
             continue
