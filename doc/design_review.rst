@@ -31,26 +31,28 @@ has its key in ``signoff/pending`` and says so in the last column.
      - An end band is kept while its count lies within its half-width of the
        target, and the end bands reach 400 and 800 MHz inside the lock window.
      - Bench vco prints every band at vmid and judges range_low and range_high at
-       the lock-window edges (section 2, case 2). The logic bench cases at
-       N = 8 and 16 with the model fitted at ss and ff wait for the logic
-       (pending key pll_ctrl).
+       the lock-window edges (section 2, case 2). The logic bench keeps end
+       bands 0 and 15 within their half-width and sets cal_fail beyond it
+       (cases end_band_0_n16, end_band_15_n8, end_band_15_n8_edge,
+       end_band_15_beyond).
    * - R2
      - At ss with worst-case passives and a hot beta multiplier the gain rises
        1.3 to 1.9 times, leaving 47 to 49 degrees of margin with C2 = 0.9 pF.
      - major
      - C2 = 0.6 pF, crossover 1.0 MHz nominal, gain spread held within 0.6 to 1.9
        of typical.
-     - Row phase_margin at every corner, N and band in the loop model, which is
-       not built yet (pending pll:spec:phase_margin).
+     - Row phase_margin from bench model at every corner, over every N and
+       every band that calibration can choose, with the corner's fitted
+       passives and pump.
    * - R3
      - The planned 1.0 to 3.0 MHz was a crossover, while the closed-loop -3 dB
        bandwidth is 1.5 to 1.9 times larger and reaches 4.5 MHz.
      - major
      - Bandwidth is reported as the closed-loop -3 dB bandwidth of the phase
        transfer with the sampling delay, designed 0.85 to 4.0 MHz.
-     - Rows bandwidth_low and bandwidth_high and a model test on a loop with a
-       hand-computed -3 dB point, with the model (pending
-       pll:spec:bandwidth_low, pll:spec:bandwidth_high).
+     - Rows bandwidth_low and bandwidth_high from bench model at every corner,
+       and the test of ``equations`` on a loop with a hand-computed -3 dB point
+       and margin.
    * - R4
      - The kit flip-flop PFD pulse is 0.36 ns at tt and 0.5 ns at ss, and 2 fC of
        net charge needs 83 ps of offset, so the static phase error reaches 156 ps
@@ -69,8 +71,8 @@ has its key in ``signoff/pending`` and says so in the last column.
      - major
      - The counter freezes, a done toggle crosses by two flops and the word is
        read after it. A window with no fb edge times out as slow.
-     - Logic bench cases with the fb phase swept against the window edge and
-       with fb stopped (pending key pll_ctrl).
+     - Logic bench cases fb_phase_sweep_phase0 to 7, fb_stopped_in_search and
+       fb_dead.
    * - R6
      - A reset while running at 400 MHz on band 12 moved the band at once, and
        the output synchroniser passed 2 to 3 fast cycles and a runt.
@@ -78,8 +80,9 @@ has its key in ``signoff/pending`` and says so in the last column.
      - clk_en falls first, and band, legs and hold change only after
        gate_closed. No output period is under 95 % of the old one.
      - clock_buffer provides gate_closed and bench clock_buffer counts glitches.
-       The logic bench cases of reset and recalibration while running wait for
-       the logic (pending key pll_ctrl).
+       The logic bench cases reset_while_running, cross_band_8_10,
+       cross_band_13_9 and loss_and_recalibration check every output period
+       against 95 % of the old one.
    * - R7
      - The lock detector's real window is td less clock-to-Q, the PFD pulse and
        setup, about 0.35 ns at tt and less at ss.
@@ -138,8 +141,10 @@ gave five cases. Each is listed with its state in this release.
      - pll_ctrl holds the new P and S stable and sends one toggle through two
        flops into the divider's clock domain. The divider loads both together at
        the first reload after the toggle arrives.
-     - Not built yet. The rule is in the logic plan and the divider section
-       (pending key case_ratio_reload).
+     - Built. pll_ctrl holds P and S and flips ratio_load once (logic bench,
+       in-band step 16 to 15 to 16), and bench divider toggles the load at
+       eight phases against the reload and prints reload_errors = 0 at ss, tt
+       and ff.
    * - 2
      - The range rows, judged over 0.35 to 0.85 V, can pass at ss while band 0 at
        vmid is too slow for N = 16, so calibration fails although the row passes.
@@ -153,19 +158,96 @@ gave five cases. Each is listed with its state in this release.
      - Budget the drift inside the tuning window at a fixed band, add a model
        case that calibrates at one extreme and moves to the other, and rerun the
        band search on loss of lock.
-     - Not built yet (pending key case_drift_recalibration).
+     - Loss of lock reruns the gated band search (logic bench, case
+       loss_and_recalibration). The model case that calibrates at one extreme
+       and moves to the other is written (``behaviour.drift_case``) but not run
+       in a bench yet, because it needs the fits of two corners in one run
+       (pending key case_drift_recalibration).
    * - 4
      - While cp_en is low for a search the PFD holds UP and DN low, so the late
        bits read 0 and lock is declared before the pump starts. The output then
        opens with up to 20 ns of phase error.
      - The lock counter and locked are held at zero while cp_en is low and count
        only after fresh late samples have passed the synchronisers.
-     - Not built yet. The rule is in the logic plan (pending key
-       case_lock_while_disabled).
+     - Built. Every logic bench case checks that locked is low while cp_en is
+       low and for 32 cycles after it rises.
    * - 5
      - A ratio request after cal_fail, or during a search, can take the in-band
        path with hold high and the pump off, and never lock.
      - The in-band path is allowed only after a successful calibration with the
        pump running. Any other request is latched and runs a full band search.
-     - Not built yet. The rule is in the logic plan (pending key
-       case_request_after_fail).
+     - Built. Logic bench cases request_after_fail and
+       request_during_search.
+
+3 Findings on the first loop
+============================
+
+The netlists, benches and the lock transient of the first transistor loop were read,
+and the whole CI run was repeated on a clean clone. The findings below came from that
+reading. The runs named in the last column are ``signoff sim signoff/pll.toml BENCH``
+at the corners given, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - In band 0 all twelve bank switches were off and the bank nodes floated,
+       so the ring drifted about 1,500 ppm/us while they settled, and the
+       closed loop tracked it.
+     - critical
+     - Each bank capacitor has its gate on a node that a local inverter drives
+       to a rail in every band, so no bank node floats.
+     - Row ring_drift from bench vco at ss, tt and ff, band 0 and band 15 at
+       vmid over 2 us from the operating point. The first ring gave
+       -823 ppm/us on band 0 at tt in the same run, the repaired ring
+       0.81 ppm/us at tt, 0.74 at ss and 10.09 at ff.
+   * - R13
+     - Band 0 at vmid + 0.15 V reached only 623 MHz at ss, and the overlap at ss
+       was 1.1 %.
+     - critical
+     - Stronger V-to-I (8 um over 2.1 kOhm), fixed share cut to three units,
+       bank in accumulation when off. Bench vco feeds the ring from the bias
+       block and loads it with the prescaler and clock_buffer.
+     - Rows range_low, range_high and band_overlap from bench vco at ss, tt and
+       ff (893.7 MHz and 9.81 % at ss). Bench divider counts the prescaler on
+       band 0 at vctrl = VDD at every corner (1853 MHz at ff) and at 1.6 times
+       that.
+   * - R14
+     - The loop bench preset vctrl and C1 to a voltage found with an ideal force
+       and chose the band by exact frequency.
+     - major
+     - The settling run chooses the band by the count rule at vmid, holds vctrl
+       and C1 at vmid through hold until it drops, then applies the 2 ns error,
+       and fails unless the first error lies within 1.5 to 2.5 ns.
+     - Rows lock_typical and lock_corners from bench loop at every corner
+       (initial_error_ps is printed).
+   * - R15
+     - The static error's settling test passed while the error still fell
+       0.35 ps a cycle.
+     - major
+     - Settled means a fitted slope of at most 0.1 ps a cycle over the last 20
+       cycles, and the signed mean is printed. A run that has not settled
+       within its 200 cycles prints no value.
+     - Row static_phase_error from bench loop at every corner, and the tests
+       of ``measure.settled_phase_error``.
+   * - R16
+     - The whole transistor loop took 65 to over 100 CPU-minutes at tt, and CI
+       on a clean clone ran past its limit.
+     - critical
+     - Two runs at every corner, a settling run with the oscillator and
+       dividers behavioural and ten transistor cycles started in lock. The
+       whole transistor loop is ``make loop``, outside CI.
+     - Rows lock_count, lock_correction, power and model_agreement from bench
+       loop, and the whole CI run recorded in the README with each bench's CPU
+       time.
+   * - R17
+     - About 90 lines of a zero-charge diagnostic that CI never ran.
+     - minor
+     - Removed from ``bench/loop.py``.
+     - The CI run.
