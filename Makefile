@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop cycles plots swap bench
+.PHONY: deps check test signoff loop cycles model plots swap bench
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -38,6 +38,10 @@ signoff: models
 loop: deps models
 	$(PYTHON) bench/loop.py --full --corner $(CORNER) --workdir build/loop_full/$(CORNER)
 	$(PYTHON) bench/plot_loop.py build/loop_full/$(CORNER) doc/lock_transient.png
+
+# Loop model at one corner, outside CI
+model: deps models
+	$(PYTHON) bench/loop.py --model --corner $(CORNER) --workdir build/model_run/$(CORNER)
 
 # Bench loop in its two runs, with the ten cycles against the model
 cycles: deps models

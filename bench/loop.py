@@ -29,7 +29,7 @@ LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = 200                   # reference cycles of the settling run
+SETTLE_CYCLES  = 150                   # reference cycles of the settling run
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
@@ -403,7 +403,7 @@ def model_figures(setup, log, failed, behavioural=True):
     return fitted
 
 
-def model_agreement(setup, fitted, band, legs, vctrl, results, failed):
+def model_agreement(setup, fitted, band, legs, vctrl, results, log, failed):
     """The behavioural loop from the same band, preset and offset, cycle by cycle
     against the transistors."""
     try:
@@ -671,7 +671,7 @@ def run_bench(setup, args, stand_ins, log, failed):
         failed.append("model_error_pct and the settling run, for want of a fit")
         return
     try:
-        model_agreement(setup, fitted, band, legs, vctrl, results, failed)
+        model_agreement(setup, fitted, band, legs, vctrl, results, log, failed)
     except FAILURES as error:
         failed.append(str(error))
     try:

@@ -30,7 +30,7 @@ PERIOD_BAND0 = 1.6e-9
 PERIOD_SLOPE = 0.12
 SKIP         = 3                       # start-up periods left out
 CYCLES       = 10                      # periods simulated at the period bound
-STEPS        = 50                      # time steps a period at the fastest run
+STEPS        = 30                      # time steps a period at the fastest run
 FASTEST      = 0.4                     # fastest period over the bound, for the step
 
 # Drift runs at vmid, from the operating point

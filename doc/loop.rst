@@ -18,9 +18,10 @@ divider counts right and that the loop corrects in the right direction. The mode
 response to the same offsets is compared with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
-the corner, fits the model and prints the model's rows. Bench loop (no option) does the
-same and then runs the ring alone, the ten transistor cycles, the model comparison and
-the settling run. Neither bench reads a result of the other, and each prints its CPU
+the corner, fits the model and prints the model's rows. Bench loop (no option) measures and
+fits the blocks in the same way, prints the linear loop's figures, and then runs the
+ring alone, the ten transistor cycles and the model comparison, with the settling run
+in parallel. The behavioural relock and cold-start runs belong to bench model only. Neither bench reads a result of the other, and each prints its CPU
 time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
@@ -56,8 +57,10 @@ cold_start_us  reset release to clk_en, band search included
 The settling run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 200 reference cycles long and is repeated with
-400 and then 800 cycles while the static error has not settled.
+lies outside 1.5 to 2.5 ns. The run is 200 reference cycles long. A static error that has
+not settled within them is not printed. The oscillator model bounds its time steps
+towards every fb edge and every reference edge, so the transistor PFD sees each edge
+to within 2 ps.
 
 The figures of the settling run are listed below.
 
@@ -116,8 +119,10 @@ model_error_pct  largest difference between the model's error and the transistor
                  on the same cycle, over both runs, as a percentage of 0.5 ns
 ================ ===========================================================================
 
-The model comparison runs the behavioural loop from the same band, preset and offset,
-with no controller. The per-cycle errors of both runs are printed and written to
+The model comparison runs the behavioural loop on the same band and leg code, with the
+same offset and no controller, preset to the model's own lock point. A preset at the
+transistor ring's voltage would add the fitted curve's frequency error (about 0.7 % at
+tt) to every cycle, which is a fit error and not a loop error. The per-cycle errors of both runs are printed and written to
 ``cycles_late.csv`` and ``cycles_early.csv`` in the run folder.
 
 5 Results

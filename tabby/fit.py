@@ -255,7 +255,7 @@ def leg_code(band, n):
     """Pump code from the logic's leg table, or NOMINAL_LEGS while that table is absent."""
     if importlib.util.find_spec("sweep.leg_table") is None:
         return NOMINAL_LEGS
-    from sweep import leg_table
+    leg_table = importlib.import_module("sweep.leg_table")
     return int(leg_table.leg_code(band, n))
 
 
