@@ -43,16 +43,17 @@ has its key in ``signoff/pending`` and says so in the last column.
        of typical.
      - Row phase_margin from bench model at every corner, over every N and
        every band that calibration can choose, with the corner's fitted
-       passives and pump.
+       passives and pump. Bench model runs as ``make model`` outside CI for
+       now (pending pll:spec:phase_margin).
    * - R3
      - The planned 1.0 to 3.0 MHz was a crossover, while the closed-loop -3 dB
        bandwidth is 1.5 to 1.9 times larger and reaches 4.5 MHz.
      - major
      - Bandwidth is reported as the closed-loop -3 dB bandwidth of the phase
        transfer with the sampling delay, designed 0.85 to 4.0 MHz.
-     - Rows bandwidth_low and bandwidth_high from bench model at every corner,
-       and the test of ``equations`` on a loop with a hand-computed -3 dB point
-       and margin.
+     - Rows bandwidth_low and bandwidth_high from bench model at every corner
+       (``make model``, outside CI for now), and the test of ``equations`` on a
+       loop with a hand-computed -3 dB point and margin.
    * - R4
      - The kit flip-flop PFD pulse is 0.36 ns at tt and 0.5 ns at ss, and 2 fC of
        net charge needs 83 ps of offset, so the static phase error reaches 156 ps

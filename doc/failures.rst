@@ -181,6 +181,44 @@ At ss band 0 reaches 623 MHz at vmid + 0.15 V against 800 MHz, and bands overlap
 1.1 % against 5 %, because the lightly starved ring follows its device speed (ff to ss
 ratio 1.6 on band 0) and kappa falls to 0.16 /V. This is not fixed.
 
+Floating bank nodes
+-------------------
+
+With every bank switch off in band 0 the bank nodes were held only by leakage, and they
+settled for microseconds from their operating-point state. The ring drifted by
+-823 ppm/us at tt over 2 us on band 0 (bench vco, first ring), and the closed loop
+tracked it. Every bank node is now driven to a rail by a local inverter in every band,
+and the drift is under 1 ppm/us at tt and ss and 10 ppm/us at ff.
+
+Bank held at vdd through a PMOS
+-------------------------------
+
+The first repair held each bank node at vdd through a PMOS, and band 0 at ss fell to
+594 MHz against 837 MHz with the bank nearly removed. An off NMOS capacitor with its
+channel at vdd still loads the ring node through its gate-to-body depletion
+capacitance. The gate now sits on the driven node, so an off unit is in accumulation.
+
+Switch-limited ring at ss
+-------------------------
+
+A larger fixed share (8 units) with a smaller mirror gave kappa 0.11 /V and 594 MHz at
+ss. The source nodes stayed within 0.2 V of their rails, so the switches and not the
+sources set the speed. A stronger V-to-I (8 um over 2.1 kOhm) with a smaller fixed
+share fixed it.
+
+Overlap at ss with a fixed share of four
+----------------------------------------
+
+Overlap at ss was 3.7 %, because the first bank step (9.1 %) used most of band 0's
+12.8 % span over the window. Cutting the fixed share to three units gave 9.81 %.
+
+Drift read from coarse steps
+----------------------------
+
+At 12 steps a period the trapezoidal rule gave 0.7 % period noise, and band 15 read
+-180 ppm/us at tt. The drift runs use 24 steps a period, and each window's period is
+fitted to its edge times so that edges at the window ends do not enter the drift.
+
 3 Charge pump
 =============
 
