@@ -678,3 +678,12 @@ The settling run (PFD, pump, filter and bias on transistors) stopped with a time
 small at 138 ns at tt, where the behavioural fb was falling. The oscillator bounded its
 steps only towards rising fb edges, so a 1 ns step could land inside the steep falling
 edge. It now bounds them towards either edge.
+
+Start-up file read empty by a parallel run
+------------------------------------------
+
+In the whole CI run the fb-late run at ff stopped with unknown model types, because the
+kit's models were not loaded. The late and early runs start in parallel in one folder,
+and each rewrote the ngspice start-up file in place, so one run read it while the other
+had emptied it. The file is now written under another name and renamed into place, and
+only when its text differs.

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -107,7 +108,13 @@ def run(deck, name, workdir, timeout_steps=None):
     """Run one deck in batch mode; return the log text and the figures it printed."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    # Runs in parallel threads share a folder, so the start-up file is swapped in
+    # whole. Rewriting it in place let one run read it empty and load no models.
+    init = workdir / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        part = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        part.write_text(SPICEINIT)
+        os.replace(part, init)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
