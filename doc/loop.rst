@@ -128,31 +128,29 @@ tt) to every cycle, which is a fit error and not a loop error. The per-cycle err
 5 Results
 =========
 
-The figures below come from one run of bench loop at tt on the schematic with wire
-loads (``python3 bench/loop.py --corner tt``, header and cells written from the locked
-corner table). The fit chose band 3 with pump code 4, and the ring alone ran at
-800.048 MHz at vctrl = 0.56381 V. The run took 32.7 CPU-minutes, of which the fit took
-11.3. The ss and ff corners were not run.
+The figures below come from bench loop in one whole CI run (``.ci/run`` on a clean
+clone of commit 41a5601), on the schematic with wire loads. The settling run has the
+PFD, pump, filter and bias as schematic and the oscillator and dividers as the model
+fitted at the same corner.
 
-============================ ========= ====================================================
-Figure                       tt        Run
-============================ ========= ====================================================
-bw_min_mhz                   1.369     model, N = 13, band 6
-bw_max_mhz                   1.807     model, N = 13, band 5
-pm_min_deg                   64.19     model, N = 13, band 6
-relock_us                    2.135     model, 15 to 16, the only step that stayed in its
-                                       band
-cold_start_us                10.67     model, N = 16
-count_errors                 0         schematic, 18 fb periods
-sign_errors                  0         schematic, two runs
-power_mw                     2.207     schematic
-model_error_pct              143.4     model against schematic
-lock_us                      none      settling run stopped (time step too small)
-static_phase_error_ps        none      settling run stopped
-============================ ========= ====================================================
+===================== ======== ======== ======== ==========================================
+Figure                tt       ss       ff       Run
+===================== ======== ======== ======== ==========================================
+band, legs            3, 4     1, 4     5, 4     fit's count rule and leg table
+initial_error_ps      2017.4   2026.2   2004.5   settling run
+lock_us               1.32     1.84     1.14     settling run
+lock_declared_us      1.72     2.18     1.68     settling run
+static_phase_error_ps none     none     53.18    settling run, not settled in 150 cycles
+                                                 at tt and ss
+count_errors          0        0        0        ten cycles, schematic
+sign_errors           0        0        0        ten cycles, schematic
+power_mw              2.21     1.94     2.73     ten cycles, schematic
+model_error_pct       22.14    14.03    20.01    model against the ten cycles
+cpu_min               37.16    35.36    40.16    whole bench
+===================== ======== ======== ======== ==========================================
 
-The transistor errors of the two runs are given below in ps, one value a reference
-cycle.
+The transistor errors of the two runs at tt are given below in ps, one value a
+reference cycle.
 
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 Run    1      2      3      4      5      6      7      8      9      10
@@ -161,12 +159,11 @@ late   496.3  461.7  409.7  351.7  295.7  245.0  200.4  156.2  121.9  93.3
 early  -500.0 -463.3 -401.7 -338.6 -276.0 -217.9 -166.2 -119.8 -80.3  -46.1
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-vctrl rose by 1.33 mV in the late run and fell by 1.74 mV in the early run. From the
-same preset the model's error grew from 499 to 810 ps in the late run and swung from
--500 to +660 ps in the early run. Both records drift late by about 130 ps a cycle at
-first, so the model's oscillator runs about 0.7 % below 800 MHz at the voltage where the
-ring alone runs at 800 MHz, and the disagreement lies in the fitted tuning curve rather
-than in the loop.
+From its own lock point the model's error at tt went from 499 to 204 ps in the late
+run and from -500 to +37 ps in the early run. In both runs it lies later than the
+transistors' error, by about 110 ps at the tenth cycle, and ``doc/ten_cycles.png``
+plots both. The common drift points at a small frequency offset of the model at its
+preset rather than at the loop gain, and it is not resolved in this release.
 
 6 Whole transistor loop
 =======================
@@ -174,6 +171,6 @@ than in the loop.
 ``python3 bench/loop.py --full`` keeps the first form of the bench outside CI. It
 calibrates on the whole IP with vctrl forced, by a binary band search at vmid and
 secant steps to 800 MHz, presets the filter to that voltage and runs 150 reference
-cycles from a 2 ns step. At tt it took 65 CPU-minutes, which is why CI uses the two
-runs above. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
+cycles from a 2 ns step. At tt it took 65 CPU-minutes on the first ring, which is why CI
+uses the two runs above. It has not been run on the repaired ring. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
 ``model/stand_in/`` for bring-up.

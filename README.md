@@ -29,45 +29,68 @@ netlist on the kit's sg13_lv devices, rppd and cap_cmim.
 
 ## 1 Results
 
-The table below holds the figures of this release. Every figure is from the
-schematic with junction areas and estimated wire loads, simulated in ngspice
-with the kit's models. None is from an extracted layout yet. The run that made
-each figure is named in the last column, where `loop`, `vco`, `cp` and `bias`
-stand for `signoff sim signoff/pll.toml BENCH --corner C`.
+The table below holds the figures of this release at the three corners of the
+locked limits. The runs are those of one whole CI run (`.ci/run` on a clean clone
+of commit 41a5601 with an empty HOME), except the model's rows, which come from
+bench model run by `signoff sim signoff/pll.toml model --corner tt,ss,ff` on
+commit 241270c, before that bench left CI. In the last column, `vco`, `loop`,
+`cp`, `bias` and `logic` name the bench. The block benches simulate the
+schematic with junction areas and estimated wire loads. The settling run of
+bench loop has the PFD, pump, filter and bias as schematic and the oscillator and
+dividers as the fitted model, and the ten cycles of bench loop have every block
+as schematic. No figure comes from an extracted layout yet.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Lock time at 800 MHz from a 2 ns phase step (us) | 1.06 | no value | not run | at most 10 | loop |
-| Static phase error, mean of the last 20 of 150 cycles (ps) | 84.6 | no value | not run | at most 120, extracted pump | loop |
-| Power at 800 MHz, 200 fF load (mW) | 2.13 | | | at most 14 | loop |
-| Fastest band at vmid + 0.15 V (MHz) | 823.6 | 623.4 | 1034.9 | at least 800 | vco |
-| Slowest band at vmid - 0.15 V (MHz) | 327.0 | 272.6 | 363.8 | at most 400 | vco |
-| Least band overlap over 0.35 to 0.85 V (%) | 7.07 | 1.13 | 12.47 | at least 5 | vco |
-| UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2, stretch | cp |
-| UP/DN mismatch over the lock window, codes 1 to 15 (%) | 1.18 | 3.81 | 1.47 | at most 8, design budget | cp |
-| Bias start after a 50 ns supply ramp (us) | 0.210 | 0.255 | 0.172 | at most 1, stretch | bias |
+| Row | Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|---|
+| range_low | Slowest band at vmid - 0.15 V (MHz) | 280.5 | 245.9 | 320.7 | at most 400 | vco, schematic |
+| range_high | Fastest band at vmid + 0.15 V (MHz) | 1201.7 | 893.0 | 1576.8 | at least 800 | vco, schematic |
+| band_overlap | Least overlap of adjacent bands, 0.35 to 0.85 V (%) | 30.36 | 9.78 | 51.69 | at least 5 | vco, schematic |
+| ring_drift | Worst ring drift, bands 0 and 15 at vmid over 2 us (ppm/us) | 0.81 | 0.74 | 10.09 | at most 50 | vco, schematic |
+| lock_typical, lock_corners | Lock time from a 2 ns step at 800 MHz (us) | 1.32 | 1.84 | 1.14 | at most 10 | loop, settling run |
+|  | Lock declared by the detector (us) | 1.72 | 2.18 | 1.68 |  | loop, settling run |
+| static_phase_error | Static phase error, settled mean (ps) | no value | no value | 53.2 | at most 120, extracted pump | loop, settling run |
+| power | Power at 800 MHz, 200 fF load (mW) | 2.21 | 1.94 | 2.73 | at most 14 at tt | loop, ten cycles, schematic |
+| lock_count | Feedback periods with a wrong ring-edge count | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
+| lock_correction | Runs corrected the wrong way | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
+| model_agreement | Largest model error on the ten cycles (% of 0.5 ns) | 22.1 | 14.0 | 20.0 | at most 20 | loop, model against schematic |
+| bandwidth_low | Least closed-loop bandwidth over N and band (MHz) | 1.37 | 0.75 | 1.72 | at least 0.7 | model, outside CI |
+| bandwidth_high | Largest closed-loop bandwidth (MHz) | 1.81 | 1.07 | 2.19 | at most 4.5 | model, outside CI |
+| phase_margin | Least phase margin (degrees) | 64.2 | 59.8 | 63.3 | at least 50 | model, outside CI |
+| relock | Relock after an in-band ratio step (us) | 2.13 | 2.90 | 1.85 | at most 4 | model, outside CI |
+| cold_start | Cold start to clk_en at N = 16 (us) | 10.67 | 11.49 | 10.57 | stretch | model, outside CI |
+| pump_mismatch | UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2, stretch | cp, schematic |
+| bias_start | Bias start after a supply ramp (us) | 0.210 | 0.255 | 0.172 | at most 1, stretch | bias, schematic |
+| logic_failures, logic_cases, reset_unknowns | Logic bench failures, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 5, 0 | logic, RTL in Icarus |
 
-At ss the fastest band reaches only 657.9 MHz at the top of the control range,
-so the loop bench stops in its calibration and reports no lock (`loop` at ss).
-The loop was not run at ff outside CI. The static phase error at tt is the
-error after 3 us, when the loop is still tracking a slow drift of the
-oscillator (vctrl rises by about 1.7 mV/us at the end of the run), and is not a
-proven settled value. The lock transient at tt is plotted in
-`doc/lock_transient.png`, and the loop bench and its figures are described in
-`doc/loop.rst`.
+The settling run starts as the product does, from the band that the count rule
+chooses at vmid with vctrl and C1 held at vmid, and then a 2 ns phase error. It
+runs 150 reference cycles, and a static error that has not settled by the fitted
+slope of its last 20 cycles is not printed (tt and ss). The model's error on the
+ten cycles is above its limit at tt. In both runs the model's phase error lies
+later than the transistors' and the gap grows to about 110 ps by the tenth cycle
+at tt (`doc/ten_cycles.png`). The rows not met and the
+parts not built are listed in `signoff/pending` with their reasons, and CI prints
+that list.
 
-The loop bench's closed transistor run took 65 minutes of CPU time at tt
-(3,920 s on one ngspice thread), after a calibration of 6.4 minutes. This is
-over the 20-minute budget for the deck at tt, so the two-run form (a settling
-run with a behavioural ring and dividers, and ten transistor cycles started in
-lock) applies when the corners are closed. CI is
-estimated from these times at about 80 minutes on 8 cores, above its 30-minute
-aim, because the loop bench runs whole at every corner.
+The ring runs with kappa of 0.43 to 1.22 /V at tt and up to 1.78 /V at ff, above
+the 0.3 to 0.5 /V of the plan, because its range at ss needed a stronger V-to-I.
+The loop's bandwidth and margin stay inside their rows at every corner, N and
+band (model rows above). The whole transistor loop (`make loop`) was last run on
+the first ring, before the repairs of this release, and
+`doc/lock_transient.png` is from that run (1.06 us lock at tt). It has not been
+run on the repaired ring.
 
-Block figures, their benches and the design of each block are in
-`doc/blocks/`. The rows not met, the parts not built and the faults not
-planted are listed in `signoff/pending` with their reasons, and CI prints that
-list.
+### 1.1 CI time
+
+The whole CI run took 30 minutes (1,801 s) of wall time on 8 cores. The CPU time that the
+benches print is 112.7 CPU-minutes for bench loop at tt, ss and ff together,
+55.7 for bench vco and 0.75 for bench logic. Benches cp and bias
+print no CPU time. With cp, bias and the planted fault's rerun of the logic bench,
+estimated from their wall time, the sum comes to about 180 CPU-minutes, under the aim of 200 CPU-minutes that
+lets CI finish on a machine with 2 cores. Bench model (about 12 CPU-minutes a
+corner) was taken out of CI because with it the sum passes 200, and its rows
+stand in `signoff/pending`. The fit that bench loop measures at each corner (8 to 15
+CPU-minutes) and the settling run (16 to 30 CPU-minutes) are the largest parts.
 
 ## 2 Sign-off
 
@@ -80,9 +103,9 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 ## 3 Use
 
 Two commands do all of the set-up on a fresh machine. The first runs the main
-job, the transistor loop at tt, and writes the lock transient to
-`doc/lock_transient.png`. The second runs the tests and the whole sign-off, as
-CI does.
+job, the whole transistor loop at tt from a 2 ns phase step, and writes the lock
+transient to `doc/lock_transient.png`. The second runs the tests and the whole
+sign-off, as CI does.
 
 ```
 make loop
@@ -93,14 +116,20 @@ Other targets are listed below.
 
 | Target | Action |
 |---|---|
-| `make test` | Unit tests of the measurements and sweeps (pytest) |
+| `make test` | Unit tests of the measurements, fits, model and logic hooks (pytest) |
 | `make signoff` | `signoff run` on each configuration, then the pending list |
 | `make bench BENCH=vco CORNER=ss` | One bench at one corner |
+| `make cycles CORNER=tt` | Bench loop in its two runs, and the ten cycles against the model in `doc/ten_cycles.png` |
+| `make model CORNER=tt` | Bench model, the fitted loop model's rows, outside CI |
+| `make models` | Compiles the Verilog-A oscillator and filter with OpenVAF into `build/model/` |
+| `make logic` | The pll_ctrl testbench and reset test in Icarus |
+| `make logic_lint logic_synth` | Verilator lint and a Yosys synthesis check of pll_ctrl |
 | `make tables` | Regenerates the gm/ID and delay tables in `doc/tables/` |
-| `make swap` | Closes the loop on behavioural stand-ins and swaps in one transistor block at a time |
+| `make swap` | Closes the whole loop on behavioural stand-ins and swaps in one transistor block at a time |
 
 The Python packages used are numpy, scipy, pytest and matplotlib, all installed
-from PyPI by `make deps`.
+from PyPI by `make deps`. ngspice 45, OpenVAF, Icarus Verilog, Verilator and Yosys
+are taken from the machine.
 
 ## 4 Contents
 
@@ -109,10 +138,12 @@ The sources are laid out as below.
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top `tabby_pll.spice` that wires them |
-| `bench/` | Block benches and the loop bench, run by `signoff` |
+| `rtl/` | pll_ctrl and its submodules in SystemVerilog, with the generated leg table |
+| `bench/` | Block benches, the loop bench and the logic testbench, run by `signoff` |
+| `model/` | Verilog-A oscillator-divider and filter, XSPICE PFD and behavioural pump of the loop model |
 | `model/stand_in/` | Behavioural stand-ins used to close the loop before the transistor blocks |
-| `tabby/` | ngspice runner and the measurement code |
-| `sweep/` | gm/ID and delay sweeps that generate `doc/tables/` |
+| `tabby/` | ngspice runner, measurements, block fits, loop equations, behavioural loop and the d_cosim hook |
+| `sweep/` | gm/ID and delay sweeps that generate `doc/tables/`, and the leg table generator |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet sections, design review, failures, plots and tables |
-| `tests/` | Unit tests, with cases in `tests/cases/` and outside files in `tests/fixtures/` |
+| `tests/` | Unit tests, with cases in `tests/cases/`, outside files in `tests/fixtures/` and planted faults in `tests/faults/` |
