@@ -32,7 +32,7 @@ RESET_SETTLE  = 0.2e-9   # rst rise to fb held low
 # Ratio load: toggle phases before the reload it aims at, in prescaler cycles
 PHASE_FIRST   = 0.4
 PHASE_STEP    = 0.55
-LEAD          = 1.0      # p and s change this many prescaler cycles before the toggle
+AHEAD         = 1.0      # p and s change this many prescaler cycles before the toggle
 GUARD         = 0.15e-9  # toggle this close to a clock edge may be taken either side
 SURE_EDGES    = 3        # the reload on this clock edge after the toggle takes the new ratio
 LATE_BELOW    = SURE_EDGES - 0.5
@@ -63,7 +63,7 @@ def bits(ratio):
 def schedule(ratios, frequency, periods=PERIODS, release=RELEASE, phases=None):
     """Code changes and load toggles of a ratio sequence.
 
-    The first ratio is taken at reset. Each later one is set LEAD prescaler cycles
+    The first ratio is taken at reset. Each later one is set AHEAD prescaler cycles
     before its toggle, and the toggle lands a given number of prescaler cycles ahead of
     the reload at which the previous ratio has run its periods. Times count from the
     clock edge that raises fb, taken half a cycle after the release, so a phase is
@@ -82,7 +82,7 @@ def schedule(ratios, frequency, periods=PERIODS, release=RELEASE, phases=None):
     for index, ratio in enumerate(ratios):
         if index:
             toggle = fb + cycle - phases[index - 1] * cycle
-            changes.append((toggle - LEAD * cycle, ratio))
+            changes.append((toggle - AHEAD * cycle, ratio))
             toggles.append(toggle)
             if phases[index - 1] < LATE_BELOW:
                 fb += ratios[index - 1] * period

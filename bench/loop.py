@@ -35,9 +35,9 @@ SETTLE_CYCLES  = 150                   # reference cycles of the settling run
 OFFSET         = 0.5e-9
 LOCK_CYCLES    = 10
 RESET_RELEASE  = 10e-9
-LEAD_IN        = 25e-9                 # first compared fb edge comes after this
+PILOT_START    = 25e-9                 # first compared fb edge comes after this
 VCTRL_SAMPLE   = 1e-9                  # vctrl is read this long before a reference edge
-REF_SOURCE     = 5e-9                  # reference delay of the lead-in run
+REF_SOURCE     = 5e-9                  # reference delay of the pilot run
 
 # ring alone
 RING_SPAN      = 0.02                  # V between the two first ring runs
@@ -242,7 +242,7 @@ def search_band(setup, cells, log):
 
 def ring_vctrl(setup, cells, band, guess, stop, log):
     """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs."""
-    window = (LEAD_IN, stop)
+    window = (PILOT_START, stop)
     points = [guess - RING_SPAN / 2, guess + RING_SPAN / 2]
     with ThreadPoolExecutor(WORKERS) as pool:
         freqs = list(pool.map(lambda k: ring_frequency(setup, cells, band, points[k], *window,
@@ -288,17 +288,17 @@ def cycle_run(setup, cells, band, legs, vctrl, ref_delay, first_ref, stop, tag):
 
 
 def placement(setup, cells, band, legs, vctrl, log):
-    """fb edge to compare against and the reference chain's delay, from a lead-in run.
+    """fb edge to compare against and the reference chain's delay, from a pilot run.
 
-    The lead-in run is the cycle runs' own deck with the pump never enabled, so the
+    The pilot run is the cycle runs' own deck with the pump never enabled, so the
     divider's edges come at the same times up to the enable in every run."""
-    stop = LEAD_IN + PERIOD + 2e-9
-    lead = cycle_run(setup, cells, band, legs, vctrl, REF_SOURCE, stop + PERIOD, stop, "lead_in")
-    fb = lead["fb"][lead["fb"] > LEAD_IN]
-    if fb.size == 0 or lead["ref"].size == 0 or lead["source"].size == 0:
-        raise measure.MeasureError("lead-in run gave no fb or reference edge")
-    chain = lead["ref"][0] - lead["source"][0]
-    log(f"lead-in: fb edge at {fb[0] * 1e9:.4f} ns, reference chain {chain * 1e12:.1f} ps")
+    stop = PILOT_START + PERIOD + 2e-9
+    pilot = cycle_run(setup, cells, band, legs, vctrl, REF_SOURCE, stop + PERIOD, stop, "pilot")
+    fb = pilot["fb"][pilot["fb"] > PILOT_START]
+    if fb.size == 0 or pilot["ref"].size == 0 or pilot["source"].size == 0:
+        raise measure.MeasureError("pilot run gave no fb or reference edge")
+    chain = pilot["ref"][0] - pilot["source"][0]
+    log(f"pilot run: fb edge at {fb[0] * 1e9:.4f} ns, reference chain {chain * 1e12:.1f} ps")
     return fb[0], chain
 
 
@@ -651,7 +651,7 @@ def run_bench(setup, args, stand_ins, log, failed):
         pool.shutdown(wait=False)
 
     # ten transistor cycles
-    stop = cycle_stop(LEAD_IN + PERIOD)
+    stop = cycle_stop(PILOT_START + PERIOD)
     if fitted is not None:
         from tabby import fit as fitting
         band = fitting.choose_band(fitted, RATIO)

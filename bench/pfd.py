@@ -152,7 +152,7 @@ def pulse_after(pulses, start, window):
 def cycles(t, ref, fb, up, dn, up_late, dn_late, level, period, start=0.0):
     """Offset, UP and DN widths and late bits of every cycle whose reference edge follows start.
 
-    The offset is fb minus ref, so a positive offset means ref leads and UP is the long
+    The offset is fb minus ref, so a positive offset means ref comes first and UP is the long
     pulse. Each late bit is read READ_AT of a period after its reference edge."""
     ref_edges = crossings(t, ref, level, "rise")
     fb_edges = crossings(t, fb, level, "rise")

@@ -659,7 +659,7 @@ First fb edge after reset release
 ---------------------------------
 
 The divider's first fb edge depends on the ring's phase at reset release, so it can't be
-predicted to better than a ring period. A 33 ns lead-in run of the same deck, with the
+predicted to better than a ring period. A 33 ns pilot run of the same deck, with the
 pump never enabled, gives the fb edge time, and the reference is placed 0.5 ns either
 side of it (starts of 496.3 and -500.0 ps at tt).
 

@@ -96,7 +96,7 @@ Without a fit the band is found by a binary search of short runs at vmid.
 
 Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctrl and
 every node of the filter are preset to the ring's 800 MHz voltage, the ring starts
-from one stage held low, and the divider leaves reset at 10 ns. A lead-in run of the
+from one stage held low, and the divider leaves reset at 10 ns. A pilot run of the
 same deck, with the pump never enabled, gives the time of the first fb edge after
 25 ns and the delay of the reference inverters. The reference is then placed 0.5 ns
 before that edge (fb late) in one run and 0.5 ns after it (fb early) in the other. The

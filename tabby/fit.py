@@ -38,7 +38,7 @@ PUMP_PERIOD  = 10e-9                   # pulses recover within 5 ns, so half Tre
 PUMP_STEP    = 10e-12
 PUMP_MAX_STEP = 100e-12
 PUMP_OFFSETS = [0] * SETTLE + [w * 1e12 for w in WIDTHS] + [-w * 1e12 for w in WIDTHS]
-LEAD         = 0.3                     # share of a period each charge window opens early
+EARLY        = 0.3                     # share of a period each charge window opens early
 
 # Ring runs: one transient a band, vctrl stepped through the points. The period
 # bound is slower than every band at 0.35 V at ss and grows by the share of one
@@ -245,8 +245,8 @@ def candidate_bands(fit, n):
     bands = [band]
     for other in (band - 1, band + 1):
         if 0 <= other < BANDS:
-            lead = abs(count[other] - COUNT_CYCLES) - abs(count[band] - COUNT_CYCLES)
-            if lead < QUANTUM:
+            margin = abs(count[other] - COUNT_CYCLES) - abs(count[band] - COUNT_CYCLES)
+            if margin < QUANTUM:
                 bands.append(other)
     return sorted(bands)
 
@@ -298,19 +298,19 @@ def pump_fit(cycles, reset_pulse):
     return icp_up, icp_dn, zero - (icp_up - icp_dn) * reset_pulse, zero
 
 
-def cycle_charges(t, current, ref_edges, fb_edges, period, lead=LEAD):
+def cycle_charges(t, current, ref_edges, fb_edges, period, early=EARLY):
     """Phase offset and net charge of every reference cycle in the record.
 
-    Each cycle's charge is integrated from lead x period before its reference edge for
+    Each cycle's charge is integrated from early x period before its reference edge for
     one whole period, so a pulse and its recovery fall inside one window."""
     ref_edges = np.asarray(ref_edges, dtype=float)
-    ref_edges = ref_edges[ref_edges + (1 - lead) * period <= t[-1]]
+    ref_edges = ref_edges[ref_edges + (1 - early) * period <= t[-1]]
     times, offsets = waveform.phase_errors(ref_edges, fb_edges, period)
     if times.size != ref_edges.size:
         raise FitError("a reference edge has no feedback edge within half a period")
     rows = []
     for edge, offset in zip(times, offsets):
-        start = edge - lead * period
+        start = edge - early * period
         if start < t[0]:
             continue
         rows.append((float(offset), waveform.charge(t, current, start, start + period)))
@@ -361,7 +361,7 @@ def pump_deck(setup, codes, wrfile):
         raise FitError("the pfd bench's first edge has moved")
     vdd = setup.vdd
     fb = pfd.fb_pwl(vdd, PUMP_PERIOD, PUMP_OFFSETS)
-    stop = FIRST_EDGE + (len(PUMP_OFFSETS) - LEAD + 0.02) * PUMP_PERIOD
+    stop = FIRST_EDGE + (len(PUMP_OFFSETS) - EARLY + 0.02) * PUMP_PERIOD
     legs = "\n".join(f"vleg{k}    leg{k}_in 0 0\n"
                      f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
     # each code starts from its own operating point, because a leg switched on in a

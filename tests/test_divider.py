@@ -172,7 +172,7 @@ def test_schedule_sets_codes_before_each_toggle():
     assert len(toggles) == len(bench.RATIOS) - 1
     assert [ratio for _, ratio in changes] == list(bench.RATIOS)
     for (when, _), toggle in zip(changes[1:], toggles):
-        assert toggle - when == pytest.approx(bench.LEAD * 2 * PERIOD)
+        assert toggle - when == pytest.approx(bench.AHEAD * 2 * PERIOD)
     assert np.all(np.diff(toggles) > 0) and stop > toggles[-1]
 
 

@@ -77,9 +77,9 @@ def test_garbled_waveforms_fail():
 def test_phase_error_sign_follows_the_lagging_edge():
     ref = np.arange(10) * 20e-9
     _, lag = measure.phase_errors(ref, ref + 2e-9, 20e-9)
-    _, lead = measure.phase_errors(ref, ref - 3e-9, 20e-9)
+    _, ahead = measure.phase_errors(ref, ref - 3e-9, 20e-9)
     assert lag == pytest.approx(np.full(10, 2e-9))
-    assert lead == pytest.approx(np.full(10, -3e-9))
+    assert ahead == pytest.approx(np.full(10, -3e-9))
 
 
 def test_phase_error_pairs_nearest_edge_only():

@@ -74,8 +74,8 @@ dead_zone_ps                 ps     0      0      0      Largest offset up to 50
 td_ps                        ps     1417   2046   1032   ref or fb to its sampling clock,
                                                          the shorter of the two
 td_pulses                           3.10   3.11   3.16   td_ps over reset_pulse_ps
-late_threshold_up_ps         ps     680    1001   510    Least ref lead that sets up_late
-late_threshold_dn_ps         ps     660    961    500    Least fb lead that sets dn_late
+late_threshold_up_ps         ps     680    1001   510    Least ref advance that sets up_late
+late_threshold_dn_ps         ps     660    961    500    Least fb advance that sets dn_late
 late_threshold_ps            ps     660    961    500    The smaller of the two
 en_low_pulses                       0      0      0      UP or DN edges while en is low,
                                                          with offsets of 1 ns either way
