@@ -82,7 +82,8 @@ run on the repaired ring.
 
 ### 1.1 CI time
 
-The whole CI run took 30 minutes (1,801 s) of wall time on 8 cores. The CPU time that the
+The last whole CI run (`bash .ci/run` on a clean clone of commit 996b2b9,
+which renamed code only and left every figure above as it was) took 30 minutes (1,780 s) of wall time on 8 cores. The CPU time that the
 benches print is 112.7 CPU-minutes for bench loop at tt, ss and ff together,
 55.7 for bench vco and 0.75 for bench logic. Benches cp and bias
 print no CPU time. With cp, bias and the planted fault's rerun of the logic bench,
@@ -91,6 +92,17 @@ lets CI finish on a machine with 2 cores. Bench model (about 12 CPU-minutes a
 corner) was taken out of CI because with it the sum passes 200, and its rows
 stand in `signoff/pending`. The fit that bench loop measures at each corner (8 to 15
 CPU-minutes) and the settling run (16 to 30 CPU-minutes) are the largest parts.
+
+### 1.2 Gaps found by reading the benches
+
+The bias block's pump output is loaded by a diode-connected NMOS of the pump's
+input size in bench vco, bench divider and the fit's ring and divider decks,
+where the charge pump itself should be its load. Bench vco, bench divider and the
+fit stand a 30 fF capacitor for the divider's clock pins on the prescaler output,
+which are about 35 fF since the ratio reload was added, and the ring-alone runs of
+bench loop stand a kit inverter for them. The ring's band table is simulated by
+two different decks, one in bench vco and one in the fit, which each bench needs
+at its corner but which should be one deck. These are listed in `signoff/pending`.
 
 ## 2 Sign-off
 
