@@ -8,6 +8,7 @@ import pathlib
 import re
 import resource
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -29,7 +30,7 @@ LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = 150                   # reference cycles of the settling run
+SETTLE_CYCLES  = 200                   # reference cycles of the settling run, settled by 160 at tt
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
@@ -40,11 +41,10 @@ VCTRL_SAMPLE   = 1e-9                  # vctrl is read this long before a refere
 REF_SOURCE     = 5e-9                  # reference delay of the pilot run
 
 # ring alone
-RING_SPAN      = 0.02                  # V between the two first ring runs
 RING_TOLERANCE = 2e-4                  # relative frequency error accepted
-RING_STEPS     = 3                     # secant steps after the first two runs
+RING_STEPS     = 3                     # steps after the first run
 SEARCH_STOP    = 60e-9
-KAPPA_GUESS    = 0.35                  # 1/V, first step only
+KAPPA_GUESS    = 0.35                  # 1/V, first step where no fit exists
 
 STAND_IN       = spice.ROOT / "model" / "stand_in"
 FILTER_NODES   = ["c1", "r1a", "r1b", "r1c"]
@@ -240,27 +240,29 @@ def search_band(setup, cells, log):
     return band, vmid + np.log(TARGET / tried[band]) / KAPPA_GUESS
 
 
-def ring_vctrl(setup, cells, band, guess, stop, log):
-    """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs."""
+def ring_vctrl(setup, cells, band, guess, stop, log, kappa=KAPPA_GUESS):
+    """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs.
+
+    The first run is at guess; the next step uses kappa (1/V), the fitted slope of
+    ln f where a fit exists, and later steps the secant through the two nearest runs."""
     window = (PILOT_START, stop)
-    points = [guess - RING_SPAN / 2, guess + RING_SPAN / 2]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        freqs = list(pool.map(lambda k: ring_frequency(setup, cells, band, points[k], *window,
-                                                       f"v{k}"), range(2)))
-    for v, f in zip(points, freqs):
-        log(f"ring alone, band {band} at {v:.5f} V: {f / 1e6:.3f} MHz")
-    for step in range(RING_STEPS):
+    points, freqs = [], []
+    wanted = guess
+    for step in range(RING_STEPS + 1):
+        if not 0 < wanted < setup.vdd:
+            raise measure.MeasureError(f"band {band} needs {wanted:.3f} V for 800 MHz")
+        points.append(float(wanted))
+        freqs.append(ring_frequency(setup, cells, band, wanted, *window, f"v{step}"))
+        log(f"ring alone, band {band} at {wanted:.5f} V: {freqs[-1] / 1e6:.3f} MHz")
+        if abs(freqs[-1] / TARGET - 1) <= RING_TOLERANCE:
+            return points[-1], freqs[-1]
+        if len(points) == 1:
+            wanted = points[0] + np.log(TARGET / freqs[0]) / kappa
+            continue
         (v0, f0), (v1, f1) = sorted(zip(points, freqs), key=lambda p: abs(p[1] - TARGET))[:2]
         if f1 == f0:
             raise measure.MeasureError(f"band {band} does not tune near {v0:.4f} V")
         wanted = v0 + np.log(TARGET / f0) * (v1 - v0) / np.log(f1 / f0)
-        if not 0 < wanted < setup.vdd:
-            raise measure.MeasureError(f"band {band} needs {wanted:.3f} V for 800 MHz")
-        points.append(float(wanted))
-        freqs.append(ring_frequency(setup, cells, band, wanted, *window, f"v{step + 2}"))
-        log(f"ring alone, band {band} at {wanted:.5f} V: {freqs[-1] / 1e6:.3f} MHz")
-        if abs(freqs[-1] / TARGET - 1) <= RING_TOLERANCE:
-            return points[-1], freqs[-1]
     raise measure.MeasureError(f"ring alone ended at {freqs[-1] / 1e6:.3f} MHz on band {band}")
 
 
@@ -370,14 +372,21 @@ FAILURES = (ImportError, AttributeError, ValueError, RuntimeError)
 
 
 def model_figures(setup, log, failed, behavioural=True):
-    """Fit, linear loop and, for bench model, the behavioural runs; returns the fit,
-    or None."""
+    """Fit and, for bench model, the linear loop and the behavioural runs; returns
+    the fit, or None. Bench loop fits only what its own runs use: the ring, the pump
+    at the code of its band, the filter and the divider."""
     try:
         from tabby import fit as fitting
-        fitted = fitting.measure(setup, log, workers=WORKERS)
+        if behavioural:
+            fitted = fitting.measure(setup, log, workers=WORKERS)
+            fitted.save(setup.workdir / "fit.json")
+        else:
+            fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False)
     except FAILURES as error:
         failed.append(f"fit: {error}")
         return None
+    if not behavioural:
+        return fitted
 
     try:
         from tabby import equations
@@ -389,18 +398,49 @@ def model_figures(setup, log, failed, behavioural=True):
     except FAILURES as error:
         failed.append(f"linear loop: {error}")
 
-    if not behavioural:
-        return fitted
     workdir = setup.workdir / "model"
     workdir.mkdir(parents=True, exist_ok=True)
-    for name in ("relock_us", "cold_start_us"):
-        try:
-            from tabby import behaviour
-            value = getattr(behaviour, name)(setup, fitted, workdir, log)
-            print(f"{name} = {value:.4f}")
-        except FAILURES as error:
-            failed.append(f"{name}: {error}")
+    try:
+        from tabby import behaviour
+        print(f"relock_us = {behaviour.relock_us(setup, fitted, workdir, log):.4f}")
+    except FAILURES as error:
+        failed.append(f"relock_us: {error}")
+    try:
+        drift_figures(setup, fitted, workdir, log)
+    except FAILURES as error:
+        failed.append(f"cold start and drift case: {error}")
     return fitted
+
+
+def drift_target(setup):
+    """The supply and temperature extreme of the corner table farther in temperature
+    from setup's: a tile calibrated at one extreme that drifts to the other."""
+    corners = tomllib.loads((spice.ROOT / "signoff/pll.limits.toml").read_text())["corner"]
+    hot = (min(c["vdd"] for c in corners), max(c["temp"] for c in corners))
+    cold = (max(c["vdd"] for c in corners), min(c["temp"] for c in corners))
+    return max((hot, cold), key=lambda extreme: abs(extreme[1] - setup.temp))
+
+
+def drift_figures(setup, fitted, workdir, log):
+    """Cold start at N = 16 and the drift case in one run: lock, then move the ring by
+    its own change at the other supply and temperature extreme, measured on its band
+    at the lock point."""
+    from tabby import behaviour
+    from tabby import fit as fitting
+    vdd, temp = drift_target(setup)
+    moved = setup.moved(vdd, temp, workdir / "moved")
+    band = fitting.choose_band(fitted, RATIO)
+    vctrl = fitting.lock_point(fitted, band, TARGET)
+    shift, (calibrated, drifted) = fitting.ring_shift(setup, moved, band, vctrl,
+                                                      workdir / "drift_ring")
+    log(f"drift case: band {band} at {vctrl:.4f} V runs {calibrated / 1e6:.2f} MHz at "
+        f"{setup.vdd:g} V, {setup.temp:g} C and {drifted / 1e6:.2f} MHz at {vdd:g} V, {temp:g} C")
+    result = behaviour.drift_case(setup, fitted, shift, workdir, log, n=RATIO)
+    print(f"cold_start_us = {result['cold_start_us']:.4f}")
+    print(f"drift_shift_pct = {result['shift_pct']:.3f}")
+    print(f"drift_lock_lost = {int(result['lost'])}")
+    print(f"drift_band_search_rerun = {int(result['searched'])}")
+    print(f"drift_locked_at_end = {int(result['locked_at_end'])}")
 
 
 def model_agreement(setup, fitted, band, legs, vctrl, results, log, failed):
@@ -657,10 +697,12 @@ def run_bench(setup, args, stand_ins, log, failed):
         band = fitting.choose_band(fitted, RATIO)
         guess = fitting.lock_point(fitted, band, TARGET)
         legs = fitting.leg_code(band, RATIO)
+        slope = fitting.kappa(fitted, band, guess)
     else:
         band, guess = search_band(setup, cells, log)
         legs = LEGS
-    vctrl, _ = ring_vctrl(setup, cells, band, guess, stop, log)
+        slope = KAPPA_GUESS
+    vctrl, _ = ring_vctrl(setup, cells, band, guess, stop, log, slope)
     print(f"band = {band}")
     print(f"legs = {legs}")
     print(f"preset_vctrl_v = {vctrl:.5f}")

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from tabby import fit as fitting                                    # noqa: E402
 from tabby.measure import MeasureError, crossings                   # noqa: E402
 from tabby.spice import ROOT, SimulationError, Setup, read_wrdata, run  # noqa: E402
 
@@ -38,7 +39,8 @@ DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 2e-6
 DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 24                      # time steps a period at the fastest run
+DRIFT_STEPS  = 16                      # time steps a period at the fastest run; band 0 at
+                                       # tt drifts within 0.4 ppm/us of 24 steps, 0.4 % slower
 
 WORKERS      = 2
 
@@ -145,30 +147,23 @@ def simulate(setup, decks, workdir, workers):
     return results
 
 
-def split(runs, parts, prefix):
-    """Runs dealt into at most parts decks of nearly equal length."""
-    parts = max(1, min(parts, len(runs)))
-    return [(f"{prefix}_{k}", runs[k::parts]) for k in range(parts)]
-
-
-def band_runs(bands, points):
-    return [band_run(band, v, f"band{band}_v{v:.4f}.dat") for band in bands for v in points]
-
-
 def band_table(setup, bands, vctrl_points, workdir, workers=1):
-    """Frequency in Hz of each band at each control point, as array [band][point].
-
-    The ring is fed by the bias block and loaded by the prescaler and clock_buffer."""
+    """Frequency (Hz) and ring power (W) of each band at each control point, as arrays
+    [band][point], from the fit's ring deck: one transient a band with vctrl stepped
+    through the points, the ring fed by the bias block and loaded by the prescaler
+    and clock_buffer."""
     bands = list(bands)
     points = [round(float(v), 4) for v in vctrl_points]
-    runs = band_runs(bands, points)
-    results = simulate(setup, split(runs, workers, "table"), workdir, workers)
-    table = np.zeros((len(bands), len(points)))
-    for item in runs:
-        time, out, current = results[item.data]
-        frequency, _ = measure_run(time, out, current, setup.vdd)
-        table[bands.index(item.band), points.index(item.vctrl)] = frequency
-    return table
+    groups = [bands[k::workers] for k in range(max(1, workers)) if bands[k::workers]]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        jobs = [pool.submit(fitting.ring_table, setup, pathlib.Path(workdir), group, points)
+                for group in groups]
+        rows = {}
+        for job in jobs:
+            rows.update(job.result())
+    frequency = np.array([rows[band][0] for band in bands])
+    power = np.array([rows[band][1] for band in bands])
+    return frequency, power
 
 
 # ------------------------------------------------------------------------------
@@ -282,18 +277,20 @@ def figures(setup, workdir, workers=WORKERS):
     points = control_points(vdd)
     vmid = round(vdd / 2, 4)
 
-    # drift runs first, because they are the longest
+    # drift runs first, because they are the longest, then the band table
     drifts = [drift_run(band, vmid, f"drift_band{band}.dat") for band in DRIFT_BANDS]
     top = band_run(0, vdd, "top_band0.dat")
-    decks = [(f"drift_{item.band}", [item]) for item in drifts]
-    decks += split(band_runs(BANDS, points) + [top], workers, "bands")
-    results = simulate(setup, decks, workdir, workers)
+    decks = [(f"drift_{item.band}", [item]) for item in drifts] + [("top", [top])]
+    with ThreadPoolExecutor(2) as pool:
+        runs = pool.submit(simulate, setup, decks, workdir, workers)
+        table = pool.submit(band_table, setup, BANDS, points, pathlib.Path(workdir) / "table", 1)
+        results = runs.result()
+        table_f, table_p = table.result()
 
     frequency, power = {}, {}
     for band in BANDS:
-        for v in points:
-            time, out, current = results[f"band{band}_v{v:.4f}.dat"]
-            frequency[band, v], power[band, v] = measure_run(time, out, current, vdd)
+        for k, v in enumerate(points):
+            frequency[band, v], power[band, v] = table_f[band, k], table_p[band, k]
     f_top, _ = measure_run(*results[top.data], vdd)
     slopes = []
     for item in drifts:
@@ -340,7 +337,7 @@ def plot(path, workdir):
 
     setup = Setup.standalone("tt", workdir)
     points = [round(v, 4) for v in np.linspace(*WINDOW, PLOT_POINTS)]
-    table = band_table(setup, BANDS, points, setup.workdir, WORKERS)
+    table, _ = band_table(setup, BANDS, points, setup.workdir, WORKERS)
     figure, axes = plt.subplots(figsize=(6, 4.5))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(BANDS)))
     for band in BANDS:

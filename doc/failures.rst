@@ -629,6 +629,21 @@ Charge window caught the previous cycle
 The charge window opened 1 ns before the reference edge, so the DN pulse with fb 2 ns
 early fell into the previous cycle's window. The window now opens 3 ns early.
 
+Pump runs at half the loop's period
+-----------------------------------
+
+The pump was fitted at a 10 ns period, with the DN offsets right after the 2 ns UP
+pulse. A pulse's switched nodes are still recovering 7 ns later: at tt, code 4,
+vctrl 0.564 V, a zero-offset cycle after a 2 ns UP pulse read -1.18 fC against
+-0.3 fC alone, and the 0.5 ns DN pulse after the 2 ns UP pulse read 0.9 fC more
+negative. So the fit gave 6.67 uA up and 5.91 uA dn at code 4 with -1.02 fC of net
+charge at zero offset, and the model, whose pump then drew 0.8 fC a cycle that the
+transistors do not, drifted about 12 ps a cycle late against the ten transistor
+cycles (model_agreement 22.1 % at tt). The runs now keep the loop's 20 ns period,
+each pulse follows a zero cycle or a pulse of its own direction, and a zero cycle
+parts UP from DN: code 4 at tt then gives 7.11 uA up, 6.90 uA dn and -0.43 fC at
+zero offset (outside signoff, ``fit._pump`` on the tt schematic).
+
 Divider latency defined twice
 -----------------------------
 

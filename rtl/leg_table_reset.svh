@@ -8,22 +8,22 @@
 // window.
 //
 //  band   MHz at vmid   kappa 1/V   base   recip   half-width
-//     0       1179.96      0.4890      5      43            5
-//     1       1080.73      0.5170      5      47            5
-//     2        990.43      0.5480      5      52            5
-//     3        894.48      0.5760      5      57            5
-//     4        818.58      0.5990      4      63            5
-//     5        739.09      0.6120      4      69            6
-//     6        674.33      0.6210      4      76            6
-//     7        615.33      0.6250      4      83            6
-//     8        569.42      0.6320      4      90            6
-//     9        525.09      0.6320      4      98            6
-//    10        488.60      0.6330      4     105            6
-//    11        455.25      0.6330      4     112            6
-//    12        428.13      0.6330      4     120            6
-//    13        402.15      0.6330      4     127            6
-//    14        380.02      0.6340      4     135            6
-//    15        359.35      0.6340      4     142            6
+//     0       1092.90      0.7040      5      47            6
+//     1       1000.33      0.7560      5      51            7
+//     2        913.21      0.8010      5      56            7
+//     3        820.47      0.8320      5      62            8
+//     4        749.00      0.8680      4      68            8
+//     5        676.68      0.8960      4      76            8
+//     6        615.45      0.9000      4      83            8
+//     7        562.49      0.9060      4      91            8
+//     8        520.49      0.9090      4      98            8
+//     9        479.41      0.9080      4     107            8
+//    10        446.50      0.9050      4     115            8
+//    11        416.21      0.9170      4     123            8
+//    12        391.56      0.9150      4     131            8
+//    13        367.93      0.9140      4     139            8
+//    14        347.37      0.9100      4     147            8
+//    15        328.57      0.9100      4     156            8
 
   // Legs for the nominal loop gain at the band's own vmid frequency
   function automatic logic [3:0] leg_base_reset(input logic [3:0] index);
@@ -51,22 +51,22 @@
   // Reference over band frequency at vmid, times 1024
   function automatic logic [7:0] band_recip(input logic [3:0] index);
     case (index)
-      4'd0  : return 8'd43;
-      4'd1  : return 8'd47;
-      4'd2  : return 8'd52;
-      4'd3  : return 8'd57;
-      4'd4  : return 8'd63;
-      4'd5  : return 8'd69;
-      4'd6  : return 8'd76;
-      4'd7  : return 8'd83;
-      4'd8  : return 8'd90;
-      4'd9  : return 8'd98;
-      4'd10 : return 8'd105;
-      4'd11 : return 8'd112;
-      4'd12 : return 8'd120;
-      4'd13 : return 8'd127;
-      4'd14 : return 8'd135;
-      4'd15 : return 8'd142;
+      4'd0  : return 8'd47;
+      4'd1  : return 8'd51;
+      4'd2  : return 8'd56;
+      4'd3  : return 8'd62;
+      4'd4  : return 8'd68;
+      4'd5  : return 8'd76;
+      4'd6  : return 8'd83;
+      4'd7  : return 8'd91;
+      4'd8  : return 8'd98;
+      4'd9  : return 8'd107;
+      4'd10 : return 8'd115;
+      4'd11 : return 8'd123;
+      4'd12 : return 8'd131;
+      4'd13 : return 8'd139;
+      4'd14 : return 8'd147;
+      4'd15 : return 8'd156;
       default: return '0;
     endcase
   endfunction
@@ -74,22 +74,22 @@
   // Count half-width of the lock window around the target of 64
   function automatic logic [3:0] band_half_width(input logic [3:0] index);
     case (index)
-      4'd0  : return 4'd5;
-      4'd1  : return 4'd5;
-      4'd2  : return 4'd5;
-      4'd3  : return 4'd5;
-      4'd4  : return 4'd5;
-      4'd5  : return 4'd6;
-      4'd6  : return 4'd6;
-      4'd7  : return 4'd6;
-      4'd8  : return 4'd6;
-      4'd9  : return 4'd6;
-      4'd10 : return 4'd6;
-      4'd11 : return 4'd6;
-      4'd12 : return 4'd6;
-      4'd13 : return 4'd6;
-      4'd14 : return 4'd6;
-      4'd15 : return 4'd6;
+      4'd0  : return 4'd6;
+      4'd1  : return 4'd7;
+      4'd2  : return 4'd7;
+      4'd3  : return 4'd8;
+      4'd4  : return 4'd8;
+      4'd5  : return 4'd8;
+      4'd6  : return 4'd8;
+      4'd7  : return 4'd8;
+      4'd8  : return 4'd8;
+      4'd9  : return 4'd8;
+      4'd10 : return 4'd8;
+      4'd11 : return 4'd8;
+      4'd12 : return 4'd8;
+      4'd13 : return 4'd8;
+      4'd14 : return 4'd8;
+      4'd15 : return 4'd8;
       default: return '0;
     endcase
   endfunction

@@ -18,7 +18,11 @@ FREF_MHZ      = 50.0
 TARGET_COUNT  = 64
 LOCK_HALF_V   = 0.15                   # lock window is vmid +/- this
 LEGS_NOMINAL  = 7
-KAPPA_NOMINAL = 0.38                   # 1/V at which LEGS_NOMINAL sets the crossover
+# Seven legs at 0.55 /V set the loop gain Icp x kappa that every band keeps. The plan
+# took 0.38 /V from its ring; the ring of this release runs 0.70 to 0.91 /V over the
+# lock window at tt and about half that at ss, and at 0.38 /V the least bandwidth at
+# ss would fall to about 0.6 MHz, under its 0.7 MHz row.
+KAPPA_NOMINAL = 0.55                   # 1/V at which LEGS_NOMINAL sets the crossover
 RECIP_SHIFT   = 10                     # fixed point of the band's inverse ratio
 
 

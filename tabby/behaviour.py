@@ -231,6 +231,10 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
         band = fitting.choose_band(fit, n)
     if legs is None:
         legs = fitting.leg_code(band, n)
+    if "charge_pump" not in transistors:
+        fit.require(code=legs)
+    if controller and "pfd" not in transistors:
+        fit.require(late=True)
 
     # timing of the start
     release = 0.0
@@ -350,8 +354,11 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
         fb_div = "fb_div"
     else:
         fb_div = "fb"
+        # Without the controller nothing reads the late bits, and a fit may not have
+        # measured their threshold; half a period then stands in for it.
+        late = fit.late_threshold if fit.late_threshold is not None else TREF / 2
         lines.append(f"xpfd clk_ref fb cp_en up dn up_late dn_late vdd 0 pfd_model "
-                     f"level={vdd} reset={fit.reset_pulse:.6g} late={fit.late_threshold:.6g}")
+                     f"level={vdd} reset={fit.reset_pulse:.6g} late={late:.6g}")
 
     lines += ["", "* pump"]
     if "charge_pump" in transistors:
@@ -524,9 +531,8 @@ RELOCK_STEPS   = ((8, 9), (9, 8), (15, 16), (16, 15))
 SCREEN_MARGIN  = 1.5                   # counts beyond the half-width before a step is skipped
 REQUEST_AT     = 16e-6                 # after the cold start has locked
 RELOCK_RUN     = 6e-6
-COLD_RUN       = 25e-6
 DRIFT_RAMP     = 5e-6
-DRIFT_RUN      = 30e-6
+DRIFT_RUN      = 40e-6                 # room for a second search after the move
 
 
 def _cycles(stop):
@@ -538,18 +544,14 @@ def _request_time(at):
     return FIRST_EDGE + round((at - FIRST_EDGE) / TREF) * TREF + REQUEST_DELAY
 
 
-def cold_start_us(setup, fit, workdir, log, n=16, transistors=()):
-    """Reset release to output enabled (clk_en), band search included."""
-    trace = run_loop(setup, fit, workdir, f"cold_{n}", transistors=transistors,
-                     controller=True, start="cold", n=n, cycles=_cycles(COLD_RUN))
+def cold_start_of(trace, n, before):
+    """Reset release to output enabled (clk_en) in a run started cold, band search
+    included; the output must open before the given time."""
     enabled = trace.rises("clk_en", RESET_RELEASE)
-    if enabled.size == 0:
+    if enabled.size == 0 or enabled[0] >= before:
         raise measure.MeasureError(f"N = {n}: the output was not enabled within "
-                                   f"{COLD_RUN * 1e6:.0f} us of reset")
-    value = (enabled[0] - RESET_RELEASE) * 1e6
-    log(f"cold start N = {n}: output enabled {value:.3f} us after reset, "
-        f"{trace.cpu_s:.1f} CPU-s")
-    return value
+                                   f"{(before - RESET_RELEASE) * 1e6:.1f} us of reset")
+    return (enabled[0] - RESET_RELEASE) * 1e6
 
 
 def relock_step(setup, fit, workdir, log, old, new, transistors=()):
@@ -595,28 +597,33 @@ def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
     return worst
 
 
-def drift_case(setup, fit, other, workdir, log, n=16):
-    """Calibrate on fit, then move the oscillator to other's curve at the same band.
+def drift_case(setup, fit, shift, workdir, log, n=16, label="moved"):
+    """Calibrate and lock on fit, then move the oscillator's ln f by shift at its band.
 
-    The move is a ln f offset ramped over DRIFT_RAMP after lock. Returns whether lock
-    was lost, whether the band search ran again, and whether the run ends locked."""
-    band = fitting.choose_band(fit, n)
-    shift = (math.log(fitting.frequency(other, band, other.vmid))
-             - math.log(fitting.frequency(fit, band, fit.vmid)))
+    The move is ramped over DRIFT_RAMP once the cold start has locked, as a tile's
+    supply and temperature drift after calibration. Returns the cold start before
+    the move, whether lock was lost, whether the band search ran again, and whether
+    and on which band the run ends locked."""
     begin = _request_time(REQUEST_AT)
     events = [(begin, "shift", 0.0), (begin + DRIFT_RAMP, "shift", shift)]
-    trace = run_loop(setup, fit, workdir, f"drift_{fit.corner}_{other.corner}",
-                     controller=True, start="cold", n=n, events=events,
-                     cycles=_cycles(DRIFT_RUN))
+    trace = run_loop(setup, fit, workdir, f"drift_{label}", controller=True, start="cold",
+                     n=n, events=events, cycles=_cycles(DRIFT_RUN))
+    cold_start = cold_start_of(trace, n, begin)
+    log(f"cold start N = {n}: output enabled {cold_start:.3f} us after reset")
     t, locked = trace.signals["locked"]
+    if not locked[np.searchsorted(t, begin)]:
+        raise measure.MeasureError(f"N = {n} was not locked when the drift began")
     after = t >= begin
     lost = bool(np.any(~locked[after]))
     t_done, done = trace.signals["cal_done"]
     searched = bool(np.any(~done[t_done >= begin]))
+    band_t, band = trace.signals["band"]
     result = dict(shift_pct=100 * (math.exp(shift) - 1), lost=lost, searched=searched,
-                  locked_at_end=bool(locked[-1]), band_at_end=int(trace.signals["band"][1][-1]),
-                  cpu_s=trace.cpu_s)
-    log(f"drift {fit.corner} -> {other.corner} at N = {n}: ln f moved "
-        f"{result['shift_pct']:.2f} %, lock {'lost' if lost else 'held'}, band search "
-        f"{'rerun' if searched else 'not rerun'}, locked at the end: {result['locked_at_end']}")
+                  locked_at_end=bool(locked[-1]),
+                  band_before=int(band[np.searchsorted(band_t, begin)]),
+                  band_at_end=int(band[-1]), cold_start_us=cold_start, cpu_s=trace.cpu_s)
+    log(f"drift to {label} at N = {n}: ln f moved {result['shift_pct']:+.2f} %, lock "
+        f"{'lost' if lost else 'held'}, band search {'rerun' if searched else 'not rerun'}, "
+        f"band {result['band_before']} to {result['band_at_end']}, locked at the end: "
+        f"{result['locked_at_end']}, {trace.cpu_s:.1f} CPU-s")
     return result

@@ -122,6 +122,8 @@ def operating_point(fit, n, band):
     code = fitting.leg_code(band, n)
     if code not in fitting.CODES:
         raise LoopError(f"leg code {code} for band {band}, N = {n} lies outside 1 to 15")
+    if code not in fit.codes:
+        raise LoopError(f"leg code {code} for band {band}, N = {n} was not fitted")
     icp = (fit.icp_up[code] + fit.icp_dn[code]) / 2
     loop = (icp, fit.r1, fit.c1, fit.c2, kvco, n, fitting.TREF)
     case = dict(n=n, band=band, vctrl=vctrl, kvco_hz_per_v=kvco, code=code, icp=icp)

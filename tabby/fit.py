@@ -10,6 +10,7 @@ import pathlib
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -29,16 +30,22 @@ LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 RATIOS       = range(8, 17)
 NOMINAL_LEGS = 7
 
-# Pump runs: fb offsets either side of zero at the reference rate
+# Pump runs: fb offsets either side of zero at the reference rate. A pulse leaves
+# its switched nodes recovering into the next cycle: at tt, code 4, a 2 ns UP pulse
+# moves the next cycle's charge by -0.9 fC at a 10 ns period, and a 0.5 ns UP pulse
+# moves a 0.5 ns DN pulse after it by -0.4 fC at 20 ns. So the runs keep the loop's
+# own period, each pulse follows a zero cycle or a pulse of its own direction, as
+# in a loop settling from one side, and a zero cycle parts the two directions.
 WIDTHS       = (0.5e-9, 2.0e-9)        # the two phase offsets of each direction
 SETTLE       = 1                       # zero-offset cycles before each code's offsets
 EDGE         = 50e-12
 FIRST_EDGE   = 5e-9
-PUMP_PERIOD  = 10e-9                   # pulses recover within 5 ns, so half Tref serves
+PUMP_PERIOD  = TREF                    # the loop's period, for the recovery between pulses
 PUMP_STEP    = 10e-12
-PUMP_MAX_STEP = 100e-12
-PUMP_OFFSETS = [0] * SETTLE + [w * 1e12 for w in WIDTHS] + [-w * 1e12 for w in WIDTHS]
-EARLY        = 0.3                     # share of a period each charge window opens early
+PUMP_MAX_STEP = 200e-12                 # charges within 0.4 % of a 100 ps bound at tt
+PUMP_OFFSETS = ([0] * SETTLE + [w * 1e12 for w in WIDTHS] + [0]
+                + [-w * 1e12 for w in WIDTHS])
+EARLY        = 0.15                    # share of a period each charge window opens early, 3 ns
 
 # Ring runs: one transient a band, vctrl stepped through the points. The period
 # bound is slower than every band at 0.35 V at ss and grows by the share of one
@@ -83,12 +90,13 @@ class Fit:
     icp_dn: list[float]
     offset_charge: list[float]
     reset_pulse: float
-    late_threshold: float
+    late_threshold: float | None       # None where the run measured no late bits
     r1: float
     c1: float
     c2: float
     divider_latency: float
     cpu_s: float = 0.0
+    codes: list[int] = dataclasses.field(default_factory=lambda: list(CODES))
 
     def __post_init__(self):
         self.check()
@@ -105,6 +113,8 @@ class Fit:
             raise FitError("corner must be a name")
         for name in ("vdd", "vmid", "reset_pulse", "late_threshold", "r1", "c1", "c2"):
             value = getattr(self, name)
+            if name == "late_threshold" and value is None:
+                continue
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise FitError(f"{name} must be a positive number, not {value!r}")
         for name in ("divider_latency", "cpu_s"):
@@ -128,11 +138,27 @@ class Fit:
             if np.any(row <= 0) or np.any(np.diff(row) <= 0):
                 raise FitError(f"band {band} frequency must be positive and rise with vctrl")
 
+        codes = list(self.codes) if isinstance(self.codes, (list, tuple)) else None
+        if (not codes or any(not isinstance(c, int) or c not in CODES for c in codes)
+                or codes != sorted(set(codes))):
+            raise FitError("codes must list fitted leg codes from 1 to 15, ascending")
+        fitted = np.isin(np.arange(BANDS), codes)
         for name in ("icp_up", "icp_dn"):
             values = numbers(name, getattr(self, name), BANDS)
-            if values[0] != 0 or np.any(values[1:] <= 0):
-                raise FitError(f"{name} must be 0 at code 0 and positive at codes 1 to 15")
-        numbers("offset_charge", self.offset_charge, BANDS)
+            if np.any(values[fitted] <= 0) or np.any(values[~fitted] != 0):
+                raise FitError(f"{name} must be positive at the fitted codes and 0 elsewhere")
+        charge = numbers("offset_charge", self.offset_charge, BANDS)
+        if np.any(charge[~fitted] != 0):
+            raise FitError("offset_charge must be 0 at codes not fitted")
+
+    def require(self, code=None, late=False):
+        """Raise FitError where a run needs a pump code or the late threshold that
+        this fit did not measure."""
+        if code is not None and code not in self.codes:
+            raise FitError(f"leg code {code} was not fitted at {self.corner} "
+                           f"(fitted: {self.codes})")
+        if late and self.late_threshold is None:
+            raise FitError(f"the late threshold was not measured at {self.corner}")
 
     def save(self, path):
         pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -148,7 +174,8 @@ class Fit:
         fields = {f.name: f for f in dataclasses.fields(cls)}
         unknown = sorted(set(data) - set(fields))
         missing = [name for name, f in fields.items()
-                   if name not in data and f.default is dataclasses.MISSING]
+                   if name not in data and f.default is dataclasses.MISSING
+                   and f.default_factory is dataclasses.MISSING]
         if unknown or missing:
             raise FitError(f"{path}: unknown {unknown}, missing {missing}")
         try:
@@ -432,7 +459,10 @@ def ring_windows(band, points):
 
 
 def ring_deck(setup, bands, points, wrfile):
-    """Ring fed by the bias block and loaded by its next stages, a transient a band."""
+    """Ring fed by the bias block and loaded by its next stages, a transient a band.
+
+    This deck serves both the fit and the oscillator bench. The ring has its own
+    supply source, so that its power is read apart from its loads."""
     vdd = setup.vdd
     runs = []
     for band in bands:
@@ -444,7 +474,7 @@ def ring_deck(setup, bands, points, wrfile):
         runs += [f"alter @vcontrol[pwl] = [ {' '.join(f'{t:.6g} {v:g}' for t, v in control)} ]"]
         runs += [f"alter vband{k} dc={0 if bit else vdd:g}" for k, bit in enumerate(_bits(band))]
         runs += [f"tran {step:.4g} {windows[-1][1]:.6g} 0 {step:.4g}",
-                 f"wrdata {wrfile.format(band=band)} v(ring)",
+                 f"wrdata {wrfile.format(band=band)} v(ring) i(vdut)",
                  "destroy all"]
     bands_drive = "\n".join(f"vband{k}    band{k}_n 0 {vdd:g}\n"
                             f"xband{k}    band{k} band{k}_n vdd 0  sg13g2_inv_1" for k in range(4))
@@ -452,6 +482,7 @@ def ring_deck(setup, bands, points, wrfile):
     return f"""* ring bands against vctrl, bands {bands[0]} to {bands[-1]}
 {setup.preamble()}
 vsupply   vdd   0 {vdd:g}
+vdut      vdd_dut 0 {vdd:g}
 vcontrol  vctrl 0 pwl(0 {points[0]:g} 1 {points[0]:g})
 
 * codes and enables from kit inverters, as from the logic
@@ -463,7 +494,7 @@ xmc       mc     vdd  vdd 0  sg13g2_inv_1
 * bias, ring and its next stages as wired in the top
 xbias     en ibias_cp ibias_vco vmid vdd 0  bias
 xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
+xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd_dut 0  ring_vco
 xpre      ring mc clk_div vdd 0  prescaler
 xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
 
@@ -482,6 +513,24 @@ xw_clk    clk_div   0  cparasitic c={DIVIDER_NET:g}
 .endc
 .end
 """
+
+
+def ring_power(t, current, ring, level, vdd, windows, least=3):
+    """Mean supply power over the whole periods inside each window, from the supply
+    source's current (negative when it delivers)."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise FitError("supply current is missing or not finite")
+    edges = waveform.crossings(t, ring, level, "rise")
+    values = []
+    for low, high in windows:
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < least:
+            raise FitError(f"only {inside.size} ring edges between {low:.4g} and {high:.4g} s")
+        span = inside[-1] - inside[0]
+        values.append(-vdd * waveform.charge(t, current, inside[0], inside[-1]) / span)
+    return values
 
 
 def ring_frequencies(t, ring, level, windows, least=3):
@@ -570,7 +619,7 @@ def _pump(setup, workdir, codes):
             raise FitError(f"code {code}: {len(rows)} whole cycles in the record, "
                            f"{len(PUMP_OFFSETS)} expected")
         pulses.append(pfd_overlap(t, up, dn, level, ref_edges[0] + PUMP_PERIOD / 2))
-        results[code] = rows[SETTLE:]
+        results[code] = [row for row, offset in zip(rows, PUMP_OFFSETS) if offset != 0]
     return results, float(np.mean(pulses))
 
 
@@ -619,14 +668,31 @@ def _divider(setup, workdir):
     return divider_latency(t, data[:, 0], data[:, 1], data[:, 2], setup.vdd / 2, DIVIDER_N)
 
 
-def _ring(setup, workdir, bands, points):
+def ring_table(setup, workdir, bands, points):
+    """Frequency and ring power of each band at each vctrl point, {band: (f, p)}."""
     name = f"ring_{bands[0]}_{bands[-1]}"
     run(ring_deck(setup, bands, points, "ring_{band}.dat"), name, workdir)
     rows = {}
     for band in bands:
-        t, data = read_wrdata(workdir / f"ring_{band}.dat", 1)
-        rows[band] = ring_frequencies(t, data[:, 0], setup.vdd / 2, ring_windows(band, points)[1])
+        t, data = read_wrdata(pathlib.Path(workdir) / f"ring_{band}.dat", 2)
+        windows = ring_windows(band, points)[1]
+        level = setup.vdd / 2
+        rows[band] = (ring_frequencies(t, data[:, 0], level, windows),
+                      ring_power(t, data[:, 1], data[:, 0], level, setup.vdd, windows))
     return rows
+
+
+def _ring(setup, workdir, bands, points):
+    return {band: row[0] for band, row in ring_table(setup, workdir, bands, points).items()}
+
+
+def ring_shift(setup, moved, band, vctrl, workdir):
+    """ln of the ring's frequency ratio at one band and vctrl, moved over setup, both
+    from the same ring deck, and the two frequencies."""
+    values = []
+    for name, item in (("calibrated", setup), ("moved", moved)):
+        values.append(_ring(item, pathlib.Path(workdir) / name, [band], [vctrl])[band][0])
+    return math.log(values[1] / values[0]), values
 
 
 def _cpu():
@@ -635,8 +701,12 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure(setup, log, workers=1):
-    """Fit of every block at setup's corner, from transistor decks on its netlist."""
+def measure(setup, log, workers=1, ratio=None, late=True):
+    """Fit of the blocks at setup's corner, from transistor decks on its netlist.
+
+    With ratio given, the pump is fitted only at the leg code of the band that the
+    count rule keeps for that ratio, once the ring table is read. Without late, the
+    late threshold is not measured."""
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -644,43 +714,53 @@ def measure(setup, log, workers=1):
     vmid = vdd / 2
     points = sorted({WINDOW[0], round(vmid - LOCK_HALF, 4), round(vmid, 4),
                      round(vmid + LOCK_HALF, 4), WINDOW[1]})
-    groups = [list(CODES)[k::max(1, workers)] for k in range(max(1, workers))]
-    groups = [sorted(g) for g in groups if g]
+    workers = max(1, workers)
 
-    bands = [list(range(BANDS))[k::max(1, workers)] for k in range(max(1, workers))]
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        rings = [pool.submit(_ring, setup, workdir, b, points) for b in bands if b]
-        pumps = [pool.submit(_pump, setup, workdir, g) for g in groups]
-        late = pool.submit(_threshold, setup, workdir)
+    def deal(items):
+        return [sorted(items[k::workers]) for k in range(workers) if items[k::workers]]
+
+    bands = deal(list(range(BANDS)))
+    with ThreadPoolExecutor(workers) as pool:
+        rings = [pool.submit(_ring, setup, workdir, b, points) for b in bands]
+        pumps = [] if ratio else [pool.submit(_pump, setup, workdir, g) for g in deal(list(CODES))]
+        threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
         latency = pool.submit(_divider, setup, workdir)
         table = {}
         for job in rings:
             table.update(job.result())
+        if ratio:
+            curves = SimpleNamespace(vctrl_points=points, vmid=vmid,
+                                     band_freq=[table[band] for band in range(BANDS)])
+            codes = [leg_code(choose_band(curves, ratio), ratio)]
+            pumps = [pool.submit(_pump, setup, workdir, codes)]
         pump, pulses = {}, []
         for job in pumps:
             cycles, pulse = job.result()
             pump.update(cycles)
             pulses.append(pulse)
-        late_threshold = late.result()
+        late_threshold = threshold.result() if late else None
         r1, c1, c2 = passives.result()
         divider = latency.result()
 
     reset_pulse = float(np.mean(pulses))
     icp_up, icp_dn, offset = [0.0] * BANDS, [0.0] * BANDS, [0.0] * BANDS
-    for code in CODES:
+    for code in sorted(pump):
         icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse)
         log(f"code {code:2d}: up {icp_up[code] * 1e6:6.3f} uA, dn {icp_dn[code] * 1e6:6.3f} uA, "
             f"net charge at zero offset {zero * 1e15:+.3f} fC, "
             f"offset charge {offset[code] * 1e15:+.3f} fC")
 
     result = Fit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
-                 band_freq=[table[band] for band in range(BANDS)], icp_up=icp_up, icp_dn=icp_dn, offset_charge=offset,
-                 reset_pulse=reset_pulse, late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
-                 divider_latency=divider)
+                 band_freq=[table[band] for band in range(BANDS)], icp_up=icp_up,
+                 icp_dn=icp_dn, offset_charge=offset, reset_pulse=reset_pulse,
+                 late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
+                 divider_latency=divider, codes=sorted(pump))
     result.cpu_s = _cpu() - start
+    threshold = ("not measured" if late_threshold is None
+                 else f"{late_threshold * 1e12:.0f} ps")
     log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "
-        f"{late_threshold * 1e12:.0f} ps, R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+        f"{threshold}, R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
         f"C2 {c2 * 1e12:.3f} pF, divider latency {divider * 1e12:.0f} ps, "
         f"cpu {result.cpu_s / 60:.2f} min")
     return result

@@ -90,6 +90,27 @@ class Setup:
                                    for cell in cells if (ROOT / "spice" / f"{cell}.spice").exists()))
         return cls(name, c["process"], c["vdd"], c["temp"], res, cap, header, netlist, workdir)
 
+    def moved(self, vdd, temp, workdir):
+        """The same process and passives at another supply and temperature, its header
+        written into workdir, as a tile that drifts after calibration."""
+        text = self.header.read_text()
+        lines, found = [], set()
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] == [".temp"]:
+                line, _ = f".temp {temp:g}", found.add("temp")
+            elif words[:1] == [".param"] and line.replace(" ", "").startswith(".paramvdd="):
+                line, _ = f".param vdd={vdd:g}", found.add("vdd")
+            lines.append(line)
+        if found != {"temp", "vdd"}:
+            raise SimulationError(f"{self.header} sets no {' or '.join(sorted({'temp', 'vdd'} - found))}")
+        workdir = pathlib.Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text("\n".join(lines) + "\n")
+        return Setup(f"{self.corner}_moved", self.process, vdd, temp, self.res, self.cap, header,
+                     self.netlist, workdir, self.seed)
+
     def preamble(self, stdcells=True, netlist=True):
         """Lines that open every deck: models, corner, kit cells and the project's cells."""
         lines = [f".include {self.header}"]

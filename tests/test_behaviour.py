@@ -106,6 +106,26 @@ def test_trace_rises_of_unrecorded_signal():
 # Loop runs
 # ------------------------------------------------------------------------------
 
+def enable_trace(rise):
+    """A trace whose clk_en rises once at the given time."""
+    t = np.linspace(0, 40e-6, 4001)
+    trace = behaviour.Trace(np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), 0)
+    trace.signals["clk_en"] = (t, t >= rise)
+    return trace
+
+
+def test_cold_start_from_reset_release():
+    value = behaviour.cold_start_of(enable_trace(10.7e-6), 16, 16e-6)
+    assert value == pytest.approx((10.7e-6 - behaviour.RESET_RELEASE) * 1e6, abs=0.011)
+
+
+def test_cold_start_after_the_limit_or_never_raises():
+    with pytest.raises(measure.MeasureError):
+        behaviour.cold_start_of(enable_trace(17e-6), 16, 16e-6)
+    with pytest.raises(measure.MeasureError):
+        behaviour.cold_start_of(enable_trace(50e-6), 16, 16e-6)
+
+
 def test_static_error_from_offset_charge_and_mismatch(fit, tmp_path):
     # In lock the pump's net charge is zero: Iup rp - Idn (rp + |e|) + q = 0
     trace = behaviour.run_loop(None, fit, tmp_path, "lock", controller=False, start="lock",

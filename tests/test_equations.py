@@ -192,3 +192,11 @@ def test_sweep_fails_where_calibration_fails():
     rows = [[f * 2 for f in row] for row in synthetic_fit().band_freq]
     with pytest.raises(fitting.FitError):
         equations.sweep(synthetic_fit(band_freq=rows))
+
+
+def test_leg_code_not_fitted_raises(monkeypatch):
+    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 5)
+    one = [0.0] * 16
+    one[4] = 8e-6
+    with pytest.raises(equations.LoopError):
+        equations.sweep(synthetic_fit(icp_up=one, icp_dn=one, codes=[4]))

@@ -98,6 +98,41 @@ def test_fit_file_round_trip_and_garbled_file(tmp_path):
         fitting.Fit.load(tmp_path / "missing.json")
 
 
+def partial(code=4, **changes):
+    """A fit of one pump code and no late threshold, as bench loop makes."""
+    values = dict(icp_up=[0.0] * 16, icp_dn=[0.0] * 16, offset_charge=[0.0] * 16,
+                  late_threshold=None, codes=[code])
+    values["icp_up"][code], values["icp_dn"][code] = 8e-6, 7e-6
+    values["offset_charge"][code] = -0.4e-15
+    values.update(changes)
+    return make_fit(**values)
+
+
+def test_partial_fit_round_trip_and_what_it_lacks(tmp_path):
+    path = tmp_path / "fit.json"
+    partial().save(path)
+    loaded = fitting.Fit.load(path)
+    assert loaded.codes == [4] and loaded.late_threshold is None
+    loaded.require(code=4)
+    with pytest.raises(FitError):
+        loaded.require(code=5)
+    with pytest.raises(FitError):
+        loaded.require(late=True)
+    make_fit().require(code=15, late=True)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(offset_charge=[0.0] * 5 + [1e-16] + [0.0] * 10),   # a charge on a code not fitted
+    dict(codes=[4, 4]),
+    dict(codes=[0]),
+    dict(codes=[]),
+    dict(codes="4"),
+])
+def test_garbled_partial_fit_raises(changes):
+    with pytest.raises(FitError):
+        partial(**changes)
+
+
 # ------------------------------------------------------------------------------
 # Leg code
 # ------------------------------------------------------------------------------
@@ -180,8 +215,8 @@ def test_pump_fit_with_missing_or_reversed_cycles_raises():
 # ------------------------------------------------------------------------------
 
 def test_cycle_charges_of_known_pulses():
-    period = 10e-9
-    t = np.arange(0, 60e-9, 5e-12)
+    period = fitting.PUMP_PERIOD
+    t = np.arange(0, 6 * period, 5e-12)
     ref = 5e-9 + period * np.arange(5)
     offsets = np.array([0.0, 0.5e-9, 2e-9, -0.5e-9, -2e-9])
     fb = ref + offsets
@@ -235,3 +270,33 @@ def test_divider_latency_with_a_wrong_count_or_no_release_raises():
         fitting.divider_latency(t, np.zeros_like(t), ring, fb, 0.6, 16)
     with pytest.raises(FitError):
         fitting.divider_latency(t, reset, ring, np.zeros_like(t), 0.6, 16)
+
+
+# ------------------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------------------
+
+def ring_wave(freq, stop, step=2e-12):
+    t = np.arange(0, stop, step)
+    return t, np.where((t * freq) % 1 < 0.5, 1.2, 0.0)
+
+
+def test_ring_frequency_and_power_of_known_windows():
+    t, ring = ring_wave(800e6, 40e-9)
+    # the ring draws 2 mA in the first window and 1 mA in the second
+    current = np.where(t < 20e-9, -2e-3, -1e-3)
+    windows = [(2e-9, 18e-9), (22e-9, 38e-9)]
+    assert fitting.ring_frequencies(t, ring, 0.6, windows) == pytest.approx([800e6] * 2, rel=1e-3)
+    power = fitting.ring_power(t, current, ring, 0.6, 1.2, windows)
+    assert power == pytest.approx([2.4e-3, 1.2e-3], rel=1e-6)
+    assert fitting.ring_power(t, current, ring, 0.6, 1.2, windows[::-1]) == power[::-1]
+
+
+def test_ring_power_of_garbled_current_or_too_few_edges_raises():
+    t, ring = ring_wave(800e6, 40e-9)
+    with pytest.raises(FitError):
+        fitting.ring_power(t, np.full_like(t, np.nan), ring, 0.6, 1.2, [(2e-9, 18e-9)])
+    with pytest.raises(FitError):
+        fitting.ring_power(t, -np.ones_like(t), ring, 0.6, 1.2, [(2e-9, 3e-9)])
+    with pytest.raises(FitError):
+        fitting.ring_power(t[:-5], -np.ones_like(t), ring, 0.6, 1.2, [(2e-9, 18e-9)])

@@ -94,19 +94,22 @@ def vco_text(kappa_line=True):
     lines += ["kappa_min_per_v = 0.200", "kappa_max_per_v = 0.400"]
     if kappa_line:
         lines.insert(0, "kappa over the lock window (1/V): "
-                     + " ".join(["0.380"] * 15 + ["0.190"]))
+                     + " ".join(["0.550"] * 15 + ["0.275"]))
     return "\n".join(lines)
 
 
 def test_band_kappa_is_taken_when_printed():
     frequency, kappa, how = leg_table.read_vco(vco_text())
     assert frequency[0] == 800.0 and frequency[15] == 350.0
-    assert kappa[0] == 0.38 and kappa[15] == 0.19
+    assert kappa[0] == 0.55 and kappa[15] == 0.275
     assert "each band" in how
+    # at the nominal kappa a band takes the nominal seven legs, at half of it twice that
+    assert leg_table.KAPPA_NOMINAL == 0.55 and leg_table.LEGS_NOMINAL == 7
     base, recip, half = leg_table.table_values(frequency, kappa)
     assert base[0] == 7 and base[15] == 14
     assert recip[0] == 64 and recip[15] == 146
-    assert half[0] == 4 and half[15] == 2
+    # 64 x (1 - exp(-0.15 x kappa)) counts: 5.07 and 2.59
+    assert half[0] == 5 and half[15] == 3
 
 
 def test_mean_kappa_when_no_band_kappa():
@@ -117,7 +120,7 @@ def test_mean_kappa_when_no_band_kappa():
 @pytest.mark.parametrize("text", [
     vco_text().replace("band_7_vmid_mhz", "band_7_vmax_mhz"),
     vco_text().replace("band_3_vmid_mhz = 710.00", "band_3_vmid_mhz = 900.00"),
-    vco_text().replace("0.190", "0.1x0"),
+    vco_text().replace("0.275", "0.2x5"),
     vco_text(kappa_line=False).replace("kappa_max_per_v", "kappa_top"),
     vco_text().replace("band_2_vmid_mhz = 740.00", "band_2_vmid_mhz = fast"),
 ])

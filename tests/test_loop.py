@@ -66,3 +66,42 @@ def test_ring_alone_is_fed_by_the_bias_block_and_loaded_by_its_stages(tmp_path):
     assert by_name["vforce"][1:4] == ["vctrl", "0", "0.65"]
     bands = [by_name[f"xtie_band{k}"][2] for k in range(4)]
     assert bands == ["0", "vbench", "0", "vbench"]
+
+
+# ------------------------------------------------------------------------------
+# Drift case
+# ------------------------------------------------------------------------------
+
+class Temperature:
+    def __init__(self, temp):
+        self.temp = temp
+
+
+def test_drift_goes_to_the_extreme_farther_in_temperature():
+    # corner table: 1.14 V at 125 C and 1.26 V at -40 C are the two extremes
+    assert loop.drift_target(Temperature(25)) == (1.14, 125)
+    assert loop.drift_target(Temperature(125)) == (1.26, -40)
+    assert loop.drift_target(Temperature(-40)) == (1.14, 125)
+
+
+def test_moved_setup_rewrites_supply_and_temperature_only(tmp_path):
+    from tabby import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+    setup = spice.Setup("tt", "tt", 1.2, 25, "typ", "typ", header, tmp_path / "cells.spice",
+                        tmp_path)
+    moved = setup.moved(1.14, 125, tmp_path / "moved")
+    text = moved.header.read_text().splitlines()
+    assert text == ["* tt", ".lib models.lib mos_tt", ".temp 125", ".param vdd=1.14"]
+    assert (moved.vdd, moved.temp, moved.process) == (1.14, 125, "tt")
+    assert header.read_text().count(".temp 25") == 1
+
+
+def test_moved_setup_of_a_header_without_temperature_fails(tmp_path):
+    from tabby import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n")
+    setup = spice.Setup("tt", "tt", 1.2, 25, "typ", "typ", header, tmp_path / "cells.spice",
+                        tmp_path)
+    with pytest.raises(spice.SimulationError):
+        setup.moved(1.14, 125, tmp_path / "moved")

@@ -254,14 +254,6 @@ def test_control_for_an_unusable_band_fails(rule):
 # Runs
 # ------------------------------------------------------------------------------
 
-def test_runs_are_dealt_evenly_and_none_is_lost():
-    runs = bench.band_runs(bench.BANDS, POINTS)
-    decks = bench.split(runs, 3, "part")
-    assert sorted(len(part) for _, part in decks) == [26, 27, 27]
-    assert sorted(item.data for _, part in decks for item in part) == sorted(r.data for r in runs)
-    assert len({name for name, _ in decks}) == 3
-
-
 def test_drift_run_spans_two_microseconds_after_the_start_up():
     item = bench.drift_run(0, 0.6, "drift.dat")
     assert item.stop - bench.DRIFT_START == pytest.approx(2e-6)
