@@ -22,6 +22,7 @@ RATIO          = 16
 TARGET         = RATIO * REFERENCE
 LEGS           = 7
 WORKERS        = 2
+TSTEP          = 25e-12                # largest time step of the transistor loop runs
 
 # settling run
 PHASE_STEP     = 2e-9
@@ -144,7 +145,7 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
         "",
         ".options method=trap reltol=1e-3",
         ".control",
-        f"tran 25p {stop:.6g} 0 25p",
+        f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} {probes}",
         "quit",
         ".endc",
@@ -195,7 +196,7 @@ def ring_deck(setup, cells, band, vctrl, stop, out):
         "",
         ".options method=trap reltol=1e-3",
         ".control",
-        f"tran 25p {stop:.6g} 0 25p",
+        f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} v(ring)",
         "quit",
         ".endc",
@@ -378,7 +379,7 @@ def model_figures(setup, log, failed, behavioural=True):
     try:
         from tabby import fit as fitting
         if behavioural:
-            fitted = fitting.measure(setup, log, workers=WORKERS)
+            fitted = fitting.measure(setup, log, workers=WORKERS, codes=fitting.table_codes())
             fitted.save(setup.workdir / "fit.json")
         else:
             fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False)

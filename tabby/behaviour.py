@@ -6,7 +6,6 @@ import dataclasses
 import math
 import os
 import pathlib
-import resource
 import shutil
 import subprocess
 
@@ -233,6 +232,11 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
         legs = fitting.leg_code(band, n)
     if "charge_pump" not in transistors:
         fit.require(code=legs)
+        if controller:
+            # the logic may choose any band for the ratios of this run
+            for ratio in {n} | {value for _, name, value in events if name == "n"}:
+                for each in range(fitting.BANDS):
+                    fit.require(code=fitting.leg_code(each, ratio))
     if controller and "pfd" not in transistors:
         fit.require(late=True)
 
@@ -495,24 +499,18 @@ def trace_from(t, columns, names, vdd, start):
     return Trace(ref, fb, times, errors, vctrl, start, signals)
 
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_loop(setup, fit, workdir, tag, **deck_args):
     """Run one loop deck in workdir/tag and return its Trace."""
     workdir = pathlib.Path(workdir).resolve() / tag
     deck = loop_deck(setup, fit, workdir, **deck_args)
     names = [line.split()[1:] for line in deck.splitlines() if line.startswith("wrdata ")][0]
     names = [name[2:-1] for name in names[1:]]
-    before = _child_cpu()
-    spice.run(deck, "loop", workdir)
+    _, _, cpu_s = spice.run_timed(deck, "loop", workdir)
     t, columns = spice.read_wrdata(workdir / "loop.dat", len(names))
     start = _start_time(deck_args.get("start", "step"))
     vdd = setup.vdd if deck_args.get("transistors") else fit.vdd
     trace = trace_from(t, columns, names, vdd, start)
-    trace.cpu_s = _child_cpu() - before
+    trace.cpu_s = cpu_s
     return trace
 
 

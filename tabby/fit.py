@@ -701,12 +701,17 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure(setup, log, workers=1, ratio=None, late=True):
+def table_codes():
+    """Every leg code that the logic's leg table gives for some band and ratio."""
+    return sorted({leg_code(band, n) for band in range(BANDS) for n in RATIOS})
+
+
+def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
-    With ratio given, the pump is fitted only at the leg code of the band that the
-    count rule keeps for that ratio, once the ring table is read. Without late, the
-    late threshold is not measured."""
+    The pump is fitted at the given leg codes. With ratio given, it is fitted only
+    at the leg code of the band that the count rule keeps for that ratio, once the
+    ring table is read. Without late, the late threshold is not measured."""
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -722,7 +727,7 @@ def measure(setup, log, workers=1, ratio=None, late=True):
     bands = deal(list(range(BANDS)))
     with ThreadPoolExecutor(workers) as pool:
         rings = [pool.submit(_ring, setup, workdir, b, points) for b in bands]
-        pumps = [] if ratio else [pool.submit(_pump, setup, workdir, g) for g in deal(list(CODES))]
+        pumps = [] if ratio else [pool.submit(_pump, setup, workdir, g) for g in deal(list(codes))]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
         latency = pool.submit(_divider, setup, workdir)

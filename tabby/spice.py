@@ -127,6 +127,13 @@ class Setup:
 
 def run(deck, name, workdir, timeout_steps=None):
     """Run one deck in batch mode; return the log text and the figures it printed."""
+    log, figures, _ = run_timed(deck, name, workdir)
+    return log, figures
+
+
+def run_timed(deck, name, workdir):
+    """run, and also the CPU seconds of this ngspice process alone, which stay apart
+    from runs that other threads start meanwhile."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     # Runs in parallel threads share a folder, so the start-up file is swapped in
@@ -138,15 +145,20 @@ def run(deck, name, workdir, timeout_steps=None):
         os.replace(part, init)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
+    output = workdir / f"{name}.log"
+    with open(output, "w") as sink:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=sink,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    log = output.read_text()
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {path}")
     bad = ERRORS.search(log)
     if bad:
         raise SimulationError(f"{path}: {bad.group(0).strip()}")
-    return log, {k.lower(): float(v) for k, v in FIGURE.findall(log)}
+    figures = {k.lower(): float(v) for k, v in FIGURE.findall(log)}
+    return log, figures, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, columns):

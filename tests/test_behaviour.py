@@ -193,3 +193,13 @@ def test_deck_rejects_bad_arguments(fit, tmp_path, args):
     options.update(args)
     with pytest.raises(behaviour.BehaviourError):
         behaviour.loop_deck(None, fit, tmp_path, **options)
+
+
+def test_controller_run_needs_every_code_the_leg_table_can_give(fit, tmp_path):
+    one = fitting.Fit(**{**fit.__dict__, "codes": [4], "cpu_s": 0.0,
+                         "icp_up": [v if k == 4 else 0.0 for k, v in enumerate(fit.icp_up)],
+                         "icp_dn": [v if k == 4 else 0.0 for k, v in enumerate(fit.icp_dn)],
+                         "offset_charge": [v if k == 4 else 0.0
+                                           for k, v in enumerate(fit.offset_charge)]})
+    with pytest.raises(fitting.FitError):
+        behaviour.loop_deck(None, one, tmp_path, controller=True, start="cold", n=16, legs=4)
