@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
 import pathlib
 import re
 import resource
@@ -21,7 +22,8 @@ PERIOD         = 1 / REFERENCE
 RATIO          = 16
 TARGET         = RATIO * REFERENCE
 LEGS           = 7
-WORKERS        = 2
+WORKERS        = 1                     # ngspice runs at once besides the settling run; signoff
+                                       # runs the corners and benches side by side
 TSTEP          = 25e-12                # largest time step of the transistor loop runs
 
 # settling run
@@ -31,7 +33,7 @@ LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = 200                   # reference cycles of the settling run, settled by 160 at tt
+SETTLE_CYCLES  = 170                   # reference cycles of the settling run; tt and ff settle by 170
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
@@ -286,12 +288,14 @@ def cycle_run(setup, cells, band, legs, vctrl, ref_delay, first_ref, stop, tag):
     return {"t": t, "vctrl": v[:, 2], "supply": -v[:, 3],
             "ref": measure.crossings(t, v[:, 0], level, "rise"),
             "fb": measure.crossings(t, v[:, 1], level, "rise"),
+            "release": measure.crossings(t, v[:, 4], level, "fall"),
             "ring": measure.crossings(t, v[:, 5], level, "rise"),
             "source": measure.crossings(t, v[:, 6], level, "rise")}
 
 
 def placement(setup, cells, band, legs, vctrl, log):
-    """fb edge to compare against and the reference chain's delay, from a pilot run.
+    """fb edge to compare against, the reference chain's delay and the divider's
+    latency from its reset release to the first fb edge, from a pilot run.
 
     The pilot run is the cycle runs' own deck with the pump never enabled, so the
     divider's edges come at the same times up to the enable in every run."""
@@ -300,9 +304,16 @@ def placement(setup, cells, band, legs, vctrl, log):
     fb = pilot["fb"][pilot["fb"] > PILOT_START]
     if fb.size == 0 or pilot["ref"].size == 0 or pilot["source"].size == 0:
         raise measure.MeasureError("pilot run gave no fb or reference edge")
+    if pilot["release"].size != 1:
+        raise measure.MeasureError(f"div_rst fell {pilot['release'].size} times in the pilot run")
+    after = pilot["fb"][pilot["fb"] > pilot["release"][0]]
+    if after.size == 0:
+        raise measure.MeasureError("no fb edge after the divider's reset release")
+    latency = after[0] - pilot["release"][0]
     chain = pilot["ref"][0] - pilot["source"][0]
-    log(f"pilot run: fb edge at {fb[0] * 1e9:.4f} ns, reference chain {chain * 1e12:.1f} ps")
-    return fb[0], chain
+    log(f"pilot run: fb edge at {fb[0] * 1e9:.4f} ns, reference chain {chain * 1e12:.1f} ps, "
+        f"divider latency {latency * 1e12:.0f} ps")
+    return fb[0], chain, latency
 
 
 def reference_delay(edge, chain):
@@ -311,9 +322,8 @@ def reference_delay(edge, chain):
     return (edge - chain - 25e-12) % PERIOD
 
 
-def ten_cycles(setup, cells, band, legs, vctrl, log):
-    """fb 0.5 ns late and 0.5 ns early, two runs in parallel."""
-    fb_edge, chain = placement(setup, cells, band, legs, vctrl, log)
+def ten_cycles(setup, cells, band, legs, vctrl, fb_edge, chain):
+    """fb 0.5 ns late and 0.5 ns early, from the pilot run's fb edge and reference chain."""
     cases = {}
     for name, sign in (("late", 1), ("early", -1)):
         first_ref = fb_edge - sign * OFFSET
@@ -382,7 +392,8 @@ def model_figures(setup, log, failed, behavioural=True):
             fitted = fitting.measure(setup, log, workers=WORKERS, codes=fitting.table_codes())
             fitted.save(setup.workdir / "fit.json")
         else:
-            fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False)
+            fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False,
+                                     divider=False)
     except FAILURES as error:
         failed.append(f"fit: {error}")
         return None
@@ -684,14 +695,7 @@ def run_bench(setup, args, stand_ins, log, failed):
     if args.model:
         return
 
-    # the settling run goes alongside the transistor cycles
-    settling = None
-    if fitted is not None:
-        pool = ThreadPoolExecutor(1)
-        settling = pool.submit(settling_run, setup, fitted, log, failed)
-        pool.shutdown(wait=False)
-
-    # ten transistor cycles
+    # ring alone and pilot run
     stop = cycle_stop(PILOT_START + PERIOD)
     if fitted is not None:
         from tabby import fit as fitting
@@ -707,7 +711,17 @@ def run_bench(setup, args, stand_ins, log, failed):
     print(f"band = {band}")
     print(f"legs = {legs}")
     print(f"preset_vctrl_v = {vctrl:.5f}")
-    results = ten_cycles(setup, cells, band, legs, vctrl, log)
+    fb_edge, chain, latency = placement(setup, cells, band, legs, vctrl, log)
+
+    # the settling run, with the pilot run's divider latency, goes alongside the cycles
+    settling = None
+    if fitted is not None:
+        fitted = dataclasses.replace(fitted, divider_latency=latency)
+        pool = ThreadPoolExecutor(1)
+        settling = pool.submit(settling_run, setup, fitted, log, failed)
+        pool.shutdown(wait=False)
+
+    results = ten_cycles(setup, cells, band, legs, vctrl, fb_edge, chain)
     report_cycles(results, setup)
 
     if fitted is None:

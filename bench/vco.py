@@ -39,10 +39,10 @@ DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 2e-6
 DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 16                      # time steps a period at the fastest run; band 0 at
-                                       # tt drifts within 0.4 ppm/us of 24 steps, 0.4 % slower
+DRIFT_STEPS  = 24                      # time steps a period at the fastest run; at 16 the
+                                       # step pattern alone read up to 196 ppm/us
 
-WORKERS      = 2
+WORKERS      = 1                       # ngspice runs at once; signoff runs the corners side by side
 
 # Stand-in for the pump's bias input, and the divider's clock net on the prescaler
 CP_DIODE     = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
@@ -281,7 +281,7 @@ def figures(setup, workdir, workers=WORKERS):
     drifts = [drift_run(band, vmid, f"drift_band{band}.dat") for band in DRIFT_BANDS]
     top = band_run(0, vdd, "top_band0.dat")
     decks = [(f"drift_{item.band}", [item]) for item in drifts] + [("top", [top])]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(2, max(1, workers))) as pool:
         runs = pool.submit(simulate, setup, decks, workdir, workers)
         table = pool.submit(band_table, setup, BANDS, points, pathlib.Path(workdir) / "table", 1)
         results = runs.result()

@@ -43,17 +43,16 @@ has its key in ``signoff/pending`` and says so in the last column.
        of typical.
      - Row phase_margin from bench model at every corner, over every N and
        every band that calibration can choose, with the corner's fitted
-       passives and pump. Bench model runs as ``make model`` outside CI for
-       now (pending pll:spec:phase_margin).
+       passives and pump, in CI.
    * - R3
      - The planned 1.0 to 3.0 MHz was a crossover, while the closed-loop -3 dB
        bandwidth is 1.5 to 1.9 times larger and reaches 4.5 MHz.
      - major
      - Bandwidth is reported as the closed-loop -3 dB bandwidth of the phase
        transfer with the sampling delay, designed 0.85 to 4.0 MHz.
-     - Rows bandwidth_low and bandwidth_high from bench model at every corner
-       (``make model``, outside CI for now), and the test of ``equations`` on a
-       loop with a hand-computed -3 dB point and margin.
+     - Rows bandwidth_low and bandwidth_high from bench model at every corner,
+       in CI, and the test of ``equations`` on a loop with a hand-computed -3 dB
+       point and margin.
    * - R4
      - The kit flip-flop PFD pulse is 0.36 ns at tt and 0.5 ns at ss, and 2 fC of
        net charge needs 83 ps of offset, so the static phase error reaches 156 ps
@@ -159,11 +158,14 @@ gave five cases. Each is listed with its state in this release.
      - Budget the drift inside the tuning window at a fixed band, add a model
        case that calibrates at one extreme and moves to the other, and rerun the
        band search on loss of lock.
-     - Loss of lock reruns the gated band search (logic bench, case
-       loss_and_recalibration). The model case that calibrates at one extreme
-       and moves to the other is written (``behaviour.drift_case``) but not run
-       in a bench yet, because it needs the fits of two corners in one run
-       (pending key case_drift_recalibration).
+     - Built. Loss of lock reruns the gated band search (logic bench, case
+       loss_and_recalibration). Bench model runs the drift case at every
+       corner: the loop locks at N = 16, then the ring's ln f moves over 5 us
+       by its own change on that band at the lock point, simulated at the
+       supply and temperature extreme farther in temperature (1.14 V and
+       125 C from tt and ff, 1.26 V and -40 C from ss) on the same process and
+       passives. It prints the move, whether lock was lost, whether the search
+       ran again and whether the run ends locked.
    * - 4
      - While cp_en is low for a search the PFD holds UP and DN low, so the late
        bits read 0 and lock is declared before the pump starts. The output then
@@ -234,7 +236,7 @@ at the corners given, on the schematic.
      - major
      - Settled means a fitted slope of at most 0.1 ps a cycle over the last 20
        cycles, and the signed mean is printed. A run that has not settled
-       within its 200 cycles prints no value.
+       within its 170 cycles prints no value.
      - Row static_phase_error from bench loop at every corner, and the tests
        of ``measure.settled_phase_error``.
    * - R16

@@ -219,6 +219,17 @@ At 12 steps a period the trapezoidal rule gave 0.7 % period noise, and band 15 r
 -180 ppm/us at tt. The drift runs use 24 steps a period, and each window's period is
 fitted to its edge times so that edges at the window ends do not enter the drift.
 
+Drift runs at 16 steps a period
+-------------------------------
+
+To save CPU time the drift runs of bench vco were cut from 24 to 16 time steps a
+period at the fastest run. Band 0 at tt, run alone, still drifted +0.37 ppm/us against
+-0.03 at 24 steps, but the whole CI run of commit 636eb7f read -196 ppm/us on band 15
+at tt and -101 ppm/us on band 0 at ff, where 24 steps had given 0.81 and 10.09. With
+the step bound that coarse, the time steps fall into patterns that change over the
+2 us, and the period read in each window moves with them. The runs are back at 24
+steps.
+
 3 Charge pump
 =============
 

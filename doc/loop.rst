@@ -18,11 +18,12 @@ divider counts right and that the loop corrects in the right direction. The mode
 response to the same offsets is compared with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
-the corner, fits the model and prints the model's rows. Bench loop (no option) measures and
-fits the blocks in the same way, prints the linear loop's figures, and then runs the
-ring alone, the ten transistor cycles and the model comparison, with the settling run
-in parallel. The behavioural relock and cold-start runs belong to bench model only. Neither bench reads a result of the other, and each prints its CPU
-time (own and children) as ``cpu_min``.
+the corner, fits the model and prints the model's rows, the cold start and the drift
+case. Bench loop (no option) fits only what its own runs use: the ring's band table,
+the pump at the leg code of the band it runs on, the filter and the divider's latency.
+It then runs the ring alone, the ten transistor cycles and the model comparison, with
+the settling run in parallel. Neither bench reads a result of the other, and each
+prints its CPU time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
 chooses and with the leg table's pump code for that band. The reference is a
@@ -34,9 +35,11 @@ error means that fb lags the reference.
 2 Model figures
 ===============
 
-The fit measures the ring's band table, the pump's current and offset charge at every
-leg code, the PFD's reset pulse and late-sampler threshold, the filter and the divider's
-latency, all on the corner's netlist. The figures printed by both benches are listed
+For bench model the fit measures the ring's band table, the pump's current and offset
+charge at every leg code that the leg table gives for some band and ratio (2 to 10 in
+this release), the PFD's reset pulse and late-sampler threshold, the filter and the
+divider's latency, all on the corner's netlist. A run with the controller refuses a fit
+that lacks a code the logic could choose. The figures printed by bench model are listed
 below.
 
 ============== ==========================================================================
@@ -48,7 +51,11 @@ bw_max_mhz     greatest bandwidth over the same cases
 pm_min_deg     least phase margin over the same cases
 relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
                the request to lock declared by the detector
-cold_start_us  reset release to clk_en, band search included
+cold_start_us  reset release to clk_en at N = 16, band search included, read from the
+               drift case's run before its move
+drift_*        the drift case (Design review, section 2, case 3): the move of
+               ln f in percent, and 1 or 0 for lock lost, band search rerun and locked
+               at the end of the 40 us run
 ============== ==========================================================================
 
 3 Settling run
@@ -57,7 +64,7 @@ cold_start_us  reset release to clk_en, band search included
 The settling run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 200 reference cycles long. A static error that has
+lies outside 1.5 to 2.5 ns. The run is 170 reference cycles long. A static error that has
 not settled within them is not printed. The oscillator model bounds its time steps
 towards every fb edge and every reference edge, so the transistor PFD sees each edge
 to within 2 ps.
@@ -85,9 +92,9 @@ lock_declared_us       from the first compared edge to the rise of locked from t
 The ring is first run alone at a forced vctrl, as transistors, fed by the bias block
 and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads of the
 top level. A kit inverter stands for the divider's clock pins because the divider
-would triple the run's CPU time. The band is the one the fit's count rule chooses. Two
-runs 20 mV apart around the fit's lock point are followed by secant steps until the
-ring runs within 0.02 % of 800 MHz. The frequency is read over the same span after the
+would triple the run's CPU time. The band is the one the fit's count rule chooses. The
+first run is at the fit's lock point, the second a step of the fit's kappa from it,
+and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read over the same span after the
 operating point as the cycle runs use, so that the ring is in the state it has there.
 Without a fit the band is found by a binary search of short runs at vmid.
 

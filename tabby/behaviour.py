@@ -77,6 +77,8 @@ def compile_models(workdir):
 def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest=2e-12,
                     window=None, name="osc_model"):
     """Model card of the oscillator: ln f and kappa of every band at five points."""
+    if latency is None and fit.divider_latency is None:
+        raise fitting.FitError(f"the fit at {fit.corner} holds no divider latency")
     low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
     step = (high - low) / (GRID - 1)
     grid = [low + k * step for k in range(GRID)]
@@ -86,10 +88,16 @@ def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest
              f"phase0={phase0:.9g} tref={TREF:.6g} tfirst={first_edge:.6g}",
              f"+ finest={finest:.3g} window={window:.6g}"]
     for band in range(fitting.BANDS):
-        values = " ".join(f"lf{band}_{k}={math.log(fitting.frequency(fit, band, v)):.9g}"
-                          for k, v in enumerate(grid))
-        slopes = " ".join(f"kp{band}_{k}={fitting.kappa(fit, band, v):.6g}"
-                          for k, v in enumerate(grid))
+        if band in fit.bands:
+            values = " ".join(f"lf{band}_{k}={math.log(fitting.frequency(fit, band, v)):.9g}"
+                              for k, v in enumerate(grid))
+            slopes = " ".join(f"kp{band}_{k}={fitting.kappa(fit, band, v):.6g}"
+                              for k, v in enumerate(grid))
+        else:
+            # no measured curve: flat at the band's vmid frequency, and no run selects it
+            flat = math.log(fitting.vmid_frequency(fit, band))
+            values = " ".join(f"lf{band}_{k}={flat:.9g}" for k in range(GRID))
+            slopes = " ".join(f"kp{band}_{k}=0" for k in range(GRID))
         lines += [f"+ {values}", f"+ {slopes}"]
     return "\n".join(lines)
 
@@ -218,6 +226,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     if cycles < 1:
         raise BehaviourError("cycles must be positive")
     fit.check()
+    if fit.divider_latency is None:
+        raise fitting.FitError(f"the fit at {fit.corner} holds no divider latency")
     workdir = pathlib.Path(workdir).resolve()
     models = compile_models(workdir)
     kit = bool(transistors)
@@ -228,6 +238,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     window = 0.0 if "charge_pump" in transistors else fit.reset_pulse + WINDOW_MARGIN
     if band is None:
         band = fitting.choose_band(fit, n)
+    # a band search or a drift may visit any band; a preset run stays on its own
+    fit.require(bands=range(fitting.BANDS) if start == "cold" else [band])
     if legs is None:
         legs = fitting.leg_code(band, n)
     if "charge_pump" not in transistors:

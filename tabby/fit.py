@@ -94,9 +94,12 @@ class Fit:
     r1: float
     c1: float
     c2: float
-    divider_latency: float
+    divider_latency: float | None      # None where the run reads it elsewhere
     cpu_s: float = 0.0
     codes: list[int] = dataclasses.field(default_factory=lambda: list(CODES))
+    # bands with a measured tuning curve; the others hold their vmid frequency only,
+    # written flat across the points
+    bands: list[int] = dataclasses.field(default_factory=lambda: list(range(BANDS)))
 
     def __post_init__(self):
         self.check()
@@ -119,6 +122,8 @@ class Fit:
                 raise FitError(f"{name} must be a positive number, not {value!r}")
         for name in ("divider_latency", "cpu_s"):
             value = getattr(self, name)
+            if name == "divider_latency" and value is None:
+                continue
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
                 raise FitError(f"{name} must be zero or positive, not {value!r}")
         if not 0 < self.vmid < self.vdd:
@@ -133,10 +138,20 @@ class Fit:
             raise FitError(f"vctrl_points must span {WINDOW[0]} to {WINDOW[1]} V")
         if len(self.band_freq) != BANDS:
             raise FitError(f"band_freq must hold {BANDS} bands")
+        bands = list(self.bands) if isinstance(self.bands, (list, tuple)) else None
+        if (not bands or any(not isinstance(b, int) or not 0 <= b < BANDS for b in bands)
+                or bands != sorted(set(bands))):
+            raise FitError("bands must list measured bands from 0 to 15, ascending")
+        if not any(abs(v - self.vmid) < 1e-9 for v in points):
+            raise FitError("vctrl_points must hold vmid")
         for band, row in enumerate(self.band_freq):
             row = numbers(f"band_freq[{band}]", row, points.size)
-            if np.any(row <= 0) or np.any(np.diff(row) <= 0):
-                raise FitError(f"band {band} frequency must be positive and rise with vctrl")
+            if np.any(row <= 0):
+                raise FitError(f"band {band} frequency must be positive")
+            if band in bands and np.any(np.diff(row) <= 0):
+                raise FitError(f"band {band} frequency must rise with vctrl")
+            if band not in bands and np.any(row != row[0]):
+                raise FitError(f"band {band} is not measured and must hold one frequency")
 
         codes = list(self.codes) if isinstance(self.codes, (list, tuple)) else None
         if (not codes or any(not isinstance(c, int) or c not in CODES for c in codes)
@@ -151,9 +166,12 @@ class Fit:
         if np.any(charge[~fitted] != 0):
             raise FitError("offset_charge must be 0 at codes not fitted")
 
-    def require(self, code=None, late=False):
-        """Raise FitError where a run needs a pump code or the late threshold that
-        this fit did not measure."""
+    def require(self, code=None, late=False, bands=()):
+        """Raise FitError where a run needs a pump code, the late threshold or a band's
+        tuning curve that this fit did not measure."""
+        missing = sorted(set(bands) - set(self.bands))
+        if missing:
+            raise FitError(f"bands {missing} have no tuning curve at {self.corner}")
         if code is not None and code not in self.codes:
             raise FitError(f"leg code {code} was not fitted at {self.corner} "
                            f"(fitted: {self.codes})")
@@ -200,21 +218,32 @@ def _inside(fit, vctrl):
                        f"{fit.vctrl_points[0]} to {fit.vctrl_points[-1]} V")
 
 
+def vmid_frequency(fit, band):
+    """Ring frequency at vmid, which every band holds."""
+    if not 0 <= band < BANDS:
+        raise FitError(f"no band {band}")
+    index = [k for k, v in enumerate(fit.vctrl_points) if abs(v - fit.vmid) < 1e-9][0]
+    return float(fit.band_freq[band][index])
+
+
 def frequency(fit, band, vctrl):
     """Ring frequency, interpolated in log f by a monotonic cubic."""
     _inside(fit, vctrl)
+    fit.require(bands=[band])
     return float(np.exp(_curve(fit, band)(vctrl)))
 
 
 def kappa(fit, band, vctrl):
     """(df/dV)/f, the slope of log f."""
     _inside(fit, vctrl)
+    fit.require(bands=[band])
     return float(_curve(fit, band).derivative()(vctrl))
 
 
 def lock_point(fit, band, target):
     """Control voltage at which the band runs at target."""
     low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
+    fit.require(bands=[band])
     curve = _curve(fit, band)
     if not curve(low) <= math.log(target) <= curve(high):
         raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz between "
@@ -230,7 +259,7 @@ def counts(fit, n):
     """fb edges in the search window for every band at vmid, before rounding."""
     if n not in RATIOS:
         raise FitError(f"ratio {n} lies outside {RATIOS.start} to {RATIOS.stop - 1}")
-    return [COUNT_CYCLES * frequency(fit, band, fit.vmid) / (n * REFERENCE)
+    return [COUNT_CYCLES * vmid_frequency(fit, band) / (n * REFERENCE)
             for band in range(BANDS)]
 
 
@@ -706,12 +735,13 @@ def table_codes():
     return sorted({leg_code(band, n) for band in range(BANDS) for n in RATIOS})
 
 
-def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES):
+def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=True):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
-    The pump is fitted at the given leg codes. With ratio given, it is fitted only
-    at the leg code of the band that the count rule keeps for that ratio, once the
-    ring table is read. Without late, the late threshold is not measured."""
+    The pump is fitted at the given leg codes. With ratio given, the ring is read at
+    vmid on every band and over every point only on the band that the count rule keeps
+    for that ratio, and the pump only at that band's leg code. Without late, the late
+    threshold is not measured, and without divider, the divider's latency."""
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -725,20 +755,28 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES):
         return [sorted(items[k::workers]) for k in range(workers) if items[k::workers]]
 
     bands = deal(list(range(BANDS)))
+    # with a ratio, every band at vmid first, then the chosen band's whole curve
+    ring_points = [round(vmid, 4)] if ratio else points
     with ThreadPoolExecutor(workers) as pool:
-        rings = [pool.submit(_ring, setup, workdir, b, points) for b in bands]
+        rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
         pumps = [] if ratio else [pool.submit(_pump, setup, workdir, g) for g in deal(list(codes))]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
-        latency = pool.submit(_divider, setup, workdir)
+        latency = pool.submit(_divider, setup, workdir) if divider else None
         table = {}
         for job in rings:
             table.update(job.result())
+        measured = list(range(BANDS))
         if ratio:
+            table = {band: row * len(points) for band, row in table.items()}
             curves = SimpleNamespace(vctrl_points=points, vmid=vmid,
                                      band_freq=[table[band] for band in range(BANDS)])
-            codes = [leg_code(choose_band(curves, ratio), ratio)]
+            chosen = choose_band(curves, ratio)
+            measured = [chosen]
+            codes = [leg_code(chosen, ratio)]
             pumps = [pool.submit(_pump, setup, workdir, codes)]
+            curve = pool.submit(_ring, setup, workdir / "chosen", [chosen], points)
+            table[chosen] = curve.result()[chosen]
         pump, pulses = {}, []
         for job in pumps:
             cycles, pulse = job.result()
@@ -746,7 +784,7 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES):
             pulses.append(pulse)
         late_threshold = threshold.result() if late else None
         r1, c1, c2 = passives.result()
-        divider = latency.result()
+        divider = latency.result() if divider else None
 
     reset_pulse = float(np.mean(pulses))
     icp_up, icp_dn, offset = [0.0] * BANDS, [0.0] * BANDS, [0.0] * BANDS
@@ -760,12 +798,13 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES):
                  band_freq=[table[band] for band in range(BANDS)], icp_up=icp_up,
                  icp_dn=icp_dn, offset_charge=offset, reset_pulse=reset_pulse,
                  late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
-                 divider_latency=divider, codes=sorted(pump))
+                 divider_latency=divider, codes=sorted(pump), bands=measured)
     result.cpu_s = _cpu() - start
     threshold = ("not measured" if late_threshold is None
                  else f"{late_threshold * 1e12:.0f} ps")
     log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "
         f"{threshold}, R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-        f"C2 {c2 * 1e12:.3f} pF, divider latency {divider * 1e12:.0f} ps, "
+        f"C2 {c2 * 1e12:.3f} pF, divider latency "
+        f"{'not measured' if divider is None else f'{divider * 1e12:.0f} ps'}, "
         f"cpu {result.cpu_s / 60:.2f} min")
     return result

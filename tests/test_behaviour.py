@@ -203,3 +203,9 @@ def test_controller_run_needs_every_code_the_leg_table_can_give(fit, tmp_path):
                                            for k, v in enumerate(fit.offset_charge)]})
     with pytest.raises(fitting.FitError):
         behaviour.loop_deck(None, one, tmp_path, controller=True, start="cold", n=16, legs=4)
+
+
+def test_run_without_a_divider_latency_fails(fit, tmp_path):
+    bare = fitting.Fit(**{**fit.__dict__, "divider_latency": None})
+    with pytest.raises(fitting.FitError):
+        behaviour.loop_deck(None, bare, tmp_path, controller=False, start="lock", n=16, legs=4)

@@ -113,6 +113,8 @@ def test_partial_fit_round_trip_and_what_it_lacks(tmp_path):
     partial().save(path)
     loaded = fitting.Fit.load(path)
     assert loaded.codes == [4] and loaded.late_threshold is None
+    assert fitting.Fit.load(path).divider_latency == partial().divider_latency
+    assert partial(divider_latency=None).divider_latency is None
     loaded.require(code=4)
     with pytest.raises(FitError):
         loaded.require(code=5)
@@ -300,3 +302,37 @@ def test_ring_power_of_garbled_current_or_too_few_edges_raises():
         fitting.ring_power(t, -np.ones_like(t), ring, 0.6, 1.2, [(2e-9, 3e-9)])
     with pytest.raises(FitError):
         fitting.ring_power(t[:-5], -np.ones_like(t), ring, 0.6, 1.2, [(2e-9, 18e-9)])
+
+
+def one_band(band=3, bands=None, **changes):
+    """A fit with one measured curve and every other band at vmid, as bench loop makes."""
+    rows = table()
+    vmid = POINTS.index(0.6)
+    rows = [row if b == band else [row[vmid]] * len(POINTS) for b, row in enumerate(rows)]
+    return make_fit(band_freq=rows, bands=[band] if bands is None else bands, **changes)
+
+
+def test_one_band_fit_counts_every_band_but_curves_only_its_own():
+    fit = one_band()
+    assert fitting.counts(fit, 16) == pytest.approx(fitting.counts(make_fit(), 16), rel=1e-12)
+    assert fitting.frequency(fit, 3, 0.7) == pytest.approx(fitting.frequency(make_fit(), 3, 0.7))
+    for call in (lambda: fitting.frequency(fit, 5, 0.6), lambda: fitting.kappa(fit, 5, 0.6),
+                 lambda: fitting.lock_point(fit, 5, 600e6)):
+        with pytest.raises(FitError):
+            call()
+
+
+@pytest.mark.parametrize("changes", [
+    dict(bands=[3, 3]),
+    dict(bands=[16]),
+    dict(bands=[]),
+])
+def test_garbled_one_band_fit_raises(changes):
+    with pytest.raises(FitError):
+        one_band(**changes)
+
+
+def test_unmeasured_band_must_be_flat():
+    rows = table()
+    with pytest.raises(FitError):
+        make_fit(band_freq=rows, bands=[3])

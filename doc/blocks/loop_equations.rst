@@ -70,10 +70,13 @@ divider_latency  Ring on band 0 at vmid through the prescaler and divider at N =
                  Each later fb period is checked to hold 16 ring edges
 ================ ==================================================================
 
-The pump runs use 10 ns cycles, because every pulse and its recovery end within 5 ns.
-Each leg code starts from its own operating point. A leg switched on during a running
-transient leaves a tail of about 1 uA for tens of nanoseconds, which would be read as
-charge.
+The pump runs use the loop's own 20 ns period. At 10 ns a pulse's switched nodes were
+still recovering into the next cycle, which moved the next cycle's charge by up to 0.9
+fC (Design failures, "Block fits"). Each pulse follows a zero cycle or a pulse of its
+own direction, as in a loop settling from one side, and a zero cycle parts the UP
+pulses from the DN pulses. Each leg code starts from its own operating point. A leg
+switched on during a running transient leaves a tail of about 1 uA for tens of
+nanoseconds, which would be read as charge.
 
 3 Figures
 =========

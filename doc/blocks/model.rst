@@ -121,5 +121,7 @@ relock_us and cold_start_us         3.6 min
 A step start with the PFD, pump, filter and bias on transistors took 76 to 93 CPU-s
 for 20 reference cycles at tt. A 5-cycle run of that deck accepted about 280 time points
 a cycle, rejected 30 % more, and spent 1.9 ms on device loading at each Newton iteration,
-so a 10 us settling run takes about 30 CPU-minutes in this form. The drift case has not
-been run, because it needs fits at two corners.
+so a 10 us settling run takes about 30 CPU-minutes in this form. The drift case needs
+no second fit: bench model measures the ring's own change on its band at the lock point
+at the other supply and temperature extreme and moves ln f by it (Loop bench,
+section 2).
