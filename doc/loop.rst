@@ -19,10 +19,13 @@ response to the same offsets is compared with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
 the corner, fits the model and prints the model's rows, the cold start and the drift
-case. Bench loop (no option) fits only what its own runs use: the ring's band table,
-the pump at the leg code of the band it runs on, the filter and the divider's latency.
-It then runs the ring alone, the ten transistor cycles and the model comparison, with
-the settling run in parallel. Neither bench reads a result of the other, and each
+case. Bench loop (no option) fits only what its own runs use: every band at vmid for
+the count rule, the whole tuning curve of the band it chooses, the pump at that band's
+leg code and the filter. It then runs the ring alone and a pilot run, whose first fb
+edge after the divider's reset release gives the model its divider latency, and then
+the ten transistor cycles and the model comparison, with the settling run in parallel.
+Each bench runs one ngspice process at a time besides the settling run, because
+signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
 prints its CPU time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
@@ -105,11 +108,12 @@ Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctr
 every node of the filter are preset to the ring's 800 MHz voltage, the ring starts
 from one stage held low, and the divider leaves reset at 10 ns. A pilot run of the
 same deck, with the pump never enabled, gives the time of the first fb edge after
-25 ns and the delay of the reference inverters. The reference is then placed 0.5 ns
+25 ns, the delay of the reference inverters and the divider's latency from the fall
+of div_rst to its first fb edge at 800 MHz, which the settling run's model uses. The reference is then placed 0.5 ns
 before that edge (fb late) in one run and 0.5 ns after it (fb early) in the other. The
 PFD and pump are enabled half a reference period before the first compared reference
-edge, and each run ends half a period after its tenth edge. The two runs are made in
-parallel.
+edge, and each run ends half a period after its tenth edge. The two runs are made one
+after the other.
 
 The figures of the ten cycles are listed below.
 

@@ -96,13 +96,13 @@ CPU-minutes) and the settling run (16 to 30 CPU-minutes) are the largest parts.
 ### 1.2 Gaps found by reading the benches
 
 The bias block's pump output is loaded by a diode-connected NMOS of the pump's
-input size in bench vco, bench divider and the fit's ring and divider decks,
-where the charge pump itself should be its load. Bench vco, bench divider and the
-fit stand a 30 fF capacitor for the divider's clock pins on the prescaler output,
-which are about 35 fF since the ratio reload was added, and the ring-alone runs of
-bench loop stand a kit inverter for them. The ring's band table is simulated by
-two different decks, one in bench vco and one in the fit, which each bench needs
-at its corner but which should be one deck. These are listed in `signoff/pending`.
+input size in the fit's ring and divider decks (which bench vco shares), bench
+divider and the ring-alone runs of bench loop, where the charge pump itself should
+be its load. With the pump itself as that load, band 3 at tt ran the same five
+frequencies to 1 kHz and took 66 % more CPU time (fit ring deck, run outside
+signoff), so the stand-in stays for now. The same decks stand a 30 fF capacitor or
+a kit inverter for the divider's clock pins on the prescaler output, which are about
+35 fF. Both are listed in `signoff/pending`.
 
 ## 2 Sign-off
 
@@ -132,7 +132,7 @@ Other targets are listed below.
 | `make signoff` | `signoff run` on each configuration, then the pending list |
 | `make bench BENCH=vco CORNER=ss` | One bench at one corner |
 | `make cycles CORNER=tt` | Bench loop in its two runs, and the ten cycles against the model in `doc/ten_cycles.png` |
-| `make model CORNER=tt` | Bench model, the fitted loop model's rows, outside CI |
+| `make model CORNER=tt` | Bench model at one corner: the fitted loop model's rows, the cold start and the drift case |
 | `make models` | Compiles the Verilog-A oscillator and filter with OpenVAF into `build/model/` |
 | `make logic` | The pll_ctrl testbench and reset test in Icarus |
 | `make logic_lint logic_synth` | Verilator lint and a Yosys synthesis check of pll_ctrl |
