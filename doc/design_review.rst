@@ -218,9 +218,9 @@ at the corners given, on the schematic.
        bank in accumulation when off. Bench vco feeds the ring from the bias
        block and loads it with the prescaler and clock_buffer.
      - Rows range_low, range_high and band_overlap from bench vco at ss, tt and
-       ff (893.7 MHz and 9.81 % at ss). Bench divider counts the prescaler on
-       band 0 at vctrl = VDD at every corner (1853 MHz at ff) and at 1.6 times
-       that.
+       ff (888.2 MHz and 9.59 % at ss in the CI run of 7e943b0). Bench divider
+       counts the prescaler on band 0 at vctrl = VDD at every corner (1853 MHz
+       at ff) and at 1.6 times that.
    * - R14
      - The loop bench preset vctrl and C1 to a voltage found with an ideal force
        and chose the band by exact frequency.

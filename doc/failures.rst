@@ -713,3 +713,19 @@ kit's models were not loaded. The late and early runs start in parallel in one f
 and each rewrote the ngspice start-up file in place, so one run read it while the other
 had emptied it. The file is now written under another name and renamed into place, and
 only when its text differs.
+
+CPU time of CI with bench model back
+------------------------------------
+
+With bench model back in signoff/pll.toml, the whole CI run of commit 636eb7f printed
+140 CPU-minutes for bench loop, 61 for bench model and 62 for bench vco, 263 for these
+three alone against the aim of 200 for the whole run, and took 42 minutes. signoff runs the benches and corners
+side by side, and each bench ran two or three ngspice processes of its own, so the
+load stood at 12 to 15 on 8 cores, and the same runs took up to 1.9 times the CPU
+time they take on a quiet machine (the restricted fit of bench loop: 5.6 CPU-minutes
+alone at tt, 10.5 in CI at ff). The benches now run one ngspice process at a time
+besides the settling run. Bench loop reads the ring at vmid on every band and whole
+only on its own band (1.5 CPU-minutes against 3.9), takes the divider latency from
+its pilot run instead of a divider run of its own, and runs its settling run for 170
+cycles. Run together at tt outside CI, bench loop then took 23.7 CPU-minutes, bench
+model 12.3 and bench vco 13.3.

@@ -140,41 +140,42 @@ tt) to every cycle, which is a fit error and not a loop error. The per-cycle err
 =========
 
 The figures below come from bench loop in one whole CI run (``.ci/run`` on a clean
-clone of commit 41a5601), on the schematic with wire loads. The settling run has the
+clone of commit 7e943b0), on the schematic with wire loads. The settling run has the
 PFD, pump, filter and bias as schematic and the oscillator and dividers as the model
 fitted at the same corner.
 
 ===================== ======== ======== ======== ==========================================
 Figure                tt       ss       ff       Run
 ===================== ======== ======== ======== ==========================================
-band, legs            3, 4     1, 4     5, 4     fit's count rule and leg table
-initial_error_ps      2017.4   2026.2   2004.5   settling run
-lock_us               1.32     1.84     1.14     settling run
-lock_declared_us      1.72     2.18     1.68     settling run
-static_phase_error_ps none     none     53.18    settling run, not settled in 150 cycles
-                                                 at tt and ss
+band, legs            3, 5     1, 4     5, 5     fit's count rule and leg table
+initial_error_ps      2009.7   2026.2   1995.4   settling run
+lock_us               1.26     1.84     1.10     settling run
+lock_declared_us      1.62     2.18     1.62     settling run
+static_phase_error_ps 18.16    none     30.58    settling run, not settled in 170 cycles
+                                                 at ss (77 ps, rising 1.4 ps a cycle)
 count_errors          0        0        0        ten cycles, schematic
 sign_errors           0        0        0        ten cycles, schematic
-power_mw              2.21     1.94     2.73     ten cycles, schematic
-model_error_pct       22.14    14.03    20.01    model against the ten cycles
-cpu_min               37.16    35.36    40.16    whole bench
+power_mw              2.21     1.94     2.74     ten cycles, schematic
+model_error_pct       9.84     10.57    12.04    model against the ten cycles
+cpu_min               23.06    23.89    25.22    whole bench
 ===================== ======== ======== ======== ==========================================
 
-The transistor errors of the two runs at tt are given below in ps, one value a
-reference cycle.
+The errors of the two runs at tt are given below in ps, one value a reference cycle,
+for the transistors and for the model from its own lock point.
 
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-Run    1      2      3      4      5      6      7      8      9      10
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-late   496.3  461.7  409.7  351.7  295.7  245.0  200.4  156.2  121.9  93.3
-early  -500.0 -463.3 -401.7 -338.6 -276.0 -217.9 -166.2 -119.8 -80.3  -46.1
-====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Run          1      2      3      4      5      6      7      8      9      10
+============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+late         496.4  451.6  384.9  313.6  247.4  188.3  136.3  95.7   62.2   33.9
+late, model  498.5  432.8  358.8  291.3  233.0  184.0  143.1  109.7  82.1   59.4
+early        -500.0 -455.2 -380.7 -304.1 -231.3 -167.2 -112.2 -66.6  -29.8  0.6
+early, model -500.0 -423.3 -335.4 -254.9 -185.7 -127.6 -79.1  -38.7  -5.7   21.3
+============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-From its own lock point the model's error at tt went from 499 to 204 ps in the late
-run and from -500 to +37 ps in the early run. In both runs it lies later than the
-transistors' error, by about 110 ps at the tenth cycle, and ``doc/ten_cycles.png``
-plots both. The common drift points at a small frequency offset of the model at its
-preset rather than at the loop gain, and it is not resolved in this release.
+The model corrects a little faster than the transistors in the first cycles and
+settles later in the last, in both runs alike, so the gap no longer grows one way
+with every cycle as it did when the pump was fitted at a 10 ns period (22.1 % at tt,
+Design failures, "Block fits"). ``doc/ten_cycles.png`` plots both.
 
 6 Whole transistor loop
 =======================

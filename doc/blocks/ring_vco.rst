@@ -44,13 +44,15 @@ vdd, vss    supply 1.2 V supply and ground
 ---------
 
 The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml vco --corner CORNER``. The testbench feeds ibias from the
+bench vco in the whole CI run of commit 7e943b0. The testbench feeds ibias from the
 bias block and holds the band code through sg13g2_inv_1 cells. out drives the prescaler
 (mc held low) and the clock_buffer (clk_en held low) with 6 fF of route, and the
-prescaler output carries 30 fF for the divider's clock net. Each band is simulated at
-vctrl of 0.35 V, vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V, with vmid = VDD/2, and
-three start-up periods are left out. Power is the supply power of the whole block on the
-band nearest 800 MHz at vmid, and vctrl_800_v is read on the same band.
+prescaler output carries 30 fF for the divider's clock net. Each band runs in one
+transient through vctrl of 0.35 V, vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V, with
+vmid = VDD/2, two period bounds of start-up, one left out after each step and three
+read at each point. This ring deck is the one the loop model's fit uses. Power is the
+ring's own supply power over the whole periods of the window on the band nearest
+800 MHz at vmid, and vctrl_800_v is read on the same band.
 
 The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
 operating point. The span is read in ten windows, each window's period is fitted to its
@@ -60,19 +62,19 @@ larger magnitude of the two bands is printed.
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
 ==================== ======== ========= ========= ========= ====================
-f_high_mhz           MHz      1203.5    893.7     1581.0    at least 800
-f_low_mhz            MHz      280.6     246.0     320.8     at most 400
-overlap_min_pct      %        30.45     9.81      51.94     at least 5
+f_high_mhz           MHz      1195.8    888.2     1574.5    at least 800
+f_low_mhz            MHz      280.4     245.9     320.4     at most 400
+overlap_min_pct      %        30.20     9.59      51.76     at least 5
 drift_ppm_per_us     ppm/us   0.81      0.74      10.09     at most 50
-band_0_vmid_mhz      MHz      1102.4    848.8     1410.7
-band_15_vmid_mhz     MHz      329.0     266.7     396.7
-kappa_min_per_v      1/V      0.430     0.268     0.555
-kappa_max_per_v      1/V      1.220     0.557     1.783
-kappa_lock_min_per_v 1/V      0.705     0.380     0.941
-f_top_mhz            MHz      1362.8    966.1     1853.2
-vctrl_800_v          V        0.567     0.655     0.681
-power_uw             uW       1113.2    860.6     1509.4
-cpu_s                s        1350      1170      1275
+band_0_vmid_mhz      MHz      1092.9    842.4     1403.8
+band_15_vmid_mhz     MHz      328.6     266.4     396.2
+kappa_min_per_v      1/V      0.466     0.289     0.578
+kappa_max_per_v      1/V      1.207     0.551     1.760
+kappa_lock_min_per_v 1/V      0.704     0.371     0.949
+f_top_mhz            MHz      1360.3    965.2     1846.7
+vctrl_800_v          V        0.574     0.671     0.599
+power_uw             uW       1109.4    856.0     1516.9
+cpu_s                s        785       712       865
 ==================== ======== ========= ========= ========= ====================
 
 The frequency of every band at vmid at tt is given below.
@@ -80,10 +82,10 @@ The frequency of every band at vmid at tt is given below.
 ====== ========= ====== ========= ====== ========= ====== =========
 Band   MHz       Band   MHz       Band   MHz       Band   MHz
 ====== ========= ====== ========= ====== ========= ====== =========
-0      1102.4    4      753.3     8      521.7     12     392.1
-1      1005.8    5      678.9     9      481.0     13     368.3
-2      917.8     6      618.7     10     447.5     14     348.0
-3      825.8     7      564.2     11     416.9     15     329.0
+0      1092.9    4      749.0     8      520.5     12     391.6
+1      1000.3    5      676.7     9      479.4     13     367.9
+2      913.2     6      615.5     10     446.5     14     347.4
+3      820.5     7      562.5     11     416.2     15     328.6
 ====== ========= ====== ========= ====== ========= ====== =========
 
 The tuning curves of all 16 bands at tt, over 0.35 to 0.85 V in nine points, are plotted
@@ -94,11 +96,11 @@ in ``doc/tuning_curves.png`` by ``python3 bench/vco.py --plot doc/tuning_curves.
 
 Every row is met at the three corners. The tuning curves are steeper than the 0.3 to
 0.5 /V aimed at, because the ring follows its current closely once it is starved.
-Over the lock window kappa is 0.38 to 0.49 /V at ss, 0.71 to 0.91 /V at tt and 0.94 to
-1.22 /V at ff, so the loop sees a wider gain spread than planned and the leg table must
+Over the lock window kappa is 0.37 to 0.49 /V at ss, 0.70 to 0.92 /V at tt and 0.95 to
+1.23 /V at ff, so the loop sees a wider gain spread than planned and the leg table must
 take it up.
 The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
-1.3 x 1853 MHz at ff.
+1.3 x 1847 MHz at ff.
 
 The testbench takes 20 to 23 CPU-minutes a corner. Each of the two 2 us drift runs costs
 3 to 5 minutes, and the clock_buffer's flip-flops, which tick on every ring cycle, set

@@ -30,68 +30,82 @@ netlist on the kit's sg13_lv devices, rppd and cap_cmim.
 ## 1 Results
 
 The table below holds the figures of this release at the three corners of the
-locked limits. The runs are those of one whole CI run (`.ci/run` on a clean clone
-of commit 41a5601 with an empty HOME), except the model's rows, which come from
-bench model run by `signoff sim signoff/pll.toml model --corner tt,ss,ff` on
-commit 241270c, before that bench left CI. In the last column, `vco`, `loop`,
-`cp`, `bias` and `logic` name the bench. The block benches simulate the
-schematic with junction areas and estimated wire loads. The settling run of
-bench loop has the PFD, pump, filter and bias as schematic and the oscillator and
-dividers as the fitted model, and the ten cycles of bench loop have every block
-as schematic. No figure comes from an extracted layout yet.
+locked limits. They come from one whole CI run (`.ci/run` on a clean clone of
+commit 7e943b0 with an empty HOME); the commit after it changed only this README,
+the pending list's reasons, the design notes and the ten-cycle plot. In the last
+column, `vco`, `loop`, `model`, `cp`, `bias` and `logic` name the bench. The block
+benches simulate the schematic with junction areas and estimated wire loads. The
+settling run of bench loop has the PFD, pump, filter and bias as schematic and the
+oscillator and dividers as the model fitted at the same corner, the ten cycles of
+bench loop have every block as schematic, and bench model is the loop model fitted
+to the schematic blocks at that corner. No figure comes from an extracted layout
+yet.
 
 | Row | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|---|
-| range_low | Slowest band at vmid - 0.15 V (MHz) | 280.5 | 245.9 | 320.7 | at most 400 | vco, schematic |
-| range_high | Fastest band at vmid + 0.15 V (MHz) | 1201.7 | 893.0 | 1576.8 | at least 800 | vco, schematic |
-| band_overlap | Least overlap of adjacent bands, 0.35 to 0.85 V (%) | 30.36 | 9.78 | 51.69 | at least 5 | vco, schematic |
+| range_low | Slowest band at vmid - 0.15 V (MHz) | 280.4 | 245.9 | 320.4 | at most 400 | vco, schematic |
+| range_high | Fastest band at vmid + 0.15 V (MHz) | 1195.8 | 888.2 | 1574.5 | at least 800 | vco, schematic |
+| band_overlap | Least overlap of adjacent bands, 0.35 to 0.85 V (%) | 30.20 | 9.59 | 51.76 | at least 5 | vco, schematic |
 | ring_drift | Worst ring drift, bands 0 and 15 at vmid over 2 us (ppm/us) | 0.81 | 0.74 | 10.09 | at most 50 | vco, schematic |
-| lock_typical, lock_corners | Lock time from a 2 ns step at 800 MHz (us) | 1.32 | 1.84 | 1.14 | at most 10 | loop, settling run |
-|  | Lock declared by the detector (us) | 1.72 | 2.18 | 1.68 |  | loop, settling run |
-| static_phase_error | Static phase error, settled mean (ps) | no value | no value | 53.2 | at most 120, extracted pump | loop, settling run |
-| power | Power at 800 MHz, 200 fF load (mW) | 2.21 | 1.94 | 2.73 | at most 14 at tt | loop, ten cycles, schematic |
+| lock_typical, lock_corners | Lock time from a 2 ns step at 800 MHz (us) | 1.26 | 1.84 | 1.10 | at most 10 | loop, settling run |
+|  | Lock declared by the detector (us) | 1.62 | 2.18 | 1.62 |  | loop, settling run |
+| static_phase_error | Static phase error, settled mean (ps) | 18.2 | no value | 30.6 | at most 120, extracted pump | loop, settling run |
+| power | Power at 800 MHz, 200 fF load (mW) | 2.21 | 1.94 | 2.74 | at most 14 at tt | loop, ten cycles, schematic |
 | lock_count | Feedback periods with a wrong ring-edge count | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
 | lock_correction | Runs corrected the wrong way | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
-| model_agreement | Largest model error on the ten cycles (% of 0.5 ns) | 22.1 | 14.0 | 20.0 | at most 20 | loop, model against schematic |
-| bandwidth_low | Least closed-loop bandwidth over N and band (MHz) | 1.37 | 0.75 | 1.72 | at least 0.7 | model, outside CI |
-| bandwidth_high | Largest closed-loop bandwidth (MHz) | 1.81 | 1.07 | 2.19 | at most 4.5 | model, outside CI |
-| phase_margin | Least phase margin (degrees) | 64.2 | 59.8 | 63.3 | at least 50 | model, outside CI |
-| relock | Relock after an in-band ratio step (us) | 2.13 | 2.90 | 1.85 | at most 4 | model, outside CI |
-| cold_start | Cold start to clk_en at N = 16 (us) | 10.67 | 11.49 | 10.57 | stretch | model, outside CI |
+| model_agreement | Largest model error on the ten cycles (% of 0.5 ns) | 9.8 | 10.6 | 12.0 | at most 20 | loop, model against schematic |
+| bandwidth_low | Least closed-loop bandwidth over N and band (MHz) | 1.52 | 0.89 | 2.20 | at least 0.7 | model, fitted at the corner |
+| bandwidth_high | Largest closed-loop bandwidth (MHz) | 2.25 | 1.19 | 2.93 | at most 4.5 | model, fitted at the corner |
+| phase_margin | Least phase margin (degrees) | 64.9 | 62.5 | 64.4 | at least 50 | model, fitted at the corner |
+| relock | Relock after an in-band ratio step (us) | 2.17 | 2.88 | 1.92 | at most 4 | model, fitted at the corner |
+| cold_start | Cold start to clk_en at N = 16 (us) | 10.53 | 11.41 | 10.49 | stretch | model, fitted at the corner |
+|  | Drift case: ring moved by its change at the other V and T extreme (%) | -7.6 | +15.6 | -13.4 |  | model, fitted at the corner |
+|  | Drift case: locked at the end of 40 us (1 = yes) | 1 | 1 | 1 |  | model, fitted at the corner |
 | pump_mismatch | UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2, stretch | cp, schematic |
 | bias_start | Bias start after a supply ramp (us) | 0.210 | 0.255 | 0.172 | at most 1, stretch | bias, schematic |
 | logic_failures, logic_cases, reset_unknowns | Logic bench failures, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 5, 0 | logic, RTL in Icarus |
 
 The settling run starts as the product does, from the band that the count rule
 chooses at vmid with vctrl and C1 held at vmid, and then a 2 ns phase error. It
-runs 150 reference cycles, and a static error that has not settled by the fitted
-slope of its last 20 cycles is not printed (tt and ss). The model's error on the
-ten cycles is above its limit at tt. In both runs the model's phase error lies
-later than the transistors' and the gap grows to about 110 ps by the tenth cycle
-at tt (`doc/ten_cycles.png`). The rows not met and the
-parts not built are listed in `signoff/pending` with their reasons, and CI prints
-that list.
+runs 170 reference cycles, and a static error that has not settled by the fitted
+slope of its last 20 cycles is not printed: at ss the run ends at 77 ps, still
+rising 1.4 ps a cycle, because the pull-in from vmid to the lock point takes about
+110 cycles there. static_phase_error stays open in `signoff/pending` until it is
+judged on the extracted pump. The model's error on the ten cycles is 9.8 to 12.0 %
+of the 0.5 ns step (`doc/ten_cycles.png`, tt), after the pump's fit moved to the
+loop's own 20 ns period. The rows not met and the parts not built are listed in
+`signoff/pending` with their reasons, and CI prints that list.
 
-The ring runs with kappa of 0.43 to 1.22 /V at tt and up to 1.78 /V at ff, above
-the 0.3 to 0.5 /V of the plan, because its range at ss needed a stronger V-to-I.
-The loop's bandwidth and margin stay inside their rows at every corner, N and
-band (model rows above). The whole transistor loop (`make loop`) was last run on
-the first ring, before the repairs of this release, and
-`doc/lock_transient.png` is from that run (1.06 us lock at tt). It has not been
-run on the repaired ring.
+The drift case of the design review (section 2, case 3) runs in bench model: the
+loop locks at N = 16, then the ring moves by its own change at the other supply and
+temperature extreme (1.14 V and 125 C from tt and ff, 1.26 V and -40 C from ss). At
+every corner lock is lost, the band search runs again on a neighbouring band, and
+the loop ends locked.
+
+The ring runs with kappa of 0.70 to 0.91 /V over the lock window at tt, 0.37 to 0.49
+at ss and 0.95 to 1.23 at ff, above the 0.3 to 0.5 /V of the plan, because its range
+at ss needed a stronger V-to-I. The leg table was regenerated from this ring, with
+seven legs at 0.55 /V as the nominal loop gain, and the bandwidth and margin stay
+inside their rows at every corner, N and band. The whole transistor loop (`make
+loop`) was last run on the first ring, before the repairs of this release, and
+`doc/lock_transient.png` is from that run (1.06 us lock at tt). It has not been run
+on the repaired ring.
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 996b2b9,
-which renamed code only and left every figure above as it was) took 30 minutes (1,780 s) of wall time on 8 cores. The CPU time that the
-benches print is 112.7 CPU-minutes for bench loop at tt, ss and ff together,
-55.7 for bench vco and 0.75 for bench logic. Benches cp and bias
-print no CPU time. With cp, bias and the planted fault's rerun of the logic bench,
-estimated from their wall time, the sum comes to about 180 CPU-minutes, under the aim of 200 CPU-minutes that
-lets CI finish on a machine with 2 cores. Bench model (about 12 CPU-minutes a
-corner) was taken out of CI because with it the sum passes 200, and its rows
-stand in `signoff/pending`. The fit that bench loop measures at each corner (8 to 15
-CPU-minutes) and the settling run (16 to 30 CPU-minutes) are the largest parts.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 7e943b0) took 32
+minutes (1,914 s) of wall time on 8 cores. The benches print their CPU time: 72.2
+CPU-minutes for bench loop at tt, ss and ff together, 38.4 for bench model, 39.4 for
+bench vco and 0.7 for bench logic, 150.7 in all. Benches cp and bias print none.
+Bench cp, run alone at tt with its ten mismatch samples by `signoff sim`, took 24.3
+CPU-minutes for its eleven runs, so its thirteen runs in the pll configuration and
+three in the charge_pump configuration come to about 35, and bench bias to about 1.
+With the planted fault's rerun of the logic bench the sum is about 188
+CPU-minutes, under the aim of 200 that lets CI finish within 120 minutes on a
+machine with 2 cores, with little to spare. Each bench runs one ngspice process at a time
+besides bench loop's settling run, because signoff runs the benches and corners
+side by side, and more processes than cores raised the CPU time of the same runs by
+up to 1.9 times in an earlier run.
 
 ### 1.2 Gaps found by reading the benches
 
