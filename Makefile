@@ -39,7 +39,7 @@ loop: deps models
 	$(PYTHON) bench/loop.py --full --corner $(CORNER) --workdir build/loop_full/$(CORNER)
 	$(PYTHON) bench/plot_loop.py build/loop_full/$(CORNER) doc/lock_transient.png
 
-# Loop model at one corner, outside CI
+# Loop model at one corner, as bench model runs in CI
 model: deps models
 	$(PYTHON) bench/loop.py --model --corner $(CORNER) --workdir build/model_run/$(CORNER)
 

@@ -601,12 +601,14 @@ def calibrate(setup, cells, log):
 def full_loop(setup, cells, cycles, log):
     """The closed loop on transistors from a 2 ns step, for runs outside CI."""
     band, vctrl, latency = calibrate(setup, cells, log)
-    log(f"divider latency {latency * 1e9:.3f} ns")
+    from tabby import fit as fitting
+    legs = fitting.leg_code(band, RATIO)
+    log(f"divider latency {latency * 1e9:.3f} ns, leg code {legs} from the leg table")
     first_ref = REF_SOURCE + 2 * PERIOD
     enable_at = first_ref - PERIOD / 2
     stop = first_ref + cycles * PERIOD
     text = deck(setup, cells, band, stop, first_ref + PHASE_STEP - latency, enable_at,
-                preset=preset_nodes(vctrl), out="loop.dat")
+                preset=preset_nodes(vctrl), out="loop.dat", legs=legs)
     spice.run(text, "loop", setup.workdir)
     t, v = spice.read_wrdata(setup.workdir / "loop.dat", 7)
     ref = measure.crossings(t, v[:, 0], setup.vdd / 2, "rise")
@@ -620,6 +622,7 @@ def full_loop(setup, cells, cycles, log):
                header="time (s), vctrl (V)", delimiter=",")
 
     print(f"band = {band}")
+    print(f"legs = {legs}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
