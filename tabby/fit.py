@@ -800,6 +800,9 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=T
                  late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
                  divider_latency=divider, codes=sorted(pump), bands=measured)
     result.cpu_s = _cpu() - start
+    if ratio and choose_band(result, ratio) != measured[0]:
+        raise FitError(f"N = {ratio}: band {measured[0]}'s own curve moves the count rule "
+                       f"to band {choose_band(result, ratio)}")
     threshold = ("not measured" if late_threshold is None
                  else f"{late_threshold * 1e12:.0f} ps")
     log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "
