@@ -31,8 +31,8 @@ netlist on the kit's sg13_lv devices, rppd and cap_cmim.
 
 The table below holds the figures of this release at the three corners of the
 locked limits. They come from one whole CI run (`.ci/run` on a clean clone of
-commit 7e943b0 with an empty HOME); the commit after it changed only this README,
-the pending list's reasons, the design notes and the ten-cycle plot. In the last
+commit 7e943b0 with an empty HOME), and the last CI run, of commit 800f835, gave
+the same figures. In the last
 column, `vco`, `loop`, `model`, `cp`, `bias` and `logic` name the bench. The block
 benches simulate the schematic with junction areas and estimated wire loads. The
 settling run of bench loop has the PFD, pump, filter and bias as schematic and the
@@ -93,19 +93,27 @@ on the repaired ring.
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 7e943b0) took 32
-minutes (1,914 s) of wall time on 8 cores. The benches print their CPU time: 72.2
-CPU-minutes for bench loop at tt, ss and ff together, 38.4 for bench model, 39.4 for
-bench vco and 0.7 for bench logic, 150.7 in all. Benches cp and bias print none.
-Bench cp, run alone at tt with its ten mismatch samples by `signoff sim`, took 24.3
-CPU-minutes for its eleven runs, so its thirteen runs in the pll configuration and
-three in the charge_pump configuration come to about 35, and bench bias to about 1.
-With the planted fault's rerun of the logic bench the sum is about 188
-CPU-minutes, under the aim of 200 that lets CI finish within 120 minutes on a
-machine with 2 cores, with little to spare. Each bench runs one ngspice process at a time
-besides bench loop's settling run, because signoff runs the benches and corners
-side by side, and more processes than cores raised the CPU time of the same runs by
-up to 1.9 times in an earlier run.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 800f835 with an
+empty HOME) passed with both configurations OPEN and took 41 minutes (2,462 s) of
+wall time on 8 cores. The whole transistor loop (`make loop`, one ngspice process)
+ran alongside it on the same machine. Its figures are those of the table above.
+The benches printed 89.0 CPU-minutes for bench loop at tt, ss and ff together,
+44.9 for bench model, 48.7 for bench vco and 0.7 for bench logic, 183.3 in all.
+Benches cp and bias print none; bench cp, run alone at tt with its ten mismatch
+samples by `signoff sim`, took 24.3 CPU-minutes for its eleven runs, so its thirteen
+runs in the pll configuration and three in the charge_pump configuration come to
+about 35 on a quiet machine, and bench bias to about 1. The sum of that run is
+therefore about 220 CPU-minutes, above the aim of 200.
+
+The run before it, of commit 7e943b0 with no other load, gave the same figures in
+32 minutes (1,914 s), with 72.2 CPU-minutes for bench loop, 38.4 for bench model,
+39.4 for bench vco and 0.7 for bench logic, about 188 with cp and bias. The CPU time
+of the same runs thus moves by a fifth with the machine's load, and the margin
+under 200 CPU-minutes is not there; this stands in `signoff/pending` (key
+ci_cpu_time). Each bench runs one ngspice process at a time besides bench loop's
+settling run, because signoff runs the benches and corners side by side, and more
+processes than cores raised the CPU time of the same runs by up to 1.9 times in an
+earlier run.
 
 ### 1.2 Gaps found by reading the benches
 
