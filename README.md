@@ -86,10 +86,14 @@ The ring runs with kappa of 0.70 to 0.91 /V over the lock window at tt, 0.37 to 
 at ss and 0.95 to 1.23 at ff, above the 0.3 to 0.5 /V of the plan, because its range
 at ss needed a stronger V-to-I. The leg table was regenerated from this ring, with
 seven legs at 0.55 /V as the nominal loop gain, and the bandwidth and margin stay
-inside their rows at every corner, N and band. The whole transistor loop (`make
-loop`) was last run on the first ring, before the repairs of this release, and
-`doc/lock_transient.png` is from that run (1.06 us lock at tt). It has not been run
-on the repaired ring.
+inside their rows at every corner, N and band. The whole transistor loop ran once at tt on this release, outside CI
+(`python3 bench/loop.py --full --corner tt --cycles 100`, the command of `make loop`
+with 100 reference cycles instead of 150): band 3 by a search on the whole IP, leg
+code 5 from the leg table, vctrl and the filter preset at the ring's 800 MHz point
+(0.5638 V), then a 2 ns step. The first compared error was 2172 ps, lock came in
+0.52 us, and the power was 2.20 mW; after 100 cycles the error still moved 0.62 ps a
+cycle, so no static error was read. It took 78.2 CPU-minutes while the last CI run
+shared the machine. `doc/lock_transient.png` is from that run.
 
 ### 1.1 CI time
 
