@@ -185,5 +185,5 @@ calibrates on the whole IP with vctrl forced, by a binary band search at vmid an
 secant steps to 800 MHz, presets the filter to that voltage and runs 150 reference
 cycles from a 2 ns step. At tt it took 65 CPU-minutes on the first ring, which is why CI
 uses the two runs above. On this release, with 100 cycles and the leg table's code 5 on band 3, it locked
-in 0.52 us at tt and took 78.2 CPU-minutes (see the README). ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
+in 0.52 us at tt and took 78.2 CPU-minutes (Tabby-Clock, section 1, Results). ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
 ``model/stand_in/`` for bring-up.
