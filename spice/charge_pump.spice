@@ -11,20 +11,36 @@
 * en low holds both phases on the dummy side
 Xnand_up   up_n    up      en      vdd vss  sg13g2_nand2_2
 Xnand_dn   dn_n    dn      en      vdd vss  sg13g2_nand2_2
-Xinv_up    up_p    up_n            vdd vss  sg13g2_inv_1
-Xinv_dn    dn_p    dn_n            vdd vss  sg13g2_inv_1
+Xinv_up    up_p    up_n            vdd vss  sg13g2_inv_2
+Xinv_dn    dn_p    dn_n            vdd vss  sg13g2_inv_2
 
 * An always-on TG stands in for the inverter on the other phase, so UP and UP_bar
-* cross within 5 ps. Its NMOS is narrowed to match the slow rise of inv_1.
-XMdly_upn  up_n    vdd     up_d    vss  sg13_lv_nmos  w=0.4u  l=0.13u ng=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMdly_upp  up_n    vss     up_d    vdd  sg13_lv_pmos  w=1.12u l=0.13u ng=1  as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMdly_dnn  dn_n    vdd     dn_d    vss  sg13_lv_nmos  w=0.4u  l=0.13u ng=1  as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=1.12u l=0.13u ng=1  as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+* cross together. Its NMOS is narrowed to match the slow rise of inv_2.
+XMdly_upn  up_n    vdd     up_d    vss  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMdly_upp  up_n    vss     up_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0.7616p ad=0.7616p ps=5.84u pd=5.84u
+XMdly_dnn  dn_n    vdd     dn_d    vss  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0.7616p ad=0.7616p ps=5.84u pd=5.84u
 
-Xdrv_up    sw_up   up_d            vdd vss  sg13g2_inv_4
-Xdrv_upb   sw_upb  up_p            vdd vss  sg13g2_inv_4
-Xdrv_dn    sw_dn   dn_d            vdd vss  sg13g2_inv_4
-Xdrv_dnb   sw_dnb  dn_p            vdd vss  sg13g2_inv_4
+* Each leg has its own gates, so a leg that is not selected keeps its vctrl TG off and
+* its dummy TG on, and its switched nodes never share charge with vctrl.
+* nor2 gives the phase that turns the vctrl TG on, nand2 its complement.
+Xdrv_up0   sw_up0  up_d   leg0_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb0  sw_upb0 up_p   leg0     vdd vss  sg13g2_nand2_1
+Xdrv_dn0   sw_dn0  dn_d   leg0_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb0  sw_dnb0 dn_p   leg0     vdd vss  sg13g2_nand2_1
+Xdrv_up1   sw_up1  up_d   leg1_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb1  sw_upb1 up_p   leg1     vdd vss  sg13g2_nand2_1
+Xdrv_dn1   sw_dn1  dn_d   leg1_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb1  sw_dnb1 dn_p   leg1     vdd vss  sg13g2_nand2_1
+Xdrv_up2   sw_up2  up_d   leg2_b   vdd vss  sg13g2_nor2_2
+Xdrv_upb2  sw_upb2 up_p   leg2     vdd vss  sg13g2_nand2_2
+Xdrv_dn2   sw_dn2  dn_d   leg2_b   vdd vss  sg13g2_nor2_2
+Xdrv_dnb2  sw_dnb2 dn_p   leg2     vdd vss  sg13g2_nand2_2
+Xdrv_up3   sw_up3  up_d   leg3_b   vdd vss  sg13g2_nor2_2
+Xdrv_upb3  sw_upb3 up_p   leg3     vdd vss  sg13g2_nand2_2
+Xdrv_dn3   sw_dn3  dn_d   leg3_b   vdd vss  sg13g2_nor2_2
+Xdrv_dnb3  sw_dnb3 dn_p   leg3     vdd vss  sg13g2_nand2_2
+
 
 Xinv_leg0  leg0_b  leg0            vdd vss  sg13g2_inv_1
 Xinv_leg1  leg1_b  leg1            vdd vss  sg13g2_inv_1
@@ -51,8 +67,9 @@ XMpdiode   pbias   pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5
 * Leg enables
 * ------------------------------------------------------------------------------
 
-* An unused leg has its source gate at vdd and both sink gates at vss. With only the
-* cascode off, the unused sinks leaked 0.2 uA into vctrl at 125 C.
+* An unused leg has its source gate at vdd and both sink gates at vss. The node between
+* its sink and cascode is held at vdd, so it does not float and the cascode is reverse
+* biased. With only the cascode off, the unused sinks leaked 0.2 uA at 125 C.
 XMen_p0n   pbias   leg0    pg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_p0p   pbias   leg0_b  pg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoff_p0   pg0     leg0    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -62,6 +79,7 @@ XMoff_n0   cg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0
 XMen_s0n   nbias   leg0    sg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_s0p   nbias   leg0_b  sg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoff_s0   sg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhold_s0  snk_s0  leg0    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMen_p1n   pbias   leg1    pg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_p1p   pbias   leg1_b  pg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -72,6 +90,7 @@ XMoff_n1   cg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0
 XMen_s1n   nbias   leg1    sg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_s1p   nbias   leg1_b  sg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoff_s1   sg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhold_s1  snk_s1  leg1    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMen_p2n   pbias   leg2    pg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_p2p   pbias   leg2_b  pg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -82,6 +101,7 @@ XMoff_n2   cg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0
 XMen_s2n   nbias   leg2    sg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_s2p   nbias   leg2_b  sg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoff_s2   sg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhold_s2  snk_s2  leg2    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMen_p3n   pbias   leg3    pg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_p3p   pbias   leg3_b  pg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -92,6 +112,7 @@ XMoff_n3   cg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0
 XMen_s3n   nbias   leg3    sg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMen_s3p   nbias   leg3_b  sg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMoff_s3   sg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhold_s3  snk_s3  leg3    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Current legs
@@ -126,61 +147,79 @@ XMcas3     snk3    cg3     snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=1
 * Unit TG 0.3u/0.13u, scaled with the leg, drops 10 to 25 mV near the rails and
 * about 50 mV at mid-range, where the headroom is plentiful.
 * Equal NMOS and PMOS widths keep their injected charge opposite and alike.
-XMup_o0n   src0    sw_up   vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMup_o0p   src0    sw_upb  vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMup_d0n   src0    sw_upb  dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMup_d0p   src0    sw_up   dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn_o0n   snk0    sw_dn   vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn_o0p   snk0    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn_d0n   snk0    sw_dnb  dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn_d0p   snk0    sw_dn   dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_o0n   src0    sw_up0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_o0p   src0    sw_upb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0n   src0    sw_upb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0p   src0    sw_up0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0n   snk0    sw_dn0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0p   snk0    sw_dnb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0n   snk0    sw_dnb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0p   snk0    sw_dn0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-XMup_o1n   src1    sw_up   vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_o1p   src1    sw_upb  vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_d1n   src1    sw_upb  dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_d1p   src1    sw_up   dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_o1n   snk1    sw_dn   vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_o1p   snk1    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_d1n   snk1    sw_dnb  dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_d1p   snk1    sw_dn   dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_o1n   src1    sw_up1  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_o1p   src1    sw_upb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1n   src1    sw_upb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1p   src1    sw_up1  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1n   snk1    sw_dn1  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1p   snk1    sw_dnb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1n   snk1    sw_dnb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1p   snk1    sw_dn1  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XMup_o2n   src2    sw_up   vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMup_o2p   src2    sw_upb  vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMup_d2n   src2    sw_upb  dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMup_d2p   src2    sw_up   dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMdn_o2n   snk2    sw_dn   vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMdn_o2p   snk2    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMdn_d2n   snk2    sw_dnb  dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMdn_d2p   snk2    sw_dn   dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_o2n   src2    sw_up2  vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_o2p   src2    sw_upb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_d2n   src2    sw_upb2 dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMup_d2p   src2    sw_up2  dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_o2n   snk2    sw_dn2  vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_o2p   snk2    sw_dnb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_d2n   snk2    sw_dnb2 dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMdn_d2p   snk2    sw_dn2  dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-XMup_o3n   src3    sw_up   vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMup_o3p   src3    sw_upb  vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMup_d3n   src3    sw_upb  dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMup_d3p   src3    sw_up   dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMdn_o3n   snk3    sw_dn   vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMdn_o3p   snk3    sw_dnb  vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMdn_d3n   snk3    sw_dnb  dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMdn_d3p   snk3    sw_dn   dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_o3n   src3    sw_up3  vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_o3p   src3    sw_upb3 vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3n   src3    sw_upb3 dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3p   src3    sw_up3  dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3n   snk3    sw_dn3  vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3p   snk3    sw_dnb3 vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3n   snk3    sw_dnb3 dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3p   snk3    sw_dn3  dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * ------------------------------------------------------------------------------
 * Dummy follower
 * ------------------------------------------------------------------------------
 
-* NMOS pair for the upper half of the range, PMOS pair for the lower half,
-* outputs summed on dummy. Tails are two units each (4 uA).
+* Two stages, so dummy stays within 3 mV of vctrl across the lock window and under
+* the idle Iup - Idn of every code. The first stage is an NMOS and a PMOS pair in
+* parallel, for the upper and lower halves of the range, summed on fx. Each pair's
+* diode sits on its dummy input, so fx falls as vctrl rises. Tails are two units (4 uA).
 * pair 8u/2u at 2 uA: gm/ID 21, table gmid_nmos_tt L=2u. Loads long for low offset.
 XMfn_tail  fn_s    nbias   vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMfn_inp   fn_m    vctrl   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMfn_inm   dummy   dummy   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_inp   fx      vctrl   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_inm   fn_m    dummy   fn_s    vss  sg13_lv_nmos  w=8u    l=2u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMfn_ld1   fn_m    fn_m    vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMfn_ld2   dummy   fn_m    vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMfn_ld2   fx      fn_m    vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * pair 16u/2u at 2 uA: gm/ID 19, table gmid_pmos_tt L=2u
 XMfp_tail  fp_s    pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMfp_inp   fp_m    vctrl   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMfp_inm   dummy   dummy   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMfp_ld1   fp_m    fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfp_ld2   dummy   fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfp_inp   fx      vctrl   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfp_inm   fp_m    dummy   fp_s    vdd  sg13_lv_pmos  w=16u   l=2u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Its mirror is a sink unit with its cascode at ibias, as in the legs, so both halves
+* of the mirror see the same Vds although fx sits 0.4 V above fp_m.
+XMfp_ld1   fp_c1   fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMfp_cas1  fp_m    ibias   fp_c1   vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMfp_ld2   fp_c2   fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMfp_cas2  fx      ibias   fp_c2   vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* Output stage at 16 uA, eight sink units. It can sink no more than that, which covers
+* the idle Iup - Idn of every code; it sources as much as a pulse needs.
+* PMOS 16u/1u at 16 uA has the current a square of the pair's loads, so fx sits at fn_m.
+XMf2       dummy   fx      vdd     vdd  sg13_lv_pmos  w=16u   l=1u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMf2_ld    dummy   nbias   vss     vss  sg13_lv_nmos  w=32u   l=4u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+* 1.5 pF Miller capacitor and 5.7 kOhm nulling resistor: the loop crosses at 4.5 to
+* 10 MHz with about 60 degrees of margin over the lock window at every corner
+XCc        dummy   fz      cap_cmim  w=32u l=32u
+XRz        fz      fx      vss  rppd  w=0.5u l=11u
 
 * 0.5 pF holds dummy while a pulse moves the whole leg current off it
 XCdummy    dummy   vss     cap_cmim  w=18u l=18u
@@ -192,14 +231,26 @@ XCdummy    dummy   vss     cap_cmim  w=18u l=18u
 * 1 fF a fanout plus 0.2 fF/um of estimated route
 Xw_up_n     up_n    vss  cparasitic  c=4f
 Xw_dn_n     dn_n    vss  cparasitic  c=4f
-Xw_up_p     up_p    vss  cparasitic  c=2f
-Xw_dn_p     dn_p    vss  cparasitic  c=2f
-Xw_up_d     up_d    vss  cparasitic  c=2f
-Xw_dn_d     dn_d    vss  cparasitic  c=2f
-Xw_sw_up    sw_up   vss  cparasitic  c=20f
-Xw_sw_upb   sw_upb  vss  cparasitic  c=20f
-Xw_sw_dn    sw_dn   vss  cparasitic  c=20f
-Xw_sw_dnb   sw_dnb  vss  cparasitic  c=20f
+Xw_up_p     up_p    vss  cparasitic  c=12f
+Xw_dn_p     dn_p    vss  cparasitic  c=12f
+Xw_up_d     up_d    vss  cparasitic  c=12f
+Xw_dn_d     dn_d    vss  cparasitic  c=12f
+Xw_sw_up0   sw_up0  vss  cparasitic  c=6f
+Xw_sw_upb0  sw_upb0 vss  cparasitic  c=6f
+Xw_sw_dn0   sw_dn0  vss  cparasitic  c=6f
+Xw_sw_dnb0  sw_dnb0 vss  cparasitic  c=6f
+Xw_sw_up1   sw_up1  vss  cparasitic  c=8f
+Xw_sw_upb1  sw_upb1 vss  cparasitic  c=8f
+Xw_sw_dn1   sw_dn1  vss  cparasitic  c=8f
+Xw_sw_dnb1  sw_dnb1 vss  cparasitic  c=8f
+Xw_sw_up2   sw_up2  vss  cparasitic  c=10f
+Xw_sw_upb2  sw_upb2 vss  cparasitic  c=10f
+Xw_sw_dn2   sw_dn2  vss  cparasitic  c=10f
+Xw_sw_dnb2  sw_dnb2 vss  cparasitic  c=10f
+Xw_sw_up3   sw_up3  vss  cparasitic  c=12f
+Xw_sw_upb3  sw_upb3 vss  cparasitic  c=12f
+Xw_sw_dn3   sw_dn3  vss  cparasitic  c=12f
+Xw_sw_dnb3  sw_dnb3 vss  cparasitic  c=12f
 Xw_leg0_b   leg0_b  vss  cparasitic  c=9f
 Xw_leg1_b   leg1_b  vss  cparasitic  c=9f
 Xw_leg2_b   leg2_b  vss  cparasitic  c=9f
@@ -237,6 +288,10 @@ Xw_fn_s     fn_s    vss  cparasitic  c=4f
 Xw_fn_m     fn_m    vss  cparasitic  c=4f
 Xw_fp_s     fp_s    vss  cparasitic  c=4f
 Xw_fp_m     fp_m    vss  cparasitic  c=4f
+Xw_fx       fx      vss  cparasitic  c=6f
+Xw_fp_c1    fp_c1   vss  cparasitic  c=2f
+Xw_fp_c2    fp_c2   vss  cparasitic  c=2f
+Xw_fz       fz      vss  cparasitic  c=2f
 Xw_dummy    dummy   vss  cparasitic  c=31f
 Xw_vctrl    vctrl   vss  cparasitic  c=22f
 
