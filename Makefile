@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop cycles model plots swap bench layout
+.PHONY: deps check test signoff loop cycles model plots swap bench
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -68,6 +68,7 @@ swap:
 # Layout
 # ------------------------------------------------------------------------------
 
+.PHONY: layout
 layout:
 	$(PYTHON) layout/charge_pump.py --out build/gds/charge_pump.gds
 

@@ -76,14 +76,19 @@ UNIT = {
     "cascode":   ("nmos", 4.0, 1.0),
     "follower_n": ("nmos", 4.0, 2.0),
     "follower_p": ("pmos", 8.0, 2.0),
+    "output":     ("pmos", 8.0, 1.0),
 }
 LEG_UNITS   = (1, 2, 4, 8)
 SWITCH_W    = (0.3, 0.6, 1.2, 2.4)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
 ENABLE_W    = 0.3
-DELAY_W     = {"nmos": 0.4, "pmos": 1.12}
+DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
+DELAY_FINGERS = 2                      # PMOS fingers of each delay gate
+DRIVER_SIZE = (1, 1, 2, 2)             # drive strength of the gates of legs 0 to 3
 RCAS        = (0.5, 29.0)              # rppd W, L
+RZ          = (0.5, 11.0)
 CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
+CC          = (32.0, 32.0)
 
 # Common-centroid order of the 15 leg units, leg 0 in the middle
 CENTROID = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
@@ -97,8 +102,7 @@ class Block:
     def __init__(self):
         self.library = gdstk.Library("charge_pump", unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell("charge_pump")
-        self.terminals = []            # (x, y, net) landing of a Metal2 stub
-        self.spine_extra = {}          # net: y a spine must reach
+        self.terminals = []            # (x, y, net, down) foot of a Metal2 stub
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
         (cell or self.top).add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
@@ -114,9 +118,9 @@ class Block:
         for index in range(count):
             self.square(CONT, x, start + index * CONT_PITCH, CONT_SIZE)
 
-    def via1(self, x, y, net):
+    def via1(self, x, y, net, down=False):
         self.square(VIA1, x, y, VIA_SIZE)
-        self.terminals.append((snap(x), snap(y), net))
+        self.terminals.append((snap(x), snap(y), net, down))
 
     # --------------------------------------------------------------------------
     # Transistor finger
@@ -163,115 +167,153 @@ class Block:
         return body[1] + 0.43
 
     # --------------------------------------------------------------------------
+    # MIM capacitor, as the kit's cap_cmim
+    # --------------------------------------------------------------------------
+
+    def mim(self, x, y, w, l):
+        """Plates from (x, y); the bottom plate runs on 1.2 um below for its Via4.
+        Returns the top of the TopMetal1 plate."""
+        self.rect(MIM, x, y, x + w, y + l)
+        self.rect(METAL5, x - 0.6, y - 1.2, x + w + 0.6, y + l + 0.6)
+        columns = int((w - 0.72 + 0.84) / 1.26 + 1e-6)
+        rows = int((l - 0.72 + 0.84) / 1.26 + 1e-6)
+        x_offset = snap((w - (columns * 1.26 - 0.84 + 0.72)) / 2)
+        y_offset = snap((l - (rows * 1.26 - 0.84 + 0.72)) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                self.square(VMIM, x + x_offset + 0.57 + i * 1.26, y + y_offset + 0.57 + j * 1.26, 0.42)
+        self.rect(TOPMETAL1, x + x_offset - 0.06, y + y_offset - 0.06, x + w - x_offset + 0.06, y + l - y_offset + 0.06)
+        return y + l - y_offset + 0.06
+
+    # --------------------------------------------------------------------------
     # Kit standard cell
     # --------------------------------------------------------------------------
 
-    def stdcell(self, cells, name, x, y, pins):
-        cell = cells[name]
+    def stdcell(self, cell, x, y, pins):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
         for pin, net in pins.items():
-            px, py = PIN_VIA[name][pin]
-            self.via1(x + px, y + py, net)
+            px, py = PIN_VIA[cell.name][pin]
+            self.via1(x + px, y + py, net, down=pin in PIN_DOWN.get(cell.name, ()))
         return x + cell.bounding_box()[1][0] - 0.24
 
 
-# Via1 places on the standard cells' Metal1 pins, inside each pin shape
+# Via1 places on the standard cells' Metal1 pins, inside each pin shape with
+# the endcaps that Via1 needs
 PIN_VIA = {
     "sg13g2_inv_1":   {"A": (0.465, 1.685), "Y": (0.97, 1.30)},
-    "sg13g2_inv_4":   {"A": (0.96, 1.71), "Y": (2.39, 1.695)},
+    "sg13g2_inv_2":   {"A": (0.445, 1.685), "Y": (1.23, 1.685)},
+    "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.50)},
     "sg13g2_nand2_2": {"A": (1.92, 2.025), "B": (0.96, 1.665), "Y": (1.44, 1.90)},
+    "sg13g2_nor2_1":  {"A": (0.515, 1.685), "B": (1.41, 1.685), "Y": (1.41, 2.70)},
+    "sg13g2_nor2_2":  {"A": (0.94, 1.685), "B": (1.96, 1.685), "Y": (1.935, 2.47)},
 }
+
+# A NOR's B pin lies under its output in the same column, so B leaves downwards
+PIN_DOWN = {"sg13g2_nor2_1": {"B"}, "sg13g2_nor2_2": {"B"}}
 
 
 # ------------------------------------------------------------------------------
 # Rows, bottom to top
 # ------------------------------------------------------------------------------
 
-def leg_row(unit, name, nets, ends):
-    """Legs in common-centroid order between the given end groups."""
-    left, right = ends
-    fingers = [f"{name}{leg}" for leg in CENTROID]
-    return left + [(unit, f, *nets(int(f[-1]))) for f in fingers] + right
+def finger(unit, name, drain, gate, source):
+    kind, w, l = UNIT[unit]
+    return (kind, w, l, name, drain, gate, source)
+
+
+def dummy(unit):
+    rail = "vdd" if UNIT[unit][0] == "pmos" else "vss"
+    return finger(unit, "dummy", rail, rail, rail)
+
+
+def legs(unit, name, nets):
+    """The 15 leg units in common-centroid order."""
+    return [finger(unit, f"{name}{k}", *nets(k)) for k in CENTROID]
+
+
+def small(kind, w, name, drain, gate, source):
+    return (kind, w, SWITCH_L, name, drain, gate, source)
 
 
 def rows():
-    kind = lambda unit: UNIT[unit][0]
-    dummy = lambda unit: (unit, "dummy", *(("vdd",) * 3 if kind(unit) == "pmos" else ("vss",) * 3))
-    sinks = leg_row(
-        "sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"),
-        ([dummy("sink"), ("sink", "Mfn_tail", "fn_s", "nbias", "vss"),
-          ("sink", "Mfp_ld1", "fp_m", "fp_m", "vss"),
-          ("sink", "Mpref", "pref_s", "nbias", "vss")] + [("sink", "Mref", "ref_s", "nbias", "vss")] * 2,
-         [("sink", "Mref", "ref_s", "nbias", "vss")] * 3 +
-         [("sink", "Mpref", "pref_s", "nbias", "vss"), ("sink", "Mfp_ld2", "dummy", "fp_m", "vss"),
-          ("sink", "Mfn_tail", "fn_s", "nbias", "vss"), dummy("sink")]))
-    cascodes = leg_row(
-        "cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"),
-        ([dummy("cascode"), ("cascode", "Mpref_c", "pbias", "ibias", "pref_s")]
-         + [("cascode", "Mref_c", "nbias", "ibias", "ref_s")] * 2,
-         [("cascode", "Mref_c", "nbias", "ibias", "ref_s")] * 3
-         + [("cascode", "Mpref_c", "pbias", "ibias", "pref_s"), dummy("cascode")]))
-    inp, inm = ("follower_n", "Mfn_inp", "fn_m", "vctrl", "fn_s"), ("follower_n", "Mfn_inm", "dummy", "dummy", "fn_s")
+    sink = lambda *nets: finger("sink", *nets)
+    cascode = lambda *nets: finger("cascode", *nets)
+    source = lambda *nets: finger("source", *nets)
+
+    # Current sources and mirrors, each side the image of the other
+    ref, pref = sink("Mref", "ref_s", "nbias", "vss"), sink("Mpref", "pref_s", "nbias", "vss")
+    tail, out_ld = sink("Mfn_tail", "fn_s", "nbias", "vss"), sink("Mf2_ld", "dummy", "nbias", "vss")
+    sinks = ([dummy("sink"), tail] + [out_ld] * 4 + [sink("Mfp_ld1", "fp_c1", "fp_m", "vss"), pref, ref, ref]
+             + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
+             + [ref, ref, ref, pref, sink("Mfp_ld2", "fp_c2", "fp_m", "vss")] + [out_ld] * 4 + [tail, dummy("sink")])
+
+    ref_c, pref_c = cascode("Mref_c", "nbias", "ibias", "ref_s"), cascode("Mpref_c", "pbias", "ibias", "pref_s")
+    cascodes = ([dummy("cascode"), cascode("Mfp_cas1", "fp_m", "ibias", "fp_c1"), pref_c, ref_c, ref_c]
+                + legs("cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"))
+                + [ref_c, ref_c, ref_c, pref_c, cascode("Mfp_cas2", "fx", "ibias", "fp_c2"), dummy("cascode")])
+
+    diode, tail_p = source("Mpdiode", "pbias", "pbias", "vdd"), source("Mfp_tail", "fp_s", "pbias", "vdd")
+    sources = ([dummy("source"), tail_p, source("Mfn_ld1", "fn_m", "fn_m", "vdd"), diode]
+               + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
+               + [diode, source("Mfn_ld2", "fx", "fn_m", "vdd"), tail_p, dummy("source")])
+
+    # Follower pairs as ABBA, with the output stage outside the pair
+    inp, inm = finger("follower_n", "Mfn_inp", "fx", "vctrl", "fn_s"), finger("follower_n", "Mfn_inm", "fn_m", "dummy", "fn_s")
     follower_n = [dummy("follower_n"), inp, inm, inm, inp, dummy("follower_n")]
-    sources = leg_row(
-        "source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"),
-        ([dummy("source"), ("source", "Mfp_tail", "fp_s", "pbias", "vdd"),
-          ("source", "Mfn_ld1", "fn_m", "fn_m", "vdd"), ("source", "Mpdiode", "pbias", "pbias", "vdd")],
-         [("source", "Mpdiode", "pbias", "pbias", "vdd"), ("source", "Mfn_ld2", "dummy", "fn_m", "vdd"),
-          ("source", "Mfp_tail", "fp_s", "pbias", "vdd"), dummy("source")]))
-    inp, inm = ("follower_p", "Mfp_inp", "fp_m", "vctrl", "fp_s"), ("follower_p", "Mfp_inm", "dummy", "dummy", "fp_s")
-    follower_p = [dummy("follower_p"), inp, inm, inm, inp, dummy("follower_p")]
+    inp, inm = finger("follower_p", "Mfp_inp", "fx", "vctrl", "fp_s"), finger("follower_p", "Mfp_inm", "fp_m", "dummy", "fp_s")
+    stage = finger("output", "Mf2", "dummy", "fx", "vdd")
+    follower_p = [dummy("follower_p"), stage, inp, inm, inm, inp, stage, dummy("follower_p")]
 
     # Steering gates: UP legs mirrored against DN legs, the vctrl side of every
     # pair facing the middle, and both polarities in the same columns
     switch = {"nmos": [], "pmos": []}
-    for path, drive, drive_b, node, legs in (("up", "sw_up", "sw_upb", "src", (3, 2, 1, 0)),
-                                             ("dn", "sw_dn", "sw_dnb", "snk", (0, 1, 2, 3))):
-        for k in legs:
-            w = SWITCH_W[k]
-            out = {"nmos": ("nmos", w, SWITCH_L, f"M{path}_o{k}n", f"{node}{k}", drive, "vctrl"),
-                   "pmos": ("pmos", w, SWITCH_L, f"M{path}_o{k}p", f"{node}{k}", drive_b, "vctrl")}
-            side = {"nmos": ("nmos", w, SWITCH_L, f"M{path}_d{k}n", f"{node}{k}", drive_b, "dummy"),
-                    "pmos": ("pmos", w, SWITCH_L, f"M{path}_d{k}p", f"{node}{k}", drive, "dummy")}
-            for polarity in switch:
-                pair = [side[polarity], out[polarity]]
-                switch[polarity] += pair if path == "up" else pair[::-1]
+    for path, node, order in (("up", "src", (3, 2, 1, 0)), ("dn", "snk", (0, 1, 2, 3))):
+        for k in order:
+            w, on, off = SWITCH_W[k], f"sw_{path}{k}", f"sw_{path}b{k}"
+            out = {"nmos": small("nmos", w, f"M{path}_o{k}n", f"{node}{k}", on, "vctrl"),
+                   "pmos": small("pmos", w, f"M{path}_o{k}p", f"{node}{k}", off, "vctrl")}
+            side = {"nmos": small("nmos", w, f"M{path}_d{k}n", f"{node}{k}", off, "dummy"),
+                    "pmos": small("pmos", w, f"M{path}_d{k}p", f"{node}{k}", on, "dummy")}
+            for kind in switch:
+                pair = [side[kind], out[kind]]
+                switch[kind] += pair if path == "up" else pair[::-1]
 
     enables = {"nmos": [], "pmos": []}
     for k in range(4):
-        enables["nmos"] += [("nmos", ENABLE_W, SWITCH_L, f"Men_p{k}n", "pbias", f"leg{k}", f"pg{k}"),
-                            ("nmos", ENABLE_W, SWITCH_L, f"Men_n{k}n", "ibias", f"leg{k}", f"cg{k}"),
-                            ("nmos", ENABLE_W, SWITCH_L, f"Moff_n{k}", f"cg{k}", f"leg{k}_b", "vss"),
-                            ("nmos", ENABLE_W, SWITCH_L, f"Men_s{k}n", "nbias", f"leg{k}", f"sg{k}"),
-                            ("nmos", ENABLE_W, SWITCH_L, f"Moff_s{k}", f"sg{k}", f"leg{k}_b", "vss")]
-        enables["pmos"] += [("pmos", ENABLE_W, SWITCH_L, f"Men_p{k}p", "pbias", f"leg{k}_b", f"pg{k}"),
-                            ("pmos", ENABLE_W, SWITCH_L, f"Moff_p{k}", f"pg{k}", f"leg{k}", "vdd"),
-                            ("pmos", ENABLE_W, SWITCH_L, f"Men_n{k}p", "ibias", f"leg{k}_b", f"cg{k}"),
-                            ("pmos", ENABLE_W, SWITCH_L, f"Men_s{k}p", "nbias", f"leg{k}_b", f"sg{k}")]
-    delay = {"nmos": [("nmos", DELAY_W["nmos"], SWITCH_L, f"Mdly_{p}n", f"{p}_n", "vdd", f"{p}_d") for p in ("up", "dn")],
-             "pmos": [("pmos", DELAY_W["pmos"], SWITCH_L, f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d") for p in ("up", "dn")]}
+        on, off = f"leg{k}", f"leg{k}_b"
+        enables["nmos"] += [small("nmos", ENABLE_W, f"Men_p{k}n", "pbias", on, f"pg{k}"),
+                            small("nmos", ENABLE_W, f"Men_n{k}n", "ibias", on, f"cg{k}"),
+                            small("nmos", ENABLE_W, f"Moff_n{k}", f"cg{k}", off, "vss"),
+                            small("nmos", ENABLE_W, f"Men_s{k}n", "nbias", on, f"sg{k}"),
+                            small("nmos", ENABLE_W, f"Moff_s{k}", f"sg{k}", off, "vss")]
+        enables["pmos"] += [small("pmos", ENABLE_W, f"Men_p{k}p", "pbias", off, f"pg{k}"),
+                            small("pmos", ENABLE_W, f"Moff_p{k}", f"pg{k}", on, "vdd"),
+                            small("pmos", ENABLE_W, f"Men_n{k}p", "ibias", off, f"cg{k}"),
+                            small("pmos", ENABLE_W, f"Men_s{k}p", "nbias", off, f"sg{k}"),
+                            small("pmos", ENABLE_W, f"Mhold_s{k}", f"snk_s{k}", on, "vdd")]
+    delay = {"nmos": [small("nmos", DELAY_W["nmos"], f"Mdly_{p}n", f"{p}_n", "vdd", f"{p}_d") for p in ("up", "dn")],
+             "pmos": [small("pmos", DELAY_W["pmos"], f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d")
+                      for p in ("up", "dn") for _ in range(DELAY_FINGERS)]}
 
-    def units(entries):
-        return [(UNIT[u][0], UNIT[u][1], UNIT[u][2], name, d, g, s) for u, name, d, g, s in entries]
-
-    drivers = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)] + [
-        ("sg13g2_nand2_2", {"A": "up", "B": "en", "Y": "up_n"}),
-        ("sg13g2_inv_1",   {"A": "up_n", "Y": "up_p"}),
-        ("sg13g2_inv_4",   {"A": "up_d", "Y": "sw_up"}),
-        ("sg13g2_inv_4",   {"A": "up_p", "Y": "sw_upb"}),
-        ("sg13g2_inv_4",   {"A": "dn_p", "Y": "sw_dnb"}),
-        ("sg13g2_inv_4",   {"A": "dn_d", "Y": "sw_dn"}),
-        ("sg13g2_inv_1",   {"A": "dn_n", "Y": "dn_p"}),
-        ("sg13g2_nand2_2", {"A": "dn", "B": "en", "Y": "dn_n"})]
+    # Drivers, UP on the left and DN mirrored on the right
+    drivers = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]
+    for path in ("up", "dn"):
+        side = [("sg13g2_nand2_2", {"A": path, "B": "en", "Y": f"{path}_n"}),
+                ("sg13g2_inv_2", {"A": f"{path}_n", "Y": f"{path}_p"})]
+        for k in range(4):
+            size = DRIVER_SIZE[k]
+            side += [(f"sg13g2_nor2_{size}", {"A": f"{path}_d", "B": f"leg{k}_b", "Y": f"sw_{path}{k}"}),
+                     (f"sg13g2_nand2_{size}", {"A": f"{path}_p", "B": f"leg{k}", "Y": f"sw_{path}b{k}"})]
+        drivers += side if path == "up" else side[::-1]
 
     return [
-        ("cells",   drivers),
-        ("nmos",    [units(sinks)]),
-        ("nmos",    [units(cascodes), units(follower_n), ["rcas"]]),
-        ("nmos",    [enables["nmos"], switch["nmos"], delay["nmos"]]),
-        ("pmos",    [enables["pmos"], switch["pmos"], delay["pmos"]]),
-        ("pmos",    [units(sources)]),
-        ("pmos",    [units(follower_p)]),
+        ("cells", [drivers]),
+        ("nmos",  [sinks]),
+        ("nmos",  [cascodes, follower_n, ["rcas", "rz"]]),
+        ("nmos",  [enables["nmos"], switch["nmos"], delay["nmos"]]),
+        ("pmos",  [enables["pmos"], switch["pmos"], delay["pmos"]]),
+        ("pmos",  [sources]),
+        ("pmos",  [follower_p]),
     ]
 
 
@@ -280,17 +322,26 @@ def rows():
 # ------------------------------------------------------------------------------
 
 # vctrl runs between vss shields, and the switch drives keep to the far side
-DRIVES  = ["sw_up", "sw_upb", "sw_dn", "sw_dnb"]
-SHIELDS = ["vss", "vctrl", "vss"]
-PORTS   = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vdd", "vss"]
+SHIELDED = ["vss", "vctrl", "vss"]
+PORTS    = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vdd", "vss"]
+
+
+def is_drive(net):
+    return net.startswith("sw_")
 
 
 def track_order(nets):
-    plain = sorted(n for n in nets if n not in DRIVES + SHIELDS)
-    order = [n for n in DRIVES if n in nets] + plain
+    plain = sorted(n for n in nets if not is_drive(n) and n not in SHIELDED)
+    order = sorted(n for n in nets if is_drive(n)) + plain
     if "vctrl" in nets:
-        return order + SHIELDS
+        return order + SHIELDED
     return order + (["vss"] if "vss" in nets else [])
+
+
+def spine_order(nets):
+    first = ["vss", "vctrl", "vss#", "dummy", "fz"]
+    rest = sorted(n for n in nets if n not in first and not is_drive(n))
+    return first + rest + sorted(n for n in nets if is_drive(n))
 
 
 # ------------------------------------------------------------------------------
@@ -300,77 +351,100 @@ def track_order(nets):
 X0 = 2.0
 
 
+def place_row(block, kind, groups, y, cells):
+    """Draws one row with its well tie from height y; returns the top of the row."""
+    if kind == "cells":
+        x = X0
+        for name, pins in groups[0]:
+            x = block.stdcell(cells[name], x, y + 0.22, pins)
+        block.rect(METAL1, X0 - 2.0, y, X0, y + 0.44)
+        block.rect(METAL1, X0 - 2.0, y + 3.78, X0, y + 4.22)
+        block.via1(X0 - 1.0, y + 0.22, "vss", down=True)
+        block.via1(X0 - 1.6, y + 4.0, "vdd")
+        return x, y + 4.39
+
+    tap_gap = TAP_GAP_P if kind == "pmos" else TAP_GAP_N
+    y_tap = y + 0.5
+    y_row = y_tap + TAP_HEIGHT + tap_gap
+    x = X0
+    tallest = 0.0
+    for group in groups:
+        for device in group:
+            if device in ("rcas", "rz"):
+                w, l = RCAS if device == "rcas" else RZ
+                ends = ("ibias", "nbias") if device == "rcas" else ("fz", "fx")
+                # raised so its EXTBlock keeps 0.31 from the tap's pSD
+                x = block.rppd(x + 0.5, y_row + 0.5, w, l, *ends) + 1.0
+                tallest = max(tallest, w + 0.5)
+                continue
+            dtype, w, l, _, drain, gate, source = device
+            assert dtype == kind, device
+            x = block.mos(x, y_row, dtype, w, l, drain, gate, source) + DEVICE_GAP
+            tallest = max(tallest, w)
+        x += 1.0
+    pad_top = y_row + tallest + 0.58
+
+    # well tie along the row, fed from its left end
+    block.rect(ACTIV, X0 - 1.2, y_tap, x, y_tap + TAP_HEIGHT)
+    block.rect(METAL1, X0 - 1.2, y_tap + 0.04, x, y_tap + TAP_HEIGHT - 0.04)
+    x_cont = X0 - 1.0
+    while x_cont < x - 0.2:
+        block.square(CONT, x_cont, y_tap + TAP_HEIGHT / 2, CONT_SIZE)
+        x_cont += 2 * CONT_PITCH
+    if kind == "pmos":
+        block.rect(NWELL, X0 - 1.2 - NWELL_ENC, y_tap - NWELL_ENC, x + NWELL_ENC, pad_top + NWELL_ENC)
+        block.rect(PSD, X0 - PSD_ENC, y_row - PSD_ENC, x - 1.0 - DEVICE_GAP + PSD_ENC, pad_top + 0.1)
+        block.via1(X0 - 1.0, y_tap + TAP_HEIGHT / 2, "vdd")
+        return x, pad_top + NWELL_ENC
+    block.rect(PSD, X0 - 1.3, y_tap - 0.1, x + 0.1, y_tap + TAP_HEIGHT + 0.1)
+    block.via1(X0 - 1.0, y_tap + TAP_HEIGHT / 2, "vss")
+    return x, pad_top
+
+
+def check_stubs(terminals):
+    """Stubs of one row must keep the Metal2 pitch."""
+    for down in (False, True):
+        xs = sorted(x for x, _, _, d in terminals if d == down)
+        for a, b in zip(xs, xs[1:]):
+            if b - a < WIRE + 0.21 - 1e-6:
+                raise SystemExit(f"stubs at x = {a} and {b} are closer than the Metal2 pitch")
+
+
 def build(out):
     block = Block()
     kit = gdstk.read_gds(str(STDCELLS))
     cells = {c.name: c for c in kit.cells}
-    used = {"sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_2"}
+    layout_rows = rows()
+    used = sorted({name for name, _ in layout_rows[0][1][0]})
     for name in used:
         block.library.add(cells[name])
 
-    channels = []                      # (row terminals, track y by net)
-    y = 0.0
+    # cells row first, with its channel below it for the pins that leave downwards
+    channels = []                      # [(terminals, [(net, y)])]
+    down_nets = {net for name, pins in layout_rows[0][1][0] for pin, net in pins.items()
+                 if pin in PIN_DOWN.get(name, ())} | {"vss"}
+    y = 0.6
+    below = []
+    for net in track_order(down_nets):
+        below.append((net, snap(y)))
+        y += PITCH
+    y += 0.5
     right_edge = 0.0
-    for kind, groups in rows():
+    for index, (kind, groups) in enumerate(layout_rows):
         first = len(block.terminals)
-        if kind == "cells":
-            y_row = y + 0.22
-            x = X0
-            for name, pins in groups:
-                x = block.stdcell(cells, name, x, y_row, pins)
-            # rails run on to the left for their stubs
-            block.rect(METAL1, X0 - 2.0, y_row - 0.22, X0, y_row + 0.22)
-            block.rect(METAL1, X0 - 2.0, y_row + 3.56, X0, y_row + 4.0)
-            block.via1(X0 - 1.0, y_row, "vss")
-            block.via1(X0 - 1.6, y_row + 3.78, "vdd")
-            top = y_row + 4.17
-        else:
-            tap_gap = TAP_GAP_P if kind == "pmos" else TAP_GAP_N
-            y_tap = y + 0.5
-            y_row = y_tap + TAP_HEIGHT + tap_gap
-            x = X0
-            tallest = 0.0
-            for group in groups:
-                for device in group:
-                    if device == "rcas":
-                        # raised so its EXTBlock keeps 0.31 from the tap's pSD
-                        x = block.rppd(x + 0.5, y_row + 0.5, RCAS[0], RCAS[1], "ibias", "nbias") + DEVICE_GAP
-                        tallest = max(tallest, RCAS[0])
-                        continue
-                    dtype, w, l, _, drain, gate, source = device
-                    assert dtype == kind, device
-                    x = block.mos(x, y_row, dtype, w, l, drain, gate, source) + DEVICE_GAP
-                    tallest = max(tallest, w)
-                x += 1.0
-            x_end = x
-            pad_top = y_row + tallest + 0.58
-            # well tie along the row, fed from its left end
-            block.rect(ACTIV, X0 - 1.2, y_tap, x_end, y_tap + TAP_HEIGHT)
-            block.rect(METAL1, X0 - 1.2, y_tap + 0.04, x_end, y_tap + TAP_HEIGHT - 0.04)
-            x_cont = X0 - 1.0
-            while x_cont < x_end - 0.2:
-                block.square(CONT, x_cont, y_tap + TAP_HEIGHT / 2, CONT_SIZE)
-                x_cont += CONT_PITCH * 2
-            if kind == "pmos":
-                block.rect(NWELL, X0 - 1.2 - NWELL_ENC, y_tap - NWELL_ENC, x_end + NWELL_ENC, pad_top + NWELL_ENC)
-                block.rect(PSD, X0 - PSD_ENC, y_row - PSD_ENC, x_end - 1.0 - DEVICE_GAP + PSD_ENC, pad_top + 0.1)
-                block.via1(X0 - 1.0, y_tap + TAP_HEIGHT / 2, "vdd")
-                top = pad_top + NWELL_ENC
-            else:
-                block.rect(PSD, X0 - 1.2 - 0.1, y_tap - 0.1, x_end + 0.1, y_tap + TAP_HEIGHT + 0.1)
-                block.via1(X0 - 1.0, y_tap + TAP_HEIGHT / 2, "vss")
-                top = pad_top
-            x = x_end
+        x, top = place_row(block, kind, groups, y, cells)
         right_edge = max(right_edge, x)
-        row_terminals = block.terminals[first:]
-        nets = {net for _, _, net in row_terminals}
-        order = track_order(nets)
+        terminals = block.terminals[first:]
+        check_stubs(terminals)
+        if index == 0:
+            channels.append(([t for t in terminals if t[3]], below))
+        up = [t for t in terminals if not t[3]]
         y_track = top + 0.8
         tracks = []
-        for net in order:
+        for net in track_order({t[2] for t in up}):
             tracks.append((net, snap(y_track)))
             y_track += PITCH
-        channels.append((row_terminals, tracks))
+        channels.append((up, tracks))
         y = y_track + 0.6
 
     # --------------------------------------------------------------------------
@@ -378,65 +452,56 @@ def build(out):
     # --------------------------------------------------------------------------
 
     seen = {}
-    for index, (terminals, tracks) in enumerate(channels):
+    for index, (_, tracks) in enumerate(channels):
         for net, _ in tracks:
             seen.setdefault(net, set()).add(index)
-    spined = [n for n in seen if len(seen[n]) > 1 or n in ("vss", "dummy")]
-    spine_order = ["vss", "vctrl", "vss#", "dummy"] + sorted(n for n in spined if n not in ("vss", "vctrl", "dummy") + tuple(DRIVES)) + [n for n in DRIVES if n in spined]
-    x_spine0 = snap(right_edge + 1.0)
-    spine_x = {net: x_spine0 + i * PITCH for i, net in enumerate(spine_order)}
+    spined = [n for n in seen if len(seen[n]) > 1] + ["dummy", "fz"]
+    spine_x = {net: snap(right_edge + 1.0 + i * PITCH) for i, net in enumerate(spine_order(set(spined)))}
     spine_y = {}
 
     for terminals, tracks in channels:
-        first_track = {}
+        landing = {}
         for net, y_t in tracks:
-            first_track.setdefault(net, y_t)
-        for x, y_v, net in terminals:
-            y_t = first_track[net]
-            block.rect(METAL2, x - WIRE / 2, y_v - VIA_SIZE / 2 - VIA_END, x + WIRE / 2, y_t + VIA_SIZE / 2 + VIA_END)
+            landing.setdefault(net, y_t)
+        for x, y_v, net, down in terminals:
+            y_t = landing[net]
+            low, high = sorted((y_v, y_t))
+            block.rect(METAL2, x - WIRE / 2, low - VIA_SIZE / 2 - VIA_END, x + WIRE / 2, high + VIA_SIZE / 2 + VIA_END)
             block.square(VIA2, x, y_t, VIA_SIZE)
         for net, y_t in tracks:
-            xs = [x for x, _, n in terminals if n == net]
-            left = min(xs) if xs else x_spine0
-            ends = [spine_x[n] for n in spine_x if n.rstrip("#") == net]
-            right = max(ends) if ends else max(xs)
+            xs = [t[0] for t in terminals if t[2] == net]
+            own = [n for n in spine_x if n.rstrip("#") == net]
+            left = min(xs) if xs else min(spine_x[n] for n in own)
+            right = max([spine_x[n] for n in own] + xs)
             right = max(right, left + 0.6)    # Metal3 area
             block.rect(METAL3, left - 0.2, y_t - WIRE / 2, right + 0.2, y_t + WIRE / 2)
-            for n in spine_x:
-                if n.rstrip("#") == net:
-                    block.square(VIA3, spine_x[n], y_t, VIA_SIZE)
-                    low, high = spine_y.get(n, (y_t, y_t))
-                    spine_y[n] = (min(low, y_t), max(high, y_t))
-            if net in PORTS:
+            for n in own:
+                block.square(VIA3, spine_x[n], y_t, VIA_SIZE)
+                low, high = spine_y.get(n, (y_t, y_t))
+                spine_y[n] = (min(low, y_t), max(high, y_t))
+            if net in PORTS and net not in {label.text for label in block.top.labels}:
                 block.top.add(gdstk.Label(net, (snap(left), y_t), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
 
     # --------------------------------------------------------------------------
-    # Dummy-node capacitor above the rows, bottom plate on the vss spine
+    # Capacitors over the spines: Cdummy on vss, Cc above it on fz, top plates
+    # joined on TopMetal1 and taken down to the dummy spine
     # --------------------------------------------------------------------------
 
-    cap_w, cap_l = CDUMMY
-    cap_x = snap(spine_x["vss"] - 2.0)
-    cap_y = snap(y + 2.0)
-    block.rect(MIM, cap_x, cap_y, cap_x + cap_w, cap_y + cap_l)
-    block.rect(METAL5, cap_x - 0.6, cap_y - 1.2, cap_x + cap_w + 0.6, cap_y + cap_l + 0.6)
-    count = int((cap_w - 0.72 + 0.84) / 1.26 + 1e-6)
-    offset = snap((cap_w - (count * 1.26 - 0.84 + 0.72)) / 2)
-    for i in range(count):
-        for j in range(count):
-            block.square(VMIM, cap_x + offset + 0.57 + i * 1.26, cap_y + offset + 0.57 + j * 1.26, 0.42)
-    block.rect(TOPMETAL1, cap_x + offset - 0.06, cap_y + offset - 0.06,
-               cap_x + cap_w - offset + 0.06, cap_y + cap_l - offset + 0.06)
-    for net in ("vss", "vss#"):
-        xs = spine_x[net]
-        block.square(VIA4, xs, cap_y - 0.8, VIA_SIZE)
-        spine_y[net] = (spine_y[net][0], cap_y - 0.8)
-    # top plate strap up to a Metal5 island over the dummy spine
-    x_d = spine_x["dummy"]
-    y_island = snap(cap_y + cap_l + 2.5)
-    block.rect(TOPMETAL1, x_d - 0.82, cap_y + cap_l - offset - 1.0, x_d + 0.82, y_island + 0.82)
-    block.square(TOPVIA1, x_d, y_island, 0.42)
-    block.square(METAL5, x_d, y_island, 0.82)
-    block.square(VIA4, x_d, y_island, VIA_SIZE)
+    x_dummy = spine_x["dummy"]
+    y_cap = snap(y + 2.0)
+    plates = []
+    for size, bottom in ((CDUMMY, ("vss", "vss#")), (CC, ("fz",))):
+        width, length = size
+        plates.append(block.mim(snap(spine_x["vss"] - 2.0), y_cap, width, length))
+        for net in bottom:
+            block.square(VIA4, spine_x[net], y_cap - 0.8, VIA_SIZE)
+            spine_y[net] = (spine_y[net][0], y_cap - 0.8)
+        y_cap = snap(y_cap + length + 4.0)
+    y_island = snap(y_cap - 1.5)
+    block.rect(TOPMETAL1, x_dummy - 0.82, plates[0] - 1.0, x_dummy + 0.82, y_island + 0.82)
+    block.square(TOPVIA1, x_dummy, y_island, 0.42)
+    block.square(METAL5, x_dummy, y_island, 0.82)
+    block.square(VIA4, x_dummy, y_island, VIA_SIZE)
     spine_y["dummy"] = (spine_y["dummy"][0], y_island)
 
     for net, x in spine_x.items():
@@ -449,7 +514,7 @@ def build(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes the charge pump's GDS.")
     parser.add_argument("--out", default="build/gds/charge_pump.gds", type=pathlib.Path)
     args = parser.parse_args()
     block = build(args.out)
