@@ -240,26 +240,28 @@ def rows():
     cascode = lambda *nets: finger("cascode", *nets)
     source = lambda *nets: finger("source", *nets)
 
-    # Current sources and mirrors, each side the image of the other
+    # Leg sources, sinks and cascodes round their references, each side the
+    # image of the other
     ref, pref = sink("Mref", "ref_s", "nbias", "vss"), sink("Mpref", "pref_s", "nbias", "vss")
-    tail, out_ld = sink("Mfn_tail", "fn_s", "nbias", "vss"), sink("Mf2_ld", "dummy", "nbias", "vss")
-    sinks = ([dummy("sink"), tail] + [out_ld] * 4 + [sink("Mfp_ld1", "fp_c1", "fp_m", "vss"), pref, ref, ref]
-             + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
-             + [ref, ref, ref, pref, sink("Mfp_ld2", "fp_c2", "fp_m", "vss")] + [out_ld] * 4 + [tail, dummy("sink")])
-
+    sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
+             + [ref, ref, ref, pref, dummy("sink")])
     ref_c, pref_c = cascode("Mref_c", "nbias", "ibias", "ref_s"), cascode("Mpref_c", "pbias", "ibias", "pref_s")
-    cascodes = ([dummy("cascode"), cascode("Mfp_cas1", "fp_m", "ibias", "fp_c1"), pref_c, ref_c, ref_c]
+    cascodes = ([dummy("cascode"), pref_c, ref_c, ref_c]
                 + legs("cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"))
-                + [ref_c, ref_c, ref_c, pref_c, cascode("Mfp_cas2", "fx", "ibias", "fp_c2"), dummy("cascode")])
-
+                + [ref_c, ref_c, ref_c, pref_c, dummy("cascode")])
     diode, tail_p = source("Mpdiode", "pbias", "pbias", "vdd"), source("Mfp_tail", "fp_s", "pbias", "vdd")
     sources = ([dummy("source"), tail_p, source("Mfn_ld1", "fn_m", "fn_m", "vdd"), diode]
                + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
                + [diode, source("Mfn_ld2", "fx", "fn_m", "vdd"), tail_p, dummy("source")])
 
-    # Follower pairs as ABBA, with the output stage outside the pair
+    # Follower: pairs as ABBA, the mirror and output sinks split about them
     inp, inm = finger("follower_n", "Mfn_inp", "fx", "vctrl", "fn_s"), finger("follower_n", "Mfn_inm", "fn_m", "dummy", "fn_s")
-    follower_n = [dummy("follower_n"), inp, inm, inm, inp, dummy("follower_n")]
+    tail, out_ld = sink("Mfn_tail", "fn_s", "nbias", "vss"), sink("Mf2_ld", "dummy", "nbias", "vss")
+    follower_n = ([dummy("sink"), tail] + [out_ld] * 4
+                  + [sink("Mfp_ld1", "fp_c1", "fp_m", "vss"), cascode("Mfp_cas1", "fp_m", "ibias", "fp_c1"),
+                     dummy("follower_n"), inp, inm, inm, inp, dummy("follower_n"),
+                     cascode("Mfp_cas2", "fx", "ibias", "fp_c2"), sink("Mfp_ld2", "fp_c2", "fp_m", "vss")]
+                  + [out_ld] * 4 + [tail, dummy("sink")])
     inp, inm = finger("follower_p", "Mfp_inp", "fx", "vctrl", "fp_s"), finger("follower_p", "Mfp_inm", "fp_m", "dummy", "fp_s")
     stage = finger("output", "Mf2", "dummy", "fx", "vdd")
     follower_p = [dummy("follower_p"), stage, inp, inm, inm, inp, stage, dummy("follower_p")]
@@ -309,16 +311,17 @@ def rows():
     return [
         ("cells", [drivers]),
         ("nmos",  [sinks]),
-        ("nmos",  [cascodes, follower_n, ["rcas", "rz"]]),
+        ("nmos",  [cascodes, ["rcas"]]),
         ("nmos",  [enables["nmos"], switch["nmos"], delay["nmos"]]),
         ("pmos",  [enables["pmos"], switch["pmos"], delay["pmos"]]),
         ("pmos",  [sources]),
         ("pmos",  [follower_p]),
+        ("nmos",  [follower_n, ["rz"]]),
     ]
 
 
 # ------------------------------------------------------------------------------
-# Track order in a channel and spine order at the right
+# Track order in a channel
 # ------------------------------------------------------------------------------
 
 # vctrl runs between vss shields, and the switch drives keep to the far side
@@ -336,12 +339,6 @@ def track_order(nets):
     if "vctrl" in nets:
         return order + SHIELDED
     return order + (["vss"] if "vss" in nets else [])
-
-
-def spine_order(nets):
-    first = ["vss", "vctrl", "vss#", "dummy", "fz"]
-    rest = sorted(n for n in nets if n not in first and not is_drive(n))
-    return first + rest + sorted(n for n in nets if is_drive(n))
 
 
 # ------------------------------------------------------------------------------
@@ -448,16 +445,70 @@ def build(out):
         y = y_track + 0.6
 
     # --------------------------------------------------------------------------
-    # Stubs, tracks and spines
+    # Capacitors above the rows: Cdummy on vss, Cc on fz, top plates joined on
+    # TopMetal1 and taken down beside Cdummy to the dummy column
     # --------------------------------------------------------------------------
 
-    seen = {}
-    for index, (_, tracks) in enumerate(channels):
-        for net, _ in tracks:
-            seen.setdefault(net, set()).add(index)
-    spined = [n for n in seen if len(seen[n]) > 1] + ["dummy", "fz"]
-    spine_x = {net: snap(right_edge + 1.0 + i * PITCH) for i, net in enumerate(spine_order(set(spined)))}
-    spine_y = {}
+    y_cap = snap(y + 2.0)
+    x_island = X0 + 1.0
+    x_cap = X0 + 3.0
+    plates = {}
+    columns = []                       # (net, x, low, high) of every Metal4 column
+    reach = {}
+    for size, net in ((CDUMMY, "vss"), (CC, "fz")):
+        plates[net] = (x_cap, block.mim(x_cap, y_cap, *size))
+        block.square(VIA4, x_cap + 1.0, y_cap - 0.8, VIA_SIZE)
+        columns.append((net, x_cap + 1.0, None, y_cap - 0.8))
+        x_cap = snap(x_cap + size[0] + 3.0)
+    y_island = snap(y_cap + CDUMMY[1] / 2)
+    block.rect(TOPMETAL1, x_island - 0.82, y_island - 0.82, plates["fz"][0] + 2.0, y_island + 0.82)
+    block.square(TOPVIA1, x_island, y_island, 0.42)
+    block.square(METAL5, x_island, y_island, 0.82)
+    block.square(VIA4, x_island, y_island, VIA_SIZE)
+    columns.append(("dummy", x_island, None, y_island))
+
+    # --------------------------------------------------------------------------
+    # Columns: one Metal4 column for each net that spans channels, as near its
+    # stubs as the columns already placed allow
+    # --------------------------------------------------------------------------
+
+    stubs = {}
+    for index, (terminals, tracks) in enumerate(channels):
+        for net, y_t in tracks:
+            low, high, count = reach.get(net, (y_t, y_t, set()))
+            reach[net] = (min(low, y_t), max(high, y_t), count | {index})
+        for x, _, net, _ in terminals:
+            stubs.setdefault(net, []).append(x)
+    columns = [(net, x, reach[net][0], high) for net, x, _, high in columns]
+
+    def free(x, low, high):
+        return all(abs(x - x2) > PITCH - 1e-6 or high + 0.6 < low2 or high2 + 0.6 < low
+                   for _, x2, low2, high2 in columns)
+
+    def place(net, low, high):
+        want = sorted(stubs[net])[len(stubs[net]) // 2]
+        for step in range(2000):
+            for x in (want + step * PITCH, want - step * PITCH):
+                x = snap(X0 + round((x - X0) / PITCH) * PITCH)
+                if x > X0 and free(x, low, high):
+                    columns.append((net, x, low, high))
+                    return x
+        raise SystemExit(f"no room for the column of {net}")
+
+    fixed = {net for net, *_ in columns}
+    spanning = sorted((n for n in reach if len(reach[n][2]) > 1 and n not in fixed),
+                      key=lambda n: reach[n][0] - reach[n][1])
+    for net in spanning:
+        low, high, _ = reach[net]
+        x = place(net, low, high)
+        if net == "vctrl":
+            for shield in (x - PITCH, x + PITCH):
+                if free(shield, low, high):
+                    columns.append(("vss", shield, low, high))
+
+    # --------------------------------------------------------------------------
+    # Stubs, tracks and columns
+    # --------------------------------------------------------------------------
 
     for terminals, tracks in channels:
         landing = {}
@@ -469,43 +520,17 @@ def build(out):
             block.rect(METAL2, x - WIRE / 2, low - VIA_SIZE / 2 - VIA_END, x + WIRE / 2, high + VIA_SIZE / 2 + VIA_END)
             block.square(VIA2, x, y_t, VIA_SIZE)
         for net, y_t in tracks:
-            xs = [t[0] for t in terminals if t[2] == net]
-            own = [n for n in spine_x if n.rstrip("#") == net]
-            left = min(xs) if xs else min(spine_x[n] for n in own)
-            right = max([spine_x[n] for n in own] + xs)
+            crossing = [x for n, x, low, high in columns if n == net and low - 1e-6 <= y_t <= high + 1e-6]
+            xs = [t[0] for t in terminals if t[2] == net] + crossing
+            left, right = min(xs), max(xs)
             right = max(right, left + 0.6)    # Metal3 area
             block.rect(METAL3, left - 0.2, y_t - WIRE / 2, right + 0.2, y_t + WIRE / 2)
-            for n in own:
-                block.square(VIA3, spine_x[n], y_t, VIA_SIZE)
-                low, high = spine_y.get(n, (y_t, y_t))
-                spine_y[n] = (min(low, y_t), max(high, y_t))
+            for x in crossing:
+                block.square(VIA3, x, y_t, VIA_SIZE)
             if net in PORTS and net not in {label.text for label in block.top.labels}:
                 block.top.add(gdstk.Label(net, (snap(left), y_t), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
 
-    # --------------------------------------------------------------------------
-    # Capacitors over the spines: Cdummy on vss, Cc above it on fz, top plates
-    # joined on TopMetal1 and taken down to the dummy spine
-    # --------------------------------------------------------------------------
-
-    x_dummy = spine_x["dummy"]
-    y_cap = snap(y + 2.0)
-    plates = []
-    for size, bottom in ((CDUMMY, ("vss", "vss#")), (CC, ("fz",))):
-        width, length = size
-        plates.append(block.mim(snap(spine_x["vss"] - 2.0), y_cap, width, length))
-        for net in bottom:
-            block.square(VIA4, spine_x[net], y_cap - 0.8, VIA_SIZE)
-            spine_y[net] = (spine_y[net][0], y_cap - 0.8)
-        y_cap = snap(y_cap + length + 4.0)
-    y_island = snap(y_cap - 1.5)
-    block.rect(TOPMETAL1, x_dummy - 0.82, plates[0] - 1.0, x_dummy + 0.82, y_island + 0.82)
-    block.square(TOPVIA1, x_dummy, y_island, 0.42)
-    block.square(METAL5, x_dummy, y_island, 0.82)
-    block.square(VIA4, x_dummy, y_island, VIA_SIZE)
-    spine_y["dummy"] = (spine_y["dummy"][0], y_island)
-
-    for net, x in spine_x.items():
-        low, high = spine_y[net]
+    for net, x, low, high in columns:
         block.rect(METAL4, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
 
     out.parent.mkdir(parents=True, exist_ok=True)
