@@ -58,6 +58,7 @@ PAD         = 0.30       # poly head round the gate contact
 DEVICE_GAP  = 0.30
 WIRE        = 0.20       # Metal2 stubs, Metal3 tracks, Metal4 spines
 PITCH       = 0.50
+TRACK_GAP   = 0.60       # between two nets sharing a track
 TAP_GAP_N   = 0.60       # ptap below NMOS gates, clear of the poly ends
 TAP_GAP_P   = 0.70       # ntap 0.4 clear of the PMOS pSD
 TAP_HEIGHT  = 0.36
@@ -407,83 +408,69 @@ def check_stubs(terminals):
                 raise SystemExit(f"stubs at x = {a} and {b} are closer than the Metal2 pitch")
 
 
+def pack(intervals):
+    """Left-edge packing of (net, left, right) onto the fewest tracks; returns [[net]]."""
+    tracks, ends = [], []
+    for net, left, right in sorted(intervals, key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + TRACK_GAP < left:
+                tracks[index].append(net)
+                ends[index] = right
+                break
+        else:
+            tracks.append([net])
+            ends.append(right)
+    return tracks
+
+
 def build(out):
     block = Block()
     kit = gdstk.read_gds(str(STDCELLS))
     cells = {c.name: c for c in kit.cells}
     layout_rows = rows()
-    used = sorted({name for name, _ in layout_rows[0][1][0]})
-    for name in used:
+    for name in sorted({name for name, _ in layout_rows[0][1][0]}):
         block.library.add(cells[name])
 
-    # cells row first, with its channel below it for the pins that leave downwards
-    channels = []                      # [(terminals, [(net, y)])]
-    down_nets = {net for name, pins in layout_rows[0][1][0] for pin, net in pins.items()
-                 if pin in PIN_DOWN.get(name, ())} | {"vss"}
-    y = 0.6
-    below = []
-    for net in track_order(down_nets):
-        below.append((net, snap(y)))
-        y += PITCH
-    y += 0.5
-    right_edge = 0.0
-    for index, (kind, groups) in enumerate(layout_rows):
+    # --------------------------------------------------------------------------
+    # Rows, each drawn at height 0 into a cell of its own and moved up later.
+    # Channel 0 lies under the cells row, channel i + 1 over row i.
+    # --------------------------------------------------------------------------
+
+    final = block.top
+    drawn = []                         # (row cell, height of the row)
+    channels = [[]]                    # terminals landing in each channel
+    for kind, groups in layout_rows:
+        block.top = gdstk.Cell("row")
         first = len(block.terminals)
-        x, top = place_row(block, kind, groups, y, cells)
-        right_edge = max(right_edge, x)
+        _, top = place_row(block, kind, groups, 0.0, cells)
         terminals = block.terminals[first:]
         check_stubs(terminals)
-        if index == 0:
-            channels.append(([t for t in terminals if t[3]], below))
-        up = [t for t in terminals if not t[3]]
-        y_track = top + 0.8
-        tracks = []
-        for net in track_order({t[2] for t in up}):
-            tracks.append((net, snap(y_track)))
-            y_track += PITCH
-        channels.append((up, tracks))
-        y = y_track + 0.6
-
-    # --------------------------------------------------------------------------
-    # Capacitors above the rows: Cdummy on vss, Cc on fz, top plates joined on
-    # TopMetal1 and taken down beside Cdummy to the dummy column
-    # --------------------------------------------------------------------------
-
-    y_cap = snap(y + 2.0)
-    x_island = X0 + 1.0
-    x_cap = X0 + 3.0
-    plates = {}
-    columns = []                       # (net, x, low, high) of every Metal4 column
-    reach = {}
-    for size, net in ((CDUMMY, "vss"), (CC, "fz")):
-        plates[net] = (x_cap, block.mim(x_cap, y_cap, *size))
-        block.square(VIA4, x_cap + 1.0, y_cap - 0.8, VIA_SIZE)
-        columns.append((net, x_cap + 1.0, None, y_cap - 0.8))
-        x_cap = snap(x_cap + size[0] + 3.0)
-    y_island = snap(y_cap + CDUMMY[1] / 2)
-    block.rect(TOPMETAL1, x_island - 0.82, y_island - 0.82, plates["fz"][0] + 2.0, y_island + 0.82)
-    block.square(TOPVIA1, x_island, y_island, 0.42)
-    block.square(METAL5, x_island, y_island, 0.82)
-    block.square(VIA4, x_island, y_island, VIA_SIZE)
-    columns.append(("dummy", x_island, None, y_island))
+        drawn.append((block.top, top))
+        channels[-1] += [t for t in terminals if t[3]]
+        channels.append([t for t in terminals if not t[3]])
+    block.top = final
+    cap_level = len(channels)
 
     # --------------------------------------------------------------------------
     # Columns: one Metal4 column for each net that spans channels, as near its
-    # stubs as the columns already placed allow
+    # stubs as the columns already placed allow. The capacitor plates take
+    # vss, fz and dummy to the level above the last channel.
     # --------------------------------------------------------------------------
 
-    stubs = {}
-    for index, (terminals, tracks) in enumerate(channels):
-        for net, y_t in tracks:
-            low, high, count = reach.get(net, (y_t, y_t, set()))
-            reach[net] = (min(low, y_t), max(high, y_t), count | {index})
+    x_island = X0 + 1.0
+    x_caps = (X0 + 3.0, X0 + 3.0 + CDUMMY[0] + 3.0)
+    span, stubs = {}, {}
+    for index, terminals in enumerate(channels):
         for x, _, net, _ in terminals:
+            low, high = span.get(net, (index, index))
+            span[net] = (min(low, index), max(high, index))
             stubs.setdefault(net, []).append(x)
-    columns = [(net, x, reach[net][0], high) for net, x, _, high in columns]
+    columns = [("vss", x_caps[0] + 1.0, span["vss"][0], cap_level),
+               ("fz", x_caps[1] + 1.0, span["fz"][0], cap_level),
+               ("dummy", x_island, span["dummy"][0], cap_level)]
 
     def free(x, low, high):
-        return all(abs(x - x2) > PITCH - 1e-6 or high + 0.6 < low2 or high2 + 0.6 < low
-                   for _, x2, low2, high2 in columns)
+        return all(abs(x - x2) > PITCH - 1e-6 or high < low2 or high2 < low for _, x2, low2, high2 in columns)
 
     def place(net, low, high):
         want = sorted(stubs[net])[len(stubs[net]) // 2]
@@ -495,11 +482,10 @@ def build(out):
                     return x
         raise SystemExit(f"no room for the column of {net}")
 
-    fixed = {net for net, *_ in columns}
-    spanning = sorted((n for n in reach if len(reach[n][2]) > 1 and n not in fixed),
-                      key=lambda n: reach[n][0] - reach[n][1])
-    for net in spanning:
-        low, high, _ = reach[net]
+    placed = {net for net, *_ in columns}
+    for net in sorted((n for n in span if span[n][0] < span[n][1] and n not in placed),
+                      key=lambda n: span[n][0] - span[n][1]):
+        low, high = span[net]
         x = place(net, low, high)
         if net == "vctrl":
             for shield in (x - PITCH, x + PITCH):
@@ -507,31 +493,100 @@ def build(out):
                     columns.append(("vss", shield, low, high))
 
     # --------------------------------------------------------------------------
+    # Tracks: drives nearest the row, vctrl last between two vss shields, the
+    # rest packed in between
+    # --------------------------------------------------------------------------
+
+    channel_tracks = []
+    for index, terminals in enumerate(channels):
+        reach = {}
+        for x, _, net, _ in terminals:
+            reach.setdefault(net, []).append(x)
+        for net, x, low, high in columns:
+            if net in reach and low <= index <= high:
+                reach[net].append(x)
+        intervals = {net: (min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3) for net, xs in reach.items()}
+        drives = pack([(n, *intervals[n]) for n in intervals if is_drive(n)])
+        plain = pack([(n, *intervals[n]) for n in intervals if not is_drive(n) and n not in ("vss", "vctrl")])
+        tracks = drives + plain
+        if "vctrl" in intervals:
+            left, right = intervals["vctrl"]
+            shield_x = [x for net, x, low, high in columns if net == "vss" and low <= index <= high]
+            below = intervals.get("vss", (left, right))
+            shield_x = [x - 0.3 for x in shield_x] + [x + 0.3 for x in shield_x]
+            intervals["vss"] = (min(left, below[0], *shield_x), max(right, below[1], *shield_x))
+            intervals["vss#"] = (min(left, *shield_x), max(right, *shield_x))
+            tracks += [["vss"], ["vctrl"], ["vss#"]]
+        elif "vss" in intervals:
+            tracks.append(["vss"])
+        channel_tracks.append((tracks, intervals))
+
+    # --------------------------------------------------------------------------
+    # Heights: rows and channels stacked from the bottom
+    # --------------------------------------------------------------------------
+
+    track_y = []                       # {net: y} of each channel
+    y = 0.6
+    for index, (tracks, _) in enumerate(channel_tracks):
+        ys = {}
+        for track in tracks:
+            for net in track:
+                ys[net] = snap(y)
+            y += PITCH
+        track_y.append(ys)
+        y += 0.5
+        if index < len(drawn):
+            cell, height = drawn[index]
+            for polygon in cell.polygons:
+                block.top.add(polygon.copy().translate(0, snap(y)))
+            for reference in cell.references:
+                block.top.add(gdstk.Reference(reference.cell, (reference.origin[0], snap(reference.origin[1] + y))))
+            channels[index] = [(x, snap(yv + y), n, d) if d else (x, yv, n, d) for x, yv, n, d in channels[index]]
+            channels[index + 1] = [(x, snap(yv + y), n, d) for x, yv, n, d in channels[index + 1]]
+            y += height + 0.8
+    y_cap = snap(y + 2.0)
+
+    # --------------------------------------------------------------------------
     # Stubs, tracks and columns
     # --------------------------------------------------------------------------
 
-    for terminals, tracks in channels:
-        landing = {}
-        for net, y_t in tracks:
-            landing.setdefault(net, y_t)
-        for x, y_v, net, down in terminals:
-            y_t = landing[net]
-            low, high = sorted((y_v, y_t))
+    for index, terminals in enumerate(channels):
+        ys = track_y[index]
+        for x, y_v, net, _ in terminals:
+            low, high = sorted((y_v, ys[net]))
             block.rect(METAL2, x - WIRE / 2, low - VIA_SIZE / 2 - VIA_END, x + WIRE / 2, high + VIA_SIZE / 2 + VIA_END)
-            block.square(VIA2, x, y_t, VIA_SIZE)
-        for net, y_t in tracks:
-            crossing = [x for n, x, low, high in columns if n == net and low - 1e-6 <= y_t <= high + 1e-6]
-            xs = [t[0] for t in terminals if t[2] == net] + crossing
-            left, right = min(xs), max(xs)
-            right = max(right, left + 0.6)    # Metal3 area
-            block.rect(METAL3, left - 0.2, y_t - WIRE / 2, right + 0.2, y_t + WIRE / 2)
-            for x in crossing:
-                block.square(VIA3, x, y_t, VIA_SIZE)
+            block.square(VIA2, x, ys[net], VIA_SIZE)
+        for net, (left, right) in channel_tracks[index][1].items():
+            y_t = ys[net]
+            block.rect(METAL3, left, y_t - WIRE / 2, right, y_t + WIRE / 2)
+            for name, x, low, high in columns:
+                if name == net.rstrip("#") and low <= index <= high:
+                    block.square(VIA3, x, y_t, VIA_SIZE)
             if net in PORTS and net not in {label.text for label in block.top.labels}:
-                block.top.add(gdstk.Label(net, (snap(left), y_t), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+                block.top.add(gdstk.Label(net, (snap(left + 0.3), y_t), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+
+    def ends(index, net):
+        return [y_t for name, y_t in track_y[index].items() if name.rstrip("#") == net]
 
     for net, x, low, high in columns:
-        block.rect(METAL4, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
+        bottom = min(ends(low, net))
+        top = y_cap - 0.8 if high == cap_level else max(ends(high, net))
+        block.rect(METAL4, x - WIRE / 2, bottom - 0.15, x + WIRE / 2, top + 0.15)
+
+    # --------------------------------------------------------------------------
+    # Capacitors above the rows: Cdummy on vss, Cc on fz, top plates joined on
+    # TopMetal1 and taken down beside Cdummy to the dummy column
+    # --------------------------------------------------------------------------
+
+    for x_cap, size in zip(x_caps, (CDUMMY, CC)):
+        block.mim(x_cap, y_cap, *size)
+        block.square(VIA4, x_cap + 1.0, y_cap - 0.8, VIA_SIZE)
+    y_island = snap(y_cap + CDUMMY[1] / 2)
+    block.rect(TOPMETAL1, x_island - 0.82, y_island - 0.82, x_caps[1] + 2.0, y_island + 0.82)
+    block.square(TOPVIA1, x_island, y_island, 0.42)
+    block.square(METAL5, x_island, y_island, 0.82)
+    block.square(VIA4, x_island, y_island, VIA_SIZE)
+    block.rect(METAL4, x_island - WIRE / 2, y_cap - 1.0, x_island + WIRE / 2, y_island + 0.15)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     block.library.write_gds(str(out))
