@@ -70,7 +70,7 @@ PSD_ENC     = 0.30
 # ------------------------------------------------------------------------------
 
 # Every multi-finger transistor of the schematic is drawn as repeated fingers
-# of these units, and the binary legs take 1, 2, 4 and 8 of them.
+# of these units, and the binary legs take 1, 2, 4 and 8 of them
 UNIT = {
     "source":    ("pmos", 8.0, 4.0),
     "sink":      ("nmos", 4.0, 4.0),
@@ -79,7 +79,6 @@ UNIT = {
     "follower_p": ("pmos", 8.0, 2.0),
     "output":     ("pmos", 8.0, 1.0),
 }
-LEG_UNITS   = (1, 2, 4, 8)
 SWITCH_W    = (0.3, 0.6, 1.2, 2.4)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
 ENABLE_W    = 0.3
@@ -91,7 +90,8 @@ RZ          = (0.5, 11.0)
 CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
 CC          = (32.0, 32.0)
 
-# Common-centroid order of the 15 leg units, leg 0 in the middle
+# Common-centroid order of the 15 leg units, leg 0 in the middle and leg k in
+# every 2^(4-k)th place
 CENTROID = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 
 
