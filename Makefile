@@ -68,9 +68,12 @@ swap:
 # Layout
 # ------------------------------------------------------------------------------
 
-.PHONY: layout
+.PHONY: layout layout_plot
 layout:
 	$(PYTHON) layout/charge_pump.py --out build/gds/charge_pump.gds
+
+layout_plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/charge_pump.gds doc/charge_pump_layout.png
 
 include sweep/tables.mk
 include rtl/rtl.mk

@@ -437,12 +437,14 @@ def build(out):
     # --------------------------------------------------------------------------
 
     final = block.top
+    right_edge = 0.0
     drawn = []                         # (row cell, height of the row)
     channels = [[]]                    # terminals landing in each channel
     for kind, groups in layout_rows:
         block.top = gdstk.Cell("row")
         first = len(block.terminals)
-        _, top = place_row(block, kind, groups, 0.0, cells)
+        width, top = place_row(block, kind, groups, 0.0, cells)
+        right_edge = max(right_edge, width)
         terminals = block.terminals[first:]
         check_stubs(terminals)
         drawn.append((block.top, top))
@@ -457,8 +459,8 @@ def build(out):
     # vss, fz and dummy to the level above the last channel.
     # --------------------------------------------------------------------------
 
-    x_island = X0 + 1.0
-    x_caps = (X0 + 3.0, X0 + 3.0 + CDUMMY[0] + 3.0)
+    x_caps = (snap(right_edge - CC[0] - 3.0 - CDUMMY[0] - 3.0), snap(right_edge - CC[0] - 0.6))
+    x_island = x_caps[0] - 2.5
     span, stubs = {}, {}
     for index, terminals in enumerate(channels):
         for x, _, net, _ in terminals:
@@ -544,7 +546,9 @@ def build(out):
             channels[index] = [(x, snap(yv + y), n, d) if d else (x, yv, n, d) for x, yv, n, d in channels[index]]
             channels[index + 1] = [(x, snap(yv + y), n, d) for x, yv, n, d in channels[index + 1]]
             y += height + 0.8
-    y_cap = snap(y + 2.0)
+    # The plates lie over the follower rows, their tops level with the last channel
+    y_cap = snap(y - CC[1] - 0.6)
+    y_island = snap(y_cap + CDUMMY[1] / 2)
 
     # --------------------------------------------------------------------------
     # Stubs, tracks and columns
@@ -568,25 +572,26 @@ def build(out):
     def ends(index, net):
         return [y_t for name, y_t in track_y[index].items() if name.rstrip("#") == net]
 
+    anchor = {"vss": y_cap - 0.8, "fz": y_cap - 0.8, "dummy": y_island}
     for net, x, low, high in columns:
-        bottom = min(ends(low, net))
-        top = y_cap - 0.8 if high == cap_level else max(ends(high, net))
+        levels = [y_t for index in range(low, min(high, cap_level - 1) + 1) for y_t in ends(index, net)]
+        if high == cap_level:
+            levels.append(anchor[net])
+        bottom, top = min(levels), max(levels)
         block.rect(METAL4, x - WIRE / 2, bottom - 0.15, x + WIRE / 2, top + 0.15)
 
     # --------------------------------------------------------------------------
-    # Capacitors above the rows: Cdummy on vss, Cc on fz, top plates joined on
-    # TopMetal1 and taken down beside Cdummy to the dummy column
+    # Capacitors: Cdummy on vss, Cc on fz, top plates joined on TopMetal1 and
+    # taken down beside Cdummy to the dummy column
     # --------------------------------------------------------------------------
 
     for x_cap, size in zip(x_caps, (CDUMMY, CC)):
         block.mim(x_cap, y_cap, *size)
         block.square(VIA4, x_cap + 1.0, y_cap - 0.8, VIA_SIZE)
-    y_island = snap(y_cap + CDUMMY[1] / 2)
     block.rect(TOPMETAL1, x_island - 0.82, y_island - 0.82, x_caps[1] + 2.0, y_island + 0.82)
     block.square(TOPVIA1, x_island, y_island, 0.42)
     block.square(METAL5, x_island, y_island, 0.82)
     block.square(VIA4, x_island, y_island, VIA_SIZE)
-    block.rect(METAL4, x_island - WIRE / 2, y_cap - 1.0, x_island + WIRE / 2, y_island + 0.15)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     block.library.write_gds(str(out))
