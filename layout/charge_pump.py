@@ -38,7 +38,7 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 POLYRES   = (128, 0)
 VMIM      = (129, 0)
-TEXT      = {METAL3: (30, 25), METAL4: (50, 25)}
+TEXT3     = (30, 25)
 
 # ------------------------------------------------------------------------------
 # Drawing rules (um)
@@ -72,10 +72,10 @@ PSD_ENC     = 0.30
 # Every multi-finger transistor of the schematic is drawn as repeated fingers
 # of these units, and the binary legs take 1, 2, 4 and 8 of them
 UNIT = {
-    "source":    ("pmos", 8.0, 4.0),
-    "sink":      ("nmos", 4.0, 4.0),
-    "cascode":   ("nmos", 4.0, 1.0),
-    "follower_n": ("nmos", 4.0, 2.0),
+    "source":     ("pmos", 8.0, 4.0),
+    "sink":       ("nmos", 4.0, 4.0),
+    "cascode":    ("nmos", 4.0, 1.0),
+    "follower_n": ("nmos", 4.0, 2.0),    # half of Mfn_inp or Mfn_inm, for an ABBA pair
     "follower_p": ("pmos", 8.0, 2.0),
     "output":     ("pmos", 8.0, 1.0),
 }
@@ -127,7 +127,7 @@ class Block:
     # Transistor finger
     # --------------------------------------------------------------------------
 
-    def mos(self, x, y, kind, w, l, drain, gate, source):
+    def mos(self, x, y, w, l, drain, gate, source):
         """One finger with its bottom-left corner of diffusion at (x, y); returns its right edge."""
         sd = SD_SHORT if l < 0.5 else SD
         x_gate = x + sd
@@ -242,7 +242,7 @@ def rows():
     source = lambda *nets: finger("source", *nets)
 
     # Leg sources, sinks and cascodes round their references, each side the
-    # image of the other
+    # image of the other. Mref has five units, so its odd one sits on the right.
     ref, pref = sink("Mref", "ref_s", "nbias", "vss"), sink("Mpref", "pref_s", "nbias", "vss")
     sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
              + [ref, ref, ref, pref, dummy("sink")])
@@ -251,9 +251,8 @@ def rows():
                 + legs("cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"))
                 + [ref_c, ref_c, ref_c, pref_c, dummy("cascode")])
     diode, tail_p = source("Mpdiode", "pbias", "pbias", "vdd"), source("Mfp_tail", "fp_s", "pbias", "vdd")
-    sources = ([dummy("source"), tail_p, source("Mfn_ld1", "fn_m", "fn_m", "vdd"), diode]
-               + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
-               + [diode, source("Mfn_ld2", "fx", "fn_m", "vdd"), tail_p, dummy("source")])
+    sources = ([dummy("source"), tail_p, diode] + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
+               + [diode, tail_p, dummy("source")])
 
     # Follower: pairs as ABBA, the mirror and output sinks split about them
     inp, inm = finger("follower_n", "Mfn_inp", "fx", "vctrl", "fn_s"), finger("follower_n", "Mfn_inm", "fn_m", "dummy", "fn_s")
@@ -266,6 +265,8 @@ def rows():
     inp, inm = finger("follower_p", "Mfp_inp", "fx", "vctrl", "fp_s"), finger("follower_p", "Mfp_inm", "fp_m", "dummy", "fp_s")
     stage = finger("output", "Mf2", "dummy", "fx", "vdd")
     follower_p = [dummy("follower_p"), stage, inp, inm, inm, inp, stage, dummy("follower_p")]
+    loads = [dummy("source"), source("Mfn_ld1", "fn_m", "fn_m", "vdd"), source("Mfn_ld2", "fx", "fn_m", "vdd"),
+             dummy("source")]
 
     # Steering gates: UP legs mirrored against DN legs, the vctrl side of every
     # pair facing the middle, and both polarities in the same columns
@@ -316,7 +317,7 @@ def rows():
         ("nmos",  [enables["nmos"], switch["nmos"], delay["nmos"]]),
         ("pmos",  [enables["pmos"], switch["pmos"], delay["pmos"]]),
         ("pmos",  [sources]),
-        ("pmos",  [follower_p]),
+        ("pmos",  [follower_p, loads]),
         ("nmos",  [follower_n, ["rz"]]),
     ]
 
@@ -377,7 +378,7 @@ def place_row(block, kind, groups, y, cells):
                 continue
             dtype, w, l, _, drain, gate, source = device
             assert dtype == kind, device
-            x = block.mos(x, y_row, dtype, w, l, drain, gate, source) + DEVICE_GAP
+            x = block.mos(x, y_row, w, l, drain, gate, source) + DEVICE_GAP
             tallest = max(tallest, w)
         x += 1.0
     pad_top = y_row + tallest + 0.58
@@ -567,7 +568,7 @@ def build(out):
                 if name == net.rstrip("#") and low <= index <= high:
                     block.square(VIA3, x, y_t, VIA_SIZE)
             if net in PORTS and net not in {label.text for label in block.top.labels}:
-                block.top.add(gdstk.Label(net, (snap(left + 0.3), y_t), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+                block.top.add(gdstk.Label(net, (snap(left + 0.3), y_t), layer=TEXT3[0], texttype=TEXT3[1]))
 
     def ends(index, net):
         return [y_t for name, y_t in track_y[index].items() if name.rstrip("#") == net]
