@@ -1,0 +1,77 @@
+# ==============================================================================
+# test_layout.py : track packing, stub pitch and the layout plot
+# ==============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import charge_pump  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Track packing
+# ------------------------------------------------------------------------------
+
+def test_pack_shares_a_track_between_distant_spans():
+    assert charge_pump.pack([("a", 0.0, 1.0), ("b", 5.0, 6.0)]) == [["a", "b"]]
+    assert charge_pump.pack([("b", 5.0, 6.0), ("a", 0.0, 1.0)]) == [["a", "b"]]
+
+
+def test_pack_separates_overlapping_and_close_spans():
+    assert charge_pump.pack([("a", 0.0, 2.0), ("b", 1.0, 3.0)]) == [["a"], ["b"]]
+    close = 1.0 + charge_pump.TRACK_GAP / 2
+    assert charge_pump.pack([("a", 0.0, 1.0), ("b", close, 4.0)]) == [["a"], ["b"]]
+    assert charge_pump.pack([("b", close, 4.0), ("a", 0.0, 1.0)]) == [["a"], ["b"]]
+
+
+def test_pack_refills_the_first_free_track():
+    tracks = charge_pump.pack([("a", 0.0, 3.0), ("b", 1.0, 2.0), ("c", 4.0, 5.0), ("d", 4.0, 6.0)])
+    assert tracks == [["a", "c"], ["b", "d"]]
+
+
+# ------------------------------------------------------------------------------
+# Stub pitch
+# ------------------------------------------------------------------------------
+
+def test_stubs_closer_than_the_metal2_pitch_stop_the_build():
+    with pytest.raises(SystemExit):
+        charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.3, 0.0, "b", False)])
+    with pytest.raises(SystemExit):
+        charge_pump.check_stubs([(1.3, 0.0, "b", True), (1.0, 0.0, "a", True)])
+
+
+def test_stubs_at_the_pitch_or_on_opposite_sides_pass():
+    charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.45, 0.0, "b", False)])
+    charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.0, 0.0, "b", True)])
+
+
+# ------------------------------------------------------------------------------
+# Layout plot
+# ------------------------------------------------------------------------------
+
+def plot(*args):
+    return subprocess.run([sys.executable, str(ROOT / "layout/plot_layout.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def test_plot_refuses_a_missing_cell(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    library.new_cell("other").add(gdstk.rectangle((0, 0), (1, 1)))
+    library.write_gds(str(tmp_path / "other.gds"))
+    result = plot(tmp_path / "other.gds", tmp_path / "out.png")
+    assert result.returncode != 0 and "no cell charge_pump" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_plot_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "bad.gds").write_bytes(b"not a stream file")
+    result = plot(tmp_path / "bad.gds", tmp_path / "out.png")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.png").exists()
