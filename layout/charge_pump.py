@@ -323,24 +323,14 @@ def rows():
 
 
 # ------------------------------------------------------------------------------
-# Track order in a channel
+# Nets
 # ------------------------------------------------------------------------------
 
-# vctrl runs between vss shields, and the switch drives keep to the far side
-SHIELDED = ["vss", "vctrl", "vss"]
-PORTS    = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vdd", "vss"]
+PORTS = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vdd", "vss"]
 
 
 def is_drive(net):
     return net.startswith("sw_")
-
-
-def track_order(nets):
-    plain = sorted(n for n in nets if not is_drive(n) and n not in SHIELDED)
-    order = sorted(n for n in nets if is_drive(n)) + plain
-    if "vctrl" in nets:
-        return order + SHIELDED
-    return order + (["vss"] if "vss" in nets else [])
 
 
 # ------------------------------------------------------------------------------
@@ -351,7 +341,7 @@ X0 = 2.0
 
 
 def place_row(block, kind, groups, y, cells):
-    """Draws one row with its well tie from height y; returns the top of the row."""
+    """Draws one row with its well tie from height y; returns its right edge and top."""
     if kind == "cells":
         x = X0
         for name, pins in groups[0]:
@@ -456,8 +446,8 @@ def build(out):
 
     # --------------------------------------------------------------------------
     # Columns: one Metal4 column for each net that spans channels, as near its
-    # stubs as the columns already placed allow. The capacitor plates take
-    # vss, fz and dummy to the level above the last channel.
+    # stubs as the columns already placed allow. The columns of vss, fz and
+    # dummy run on to the top, where the capacitor plates meet them.
     # --------------------------------------------------------------------------
 
     x_caps = (snap(right_edge - CC[0] - 3.0 - CDUMMY[0] - 3.0), snap(right_edge - CC[0] - 0.6))
