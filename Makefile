@@ -75,6 +75,11 @@ layout:
 layout_plot: layout
 	$(PYTHON) layout/plot_layout.py build/gds/charge_pump.gds doc/charge_pump_layout.png
 
+# pll_ctrl through the OpenROAD flow, then OpenSTA at slow and fast
+.PHONY: flow
+flow:
+	$(PYTHON) bench/flow.py
+
 include sweep/tables.mk
 include rtl/rtl.mk
 include model/model.mk
