@@ -38,8 +38,8 @@ TOLERANCE     = 1e-12                  # settled offset found within this
 CYCLES        = 3
 READ_PERIODS  = 2                      # last periods the ripple is read over
 PERIODIC      = 0.03                   # spread of the one-period fundamentals allowed
-MAX_STEP      = 25e-12                 # at 100 ps the net charge jumped 0.3 fC between
-                                       # offsets 3 ps apart
+MAX_STEP      = 25e-12                 # at 100 ps two offsets 3 ps apart differed by
+                                       # 0.4 fC instead of about 0.04 fC
 
 FIRST_EDGE    = 5e-9
 EDGE          = 50e-12

@@ -265,8 +265,28 @@ def test_search_band_beyond_an_end_band_raises():
 
 
 # ------------------------------------------------------------------------------
-# Missing output
+# Deck and missing output
 # ------------------------------------------------------------------------------
+
+def setup(tmp_path):
+    return SimpleNamespace(vdd=1.2, preamble=lambda: "* models and cells\n",
+                           workdir=tmp_path)
+
+
+@pytest.mark.parametrize("offset", [25e-12, -25e-12])
+def test_ripple_deck_puts_fb_after_ref_by_the_offset(tmp_path, offset):
+    text = bench.ripple_deck(setup(tmp_path), 5, 0.5649, offset, 3, "run.dat")
+    sources = {line.split()[0]: line.split() for line in text.splitlines()
+               if line.startswith(("vref ", "vfb "))}
+    delay = float(sources["vfb"][5].rstrip(")")) - float(sources["vref"][5].rstrip(")"))
+    assert delay == pytest.approx(offset, abs=1e-15)
+    assert "xpump     up dn leg0 leg1 leg2 leg3 cp_en ibias_cp pump_out" in text
+    assert "vammeter  pump_out vctrl 0" in text
+    assert "v(xfilter.c1)=0.5649" in text and "v(vctrl)=0.5649" in text
+    # code 5: legs 0 and 2 high, the inverter inputs low
+    assert "xleg0      leg0 0 vdd 0" in text and "xleg1      leg1 vdd vdd 0" in text
+
+
 
 def test_missing_ripple_record_raises(tmp_path):
     with pytest.raises(SimulationError):
