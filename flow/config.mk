@@ -23,6 +23,9 @@ export SDC_FILE             = $(FLOW_DIR)pll_ctrl.sdc
 # for a period cannot read, so synthesis is given clk_ref's period here.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
+# Area mapping, since every path has nanoseconds to spare at 50 MHz
+export ABC_AREA             = 1
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -38,6 +41,11 @@ export SETUP_SLACK_MARGIN   = 0.1
 
 export CORE_UTILIZATION     = 40
 export PLACE_DENSITY        = 0.60
+
+# One free site each side of a cell spreads the Metal2 pin access, which
+# otherwise holds most of the router's first-pass violations
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Tracks on the cells' own grid, 0.48 across and 0.42 up on Metal1 to Metal5
 export MAKE_TRACKS          = $(FLOW_DIR)make_tracks.tcl
@@ -57,5 +65,6 @@ export CTS_BUF_DISTANCE     = 100
 
 export OR_SEED              = 1
 
-# Decap cells placed after detailed routing break it, so fill has none
+# Fill follows detailed routing, where decap cells are not clean, so only
+# filler cells are used
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
