@@ -254,6 +254,20 @@ def test_search_band_takes_the_nearer_band_in_either_order(lower, upper, expecte
     assert band == expected
 
 
+@pytest.mark.parametrize("scale", [0.70, 0.72, 0.75, 1.2, 1.25, 1.35])
+def test_search_band_keeps_or_refuses_an_end_band_as_choose_band_does(scale):
+    frequencies = band_table(scale)
+    table = SimpleNamespace(vctrl_points=[0.6], vmid=0.6, band_freq=[[f] for f in frequencies])
+    n = 16 if scale < 1 else 8
+    try:
+        expected = fitting.choose_band(table, n)
+    except fitting.FitError:
+        with pytest.raises(bench.SpurError):
+            bench.search_band(lambda b: frequencies[b], n)
+    else:
+        assert bench.search_band(lambda b: frequencies[b], n)[0] == expected
+
+
 def test_search_band_beyond_an_end_band_raises():
     frequencies = band_table(scale=0.5)
     with pytest.raises(bench.SpurError):

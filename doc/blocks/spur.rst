@@ -56,7 +56,9 @@ charge through the shared bias by its arbitrary phase. Two runs at tt with the r
 running, 0.7 ps apart in offset, gave ripples 6 % below and 3 % above the run without
 it (within 0.5 dB of spur). Time steps are bounded at 25 ps. At 100 ps the net charge
 of two offsets 3 ps apart differed by 0.4 fC instead of about 0.04 fC, and the search
-did not settle.
+did not settle. The last run at tt, repeated with steps bounded at 10 ps and reltol
+1e-4, read a ripple 3 % lower (0.3 dB of spur) and a net charge 0.004 fC apart, which
+is 0.3 ps of offset.
 
 3 Figures
 ---------
