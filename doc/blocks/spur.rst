@@ -85,7 +85,21 @@ Every corner meets the specification's limit of -32 dBc with more than 40 dB to 
 and the plan's budget of -45 dBc by more than 30 dB. The ripple is about 14 uV at every
 corner, so the spread of the spur follows Kvco.
 
-4 Limits of the estimate
+4 Corner crossings
+------------------
+
+The bench was run once outside CI at two crossings of the specification's ranges, with
+a header written for each case from the ss and ff corners (``python3 bench/spur.py``
+with the signoff variables pointing at that header). The table below lists the results.
+
+=========== ==== ====== ===== ====== ============ ============== ========= ====== ====
+Case        MOS  R, C   Temp  VDD    ref_spur_dbc kvco_mhz_per_v ripple_mv band   legs
+=========== ==== ====== ===== ====== ============ ============== ========= ====== ====
+ss cold     ss   wcs    -40   1.14   -93.50       245.6          0.00861   4      4
+ff hot low  ff   bcs    125   1.14   -73.52       1122.3         0.01879   0      4
+=========== ==== ====== ===== ====== ============ ============== ========= ====== ====
+
+5 Limits of the estimate
 ------------------------
 
 The estimate covers the ripple of the PFD, pump and filter only. Coupling from the
