@@ -7,7 +7,6 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow/run}
-threads=${FLOW_THREADS:-2}
 
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts}"
 
@@ -19,7 +18,7 @@ work=$(cd "$work" && pwd)
 make -C "$FLOW_HOME" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES="$threads" \
+  NUM_CORES=2 \
   finish > "$work/flow.log" 2>&1 || {
   tail -n 40 "$work/flow.log" >&2
   echo "run_flow.sh: the flow failed, log in $work/flow.log" >&2
