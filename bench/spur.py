@@ -18,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tabby import fit as fitting                                    # noqa: E402
 from tabby import measure                                           # noqa: E402
 from tabby.measure import MeasureError                              # noqa: E402
-from tabby.spice import SimulationError, Setup, read_wrdata, run_timed  # noqa: E402
+from tabby.spice import ROOT, SimulationError, Setup, read_wrdata, run_timed  # noqa: E402
 
 REFERENCE     = 50e6
 PERIOD        = 1 / REFERENCE
@@ -400,7 +400,7 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner of a run outside signoff")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
-    setup = Setup.from_env(args.corner, args.workdir)
+    setup = Setup.from_env(args.corner, args.workdir or ROOT / "build" / "spur" / args.corner)
     setup.workdir.mkdir(parents=True, exist_ok=True)
     journal = open(setup.workdir / "spur_journal.txt", "w")
 
