@@ -235,8 +235,9 @@ def ripple_deck(setup, legs, vctrl, offset, cycles, wrfile):
     stop = FIRST_EDGE + (cycles - fitting.EARLY + 0.02) * PERIOD
     ties = [tie(f"leg{k}", (legs >> k) & 1) for k in range(4)]
     ties += [tie("hold", 0), tie("bias_en", 1)]
-    preset = [f"v({node})={vctrl:.6g}" for node in ["vctrl"] + [f"xfilter.{n}" for n in FILTER_NODES]]
     ties = "\n".join(ties)
+    nodes = ["vctrl"] + [f"xfilter.{node}" for node in FILTER_NODES]
+    preset = " ".join(f"v({node})={vctrl:.6g}" for node in nodes)
     return f"""* vctrl ripple at a fb offset of {offset * 1e12:.3f} ps, legs {legs}
 {setup.preamble()}
 vsupply   vdd 0 {vdd:g}
@@ -276,7 +277,7 @@ xw_vco     ibias_vco 0  cparasitic c=8f
 xw_up_late up_late   0  cparasitic c=10f
 xw_dn_late dn_late   0  cparasitic c=10f
 
-.ic {" ".join(preset)}
+.ic {preset}
 .options method=trap
 .control
 tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}
