@@ -132,8 +132,9 @@ paths of every path group. Route violations are the entries of the detailed rout
 report, which must agree with the last count in its log. The placed area is the
 standard cell area of the final design without filler cells.
 
-The figures below are from the flow of the committed RTL, made by ``signoff sim
-signoff/pll.toml flow`` (``make flow`` runs the bench alone).
+The figures below were made by ``signoff sim signoff/pll.toml flow`` in a clean clone
+with an empty HOME (``make flow`` runs the bench alone). Two runs gave the same layout
+and slacks.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +170,13 @@ signoff/pll.toml flow`` (``make flow`` runs the bench alone).
      -
    * - cpu_min
      - min
-     - 5.69
+     - 5.11
      - Flow and both timing runs, two threads
 
 The worst setup slack inside each clock is larger. At the slow corner it is 11.63 ns
-on clk_ref and 2.48 ns on fb. The run took 3.6 minutes of wall time. The die is
-312 um square.
+on clk_ref and 2.48 ns on fb. The run took 3.2 minutes of wall time. The other run,
+made beside other jobs, took 5.69 CPU-minutes, which is close to the 6 minutes that
+the bench is given. The die is 312 um square.
 
 The placed area exceeds the logic's share of the area budget (0.02 mm2). The flow's
 synthesis gives 30,709 um2, of which 9,161 um2 are the 187 flip-flops. A synthesis
