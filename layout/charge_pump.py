@@ -299,8 +299,16 @@ def rows():
              "pmos": [small("pmos", DELAY_W["pmos"], f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d")
                       for p in ("up", "dn") for _ in range(DELAY_FINGERS)]}
 
-    # Drivers, UP on the left and DN mirrored on the right
-    drivers = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]
+    # Enables of legs 0 and 1 left, 2 and 3 right, each path's delay gate
+    # beside its own steering gates
+    def switch_row(kind):
+        half = len(enables[kind]) // 2
+        up, dn = delay[kind][:len(delay[kind]) // 2], delay[kind][len(delay[kind]) // 2:]
+        return [enables[kind][:half], up + switch[kind] + dn, enables[kind][half:]]
+
+    # Drivers, UP on the left and DN mirrored on the right of the leg inverters
+    inverters = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]
+    drivers = []
     for path in ("up", "dn"):
         side = [("sg13g2_nand2_2", {"A": path, "B": "en", "Y": f"{path}_n"}),
                 ("sg13g2_inv_2", {"A": f"{path}_n", "Y": f"{path}_p"})]
@@ -308,14 +316,14 @@ def rows():
             size = DRIVER_SIZE[k]
             side += [(f"sg13g2_nor2_{size}", {"A": f"{path}_d", "B": f"leg{k}_b", "Y": f"sw_{path}{k}"}),
                      (f"sg13g2_nand2_{size}", {"A": f"{path}_p", "B": f"leg{k}", "Y": f"sw_{path}b{k}"})]
-        drivers += side if path == "up" else side[::-1]
+        drivers += side + inverters if path == "up" else side[::-1]
 
     return [
         ("cells", [drivers]),
         ("nmos",  [sinks]),
         ("nmos",  [cascodes, ["rcas"]]),
-        ("nmos",  [enables["nmos"], switch["nmos"], delay["nmos"]]),
-        ("pmos",  [enables["pmos"], switch["pmos"], delay["pmos"]]),
+        ("nmos",  switch_row("nmos")),
+        ("pmos",  switch_row("pmos")),
         ("pmos",  [sources]),
         ("pmos",  [follower_p, loads]),
         ("nmos",  [follower_n, ["rz"]]),
@@ -340,14 +348,18 @@ def is_drive(net):
 X0 = 2.0
 
 
-def place_row(block, kind, groups, y, cells):
+def driver_width(drivers, cells):
+    return sum(cells[name].bounding_box()[1][0] - 0.24 for name, _ in drivers)
+
+
+def place_row(block, kind, groups, y, cells, x_cells=X0):
     """Draws one row with its well tie from height y; returns its right edge and top."""
     if kind == "cells":
-        x = X0
+        x = x_cells
         for name, pins in groups[0]:
             x = block.stdcell(cells[name], x, y + 0.22, pins)
-        block.rect(METAL1, X0 - 2.0, y, X0, y + 0.44)
-        block.rect(METAL1, X0 - 2.0, y + 3.78, X0, y + 4.22)
+        block.rect(METAL1, X0 - 2.0, y, x_cells, y + 0.44)
+        block.rect(METAL1, X0 - 2.0, y + 3.78, x_cells, y + 4.22)
         block.via1(X0 - 1.0, y + 0.22, "vss", down=True)
         block.via1(X0 - 1.6, y + 4.0, "vdd")
         return x, y + 4.39
@@ -431,16 +443,24 @@ def build(out):
     right_edge = 0.0
     drawn = []                         # (row cell, height of the row)
     channels = [[]]                    # terminals landing in each channel
-    for kind, groups in layout_rows:
+    x_cells = None
+    for kind, groups in layout_rows[1:] + layout_rows[:1]:
         block.top = gdstk.Cell("row")
         first = len(block.terminals)
-        width, top = place_row(block, kind, groups, 0.0, cells)
+        width, top = place_row(block, kind, groups, 0.0, cells, x_cells or X0)
+        if kind == "nmos" and "vctrl" in {t[2] for t in block.terminals[first:]} and x_cells is None:
+            # the drivers' middle goes under the steering gates' middle
+            gates = [t[0] for t in block.terminals[first:] if t[2] == "vctrl"]
+            x_cells = max(X0, (min(gates) + max(gates)) / 2 - driver_width(layout_rows[0][1][0], cells) / 2)
         right_edge = max(right_edge, width)
         terminals = block.terminals[first:]
         check_stubs(terminals)
-        drawn.append((block.top, top))
+        drawn.append((block.top, top, terminals))
+    drawn = drawn[-1:] + drawn[:-1]
+    for _, _, terminals in drawn:
         channels[-1] += [t for t in terminals if t[3]]
         channels.append([t for t in terminals if not t[3]])
+    drawn = [(cell, top) for cell, top, _ in drawn]
     block.top = final
     cap_level = len(channels)
 
