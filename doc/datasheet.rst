@@ -50,7 +50,9 @@ The blocks are listed below with their own documents.
 ======
 
 The pins of the IP, the analog top and pll_ctrl together, are listed below. Every
-input except rst_n is synchronous to clk_ref.
+input is synchronous to clk_ref, and rst_n only in its release. pll_ctrl has no reset
+synchroniser of its own, and the flow times the release against clk_ref with a 4 ns
+input delay.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +66,8 @@ input except rst_n is synchronous to clk_ref.
      - 50 MHz reference, which must run while rst_n is low
    * - rst_n
      - in
-     - Asynchronous reset, active low
+     - Reset, active low, asserted asynchronously and released synchronously to
+       clk_ref
    * - n_target[4:0], n_req
      - in
      - Requested ratio N (8 to 16) and its strobe

@@ -729,3 +729,25 @@ only on its own band (1.5 CPU-minutes against 3.9), takes the divider latency fr
 its pilot run instead of a divider run of its own, and runs its settling run for 170
 cycles. Run together at tt outside CI, bench loop then took 23.7 CPU-minutes, bench
 model 12.3 and bench vco 13.3.
+
+15 Logic flow
+=============
+
+Slow detailed routing
+---------------------
+
+The first flow of pll_ctrl, with the kit's track pitches, the 0.3 layer adjustment and
+40 % utilisation, routed cleanly but took 11.4 CPU-minutes against the 6 budgeted for
+bench flow. Its first routing pass had 906 violations, mostly Metal2 spacing and
+shorts at pin access. Raising the utilisation to 55 % made it worse (1,042 violations,
+15 CPU-minutes), and area mapping in synthesis alone gave 10 CPU-minutes. One free
+site on each side of every cell in global and detailed placement cut the first pass to
+511 violations and the bench to 5.1 to 5.7 CPU-minutes.
+
+Parser test that could not fail
+-------------------------------
+
+The first test of a report with a path that has no slack removed the slack line by
+splitting the text, which joined the number left over onto the next ``Startpoint:``
+line. The parser then never saw a path without a slack, and the test could not raise.
+The test now drops the whole line, and the parser rejects that case.

@@ -56,7 +56,8 @@ is synchronous to clk_ref.
      - 50 MHz reference, which must run while rst_n is low
    * - rst_n
      - in
-     - Asynchronous reset, active low
+     - Reset, active low, asserted asynchronously and released synchronously to
+       clk_ref by the tile's reset logic
    * - n_target[4:0], n_req
      - in
      - Requested ratio N = 8 to 16 and its one-cycle strobe. A request outside 8 to 16 is ignored
