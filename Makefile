@@ -25,7 +25,7 @@ check: deps test signoff
 test: models
 	$(PYTHON) -m pytest -q tests
 
-signoff: models
+signoff: models layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
