@@ -78,7 +78,7 @@ offset_ps       ps     19.45   -23.31  8.38    Settled fb offset
 band                   3       1       5       Band kept for N = 16
 leg_code               5       4       5       Pump code from the leg table
 lock_vctrl_v    V      0.5649  0.6547  0.5923  vctrl of 800 MHz on that band
-cpu_min         min    1.80    2.13    2.22    ngspice CPU time of the bench
+cpu_min         min    1.88    1.77    2.09    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= =========================================
 
 Every corner meets the specification's limit of -32 dBc with more than 40 dB to spare,
