@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# cp.py : charge pump currents, steps, matching and net charge
+# cp.py : charge pump currents, steps, static offset and follower
 # ==============================================================================
 
 import pathlib
@@ -10,34 +10,40 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tabby.measure import MeasureError                              # noqa: E402
-from tabby.spice import SimulationError, Setup, read_wrdata, run    # noqa: E402
+from tabby.measure import MeasureError, crossings                            # noqa: E402
+from tabby.spice import SimulationError, Setup, read_wrdata, run_timed      # noqa: E402
 
 CODES        = range(1, 16)
 NOMINAL      = 7
-IBIAS        = 10e-6
 RANGE        = (0.3, 0.9)              # control range for currents and steps
-SWEEP_STEP   = 0.025
+SWEEP_STEP   = 0.05
 REPORT_STEP  = 0.1                     # printed current points
-STEP_LEVELS  = (0.3, 0.45, 0.6, 0.75, 0.9)
+FOLLOWER_CODES = (1, 7)                # idle sweeps, with these codes plus 8
 LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 EDGE         = 50e-12
+PRESET_LIMIT = 0.02                    # largest start of a step or cycle away from its level, V
 
-STEP_DELAY   = 5e-9
-STEP_WIDTH   = 1e-9
-STEP_STOP    = 110e-9                  # about 7 time constants of R1 with C1 and C2
-PRESET_END   = 2e-9
-
+# Transient schedule, one run through every code
+HOLD         = 200e-9                  # hold high, vctrl and C1 preset through the vmid pin
+RELEASE      = 200e-9                  # hold released to the first pulse, 14 time constants of R1 with C1 and C2
+CODE_SETTLE  = 1e-6                    # leg switch to the next pulse, for the bias to settle
+GRAY         = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
+STEP_READ    = 100e-9                  # pulse to reading of the C1 node, 7 time constants
+PHASE_STEP   = 1e-9                    # ref ahead of fb for an UP step, behind for DN
+LOCK_CYCLES  = 1                       # aligned cycles a code; net charge is read in the last
+LOCK_READ    = 100e-9                  # last aligned edge to the end of its charge window
 REF_PERIOD   = 20e-9
-RESET_PULSE  = 0.35e-9                 # PFD reset pulse at tt
-CYCLES       = 4                       # net charge is read in the last one
+CLOCK_HIGH   = 10e-9
+LEAD         = 2e-9                    # charge window opens this long before the edges
+READ_EARLY   = 1e-9                    # levels are read this long before the next edge
+MAX_STEP     = 100e-9                  # quiet stretches; the edges set their own steps
+STEP_CODES   = (1, 7, 15)              # codes stepped at vmid
 
-# Filter: R1 24 kOhm rppd, C1 22 pF as three cmim plates, C2 0.6 pF
-FILTER = """xr1    vctrl   fc1    0  rppd      w=1u  l=92u
-xc1a   fc1     0         cap_cmim  w=70u l=70u
-xc1b   fc1     0         cap_cmim  w=70u l=70u
-xc1c   fc1     0         cap_cmim  w=70u l=70u
-xc2    vctrl   0         cap_cmim  w=20u l=20u"""
+# Stand-in for the ring's bias input, as in the fit's pump deck
+VCO_DIODE    = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+
+WAVES        = "v(xfilter.c1) v(charge) v(up) v(dn) v(vctrl)"
+COLUMNS      = 5
 
 
 # ------------------------------------------------------------------------------
@@ -48,92 +54,316 @@ def bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def top(setup, title, code, up_source, dn_source):
-    """Pump with its bias, drivers and route loads; vctrl is left to the caller."""
+def lock_edges(vdd):
+    vmid = vdd / 2
+    return {"low": round(vmid - LOCK_HALF, 4), "high": round(vmid + LOCK_HALF, 4)}
+
+
+def pwl(points):
+    """PWL source text, several points a line."""
+    if any(b[0] < a[0] for a, b in zip(points, points[1:])):
+        raise MeasureError("PWL times must not fall")
+    text = [f"{t:.9g} {v:.6g}" for t, v in points]
+    lines = [" ".join(text[k:k + 6]) for k in range(0, len(text), 6)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def steps_of(levels, vdd, start=0.0):
+    """PWL points of a level that switches at the given times, with EDGE ramps."""
+    points = []
+    for time, value in levels:
+        if points:
+            points.append((max(time, points[-1][0]), points[-1][1]))
+        points.append((time + (EDGE if points else 0.0), value * vdd if vdd else value))
+    return points
+
+
+def clock_points(vdd, pulses):
+    """Clock source with a pulse for each (rise, fall) pair."""
+    points = [(0.0, 0.0)]
+    for rise, fall in sorted(pulses):
+        if fall <= rise + EDGE or rise <= points[-1][0]:
+            raise MeasureError("clock pulses overlap or are shorter than an edge")
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def schedule(vdd, codes=CODES):
+    """Times of every preset, leg switch, clock edge and reading of the transient run.
+
+    vctrl and C1 are preset at each lock-window edge, and every code then gets its
+    aligned cycle, in Gray order so that each switch moves one leg. They are preset
+    once more to vmid for the UP and DN steps of STEP_CODES. A code switches
+    CODE_SETTLE before its first pulse, and a preset is released RELEASE before it."""
+    plan = {"codes": [], "hold": [], "preset": [], "ref": [], "fb": [], "steps": [],
+            "cycles": []}
+    time = ready = 0.0
+
+    def preset(level):
+        nonlocal ready
+        plan["preset"].append((time, level))
+        plan["hold"] += [(time, 1), (time + HOLD, 0)]
+        ready = max(ready, time + HOLD + RELEASE)
+
+    def code_switch(code):
+        nonlocal ready
+        if not plan["codes"] or plan["codes"][-1][1] != code:
+            plan["codes"].append((time, code))
+            ready = max(ready, time + CODE_SETTLE)
+
+    def steps(code, level):
+        nonlocal time
+        up = time = max(time, ready)
+        down = up + STEP_READ
+        for clock, start in (("ref", up), ("fb", up + PHASE_STEP),
+                             ("fb", down), ("ref", down + PHASE_STEP)):
+            plan[clock].append((start, start + CLOCK_HIGH))
+        plan["steps"].append(("up", code, level, up - READ_EARLY, down - READ_EARLY))
+        plan["steps"].append(("dn", code, level, down - READ_EARLY,
+                              down + STEP_READ - READ_EARLY))
+        time = down + STEP_READ
+
+    order = [code for code in GRAY if code in codes]
+    for name, level in lock_edges(vdd).items():
+        preset(level)
+        for code in order:
+            code_switch(code)
+            time = max(time, ready)
+            edges = [time + k * REF_PERIOD for k in range(LOCK_CYCLES)]
+            stop = edges[-1] + LOCK_READ
+            # the last clocks fall with the next leg switch or preset, after the
+            # window, which saves the simulator one burst of edges a code
+            falls = [edge + CLOCK_HIGH for edge in edges[:-1]] + [stop + READ_EARLY]
+            plan["ref"] += list(zip(edges, falls))
+            plan["fb"] += list(zip(edges, falls))
+            plan["cycles"].append((code, name, level, edges[-1] - LEAD, stop))
+            time = stop + READ_EARLY
+        order.reverse()
+
+    preset(round(vdd / 2, 4))
+    for code in STEP_CODES:
+        code_switch(code)
+        steps(code, round(vdd / 2, 4))
+    plan["stop"] = time
+    return plan
+
+
+# ------------------------------------------------------------------------------
+# Transient deck: PFD, pump and loop filter with the bias block
+# ------------------------------------------------------------------------------
+
+def transient_deck(setup, plan, wrfile):
     vdd = setup.vdd
-    legs = "\n".join(f"vleg{k}   leg{k}_in 0 {vdd * b:g}" for k, b in enumerate(bits(code)))
-    return f"""* {title}
+    legs = []
+    for k in range(4):
+        levels = [(time, bits(code)[k]) for time, code in plan["codes"]]
+        legs.append(f"vleg{k}    leg{k}_in 0 {pwl(steps_of(levels, vdd))}")
+        legs.append(f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1")
+    legs = "\n".join(legs)
+    hold = pwl(steps_of(plan["hold"], vdd))
+    preset = pwl(steps_of(plan["preset"], None))
+    ref = pwl(clock_points(vdd, plan["ref"]))
+    fb = pwl(clock_points(vdd, plan["fb"]))
+    return f"""* charge pump steps and static offset, every code
 {setup.preamble()}
-vsupply  vdd 0 {vdd:g}
-vsense   vdd vdd_cp 0
-ibias    vdd ibias {IBIAS:g}
+vsupply   vdd 0 {vdd:g}
 
-* up and dn through kit inverters, as from the PFD
-vup      up_in 0 {up_source}
-vdn      dn_in 0 {dn_source}
-xup1     up_n  up_in  vdd 0  sg13g2_inv_1
-xup2     up    up_n   vdd 0  sg13g2_inv_2
-xdn1     dn_n  dn_in  vdd 0  sg13g2_inv_1
-xdn2     dn    dn_n   vdd 0  sg13g2_inv_2
+* clocks through kit inverters
+vref      ref_src 0 {ref}
+vfb       fb_src  0 {fb}
+xref1     ref_n ref_src vdd 0  sg13g2_inv_1
+xref2     ref   ref_n   vdd 0  sg13g2_inv_2
+xfb1      fb_n  fb_src  vdd 0  sg13g2_inv_1
+xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
 
-* legs and enable held by kit buffers, as from the logic
+* enable, legs and hold from kit cells, as from the logic
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
 {legs}
-ven      en_in 0 {vdd:g}
-xleg0    leg0 leg0_in vdd 0  sg13g2_buf_1
-xleg1    leg1 leg1_in vdd 0  sg13g2_buf_1
-xleg2    leg2 leg2_in vdd 0  sg13g2_buf_1
-xleg3    leg3 leg3_in vdd 0  sg13g2_buf_1
-xen      en   en_in   vdd 0  sg13g2_buf_1
+vhold     hold_in 0 {hold}
+xhold     hold hold_in vdd 0  sg13g2_buf_1
 
-xpump    up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd_cp 0  charge_pump
+* The level source stands in for the bias block's vmid at the filter's vmid pin, so
+* that hold presets vctrl and C1 to each level as it presets them to vmid in the top.
+vpreset   preset 0 {preset}
 
-* routes as in the top
-xw_up    up     0 cparasitic c=5f
-xw_dn    dn     0 cparasitic c=5f
-xw_vctrl vctrl  0 cparasitic c=8f
-xw_ibias ibias  0 cparasitic c=8f
-"""
+* bias, detector, pump and filter as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+xfilter   vfilter preset hold vdd 0  loop_filter
 
+* The ammeter and its integrator are the bench's, not part of the IP. The integrator
+* uses the simulator's own integration, so its charge agrees with the filter's
+* (1 mV for 1 fC).
+vammeter  vctrl vfilter 0
+fcharge   0 charge vammeter 1
+ccharge   charge 0 1p
+rcharge   charge 0 1g
 
-def pulse_values(vdd, delay, width, period):
-    """PULSE arguments for a pulse whose 50 % points are width apart."""
-    return f"0 {vdd:g} {delay:g} {EDGE:g} {EDGE:g} {width - EDGE:g} {period:g}"
+* lock samplers into the logic, and routes as in the top
+xupl_load upl_load up_late vdd 0  sg13g2_inv_1
+xdnl_load dnl_load dn_late vdd 0  sg13g2_inv_1
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+xw_up_late up_late  0  cparasitic c=10f
+xw_dn_late dn_late  0  cparasitic c=10f
+xw_vctrl  vctrl     0  cparasitic c=8f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_ibias  ibias_cp  0  cparasitic c=8f
 
-
-def pulse(vdd, delay, width, period):
-    return f"pulse({pulse_values(vdd, delay, width, period)})"
-
-
-# ------------------------------------------------------------------------------
-# Currents
-# ------------------------------------------------------------------------------
-
-def current_deck(setup):
-    """DC sweeps of vctrl with up or dn held high, every code, in one run."""
-    vdd = setup.vdd
-    lines = []
-    for code in CODES:
-        for k, b in enumerate(bits(code)):
-            lines.append(f"alter vleg{k} dc={vdd * b:g}")
-        for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
-            lines += [f"alter vup dc={up:g}", f"alter vdn dc={dn:g}",
-                      f"dc vctrl {RANGE[0]} {RANGE[1] + 1e-6} {SWEEP_STEP}",
-                      f"wrdata {name}_{code}.txt i(vctrl)"]
-    body = "\n".join(lines)
-    return top(setup, "charge pump currents", NOMINAL, "dc 0", "dc 0") + f"""
-vctrl    vctrl 0 {vdd / 2:g}
-
+.options method=trap
 .control
-op
-print i(vsense)
-{body}
+tran 10p {plan['stop']:.9g} 0 {MAX_STEP:g}
+wrdata {wrfile} {WAVES}
 .endc
 .end
 """
 
 
-def measure_currents(setup, workdir):
-    log, _ = run(current_deck(setup), "cp_current", workdir)
-    supply = op_value(log, "i(vsense)")
-    currents = {}
-    for code in CODES:
-        sweeps = {}
-        for name in ("up", "dn"):
-            volts, amps = read_wrdata(workdir / f"{name}_{code}.txt", 1)
-            sweeps[name] = amps[:, 0]
-        # vctrl sinks what the pump sources, so the up current reads positive
-        currents[code] = (volts, sweeps["up"] * 1e6, -sweeps["dn"] * 1e6)
-    return currents, supply * setup.vdd * 1e6
+def read_transient(path):
+    t, data = read_wrdata(path, COLUMNS)
+    return t, {name: data[:, k] for k, name in enumerate(("c1", "charge", "up", "dn", "vctrl"))}
+
+
+def value_at(t, v, time):
+    """Value of a waveform at a time inside it, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{time:.4g} s lies outside the waveform")
+    value = float(np.interp(time, t, v))
+    if not np.isfinite(value):
+        raise MeasureError("waveform holds a non-finite value")
+    return value
+
+
+def step_table(t, c1, steps):
+    """Settled C1 node step in mV for each polarity, code and level."""
+    table = {}
+    for polarity, code, level, before_time, after_time in steps:
+        before = value_at(t, c1, before_time)
+        after = value_at(t, c1, after_time)
+        if abs(before - level) > PRESET_LIMIT:
+            raise MeasureError(f"{polarity} step at code {code} started at {before:.3f} V, "
+                               f"not {level} V")
+        table[polarity, code, level] = (after - before) * 1e3
+    return table
+
+
+def cycle_charges(t, integral, vctrl, cycles):
+    """Net charge in fC of each aligned cycle, keyed by code and edge name, from the
+    integrator's voltage (1 mV for 1 fC)."""
+    charges = {}
+    for code, name, level, start, stop in cycles:
+        held = value_at(t, vctrl, start)
+        if abs(held - level) > PRESET_LIMIT:
+            raise MeasureError(f"code {code} {name} edge cycle at {held:.3f} V, not {level} V")
+        charges[code, name] = (value_at(t, integral, stop) - value_at(t, integral, start)) * 1e3
+    return charges
+
+
+def pulse_width(t, v, level, start, stop):
+    """Width of the one pulse of v above level between start and stop."""
+    rises = [x for x in crossings(t, v, level, "rise") if start <= x <= stop]
+    falls = [x for x in crossings(t, v, level, "fall") if start <= x <= stop]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasureError(f"{len(rises)} rises and {len(falls)} falls between "
+                           f"{start:.4g} and {stop:.4g} s, not one pulse")
+    return falls[0] - rises[0]
+
+
+def offset_ps(charges_fc, currents_ua):
+    """Worst |net charge / Icp| in ps over every (code, edge) key, with the signed
+    worst of each edge. Both dicts must hold the same keys."""
+    if not charges_fc or set(charges_fc) != set(currents_ua):
+        raise MeasureError("charges and currents must cover the same codes and edges")
+    signed = {}
+    for key, q in charges_fc.items():
+        icp = currents_ua[key]
+        if not (np.isfinite(q) and np.isfinite(icp)) or icp <= 0:
+            raise MeasureError(f"code {key[0]} {key[1]} edge: charge {q} fC, Icp {icp} uA")
+        signed[key] = q / icp * 1e3
+    worst = max(signed, key=lambda key: abs(signed[key]))
+    per_edge = {}
+    for (code, edge), value in signed.items():
+        if edge not in per_edge or abs(value) > abs(per_edge[edge]):
+            per_edge[edge] = value
+    return abs(signed[worst]), worst, per_edge
+
+
+# ------------------------------------------------------------------------------
+# DC deck: currents and follower
+# ------------------------------------------------------------------------------
+
+def current_deck(setup):
+    """DC sweeps of vctrl with up or dn held high, and idle over the lock window, in
+    one run. Each sweep steps leg3 as its outer source, so it covers a code and that
+    code plus 8. Static levels come through kit cells, because a DC sweep holds no
+    PFD state."""
+    vdd = setup.vdd
+    edges = lock_edges(vdd)
+    lines = []
+    for low in range(8):
+        for k, b in enumerate(bits(low)[:3]):
+            lines.append(f"alter vleg{k} dc={vdd * b:g}")
+        for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
+            lines += [f"alter vup dc={up:g}", f"alter vdn dc={dn:g}",
+                      f"dc vctrl {RANGE[0]} {RANGE[1] + 1e-6} {SWEEP_STEP} vleg3 0 {vdd:g} {vdd:g}",
+                      f"wrdata {name}_{low}.txt i(vctrl)"]
+        if low in FOLLOWER_CODES:
+            lines += ["alter vup dc=0", "alter vdn dc=0",
+                      f"dc vctrl {edges['low']} {edges['high'] + 1e-6} {SWEEP_STEP} "
+                      f"vleg3 0 {vdd:g} {vdd:g}",
+                      f"wrdata idle_{low}.txt v(xpump.dummy)-v(vctrl)"]
+    body = "\n".join(lines)
+    legs = "\n".join(f"vleg{k}    leg{k}_in 0 {vdd * b:g}\n"
+                     f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1"
+                     for k, b in enumerate(bits(NOMINAL)))
+    return f"""* charge pump currents and follower offset
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+vsense    vdd vdd_cp 0
+
+* up and dn held through kit inverters
+vup       up_in 0 0
+vdn       dn_in 0 0
+xup1      up_n  up_in  vdd 0  sg13g2_inv_1
+xup2      up    up_n   vdd 0  sg13g2_inv_2
+xdn1      dn_n  dn_in  vdd 0  sg13g2_inv_1
+xdn2      dn    dn_n   vdd 0  sg13g2_inv_2
+
+* enable and legs from kit cells, as from the logic
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
+{legs}
+
+* bias and pump as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd_cp 0  charge_pump
+vctrl     vctrl 0 {vdd / 2:g}
+
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+xw_vctrl  vctrl     0  cparasitic c=8f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_ibias  ibias_cp  0  cparasitic c=8f
+
+.control
+op
+print i(vsense) v(ibias_cp)
+{body}
+.endc
+.end
+"""
 
 
 def op_value(log, name):
@@ -142,6 +372,38 @@ def op_value(log, name):
         if len(parts) == 2 and parts[0].strip() == name:
             return float(parts[1])
     raise SimulationError(f"{name} was not printed")
+
+
+def split_sweep(volts, values):
+    """The two halves of a sweep stepped by an outer source of two values."""
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    half = volts.size // 2
+    if volts.size < 4 or volts.size % 2 or not np.allclose(volts[:half], volts[half:]):
+        raise MeasureError("sweep does not hold two equal passes")
+    return (volts[:half], values[:half]), (volts[half:], values[half:])
+
+
+def measure_currents(setup, workdir):
+    log, _, cpu = run_timed(current_deck(setup), "cp_current", workdir)
+    supply = op_value(log, "i(vsense)")
+    sweeps, idle = {}, {}
+    for low in range(8):
+        for name in ("up", "dn"):
+            volts, amps = read_wrdata(workdir / f"{name}_{low}.txt", 1)
+            for code, part in zip((low, low + 8), split_sweep(volts, amps[:, 0])):
+                sweeps[name, code] = part
+        if low in FOLLOWER_CODES:
+            volts, offset = read_wrdata(workdir / f"idle_{low}.txt", 1)
+            for code, (window, values) in zip((low, low + 8), split_sweep(volts, offset[:, 0])):
+                idle[code] = (window, values * 1e3)
+    currents = {}
+    for code in CODES:
+        volts, up = sweeps["up", code]
+        _, down = sweeps["dn", code]
+        # vctrl sinks what the pump sources, so the up current reads positive
+        currents[code] = (volts, up * 1e6, -down * 1e6)
+    return currents, idle, supply * setup.vdd * 1e6, cpu
 
 
 def mismatch_pct(volts, up, down, low, high):
@@ -160,6 +422,29 @@ def mismatch_pct(volts, up, down, low, high):
     return float(np.max(np.abs(up[inside] - down[inside]) / mean) * 100)
 
 
+def follower_offset_mv(volts, offset_mv, low, high):
+    """Worst |dummy - vctrl| in mV for low <= vctrl <= high, which both sweep ends
+    must reach."""
+    volts, offset_mv = (np.asarray(x, dtype=float) for x in (volts, offset_mv))
+    if volts.ndim != 1 or volts.shape != offset_mv.shape or volts.size < 2:
+        raise MeasureError("sweep arrays differ in length or hold under two points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(offset_mv))):
+        raise MeasureError("follower sweep holds a non-finite value")
+    if volts.min() > low + 1e-6 or volts.max() < high - 1e-6:
+        raise MeasureError(f"sweep {volts.min():.3f} to {volts.max():.3f} V does not "
+                           f"cover {low} to {high} V")
+    inside = (volts >= low - 1e-6) & (volts <= high + 1e-6)
+    return float(np.max(np.abs(offset_mv[inside])))
+
+
+def current_at(volts, values, level):
+    """Sweep value at a vctrl inside the sweep, linearly interpolated."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size < 2 or not volts[0] - 1e-9 <= level <= volts[-1] + 1e-9:
+        raise MeasureError(f"sweep does not reach {level} V")
+    return float(np.interp(level, volts, np.asarray(values, dtype=float)))
+
+
 def at_levels(volts, values, levels):
     """Values of a sweep at the given vctrl points, which must be on the grid."""
     volts = np.asarray(volts, dtype=float)
@@ -173,113 +458,23 @@ def at_levels(volts, values, levels):
 
 
 # ------------------------------------------------------------------------------
-# Steps into the filter
-# ------------------------------------------------------------------------------
-
-def step_deck(setup):
-    """One 1 ns UP or DN pulse into the real filter from each preset level and code."""
-    vdd = setup.vdd
-    on = pulse_values(vdd, STEP_DELAY, STEP_WIDTH, 1)
-    off = pulse_values(0, STEP_DELAY, STEP_WIDTH, 1)
-    lines = []
-    for code in CODES:
-        for k, b in enumerate(bits(code)):
-            lines.append(f"alter vleg{k} dc={vdd * b:g}")
-        for polarity in ("up", "dn"):
-            active, idle = ("vup", "vdn") if polarity == "up" else ("vdn", "vup")
-            lines += [f"alter @{active}[pulse] = [ {on} ]", f"alter @{idle}[pulse] = [ {off} ]"]
-            for index, level in enumerate(STEP_LEVELS):
-                key = f"{polarity}_{code}_{index}"
-                lines += [f"alter vpreset dc={level}",
-                          f"tran 20p {STEP_STOP:g} 0 1n",
-                          f"meas tran before_{key} find v(fc1) at={STEP_DELAY - 1e-9:g}",
-                          f"meas tran after_{key} find v(fc1) at={STEP_STOP:g}"]
-    body = "\n".join(lines)
-    return top(setup, "charge pump steps", NOMINAL, f"pulse({off})", f"pulse({off})") + f"""
-{FILTER}
-
-* Ideal preset switches, open before the pulse, so that one parse serves every level
-vpreset  preset 0 {vdd / 2:g}
-vopen    open   0 pwl(0 1 {PRESET_END:g} 1 {PRESET_END + 10e-12:g} 0)
-spre1    vctrl  preset open 0  preset
-spre2    fc1    preset open 0  preset
-.model preset sw vt=0.5 vh=0.1 ron=1 roff=1e15
-
-.control
-{body}
-.endc
-.end
-"""
-
-
-def measure_steps(setup, workdir):
-    _, figures = run(step_deck(setup), "cp_step", workdir)
-    return step_table(figures)
-
-
-def step_table(figures):
-    """Settled C1 node step in mV for each polarity, code and preset level."""
-    steps = {}
-    for polarity in ("up", "dn"):
-        for code in CODES:
-            for index, level in enumerate(STEP_LEVELS):
-                key = f"{polarity}_{code}_{index}"
-                if f"before_{key}" not in figures or f"after_{key}" not in figures:
-                    raise MeasureError(f"step {key} was not measured")
-                before, after = figures[f"before_{key}"], figures[f"after_{key}"]
-                if abs(before - level) > 0.02:
-                    raise MeasureError(f"step {key} started at {before:.3f} V, not {level} V")
-                steps[polarity, code, level] = (after - before) * 1e3
-    return steps
-
-
-# ------------------------------------------------------------------------------
-# Net charge in lock
-# ------------------------------------------------------------------------------
-
-def charge_deck(setup):
-    """UP and DN both pulse for the reset time each cycle, vctrl held at vmid."""
-    vdd = setup.vdd
-    source = pulse(vdd, 2e-9, RESET_PULSE, REF_PERIOD)
-    start = 2e-9 - 1e-9 + (CYCLES - 1) * REF_PERIOD
-    return top(setup, "charge pump net charge", NOMINAL, source, source) + f"""
-vctrl    vctrl 0 {vdd / 2:g}
-
-.control
-tran 5p {start + REF_PERIOD:g} 0 20p
-meas tran net_charge integ i(vctrl) from={start:g} to={start + REF_PERIOD:g}
-meas tran up_width trig v(up) val={vdd / 2:g} rise=1 targ v(up) val={vdd / 2:g} fall=1
-print net_charge up_width
-.endc
-.end
-"""
-
-
-def measure_charge(setup, workdir):
-    _, figures = run(charge_deck(setup), "cp_charge", workdir)
-    for name in ("net_charge", "up_width"):
-        if name not in figures:
-            raise MeasureError(f"{name} was not measured")
-    return figures["net_charge"] * 1e15, figures["up_width"] * 1e9
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
 def main():
     setup = Setup.from_env()
     workdir = setup.workdir
-    vmid = setup.vdd / 2
+    vdd = setup.vdd
+    edges = lock_edges(vdd)
     report = [round(RANGE[0] + k * REPORT_STEP, 3)
               for k in range(int(round((RANGE[1] - RANGE[0]) / REPORT_STEP)) + 1)]
 
-    currents, power_uw = measure_currents(setup, workdir)
+    currents, idle, power_uw, cpu_dc = measure_currents(setup, workdir)
     for code in CODES:
         volts, up, down = currents[code]
-        for level, value in zip(report, at_levels(volts, up, report)):
+        for value in at_levels(volts, up, report):
             print(f"up_current_ua = {value:.4f}")
-        for level, value in zip(report, at_levels(volts, down, report)):
+        for value in at_levels(volts, down, report):
             print(f"down_current_ua = {value:.4f}")
 
     volts, up, down = currents[NOMINAL]
@@ -287,21 +482,43 @@ def main():
     for code in CODES:
         volts, up, down = currents[code]
         print(f"mismatch_window_pct = "
-              f"{mismatch_pct(volts, up, down, vmid - LOCK_HALF, vmid + LOCK_HALF):.3f}")
+              f"{mismatch_pct(volts, up, down, edges['low'], edges['high']):.3f}")
 
-    steps = measure_steps(setup, workdir)
-    for code in CODES:
-        for level in STEP_LEVELS:
-            print(f"step_mv = {steps['up', code, level]:.4f}")
-    for code in CODES:
-        for level in STEP_LEVELS:
-            print(f"step_down_mv = {steps['dn', code, level]:.4f}")
+    follower = max(follower_offset_mv(*idle[code], edges["low"], edges["high"])
+                   for code in idle)
+    print(f"follower_offset_mv = {follower:.3f}")
 
-    charge, width = measure_charge(setup, workdir)
-    print(f"net_charge_fc = {abs(charge):.4f}")
-    print(f"net_charge_signed_fc = {charge:.4f}")
-    print(f"reset_pulse_ns = {width:.4f}")
+    plan = schedule(vdd)
+    _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
+    t, waves = read_transient(workdir / "cp_tran.txt")
+
+    steps = step_table(t, waves["c1"], plan["steps"])
+    for polarity, name in (("up", "step_mv"), ("dn", "step_down_mv")):
+        for (kind, code, level), value in steps.items():
+            if kind == polarity:
+                print(f"{name} = {value:.4f}")
+
+    charges = cycle_charges(t, waves["charge"], waves["vctrl"], plan["cycles"])
+    icp = {}
+    for code, name in charges:
+        volts, up, down = currents[code]
+        icp[code, name] = (current_at(volts, up, edges[name])
+                           + current_at(volts, down, edges[name])) / 2
+    worst, (code, name), per_edge = offset_ps(charges, icp)
+    print(f"offset_ps = {worst:.2f}")
+    print(f"offset_code = {code}")
+    for edge in ("low", "high"):
+        print(f"offset_{edge}_signed_ps = {per_edge[edge]:.2f}")
+    for edge in ("low", "high"):
+        print(f"net_charge_{edge}_fc = {charges[NOMINAL, edge]:.4f}")
+
+    start, stop = next((c[3], c[4]) for c in plan["cycles"] if c[:2] == (NOMINAL, "low"))
+    for name in ("up", "dn"):
+        width = pulse_width(t, waves[name], vdd / 2, start, stop)
+        print(f"reset_pulse_{name}_ns = {width * 1e9:.4f}")
     print(f"power_uw = {power_uw:.2f}")
+    print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
+    print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
 
 
 if __name__ == "__main__":

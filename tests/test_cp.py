@@ -16,7 +16,7 @@ SPEC = importlib.util.spec_from_file_location("cp_bench", ROOT / "bench" / "cp.p
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-VOLTS = np.round(np.arange(0.3, 0.9 + 1e-9, 0.025), 3)
+VOLTS = np.round(np.arange(0.3, 0.9 + 1e-9, 0.05), 3)
 
 
 # ------------------------------------------------------------------------------
@@ -69,7 +69,45 @@ def test_mismatch_rejects_a_window_with_no_points():
 
 
 # ------------------------------------------------------------------------------
-# Sweep points and printed values
+# Follower offset
+# ------------------------------------------------------------------------------
+
+WINDOW = np.round(np.arange(0.45, 0.75 + 1e-9, 0.05), 3)
+
+
+def test_follower_offset_of_a_known_line():
+    offset = (WINDOW - 0.6) * 10                # -1.5 mV to +1.5 mV
+    assert bench.follower_offset_mv(WINDOW, offset, 0.45, 0.75) == pytest.approx(1.5)
+
+
+def test_follower_offset_takes_the_larger_magnitude_of_either_sign():
+    low_worst = np.where(WINDOW < 0.46, -2.5, 0.5)
+    high_worst = np.where(WINDOW > 0.74, 2.5, -0.5)
+    assert bench.follower_offset_mv(WINDOW, low_worst, 0.45, 0.75) == pytest.approx(2.5)
+    assert bench.follower_offset_mv(WINDOW, high_worst, 0.45, 0.75) == pytest.approx(2.5)
+    assert bench.follower_offset_mv(WINDOW[::-1], low_worst[::-1], 0.45, 0.75) == pytest.approx(2.5)
+
+
+def test_follower_offset_leaves_out_points_outside_the_window():
+    volts = np.round(np.arange(0.3, 0.9 + 1e-9, 0.05), 3)
+    offset = np.where((volts < 0.44) | (volts > 0.76), 40.0, 1.0)
+    assert bench.follower_offset_mv(volts, offset, 0.45, 0.75) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("volts, offset", [
+    (WINDOW[1:], np.ones(WINDOW.size - 1)),     # sweep starts inside the window
+    (WINDOW[:-1], np.ones(WINDOW.size - 1)),    # sweep ends inside the window
+    (WINDOW, np.ones(3)),
+    (WINDOW, np.full_like(WINDOW, np.nan)),
+    (np.array([0.6]), np.array([1.0])),
+])
+def test_follower_offset_rejects_bad_sweeps(volts, offset):
+    with pytest.raises(MeasureError):
+        bench.follower_offset_mv(volts, offset, 0.45, 0.75)
+
+
+# ------------------------------------------------------------------------------
+# Sweeps and printed values
 # ------------------------------------------------------------------------------
 
 def test_values_at_levels_follow_the_sweep():
@@ -83,6 +121,27 @@ def test_values_at_levels_off_the_grid_fail():
         bench.at_levels(VOLTS, VOLTS, [0.61])
 
 
+def test_current_at_interpolates_between_points():
+    assert bench.current_at(VOLTS, VOLTS * 10, 0.42) == pytest.approx(4.2)
+    with pytest.raises(MeasureError):
+        bench.current_at(VOLTS, VOLTS, 0.95)
+
+
+def test_split_sweep_returns_both_passes_in_order():
+    volts = np.concatenate([VOLTS, VOLTS])
+    values = np.concatenate([np.ones_like(VOLTS), 2 * np.ones_like(VOLTS)])
+    (v1, a1), (v2, a2) = bench.split_sweep(volts, values)
+    assert np.allclose(v1, VOLTS) and np.allclose(v2, VOLTS)
+    assert np.all(a1 == 1) and np.all(a2 == 2)
+
+
+@pytest.mark.parametrize("volts", [VOLTS, np.concatenate([VOLTS, VOLTS[:-1]]),
+                                   np.concatenate([VOLTS, VOLTS + 0.01])])
+def test_split_sweep_rejects_a_single_or_unequal_pass(volts):
+    with pytest.raises(MeasureError):
+        bench.split_sweep(volts, np.ones_like(volts))
+
+
 def test_operating_point_value_is_read_from_the_log():
     log = "Reference value : 0.0\ni(vsense) = 4.125e-05\nv(x) = 1\n"
     assert bench.op_value(log, "i(vsense)") == pytest.approx(4.125e-05)
@@ -94,7 +153,108 @@ def test_missing_operating_point_value_fails():
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Waveform readings
+# ------------------------------------------------------------------------------
+
+TIME = np.linspace(0, 100e-9, 1001)
+
+
+def test_value_at_interpolates_and_refuses_times_outside():
+    ramp = TIME * 1e7                           # 1 V at 100 ns
+    assert bench.value_at(TIME, ramp, 25.05e-9) == pytest.approx(0.2505)
+    with pytest.raises(MeasureError):
+        bench.value_at(TIME, ramp, 101e-9)
+    with pytest.raises(MeasureError):
+        bench.value_at(TIME, np.full_like(TIME, np.nan), 50e-9)
+
+
+def test_pulse_width_of_a_known_pulse():
+    v = np.where((TIME > 10e-9) & (TIME < 10.5e-9 + 1e-13), 1.2, 0.0)
+    width = bench.pulse_width(TIME, v, 0.6, 5e-9, 50e-9)
+    assert width == pytest.approx(0.5e-9, abs=0.11e-9)
+
+
+@pytest.mark.parametrize("v", [
+    np.zeros_like(TIME),
+    np.where(((TIME > 10e-9) & (TIME < 11e-9)) | ((TIME > 20e-9) & (TIME < 21e-9)), 1.2, 0.0),
+])
+def test_pulse_width_needs_exactly_one_pulse(v):
+    with pytest.raises(MeasureError):
+        bench.pulse_width(TIME, v, 0.6, 5e-9, 50e-9)
+
+
+def test_steps_keep_sign_and_size():
+    c1 = 0.6 + np.where(TIME > 20e-9, 0.5e-3, 0.0) - np.where(TIME > 60e-9, 0.3e-3, 0.0)
+    steps = [("up", 7, 0.6, 19e-9, 59e-9), ("dn", 7, 0.6, 59e-9, 99e-9)]
+    table = bench.step_table(TIME, c1, steps)
+    assert table["up", 7, 0.6] == pytest.approx(0.5)
+    assert table["dn", 7, 0.6] == pytest.approx(-0.3)
+
+
+def test_step_from_a_wrong_preset_fails():
+    c1 = np.full_like(TIME, 0.65)
+    with pytest.raises(MeasureError):
+        bench.step_table(TIME, c1, [("up", 7, 0.6, 19e-9, 59e-9)])
+
+
+def test_cycle_charge_reads_the_integrator_in_millivolts_a_femtocoulomb():
+    integral = np.where(TIME > 30e-9, 0.25e-3, 0.0) + 1e-3
+    vctrl = np.full_like(TIME, 0.45)
+    charges = bench.cycle_charges(TIME, integral, vctrl, [(1, "low", 0.45, 28e-9, 80e-9)])
+    assert charges[1, "low"] == pytest.approx(0.25)
+
+
+def test_cycle_charge_at_a_wrong_level_fails():
+    with pytest.raises(MeasureError):
+        bench.cycle_charges(TIME, np.zeros_like(TIME), np.full_like(TIME, 0.5),
+                            [(1, "low", 0.45, 28e-9, 80e-9)])
+
+
+# ------------------------------------------------------------------------------
+# Static offset
+# ------------------------------------------------------------------------------
+
+def test_offset_of_known_charges():
+    charges = {(1, "low"): 0.1, (1, "high"): -0.02}       # fC
+    currents = {(1, "low"): 2.0, (1, "high"): 2.0}        # uA
+    worst, key, per_edge = bench.offset_ps(charges, currents)
+    assert worst == pytest.approx(50.0)
+    assert key == (1, "low")
+    assert per_edge == pytest.approx({"low": 50.0, "high": -10.0})
+
+
+def test_offset_divides_by_each_code_own_current():
+    charges = {(1, "low"): 0.1, (15, "low"): 0.9}
+    currents = {(1, "low"): 2.0, (15, "low"): 30.0}
+    worst, key, _ = bench.offset_ps(charges, currents)
+    assert worst == pytest.approx(50.0)
+    assert key == (1, "low")
+
+
+def test_offset_takes_the_worst_magnitude_in_either_order():
+    first = {(1, "low"): -0.12, (2, "low"): 0.1}
+    second = {(2, "low"): 0.1, (1, "low"): -0.12}
+    currents = {(1, "low"): 2.0, (2, "low"): 4.0}
+    for charges in (first, second):
+        worst, key, per_edge = bench.offset_ps(charges, currents)
+        assert worst == pytest.approx(60.0)
+        assert key == (1, "low")
+        assert per_edge["low"] == pytest.approx(-60.0)
+
+
+@pytest.mark.parametrize("charges, currents", [
+    ({}, {}),
+    ({(1, "low"): 0.1}, {(2, "low"): 2.0}),
+    ({(1, "low"): 0.1}, {(1, "low"): 0.0}),
+    ({(1, "low"): float("nan")}, {(1, "low"): 2.0}),
+])
+def test_offset_rejects_missing_or_garbled_input(charges, currents):
+    with pytest.raises(MeasureError):
+        bench.offset_ps(charges, currents)
+
+
+# ------------------------------------------------------------------------------
+# Schedule and decks
 # ------------------------------------------------------------------------------
 
 class FakeSetup:
@@ -110,50 +270,57 @@ def test_code_bits_put_leg0_first():
     assert bench.bits(7) == [1, 1, 1, 0]
 
 
+def test_gray_order_holds_every_code_once_and_moves_one_leg_a_step():
+    assert sorted(bench.GRAY) == list(bench.CODES)
+    for a, b in zip(bench.GRAY, bench.GRAY[1:]):
+        assert bin(a ^ b).count("1") == 1
+
+
+def test_schedule_gives_every_code_both_edges_after_it_settles():
+    plan = bench.schedule(1.2)
+    keys = [(code, name) for code, name, *_ in plan["cycles"]]
+    assert sorted(keys) == sorted((c, e) for c in bench.CODES for e in ("low", "high"))
+    switches = [time for time, _ in plan["codes"]]
+    for code, name, level, start, stop in plan["cycles"]:
+        active = [c for time, c in plan["codes"] if time <= start][-1]
+        assert active == code
+        last_switch = max(time for time in switches if time <= start)
+        assert start + bench.LEAD - last_switch >= bench.CODE_SETTLE - 1e-12
+        assert not any(start < time < stop for time in switches)
+        assert not any(start < time < stop for time, _ in plan["hold"])
+    assert plan["stop"] >= max(c[4] for c in plan["cycles"])
+
+
+def test_schedule_edges_sit_at_vmid_plus_and_minus_the_half_window():
+    plan = bench.schedule(1.14)
+    levels = {name: level for _, name, level, *_ in plan["cycles"]}
+    assert levels == {"low": pytest.approx(0.42), "high": pytest.approx(0.72)}
+
+
+def test_clock_pulses_must_not_overlap():
+    with pytest.raises(MeasureError):
+        bench.clock_points(1.2, [(10e-9, 20e-9), (15e-9, 25e-9)])
+
+
+def test_pwl_refuses_falling_time():
+    with pytest.raises(MeasureError):
+        bench.pwl([(0, 0), (2e-9, 1), (1e-9, 0)])
+
+
+def test_transient_deck_drives_the_pump_from_the_pfd_into_the_filter():
+    deck = bench.transient_deck(FakeSetup(), bench.schedule(1.2), "waves.txt")
+    assert "xpfd      ref fb en up dn" in deck
+    assert "xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump" in deck
+    assert "loop_filter" in deck and " bias\n" in deck
+    assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
 def test_current_deck_sweeps_every_code_both_ways():
     deck = bench.current_deck(FakeSetup())
-    for code in bench.CODES:
-        assert f"wrdata up_{code}.txt" in deck
-        assert f"wrdata dn_{code}.txt" in deck
-    assert deck.count("dc vctrl 0.3") == 2 * len(bench.CODES)
-
-
-def test_step_pulse_is_one_nanosecond_between_half_points():
-    fields = bench.pulse_values(1.2, 5e-9, 1e-9, 1).split()
-    rise, width = float(fields[3]), float(fields[5])
-    assert rise + width == pytest.approx(1e-9)
-
-
-# ------------------------------------------------------------------------------
-# Steps
-# ------------------------------------------------------------------------------
-
-def step_figures(up_mv=0.5, down_mv=-0.5):
-    figures = {}
-    for code in bench.CODES:
-        for index, level in enumerate(bench.STEP_LEVELS):
-            for polarity, step in (("up", up_mv), ("dn", down_mv)):
-                figures[f"before_{polarity}_{code}_{index}"] = level
-                figures[f"after_{polarity}_{code}_{index}"] = level + step * code * 1e-3
-    return figures
-
-
-def test_steps_keep_sign_and_scale_with_code():
-    steps = bench.step_table(step_figures())
-    assert steps["up", 1, 0.3] == pytest.approx(0.5)
-    assert steps["up", 8, 0.9] == pytest.approx(4.0)
-    assert steps["dn", 2, 0.6] == pytest.approx(-1.0)
-
-
-def test_missing_step_fails():
-    figures = step_figures()
-    del figures["after_dn_15_4"]
-    with pytest.raises(MeasureError):
-        bench.step_table(figures)
-
-
-def test_step_from_a_wrong_preset_fails():
-    figures = step_figures()
-    figures["before_up_3_1"] = 0.6
-    with pytest.raises(MeasureError):
-        bench.step_table(figures)
+    for low in range(8):
+        assert f"wrdata up_{low}.txt" in deck
+        assert f"wrdata dn_{low}.txt" in deck
+    assert deck.count("dc vctrl 0.3") == 16
+    assert deck.count("vleg3 0 1.2 1.2") == 16 + len(bench.FOLLOWER_CODES)
+    assert "xbias     en ibias_cp" in deck
+    assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
