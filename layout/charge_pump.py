@@ -79,7 +79,7 @@ UNIT = {
     "follower_p": ("pmos", 8.0, 2.0),
     "output":     ("pmos", 8.0, 1.0),
 }
-SWITCH_W    = (0.3, 0.6, 1.2, 2.4)     # steering gates of legs 0 to 3
+SWITCH_W    = (0.6, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
 ENABLE_W    = 0.3
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
