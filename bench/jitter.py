@@ -50,6 +50,9 @@ NOISE_STOP    = 1e9                    # the top point is read as the white floo
 NOISE_DECADE  = 10
 STAGES        = 3
 BIG_RESISTOR  = 1e10                   # noiseless DC path of the open filter node
+CHECK_AT      = 1e6                    # offset of the bias-line cross-check
+AGREEMENT     = (0.25, 1.25)           # its vctrl route over the ISF's bound; a factor of two
+                                       # in Kvco or in the ISF falls outside
 
 # Devices that inject into stage1 alone: stage 3's inverter and sources, and the
 # bank and squarer on stage1. Every other ring device is shared by the three stages.
@@ -619,6 +622,7 @@ def noise_analysis(workdir, isf, kvco, log):
 
     # bias lines referred to vctrl, then through Kvco
     parts = {"ring": np.zeros_like(freq), "bias": np.zeros_like(freq)}
+    referred = {}
     for line in ("nbias", "pbias"):
         vectors = read_raw(workdir / f"ring_{line}.raw")
         gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
@@ -627,7 +631,22 @@ def noise_analysis(workdir, isf, kvco, log):
                 continue
             source = "ring" if device.startswith("xvco.") else "bias"
             parts[source] = parts[source] + density / gain ** 2
+            if line == "nbias":
+                referred[device] = density / gain ** 2
     log(f"ring core devices of stage1: {', '.join(own)}")
+
+    # cross-check of the largest bias-line device against the ISF, taking its current
+    # into all three stages as always speeding the ring up, which bounds it from above
+    at = int(np.argmin(np.abs(np.log(freq / CHECK_AT))))
+    largest = max(referred, key=lambda d: referred[d][at])
+    spectra = np.array([p[largest][at] for p in per_phase])
+    bound = (STAGES * np.mean(np.abs(h) * np.sqrt(spectra))) ** 2 / (2 * np.pi * freq[at]) ** 2
+    route = kvco ** 2 * referred[largest][at] / freq[at] ** 2
+    log(f"largest bias-line device {largest} at {freq[at] / 1e6:g} MHz: {route:.3g} rad2/Hz "
+        f"through vctrl and Kvco, {bound:.3g} rad2/Hz as the ISF's coherent bound")
+    if not AGREEMENT[0] <= route / bound <= AGREEMENT[1]:
+        raise JitterError(f"{largest}: the vctrl route gives {route / bound:.2f} of the ISF's "
+                          f"bound, outside {AGREEMENT[0]} to {AGREEMENT[1]}")
     ring = core + fm_phase_noise(freq, parts["ring"], kvco)
     bias = fm_phase_noise(freq, parts["bias"], kvco)
     return freq, ring, bias, core
