@@ -28,7 +28,6 @@ TARGET        = RATIO * REFERENCE
 BAND_LOW      = 10e3                   # integration band of the specification
 BAND_HIGH     = 25e6
 GRID_POINTS   = 1200                   # log points of the integration grid
-BOLTZMANN     = 1.380649e-23
 
 # Charge kicks into stage1, one transient
 STEPS         = 200                    # time steps a cycle
@@ -60,6 +59,7 @@ OWN_STAGE     = re.compile(r"^xvco\.(xp3|xn3|xps3|xns3|xc1_\d|xdp1_\d|xdn1_\d|xq
 PMOS_BRANCH   = re.compile(r"^xvco\.(xmnc|xmpd)(\.|$)")
 
 SOURCES       = ("ring", "pump", "r1", "bias")
+SIGNOFF_RUN   = ROOT / "build/signoff/pll.sim.jitter/spec/jitter/ss"
 
 
 class JitterError(ValueError):
@@ -793,8 +793,8 @@ def main():
     parser.add_argument("--corner", default="ss", help="corner of a run outside signoff")
     parser.add_argument("--workdir", help="run folder outside signoff")
     parser.add_argument("--plot", type=pathlib.Path, help="figure from a run's phase_noise.csv")
-    parser.add_argument("--csv", type=pathlib.Path,
-                        default=ROOT / "build/signoff/pll.sim.jitter/spec/jitter/ss/phase_noise.csv")
+    parser.add_argument("--csv", type=pathlib.Path, default=SIGNOFF_RUN / "phase_noise.csv",
+                        help="the run's spectra, by default signoff's run at ss")
     parser.add_argument("--title", default="bench jitter at ss, 800 MHz")
     args = parser.parse_args()
     if args.plot:

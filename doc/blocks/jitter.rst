@@ -1,0 +1,167 @@
+Random jitter
+=============
+
+1 Estimate
+----------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random jitter at 800 MHz is an estimate from simulated sensitivities and device noise.
+It is never read from a noiseless transient. The ring's impulse sensitivity function
+(ISF) comes from charge kicks in one transient, the device noise from .noise at fixed
+bias points, and the loop's shaping from the pump, filter and ring gain measured at the
+same corner.
+
+For a noise current injected into a ring node, the excess phase follows the relation
+of A. Hajimiri and T. H. Lee, A General Theory of Phase Noise in Electrical
+Oscillators. The ISF is used in the form
+
+.. math::
+
+   h(x) = \frac{\Gamma(x)}{q_{max}} = \frac{\Delta\phi}{\Delta q}
+        = -\frac{2 \pi f \, \Delta t}{\Delta q} \quad \mathrm{rad/C}
+
+where x is the kick's phase in cycles after the node's rising mid-level crossing and
+Delta t is the delay that the kick leaves on every later edge, so q_max never needs to
+be known. Each device's noise current into the node changes over the cycle with its
+bias. White noise enters through the mean of h^2 S over the cycle, and flicker noise,
+which is slow against the cycle, through the square of the mean of h sqrt(S), which is
+the ISF's DC value weighted by the device's own noise:
+
+.. math::
+
+   S_\phi(f) = \frac{\overline{h^2 S_w} + \left(\overline{h \sqrt{S_{fl}(f)}}\right)^2}
+                    {(2 \pi f)^2}
+
+Devices that feed all three stages through the bias lines modulate the ring's
+frequency rather than kick one node. Their noise is referred to vctrl through the
+V-to-I and passes through Kvco, giving S_phi = Kvco^2 S_v / f^2.
+
+Phase noise is given as the single-sideband L(f) = S_phi / 2 in linear units, and the
+rms jitter is
+
+.. math::
+
+   \sigma_t = \frac{\sqrt{2 \int_{10\,\mathrm{kHz}}^{25\,\mathrm{MHz}} L(f) \, df}}
+                   {2 \pi f_{out}}
+
+For example, a flat L(f) of -100 dBc/Hz gives 14.07 ps at 800 MHz. Each interval of
+the spectrum is integrated as a power law.
+
+The sources and their transfers to the output phase are listed in the table below,
+with G(s) the open-loop gain of the fitted loop (sampling delay included) and Z(s) the
+filter's impedance.
+
+========= ============================================================ =====================================
+Source    Noise                                                        Transfer to the output phase
+========= ============================================================ =====================================
+ring      stage devices through the ISF, times three stages, and the   1 / (1 + G)
+          ring's own V-to-I and mirrors referred to vctrl
+bias      bias block devices, referred to vctrl through the ring's     1 / (1 + G)
+          V-to-I
+pump      output current with UP and DN on, at the lock point, over    Z 2 pi Kvco / (s (1 + G))
+          the reset pulse's share of each cycle
+r1        open-circuit voltage of the filter at vctrl, hold low        2 pi Kvco / (s (1 + G))
+========= ============================================================ =====================================
+
+A source that is on for a share d of each cycle keeps d of its white floor and d^2 of
+its flicker noise. The white floor of every spectrum is its value at 1 GHz, the top of
+the sweep.
+
+2 Bench
+-------
+
+Bench jitter (``python3 bench/jitter.py``, every block in cell) measures everything it
+needs at its corner through the corner's header and netlist. It runs at any corner,
+and signoff judges it at ss only.
+
+1. The band for N = 16 and the vctrl of 800 MHz with Kvco there are found as bench
+   spur finds them: the fit's ring deck at vmid on the bands that the count rule
+   reaches, then a quadratic in ln f through three points around 800 MHz.
+2. The ring, fed by the bias block and loaded by the prescaler and clock_buffer as in
+   the fit's ring deck, runs at that band and vctrl for about 107 cycles at 200 time steps a
+   cycle. Triangular current pulses of 20 ps inject 1 fC into stage1 at 24 phases spread
+   over the cycle, three cycles apart, and eight of those phases are kicked again with
+   2 fC. Every rising and falling mid-level crossing of the three stages, from one
+   cycle after each kick to the next kick, is fitted by least squares to one period,
+   one offset for each kind of edge and one shift for each window. A Fourier series of
+   six harmonics through the 1 fC points gives h(x). The 2 fC points must lie within
+   10 % of its peak, or the bench fails.
+3. The same wiring is then run with the three stage nodes held by sources at their
+   voltages at 12 phases of the last cycle before the first kick. The current into
+   stage1 is read by a noiseless current-controlled source, and .noise (default
+   solver) gives each device's spectrum from 1 kHz to 1 GHz. Stage 3's inverter and
+   sources and stage1's bank and squarer are counted as stage1's own, and the sum is
+   multiplied by three for the three stages. Two more .noise runs read nbias and pbias
+   against vctrl. Devices of the PMOS reference (xmnc, xmpd) are referred through
+   pbias, every other shared device through nbias.
+4. The pump at the leg table's code for that band, fed by the bias block, has UP and DN
+   held on through kit inverters and its output held at the lock point. The filter has
+   hold low and its vctrl node tied to the lock point through a noiseless 10 GOhm
+   resistor. One deck gives both spectra.
+5. The pump is fitted at that one code by the fit's pump deck (Icp and the PFD's reset
+   pulse), and R1, C1 and C2 by the fit's filter deck. tabby.equations gives the loop.
+6. As a check on Kvco and on the ISF's scale, the largest bias-line device at 1 MHz is
+   also taken through the ISF with its current into all three stages always speeding
+   the ring up, which bounds its phase noise from above. The route through vctrl must
+   give 0.25 to 1.25 of that bound.
+
+3 Figures
+---------
+
+The figures below were printed by ``signoff sim signoff/pll.toml jitter --corner ss``
+at commit b3a47dd, on the schematics with junction areas and wire loads (ring, bias,
+pump and filter) and the loop computed from the fit of that run. The tt and ff columns
+come from ``python3 bench/jitter.py --corner tt`` (and ff) outside signoff, with headers
+written from the locked corner table, at commit 863c5e7, which lacks only the check of
+step 6. Every figure is an estimate.
+
+================== ======== ======== ======== ======== =========================================
+Figure             Unit     tt       ss       ff       Meaning
+================== ======== ======== ======== ======== =========================================
+rms_jitter_ps      ps       29.94    27.81    29.14    Random jitter, 10 kHz to 25 MHz at 800 MHz
+ring_share_pct     %        30.57    39.00    31.23    Ring's own devices
+bias_share_pct     %        67.41    59.00    66.64    Bias block into the ring
+pump_share_pct     %        1.07     1.37     0.91     Charge pump
+r1_share_pct       %        0.95     0.63     1.23     Loop filter
+isf_dc_rad_per_fc  rad/fC   0.00020  0.00021  0.00027  DC value of h
+isf_rms_rad_per_fc rad/fC   0.00832  0.00853  0.00681  rms value of h
+isf_linearity_pct  %        2.55     2.13     2.66     2 fC kicks against the 1 fC fit
+ring_l1mhz_dbc     dBc/Hz   -84.59   -89.12   -83.43   Free-running ring's own L(1 MHz)
+bandwidth_mhz      MHz      2.653    1.160    3.251    Closed-loop bandwidth of the loop used
+kvco_mhz_per_v     MHz/V    727.9    314.0    1036.9   Ring gain at 800 MHz
+band                        3        1        5        Band kept for N = 16
+cpu_min            min      3.28     3.38     4.04     ngspice CPU time of the bench
+================== ======== ======== ======== ======== =========================================
+
+Signoff prints the shares at ss rounded to 39 and 59. The estimate misses the
+specification's 12 ps (and the 9 ps stretch row) at every corner by more than a factor
+of two. The bias block's beta multiplier reaches the ring's stage currents without
+filtering, and at 1 MHz its PMOS mirror (xp2, xp1), its resistor xrs and xn1 are the
+largest sources, ahead of the ring's own mirrors (xmb, xmnd, xmc, xma, xmpd, xmnc).
+The free-running noise of these devices is flicker noise up to about 1 MHz, so most
+of the integral lies between 100 kHz and 2 MHz, where the loop no longer suppresses
+it. Of the CPU time at ss, the kick transient takes 132 s.
+
+The check of step 6 at ss gave 2.47e-9 rad^2/Hz for xbias.xp2 through vctrl and Kvco
+against a bound of 3.23e-9 rad^2/Hz through the ISF.
+
+4 Phase noise
+-------------
+
+The figure below shows the output phase noise of each source and the total at ss, with
+the free-running phase noise of the ring's own devices for comparison, from the run of
+section 3.
+
+.. image:: ../phase_noise.png
+
+5 Limits of the estimate
+------------------------
+
+The ISF is read on stage1 alone and taken as the same on every stage, because the
+three stages carry the same loads. The noise is taken at fixed bias points, so the
+charging currents of the held nodes and the internal nodes' dynamics are left out. The
+PMOS reference's two devices are referred to vctrl as if they moved both the pull-up
+and the pull-down, which overstates them by up to a factor of two in amplitude. The
+PFD, the prescaler and the divider are not counted (the plan budgets 1 ps for them),
+and nor is supply noise. A diode-connected NMOS stands for the pump's bias input in
+the ring decks, as in the fit's ring deck.
