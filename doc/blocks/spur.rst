@@ -52,12 +52,12 @@ at its corner through the corner's header and netlist, one ngspice run at a time
 The ring is not connected to vctrl in the pump runs, and a diode-connected NMOS stands
 for its bias input as in the fit's pump deck. A running ring triples the CPU time of
 these runs, and a ring that no divider locks to the reference moves the pump's net
-charge through the shared bias by its arbitrary phase. Two runs at tt with the ring
-running, 0.7 ps apart in offset, gave ripples 6 % below and 3 % above the run without
-it (within 0.5 dB of spur). Time steps are bounded at 25 ps. At 100 ps the net charge
+charge through the shared bias by its arbitrary phase. With the pump of commit 846eb39,
+two runs at tt with the ring running, 0.7 ps apart in offset, gave ripples 6 % below
+and 3 % above the run without it (within 0.5 dB of spur). Time steps are bounded at 25 ps. At 100 ps the net charge
 of two offsets 3 ps apart differed by 0.4 fC instead of about 0.04 fC, and the search
-did not settle. The last run at tt, repeated with steps bounded at 10 ps and reltol
-1e-4, read a ripple 3 % lower (0.3 dB of spur) and a net charge 0.004 fC apart, which
+did not settle. The last run at tt on the same pump, repeated with steps bounded at
+10 ps and reltol 1e-4, read a ripple 3 % lower (0.3 dB of spur) and a net charge 0.004 fC apart, which
 is 0.3 ps of offset.
 
 3 Figures
@@ -65,38 +65,38 @@ is 0.3 ps of offset.
 
 The figures below were printed by ``signoff sim signoff/pll.toml spur --corner CORNER``
 on the schematics with junction areas and wire loads, with the schematic pump of commit
-846eb39 (the pump is not drawn yet). The offset is read at the PFD's inputs, positive
+c3ca0ce (the pump is not drawn yet). The offset is read at the PFD's inputs, positive
 when fb lags ref.
 
 =============== ====== ======= ======= ======= =========================================
 Figure          Unit   tt      ss      ff      Meaning
 =============== ====== ======= ======= ======= =========================================
-ref_spur_dbc    dBc    -79.47  -87.09  -76.86  Reference spur at 800 MHz
+ref_spur_dbc    dBc    -78.02  -87.10  -75.90  Reference spur at 800 MHz
 kvco_mhz_per_v  MHz/V  727.9   314.0   1036.9  Ring gain at its 800 MHz point
-ripple_mv       mV     0.0146  0.0141  0.0139  Fundamental of the vctrl ripple
-offset_ps       ps     19.45   -23.31  8.38    Settled fb offset
+ripple_mv       mV     0.0173  0.0141  0.0155  Fundamental of the vctrl ripple
+offset_ps       ps     19.53   -23.31  8.35    Settled fb offset
 band                   3       1       5       Band kept for N = 16
 leg_code               5       4       5       Pump code from the leg table
 lock_vctrl_v    V      0.5649  0.6547  0.5923  vctrl of 800 MHz on that band
-cpu_min         min    1.88    1.77    2.09    ngspice CPU time of the bench
+cpu_min         min    1.96    2.10    2.46    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= =========================================
 
 Every corner meets the specification's limit of -32 dBc with more than 40 dB to spare,
-and the plan's budget of -45 dBc by more than 30 dB. The ripple is about 14 uV at every
-corner, so the spread of the spur follows Kvco.
+and the plan's budget of -45 dBc by more than 30 dB. The ripple lies between 14 and
+17 uV at every corner, so the spread of the spur follows Kvco.
 
 4 Corner crossings
 ------------------
 
-The bench was run once outside CI at two crossings of the specification's ranges, with
-a header written for each case from the ss and ff corners (``python3 bench/spur.py``
+The bench was run once outside CI at two crossings of the specification's ranges on the
+pump of commit c3ca0ce, with a header written for each case from the ss and ff corners (``python3 bench/spur.py``
 with the signoff variables pointing at that header). The table below lists the results.
 
 =========== ==== ====== ===== ====== ============ ============== ========= ====== ====
 Case        MOS  R, C   Temp  VDD    ref_spur_dbc kvco_mhz_per_v ripple_mv band   legs
 =========== ==== ====== ===== ====== ============ ============== ========= ====== ====
-ss cold     ss   wcs    -40   1.14   -93.50       245.6          0.00861   4      4
-ff hot low  ff   bcs    125   1.14   -73.52       1122.3         0.01879   0      4
+ss cold     ss   wcs    -40   1.14   -93.51       245.6          0.00860   4      4
+ff hot low  ff   bcs    125   1.14   -73.51       1122.3         0.01881   0      4
 =========== ==== ====== ===== ====== ============ ============== ========= ====== ====
 
 5 Limits of the estimate
