@@ -53,12 +53,12 @@ The ring is not connected to vctrl in the pump runs, and a diode-connected NMOS 
 for its bias input as in the fit's pump deck. A running ring triples the CPU time of
 these runs, and a ring that no divider locks to the reference moves the pump's net
 charge through the shared bias by its arbitrary phase. With the pump of commit 846eb39,
-two runs at tt with the ring running, 0.7 ps apart in offset, gave ripples 6 % below
-and 3 % above the run without it (within 0.5 dB of spur). Time steps are bounded at 25 ps. At 100 ps the net charge
-of two offsets 3 ps apart differed by 0.4 fC instead of about 0.04 fC, and the search
-did not settle. The last run at tt on the same pump, repeated with steps bounded at
-10 ps and reltol 1e-4, read a ripple 3 % lower (0.3 dB of spur) and a net charge 0.004 fC apart, which
-is 0.3 ps of offset.
+two runs at tt with the ring running, 0.7 ps apart in offset, gave ripples 6 % below and
+3 % above the run without it (within 0.5 dB of spur). Time steps are bounded at 25 ps.
+At 100 ps the net charge of two offsets 3 ps apart differed by 0.4 fC instead of about
+0.04 fC, and the search did not settle. The last run at tt on the same pump, repeated
+with steps bounded at 10 ps and reltol 1e-4, read a ripple 3 % lower (0.3 dB of spur)
+and a net charge 0.004 fC apart, which is 0.3 ps of offset.
 
 3 Figures
 ---------
@@ -89,8 +89,9 @@ and the plan's budget of -45 dBc by more than 30 dB. The ripple lies between 14 
 ------------------
 
 The bench was run once outside CI at two crossings of the specification's ranges on the
-pump of commit c3ca0ce, with a header written for each case from the ss and ff corners (``python3 bench/spur.py``
-with the signoff variables pointing at that header). The table below lists the results.
+pump of commit c3ca0ce, with a header written for each case from the ss and ff corners
+(``python3 bench/spur.py`` with the signoff variables pointing at that header). The
+table below lists the results.
 
 =========== ==== ====== ===== ====== ============ ============== ========= ====== ====
 Case        MOS  R, C   Temp  VDD    ref_spur_dbc kvco_mhz_per_v ripple_mv band   legs
