@@ -43,15 +43,14 @@ HARMONICS     = 6                      # Fourier terms of the fitted ISF
 LINEARITY     = 0.10                   # largest 2q against q difference, share of the peak
 
 # .noise at the cycle's bias points
-NOISE_PHASES  = 12                     # a multiple of 3, so the stages' shifts fall on it
+NOISE_PHASES  = 12
 NOISE_START   = 1e3
 NOISE_STOP    = 1e9                    # the top point is read as the white floor
 NOISE_DECADE  = 10
 STAGES        = 3
 BIG_RESISTOR  = 1e10                   # noiseless DC path of the open filter node
-CHECK_AT      = 1e6                    # offset of the bias-line cross-check
-AGREEMENT     = (0.25, 1.25)           # its vctrl route over the ISF's bound; a factor of two
-                                       # in Kvco or in the ISF falls outside
+KVCO_MATCH    = 0.25                   # Kvco predicted by the ISF against the ring's own,
+                                       # so a factor of two in either fails
 
 # Devices that inject into stage1 alone: stage 3's inverter and sources, and the
 # bank and squarer on stage1. Every other ring device is shared by the three stages.
@@ -463,13 +462,17 @@ def _noise_sweep(output, source):
 
 def ring_noise_deck(setup, band, vctrl, states, rawfile):
     """The three stage nodes held at each phase's voltages, the current into stage1
-    read by a noiseless current-controlled source. The last two runs read the bias
-    lines against vctrl at the first phase."""
+    read by a noiseless current-controlled source, as noise and as its low-frequency
+    gain from vctrl. The last two runs read the bias lines against vctrl at the first
+    phase."""
     runs = []
     for k, state in enumerate(states):
         runs += [f"alter vstage{n + 1} dc={v:.6g}" for n, v in enumerate(state)]
         runs += [_noise_sweep("v(sense)", "vcontrol"), "setplot noise1",
-                 f"write {rawfile.format(name=f'phase{k}')} all", "destroy all"]
+                 f"write {rawfile.format(name=f'phase{k}')} all", "destroy all",
+                 f"ac lin 1 {NOISE_START:g} {NOISE_START:g}",
+                 f"let control_gain{k} = real(v(sense))", f"print control_gain{k}",
+                 "destroy all"]
     runs += [f"alter vstage{n + 1} dc={v:.6g}" for n, v in enumerate(states[0])]
     for line in ("nbias", "pbias"):
         runs += [_noise_sweep(f"v(xvco.{line})", "vcontrol"), "setplot noise1",
@@ -601,13 +604,34 @@ def kick_analysis(t, data, level, log):
 def ring_noise(setup, band, vctrl, isf, kvco, log, cpu):
     """Free-running phase noise (rad2/Hz) of the ring's own devices and of the bias
     block, and the frequencies of the sweep."""
-    _, _, cpu["ring noise"] = run_timed(
+    text, _, cpu["ring noise"] = run_timed(
         ring_noise_deck(setup, band, vctrl, isf["states"], "ring_{name}.raw"),
         "ring_noise", setup.workdir)
-    return noise_analysis(setup.workdir, isf, kvco, log)
+    gains = [printed(text, f"control_gain{k}") for k in range(NOISE_PHASES)]
+    return noise_analysis(setup.workdir, isf, kvco, gains, log)
 
 
-def noise_analysis(workdir, isf, kvco, log):
+def printed(text, name):
+    """The value that a deck's print of one vector left in its log."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise SimulationError(f"the log holds {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
+def isf_gain(h, current_gain, stages=STAGES):
+    """Oscillator gain (Hz/V) that the ISF predicts from the current that vctrl drives
+    into a node at each phase (A/V, into the node): stages x mean(h g) / (2 pi)."""
+    h = np.asarray(h, dtype=float)
+    current_gain = np.asarray(current_gain, dtype=float)
+    if h.shape != current_gain.shape or h.ndim != 1 or h.size == 0:
+        raise JitterError("sensitivity and gain must be equal 1-D arrays")
+    if not (np.all(np.isfinite(h)) and np.all(np.isfinite(current_gain))):
+        raise JitterError("sensitivity or gain holds a value that is not finite")
+    return float(stages * np.mean(h * current_gain) / (2 * np.pi))
+
+
+def noise_analysis(workdir, isf, kvco, gains, log):
     per_phase = [device_noise(read_raw(workdir / f"ring_phase{k}.raw"))
                  for k in range(NOISE_PHASES)]
     freq = read_raw(workdir / "ring_phase0.raw")["frequency"]
@@ -622,7 +646,6 @@ def noise_analysis(workdir, isf, kvco, log):
 
     # bias lines referred to vctrl, then through Kvco
     parts = {"ring": np.zeros_like(freq), "bias": np.zeros_like(freq)}
-    referred = {}
     for line in ("nbias", "pbias"):
         vectors = read_raw(workdir / f"ring_{line}.raw")
         gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
@@ -631,25 +654,19 @@ def noise_analysis(workdir, isf, kvco, log):
                 continue
             source = "ring" if device.startswith("xvco.") else "bias"
             parts[source] = parts[source] + density / gain ** 2
-            if line == "nbias":
-                referred[device] = density / gain ** 2
     log(f"ring core devices of stage1: {', '.join(own)}")
 
-    # cross-check of the largest bias-line device against the ISF, taking its current
-    # into all three stages as always speeding the ring up, which bounds it from above
-    at = int(np.argmin(np.abs(np.log(freq / CHECK_AT))))
-    largest = max(referred, key=lambda d: referred[d][at])
-    spectra = np.array([p[largest][at] for p in per_phase])
-    bound = (STAGES * np.mean(np.abs(h) * np.sqrt(spectra))) ** 2 / (2 * np.pi * freq[at]) ** 2
-    route = kvco ** 2 * referred[largest][at] / freq[at] ** 2
-    log(f"largest bias-line device {largest} at {freq[at] / 1e6:g} MHz: {route:.3g} rad2/Hz "
-        f"through vctrl and Kvco, {bound:.3g} rad2/Hz as the ISF's coherent bound")
-    if not AGREEMENT[0] <= route / bound <= AGREEMENT[1]:
-        raise JitterError(f"{largest}: the vctrl route gives {route / bound:.2f} of the ISF's "
-                          f"bound, outside {AGREEMENT[0]} to {AGREEMENT[1]}")
+    # The held source reads the node's current with the opposite sign, so a device
+    # that drives more current into stage1 lowers it.
+    predicted = isf_gain(h, -np.asarray(gains))
+    log(f"Kvco from the ISF and the held-node gains {predicted / 1e6:.1f} MHz/V against "
+        f"{kvco / 1e6:.1f} MHz/V measured")
+    if abs(predicted / kvco - 1) > KVCO_MATCH:
+        raise JitterError(f"the ISF predicts Kvco {predicted / 1e6:.1f} MHz/V against "
+                          f"{kvco / 1e6:.1f} MHz/V measured")
     ring = core + fm_phase_noise(freq, parts["ring"], kvco)
     bias = fm_phase_noise(freq, parts["bias"], kvco)
-    return freq, ring, bias, core
+    return freq, ring, bias, core, predicted
 
 
 def loop_noise(setup, legs, vctrl, duty, log, cpu):
@@ -661,10 +678,8 @@ def loop_noise(setup, legs, vctrl, duty, log, cpu):
     filt = read_raw(setup.workdir / "loop_filter.raw")
     if not np.array_equal(pump["frequency"], filt["frequency"]):
         raise SimulationError("pump and filter sweeps differ")
-    match = re.search(r"i\(vammeter\)\s*=\s*([-+0-9.eE]+)", log_text)
-    if not match:
-        raise SimulationError("loop noise deck printed no pump current")
-    log(f"pump with UP and DN on at {vctrl:.5f} V: net {float(match.group(1)) * 1e6:+.3f} uA "
+    current = printed(log_text, "i(vammeter)")
+    log(f"pump with UP and DN on at {vctrl:.5f} V: net {current * 1e6:+.3f} uA "
         f"into the ammeter, on {duty * 100:.2f} % of each cycle")
     return (pump["frequency"], gated(pump["onoise_spectrum"] ** 2, duty),
             filt["onoise_spectrum"] ** 2)
@@ -720,7 +735,7 @@ def bench(setup, log):
         f"{pulse * 1e12:.0f} ps; R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
         f"C2 {c2 * 1e12:.3f} pF")
 
-    freq, ring, bias, core = ring_noise(setup, band, vctrl, kicked, kvco, log, cpu)
+    freq, ring, bias, core, predicted = ring_noise(setup, band, vctrl, kicked, kvco, log, cpu)
     pump_freq, pump_noise, filter_noise = loop_noise(setup, legs, vctrl, pulse / TREF, log,
                                                      cpu)
     cpu["pump and filter fit"] = children_cpu() - sum(cpu.values())
@@ -758,6 +773,7 @@ def bench(setup, log):
     print(f"ring_l1mhz_dbc = {10 * math.log10(free['ring']):.2f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"isf_kvco_mhz_per_v = {predicted / 1e6:.2f}")
     print(f"band = {band}")
     print(f"lock_vctrl_v = {vctrl:.5f}")
 

@@ -206,6 +206,27 @@ def test_fm_noise_and_gating():
         bench.fm_phase_noise(freq, np.full(2, 1e-16), -1)
 
 
+def test_isf_predicts_a_known_gain():
+    phase = np.arange(12) / 12
+    h = 1e13 * np.cos(2 * np.pi * phase)
+    gain = 2e-4 * np.cos(2 * np.pi * phase)
+    # three stages x mean(h g) / (2 pi), with mean(h g) = 1e13 x 2e-4 / 2
+    assert bench.isf_gain(h, gain) == pytest.approx(3e9 / (2 * math.pi))
+    assert bench.isf_gain(h, -gain) == pytest.approx(-3e9 / (2 * math.pi))
+    assert bench.isf_gain(h, np.roll(gain, 3)) == pytest.approx(0, abs=1e-3)
+    with pytest.raises(bench.JitterError):
+        bench.isf_gain(h, gain[:-1])
+
+
+def test_printed_value_is_read_once():
+    text = "No. of Data Rows : 1\ncontrol_gain1 = -1.792290e-04\ncontrol_gain10 = 2.5e-05\n"
+    assert bench.printed(text, "control_gain1") == pytest.approx(-1.79229e-4)
+    assert bench.printed("i(vammeter) = 2.6e-08\n", "i(vammeter)") == pytest.approx(2.6e-8)
+    for bad in ("", "control_gain1 = nan\n", text + "control_gain1 = 1e-4\n"):
+        with pytest.raises(SimulationError):
+            bench.printed(bad, "control_gain1")
+
+
 # ------------------------------------------------------------------------------
 # Loop shaping
 # ------------------------------------------------------------------------------
