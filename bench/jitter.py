@@ -32,7 +32,7 @@ GRID_POINTS   = 1200                   # log points of the integration grid
 # Charge kicks into stage1, one transient
 STEPS         = 200                    # time steps a cycle
 WARM_CYCLES   = 10                     # start-up and reference cycles before the first kick
-REFERENCE_CYCLES = 5                   # unkicked cycles read for the period and the phases
+QUIET_CYCLES  = 5                      # unkicked cycles read for the period and the phases
 SPACING       = 3                      # cycles from one kick to the next
 SETTLE        = 1.0                    # cycles left out after each kick
 KICK_PHASES   = 24                     # phases kicked with KICK_CHARGE
@@ -416,8 +416,8 @@ xw_clk    clk_div   0  cparasitic c={fitting.DIVIDER_NET:g}
 
 
 def kick_schedule(period):
-    """Kick times and charges: every phase at KICK_CHARGE, then every third of the
-    first CHECK_PHASES x 3 at twice that charge."""
+    """Kick times and charges: every phase at KICK_CHARGE, then every third phase
+    again at twice that charge."""
     phases = [k / KICK_PHASES for k in range(KICK_PHASES)]
     charges = [KICK_CHARGE] * KICK_PHASES
     step = KICK_PHASES // CHECK_PHASES
@@ -456,8 +456,8 @@ wrdata {wrfile} v(xvco.stage1) v(xvco.stage2) v(xvco.stage3)
 
 
 def _noise_sweep(output, source):
-    points = NOISE_DECADE
-    return f"noise {output} {source} dec {points} {NOISE_START:g} {NOISE_STOP:g} 1"
+    # the last argument writes every device's own spectrum at each point
+    return f"noise {output} {source} dec {NOISE_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1"
 
 
 def ring_noise_deck(setup, band, vctrl, states, rawfile):
@@ -567,7 +567,7 @@ def kicked_ring(setup, band, vctrl, log, cpu):
 
 def kick_analysis(t, data, level, log):
     period = 1 / TARGET
-    start = (WARM_CYCLES - REFERENCE_CYCLES) * period
+    start = (WARM_CYCLES - QUIET_CYCLES) * period
     events = [edges[edges > start] for edges in
               (measure.crossings(t, data[:, k], level, edge)
                for k in range(STAGES) for edge in ("rise", "fall"))]
