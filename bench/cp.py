@@ -13,37 +13,37 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tabby.measure import MeasureError, crossings                            # noqa: E402
 from tabby.spice import SimulationError, Setup, read_wrdata, run_timed      # noqa: E402
 
-CODES        = range(1, 16)
-NOMINAL      = 7
-RANGE        = (0.3, 0.9)              # control range for currents and steps
-SWEEP_STEP   = 0.05
-REPORT_STEP  = 0.1                     # printed current points
-FOLLOWER_CODES = (1, 7)                # idle sweeps, with these codes plus 8
-LOCK_HALF    = 0.15                    # lock window is vmid +/- this
-EDGE         = 50e-12
-PRESET_LIMIT = 0.02                    # largest start of a step or cycle away from its level, V
+CODES          = range(1, 16)
+NOMINAL        = 7
+RANGE          = (0.3, 0.9)              # control range for currents and steps
+SWEEP_STEP     = 0.05
+REPORT_STEP    = 0.1                     # printed current points
+FOLLOWER_CODES = (1, 7)                  # idle sweeps, with these codes plus 8
+LOCK_HALF      = 0.15                    # lock window is vmid +/- this
+EDGE           = 50e-12
+PRESET_LIMIT   = 0.02                    # largest start of a step or cycle away from its level, V
 
 # Transient schedule, one run through every code
-HOLD         = 200e-9                  # hold high, vctrl and C1 preset through the vmid pin
-RELEASE      = 200e-9                  # hold released to the first pulse, 14 time constants of R1 with C1 and C2
-CODE_SETTLE  = 1e-6                    # leg switch to the next pulse, for the bias to settle
-GRAY         = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
-STEP_READ    = 100e-9                  # pulse to reading of the C1 node, 7 time constants
-PHASE_STEP   = 1e-9                    # ref ahead of fb for an UP step, behind for DN
-LOCK_CYCLES  = 1                       # aligned cycles a code; net charge is read in the last
-LOCK_READ    = 100e-9                  # last aligned edge to the end of its charge window
-REF_PERIOD   = 20e-9
-CLOCK_HIGH   = 10e-9
-LEAD         = 2e-9                    # charge window opens this long before the edges
-READ_EARLY   = 1e-9                    # levels are read this long before the next edge
-MAX_STEP     = 100e-9                  # quiet stretches; the edges set their own steps
-STEP_CODES   = (1, 7, 15)              # codes stepped at vmid
+HOLD           = 200e-9                  # hold high, vctrl and C1 preset through the vmid pin
+RELEASE        = 200e-9                  # hold release to first pulse, 14 filter time constants
+CODE_SETTLE    = 1e-6                    # leg switch to the next pulse, for the bias to settle
+GRAY           = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
+STEP_READ      = 100e-9                  # pulse to reading of the C1 node, 7 time constants
+PHASE_STEP     = 1e-9                    # ref ahead of fb for an UP step, behind for DN
+LOCK_CYCLES    = 1                       # aligned cycles a code; net charge is read in the last
+LOCK_READ      = 100e-9                  # last aligned edge to the end of its charge window
+REF_PERIOD     = 20e-9
+CLOCK_HIGH     = 10e-9
+LEAD           = 2e-9                    # charge window opens this long before the edges
+READ_EARLY     = 1e-9                    # levels are read this long before the next edge
+MAX_STEP       = 100e-9                  # quiet stretches; the edges set their own steps
+STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
 
 # Stand-in for the ring's bias input, as in the fit's pump deck
-VCO_DIODE    = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
-WAVES        = "v(xfilter.c1) v(charge) v(up) v(dn) v(vctrl)"
-COLUMNS      = 5
+WAVES          = "v(xfilter.c1) v(charge) v(up) v(dn) v(vctrl)"
+COLUMNS        = 5
 
 
 # ------------------------------------------------------------------------------
