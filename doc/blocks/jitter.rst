@@ -100,20 +100,21 @@ and signoff judges it at ss only.
    resistor. One deck gives both spectra.
 5. The pump is fitted at that one code by the fit's pump deck (Icp and the PFD's reset
    pulse), and R1, C1 and C2 by the fit's filter deck. tabby.equations gives the loop.
-6. As a check on Kvco and on the ISF's scale, the largest bias-line device at 1 MHz is
-   also taken through the ISF with its current into all three stages always speeding
-   the ring up, which bounds its phase noise from above. The route through vctrl must
-   give 0.25 to 1.25 of that bound.
+6. At each of the 12 phases an AC point at 1 kHz gives the current that vctrl drives
+   into stage1 (g, in A/V). The ISF then predicts the ring's gain as three times the
+   mean of h g over the cycle, divided by 2 pi. It must lie within 25 % of the
+   measured Kvco, or the bench fails, so a factor of two in the ISF, in Kvco or in the
+   sign of either is caught.
 
 3 Figures
 ---------
 
 The figures below were printed by ``signoff sim signoff/pll.toml jitter --corner ss``
-at commit b3a47dd, on the schematics with junction areas and wire loads (ring, bias,
+at commit 6ee01c5, on the schematics with junction areas and wire loads (ring, bias,
 pump and filter) and the loop computed from the fit of that run. The tt and ff columns
 come from ``python3 bench/jitter.py --corner tt`` (and ff) outside signoff, with headers
-written from the locked corner table, at commit 863c5e7, which lacks only the check of
-step 6. Every figure is an estimate.
+written from the locked corner table, at commits 6ee01c5 (tt) and b45aea3 (ff), which
+differ only in names and comments. Every figure is an estimate.
 
 ================== ======== ======== ======== ======== =========================================
 Figure             Unit     tt       ss       ff       Meaning
@@ -129,21 +130,20 @@ isf_linearity_pct  %        2.55     2.13     2.66     2 fC kicks against the 1 
 ring_l1mhz_dbc     dBc/Hz   -84.59   -89.12   -83.43   Free-running ring's own L(1 MHz)
 bandwidth_mhz      MHz      2.653    1.160    3.251    Closed-loop bandwidth of the loop used
 kvco_mhz_per_v     MHz/V    727.9    314.0    1036.9   Ring gain at 800 MHz
+isf_kvco_mhz_per_v MHz/V    847.8    345.1    1169.6   Ring gain predicted by the ISF (step 6)
 band                        3        1        5        Band kept for N = 16
-cpu_min            min      3.28     3.38     4.04     ngspice CPU time of the bench
+cpu_min            min      3.52     3.09     4.55     ngspice CPU time of the bench
 ================== ======== ======== ======== ======== =========================================
 
-Signoff prints the shares at ss rounded to 39 and 59. The estimate misses the
+The estimate misses the
 specification's 12 ps (and the 9 ps stretch row) at every corner by more than a factor
 of two. The bias block's beta multiplier reaches the ring's stage currents without
 filtering, and at 1 MHz its PMOS mirror (xp2, xp1), its resistor xrs and xn1 are the
 largest sources, ahead of the ring's own mirrors (xmb, xmnd, xmc, xma, xmpd, xmnc).
-The free-running noise of these devices is flicker noise up to about 1 MHz, so most
-of the integral lies between 100 kHz and 2 MHz, where the loop no longer suppresses
-it. Of the CPU time at ss, the kick transient takes 132 s.
-
-The check of step 6 at ss gave 2.47e-9 rad^2/Hz for xbias.xp2 through vctrl and Kvco
-against a bound of 3.23e-9 rad^2/Hz through the ISF.
+The free-running noise of these devices is flicker noise up to about 1 MHz. At ss,
+87 % of the integral lies between 100 kHz and 2 MHz, around the loop bandwidth, where
+the loop's high-pass no longer suppresses it. Of the CPU time at ss, the kick transient takes 107 s. The ISF predicts Kvco
+10 to 17 % above the measured gain at every corner.
 
 4 Phase noise
 -------------
