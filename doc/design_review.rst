@@ -254,3 +254,30 @@ at the corners given, on the schematic.
      - minor
      - Removed from ``bench/loop.py``.
      - The CI run.
+   * - R18
+     - Every pulse carried the switched nodes' capacitance times (dummy - vctrl)
+       into vctrl, and disabled legs switched too, so the code 1 UP step at ss
+       was 0.086 mV at 0.3 V and -0.14 mV at 0.9 V.
+     - major
+     - Each leg has its own steering drivers, so an unused leg stays on the dummy
+       side with its sink held, and the follower is a two-stage amplifier that
+       tracks vctrl within 1.3 mV over the lock window at every corner.
+     - Bench cp at ss, tt and ff: offset_ps (worst net charge over Icp, codes 1 to
+       15, both lock-window edges) 18.9 / 25.3 / 27.6 ps at tt / ss / ff, and
+       follower_offset_mv 0.78 / 0.70 / 1.30. Row static_offset of the pump's own
+       configuration judges it on the extracted pump.
+   * - R19
+     - Bench cp drove the pump with a constant 0.35 ns pulse into a private copy
+       of the filter from an ideal bias.
+     - minor
+     - The transistor PFD drives the pump from kit inverters on ref and fb, the
+       loop_filter block is its load and the bias block its current.
+     - Bench cp at every corner (reset pulse 0.50 / 0.69 / 0.35 ns at
+       tt / ss / ff).
+   * - R20
+     - A pump gain fitted from one pulse width reads charge sharing as gain.
+     - minor
+     - Already fitted from two pulse widths each way: slope Icp, intercept the
+       offset charge (``tabby.fit.pump_fit``).
+     - Tests ``test_pump_fit_reads_charge_sharing_as_offset_not_gain`` and
+       ``test_charge_line_in_both_orders`` in tests/test_fit.py.

@@ -276,8 +276,8 @@ The dummy follower holds dummy within 6 mV of vctrl over the lock window at tt, 
 Each input pair sees unequal drain voltages on its two sides, and the NMOS
 output conductance turns that into a current offset. Every switched node of every leg,
 enabled or not, then carries its capacitance times the offset into vctrl at each pulse,
-so the code 1 UP step at 0.9 V reads a fifth of its value at 0.3 V. This is not fixed
-yet. Cascoding the input pairs, or matching their drain voltages, is the next step.
+so the code 1 UP step at 0.9 V reads a fifth of its value at 0.3 V. The follower was
+later rebuilt as a two-stage amplifier with cascoded loads (section 16).
 
 Unused sinks leaked at 125 C
 ----------------------------
@@ -751,3 +751,75 @@ The first test of a report with a path that has no slack removed the slack line 
 splitting the text, which joined the number left over onto the next ``Startpoint:``
 line. The parser then never saw a path without a slack, and the test could not raise.
 The test now drops the whole line, and the parser rejects that case.
+
+16 Pump repair at the window edges
+==================================
+
+Each run below is ``signoff sim signoff/pll.toml cp --corner C --samples 0`` on the
+schematic, unless another run is named.
+
+Follower gain too low
+---------------------
+
+The follower of two five-transistor amplifiers summed on dummy had a loop gain of about
+30, so it tracked vctrl with an error of -33 mV/V, up to 10 mV over the lock window at
+tt. It became a two-stage amplifier. A flat 5 mV offset then remained, because the PMOS
+pair's mirror saw 0.45 V more Vds on one side and the output PMOS did not match the
+NMOS pair's loads in current per square. Cascodes at ibias and matched sizing bring it
+to at most 1.3 mV at every corner.
+
+Two-stage follower oscillated
+-----------------------------
+
+The first two-stage follower, with a 0.29 pF Miller capacitor and an 8 uA output stage,
+oscillated with a phase margin of -14 degrees. A 1.5 pF Miller capacitor with a
+series rppd and a 16 uA output stage give about 60 degrees over the window at every
+corner. The pump's idle power rose from 32 to 54 uW at tt for it.
+
+Gate width against charge injection
+-----------------------------------
+
+At ss, halving the steering gate widths of legs 0 and 1 made the offset of code 1
+worse (-0.20 fC against -0.15 fC), and doubling them gave +0.004 fC. The widths are now
+0.6, 0.9, 1.2 and 1.8 um for legs 0 to 3, and offset_ps at ss fell from 62.1 to 25.3 ps.
+
+Net charge read while vctrl still moved
+---------------------------------------
+
+Net charge read in 20 ns windows soon after hold was released did not settle (-4.0,
+-2.5 and -0.7 fC in three cycles), because vctrl was still moving and its displacement
+current into the pump passed through the ammeter. The bench now waits 200 ns after the
+release and reads a 100 ns window.
+
+Each code read its predecessor's charge
+---------------------------------------
+
+Once the settling time of each code grew, the preset schedule stepped time backwards
+once, so every cycle ran at the previous code and read its charge. A separate ready
+time for each code fixes it, and a test checks the active code of every cycle.
+
+Charge integrated outside the deck
+----------------------------------
+
+The ammeter current integrated afterwards in Python moved by 0.08 fC between maximum
+steps of 10 and 100 ns. An integrator in the deck (an F source into 1 pF) agrees within
+0.002 fC and costs no extra time, so the charge is read from it.
+
+Looser tolerances moved the figures
+-----------------------------------
+
+reltol of 3e-3 and trtol of 14 cut the time points by 20 to 30 % but moved the net
+charge by up to 1.7 fC and the steps by 25 %. The default tolerances stay.
+
+Coincident clock edges stopped the run
+--------------------------------------
+
+When ref and fb fell together at the end of a DN step cycle, ngspice stopped with a time
+step too small. Each clock of a step cycle now keeps its own 10 ns high time.
+
+Mismatch samples on every core
+------------------------------
+
+``signoff sim`` at one corner also ran the pump_mismatch row's ten samples, eight
+ngspice processes at once. Corner runs while designing now use ``--samples 0``, and
+sample runs ``-j 3``.
