@@ -162,6 +162,6 @@ three stages carry the same loads. The noise is taken at fixed bias points, so t
 charging currents of the held nodes and the internal nodes' dynamics are left out. The
 PMOS reference's two devices are referred to vctrl as if they moved both the pull-up
 and the pull-down, which overstates them by up to a factor of two in amplitude. The
-PFD, the prescaler and the divider are not counted (the plan budgets 1 ps for them),
+PFD, the prescaler and the divider are not counted (budgeted at 1 ps),
 and nor is supply noise. A diode-connected NMOS stands for the pump's bias input in
 the ring decks, as in the fit's ring deck.
