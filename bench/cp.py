@@ -3,6 +3,7 @@
 # cp.py : charge pump currents, steps, static offset and follower
 # ==============================================================================
 
+import argparse
 import pathlib
 import sys
 
@@ -92,13 +93,16 @@ def clock_points(vdd, pulses):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule(vdd, codes=CODES):
+def schedule(vdd, codes=CODES, cycles=True, steps=True):
     """Times of every preset, leg switch, clock edge and reading of the transient run.
 
-    vctrl and C1 are preset at each lock-window edge, and every code then gets its
-    aligned cycle, in Gray order so that each switch moves one leg. They are preset
-    once more to vmid for the UP and DN steps of STEP_CODES. A code switches
-    CODE_SETTLE before its first pulse, and a preset is released RELEASE before it."""
+    With cycles, vctrl and C1 are preset at each lock-window edge, and every code then
+    gets its aligned cycle, in Gray order so that each switch moves one leg. With
+    steps, they are preset to vmid for the UP and DN steps of STEP_CODES. A code
+    switches CODE_SETTLE before its first pulse, and a preset is released RELEASE
+    before it."""
+    if not (cycles or steps):
+        raise MeasureError("the transient needs its cycles, its steps or both")
     plan = {"codes": [], "hold": [], "preset": [], "ref": [], "fb": [], "steps": [],
             "cycles": []}
     time = ready = 0.0
@@ -115,7 +119,7 @@ def schedule(vdd, codes=CODES):
             plan["codes"].append((time, code))
             ready = max(ready, time + CODE_SETTLE)
 
-    def steps(code, level):
+    def step_pair(code, level):
         nonlocal time
         up = time = max(time, ready)
         down = up + STEP_READ
@@ -128,7 +132,7 @@ def schedule(vdd, codes=CODES):
         time = down + STEP_READ
 
     order = [code for code in GRAY if code in codes]
-    for name, level in lock_edges(vdd).items():
+    for name, level in (lock_edges(vdd).items() if cycles else ()):
         preset(level)
         for code in order:
             code_switch(code)
@@ -144,10 +148,11 @@ def schedule(vdd, codes=CODES):
             time = stop + READ_EARLY
         order.reverse()
 
-    preset(round(vdd / 2, 4))
-    for code in STEP_CODES:
-        code_switch(code)
-        steps(code, round(vdd / 2, 4))
+    if steps:
+        preset(round(vdd / 2, 4))
+        for code in STEP_CODES:
+            code_switch(code)
+            step_pair(code, round(vdd / 2, 4))
     plan["stop"] = time
     return plan
 
@@ -462,6 +467,15 @@ def at_levels(volts, values, levels):
 # ------------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser()
+    parts = parser.add_mutually_exclusive_group()
+    parts.add_argument("--steps", action="store_true",
+                       help="currents and steps only, for the loop's configuration")
+    parts.add_argument("--offset", action="store_true",
+                       help="currents and the static offset only, for the pump's own")
+    args = parser.parse_args()
+    cycles, steps_wanted = not args.steps, not args.offset
+
     setup = Setup.from_env()
     workdir = setup.workdir
     vdd = setup.vdd
@@ -488,7 +502,7 @@ def main():
                    for code in idle)
     print(f"follower_offset_mv = {follower:.3f}")
 
-    plan = schedule(vdd)
+    plan = schedule(vdd, cycles=cycles, steps=steps_wanted)
     _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
     t, waves = read_transient(workdir / "cp_tran.txt")
 
@@ -498,6 +512,14 @@ def main():
             if kind == polarity:
                 print(f"{name} = {value:.4f}")
 
+    if cycles:
+        offsets(t, waves, plan, currents, edges, vdd)
+    print(f"power_uw = {power_uw:.2f}")
+    print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
+    print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
+
+
+def offsets(t, waves, plan, currents, edges, vdd):
     charges = cycle_charges(t, waves["charge"], waves["vctrl"], plan["cycles"])
     icp = {}
     for code, name in charges:
@@ -516,9 +538,6 @@ def main():
     for name in ("up", "dn"):
         width = pulse_width(t, waves[name], vdd / 2, start, stop)
         print(f"reset_pulse_{name}_ns = {width * 1e9:.4f}")
-    print(f"power_uw = {power_uw:.2f}")
-    print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
-    print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
 
 
 if __name__ == "__main__":
