@@ -225,75 +225,4 @@ XRz        fz      fx      vss  rppd  w=0.5u l=11u
 * 0.5 pF holds dummy while a pulse moves the whole leg current off it
 XCdummy    dummy   vss     cap_cmim  w=18u l=18u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* 1 fF a fanout plus 0.2 fF/um of estimated route
-Xw_up_n     up_n    vss  cparasitic  c=4f
-Xw_dn_n     dn_n    vss  cparasitic  c=4f
-Xw_up_p     up_p    vss  cparasitic  c=12f
-Xw_dn_p     dn_p    vss  cparasitic  c=12f
-Xw_up_d     up_d    vss  cparasitic  c=12f
-Xw_dn_d     dn_d    vss  cparasitic  c=12f
-Xw_sw_up0   sw_up0  vss  cparasitic  c=6f
-Xw_sw_upb0  sw_upb0 vss  cparasitic  c=6f
-Xw_sw_dn0   sw_dn0  vss  cparasitic  c=6f
-Xw_sw_dnb0  sw_dnb0 vss  cparasitic  c=6f
-Xw_sw_up1   sw_up1  vss  cparasitic  c=8f
-Xw_sw_upb1  sw_upb1 vss  cparasitic  c=8f
-Xw_sw_dn1   sw_dn1  vss  cparasitic  c=8f
-Xw_sw_dnb1  sw_dnb1 vss  cparasitic  c=8f
-Xw_sw_up2   sw_up2  vss  cparasitic  c=10f
-Xw_sw_upb2  sw_upb2 vss  cparasitic  c=10f
-Xw_sw_dn2   sw_dn2  vss  cparasitic  c=10f
-Xw_sw_dnb2  sw_dnb2 vss  cparasitic  c=10f
-Xw_sw_up3   sw_up3  vss  cparasitic  c=12f
-Xw_sw_upb3  sw_upb3 vss  cparasitic  c=12f
-Xw_sw_dn3   sw_dn3  vss  cparasitic  c=12f
-Xw_sw_dnb3  sw_dnb3 vss  cparasitic  c=12f
-Xw_leg0_b   leg0_b  vss  cparasitic  c=9f
-Xw_leg1_b   leg1_b  vss  cparasitic  c=9f
-Xw_leg2_b   leg2_b  vss  cparasitic  c=9f
-Xw_leg3_b   leg3_b  vss  cparasitic  c=9f
-Xw_ibias    ibias   vss  cparasitic  c=14f
-Xw_nbias    nbias   vss  cparasitic  c=19f
-Xw_ref_s    ref_s   vss  cparasitic  c=3f
-Xw_pbias    pbias   vss  cparasitic  c=18f
-Xw_pref_s   pref_s  vss  cparasitic  c=3f
-Xw_pg0      pg0     vss  cparasitic  c=5f
-Xw_pg1      pg1     vss  cparasitic  c=5f
-Xw_pg2      pg2     vss  cparasitic  c=5f
-Xw_pg3      pg3     vss  cparasitic  c=5f
-Xw_cg0      cg0     vss  cparasitic  c=5f
-Xw_sg0      sg0     vss  cparasitic  c=5f
-Xw_cg1      cg1     vss  cparasitic  c=5f
-Xw_sg1      sg1     vss  cparasitic  c=5f
-Xw_cg2      cg2     vss  cparasitic  c=5f
-Xw_sg2      sg2     vss  cparasitic  c=5f
-Xw_cg3      cg3     vss  cparasitic  c=5f
-Xw_sg3      sg3     vss  cparasitic  c=5f
-Xw_src0     src0    vss  cparasitic  c=6f
-Xw_src1     src1    vss  cparasitic  c=6f
-Xw_src2     src2    vss  cparasitic  c=6f
-Xw_src3     src3    vss  cparasitic  c=6f
-Xw_snk0     snk0    vss  cparasitic  c=6f
-Xw_snk1     snk1    vss  cparasitic  c=6f
-Xw_snk2     snk2    vss  cparasitic  c=6f
-Xw_snk3     snk3    vss  cparasitic  c=6f
-Xw_snk_s0   snk_s0  vss  cparasitic  c=3f
-Xw_snk_s1   snk_s1  vss  cparasitic  c=3f
-Xw_snk_s2   snk_s2  vss  cparasitic  c=3f
-Xw_snk_s3   snk_s3  vss  cparasitic  c=3f
-Xw_fn_s     fn_s    vss  cparasitic  c=4f
-Xw_fn_m     fn_m    vss  cparasitic  c=4f
-Xw_fp_s     fp_s    vss  cparasitic  c=4f
-Xw_fp_m     fp_m    vss  cparasitic  c=4f
-Xw_fx       fx      vss  cparasitic  c=6f
-Xw_fp_c1    fp_c1   vss  cparasitic  c=2f
-Xw_fp_c2    fp_c2   vss  cparasitic  c=2f
-Xw_fz       fz      vss  cparasitic  c=2f
-Xw_dummy    dummy   vss  cparasitic  c=31f
-Xw_vctrl    vctrl   vss  cparasitic  c=22f
-
 .ends charge_pump
