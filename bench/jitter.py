@@ -463,8 +463,8 @@ def _noise_sweep(output, source):
 def ring_noise_deck(setup, band, vctrl, states, rawfile):
     """The three stage nodes held at each phase's voltages, the current into stage1
     read by a noiseless current-controlled source, as noise and as its low-frequency
-    gain from vctrl. The last two runs read the bias lines against vctrl at the first
-    phase."""
+    gains from vctrl and from a current into pbias. The last two runs read the bias
+    lines against vctrl at the first phase."""
     runs = []
     for k, state in enumerate(states):
         runs += [f"alter vstage{n + 1} dc={v:.6g}" for n, v in enumerate(state)]
@@ -472,7 +472,11 @@ def ring_noise_deck(setup, band, vctrl, states, rawfile):
                  f"write {rawfile.format(name=f'phase{k}')} all", "destroy all",
                  f"ac lin 1 {NOISE_START:g} {NOISE_START:g}",
                  f"let control_gain{k} = real(v(sense))", f"print control_gain{k}",
-                 "destroy all"]
+                 "destroy all", "alter vcontrol acmag=0", "alter ipbias acmag=1",
+                 f"ac lin 1 {NOISE_START:g} {NOISE_START:g}",
+                 f"let pbias_gain{k} = real(v(sense))", f"let pbias_load{k} = real(v(xvco.pbias))",
+                 f"print pbias_gain{k} pbias_load{k}",
+                 "destroy all", "alter vcontrol acmag=1", "alter ipbias acmag=0"]
     runs += [f"alter vstage{n + 1} dc={v:.6g}" for n, v in enumerate(states[0])]
     for line in ("nbias", "pbias"):
         runs += [_noise_sweep(f"v(xvco.{line})", "vcontrol"), "setplot noise1",
@@ -488,6 +492,9 @@ vsense    held1 xvco.stage1 0
 vstage2   xvco.stage2 0 0
 vstage3   xvco.stage3 0 0
 hsense    sense 0 vsense 1
+
+* probe of the pull-up side alone, with no DC current
+ipbias    0 xvco.pbias dc 0 ac 0
 
 .control
 set filetype=ascii
@@ -607,7 +614,8 @@ def ring_noise(setup, band, vctrl, isf, kvco, log, cpu):
     text, _, cpu["ring noise"] = run_timed(
         ring_noise_deck(setup, band, vctrl, isf["states"], "ring_{name}.raw"),
         "ring_noise", setup.workdir)
-    gains = [printed(text, f"control_gain{k}") for k in range(NOISE_PHASES)]
+    gains = {name: np.array([printed(text, f"{name}{k}") for k in range(NOISE_PHASES)])
+             for name in ("control_gain", "pbias_gain", "pbias_load")}
     return noise_analysis(setup.workdir, isf, kvco, gains, log)
 
 
@@ -644,11 +652,26 @@ def noise_analysis(workdir, isf, kvco, gains, log):
                for d in own)
     core = core / (2 * np.pi * freq) ** 2
 
-    # bias lines referred to vctrl, then through Kvco
+    # The held source reads the node's current with the opposite sign, so a device
+    # that drives more current into stage1 lowers it.
+    predicted = isf_gain(h, -gains["control_gain"])
+    pull_up = isf_gain(h, -gains["pbias_gain"] / gains["pbias_load"])
+
+    # Bias lines referred to vctrl, then through Kvco. The PMOS reference moves pbias
+    # alone, so its devices are referred through the ISF's gain from pbias instead.
+    if not predicted > 0:
+        raise JitterError(f"the ISF predicts a Kvco of {predicted / 1e6:.1f} MHz/V")
     parts = {"ring": np.zeros_like(freq), "bias": np.zeros_like(freq)}
     for line in ("nbias", "pbias"):
         vectors = read_raw(workdir / f"ring_{line}.raw")
         gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+        if line == "pbias":
+            log(f"pbias alone moves the ring {pull_up / 1e6:.1f} MHz/V by the ISF, against "
+                f"{kvco / gain[0] / 1e6:.1f} MHz/V as part of vctrl")
+            if not pull_up < 0:
+                raise JitterError("a higher pbias must slow the ring")
+            # scaled by the ISF's own Kvco, so that both routes rest on the measured gain
+            gain = np.full_like(gain, predicted / abs(pull_up))
         for device, density in device_noise(vectors).items():
             if OWN_STAGE.match(device) or bool(PMOS_BRANCH.match(device)) != (line == "pbias"):
                 continue
@@ -656,9 +679,6 @@ def noise_analysis(workdir, isf, kvco, gains, log):
             parts[source] = parts[source] + density / gain ** 2
     log(f"ring core devices of stage1: {', '.join(own)}")
 
-    # The held source reads the node's current with the opposite sign, so a device
-    # that drives more current into stage1 lowers it.
-    predicted = isf_gain(h, -np.asarray(gains))
     log(f"Kvco from the ISF and the held-node gains {predicted / 1e6:.1f} MHz/V against "
         f"{kvco / 1e6:.1f} MHz/V measured")
     if abs(predicted / kvco - 1) > KVCO_MATCH:
