@@ -103,7 +103,7 @@ class Block:
     def __init__(self):
         self.library = gdstk.Library("charge_pump", unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell("charge_pump")
-        self.terminals = []            # (x, y, net, down) foot of a Metal2 stub
+        self.terminals = []            # (x, y, net) foot of a Metal2 stub
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
         (cell or self.top).add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
@@ -119,9 +119,12 @@ class Block:
         for index in range(count):
             self.square(CONT, x, start + index * CONT_PITCH, CONT_SIZE)
 
-    def via1(self, x, y, net, down=False):
+    def via1(self, x, y, net, jog=0.0):
+        """Via1 at (x, y), its stub rising jog to the right of it."""
         self.square(VIA1, x, y, VIA_SIZE)
-        self.terminals.append((snap(x), snap(y), net, down))
+        if jog:
+            self.rect(METAL2, x - WIRE / 2 - VIA_END, y - WIRE / 2, x + jog + WIRE / 2, y + WIRE / 2)
+        self.terminals.append((snap(x + jog), snap(y), net))
 
     # --------------------------------------------------------------------------
     # Transistor finger
@@ -194,7 +197,7 @@ class Block:
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
         for pin, net in pins.items():
             px, py = PIN_VIA[cell.name][pin]
-            self.via1(x + px, y + py, net, down=pin in PIN_DOWN.get(cell.name, ()))
+            self.via1(x + px, y + py, net, PIN_JOG.get(cell.name, {}).get(pin, 0.0))
         return x + cell.bounding_box()[1][0] - 0.24
 
 
@@ -209,8 +212,9 @@ PIN_VIA = {
     "sg13g2_nor2_2":  {"A": (0.94, 1.685), "B": (1.96, 1.685), "Y": (1.935, 2.47)},
 }
 
-# A NOR's B pin lies under its output in the same column, so B leaves downwards
-PIN_DOWN = {"sg13g2_nor2_1": {"B"}, "sg13g2_nor2_2": {"B"}}
+# A NOR's B pin lies under its output in the same column, so B's stub rises
+# from a Metal2 jog to the right, clear of Y's and of the next cell's stubs
+PIN_JOG = {"sg13g2_nor2_1": {"B": 0.49}, "sg13g2_nor2_2": {"B": 0.54}}
 
 
 # ------------------------------------------------------------------------------
@@ -319,9 +323,9 @@ def rows():
         drivers += side + inverters if path == "up" else side[::-1]
 
     return [
-        ("cells", [drivers]),
         ("nmos",  [sinks]),
         ("nmos",  [cascodes, ["rcas"]]),
+        ("cells", [drivers]),
         ("nmos",  switch_row("nmos")),
         ("pmos",  switch_row("pmos")),
         ("pmos",  [sources]),
@@ -360,7 +364,7 @@ def place_row(block, kind, groups, y, cells, x_cells=X0):
             x = block.stdcell(cells[name], x, y + 0.22, pins)
         block.rect(METAL1, X0 - 2.0, y, x_cells, y + 0.44)
         block.rect(METAL1, X0 - 2.0, y + 3.78, x_cells, y + 4.22)
-        block.via1(X0 - 1.0, y + 0.22, "vss", down=True)
+        block.via1(X0 - 1.0, y + 0.22, "vss")
         block.via1(X0 - 1.6, y + 4.0, "vdd")
         return x, y + 4.39
 
@@ -404,11 +408,10 @@ def place_row(block, kind, groups, y, cells, x_cells=X0):
 
 def check_stubs(terminals):
     """Stubs of one row must keep the Metal2 pitch."""
-    for down in (False, True):
-        xs = sorted(x for x, _, _, d in terminals if d == down)
-        for a, b in zip(xs, xs[1:]):
-            if b - a < WIRE + 0.21 - 1e-6:
-                raise SystemExit(f"stubs at x = {a} and {b} are closer than the Metal2 pitch")
+    xs = sorted(x for x, _, _ in terminals)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < WIRE + 0.21 - 1e-6:
+            raise SystemExit(f"stubs at x = {a} and {b} are closer than the Metal2 pitch")
 
 
 def pack(intervals):
@@ -431,35 +434,33 @@ def build(out):
     kit = gdstk.read_gds(str(STDCELLS))
     cells = {c.name: c for c in kit.cells}
     layout_rows = rows()
-    for name in sorted({name for name, _ in layout_rows[0][1][0]}):
+    drivers = next(groups[0] for kind, groups in layout_rows if kind == "cells")
+    for name in sorted({name for name, _ in drivers}):
         block.library.add(cells[name])
 
     # --------------------------------------------------------------------------
     # Rows, each drawn at height 0 into a cell of its own and moved up later.
-    # Channel 0 lies under the cells row, channel i + 1 over row i.
+    # The stubs of row i land in channel i, just above it.
     # --------------------------------------------------------------------------
 
     final = block.top
     right_edge = 0.0
-    drawn = []                         # (row cell, height of the row)
-    channels = [[]]                    # terminals landing in each channel
+    drawn = [None] * len(layout_rows)  # (row cell, height, terminals) of each row
+    # the cells row is drawn last, centred under the steering gates
     x_cells = None
-    for kind, groups in layout_rows[1:] + layout_rows[:1]:
+    for index in sorted(range(len(layout_rows)), key=lambda i: layout_rows[i][0] == "cells"):
+        kind, groups = layout_rows[index]
         block.top = gdstk.Cell("row")
         first = len(block.terminals)
         width, top = place_row(block, kind, groups, 0.0, cells, x_cells or X0)
-        if kind == "nmos" and "vctrl" in {t[2] for t in block.terminals[first:]} and x_cells is None:
-            # the drivers' middle goes under the steering gates' middle
-            gates = [t[0] for t in block.terminals[first:] if t[2] == "vctrl"]
-            x_cells = max(X0, (min(gates) + max(gates)) / 2 - driver_width(layout_rows[0][1][0], cells) / 2)
-        right_edge = max(right_edge, width)
         terminals = block.terminals[first:]
+        if kind == "nmos" and "vctrl" in {t[2] for t in terminals} and x_cells is None:
+            gates = [t[0] for t in terminals if t[2] == "vctrl"]
+            x_cells = max(X0, (min(gates) + max(gates)) / 2 - driver_width(drivers, cells) / 2)
+        right_edge = max(right_edge, width)
         check_stubs(terminals)
-        drawn.append((block.top, top, terminals))
-    drawn = drawn[-1:] + drawn[:-1]
-    for _, _, terminals in drawn:
-        channels[-1] += [t for t in terminals if t[3]]
-        channels.append([t for t in terminals if not t[3]])
+        drawn[index] = (block.top, top, terminals)
+    channels = [terminals for _, _, terminals in drawn]
     drawn = [(cell, top) for cell, top, _ in drawn]
     block.top = final
     cap_level = len(channels)
@@ -474,7 +475,7 @@ def build(out):
     x_island = x_caps[0] - 2.5
     span, stubs = {}, {}
     for index, terminals in enumerate(channels):
-        for x, _, net, _ in terminals:
+        for x, _, net in terminals:
             low, high = span.get(net, (index, index))
             span[net] = (min(low, index), max(high, index))
             stubs.setdefault(net, []).append(x)
@@ -513,7 +514,7 @@ def build(out):
     channel_tracks = []
     for index, terminals in enumerate(channels):
         reach = {}
-        for x, _, net, _ in terminals:
+        for x, _, net in terminals:
             reach.setdefault(net, []).append(x)
         for net, x, low, high in columns:
             if net in reach and low <= index <= high:
@@ -539,8 +540,15 @@ def build(out):
     # --------------------------------------------------------------------------
 
     track_y = []                       # {net: y} of each channel
-    y = 0.6
+    y = 0.0
     for index, (tracks, _) in enumerate(channel_tracks):
+        cell, height = drawn[index]
+        for polygon in cell.polygons:
+            block.top.add(polygon.copy().translate(0, snap(y)))
+        for reference in cell.references:
+            block.top.add(gdstk.Reference(reference.cell, (reference.origin[0], snap(reference.origin[1] + y))))
+        channels[index] = [(x, snap(yv + y), n) for x, yv, n in channels[index]]
+        y += height + 0.8
         ys = {}
         for track in tracks:
             for net in track:
@@ -548,15 +556,6 @@ def build(out):
             y += PITCH
         track_y.append(ys)
         y += 0.5
-        if index < len(drawn):
-            cell, height = drawn[index]
-            for polygon in cell.polygons:
-                block.top.add(polygon.copy().translate(0, snap(y)))
-            for reference in cell.references:
-                block.top.add(gdstk.Reference(reference.cell, (reference.origin[0], snap(reference.origin[1] + y))))
-            channels[index] = [(x, snap(yv + y), n, d) if d else (x, yv, n, d) for x, yv, n, d in channels[index]]
-            channels[index + 1] = [(x, snap(yv + y), n, d) for x, yv, n, d in channels[index + 1]]
-            y += height + 0.8
     # The plates lie over the follower rows, their tops level with the last channel
     y_cap = snap(y - CC[1] - 0.6)
     y_island = snap(y_cap + CDUMMY[1] / 2)
@@ -567,7 +566,7 @@ def build(out):
 
     for index, terminals in enumerate(channels):
         ys = track_y[index]
-        for x, y_v, net, _ in terminals:
+        for x, y_v, net in terminals:
             low, high = sorted((y_v, ys[net]))
             block.rect(METAL2, x - WIRE / 2, low - VIA_SIZE / 2 - VIA_END, x + WIRE / 2, high + VIA_SIZE / 2 + VIA_END)
             block.square(VIA2, x, ys[net], VIA_SIZE)

@@ -41,14 +41,14 @@ def test_pack_refills_the_first_free_track():
 
 def test_stubs_closer_than_the_metal2_pitch_stop_the_build():
     with pytest.raises(SystemExit):
-        charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.3, 0.0, "b", False)])
+        charge_pump.check_stubs([(1.0, 0.0, "a"), (1.3, 0.0, "b")])
     with pytest.raises(SystemExit):
-        charge_pump.check_stubs([(1.3, 0.0, "b", True), (1.0, 0.0, "a", True)])
+        charge_pump.check_stubs([(1.3, 0.0, "b"), (1.0, 0.0, "a")])
 
 
-def test_stubs_at_the_pitch_or_on_opposite_sides_pass():
-    charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.45, 0.0, "b", False)])
-    charge_pump.check_stubs([(1.0, 0.0, "a", False), (1.0, 0.0, "b", True)])
+def test_stubs_at_the_pitch_pass():
+    charge_pump.check_stubs([(1.0, 0.0, "a"), (1.45, 0.0, "b")])
+    charge_pump.check_stubs([(1.45, 0.0, "b"), (1.0, 0.0, "a")])
 
 
 # ------------------------------------------------------------------------------
