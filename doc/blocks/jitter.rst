@@ -33,8 +33,8 @@ the ISF's DC value weighted by the device's own noise:
                     {(2 \pi f)^2}
 
 Devices that feed all three stages through the bias lines modulate the ring's
-frequency rather than kick one node. Their noise is referred to vctrl through the
-V-to-I and passes through Kvco, giving S_phi = Kvco^2 S_v / f^2.
+frequency rather than kick one node. Their noise is referred to vctrl (S_v) through
+the V-to-I and passes through Kvco, giving S_phi = Kvco^2 S_v / f^2.
 
 Phase noise is given as the single-sideband L(f) = S_phi / 2 in linear units, and the
 rms jitter is
@@ -92,8 +92,12 @@ and signoff judges it at ss only.
    solver) gives each device's spectrum from 1 kHz to 1 GHz. Stage 3's inverter and
    sources and stage1's bank and squarer are counted as stage1's own, and the sum is
    multiplied by three for the three stages. Two more .noise runs read nbias and pbias
-   against vctrl. Devices of the PMOS reference (xmnc, xmpd) are referred through
-   pbias, every other shared device through nbias.
+   against vctrl, and every shared device is referred to vctrl through nbias. The
+   devices of the PMOS reference (xmnc, xmpd) move pbias alone, which vctrl never
+   does. At each phase, an AC current into pbias gives the current into stage1 and the
+   swing of pbias, and the ISF turns these into the ring's gain from pbias alone (about
+   half of its gain from pbias as part of vctrl). Those two devices are referred
+   through that gain, scaled by the measured Kvco over the ISF's own (step 6).
 4. The pump at the leg table's code for that band, fed by the bias block, has UP and DN
    held on through kit inverters and its output held at the lock point. The filter has
    hold low and its vctrl node tied to the lock point through a noiseless 10 GOhm
@@ -101,7 +105,7 @@ and signoff judges it at ss only.
 5. The pump is fitted at that one code by the fit's pump deck (Icp and the PFD's reset
    pulse), and R1, C1 and C2 by the fit's filter deck. tabby.equations gives the loop.
 6. At each of the 12 phases an AC point at 1 kHz gives the current that vctrl drives
-   into stage1 (g, in A/V). The ISF then predicts the ring's gain as three times the
+   into stage1 (g, in A/V), in the same deck as step 3. The ISF then predicts the ring's gain as three times the
    mean of h g over the cycle, divided by 2 pi. It must lie within 25 % of the
    measured Kvco, or the bench fails, so a factor of two in the ISF, in Kvco or in the
    sign of either is caught.
@@ -110,40 +114,42 @@ and signoff judges it at ss only.
 ---------
 
 The figures below were printed by ``signoff sim signoff/pll.toml jitter --corner ss``
-at commit 6ee01c5, on the schematics with junction areas and wire loads (ring, bias,
+at commit b53a53e, on the schematics with junction areas and wire loads (ring, bias,
 pump and filter) and the loop computed from the fit of that run. The tt and ff columns
-come from ``python3 bench/jitter.py --corner tt`` (and ff) outside signoff, with headers
-written from the locked corner table, at commits 6ee01c5 (tt) and b45aea3 (ff), which
-differ only in names and comments. Every figure is an estimate.
+come from ``python3 bench/jitter.py --corner tt`` (and ff) outside signoff, at the same
+commit, with headers written from the locked corner table. Every figure is an
+estimate.
 
 ================== ======== ======== ======== ======== =========================================
 Figure             Unit     tt       ss       ff       Meaning
 ================== ======== ======== ======== ======== =========================================
-rms_jitter_ps      ps       29.94    27.81    29.14    Random jitter, 10 kHz to 25 MHz at 800 MHz
-ring_share_pct     %        30.57    39.00    31.23    Ring's own devices
-bias_share_pct     %        67.41    59.00    66.64    Bias block into the ring
-pump_share_pct     %        1.07     1.37     0.91     Charge pump
-r1_share_pct       %        0.95     0.63     1.23     Loop filter
+rms_jitter_ps      ps       28.91    25.92    28.07    Random jitter, 10 kHz to 25 MHz at 800 MHz
+ring_share_pct     %        24.93    32.00    25.33    Ring's own devices
+bias_share_pct     %        72.90    65.82    72.41    Bias block into the ring
+pump_share_pct     %        1.15     1.48     0.93     Charge pump
+r1_share_pct       %        1.03     0.70     1.33     Loop filter
 isf_dc_rad_per_fc  rad/fC   0.00020  0.00021  0.00027  DC value of h
 isf_rms_rad_per_fc rad/fC   0.00832  0.00853  0.00681  rms value of h
 isf_linearity_pct  %        2.55     2.13     2.66     2 fC kicks against the 1 fC fit
-ring_l1mhz_dbc     dBc/Hz   -84.59   -89.12   -83.43   Free-running ring's own L(1 MHz)
-bandwidth_mhz      MHz      2.653    1.160    3.251    Closed-loop bandwidth of the loop used
+ring_l1mhz_dbc     dBc/Hz   -85.86   -90.37   -84.77   Free-running ring's own L(1 MHz)
+bandwidth_mhz      MHz      2.630    1.190    3.223    Closed-loop bandwidth of the loop used
 kvco_mhz_per_v     MHz/V    727.9    314.0    1036.9   Ring gain at 800 MHz
 isf_kvco_mhz_per_v MHz/V    847.8    345.1    1169.6   Ring gain predicted by the ISF (step 6)
 band                        3        1        5        Band kept for N = 16
-cpu_min            min      3.52     3.09     4.55     ngspice CPU time of the bench
+cpu_min            min      4.23     3.68     5.20     ngspice CPU time of the bench
 ================== ======== ======== ======== ======== =========================================
 
-The estimate misses the
-specification's 12 ps (and the 9 ps stretch row) at every corner by more than a factor
-of two. The bias block's beta multiplier reaches the ring's stage currents without
-filtering, and at 1 MHz its PMOS mirror (xp2, xp1), its resistor xrs and xn1 are the
-largest sources, ahead of the ring's own mirrors (xmb, xmnd, xmc, xma, xmpd, xmnc).
-The free-running noise of these devices is flicker noise up to about 1 MHz. At ss,
-87 % of the integral lies between 100 kHz and 2 MHz, around the loop bandwidth, where
-the loop's high-pass no longer suppresses it. Of the CPU time at ss, the kick transient takes 107 s. The ISF predicts Kvco
-10 to 17 % above the measured gain at every corner.
+The estimate misses the specification's 12 ps (and the 9 ps stretch row) at every
+corner by more than a factor of two. The bias block's beta multiplier reaches the
+ring's stage currents without filtering, and at 1 MHz its PMOS mirror (xp2, xp1), its
+resistor xrs and xn1 are the largest sources, ahead of the ring's own mirrors (xmb,
+xmnd, xmc, xma). The free-running noise of these devices is flicker noise up to about
+1 MHz. At ss, 86 % of the integral lies between 100 kHz and 2 MHz, around the loop
+bandwidth, where the loop's high-pass no longer suppresses it.
+
+The ISF predicts Kvco 10 to 17 % above the measured gain at every corner. Of the CPU
+time at ss, the kick transient takes 132 s. The tt and ff runs shared the machine with
+other simulations, which raised their CPU time.
 
 4 Phase noise
 -------------
@@ -160,8 +166,6 @@ section 3.
 The ISF is read on stage1 alone and taken as the same on every stage, because the
 three stages carry the same loads. The noise is taken at fixed bias points, so the
 charging currents of the held nodes and the internal nodes' dynamics are left out. The
-PMOS reference's two devices are referred to vctrl as if they moved both the pull-up
-and the pull-down, which overstates them by up to a factor of two in amplitude. The
-PFD, the prescaler and the divider are not counted (budgeted at 1 ps),
-and nor is supply noise. A diode-connected NMOS stands for the pump's bias input in
+PFD, the prescaler and the divider are not counted (budgeted at 1 ps), and nor is
+supply noise. A diode-connected NMOS stands for the pump's bias input in
 the ring decks, as in the fit's ring deck.
