@@ -823,3 +823,103 @@ Mismatch samples on every core
 ``signoff sim`` at one corner also ran the pump_mismatch row's ten samples, eight
 ngspice processes at once. Corner runs while designing now use ``--samples 0``, and
 sample runs ``-j 3``.
+
+17 Pump layout
+==============
+
+Each check below is ``signoff run signoff/charge_pump.toml --only drc,lvs,pex`` on the
+GDS that ``make layout`` writes.
+
+Off-grid vias
+-------------
+
+The standard-cell pin vias were first centred on half-grid points (x = 0.4675 um), and
+snapping left a Via1 of 0.185 um (V1.a, M2.c). Via centres are now placed on the 5 nm
+grid.
+
+rppd block layer too close to the tap
+-------------------------------------
+
+The resistor's EXTBlock sat 0.30 um from the row tap's pSD, where EXTB.c needs 0.31 um.
+The resistor is now raised by 0.5 um.
+
+Short tracks
+------------
+
+Metal3 tracks with a single stub were under the 0.144 um2 minimum area (M3.d). Every
+track is now at least 0.6 um long plus its end caps.
+
+Coupling of the first draft
+---------------------------
+
+Full-width tracks with every column at the right edge, 0.3 um apart, coupled about
+100 fF between neighbours and 7.3 pF in all. Local columns and tracks shared where
+their spans allow brought the wiring to 1.6 pF and halved the area.
+
+Top cell written twice
+----------------------
+
+Building rows in temporary cells created the top cell twice, and the GDS reader refused
+the file. The original top cell is now reused.
+
+Shield end caps
+---------------
+
+The vss shield columns beside vctrl lacked end caps (V3.c1, M4.c1). Tracks now run
+0.3 um past each column, and columns span every track of their net. After the
+capacitors moved over the rows, the fz column started above its Via4 (V4.c1, M4.d),
+so columns now span their capacitor anchor as well.
+
+Legs shorted through a shared channel
+-------------------------------------
+
+The nor2 cell's B pin lies under Y in the same column, so their stubs collided. B was
+first routed down into the channel below, which shorted leg1 to leg2 once that channel
+was shared, and LVS reported the two ports shorted. B now rises from a Metal2 jog of
+0.49 or 0.54 um.
+
+Static offset of the extracted pump
+-----------------------------------
+
+On the extracted pump, bench cp at tt gave offset_ps of 600 to 2,100 ps at code 1 over
+the layout revisions, against 18.9 ps on the schematic. Runs on copies of the extracted
+netlist with capacitors removed placed the cause in the absolute load of the switch
+drive nets (10 to 20 fF drawn against 6 to 12 fF in the schematic's estimate): with no
+capacitance on the sw, up and dn nets the offset was 12.9 ps, with none on the sw nets
+alone 144 ps, while removing every coupling to vctrl and dummy left 1,289 ps. The
+drivers are being sized for the drawn loads.
+
+18 Jitter bench
+===============
+
+Device names without a trailing dot
+-----------------------------------
+
+The first run at ss stopped because none of stage1's devices were found. The pattern
+expected a dot after names such as ``xvco.xp3``, which the parsed names do not have, and
+now also accepts the end of the name.
+
+Test oscillator placed its edges unshifted
+------------------------------------------
+
+The ideal-oscillator test placed each edge at its unshifted time, and after 24 kicks the
+shifts add up to about 48 ps, which put edges on the wrong side of kicks and read the
+shifts 10 to 16 % wrong. Edges are now placed at their shifted times, and phases are
+compared modulo one cycle.
+
+Bias devices counted twice
+--------------------------
+
+The first version referred the two devices that move only pbias (xmnc, xmpd) through
+vctrl, as if they moved both the pull-up and the pull-down. The ISF shows that pbias
+alone moves the ring -688 MHz/V against 1362 MHz/V as part of vctrl, so those devices
+were counted at twice their amplitude. They are now referred through the measured
+pbias-only gain.
+
+Jitter above its row
+--------------------
+
+The estimate at ss is 25.9 ps against 12 ps. Two thirds of it is the bias block's
+current noise, which reaches the ring's stage currents unfiltered, and most of the rest
+is the ring's own mirrors, both flicker noise up to about 1 MHz. A filtered bias for the
+ring, or more gate area in its mirrors, is the next step.
