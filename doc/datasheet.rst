@@ -152,6 +152,12 @@ served by a full search.
 6 Results
 =========
 
+The jitter figure is an estimate from the ring's impulse sensitivity, found from
+charge kicks in a transient, and the device noise of .noise runs, shaped by the loop
+model fitted at that corner (block document of the jitter bench). The reference spur
+is estimated from the vctrl ripple at the settled offset by the narrow-band FM
+relation (block document of the spur bench).
+
 .. include:: results.rst
 
 7 Area
@@ -181,6 +187,9 @@ the table.
    * - ``ten_cycles.png``
      - Ten transistor cycles started in lock against the model, tt
      - ``make cycles``, schematic and model
+   * - ``phase_noise.png``
+     - Phase noise by source at ss, 800 MHz, an estimate
+     - ``signoff sim signoff/pll.toml jitter --corner ss``, schematic and model
    * - ``charge_pump_layout.png``
      - Drawn charge pump
-     - ``make layout``
+     - ``make layout_plot``
