@@ -32,7 +32,8 @@ GAIN_DECKS    = 2
 
 # Free runs of the pump into the filter, fb at a fixed offset: the net charge of the
 # last cycle steers the search, and the last run's ripple gives the spur
-SEARCH        = (0.0, 40e-12)          # first two fb offsets
+UNIT_CURRENT  = 2e-6                   # A a leg unit, the first guess of the charge slope
+LEAST_STEP    = 2e-12                  # first step of the search at least
 SEARCH_RUNS   = 6
 TOLERANCE     = 1e-12                  # settled offset found within this
 CYCLES        = 3
@@ -169,15 +170,22 @@ def gain_at(points, frequencies, target):
     return float(offset + centre), float(target * slope(offset))
 
 
-def zero_charge_offset(charge_of, first, second, tolerance, runs):
+def zero_charge_offset(charge_of, first, slope, tolerance, runs, least=LEAST_STEP):
     """fb offset at which the net charge a cycle, charge_of(offset), crosses zero.
 
-    Secant steps from the two first offsets. The search ends once a step would move
-    the offset by less than tolerance from the last one run, and returns that offset,
-    its charge and the slope of the last step. It raises after runs calls."""
-    if not (tolerance > 0 and runs >= 3 and first != second):
-        raise SpurError("the search needs two different offsets, a tolerance and three runs")
-    points = [(first, charge_of(first)), (second, charge_of(second))]
+    The second offset is a step from the first along the guessed slope (C/s), at least
+    least long, and secant steps follow. The search ends once a step would move the
+    offset by less than tolerance from the last one run, and returns that offset, its
+    charge and the slope of the last step. It raises after runs calls."""
+    if not (slope != 0 and math.isfinite(slope) and tolerance > 0 and least > 0 and runs >= 3):
+        raise SpurError("the search needs a slope, a tolerance, a least step and three runs")
+    charge = charge_of(first)
+    if not (isinstance(charge, float) and math.isfinite(charge)):
+        raise SpurError(f"net charge {charge!r} is not a finite number")
+    step = -charge / slope
+    if abs(step) < least:
+        step = math.copysign(least, step)
+    points = [(first, charge), (first + step, charge_of(first + step))]
     while True:
         (x0, q0), (x1, q1) = points[-2], points[-1]
         if not all(isinstance(x, float) and math.isfinite(x) for x in (q0, q1)):
@@ -186,7 +194,7 @@ def zero_charge_offset(charge_of, first, second, tolerance, runs):
             raise SpurError(f"net charge does not change between {x0:.4g} and {x1:.4g} s")
         slope = (q1 - q0) / (x1 - x0)
         wanted = measure.zero_crossing(x0, q0, x1, q1)
-        if abs(wanted - x1) < tolerance and len(points) > 2:
+        if abs(wanted - x1) < tolerance:
             return x1, q1, slope
         if len(points) == runs:
             raise SpurError(f"no settled offset within {runs} runs, last step to "
@@ -376,7 +384,8 @@ def bench(setup, log):
         searched[offset] = record
         return record.rows[-1][1]
 
-    offset, charge, slope = zero_charge_offset(charge_of, *SEARCH, TOLERANCE, SEARCH_RUNS)
+    offset, charge, slope = zero_charge_offset(charge_of, 0.0, UNIT_CURRENT * legs, TOLERANCE,
+                                               SEARCH_RUNS)
     record = searched[offset]
     at_pfd = record.rows[-1][0]
 

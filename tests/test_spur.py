@@ -153,43 +153,53 @@ def line(slope, zero):
                                          (-8e-6, 12e-12), (-8e-6, -45e-12)])
 def test_zero_charge_offset_on_a_known_line(slope, zero):
     charge, calls = line(slope, zero)
-    offset, left, fitted = bench.zero_charge_offset(charge, 0.0, 40e-12, 1e-12, 5)
+    offset, left, fitted = bench.zero_charge_offset(charge, 0.0, 10e-6, 1e-12, 5)
     assert offset == pytest.approx(zero, abs=1e-15)
     assert abs(left) < 1e-24
     assert fitted == pytest.approx(slope, rel=1e-9)
-    assert len(calls) == 3
     assert calls[-1] == offset
+    # a right guess lands on the zero at once, a wrong sign or size costs a step
+    assert len(calls) == (2 if slope == 10e-6 else 3)
+
+
+def test_zero_charge_offset_takes_its_first_step_along_the_guess():
+    charge, calls = line(10e-6, 25e-12)
+    bench.zero_charge_offset(charge, 0.0, 20e-6, 1e-12, 5)
+    assert calls[1] == pytest.approx(12.5e-12, abs=1e-18)
+    charge, calls = line(10e-6, 0.5e-12)
+    bench.zero_charge_offset(charge, 0.0, 10e-6, 1e-12, 5, least=2e-12)
+    assert calls[1] == pytest.approx(2e-12, abs=1e-18)
 
 
 def test_zero_charge_offset_on_a_kinked_line_takes_more_steps():
     # UP and DN slopes differ by 20 % either side of zero offset
     def charge(offset):
         return (12e-6 if offset > 0 else 10e-6) * offset - 0.3e-15
-    offset, left, _ = bench.zero_charge_offset(charge, -40e-12, 40e-12, 1e-12, 6)
+    offset, left, _ = bench.zero_charge_offset(charge, -40e-12, 10e-6, 1e-12, 6)
     assert offset == pytest.approx(25e-12, abs=1e-12)
     assert abs(left) < 12e-6 * 1e-12
 
 
 def test_zero_charge_offset_raises_on_a_flat_or_broken_charge():
     with pytest.raises(bench.SpurError):
-        bench.zero_charge_offset(lambda x: 0.3e-15, 0.0, 40e-12, 1e-12, 5)
+        bench.zero_charge_offset(lambda x: 0.3e-15, 0.0, 10e-6, 1e-12, 5)
     with pytest.raises(bench.SpurError):
-        bench.zero_charge_offset(lambda x: float("nan"), 0.0, 40e-12, 1e-12, 5)
+        bench.zero_charge_offset(lambda x: float("nan"), 0.0, 10e-6, 1e-12, 5)
     with pytest.raises(bench.SpurError):
-        bench.zero_charge_offset(lambda x: None, 0.0, 40e-12, 1e-12, 5)
+        bench.zero_charge_offset(lambda x: None, 0.0, 10e-6, 1e-12, 5)
     with pytest.raises(bench.SpurError):
         bench.zero_charge_offset(lambda x: x, 0.0, 0.0, 1e-12, 5)
 
 
 def test_zero_charge_offset_gives_up_after_its_runs():
-    # a triple root draws the secant in slowly
+    # a charge that saturates either side of a sharp step throws the secant about
     calls = []
 
     def charge(offset):
         calls.append(offset)
-        return 1e21 * (offset - 25e-12) ** 3
+        return 0.3e-15 * math.tanh((offset - 25e-12) / 2e-12)
     with pytest.raises(bench.SpurError):
-        bench.zero_charge_offset(charge, 0.0, 40e-12, 1e-12, 4)
+        bench.zero_charge_offset(charge, 0.0, 10e-6, 1e-12, 4)
     assert len(calls) == 4
 
 

@@ -40,9 +40,10 @@ at its corner through the corner's header and netlist, one ngspice run at a time
    fb a fixed offset after ref. vctrl and the filter's inner nodes start at the lock
    point and the filter then runs free with hold low. A 0 V source between the pump
    and vctrl reads the pump's current. Each run lasts three reference cycles, and the
-   net charge of the last cycle steers a secant search on the fb offset, starting at
-   0 and 40 ps. The search stops when the next step would move the offset by less
-   than 1 ps.
+   net charge of the last cycle steers a secant search on the fb offset. The first run
+   is at zero offset and the second one step along the nominal slope of 2 uA a leg
+   (at least 2 ps). The search stops when the next step would move the offset by
+   less than 1 ps.
 4. In the last run of the search, the fundamental of vctrl at 50 MHz is computed by a
    Fourier sum over the last two whole reference periods, after the straight line
    through the window's ends is taken out to remove any residual drift. The ripple
