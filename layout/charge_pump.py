@@ -59,6 +59,7 @@ DEVICE_GAP  = 0.30
 WIRE        = 0.20       # Metal2 stubs, Metal3 tracks, Metal4 spines
 PITCH       = 0.50
 TRACK_GAP   = 0.60       # between two nets sharing a track
+DRIVE_CLEAR = 1.50       # a drive column from any other net's but vss
 TAP_GAP_N   = 0.60       # ptap below NMOS gates, clear of the poly ends
 TAP_GAP_P   = 0.70       # ntap 0.4 clear of the PMOS pSD
 TAP_HEIGHT  = 0.36
@@ -483,15 +484,24 @@ def build(out):
                ("fz", x_caps[1] + 1.0, span["fz"][0], cap_level),
                ("dummy", x_island, span["dummy"][0], cap_level)]
 
-    def free(x, low, high):
-        return all(abs(x - x2) > PITCH - 1e-6 or high < low2 or high2 < low for _, x2, low2, high2 in columns)
+    # A drive column beside a switched node couples its edge into that node, and the
+    # charge then leaves through whichever gate is on, so drives keep DRIVE_CLEAR from
+    # every column but their own kind and vss.
+    def clearance(net, other):
+        if "vss" in (net, other) or is_drive(net) == is_drive(other):
+            return PITCH
+        return DRIVE_CLEAR
+
+    def free(x, low, high, net="vss"):
+        return all(abs(x - x2) > clearance(net, net2) - 1e-6 or high < low2 or high2 < low
+                   for net2, x2, low2, high2 in columns)
 
     def place(net, low, high):
         want = sorted(stubs[net])[len(stubs[net]) // 2]
         for step in range(2000):
             for x in (want + step * PITCH, want - step * PITCH):
                 x = snap(X0 + round((x - X0) / PITCH) * PITCH)
-                if x > X0 and free(x, low, high):
+                if x > X0 and free(x, low, high, net):
                     columns.append((net, x, low, high))
                     return x
         raise SystemExit(f"no room for the column of {net}")
@@ -522,7 +532,8 @@ def build(out):
         intervals = {net: (min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3) for net, xs in reach.items()}
         drives = pack([(n, *intervals[n]) for n in intervals if is_drive(n)])
         plain = pack([(n, *intervals[n]) for n in intervals if not is_drive(n) and n not in ("vss", "vctrl")])
-        tracks = drives + plain
+        # one empty track keeps the drives off the switched nodes' tracks
+        tracks = drives + [[]] + plain if drives and plain else drives + plain
         if "vctrl" in intervals:
             left, right = intervals["vctrl"]
             shield_x = [x for net, x, low, high in columns if net == "vss" and low <= index <= high]
