@@ -4,7 +4,7 @@
 # ==============================================================================
 """Writes doc/results.rst from the spec/values.csv files of one sign-off run.
 
-    python3 doc/results.py --run "CI run of commit abc1234" \
+    python3 doc/results.py --run "CI run of commit abc1234" --readme README.md \
         build/signoff/pll/spec/values.csv build/signoff/charge_pump/spec/values.csv
 """
 
@@ -20,6 +20,8 @@ LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "charge_pump.
 OUTPUT = ROOT / "doc" / "results.rst"
 CORNERS = ("tt", "ss", "ff")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+BEGIN = "<!-- results: begin -->"
+END = "<!-- results: end -->"
 
 
 class ResultsError(Exception):
@@ -209,15 +211,35 @@ def render(rows, run):
     return "\n".join(lines) + "\n"
 
 
+def render_markdown(rows, run):
+    lines = [f"Figures of the {run}, written by doc/results.py.", "",
+             "| Row | Limit | " + " | ".join(CORNERS) + " | Margin | Source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(text, block):
+    """text with the part between the results markers replaced by block."""
+    begin, end = text.find(BEGIN), text.find(END)
+    if begin < 0 or end < begin:
+        raise ResultsError(f"the markers {BEGIN} and {END} are missing or out of order")
+    return text[:begin + len(BEGIN)] + "\n" + block + text[end:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration")
     parser.add_argument("--run", required=True, help="the run that made the values")
     parser.add_argument("--out", default=str(OUTPUT))
+    parser.add_argument("--readme", help="Markdown file whose marked block takes the table")
     args = parser.parse_args(argv)
     rows = table_rows(read_limits(), read_values(args.values), read_verdicts(args.values))
-    text = render(rows, args.run)
-    pathlib.Path(args.out).write_text(text)
+    pathlib.Path(args.out).write_text(render(rows, args.run))
+    if args.readme:
+        readme = pathlib.Path(args.readme)
+        readme.write_text(replace_block(readme.read_text(), render_markdown(rows, args.run)))
 
 
 if __name__ == "__main__":

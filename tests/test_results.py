@@ -98,3 +98,16 @@ def test_missing_report_raises(tmp_path):
     (tmp_path / "report.json").unlink()
     with pytest.raises(results.ResultsError):
         results.read_verdicts([path])
+
+
+def test_readme_block_is_replaced():
+    text = "head\n<!-- results: begin -->\nold\n<!-- results: end -->\ntail\n"
+    out = results.replace_block(text, "new\n")
+    assert out == "head\n<!-- results: begin -->\nnew\n<!-- results: end -->\ntail\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n",
+                                  "<!-- results: end -->\n<!-- results: begin -->\n"])
+def test_readme_without_markers_raises(text):
+    with pytest.raises(results.ResultsError):
+        results.replace_block(text, "new\n")
