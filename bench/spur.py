@@ -174,32 +174,50 @@ def zero_charge_offset(charge_of, first, slope, tolerance, runs, least=LEAST_STE
     """fb offset at which the net charge a cycle, charge_of(offset), crosses zero.
 
     The second offset is a step from the first along the guessed slope (C/s), at least
-    least long, and secant steps follow. The search ends once a step would move the
-    offset by less than tolerance from the last one run, and returns that offset, its
-    charge and the slope of the last step. It raises after runs calls."""
+    least long. Secant steps follow until two offsets bracket the zero, and then false
+    position inside the tightest bracket, kept a tenth of its width from either end,
+    because at ff the charge holds nearly flat for some picoseconds beside the zero.
+    The search ends once the estimate lies within tolerance of the bracket end with
+    the smaller charge, and returns that offset, its charge and the bracket's slope.
+    It raises after runs calls."""
     if not (slope != 0 and math.isfinite(slope) and tolerance > 0 and least > 0 and runs >= 3):
         raise SpurError("the search needs a slope, a tolerance, a least step and three runs")
-    charge = charge_of(first)
-    if not (isinstance(charge, float) and math.isfinite(charge)):
-        raise SpurError(f"net charge {charge!r} is not a finite number")
-    step = -charge / slope
-    if abs(step) < least:
-        step = math.copysign(least, step)
-    points = [(first, charge), (first + step, charge_of(first + step))]
+    points = []
+
+    def run(offset):
+        charge = charge_of(offset)
+        if not (isinstance(charge, float) and math.isfinite(charge)):
+            raise SpurError(f"net charge {charge!r} at {offset:.4g} s is not a finite number")
+        points.append((offset, charge))
+        return charge
+
+    step = -run(first) / slope
+    run(first + (step if abs(step) >= least else math.copysign(least, step)))
     while True:
-        (x0, q0), (x1, q1) = points[-2], points[-1]
-        if not all(isinstance(x, float) and math.isfinite(x) for x in (q0, q1)):
-            raise SpurError(f"net charge {q0!r} or {q1!r} is not a finite number")
-        if q1 == q0:
-            raise SpurError(f"net charge does not change between {x0:.4g} and {x1:.4g} s")
-        slope = (q1 - q0) / (x1 - x0)
-        wanted = measure.zero_crossing(x0, q0, x1, q1)
-        if abs(wanted - x1) < tolerance:
-            return x1, q1, slope
+        zero = [point for point in points if point[1] == 0]
+        if zero:
+            return zero[0][0], 0.0, slope
+        pairs = [(a, b) for a in points for b in points if a[1] < 0 < b[1]]
+        if pairs:
+            low, high = min(pairs, key=lambda pair: abs(pair[0][0] - pair[1][0]))
+            slope = (high[1] - low[1]) / (high[0] - low[0])
+            wanted = measure.zero_crossing(*low, *high)
+            best = min((low, high), key=lambda point: abs(point[1]))
+            if abs(wanted - best[0]) < tolerance:
+                return best[0], best[1], slope
+            width = high[0] - low[0]
+            edges = sorted((low[0] + 0.1 * width, high[0] - 0.1 * width))
+            wanted = min(max(wanted, edges[0]), edges[1])
+        else:
+            (x0, q0), (x1, q1) = points[-2], points[-1]
+            if q1 == q0:
+                raise SpurError(f"net charge does not change between {x0:.4g} and {x1:.4g} s")
+            slope = (q1 - q0) / (x1 - x0)
+            wanted = measure.zero_crossing(x0, q0, x1, q1)
         if len(points) == runs:
-            raise SpurError(f"no settled offset within {runs} runs, last step to "
-                            f"{wanted:.4g} s from {x1:.4g} s")
-        points.append((wanted, charge_of(wanted)))
+            raise SpurError(f"no settled offset within {runs} runs, next step to "
+                            f"{wanted:.4g} s")
+        run(wanted)
 
 
 def ripple(t, vctrl, ref_edges, periods=READ_PERIODS, spread=PERIODIC, period=PERIOD):
