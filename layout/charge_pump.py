@@ -488,8 +488,10 @@ def build(out):
     # charge then leaves through whichever gate is on, so drives keep DRIVE_CLEAR from
     # every column but their own kind and vss.
     def clearance(net, other):
-        if "vss" in (net, other) or is_drive(net) == is_drive(other):
+        if "vss" in (net, other) or not (is_drive(net) or is_drive(other)):
             return PITCH
+        if is_drive(net) and is_drive(other):
+            return 2 * PITCH
         return DRIVE_CLEAR
 
     def free(x, low, high, net="vss"):
