@@ -35,7 +35,8 @@ GAIN_DECKS    = 2
 UNIT_CURRENT  = 2e-6                   # A a leg unit, the first guess of the charge slope
 LEAST_STEP    = 2e-12                  # first step of the search at least
 SEARCH_RUNS   = 6
-TOLERANCE     = 1e-12                  # settled offset found within this
+TOLERANCE     = 2e-12                  # settled offset found within this; at 1 ps the
+                                       # step in the charge at ff took a fifth run
 CYCLES        = 3
 READ_PERIODS  = 2                      # last periods the ripple is read over
 PERIODIC      = 0.03                   # spread of the one-period fundamentals allowed
@@ -178,8 +179,8 @@ def zero_charge_offset(charge_of, first, slope, tolerance, runs, least=LEAST_STE
     position inside the tightest bracket, kept a tenth of its width from either end,
     because at ff the charge holds nearly flat for some picoseconds beside the zero.
     The search ends once the estimate lies within tolerance of the bracket end with
-    the smaller charge, and returns that offset, its charge and the bracket's slope.
-    It raises after runs calls."""
+    the smaller charge, or before a bracket of the last offset run, and returns that
+    offset, its charge and the slope. It raises after runs calls."""
     if not (slope != 0 and math.isfinite(slope) and tolerance > 0 and least > 0 and runs >= 3):
         raise SpurError("the search needs a slope, a tolerance, a least step and three runs")
     points = []
@@ -214,6 +215,8 @@ def zero_charge_offset(charge_of, first, slope, tolerance, runs, least=LEAST_STE
                 raise SpurError(f"net charge does not change between {x0:.4g} and {x1:.4g} s")
             slope = (q1 - q0) / (x1 - x0)
             wanted = measure.zero_crossing(x0, q0, x1, q1)
+            if abs(wanted - x1) < tolerance:
+                return x1, q1, slope
         if len(points) == runs:
             raise SpurError(f"no settled offset within {runs} runs, next step to "
                             f"{wanted:.4g} s")

@@ -171,6 +171,13 @@ def test_zero_charge_offset_takes_its_first_step_along_the_guess():
     assert calls[1] == pytest.approx(2e-12, abs=1e-18)
 
 
+def test_zero_charge_offset_stops_short_of_a_bracket_when_the_step_is_small():
+    charge, calls = line(8e-6, -5.2e-12)
+    offset, _, _ = bench.zero_charge_offset(charge, 0.0, 8.2e-6, 1e-12, 5)
+    assert len(calls) == 2
+    assert offset == pytest.approx(-5.07e-12, abs=0.01e-12)
+
+
 def test_zero_charge_offset_on_a_kinked_line_takes_more_steps():
     # UP and DN slopes differ by 20 % either side of zero offset
     def charge(offset):
