@@ -43,8 +43,9 @@ at its corner through the corner's header and netlist, one ngspice run at a time
    net charge of the last cycle steers the search on the fb offset. The first run is
    at zero offset and the second one step along the nominal slope of 2 uA a leg (at
    least 2 ps). Secant steps follow until the zero is bracketed, then false position
-   inside the tightest bracket. The search stops when the estimate lies within 1 ps
-   of the bracket end with the smaller charge, and that run is kept.
+   inside the tightest bracket. The search stops when the estimate lies within 2 ps
+   of the bracket end with the smaller charge (or of the last run, before a bracket),
+   and that run is kept.
 4. In the last run of the search, the fundamental of vctrl at 50 MHz is computed by a
    Fourier sum over the last two whole reference periods, after the straight line
    through the window's ends is taken out to remove any residual drift. The ripple
@@ -66,37 +67,38 @@ and a net charge 0.004 fC apart, which is 0.3 ps of offset.
 ---------
 
 The figures below were printed by ``signoff sim signoff/pll.toml spur --corner CORNER``
-on the schematics with junction areas and wire loads, with the schematic pump of commit
-e49bd4c, which carries no wire loads of its own (the drawn pump's extraction is not yet
-in the loop's configuration). The offset is read at the PFD's inputs, positive
+at tt and ff, and at ss by ``python3 bench/spur.py`` with the signoff variables pointing
+at the ss header and the cells of that commit, on the schematics with junction areas
+and wire loads. The pump is the schematic of commit e49bd4c, which carries no wire
+loads of its own (the drawn pump's extraction is not yet in the loop's configuration). The offset is read at the PFD's inputs, positive
 when fb lags ref.
 
 =============== ====== ======= ======= ======= =========================================
 Figure          Unit   tt      ss      ff      Meaning
 =============== ====== ======= ======= ======= =========================================
-ref_spur_dbc    dBc    -76.53  -86.87  -69.39  Reference spur at 800 MHz
+ref_spur_dbc    dBc    -75.36  -86.87  -69.57  Reference spur at 800 MHz
 kvco_mhz_per_v  MHz/V  727.9   314.0   1036.9  Ring gain at its 800 MHz point
-ripple_mv       mV     0.0205  0.0145  0.0327  Fundamental of the vctrl ripple
-offset_ps       ps     3.69    -3.88   7.29    Settled fb offset
+ripple_mv       mV     0.0234  0.0145  0.0320  Fundamental of the vctrl ripple
+offset_ps       ps     8.41    -3.88   8.96    Settled fb offset
 band                   3       1       5       Band kept for N = 16
 leg_code               5       4       5       Pump code from the leg table
 lock_vctrl_v    V      0.5649  0.6547  0.5923  vctrl of 800 MHz on that band
-cpu_min         min    2.11    2.07    3.29    ngspice CPU time of the bench
+cpu_min         min    1.66    1.65    2.59    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= =========================================
 
 Every corner meets the specification's limit of -32 dBc with more than 35 dB to spare,
 and the plan's budget of -45 dBc by more than 20 dB. At ff the net charge steps by
-0.17 fC between offsets of 6.1 and 7.8 ps and holds nearly flat beyond, so the search
-needs five runs and ends 0.07 fC short of zero, and the ripple there (33 uV) is twice
-that of a run 1 ps later. On the pump of commit c3ca0ce the same corner gave -75.9 dBc.
+0.17 fC between offsets of 6.1 and 7.8 ps and falls slowly beyond, so the search ends
+on a bracket 3.3 ps wide with 0.065 fC left. The runs at both ends of that bracket read
+ripples of 33 and 32 uV. On the pump of commit c3ca0ce the same corner gave -75.9 dBc.
 
 4 Corner crossings
 ------------------
 
 The bench was run once outside CI at two crossings of the specification's ranges on the
-pump of commit c3ca0ce with the secant search, with a header written for each case from the ss and ff corners
-(``python3 bench/spur.py`` with the signoff variables pointing at that header). The
-table below lists the results.
+pump of commit c3ca0ce with the secant search, with a header written for each case from
+the ss and ff corners (``python3 bench/spur.py`` with the signoff variables pointing at
+that header). The table below lists the results.
 
 =========== ==== ====== ===== ====== ============ ============== ========= ====== ====
 Case        MOS  R, C   Temp  VDD    ref_spur_dbc kvco_mhz_per_v ripple_mv band   legs
