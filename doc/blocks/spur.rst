@@ -68,10 +68,10 @@ and a net charge 0.004 fC apart, which is 0.3 ps of offset.
 
 The figures below were printed by ``signoff sim signoff/pll.toml spur --corner CORNER``
 at tt and ff, and at ss by ``python3 bench/spur.py`` with the signoff variables pointing
-at the ss header and the cells of that commit, on the schematics with junction areas
-and wire loads. The pump is the schematic of commit e49bd4c, which carries no wire
-loads of its own (the drawn pump's extraction is not yet in the loop's configuration). The offset is read at the PFD's inputs, positive
-when fb lags ref.
+at the ss header and the cells of that commit, on the schematics with junction areas and
+wire loads. The pump is the schematic of commit e49bd4c, which carries no wire loads of
+its own (the drawn pump's extraction is not yet in the loop's configuration). The offset
+is read at the PFD's inputs, positive when fb lags ref.
 
 =============== ====== ======= ======= ======= =========================================
 Figure          Unit   tt      ss      ff      Meaning
