@@ -923,3 +923,45 @@ The estimate at ss is 25.9 ps against 12 ps. Two thirds of it is the bias block'
 current noise, which reaches the ring's stage currents unfiltered, and most of the rest
 is the ring's own mirrors, both flicker noise up to about 1 MHz. A filtered bias for the
 ring, or more gate area in its mirrors, is the next step.
+
+19 Spur bench
+=============
+
+CPU of the first spur bench
+---------------------------
+
+The first version cost 10.8 CPU-minutes at tt. It read all 16 bands at vmid and made
+three 10-cycle runs with the ring running, about 190 s each. It now reads only the four
+bands that the binary search reaches, runs 3 cycles at a time without the ring, and
+takes its second offset along the pump's nominal slope, for 1.7 to 2.6 CPU-minutes a
+corner.
+
+Free-running ring on vctrl
+--------------------------
+
+With the ring running on vctrl but not locked to the reference, two runs 0.7 ps apart
+in offset gave net charges 0.2 fC apart and ripples of 0.059 and 0.078 mV, and the ring
+tripled the CPU time. It was removed, with a diode standing for its bias input as in the
+fit's pump deck. On the pump of commit 846eb39 the ring changed the ripple by -6 and
++3 %, under 0.5 dB of spur.
+
+Time step of the offset search
+------------------------------
+
+With a 100 ps bound on the time step, two offsets 3 ps apart differed by 0.4 fC in net
+charge instead of about 0.04 fC, and the secant wandered. The bound is now 25 ps.
+
+Flat charge beside the zero at ff
+---------------------------------
+
+At ff the net charge steps by 0.17 fC between offsets of 6.1 and 7.8 ps and then falls
+slowly, so a plain secant jumped about and needed five or more runs. The search now
+keeps a bracket on the zero once it has one and uses false position, held a tenth of
+the bracket away from either end, to a 2 ps tolerance.
+
+Root of a nearly linear curve
+-----------------------------
+
+Finding the 800 MHz point from the roots of the quadratic in ln f lost 1e-5 V where
+the curve is nearly linear, because the leading coefficient is tiny. A bracketed root
+finder on the fitted curve replaced it.
