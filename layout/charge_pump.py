@@ -60,6 +60,7 @@ WIRE        = 0.20       # Metal2 stubs, Metal3 tracks, Metal4 spines
 PITCH       = 0.50
 TRACK_GAP   = 0.60       # between two nets sharing a track
 DRIVE_CLEAR = 1.50       # a drive column from any other net's but vss
+SWITCH_JOG  = 0.30       # steering gate drain stubs, midway between their neighbours
 TAP_GAP_N   = 0.60       # ptap below NMOS gates, clear of the poly ends
 TAP_GAP_P   = 0.70       # ntap 0.4 clear of the PMOS pSD
 TAP_HEIGHT  = 0.36
@@ -80,12 +81,12 @@ UNIT = {
     "follower_p": ("pmos", 8.0, 2.0),
     "output":     ("pmos", 8.0, 1.0),
 }
-SWITCH_W    = (0.6, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
+SWITCH_W    = (0.3, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
 ENABLE_W    = 0.3
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
 DELAY_FINGERS = 2                      # PMOS fingers of each delay gate
-DRIVER_SIZE = (1, 1, 2, 2)             # drive strength of the gates of legs 0 to 3
+BUFFER      = "sg13g2_inv_2"           # final stage of every gate drive
 RCAS        = (0.5, 29.0)              # rppd W, L
 RZ          = (0.5, 11.0)
 CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
@@ -147,7 +148,10 @@ class Block:
         for x_strap, net in ((x + sd / 2, source), (right - sd / 2, drain)):
             self.contacts(x_strap, y + CONT_ENC, y + w - CONT_ENC)
             self.rect(METAL1, x_strap - STRAP / 2, y - 0.05, x_strap + STRAP / 2, y + w)
-            self.via1(x_strap, y + w - 0.145, net)
+            # A switched node's stub steps away from the gate stub beside it, whose
+            # edges it would otherwise pick up along their common rise.
+            jog = SWITCH_JOG if net == drain and is_switched(net) else 0.0
+            self.via1(x_strap, y + w - 0.145, net, jog)
         return right
 
     # --------------------------------------------------------------------------
@@ -318,9 +322,10 @@ def rows():
         side = [("sg13g2_nand2_2", {"A": path, "B": "en", "Y": f"{path}_n"}),
                 ("sg13g2_inv_2", {"A": f"{path}_n", "Y": f"{path}_p"})]
         for k in range(4):
-            size = DRIVER_SIZE[k]
-            side += [(f"sg13g2_nor2_{size}", {"A": f"{path}_d", "B": f"leg{k}_b", "Y": f"sw_{path}{k}"}),
-                     (f"sg13g2_nand2_{size}", {"A": f"{path}_p", "B": f"leg{k}", "Y": f"sw_{path}b{k}"})]
+            side += [("sg13g2_nand2_1", {"A": f"{path}_p", "B": f"leg{k}", "Y": f"pre_{path}b{k}"}),
+                     (BUFFER, {"A": f"pre_{path}b{k}", "Y": f"sw_{path}{k}"}),
+                     ("sg13g2_nor2_1", {"A": f"{path}_d", "B": f"leg{k}_b", "Y": f"pre_{path}{k}"}),
+                     (BUFFER, {"A": f"pre_{path}{k}", "Y": f"sw_{path}b{k}"})]
         drivers += side + inverters if path == "up" else side[::-1]
 
     return [
@@ -344,6 +349,10 @@ PORTS = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vd
 
 def is_drive(net):
     return net.startswith("sw_")
+
+
+def is_switched(net):
+    return net[:3] in ("src", "snk") and net[3:].isdigit()
 
 
 # ------------------------------------------------------------------------------

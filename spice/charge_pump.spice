@@ -23,24 +23,45 @@ XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0
 
 * Each leg has its own gates, so a leg that is not selected keeps its vctrl TG off and
 * its dummy TG on, and its switched nodes never share charge with vctrl.
-* nor2 gives the phase that turns the vctrl TG on, nand2 its complement.
-Xdrv_up0   sw_up0  up_d   leg0_b   vdd vss  sg13g2_nor2_1
-Xdrv_upb0  sw_upb0 up_p   leg0     vdd vss  sg13g2_nand2_1
-Xdrv_dn0   sw_dn0  dn_d   leg0_b   vdd vss  sg13g2_nor2_1
-Xdrv_dnb0  sw_dnb0 dn_p   leg0     vdd vss  sg13g2_nand2_1
-Xdrv_up1   sw_up1  up_d   leg1_b   vdd vss  sg13g2_nor2_1
-Xdrv_upb1  sw_upb1 up_p   leg1     vdd vss  sg13g2_nand2_1
-Xdrv_dn1   sw_dn1  dn_d   leg1_b   vdd vss  sg13g2_nor2_1
-Xdrv_dnb1  sw_dnb1 dn_p   leg1     vdd vss  sg13g2_nand2_1
-Xdrv_up2   sw_up2  up_d   leg2_b   vdd vss  sg13g2_nor2_2
-Xdrv_upb2  sw_upb2 up_p   leg2     vdd vss  sg13g2_nand2_2
-Xdrv_dn2   sw_dn2  dn_d   leg2_b   vdd vss  sg13g2_nor2_2
-Xdrv_dnb2  sw_dnb2 dn_p   leg2     vdd vss  sg13g2_nand2_2
-Xdrv_up3   sw_up3  up_d   leg3_b   vdd vss  sg13g2_nor2_2
-Xdrv_upb3  sw_upb3 up_p   leg3     vdd vss  sg13g2_nand2_2
-Xdrv_dn3   sw_dn3  dn_d   leg3_b   vdd vss  sg13g2_nor2_2
-Xdrv_dnb3  sw_dnb3 dn_p   leg3     vdd vss  sg13g2_nand2_2
+* A nand2 or nor2 selects the leg and an inv_2 drives the gate net, so both phases
+* end in the same stage. With the nor2 driving a drawn gate net directly, its slow rise
+* kept a vctrl NMOS on up to 240 ps less than the PMOS beside it (extracted, tt).
+* The nand2 path gives the phase that turns the vctrl TG on, the nor2 path its complement.
+Xsel_up0   pre_upb0  up_p   leg0     vdd vss  sg13g2_nand2_1
+Xdrv_up0   sw_up0    pre_upb0        vdd vss  sg13g2_inv_2
+Xsel_upb0  pre_up0   up_d   leg0_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb0  sw_upb0   pre_up0         vdd vss  sg13g2_inv_2
+Xsel_dn0   pre_dnb0  dn_p   leg0     vdd vss  sg13g2_nand2_1
+Xdrv_dn0   sw_dn0    pre_dnb0        vdd vss  sg13g2_inv_2
+Xsel_dnb0  pre_dn0   dn_d   leg0_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb0  sw_dnb0   pre_dn0         vdd vss  sg13g2_inv_2
 
+Xsel_up1   pre_upb1  up_p   leg1     vdd vss  sg13g2_nand2_1
+Xdrv_up1   sw_up1    pre_upb1        vdd vss  sg13g2_inv_2
+Xsel_upb1  pre_up1   up_d   leg1_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb1  sw_upb1   pre_up1         vdd vss  sg13g2_inv_2
+Xsel_dn1   pre_dnb1  dn_p   leg1     vdd vss  sg13g2_nand2_1
+Xdrv_dn1   sw_dn1    pre_dnb1        vdd vss  sg13g2_inv_2
+Xsel_dnb1  pre_dn1   dn_d   leg1_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb1  sw_dnb1   pre_dn1         vdd vss  sg13g2_inv_2
+
+Xsel_up2   pre_upb2  up_p   leg2     vdd vss  sg13g2_nand2_1
+Xdrv_up2   sw_up2    pre_upb2        vdd vss  sg13g2_inv_2
+Xsel_upb2  pre_up2   up_d   leg2_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb2  sw_upb2   pre_up2         vdd vss  sg13g2_inv_2
+Xsel_dn2   pre_dnb2  dn_p   leg2     vdd vss  sg13g2_nand2_1
+Xdrv_dn2   sw_dn2    pre_dnb2        vdd vss  sg13g2_inv_2
+Xsel_dnb2  pre_dn2   dn_d   leg2_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb2  sw_dnb2   pre_dn2         vdd vss  sg13g2_inv_2
+
+Xsel_up3   pre_upb3  up_p   leg3     vdd vss  sg13g2_nand2_1
+Xdrv_up3   sw_up3    pre_upb3        vdd vss  sg13g2_inv_2
+Xsel_upb3  pre_up3   up_d   leg3_b   vdd vss  sg13g2_nor2_1
+Xdrv_upb3  sw_upb3   pre_up3         vdd vss  sg13g2_inv_2
+Xsel_dn3   pre_dnb3  dn_p   leg3     vdd vss  sg13g2_nand2_1
+Xdrv_dn3   sw_dn3    pre_dnb3        vdd vss  sg13g2_inv_2
+Xsel_dnb3  pre_dn3   dn_d   leg3_b   vdd vss  sg13g2_nor2_1
+Xdrv_dnb3  sw_dnb3   pre_dn3         vdd vss  sg13g2_inv_2
 
 Xinv_leg0  leg0_b  leg0            vdd vss  sg13g2_inv_1
 Xinv_leg1  leg1_b  leg1            vdd vss  sg13g2_inv_1
@@ -145,17 +166,17 @@ XMcas3     snk3    cg3     snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=1
 * ------------------------------------------------------------------------------
 
 * Equal NMOS and PMOS widths keep their injected charge opposite and alike.
-* TGs of 0.6u, 0.9u, 1.2u and 1.8u for 2, 4, 8 and 16 uA, set from the pump bench's
-* aligned cycles: at ss and the low lock-window edge, leg 0 left -0.15 fC a cycle
-* with a 0.3u TG and +0.004 fC with 0.6u, and leg 3 left +0.35 fC with 2.4u.
-XMup_o0n   src0    sw_up0  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_o0p   src0    sw_upb0 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_d0n   src0    sw_upb0 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMup_d0p   src0    sw_up0  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_o0n   snk0    sw_dn0  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_o0p   snk0    sw_dnb0 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_d0n   snk0    sw_dnb0 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMdn_d0p   snk0    sw_dn0  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* TGs of 0.3u, 0.9u, 1.2u and 1.8u for 2, 4, 8 and 16 uA, set from the pump bench's
+* aligned cycles on the extracted pump at tt: leg 0 alone left -0.48 fC a cycle with
+* 0.6u and -0.25 fC with 0.3u at the low lock-window edge.
+XMup_o0n   src0    sw_up0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_o0p   src0    sw_upb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0n   src0    sw_upb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMup_d0p   src0    sw_up0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0n   snk0    sw_dn0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_o0p   snk0    sw_dnb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0n   snk0    sw_dnb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdn_d0p   snk0    sw_dn0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMup_o1n   src1    sw_up1  vctrl   vss  sg13_lv_nmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMup_o1p   src1    sw_upb1 vctrl   vdd  sg13_lv_pmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
