@@ -16,16 +16,18 @@ pairs.
 
 A nand2_2 gates up and dn with en, so en low keeps every current on the dummy side. One
 phase then passes an inv_2 and the other an always-on TG sized to the same delay. Every
-leg has its own four gate drivers: a nor2 for each phase that turns the vctrl gate on
-and a nand2 for its complement, with the leg select on their second inputs. A leg that
-is not selected therefore keeps its vctrl gates off and its dummy gates on, and its
-switched nodes never share charge with vctrl. Legs 0 and 1 use the _1 cells and legs 2
-and 3 the _2 cells.
+leg has its own four gate drivers. A nand2_1 or nor2_1 takes the phase and the leg
+select, and an inv_2 drives the gate net, so both phases of every gate end in the same
+stage. A leg that is not selected therefore keeps its vctrl gates off and its dummy gates
+on, and its switched nodes never share charge with vctrl. The drawn gate nets carry 11 to
+22 fF. When a nor2 drove such a net directly, its slow rise kept a vctrl NMOS on up to
+240 ps less than the PMOS beside it, and with the inverters the vctrl phases of every
+leg's UP and DN gates agree within 15 ps in width (extracted, code 15 at tt).
 
-The gate widths are 0.6u, 0.9u, 1.2u and 1.8u for legs 0 to 3. They are not scaled with
+The gate widths are 0.3u, 0.9u, 1.2u and 1.8u for legs 0 to 3. They are not scaled with
 the leg current, because the net charge that a leg injects in a cycle changes sign with
-the gate width. At ss and the low lock-window edge, leg 0 left -0.15 fC a cycle with a
-0.3u gate and +0.004 fC with 0.6u, and leg 3 left +0.35 fC with 2.4u.
+the gate width. They are set on the extracted pump at tt. Leg 0 alone left -0.48 fC a
+cycle at the low lock-window edge with a 0.6u gate and -0.25 fC with 0.3u.
 
 The bias block sources ibias into the cascode gate node of a wide-swing reference. The
 10 uA across a 15 kOhm rppd sets the cascode gates above the sink gates, so the sinks run
@@ -64,7 +66,49 @@ vctrl        out    Control voltage node of the loop filter
 vdd, vss     supply 1.2 V supply and ground
 ============ ====== =================================================================
 
-3 Testbench
+3 Layout
+--------
+
+The layout is written by a gdstk script on the kit's layers and cells. Its rows are, from
+the bottom, the sinks with their references, the cascodes with Rcas, the gate drivers of
+kit cells, the NMOS and PMOS steering gates with the leg enables and delay TGs, the
+sources with the PMOS diode and the follower's PMOS tail, the follower's PMOS pairs and
+output stage, and its NMOS pair, mirror and output sinks with Rz. The 15 units of each
+kind of leg device are in one common-centroid row, leg 0 in the middle. Cc and Cdummy lie
+over the follower rows.
+
+Every pin rises on a Metal2 stub into the channel above its row, where Metal3 tracks run
+along the row, and Metal4 columns join the channels. vctrl takes the last track of each
+channel between two vss tracks, and its column has a vss column on each side.
+
+The gate nets are routed apart from the switched source and sink nodes, because a gate
+net's edge couples into such a node and the charge then leaves through whichever gate is
+on. In the first drawn pump a gate net's column ran 0.5 um beside a sink node (6 fF), and
+leg 0 left 4.2 fC a cycle (2,084 ps at tt). The rules below hold now.
+
+* Gate-net tracks are nearest their row, and one empty track separates them from the
+  other nets.
+* A gate-net column keeps 1.5 um from every column of another net except vss, and 1 um
+  from another gate net's column.
+* The drain stub of each steering gate steps 0.3 um away from the gate stub beside it.
+
+The layout figures are given below (``signoff run signoff/charge_pump.toml --only
+drc,lvs,pex``).
+
+=================== ================= ==========================================
+Figure              Value             Note
+=================== ================= ==========================================
+Size                126.5 x 125.5 um  Including the capacitors
+area_um2            15,871            Drawn area
+wiring_fF           1,834             Extracted wiring capacitance
+drc, lvs            clean             Kit deck, and matched to the schematic
+=================== ================= ==========================================
+
+The drawn pump is shown below.
+
+.. image:: ../charge_pump_layout.png
+
+4 Testbench
 -----------
 
 The pump bench (bench cp) loads the pump with the loop filter and feeds ibias from the
@@ -94,55 +138,61 @@ held high through kit inverters, since a DC sweep holds no PFD state. The follow
 offset is dummy - vctrl with the pump idle, swept over the lock window at codes 1, 7, 9
 and 15, and follower_offset_mv is its worst magnitude.
 
-4 Figures
+5 Figures
 ---------
 
-The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml cp --corner CORNER --samples 0`` at tt, ss and ff. Where
-the bench prints a figure at many points, the table gives its range.
+The static offset is judged on the extracted pump. The figures below come from ``signoff
+sim signoff/charge_pump.toml cp --corner tt,ss,ff --samples 0`` on the extracted netlist,
+and from the same command with ``--schematic`` at tt. Where the bench prints a figure at
+many points, the table gives its range.
 
-=================== ====== ================ ================ ================ ==============================
-Figure              Unit   tt               ss               ff               Condition
-=================== ====== ================ ================ ================ ==============================
-offset_ps           ps     18.9             25.3             27.6             Codes 1 to 15, both edges
-offset, low edge    ps     18.9             -9.6             -23.5            Signed worst at vmid - 0.15 V
-offset, high edge   ps     11.7             25.3             -27.6            Signed worst at vmid + 0.15 V
-follower_offset_mv  mV     0.78             0.70             1.30             Idle, lock window
-up_current_ua       uA     1.99 to 30.41    2.35 to 36.46    1.87 to 28.68    Codes 1 to 15, 0.3 to 0.9 V
-down_current_ua     uA     1.99 to 30.17    2.39 to 36.35    1.87 to 28.26    Codes 1 to 15, 0.3 to 0.9 V
-mismatch_pct        %      1.88             3.37             2.43             Code 7, 0.3 to 0.9 V
-mismatch_window_pct %      1.19 to 1.21     0.72 to 0.80     1.52 to 1.55     Every code, lock window
-step_mv             mV     0.089 to 1.100   0.104 to 1.290   0.088 to 1.074   UP, codes 1, 7, 15 at vmid
-step_down_mv        mV     -0.091 to -1.130 -0.100 to -1.291 -0.089 to -1.100 DN, codes 1, 7, 15 at vmid
-net_charge_fc       fC     -0.012, -0.129   -0.026, +0.244   -0.052, -0.020   Code 7, low and high edge
-reset pulse         ns     0.496            0.691            0.354            UP width of the PFD in lock
-power_uw            uW     54.0             59.8             54.5             Code 7 idle, ibias excluded
-=================== ====== ================ ================ ================ ==============================
+=================== ====== ================ ================ ================ ================ ==========================
+Figure              Unit   tt, extracted    ss, extracted    ff, extracted    tt, schematic    Condition
+=================== ====== ================ ================ ================ ================ ==========================
+offset_ps           ps     124.0            146.9            146.0            56.9             Codes 1 to 15, both edges
+offset, low edge    ps     -124.0           +146.9           +146.0           +56.9            Signed worst, vmid - 0.15 V
+offset, high edge   ps     +78.3            +72.9            -119.8           +29.8            Signed worst, vmid + 0.15 V
+offset_code                1                7                7                2                Code of offset_ps
+follower_offset_mv  mV     0.78             0.68             1.30             0.78             Idle, lock window
+up_current_ua       uA     1.98 to 30.41    2.34 to 36.46    1.87 to 28.68    1.98 to 30.41    Codes 1 to 15, 0.3 to 0.9 V
+down_current_ua     uA     1.99 to 30.17    2.38 to 36.35    1.87 to 28.26    1.99 to 30.17    Codes 1 to 15, 0.3 to 0.9 V
+mismatch_pct        %      1.88             3.46             2.43             1.88             Code 7, 0.3 to 0.9 V
+mismatch_window_pct %      1.19 to 1.21     0.71 to 0.77     1.52 to 1.55     1.19 to 1.21     Every code, lock window
+net_charge_fc       fC     +1.37, +1.07     +2.48, +0.80     +1.93, +0.52     +0.53, +0.36     Code 7, low and high edge
+reset pulse         ns     0.498            0.682            0.362            0.492            UP width of the PFD in lock
+power_uw            uW     54.0             59.8             54.5             54.0             Code 7 idle, ibias excluded
+=================== ====== ================ ================ ================ ================ ==========================
 
-The worst static offset is 27.6 ps (ff, code 1), inside the 40 ps design budget and the
-specification's 120 ps static phase error. The worst codes are 2 at tt, 10 at ss and 1
-at ff. The steps of the table are, in order of code 1, 7 and 15:
+The extracted pump misses the 40 ps design budget and the 120 ps limit of the
+static_offset row at every corner. Leg 0 alone leaves about -0.25 fC a cycle at the
+low edge at tt, which is the worst offset there. At ss and ff the worst codes hold legs
+0 and 2 together (codes 5 and 7), which leave 1 to 2.5 fC more than the legs apart at the
+low edge. The schematic at tt gives 56.9 ps, because its leg 0 gates are sized for the
+drawn pump.
+
+The steps below come from ``signoff sim signoff/pll.toml cp --corner tt,ss,ff
+--samples 0``, which simulates the schematic. They are given in order of code 1, 7
+and 15.
 
 ====== ============================= =============================
 Corner UP step (mV)                  DN step (mV)
 ====== ============================= =============================
-tt     0.0886, 0.5656, 1.0998        -0.0913, -0.5796, -1.1301
-ss     0.1038, 0.6520, 1.2897        -0.0997, -0.6568, -1.2907
-ff     0.0884, 0.5491, 1.0738        -0.0887, -0.5718, -1.0995
+tt     0.0858, 0.5609, 1.1071        -0.0835, -0.5368, -1.0479
+ss     0.1026, 0.6737, 1.3596        -0.0968, -0.6691, -1.2956
+ff     0.0898, 0.5674, 1.0921        -0.0887, -0.5612, -1.0684
 ====== ============================= =============================
 
-At code 1 the step equals Icp x 1 ns over C1 + C2 within 1 %. At code 15 it is about
-18 % below that at tt, because the one-sided nanosecond of the pulse moves dummy away
-from vctrl (by -64 mV in the UP step and +59 mV in the DN step at tt), and the reset
-overlap then shares that difference with vctrl. In lock the one-sided part of a pulse
-is the static offset, tens of picoseconds.
+At code 15 the step is below Icp x 1 ns over C1 + C2, because the one-sided nanosecond
+of the pulse moves dummy away from vctrl and the reset overlap then shares that
+difference with vctrl. In lock the one-sided part of a pulse is the static offset.
 
 With the kit's mismatch models, ten fixed-seed samples at tt (``--samples 10``) give
-the spread below. mismatch_pct misses the 2 % stretch row in eight of the ten samples.
-Its value at tt without mismatch is already 1.88 %, set by the opposite slopes of the
-two currents across the range. At code 7 the uncascoded PMOS source falls by 2.2 % from
-0.3 to 0.9 V and the cascoded sink rises by 1.1 %, so larger legs alone would not bring
-the row under 2 %.
+the spread below. They were run on the schematic with the earlier drivers, whose legs
+and follower are the ones drawn now. mismatch_pct misses the 2 % stretch row in eight of
+the ten samples. Its value at tt without mismatch is already 1.88 %, set by the opposite
+slopes of the two currents across the range. At code 7 the uncascoded PMOS source falls
+by 2.2 % from 0.3 to 0.9 V and the cascoded sink rises by 1.1 %, so larger legs alone
+would not bring the row under 2 %.
 
 =================== ====== ================ =========================================
 Figure              Unit   10 samples, tt   Note
@@ -150,15 +200,12 @@ Figure              Unit   10 samples, tt   Note
 mismatch_pct        %      1.64 to 3.17     Code 7, 0.3 to 0.9 V, 8 samples above 2
 mismatch_window_pct %      0.76 to 3.23     Every code, lock window
 follower_offset_mv  mV     0.50 to 1.69     Idle, lock window
-offset_ps           ps     21.4 to 67.6     Worst at code 1, 2 or 4 in every sample
 =================== ====== ================ =========================================
 
-The static offset with mismatch exceeds the 40 ps design budget in five samples and
-stays under the specification's 120 ps in all ten. The UP/DN mismatch in the lock window
-reaches 3.2 %, which over the 0.5 ns reset pulse is 16 ps, and the follower's random
-offset adds to the injected charge.
+The UP/DN mismatch in the lock window reaches 3.2 %, which over the 0.5 ns reset pulse
+is 16 ps, and the follower's random offset adds to the injected charge.
 
-5 Limitations
+6 Limitations
 -------------
 
 The follower's output stage sinks at most 16 uA, and its loop crosses at 4.5 to 10 MHz.
@@ -167,8 +214,12 @@ vctrl, and the next pulse carries extra charge. This occurs during acquisition a
 in lock. The follower offset grows outside the lock window, to about 20 mV at 0.9 V at
 ss and 35 mV at 0.3 V at ff, where one input pair runs out of headroom.
 
-The pump bench costs 90 to 115 CPU-seconds a run, measured on the ngspice processes
-with three runs on the machine at once: 23 to 40 s for the DC sweeps, most of it the
-operating point that ngspice finds again by gmin stepping at the start of each of the 18
-sweeps, and 65 to 86 s for the transient, most of it the 30 aligned PFD cycles and the
-leg switches before them. The aim of one CPU-minute a run is not met.
+The static offset of the extracted pump is 124 to 147 ps, above the 120 ps row. The
+charge that remains is left by each leg's gate edges through its switched nodes, and
+it changes by several tenths of a femtocoulomb with each routing change of the gate
+nets.
+
+With ``--offset`` the pump bench costs 129 to 149 CPU-seconds a run on the extracted pump,
+measured on the ngspice processes with three runs on the machine at once: 45 to 58 s for
+the DC sweeps and 84 to 92 s for the transient. On the schematic at tt it costs 83 s. The
+aim of one CPU-minute a run is not met.
