@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_layout.py : track packing, stub pitch and the layout plot
+# test_layout.py : track packing, net kinds, stub pitch and the layout plot
 # ==============================================================================
 
 import pathlib
@@ -33,6 +33,22 @@ def test_pack_separates_overlapping_and_close_spans():
 def test_pack_refills_the_first_free_track():
     tracks = charge_pump.pack([("a", 0.0, 3.0), ("b", 1.0, 2.0), ("c", 4.0, 5.0), ("d", 4.0, 6.0)])
     assert tracks == [["a", "c"], ["b", "d"]]
+
+
+# ------------------------------------------------------------------------------
+# Net kinds
+# ------------------------------------------------------------------------------
+
+def test_switched_nodes_are_the_leg_drains_at_the_steering_gates():
+    assert charge_pump.is_switched("src0") and charge_pump.is_switched("snk3")
+    for net in ("snk_s0", "sw_up0", "pre_up0", "sg1", "dummy"):
+        assert not charge_pump.is_switched(net)
+
+
+def test_drives_are_the_gate_nets_alone():
+    assert charge_pump.is_drive("sw_dnb2")
+    for net in ("pre_dn2", "dn_d", "src2"):
+        assert not charge_pump.is_drive(net)
 
 
 # ------------------------------------------------------------------------------
