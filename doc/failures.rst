@@ -886,8 +886,19 @@ the layout revisions, against 18.9 ps on the schematic. Runs on copies of the ex
 netlist with capacitors removed placed the cause in the absolute load of the switch
 drive nets (10 to 20 fF drawn against 6 to 12 fF in the schematic's estimate): with no
 capacitance on the sw, up and dn nets the offset was 12.9 ps, with none on the sw nets
-alone 144 ps, while removing every coupling to vctrl and dummy left 1,289 ps. The
-drivers are being sized for the drawn loads.
+alone 144 ps, while removing every coupling to vctrl and dummy left 1,289 ps.
+
+Two causes were found in the waveforms. A gate net's Metal4 column ran 0.5 um beside a
+switched node and coupled up to 6 fF into it, so each gate edge kicked the node by
+170 mV and the charge left through whichever gate was on. A nor2 driving about 20 fF of
+drawn gate net rose so slowly within the reset pulse that a vctrl NMOS conducted for
+124 ps while the PMOS beside it conducted for 369 ps. Gate-net columns now keep 1.5 um
+from other nets, and an inv_2 follows every leg select, which brought the offset to
+124.0 / 146.9 / 146.0 ps at tt / ss / ff, still above the 120 ps row. Making every
+driver a _2 cell without the inverter (322 ps at tt), spacing the gate tracks apart
+(417 ps), a 2.5 um clearance (216 ps at ss) and a wider leg 2 gate tuned at tt (211 ps
+at ss) were worse and were not kept. The runs are kept in the attempt record of the
+pump's static offset.
 
 18 Jitter bench
 ===============
