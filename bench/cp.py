@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import pathlib
 import sys
 
@@ -308,7 +309,7 @@ def offset_ps(charges_fc, currents_ua):
 # DC deck: currents and follower
 # ------------------------------------------------------------------------------
 
-def current_deck(setup):
+def current_deck(setup, lows=range(8), follower=True):
     """DC sweeps of vctrl with up or dn held high, and idle over the lock window, in
     one run. Each sweep steps leg3 as its outer source, so it covers a code and that
     code plus 8. Static levels come through kit cells, because a DC sweep holds no
@@ -316,14 +317,14 @@ def current_deck(setup):
     vdd = setup.vdd
     edges = lock_edges(vdd)
     lines = []
-    for low in range(8):
+    for low in lows:
         for k, b in enumerate(bits(low)[:3]):
             lines.append(f"alter vleg{k} dc={vdd * b:g}")
         for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
             lines += [f"alter vup dc={up:g}", f"alter vdn dc={dn:g}",
                       f"dc vctrl {RANGE[0]} {RANGE[1] + 1e-6} {SWEEP_STEP} vleg3 0 {vdd:g} {vdd:g}",
                       f"wrdata {name}_{low}.txt i(vctrl)"]
-        if low in FOLLOWER_CODES:
+        if follower and low in FOLLOWER_CODES:
             lines += ["alter vup dc=0", "alter vdn dc=0",
                       f"dc vctrl {edges['low']} {edges['high'] + 1e-6} {SWEEP_STEP} "
                       f"vleg3 0 {vdd:g} {vdd:g}",
@@ -389,21 +390,21 @@ def split_sweep(volts, values):
     return (volts[:half], values[:half]), (volts[half:], values[half:])
 
 
-def measure_currents(setup, workdir):
-    log, _, cpu = run_timed(current_deck(setup), "cp_current", workdir)
+def measure_currents(setup, workdir, lows=range(8), follower=True):
+    log, _, cpu = run_timed(current_deck(setup, lows, follower), "cp_current", workdir)
     supply = op_value(log, "i(vsense)")
     sweeps, idle = {}, {}
-    for low in range(8):
+    for low in lows:
         for name in ("up", "dn"):
             volts, amps = read_wrdata(workdir / f"{name}_{low}.txt", 1)
             for code, part in zip((low, low + 8), split_sweep(volts, amps[:, 0])):
                 sweeps[name, code] = part
-        if low in FOLLOWER_CODES:
+        if follower and low in FOLLOWER_CODES:
             volts, offset = read_wrdata(workdir / f"idle_{low}.txt", 1)
             for code, (window, values) in zip((low, low + 8), split_sweep(volts, offset[:, 0])):
                 idle[code] = (window, values * 1e3)
     currents = {}
-    for code in CODES:
+    for code in sorted({code for _, code in sweeps}):
         volts, up = sweeps["up", code]
         _, down = sweeps["dn", code]
         # vctrl sinks what the pump sources, so the up current reads positive
@@ -480,6 +481,14 @@ def main():
     workdir = setup.workdir
     vdd = setup.vdd
     edges = lock_edges(vdd)
+
+    # A mismatch sample feeds only the matching row, so it sweeps the nominal code alone
+    if os.environ.get("SIGNOFF_SEED"):
+        currents, _, _, cpu_dc = measure_currents(setup, workdir, [NOMINAL % 8], False)
+        volts, up, down = currents[NOMINAL]
+        print(f"mismatch_pct = {mismatch_pct(volts, up, down, *RANGE):.3f}")
+        print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
+        return
     report = [round(RANGE[0] + k * REPORT_STEP, 3)
               for k in range(int(round((RANGE[1] - RANGE[0]) / REPORT_STEP)) + 1)]
 

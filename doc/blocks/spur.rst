@@ -67,30 +67,29 @@ and a net charge 0.004 fC apart, which is 0.3 ps of offset.
 ---------
 
 The figures below were printed by ``signoff sim signoff/pll.toml spur --corner CORNER``
-at tt and ff, and at ss by ``python3 bench/spur.py`` with the signoff variables pointing
-at the ss header and the cells of that commit, on the schematics with junction areas and
-wire loads. The pump is the schematic of commit e49bd4c, which carries no wire loads of
-its own (the drawn pump's extraction is not yet in the loop's configuration). The offset
+with the drawn pump of commit 075a519 simulated from its capacitance extraction, and the
+PFD, filter, bias and ring as schematics with junction areas and wire loads. The offset
 is read at the PFD's inputs, positive when fb lags ref.
 
 =============== ====== ======= ======= ======= =========================================
 Figure          Unit   tt      ss      ff      Meaning
 =============== ====== ======= ======= ======= =========================================
-ref_spur_dbc    dBc    -75.36  -86.87  -69.57  Reference spur at 800 MHz
+ref_spur_dbc    dBc    -77.52  -84.45  -72.04  Reference spur at 800 MHz
 kvco_mhz_per_v  MHz/V  727.9   314.0   1036.9  Ring gain at its 800 MHz point
-ripple_mv       mV     0.0234  0.0145  0.0320  Fundamental of the vctrl ripple
-offset_ps       ps     8.41    -3.88   8.96    Settled fb offset
+ripple_mv       mV     0.0183  0.0191  0.0241  Fundamental of the vctrl ripple
+offset_ps       ps     -41.2   -26.8   -60.9   Settled fb offset
 band                   3       1       5       Band kept for N = 16
 leg_code               5       4       5       Pump code from the leg table
 lock_vctrl_v    V      0.5649  0.6547  0.5923  vctrl of 800 MHz on that band
-cpu_min         min    1.66    1.65    2.59    ngspice CPU time of the bench
+cpu_min         min    2.63    2.63    3.01    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= =========================================
 
-Every corner meets the specification's limit of -32 dBc with more than 35 dB to spare,
-and the plan's budget of -45 dBc by more than 20 dB. At ff the net charge steps by
-0.17 fC between offsets of 6.1 and 7.8 ps and falls slowly beyond, so the search ends
-on a bracket 3.3 ps wide with 0.065 fC left. The runs at both ends of that bracket read
-ripples of 33 and 32 uV. On the pump of commit c3ca0ce the same corner gave -75.9 dBc.
+Every corner meets the specification's limit of -32 dBc with more than 40 dB to spare,
+and the plan's budget of -45 dBc by more than 27 dB. On the pump's schematic of commit
+e49bd4c, before the drivers were buffered for the drawn loads, the same bench gave
+-75.4, -86.9 and -69.6 dBc at tt, ss and ff. The search at ff can end on a bracket a few
+ps wide where the net charge is nearly flat beside its zero, and the runs at both ends
+of such a bracket read ripples within 1 uV of each other.
 
 4 Corner crossings
 ------------------
