@@ -184,6 +184,7 @@ Design failures, "Block fits"). ``doc/ten_cycles.png`` plots both.
 calibrates on the whole IP with vctrl forced, by a binary band search at vmid and
 secant steps to 800 MHz, presets the filter to that voltage and runs 150 reference
 cycles from a 2 ns step. At tt it took 65 CPU-minutes on the first ring, which is why CI
-uses the two runs above. On this release, with 100 cycles and the leg table's code 5 on band 3, it locked
-in 0.52 us at tt and took 78.2 CPU-minutes (Tabby-Clock, section 1, Results). ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
+uses the two runs above. It was last run on commit 800f835, before the pump's repair
+and layout, with 100 cycles and the leg table's code 5 on band 3: it locked in 0.52 us
+at tt and took 78.2 CPU-minutes. It has not been run on the drawn pump. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
 ``model/stand_in/`` for bring-up.

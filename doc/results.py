@@ -17,6 +17,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "charge_pump.limits.toml"]
+CONFIGS = [ROOT / "signoff" / "pll.toml", ROOT / "signoff" / "charge_pump.toml"]
 OUTPUT = ROOT / "doc" / "results.rst"
 CORNERS = ("tt", "ss", "ff")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -128,12 +129,27 @@ def cell(spec, entries):
     return text
 
 
-def source(spec, entries):
+def read_drawn(paths=CONFIGS):
+    """{bench: [drawn cells it simulates]} from the configurations' cell and bench lists."""
+    drawn = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        laid = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+        for bench in config.get("bench", []):
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            drawn.setdefault(bench["name"], set()).update(laid & set(cells))
+    return {name: sorted(cells) for name, cells in drawn.items()}
+
+
+def source(spec, entries, drawn=()):
     bench = spec["figure"].split(".")[0]
-    netlists = sorted({netlist for _, _, netlist in entries}) or ["schematic"]
-    netlist = " and ".join(netlists)
+    netlist = " and ".join(sorted({netlist for _, _, netlist in entries}) or ["schematic"])
+    if drawn and netlist == "schematic":
+        netlist = "schematic, " + " and ".join(drawn) + " extracted"
     if bench == "model" or bench in ("dvfs", "jitter"):
-        return f"bench {bench}, model fitted to the {netlist}"
+        return f"bench {bench}, model fitted to the blocks ({netlist})"
     if bench == "logic":
         return "bench logic, RTL in Icarus"
     if bench == "flow":
@@ -141,12 +157,12 @@ def source(spec, entries):
     if spec["figure"].endswith("area_um2"):
         return "drawn layout"
     if bench == "loop" and spec["name"] in ("lock_typical", "lock_corners", "static_phase_error"):
-        return f"bench loop, settling run ({netlist} PFD, pump, filter and bias)"
+        return f"bench loop, settling run ({netlist})"
     if bench == "loop" and spec["name"] == "model_agreement":
-        return f"bench loop, model against ten cycles on the {netlist}"
+        return f"bench loop, model against the ten cycles ({netlist})"
     if bench == "loop":
-        return f"bench loop, ten cycles on the {netlist}"
-    return f"bench {bench}, {netlist}"
+        return f"bench loop, ten cycles ({netlist})"
+    return f"bench {bench} ({netlist})"
 
 
 def limit_text(spec):
@@ -164,7 +180,7 @@ def limit_text(spec):
     return text
 
 
-def table_rows(limits, values, verdicts):
+def table_rows(limits, values, verdicts, drawn=None):
     rows = []
     for spec in limits:
         entries = values.get(spec["name"], [])
@@ -182,7 +198,8 @@ def table_rows(limits, values, verdicts):
                       else f"missed by {number(-left)} at {chosen[0]}")
         rows.append([spec["name"], limit_text(spec)]
                     + [cell(spec, by_corner[corner]) for corner in CORNERS]
-                    + [status, source(spec, entries)])
+                    + [status, source(spec, entries,
+                                       (drawn or {}).get(spec["figure"].split(".")[0], ()))])
     return rows
 
 
@@ -235,7 +252,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUTPUT))
     parser.add_argument("--readme", help="Markdown file whose marked block takes the table")
     args = parser.parse_args(argv)
-    rows = table_rows(read_limits(), read_values(args.values), read_verdicts(args.values))
+    rows = table_rows(read_limits(), read_values(args.values), read_verdicts(args.values),
+                      read_drawn())
     pathlib.Path(args.out).write_text(render(rows, args.run))
     if args.readme:
         readme = pathlib.Path(args.readme)

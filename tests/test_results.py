@@ -111,3 +111,17 @@ def test_readme_block_is_replaced():
 def test_readme_without_markers_raises(text):
     with pytest.raises(results.ResultsError):
         results.replace_block(text, "new\n")
+
+
+def test_drawn_block_is_named_in_the_source(tmp_path):
+    path = write_run(tmp_path, "range_low,tt,280,MHz,schematic\n")
+    rows = results.table_rows([LOW], results.read_values([path]), {}, {"vco": ["charge_pump"]})
+    assert rows[0][6] == "bench vco (schematic, charge_pump extracted)"
+
+
+def test_drawn_cells_of_each_bench(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('[[cell]]\nname = "pump"\nlayout = "x.gds"\n'
+                      '[[bench]]\nname = "cp"\ncell = ["pump", "pfd"]\n'
+                      '[[bench]]\nname = "vco"\ncell = "ring"\n')
+    assert results.read_drawn([config]) == {"cp": ["pump"], "vco": []}
