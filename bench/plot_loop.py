@@ -31,7 +31,7 @@ def plot_cycles(run, out):
         data = load(run / f"cycles_{name}.csv")
         cycles = np.arange(data.shape[0])
         axes.plot(cycles, data[:, 1] * 1e12, "o-", color=colour, markersize=3,
-                  label=f"fb {name}, schematic")
+                  label=f"fb {name}, transistors")
         model = run / f"cycles_{name}_model.csv"
         if model.exists():
             data = load(model)
@@ -74,7 +74,7 @@ def plot_full(run, out):
     bottom.set_ylabel("vctrl, period mean (V)")
     bottom.set_xlabel("time after the first compared reference edge (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Transistor loop at 800 MHz, N = 16, schematic with wire loads", fontsize=9)
+    figure.suptitle("Transistor loop at 800 MHz, N = 16, transistors", fontsize=9)
     figure.text(0.99, 0.005, f"bench/plot_loop.py from the loop run in {run.parent.name}/{run.name}",
                 ha="right", va="bottom", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.02, 1, 1))

@@ -183,10 +183,10 @@ the table.
      - ``python3 bench/vco.py --plot``, schematic
    * - ``lock_transient.png``
      - Whole transistor loop at tt from a 2 ns phase step
-     - ``make loop`` (100 cycles), schematic
+     - ``make loop`` (100 cycles) on commit 800f835, before the pump's repair, schematic
    * - ``ten_cycles.png``
      - Ten transistor cycles started in lock against the model, tt
-     - ``make cycles``, schematic and model
+     - Bench loop at tt in the CI run of section 6, pump extracted
    * - ``phase_noise.png``
      - Phase noise by source at ss, 800 MHz, an estimate
      - ``signoff sim signoff/pll.toml jitter --corner ss``, schematic and model

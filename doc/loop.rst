@@ -140,24 +140,24 @@ tt) to every cycle, which is a fit error and not a loop error. The per-cycle err
 =========
 
 The figures below come from bench loop in one whole CI run (``.ci/run`` on a clean
-clone of commit 7e943b0), on the schematic with wire loads. The settling run has the
-PFD, pump, filter and bias as schematic and the oscillator and dividers as the model
-fitted at the same corner.
+clone of commit 8752e65). The pump is the extraction of its drawn layout in both runs,
+and every other transistor block is a schematic with wire loads. The settling run has
+the PFD, pump, filter and bias on transistors and the oscillator and dividers as the
+model fitted at the same corner.
 
 ===================== ======== ======== ======== ==========================================
 Figure                tt       ss       ff       Run
 ===================== ======== ======== ======== ==========================================
 band, legs            3, 5     1, 4     5, 5     fit's count rule and leg table
-initial_error_ps      2009.7   2026.2   1995.4   settling run
-lock_us               1.26     1.84     1.10     settling run
-lock_declared_us      1.62     2.18     1.62     settling run
-static_phase_error_ps 18.16    none     30.58    settling run, not settled in 170 cycles
-                                                 at ss (77 ps, rising 1.4 ps a cycle)
-count_errors          0        0        0        ten cycles, schematic
-sign_errors           0        0        0        ten cycles, schematic
-power_mw              2.21     1.94     2.74     ten cycles, schematic
-model_error_pct       9.84     10.57    12.04    model against the ten cycles
-cpu_min               23.06    23.89    25.22    whole bench
+initial_error_ps      2013.9   2028.0   2001.4   settling run
+lock_us               1.28     1.60     1.18     settling run
+lock_declared_us      1.56     1.96     1.62     settling run
+static_phase_error_ps -61.12   -56.79   -70.20   settling run, settled mean
+count_errors          0        0        0        ten cycles
+sign_errors           0        0        0        ten cycles
+power_mw              2.26     1.98     2.79     ten cycles
+model_error_pct       16.68    16.96    9.95     model against the ten cycles
+cpu_min               37.37    37.32    40.09    whole bench
 ===================== ======== ======== ======== ==========================================
 
 The errors of the two runs at tt are given below in ps, one value a reference cycle,
@@ -166,16 +166,17 @@ for the transistors and for the model from its own lock point.
 ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 Run          1      2      3      4      5      6      7      8      9      10
 ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-late         496.4  451.6  384.9  313.6  247.4  188.3  136.3  95.7   62.2   33.9
-late, model  498.5  432.8  358.8  291.3  233.0  184.0  143.1  109.7  82.1   59.4
-early        -500.0 -455.2 -380.7 -304.1 -231.3 -167.2 -112.2 -66.6  -29.8  0.6
-early, model -500.0 -423.3 -335.4 -254.9 -185.7 -127.6 -79.1  -38.7  -5.7   21.3
+late         496.6  440.7  356.1  262.8  171.6  94.0   28.7   -25.1  -63.7  -89.7
+late, model  498.5  420.7  333.5  254.7  187.3  131.5  86.0   48.5   18.1   -6.3
+early        -500.0 -455.5 -379.1 -299.9 -226.4 -164.5 -115.8 -79.9  -54.3  -36.6
+early, model -500.0 -426.6 -343.3 -268.2 -204.6 -152.1 -109.2 -74.3  -46.2  -23.9
 ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-The model corrects a little faster than the transistors in the first cycles and
-settles later in the last, in both runs alike, so the gap no longer grows one way
-with every cycle as it did when the pump was fitted at a 10 ns period (22.1 % at tt,
-Design failures, "Block fits"). ``doc/ten_cycles.png`` plots both.
+The transistor loop heads for its own static error of about -61 ps, which the
+extracted pump's offset charge sets, so the late run passes zero and the early run
+stops short of it, while the model settles nearer zero. Before the pump was drawn the
+largest difference was 9.8 % at tt, and it is now 16.7 %. ``doc/ten_cycles.png``
+plots both runs of this CI run.
 
 6 Whole transistor loop
 =======================

@@ -94,16 +94,21 @@ def worst(spec, entries):
     if not entries:
         return None
     if "max" in spec:
-        return max(entries, key=lambda entry: entry[1])
+        # a signed figure under a positive bound is judged by its size
+        return max(entries, key=lambda entry: magnitude(spec, entry[1]))
     if "min" in spec:
         return min(entries, key=lambda entry: entry[1])
     return None
 
 
+def magnitude(spec, value):
+    return abs(value) if spec["max"] > 0 else value
+
+
 def margin(spec, value):
     """Distance from the limit, positive when met."""
     if "max" in spec:
-        return spec["max"] - value
+        return spec["max"] - magnitude(spec, value)
     if "min" in spec:
         return value - spec["min"]
     raise ResultsError(f"row {spec['name']} has no limit")
@@ -112,6 +117,8 @@ def margin(spec, value):
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return f"{int(value)}"
+    if abs(value) >= 1000:
+        return f"{value:,.0f}"
     return f"{value:.4g}"
 
 
@@ -191,7 +198,8 @@ def table_rows(limits, values, verdicts, drawn=None):
         if not entries:
             status = "pending, see the pending list" if pending else f"no value ({verdict})"
         elif chosen is None:
-            status = ""
+            outside = [e for e in entries if e[0].split()[0] not in CORNERS]
+            status = f"{number(outside[0][1])} {spec.get('unit', '')}".strip() if outside else ""
         else:
             left = margin(spec, chosen[1])
             status = (f"{number(left)} at {chosen[0]}" if left >= 0

@@ -125,3 +125,11 @@ def test_drawn_cells_of_each_bench(tmp_path):
                       '[[bench]]\nname = "cp"\ncell = ["pump", "pfd"]\n'
                       '[[bench]]\nname = "vco"\ncell = "ring"\n')
     assert results.read_drawn([config]) == {"cp": ["pump"], "vco": []}
+
+
+@pytest.mark.parametrize("order", [(-70.0, 50.0), (50.0, -70.0)])
+def test_signed_figure_is_judged_by_its_size(order):
+    row = {"name": "static_phase_error", "figure": "loop.x", "max": 120, "unit": "ps"}
+    entries = [("tt", order[0], "schematic"), ("ss", order[1], "schematic")]
+    assert results.worst(row, entries)[1] == -70.0
+    assert results.margin(row, -70.0) == 50.0

@@ -205,6 +205,11 @@ follower_offset_mv  mV     0.50 to 1.69     Idle, lock window
 The UP/DN mismatch in the lock window reaches 3.2 %, which over the 0.5 ns reset pulse
 is 16 ps, and the follower's random offset adds to the injected charge.
 
+In the whole CI run of commit 8752e65 the same ten samples, now on the extracted pump
+with the buffered drivers, gave mismatch_pct of 1.75 to 4.82 % at code 7, eight of
+them above 2 %. A sample run sweeps only the nominal code, because only this row reads
+the samples.
+
 6 Limitations
 -------------
 

@@ -11,7 +11,9 @@ accelerator on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by N = 8 to
 with program and swallow counters closes the loop. The charge pump steers four
 binary legs of 2 uA through complementary transmission gates, with a follower
 that holds the idle source nodes at vctrl. Every block is a hand-written ngspice
-netlist on the kit's sg13_lv devices, rppd and cap_cmim.
+netlist on the kit's sg13_lv devices, rppd and cap_cmim. The charge pump is also
+drawn, by a gdstk script, and every loop bench simulates its capacitance extraction.
+The datasheet is `doc/datasheet.rst`.
 
 ```
              up    +-------------+ vctrl            +-----------+ ring  +--------------+
@@ -29,112 +31,134 @@ netlist on the kit's sg13_lv devices, rppd and cap_cmim.
 
 ## 1 Results
 
-The table below holds the figures of this release at the three corners of the
-locked limits. They come from one whole CI run (`.ci/run` on a clean clone of
-commit 7e943b0 with an empty HOME), and the last CI run, of commit 800f835, gave
-the same figures. In the last
-column, `vco`, `loop`, `model`, `cp`, `bias` and `logic` name the bench. The block
-benches simulate the schematic with junction areas and estimated wire loads. The
-settling run of bench loop has the PFD, pump, filter and bias as schematic and the
-oscillator and dividers as the model fitted at the same corner, the ten cycles of
-bench loop have every block as schematic, and bench model is the loop model fitted
-to the schematic blocks at that corner. No figure comes from an extracted layout
-yet.
-
-| Row | Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|---|
-| range_low | Slowest band at vmid - 0.15 V (MHz) | 280.4 | 245.9 | 320.4 | at most 400 | vco, schematic |
-| range_high | Fastest band at vmid + 0.15 V (MHz) | 1195.8 | 888.2 | 1574.5 | at least 800 | vco, schematic |
-| band_overlap | Least overlap of adjacent bands, 0.35 to 0.85 V (%) | 30.20 | 9.59 | 51.76 | at least 5 | vco, schematic |
-| ring_drift | Worst ring drift, bands 0 and 15 at vmid over 2 us (ppm/us) | 0.81 | 0.74 | 10.09 | at most 50 | vco, schematic |
-| lock_typical, lock_corners | Lock time from a 2 ns step at 800 MHz (us) | 1.26 | 1.84 | 1.10 | at most 10 | loop, settling run |
-|  | Lock declared by the detector (us) | 1.62 | 2.18 | 1.62 |  | loop, settling run |
-| static_phase_error | Static phase error, settled mean (ps) | 18.2 | no value | 30.6 | at most 120, extracted pump | loop, settling run |
-| power | Power at 800 MHz, 200 fF load (mW) | 2.21 | 1.94 | 2.74 | at most 14 at tt | loop, ten cycles, schematic |
-| lock_count | Feedback periods with a wrong ring-edge count | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
-| lock_correction | Runs corrected the wrong way | 0 | 0 | 0 | 0 | loop, ten cycles, schematic |
-| model_agreement | Largest model error on the ten cycles (% of 0.5 ns) | 9.8 | 10.6 | 12.0 | at most 20 | loop, model against schematic |
-| bandwidth_low | Least closed-loop bandwidth over N and band (MHz) | 1.52 | 0.89 | 2.20 | at least 0.7 | model, fitted at the corner |
-| bandwidth_high | Largest closed-loop bandwidth (MHz) | 2.25 | 1.19 | 2.93 | at most 4.5 | model, fitted at the corner |
-| phase_margin | Least phase margin (degrees) | 64.9 | 62.5 | 64.4 | at least 50 | model, fitted at the corner |
-| relock | Relock after an in-band ratio step (us) | 2.17 | 2.88 | 1.92 | at most 4 | model, fitted at the corner |
-| cold_start | Cold start to clk_en at N = 16 (us) | 10.53 | 11.41 | 10.49 | stretch | model, fitted at the corner |
-|  | Drift case: ring moved by its change at the other V and T extreme (%) | -7.6 | +15.6 | -13.4 |  | model, fitted at the corner |
-|  | Drift case: locked at the end of 40 us (1 = yes) | 1 | 1 | 1 |  | model, fitted at the corner |
-| pump_mismatch | UP/DN mismatch at code 7, 0.3 to 0.9 V (%) | 1.85 | 3.22 | 2.35 | at most 2, stretch | cp, schematic |
-| bias_start | Bias start after a supply ramp (us) | 0.210 | 0.255 | 0.172 | at most 1, stretch | bias, schematic |
-| logic_failures, logic_cases, reset_unknowns | Logic bench failures, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 5, 0 | logic, RTL in Icarus |
-
-The settling run starts as the product does, from the band that the count rule
-chooses at vmid with vctrl and C1 held at vmid, and then a 2 ns phase error. It
-runs 170 reference cycles, and a static error that has not settled by the fitted
-slope of its last 20 cycles is not printed: at ss the run ends at 77 ps, still
-rising 1.4 ps a cycle, because the pull-in from vmid to the lock point takes about
-110 cycles there. static_phase_error stays open in `signoff/pending` until it is
-judged on the extracted pump. The model's error on the ten cycles is 9.8 to 12.0 %
-of the 0.5 ns step (`doc/ten_cycles.png`, tt), after the pump's fit moved to the
-loop's own 20 ns period. The rows not met and the parts not built are listed in
+The table below is written by `doc/results.py` from one whole CI run, named in its
+first line, and the same table is section 6 of the datasheet. Bench vco, cp, bias and
+spur simulate blocks, bench loop has a settling run (PFD, pump, filter and bias on
+transistors, the oscillator and dividers as the model fitted at that corner) and ten
+cycles with every block on transistors, and bench model, dvfs and jitter use the loop
+model fitted to the blocks at that corner. The pump is the extraction of its drawn
+layout in every bench, and every other block is a schematic with junction areas and
+estimated wire loads. Rows that are not met, and the parts not built yet, stand in
 `signoff/pending` with their reasons, and CI prints that list.
 
-The drift case of the design review (section 2, case 3) runs in bench model: the
-loop locks at N = 16, then the ring moves by its own change at the other supply and
-temperature extreme (1.14 V and 125 C from tt and ff, 1.26 V and -40 C from ss). At
-every corner lock is lost, the band search runs again on a neighbouring band, and
-the loop ends locked.
+<!-- results: begin -->
+Figures of the whole CI run of commit 8752e65 (.ci/run on a clean clone, empty HOME), written by doc/results.py.
 
-The ring runs with kappa of 0.70 to 0.91 /V over the lock window at tt, 0.37 to 0.49
-at ss and 0.95 to 1.23 at ff, above the 0.3 to 0.5 /V of the plan, because its range
-at ss needed a stronger V-to-I. The leg table was regenerated from this ring, with
-seven legs at 0.55 /V as the nominal loop gain, and the bandwidth and margin stay
-inside their rows at every corner, N and band. The whole transistor loop ran once at tt on this release, outside CI
-(`python3 bench/loop.py --full --corner tt --cycles 100`, the command of `make loop`
-with 100 reference cycles instead of 150): band 3 by a search on the whole IP, leg
-code 5 from the leg table, vctrl and the filter preset at the ring's 800 MHz point
-(0.5638 V), then a 2 ns step. The first compared error was 2172 ps, lock came in
-0.52 us, and the power was 2.20 mW; after 100 cycles the error still moved 0.62 ps a
-cycle, so no static error was read. It took 78.2 CPU-minutes while the last CI run
-shared the machine. `doc/lock_transient.png` is from that run.
+| Row | Limit | tt | ss | ff | Margin | Source |
+|---|---|---|---|---|---|---|
+| range_low | at most 400 MHz | 280.4 | 245.9 | 320.4 | 79.62 at ff | bench vco (schematic) |
+| range_high | at least 800 MHz | 1,196 | 888.2 | 1,574 | 88.17 at ss | bench vco (schematic) |
+| band_overlap | at least 5 % | 30.2 | 9.59 | 51.76 | 4.59 at ss | bench vco (schematic) |
+| ring_drift | at most 50 ppm/us | 0.81 | 0.74 | 10.09 | 39.91 at ff | bench vco (schematic) |
+| lock_typical | at most 10 us | 1.28 |  |  | 8.72 at tt | bench loop, settling run (schematic, charge_pump extracted) |
+| lock_corners | at most 10 us | 1.28 | 1.6 | 1.18 | 8.4 at ss | bench loop, settling run (schematic, charge_pump extracted) |
+| static_phase_error | at most 120 ps | -61.12 | -56.79 | -70.2 | 49.8 at ff | bench loop, settling run (schematic, charge_pump extracted) |
+| power | at most 14 mW | 2.255 |  |  | 11.74 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| model_agreement | at most 20 % | 16.68 | 16.96 | 9.95 | 3.04 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
+| reference_spur | at most -32 dBc | -77.52 | -84.45 | -72.04 | 40.04 at ff | bench spur (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.665 | 0.9363 | 2.322 | 0.2363 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_high | at most 4.5 MHz | 2.406 | 1.207 | 3.111 | 1.389 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| phase_margin | at least 50 deg | 65.38 | 63.17 | 64.22 | 13.17 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| relock | at most 4 us | 2.215 | 2.855 | 1.955 | 1.145 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter | at most 12 ps |  | 27.89 |  | missed by 15.89 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs | at most 0 |  |  |  | pending, see the pending list | bench dvfs, model fitted to the blocks (schematic) |
+| logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
+| logic_cases | at least 5 | 18 |  |  | 13 at tt | bench logic, RTL in Icarus |
+| reset_unknowns | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
+| route_violations | at most 0 | 0 |  |  | 0 at tt | bench flow, routed logic in OpenSTA |
+| setup_slack_slow | at least 0 ns | 1.714 |  |  | 1.714 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_slow | at least 0 ns | 0.1698 |  |  | 0.1698 at tt | bench flow, routed logic in OpenSTA |
+| setup_slack_fast | at least 0 ns | 1.885 |  |  | 1.885 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_fast | at least 0 ns | 0.1128 |  |  | 0.1128 at tt | bench flow, routed logic in OpenSTA |
+| jitter_stretch | at most 9 ps, stretch |  | 27.89 |  | missed by 18.89 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| pump_mismatch | at most 2 %, stretch | 1.747 to 4.817 (10 samples) |  |  | missed by 2.817 at tt sample 3 | bench cp (schematic, charge_pump extracted) |
+| pump_up_current | reported uA, stretch | 1.983 to 30.41 | 2.339 to 36.46 | 1.871 to 28.68 |  | bench cp (schematic, charge_pump extracted) |
+| pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
+| pump_step | reported mV, stretch | 0.0914 to 1.011 | 0.1074 to 1.313 | 0.0826 to 1.101 |  | bench cp (schematic, charge_pump extracted) |
+| bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
+| cold_start | reported us, stretch | 10.53 | 11.39 | 10.53 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs_overshoot | reported %, stretch |  |  |  | no value (not run) | bench dvfs, model fitted to the blocks (schematic) |
+| pump_area | reported um2, stretch |  |  |  | 15,871 um2 | drawn layout |
+| static_offset | at most 120 ps | 124 | 146.9 | 146 | missed by 26.87 at ss | bench cp (schematic, charge_pump extracted) |
+<!-- results: end -->
+
+The pump is drawn by `layout/charge_pump.py` (15,871 um2, DRC and LVS clean, 1.8 pF
+of extracted wiring), and its extraction replaces the schematic in every bench of
+both configurations. Its own row, static_offset, is missed on the extraction at
+124.0 / 146.9 / 146.0 ps at tt / ss / ff against 120 ps, while the schematic gives
+56.9 ps at tt. The drawn gate nets first coupled into the switched nodes and slowed
+the leg-select gates, which gave 2,084 ps. Column clearance and an inverter after every
+leg select brought it to the present figure, and the first attempt is recorded in
+`doc/attempts/static_offset_1.rst`. The sign-off labels this row and the loop's rows
+as schematic, because the PFD, filter and bias in the same benches are not drawn.
+
+In the loop the same extracted pump settles to a static phase error of -61.1 / -56.8 /
+-70.2 ps at tt / ss / ff, inside its 120 ps row, within the 170 cycles of the settling
+run. The reference spur, estimated from the vctrl ripple at the settled offset with
+the ring's measured gain, is -77.5 / -84.5 / -72.0 dBc against -32 dBc. The model's
+error on the ten transistor cycles rose from about 10 % to 16.7 % at tt and 17.0 % at
+ss with the extracted pump, 3 % inside its row. The pump's mismatch is 1.875 % at tt
+without mismatch, and 1.75 to 4.82 % over the ten seeded samples, 8 of them above the
+2 % stretch row.
+
+The jitter row is missed. bench jitter estimates 27.9 ps rms at ss against 12 ps, from
+the ring's impulse sensitivity (charge kicks in one transient) and the device noise of
+.noise runs shaped by the fitted loop. Two thirds of it is the bias block's current
+noise, which reaches the ring's stage currents unfiltered, and most of the rest the
+ring's own mirrors. The logic's flow routes pll_ctrl with no violation and positive
+setup and hold slack at the slow and fast corners, in 32,387 um2 of placed cells. The
+DVFS bench, two planted circuit faults and the corner crossings of every block are not
+built yet.
+
+The whole transistor loop (`make loop`) was last run on commit 800f835, before the
+pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and took
+78.2 CPU-minutes, and `doc/lock_transient.png` is from that run.
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 800f835 with an
-empty HOME) passed with both configurations OPEN and took 41 minutes (2,462 s) of
-wall time on 8 cores. The whole transistor loop (`make loop`, one ngspice process)
-ran alongside it on the same machine. Its figures are those of the table above.
-The benches printed 89.0 CPU-minutes for bench loop at tt, ss and ff together,
-44.9 for bench model, 48.7 for bench vco and 0.7 for bench logic, 183.3 in all.
-Benches cp and bias print none; bench cp, run alone at tt with its ten mismatch
-samples by `signoff sim`, took 24.3 CPU-minutes for its eleven runs, so its thirteen
-runs in the pll configuration and three in the charge_pump configuration come to
-about 35 on a quiet machine, and bench bias to about 1. The sum of that run is
-therefore about 220 CPU-minutes, above the aim of 200.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 8752e65 with an
+empty HOME) passed with both configurations OPEN and took 36 minutes (2,169 s) of
+wall time on 8 cores. The commits after it change the documents, the results
+generator and its tests only. The benches printed the CPU time below, in
+CPU-minutes, while the load stood at 11 to 12 on the 8 cores.
 
-The run before it, of commit 7e943b0 with no other load, gave the same figures in
-32 minutes (1,914 s), with 72.2 CPU-minutes for bench loop, 38.4 for bench model,
-39.4 for bench vco and 0.7 for bench logic, about 188 with cp and bias. The CPU time
-of the same runs thus moves by a fifth with the machine's load, and the margin
-under 200 CPU-minutes is not there; this stands in `signoff/pending` (key
-ci_cpu_time). Each bench runs one ngspice process at a time besides bench loop's
-settling run, because signoff runs the benches and corners side by side, and more
-processes than cores raised the CPU time of the same runs by up to 1.9 times in an
-earlier run.
+| Bench | CPU-minutes | Runs |
+|---|---|---|
+| loop | 114.8 | tt 37.4, ss 37.3, ff 40.1 |
+| model | 43.8 | three corners |
+| vco | 42.4 | three corners |
+| cp | 10.5 | 13 runs of the loop's configuration and 3 of the pump's |
+| spur | 6.1 | three corners |
+| flow | 4.1 | once |
+| jitter | 2.8 | ss |
+| logic, bias | about 2 | bias prints none |
+| total | about 226 | |
+
+The sum is above the aim of 200 CPU-minutes. The extracted pump raised the settling
+run from about 10 to 17 CPU-minutes a corner and bench loop from about 24 to 38, so a
+machine with only two cores would need about two hours and could pass CI's 120-minute
+limit. This stands first in `signoff/pending` (key ci_cpu_time).
 
 ### 1.2 Gaps found by reading the benches
 
 The bias block's pump output is loaded by a diode-connected NMOS of the pump's
 input size in the fit's ring and divider decks (which bench vco shares), bench
-divider and the ring-alone runs of bench loop, where the charge pump itself should
-be its load. With the pump itself as that load, band 3 at tt ran the same five
-frequencies to 1 kHz and took 66 % more CPU time (fit ring deck, run outside
-signoff), so the stand-in stays for now. The same decks stand a 30 fF capacitor or
-a kit inverter for the divider's clock pins on the prescaler output, which are about
-35 fF. Both are listed in `signoff/pending`.
+divider, the ring-alone runs of bench loop and the ring decks of bench jitter, where
+the charge pump itself should be its load. With the pump itself as that load, band 3
+at tt ran the same five frequencies to 1 kHz and took 66 % more CPU time (fit ring
+deck, run outside signoff), so the stand-in stays for now. The same decks stand a
+30 fF capacitor or a kit inverter for the divider's clock pins on the prescaler
+output, which are about 35 fF. Both are listed in `signoff/pending`.
 
 ## 2 Sign-off
 
 `signoff` is a tool this project needs. It is installed on the project's
 machines and runs every bench of `signoff/pll.toml` at the typical, slow and fast
-corners, holding each figure to the locked limits in `signoff/pll.limits.toml`.
+corners, holding each figure to the locked limits in `signoff/pll.limits.toml`. The
+drawn pump has its own configuration, `signoff/charge_pump.toml`, which judges its
+DRC, LVS, extraction and static offset against `signoff/charge_pump.limits.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -162,12 +186,15 @@ Other targets are listed below.
 | `make models` | Compiles the Verilog-A oscillator and filter with OpenVAF into `build/model/` |
 | `make logic` | The pll_ctrl testbench and reset test in Icarus |
 | `make logic_lint logic_synth` | Verilator lint and a Yosys synthesis check of pll_ctrl |
+| `make layout` | Writes the pump's GDS to `build/gds/charge_pump.gds` (`make layout_plot` draws `doc/charge_pump_layout.png`) |
+| `make flow` | Places and routes pll_ctrl with OpenROAD-flow-scripts on ihp-sg13g2 |
 | `make tables` | Regenerates the gm/ID and delay tables in `doc/tables/` |
 | `make swap` | Closes the whole loop on behavioural stand-ins and swaps in one transistor block at a time |
 
-The Python packages used are numpy, scipy, pytest and matplotlib, all installed
-from PyPI by `make deps`. ngspice 45, OpenVAF, Icarus Verilog, Verilator and Yosys
-are taken from the machine.
+The Python packages used are numpy, scipy, pytest, matplotlib and gdstk, all
+installed from PyPI by `make deps`. ngspice 45, OpenVAF, Icarus Verilog, Verilator,
+Yosys, KLayout, Magic, netgen and OpenROAD-flow-scripts (`$FLOW_HOME`) are taken
+from the machine, with the kit under `$PDK_ROOT`.
 
 ## 4 Contents
 
@@ -178,10 +205,12 @@ The sources are laid out as below.
 | `spice/` | One subcircuit a block, and the top `tabby_pll.spice` that wires them |
 | `rtl/` | pll_ctrl and its submodules in SystemVerilog, with the generated leg table |
 | `bench/` | Block benches, the loop bench and the logic testbench, run by `signoff` |
+| `layout/` | gdstk script of the charge pump and its plot |
+| `flow/` | OpenROAD-flow-scripts configuration, constraints and run script of pll_ctrl |
 | `model/` | Verilog-A oscillator-divider and filter, XSPICE PFD and behavioural pump of the loop model |
 | `model/stand_in/` | Behavioural stand-ins used to close the loop before the transistor blocks |
 | `tabby/` | ngspice runner, measurements, block fits, loop equations, behavioural loop and the d_cosim hook |
 | `sweep/` | gm/ID and delay sweeps that generate `doc/tables/`, and the leg table generator |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet sections, design review, failures, plots and tables |
+| `doc/` | Datasheet and block sections, design review, failures, attempt records, plots and tables |
 | `tests/` | Unit tests, with cases in `tests/cases/`, outside files in `tests/fixtures/` and planted faults in `tests/faults/` |
