@@ -120,9 +120,9 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 The last whole CI run (`bash .ci/run` on a clean clone of commit 8752e65 with an
 empty HOME) passed with both configurations OPEN and took 36 minutes (2,169 s) of
-wall time on 8 cores. The commits after it change the documents, the results
-generator and its tests only. The benches printed the CPU time below, in
-CPU-minutes, while the load stood at 11 to 12 on the 8 cores.
+wall time on 8 cores. The commits after it change only the documents, the results
+generator and its tests, and the labels of the ten-cycle plot. The benches printed
+the CPU time below, in CPU-minutes, while the load stood at 11 to 12 on the 8 cores.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
