@@ -976,3 +976,23 @@ Root of a nearly linear curve
 Finding the 800 MHz point from the roots of the quadratic in ln f lost 1e-5 V where
 the curve is nearly linear, because the leading coefficient is tiny. A bracketed root
 finder on the fitted curve replaced it.
+
+20 Integration of the drawn pump
+================================
+
+CPU time of CI with the extracted pump
+--------------------------------------
+
+With the pump's extraction in every bench, the whole CI run of commit 8752e65 took
+about 226 CPU-minutes against the aim of 200. The settling run rose from about 10 to
+17 CPU-minutes a corner and bench loop from about 24 to 38, because the extracted pump
+adds 1,432 capacitors to every transistor run. Splitting bench cp by configuration and
+sweeping only the nominal code in its mismatch samples cut that bench from about 35 to
+10.5 CPU-minutes, which was not enough. It is not fixed and stands in the pending list.
+
+Signed figure read by its sign
+------------------------------
+
+The first results table took the worst static phase error as the largest signed value,
+so -56.8 ps at ss was chosen over -70.2 ps at ff and the margin read 176.8 ps. A figure
+under a positive bound is now judged by its size, with a test in both orders.

@@ -87,9 +87,11 @@ Figures of the whole CI run of commit 8752e65 (.ci/run on a clean clone, empty H
 The pump is drawn by `layout/charge_pump.py` (15,871 um2, DRC and LVS clean, 1.8 pF
 of extracted wiring), and its extraction replaces the schematic in every bench of
 both configurations. Its own row, static_offset, is missed on the extraction at
-124.0 / 146.9 / 146.0 ps at tt / ss / ff against 120 ps, while the schematic gives
-56.9 ps at tt. The drawn gate nets first coupled into the switched nodes and slowed
-the leg-select gates, which gave 2,084 ps. Column clearance and an inverter after every
+124.0 / 146.9 / 146.0 ps at tt / ss / ff against 120 ps in the CI run named in the
+table, while the schematic gives 56.9 ps at tt (`signoff sim signoff/charge_pump.toml
+cp --corner tt --schematic` on commit 075a519). The drawn gate nets first coupled
+into the switched nodes and slowed the leg-select gates, which gave 2,084 ps at tt
+(the same bench on the extraction of commit c411af6). Column clearance and an inverter after every
 leg select brought it to the present figure, and the first attempt is recorded in
 `doc/attempts/static_offset_1.rst`. The sign-off labels this row and the loop's rows
 as schematic, because the PFD, filter and bias in the same benches are not drawn.
@@ -98,8 +100,9 @@ In the loop the same extracted pump settles to a static phase error of -61.1 / -
 -70.2 ps at tt / ss / ff, inside its 120 ps row, within the 170 cycles of the settling
 run. The reference spur, estimated from the vctrl ripple at the settled offset with
 the ring's measured gain, is -77.5 / -84.5 / -72.0 dBc against -32 dBc. The model's
-error on the ten transistor cycles rose from about 10 % to 16.7 % at tt and 17.0 % at
-ss with the extracted pump, 3 % inside its row. The pump's mismatch is 1.875 % at tt
+error on the ten transistor cycles rose from 9.8 % at tt and 10.6 % at ss (CI run of
+commit 7e943b0, schematic pump) to 16.7 % and 17.0 % with the extracted pump, 3 %
+inside its row. The pump's mismatch is 1.875 % at tt
 without mismatch, and 1.75 to 4.82 % over the ten seeded samples, 8 of them above the
 2 % stretch row.
 
