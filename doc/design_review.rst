@@ -263,9 +263,11 @@ at the corners given, on the schematic.
        side with its sink held, and the follower is a two-stage amplifier that
        tracks vctrl within 1.3 mV over the lock window at every corner.
      - Bench cp at ss, tt and ff: offset_ps (worst net charge over Icp, codes 1 to
-       15, both lock-window edges) 18.9 / 25.3 / 27.6 ps at tt / ss / ff, and
-       follower_offset_mv 0.78 / 0.70 / 1.30. Row static_offset of the pump's own
-       configuration judges it on the extracted pump.
+       15, both lock-window edges) 18.9 / 25.3 / 27.6 ps at tt / ss / ff on the
+       schematic of commit c3ca0ce, and follower_offset_mv 0.78 / 0.70 / 1.30.
+       Row static_offset of the pump's own configuration judges it on the
+       extracted pump, where it is missed at 124.0 / 146.9 / 146.0 ps (CI run of
+       commit 8752e65) and stands in the pending list.
    * - R19
      - Bench cp drove the pump with a constant 0.35 ns pulse into a private copy
        of the filter from an ideal bias.

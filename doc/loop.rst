@@ -175,8 +175,8 @@ early, model -500.0 -426.6 -343.3 -268.2 -204.6 -152.1 -109.2 -74.3  -46.2  -23.
 The transistor loop heads for its own static error of about -61 ps, which the
 extracted pump's offset charge sets, so the late run passes zero and the early run
 stops short of it, while the model settles nearer zero. Before the pump was drawn the
-largest difference was 9.8 % at tt, and it is now 16.7 %. ``doc/ten_cycles.png``
-plots both runs of this CI run.
+largest difference was 9.8 % at tt, and it is now 16.7 %. The CI run of commit d9f3071
+printed the same figures, and ``doc/ten_cycles.png`` plots its two runs at tt.
 
 6 Whole transistor loop
 =======================

@@ -42,7 +42,7 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the whole CI run of commit 8752e65 (.ci/run on a clean clone, empty HOME), written by doc/results.py.
+Figures of the whole CI run of commit d9f3071 (.ci/run on a clean clone, empty HOME), written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -121,28 +121,28 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 8752e65 with an
-empty HOME) passed with both configurations OPEN and took 36 minutes (2,169 s) of
-wall time on 8 cores. The commits after it change only the documents, the results
-generator and its tests, and the labels of the ten-cycle plot. The benches printed
-the CPU time below, in CPU-minutes, while the load stood at 11 to 12 on the 8 cores.
+The last whole CI run (`bash .ci/run` on a clean clone of commit d9f3071 with an
+empty HOME) passed with both configurations OPEN and took 34 minutes (2,048 s) of
+wall time on 8 cores. The commit after it changes only the documents and the tables
+and plot generated from that run. The benches printed the CPU time below, in
+CPU-minutes, while the load stood at about 11 on the 8 cores.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 114.8 | tt 37.4, ss 37.3, ff 40.1 |
-| model | 43.8 | three corners |
-| vco | 42.4 | three corners |
-| cp | 10.5 | 13 runs of the loop's configuration and 3 of the pump's |
-| spur | 6.1 | three corners |
-| flow | 4.1 | once |
-| jitter | 2.8 | ss |
+| loop | 110.6 | tt 36.0, ss 36.1, ff 38.6 |
+| model | 42.4 | three corners |
+| vco | 40.1 | three corners |
+| cp | 9.4 | 13 runs of the loop's configuration and 3 of the pump's |
+| spur | 5.4 | three corners |
+| flow | 3.9 | once |
+| jitter | 2.7 | ss |
 | logic, bias | about 2 | bias prints none |
-| total | about 226 | |
+| total | about 216 | |
 
 The sum is above the aim of 200 CPU-minutes. The extracted pump raised the settling
-run from about 10 to 17 CPU-minutes a corner and bench loop from about 24 to 38, so a
-machine with only two cores would need about two hours and could pass CI's 120-minute
-limit. This stands first in `signoff/pending` (key ci_cpu_time).
+run from about 10 to 17 CPU-minutes a corner and bench loop from about 24 to 36, so a
+machine with only two cores would need nearly two hours and could pass CI's
+120-minute limit. This stands first in `signoff/pending` (key ci_cpu_time).
 
 ### 1.2 Gaps found by reading the benches
 
@@ -154,6 +154,19 @@ at tt ran the same five frequencies to 1 kHz and took 66 % more CPU time (fit ri
 deck, run outside signoff), so the stand-in stays for now. The same decks stand a
 30 fF capacitor or a kit inverter for the divider's clock pins on the prescaler
 output, which are about 35 fF. Both are listed in `signoff/pending`.
+
+Two pump benches read a state close to their start rather than a long-running one.
+Bench spur presets vctrl and the filter nodes with `.ic` and steers its offset search
+by the net charge of the third reference cycle, and bench cp reads each code's net
+charge from the first aligned cycle after 1 us without pulses. In lock the pump pulses
+every 20 ns, and the follower's dummy node, which a pulse moves by about 60 mV, may
+not have reached its pulse-to-pulse state by then. Neither bench has been compared
+with a run of many cycles yet.
+
+The PFD, pump, filter and bias are wired in three decks of their own, the fit's pump
+deck, bench cp's transient and bench spur's ripple deck, and bench jitter repeats the
+fit's ring wiring. One wiring function in the fit module should serve them all, so
+that a change to the top reaches every bench.
 
 ## 2 Sign-off
 
