@@ -3,14 +3,14 @@
 * ==============================================================================
 
 .subckt tabby_pll clk_ref clk_out band0 band1 band2 band3 leg0 leg1 leg2 leg3
-+ p0 p1 p2 p3 s ratio_load div_rst hold cp_en clk_en bias_en
++ p0 p1 p2 p3 s ratio_load div_rst hold preset_lo preset_hi cp_en clk_en bias_en
 + fb up_late dn_late gate_closed vctrl vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
-xbias   bias_en ibias_cp ibias_vco vmid vdd vss  bias
+xbias   bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd vss  bias
 
 * ------------------------------------------------------------------------------
 * Phase detector, pump and filter
@@ -18,7 +18,7 @@ xbias   bias_en ibias_cp ibias_vco vmid vdd vss  bias
 
 xpfd    clk_ref fb cp_en up dn up_late dn_late vdd vss  pfd
 xpump   up dn leg0 leg1 leg2 leg3 cp_en ibias_cp vctrl vdd vss  charge_pump
-xfilter vctrl vmid hold vdd vss  loop_filter
+xfilter vctrl vpreset hold vdd vss  loop_filter
 
 * ------------------------------------------------------------------------------
 * Oscillator, dividers and output
@@ -37,7 +37,7 @@ xbuf    ring clk_en clk_out gate_closed vdd vss  clock_buffer
 xw_up        up        vss cparasitic c=5f
 xw_dn        dn        vss cparasitic c=5f
 xw_vctrl     vctrl     vss cparasitic c=8f
-xw_vmid      vmid      vss cparasitic c=6f
+xw_vpreset   vpreset   vss cparasitic c=6f
 xw_ibias_cp  ibias_cp  vss cparasitic c=8f
 xw_ibias_vco ibias_vco vss cparasitic c=8f
 xw_ring      ring      vss cparasitic c=6f
