@@ -189,6 +189,8 @@ xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
 * enable, legs and hold from kit cells, as from the logic
 xen1      en_n  vdd  vdd 0  sg13g2_inv_1
 xen2      en    en_n vdd 0  sg13g2_inv_2
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 {legs}
 vhold     hold_in 0 {hold}
 xhold     hold hold_in vdd 0  sg13g2_buf_1
@@ -198,7 +200,7 @@ xhold     hold hold_in vdd 0  sg13g2_buf_1
 vpreset   preset 0 {preset}
 
 * bias, detector, pump and filter as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
@@ -220,7 +222,7 @@ xw_dn     dn        0  cparasitic c=5f
 xw_up_late up_late  0  cparasitic c=10f
 xw_dn_late dn_late  0  cparasitic c=10f
 xw_vctrl  vctrl     0  cparasitic c=8f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
 .options method=trap
@@ -349,10 +351,12 @@ xdn2      dn    dn_n   vdd 0  sg13g2_inv_2
 * enable and legs from kit cells, as from the logic
 xen1      en_n  vdd  vdd 0  sg13g2_inv_1
 xen2      en    en_n vdd 0  sg13g2_inv_2
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 {legs}
 
 * bias and pump as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd_cp 0  charge_pump
 vctrl     vctrl 0 {vdd / 2:g}
@@ -360,7 +364,7 @@ vctrl     vctrl 0 {vdd / 2:g}
 xw_up     up        0  cparasitic c=5f
 xw_dn     dn        0  cparasitic c=5f
 xw_vctrl  vctrl     0  cparasitic c=8f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
 .control

@@ -193,14 +193,16 @@ xband0   band0     band_n vdd 0 sg13g2_inv_1
 xband1   band1     band_n vdd 0 sg13g2_inv_1
 xband2   band2     band_n vdd 0 sg13g2_inv_1
 xband3   band3     band_n vdd 0 sg13g2_inv_1
+xtie_lo  preset_lo vdd    vdd 0 sg13g2_inv_1
+xtie_hi  preset_hi vdd    vdd 0 sg13g2_inv_1
 
 * bias and ring
-xbias    bias_en ibias_cp ibias_vco vmid vdd 0 bias
+xbias    bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias
 xcp      ibias_cp ibias_cp 0 0 sg13_lv_nmos {CP_DIODE}
 xvco     vdd band0 band1 band2 band3 ibias_vco in vdd 0 ring_vco
 
 * routes as in the top
-xw_vmid      vmid      0 cparasitic c=6f
+xw_vpreset   vpreset   0 cparasitic c=6f
 xw_ibias_cp  ibias_cp  0 cparasitic c=8f
 xw_ibias_vco ibias_vco 0 cparasitic c=8f
 xw_ring      in        0 cparasitic c=6f

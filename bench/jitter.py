@@ -397,9 +397,11 @@ vsupply   vdd   0 {vdd:g}
 xen1      en_n   vdd  vdd 0  sg13g2_inv_1
 xen2      en     en_n vdd 0  sg13g2_inv_2
 xmc       mc     vdd  vdd 0  sg13g2_inv_1
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 
 * bias, ring and its next stages as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
 xpre      ring mc clk_div vdd 0  prescaler
@@ -407,7 +409,7 @@ xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
 
 * routes as in the top
 xw_vctrl  vctrl     0  cparasitic c=8f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_cp     ibias_cp  0  cparasitic c=8f
 xw_vco    ibias_vco 0  cparasitic c=8f
 xw_ring   ring      0  cparasitic c=6f
@@ -520,22 +522,24 @@ xen2      en    en_n vdd 0  sg13g2_inv_2
 xup       up    0    vdd 0  sg13g2_inv_1
 xdn       dn    0    vdd 0  sg13g2_inv_1
 xhold     hold  vdd  vdd 0  sg13g2_inv_1
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 {legs_lines}
 
 * bias, pump and filter as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {fitting.VCO_DIODE}
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp pump_out vdd 0  charge_pump
 vammeter  pump_out 0 dc {vctrl:.6g} ac 1
 hsense    sense 0 vammeter 1
-xfilter   filter vmid hold vdd 0  loop_filter
+xfilter   filter vpreset hold vdd 0  loop_filter
 rpath     filter filter_dc {BIG_RESISTOR:g} noisy=0
 vpath     filter_dc 0 dc {vctrl:.6g} ac 1
 
 * routes as in the top
 xw_up     up        0  cparasitic c=5f
 xw_dn     dn        0  cparasitic c=5f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
 .control

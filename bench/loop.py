@@ -129,13 +129,15 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
     lines += code_lines("s", 0, 1)
     lines += code_lines("ratio_load", 0, 1)
     lines += code_lines("hold", 0, 1)
+    lines += code_lines("preset_lo", 0, 1)
+    lines += code_lines("preset_hi", 0, 1)
     lines += code_lines("clk_en", 1, 1)
     lines += code_lines("bias_en", 1, 1)
     lines += [
         "",
         "* the IP and its output load",
         "xpll clk_ref clk_out band0 band1 band2 band3 leg0 leg1 leg2 leg3 p0 p1 p2 p3 s ratio_load div_rst",
-        "+ hold cp_en clk_en bias_en fb up_late dn_late gate_closed vctrl vdd 0 tabby_pll",
+        "+ hold preset_lo preset_hi cp_en clk_en bias_en fb up_late dn_late gate_closed vctrl vdd 0 tabby_pll",
         "cload clk_out 0 200f",
     ]
     if vctrl_force is not None:
@@ -176,10 +178,12 @@ def ring_deck(setup, cells, band, vctrl, stop, out):
     lines += code_lines("mc", 0, 1)
     lines += code_lines("clk_en", 1, 1)
     lines += code_lines("bias_en", 1, 1)
+    lines += code_lines("preset_lo", 0, 1)
+    lines += code_lines("preset_hi", 0, 1)
     lines += [
         "",
         "* ring, bias and next stages as wired in tabby_pll",
-        "xbias   bias_en ibias_cp ibias_vco vmid vdd 0 bias",
+        "xbias   bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias",
         "xvco    vctrl band0 band1 band2 band3 ibias_vco ring vdd 0 ring_vco",
         "xpre    ring mc clk_div vdd 0 prescaler",
         "xbuf    ring clk_en clk_out gate_closed vdd 0 clock_buffer",

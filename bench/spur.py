@@ -263,7 +263,7 @@ def ripple_deck(setup, legs, vctrl, offset, cycles, wrfile):
     vdd = setup.vdd
     stop = FIRST_EDGE + (cycles - fitting.EARLY + 0.02) * PERIOD
     ties = [tie(f"leg{k}", (legs >> k) & 1) for k in range(4)]
-    ties += [tie("hold", 0), tie("bias_en", 1)]
+    ties += [tie("hold", 0), tie("preset_lo", 0), tie("preset_hi", 0), tie("bias_en", 1)]
     ties = "\n".join(ties)
     nodes = ["vctrl"] + [f"xfilter.{node}" for node in FILTER_NODES]
     preset = " ".join(f"v({node})={vctrl:.6g}" for node in nodes)
@@ -285,12 +285,12 @@ ven       en_src 0 pwl(0 {vdd:g} {ENABLE:g} {vdd:g} {ENABLE + EDGE:g} 0)
 xen       cp_en en_src vdd 0  sg13g2_inv_1
 
 * bias, detector, pump and filter as wired in the top
-xbias     bias_en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {fitting.VCO_DIODE}
 xpfd      ref fb cp_en up dn up_late dn_late vdd 0  pfd
 xpump     up dn leg0 leg1 leg2 leg3 cp_en ibias_cp pump_out vdd 0  charge_pump
 vammeter  pump_out vctrl 0
-xfilter   vctrl vmid hold vdd 0  loop_filter
+xfilter   vctrl vpreset hold vdd 0  loop_filter
 
 * lock samplers into the logic
 xupl_load upl_load up_late vdd 0  sg13g2_inv_1
@@ -300,7 +300,7 @@ xdnl_load dnl_load dn_late vdd 0  sg13g2_inv_1
 xw_up      up        0  cparasitic c=5f
 xw_dn      dn        0  cparasitic c=5f
 xw_vctrl   vctrl     0  cparasitic c=8f
-xw_vmid    vmid      0  cparasitic c=6f
+xw_vpreset vpreset   0  cparasitic c=6f
 xw_ibias   ibias_cp  0  cparasitic c=8f
 xw_vco     ibias_vco 0  cparasitic c=8f
 xw_up_late up_late   0  cparasitic c=10f

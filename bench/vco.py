@@ -98,9 +98,11 @@ vmc      mc_n      0 {vdd:g}
 xmc      mc        mc_n    vdd 0 sg13g2_inv_1
 vclk_en  clk_en_n  0 {vdd:g}
 xclk_en  clk_en    clk_en_n vdd 0 sg13g2_inv_1
+xtie_lo  preset_lo vdd      vdd 0 sg13g2_inv_1
+xtie_hi  preset_hi vdd      vdd 0 sg13g2_inv_1
 
 * bias
-xbias    bias_en ibias_cp ibias_vco vmid vdd 0 bias
+xbias    bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias
 xcp      ibias_cp ibias_cp 0 0 sg13_lv_nmos {CP_DIODE}
 
 * ring and its next stages
@@ -110,7 +112,7 @@ xbuf     ring clk_en clk_out gate_closed vdd 0 clock_buffer
 
 * routes as in the top
 xw_vctrl     vctrl     0 cparasitic c=8f
-xw_vmid      vmid      0 cparasitic c=6f
+xw_vpreset   vpreset   0 cparasitic c=6f
 xw_ibias_cp  ibias_cp  0 cparasitic c=8f
 xw_ibias_vco ibias_vco 0 cparasitic c=8f
 xw_ring      ring      0 cparasitic c=6f

@@ -35,7 +35,8 @@ FILTER_NODES = ("c1", "r1a", "r1b", "r1c")
 SIGNALS      = ("locked", "hold", "cal_done", "cal_fail", "clk_en", "cp_en")
 RESET_RELEASE = 100e-9                 # rst_n rises after a few reference edges
 REQUEST_DELAY = TREF / 4               # n_req is raised this long after a reference edge
-TO_TRANSISTORS = ("leg0", "leg1", "leg2", "leg3", "hold", "cp_en", "bias_en")
+TO_TRANSISTORS = ("leg0", "leg1", "leg2", "leg3", "hold", "preset_lo", "preset_hi", "cp_en",
+                  "bias_en")
 
 
 class BehaviourError(RuntimeError):
@@ -339,6 +340,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
             drives.bit("hold", [(0.0, 1), (release, 0)])
             drives.bit("cp_en", [(0.0, 0), (release, 1)])
             drives.bit("div_rst", [(0.0, 1), (rst_fall, 0)])
+        drives.bit("preset_lo", [(0.0, 0)])
+        drives.bit("preset_hi", [(0.0, 0)])
         drives.bit("clk_en", [(0.0, 1)])
         drives.bit("bias_en", [(0.0, 1)])
         # each ratio change is followed a cycle later by a load toggle
@@ -356,9 +359,9 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     # blocks
     lines += ["", "* bias"]
     if "bias" in transistors:
-        lines.append("xbias bias_en ibias_cp ibias_vco vmid vdd 0 bias")
+        lines.append("xbias bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias")
     else:
-        lines.append("xbias bias_en ibias_cp ibias_vco vmid vdd 0 bias_model")
+        lines.append("xbias bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias_model")
 
     lines += ["", "* phase detector"]
     fb_pfd = "fb"
@@ -386,13 +389,13 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     lines += ["", "* filter"]
     preset = vctrl0 if start == "lock" else -1
     if "loop_filter" in transistors:
-        lines.append("xfilter vctrl vmid hold vdd 0 loop_filter")
+        lines.append("xfilter vctrl vpreset hold vdd 0 loop_filter")
         if start == "lock":
             nodes = [f"v(vctrl)={vctrl0:.6g}"] + [f"v(xfilter.{node})={vctrl0:.6g}"
                                                    for node in FILTER_NODES]
             lines.append(".ic " + " ".join(nodes))
     else:
-        lines += ["nfilter vctrl vmid hold vdd 0 filter_model",
+        lines += ["nfilter vctrl vpreset hold vdd 0 filter_model",
                   f".model filter_model loop_filter r1={fit.r1:.6g} c1_f={fit.c1:.6g} "
                   f"c2_f={fit.c2:.6g} preset={preset:.6g}"]
 
@@ -404,7 +407,7 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
 
     if kit:
         lines += ["", "* wire loads, 1 fF a fanout plus 0.2 fF/um of route"]
-        for net, load in (("up", 5), ("dn", 5), ("vctrl", 8), ("vmid", 6), ("ibias_cp", 8),
+        for net, load in (("up", 5), ("dn", 5), ("vctrl", 8), ("vpreset", 6), ("ibias_cp", 8),
                           ("ibias_vco", 8), ("fb", 5)):
             lines.append(f"xw_{net} {net} 0 cparasitic c={load}f")
 

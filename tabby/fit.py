@@ -445,10 +445,12 @@ xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
 * enables and legs from kit cells, as from the logic
 xen1      en_n  vdd  vdd 0  sg13g2_inv_1
 xen2      en    en_n vdd 0  sg13g2_inv_2
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 {legs}
 
 * bias, detector and pump as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
@@ -460,7 +462,7 @@ xw_up     up        0  cparasitic c=5f
 xw_dn     dn        0  cparasitic c=5f
 xw_up_late up_late  0  cparasitic c=10f
 xw_dn_late dn_late  0  cparasitic c=10f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
 .options method=trap
@@ -519,9 +521,11 @@ vcontrol  vctrl 0 pwl(0 {points[0]:g} 1 {points[0]:g})
 xen1      en_n   vdd  vdd 0  sg13g2_inv_1
 xen2      en     en_n vdd 0  sg13g2_inv_2
 xmc       mc     vdd  vdd 0  sg13g2_inv_1
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 
 * bias, ring and its next stages as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd_dut 0  ring_vco
 xpre      ring mc clk_div vdd 0  prescaler
@@ -529,7 +533,7 @@ xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
 
 * routes as in the top
 xw_vctrl  vctrl     0  cparasitic c=8f
-xw_vmid   vmid      0  cparasitic c=6f
+xw_vpreset vpreset  0  cparasitic c=6f
 xw_cp     ibias_cp  0  cparasitic c=8f
 xw_vco    ibias_vco 0  cparasitic c=8f
 xw_ring   ring      0  cparasitic c=6f
@@ -596,13 +600,15 @@ vcontrol  vctrl 0 {vdd / 2:g}
 xen1      en_n   vdd  vdd 0  sg13g2_inv_1
 xen2      en     en_n vdd 0  sg13g2_inv_2
 xload     load   vdd  vdd 0  sg13g2_inv_1
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 vreset    rst_n  0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {vdd:g})
 xreset    rst    rst_n vdd 0  sg13g2_inv_1
 xpfd_en   pfd_en vdd  vdd 0  sg13g2_inv_1
 xref      ref    vdd  vdd 0  sg13g2_inv_1
 
 * bias, ring, dividers and output as wired in the top
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
 xpre      ring mc clk_div vdd 0  prescaler
@@ -616,7 +622,7 @@ xw_ring   ring    0  cparasitic c=6f
 xw_mc     mc      0  cparasitic c=3f
 xw_clk    clk_div 0  cparasitic c=4f
 xw_fb     fb      0  cparasitic c=5f
-xw_vmid   vmid    0  cparasitic c=6f
+xw_vpreset vpreset 0  cparasitic c=6f
 xw_ibias  ibias_vco 0 cparasitic c=8f
 
 .ic v(xvco.stage1)=0

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -209,3 +210,25 @@ def test_run_without_a_divider_latency_fails(fit, tmp_path):
     bare = fitting.Fit(**{**fit.__dict__, "divider_latency": None})
     with pytest.raises(fitting.FitError):
         behaviour.loop_deck(None, bare, tmp_path, controller=False, start="lock", n=16, legs=4)
+
+
+def test_bias_selects_are_held_low_without_the_controller(fit, tmp_path):
+    setup = SimpleNamespace(vdd=1.2, preamble=lambda *args, **kwargs: "* models and cells\n")
+    kit = behaviour.loop_deck(setup, fit, tmp_path, transistors={"bias", "loop_filter"},
+                              controller=False, start="lock", n=16, legs=4, cycles=3)
+    model = behaviour.loop_deck(None, fit, tmp_path, controller=False, start="lock", n=16,
+                                legs=4, cycles=3)
+    for text, block, low in ((kit, "bias", "1.2"), (model, "bias_model", "0")):
+        lines = {line.split()[0]: line.split() for line in text.splitlines()
+                 if line.startswith(("x", "v"))}
+        assert lines["xbias"][1:] == ["bias_en", "preset_lo", "preset_hi", "ibias_cp",
+                                      "ibias_vco", "vpreset", "vdd", "0", block]
+        for net in ("preset_lo", "preset_hi"):
+            if block == "bias":
+                # the source sits before a kit inverter, so VDD holds the select low
+                assert lines[f"xdrv_{net}"][1:3] == [net, f"{net}_src"]
+                assert lines[f"v{net}"][1:] == [f"{net}_src", "0", low]
+            else:
+                assert lines[f"v{net}"][1:] == [net, "0", low]
+    assert "xfilter vctrl vpreset hold vdd 0 loop_filter" in kit
+    assert "nfilter vctrl vpreset hold vdd 0 filter_model" in model

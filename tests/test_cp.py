@@ -322,5 +322,5 @@ def test_current_deck_sweeps_every_code_both_ways():
         assert f"wrdata dn_{low}.txt" in deck
     assert deck.count("dc vctrl 0.3") == 16
     assert deck.count("vleg3 0 1.2 1.2") == 16 + len(bench.FOLLOWER_CODES)
-    assert "xbias     en ibias_cp" in deck
+    assert "xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias" in deck
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())

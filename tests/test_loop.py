@@ -60,7 +60,9 @@ def test_ring_alone_is_fed_by_the_bias_block_and_loaded_by_its_stages(tmp_path):
     lines = [line.split() for line in text.splitlines() if line and line[0] in "xXvViI"]
     by_name = {line[0]: line for line in lines}
     assert by_name["xbias"][-1] == "bias" and by_name["xvco"][-1] == "ring_vco"
-    assert by_name["xvco"][6] == by_name["xbias"][3] == "ibias_vco"
+    assert by_name["xbias"][1:4] == ["bias_en", "preset_lo", "preset_hi"]
+    assert by_name["xvco"][6] == by_name["xbias"][5] == "ibias_vco"
+    assert by_name["xtie_preset_lo"][2] == by_name["xtie_preset_hi"][2] == "vbench"
     assert by_name["xpre"][1] == by_name["xbuf"][1] == "ring"
     assert not any(line[0].lower().startswith("i") for line in lines)
     assert by_name["vforce"][1:4] == ["vctrl", "0", "0.65"]
