@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# bias.py : bias start-up, enable, currents, vmid and power
+# bias.py : bias start-up, enable, currents, presets and power
 # ==============================================================================
 
 import pathlib
@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tabby.measure import MeasureError, average_power, settle_time  # noqa: E402
-from tabby.spice import SimulationError, Setup, read_wrdata, run   # noqa: E402
+from tabby.spice import SimulationError, Setup, read_wrdata, run_timed  # noqa: E402
 
 RAMP       = 50e-9     # fast supply ramp, 0 to VDD, the hardest case for timing
 SLOW_RAMP  = 20e-6     # slow ramp that the start-up must also survive
@@ -22,30 +22,40 @@ TOGGLE_END = 5e-6
 WINDOW     = 200e-9    # averaging window for final values
 TOLERANCE  = 0.05      # start and restart band, fraction of the final current
 
+# Preset levels, read in the order calibration selects them: vmid, low, high
+LEVEL_PHASES = (("mid", 0.0, 1.5e-6), ("low", 1.5e-6, 2.5e-6), ("high", 2.5e-6, 3.5e-6))
+
 # Diode-connected consumers, sized to sit near the pump input (0.45 V at tt)
 CP_DIODE  = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
-VECTORS = ("i(vsense_cp)", "i(vsense_vco)", "i(vsense_vdd)", "v(vmid)", "v(xbias.kick)")
+VECTORS = ("i(vsense_cp)", "i(vsense_vco)", "i(vsense_vdd)", "v(vpreset)", "v(xbias.kick)")
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(setup, title, supply, enable, stop, step, wrfile):
-    """Bias with its real loads; enable is the logic level driven into the en buffer."""
+def deck(setup, title, supply, enable, stop, step, wrfile, low="dc 0", high="dc 0"):
+    """Bias with its real loads; enable, low and high are the logic levels driven into
+    the buffers of en, preset_lo and preset_hi."""
     return f"""* {title}
 {setup.preamble()}
 vsupply  vdd 0 {supply}
 vsense_vdd vdd vdd_bias 0
 
-* en through kit inverters
+* en and the preset selects through kit inverters
 venable  en_in 0 {enable}
 xdrive1  en_n en_in vdd 0  sg13g2_inv_1
 xdrive2  en   en_n  vdd 0  sg13g2_inv_2
+vselect_lo  lo_in 0 {low}
+xselect_lo1 lo_n      lo_in vdd 0  sg13g2_inv_1
+xselect_lo2 preset_lo lo_n  vdd 0  sg13g2_inv_1
+vselect_hi  hi_in 0 {high}
+xselect_hi1 hi_n      hi_in vdd 0  sg13g2_inv_1
+xselect_hi2 preset_hi hi_n  vdd 0  sg13g2_inv_1
 
-xbias en ibias_cp ibias_vco vmid vdd_bias 0  bias
+xbias en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd_bias 0  bias
 
 * consumers
 vsense_cp  ibias_cp  cp_diode  0
@@ -56,7 +66,7 @@ xvco_diode vco_diode vco_diode 0 0  sg13_lv_nmos {VCO_DIODE}
 * routes as in the top
 xw_ibias_cp  ibias_cp  0 cparasitic c=8f
 xw_ibias_vco ibias_vco 0 cparasitic c=8f
-xw_vmid      vmid      0 cparasitic c=6f
+xw_vpreset   vpreset   0 cparasitic c=6f
 
 * Gear integration, because trap rings on the nearly floating nodes while en is low
 .options method=gear
@@ -77,6 +87,15 @@ def ramp_deck(setup, ramp, wrfile):
     # en is requested high from the start, so its buffer input follows the supply
     return deck(setup, f"bias start-up from a {ramp * 1e6:g} us supply ramp", supply, supply,
                 ramp + SETTLE, f"{step:g}", wrfile)
+
+
+def level_deck(setup, wrfile):
+    vdd = setup.vdd
+    (_, _, low_at), (_, _, high_at), (_, _, stop) = LEVEL_PHASES
+    low = f"pwl(0 0 {low_at:g} 0 {low_at + 50e-12:g} {vdd} {high_at:g} {vdd} {high_at + 50e-12:g} 0)"
+    high = f"pwl(0 0 {high_at:g} 0 {high_at + 50e-12:g} {vdd})"
+    return deck(setup, "bias preset levels at vmid, the low tap and the high tap", f"dc {vdd}",
+                f"dc {vdd}", stop, "2n", wrfile, low, high)
 
 
 def toggle_deck(setup, wrfile):
@@ -133,6 +152,28 @@ def ramp_figures(t, data, vdd, ramp):
     }
 
 
+def preset_levels(t, v, phases=LEVEL_PHASES, window=WINDOW):
+    """Mean of v over the last window of each phase, named as the phase. The levels
+    must rise from the low tap through vmid to the high tap."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("preset record must be two equal 1-D arrays")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("preset record holds a non-finite value")
+    levels = {}
+    for name, start, stop in phases:
+        inside = (t >= stop - window) & (t < stop)
+        if stop - window < start or t[-1] < stop or np.count_nonzero(inside) < 2:
+            raise MeasureError(f"record does not cover the end of the {name} phase")
+        levels[name] = float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    if not levels["low"] < levels["mid"] < levels["high"]:
+        raise MeasureError("preset levels do not rise from the low tap through vmid to the "
+                           f"high tap: {levels['low']:.4f}, {levels['mid']:.4f}, "
+                           f"{levels['high']:.4f} V")
+    return {f"preset_{name}_v": value for name, value in levels.items()}
+
+
 def toggle_figures(t, data, vdd):
     off = (t > OFF_END - 300e-9) & (t < OFF_END - 50e-9)
     if np.count_nonzero(off) < 2:
@@ -153,22 +194,28 @@ def main():
     setup = Setup.from_env()
     work = setup.workdir
     figures = {}
+    cpu = 0.0
 
-    wrfile = "bias_ramp.txt"
-    run(ramp_deck(setup, RAMP, wrfile), "bias_ramp", work)
-    t, data = read_wrdata(work / wrfile, len(VECTORS))
+    def simulate(deck, name):
+        nonlocal cpu
+        wrfile = f"{name}.txt"
+        _, _, seconds = run_timed(deck(wrfile), name, work)
+        cpu += seconds
+        return read_wrdata(work / wrfile, len(VECTORS))
+
+    t, data = simulate(lambda wrfile: ramp_deck(setup, RAMP, wrfile), "bias_ramp")
     figures.update(ramp_figures(t, data, setup.vdd, RAMP))
 
-    wrfile = "bias_slow.txt"
-    run(ramp_deck(setup, SLOW_RAMP, wrfile), "bias_slow", work)
-    t, data = read_wrdata(work / wrfile, len(VECTORS))
+    t, data = simulate(lambda wrfile: ramp_deck(setup, SLOW_RAMP, wrfile), "bias_slow")
     figures["start_slow_us"] = start_time(t, data[:, 0:2], SLOW_RAMP) * 1e6
 
-    wrfile = "bias_toggle.txt"
-    run(toggle_deck(setup, wrfile), "bias_toggle", work)
-    t, data = read_wrdata(work / wrfile, len(VECTORS))
+    t, data = simulate(lambda wrfile: toggle_deck(setup, wrfile), "bias_toggle")
     figures.update(toggle_figures(t, data, setup.vdd))
 
+    t, data = simulate(lambda wrfile: level_deck(setup, wrfile), "bias_levels")
+    figures.update(preset_levels(t, data[:, 3]))
+
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop_filter.py : filter impedance, hold preset and leakage
+# loop_filter.py : filter impedance, hold preset, tap settling and leakage
 # ==============================================================================
 
 import pathlib
@@ -12,7 +12,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tabby.measure import MeasureError, crossings, settle_time  # noqa: E402
-from tabby.spice import SimulationError, Setup, read_wrdata, run  # noqa: E402
+from tabby.spice import SimulationError, Setup, read_wrdata, run_timed  # noqa: E402
 
 F_START    = 1e3       # impedance sweep
 F_STOP     = 30e6
@@ -27,6 +27,10 @@ HOT        = 125       # leakage temperature, C
 ICP        = 14e-6     # nominal pump current, 7 legs
 TREF       = 20e-9
 
+# Calibration's preset sequence, hold high throughout: low tap, high tap, then vmid
+TAP_PHASES    = (("low", 0.5e-6, 3.5e-6), ("high", 3.5e-6, 6.5e-6), ("mid", 6.5e-6, 9.5e-6))
+TAP_TOLERANCE = 1e-3
+
 # Bias outputs go into the consumers' diodes
 CP_DIODE  = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
@@ -36,15 +40,15 @@ VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 # Decks
 # ------------------------------------------------------------------------------
 
-def common(setup, hold, supply=None):
-    """Supply, the real bias block with its loads, and the hold buffer."""
+def common(setup, hold, supply=None, low="dc 0", high="dc 0"):
+    """Supply, the real bias block with its loads, and the hold and preset buffers."""
     return f"""{setup.preamble()}
 vsupply  vdd 0 {supply or setup.vdd}
 
 * bias enabled through kit inverters
 xen1     en_n vdd  vdd 0  sg13g2_inv_1
 xen2     en   en_n vdd 0  sg13g2_inv_2
-xbias    en ibias_cp ibias_vco vmid vdd 0  bias
+xbias    en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xcp_diode  ibias_cp  ibias_cp  0 0  sg13_lv_nmos {CP_DIODE}
 xvco_diode ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 
@@ -53,7 +57,24 @@ vhold    hold_in 0 {hold}
 xhold1   hold_n hold_in vdd 0  sg13g2_inv_1
 xhold2   hold   hold_n  vdd 0  sg13g2_inv_2
 
-xw_vmid  vmid 0 cparasitic c=6f
+* preset selects through kit inverters
+vselect_lo  lo_in 0 {low}
+xselect_lo1 lo_n      lo_in vdd 0  sg13g2_inv_1
+xselect_lo2 preset_lo lo_n  vdd 0  sg13g2_inv_1
+vselect_hi  hi_in 0 {high}
+xselect_hi1 hi_n      hi_in vdd 0  sg13g2_inv_1
+xselect_hi2 preset_hi hi_n  vdd 0  sg13g2_inv_1
+
+xw_vpreset vpreset 0 cparasitic c=6f
+"""
+
+
+# ring V-to-I input and the idle pump switches
+LOADS = """xring_in   ring_in vctrl 0   0    sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xring_load ring_in ring_in vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpump_n    vctrl 0   vctrl 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpump_p    vctrl vdd vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw_vctrl   vctrl 0 cparasitic c=8f
 """
 
 
@@ -61,7 +82,7 @@ def ac_deck(setup, wrfile):
     return f"""* loop filter impedance with hold low
 {common(setup, "dc 0")}
 vtest    vctrl 0 dc {setup.vdd / 2} ac 1
-xfilter  vctrl vmid hold vdd 0  loop_filter
+xfilter  vctrl vpreset hold vdd 0  loop_filter
 
 .control
 ac dec 20 {F_START:g} {F_STOP:g}
@@ -84,20 +105,32 @@ def preset_deck(setup, wrfile, cold=False):
         initial = f".ic v(vctrl)={START} v(xfilter.c1)={START}"
     return f"""* loop filter preset {title}
 {common(setup, hold, supply)}
-xfilter  vctrl vmid hold vdd 0  loop_filter
-
-* ring V-to-I input and the idle pump switches
-xring_in   ring_in vctrl 0   0    sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xring_load ring_in ring_in vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpump_n    vctrl 0   vctrl 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpump_p    vctrl vdd vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xw_vctrl   vctrl 0 cparasitic c=8f
-
+xfilter  vctrl vpreset hold vdd 0  loop_filter
+{LOADS}
 {initial}
 
 .control
 tran 1n {PRESET_END:g}
-wrdata {wrfile} v(hold) v(vctrl) v(xfilter.c1) v(vmid)
+wrdata {wrfile} v(hold) v(vctrl) v(xfilter.c1) v(vpreset)
+.endc
+.end
+"""
+
+
+def tap_deck(setup, wrfile):
+    """Hold high from the start, and the bias block's selector stepped through the
+    taps in calibration's order."""
+    vdd = setup.vdd
+    (_, low_at, high_at), (_, _, mid_at), (_, _, stop) = TAP_PHASES
+    low = f"pwl(0 0 {low_at:g} 0 {low_at + 50e-12:g} {vdd} {high_at:g} {vdd} {high_at + 50e-12:g} 0)"
+    high = f"pwl(0 0 {high_at:g} 0 {high_at + 50e-12:g} {vdd} {mid_at:g} {vdd} {mid_at + 50e-12:g} 0)"
+    return f"""* loop filter preset through the low tap, the high tap and vmid
+{common(setup, f"dc {vdd}", None, low, high)}
+xfilter  vctrl vpreset hold vdd 0  loop_filter
+{LOADS}
+.control
+tran 1n {stop:g}
+wrdata {wrfile} v(preset_lo) v(preset_hi) v(vctrl) v(xfilter.c1) v(vpreset)
 .endc
 .end
 """
@@ -110,8 +143,8 @@ def leak_deck(setup):
 {common(setup, "dc 0")}
 vlow     vlow  0 {vdd / 2 - SWING}
 vhigh    vhigh 0 {vdd / 2 + SWING}
-xlow     vlow  vmid hold vdd 0  loop_filter
-xhigh    vhigh vmid hold vdd 0  loop_filter
+xlow     vlow  vpreset hold vdd 0  loop_filter
+xhigh    vhigh vpreset hold vdd 0  loop_filter
 
 .control
 op
@@ -186,6 +219,30 @@ def preset_time(t, hold, vctrl, c1, vmid, vdd, tolerance=TOLERANCE):
     return settled(t, vctrl, c1, vmid, tolerance) - edges[0]
 
 
+def tap_settle(t, select, vctrl, c1, vpreset, vdd, phase, edge, tolerance=TAP_TOLERANCE,
+               window=WINDOW):
+    """Tap level and the time from the select edge inside the phase until vctrl and C1
+    stay within tolerance of it. The level is vpreset's mean over the phase's last
+    window, and the select's first crossing of vdd/2 in the given edge direction
+    starts the clock."""
+    t = np.asarray(t, dtype=float)
+    _, start, stop = phase
+    if t.ndim != 1 or t.size < 2 or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"record does not cover the {phase[0]} phase")
+    # from the last sample before the phase, so that an edge on its first sample counts
+    first = max(int(np.searchsorted(t, start, "left")) - 1, 0)
+    last = int(np.searchsorted(t, stop, "left"))
+    waves = [np.asarray(v, dtype=float)[first:last] for v in (select, vctrl, c1, vpreset)]
+    t = t[first:last]
+    edges = crossings(t, waves[0], vdd / 2, edge)
+    if edges.size == 0:
+        raise MeasureError(f"no select edge in the {phase[0]} phase")
+    level = tail_mean(t, waves[3], window)
+    after = t >= edges[0]
+    settled_at = max(settle_time(t[after], wave[after], level, tolerance) for wave in waves[1:3])
+    return level, settled_at - edges[0]
+
+
 def tail_mean(t, v, window=WINDOW):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -217,6 +274,13 @@ def main():
     setup = Setup.from_env()
     work = setup.workdir
     figures = {}
+    cpu = 0.0
+
+    def run(deck, name, workdir):
+        nonlocal cpu
+        log, values, seconds = run_timed(deck, name, workdir)
+        cpu += seconds
+        return log, values
 
     wrfile = "filter_ac.txt"
     run(ac_deck(setup, wrfile), "filter_ac", work)
@@ -241,8 +305,21 @@ def main():
     vmid = tail_mean(t, data[:, 3])
     figures["preset_cold_ns"] = (settled(t, data[:, 1], data[:, 2], vmid) - RAMP) * 1e9
 
+    wrfile = "filter_taps.txt"
+    run(tap_deck(setup, wrfile), "filter_taps", work)
+    t, data = read_wrdata(work / wrfile, 5)
+    selects = {"low": (data[:, 0], "rise"), "high": (data[:, 1], "rise"), "mid": (data[:, 1], "fall")}
+    for phase in TAP_PHASES:
+        select, edge = selects[phase[0]]
+        level, settle = tap_settle(t, select, data[:, 2], data[:, 3], data[:, 4], setup.vdd,
+                                   phase, edge)
+        figures[f"tap_{phase[0]}_v"] = level
+        figures[f"tap_{phase[0]}_settle_ns"] = settle * 1e9
+
     _, values = run(leak_deck(setup), "filter_leak", work)
     figures.update(leak_figures(values))
+
+    figures["cpu_s"] = cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -1,14 +1,17 @@
 # ==============================================================================
-# test_bias.py : bias bench measurements and settling time
+# test_bias.py : bias bench measurements, settling time and wiring
 # ==============================================================================
 
 import importlib.util
 import math
 import pathlib
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from tabby import fit as fitting
 from tabby.measure import MeasureError, settle_time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -118,3 +121,142 @@ def test_toggle_figures():
     assert figures["off_current_na"] == pytest.approx(3.0)
     assert figures["off_power_nw"] == pytest.approx(6.0)
     assert figures["restart_us"] == pytest.approx(0.1 * math.log(20), rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Preset levels
+# ------------------------------------------------------------------------------
+
+def level_wave(levels):
+    t = np.linspace(0, 3.5e-6, 3501)
+    v = np.empty_like(t)
+    for (_, start, stop), level in zip(bench.LEVEL_PHASES, levels):
+        v[(t >= start) & (t <= stop)] = level
+    return t, v
+
+
+def test_preset_levels_read_each_phase_end():
+    t, v = level_wave((0.6, 0.45, 0.75))
+    # the start-up transient of the first phase is left out of the reading
+    v[t < 0.5e-6] = 0.0
+    figures = bench.preset_levels(t, v)
+    assert figures == pytest.approx({"preset_mid_v": 0.6, "preset_low_v": 0.45,
+                                     "preset_high_v": 0.75})
+
+
+@pytest.mark.parametrize("levels", [(0.6, 0.75, 0.45), (0.45, 0.6, 0.75), (0.6, 0.6, 0.75)])
+def test_preset_levels_out_of_order_fail(levels):
+    t, v = level_wave(levels)
+    with pytest.raises(MeasureError):
+        bench.preset_levels(t, v)
+
+
+def test_preset_levels_reject_short_or_garbled_record():
+    t, v = level_wave((0.6, 0.45, 0.75))
+    with pytest.raises(MeasureError):
+        bench.preset_levels(t[t < 3e-6], v[t < 3e-6])
+    with pytest.raises(MeasureError):
+        bench.preset_levels(t, v[:-1])
+    v[-10] = np.nan
+    with pytest.raises(MeasureError):
+        bench.preset_levels(t, v)
+
+
+# ------------------------------------------------------------------------------
+# Wiring in every deck
+# ------------------------------------------------------------------------------
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_wiring", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_setup(tmp_path):
+    return SimpleNamespace(vdd=1.2, workdir=tmp_path,
+                           preamble=lambda *args, **kwargs: "* models and cells\n")
+
+
+def subckt_ports(name):
+    text = (ROOT / "spice" / f"{name}.spice").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
+    return line.split()[2:]
+
+
+def decks(tmp_path):
+    setup = fake_setup(tmp_path)
+    cp, spur, divider, jitter, loop, filters = (load(name) for name in
+                                                ("cp", "spur", "divider", "jitter", "loop",
+                                                 "loop_filter"))
+    changes, toggles, stop = divider.schedule((8, 16), 800e6)
+    return {
+        "bias ramp": bench.ramp_deck(setup, bench.RAMP, "x.txt"),
+        "bias levels": bench.level_deck(setup, "x.txt"),
+        "filter ac": filters.ac_deck(setup, "x.txt"),
+        "filter taps": filters.tap_deck(setup, "x.txt"),
+        "filter leak": filters.leak_deck(setup),
+        "cp transient": cp.transient_deck(setup, cp.schedule(1.2), "x.txt"),
+        "cp currents": cp.current_deck(setup),
+        "spur ripple": spur.ripple_deck(setup, 5, 0.56, 25e-12, 3, "x.txt"),
+        "divider top": divider.top_deck(setup, "top", changes, toggles, stop, "x.txt"),
+        "jitter ring": jitter._ring_wiring(setup, 5),
+        "jitter loop noise": jitter.loop_noise_deck(setup, 5, 0.56, "x.raw"),
+        "fit pump": fitting.pump_deck(setup, [4], "x{code}.txt"),
+        "fit ring": fitting.ring_deck(setup, [5], [0.45, 0.6], "x{band}.txt"),
+        "fit divider": fitting.divider_deck(setup, "x.txt"),
+        "loop": loop.deck(setup, tmp_path / "cells.spice", 5, 1e-6, 10e-9, 20e-9),
+        "loop ring": loop.ring_deck(setup, tmp_path / "cells.spice", 5, 0.6, 1e-6, "x.dat"),
+    }
+
+
+def instances(text):
+    text = text.replace("\n+", " ")
+    return [line.split() for line in text.splitlines() if line[:1] in ("x", "X")]
+
+
+def test_every_bias_instance_takes_the_block_ports(tmp_path):
+    ports = subckt_ports("bias")
+    assert ports == ["en", "preset_lo", "preset_hi", "ibias_cp", "ibias_vco", "vpreset",
+                     "vdd", "vss"]
+    for name, text in decks(tmp_path).items():
+        if name == "loop":
+            # the whole top, checked below
+            continue
+        found = [line for line in instances(text) if line[-1] == "bias"]
+        assert len(found) == 1, name
+        assert len(found[0]) == len(ports) + 2, name
+        assert found[0][2:4] == ["preset_lo", "preset_hi"], name
+        assert found[0][6] == "vpreset", name
+
+
+STATIC = ("filter ac", "filter leak", "bias ramp", "cp transient", "cp currents", "spur ripple",
+          "divider top", "jitter ring", "jitter loop noise", "fit pump", "fit ring",
+          "fit divider", "loop", "loop ring")
+
+
+def test_static_decks_tie_both_selects_low_through_kit_inverters(tmp_path):
+    texts = decks(tmp_path)
+    for name in STATIC:
+        lines = instances(texts[name])
+        for net in ("preset_lo", "preset_hi"):
+            drivers = [line for line in lines if line[1] == net]
+            assert len(drivers) == 1 and drivers[0][-1] == "sg13g2_inv_1", (name, net)
+            source = drivers[0][2]
+            if source in ("vdd", "vbench"):
+                continue
+            # a buffer of two kit inverters from a source held at 0 V
+            first = [line for line in lines if line[1] == source]
+            assert len(first) == 1 and first[0][-1] == "sg13g2_inv_1", (name, net)
+            level = [words for words in (line.split() for line in texts[name].splitlines())
+                     if len(words) > 1 and words[0][0] in "vV" and words[1] == first[0][2]]
+            assert len(level) == 1 and level[0][3:] == ["dc", "0"], (name, net)
+
+
+def test_loop_deck_wires_every_port_of_the_top(tmp_path):
+    ports = subckt_ports("tabby_pll")
+    assert ports[ports.index("hold"):ports.index("hold") + 4] == ["hold", "preset_lo",
+                                                                  "preset_hi", "cp_en"]
+    top = [line for line in instances(decks(tmp_path)["loop"]) if line[-1] == "tabby_pll"]
+    assert len(top) == 1
+    assert top[0][1:-1] == ports[:-1] + ["0"]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop_filter.py : filter fit, preset time and leakage figures
+# test_loop_filter.py : filter fit, preset and tap times, leakage figures
 # ==============================================================================
 
 import importlib.util
@@ -97,6 +97,63 @@ def test_preset_without_hold_edge_fails():
         bench.preset_time(t, np.zeros_like(t), vctrl, c1, 0.6, 1.2)
     with pytest.raises(MeasureError):
         bench.preset_time(t, hold, vctrl, c1 - 0.1, 0.6, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Tap settling
+# ------------------------------------------------------------------------------
+
+def tap_waves(tau_vctrl, tau_c1, levels=(0.45, 0.75, 0.6), vdd=1.2):
+    """Hold high, selects and filter nodes through the three phases, each node an
+    exponential from the previous level with its own time constant."""
+    t = np.linspace(0, 9.5e-6, 95001)
+    low = np.zeros_like(t)
+    high = np.zeros_like(t)
+    vctrl = np.full_like(t, 0.6)
+    c1 = np.full_like(t, 0.6)
+    vpreset = np.full_like(t, 0.6)
+    previous = 0.6
+    for (name, start, stop), level in zip(bench.TAP_PHASES, levels):
+        inside = (t >= start) & (t <= stop)
+        if name == "low":
+            low[inside] = vdd
+        elif name == "high":
+            high[inside] = vdd
+        after = t[inside] - start
+        vctrl[inside] = level + (previous - level) * np.exp(-after / tau_vctrl)
+        c1[inside] = level + (previous - level) * np.exp(-after / tau_c1)
+        vpreset[inside] = level
+        previous = level
+    return t, low, high, vctrl, c1, vpreset
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 170e-9), (170e-9, 50e-9)])
+def test_tap_settle_takes_slower_node_in_each_phase(taus):
+    t, low, high, vctrl, c1, vpreset = tap_waves(*taus)
+    steps = {"low": (low, "rise", 0.15), "high": (high, "rise", 0.3), "mid": (high, "fall", 0.15)}
+    for phase in bench.TAP_PHASES:
+        select, edge, step = steps[phase[0]]
+        level, settle = bench.tap_settle(t, select, vctrl, c1, vpreset, 1.2, phase, edge)
+        assert level == pytest.approx({"low": 0.45, "high": 0.75, "mid": 0.6}[phase[0]])
+        assert settle == pytest.approx(170e-9 * math.log(step / 1e-3), rel=2e-3)
+
+
+def test_tap_settle_fails_without_edge_or_settling():
+    t, low, high, vctrl, c1, vpreset = tap_waves(100e-9, 100e-9)
+    phase = bench.TAP_PHASES[0]
+    with pytest.raises(MeasureError):
+        bench.tap_settle(t, np.zeros_like(t), vctrl, c1, vpreset, 1.2, phase, "rise")
+    with pytest.raises(MeasureError):
+        bench.tap_settle(t, low, vctrl, c1 + 0.01, vpreset, 1.2, phase, "rise")
+    with pytest.raises(MeasureError):
+        bench.tap_settle(t[t < 2e-6], low[t < 2e-6], vctrl[t < 2e-6], c1[t < 2e-6],
+                         vpreset[t < 2e-6], 1.2, phase, "rise")
+
+
+def test_tap_settle_in_slow_phase_fails():
+    t, low, high, vctrl, c1, vpreset = tap_waves(100e-9, 1e-6)
+    with pytest.raises(MeasureError):
+        bench.tap_settle(t, low, vctrl, c1, vpreset, 1.2, bench.TAP_PHASES[0], "rise")
 
 
 # ------------------------------------------------------------------------------
