@@ -14,7 +14,7 @@ export DESIGN_NICKNAME      = pll_ctrl
 export PLATFORM             = ihp-sg13g2
 
 export VERILOG_FILES        = $(addprefix $(RTL_DIR)/, sync2.sv fb_counter.sv \
-                                lock_detect.sv leg_table.sv pll_ctrl.sv)
+                                lock_detect.sv span.sv leg_table.sv pll_ctrl.sv)
 export VERILOG_INCLUDE_DIRS = $(RTL_DIR)
 export SYNTH_HDL_FRONTEND   = slang
 export SDC_FILE             = $(FLOW_DIR)pll_ctrl.sdc

@@ -1,23 +1,24 @@
 // =============================================================================
-// leg_table.sv : pump leg codes by band and ratio
+// leg_table.sv : pump leg codes from the base, ratio and span
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module leg_table (
-  input  logic       clk, rst_n,
-  input  logic       cfg_we,
-  input  logic [3:0] cfg_addr, cfg_data,
-  input  logic [3:0] band,
-  input  logic [4:0] ratio,
-  output logic [3:0] legs,
-  output logic [3:0] half_width
+  input  logic        clk, rst_n,
+  input  logic        cfg_we,
+  input  logic [3:0]  cfg_addr, cfg_data,
+  input  logic [3:0]  band,
+  input  logic [4:0]  ratio,
+  input  logic [11:0] recip,
+  output logic [3:0]  legs
 );
 
   `include "leg_table_reset.svh"
 
   logic [3:0]  base [16];
-  logic [7:0]  code;
+  logic [21:0] product;
+  logic [9:0]  code;
 
   // -------------------------------------------------------------------------
   // Writable base codes
@@ -32,14 +33,13 @@ module leg_table (
     end
 
   // -------------------------------------------------------------------------
-  // Scale by N over the band's own ratio at vmid
+  // Base x N over the measured span
   // -------------------------------------------------------------------------
 
-  assign code = 8'((18'(base[band]) * 18'(ratio) * 18'(band_recip(band)) + 18'd512) >> 10);
+  assign product = 22'(base[band]) * 22'(ratio) * 22'(recip) + 22'(1 << (RECIP_SHIFT - 1));
+  assign code    = 10'(product >> RECIP_SHIFT);
 
-  assign legs = code < 8'd1  ? 4'd1  :
-                code > 8'd15 ? 4'd15 : code[3:0];
-
-  assign half_width = band_half_width(band);
+  assign legs = code < 10'd1  ? 4'd1  :
+                code > 10'd15 ? 4'd15 : code[3:0];
 
 endmodule

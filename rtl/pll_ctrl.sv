@@ -10,7 +10,8 @@ module pll_ctrl (
   input  logic       fb, up_late, dn_late, gate_closed,
   input  logic       cfg_we,     input logic [3:0] cfg_addr, cfg_data,
   output logic [3:0] band, legs, p,
-  output logic       s, ratio_load, div_rst, hold, cp_en, clk_en, bias_en,
+  output logic       s, ratio_load, div_rst, hold, preset_lo, preset_hi,
+  output logic       cp_en, clk_en, bias_en,
   output logic       locked, cal_done, cal_fail);
 
   // ---------------------------------------------------------------------------
@@ -19,16 +20,19 @@ module pll_ctrl (
 
   localparam int BIAS_CYCLES   = 64;
   localparam int SETTLE_CYCLES = 8;
+  localparam int PRESET_CYCLES = 80;
   localparam int WINDOW_CYCLES = 64;
   localparam int DONE_TIMEOUT  = 32;
-  localparam int RELOCK_LIMIT  = 1024;
+  localparam int RELOCK_LIMIT  = 200;
   localparam logic [7:0]  TARGET      = 8'd64;
   localparam logic [3:0]  RESET_BAND  = 4'd8;
   localparam logic [4:0]  RESET_RATIO = 5'd16;
 
   typedef enum logic [2:0] {
-    BIAS, DRAIN, SETTLE, WINDOW, COLLECT, RUN, FAIL
+    BIAS, DRAIN, SETTLE, WINDOW, COLLECT, CENTRE, RUN, FAIL
   } state_t;
+
+  typedef enum logic [1:0] {MID, LOW, HIGH} tap_t;
 
   state_t      state;
   logic [10:0] timer;
@@ -37,7 +41,10 @@ module pll_ctrl (
   logic [3:0]  code, trial;
   logic [3:0]  first_band;
   logic [7:0]  first_count;
-  logic [12:0] band_product;
+  tap_t        tap;
+  logic        presetting;
+  logic [7:0]  search_count, count_low, count_high;
+  logic        span_missed, span_load;
   logic [4:0]  ratio;
   logic        ratio_changed;
   logic        request;
@@ -73,11 +80,15 @@ module pll_ctrl (
   // Leg table and lock detector
   // ---------------------------------------------------------------------------
 
-  logic [3:0] band_next, legs_next, half_width;
-  logic       lost;
+  logic [3:0]  band_next, legs_next;
+  logic [11:0] recip;
+  logic        lost, span_ready, in_band;
+
+  span measured (.clk(clk_ref), .rst_n, .load(span_load), .count_low, .count_high,
+                 .ratio, .request_ratio, .ready(span_ready), .recip, .in_band);
 
   leg_table table_legs (.clk(clk_ref), .rst_n, .cfg_we, .cfg_addr, .cfg_data,
-                        .band(band_next), .ratio, .legs(legs_next), .half_width);
+                        .band(band_next), .ratio, .recip, .legs(legs_next));
 
   lock_detect detector (.clk(clk_ref), .rst_n, .enable(cp_en), .clear(clear_lock),
                         .up_late(up_late_sync), .dn_late(dn_late_sync),
@@ -87,16 +98,12 @@ module pll_ctrl (
   // Decisions
   // ---------------------------------------------------------------------------
 
-  `include "leg_table_reset.svh"
-
   logic       valid_target, arrived, timed_out, fast;
   logic [7:0] count_now, distance_now, distance_first;
   logic [3:0] chosen_band;
   logic [7:0] chosen_count;
-  logic       chosen_fails;
-  logic [3:0] chosen_half;
-  logic       in_band;
-  logic [12:0] target_product, margin_product;
+  logic [6:0] settle_limit;
+  logic       span_sound, reachable, end_band;
 
   assign valid_target = n_target >= 5'd8 && n_target <= 5'd16;
   assign arrived      = state == COLLECT && done_sync != done_seen;
@@ -122,18 +129,16 @@ module pll_ctrl (
       chosen_count = first_count;
     end
 
-  // An end band is kept while its count lies within its half-width of the
-  // target, so the loop can still lock inside the tuning window.
-  assign chosen_half  = band_half_width(chosen_band);
-  assign chosen_fails = (chosen_band == 4'd15 && chosen_count > TARGET + 8'(chosen_half)) ||
-                        (chosen_band == 4'd0  && chosen_count < TARGET - 8'(chosen_half));
+  // A tap moves vctrl by up to VDD/4, so its settle is long enough for C1.
+  assign settle_limit = (tap != MID || presetting) ? 7'(PRESET_CYCLES - 1)
+                                                   : 7'(SETTLE_CYCLES - 1);
 
-  // Predicted count for a new ratio is band_product / N, compared without a divider.
-  assign target_product = 13'(TARGET) * 13'(request_ratio);
-  assign margin_product = 13'(half_width) * 13'(request_ratio);
-  assign in_band = (band_product >= target_product ? band_product - target_product
-                                                   : target_product - band_product)
-                   <= margin_product;
+  // The vmid count must lie strictly between the tap counts, or a window was
+  // misread, for example while fb stopped. An end band is kept while the
+  // target lies inside its span, so the loop can still lock in the lock window.
+  assign span_sound = !span_missed && count_low < search_count && search_count < count_high;
+  assign reachable  = count_low <= TARGET && TARGET <= count_high;
+  assign end_band   = trial == 4'd0 || trial == 4'd15;
 
   // ---------------------------------------------------------------------------
   // Sequencer
@@ -149,7 +154,13 @@ module pll_ctrl (
       trial         <= RESET_BAND;
       first_band    <= '0;
       first_count   <= '0;
-      band_product  <= '0;
+      tap           <= MID;
+      presetting    <= 1'b0;
+      search_count  <= '0;
+      count_low     <= '0;
+      count_high    <= '0;
+      span_missed   <= 1'b0;
+      span_load     <= 1'b0;
       ratio         <= RESET_RATIO;
       ratio_changed <= 1'b0;
       request       <= 1'b0;
@@ -167,6 +178,7 @@ module pll_ctrl (
     end else begin
       ratio_changed <= 1'b0;
       clear_lock    <= 1'b0;
+      span_load     <= 1'b0;
       timer         <= timer + 11'd1;
 
       if (n_req && valid_target) begin
@@ -208,20 +220,23 @@ module pll_ctrl (
             cp_en     <= 1'b0;
             cal_done  <= 1'b0;
             cal_fail  <= 1'b0;
-            bit_index <= 2'd3;
-            comparing <= 1'b0;
-            code      <= '0;
-            trial     <= RESET_BAND;
-            tag       <= ~tag;
-            state     <= SETTLE;
+            bit_index   <= 2'd3;
+            comparing   <= 1'b0;
+            code        <= '0;
+            trial       <= RESET_BAND;
+            tap         <= MID;
+            span_missed <= 1'b0;
+            tag         <= ~tag;
+            state       <= SETTLE;
           end
         end
 
         SETTLE:
-          if (timer == 11'(SETTLE_CYCLES - 1)) begin
-            window <= 1'b1;
-            state  <= WINDOW;
-            timer  <= '0;
+          if (timer == 11'(settle_limit)) begin
+            presetting <= 1'b0;
+            window     <= 1'b1;
+            state      <= WINDOW;
+            timer      <= '0;
           end
 
         WINDOW:
@@ -231,20 +246,30 @@ module pll_ctrl (
             timer  <= '0;
           end
 
-        // successive approximation, then the neighbour compared
+        // successive approximation, the neighbour compared, then the two taps
         COLLECT:
           if (arrived || timed_out) begin
             timer <= '0;
             tag   <= ~tag;
             state <= SETTLE;
 
-            if (!comparing) begin
+            if (tap == LOW) begin
+              count_low   <= count_now;
+              span_missed <= !arrived;
+              tap         <= HIGH;
+            end else if (tap == HIGH) begin
+              count_high  <= count_now;
+              span_missed <= span_missed || !arrived;
+              span_load   <= 1'b1;
+              tap         <= MID;
+              state       <= CENTRE;
+            end else if (!comparing) begin
               if (bit_index != 2'd0) begin
                 code      <= fast ? trial : code;
                 trial     <= (fast ? trial : code) | (4'd1 << (bit_index - 2'd1));
                 bit_index <= bit_index - 2'd1;
               end else if (fast && trial == 4'd15) begin
-                finish(4'd15, count_now, count_now > TARGET + 8'(band_half_width(4'd15)));
+                finish(4'd15, count_now);
               end else begin
                 comparing   <= 1'b1;
                 first_band  <= trial;
@@ -252,7 +277,30 @@ module pll_ctrl (
                 trial       <= fast ? trial + 4'd1 : code;
               end
             end else begin
-              finish(chosen_band, chosen_count, chosen_fails);
+              finish(chosen_band, chosen_count);
+            end
+          end
+
+        // vmid preset again while the span divides, then the verdict. A misread
+        // span runs the search once more before it fails calibration.
+        CENTRE:
+          if (timer >= 11'(PRESET_CYCLES - 1) && span_ready) begin
+            timer <= '0;
+            if (request) begin
+              state <= DRAIN;
+            end else if (!span_sound || (!reachable && !end_band)) begin
+              if (!retried) begin
+                retried <= 1'b1;
+                state   <= DRAIN;
+              end else if (!span_sound) begin
+                fail_calibration();
+              end else begin
+                start_loop();
+              end
+            end else if (!reachable) begin
+              fail_calibration();
+            end else begin
+              start_loop();
             end
           end
 
@@ -272,13 +320,15 @@ module pll_ctrl (
               ratio_changed <= request_ratio != ratio;
               clear_lock    <= 1'b1;
             end else begin
-              clk_en <= 1'b0;
-              request <= 1'b1;
-              state   <= DRAIN;
+              clk_en     <= 1'b0;
+              request    <= 1'b1;
+              presetting <= 1'b1;
+              state      <= DRAIN;
             end
           end else if (lost || timer == 11'(RELOCK_LIMIT - 1)) begin
-            clk_en <= 1'b0;
-            state  <= DRAIN;
+            clk_en     <= 1'b0;
+            presetting <= 1'b1;
+            state      <= DRAIN;
           end
         end
 
@@ -296,31 +346,26 @@ module pll_ctrl (
       endcase
     end
 
-  // An inner band beyond its half-width means a trial was misread, for example
-  // while fb stopped, so the search runs once more before the band is taken.
-  task automatic finish(input logic [3:0] result, input logic [7:0] count,
-                        input logic failed);
-    logic [7:0] half;
-    half      = 8'(band_half_width(result));
-    comparing <= 1'b0;
-    trial     <= result;
-    if (request) begin
-      state <= DRAIN;
-    end else if (!retried && result != 4'd0 && result != 4'd15 &&
-                 (count > TARGET + half || count < TARGET - half)) begin
-      retried <= 1'b1;
-      state   <= DRAIN;
-    end else if (failed) begin
-      cal_fail <= 1'b1;
-      bias_en  <= 1'b0;
-      div_rst  <= 1'b1;
-      state    <= FAIL;
-    end else begin
-      cal_done     <= 1'b1;
-      cp_en        <= 1'b1;
-      band_product <= 13'(count) * 13'(ratio);
-      state        <= RUN;
-    end
+  // The chosen band's count at vmid is kept, and its span measured next.
+  task automatic finish(input logic [3:0] result, input logic [7:0] count);
+    comparing    <= 1'b0;
+    trial        <= result;
+    search_count <= count;
+    if (request) state <= DRAIN;
+    else         tap   <= LOW;
+  endtask
+
+  task automatic fail_calibration;
+    cal_fail <= 1'b1;
+    bias_en  <= 1'b0;
+    div_rst  <= 1'b1;
+    state    <= FAIL;
+  endtask
+
+  task automatic start_loop;
+    cal_done <= 1'b1;
+    cp_en    <= 1'b1;
+    state    <= RUN;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -347,6 +392,17 @@ module pll_ctrl (
       band <= band_next;
       legs <= legs_next;
       hold <= !(state == RUN);
+    end
+
+  // The taps are chosen only inside the span reads, where hold is high, and
+  // fall to vmid at once on a reset.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      preset_lo <= 1'b0;
+      preset_hi <= 1'b0;
+    end else begin
+      preset_lo <= tap == LOW;
+      preset_hi <= tap == HIGH;
     end
 
   // ---------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 # rtl.mk : pll_ctrl testbench, lint, synthesis check and leg table
 # ==============================================================================
 
-RTL_SOURCES := rtl/sync2.sv rtl/fb_counter.sv rtl/lock_detect.sv rtl/leg_table.sv rtl/pll_ctrl.sv
+RTL_SOURCES := rtl/sync2.sv rtl/fb_counter.sv rtl/lock_detect.sv rtl/span.sv rtl/leg_table.sv \
+               rtl/pll_ctrl.sv
 
 .PHONY: logic logic_lint logic_synth leg_table
 

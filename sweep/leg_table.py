@@ -1,5 +1,5 @@
 # ==============================================================================
-# leg_table.py : pump leg table reset values and the leg rule
+# leg_table.py : leg table reset values and the span rule
 # ==============================================================================
 
 import argparse
@@ -13,17 +13,20 @@ ROOT   = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "build/signoff/pll.sim.vco/spec/vco/tt/command.log"
 OUTPUT = ROOT / "rtl/leg_table_reset.svh"
 
-BANDS         = 16
-FREF_MHZ      = 50.0
-TARGET_COUNT  = 64
-LOCK_HALF_V   = 0.15                   # lock window is vmid +/- this
-LEGS_NOMINAL  = 7
-# Seven legs at 0.55 /V set the loop gain Icp x kappa that every band keeps. The plan
-# took 0.38 /V from its ring; the ring of this release runs 0.70 to 0.91 /V over the
-# lock window at tt and about half that at ss, and at 0.38 /V the least bandwidth at
-# ss would fall to about 0.6 MHz, under its 0.7 MHz row.
-KAPPA_NOMINAL = 0.55                   # 1/V at which LEGS_NOMINAL sets the crossover
-RECIP_SHIFT   = 10                     # fixed point of the band's inverse ratio
+BANDS        = 16
+RATIOS       = range(8, 17)
+FREF_MHZ     = 50.0
+TARGET_COUNT = 64                      # reference cycles a window, and the count at lock
+TAP_HALF_V   = 0.15                    # taps at 3/8 and 5/8 of 1.2 V, vmid -/+ this
+COUNT_MAX    = 255
+# legs x (count_high - count_low) at the calibration ratio. Icp x Kvco / N is then
+# 2 uA x 78 x 50 MHz / (64 x 0.3 V), about 406 uA MHz/V, at every corner. 78 keeps
+# the typical codes of the earlier table, 4 and 5, with band 3 at N = 16 on code 5.
+LOOP_GAIN    = 78
+BASE_NOMINAL = 8                       # reset base of every band, 1/8 steps of trim
+RECIP_SHIFT  = 12
+RECIP_MAX    = (1 << RECIP_SHIFT) - 1
+RESET_RATIO  = 16                      # its typical band sets the reciprocal out of reset
 
 
 class LegTableError(ValueError):
@@ -78,27 +81,119 @@ def read_vco(text):
 
 
 # ------------------------------------------------------------------------------
+# Span rule, as pll_ctrl computes it
+# ------------------------------------------------------------------------------
+
+def _count(value, name):
+    if not (isinstance(value, int) and 0 <= value <= COUNT_MAX):
+        raise LegTableError(f"{name} {value!r} is not a count from 0 to {COUNT_MAX}")
+    return value
+
+
+def _ratio(value, name="N"):
+    if not (isinstance(value, int) and value in RATIOS):
+        raise LegTableError(f"{name} = {value!r} is not 8..16")
+    return value
+
+
+def _span(count_low, count_high, calibrated):
+    _count(count_low, "count_low")
+    _count(count_high, "count_high")
+    _ratio(calibrated, "calibration ratio")
+    if count_high <= count_low:
+        raise LegTableError(f"span {count_low} to {count_high} does not rise, a misread")
+    return count_low * calibrated, count_high * calibrated
+
+
+def window_count(frequency_hz, n):
+    """fb edges in one window at ring frequency f and ratio n, to the nearest edge."""
+    _ratio(n)
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise LegTableError(f"frequency {frequency_hz!r} is not positive")
+    return min(COUNT_MAX, int(math.floor(TARGET_COUNT * frequency_hz
+                                         / (n * FREF_MHZ * 1e6) + 0.5)))
+
+
+def reachable(count_low, count_high):
+    """The calibration ratio's target lies between the two tap counts."""
+    _span(count_low, count_high, RATIOS.start)
+    return count_low <= TARGET_COUNT <= count_high
+
+
+def in_band(count_low, count_high, calibrated, n):
+    """A request for ratio n is taken without a search: 64 x n clears both products
+    by one count at the calibration ratio."""
+    low, high = _span(count_low, count_high, calibrated)
+    target = TARGET_COUNT * _ratio(n)
+    return low + calibrated <= target and target + calibrated <= high
+
+
+def span_recip(count_low, count_high, calibrated, path=OUTPUT):
+    """The reciprocal that pll_ctrl divides out of its span, rounded and saturated."""
+    low, high = _span(count_low, count_high, calibrated)
+    width = high - low
+    numerator = read_svh(path)["SPAN_NUMERATOR"]
+    return min(RECIP_MAX, (numerator + width // 2) // width)
+
+
+def code_of(base, n, recip):
+    """The leg table's arithmetic: base x N x recip, rounded, clamped to 1..15."""
+    code = (base * n * recip + (1 << (RECIP_SHIFT - 1))) >> RECIP_SHIFT
+    return min(15, max(1, code))
+
+
+def leg_code(band, count_low, count_high, calibrated, n, path=OUTPUT):
+    """Pump legs (1..15) that pll_ctrl drives after reset on this band at ratio n, with
+    the span counted at the calibration ratio."""
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise LegTableError(f"band {band!r} is not 0..15")
+    _ratio(n)
+    recip = span_recip(count_low, count_high, calibrated, path)
+    return code_of(read_svh(path)["leg_base_reset"][band], n, recip)
+
+
+# ------------------------------------------------------------------------------
 # Table values
 # ------------------------------------------------------------------------------
 
+def numerator():
+    return LOOP_GAIN * (1 << RECIP_SHIFT) // BASE_NOMINAL
+
+
+def typical_counts(frequency, kappa, n):
+    """Tap counts at ratio n from a band's vmid frequency (MHz) and lock-window kappa,
+    taking ln f as straight across the window."""
+    return [window_count(frequency * 1e6 * math.exp(sign * kappa * TAP_HALF_V), n)
+            for sign in (-1, 1)]
+
+
+def own_ratio(frequency):
+    return min(RATIOS.stop - 1, max(RATIOS.start, round(frequency / FREF_MHZ)))
+
+
+def recip_at(frequency, kappa, n):
+    """Typical reciprocal of a band at ratio n."""
+    low, high = typical_counts(frequency, kappa, n)
+    if high <= low:
+        raise LegTableError(f"{frequency:.1f} MHz has no span at {kappa} /V")
+    width = (high - low) * n
+    return min(RECIP_MAX, (numerator() + width // 2) // width)
+
+
 def table_values(frequency, kappa):
-    """Base leg code, inverse ratio and count half-width of every band."""
-    base, recip, half = [], [], []
-    for f, k in zip(frequency, kappa):
-        base.append(min(15, max(1, round(LEGS_NOMINAL * KAPPA_NOMINAL / k))))
-        value = round((1 << RECIP_SHIFT) * FREF_MHZ / f)
-        if not 1 <= value <= 255:
-            raise LegTableError(f"{f:.1f} MHz gives an inverse ratio of {value}, "
-                                "outside 8 bits")
-        recip.append(value)
-        half.append(min(15, max(1, round(TARGET_COUNT * (1 - math.exp(-LOCK_HALF_V * k))))))
-    return base, recip, half
-
-
-def scaled_code(base, recip, n):
-    """The RTL's arithmetic: base x N x recip, rounded, clamped to 1..15."""
-    code = (base * n * recip + (1 << (RECIP_SHIFT - 1))) >> RECIP_SHIFT
-    return min(15, max(1, code))
+    """Base of every band, the reset reciprocal, and each band's typical tap counts,
+    reciprocal and code at the ratio nearest its vmid frequency."""
+    base = [BASE_NOMINAL] * BANDS
+    rows = []
+    for b, (f, k) in enumerate(zip(frequency, kappa)):
+        n = own_ratio(f)
+        recip = recip_at(f, k, n)
+        code = (base[b] * n * recip + (1 << (RECIP_SHIFT - 1))) >> RECIP_SHIFT
+        if not 2 <= code <= 14:
+            raise LegTableError(f"band {b} at N = {n} takes code {code}, too near a clamp")
+        rows.append((n, *typical_counts(f, k, n), recip, code))
+    reset = min(range(BANDS), key=lambda b: abs(frequency[b] - RESET_RATIO * FREF_MHZ))
+    return base, recip_at(frequency[reset], kappa[reset], RESET_RATIO), rows
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +211,7 @@ def case_function(name, width, values, comment):
 
 
 def svh_text(frequency, kappa, how, source):
-    base, recip, half = table_values(frequency, kappa)
+    base, recip_reset, rows = table_values(frequency, kappa)
     lines = ["// =============================================================================",
              "// leg_table_reset.svh : leg table reset values, generated",
              "// =============================================================================",
@@ -124,63 +219,57 @@ def svh_text(frequency, kappa, how, source):
              ]
     note = (f"Generated by python3 -m sweep.leg_table from the typical oscillator bench "
             f"output {source}. Do not edit, rerun the generator after the bench. "
-            f"It uses {how}.")
+            f"The measured span carries each band's gain, so every band resets to the "
+            f"same base. The table gives the typical tap counts and code of each band "
+            f"at its nearest ratio, from {how} with ln f taken as straight across it.")
     lines += ["// " + line for line in textwrap.wrap(note, 76)]
     lines += ["//",
-             "//  band   MHz at vmid   kappa 1/V   base   recip   half-width",
-             ]
+              "//  band   MHz at vmid   kappa 1/V    N   low   high   recip   legs",
+              ]
     for b in range(BANDS):
-        lines.append(f"//  {b:4d}   {frequency[b]:11.2f}   {kappa[b]:9.4f}   {base[b]:4d}"
-                     f"   {recip[b]:5d}   {half[b]:10d}")
-    lines.append("")
+        n, low, high, recip, code = rows[b]
+        lines.append(f"//  {b:4d}   {frequency[b]:11.2f}   {kappa[b]:9.4f}   {n:2d}   {low:3d}"
+                     f"   {high:4d}   {recip:5d}   {code:4d}")
+    lines += ["",
+              "  // Each module that includes this file reads only some of the constants.",
+              "  /* verilator lint_off UNUSEDPARAM */",
+              f"  localparam int          RECIP_SHIFT    = {RECIP_SHIFT};",
+              f"  localparam logic [15:0] SPAN_NUMERATOR = 16'd{numerator()};",
+              f"  localparam logic [11:0] RECIP_RESET    = 12'd{recip_reset};",
+              "  /* verilator lint_on UNUSEDPARAM */",
+              ""]
     lines += case_function("leg_base_reset", 4, base,
-                           "Legs for the nominal loop gain at the band's own vmid frequency")
-    lines += case_function("band_recip", 8, recip,
-                           f"Reference over band frequency at vmid, times {1 << RECIP_SHIFT}")
-    lines += case_function("band_half_width", 4, half,
-                           "Count half-width of the lock window around the target of 64")
+                           "Base of each band, in eighths of the nominal loop gain")
     return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
-# Leg rule, read back from the committed include
+# Committed include
 # ------------------------------------------------------------------------------
 
 def read_svh(path=OUTPUT):
-    """The three tables of a generated include, as lists indexed by band."""
+    """Base table and constants of a generated include."""
     path = pathlib.Path(path)
     if not path.exists():
         raise LegTableError(f"{path} is missing")
     text = path.read_text()
-    tables = {}
-    for name in ("leg_base_reset", "band_recip", "band_half_width"):
-        body = re.search(rf"function automatic logic \[\d+:0\] {name}\(.*?endfunction",
-                         text, re.S)
-        if not body:
-            raise LegTableError(f"{path} has no function {name}")
-        items = dict((int(b), int(v)) for b, v in
-                     re.findall(r"4'd(\d+)\s*:\s*return \d+'d(\d+);", body.group(0)))
-        if sorted(items) != list(range(BANDS)):
-            raise LegTableError(f"{path}: {name} does not list every band")
-        tables[name] = [items[b] for b in range(BANDS)]
+    body = re.search(r"function automatic logic \[3:0\] leg_base_reset\(.*?endfunction",
+                     text, re.S)
+    if not body:
+        raise LegTableError(f"{path} has no function leg_base_reset")
+    items = dict((int(b), int(v)) for b, v in
+                 re.findall(r"4'd(\d+)\s*:\s*return \d+'d(\d+);", body.group(0)))
+    if sorted(items) != list(range(BANDS)):
+        raise LegTableError(f"{path}: leg_base_reset does not list every band")
+    tables = {"leg_base_reset": [items[b] for b in range(BANDS)]}
+    for name in ("RECIP_SHIFT", "SPAN_NUMERATOR", "RECIP_RESET"):
+        match = re.search(rf"localparam [^=]*\b{name}\s*=\s*(?:\d+'d)?(\d+);", text)
+        if not match:
+            raise LegTableError(f"{path} has no {name}")
+        tables[name] = int(match.group(1))
+    if tables["RECIP_SHIFT"] != RECIP_SHIFT:
+        raise LegTableError(f"{path} shifts by {tables['RECIP_SHIFT']}, not {RECIP_SHIFT}")
     return tables
-
-
-def leg_code(band, n, path=OUTPUT):
-    """Pump legs (1..15) that pll_ctrl drives after reset for this band and N."""
-    if not (isinstance(band, int) and 0 <= band < BANDS):
-        raise LegTableError(f"band {band} is not 0..15")
-    if not (isinstance(n, int) and 8 <= n <= 16):
-        raise LegTableError(f"N = {n} is not 8..16")
-    tables = read_svh(path)
-    return scaled_code(tables["leg_base_reset"][band], tables["band_recip"][band], n)
-
-
-def half_width(band, path=OUTPUT):
-    """Count half-width of a band's lock window, as the RTL uses it."""
-    if not (isinstance(band, int) and 0 <= band < BANDS):
-        raise LegTableError(f"band {band} is not 0..15")
-    return read_svh(path)["band_half_width"][band]
 
 
 def main():
@@ -193,10 +282,10 @@ def main():
         raise LegTableError(f"{args.source} is missing, run "
                             "signoff sim signoff/pll.toml vco --corner tt first")
     frequency, kappa, how = read_vco(args.source.read_text())
-    try:
-        shown = args.source.resolve().relative_to(ROOT)
-    except ValueError:
-        shown = args.source
+    # shown from the clone's own build folder, wherever the run was made
+    parts = args.source.resolve().parts
+    shown = (pathlib.Path(*parts[parts.index("build"):]) if "build" in parts
+             else args.source)
     args.output.write_text(svh_text(frequency, kappa, how, shown) + "\n")
     print(f"wrote {args.output} from {shown}")
 
