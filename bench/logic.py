@@ -12,7 +12,8 @@ import subprocess
 import sys
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-RTL     = ["sync2.sv", "fb_counter.sv", "lock_detect.sv", "leg_table.sv", "pll_ctrl.sv"]
+RTL     = ["sync2.sv", "fb_counter.sv", "lock_detect.sv", "span.sv", "leg_table.sv",
+           "pll_ctrl.sv"]
 BENCH   = ["loop_model.sv"]
 CASES   = ROOT / "tests/cases/logic_cases.json"
 
@@ -110,7 +111,7 @@ def simulate(image, arguments, workdir):
 
 def case_arguments(table, case, phase=None):
     arguments = [f"+case={case['name']}", f"+scenario={case['scenario']}",
-                 f"+kappa={table['kappa']}", f"+late_ns={table['late_ns']}"]
+                 f"+kappa={case.get('kappa', table['kappa'])}", f"+late_ns={table['late_ns']}"]
     if len(table["band_mhz"]) != 16:
         raise BenchError("band_mhz must hold 16 bands")
     arguments += [f"+f{b}={f}" for b, f in enumerate(table["band_mhz"])]
@@ -118,6 +119,11 @@ def case_arguments(table, case, phase=None):
                 "stop_from_us", "stop_to_us"):
         if key in case:
             arguments.append(f"+{key}={case[key]}")
+    walk = case.get("walk", [])
+    if not all(isinstance(n, int) and 8 <= n <= 16 for n in walk):
+        raise BenchError(f"{case['name']}: walk must list ratios from 8 to 16")
+    if walk:
+        arguments += [f"+walk_count={len(walk)}"] + [f"+w{k}={n}" for k, n in enumerate(walk)]
     if phase is not None:
         arguments.append(f"+phase={phase}")
     return arguments

@@ -7,7 +7,8 @@
 module loop_model (
   input  logic       clk_ref,
   input  logic [3:0] band, legs, p,
-  input  logic       s, ratio_load, div_rst, hold, cp_en, clk_en, bias_en,
+  input  logic       s, ratio_load, div_rst, hold, preset_lo, preset_hi,
+  input  logic       cp_en, clk_en, bias_en,
   input  logic       fb_stop,
   output logic       fb, up_late, dn_late, gate_closed,
   output logic       ring, clk_out
@@ -23,6 +24,7 @@ module loop_model (
   localparam real C1         = 22.0e-12;
   localparam real VDD        = 1.2;
   localparam real PFD_RESET  = 0.35;
+  localparam real PRESET_TAU = 200.0;   // C1 through the hold switch and the tap's source
 
   real band_mhz [16];
   real scale     = 1.0;
@@ -30,6 +32,7 @@ module loop_model (
   real vmid      = 0.6;
   real late_ns   = 0.66;
   real start_ns  = 0.0;
+  bit  late_stuck = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Pump charge between steps
@@ -56,7 +59,7 @@ module loop_model (
   // Filter and ring phase
   // ---------------------------------------------------------------------------
 
-  real  vc1, vctrl, frequency_mhz, phase, next_half, last_phase, fraction;
+  real  vc1, vctrl, frequency_mhz, phase, next_half, last_phase, fraction, level;
   logic ring_state;
 
   // A ring with an unknown band code still runs, so the model takes the
@@ -83,7 +86,8 @@ module loop_model (
       #(STEP_NS);
       charge        = charge + current * ($realtime - segment_start);
       segment_start = $realtime;
-      if (hold !== 1'b0) vc1 = vmid;
+      level = (preset_lo === 1'b1) ? 0.375 * VDD : (preset_hi === 1'b1) ? 0.625 * VDD : vmid;
+      if (hold !== 1'b0) vc1 = vc1 + (level - vc1) * (1.0 - $exp(-STEP_NS / PRESET_TAU));
       else               vc1 = vc1 + charge * 1.0e-9 / C1;
       vctrl  = vc1 + R1 * charge / STEP_NS;
       charge = 0.0;
@@ -162,7 +166,7 @@ module loop_model (
   end
   always @(posedge clk_ref) begin
     #(late_ns);
-    up_late = up;
+    up_late = up | late_stuck;
   end
   always @(posedge fb) begin
     #(late_ns);

@@ -16,14 +16,14 @@ module tb_pll_ctrl;
   logic [3:0] cfg_addr = '0, cfg_data = '0;
   logic       fb, up_late, dn_late, gate_closed, ring, clk_out;
   logic [3:0] band, legs, p;
-  logic       s, ratio_load, div_rst, hold, cp_en, clk_en, bias_en;
+  logic       s, ratio_load, div_rst, hold, preset_lo, preset_hi, cp_en, clk_en, bias_en;
   logic       locked, cal_done, cal_fail;
 
   pll_ctrl dut (.*);
 
   loop_model model (.clk_ref, .band, .legs, .p, .s, .ratio_load, .div_rst, .hold,
-                    .cp_en, .clk_en, .bias_en, .fb_stop, .fb, .up_late, .dn_late,
-                    .gate_closed, .ring, .clk_out);
+                    .preset_lo, .preset_hi, .cp_en, .clk_en, .bias_en, .fb_stop, .fb,
+                    .up_late, .dn_late, .gate_closed, .ring, .clk_out);
 
   always #10 clk_ref = ~clk_ref;
 
@@ -33,6 +33,7 @@ module tb_pll_ctrl;
 
   string scenario, name;
   int    n1 = 8, n2 = 8, n3 = 8, expect_band = -1, phase_eighths = 0;
+  int    walk [$];
   real   scale = 1.0, scale2 = 1.0, stop_from_us = 0.0, stop_to_us = 0.0;
   int    failures = 0;
 
@@ -43,6 +44,7 @@ module tb_pll_ctrl;
 
   task automatic read_parameters;
     real value;
+    int  value_count;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
     if (!$value$plusargs("case=%s", name)) name = scenario;
     for (int b = 0; b < 16; b++) begin
@@ -61,6 +63,12 @@ module tb_pll_ctrl;
     void'($value$plusargs("phase=%d", phase_eighths));
     void'($value$plusargs("stop_from_us=%f", stop_from_us));
     void'($value$plusargs("stop_to_us=%f", stop_to_us));
+    if ($value$plusargs("walk_count=%d", value_count))
+      for (int k = 0; k < value_count; k++) begin
+        int n;
+        if (!$value$plusargs($sformatf("w%0d=%%d", k), n)) $fatal(1, "no walk step w%0d", k);
+        walk.push_back(n);
+      end
     model.scale    = scale;
     model.start_ns = 20.0 * phase_eighths / 8.0 + 2.0;
   endtask
@@ -98,16 +106,23 @@ module tb_pll_ctrl;
 
   always @(posedge clk_en) enable_rises++;
 
+  int preset_misuse = 0;
+  always @(posedge clk_ref)
+    if ((preset_lo === 1'b1 || preset_hi === 1'b1) && (hold !== 1'b1 || (preset_lo && preset_hi)))
+      preset_misuse++;
+
   int timeouts = 0;
   always @(posedge clk_ref) if (dut.timed_out && !dut.arrived) timeouts++;
 
   always @(posedge fb_stop) fb_was_stopped = 1'b1;
   always @(posedge dut.window) fb_was_stopped = fb_stop;
 
+  // A span read runs at a tap, VDD/8 either side of vmid.
   always @(posedge clk_ref)
     if (dut.arrived && !fb_was_stopped) begin
-      real expected;
-      expected = expected_count(dut.trial, dut.ratio);
+      real expected, offset;
+      offset   = preset_lo ? -0.15 : preset_hi ? 0.15 : 0.0;
+      expected = expected_count(dut.trial, dut.ratio) * $exp(model.kappa * offset);
       count_reads++;
       if ($abs(real'(dut.fb_count) - expected) > 1.5) begin
         count_misses++;
@@ -166,13 +181,15 @@ module tb_pll_ctrl;
     taken_us = ($realtime - begin_ns) / 1000.0;
   endtask
 
-  task automatic expect_running(input int n, input string label);
+  task automatic expect_running(input int n, input string label, input int kept = -1);
     check({label, "_locked"}, locked === 1'b1 && clk_en === 1'b1 && cal_done === 1'b1 &&
           cal_fail === 1'b0,
           $sformatf("locked %b clk_en %b cal_done %b cal_fail %b", locked, clk_en,
                     cal_done, cal_fail));
     check({label, "_ratio"}, {p, s} == 5'(n), $sformatf("N = %0d", {p, s}));
-    if (expect_band >= 0)
+    if (kept >= 0)
+      check({label, "_band"}, band == 4'(kept), $sformatf("band %0d kept from %0d", band, kept));
+    else if (expect_band >= 0)
       check({label, "_band"}, band == 4'(expect_band), $sformatf("band %0d", band));
     else
       check({label, "_band"}, band_ok(band, n),
@@ -316,7 +333,7 @@ module tb_pll_ctrl;
     join_none
     start(n1);
     if (stop_to_us <= stop_from_us) begin
-      #(40000);
+      #(60000);
       check("dead_fail", cal_fail === 1'b1 && clk_en === 1'b0 && enable_rises == 0,
             $sformatf("cal_fail %b clk_en rose %0d times", cal_fail, enable_rises));
     end else begin
@@ -327,14 +344,83 @@ module tb_pll_ctrl;
     check("stopped_timeouts", timeouts > 0, $sformatf("%0d windows timed out", timeouts));
   endtask
 
+  // Every step the logic keeps in band must land inside the lock window.
+  task automatic walk_steps;
+    int accepted = 0, searched = 0, previous;
+    real worst_offset = 0.0, worst_relock = 0.0;
+    cold();
+    previous = n1;
+    foreach (walk[k]) begin
+      int rises_before, band_before;
+      rises_before = enable_rises;
+      band_before  = band;
+      request(walk[k]);
+      #(100);
+      if (clk_en === 1'b1 && hold === 1'b0) begin
+        accepted++;
+        wait_output(20.0, taken);
+        settle_locked(2.0);
+        $display("note step %0d to %0d in band, relock %0.2f us, vctrl %0.3f V",
+                 previous, walk[k], taken, model.vc1);
+        if (taken > worst_relock) worst_relock = taken;
+        if ($abs(model.vc1 - model.vmid) > worst_offset) worst_offset = $abs(model.vc1 - model.vmid);
+        check($sformatf("walk%0d_landing", k), $abs(model.vc1 - model.vmid) <= 0.15,
+              $sformatf("%0d to %0d lands at %0.3f V", previous, walk[k], model.vc1));
+        check($sformatf("walk%0d_output_kept", k), enable_rises == rises_before,
+              $sformatf("clk_en rose %0d times", enable_rises - rises_before));
+        expect_running(walk[k], $sformatf("walk%0d", k), band_before);
+      end else begin
+        searched++;
+        $display("note step %0d to %0d searched", previous, walk[k]);
+        wait_output(60.0, taken);
+        settle_locked(2.0);
+        expect_running(walk[k], $sformatf("walk%0d", k));
+      end
+      previous = walk[k];
+    end
+    $display("figure walk_in_band = %0d", accepted);
+    $display("figure walk_searched = %0d", searched);
+    $display("figure walk_worst_offset_v = %0.3f", worst_offset);
+    $display("figure walk_worst_relock_us = %0.2f", worst_relock);
+    check("walk_took_steps_in_band", accepted > 0, $sformatf("%0d of %0d", accepted, walk.size()));
+  endtask
+
+  // A relock held off by a late flag that never clears
+  task automatic relock_limit;
+    int  rises_before;
+    real asked, dropped;
+    cold();
+    rises_before = enable_rises;
+    request(n2);
+    asked = $realtime;
+    model.late_stuck = 1'b1;
+    #(100);
+    check("limit_in_band", clk_en === 1'b1 && hold === 1'b0,
+          $sformatf("clk_en %b hold %b", clk_en, hold));
+    while (clk_en === 1'b1 && $realtime - asked < 20000.0) @(posedge clk_ref);
+    dropped = ($realtime - asked) / 1000.0;
+    $display("figure relock_drop_us = %0.2f", dropped);
+    check("limit_dropped", clk_en === 1'b0 && dropped > 3.9 && dropped < 4.2,
+          $sformatf("clk_en fell %0.2f us after the request", dropped));
+    model.late_stuck = 1'b0;
+    #(200);
+    check("limit_searching", hold === 1'b1 && cp_en === 1'b0 && cal_done === 1'b0,
+          $sformatf("hold %b cp_en %b cal_done %b", hold, cp_en, cal_done));
+    wait_output(60.0, taken);
+    settle_locked(2.0);
+    expect_running(n2, "limit");
+    check("limit_enabled_once", enable_rises == rises_before + 1,
+          $sformatf("clk_en rose %0d times", enable_rises - rises_before));
+  endtask
+
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
 
   // Every wait above is bounded, and this one bounds the whole run.
   initial begin
-    #(400000);
-    check("watchdog", 1'b0, "the run reached 400 us");
+    #(600000);
+    check("watchdog", 1'b0, "the run reached 600 us");
     $display("result %s FAIL failures %0d", name, failures);
     $finish;
   end
@@ -351,6 +437,8 @@ module tb_pll_ctrl;
     else if (scenario == "loss")          loss();
     else if (scenario == "reset_running") reset_running();
     else if (scenario == "stopped")       stopped();
+    else if (scenario == "walk")          walk_steps();
+    else if (scenario == "relock_limit")  relock_limit();
     else $fatal(1, "unknown scenario %s", scenario);
 
     check("codes_moved_with_gate_open", code_moves_open == 0,
@@ -359,10 +447,14 @@ module tb_pll_ctrl;
           $sformatf("%0d of %0d reads off", count_misses, count_reads));
     check("lock_while_disabled", locked_disabled == 0,
           $sformatf("%0d cycles locked with the pump off or fewer than 32 cycles on", locked_disabled));
-    check("outputs_known", (^{band, legs, p, s, ratio_load, div_rst, hold, cp_en,
-                                        clk_en, bias_en, locked, cal_done, cal_fail}) !== 1'bx,
-          $sformatf("%b %b %b %b %b %b %b %b %b %b %b %b %b", band, legs, p, s, ratio_load,
-                    div_rst, hold, cp_en, clk_en, bias_en, locked, cal_done, cal_fail));
+    check("outputs_known", (^{band, legs, p, s, ratio_load, div_rst, hold, preset_lo,
+                              preset_hi, cp_en, clk_en, bias_en, locked, cal_done,
+                              cal_fail}) !== 1'bx,
+          $sformatf("%b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, legs, p, s,
+                    ratio_load, div_rst, hold, preset_lo, preset_hi, cp_en, clk_en, bias_en,
+                    locked, cal_done, cal_fail));
+    check("presets_with_hold", preset_misuse == 0,
+          $sformatf("%0d cycles with a tap chosen while hold was low, or both", preset_misuse));
     $display("result %s %s failures %0d", name, failures == 0 ? "pass" : "FAIL", failures);
     $finish;
   end
