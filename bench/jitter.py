@@ -738,7 +738,8 @@ def bench(setup, log):
     spur = _spur()
     runs = spur.Runs(setup, log)
     band, vctrl, kvco = spur.oscillator(runs)
-    legs = fitting.leg_code(band, RATIO)
+    legs = fitting.tap_leg_code(runs.ring("taps", band, fitting.tap_voltages(setup.vdd)),
+                                band, RATIO)
     log(f"band {band}: 800 MHz at {vctrl:.5f} V, Kvco {kvco / 1e6:.1f} MHz/V, leg code {legs}")
 
     cpu = {"ring search": sum(runs.cpu.values())}

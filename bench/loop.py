@@ -389,7 +389,7 @@ def model_figures(setup, log, failed, behavioural=True):
     try:
         from tabby import fit as fitting
         if behavioural:
-            fitted = fitting.measure(setup, log, workers=WORKERS, codes=fitting.table_codes())
+            fitted = fitting.measure(setup, log, workers=WORKERS, codes=fitting.CODES)
             fitted.save(setup.workdir / "fit.json")
         else:
             fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False,
@@ -602,8 +602,10 @@ def full_loop(setup, cells, cycles, log):
     """The closed loop on transistors from a 2 ns step, for runs outside CI."""
     band, vctrl, latency = calibrate(setup, cells, log)
     from tabby import fit as fitting
-    legs = fitting.leg_code(band, RATIO)
-    log(f"divider latency {latency * 1e9:.3f} ns, leg code {legs} from the leg table")
+    taps = [ring_trial(setup, cells, band, v, f"tap{k}")[0]
+            for k, v in enumerate(fitting.tap_voltages(setup.vdd))]
+    legs = fitting.tap_leg_code(taps, band, RATIO)
+    log(f"divider latency {latency * 1e9:.3f} ns, leg code {legs} from the span")
     first_ref = REF_SOURCE + 2 * PERIOD
     enable_at = first_ref - PERIOD / 2
     stop = first_ref + cycles * PERIOD
@@ -704,7 +706,7 @@ def run_bench(setup, args, stand_ins, log, failed):
         from tabby import fit as fitting
         band = fitting.choose_band(fitted, RATIO)
         guess = fitting.lock_point(fitted, band, TARGET)
-        legs = fitting.leg_code(band, RATIO)
+        legs = fitting.leg_code(fitted, band, RATIO)
         slope = fitting.kappa(fitted, band, guess)
     else:
         band, guess = search_band(setup, cells, log)

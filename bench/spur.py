@@ -394,7 +394,8 @@ def oscillator(runs):
 def bench(setup, log):
     runs = Runs(setup, log)
     band, vctrl, kvco = oscillator(runs)
-    legs = fitting.leg_code(band, RATIO)
+    legs = fitting.tap_leg_code(runs.ring("taps", band, fitting.tap_voltages(setup.vdd)),
+                                band, RATIO)
     log(f"band {band}: 800 MHz at {vctrl:.5f} V, Kvco {kvco / 1e6:.1f} MHz/V, leg code {legs}")
 
     # settled offset

@@ -14,7 +14,6 @@ import numpy as np
 from tabby import cosim
 from tabby import fit as fitting
 from tabby import measure, spice
-from sweep import leg_table
 from tabby.spice import ROOT, SimulationError
 
 REFERENCE    = fitting.REFERENCE
@@ -35,7 +34,8 @@ FILTER_NODES = ("c1", "r1a", "r1b", "r1c")
 SIGNALS      = ("locked", "hold", "cal_done", "cal_fail", "clk_en", "cp_en")
 RESET_RELEASE = 100e-9                 # rst_n rises after a few reference edges
 REQUEST_DELAY = TREF / 4               # n_req is raised this long after a reference edge
-TO_TRANSISTORS = ("leg0", "leg1", "leg2", "leg3", "hold", "cp_en", "bias_en")
+TO_TRANSISTORS = ("leg0", "leg1", "leg2", "leg3", "hold", "preset_lo", "preset_hi", "cp_en",
+                  "bias_en")
 
 
 class BehaviourError(RuntimeError):
@@ -241,14 +241,14 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     # a band search or a drift may visit any band; a preset run stays on its own
     fit.require(bands=range(fitting.BANDS) if start == "cold" else [band])
     if legs is None:
-        legs = fitting.leg_code(band, n)
+        legs = fitting.leg_code(fit, band, n)
     if "charge_pump" not in transistors:
         fit.require(code=legs)
         if controller:
-            # the logic may choose any band for the ratios of this run
-            for ratio in {n} | {value for _, name, value in events if name == "n"}:
-                for each in range(fitting.BANDS):
-                    fit.require(code=fitting.leg_code(each, ratio))
+            # every code the logic may give for the ratios of this run
+            ratios = sorted({n} | {value for _, name, value in events if name == "n"})
+            for code in fitting.table_codes(fit, ratios):
+                fit.require(code=code)
     if controller and "pfd" not in transistors:
         fit.require(late=True)
 
@@ -591,7 +591,9 @@ def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
         # the full search, so it is not run. Near the edge the logic decides.
         band = fitting.choose_band(fit, old)
         count = fitting.counts(fit, new)[band]
-        if abs(count - fitting.COUNT_CYCLES) > leg_table.half_width(band) + SCREEN_MARGIN:
+        low, high = fitting.tap_counts(fit, band, old)
+        target = fitting.COUNT_CYCLES * new / old
+        if not low - SCREEN_MARGIN <= target <= high + SCREEN_MARGIN:
             log(f"step {old} -> {new}: count {count:.1f} on band {band}, across bands, not run")
             continue
         value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)

@@ -7,7 +7,8 @@ import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL  = ["sync2.sv", "fb_counter.sv", "lock_detect.sv", "leg_table.sv", "pll_ctrl.sv"]
+RTL  = ["sync2.sv", "fb_counter.sv", "lock_detect.sv", "span.sv", "leg_table.sv",
+        "pll_ctrl.sv"]
 
 # Port bits in the order of the wrapper below, vectors with bit 0 first
 INPUTS  = (["clk_ref", "rst_n"] + [f"n_target{k}" for k in range(5)]
@@ -15,8 +16,8 @@ INPUTS  = (["clk_ref", "rst_n"] + [f"n_target{k}" for k in range(5)]
            + [f"cfg_addr{k}" for k in range(4)] + [f"cfg_data{k}" for k in range(4)])
 OUTPUTS = ([f"band{k}" for k in range(4)] + [f"legs{k}" for k in range(4)]
            + [f"p{k}" for k in range(4)]
-           + ["s", "ratio_load", "div_rst", "hold", "cp_en", "clk_en", "bias_en",
-              "locked", "cal_done", "cal_fail"])
+           + ["s", "ratio_load", "div_rst", "hold", "preset_lo", "preset_hi", "cp_en",
+              "clk_en", "bias_en", "locked", "cal_done", "cal_fail"])
 TIED    = ["cfg_we"] + [f"cfg_addr{k}" for k in range(4)] + [f"cfg_data{k}" for k in range(4)]
 
 BRIDGE_DELAY = "1p"
@@ -60,7 +61,8 @@ def wrapper_text():
         "    .fb, .up_late, .dn_late, .gate_closed,",
         f"    .cfg_we, .cfg_addr({join('cfg_addr', 4)}), .cfg_data({join('cfg_data', 4)}),",
         f"    .band({join('band', 4)}), .legs({join('legs', 4)}), .p({join('p', 4)}),",
-        "    .s, .ratio_load, .div_rst, .hold, .cp_en, .clk_en, .bias_en,",
+        "    .s, .ratio_load, .div_rst, .hold, .preset_lo, .preset_hi,",
+        "    .cp_en, .clk_en, .bias_en,",
         "    .locked, .cal_done, .cal_fail);",
         "",
         "endmodule",

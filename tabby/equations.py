@@ -119,7 +119,7 @@ def operating_point(fit, n, band):
     target = n * fitting.REFERENCE
     vctrl = fitting.lock_point(fit, band, target)
     kvco = fitting.kappa(fit, band, vctrl) * target
-    code = fitting.leg_code(band, n)
+    code = fitting.leg_code(fit, band, n)
     if code not in fitting.CODES:
         raise LoopError(f"leg code {code} for band {band}, N = {n} lies outside 1 to 15")
     if code not in fit.codes:

@@ -307,12 +307,47 @@ def candidate_bands(fit, n):
     return sorted(bands)
 
 
-def leg_code(band, n):
-    """Pump code from the logic's leg table, or NOMINAL_LEGS while that table is absent."""
-    if importlib.util.find_spec("sweep.leg_table") is None:
-        return NOMINAL_LEGS
-    leg_table = importlib.import_module("sweep.leg_table")
-    return int(leg_table.leg_code(band, n))
+# ------------------------------------------------------------------------------
+# Span and leg code, as the logic reads them
+# ------------------------------------------------------------------------------
+
+def _leg_table():
+    return importlib.import_module("sweep.leg_table")
+
+
+def tap_voltages(vdd):
+    """The low and high preset taps, 3/8 and 5/8 of the supply."""
+    return 3 * vdd / 8, 5 * vdd / 8
+
+
+def tap_counts(fit, band, n):
+    """fb edges the logic counts in one window at the two taps on band, ratio n."""
+    if band not in getattr(fit, "bands", range(BANDS)):
+        raise FitError(f"band {band} has no tuning curve at {getattr(fit, 'corner', '?')}")
+    counts = []
+    for vctrl in tap_voltages(fit.vdd):
+        _inside(fit, vctrl)
+        counts.append(_leg_table().window_count(float(np.exp(_curve(fit, band)(vctrl))), n))
+    return counts
+
+
+def leg_code(fit, band, n, calibrated=None):
+    """Pump code the logic drives on band at ratio n at the fit's corner, from the span
+    counted at the calibration ratio (n unless given)."""
+    calibrated = n if calibrated is None else calibrated
+    low, high = tap_counts(fit, band, calibrated)
+    return int(_leg_table().leg_code(band, low, high, calibrated, n))
+
+
+def tap_leg_code(frequencies, band, n):
+    """Pump code from the two tap frequencies of a band measured by a bench, in Hz."""
+    low, high = (_leg_table().window_count(f, n) for f in frequencies)
+    return int(_leg_table().leg_code(band, low, high, n, n))
+
+
+def in_band(fit, band, calibrated, n):
+    """The logic takes ratio n without a search on band calibrated at another ratio."""
+    return bool(_leg_table().in_band(*tap_counts(fit, band, calibrated), calibrated, n))
 
 
 # ------------------------------------------------------------------------------
@@ -730,9 +765,16 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def table_codes():
-    """Every leg code that the logic's leg table gives for some band and ratio."""
-    return sorted({leg_code(band, n) for band in range(BANDS) for n in RATIOS})
+def table_codes(fit, ratios=RATIOS):
+    """Every leg code the logic gives at the fit's corner: each band calibration can
+    choose at each ratio, and each ratio a step from there keeps in band."""
+    codes = set()
+    for calibrated in ratios:
+        for band in candidate_bands(fit, calibrated):
+            for n in ratios:
+                if n == calibrated or in_band(fit, band, calibrated, n):
+                    codes.add(leg_code(fit, band, n, calibrated))
+    return sorted(codes)
 
 
 def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=True):
@@ -769,14 +811,15 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=T
         measured = list(range(BANDS))
         if ratio:
             table = {band: row * len(points) for band, row in table.items()}
-            curves = SimpleNamespace(vctrl_points=points, vmid=vmid,
+            curves = SimpleNamespace(vctrl_points=points, vmid=vmid, vdd=vdd,
                                      band_freq=[table[band] for band in range(BANDS)])
             chosen = choose_band(curves, ratio)
             measured = [chosen]
-            codes = [leg_code(chosen, ratio)]
-            pumps = [pool.submit(_pump, setup, workdir, codes)]
             curve = pool.submit(_ring, setup, workdir / "chosen", [chosen], points)
             table[chosen] = curve.result()[chosen]
+            curves.band_freq[chosen] = table[chosen]
+            codes = [leg_code(curves, chosen, ratio)]
+            pumps = [pool.submit(_pump, setup, workdir, codes)]
         pump, pulses = {}, []
         for job in pumps:
             cycles, pulse = job.result()
