@@ -130,7 +130,7 @@ def test_static_error_from_offset_charge_and_mismatch(fit, tmp_path):
     # In lock the pump's net charge is zero: Iup rp - Idn (rp + |e|) + q = 0
     trace = behaviour.run_loop(None, fit, tmp_path, "lock", controller=False, start="lock",
                                phase_error=0.2e-9, cycles=300)
-    code = fitting.leg_code(fitting.choose_band(fit, 16), 16)
+    code = fitting.leg_code(fit, fitting.choose_band(fit, 16), 16)
     up, down = fit.icp_up[code], fit.icp_dn[code]
     expected = -(fit.offset_charge[code] + (up - down) * fit.reset_pulse) / down
     assert np.mean(trace.errors[-20:]) == pytest.approx(expected, abs=2e-12)

@@ -21,7 +21,8 @@ def run_deck(tmp_path, fb_period_ns, stop_us=6):
     nets = {bit: bit for bit in cosim.INPUTS if bit not in cosim.TIED}
     lines = cosim.pll_ctrl_lines(tmp_path / "rtl", nets, VDD)
     watched = ["ctrl_band0", "ctrl_band1", "ctrl_band2", "ctrl_band3", "ctrl_hold",
-               "ctrl_p0", "ctrl_p1", "ctrl_p2", "ctrl_p3", "ctrl_s"]
+               "ctrl_p0", "ctrl_p1", "ctrl_p2", "ctrl_p3", "ctrl_s", "ctrl_preset_lo",
+               "ctrl_preset_hi"]
     target = 8
     deck = ["* pll_ctrl reset and band search through d_cosim",
             f"vclk  clk_ref 0 pulse(0 {VDD} 10n 50p 50p 9.95n 20n)",
@@ -70,6 +71,17 @@ def test_reset_then_search_moves_band(tmp_path, fb_period_ns, direction):
     second = code(sample(data, 3.5e-6), columns, "band", 4)
     assert second == (12 if direction > 0 else 4)
     assert sample(data, 5.5e-6)[columns["hold"]] > VDD / 2
+    for time in (200e-9, 3.5e-6, 5.5e-6):
+        row = sample(data, time)
+        assert row[columns["preset_lo"]] < VDD / 2 and row[columns["preset_hi"]] < VDD / 2
+
+
+def test_hold_and_presets_follow_the_wrapper_order():
+    assert cosim.OUTPUTS.index("preset_lo") == cosim.OUTPUTS.index("hold") + 1
+    assert cosim.OUTPUTS.index("preset_hi") == cosim.OUTPUTS.index("hold") + 2
+    text = cosim.wrapper_text()
+    assert text.index("output logic preset_lo") < text.index("output logic preset_hi")
+    assert ".hold, .preset_lo, .preset_hi," in text
 
 
 # ------------------------------------------------------------------------------

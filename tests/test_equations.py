@@ -119,7 +119,7 @@ POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
 @pytest.fixture(autouse=True)
 def nominal_legs(monkeypatch):
     """Every band on the nominal code unless a test sets its own leg rule."""
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: fitting.NOMINAL_LEGS)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: fitting.NOMINAL_LEGS)
 
 
 def kappa_of(band):
@@ -166,7 +166,7 @@ def test_sweep_picks_the_least_and_largest_gain():
 
 def test_sweep_reads_the_leg_code_of_each_band(monkeypatch):
     plain = equations.sweep(synthetic_fit())
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 14 if band <= 1 else 7)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 14 if band <= 1 else 7)
     trimmed = equations.sweep(synthetic_fit())
     # twice the current on the two fastest bands makes them the widest
     assert plain["bw_max_case"]["band"] > 1
@@ -183,7 +183,7 @@ def test_sweep_uses_up_and_down_current():
 
 
 def test_leg_code_outside_the_pump_raises(monkeypatch):
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 0)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 0)
     with pytest.raises(equations.LoopError):
         equations.sweep(synthetic_fit())
 
@@ -195,7 +195,7 @@ def test_sweep_fails_where_calibration_fails():
 
 
 def test_leg_code_not_fitted_raises(monkeypatch):
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 5)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 5)
     one = [0.0] * 16
     one[4] = 8e-6
     with pytest.raises(equations.LoopError):

@@ -2,10 +2,7 @@
 # test_fit.py : tuning curves, band choice and block fits
 # ==============================================================================
 
-import importlib.machinery
 import math
-import sys
-import types
 
 import numpy as np
 import pytest
@@ -139,18 +136,43 @@ def test_garbled_partial_fit_raises(changes):
 # Leg code
 # ------------------------------------------------------------------------------
 
-def test_leg_code_is_nominal_without_the_table(monkeypatch):
-    monkeypatch.setattr(importlib.util, "find_spec", lambda name: None)
-    assert fitting.leg_code(3, 12) == fitting.NOMINAL_LEGS
+def test_tap_counts_of_a_known_curve():
+    # band 3 runs 723.6 MHz at vmid, 681.45 and 768.35 MHz at 0.45 and 0.75 V; at N = 14
+    # a window counts 62.30 and 70.25 edges
+    assert fitting.tap_voltages(1.2) == pytest.approx((0.45, 0.75))
+    assert fitting.tap_counts(make_fit(), 3, 14) == [62, 70]
+    assert fitting.tap_voltages(1.14) == pytest.approx((0.4275, 0.7125))
 
 
-def test_leg_code_reads_the_table(monkeypatch):
-    table_module = types.ModuleType("sweep.leg_table")
-    table_module.__spec__ = importlib.machinery.ModuleSpec("sweep.leg_table", None)
-    table_module.leg_code = lambda band, n: band % 15 + 1
-    monkeypatch.setitem(sys.modules, "sweep.leg_table", table_module)
-    assert fitting.leg_code(4, 12) == 5
-    assert fitting.leg_code(14, 12) == 15
+def test_leg_code_follows_the_span():
+    # span 8 counts at N = 14: reciprocal 357, code 10.26; kappa 0.3 /V gives 6 counts
+    # and code 13.49
+    assert fitting.leg_code(make_fit(), 3, 14) == 10
+    assert fitting.leg_code(make_fit(band_freq=table(0.3)), 3, 14) == 13
+    assert fitting.tap_leg_code([681.45e6, 768.35e6], 3, 14) == 10
+
+
+def test_in_band_of_a_known_span():
+    fit = make_fit()
+    assert fitting.in_band(fit, 3, 14, 15)
+    assert fitting.in_band(fit, 3, 14, 14)
+    assert not fitting.in_band(fit, 3, 14, 13)
+
+
+def test_leg_code_needs_the_band_curve():
+    flat = table()
+    flat[3] = [flat[3][2]] * len(POINTS)
+    fit = make_fit(band_freq=flat, bands=[b for b in range(16) if b != 3])
+    with pytest.raises(FitError):
+        fitting.leg_code(fit, 3, 14)
+
+
+def test_table_codes_hold_each_calibrated_code():
+    fit = make_fit()
+    codes = fitting.table_codes(fit)
+    assert codes == sorted(set(codes)) and all(1 <= c <= 15 for c in codes)
+    for n in fitting.RATIOS:
+        assert fitting.leg_code(fit, fitting.choose_band(fit, n), n) in codes
 
 
 # ------------------------------------------------------------------------------

@@ -94,22 +94,27 @@ def vco_text(kappa_line=True):
     lines += ["kappa_min_per_v = 0.200", "kappa_max_per_v = 0.400"]
     if kappa_line:
         lines.insert(0, "kappa over the lock window (1/V): "
-                     + " ".join(["0.550"] * 15 + ["0.275"]))
+                     + " ".join(["0.850"] * 15 + ["0.425"]))
     return "\n".join(lines)
 
 
 def test_band_kappa_is_taken_when_printed():
     frequency, kappa, how = leg_table.read_vco(vco_text())
     assert frequency[0] == 800.0 and frequency[15] == 350.0
-    assert kappa[0] == 0.55 and kappa[15] == 0.275
+    assert kappa[0] == 0.85 and kappa[15] == 0.425
     assert "each band" in how
-    # at the nominal kappa a band takes the nominal seven legs, at half of it twice that
-    assert leg_table.KAPPA_NOMINAL == 0.55 and leg_table.LEGS_NOMINAL == 7
-    base, recip, half = leg_table.table_values(frequency, kappa)
-    assert base[0] == 7 and base[15] == 14
-    assert recip[0] == 64 and recip[15] == 146
-    # 64 x (1 - exp(-0.15 x kappa)) counts: 5.07 and 2.59
-    assert half[0] == 5 and half[15] == 3
+
+
+def test_typical_table_values():
+    frequency, kappa, _ = leg_table.read_vco(vco_text())
+    base, recip_reset, rows = leg_table.table_values(frequency, kappa)
+    assert base == [8] * 16
+    # band 0 at N = 16: 800 MHz x exp(-/+0.1275) counts 56.4 and 72.7, reciprocal
+    # 40072 / 272 = 147, code 5.09; band 15 at N = 8 at half the kappa counts 52.5 and
+    # 59.7, reciprocal 713, code 11.6
+    assert rows[0] == (16, 56, 73, 147, 5)
+    assert rows[15] == (8, 53, 60, 713, 11)
+    assert recip_reset == 147
 
 
 def test_mean_kappa_when_no_band_kappa():
@@ -120,7 +125,7 @@ def test_mean_kappa_when_no_band_kappa():
 @pytest.mark.parametrize("text", [
     vco_text().replace("band_7_vmid_mhz", "band_7_vmax_mhz"),
     vco_text().replace("band_3_vmid_mhz = 710.00", "band_3_vmid_mhz = 900.00"),
-    vco_text().replace("0.275", "0.2x5"),
+    vco_text().replace("0.425", "0.4x5"),
     vco_text(kappa_line=False).replace("kappa_max_per_v", "kappa_top"),
     vco_text().replace("band_2_vmid_mhz = 740.00", "band_2_vmid_mhz = fast"),
 ])
@@ -129,47 +134,121 @@ def test_bad_vco_output_fails(text):
         leg_table.read_vco(text)
 
 
-def test_scaled_code_rounds_and_clamps():
-    assert leg_table.scaled_code(9, 16, 110) == 15
-    assert leg_table.scaled_code(7, 8, 128) == 7
-    assert leg_table.scaled_code(9, 9, 110) == 9
-    assert leg_table.scaled_code(15, 16, 255) == 15
-    assert leg_table.scaled_code(1, 8, 60) == 1
+def test_committed_include_keeps_band_3_at_n16_on_code_5():
+    # typical band 3 at N = 16 counts 58 and 74 at the taps
+    assert leg_table.leg_code(3, 58, 74, 16, 16) == 5
 
 
-@pytest.mark.parametrize("band, n", [(16, 8), (-1, 8), (3, 7), (3, 17)])
-def test_leg_code_refuses_out_of_range(band, n):
+# ------------------------------------------------------------------------------
+# Span rule
+# ------------------------------------------------------------------------------
+
+def test_window_count_rounds_to_the_nearest_edge():
+    assert leg_table.window_count(800e6, 16) == 64
+    assert leg_table.window_count(807e6, 16) == 65      # 64.56
+    assert leg_table.window_count(805e6, 16) == 64      # 64.40
+    assert leg_table.window_count(800e6, 8) == 128
+
+
+def test_code_rounds_and_clamps():
+    assert leg_table.code_of(8, 16, 156) == 5            # 4.875
+    assert leg_table.code_of(8, 8, 294) == 5             # 4.59
+    assert leg_table.code_of(8, 8, 4095) == 15
+    assert leg_table.code_of(1, 8, 40) == 1
+
+
+def test_leg_code_halves_with_twice_the_span():
+    # spans of 16 and 8 counts at N = 16: reciprocals 156 and 312, codes 4.9 and 9.8
+    assert leg_table.leg_code(3, 58, 74, 16, 16) == 5
+    assert leg_table.leg_code(3, 62, 70, 16, 16) == 10
+    # the same span taken at N = 15 and used at 16 scales by 16/15
+    assert leg_table.span_recip(58, 74, 15) == 166
+    assert leg_table.leg_code(3, 58, 74, 15, 16) == 5
+
+
+def test_in_band_needs_one_count_either_side():
+    # products 928 and 1184 at N = 16, so 64 x N' must lie in 944 to 1168
+    assert leg_table.in_band(58, 74, 16, 15)              # 960
+    assert leg_table.in_band(58, 74, 16, 16)              # 1024
+    assert not leg_table.in_band(58, 74, 16, 14)          # 896
+    assert leg_table.in_band(60, 76, 16, 15) is False     # 976 > 960
+    # the high side, both orders of the request
+    assert leg_table.in_band(47, 64, 16, 15)              # 960 + 16 <= 1024
+    assert not leg_table.in_band(47, 64, 16, 16)          # 1040 > 1024
+    assert leg_table.in_band(47, 61, 16, 15)              # 976 <= 976
+    assert not leg_table.in_band(47, 60, 16, 15)          # 976 > 960
+    assert leg_table.reachable(58, 74) and not leg_table.reachable(65, 80)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: leg_table.leg_code(3, 74, 58, 16, 16),        # a span that falls
+    lambda: leg_table.leg_code(3, 60, 60, 16, 16),
+    lambda: leg_table.leg_code(16, 58, 74, 16, 16),
+    lambda: leg_table.leg_code(3, 58, 256, 16, 16),
+    lambda: leg_table.leg_code(3, 58, 74, 7, 16),
+    lambda: leg_table.leg_code(3, 58, 74, 16, 17),
+    lambda: leg_table.in_band(58.0, 74, 16, 15),
+    lambda: leg_table.window_count(float("nan"), 16),
+])
+def test_garbled_span_input_fails(call):
     with pytest.raises(leg_table.LegTableError):
-        leg_table.leg_code(band, n)
+        call()
+
+
+def test_include_without_constants_fails(tmp_path):
+    text = leg_table.OUTPUT.read_text()
+    broken = tmp_path / "broken.svh"
+    broken.write_text(text.replace("SPAN_NUMERATOR", "SPAN_TOP"))
+    with pytest.raises(leg_table.LegTableError):
+        leg_table.read_svh(broken)
+    with pytest.raises(leg_table.LegTableError):
+        leg_table.read_svh(tmp_path / "missing.svh")
 
 
 # ------------------------------------------------------------------------------
-# Leg rule against the RTL in Icarus
+# Span rule against the RTL in Icarus
 # ------------------------------------------------------------------------------
 
-PAIRS = [(0, 16), (0, 15), (3, 13), (7, 10), (8, 9), (8, 16), (12, 8), (15, 8), (15, 9)]
+SPANS = [(58, 74, 16), (62, 70, 16), (58, 74, 15), (55, 72, 8), (61, 69, 8), (46, 60, 9),
+         (59, 66, 16), (40, 90, 12), (63, 64, 8)]
+BANDS_USED = [3, 0, 15, 8]
 
 
-def test_leg_code_matches_rtl(tmp_path):
-    lines = ["`timescale 1ns / 1ps", "module tb_legs;",
-             "  logic clk = 1'b0, rst_n;", "  logic [3:0] band, legs, half_width;",
-             "  logic [4:0] ratio;",
+def test_span_rule_matches_rtl(tmp_path):
+    lines = ["`timescale 1ns / 1ps", "module tb_span;",
+             "  logic clk = 1'b0, rst_n = 1'b0, load = 1'b0, ready, in_band;",
+             "  logic [7:0] count_low, count_high;",
+             "  logic [4:0] ratio, request_ratio;", "  logic [3:0] band, legs;",
+             "  logic [11:0] recip;",
+             "  always #5 clk = ~clk;",
+             "  span measured (.clk, .rst_n, .load, .count_low, .count_high, .ratio,",
+             "                 .request_ratio, .ready, .recip, .in_band);",
              "  leg_table table_legs (.clk, .rst_n, .cfg_we(1'b0), .cfg_addr(4'd0),",
-             "                        .cfg_data(4'd0), .band, .ratio, .legs, .half_width);",
-             "  initial begin", "    rst_n = 1'b0;", "    #1;"]
-    for band, n in PAIRS:
-        lines += [f"    band = 4'd{band}; ratio = 5'd{n}; #1;",
-                  f'    $display("legs %0d %0d %0d %0d", band, ratio, legs, half_width);']
+             "                        .cfg_data(4'd0), .band, .ratio(request_ratio), .recip,",
+             "                        .legs);",
+             "  initial begin", "    #12 rst_n = 1'b1;"]
+    for low, high, calibrated in SPANS:
+        lines += [f"    @(negedge clk); count_low = 8'd{low}; count_high = 8'd{high};",
+                  f"    ratio = 5'd{calibrated}; load = 1'b1;",
+                  "    @(negedge clk); load = 1'b0;",
+                  "    wait (ready);"]
+        for n in range(8, 17):
+            for band in BANDS_USED:
+                lines += [f"    request_ratio = 5'd{n}; band = 4'd{band}; #1;",
+                          f'    $display("span {low} {high} {calibrated} {n} {band} '
+                          f'%0d %0d %0d", recip, in_band, legs);']
     lines += ["    $finish;", "  end", "endmodule", ""]
-    (tmp_path / "tb_legs.sv").write_text("\n".join(lines))
-    image = tmp_path / "tb_legs.vvp"
+    (tmp_path / "tb_span.sv").write_text("\n".join(lines))
+    image = tmp_path / "tb_span.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image),
-                    str(ROOT / "rtl/leg_table.sv"), str(tmp_path / "tb_legs.sv")],
-                   check=True)
+                    str(ROOT / "rtl/span.sv"), str(ROOT / "rtl/leg_table.sv"),
+                    str(tmp_path / "tb_span.sv")], check=True)
     out = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
                          check=True).stdout
-    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("legs ")]
-    assert len(rows) == len(PAIRS)
-    for (band, n), row in zip(PAIRS, rows):
-        assert [int(x) for x in row] == [band, n, leg_table.leg_code(band, n),
-                                         leg_table.half_width(band)]
+    rows = [[int(x) for x in line.split()[1:]] for line in out.splitlines()
+            if line.startswith("span ")]
+    assert len(rows) == len(SPANS) * 9 * len(BANDS_USED)
+    for low, high, calibrated, n, band, recip, inside, legs in rows:
+        assert recip == leg_table.span_recip(low, high, calibrated)
+        assert inside == leg_table.in_band(low, high, calibrated, n)
+        assert legs == leg_table.leg_code(band, low, high, calibrated, n)
