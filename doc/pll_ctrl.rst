@@ -10,8 +10,9 @@ Loop control pll_ctrl
 ========
 
 pll_ctrl is synthesisable SystemVerilog in ``rtl/`` and runs on clk_ref (50 MHz).
-It starts the bias, finds the ring band by counting fb edges, loads the pump legs,
-declares lock, gates the tile clock and steps the ratio. The only logic outside the
+It starts the bias, finds the ring band by counting fb edges, measures that band's
+tuning span at two preset taps, loads the pump legs from the span, declares lock,
+gates the tile clock and steps the ratio. The only logic outside the
 clk_ref domain is the fb edge counter of the band search. The files, one module
 each, are listed below.
 
@@ -27,16 +28,22 @@ each, are listed below.
      - Counter clocked by fb, with its window and done toggle
    * - ``lock_detect.sv``
      - Lock and loss-of-lock counters
+   * - ``span.sv``
+     - Products of the two tap counts, in-band test and the span's reciprocal
    * - ``leg_table.sv``
-     - Writable base leg code of each band, scaled by N
+     - Writable base of each band, scaled by N and the span's reciprocal
    * - ``sync2.sv``
      - Two-flop synchroniser
    * - ``leg_table_reset.svh``
-     - Reset base codes, inverse ratios and half-widths, generated
+     - Reset base codes and the span constants, generated
 
 The RTL passes ``verilator --lint-only -Wall`` with no warning and synthesises with
-``yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`` with no error and no latch
-(``make -f rtl/rtl.mk logic_lint logic_synth``).
+``yosys -p "read_slang ...; synth -top pll_ctrl"`` with no error and no latch
+(``make -f rtl/rtl.mk logic_lint logic_synth``). The stock flow (``signoff sim
+signoff/pll.toml flow --corner tt`` on the RTL of commit 31ab9d3) routed it with no
+violation in 46,721 um2 of placed cells, up from 32,387 um2 before the span, with
+setup and hold slack of 1.713 and 0.179 ns at the slow corner and 1.885 and 0.109 ns
+at the fast corner.
 
 2 Ports
 =======
@@ -90,7 +97,11 @@ is synchronous to clk_ref.
      - Holds the divider in reset, active high
    * - hold
      - out
-     - Ties vctrl and C1 to vmid while high
+     - Ties vctrl and C1 to the preset level while high
+   * - preset_lo, preset_hi
+     - out
+     - Preset level while hold is high: vmid with both low, 3/8 of VDD with preset_lo,
+       5/8 of VDD with preset_hi. Never both high, and low whenever hold is low
    * - cp_en
      - out
      - Enables the PFD and pump
@@ -129,54 +140,77 @@ the ring is too fast at vmid and a slower band is needed.
 
 Four successive-approximation steps from band 8 find the fastest band that still
 counts above 64. A fifth trial measures the neighbour that the steps did not measure,
-and the band whose count is nearer 64 is kept, the faster on a tie. The whole search
-takes about 8 us.
+and the band whose count is nearer 64 is kept, the faster on a tie. The first trial
+after the loop has run waits 80 cycles instead of 8, because vctrl may start up to
+VDD/4 from vmid. The search takes about 8 us.
 
-The lock window of a band is its count range for vctrl within vmid +/- 0.15 V. Its
-half-width in counts is 64 (1 - exp(-0.15 kappa)), with kappa the band's gain over the
-lock window at tt, and is 6 on band 0, 7 on bands 1 and 2 and 8 on bands 3 to 15 with
-the present table. The search ends as follows:
+3.3 Span
+--------
 
-* Band 0 with a count below 64 minus its half-width, or band 15 with a count above 64
-  plus its half-width, sets cal_fail. bias_en falls, div_rst rises and the output
-  stays off.
-* An inner band whose count lies beyond its half-width starts the search once more,
-  because a trial read while fb stopped leaves it on a wrong branch. The second result
-  is taken.
-* Otherwise hold falls, the legs are loaded, cp_en and cal_done rise, and the product
-  of the count and N is stored for the ratio change.
+The chosen band is then counted twice more with hold high, first with preset_lo and
+then with preset_hi. Each tap read waits 80 cycles (1.6 us) for C1 to reach the tap
+through the hold switch and opens the same 64-cycle window. The time constant of that
+path is about 0.2 us, so the wait is eight time constants. Both presets then fall, and
+vmid is preset for another 80 cycles while the span's reciprocal is divided out. The
+span takes about 7.5 us, and a cold start reaches lock in about 18.5 us (section 5.1).
 
-3.3 Lock
+The taps lie at vmid -/+ VDD/8, which is the lock window (vmid -/+ 0.15 V) at 1.2 V,
+-/+ 0.1425 V at 1.14 V and -/+ 0.1575 V at 1.26 V. The counts at the low tap, vmid and
+the high tap (count_low, the search count and count_high) give the verdict below:
+
+* If count_low < search count < count_high does not hold, or a tap window timed out,
+  a window was misread (for example while fb stopped). The search and span run once
+  more, and a second misread sets cal_fail.
+* If 64 lies outside count_low to count_high on band 0 or band 15, the end band cannot
+  lock inside the lock window, and cal_fail is set. bias_en falls, div_rst rises and
+  the output stays off.
+* If 64 lies outside the span on an inner band, the search runs once more, and the
+  second result is taken.
+* Otherwise hold falls, the legs are loaded, and cp_en and cal_done rise.
+
+The products count_low x N and count_high x N are kept with the calibration ratio N
+for the ratio change and the leg code.
+
+3.4 Lock
 --------
 
 The lock detector counts only while cp_en is high, and ignores the first 3 cycles
 after cp_en rises or the ratio changes, which still hold samples taken before. Lock is
 declared after 32 consecutive cycles with neither late bit set. It is lost after 4
 consecutive cycles with one set. clk_en rises at the first lock and stays high through
-later relocks. Loss of lock, or no lock within 1024 cycles after the pump starts or
-the ratio changes, starts a gated search.
+later relocks. Loss of lock, or no lock within 200 cycles (4 us) after the pump starts
+or the ratio changes, drops clk_en and starts a gated search.
 
-3.4 Ratio change
+3.5 Ratio change
 ----------------
 
 A request is taken at once only while the pump runs after a successful calibration.
-The new count at vmid is predicted from the stored product as count x N_old / N_new.
-If it lies within the band's half-width, only p and s change, ratio_load toggles on
-the next cycle, lock is cleared and the loop relocks with the output running.
-Otherwise the request is handled as a recalibration.
+With the calibration ratio N and the kept products, a request for N' is in band if
 
-A request during start-up, during a search or after cal_fail is latched, and the
-latest one is served by a full search when the current step ends. After cal_fail the
-bias is restarted first.
+  count_low x N + N <= 64 x N' <= count_high x N - N
 
-3.5 Gating
+so the target clears each tap by one count, which covers a count that reads one edge
+high or low. The loop then lands between the taps, which is inside the lock window at
+1.2 V and 1.14 V. At 1.26 V the taps lie 7.5 mV outside it, so a step can land up to
+7.5 mV beyond vmid +/- 0.15 V there.
+Only p and s change, ratio_load toggles on the next cycle, lock is cleared and the
+loop relocks with the output running. Otherwise the request is handled as a
+recalibration. The products do not depend on the ratio, so a later in-band step is
+judged against the same span.
+
+A request during start-up, during a search or span, or after cal_fail is latched, and
+the latest one is served by a full search when the current step ends. After cal_fail
+the bias is restarted first.
+
+3.6 Gating
 ----------
 
 On a recalibration clk_en falls first, and band, legs and hold keep their values until
 gate_closed is seen high. The same holds for a reset while running. clk_en and cp_en
 are cleared by rst_n at once, while band, legs and hold have no asynchronous reset and
 take their reset values only after gate_closed is seen. The gate synchroniser itself
-is kept out of reset for that reason.
+is kept out of reset for that reason. preset_lo and preset_hi are cleared by rst_n at
+once, which only moves the preset to vmid.
 
 4 Registers
 ===========
@@ -184,63 +218,85 @@ is kept out of reset for that reason.
 The leg table holds one writable 4-bit base code for each band. The legs driven are
 given by
 
-  legs = clamp((base x N x recip + 512) >> 10, 1, 15)
+  recip = min((39936 + W / 2) / W, 4095)
 
-where recip is 1024 x 50 MHz over the band's frequency at vmid. The pump current then
-follows N over the band's own ratio at vmid, which holds Icp x kappa x R1 steady as
-kappa falls with frequency inside a band. The reset base code is round(7 x 0.55 / kappa)
-(7 legs at 0.55 /V being the nominal loop gain), and it is written through cfg_we,
-cfg_addr and cfg_data. recip and the half-width are constants.
+  legs = clamp((base x N' x recip + 2048) >> 12, 1, 15)
+
+where W = (count_high - count_low) x N is the span in products, both divisions are
+integer, and N' is the ratio in use. The reciprocal is divided by a 17-step restoring
+divider after the span. With the reset base of 8 the rule holds legs x (count_high -
+count_low) at 78 at the calibration ratio, which sets Icp x Kvco / N to about
+406 uA MHz/V (2 uA x 78 x 50 MHz over 64 x 0.3 V) at every corner. Each base step is
+one eighth of that gain, and bases are written through cfg_we, cfg_addr and cfg_data.
+Before the first span the reciprocal is 147, the typical value of band 0 at N = 16.
 
 The reset values are generated by ``python3 -m sweep.leg_table`` (``make -f
 rtl/rtl.mk leg_table``) from the printed output of the oscillator bench at tt, which
-must be run first with ``signoff sim signoff/pll.toml vco --corner tt``. The values now
-in ``rtl/leg_table_reset.svh`` come from the ring of this release, and some of them
-are listed below.
+must be run first with ``signoff sim signoff/pll.toml vco --corner tt``. The include
+now committed was generated from the tt output of that bench at commit 84ce5e1, whose
+band frequencies and kappa equal those of the earlier include. The span carries each
+band's gain, so every band resets to the same base. The typical tap counts and codes,
+taken with ln f straight across the lock window, are listed below for some bands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 16 12 12 16
+   :widths: 10 16 14 8 12 12 12 10
 
    * - Band
      - MHz at vmid
      - kappa (1/V)
-     - Base
+     - N
+     - count_low
+     - count_high
      - recip
-     - Half-width
+     - legs
    * - 0
      - 1092.90
      - 0.704
-     - 5
-     - 47
-     - 6
-   * - 4
-     - 749.00
-     - 0.868
+     - 16
+     - 79
+     - 97
+     - 139
      - 4
-     - 68
-     - 8
+   * - 3
+     - 820.47
+     - 0.832
+     - 16
+     - 58
+     - 74
+     - 156
+     - 5
    * - 8
      - 520.49
      - 0.909
+     - 10
+     - 58
+     - 76
+     - 222
      - 4
-     - 98
-     - 8
    * - 12
      - 391.56
      - 0.915
-     - 4
-     - 131
      - 8
+     - 55
+     - 72
+     - 294
+     - 5
    * - 15
      - 328.57
      - 0.910
-     - 4
-     - 156
      - 8
+     - 46
+     - 60
+     - 357
+     - 6
 
-The same rule is given in Python as ``sweep.leg_table.leg_code(band, n)``, which reads
-the generated include, and ``tests/test_logic.py`` compares it with the RTL in Icarus.
+At ss, where kappa over the lock window is 0.37 to 0.49 /V, the span is about half as
+wide and the codes are 8 to 11 (section 5.1). The same rule is given in Python as
+``sweep.leg_table.leg_code`` and ``in_band``, which read the generated include, and
+``tests/test_logic.py`` compares them with the RTL in Icarus. ``tabby.fit.leg_code``
+reads the tap counts from a fit's tuning curves, so the model runs each corner on its
+own codes.
 
 5 Verification
 ==============
@@ -255,12 +311,14 @@ band's frequency at vmid times exp(kappa (vctrl - vmid)), a divider that loads P
 at a reload after ratio_load, a tri-state PFD with a 0.35 ns reset, a pump of 2 uA a leg
 into R1 = 24 kOhm and C1 = 22 pF, late samplers with a 0.6 ns threshold, and the
 clock_buffer's three flops and latch. The model takes 50 ps steps, and C2 is left out,
-so each pump pulse moves the ring by the full R1 step. The band frequencies are the tt
-ones of this release's ring, scaled in some cases, with kappa = 0.85 /V.
+so each pump pulse moves the ring by the full R1 step. While hold is high, vctrl and
+C1 approach the level that preset_lo and preset_hi choose with a time constant of
+0.2 us. The band frequencies are the tt ones of this release's ring, scaled in some
+cases, with kappa = 0.85 /V.
 
 Every case also checks that band and hold never change while gate_closed is low, that
-every count read lies within 1.5 of the model's count for that band, and that no output
-is unknown at the end. A case with a failed check is printed as a miss and counted in
+every count read lies within 1.5 of the model's count for that band and tap, that no
+tap is chosen while hold is low, and that no output is unknown at the end. A case with a failed check is printed as a miss and counted in
 failures. The cases and their results are listed below.
 
 .. list-table::
@@ -272,15 +330,15 @@ failures. The cases and their results are listed below.
      - Result
    * - cold_n8, cold_n16
      - Cold start to lock at N = 8 and 16 on the nearest band, vctrl inside 0.35 to 0.85 V
-     - pass, 10.1 and 11.2 us
+     - pass, 18.7 and 18.3 us
    * - cal_fail_n16
      - Ring scaled by 0.6: cal_fail set, clk_en and cp_en never rise, no output edge
      - pass
    * - end_band_15_n8, end_band_15_n8_edge
-     - Band 15 at 412 and 434 MHz (count 66 and 69.5) is kept and locks
+     - Band 15 at 412 and 447 MHz (count 65.9 and 71.5) is kept and locks
      - pass
    * - end_band_15_beyond
-     - Band 15 at 450 MHz (count 72) sets cal_fail
+     - Band 15 at 463 MHz (count 74.1, low tap above 64) sets cal_fail
      - pass
    * - end_band_0_n16
      - Band 0 at 755 MHz (count 60.4) is kept and locks
@@ -289,14 +347,15 @@ failures. The cases and their results are listed below.
      - fb stopped from 3.5 to 5 us, one window times out, final lock on the right band
      - pass
    * - fb_dead
-     - fb never runs: every window times out and cal_fail is set
+     - fb never runs: every window times out, the span reads as misread twice and
+       cal_fail is set
      - pass
    * - in_band_16_15_16
-     - N = 16 to 15 and back in band 4: no search, clk_en stays high, relock
+     - N = 16 to 15 and back in band 3: no search, clk_en stays high, relock
      - pass, 2.1 and 2.3 us
    * - cross_band_8_10, cross_band_13_9
      - Gated change across bands, no output period under 95 % of the old one
-     - pass, 9.9 and 9.5 us
+     - pass, 19.2 and 18.3 us
    * - request_after_fail
      - Request for N = 12 after cal_fail ends in lock
      - pass
@@ -312,14 +371,28 @@ failures. The cases and their results are listed below.
    * - fb_phase_sweep
      - Cold start at N = 11 with the ring started at 8 phases of clk_ref
      - pass
+   * - relock_limit_16_15
+     - In-band step 16 to 15 with a late bit held high: clk_en falls 200 cycles after
+       the request, a gated search runs, and the loop locks once the bit clears
+     - pass, clk_en fell after 4.05 us
+   * - ss_span_walk_037, ss_span_walk_049
+     - Ring scaled by 0.78 with kappa 0.37 and 0.49 /V (the ss range): cold start at
+       N = 16, then 15, 16, 15, 14 and down to 8 and back to 11. Every step kept in
+       band must land with vctrl within vmid +/- 0.15 V, keep its band and the output
+     - pass. 3 and 4 steps in band, 10 and 9 searched, worst landing 0.107 and
+       0.110 V from vmid, worst relock 2.25 and 2.23 us
    * - reset_values
      - Reset test values (section 5.2)
      - pass
 
-The last run printed failures = 0, cases = 18 and reset_unknowns = 0 in 46 s of CPU
-time. The peak output frequency during the in-band step from 750 to 800 MHz is
-894.5 MHz (peak_inband_mhz), which the tile's timing must cover. This peak comes from
-the model without C2, so it is an upper estimate.
+The last run (``python3 bench/logic.py`` on the RTL of commit 31ab9d3) printed
+failures = 0, cases = 21 and reset_unknowns = 0 in 147 s of CPU time. The peak output
+frequency during the in-band step from 750 to 800 MHz is 970.9 MHz (peak_inband_mhz),
+which the tile's timing must cover. This peak comes from the model without C2, so it
+is an upper estimate. With a test of the earlier kind put in place of the span rule
+in a copy of the RTL (the target within the typical half-width of 8 counts of the
+span's middle product), the walk at kappa 0.37 /V took 9 steps in band, and 4 of them
+landed 0.17 to 0.35 V from vmid.
 
 5.2 Reset test
 --------------
@@ -327,13 +400,15 @@ the model without C2, so it is an upper estimate.
 ``bench/logic/tb_reset.sv`` starts with every flop unknown and rst_n low, with the ring
 model running. It counts unknown output bits 400 ns into reset, 100 ns after release
 and 400 ns into a second reset 20 us later, and checks the reset values of section 3.1.
-It prints reset_unknowns, which is 0.
+preset_lo and preset_hi are among the outputs counted and must be low in reset. It
+prints reset_unknowns, which is 0.
 
 5.3 Planted fault
 -----------------
 
 ``tests/faults/fault_band_search.patch`` keeps a search bit when the count is not above
-64. Applied to a copy, it makes the testbench print failures = 17 of 18 cases.
+64. Applied to a copy of the RTL of commit 31ab9d3, it makes the testbench print
+failures = 19 of 21 cases.
 
 6 Co-simulation
 ===============

@@ -129,7 +129,8 @@ module pll_ctrl (
       chosen_count = first_count;
     end
 
-  // A tap moves vctrl by up to VDD/4, so its settle is long enough for C1.
+  // A tap read, and the first trial after the loop ran, waits eight time
+  // constants of C1 through the hold switch, because vctrl may start VDD/4 away.
   assign settle_limit = (tap != MID || presetting) ? 7'(PRESET_CYCLES - 1)
                                                    : 7'(SETTLE_CYCLES - 1);
 
