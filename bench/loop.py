@@ -492,6 +492,7 @@ def settling_run(setup, fitted, log, failed):
     product starts."""
     try:
         from tabby import behaviour
+        from tabby import fit as fitting
     except ImportError as error:
         failed.append(f"settling run: {error}")
         return
@@ -525,6 +526,11 @@ def settling_run(setup, fitted, log, failed):
         print(f"static_phase_error_ps = {static * 1e12:.2f}")
     else:
         log(f"no static phase error: not settled within {SETTLE_CYCLES} cycles")
+    # the static error that the fitted pump alone predicts, in the same sign, no row
+    code = fitting.leg_code(fitting.choose_band(fitted, RATIO), RATIO)
+    icp = (fitted.icp_up[code] + fitted.icp_dn[code]) / 2
+    zero = fitted.offset_charge[code] + (fitted.icp_up[code] - fitted.icp_dn[code]) * fitted.reset_pulse
+    print(f"model_offset_ps = {-zero / icp * 1e12:.2f}")
     declared = trace.rises("locked", after=trace.start)
     if declared.size:
         print(f"lock_declared_us = {(declared[0] - times[0]) * 1e6:.4f}")

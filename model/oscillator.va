@@ -19,8 +19,9 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
   // ----------------------------------------------------------------------------
 
   // Each band holds ln f (lf) and its slope kappa (kp, 1/V) at five vctrl points
-  // from vlow in steps of vstep. The curve between them is a cubic Hermite and
-  // continues as a straight line in ln f outside.
+  // from vlow in steps of vstep, which span the tuning window. The curve between
+  // them is a cubic Hermite. Outside the window the frequency stays at its end
+  // value, so that a ratio the ring can't reach is never locked by the model.
   parameter real vlow  = 0.35;
   parameter real vstep = 0.125;
   parameter real lf0_0 = 20.0, lf0_1 = 20.0, lf0_2 = 20.0, lf0_3 = 20.0, lf0_4 = 20.0;
@@ -84,9 +85,9 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
     begin
       vhigh = vlow + 4*vstep;
       if (x <= vlow)
-        curve = l0 + k0*(x - vlow);
+        curve = l0;
       else if (x >= vhigh)
-        curve = l4 + k4*(x - vhigh);
+        curve = l4;
       else begin
         i = floor((x - vlow)/vstep);
         if (i > 3) i = 3;

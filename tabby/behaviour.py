@@ -76,7 +76,8 @@ def compile_models(workdir):
 
 def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest=2e-12,
                     window=None, name="osc_model"):
-    """Model card of the oscillator: ln f and kappa of every band at five points."""
+    """Model card of the oscillator: ln f and kappa of every band at five points
+    across the tuning window, beyond which the model holds the end frequency."""
     if latency is None and fit.divider_latency is None:
         raise fitting.FitError(f"the fit at {fit.corner} holds no divider latency")
     low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
@@ -102,11 +103,33 @@ def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest
     return "\n".join(lines)
 
 
+def pump_tables(fit):
+    """UP and DN currents of every code at the table points, scaled so that each
+    fitted code carries its fitted Icp at the lock point it was fitted at."""
+    if not fit.pump_points:
+        raise fitting.FitError(f"the fit at {fit.corner} holds no pump current table")
+    points = np.asarray(fit.pump_points, dtype=float)
+    tables = []
+    for icp, table in ((fit.icp_up, fit.pump_up_table), (fit.icp_dn, fit.pump_dn_table)):
+        rows = np.zeros((fitting.BANDS, points.size))
+        for code in fit.codes:
+            row = np.asarray(table[code], dtype=float)
+            # a leakage of the wrong sign near a rail is read as no current
+            row = np.maximum(row, 0.0)
+            rows[code] = icp[code] * row / np.interp(fit.pump_vctrl[code], points, row)
+        tables.append(rows)
+    return tables
+
+
 def pump_parameters(fit):
     """Subcircuit parameters of the behavioural pump."""
-    parts = [f"overlap={fit.reset_pulse:.6g}"]
-    for prefix, values in (("iup", fit.icp_up), ("idn", fit.icp_dn), ("q", fit.offset_charge)):
-        parts.append(" ".join(f"{prefix}{code}={value:.6g}" for code, value in enumerate(values)))
+    up, down = pump_tables(fit)
+    parts = [f"overlap={fit.reset_pulse:.6g}",
+             " ".join(f"vp{j}={v:.6g}" for j, v in enumerate(fit.pump_points))]
+    for prefix, rows in (("iup", up), ("idn", down)):
+        for code, row in enumerate(rows):
+            parts.append(" ".join(f"{prefix}{code}_{j}={v:.6g}" for j, v in enumerate(row)))
+    parts.append(" ".join(f"q{code}={value:.6g}" for code, value in enumerate(fit.offset_charge)))
     return "\n".join("+ " + part for part in parts)
 
 

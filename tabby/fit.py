@@ -30,22 +30,30 @@ LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 RATIOS       = range(8, 17)
 NOMINAL_LEGS = 7
 
-# Pump runs: fb offsets either side of zero at the reference rate. A pulse leaves
-# its switched nodes recovering into the next cycle: at tt, code 4, a 2 ns UP pulse
-# moves the next cycle's charge by -0.9 fC at a 10 ns period, and a 0.5 ns UP pulse
-# moves a 0.5 ns DN pulse after it by -0.4 fC at 20 ns. So the runs keep the loop's
-# own period, each pulse follows a zero cycle or a pulse of its own direction, as
-# in a loop settling from one side, and a zero cycle parts the two directions.
-WIDTHS       = (0.5e-9, 2.0e-9)        # the two phase offsets of each direction
-SETTLE       = 1                       # zero-offset cycles before each code's offsets
+# Pump runs: steady pulsing at the loop's period with vctrl through the filter.
+# Each pulse moves the follower's dummy node by about 60 mV, and the node reaches
+# its pulse-to-pulse state only after several cycles, so the first cycles at each
+# offset are left out and the rest averaged.
+WIDTH        = 0.25e-9                 # phase offset either side of zero
+PUMP_ORDER   = (WIDTH, -WIDTH)
+PUMP_HOLD    = 2                       # zero-offset cycles under hold before the offsets
+PUMP_SETTLE  = 8                       # cycles left out after each change of offset
+PUMP_READ    = 4                       # cycles averaged at each offset
 EDGE         = 50e-12
 FIRST_EDGE   = 5e-9
 PUMP_PERIOD  = TREF                    # the loop's period, for the recovery between pulses
 PUMP_STEP    = 10e-12
 PUMP_MAX_STEP = 200e-12                 # charges within 0.4 % of a 100 ps bound at tt
-PUMP_OFFSETS = ([0] * SETTLE + [w * 1e12 for w in WIDTHS] + [0]
-                + [-w * 1e12 for w in WIDTHS])
+PUMP_OFFSETS = ([0] * PUMP_HOLD + [offset * 1e12 for offset in PUMP_ORDER
+                                   for _ in range(PUMP_SETTLE + PUMP_READ)])
+OFFSET_TOLERANCE = 20e-12              # measured against programmed offset
 EARLY        = 0.15                    # share of a period each charge window opens early, 3 ns
+
+# Pump current against vctrl: DC sweeps with UP or DN held on, read at the model's
+# table points, which reach 50 mV from either rail
+PUMP_SWEEP   = 0.01
+RAIL_GAP     = 0.05
+PUMP_POINTS  = 11                      # table points of the model pump
 
 # Ring runs: one transient a band, vctrl stepped through the points. The period
 # bound is slower than every band at 0.35 V at ss and grows by the share of one
@@ -100,6 +108,12 @@ class Fit:
     # bands with a measured tuning curve; the others hold their vmid frequency only,
     # written flat across the points
     bands: list[int] = dataclasses.field(default_factory=lambda: list(range(BANDS)))
+    # pump current against vctrl at the fitted codes, and the lock point each code's
+    # Icp and offset charge were fitted at; empty where no table was measured
+    pump_points: list[float] = dataclasses.field(default_factory=list)
+    pump_up_table: list[list[float]] = dataclasses.field(default_factory=list)
+    pump_dn_table: list[list[float]] = dataclasses.field(default_factory=list)
+    pump_vctrl: list[float] = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         self.check()
@@ -165,6 +179,34 @@ class Fit:
         charge = numbers("offset_charge", self.offset_charge, BANDS)
         if np.any(charge[~fitted] != 0):
             raise FitError("offset_charge must be 0 at codes not fitted")
+        self._check_pump_table(fitted)
+
+    def _check_pump_table(self, fitted):
+        parts = (self.pump_points, self.pump_up_table, self.pump_dn_table, self.pump_vctrl)
+        if not any(len(part) for part in parts):
+            return
+        points = np.asarray(self.pump_points, dtype=float)
+        if points.shape != (PUMP_POINTS,) or not np.all(np.isfinite(points)):
+            raise FitError(f"pump_points must hold {PUMP_POINTS} finite voltages")
+        if np.any(np.diff(points) <= 0) or points[0] <= 0 or points[-1] >= self.vdd:
+            raise FitError("pump_points must ascend inside the supply")
+        if points[0] > WINDOW[0] or points[-1] < WINDOW[1]:
+            raise FitError(f"pump_points must span {WINDOW[0]} to {WINDOW[1]} V")
+        lock = np.asarray(self.pump_vctrl, dtype=float)
+        if lock.shape != (BANDS,) or not np.all(np.isfinite(lock)):
+            raise FitError(f"pump_vctrl must hold {BANDS} finite voltages")
+        if np.any(lock[~fitted] != 0) or np.any(lock[fitted] < WINDOW[0] - 1e-9) \
+                or np.any(lock[fitted] > WINDOW[1] + 1e-9):
+            raise FitError("pump_vctrl must lie in the tuning window at fitted codes, 0 elsewhere")
+        for name in ("pump_up_table", "pump_dn_table"):
+            table = np.asarray(getattr(self, name), dtype=float)
+            if table.shape != (BANDS, PUMP_POINTS) or not np.all(np.isfinite(table)):
+                raise FitError(f"{name} must hold {BANDS} rows of {PUMP_POINTS} currents")
+            if np.any(table[~fitted] != 0):
+                raise FitError(f"{name} must be 0 at codes not fitted")
+            for code in np.nonzero(fitted)[0]:
+                if np.interp(lock[code], points, table[code]) <= 0:
+                    raise FitError(f"{name} has no current at code {code}'s lock point")
 
     def require(self, code=None, late=False, bands=()):
         """Raise FitError where a run needs a pump code, the late threshold or a band's
@@ -333,25 +375,37 @@ def charge_line(offsets, charges):
     return float(slope), float(charges[0] - slope * offsets[0])
 
 
-def pump_fit(cycles, reset_pulse):
-    """Icp up, Icp dn and offset charge of one code from (offset, charge) cycles.
+def pump_fit(cycles, reset_pulse, balance=0.0):
+    """Icp up, Icp dn, offset charge and net charge at zero offset of one code, from
+    its steady (offset, charge) cycles, one with fb late and one with fb early.
 
-    fb late (offset > 0) makes UP the wide pulse and fb early makes DN wide. Both lines
-    give Icp as their slope, and each intercept is the net charge at zero phase error.
-    The offset charge is what remains of their mean once the two currents over the
-    reset pulse are taken out, because a model that pulses its pump for the measured
-    widths makes that part itself."""
+    The line through the two is Icp as its slope and the net charge at zero phase
+    error as its intercept. Icp is split into up and dn by balance, (Iup - Idn) /
+    (Iup + Idn) from the current table at the lock point. The offset charge is what
+    remains of the intercept once the two currents over the reset pulse are taken
+    out, because a model that pulses its pump for the measured widths makes that
+    part itself."""
     cycles = sorted(cycles)
     late = [(x, q) for x, q in cycles if x > 0]
     early = [(x, q) for x, q in cycles if x < 0]
-    if len(late) != 2 or len(early) != 2:
-        raise FitError(f"need two late and two early cycles, got {len(late)} and {len(early)}")
-    icp_up, zero_up = charge_line(*zip(*late))
-    icp_dn, zero_dn = charge_line(*zip(*early))
-    if not (icp_up > 0 and icp_dn > 0):
-        raise FitError(f"pump slope is not positive (up {icp_up:.3g} A, dn {icp_dn:.3g} A)")
-    zero = (zero_up + zero_dn) / 2
+    if len(late) != 1 or len(early) != 1:
+        raise FitError(f"need one late and one early cycle, got {len(late)} and {len(early)}")
+    if not (math.isfinite(balance) and abs(balance) < 0.5):
+        raise FitError(f"balance {balance!r} is not a plausible current mismatch")
+    icp, zero = charge_line(*zip(early[0], late[0]))
+    if not icp > 0:
+        raise FitError(f"pump slope is not positive ({icp:.3g} A)")
+    icp_up, icp_dn = icp * (1 + balance), icp * (1 - balance)
     return icp_up, icp_dn, zero - (icp_up - icp_dn) * reset_pulse, zero
+
+
+def balance_at(points, up, down, vctrl):
+    """(Iup - Idn) / (Iup + Idn) of a current table at vctrl."""
+    i_up = float(np.interp(vctrl, points, up))
+    i_dn = float(np.interp(vctrl, points, down))
+    if not (i_up > 0 and i_dn > 0):
+        raise FitError(f"no pump current at {vctrl:.4f} V (up {i_up:.3g} A, dn {i_dn:.3g} A)")
+    return (i_up - i_dn) / (i_up + i_dn)
 
 
 def cycle_charges(t, current, ref_edges, fb_edges, period, early=EARLY):
@@ -371,6 +425,50 @@ def cycle_charges(t, current, ref_edges, fb_edges, period, early=EARLY):
             continue
         rows.append((float(offset), waveform.charge(t, current, start, start + period)))
     return rows
+
+
+def steady_charges(rows, offsets_ps, settle=PUMP_SETTLE, tolerance=OFFSET_TOLERANCE):
+    """(offset, mean charge) of each run of equal nonzero programmed offsets.
+
+    rows are a record's (offset, charge) cycles, one for each programmed offset in
+    offsets_ps. The first settle cycles of each run are left out, and at least two
+    must remain."""
+    if len(rows) != len(offsets_ps):
+        raise FitError(f"{len(rows)} cycles in the record, {len(offsets_ps)} programmed")
+    runs = []
+    for (offset, charge), wanted in zip(rows, offsets_ps):
+        if not (math.isfinite(offset) and math.isfinite(charge)):
+            raise FitError("a cycle's offset or charge is not finite")
+        if abs(offset - wanted * 1e-12) > tolerance:
+            raise FitError(f"cycle offset {offset * 1e12:.1f} ps, {wanted:.1f} ps programmed")
+        if not runs or runs[-1][0] != wanted:
+            runs.append((wanted, []))
+        runs[-1][1].append((offset, charge))
+    steady = []
+    for wanted, cycles in runs:
+        if wanted == 0:
+            continue
+        kept = cycles[settle:]
+        if len(kept) < 2:
+            raise FitError(f"{len(cycles)} cycles at {wanted:.0f} ps leave under two after "
+                           f"{settle} left out")
+        steady.append((float(np.mean([x for x, _ in kept])),
+                       float(np.mean([q for _, q in kept]))))
+    return steady
+
+
+def charge_drift(rows, offsets_ps, settle=PUMP_SETTLE):
+    """Largest change of charge a cycle over the kept cycles of any offset, a check
+    that the record reached its pulse-to-pulse state."""
+    worst, run, previous = 0.0, [], None
+    for (_, charge), wanted in list(zip(rows, offsets_ps)) + [((0.0, 0.0), None)]:
+        if wanted != previous:
+            kept = run[settle:]
+            if previous and len(kept) >= 2:
+                worst = max(worst, abs(np.polyfit(np.arange(len(kept)), kept, 1)[0]))
+            run, previous = [], wanted
+        run.append(charge)
+    return float(worst)
 
 
 def divider_latency(t, reset, ring, fb, level, n):
@@ -408,16 +506,20 @@ def _bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def pump_deck(setup, codes, wrfile):
-    """Transistor PFD into the pump, fb stepped through the offsets, vctrl held at vmid.
+def pump_deck(setup, codes, wrfile, lock=None):
+    """Transistor PFD into the pump and the loop filter, fb stepped through the offsets.
 
-    The source on vctrl is the ammeter of the bench, not part of the IP."""
+    Hold presets vctrl and C1 to each code's lock point (lock, {code: V}, vmid where
+    absent) for the first cycles and is then released. The source at the vctrl pin
+    is the ammeter of the bench, not part of the IP."""
     pfd = _bench("pfd")
     if pfd.START != FIRST_EDGE:
         raise FitError("the pfd bench's first edge has moved")
     vdd = setup.vdd
+    lock = lock or {}
     fb = pfd.fb_pwl(vdd, PUMP_PERIOD, PUMP_OFFSETS)
     stop = FIRST_EDGE + (len(PUMP_OFFSETS) - EARLY + 0.02) * PUMP_PERIOD
+    release = FIRST_EDGE + (PUMP_HOLD - 0.5) * PUMP_PERIOD
     legs = "\n".join(f"vleg{k}    leg{k}_in 0 0\n"
                      f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
     # each code starts from its own operating point, because a leg switched on in a
@@ -425,14 +527,14 @@ def pump_deck(setup, codes, wrfile):
     runs = []
     for code in codes:
         runs += [f"alter vleg{k} dc={vdd * bit:g}" for k, bit in enumerate(_bits(code))]
-        runs += [f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}",
+        runs += [f"alter vpreset dc={lock.get(code, vdd / 2):.6g}",
+                 f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}",
                  f"wrdata {wrfile.format(code=code)} v(ref) v(fb) v(up) v(dn) i(vammeter)",
                  "destroy all"]
     body = "\n".join(runs)
-    return f"""* pump charge against phase offset, codes {codes[0]} to {codes[-1]}
+    return f"""* pump charge in steady pulsing, codes {codes[0]} to {codes[-1]}
 {setup.preamble()}
 vsupply   vdd 0 {vdd:g}
-vammeter  vctrl 0 {setup.vdd / 2:g}
 
 * clocks through kit inverters
 vref      ref_src 0 pulse(0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PUMP_PERIOD / 2 - EDGE:g} {PUMP_PERIOD:g})
@@ -442,16 +544,24 @@ xref2     ref   ref_n   vdd 0  sg13g2_inv_2
 xfb1      fb_n  fb_src  vdd 0  sg13g2_inv_1
 xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
 
-* enables and legs from kit cells, as from the logic
+* enables, legs and hold from kit cells, as from the logic
 xen1      en_n  vdd  vdd 0  sg13g2_inv_1
 xen2      en    en_n vdd 0  sg13g2_inv_2
 {legs}
+vhold     hold_in 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + EDGE:.6g} 0)
+xhold     hold hold_in vdd 0  sg13g2_buf_1
 
-* bias, detector and pump as wired in the top
+* The level source stands in for the bias block's vmid at the filter's vmid pin, so
+* that hold presets vctrl and C1 to the lock point as it presets them to vmid.
+vpreset   preset 0 {vdd / 2:g}
+
+* bias, detector, pump and filter as wired in the top
 xbias     en ibias_cp ibias_vco vmid vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+vammeter  vctrl vfilter 0
+xfilter   vfilter preset hold vdd 0  loop_filter
 
 * lock samplers into the logic, and routes as in the top
 xupl_load upl_load up_late vdd 0  sg13g2_inv_1
@@ -460,6 +570,7 @@ xw_up     up        0  cparasitic c=5f
 xw_dn     dn        0  cparasitic c=5f
 xw_up_late up_late  0  cparasitic c=10f
 xw_dn_late dn_late  0  cparasitic c=10f
+xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vmid   vmid      0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
@@ -469,6 +580,84 @@ xw_ibias  ibias_cp  0  cparasitic c=8f
 .endc
 .end
 """
+
+
+def pump_points(vdd, vmid):
+    """vctrl points of the model pump's current table."""
+    inner = [RAIL_GAP, 0.15, 0.25, WINDOW[0], vmid - LOCK_HALF, vmid, vmid + LOCK_HALF,
+             WINDOW[1]]
+    top = vdd - RAIL_GAP
+    outer = [WINDOW[1] + (top - WINDOW[1]) * k / 3 for k in (1, 2, 3)]
+    points = [round(v, 4) for v in inner + outer]
+    if len(points) != PUMP_POINTS or np.any(np.diff(points) <= 0):
+        raise FitError(f"no ascending table of {PUMP_POINTS} points at {vdd} V")
+    return points
+
+
+def pump_current_deck(setup, codes, wrfile):
+    """DC sweeps of vctrl with UP or DN held on, fed by the bias block, a pair a code.
+
+    Static levels come through kit cells, because a DC sweep holds no PFD state."""
+    vdd = setup.vdd
+    runs = []
+    for code in codes:
+        runs += [f"alter vleg{k} dc={vdd * bit:g}" for k, bit in enumerate(_bits(code))]
+        for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
+            runs += [f"alter vup dc={up:g}", f"alter vdn dc={dn:g}",
+                     f"dc vctrl 0 {vdd + 1e-6:g} {PUMP_SWEEP:g}",
+                     f"wrdata {wrfile.format(name=name, code=code)} i(vctrl)"]
+    body = "\n".join(runs)
+    legs = "\n".join(f"vleg{k}    leg{k}_in 0 0\n"
+                     f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
+    return f"""* pump current against vctrl, codes {codes[0]} to {codes[-1]}
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+
+* up and dn held through kit inverters
+vup       up_in 0 0
+vdn       dn_in 0 0
+xup1      up_n  up_in  vdd 0  sg13g2_inv_1
+xup2      up    up_n   vdd 0  sg13g2_inv_2
+xdn1      dn_n  dn_in  vdd 0  sg13g2_inv_1
+xdn2      dn    dn_n   vdd 0  sg13g2_inv_2
+
+* enable and legs from kit cells, as from the logic
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
+{legs}
+
+* bias and pump as wired in the top
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+vctrl     vctrl 0 {vdd / 2:g}
+
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+xw_vctrl  vctrl     0  cparasitic c=8f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_ibias  ibias_cp  0  cparasitic c=8f
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def current_table(volts, amps, points):
+    """A sweep's current at the table points, linearly interpolated."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if volts.ndim != 1 or volts.shape != amps.shape or volts.size < 2:
+        raise FitError("current sweep arrays differ in length or hold under two points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+        raise FitError("current sweep holds a non-finite value")
+    if np.any(np.diff(volts) <= 0):
+        raise FitError("current sweep must ascend in vctrl")
+    if points[0] < volts[0] - 1e-9 or points[-1] > volts[-1] + 1e-9:
+        raise FitError(f"sweep {volts[0]:.3f} to {volts[-1]:.3f} V misses the table points")
+    return [float(v) for v in np.interp(points, volts, amps)]
 
 
 def period_bound(band):
@@ -633,13 +822,15 @@ wrdata {wrfile} v(rst) v(ring) v(fb)
 # Block measurements
 # ------------------------------------------------------------------------------
 
-def _pump(setup, workdir, codes):
+def _pump(setup, workdir, codes, lock=None, log=None):
+    """Steady (offset, charge) cycles of each code, two a direction, and the mean reset
+    pulse. lock gives each code's lock point ({code: V}), vmid where absent."""
     name = f"pump_{codes[0]}_{codes[-1]}"
-    run(pump_deck(setup, codes, "pump_{code}.dat"), name, workdir)
+    run(pump_deck(setup, codes, "pump_{code}.dat", lock), name, workdir)
     level = setup.vdd / 2
     results, pulses = {}, []
     for code in codes:
-        t, data = read_wrdata(workdir / f"pump_{code}.dat", 5)
+        t, data = read_wrdata(pathlib.Path(workdir) / f"pump_{code}.dat", 5)
         ref, fb, up, dn, current = data.T
         ref_edges = waveform.crossings(t, ref, level, "rise")
         fb_edges = waveform.crossings(t, fb, level, "rise")
@@ -647,9 +838,28 @@ def _pump(setup, workdir, codes):
         if len(rows) != len(PUMP_OFFSETS):
             raise FitError(f"code {code}: {len(rows)} whole cycles in the record, "
                            f"{len(PUMP_OFFSETS)} expected")
-        pulses.append(pfd_overlap(t, up, dn, level, ref_edges[0] + PUMP_PERIOD / 2))
-        results[code] = [row for row, offset in zip(rows, PUMP_OFFSETS) if offset != 0]
+        released = ref_edges[PUMP_HOLD] - PUMP_PERIOD / 2
+        pulses.append(pfd_overlap(t, up, dn, level, released))
+        results[code] = steady_charges(rows, PUMP_OFFSETS)
+        if log:
+            log(f"code {code}: steady pulsing from {lock.get(code, level) if lock else level:.4f} V, "
+                f"charge drift {charge_drift(rows, PUMP_OFFSETS) * 1e15:.4f} fC a cycle "
+                f"over the kept cycles")
     return results, float(np.mean(pulses))
+
+
+def _pump_currents(setup, workdir, codes, points):
+    """UP and DN current of each code at the table points, {code: (up, dn)} in A."""
+    name = f"pump_dc_{codes[0]}_{codes[-1]}"
+    run(pump_current_deck(setup, codes, "pump_dc_{name}_{code}.dat"), name, workdir)
+    table = {}
+    for code in codes:
+        rows = []
+        for direction, sign in (("up", 1), ("dn", -1)):
+            volts, amps = read_wrdata(pathlib.Path(workdir) / f"pump_dc_{direction}_{code}.dat", 1)
+            rows.append(current_table(volts, sign * amps[:, 0], points))
+        table[code] = tuple(rows)
+    return table
 
 
 def pfd_overlap(t, up, dn, level, start):
@@ -735,6 +945,36 @@ def table_codes():
     return sorted({leg_code(band, n) for band in range(BANDS) for n in RATIOS})
 
 
+def _curves(points, vmid, table, bands):
+    """Tuning curves of a fit still being measured, enough for the band choice and
+    lock points."""
+    def require(code=None, late=False, bands=()):
+        missing = sorted(set(bands) - set(curves.bands))
+        if missing:
+            raise FitError(f"bands {missing} have no tuning curve yet")
+    curves = SimpleNamespace(vctrl_points=points, vmid=vmid, bands=list(bands),
+                             band_freq=[table[band] for band in range(BANDS)], require=require)
+    return curves
+
+
+def code_lock_points(curves, codes, log=None):
+    """Each code's lock point, the mean over the ratios whose chosen band takes it, or
+    vmid where none does."""
+    lock = {}
+    for code in codes:
+        found = []
+        for n in RATIOS:
+            try:
+                band = choose_band(curves, n)
+                if leg_code(band, n) == code:
+                    found.append(lock_point(curves, band, n * REFERENCE))
+            except FitError as error:
+                if log:
+                    log(f"code {code}, N = {n}: no lock point ({error})")
+        lock[code] = float(np.mean(found)) if found else curves.vmid
+    return lock
+
+
 def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=True):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
@@ -757,9 +997,9 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=T
     bands = deal(list(range(BANDS)))
     # with a ratio, every band at vmid first, then the chosen band's whole curve
     ring_points = [round(vmid, 4)] if ratio else points
+    table_points = pump_points(vdd, vmid)
     with ThreadPoolExecutor(workers) as pool:
         rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
-        pumps = [] if ratio else [pool.submit(_pump, setup, workdir, g) for g in deal(list(codes))]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
         latency = pool.submit(_divider, setup, workdir) if divider else None
@@ -769,36 +1009,55 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=CODES, divider=T
         measured = list(range(BANDS))
         if ratio:
             table = {band: row * len(points) for band, row in table.items()}
-            curves = SimpleNamespace(vctrl_points=points, vmid=vmid,
-                                     band_freq=[table[band] for band in range(BANDS)])
-            chosen = choose_band(curves, ratio)
+            chosen = choose_band(_curves(points, vmid, table, []), ratio)
             measured = [chosen]
             codes = [leg_code(chosen, ratio)]
-            pumps = [pool.submit(_pump, setup, workdir, codes)]
-            curve = pool.submit(_ring, setup, workdir / "chosen", [chosen], points)
-            table[chosen] = curve.result()[chosen]
+            table[chosen] = pool.submit(_ring, setup, workdir / "chosen", [chosen],
+                                        points).result()[chosen]
+            curves = _curves(points, vmid, table, measured)
+            lock = {codes[0]: lock_point(curves, chosen, ratio * REFERENCE)}
+        else:
+            lock = code_lock_points(_curves(points, vmid, table, measured), list(codes), log)
+        # the pump runs at each code's lock point, which the rings give
+        pumps = [pool.submit(_pump, setup, workdir, g, lock, log) for g in deal(list(codes))]
+        currents = pool.submit(_pump_currents, setup, workdir, list(codes), table_points)
         pump, pulses = {}, []
         for job in pumps:
             cycles, pulse = job.result()
             pump.update(cycles)
             pulses.append(pulse)
+        currents = currents.result()
         late_threshold = threshold.result() if late else None
         r1, c1, c2 = passives.result()
         divider = latency.result() if divider else None
 
     reset_pulse = float(np.mean(pulses))
     icp_up, icp_dn, offset = [0.0] * BANDS, [0.0] * BANDS, [0.0] * BANDS
+    up_table = [[0.0] * PUMP_POINTS for _ in range(BANDS)]
+    dn_table = [[0.0] * PUMP_POINTS for _ in range(BANDS)]
+    pump_vctrl = [0.0] * BANDS
     for code in sorted(pump):
-        icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse)
-        log(f"code {code:2d}: up {icp_up[code] * 1e6:6.3f} uA, dn {icp_dn[code] * 1e6:6.3f} uA, "
-            f"net charge at zero offset {zero * 1e15:+.3f} fC, "
-            f"offset charge {offset[code] * 1e15:+.3f} fC")
+        up_table[code], dn_table[code] = currents[code]
+        pump_vctrl[code] = lock[code]
+        balance = balance_at(table_points, *currents[code], lock[code])
+        icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse,
+                                                                  balance)
+        log(f"code {code:2d} at {lock[code]:.4f} V: up {icp_up[code] * 1e6:6.3f} uA, "
+            f"dn {icp_dn[code] * 1e6:6.3f} uA, net charge at zero offset {zero * 1e15:+.3f} fC, "
+            f"offset charge {offset[code] * 1e15:+.3f} fC, "
+            f"{zero / ((icp_up[code] + icp_dn[code]) / 2) * 1e12:+.1f} ps")
+        log(f"code {code:2d} current table, up (uA): "
+            + " ".join(f"{v * 1e6:.3f}" for v in up_table[code]))
+        log(f"code {code:2d} current table, dn (uA): "
+            + " ".join(f"{v * 1e6:.3f}" for v in dn_table[code]))
 
     result = Fit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
                  band_freq=[table[band] for band in range(BANDS)], icp_up=icp_up,
                  icp_dn=icp_dn, offset_charge=offset, reset_pulse=reset_pulse,
                  late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
-                 divider_latency=divider, codes=sorted(pump), bands=measured)
+                 divider_latency=divider, codes=sorted(pump), bands=measured,
+                 pump_points=table_points, pump_up_table=up_table, pump_dn_table=dn_table,
+                 pump_vctrl=pump_vctrl)
     result.cpu_s = _cpu() - start
     if ratio and choose_band(result, ratio) != measured[0]:
         raise FitError(f"N = {ratio}: band {measured[0]}'s own curve moves the count rule "

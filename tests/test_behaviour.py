@@ -195,12 +195,22 @@ def test_deck_rejects_bad_arguments(fit, tmp_path, args):
         behaviour.loop_deck(None, fit, tmp_path, **options)
 
 
+def only_code(fit, code):
+    """fit with its pump fitted at one code alone."""
+    def keep(values, empty=0.0):
+        return [v if k == code else empty for k, v in enumerate(values)]
+    blank = [0.0] * len(fit.pump_points)
+    return fitting.Fit(**{**fit.__dict__, "codes": [code], "cpu_s": 0.0,
+                          "icp_up": keep(fit.icp_up), "icp_dn": keep(fit.icp_dn),
+                          "offset_charge": keep(fit.offset_charge),
+                          "pump_up_table": keep(fit.pump_up_table, blank),
+                          "pump_dn_table": keep(fit.pump_dn_table, blank),
+                          "pump_vctrl": keep(fit.pump_vctrl)})
+
+
 def test_controller_run_needs_every_code_the_leg_table_can_give(fit, tmp_path):
-    one = fitting.Fit(**{**fit.__dict__, "codes": [4], "cpu_s": 0.0,
-                         "icp_up": [v if k == 4 else 0.0 for k, v in enumerate(fit.icp_up)],
-                         "icp_dn": [v if k == 4 else 0.0 for k, v in enumerate(fit.icp_dn)],
-                         "offset_charge": [v if k == 4 else 0.0
-                                           for k, v in enumerate(fit.offset_charge)]})
+    one = only_code(fit, 4)
+    behaviour.loop_deck(None, one, tmp_path, controller=False, start="lock", n=16, legs=4)
     with pytest.raises(fitting.FitError):
         behaviour.loop_deck(None, one, tmp_path, controller=True, start="cold", n=16, legs=4)
 
