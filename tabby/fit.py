@@ -36,14 +36,14 @@ NOMINAL_LEGS = 7
 # offset are left out and the rest averaged.
 WIDTH        = 0.25e-9                 # phase offset either side of zero
 PUMP_ORDER   = (WIDTH, -WIDTH)
-PUMP_HOLD    = 2                       # zero-offset cycles under hold before the offsets
-PUMP_SETTLE  = 8                       # cycles left out after each change of offset
+PUMP_HOLD    = 1                       # zero-offset cycle under hold before the offsets
+PUMP_SETTLE  = 6                       # cycles left out after each change of offset
 PUMP_READ    = 4                       # cycles averaged at each offset
 EDGE         = 50e-12
 FIRST_EDGE   = 5e-9
 PUMP_PERIOD  = TREF                    # the loop's period, for the recovery between pulses
 PUMP_STEP    = 10e-12
-PUMP_MAX_STEP = 200e-12                 # charges within 0.4 % of a 100 ps bound at tt
+PUMP_MAX_STEP = 1e-9                   # steady charges within 0.01 fC of a 200 ps bound at tt
 PUMP_OFFSETS = ([0] * PUMP_HOLD + [offset * 1e12 for offset in PUMP_ORDER
                                    for _ in range(PUMP_SETTLE + PUMP_READ)])
 OFFSET_TOLERANCE = 20e-12              # measured against programmed offset
