@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from tabby import behaviour, measure
+from tabby import behaviour, measure, spice
 from tabby import fit as fitting
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -48,6 +48,85 @@ def test_oscillator_odd_ratio_uses_swallow(fit, tmp_path):
     edges = behaviour.oscillator_edges(fit, tmp_path, 9, 9, 0.6, 30)
     rate = (edges.size - 1) / (edges[-1] - edges[0])
     assert rate == pytest.approx(fitting.frequency(fit, 9, 0.6) / 9, rel=1e-4)
+
+
+def test_oscillator_holds_the_end_frequency_outside_the_window(fit, tmp_path):
+    rates = {}
+    for vctrl in (0.25, 0.35, 0.85, 0.95):
+        edges = behaviour.oscillator_edges(fit, tmp_path / f"v{vctrl}", 4, 16, vctrl, 30)
+        rates[vctrl] = (edges.size - 1) / (edges[-1] - edges[0])
+    assert rates[0.25] == pytest.approx(fitting.frequency(fit, 4, 0.35) / 16, rel=1e-4)
+    assert rates[0.95] == pytest.approx(fitting.frequency(fit, 4, 0.85) / 16, rel=1e-4)
+    assert rates[0.25] == pytest.approx(rates[0.35], rel=1e-4)
+    assert rates[0.95] == pytest.approx(rates[0.85], rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Pump model
+# ------------------------------------------------------------------------------
+
+def model_pump_currents(fit, tmp_path, code, up, down):
+    """DC sweep of the behavioural pump with UP or DN held on, current into vctrl."""
+    vdd = fit.vdd
+    bits = " ".join(f"vleg{k} leg{k} 0 {vdd * ((code >> k) & 1)}\n" for k in range(4))
+    deck = f"""* model pump sweep
+.include {behaviour.MODEL / 'charge_pump.spice'}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vup up 0 {vdd * up}
+vdn dn 0 {vdd * down}
+{bits}
+vbias vdd ibias 0
+vctrl vctrl 0 0.6
+xpump up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd 0 charge_pump_model
+{behaviour.pump_parameters(fit)}
+.control
+dc vctrl 0 {vdd} 0.01
+wrdata pump.dat i(vctrl)
+.endc
+.end
+"""
+    spice.run(deck, "pump", tmp_path)
+    volts, amps = spice.read_wrdata(tmp_path / "pump.dat", 1)
+    return volts, amps[:, 0]
+
+
+@pytest.mark.parametrize("code", [1, 4, 12])
+def test_model_pump_follows_its_current_table(fit, tmp_path, code):
+    volts, up = model_pump_currents(fit, tmp_path / "up", code, 1, 0)
+    _, down = model_pump_currents(fit, tmp_path / "dn", code, 0, 1)
+    # the case's table: full current inside, falling linearly over 0.3 V to either rail
+    for vctrl in (0.35, 0.6, 0.85, 1.05):
+        expected = fit.icp_up[code] * min(1, (fit.vdd - vctrl) / 0.3)
+        assert np.interp(vctrl, volts, up) == pytest.approx(expected, rel=1e-3)
+    for vctrl in (0.15, 0.6, 0.85):
+        expected = fit.icp_dn[code] * min(1, vctrl / 0.3)
+        assert np.interp(vctrl, volts, -down) == pytest.approx(expected, rel=1e-3)
+    # held at the table's end value beyond its last point
+    assert np.interp(1.2, volts, up) == pytest.approx(np.interp(1.15, volts, up), rel=1e-6)
+
+
+def test_pump_tables_scale_each_code_to_its_fitted_current(fit):
+    # code 4 fitted at 0.75 V, where its own table gives half the current of 0.6 V
+    up_table = [list(row) for row in fit.pump_up_table]
+    up_table[4] = [fit.icp_up[4] * (1 if v < 0.7 else 0.5) for v in fit.pump_points]
+    vctrl = [0.75 if code == 4 else v for code, v in enumerate(fit.pump_vctrl)]
+    moved = fitting.Fit(**{**fit.__dict__, "cpu_s": 0.0, "pump_up_table": up_table,
+                           "pump_vctrl": vctrl})
+    up, down = behaviour.pump_tables(moved)
+    points = moved.pump_points
+    assert np.interp(0.75, points, up[4]) == pytest.approx(fit.icp_up[4], rel=1e-9)
+    assert np.interp(0.6, points, up[4]) == pytest.approx(2 * fit.icp_up[4], rel=1e-9)
+    assert np.interp(0.75, points, down[4]) == pytest.approx(fit.icp_dn[4], rel=1e-9)
+    assert np.interp(0.6, points, up[5]) == pytest.approx(fit.icp_up[5], rel=1e-9)
+    assert not up[0].any()
+
+
+def test_pump_parameters_without_a_current_table_fail(fit):
+    bare = fitting.Fit(**{**fit.__dict__, "cpu_s": 0.0, "pump_points": [],
+                          "pump_up_table": [], "pump_dn_table": [], "pump_vctrl": []})
+    with pytest.raises(fitting.FitError):
+        behaviour.pump_parameters(bare)
 
 
 # ------------------------------------------------------------------------------

@@ -175,41 +175,164 @@ def test_garbled_charge_line_raises(offsets, charges):
         fitting.charge_line(offsets, charges)
 
 
-def pump_cycles(up, down, pulse, extra, widths=(0.5e-9, 2e-9)):
-    """Charge of an ideal pump with both pulses lasting the reset pulse beyond the offset."""
-    cycles = []
-    for width in widths:
-        cycles.append((width, up * (width + pulse) - down * pulse + extra))
-        cycles.append((-width, up * pulse - down * (width + pulse) + extra))
-    return cycles
+def steady_pair(icp, zero, width=0.25e-9):
+    """Steady cycles of a pump whose charge is a line through zero offset."""
+    return [(width, zero + icp * width), (-width, zero - icp * width)]
 
 
-def test_pump_fit_recovers_unequal_currents():
-    up, down, pulse, extra = 15e-6, 12e-6, 0.45e-9, -0.7e-15
-    icp_up, icp_dn, offset, zero = fitting.pump_fit(pump_cycles(up, down, pulse, extra), pulse)
-    assert icp_up == pytest.approx(up, rel=1e-9)
-    assert icp_dn == pytest.approx(down, rel=1e-9)
-    assert offset == pytest.approx(extra, rel=1e-6)
-    assert zero == pytest.approx((up - down) * pulse + extra, rel=1e-6)
-    # currents swapped between the directions swap in the fit
-    swapped = fitting.pump_fit(pump_cycles(down, up, pulse, extra), pulse)
-    assert swapped[0] == pytest.approx(down) and swapped[1] == pytest.approx(up)
+def test_pump_fit_of_a_known_line_in_both_orders():
+    for cycles in (steady_pair(11e-6, 0.3e-15), steady_pair(11e-6, 0.3e-15)[::-1]):
+        icp_up, icp_dn, offset, zero = fitting.pump_fit(cycles, 0.45e-9)
+        assert icp_up == pytest.approx(11e-6, rel=1e-9)
+        assert icp_dn == pytest.approx(11e-6, rel=1e-9)
+        assert zero == pytest.approx(0.3e-15, rel=1e-6)
+        assert offset == pytest.approx(0.3e-15, rel=1e-6)
 
 
-def test_pump_fit_reads_charge_sharing_as_offset_not_gain():
-    # one width alone would read 2 uA plus 2 fC at 0.5 ns as 6 uA
-    icp_up, _, offset, _ = fitting.pump_fit(pump_cycles(2e-6, 2e-6, 0.4e-9, 2e-15), 0.4e-9)
-    assert icp_up == pytest.approx(2e-6, rel=1e-9)
-    assert offset == pytest.approx(2e-15, rel=1e-6)
+def test_pump_fit_splits_icp_by_the_table_balance():
+    # 2 % more UP than DN: the intercept keeps the measured charge, and the offset
+    # charge is what the model's unequal currents over the reset pulse don't make
+    icp_up, icp_dn, offset, zero = fitting.pump_fit(steady_pair(10e-6, -0.5e-15), 0.5e-9, 0.02)
+    assert icp_up == pytest.approx(10.2e-6, rel=1e-9)
+    assert icp_dn == pytest.approx(9.8e-6, rel=1e-9)
+    assert zero == pytest.approx(-0.5e-15, rel=1e-6)
+    assert offset == pytest.approx(-0.5e-15 - 0.4e-6 * 0.5e-9, rel=1e-6)
+    swapped = fitting.pump_fit(steady_pair(10e-6, -0.5e-15), 0.5e-9, -0.02)
+    assert swapped[0] == pytest.approx(9.8e-6) and swapped[1] == pytest.approx(10.2e-6)
 
 
-def test_pump_fit_with_missing_or_reversed_cycles_raises():
-    cycles = pump_cycles(14e-6, 14e-6, 0.45e-9, 0.0)
+@pytest.mark.parametrize("cycles, balance", [
+    (steady_pair(10e-6, 0.0)[:1], 0.0),                          # early cycle missing
+    (steady_pair(10e-6, 0.0) * 2, 0.0),                          # two of each
+    ([(x, -q) for x, q in steady_pair(10e-6, 0.0)], 0.0),        # charge of the wrong sign
+    (steady_pair(10e-6, 0.0), float("nan")),
+    (steady_pair(10e-6, 0.0), 0.7),
+])
+def test_garbled_pump_fit_raises(cycles, balance):
     with pytest.raises(FitError):
-        fitting.pump_fit(cycles[:3], 0.45e-9)
-    reversed_sign = [(x, -q) for x, q in cycles]
+        fitting.pump_fit(cycles, 0.45e-9, balance)
+
+
+def steady_record(settle=3, read=4):
+    """Cycles whose charge decays to 3 fC at +250 ps and -2.5 fC at -250 ps."""
+    offsets = [0] + [250] * (settle + read) + [-250] * (settle + read)
+    rows = [(0.0, 1.0e-15)]
+    for target, sign in ((3e-15, 1), (-2.5e-15, -1)):
+        for k in range(settle + read):
+            rows.append((sign * 250e-12, target * (1 - 0.5 * 0.25 ** k)))
+    return rows, offsets
+
+
+def test_steady_charges_leave_out_the_first_cycles():
+    rows, offsets = steady_record()
+    steady = fitting.steady_charges(rows, offsets, settle=3)
+    assert [x for x, _ in steady] == pytest.approx([250e-12, -250e-12], abs=1e-15)
+    late = np.mean([3e-15 * (1 - 0.5 * 0.25 ** k) for k in range(3, 7)])
+    early = np.mean([-2.5e-15 * (1 - 0.5 * 0.25 ** k) for k in range(3, 7)])
+    assert [q for _, q in steady] == pytest.approx([late, early], rel=1e-9)
+    # with none left out, the first cycles pull the mean away
+    assert fitting.steady_charges(rows, offsets, settle=0)[0][1] < late
+    assert fitting.charge_drift(rows, offsets, settle=3) < 0.01e-15
+    assert fitting.charge_drift(rows, offsets, settle=0) > 0.01e-15
+
+
+def test_steady_charges_of_a_garbled_record_raise():
+    rows, offsets = steady_record()
     with pytest.raises(FitError):
-        fitting.pump_fit(reversed_sign, 0.45e-9)
+        fitting.steady_charges(rows[:-1], offsets, settle=3)
+    with pytest.raises(FitError):
+        fitting.steady_charges(rows, offsets, settle=6)
+    shifted = [(x + 50e-12, q) for x, q in rows]
+    with pytest.raises(FitError):
+        fitting.steady_charges(shifted, offsets, settle=3)
+    with pytest.raises(FitError):
+        fitting.steady_charges(rows[:5] + [(250e-12, float("nan"))] + rows[6:], offsets, settle=3)
+
+
+def test_pump_schedule_reads_enough_cycles_either_side():
+    late = sum(1 for x in fitting.PUMP_OFFSETS if x > 0)
+    early = sum(1 for x in fitting.PUMP_OFFSETS if x < 0)
+    assert late == early == fitting.PUMP_SETTLE + fitting.PUMP_READ
+    assert late + early >= 20 and fitting.PUMP_READ >= 2
+
+
+# ------------------------------------------------------------------------------
+# Pump current table
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd", [1.14, 1.2, 1.26])
+def test_pump_points_span_the_window_towards_the_rails(vdd):
+    points = fitting.pump_points(vdd, vdd / 2)
+    assert len(points) == fitting.PUMP_POINTS
+    assert np.all(np.diff(points) > 0)
+    assert points[0] == pytest.approx(0.05) and points[-1] == pytest.approx(vdd - 0.05)
+    for level in (0.35, vdd / 2 - 0.15, vdd / 2, vdd / 2 + 0.15, 0.85):
+        assert min(abs(p - level) for p in points) < 1e-4
+
+
+def test_current_table_of_a_known_sweep():
+    volts = np.arange(0, 1.2001, 0.01)
+    amps = 10e-6 * np.minimum(1, (1.2 - volts) / 0.3)
+    table = fitting.current_table(volts, amps, [0.05, 0.6, 1.05, 1.15])
+    assert table == pytest.approx([10e-6, 10e-6, 5e-6, 10e-6 / 6], rel=1e-6)
+
+
+@pytest.mark.parametrize("volts, amps", [
+    (np.arange(0.2, 1.0, 0.01), np.ones(80)),                 # misses the rails
+    (np.arange(0, 1.2, 0.01), np.ones(119)),                  # unequal lengths
+    (np.arange(0, 1.2, 0.01)[::-1], np.ones(120)),            # falling
+    (np.arange(0, 1.2, 0.01), np.full(120, np.nan)),
+])
+def test_current_table_of_a_garbled_sweep_raises(volts, amps):
+    with pytest.raises(FitError):
+        fitting.current_table(volts, amps, [0.05, 0.6, 1.15])
+
+
+def test_balance_of_a_known_table():
+    points = [0.05, 0.6, 1.15]
+    assert fitting.balance_at(points, [10e-6] * 3, [9.6e-6] * 3, 0.6) == pytest.approx(0.4 / 19.6)
+    assert fitting.balance_at(points, [9.6e-6] * 3, [10e-6] * 3, 0.6) == pytest.approx(-0.4 / 19.6)
+    with pytest.raises(FitError):
+        fitting.balance_at(points, [10e-6, 10e-6, 0], [0, 10e-6, 10e-6], 0.05)
+
+
+def tables(**changes):
+    points = fitting.pump_points(1.2, 0.6)
+    up = [[0.0] * 11] + [[2e-6 * c * min(1, (1.2 - v) / 0.3) for v in points] for c in range(1, 16)]
+    dn = [[0.0] * 11] + [[2e-6 * c * min(1, v / 0.3) for v in points] for c in range(1, 16)]
+    values = dict(pump_points=points, pump_up_table=up, pump_dn_table=dn,
+                  pump_vctrl=[0.0] + [0.6] * 15)
+    values.update(changes)
+    return values
+
+
+def test_fit_with_a_current_table_round_trip(tmp_path):
+    path = tmp_path / "fit.json"
+    make_fit(**tables()).save(path)
+    assert fitting.Fit.load(path).pump_up_table == tables()["pump_up_table"]
+
+
+@pytest.mark.parametrize("changes", [
+    dict(pump_points=[0.05, 0.6, 1.15]),
+    dict(pump_points=fitting.pump_points(1.2, 0.6)[::-1]),
+    dict(pump_up_table=[[1e-6] * 11] * 16),                   # a current at code 0
+    dict(pump_dn_table=[[0.0] * 11] * 16),                    # no current at any lock point
+    dict(pump_vctrl=[0.0] + [0.9] * 15),                      # fitted outside the window
+    dict(pump_vctrl=[0.6] * 16),
+])
+def test_garbled_current_table_raises(changes):
+    with pytest.raises(FitError):
+        make_fit(**tables(**changes))
+
+
+def test_code_lock_points_average_the_ratios_that_take_each_code(monkeypatch):
+    fit = make_fit()
+    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 4 if n in (12, 16) else 7)
+    lock = fitting.code_lock_points(fit, [4, 7, 9])
+    expected = np.mean([fitting.lock_point(fit, fitting.choose_band(fit, n), n * 50e6)
+                        for n in (12, 16)])
+    assert lock[4] == pytest.approx(expected, abs=1e-9)
+    assert lock[9] == 0.6
 
 
 # ------------------------------------------------------------------------------
