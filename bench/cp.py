@@ -32,7 +32,7 @@ CODE_SETTLE    = 1e-6                    # leg switch to the next pulse, for the
 GRAY           = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 STEP_READ      = 100e-9                  # pulse to reading of the C1 node, 7 time constants
 PHASE_STEP     = 1e-9                    # ref ahead of fb for an UP step, behind for DN
-LOCK_CYCLES    = 1                       # aligned cycles a code; net charge is read in the last
+LOCK_CYCLES    = 8                       # aligned cycles a code; net charge is read in the last
 LOCK_READ      = 100e-9                  # last aligned edge to the end of its charge window
 REF_PERIOD     = 20e-9
 CLOCK_HIGH     = 10e-9
@@ -40,6 +40,11 @@ LEAD           = 2e-9                    # charge window opens this long before 
 READ_EARLY     = 1e-9                    # levels are read this long before the next edge
 MAX_STEP       = 100e-9                  # quiet stretches; the edges set their own steps
 STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
+
+# Each pulse moves the follower's dummy node by about 60 mV, and after the idle
+# time of a leg switch the node takes about six cycles to reach its pulse-to-pulse
+# state, which is the state of the loop in lock. So each code pulses for seven
+# aligned cycles before the one that is read.
 
 # Stand-in for the ring's bias input, as in the fit's pump deck
 VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
@@ -94,11 +99,11 @@ def clock_points(vdd, pulses):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule(vdd, codes=CODES, cycles=True, steps=True):
+def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES):
     """Times of every preset, leg switch, clock edge and reading of the transient run.
 
     With cycles, vctrl and C1 are preset at each lock-window edge, and every code then
-    gets its aligned cycle, in Gray order so that each switch moves one leg. With
+    gets lock_cycles aligned cycles, in Gray order so that each switch moves one leg. With
     steps, they are preset to vmid for the UP and DN steps of STEP_CODES. A code
     switches CODE_SETTLE before its first pulse, and a preset is released RELEASE
     before it."""
@@ -138,7 +143,7 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True):
         for code in order:
             code_switch(code)
             time = max(time, ready)
-            edges = [time + k * REF_PERIOD for k in range(LOCK_CYCLES)]
+            edges = [time + k * REF_PERIOD for k in range(lock_cycles)]
             stop = edges[-1] + LOCK_READ
             # the last clocks fall with the next leg switch or preset, after the
             # window, which saves the simulator one burst of edges a code
@@ -474,8 +479,17 @@ def main():
                        help="currents and steps only, for the loop's configuration")
     parts.add_argument("--offset", action="store_true",
                        help="currents and the static offset only, for the pump's own")
+    parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES,
+                        help="aligned cycles a code before its offset is read")
+    parser.add_argument("--codes", default="",
+                        help="codes of the offset run, comma-separated, for runs outside signoff")
     args = parser.parse_args()
     cycles, steps_wanted = not args.steps, not args.offset
+    if args.lock_cycles < 1:
+        parser.error("--lock-cycles must be positive")
+    offset_codes = [int(c) for c in args.codes.split(",") if c] or list(CODES)
+    if any(c not in CODES for c in offset_codes):
+        parser.error("codes must lie in 1 to 15")
 
     setup = Setup.from_env()
     workdir = setup.workdir
@@ -511,7 +525,8 @@ def main():
                    for code in idle)
     print(f"follower_offset_mv = {follower:.3f}")
 
-    plan = schedule(vdd, cycles=cycles, steps=steps_wanted)
+    plan = schedule(vdd, offset_codes, cycles=cycles, steps=steps_wanted,
+                    lock_cycles=args.lock_cycles)
     _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
     t, waves = read_transient(workdir / "cp_tran.txt")
 
@@ -536,14 +551,21 @@ def offsets(t, waves, plan, currents, edges, vdd):
         icp[code, name] = (current_at(volts, up, edges[name])
                            + current_at(volts, down, edges[name])) / 2
     worst, (code, name), per_edge = offset_ps(charges, icp)
+    for key in sorted(charges):
+        print(f"# code {key[0]:2d} at the {key[1]} edge: net charge {charges[key]:+.4f} fC, "
+              f"{charges[key] / icp[key] * 1e3:+.2f} ps")
     print(f"offset_ps = {worst:.2f}")
     print(f"offset_code = {code}")
     for edge in ("low", "high"):
         print(f"offset_{edge}_signed_ps = {per_edge[edge]:.2f}")
+    # a run of other codes outside signoff reports its lowest code in their place
+    shown = NOMINAL if (NOMINAL, "low") in charges else min(code for code, _ in charges)
+    if shown != NOMINAL:
+        print(f"shown_code = {shown}")
     for edge in ("low", "high"):
-        print(f"net_charge_{edge}_fc = {charges[NOMINAL, edge]:.4f}")
+        print(f"net_charge_{edge}_fc = {charges[shown, edge]:.4f}")
 
-    start, stop = next((c[3], c[4]) for c in plan["cycles"] if c[:2] == (NOMINAL, "low"))
+    start, stop = next((c[3], c[4]) for c in plan["cycles"] if c[:2] == (shown, "low"))
     for name in ("up", "dn"):
         width = pulse_width(t, waves[name], vdd / 2, start, stop)
         print(f"reset_pulse_{name}_ns = {width * 1e9:.4f}")

@@ -291,6 +291,25 @@ def test_schedule_gives_every_code_both_edges_after_it_settles():
     assert plan["stop"] >= max(c[4] for c in plan["cycles"])
 
 
+@pytest.mark.parametrize("lock_cycles", [1, 8])
+def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
+    plan = bench.schedule(1.2, codes=[1, 5], steps=False, lock_cycles=lock_cycles)
+    assert len(plan["cycles"]) == 4
+    for code, name, level, start, stop in plan["cycles"]:
+        ref = sorted(rise for rise, _ in plan["ref"] if start - 0.5e-6 < rise <= stop)
+        fb = sorted(rise for rise, _ in plan["fb"] if start - 0.5e-6 < rise <= stop)
+        assert ref == fb
+        # every aligned edge of this code, and only its last inside the read window
+        assert len(ref) == lock_cycles
+        inside = [rise for rise in ref if start <= rise <= stop]
+        assert inside == [ref[-1]]
+        assert ref[-1] - ref[0] == pytest.approx((lock_cycles - 1) * bench.REF_PERIOD)
+
+
+def test_bench_pulses_before_it_reads():
+    assert bench.LOCK_CYCLES >= 7
+
+
 def test_schedule_edges_sit_at_vmid_plus_and_minus_the_half_window():
     plan = bench.schedule(1.14)
     levels = {name: level for _, name, level, *_ in plan["cycles"]}
