@@ -296,8 +296,8 @@ def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
     plan = bench.schedule(1.2, codes=[1, 5], steps=False, lock_cycles=lock_cycles)
     assert len(plan["cycles"]) == 4
     for code, name, level, start, stop in plan["cycles"]:
-        ref = sorted(rise for rise, _ in plan["ref"] if start - 0.5e-6 < rise <= stop)
-        fb = sorted(rise for rise, _ in plan["fb"] if start - 0.5e-6 < rise <= stop)
+        ref = sorted(rise for rise, _ in plan["ref"] if start - 0.3e-6 < rise <= stop)
+        fb = sorted(rise for rise, _ in plan["fb"] if start - 0.3e-6 < rise <= stop)
         assert ref == fb
         # every aligned edge of this code, and only its last inside the read window
         assert len(ref) == lock_cycles
