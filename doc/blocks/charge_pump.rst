@@ -120,8 +120,11 @@ integrator of the bench, which reads 1 mV for 1 fC and uses the simulator's own
 integration, so its charge agrees with the charge the filter receives.
 
 The transient presets vctrl and C1 to each lock-window edge (vmid - 0.15 V and vmid +
-0.15 V) and then runs every code through one aligned cycle, in which ref and fb rise
-together and the PFD's reset pulse is the only pulse. The codes follow a Gray order, so
+0.15 V) and then runs every code through eight aligned cycles, in which ref and fb rise
+together and the PFD's reset pulse is the only pulse, and reads the last of them. Each
+pulse moves the follower's dummy node by about 60 mV, and the seven cycles before the
+one that is read bring the node from its idle state to the pulse-to-pulse state it
+has in lock. The codes follow a Gray order, so
 each switch moves one leg, and every code is held for 1 us before its cycle because a
 leg switch disturbs the bias for several hundred nanoseconds (at tt, code 12 after code
 4 read up to 0.05 fC away from its settled value after 600 ns and up to 0.03 fC after

@@ -52,14 +52,15 @@ band_freq        Ring fed by the bias block and loaded by the prescaler and
                  vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V. The ring starts for
                  two period bounds, each step is left to settle for one bound and
                  the rising edges of the next three bounds give the frequency
-icp_up, icp_dn   Transistor PFD into the pump at every leg code, fb 0.5 and 2 ns late
-                 and then early at 100 MHz, vctrl held at VDD/2 by the bench's
-                 ammeter source. The slope of charge against phase offset gives the
-                 current of each direction
-offset_charge    Mean intercept of the two lines (net charge a cycle at zero phase
-                 error) less (Icp_up - Icp_dn) x reset_pulse. A model that drives
-                 its pump for the PFD's pulse widths adds this charge during the
-                 overlap of UP and DN
+icp_up, icp_dn   Transistor PFD into the pump and the loop filter at the code's
+                 lock point, fb 0.25 ns late and then early for ten cycles each at
+                 50 MHz, the last four of each averaged. The slope of the line
+                 through the two is Icp, split by the ratio of the DC currents at
+                 the lock point (Loop model, section 3)
+offset_charge    Intercept of that line (net charge a cycle at zero phase error)
+                 less (Icp_up - Icp_dn) x reset_pulse. A model that drives its pump
+                 for the PFD's pulse widths adds this charge during the overlap of
+                 UP and DN
 reset_pulse      Time UP and DN are both high, mean over the pump runs
 late_threshold   The pfd bench's own offset sweeps, coarse to 1.5 ns and then in
                  10 ps steps, the smaller of the up_late and dn_late thresholds
@@ -72,10 +73,8 @@ divider_latency  Ring on band 0 at vmid through the prescaler and divider at N =
 
 The pump runs use the loop's own 20 ns period. At 10 ns a pulse's switched nodes were
 still recovering into the next cycle, which moved the next cycle's charge by up to 0.9
-fC (Design failures, "Block fits"). Each pulse follows a zero cycle or a pulse of its
-own direction, as in a loop settling from one side, and a zero cycle parts the UP
-pulses from the DN pulses. Each leg code starts from its own operating point. A leg
-switched on during a running transient leaves a tail of about 1 uA for tens of
+fC (Design failures, "Block fits"). Each leg code starts from its own operating point.
+A leg switched on during a running transient leaves a tail of about 1 uA for tens of
 nanoseconds, which would be read as charge.
 
 3 Figures

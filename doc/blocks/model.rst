@@ -13,8 +13,10 @@ The ring and the dividers are one Verilog-A oscillator compiled by OpenVAF. It h
 the phase of fb, in fb cycles, on an internal node whose rate is f(vctrl, band) / N,
 so no ring edge is simulated. fb is a steep function of sin(2 pi phase) and rises each
 time the phase passes a whole number. Each band's tuning curve is given by ln f and its
-slope kappa at five evenly spaced vctrl points across the fitted range, joined by cubic
-Hermite segments and continued as straight lines in ln f outside it. N = 2P + S is
+slope kappa at five evenly spaced vctrl points across the tuning window (0.35 to
+0.85 V), joined by cubic Hermite segments. Outside the window the frequency stays at
+the window's end value, so a ratio that the band can't reach within the window is
+never locked by the model, as it would not be locked in silicon. N = 2P + S is
 read from p and s after the divider's reload rule, a ratio_load toggle opening held
 latches and the next fb edge clocking them in. While rst is high the phase waits one
 divider latency short of the next fb edge, so the first fb edge follows the release by
@@ -32,8 +34,13 @@ The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The 
 made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
 carries the fitted reset pulse, and each late sampler clocks at the fitted threshold
 plus the reset pulse after its input edge. The pump is a B-source whose UP and DN
-currents are looked up by leg code, and whose offset charge flows while UP and DN
-overlap. The bias model sources 10 uA and 20 uA and gives vmid through 7.4 kOhm.
+currents are looked up by leg code and interpolated linearly in vctrl from a table of
+eleven points between 50 mV from either rail, and whose offset charge flows while UP
+and DN overlap. The table follows the transistor pump's DC current, scaled so that each
+code carries its fitted Icp at the lock point it was fitted at, so the model pump
+loses current where the transistor pump loses headroom. Beyond the outer points the
+current stays at their values. The bias model sources 10 uA and 20 uA and gives vmid
+through 7.4 kOhm.
 
 2 Parts and parameters
 ----------------------
@@ -48,8 +55,9 @@ Oscillator, divider model/oscillator.va,         band_freq at five points a band
 Loop filter         model/loop_filter.va         r1, c1, c2, hold switches 3.9 kOhm and
                                                  450 Ohm
 PFD                 model/pfd.spice              reset_pulse, late_threshold
-Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge per leg code,
-                                                 reset_pulse
+Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge, pump_vctrl
+                                                 per leg code, pump_up_table and
+                                                 pump_dn_table at pump_points, reset_pulse
 Bias                model/bias.spice             10 uA, 20 uA, vmid = VDD/2 through 7.4 kOhm
 pll_ctrl            rtl/ through tabby/cosim.py  none, the RTL as it is
 =================== ============================ =============================================
@@ -58,7 +66,63 @@ pll_ctrl            rtl/ through tabby/cosim.py  none, the RTL as it is
 they are newer than their sources and otherwise compiles into its own folder. A run
 fails when neither is possible.
 
-3 Runs
+3 Pump fit
+----------
+
+The pump is fitted in the state it has in lock, where both phases pulse for about
+0.46 ns every 20 ns and the follower's dummy node, which each pulse moves by about
+60 mV, is in its pulse-to-pulse state. The transistor PFD drives the pump, whose output
+passes a 0 V ammeter into the loop_filter block. Hold presets vctrl and C1 to the lock
+point through the filter's vmid pin for the first cycle and is then released. fb is
+then 0.25 ns late for ten cycles and 0.25 ns early for ten more. The first six cycles
+at each offset are left out and the net charge of the other four is averaged. The line
+through the two averages gives Icp as its slope and the net charge at zero phase error
+as its intercept. Icp is split into Icp_up and Icp_dn by the ratio of the two DC
+currents at the lock point, and the offset charge is the intercept less (Icp_up -
+Icp_dn) x reset_pulse, which the model's own pulse widths add.
+
+The lock point is the fit's own, from the tuning curve of the band in use. Bench loop
+fits the code of its band at the lock point of N = 16. Bench model fits every code of
+the leg table, each at the mean lock point of the ratios whose band takes that code, or
+at vmid where none does.
+
+The current table comes from DC sweeps of vctrl from 0 V to VDD in 10 mV steps with up
+or dn held on through kit inverters, on the pump fed by the bias block. It is read at
+0.05, 0.15, 0.25 and 0.35 V, at vmid and vmid +/- 0.15 V, at 0.85 V and at three points
+evenly spaced from 0.85 V to VDD - 0.05 V.
+
+The fit of code 5 at tt in bench loop (``signoff sim signoff/pll.toml loop --corner
+tt`` on commit 1697572, extracted pump) gave the figures below.
+
+=============================== ============ ==========================================
+Figure                          Value        Note
+=============================== ============ ==========================================
+Lock point                      0.5705 V     Band 3 at 800 MHz
+Icp_up, Icp_dn                  11.156 uA,   Slope of the steady charge
+                                11.090 uA
+Net charge at zero offset       +0.280 fC    Intercept
+Offset charge                   +0.248 fC
+Static error the pump predicts  -25.1 ps     model_offset_ps
+Reset pulse                     486 ps       Mean UP and DN overlap
+Charge drift, kept cycles       0.0001 fC    Largest slope a cycle
+DC current, up                  10.05 uA     At vmid, 4.89 uA at 1.15 V
+DC current, dn                  10.01 uA     At vmid, 5.57 uA at 0.05 V
+=============================== ============ ==========================================
+
+The slope across zero is 11 % above the DC current at the lock point, and its cause
+was not traced. The same pump fitted from one-sided 0.5 and 2 ns pulses after one idle
+cycle, with vctrl held by an ideal source at vmid, gave 9.36 and 9.30 uA and +0.151 fC
+(bench loop at tt on commit 84ce5e1). In a run of code 5 at tt outside signoff with
+thirty cycles at each of +0.25, -0.25, +1 and -1 ns (the same deck with a 200 ps
+largest step, on the extracted netlist of bench loop), the charge came within 0.02 fC
+of its final value after six cycles at each offset. The first cycle after the change
+from +0.25 to -0.25 ns read -1.46 fC against a settled -2.52 fC.
+
+The fit of bench loop at tt took 2.27 CPU-minutes in all, against 1.35 with the
+earlier pump fit, so the steady pump fit adds about 0.9 CPU-minutes for each code that
+a bench fits. Bench model fits every code of the leg table at each corner.
+
+4 Runs
 ------
 
 ``tabby.behaviour.loop_deck`` builds a deck and ``run_loop`` runs it and returns the
@@ -83,7 +147,7 @@ With the controller, a cold start runs the whole of pll_ctrl, and a step start r
 pll_ctrl's own synchronisers and lock detector alone on up_late and dn_late, so that
 lock declared can be read from a preset start.
 
-4 Figures
+5 Figures
 ---------
 
 The figures below are from the model at tt with the hand-written fit in
