@@ -459,3 +459,67 @@ def test_unmeasured_band_must_be_flat():
     rows = table()
     with pytest.raises(FitError):
         make_fit(band_freq=rows, bands=[3])
+
+
+# ------------------------------------------------------------------------------
+# Whole fit on stand-in measurements
+# ------------------------------------------------------------------------------
+
+def stand_in_blocks(monkeypatch):
+    """Block measurements replaced by the known curves and a known pump, with the lock
+    point each pump run was given."""
+    given = {}
+    rows = dict(enumerate(table()))
+
+    def ring(setup, workdir, bands, points):
+        return {b: [rows[b][POINTS.index(round(v, 4))] for v in points] for b in bands}
+
+    def pump(setup, workdir, codes, lock=None, log=None):
+        given.update(lock)
+        return {c: steady_pair(2e-6 * c, 0.1e-15 * c) for c in codes}, 0.45e-9
+
+    def currents(setup, workdir, codes, points):
+        up = [2e-6 * min(1, (1.2 - v) / 0.3) for v in points]
+        return {c: ([c * i for i in up], [c * 2e-6 * min(1, v / 0.3) for v in points])
+                for c in codes}
+
+    monkeypatch.setattr(fitting, "_ring", ring)
+    monkeypatch.setattr(fitting, "_pump", pump)
+    monkeypatch.setattr(fitting, "_pump_currents", currents)
+    monkeypatch.setattr(fitting, "_threshold", lambda setup, workdir: 0.66e-9)
+    monkeypatch.setattr(fitting, "_filter", lambda setup, workdir: (24e3, 22e-12, 0.6e-12))
+    monkeypatch.setattr(fitting, "_divider", lambda setup, workdir: 2.2e-9)
+    return given
+
+
+class StandInSetup:
+    corner = "tt"
+    vdd = 1.2
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def test_fit_of_one_ratio_runs_the_pump_at_its_lock_point(monkeypatch, tmp_path):
+    given = stand_in_blocks(monkeypatch)
+    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 5)
+    result = fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, late=False,
+                             divider=False)
+    band = fitting.choose_band(make_fit(), 16)
+    assert result.bands == [band] and result.codes == [5]
+    assert given[5] == pytest.approx(fitting.lock_point(make_fit(), band, 800e6), abs=1e-6)
+    assert result.pump_vctrl[5] == given[5]
+    assert result.icp_up[5] == pytest.approx(10e-6, rel=1e-6)
+    assert result.offset_charge[5] == pytest.approx(0.5e-15, rel=1e-6)
+    assert result.pump_up_table[5][-1] == pytest.approx(10e-6 / 6, rel=1e-6)
+
+
+def test_fit_of_every_code_takes_each_code_to_its_own_lock_point(monkeypatch, tmp_path):
+    given = stand_in_blocks(monkeypatch)
+    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 4 if n == 16 else 9)
+    result = fitting.measure(StandInSetup(tmp_path), lambda text: None, codes=[4, 9, 12])
+    assert result.codes == [4, 9, 12]
+    band = fitting.choose_band(make_fit(), 16)
+    assert given[4] == pytest.approx(fitting.lock_point(make_fit(), band, 800e6), abs=1e-6)
+    assert given[12] == 0.6
+    assert result.late_threshold == 0.66e-9 and result.divider_latency == 2.2e-9
