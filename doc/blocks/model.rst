@@ -118,7 +118,34 @@ largest step, on the extracted netlist of bench loop), the charge came within 0.
 of its final value after six cycles at each offset. The first cycle after the change
 from +0.25 to -0.25 ns read -1.46 fC against a settled -2.52 fC.
 
-The fit of bench loop at tt took 2.27 CPU-minutes in all, against 1.35 with the
+The model's agreement with the ten transistor cycles improved with this fit, as the
+table below shows. Both runs are bench loop at tt (``signoff sim signoff/pll.toml loop
+--corner tt``) on the extracted pump. The ten transistor cycles and the settling run do
+not use the fitted pump, and they gave the same figures in both runs.
+
+=============================== ================= =================
+Figure                          Commit 84ce5e1    Commit 1697572
+=============================== ================= =================
+Pump fit                        One-sided, idle   Steady pulsing
+model_error_pct                 16.68 %           12.64 %
+model_offset_ps                 not printed       -25.14 ps
+static_phase_error_ps           -61.12 ps         -61.12 ps
+Late run, last cycle, model     -6.3 ps           -41.3 ps
+Late run, last cycle, circuit   -89.7 ps          -89.7 ps
+bench loop CPU time             36.08 min         51.84 min
+=============================== ================= =================
+
+The model now moves faster than the circuit in the first cycles after the 0.5 ns step
+(404 against 441 ps after one cycle of the late run), because its Icp is the slope
+across zero, which is above the circuit's current at half a nanosecond of offset. The
+remaining error is largest there and in the last cycles, where the model still ends
+about 48 ps above the circuit.
+
+Both settling runs are the same deck, and the second took 25.27 CPU-minutes against
+17.58. The ring searches, pilot run and ten cycles, which this change leaves alone,
+grew in the same proportion (17.2 to 24.3 CPU-minutes), so the difference is the
+machine's load at the time and not the model. The fit of bench loop at tt took 2.27
+CPU-minutes in all, against 1.35 with the
 earlier pump fit, so the steady pump fit adds about 0.9 CPU-minutes for each code that
 a bench fits. Bench model fits every code of the leg table at each corner.
 
