@@ -139,7 +139,10 @@ The model now moves faster than the circuit in the first cycles after the 0.5 ns
 (404 against 441 ps after one cycle of the late run), because its Icp is the slope
 across zero, which is above the circuit's current at half a nanosecond of offset. The
 remaining error is largest there and in the last cycles, where the model still ends
-about 48 ps above the circuit.
+about 48 ps above the circuit. The settling run, whose PFD, pump, filter and bias are
+transistors, settles at -61.1 ps, while the fitted pump alone predicts -25.1 ps
+(model_offset_ps). Where the other 36 ps come from was not traced, and the fit does not
+yet capture them.
 
 Both settling runs are the same deck, and the second took 25.27 CPU-minutes against
 17.58. The ring searches, pilot run and ten cycles, which this change leaves alone,
