@@ -213,6 +213,40 @@ with the buffered drivers, gave mismatch_pct of 1.75 to 4.82 % at code 7, eight 
 them above 2 %. A sample run sweeps only the nominal code, because only this row reads
 the samples.
 
+5.1 Offset after steady pulsing
+...............................
+
+The figures in the table above read each code's first aligned cycle after 1 us
+without pulses. In that cycle the follower's dummy node is still in its idle state. The
+bench now reads the eighth of eight aligned cycles. The figures below come from
+``signoff sim signoff/charge_pump.toml cp --corner tt`` on commit f478404 (extracted
+pump), and the 100-cycle run is the same bench with ``--offset --lock-cycles 100
+--codes 5`` outside signoff, on the same extracted netlist as bench loop's at tt.
+
+=================== ====== ================ ================ ==========================
+Figure              Unit   8 cycles         100 cycles       Condition
+=================== ====== ================ ================ ==========================
+offset_ps           ps     141.46           not run          Codes 1 to 15, both edges
+offset_code                5                not run          Code of offset_ps
+Code 5, low edge    fC     +1.4208          +1.4055          Net charge of the last cycle
+Code 5, low edge    ps     +141.46          +139.95          Over Icp at that edge
+Code 5, high edge   fC     +0.9403          +0.9242          Net charge of the last cycle
+Code 5, high edge   ps     +93.87           +92.27           Over Icp at that edge
+Code 1, low edge    ps     -122.93          not run          Worst code of the earlier read
+Transient CPU time  s      517.6            486.7            ngspice process
+=================== ====== ================ ================ ==========================
+
+In the 100-cycle run the charge of each 20 ns cycle at the low edge rose from +0.91 fC
+in the first cycle to +1.27 fC in the fifth and then fell by less than 0.01 fC over
+the remaining 95 cycles. The eighth cycle therefore reads within 0.02 fC (2 ps) of
+the long run at both edges, while a first cycle after idle reads about 0.35 fC low at
+code 5. Read in the pulse-to-pulse state, the worst offset moves from code 1 (124.0 ps)
+to code 5 (141.5 ps at the low edge), which is the code the loop uses at N = 16 on
+band 3 at tt. The row static_offset is missed by more than before.
+
+With eight cycles a code the transient costs 518 CPU-seconds at tt against 84 to 92 s
+with one, and the whole bench about 9.6 CPU-minutes a corner.
+
 6 Limitations
 -------------
 
@@ -227,7 +261,8 @@ charge that remains is left by each leg's gate edges through its switched nodes,
 it changes by several tenths of a femtocoulomb with each routing change of the gate
 nets.
 
-With ``--offset`` the pump bench costs 129 to 149 CPU-seconds a run on the extracted pump,
-measured on the ngspice processes with three runs on the machine at once: 45 to 58 s for
-the DC sweeps and 84 to 92 s for the transient. On the schematic at tt it costs 83 s. The
+With ``--offset`` and one aligned cycle a code, the pump bench cost 129 to 149
+CPU-seconds a run on the extracted pump, measured on the ngspice processes with three
+runs on the machine at once: 45 to 58 s for the DC sweeps and 84 to 92 s for the
+transient. With eight cycles it costs 575 CPU-seconds at tt (57.5 s and 517.6 s). The
 aim of one CPU-minute a run is not met.
