@@ -21,8 +21,9 @@ XMdly_upp  up_n    vss     up_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0
 XMdly_dnn  dn_n    vdd     dn_d    vss  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0.7616p ad=0.7616p ps=5.84u pd=5.84u
 
-* Each leg has its own gates, so a leg that is not selected keeps its vctrl TG off and
-* its dummy TG on, and its switched nodes never share charge with vctrl.
+* A leg is selected by its steering gates alone. One that is not selected keeps its
+* vctrl TG off and its dummy TG on, so its current runs into dummy and its switched
+* nodes never share charge with vctrl.
 * A nand2 or nor2 selects the leg and an inv_2 drives the gate net, so both phases
 * end in the same stage. With the nor2 driving a drawn gate net directly, its slow rise
 * kept a vctrl NMOS on up to 240 ps less than the PMOS beside it (extracted, tt).
@@ -85,81 +86,35 @@ XMpref     pref_s  nbias   vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2
 XMpdiode   pbias   pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * ------------------------------------------------------------------------------
-* Leg enables
-* ------------------------------------------------------------------------------
-
-* An unused leg has its source gate at vdd and both sink gates at vss. The node between
-* its sink and cascode is held at vdd, so it does not float and the cascode is reverse
-* biased. With only the cascode off, the unused sinks leaked 0.2 uA at 125 C.
-XMen_p0n   pbias   leg0    pg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_p0p   pbias   leg0_b  pg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_p0   pg0     leg0    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n0n   ibias   leg0    cg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n0p   ibias   leg0_b  cg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_n0   cg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s0n   nbias   leg0    sg0     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s0p   nbias   leg0_b  sg0     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_s0   sg0     leg0_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhold_s0  snk_s0  leg0    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-XMen_p1n   pbias   leg1    pg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_p1p   pbias   leg1_b  pg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_p1   pg1     leg1    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n1n   ibias   leg1    cg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n1p   ibias   leg1_b  cg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_n1   cg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s1n   nbias   leg1    sg1     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s1p   nbias   leg1_b  sg1     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_s1   sg1     leg1_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhold_s1  snk_s1  leg1    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-XMen_p2n   pbias   leg2    pg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_p2p   pbias   leg2_b  pg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_p2   pg2     leg2    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n2n   ibias   leg2    cg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n2p   ibias   leg2_b  cg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_n2   cg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s2n   nbias   leg2    sg2     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s2p   nbias   leg2_b  sg2     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_s2   sg2     leg2_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhold_s2  snk_s2  leg2    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-XMen_p3n   pbias   leg3    pg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_p3p   pbias   leg3_b  pg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_p3   pg3     leg3    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n3n   ibias   leg3    cg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_n3p   ibias   leg3_b  cg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_n3   cg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s3n   nbias   leg3    sg3     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMen_s3p   nbias   leg3_b  sg3     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMoff_s3   sg3     leg3_b  vss     vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMhold_s3  snk_s3  leg3    vdd     vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* ------------------------------------------------------------------------------
 * Current legs
 * ------------------------------------------------------------------------------
+
+* Every leg stays biased at every code, with no enable switch on its gates. Switching
+* the gates to the rails at a code change dumped their charge onto pbias and nbias,
+* and the pump then ran about 15 cycles with the wrong current (code 3 to 4, tt).
+* Legs that are not selected cost their current into dummy, 28 uA at code 1.
 
 * 2 uA unit W/L 8u/4u, 0.25 uA/um: gm/ID 12, vdsat 0.16 V (0.20 V at ss),
 * table gmid_pmos_tt L=2u at the same W/L. L=4u for output resistance, no cascode
 * because only 0.29 V is left above vctrl = 0.85 V at 1.14 V
-XMsrc0     src0    pg0     vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMsrc1     src1    pg1     vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMsrc2     src2    pg2     vdd     vdd  sg13_lv_pmos  w=32u   l=4u    ng=4  as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMsrc3     src3    pg3     vdd     vdd  sg13_lv_pmos  w=64u   l=4u    ng=8  as=21.76p ad=21.76p ps=128.7u pd=128.7u
+XMsrc0     src0    pbias   vdd     vdd  sg13_lv_pmos  w=8u    l=4u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsrc1     src1    pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMsrc2     src2    pbias   vdd     vdd  sg13_lv_pmos  w=32u   l=4u    ng=4  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMsrc3     src3    pbias   vdd     vdd  sg13_lv_pmos  w=64u   l=4u    ng=8  as=21.76p ad=21.76p ps=128.7u pd=128.7u
 
 * 2 uA unit W/L 4u/4u, 0.5 uA/um: gm/ID 14, vdsat 0.15 V, table gmid_nmos_tt L=2u
 * at the same W/L. Long for matching (Avt 3.9 mV um)
-XMsnk0     snk_s0  sg0     vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsnk1     snk_s1  sg1     vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMsnk2     snk_s2  sg2     vss     vss  sg13_lv_nmos  w=16u   l=4u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMsnk3     snk_s3  sg3     vss     vss  sg13_lv_nmos  w=32u   l=4u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMsnk0     snk_s0  nbias   vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsnk1     snk_s1  nbias   vss     vss  sg13_lv_nmos  w=8u    l=4u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsnk2     snk_s2  nbias   vss     vss  sg13_lv_nmos  w=16u   l=4u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMsnk3     snk_s3  nbias   vss     vss  sg13_lv_nmos  w=32u   l=4u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * The NMOS output conductance is poor (gm/gds 30 at L=2u), so the sinks are cascoded.
 * 2 uA unit W/L 4u/1u: gm/ID 22, vdsat 0.12 V, table gmid_nmos_tt L=1u
-XMcas0     snk0    cg0     snk_s0  vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcas1     snk1    cg1     snk_s1  vss  sg13_lv_nmos  w=8u    l=1u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMcas2     snk2    cg2     snk_s2  vss  sg13_lv_nmos  w=16u   l=1u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMcas3     snk3    cg3     snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMcas0     snk0    ibias   snk_s0  vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcas1     snk1    ibias   snk_s1  vss  sg13_lv_nmos  w=8u    l=1u    ng=2  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMcas2     snk2    ibias   snk_s2  vss  sg13_lv_nmos  w=16u   l=1u    ng=4  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMcas3     snk3    ibias   snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * ------------------------------------------------------------------------------
 * Steering gates
@@ -233,7 +188,8 @@ XMfp_ld2   fp_c2   fp_m    vss     vss  sg13_lv_nmos  w=4u    l=4u    ng=1  as=1
 XMfp_cas2  fx      ibias   fp_c2   vss  sg13_lv_nmos  w=4u    l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * Output stage at 16 uA, eight sink units. It can sink no more than that, which covers
-* the idle Iup - Idn of every code; it sources as much as a pulse needs.
+* the idle Iup - Idn of all 15 units, since every leg runs into dummy when idle. It
+* sources as much as a pulse needs.
 * PMOS 16u/1u at 16 uA has the current a square of the pair's loads, so fx sits at fn_m.
 XMf2       dummy   fx      vdd     vdd  sg13_lv_pmos  w=16u   l=1u    ng=2  as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMf2_ld    dummy   nbias   vss     vss  sg13_lv_nmos  w=32u   l=4u    ng=8  as=10.88p ad=10.88p ps=64.68u pd=64.68u
