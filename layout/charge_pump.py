@@ -83,7 +83,6 @@ UNIT = {
 }
 SWITCH_W    = (0.3, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
-ENABLE_W    = 0.3
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
 DELAY_FINGERS = 2                      # PMOS fingers of each delay gate
 BUFFER      = "sg13g2_inv_2"           # final stage of every gate drive
@@ -253,14 +252,14 @@ def rows():
     # Leg sources, sinks and cascodes round their references, each side the
     # image of the other. Mref has five units, so its odd one sits on the right.
     ref, pref = sink("Mref", "ref_s", "nbias", "vss"), sink("Mpref", "pref_s", "nbias", "vss")
-    sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
+    sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", "nbias", "vss"))
              + [ref, ref, ref, pref, dummy("sink")])
     ref_c, pref_c = cascode("Mref_c", "nbias", "ibias", "ref_s"), cascode("Mpref_c", "pbias", "ibias", "pref_s")
     cascodes = ([dummy("cascode"), pref_c, ref_c, ref_c]
-                + legs("cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"))
+                + legs("cascode", "Mcas", lambda k: (f"snk{k}", "ibias", f"snk_s{k}"))
                 + [ref_c, ref_c, ref_c, pref_c, dummy("cascode")])
     diode, tail_p = source("Mpdiode", "pbias", "pbias", "vdd"), source("Mfp_tail", "fp_s", "pbias", "vdd")
-    sources = ([dummy("source"), tail_p, diode] + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
+    sources = ([dummy("source"), tail_p, diode] + legs("source", "Msrc", lambda k: (f"src{k}", "pbias", "vdd"))
                + [diode, tail_p, dummy("source")])
 
     # Follower: pairs as ABBA, the mirror and output sinks split about them
@@ -291,29 +290,14 @@ def rows():
                 pair = [side[kind], out[kind]]
                 switch[kind] += pair if path == "up" else pair[::-1]
 
-    enables = {"nmos": [], "pmos": []}
-    for k in range(4):
-        on, off = f"leg{k}", f"leg{k}_b"
-        enables["nmos"] += [small("nmos", ENABLE_W, f"Men_p{k}n", "pbias", on, f"pg{k}"),
-                            small("nmos", ENABLE_W, f"Men_n{k}n", "ibias", on, f"cg{k}"),
-                            small("nmos", ENABLE_W, f"Moff_n{k}", f"cg{k}", off, "vss"),
-                            small("nmos", ENABLE_W, f"Men_s{k}n", "nbias", on, f"sg{k}"),
-                            small("nmos", ENABLE_W, f"Moff_s{k}", f"sg{k}", off, "vss")]
-        enables["pmos"] += [small("pmos", ENABLE_W, f"Men_p{k}p", "pbias", off, f"pg{k}"),
-                            small("pmos", ENABLE_W, f"Moff_p{k}", f"pg{k}", on, "vdd"),
-                            small("pmos", ENABLE_W, f"Men_n{k}p", "ibias", off, f"cg{k}"),
-                            small("pmos", ENABLE_W, f"Men_s{k}p", "nbias", off, f"sg{k}"),
-                            small("pmos", ENABLE_W, f"Mhold_s{k}", f"snk_s{k}", on, "vdd")]
     delay = {"nmos": [small("nmos", DELAY_W["nmos"], f"Mdly_{p}n", f"{p}_n", "vdd", f"{p}_d") for p in ("up", "dn")],
              "pmos": [small("pmos", DELAY_W["pmos"], f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d")
                       for p in ("up", "dn") for _ in range(DELAY_FINGERS)]}
 
-    # Enables of legs 0 and 1 left, 2 and 3 right, each path's delay gate
-    # beside its own steering gates
+    # Each path's delay gate beside its own steering gates
     def switch_row(kind):
-        half = len(enables[kind]) // 2
         up, dn = delay[kind][:len(delay[kind]) // 2], delay[kind][len(delay[kind]) // 2:]
-        return [enables[kind][:half], up + switch[kind] + dn, enables[kind][half:]]
+        return [up + switch[kind] + dn]
 
     # Drivers, UP on the left and DN mirrored on the right of the leg inverters
     inverters = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]

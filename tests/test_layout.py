@@ -41,7 +41,7 @@ def test_pack_refills_the_first_free_track():
 
 def test_switched_nodes_are_the_leg_drains_at_the_steering_gates():
     assert charge_pump.is_switched("src0") and charge_pump.is_switched("snk3")
-    for net in ("snk_s0", "sw_up0", "pre_up0", "sg1", "dummy"):
+    for net in ("snk_s0", "sw_up0", "pre_up0", "nbias", "dummy"):
         assert not charge_pump.is_switched(net)
 
 
