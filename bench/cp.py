@@ -464,6 +464,150 @@ def at_levels(volts, values, levels):
 
 
 # ------------------------------------------------------------------------------
+# Leg change under a running pump
+# ------------------------------------------------------------------------------
+
+CHANGE_CODES   = (3, 4)                  # old and new code, as at an in-band ratio step
+CHANGE_BEFORE  = 6                       # cycles at the old code before the switch
+CHANGE_AFTER   = 12                      # cycles after it, the settled charge read at the end
+CHANGE_SETTLED = 4                       # last cycles that give the settled charge
+CHANGE_BAND    = 0.05                    # a cycle within 5 % of the settled charge has settled
+FB_LATE        = 1e-9                    # fb behind ref in every cycle, an UP pulse each
+
+CHANGE_WAVES   = "v(charge) v(xpump.pbias) v(xpump.nbias) v(vctrl)"
+CHANGE_COLUMNS = 4
+
+
+def change_schedule():
+    """Edges, leg switch and charge windows of the leg-change run.
+
+    The code switches halfway between two pulses, so every cycle after it should
+    carry the new code's charge and any difference is the disturbance."""
+    first = HOLD + RELEASE
+    edges = [first + k * REF_PERIOD for k in range(CHANGE_BEFORE + CHANGE_AFTER)]
+    switch = edges[CHANGE_BEFORE - 1] + REF_PERIOD / 2
+    windows = [(edge - LEAD, edge + REF_PERIOD - LEAD) for edge in edges]
+    return {"codes": [(0.0, CHANGE_CODES[0]), (switch, CHANGE_CODES[1])],
+            "hold": [(0.0, 1), (HOLD, 0)],
+            "ref": [(edge, edge + CLOCK_HIGH) for edge in edges],
+            "fb": [(edge + FB_LATE, edge + FB_LATE + CLOCK_HIGH) for edge in edges],
+            "switch": switch,
+            "before": windows[:CHANGE_BEFORE], "after": windows[CHANGE_BEFORE:],
+            "stop": windows[-1][1]}
+
+
+def change_deck(setup, plan, wrfile):
+    vdd = setup.vdd
+    legs = []
+    for k in range(4):
+        levels = [(time, bits(code)[k]) for time, code in plan["codes"]]
+        legs.append(f"vleg{k}    leg{k}_in 0 {pwl(steps_of(levels, vdd))}")
+        legs.append(f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1")
+    legs = "\n".join(legs)
+    return f"""* charge pump leg change while pulsing
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+
+* clocks through kit inverters, fb late
+vref      ref_src 0 {pwl(clock_points(vdd, plan['ref']))}
+vfb       fb_src  0 {pwl(clock_points(vdd, plan['fb']))}
+xref1     ref_n ref_src vdd 0  sg13g2_inv_1
+xref2     ref   ref_n   vdd 0  sg13g2_inv_2
+xfb1      fb_n  fb_src  vdd 0  sg13g2_inv_1
+xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
+
+* enable, legs and hold from kit cells, as from the logic
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
+{legs}
+vhold     hold_in 0 {pwl(steps_of(plan['hold'], vdd))}
+xhold     hold hold_in vdd 0  sg13g2_buf_1
+
+* bias, detector, pump and filter as wired in the top, hold presetting to vmid
+xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
+xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+xfilter   vfilter vmid hold vdd 0  loop_filter
+
+* bench ammeter and integrator, 1 mV for 1 fC
+vammeter  vctrl vfilter 0
+fcharge   0 charge vammeter 1
+ccharge   charge 0 1p
+rcharge   charge 0 1g
+
+xupl_load upl_load up_late vdd 0  sg13g2_inv_1
+xdnl_load dnl_load dn_late vdd 0  sg13g2_inv_1
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+xw_up_late up_late  0  cparasitic c=10f
+xw_dn_late dn_late  0  cparasitic c=10f
+xw_vctrl  vctrl     0  cparasitic c=8f
+xw_vmid   vmid      0  cparasitic c=6f
+xw_ibias  ibias_cp  0  cparasitic c=8f
+
+.options method=trap
+.control
+tran 10p {plan['stop']:.9g} 0 {MAX_STEP:g}
+wrdata {wrfile} {CHANGE_WAVES}
+.endc
+.end
+"""
+
+
+def window_charges(t, integral, windows):
+    """Charge in fC of each (start, stop) window, from the integrator's voltage."""
+    if not windows:
+        raise MeasureError("no charge windows")
+    return [(value_at(t, integral, stop) - value_at(t, integral, start)) * 1e3
+            for start, stop in windows]
+
+
+def settle_figures(charges, settled_count=CHANGE_SETTLED, band=CHANGE_BAND):
+    """Settled charge, signed worst error and cycles until settled of the cycles
+    after a leg change. The settled charge is the mean of the last settled_count
+    cycles, which must agree within half the band. A cycle has settled when it and
+    every later one lie within the band of the settled charge."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size <= settled_count or settled_count < 2:
+        raise MeasureError(f"{charges.size} cycles are too few to read a settled charge")
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("cycle charge holds a non-finite value")
+    tail = charges[-settled_count:]
+    settled = float(tail.mean())
+    if settled == 0 or np.ptp(tail) > band / 2 * abs(settled):
+        raise MeasureError(f"last {settled_count} cycles ({', '.join(f'{q:.3f}' for q in tail)} fC) "
+                           f"have not settled")
+    errors = charges - settled
+    worst = float(errors[np.argmax(np.abs(errors))])
+    outside = np.nonzero(np.abs(errors) > band * abs(settled))[0]
+    cycles = int(outside[-1]) + 1 if outside.size else 0
+    return settled, worst, cycles
+
+
+def leg_change(setup, workdir):
+    plan = change_schedule()
+    _, _, cpu = run_timed(change_deck(setup, plan, "cp_change.txt"), "cp_change", workdir)
+    t, data = read_wrdata(workdir / "cp_change.txt", CHANGE_COLUMNS)
+    integral, pbias, nbias = data[:, 0], data[:, 1], data[:, 2]
+    before = window_charges(t, integral, plan["before"])
+    after = window_charges(t, integral, plan["after"])
+    settled, worst, cycles = settle_figures(after)
+    print(f"leg_change_before_fc = {np.mean(before[-CHANGE_SETTLED:]):.4f}")
+    for charge in after:
+        print(f"leg_change_charge_fc = {charge:.4f}")
+    print(f"leg_change_settled_fc = {settled:.4f}")
+    print(f"leg_change_error_fc = {worst:.4f}")
+    print(f"leg_change_cycles = {cycles}")
+
+    late = (t >= plan["switch"]) & (t <= plan["stop"])
+    for name, wave in (("pbias", pbias), ("nbias", nbias)):
+        start = value_at(t, wave, plan["switch"])
+        print(f"leg_change_{name}_mv = {np.max(np.abs(wave[late] - start)) * 1e3:.2f}")
+    return cpu
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -523,9 +667,13 @@ def main():
 
     if cycles:
         offsets(t, waves, plan, currents, edges, vdd)
+    if steps_wanted:
+        cpu_change = leg_change(setup, workdir)
     print(f"power_uw = {power_uw:.2f}")
     print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
     print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
+    if steps_wanted:
+        print(f"ngspice_change_cpu_s = {cpu_change:.1f}")
 
 
 def offsets(t, waves, plan, currents, edges, vdd):

@@ -324,3 +324,98 @@ def test_current_deck_sweeps_every_code_both_ways():
     assert deck.count("vleg3 0 1.2 1.2") == 16 + len(bench.FOLLOWER_CODES)
     assert "xbias     en ibias_cp" in deck
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
+# ------------------------------------------------------------------------------
+# Leg change under a running pump
+# ------------------------------------------------------------------------------
+
+def test_leg_change_switches_midway_between_two_pulses():
+    plan = bench.change_schedule()
+    assert [code for _, code in plan["codes"]] == list(bench.CHANGE_CODES)
+    assert len(plan["before"]) == bench.CHANGE_BEFORE
+    assert len(plan["after"]) == bench.CHANGE_AFTER
+    last_edge = plan["before"][-1][0] + bench.LEAD
+    assert plan["switch"] - last_edge == pytest.approx(bench.REF_PERIOD / 2)
+    assert plan["before"][-1][0] < plan["switch"] < plan["after"][0][0]
+    windows = plan["before"] + plan["after"]
+    assert all(a[1] == pytest.approx(b[0]) for a, b in zip(windows, windows[1:]))
+    assert plan["stop"] == pytest.approx(windows[-1][1])
+
+
+def test_leg_change_has_fb_late_in_every_cycle():
+    plan = bench.change_schedule()
+    for (ref, _), (fb, _) in zip(plan["ref"], plan["fb"]):
+        assert fb - ref == pytest.approx(bench.FB_LATE)
+    assert plan["hold"][-1][0] < plan["ref"][0][0]
+
+
+def test_leg_change_deck_presets_vctrl_from_the_bias_block():
+    deck = bench.change_deck(FakeSetup(), bench.change_schedule(), "waves.txt")
+    assert "xbias     en ibias_cp ibias_vco vmid vdd 0  bias" in deck
+    assert "xfilter   vfilter vmid hold vdd 0  loop_filter" in deck
+    assert "vpreset" not in deck
+    assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
+def test_window_charges_read_a_millivolt_a_femtocoulomb():
+    integral = np.where(TIME > 30e-9, 2.0e-3, 0.0) + np.where(TIME > 70e-9, -0.5e-3, 0.0)
+    charges = bench.window_charges(TIME, integral, [(10e-9, 50e-9), (50e-9, 90e-9)])
+    assert charges == pytest.approx([2.0, -0.5])
+
+
+def test_window_charges_need_windows_inside_the_run():
+    with pytest.raises(MeasureError):
+        bench.window_charges(TIME, np.zeros_like(TIME), [])
+    with pytest.raises(MeasureError):
+        bench.window_charges(TIME, np.zeros_like(TIME), [(50e-9, 120e-9)])
+
+
+def test_settle_figures_of_a_known_recovery():
+    charges = [-8.0, -1.5, 3.0, 7.0, 7.5, 7.7, 7.7, 7.7, 7.7]
+    settled, worst, cycles = bench.settle_figures(charges)
+    assert settled == pytest.approx(7.7)
+    assert worst == pytest.approx(-15.7)
+    assert cycles == 4                          # 7.0 is 9 % low, 7.5 is within 5 %
+
+
+def test_settle_figures_of_a_clean_change():
+    settled, worst, cycles = bench.settle_figures([7.6, 7.7, 7.7, 7.7, 7.7])
+    assert settled == pytest.approx(7.7)
+    assert worst == pytest.approx(-0.1)
+    assert cycles == 0
+
+
+def test_settle_figures_count_a_late_excursion():
+    charges = [7.7, 7.7, 9.0, 7.7, 7.7, 7.7, 7.7]
+    assert bench.settle_figures(charges)[2] == 3
+
+
+def test_settle_figures_take_the_larger_error_of_either_sign():
+    high_first = [10.0, 5.0, 8.0, 8.0, 8.0, 8.0]
+    low_first = [5.0, 10.0, 8.0, 8.0, 8.0, 8.0]
+    low_larger = [9.0, 5.0, 8.0, 8.0, 8.0, 8.0]
+    assert bench.settle_figures(high_first)[1] == pytest.approx(-3.0)
+    assert bench.settle_figures(low_first)[1] == pytest.approx(-3.0)
+    assert bench.settle_figures(low_larger)[1] == pytest.approx(-3.0)
+    assert bench.settle_figures([11.0, 6.0, 8.0, 8.0, 8.0, 8.0])[1] == pytest.approx(3.0)
+
+
+def test_settle_figures_of_a_negative_charge():
+    settled, worst, cycles = bench.settle_figures([6.0, -7.0, -8.0, -8.0, -8.0, -8.0])
+    assert settled == pytest.approx(-8.0)
+    assert worst == pytest.approx(14.0)
+    assert cycles == 2
+
+
+@pytest.mark.parametrize("charges", [
+    [],
+    [7.7, 7.7, 7.7, 7.7],                       # no cycle beyond the settled ones
+    [7.7, 7.7, float("nan"), 7.7, 7.7],
+    [1.0, 2.0, 4.0, 6.0, 7.0],                  # still rising at the end
+    [1.0, 0.0, 0.0, 0.0, 0.0],                  # no settled charge to compare with
+    [[7.7, 7.7], [7.7, 7.7], [7.7, 7.7]],
+])
+def test_settle_figures_reject_missing_or_unsettled_input(charges):
+    with pytest.raises(MeasureError):
+        bench.settle_figures(charges)
