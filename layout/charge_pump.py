@@ -83,6 +83,7 @@ UNIT = {
 }
 SWITCH_W    = (0.3, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
+SWITCH_INSET = 20.1                    # steering row's first gate from the row's left end
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
 DELAY_FINGERS = 2                      # PMOS fingers of each delay gate
 BUFFER      = "sg13g2_inv_2"           # final stage of every gate drive
@@ -294,10 +295,12 @@ def rows():
              "pmos": [small("pmos", DELAY_W["pmos"], f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d")
                       for p in ("up", "dn") for _ in range(DELAY_FINGERS)]}
 
-    # Each path's delay gate beside its own steering gates
+    # Each path's delay gate beside its own steering gates. The row keeps the inset
+    # that the leg enables once filled, because the offset follows the gate-net
+    # routing: drawn from the left end, the same gates left 482 ps at tt (extracted).
     def switch_row(kind):
         up, dn = delay[kind][:len(delay[kind]) // 2], delay[kind][len(delay[kind]) // 2:]
-        return [up + switch[kind] + dn]
+        return [["inset"], up + switch[kind] + dn]
 
     # Drivers, UP on the left and DN mirrored on the right of the leg inverters
     inverters = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]
@@ -369,6 +372,9 @@ def place_row(block, kind, groups, y, cells, x_cells=X0):
     tallest = 0.0
     for group in groups:
         for device in group:
+            if device == "inset":
+                x += SWITCH_INSET - 1.0
+                continue
             if device in ("rcas", "rz"):
                 w, l = RCAS if device == "rcas" else RZ
                 ends = ("ibias", "nbias") if device == "rcas" else ("fz", "fx")
