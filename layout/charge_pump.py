@@ -92,6 +92,22 @@ RZ          = (0.5, 11.0)
 CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
 CC          = (32.0, 32.0)
 
+# Metal4 columns of every net at the x where the pump drawn with leg enables had
+# them, the placement on which the gate widths were set. Left to the placer once
+# the enable nets were gone, leg 3's drive columns moved 12 um and leg 3 left
+# 1.8 fC a cycle (extracted, tt). A net not listed goes as near its stubs as it can.
+COLUMN_AT = {
+    "sw_upb3": 13, "sw_up3": 14, "fp_s": 14, "sw_upb2": 15, "up_d": 22.5, "up_n": 23.5,
+    "snk_s0": 26, "sw_upb1": 27.5, "sw_up1": 28.5, "sw_upb0": 29.5, "vdd": 31,
+    "src2": 33.5, "src1": 34, "snk_s1": 34.5, "fp_m": 35.5, "sw_up0": 36,
+    "snk_s3": 37.5, "snk3": 38, "snk_s2": 38.5, "fn_m": 38.5, "vctrl": 39.5,
+    "src0": 41, "fx": 41, "src3": 42, "snk0": 42.5, "sw_up2": 44, "ref_s": 45,
+    "ibias": 45.5, "nbias": 46.5, "snk1": 47, "snk2": 48.5, "pref_s": 49.5,
+    "pbias": 50.5, "sw_dn3": 52, "sw_dnb3": 53.5, "sw_dnb2": 54.5, "sw_dn2": 55.5,
+    "dn_d": 57, "sw_dnb1": 58.5, "dn_n": 60.5, "sw_dn1": 63.5, "sw_dnb0": 64.5,
+    "sw_dn0": 74.5
+}
+
 # Common-centroid order of the 15 leg units, leg 0 in the middle and leg k in
 # every 2^(4-k)th place
 CENTROID = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
@@ -498,7 +514,7 @@ def build(out):
                    for net2, x2, low2, high2 in columns)
 
     def place(net, low, high):
-        want = sorted(stubs[net])[len(stubs[net]) // 2]
+        want = COLUMN_AT.get(net, sorted(stubs[net])[len(stubs[net]) // 2])
         for step in range(2000):
             for x in (want + step * PITCH, want - step * PITCH):
                 x = snap(X0 + round((x - X0) / PITCH) * PITCH)
