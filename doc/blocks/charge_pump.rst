@@ -32,9 +32,25 @@ cycle at the low lock-window edge with a 0.6u gate and -0.25 fC with 0.3u.
 The bias block sources ibias into the cascode gate node of a wide-swing reference. The
 10 uA across a 15 kOhm rppd sets the cascode gates above the sink gates, so the sinks run
 at about 0.15 V of Vds and stay in saturation down to vctrl = 0.3 V. Two cascoded NMOS
-units feed the PMOS diode that biases the sources. A leg that is not selected has its
-source gate tied to vdd and both of its sink gates to vss, and the node between its sink
-and cascode is held at vdd by a small PMOS, so no node of the leg floats.
+units feed the PMOS diode that biases the sources.
+
+Every leg stays biased at every code. The source, sink and cascode gates of all 15
+units sit on pbias, nbias and ibias in every mode, and a leg is selected by its steering
+gates alone. A leg that is not selected runs its current into dummy, as a selected leg
+does between pulses, so a code change moves no gate charge onto the bias nets. When the
+legs were switched off by gating their bias, enabling one dumped its gate charge onto
+pbias and nbias, and the pump ran about 12 cycles with the wrong charge (section 5).
+With en low, and at code 0, every leg is steered to dummy and the follower holds it.
+An operating point of the schematic pump and bias block at tt (vctrl 0.6 V, en low and
+high, codes 0 and 15) moved no node by more than 1.4 mV when 100 MOhm was added from
+every node to ground, so no node of the pump is left to leakage while the bias block
+runs. This check was run outside signoff.
+
+The follower's output stage now carries the idle Iup - Idn of all 15 units at every
+code. At tt it is +0.57 uA at vctrl = 0.3 V and -0.43 uA at 0.9 V (code 15 sweeps of
+bench cp on the extraction), against the 16 uA that the output stage can sink.
+The cost of biased legs is their current, which flows from vdd to vss through dummy.
+It adds 19.2 uW at code 7 and 33.6 uW at code 1, where 14 units are not selected.
 
 The follower is a two-stage amplifier. The first stage is an NMOS pair for the upper
 part of the range and a PMOS pair for the lower part, with 4 uA tails, summed on one
@@ -71,7 +87,7 @@ vdd, vss     supply 1.2 V supply and ground
 
 The layout is written by a gdstk script on the kit's layers and cells. Its rows are, from
 the bottom, the sinks with their references, the cascodes with Rcas, the gate drivers of
-kit cells, the NMOS and PMOS steering gates with the leg enables and delay TGs, the
+kit cells, the NMOS and PMOS steering gates with the delay TGs, the
 sources with the PMOS diode and the follower's PMOS tail, the follower's PMOS pairs and
 output stage, and its NMOS pair, mirror and output sinks with Rz. The 15 units of each
 kind of leg device are in one common-centroid row, leg 0 in the middle. Cc and Cdummy lie
@@ -92,15 +108,25 @@ leg 0 left 4.2 fC a cycle (2,084 ps at tt). The rules below hold now.
   from another gate net's column.
 * The drain stub of each steering gate steps 0.3 um away from the gate stub beside it.
 
-The layout figures are given below (``signoff run signoff/charge_pump.toml --only
-drc,lvs,pex``).
+The leg gates join pbias, nbias and ibias in their own rows. The Metal4 columns keep
+the places they had in the drawing with leg enables, and the steering rows keep their
+20.1 um inset from the left end, because the offset follows the gate-net routing. With
+the rows drawn from the left end and the columns left to the placer, leg 3's drive
+columns moved 12 um and the extracted offset at tt was 481.9 ps. With the rows inset but
+the columns still placed afresh it was 152.5 ps, leg 3 alone leaving 1.8 fC a cycle.
+
+The layout figures are given below. DRC, LVS and the area come from ``signoff run
+signoff/charge_pump.toml --only drc,lvs``, and the wiring is the sum of the wiring
+capacitors in the netlist extracted by ``signoff sim signoff/charge_pump.toml cp``. Both
+were run on the drawing of commit f7431a6. With the leg enables the pump took 15,871 um2
+and 1,834 fF.
 
 =================== ================= ==========================================
 Figure              Value             Note
 =================== ================= ==========================================
-Size                126.5 x 125.5 um  Including the capacitors
-area_um2            15,871            Drawn area
-wiring_fF           1,834             Extracted wiring capacitance
+Size                126.5 x 112.5 um  Including the capacitors
+area_um2            14,227            Drawn area
+wiring_fF           1,255             Extracted wiring capacitance
 drc, lvs            clean             Kit deck, and matched to the schematic
 =================== ================= ==========================================
 
@@ -130,6 +156,16 @@ them, so the charge that returns after the pulse is counted. The static offset o
 is that charge over the code's Icp, the mean of its UP and DN currents from the DC
 sweeps at the same vctrl. offset_ps is the worst magnitude over codes 1 to 15 and both
 edges.
+
+The leg-change case (``--steps``) runs the pump from the PFD into the filter, with
+hold presetting vctrl to the bias block's vmid. fb is 1 ns late in every cycle, so
+every cycle carries an UP pulse. After 6 cycles at code 3 the code switches to 4,
+halfway between two pulses, so every later cycle should carry the charge of code 4.
+Twelve cycles follow. The settled charge is the mean of the last 4 cycles, which must
+agree within 2.5 %, or the bench fails. leg_change_error_fc is the signed error of the
+worst cycle against it, and leg_change_cycles counts the cycles before every later one
+lies within 5 %. leg_change_pbias_mv and leg_change_nbias_mv are the largest moves of
+the bias nets after the switch.
 
 Steps are one cycle with ref 1 ns ahead of fb (UP) and one with fb 1 ns ahead (DN) at
 vmid, for codes 1, 7 and 15, read at the C1 node 100 ns after each pulse. Currents are
@@ -162,6 +198,11 @@ net_charge_fc       fC     +1.37, +1.07     +2.48, +0.80     +1.93, +0.52     +0
 reset pulse         ns     0.498            0.682            0.362            0.492            UP width of the PFD in lock
 power_uw            uW     54.0             59.8             54.5             54.0             Code 7 idle, ibias excluded
 =================== ====== ================ ================ ================ ================ ==========================
+
+With every leg biased, the same command on the extraction of commit f7431a6 gives
+offset_ps of 109.2 ps at tt (code 5, low edge), and 56.0 ps on the schematic with
+``--schematic``. power_uw is 73.2 uW in both. The table above is from the drawing with
+leg enables, and ss and ff have not been run on the new drawing.
 
 The extracted pump misses the 40 ps design budget and the 120 ps limit of the
 static_offset row at every corner. Leg 0 alone leaves about -0.25 fC a cycle at the
@@ -209,6 +250,27 @@ In the whole CI run of commit 8752e65 the same ten samples, now on the extracted
 with the buffered drivers, gave mismatch_pct of 1.75 to 4.82 % at code 7, eight of
 them above 2 %. A sample run sweeps only the nominal code, because only this row reads
 the samples.
+
+The leg change from code 3 to 4 is given below. The tt column comes from ``signoff sim
+signoff/pll.toml cp --corner tt`` on the extraction of commit f7431a6. The earlier pump
+with leg enables was run through the same deck outside signoff, on its schematic at tt
+with 8 cycles before the change and 24 after it.
+
+======================= ====== ===================== =====================
+Figure                  Unit   tt, extracted         Leg enables, schematic
+======================= ====== ===================== =====================
+leg_change_before_fc    fC     5.91                  5.86
+First cycles after      fC     7.13, 7.26, 7.33      -8.12, -1.47, 1.03
+leg_change_settled_fc   fC     7.35                  7.72
+leg_change_error_fc     fC     -0.22                 -15.84
+leg_change_cycles              0                     12
+leg_change_pbias_mv     mV     0.08                  127.2
+leg_change_nbias_mv     mV     0.12                  29.1
+ngspice_change_cpu_s    s      58.6                  76.5
+======================= ====== ===================== =====================
+
+The first cycle after the change carries 3 % less than the settled charge, because
+dummy still holds the pulse-to-pulse state of code 3. The bias nets no longer move.
 
 6 Limitations
 -------------
