@@ -269,8 +269,8 @@ leg_change_nbias_mv     mV     0.12                  29.1
 ngspice_change_cpu_s    s      58.6                  76.5
 ======================= ====== ===================== =====================
 
-The first cycle after the change carries 3 % less than the settled charge, because
-dummy still holds the pulse-to-pulse state of code 3. The bias nets no longer move.
+The first cycle after the change carries 3 % less than the settled charge and the
+second 1.2 % less. The bias nets no longer move.
 
 6 Limitations
 -------------
@@ -285,6 +285,12 @@ The static offset of the extracted pump is 124 to 147 ps, above the 120 ps row. 
 charge that remains is left by each leg's gate edges through its switched nodes, and
 it changes by several tenths of a femtocoulomb with each routing change of the gate
 nets.
+
+The leg-change run adds 58.6 CPU-seconds to bench cp in the loop's configuration at
+every corner (tt, extracted).
+
+The Metal4 columns are placed from a fixed table. A net that is added gets its column
+from the placer, and the offset must then be read again on the extraction.
 
 With ``--offset`` the pump bench costs 129 to 149 CPU-seconds a run on the extracted pump,
 measured on the ngspice processes with three runs on the machine at once: 45 to 58 s for
