@@ -199,17 +199,31 @@ reset pulse         ns     0.498            0.682            0.362            0.
 power_uw            uW     54.0             59.8             54.5             54.0             Code 7 idle, ibias excluded
 =================== ====== ================ ================ ================ ================ ==========================
 
-With every leg biased, the same command on the extraction of commit f7431a6 gives
-offset_ps of 109.2 ps at tt (code 5, low edge), and 56.0 ps on the schematic with
-``--schematic``. power_uw is 73.2 uW in both. The table above is from the drawing with
-leg enables, and ss and ff have not been run on the new drawing.
+The table above is from the drawing with leg enables. With every leg biased, the same
+command on the extraction of commit f7431a6, run one corner at a time, gives the
+figures below, and ``--schematic`` at tt gives offset_ps of 56.0 ps. The row is met at
+tt and missed at ss and ff, where it moved from 146.9 to 125.2 ps and from 146.0 to
+167.3 ps.
 
-The extracted pump misses the 40 ps design budget and the 120 ps limit of the
-static_offset row at every corner. Leg 0 alone leaves about -0.25 fC a cycle at the
-low edge at tt, which is the worst offset there. At ss and ff the worst codes hold legs
-0 and 2 together (codes 5 and 7), which leave 1 to 2.5 fC more than the legs apart at the
-low edge. The schematic at tt gives 56.9 ps, because its leg 0 gates are sized for the
-drawn pump.
+=================== ====== ================ ================ ================
+Figure              Unit   tt, extracted    ss, extracted    ff, extracted
+=================== ====== ================ ================ ================
+offset_ps           ps     109.2            125.2            167.3
+offset, low edge    ps     +109.2           +125.2           +167.3
+offset, high edge   ps     +54.4            -80.0            -69.9
+offset_code                5                13               15
+follower_offset_mv  mV     0.78             0.69             1.30
+power_uw            uW     73.2             81.7             73.4
+=================== ====== ================ ================ ================
+
+With the leg enables the extracted pump missed the 40 ps design budget and the 120 ps
+limit of the static_offset row at every corner. Leg 0 alone left about -0.25 fC a cycle
+at the low edge at tt, which was the worst offset there. At ss and ff the worst codes
+held legs 0 and 2 together (codes 5 and 7), which left 1 to 2.5 fC more than the legs
+apart at the low edge. The schematic at tt gave 56.9 ps, because its leg 0 gates are
+sized for the drawn pump. With every leg biased, leg 0 alone leaves -0.14 fC at the low
+edge at tt, and the worst offsets at every corner lie at the low edge with three or
+four legs selected.
 
 The steps below come from ``signoff sim signoff/pll.toml cp --corner tt,ss,ff
 --samples 0``, which simulates the schematic. They are given in order of code 1, 7
@@ -281,7 +295,8 @@ vctrl, and the next pulse carries extra charge. This occurs during acquisition a
 in lock. The follower offset grows outside the lock window, to about 20 mV at 0.9 V at
 ss and 35 mV at 0.3 V at ff, where one input pair runs out of headroom.
 
-The static offset of the extracted pump is 124 to 147 ps, above the 120 ps row. The
+The static offset of the extracted pump is 109.2 to 167.3 ps, above the 120 ps row at
+ss and ff. The
 charge that remains is left by each leg's gate edges through its switched nodes, and
 it changes by several tenths of a femtocoulomb with each routing change of the gate
 nets.
