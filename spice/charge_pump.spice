@@ -91,7 +91,8 @@ XMpdiode   pbias   pbias   vdd     vdd  sg13_lv_pmos  w=16u   l=4u    ng=2  as=5
 
 * Every leg stays biased at every code, with no enable switch on its gates. Switching
 * the gates to the rails at a code change dumped their charge onto pbias and nbias,
-* and the pump then ran about 15 cycles with the wrong current (code 3 to 4, tt).
+* and the 12 cycles after a change from code 3 to 4 carried the wrong charge, the
+* first two of the wrong sign (schematic, tt).
 * Legs that are not selected cost their current into dummy, 28 uA at code 1.
 
 * 2 uA unit W/L 8u/4u, 0.25 uA/um: gm/ID 12, vdsat 0.16 V (0.20 V at ss),

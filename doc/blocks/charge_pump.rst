@@ -222,7 +222,7 @@ at the low edge at tt, which was the worst offset there. At ss and ff the worst 
 held legs 0 and 2 together (codes 5 and 7), which left 1 to 2.5 fC more than the legs
 apart at the low edge. The schematic at tt gave 56.9 ps, because its leg 0 gates are
 sized for the drawn pump. With every leg biased, leg 0 alone leaves -0.14 fC at the low
-edge at tt, and the worst offsets at every corner lie at the low edge with three or
+edge at tt, and the worst offsets at every corner lie at the low edge with two to
 four legs selected.
 
 The steps below come from ``signoff sim signoff/pll.toml cp --corner tt,ss,ff
