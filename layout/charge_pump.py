@@ -83,7 +83,7 @@ UNIT = {
 }
 SWITCH_W    = (0.3, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
-ENABLE_W    = 0.3
+SWITCH_INSET = 20.1                    # steering row's first gate from the row's left end
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
 DELAY_FINGERS = 2                      # PMOS fingers of each delay gate
 BUFFER      = "sg13g2_inv_2"           # final stage of every gate drive
@@ -91,6 +91,22 @@ RCAS        = (0.5, 29.0)              # rppd W, L
 RZ          = (0.5, 11.0)
 CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
 CC          = (32.0, 32.0)
+
+# Metal4 columns of every net at the x where the pump drawn with leg enables had
+# them, the placement on which the gate widths were set. Left to the placer once
+# the enable nets were gone, leg 3's drive columns moved 12 um and leg 3 left
+# 1.8 fC a cycle (extracted, tt). A net not listed goes as near its stubs as it can.
+COLUMN_AT = {
+    "sw_upb3": 13, "sw_up3": 14, "fp_s": 14, "sw_upb2": 15, "up_d": 22.5, "up_n": 23.5,
+    "snk_s0": 26, "sw_upb1": 27.5, "sw_up1": 28.5, "sw_upb0": 29.5, "vdd": 31,
+    "src2": 33.5, "src1": 34, "snk_s1": 34.5, "fp_m": 35.5, "sw_up0": 36,
+    "snk_s3": 37.5, "snk3": 38, "snk_s2": 38.5, "fn_m": 38.5, "vctrl": 39.5,
+    "src0": 41, "fx": 41, "src3": 42, "snk0": 42.5, "sw_up2": 44, "ref_s": 45,
+    "ibias": 45.5, "nbias": 46.5, "snk1": 47, "snk2": 48.5, "pref_s": 49.5,
+    "pbias": 50.5, "sw_dn3": 52, "sw_dnb3": 53.5, "sw_dnb2": 54.5, "sw_dn2": 55.5,
+    "dn_d": 57, "sw_dnb1": 58.5, "dn_n": 60.5, "sw_dn1": 63.5, "sw_dnb0": 64.5,
+    "sw_dn0": 74.5
+}
 
 # Common-centroid order of the 15 leg units, leg 0 in the middle and leg k in
 # every 2^(4-k)th place
@@ -253,14 +269,14 @@ def rows():
     # Leg sources, sinks and cascodes round their references, each side the
     # image of the other. Mref has five units, so its odd one sits on the right.
     ref, pref = sink("Mref", "ref_s", "nbias", "vss"), sink("Mpref", "pref_s", "nbias", "vss")
-    sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", f"sg{k}", "vss"))
+    sinks = ([dummy("sink"), pref, ref, ref] + legs("sink", "Msnk", lambda k: (f"snk_s{k}", "nbias", "vss"))
              + [ref, ref, ref, pref, dummy("sink")])
     ref_c, pref_c = cascode("Mref_c", "nbias", "ibias", "ref_s"), cascode("Mpref_c", "pbias", "ibias", "pref_s")
     cascodes = ([dummy("cascode"), pref_c, ref_c, ref_c]
-                + legs("cascode", "Mcas", lambda k: (f"snk{k}", f"cg{k}", f"snk_s{k}"))
+                + legs("cascode", "Mcas", lambda k: (f"snk{k}", "ibias", f"snk_s{k}"))
                 + [ref_c, ref_c, ref_c, pref_c, dummy("cascode")])
     diode, tail_p = source("Mpdiode", "pbias", "pbias", "vdd"), source("Mfp_tail", "fp_s", "pbias", "vdd")
-    sources = ([dummy("source"), tail_p, diode] + legs("source", "Msrc", lambda k: (f"src{k}", f"pg{k}", "vdd"))
+    sources = ([dummy("source"), tail_p, diode] + legs("source", "Msrc", lambda k: (f"src{k}", "pbias", "vdd"))
                + [diode, tail_p, dummy("source")])
 
     # Follower: pairs as ABBA, the mirror and output sinks split about them
@@ -291,29 +307,16 @@ def rows():
                 pair = [side[kind], out[kind]]
                 switch[kind] += pair if path == "up" else pair[::-1]
 
-    enables = {"nmos": [], "pmos": []}
-    for k in range(4):
-        on, off = f"leg{k}", f"leg{k}_b"
-        enables["nmos"] += [small("nmos", ENABLE_W, f"Men_p{k}n", "pbias", on, f"pg{k}"),
-                            small("nmos", ENABLE_W, f"Men_n{k}n", "ibias", on, f"cg{k}"),
-                            small("nmos", ENABLE_W, f"Moff_n{k}", f"cg{k}", off, "vss"),
-                            small("nmos", ENABLE_W, f"Men_s{k}n", "nbias", on, f"sg{k}"),
-                            small("nmos", ENABLE_W, f"Moff_s{k}", f"sg{k}", off, "vss")]
-        enables["pmos"] += [small("pmos", ENABLE_W, f"Men_p{k}p", "pbias", off, f"pg{k}"),
-                            small("pmos", ENABLE_W, f"Moff_p{k}", f"pg{k}", on, "vdd"),
-                            small("pmos", ENABLE_W, f"Men_n{k}p", "ibias", off, f"cg{k}"),
-                            small("pmos", ENABLE_W, f"Men_s{k}p", "nbias", off, f"sg{k}"),
-                            small("pmos", ENABLE_W, f"Mhold_s{k}", f"snk_s{k}", on, "vdd")]
     delay = {"nmos": [small("nmos", DELAY_W["nmos"], f"Mdly_{p}n", f"{p}_n", "vdd", f"{p}_d") for p in ("up", "dn")],
              "pmos": [small("pmos", DELAY_W["pmos"], f"Mdly_{p}p", f"{p}_n", "vss", f"{p}_d")
                       for p in ("up", "dn") for _ in range(DELAY_FINGERS)]}
 
-    # Enables of legs 0 and 1 left, 2 and 3 right, each path's delay gate
-    # beside its own steering gates
+    # Each path's delay gate beside its own steering gates. The row keeps the inset
+    # that the leg enables once filled, because the offset follows the gate-net
+    # routing: drawn from the left end, the same gates left 482 ps at tt (extracted).
     def switch_row(kind):
-        half = len(enables[kind]) // 2
         up, dn = delay[kind][:len(delay[kind]) // 2], delay[kind][len(delay[kind]) // 2:]
-        return [enables[kind][:half], up + switch[kind] + dn, enables[kind][half:]]
+        return [["inset"], up + switch[kind] + dn]
 
     # Drivers, UP on the left and DN mirrored on the right of the leg inverters
     inverters = [("sg13g2_inv_1", {"A": f"leg{k}", "Y": f"leg{k}_b"}) for k in range(4)]
@@ -385,6 +388,9 @@ def place_row(block, kind, groups, y, cells, x_cells=X0):
     tallest = 0.0
     for group in groups:
         for device in group:
+            if device == "inset":
+                x += SWITCH_INSET - 1.0
+                continue
             if device in ("rcas", "rz"):
                 w, l = RCAS if device == "rcas" else RZ
                 ends = ("ibias", "nbias") if device == "rcas" else ("fz", "fx")
@@ -508,7 +514,7 @@ def build(out):
                    for net2, x2, low2, high2 in columns)
 
     def place(net, low, high):
-        want = sorted(stubs[net])[len(stubs[net]) // 2]
+        want = COLUMN_AT.get(net, sorted(stubs[net])[len(stubs[net]) // 2])
         for step in range(2000):
             for x in (want + step * PITCH, want - step * PITCH):
                 x = snap(X0 + round((x - X0) / PITCH) * PITCH)
