@@ -167,6 +167,7 @@ xclock1  clock1 clock0 vdd 0 sg13g2_inv_1
 xclock2  in     clock1 vdd 0 sg13g2_inv_1
 
 {divider_lines(changes, toggles, reset, vdd)}
+.options klu
 .control
 tran {period / STEPS:g} {tstop:g} 0 {period / STEPS:g}
 wrdata {wrfile} v(in) v(clk) v(fb) v(rst) i(vpre) i(vdiv) v(load)
@@ -207,7 +208,7 @@ xw_ring      in        0 cparasitic c=6f
 
 {divider_lines(changes, toggles, reset_once(vdd, TOP_RELEASE), vdd)}
 .ic v(xvco.stage1)=0
-.options method=trap
+.options method=trap klu
 .control
 tran {step:.4g} {tstop:.4g} 0 {step:.4g}
 wrdata {wrfile} v(in) v(clk) v(fb) v(rst) i(vpre) i(vdiv) v(load)

@@ -446,7 +446,7 @@ ikick     0 xvco.stage1 pwl(
 + {pwl} )
 
 .ic v(xvco.stage1)=0
-.options method=trap
+.options method=trap klu
 .control
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata {wrfile} v(xvco.stage1) v(xvco.stage2) v(xvco.stage3)

@@ -145,7 +145,7 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
     lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in preset.items()))
     lines += [
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=1e-3 klu",
         ".control",
         f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} {probes}",
@@ -196,7 +196,7 @@ def ring_deck(setup, cells, band, vctrl, stop, out):
         ".ic " + " ".join(f"v({node.replace('xpll.', '')})={value}"
                           for node, value in RING_KICK.items()),
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=1e-3 klu",
         ".control",
         f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} v(ring)",

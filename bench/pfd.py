@@ -67,7 +67,7 @@ def deck(setup, title, period, fb_source, en_time, stop, wrfile):
     vdd = setup.vdd
     return f"""* pfd {title}
 {setup.preamble()}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 vsupply   vdd 0 {vdd}
 vdut      vdd vdd_pfd 0

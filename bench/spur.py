@@ -307,7 +307,7 @@ xw_up_late up_late   0  cparasitic c=10f
 xw_dn_late dn_late   0  cparasitic c=10f
 
 .ic {preset}
-.options method=trap
+.options method=trap klu
 .control
 tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}
 wrdata {wrfile} v(ref) v(fb) v(vctrl) i(vammeter)

@@ -117,7 +117,7 @@ xw_ring      ring      0 cparasitic c=6f
 xw_clk_div   clk_div   0 cparasitic c={DIVIDER_NET:g}
 
 .ic v(xdut.stage1)=0
-.options method=trap
+.options method=trap klu
 .control"""]
     for item in runs:
         lines.append(f"alter vcontrol dc={item.vctrl:g}")

@@ -415,7 +415,7 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     if controller and start == "cold":
         probes += [f"v({net})" for net in ("cal_done", "cal_fail", "band0", "band1", "band2",
                                             "band3")]
-    lines += ["", ".options method=trap reltol=1e-3",
+    lines += ["", ".options method=trap reltol=1e-3 klu",
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
     lines += [f"tran {TREF / 20:.4g} {stop:.6g} 0 {TREF / 20:.4g}",

@@ -536,7 +536,7 @@ xw_ring   ring      0  cparasitic c=6f
 xw_clk    clk_div   0  cparasitic c={DIVIDER_NET:g}
 
 .ic v(xvco.stage1)=0
-.options method=trap
+.options method=trap klu
 .control
 {body}
 .endc
@@ -620,7 +620,7 @@ xw_vmid   vmid    0  cparasitic c=6f
 xw_ibias  ibias_vco 0 cparasitic c=8f
 
 .ic v(xvco.stage1)=0
-.options method=trap
+.options method=trap klu
 .control
 tran {DIVIDER_STEP:g} {stop:g} 0 {DIVIDER_STEP:g}
 wrdata {wrfile} v(rst) v(ring) v(fb)
