@@ -405,6 +405,7 @@ def model_figures(setup, log, failed, behavioural=True):
         sweep = equations.sweep(fitted)
         for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
             print(f"{name} = {sweep[name]:.4f}")
+        print(f"bw_spread = {sweep['bw_max_mhz'] / sweep['bw_min_mhz']:.3f}")
         for name in ("bw_min_case", "bw_max_case", "pm_min_case"):
             log(f"{name.replace('_', ' ')}: {sweep[name]}")
     except FAILURES as error:
