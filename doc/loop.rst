@@ -52,14 +52,25 @@ bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band
                search can choose, with the Tref/2 sampling delay
 bw_max_mhz     greatest bandwidth over the same cases
 pm_min_deg     least phase margin over the same cases
-relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
-               the request to lock declared by the detector
+bw_spread      bw_max_mhz over bw_min_mhz, printed without a row
+relock_us      worst relock over the ratio steps that the logic keeps in band, from the
+               request to lock declared by the detector, in one run that starts cold at
+               N = 8 and steps one ratio at a time to 16 and back to 8
 cold_start_us  reset release to clk_en at N = 16, band search included, read from the
                drift case's run before its move
 drift_*        the drift case (Design review, section 2, case 3): the move of
                ln f in percent, and 1 or 0 for lock lost, band search rerun and locked
                at the end of the 40 us run
 ============== ==========================================================================
+
+The relock run requests each ratio 5.5 us after the one before, the first at 16 us
+when the cold start has locked. The logic's own outputs decide how each step is read.
+A step is in band when clk_en stays high until the next request, and it counts towards
+relock_us only when locked was also high at its request. A step that drops clk_en runs
+the gated search and is logged without a relock time, and so is a step requested while
+the loop was still searching. A counted step that does not declare lock before the next
+request fails the bench. Each step is logged with its relock time and its landing
+vctrl, the mean over whole reference periods from lock declared to the next request.
 
 3 Settling run
 ==============
@@ -68,7 +79,9 @@ The settling run starts as the product does. The band is chosen by the count rul
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
 lies outside 1.5 to 2.5 ns. The run is 170 reference cycles long. A static error that has
-not settled within them is not printed. The oscillator model bounds its time steps
+not settled within them is not printed. At tt the last 20 cycles first move by less than
+0.1 ps a cycle after 162 cycles (settling.csv of the tt bench run of commit 84ce5e1), so the
+run is not shortened. The oscillator model bounds its time steps
 towards every fb edge and every reference edge, so the transistor PFD sees each edge
 to within 2 ps.
 
