@@ -46,6 +46,7 @@ REF_SOURCE     = 5e-9                  # reference delay of the pilot run
 # ring alone
 RING_TOLERANCE = 2e-4                  # relative frequency error accepted
 RING_STEPS     = 3                     # steps after the first run
+RING_READ      = 60e-9                 # read from PILOT_START, 9 ppm off the whole span at tt
 SEARCH_STOP    = 60e-9
 KAPPA_GUESS    = 0.35                  # 1/V, first step where no fit exists
 
@@ -244,7 +245,8 @@ def search_band(setup, cells, log):
 
 
 def ring_vctrl(setup, cells, band, guess, stop, log, kappa=KAPPA_GUESS):
-    """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs.
+    """vctrl that runs the ring alone at 800 MHz from PILOT_START to stop, the start of
+    the cycle runs' span.
 
     The first run is at guess; the next step uses kappa (1/V), the fitted slope of
     ln f where a fit exists, and later steps the secant through the two nearest runs."""
@@ -700,7 +702,7 @@ def run_bench(setup, args, stand_ins, log, failed):
         return
 
     # ring alone and pilot run
-    stop = cycle_stop(PILOT_START + PERIOD)
+    stop = PILOT_START + RING_READ
     if fitted is not None:
         from tabby import fit as fitting
         band = fitting.choose_band(fitted, RATIO)

@@ -110,8 +110,10 @@ and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads
 top level. A kit inverter stands for the divider's clock pins because the divider
 would triple the run's CPU time. The band is the one the fit's count rule chooses. The
 first run is at the fit's lock point, the second a step of the fit's kappa from it,
-and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read over the same span after the
-operating point as the cycle runs use, so that the ring is in the state it has there.
+and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read from 25 to 85 ns after the
+operating point, where the cycle runs' span begins, so that the ring is in the state it
+has there. In the ring runs of the tt bench run of commit 84ce5e1 this reading lay
+9 ppm from one over the cycle runs' whole span (to 235 ns), against the 0.02 % tolerance.
 Without a fit the band is found by a binary search of short runs at vmid.
 
 4.2 Runs
