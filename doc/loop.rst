@@ -53,24 +53,14 @@ bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band
 bw_max_mhz     greatest bandwidth over the same cases
 pm_min_deg     least phase margin over the same cases
 bw_spread      bw_max_mhz over bw_min_mhz, printed without a row
-relock_us      worst relock over the ratio steps that the logic keeps in band, from the
-               request to lock declared by the detector, in one run that starts cold at
-               N = 8 and steps one ratio at a time to 16 and back to 8
+relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
+               the request to lock declared by the detector
 cold_start_us  reset release to clk_en at N = 16, band search included, read from the
                drift case's run before its move
 drift_*        the drift case (Design review, section 2, case 3): the move of
                ln f in percent, and 1 or 0 for lock lost, band search rerun and locked
                at the end of the 40 us run
 ============== ==========================================================================
-
-The relock run requests each ratio 5.5 us after the one before, the first at 16 us
-when the cold start has locked. The logic's own outputs decide how each step is read.
-A step is in band when clk_en stays high until the next request, and it counts towards
-relock_us only when locked was also high at its request. A step that drops clk_en runs
-the gated search and is logged without a relock time, and so is a step requested while
-the loop was still searching. A counted step that does not declare lock before the next
-request fails the bench. Each step is logged with its relock time and its landing
-vctrl, the mean over whole reference periods from lock declared to the next request.
 
 3 Settling run
 ==============

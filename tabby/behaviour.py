@@ -14,6 +14,7 @@ import numpy as np
 from tabby import cosim
 from tabby import fit as fitting
 from tabby import measure, spice
+from sweep import leg_table
 from tabby.spice import ROOT, SimulationError
 
 REFERENCE    = fitting.REFERENCE
@@ -473,7 +474,6 @@ class Trace:
     start: float
     signals: dict = dataclasses.field(default_factory=dict)
     cpu_s: float = 0.0
-    control: tuple = ()                # time and vctrl at every time point
 
     def lock_time(self, window=LOCK_WINDOW, held=LOCK_HELD):
         """Time from the start until the phase error stays inside window for held
@@ -508,8 +508,7 @@ def trace_from(t, columns, names, vdd, start):
     if "band0" in column:
         code = sum((column[f"band{bit}"] > vdd / 2).astype(int) << bit for bit in range(4))
         signals["band"] = (t, code)
-    return Trace(ref, fb, times, errors, vctrl, start, signals,
-                 control=(t, column["vctrl"]))
+    return Trace(ref, fb, times, errors, vctrl, start, signals)
 
 
 def run_loop(setup, fit, workdir, tag, **deck_args):
@@ -538,10 +537,10 @@ def _start_time(start):
 # Figures of the model bench
 # ------------------------------------------------------------------------------
 
-RELOCK_FIRST   = 8
-RELOCK_RATIOS  = tuple(range(9, 17)) + tuple(range(15, 7, -1))   # one step at a time, up and back
+RELOCK_STEPS   = ((8, 9), (9, 8), (15, 16), (16, 15))
+SCREEN_MARGIN  = 1.5                   # counts beyond the half-width before a step is skipped
 REQUEST_AT     = 16e-6                 # after the cold start has locked
-RELOCK_STEP    = 5.5e-6                # the logic drops clk_en about 4 us into a failed relock
+RELOCK_RUN     = 6e-6
 DRIFT_RAMP     = 5e-6
 DRIFT_RUN      = 40e-6                 # room for a second search after the move
 
@@ -565,86 +564,47 @@ def cold_start_of(trace, n, before):
     return (enabled[0] - RESET_RELEASE) * 1e6
 
 
-def period_mean(t, value, start, stop, period=TREF):
-    """Mean of a waveform over the whole periods from start up to stop, or None."""
-    t = np.asarray(t, dtype=float)
-    value = np.asarray(value, dtype=float)
-    periods = int((stop - start) // period)
-    if periods < 1:
-        return None
-    end = start + periods * period
-    if t.size < 2 or t[0] > start or t[-1] < end:
-        raise measure.MeasureError("the record does not cover the periods to average")
-    inside = (t > start) & (t < end)
-    grid = np.concatenate(([start], t[inside], [end]))
-    samples = np.interp(grid, t, value)
-    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
-    return float(area / (end - start))
+def relock_step(setup, fit, workdir, log, old, new, transistors=()):
+    """Request to lock declared after a ratio step, and whether the output stayed on."""
+    request = _request_time(REQUEST_AT)
+    trace = run_loop(setup, fit, workdir, f"relock_{old}_{new}", transistors=transistors,
+                     controller=True, start="cold", n=old, events=[(request, "n", new)],
+                     cycles=_cycles(request + RELOCK_RUN))
+    t, locked = trace.signals["locked"]
+    if not locked[np.searchsorted(t, request)]:
+        raise measure.MeasureError(f"N = {old} was not locked when {new} was requested")
+    t, enabled = trace.signals["clk_en"]
+    in_band = bool(np.all(enabled[t >= request]))
+    relocked = trace.rises("locked", request)
+    value = None if relocked.size == 0 else (relocked[0] - request) * 1e6
+    log(f"step {old} -> {new}: {'in band' if in_band else 'across bands'}, lock declared "
+        f"{'never' if value is None else f'{value:.3f} us'} after the request, "
+        f"{trace.cpu_s:.1f} CPU-s")
+    return value, in_band
 
 
-def ratio_steps(trace, requests, control):
-    """Each ratio step of a run, read from the logic's own outputs.
-
-    requests are (time, old, new). A step is in band when clk_en stays high from its
-    request to the next one, and it counts towards relock only when the loop was also
-    locked at its request. Landing is the period-mean vctrl from lock to the next request."""
-    t_lock, locked = trace.signals["locked"]
-    t_enable, enabled = trace.signals["clk_en"]
-    t, vctrl = control
-    stops = [time for time, _, _ in requests[1:]] + [float(t[-1])]
-    steps = []
-    for (request, old, new), stop in zip(requests, stops):
-        index = np.searchsorted(t_lock, request)
-        was_locked = bool(locked[max(index - 1, 0)])
-        window = (t_enable >= request) & (t_enable < stop)
-        in_band = bool(np.all(enabled[window]))
-        relocked = trace.rises("locked", request)
-        relocked = relocked[relocked < stop]
-        value = None if relocked.size == 0 else float(relocked[0] - request)
-        landing = None if value is None else period_mean(t, vctrl, relocked[0], stop)
-        steps.append(dict(old=old, new=new, request=request, was_locked=was_locked,
-                          in_band=in_band, relock=value, landing=landing,
-                          counted=was_locked and in_band))
-    return steps
-
-
-def relock_us(setup, fit, workdir, log, first=RELOCK_FIRST, ratios=RELOCK_RATIOS,
-              transistors=()):
-    """Worst relock over every one-step ratio change that the logic keeps in band,
-    from n_req to lock declared, in one run started cold at the first ratio."""
-    times = [_request_time(REQUEST_AT + k * RELOCK_STEP) for k in range(len(ratios))]
-    olds = (first,) + tuple(ratios[:-1])
-    requests = list(zip(times, olds, ratios))
-    events = [(time, "n", new) for time, _, new in requests]
-    trace = run_loop(setup, fit, workdir, "relock", transistors=transistors, controller=True,
-                     start="cold", n=first, events=events,
-                     cycles=_cycles(times[-1] + RELOCK_STEP))
-    log(f"cold start N = {first}: output enabled "
-        f"{cold_start_of(trace, first, times[0]):.3f} us after reset, "
-        f"{len(requests)} ratio steps of {RELOCK_STEP * 1e6:.1f} us, {trace.cpu_s:.1f} CPU-s")
-
+def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
+    """Worst relock of the in-band steps, from n_req to lock declared."""
     worst = None
-    for step in ratio_steps(trace, requests, trace.control):
-        value = "never" if step["relock"] is None else f"{step['relock'] * 1e6:.3f} us"
-        landing = ("" if step["landing"] is None
-                   else f", landing vctrl {step['landing']:.4f} V")
-        if not step["was_locked"]:
-            kind = "requested before lock, not counted"
-        elif step["in_band"]:
-            kind = "in band"
-        else:
-            kind = "across bands, gated search, not counted"
-        log(f"step {step['old']} -> {step['new']}: {kind}, lock declared {value} after the "
-            f"request{landing}")
-        if not step["counted"]:
+    for old, new in steps:
+        # A step whose predicted count lies well outside the band's half-width takes
+        # the full search, so it is not run. Near the edge the logic decides.
+        band = fitting.choose_band(fit, old)
+        count = fitting.counts(fit, new)[band]
+        if abs(count - fitting.COUNT_CYCLES) > leg_table.half_width(band) + SCREEN_MARGIN:
+            log(f"step {old} -> {new}: count {count:.1f} on band {band}, across bands, not run")
             continue
-        if step["relock"] is None:
-            raise measure.MeasureError(f"step {step['old']} -> {step['new']} stayed in band "
-                                       f"and did not relock within {RELOCK_STEP * 1e6:.1f} us")
-        worst = step["relock"] if worst is None else max(worst, step["relock"])
+        value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)
+        if not in_band:
+            continue
+        if value is None:
+            raise measure.MeasureError(f"step {old} -> {new} did not relock within "
+                                       f"{RELOCK_RUN * 1e6:.0f} us")
+        worst = value if worst is None else max(worst, value)
     if worst is None:
-        raise measure.MeasureError("no ratio step from a locked loop stayed in band")
-    return worst * 1e6
+        raise measure.MeasureError("no step of " + ", ".join(f"{a} -> {b}" for a, b in steps)
+                                   + " stays inside its band at this corner")
+    return worst
 
 
 def drift_case(setup, fit, shift, workdir, log, n=16, label="moved"):

@@ -126,55 +126,6 @@ def test_cold_start_after_the_limit_or_never_raises():
         behaviour.cold_start_of(enable_trace(50e-6), 16, 16e-6)
 
 
-def step_trace(lock_edges, enable_edges, vctrl=None):
-    """A trace whose locked and clk_en outputs toggle at the given times, starting low."""
-    t = np.linspace(0, 40e-6, 40001)
-
-    def wave(edges):
-        return np.searchsorted(np.asarray(edges), t, side="right") % 2 == 1
-
-    trace = behaviour.Trace(np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), 0)
-    trace.signals["locked"] = (t, wave(lock_edges))
-    trace.signals["clk_en"] = (t, wave(enable_edges))
-    trace.control = (t, np.full_like(t, 0.6) if vctrl is None else vctrl(t))
-    return trace
-
-
-def test_ratio_steps_in_band_and_across():
-    # 8 -> 9 relocks in band after 2 us; 9 -> 10 drops clk_en and searches
-    requests = [(16e-6, 8, 9), (22e-6, 9, 10)]
-    trace = step_trace([11e-6, 16.1e-6, 18e-6, 22.1e-6], [11e-6, 22.2e-6])
-    first, second = behaviour.ratio_steps(trace, requests, trace.control)
-    assert first["counted"] and first["in_band"] and first["was_locked"]
-    assert first["relock"] == pytest.approx(2e-6, abs=2e-9)
-    assert not second["in_band"] and not second["counted"]
-
-
-def test_ratio_steps_keep_each_relock_in_its_own_window():
-    # the first step never relocks before the second request, which relocks quickly
-    requests = [(16e-6, 8, 9), (22e-6, 9, 10)]
-    trace = step_trace([11e-6, 16.1e-6, 23e-6], [11e-6])
-    first, second = behaviour.ratio_steps(trace, requests, trace.control)
-    assert first["relock"] is None and first["counted"]
-    assert not second["was_locked"] and not second["counted"]
-
-
-def test_ratio_step_landing_is_the_period_mean():
-    requests = [(16e-6, 8, 9)]
-    trace = step_trace([11e-6, 16.1e-6, 18e-6], [11e-6],
-                       vctrl=lambda t: 0.55 + 0.1 * np.sin(2 * np.pi * t / TREF))
-    step, = behaviour.ratio_steps(trace, requests, trace.control)
-    assert step["landing"] == pytest.approx(0.55, abs=1e-4)
-
-
-def test_period_mean_of_a_ramp_and_a_short_record():
-    t = np.linspace(0, 1e-6, 10001)
-    assert behaviour.period_mean(t, t * 1e6, 0.1e-6, 0.31e-6) == pytest.approx(0.2, abs=1e-6)
-    assert behaviour.period_mean(t, t, 0.1e-6, 0.11e-6) is None
-    with pytest.raises(measure.MeasureError):
-        behaviour.period_mean(t, t, 0.9e-6, 1.5e-6)
-
-
 def test_static_error_from_offset_charge_and_mismatch(fit, tmp_path):
     # In lock the pump's net charge is zero: Iup rp - Idn (rp + |e|) + q = 0
     trace = behaviour.run_loop(None, fit, tmp_path, "lock", controller=False, start="lock",
