@@ -37,9 +37,7 @@ FASTEST      = 0.4                     # fastest period over the bound, for the 
 # Drift runs at vmid, from the operating point
 DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
-# 1 us reads within about 1 ppm/us of a 2 us run at tt and ff, where the guarded
-# fault drifted 1,500 ppm/us. Below 1 us the step pattern reads tens of ppm/us.
-DRIFT_SPAN   = 1e-6
+DRIFT_SPAN   = 2e-6
 DRIFT_READS  = 10                      # windows the span is read in
 DRIFT_STEPS  = 24                      # time steps a period at the fastest run; at 16 the
                                        # step pattern alone read up to 196 ppm/us

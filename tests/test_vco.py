@@ -178,13 +178,6 @@ def test_drift_of_a_known_chirp(ppm):
     assert bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6) == pytest.approx(ppm, rel=0.02)
 
 
-@pytest.mark.parametrize("ppm", [1500.0, -40.0])
-def test_drift_of_a_known_chirp_over_the_run_span(ppm):
-    stop = bench.DRIFT_START + bench.DRIFT_SPAN
-    edges = chirp_edges(343e6, ppm, stop + 0.1e-6)
-    assert bench.drift_ppm_per_us(edges, bench.DRIFT_START, stop) == pytest.approx(ppm, rel=0.02)
-
-
 def test_steady_clock_has_no_drift():
     edges = chirp_edges(343e6, 0.0, 2.1e-6)
     assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) < 0.1
@@ -261,7 +254,7 @@ def test_control_for_an_unusable_band_fails(rule):
 # Runs
 # ------------------------------------------------------------------------------
 
-def test_drift_run_spans_one_microsecond_after_the_start_up():
+def test_drift_run_spans_two_microseconds_after_the_start_up():
     item = bench.drift_run(0, 0.6, "drift.dat")
-    assert item.stop - bench.DRIFT_START == pytest.approx(1e-6)
+    assert item.stop - bench.DRIFT_START == pytest.approx(2e-6)
     assert item.step < bench.period_bound(0) / 20
