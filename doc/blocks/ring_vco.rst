@@ -54,27 +54,14 @@ read at each point. This ring deck is the one the loop model's fit uses. Power i
 ring's own supply power over the whole periods of the window on the band nearest
 800 MHz at vmid, and vctrl_800_v is read on the same band.
 
-The drift is measured on band 0 and band 15 at vmid over 1 us, started from the
+The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
 operating point. The span is read in ten windows, each window's period is fitted to its
 edge times, and the slope of frequency over time is given in ppm/us of the mean. The
-larger magnitude of the two bands is printed. The span was 2 us up to commit 84ce5e1.
-The first microsecond of those runs reads as below, so the shorter span keeps the
-reading well inside the 50 ppm/us row, which was set against a floating bank node that
-drifted 1,500 ppm/us. Spans below 1 us read tens of ppm/us from the time-step pattern
-alone.
-The tt records are those of bench vco on commit 84ce5e1 (``signoff sim``), and the ff
-records come from the same drift deck run outside signoff on commit 3a634f6 with the
-corner's header written by ``Setup.standalone``, whose 2 us reading of band 15 is 7.40
-against 10.09 in the CI run.
-
-====== ====== ============== ==================
-Corner Band   2 us (ppm/us)  first 1 us (ppm/us)
-====== ====== ============== ==================
-tt     0      -0.03          0.00
-tt     15     +0.81          +0.09
-ff     0      -0.05          -0.07
-ff     15     +7.40          +8.12
-====== ====== ============== ==================
+larger magnitude of the two bands is printed. A 1 us span was tried on commit 2185c42
+and is not used. The first microsecond of the 2 us records read within 1 ppm/us of the
+whole span at tt and ff, but a run of its own stopped at 1 us read -31.28 ppm/us on band
+15 at tt (``signoff sim`` at tt), against 50 ppm/us. Why the shorter run reads so differently from the
+truncated record has not been traced.
 
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
