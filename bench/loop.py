@@ -46,6 +46,7 @@ REF_SOURCE     = 5e-9                  # reference delay of the pilot run
 # ring alone
 RING_TOLERANCE = 2e-4                  # relative frequency error accepted
 RING_STEPS     = 3                     # steps after the first run
+RING_READ      = 60e-9                 # read from PILOT_START, 9 ppm off the whole span at tt
 SEARCH_STOP    = 60e-9
 KAPPA_GUESS    = 0.35                  # 1/V, first step where no fit exists
 
@@ -147,7 +148,7 @@ def deck(setup, cells, band, stop, rst_fall, enable_at, vctrl_force=None, preset
     lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in preset.items()))
     lines += [
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=1e-3 klu",
         ".control",
         f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} {probes}",
@@ -200,7 +201,7 @@ def ring_deck(setup, cells, band, vctrl, stop, out):
         ".ic " + " ".join(f"v({node.replace('xpll.', '')})={value}"
                           for node, value in RING_KICK.items()),
         "",
-        ".options method=trap reltol=1e-3",
+        ".options method=trap reltol=1e-3 klu",
         ".control",
         f"tran {TSTEP:.3g} {stop:.6g} 0 {TSTEP:.3g}",
         f"wrdata {out} v(ring)",
@@ -248,7 +249,8 @@ def search_band(setup, cells, log):
 
 
 def ring_vctrl(setup, cells, band, guess, stop, log, kappa=KAPPA_GUESS):
-    """vctrl that runs the ring alone at 800 MHz over the span of the cycle runs.
+    """vctrl that runs the ring alone at 800 MHz from PILOT_START to stop, the start of
+    the cycle runs' span.
 
     The first run is at guess; the next step uses kappa (1/V), the fitted slope of
     ln f where a fit exists, and later steps the secant through the two nearest runs."""
@@ -409,6 +411,7 @@ def model_figures(setup, log, failed, behavioural=True):
         sweep = equations.sweep(fitted)
         for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
             print(f"{name} = {sweep[name]:.4f}")
+        print(f"bw_spread = {sweep['bw_max_mhz'] / sweep['bw_min_mhz']:.3f}")
         for name in ("bw_min_case", "bw_max_case", "pm_min_case"):
             log(f"{name.replace('_', ' ')}: {sweep[name]}")
     except FAILURES as error:
@@ -711,7 +714,7 @@ def run_bench(setup, args, stand_ins, log, failed):
         return
 
     # ring alone and pilot run
-    stop = cycle_stop(PILOT_START + PERIOD)
+    stop = PILOT_START + RING_READ
     if fitted is not None:
         from tabby import fit as fitting
         band = fitting.choose_band(fitted, RATIO)

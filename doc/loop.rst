@@ -52,6 +52,7 @@ bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band
                search can choose, with the Tref/2 sampling delay
 bw_max_mhz     greatest bandwidth over the same cases
 pm_min_deg     least phase margin over the same cases
+bw_spread      bw_max_mhz over bw_min_mhz, printed without a row
 relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
                the request to lock declared by the detector
 cold_start_us  reset release to clk_en at N = 16, band search included, read from the
@@ -68,7 +69,9 @@ The settling run starts as the product does. The band is chosen by the count rul
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
 lies outside 1.5 to 2.5 ns. The run is 170 reference cycles long. A static error that has
-not settled within them is not printed. The oscillator model bounds its time steps
+not settled within them is not printed. At tt the last 20 cycles first move by less than
+0.1 ps a cycle after 162 cycles (settling.csv of the tt bench run of commit 84ce5e1), so the
+run is not shortened. The oscillator model bounds its time steps
 towards every fb edge and every reference edge, so the transistor PFD sees each edge
 to within 2 ps.
 
@@ -97,8 +100,10 @@ and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads
 top level. A kit inverter stands for the divider's clock pins because the divider
 would triple the run's CPU time. The band is the one the fit's count rule chooses. The
 first run is at the fit's lock point, the second a step of the fit's kappa from it,
-and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read over the same span after the
-operating point as the cycle runs use, so that the ring is in the state it has there.
+and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read from 25 to 85 ns after the
+operating point, where the cycle runs' span begins, so that the ring is in the state it
+has there. In the ring runs of the tt bench run of commit 84ce5e1 this reading lay
+9 ppm from one over the cycle runs' whole span (to 235 ns), against the 0.02 % tolerance.
 Without a fit the band is found by a binary search of short runs at vmid.
 
 4.2 Runs

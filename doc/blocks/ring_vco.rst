@@ -57,7 +57,11 @@ ring's own supply power over the whole periods of the window on the band nearest
 The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
 operating point. The span is read in ten windows, each window's period is fitted to its
 edge times, and the slope of frequency over time is given in ppm/us of the mean. The
-larger magnitude of the two bands is printed.
+larger magnitude of the two bands is printed. A 1 us span was tried on commit 2185c42
+and is not used. The first microsecond of the 2 us records read within 1 ppm/us of the
+whole span at tt and ff, but a run of its own stopped at 1 us read -31.28 ppm/us on band
+15 at tt (``signoff sim`` at tt), against 50 ppm/us. Why the shorter run reads so differently from the
+truncated record has not been traced.
 
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
