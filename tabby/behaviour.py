@@ -562,12 +562,13 @@ def _start_time(start):
 # Figures of the model bench
 # ------------------------------------------------------------------------------
 
-RELOCK_STEPS   = ((8, 9), (9, 8), (15, 16), (16, 15))
-SCREEN_MARGIN  = 1.5                   # counts beyond the half-width before a step is skipped
-REQUEST_AT     = 16e-6                 # after the cold start has locked
+RELOCK_STEPS   = tuple((n, n + step) for n in fitting.RATIOS for step in (1, -1)
+                       if n + step in fitting.RATIOS)
+REQUEST_AT     = 24e-6                 # after the cold start, span included, has locked
 RELOCK_RUN     = 6e-6
+LANDING_CYCLES = 10                    # reference cycles the landing vctrl is averaged over
 DRIFT_RAMP     = 5e-6
-DRIFT_RUN      = 40e-6                 # room for a second search after the move
+DRIFT_RUN      = 50e-6                 # room for a second search after the move
 
 
 def _cycles(stop):
@@ -602,24 +603,24 @@ def relock_step(setup, fit, workdir, log, old, new, transistors=()):
     in_band = bool(np.all(enabled[t >= request]))
     relocked = trace.rises("locked", request)
     value = None if relocked.size == 0 else (relocked[0] - request) * 1e6
+    landing = float(np.mean(trace.vctrl[-LANDING_CYCLES:]))
     log(f"step {old} -> {new}: {'in band' if in_band else 'across bands'}, lock declared "
-        f"{'never' if value is None else f'{value:.3f} us'} after the request, "
+        f"{'never' if value is None else f'{value:.3f} us'} after the request, landing "
+        f"vctrl {landing:.4f} V ({landing - fit.vmid:+.4f} V from vmid), "
         f"{trace.cpu_s:.1f} CPU-s")
     return value, in_band
 
 
 def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
-    """Worst relock of the in-band steps, from n_req to lock declared."""
+    """Worst relock over every one-step change the logic takes in band at this corner,
+    from n_req to lock declared."""
     worst = None
     for old, new in steps:
-        # A step whose predicted count lies well outside the band's half-width takes
-        # the full search, so it is not run. Near the edge the logic decides.
-        band = fitting.choose_band(fit, old)
-        count = fitting.counts(fit, new)[band]
-        low, high = fitting.tap_counts(fit, band, old)
-        target = fitting.COUNT_CYCLES * new / old
-        if not low - SCREEN_MARGIN <= target <= high + SCREEN_MARGIN:
-            log(f"step {old} -> {new}: count {count:.1f} on band {band}, across bands, not run")
+        # A step that the span rule sends to the search on every band calibration can
+        # choose at the old ratio is not run. Whether a run stays in band is the logic's.
+        bands = fitting.candidate_bands(fit, old)
+        if not any(fitting.in_band(fit, band, old, new) for band in bands):
+            log(f"step {old} -> {new}: outside the span of bands {bands}, not run")
             continue
         value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)
         if not in_band:

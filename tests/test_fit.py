@@ -349,7 +349,7 @@ def test_garbled_current_table_raises(changes):
 
 def test_code_lock_points_average_the_ratios_that_take_each_code(monkeypatch):
     fit = make_fit()
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 4 if n in (12, 16) else 7)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 4 if n in (12, 16) else 7)
     lock = fitting.code_lock_points(fit, [4, 7, 9])
     expected = np.mean([fitting.lock_point(fit, fitting.choose_band(fit, n), n * 50e6)
                         for n in (12, 16)])
@@ -524,7 +524,7 @@ class StandInSetup:
 
 def test_fit_of_one_ratio_runs_the_pump_at_its_lock_point(monkeypatch, tmp_path):
     given = stand_in_blocks(monkeypatch)
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 5)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 5)
     result = fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, late=False,
                              divider=False)
     band = fitting.choose_band(make_fit(), 16)
@@ -538,7 +538,7 @@ def test_fit_of_one_ratio_runs_the_pump_at_its_lock_point(monkeypatch, tmp_path)
 
 def test_fit_of_every_code_takes_each_code_to_its_own_lock_point(monkeypatch, tmp_path):
     given = stand_in_blocks(monkeypatch)
-    monkeypatch.setattr(fitting, "leg_code", lambda band, n: 4 if n == 16 else 9)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 4 if n == 16 else 9)
     result = fitting.measure(StandInSetup(tmp_path), lambda text: None, codes=[4, 9, 12])
     assert result.codes == [4, 9, 12]
     band = fitting.choose_band(make_fit(), 16)
