@@ -534,7 +534,7 @@ def settling_run(setup, fitted, log, failed):
     else:
         log(f"no static phase error: not settled within {SETTLE_CYCLES} cycles")
     # the static error that the fitted pump alone predicts, in the same sign, no row
-    code = fitting.leg_code(fitting.choose_band(fitted, RATIO), RATIO)
+    code = fitting.leg_code(fitted, fitting.choose_band(fitted, RATIO), RATIO)
     icp = (fitted.icp_up[code] + fitted.icp_dn[code]) / 2
     zero = fitted.offset_charge[code] + (fitted.icp_up[code] - fitted.icp_dn[code]) * fitted.reset_pulse
     print(f"model_offset_ps = {-zero / icp * 1e12:.2f}")

@@ -996,3 +996,108 @@ Signed figure read by its sign
 The first results table took the worst static phase error as the largest signed value,
 so -56.8 ps at ss was chosen over -70.2 ps at ff and the margin read 176.8 ps. A figure
 under a positive bound is now judged by its size, with a test in both orders.
+
+21 Calibration at every corner
+==============================
+
+In-band steps outside the lock window
+-------------------------------------
+
+The in-band rule took the typical ring's count half-width (6 to 8 counts) at every
+corner. On the ss band table of the CI run of commit 84ce5e1, 10 of the 14 one-step
+changes it accepted needed vctrl outside vmid +/- 0.15 V and two needed it below the
+0.35 V tuning window, where the loop ran with the output enabled and lock cleared for
+1,024 reference cycles. Calibration now counts the chosen band with vctrl preset to taps
+at 3/8 and 5/8 of VDD, and a ratio is taken in band only when its target count lies
+inside that span by one count on each side. A relock that declares no lock within 200
+cycles drops clk_en and searches. With the old rule swapped into a copy, the logic
+bench's ss span walk accepted four steps that landed 0.17 to 0.35 V from vmid.
+
+Logic bench expected the best band after an in-band step
+--------------------------------------------------------
+
+The first ss span walk failed on an accepted step because the testbench checked for the
+band a new search would choose at the new ratio. An in-band step keeps its band, so the
+check now requires the kept band.
+
+Preset selector too resistive
+-----------------------------
+
+The first selector in the bias block used NMOS 2 um and PMOS 4 um in every gate, about
+2.4 kOhm at midrail, and the vmid preset at tt slowed from 720 to 913 ns. Each gate is
+now sized for the device that conducts at its own level, about 300 Ohm at tt, and the
+preset takes 759 ns.
+
+Tap readings one sample late
+----------------------------
+
+The first tap and settle readings of bench loop_filter included the sample where the
+next select already acted and could miss an edge on a phase's first sample. Their tests
+caught it, and the windows now leave those samples out.
+
+Model pump fitted after idle
+----------------------------
+
+The model's pump offset was the intercept of one-sided 0.5 and 2 ns pulses after one idle
+cycle with vctrl on an ideal source, so at tt the model settled near -6 ps where the ten
+transistor cycles ended at -89.7 ps, and model_error_pct read 16.7 %. The fit now
+pulses both phases through the loop_filter block at each code's lock point, leaves out
+the first six cycles at each offset and reads four. model_error_pct at tt fell to
+12.6 % (``signoff sim signoff/pll.toml loop --corner tt`` on the model's fit of commit
+1697572).
+
+Table current past its ends
+---------------------------
+
+An ngspice B-source ``pwl`` extrapolates linearly past its last point, so the model
+pump's current table would have given current beyond the rails. The table's argument
+is clamped to its range.
+
+Pump offset read after idle
+---------------------------
+
+Bench cp read each code's offset from the first aligned cycle after 1 us without
+pulses. At code 5 and tt that cycle carried 0.91 fC where a 100-cycle run settles at
+1.27 fC. The bench now reads the eighth aligned cycle, within 0.02 fC of the long run.
+
+Leg enable disturbed the bias
+-----------------------------
+
+A disabled leg had its gates at the rails, so enabling it moved pbias by 127 mV and
+nbias by 29 mV, and the 12 cycles after a change from code 3 to 4 carried the wrong
+charge, the first two of the wrong sign (schematic, tt). Every leg now stays biased and
+is selected by its steering gates alone. The same change now leaves -0.22 fC in the
+first cycle and moves pbias by 0.08 mV.
+
+Pump offset after the leg enables were removed
+----------------------------------------------
+
+Removing the enable nets let the column placer move the gate-drive columns, and leg 3's
+drives moved 12 um. The extracted offset at tt rose to 481.9 ps while the schematic stayed
+at 56.0 ps. The steering rows keep their 20.1 um inset and the Metal4 columns are fixed to
+their earlier places, which gives 109.2 ps at tt. A net added later gets its column from
+the placer, so the offset must be read again on the extraction.
+
+One relock run for every step
+-----------------------------
+
+Reading every relock from one run that stepped the ratio from 8 to 16 and back failed.
+A gated search takes about 8 us, longer than the 5.5 us each step was given, and a
+request that arrived during the search was latched and taken on entering RUN, judged
+out of band and started another search, so the run never locked again after 9 to 10.
+Each in-band step now runs from its own cold start.
+
+Drift over 1 us
+---------------
+
+Cutting the first 1 us out of the 2 us drift records of bench vco read within about
+1 ppm/us of the whole record at tt and ff, but a run of its own over 1 us read
+-31.3 ppm/us on band 15 at tt against 0.81. The cause is not found, and the drift runs
+stay at 2 us.
+
+CPU figures under load
+----------------------
+
+The CPU time of one ngspice run varied by up to 30 % with the load on the machine, so
+the CPU of changed decks was compared through time-point and iteration counts from
+``rusage all``, or scaled by a run that did not change.

@@ -20,9 +20,10 @@ TARGET_COUNT = 64                      # reference cycles a window, and the coun
 TAP_HALF_V   = 0.15                    # taps at 3/8 and 5/8 of 1.2 V, vmid -/+ this
 COUNT_MAX    = 255
 # legs x (count_high - count_low) at the calibration ratio. Icp x Kvco / N is then
-# 2 uA x 78 x 50 MHz / (64 x 0.3 V), about 406 uA MHz/V, at every corner. 78 keeps
-# the typical codes of the earlier table, 4 and 5, with band 3 at N = 16 on code 5.
-LOOP_GAIN    = 78
+# 2 uA x 52 x 50 MHz / (64 x 0.3 V), about 271 uA MHz/V, at every corner. At 78 the
+# steady-pulsing pump fit put the model's bandwidth at 3.8 to 4.4 MHz at ss, against
+# the 4.5 MHz row, and the ten ss transistor cycles overshot, so 52 aims at the middle.
+LOOP_GAIN    = 52
 BASE_NOMINAL = 8                       # reset base of every band, 1/8 steps of trim
 RECIP_SHIFT  = 12
 RECIP_MAX    = (1 << RECIP_SHIFT) - 1

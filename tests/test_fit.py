@@ -145,11 +145,11 @@ def test_tap_counts_of_a_known_curve():
 
 
 def test_leg_code_follows_the_span():
-    # span 8 counts at N = 14: reciprocal 357, code 10.26; kappa 0.3 /V gives 6 counts
-    # and code 13.49
-    assert fitting.leg_code(make_fit(), 3, 14) == 10
-    assert fitting.leg_code(make_fit(band_freq=table(0.3)), 3, 14) == 13
-    assert fitting.tap_leg_code([681.45e6, 768.35e6], 3, 14) == 10
+    # span 8 counts at N = 14: reciprocal 237, code 6.98; kappa 0.3 /V gives 6 counts
+    # and code 8.98
+    assert fitting.leg_code(make_fit(), 3, 14) == 7
+    assert fitting.leg_code(make_fit(band_freq=table(0.3)), 3, 14) == 9
+    assert fitting.tap_leg_code([681.45e6, 768.35e6], 3, 14) == 7
 
 
 def test_in_band_of_a_known_span():

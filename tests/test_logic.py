@@ -110,11 +110,11 @@ def test_typical_table_values():
     base, recip_reset, rows = leg_table.table_values(frequency, kappa)
     assert base == [8] * 16
     # band 0 at N = 16: 800 MHz x exp(-/+0.1275) counts 56.4 and 72.7, reciprocal
-    # 40072 / 272 = 147, code 5.09; band 15 at N = 8 at half the kappa counts 52.5 and
-    # 59.7, reciprocal 713, code 11.6
-    assert rows[0] == (16, 56, 73, 147, 5)
-    assert rows[15] == (8, 53, 60, 713, 11)
-    assert recip_reset == 147
+    # 26624 / 272 = 98, code 3.06; band 15 at N = 8 at half the kappa counts 52.5 and
+    # 59.7, reciprocal 475, code 7.4
+    assert rows[0] == (16, 56, 73, 98, 3)
+    assert rows[15] == (8, 53, 60, 475, 7)
+    assert recip_reset == 98
 
 
 def test_mean_kappa_when_no_band_kappa():
@@ -134,9 +134,9 @@ def test_bad_vco_output_fails(text):
         leg_table.read_vco(text)
 
 
-def test_committed_include_keeps_band_3_at_n16_on_code_5():
+def test_committed_include_puts_band_3_at_n16_on_code_3():
     # typical band 3 at N = 16 counts 58 and 74 at the taps
-    assert leg_table.leg_code(3, 58, 74, 16, 16) == 5
+    assert leg_table.leg_code(3, 58, 74, 16, 16) == 3
 
 
 # ------------------------------------------------------------------------------
@@ -158,12 +158,12 @@ def test_code_rounds_and_clamps():
 
 
 def test_leg_code_halves_with_twice_the_span():
-    # spans of 16 and 8 counts at N = 16: reciprocals 156 and 312, codes 4.9 and 9.8
-    assert leg_table.leg_code(3, 58, 74, 16, 16) == 5
-    assert leg_table.leg_code(3, 62, 70, 16, 16) == 10
+    # spans of 16 and 8 counts at N = 16: reciprocals 104 and 208, codes 3.25 and 6.5
+    assert leg_table.leg_code(3, 58, 74, 16, 16) == 3
+    assert leg_table.leg_code(3, 62, 70, 16, 16) == 7
     # the same span taken at N = 15 and used at 16 scales by 16/15
-    assert leg_table.span_recip(58, 74, 15) == 166
-    assert leg_table.leg_code(3, 58, 74, 15, 16) == 5
+    assert leg_table.span_recip(58, 74, 15) == 111
+    assert leg_table.leg_code(3, 58, 74, 15, 16) == 3
 
 
 def test_in_band_needs_one_count_either_side():
