@@ -283,3 +283,81 @@ at the corners given, on the schematic.
        offset charge (``tabby.fit.pump_fit``).
      - Tests ``test_pump_fit_reads_charge_sharing_as_offset_not_gain`` and
        ``test_charge_line_in_both_orders`` in tests/test_fit.py.
+
+4 Findings after the pump layout
+================================
+
+The landed design was read again after the pump was drawn: the ring, pump and bias
+netlists, the loop, cp and jitter benches, the logic's in-band rule, the model's pump
+fit and the ten-cycle tables, with a whole CI run on a clean clone. The runs named in
+the last column are ``signoff sim signoff/pll.toml BENCH`` or the whole CI run of
+commit dea45b2, as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The in-band rule and the leg codes used the typical ring's half-widths and
+       kappa at every corner. On the ss band table, 10 of the 14 one-step changes
+       taken in band needed vctrl outside the lock window, and the model hid it
+       because its ring extrapolated ln f and its pump had no headroom.
+     - critical
+     - Calibration counts the chosen band at taps of 3/8 and 5/8 of VDD on the bias
+       block's divider, preset through the hold switches. A ratio is taken in band
+       only inside that span by one count each side, the leg code holds legs x span
+       at 52, and a relock without lock declared in 200 cycles drops clk_en and
+       searches. The model ring stops at the tuning window's ends, and the model
+       pump follows the current table that the fit measures against vctrl.
+     - Bench logic: ss span walks at 0.37 and 0.49 /V, where no accepted step lands
+       outside the lock window, and the relock-limit case. Bench model at every
+       corner: relock_us over every one-step change the span rule takes in band,
+       each landing vctrl in its log, and bw_spread. Bench bias and bench
+       loop_filter print the taps and their 1 mV settle times (1.41 us at ss).
+   * - R22
+     - The settling run locks only at N = 16 near vmid, where the pump's offset is
+       smallest.
+     - major
+     - Not built yet. The settling run still locks at N = 16 on the band that
+       calibration chooses.
+     - Listed in the pending list (key static_error_lock_point).
+   * - R23
+     - The model's pump offset came from one-sided pulses after an idle cycle with
+       vctrl on an ideal source, and bench cp read its offset from the first
+       cycle after idle.
+     - major
+     - The fit pulses both phases through the loop_filter block at each code's lock
+       point and reads four cycles at each offset after six left out. Bench cp
+       reads the eighth aligned cycle, within 0.02 fC of a 100-cycle run at code 5
+       and tt. Bench loop prints model_offset_ps beside the settling run's error.
+     - Row model_agreement from bench loop at every corner (12.6 % at tt on the
+       fit of commit 1697572, against 16.7 % before). doc/blocks/charge_pump.rst
+       records the 100-cycle comparison.
+   * - R24
+     - The static-offset budget no longer fits the codes the leg table uses.
+     - major
+     - Not built yet. It belongs to the pump's next redesign.
+     - Row static_offset, in the pending list.
+   * - R25
+     - Enabling a leg under a running pump dumped its gate charge onto pbias and
+       nbias, and two cycles carried charge of the wrong sign.
+     - moderate
+     - Every leg stays biased and is selected by its steering gates alone. The
+       leg enables are removed from the schematic and the layout.
+     - Bench cp at every corner: leg_change_error_fc -0.22 fC and
+       leg_change_cycles 0 at tt on the extraction of commit f7431a6, against
+       -15.84 fC and 12 cycles with the leg enables (schematic, same deck).
+   * - R26
+     - CI printed about 216 CPU-minutes, which a machine with two cores can't finish
+       within CI's 120 minutes.
+     - major
+     - KLU in every transient deck (about 20 % on the loop decks), shorter
+       ring-alone readings. The other levers tried failed and are recorded in
+       doc/failures.rst, section 21.
+     - The CPU time printed by each bench in the whole CI run, summed in the
+       README. Not met, in the pending list (key ci_cpu_time).

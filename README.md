@@ -84,34 +84,41 @@ Figures of the whole CI run of commit d9f3071 (.ci/run on a clean clone, empty H
 | static_offset | at most 120 ps | 124 | 146.9 | 146 | missed by 26.87 at ss | bench cp (schematic, charge_pump extracted) |
 <!-- results: end -->
 
-The pump is drawn by `layout/charge_pump.py` (15,871 um2, DRC and LVS clean, 1.8 pF
-of extracted wiring), and its extraction replaces the schematic in every bench of
-both configurations. Its own row, static_offset, is missed on the extraction at
-124.0 / 146.9 / 146.0 ps at tt / ss / ff against 120 ps in the CI run named in the
-table, while the schematic gives 56.9 ps at tt (`signoff sim signoff/charge_pump.toml
-cp --corner tt --schematic` on commit 075a519). The drawn gate nets first coupled
-into the switched nodes and slowed the leg-select gates, which gave 2,084 ps at tt
-(the same bench on the extraction of commit c411af6). Column clearance and an inverter after every
-leg select brought it to the present figure, and the first attempt is recorded in
-`doc/attempts/static_offset_1.rst`. The sign-off labels this row and the loop's rows
-as schematic, because the PFD, filter and bias in the same benches are not drawn.
+Calibration measures the ring at the corner it runs at. After the band search the
+chosen band is counted with vctrl preset to taps at 3/8 and 5/8 of VDD on the bias
+block's divider, through the filter's hold switches. A new ratio is taken in band only
+when its target count lies inside that span by one count on each side, and the pump's
+leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
+relock that declares no lock within 200 reference cycles gates the output and searches.
+In the last CI run the model's bandwidth spans 2.40 to 3.32 MHz at ss (1.38 between its
+extremes, against 3.3 over the corners before), and every one-step change that the span
+rule takes in band relocked within 1.94 us at ss.
 
-In the loop the same extracted pump settles to a static phase error of -61.1 / -56.8 /
--70.2 ps at tt / ss / ff, inside its 120 ps row, within the 170 cycles of the settling
-run. The reference spur, estimated from the vctrl ripple at the settled offset with
-the ring's measured gain, is -77.5 / -84.5 / -72.0 dBc against -32 dBc. The model's
-error on the ten transistor cycles rose from 9.8 % at tt and 10.6 % at ss (CI run of
-commit 7e943b0, schematic pump) to 16.7 % and 17.0 % with the extracted pump, 3 %
-inside its row. The pump's mismatch is 1.875 % at tt
-without mismatch, and 1.75 to 4.82 % over the ten seeded samples, 8 of them above the
-2 % stretch row.
+The pump is drawn by `layout/charge_pump.py` (14,227 um2, DRC and LVS clean). Every
+leg stays biased and is selected by its steering gates alone, so a leg change under a
+running pump leaves -0.22 fC in its first cycle, where the earlier leg enables left
+-15.8 fC and 12 cycles of wrong charge. The extraction replaces the schematic in every
+bench of both configurations. Its own row, static_offset, is missed at 125.9 / 156.2 /
+202.4 ps at tt / ss / ff against 120 ps, now read in the follower's pulse-to-pulse state
+(whole CI run of commit dea45b2), while the schematic gives 56.0 ps at tt. Two attempts
+are recorded in `doc/attempts/`. The sign-off labels this row and the loop's rows as
+schematic, because the PFD, filter and bias in the same benches are not drawn.
+
+The model's pump is fitted from steady pulsing through the filter at each code's lock
+point, and follows a current table against vctrl, and the model's ring stops at the
+tuning window's ends. In the last CI run the settling run's static error is -24.6 ps at
+tt and -17.9 ps at ff, beside the fitted pump's prediction of -25.4 and -21.6 ps, and
+the model agrees with the ten transistor cycles within 11.7 / 17.8 / 7.8 % at tt / ss /
+ff (16.7 / 17.0 / 10.0 % before). At ss the settling run had not settled within its 170
+cycles, so that row stands in `signoff/pending`.
 
 The jitter row is missed. bench jitter estimates 27.9 ps rms at ss against 12 ps, from
 the ring's impulse sensitivity (charge kicks in one transient) and the device noise of
 .noise runs shaped by the fitted loop. Two thirds of it is the bias block's current
 noise, which reaches the ring's stage currents unfiltered, and most of the rest the
 ring's own mirrors. The logic's flow routes pll_ctrl with no violation and positive
-setup and hold slack at the slow and fast corners, in 32,387 um2 of placed cells. The
+setup and hold slack at the slow and fast corners, in 45,808 um2 of placed cells (the
+span's divider added about 13,400 um2). The
 DVFS bench, two planted circuit faults and the corner crossings of every block are not
 built yet.
 
@@ -121,28 +128,33 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit d9f3071 with an
-empty HOME) passed with both configurations OPEN and took 34 minutes (2,048 s) of
-wall time on 8 cores. The commit after it changes only the documents and the tables
-and plot generated from that run. The benches printed the CPU time below, in
-CPU-minutes, while the load stood at about 11 on the 8 cores.
+The last whole CI run started (`bash .ci/run` on a clean clone of commit dea45b2 with
+an empty HOME, 8 cores, load about 11) had not ended when this section was written.
+Its pump configuration ended OPEN, and the benches that had ended printed the CPU
+time below, in CPU-minutes. Bench model at tt and ff was still stepping through its
+relock runs, and the loop configuration's verdict was not yet given. That run reads the
+ss settling run as not settled, which the pending list now carries, so its own verdict
+cannot be SIGNOFF OPEN, and no whole CI run of the commits after it has been made.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 110.6 | tt 36.0, ss 36.1, ff 38.6 |
-| model | 42.4 | three corners |
-| vco | 40.1 | three corners |
-| cp | 9.4 | 13 runs of the loop's configuration and 3 of the pump's |
-| spur | 5.4 | three corners |
-| flow | 3.9 | once |
-| jitter | 2.7 | ss |
-| logic, bias | about 2 | bias prints none |
-| total | about 216 | |
+| loop | 105.8 | tt 35.0, ss 33.7, ff 37.1 |
+| vco | 55.1 | tt 18.9, ss 16.8, ff 19.5 |
+| cp, pump configuration | 30.0 | tt 10.0, ss 9.8, ff 10.2 (eight aligned cycles a code) |
+| model | 14.7 at ss | tt and ff not ended |
+| spur | 5.9 | three corners |
+| flow | 4.9 | once |
+| jitter | 3.4 | ss |
+| logic, bias | 3.0 | |
+| cp, loop configuration | not summed | |
 
-The sum is above the aim of 200 CPU-minutes. The extracted pump raised the settling
-run from about 10 to 17 CPU-minutes a corner and bench loop from about 24 to 36, so a
-machine with only two cores would need nearly two hours and could pass CI's
-120-minute limit. This stands first in `signoff/pending` (key ci_cpu_time).
+The sum of what ended is about 223 CPU-minutes, and with bench model at three corners
+and bench cp in the loop's configuration the whole is about 265, far above the 120
+CPU-minutes that a machine with two cores can finish within CI's limit. KLU in the
+transient decks saved about a fifth of each loop deck, but the steady pump fit, the
+eighth-cycle offset reading of bench cp, the span calibration's longer cold start and
+the relock run of every in-band step added more than that. This stands first in
+`signoff/pending` (key ci_cpu_time).
 
 ### 1.2 Gaps found by reading the benches
 
@@ -155,16 +167,15 @@ deck, run outside signoff), so the stand-in stays for now. The same decks stand 
 30 fF capacitor or a kit inverter for the divider's clock pins on the prescaler
 output, which are about 35 fF. Both are listed in `signoff/pending`.
 
-Two pump benches read a state close to their start rather than a long-running one.
-Bench spur presets vctrl and the filter nodes with `.ic` and steers its offset search
-by the net charge of the third reference cycle, and bench cp reads each code's net
-charge from the first aligned cycle after 1 us without pulses. In lock the pump pulses
-every 20 ns, and the follower's dummy node, which a pulse moves by about 60 mV, may
-not have reached its pulse-to-pulse state by then. Neither bench has been compared
-with a run of many cycles yet.
+Bench spur reads a state close to its start rather than a long-running one. It presets
+vctrl and the filter nodes with `.ic` and steers its offset search by the net charge of
+the third reference cycle, where the follower's dummy node may not have reached its
+pulse-to-pulse state. Bench cp now reads the eighth aligned cycle, which a 100-cycle run
+at code 5 and tt matched within 0.02 fC (doc/blocks/charge_pump.rst). Bench spur has not
+been compared with a long run yet.
 
-The PFD, pump, filter and bias are wired in three decks of their own, the fit's pump
-deck, bench cp's transient and bench spur's ripple deck, and bench jitter repeats the
+The PFD, pump, filter and bias are wired in several decks of their own, the fit's
+steady-pulsing and current decks, bench cp's transients and bench spur's ripple deck, and bench jitter repeats the
 fit's ring wiring. One wiring function in the fit module should serve them all, so
 that a change to the top reaches every bench.
 
