@@ -1101,3 +1101,21 @@ CPU figures under load
 The CPU time of one ngspice run varied by up to 30 % with the load on the machine, so
 the CPU of changed decks was compared through time-point and iteration counts from
 ``rusage all``, or scaled by a run that did not change.
+
+Loop gain of the first span rule
+--------------------------------
+
+The span rule first held legs x span at 78, chosen to keep the typical codes of the
+earlier table. With the pump fitted from steady pulsing, whose slope reads Icp about
+25 % above its DC current, bench model gave 3.8 to 4.4 MHz at ss against the 4.5 MHz row,
+and the ten ss transistor cycles at code 11 overshot, so both runs ended with vctrl where
+it started and read as sign errors (unfinished CI run of commit a3e6189). The constant is
+now 52, and the same bench gave 2.40 to 3.32 MHz and no sign error at ss (CI run of
+commit dea45b2).
+
+Caller left on the old leg-code signature
+-----------------------------------------
+
+Merging the leg code that takes the fit with the model's new model_offset_ps line left
+that line calling leg_code(band, n), and bench loop crashed at every corner after its
+settling run in the CI run of commit a3e6189. The line now passes the fit.

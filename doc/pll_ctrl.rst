@@ -227,7 +227,8 @@ integer, and N' is the ratio in use. The reciprocal is divided by a 17-step rest
 divider after the span. With the reset base of 8 the rule holds legs x (count_high -
 count_low) at 52 at the calibration ratio, which sets Icp x Kvco / N to about
 271 uA MHz/V (2 uA x 52 x 50 MHz over 64 x 0.3 V) at every corner. A gain of 78 put
-the model's bandwidth at 3.8 to 4.4 MHz at ss with the pump fitted from steady pulsing,
+the model's bandwidth at 3.8 to 4.4 MHz at ss with the pump fitted from steady pulsing
+(bench model in an unfinished CI run of commit a3e6189),
 close to the 4.5 MHz limit, so 52 aims at the middle of the range. Each base step is
 one eighth of that gain, and bases are written through cfg_we, cfg_addr and cfg_data.
 Before the first span the reciprocal is 98, the typical value of band 0 at N = 16.

@@ -90,9 +90,10 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the last CI run the model's bandwidth spans 2.40 to 3.32 MHz at ss (1.38 between its
-extremes, against 3.3 over the corners before), and every one-step change that the span
-rule takes in band relocked within 1.94 us at ss.
+In the CI run of commit dea45b2 the model's bandwidth at ss spans 2.40 to 3.32 MHz over
+N and band (bw_spread 1.38 at that corner; the spread over all corners was not read
+because tt and ff had not ended), and every one-step change that the span rule takes in
+band relocked within 1.94 us at ss.
 
 The pump is drawn by `layout/charge_pump.py` (14,227 um2, DRC and LVS clean). Every
 leg stays biased and is selected by its steering gates alone, so a leg change under a
