@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop cycles model plots swap bench
+.PHONY: deps check test signoff loop cycles model plots swap bench crossings
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -63,6 +63,10 @@ swap:
 	  echo "exit $$?"; grep -E '^(lock_us|static_phase_error_ps|power_mw|initial_error_ps) ' build/swap/step$$step.log; \
 	  [ -z "$$left" ] && break; left=$$(echo $$left | cut -s -d' ' -f2-); step=$$((step+1)); \
 	done
+
+# Each block's shortest bench at the corner crossings, outside CI
+crossings: deps models layout
+	$(PYTHON) bench/crossings.py
 
 # ------------------------------------------------------------------------------
 # Layout

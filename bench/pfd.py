@@ -67,7 +67,9 @@ def deck(setup, title, period, fb_source, en_time, stop, wrfile):
     vdd = setup.vdd
     return f"""* pfd {title}
 {setup.preamble()}
-.options reltol=1e-4 klu
+* KLU finds the operating point singular at ss and -40 C (a kit flop's clock node),
+* where the default solver converges, and this deck is too small to gain from it
+.options reltol=1e-4
 
 vsupply   vdd 0 {vdd}
 vdut      vdd vdd_pfd 0
