@@ -25,22 +25,17 @@ LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 TARGET       = 800e6                   # power and the 800 MHz control point
 PLOT_POINTS  = 9
 
-# Period bound for each band, slow enough for band 0 at 0.35 V at ss, rising
-# by the share of one bank unit, so every run holds at least CYCLES periods.
+# Drift runs at vmid, from the operating point
 PERIOD_BAND0 = 1.6e-9
 PERIOD_SLOPE = 0.12
-SKIP         = 3                       # start-up periods left out
-CYCLES       = 10                      # periods simulated at the period bound
-STEPS        = 30                      # time steps a period at the fastest run
 FASTEST      = 0.4                     # fastest period over the bound, for the step
-
-# Drift runs at vmid, from the operating point
 DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
-DRIFT_SPAN   = 2e-6
-DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 24                      # time steps a period at the fastest run; at 16 the
-                                       # step pattern alone read up to 196 ppm/us
+DRIFT_SPAN   = 0.5e-6
+DRIFT_READS  = 5                       # windows the span is read in
+DRIFT_STEPS  = 24                      # time steps a period at the fastest run
+DRIFT_BOUND  = 50e-12                  # longest drift step, see drift_run
+REGULAR      = 0.9                     # least share of time steps at the bound
 
 WORKERS      = 1                       # ngspice runs at once; signoff runs the corners side by side
 
@@ -65,13 +60,14 @@ def period_bound(band):
     return PERIOD_BAND0 * (1 + PERIOD_SLOPE * band)
 
 
-def band_run(band, vctrl, data):
-    bound = period_bound(band)
-    return Run(band, vctrl, data, bound * CYCLES, bound * FASTEST / STEPS)
-
-
 def drift_run(band, vctrl, data):
-    step = period_bound(band) * FASTEST / DRIFT_STEPS
+    """A drift run whose time steps stay at their bound.
+
+    Where the truncation error cuts steps on the ring's edges, the step pattern changes
+    over the run and the period read in each window moves with it. Band 15 at tt with a
+    74.7 ps bound had 15 % of its steps cut and read -31.4 ppm/us over 1 us, against
+    +0.6 ppm/us with a 50 ps bound."""
+    step = min(period_bound(band) * FASTEST / DRIFT_STEPS, DRIFT_BOUND)
     return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, step)
 
 
@@ -149,46 +145,46 @@ def simulate(setup, decks, workdir, workers):
     return results
 
 
-def band_table(setup, bands, vctrl_points, workdir, workers=1):
+def band_table(setup, bands, vctrl_points, workdir, workers=1, extra=None):
     """Frequency (Hz) and ring power (W) of each band at each control point, as arrays
     [band][point], from the fit's ring deck: one transient a band with vctrl stepped
     through the points, the ring fed by the bias block and loaded by the prescaler
-    and clock_buffer."""
+    and clock_buffer. A band's extra points ({band: [V]}) are returned apart."""
     bands = list(bands)
     points = [round(float(v), 4) for v in vctrl_points]
     groups = [bands[k::workers] for k in range(max(1, workers)) if bands[k::workers]]
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        jobs = [pool.submit(fitting.ring_table, setup, pathlib.Path(workdir), group, points)
+        jobs = [pool.submit(fitting.ring_table, setup, pathlib.Path(workdir), group, points,
+                            extra)
                 for group in groups]
         rows = {}
         for job in jobs:
             rows.update(job.result())
-    frequency = np.array([rows[band][0] for band in bands])
-    power = np.array([rows[band][1] for band in bands])
-    return frequency, power
+    count = len(points)
+    frequency = np.array([rows[band][0][:count] for band in bands])
+    power = np.array([rows[band][1][:count] for band in bands])
+    further = {band: rows[band][0][count:] for band in bands}
+    return frequency, power, further
 
 
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
 
-def measure_run(time, out, current, vdd, skip=SKIP, least=6):
-    """Frequency and mean supply power over whole periods after the start-up."""
+def regular_share(time, step):
+    """Share of the time steps of a record that reach the step bound."""
     time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or not np.all(np.isfinite(current)):
-        raise MeasureError("supply current is missing or not finite")
-    edges = crossings(time, out, vdd / 2, "rise")[skip:]
-    if edges.size < least + 1:
-        raise MeasureError(f"only {edges.size} rising edges after the first {skip}, "
-                           f"{least + 1} needed")
-    span = edges[-1] - edges[0]
-    frequency = (edges.size - 1) / span
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    t = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
-    i = np.interp(t, time, current)
-    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
-    return frequency, vdd * charge / span
+    if time.ndim != 1 or time.size < 3 or not np.all(np.isfinite(time)):
+        raise MeasureError("time must hold three or more finite points")
+    if not step > 0:
+        raise MeasureError(f"step bound {step!r} is not positive")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise MeasureError("time must rise")
+    if np.any(steps > step * 1.001):
+        raise MeasureError(f"a time step exceeds the {step:.4g} s bound")
+    # the last step ends on the stop time and is left out
+    return float(np.mean(steps[:-1] >= step * 0.999))
 
 
 def drift_ppm_per_us(edges, start, stop, reads=DRIFT_READS, least=20):
@@ -279,24 +275,25 @@ def figures(setup, workdir, workers=WORKERS):
     points = control_points(vdd)
     vmid = round(vdd / 2, 4)
 
-    # drift runs first, because they are the longest, then the band table
+    # drift runs, then the band table with band 0 stepped on to VDD for the top
     drifts = [drift_run(band, vmid, f"drift_band{band}.dat") for band in DRIFT_BANDS]
-    top = band_run(0, vdd, "top_band0.dat")
-    decks = [(f"drift_{item.band}", [item]) for item in drifts] + [("top", [top])]
-    with ThreadPoolExecutor(min(2, max(1, workers))) as pool:
-        runs = pool.submit(simulate, setup, decks, workdir, workers)
-        table = pool.submit(band_table, setup, BANDS, points, pathlib.Path(workdir) / "table", 1)
-        results = runs.result()
-        table_f, table_p = table.result()
+    results = simulate(setup, [(f"drift_{item.band}", [item]) for item in drifts], workdir,
+                       workers)
+    table_f, table_p, further = band_table(setup, BANDS, points, pathlib.Path(workdir) / "table",
+                                           workers, {0: [round(vdd, 4)]})
 
     frequency, power = {}, {}
     for band in BANDS:
         for k, v in enumerate(points):
             frequency[band, v], power[band, v] = table_f[band, k], table_p[band, k]
-    f_top, _ = measure_run(*results[top.data], vdd)
-    slopes = []
+    f_top = further[0][0]
+    slopes, shares = [], []
     for item in drifts:
         time, out, _ = results[item.data]
+        shares.append(regular_share(time, item.step))
+        if shares[-1] < REGULAR:
+            raise MeasureError(f"band {item.band} drift run has {shares[-1]:.1%} of its time "
+                               f"steps at the {item.step:.4g} s bound, {REGULAR:.0%} needed")
         edges = crossings(time, out, vdd / 2, "rise")
         slopes.append((item.band, drift_ppm_per_us(edges, DRIFT_START, item.stop)))
     drift_band, drift = worst_drift(slopes)
@@ -326,9 +323,12 @@ def figures(setup, workdir, workers=WORKERS):
              "drift at vmid (ppm/us): " + ", ".join(f"band {b} {value:+.2f}"
                                                    for b, value in slopes),
              f"worst drift on band {drift_band}",
+             "drift time steps at their bound: "
+             + ", ".join(f"band {item.band} {share:.1%} of {item.step * 1e12:.1f} ps"
+                         for item, share in zip(drifts, shares)),
              "kappa over the lock window (1/V): "
              + " ".join(f"{value:.3f}" for value in lock_gains),
-             "f_top_mhz is band 0 at vctrl = VDD"]
+             "f_top_mhz is band 0 at vctrl = VDD, stepped on from the table's last point"]
     return lines, notes
 
 
@@ -339,7 +339,7 @@ def plot(path, workdir):
 
     setup = Setup.standalone("tt", workdir)
     points = [round(v, 4) for v in np.linspace(*WINDOW, PLOT_POINTS)]
-    table, _ = band_table(setup, BANDS, points, setup.workdir, WORKERS)
+    table, _, _ = band_table(setup, BANDS, points, setup.workdir, WORKERS)
     figure, axes = plt.subplots(figsize=(6, 4.5))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(BANDS)))
     for band in BANDS:
@@ -360,13 +360,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=pathlib.Path,
                         help="write the tt tuning curves of every band to this PNG")
-    parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build" / "vco_plot",
-                        help="run folder of the plot")
+    parser.add_argument("--corner", help="run at this corner outside signoff")
+    parser.add_argument("--workdir", type=pathlib.Path,
+                        help="run folder outside signoff or of the plot")
     args = parser.parse_args()
     if args.plot:
-        plot(args.plot, args.workdir)
+        plot(args.plot, args.workdir or ROOT / "build" / "vco_plot")
         return
-    setup = Setup.from_env()
+    if args.corner:
+        setup = Setup.standalone(args.corner, args.workdir or ROOT / "build" / "run" / args.corner)
+    else:
+        setup = Setup.from_env()
     lines, notes = figures(setup, setup.workdir)
     for note in notes:
         print(note)

@@ -715,17 +715,19 @@ def ring_windows(band, points):
     return starts, windows
 
 
-def ring_deck(setup, bands, points, wrfile):
+def ring_deck(setup, bands, points, wrfile, extra=None):
     """Ring fed by the bias block and loaded by its next stages, a transient a band.
 
     This deck serves both the fit and the oscillator bench. The ring has its own
-    supply source, so that its power is read apart from its loads."""
+    supply source, so that its power is read apart from its loads. extra gives a
+    band further vctrl points after the common ones ({band: [V]})."""
     vdd = setup.vdd
     runs = []
     for band in bands:
-        starts, windows = ring_windows(band, points)
-        control = [(0.0, points[0])]
-        for start, (previous, level) in zip(starts[1:], zip(points, points[1:])):
+        levels = list(points) + list((extra or {}).get(band, []))
+        starts, windows = ring_windows(band, levels)
+        control = [(0.0, levels[0])]
+        for start, (previous, level) in zip(starts[1:], zip(levels, levels[1:])):
             control += [(start, previous), (start + EDGE, level)]
         step = period_bound(band) / RING_STEPS
         runs += [f"alter @vcontrol[pwl] = [ {' '.join(f'{t:.6g} {v:g}' for t, v in control)} ]"]
@@ -950,14 +952,15 @@ def _divider(setup, workdir):
     return divider_latency(t, data[:, 0], data[:, 1], data[:, 2], setup.vdd / 2, DIVIDER_N)
 
 
-def ring_table(setup, workdir, bands, points):
-    """Frequency and ring power of each band at each vctrl point, {band: (f, p)}."""
+def ring_table(setup, workdir, bands, points, extra=None):
+    """Frequency and ring power of each band at each vctrl point, {band: (f, p)}, a
+    band's extra points after the common ones."""
     name = f"ring_{bands[0]}_{bands[-1]}"
-    run(ring_deck(setup, bands, points, "ring_{band}.dat"), name, workdir)
+    run(ring_deck(setup, bands, points, "ring_{band}.dat", extra), name, workdir)
     rows = {}
     for band in bands:
         t, data = read_wrdata(pathlib.Path(workdir) / f"ring_{band}.dat", 2)
-        windows = ring_windows(band, points)[1]
+        windows = ring_windows(band, list(points) + list((extra or {}).get(band, [])))[1]
         level = setup.vdd / 2
         rows[band] = (ring_frequencies(t, data[:, 0], level, windows),
                       ring_power(t, data[:, 1], data[:, 0], level, setup.vdd, windows))

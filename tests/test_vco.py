@@ -9,7 +9,9 @@ import pathlib
 import numpy as np
 import pytest
 
+from tabby import fit as fitting
 from tabby.measure import MeasureError
+from tabby.spice import Setup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "bench" / "vco.py")
@@ -31,48 +33,38 @@ def table(rule):
 
 
 # ------------------------------------------------------------------------------
-# One run
+# Time steps of a run
 # ------------------------------------------------------------------------------
 
-def test_frequency_and_power_of_a_known_run():
-    time, out = square(800e6)
-    current = np.full_like(time, 500e-6)
-    frequency, power = bench.measure_run(time, out, current, VDD)
-    assert frequency == pytest.approx(800e6, rel=1e-3)
-    assert power == pytest.approx(600e-6, rel=1e-6)
+def test_share_of_steps_at_the_bound():
+    steps = np.full(101, 50e-12)
+    steps[::10] = 20e-12                                # 11 of the 101 steps cut
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time[-1] = time[-2] + 5e-12                         # last step ends on the stop time
+    assert bench.regular_share(time, 50e-12) == pytest.approx(90 / 100)
 
 
-def test_power_counts_whole_periods_only():
-    time, out = square(500e6, steps=200)
-    phase = (time * 500e6) % 1.0
-    current = np.where(phase < 0.25, 1e-3, 0.0)
-    _, power = bench.measure_run(time, out, current, VDD)
-    assert power == pytest.approx(0.25e-3 * VDD, rel=0.02)
+def test_a_uniform_record_is_wholly_regular():
+    time = np.arange(200) * 26.67e-12
+    assert bench.regular_share(time, 26.67e-12) == 1.0
+    assert bench.regular_share(time, 2 * 26.67e-12) == 0.0
 
 
-def test_start_up_periods_are_skipped():
-    slow_time, slow = square(200e6, cycles=3)
-    fast_time, fast = square(1e9, cycles=20)
-    time = np.concatenate((slow_time, slow_time[-1] + 1e-12 + fast_time))
-    out = np.concatenate((slow, fast))
-    frequency, _ = bench.measure_run(time, out, np.zeros_like(time), VDD, skip=4)
-    assert frequency == pytest.approx(1e9, rel=1e-3)
-
-
-@pytest.mark.parametrize("case", ["flat", "short", "nan_current", "short_current"])
-def test_a_run_without_a_clock_fails(case):
-    time, out = square(800e6)
-    current = np.zeros_like(time)
-    if case == "flat":
-        out = np.zeros_like(time)
-    elif case == "short":
-        time, out, current = time[:400], out[:400], current[:400]
-    elif case == "nan_current":
-        current[10] = np.nan
+@pytest.mark.parametrize("case", ["nan", "falling", "over_bound", "no_bound", "short"])
+def test_a_garbled_time_record_fails(case):
+    time, step = np.arange(100) * 50e-12, 50e-12
+    if case == "nan":
+        time[40] = np.nan
+    elif case == "falling":
+        time = time[::-1]
+    elif case == "over_bound":
+        step = 25e-12
+    elif case == "no_bound":
+        step = 0.0
     else:
-        current = current[:-1]
+        time = time[:2]
     with pytest.raises(MeasureError):
-        bench.measure_run(time, out, current, VDD)
+        bench.regular_share(time, step)
 
 
 # ------------------------------------------------------------------------------
@@ -254,7 +246,29 @@ def test_control_for_an_unusable_band_fails(rule):
 # Runs
 # ------------------------------------------------------------------------------
 
-def test_drift_run_spans_two_microseconds_after_the_start_up():
-    item = bench.drift_run(0, 0.6, "drift.dat")
-    assert item.stop - bench.DRIFT_START == pytest.approx(2e-6)
-    assert item.step < bench.period_bound(0) / 20
+def test_drift_runs_span_their_reading_after_the_start_up():
+    fast, slow = bench.drift_run(0, 0.6, "drift.dat"), bench.drift_run(15, 0.6, "drift.dat")
+    assert fast.stop - bench.DRIFT_START == pytest.approx(0.5e-6)
+    assert fast.step == pytest.approx(26.67e-12, rel=1e-3)
+    assert slow.step == pytest.approx(50e-12)
+
+
+def test_fit_ring_deck_is_unchanged_without_extra_points(tmp_path):
+    setup = Setup.standalone("tt", tmp_path)
+    plain = fitting.ring_deck(setup, [3], [0.45, 0.6], "ring_{band}.dat")
+    assert plain == fitting.ring_deck(setup, [3], [0.45, 0.6], "ring_{band}.dat", {})
+    assert plain == fitting.ring_deck(setup, [3], [0.45, 0.6], "ring_{band}.dat", {0: [1.2]})
+    bound = fitting.period_bound(3)
+    assert f"tran {bound / 91:.4g} {10 * bound:.6g} 0" in plain
+
+
+def test_extra_points_run_after_the_common_ones(tmp_path):
+    setup = Setup.standalone("tt", tmp_path)
+    text = fitting.ring_deck(setup, [0, 1], [0.45, 0.6], "ring_{band}.dat", {0: [1.2]})
+    runs = [line for line in text.splitlines() if line.startswith(("alter @vcontrol", "tran"))]
+    bound = bench.period_bound(0)
+    assert runs[0].endswith(f"{10 * bound:.6g} 0.6 {10 * bound + 50e-12:.6g} 1.2 ]")
+    assert f" {14 * bound:.6g} 0 " in runs[1]
+    assert "1.2" not in runs[2].split("[")[1]
+    starts, windows = fitting.ring_windows(0, [0.45, 0.6, 1.2])
+    assert np.array(windows) == pytest.approx(np.array([(3, 6), (7, 10), (11, 14)]) * bound)
