@@ -34,8 +34,8 @@ DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 0.5e-6
 DRIFT_READS  = 5                       # windows the span is read in
 DRIFT_STEPS  = 24                      # time steps a period at the fastest run
-DRIFT_BOUND  = 50e-12                  # longest drift step, see drift_run
-REGULAR      = 0.9                     # least share of time steps at the bound
+DRIFT_BOUND  = 35e-12                  # longest drift step, see drift_run
+REGULAR      = 0.95                    # least share of time steps at the bound
 
 WORKERS      = 1                       # ngspice runs at once; signoff runs the corners side by side
 
@@ -64,9 +64,9 @@ def drift_run(band, vctrl, data):
     """A drift run whose time steps stay at their bound.
 
     Where the truncation error cuts steps on the ring's edges, the step pattern changes
-    over the run and the period read in each window moves with it. Band 15 at tt with a
-    74.7 ps bound had 15 % of its steps cut and read -31.4 ppm/us over 1 us, against
-    +0.6 ppm/us with a 50 ps bound."""
+    over the run and the period read in each window moves with it. Over 0.5 us at ff,
+    band 15 had 7.4 % of its steps cut with a 50 ps bound and read +15.0 ppm/us, and
+    2.1 % with a 35 ps bound and read -1.6 ppm/us."""
     step = min(period_bound(band) * FASTEST / DRIFT_STEPS, DRIFT_BOUND)
     return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, step)
 
