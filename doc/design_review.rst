@@ -207,9 +207,9 @@ at the corners given, on the schematic.
      - Each bank capacitor has its gate on a node that a local inverter drives
        to a rail in every band, so no bank node floats.
      - Row ring_drift from bench vco at ss, tt and ff, band 0 and band 15 at
-       vmid over 2 us from the operating point. The first ring gave
-       -823 ppm/us on band 0 at tt in the same run, the repaired ring
-       0.81 ppm/us at tt, 0.74 at ss and 10.09 at ff.
+       vmid over 0.5 us from the operating point (2 us before commit 27f8691).
+       Over 2 us the first ring gave -823 ppm/us on band 0 at tt in the same
+       run, the repaired ring 0.81 ppm/us at tt, 0.74 at ss and 10.09 at ff.
    * - R13
      - Band 0 at vmid + 0.15 V reached only 623 MHz at ss, and the overlap at ss
        was 1.1 %.

@@ -1092,8 +1092,13 @@ Drift over 1 us
 
 Cutting the first 1 us out of the 2 us drift records of bench vco read within about
 1 ppm/us of the whole record at tt and ff, but a run of its own over 1 us read
--31.3 ppm/us on band 15 at tt against 0.81. The cause is not found, and the drift runs
-stay at 2 us.
+-31.3 ppm/us on band 15 at tt against 0.81. The span was not the cause. Run again outside
+signoff on commit ae3801a (schematic, tt), the 1.02 us run of band 15 had the same time
+points and ring voltages as the first 1.02 us of the 2.02 us run, and both read
+-31.38 ppm/us over that microsecond, while the whole 2 us record read -14.48 ppm/us. The
+reading was noise from the time steps. With a 74.7 ps bound, 15 % of band 15's steps
+were cut by the truncation error on the ring's edges, and the mean period of 50 ns
+windows moved by up to 100 ppm. Section 22 gives the fix.
 
 CPU figures under load
 ----------------------
@@ -1119,3 +1124,88 @@ Caller left on the old leg-code signature
 Merging the leg code that takes the fit with the model's new model_offset_ps line left
 that line calling leg_code(band, n), and bench loop crashed at every corner after its
 settling run in the CI run of commit a3e6189. The line now passes the fit.
+
+22 Oscillator bench CPU
+=======================
+
+Each run below is bench vco or one of its decks run alone outside signoff, on the
+schematic, at tt unless another corner is named. The earlier bench is that of commit
+ae3801a.
+
+Drift runs with every step at its bound
+---------------------------------------
+
+Band 0 at 26.7 ps had every time step at its bound in the 2 us runs at tt, ss and ff and
+read -0.06, -0.05 and -0.05 ppm/us, and each 0.5 us quarter of those records read
+between -0.51 and +0.67 ppm/us at tt and between -2.88 and +1.10 ppm/us at ss. Band 15
+at 74.7 ps kept 85.3 % of its steps at the bound at tt and 81.9 % at ff, and the
+quarters of its ff record read +22.7 to +110.5 ppm/us, so the 10.09 ppm/us of the CI run
+of commit d9f3071 at ff came from the step pattern as well. Band 15 at 50 ps kept 95.9 %
+at tt and read +0.61 ppm/us over 1 us, but at ff it kept 92.6 % and read +14.97 ppm/us
+over 0.5 us. At 35 ps it kept 97.9 % at ff and read -1.58 ppm/us (bench vco at ff on
+commits 27f8691 and 7ca7615). The drift runs now bound each step by the smaller of 24
+steps a period at the fastest run and 35 ps, span 0.5 us read in five windows, and fail
+when fewer than 95 % of the steps reach their bound. A 0.5 us span reads within about 3
+ppm/us of the 2 us one, against the 50 ppm/us limit and the -823 ppm/us of the floating
+bank. The band 0 run is the first 0.52 us of the earlier 2 us run, point for point.
+
+Band 0 at a 35 ps bound
+-----------------------
+
+Band 0 at ff with a 35 ps bound kept only 93.6 % of its steps at the bound over 0.5 us,
+below the 95 % the bench needs, and took 5.0 Newton iterations a time point. Band 0
+keeps 26.7 ps.
+
+Steps left to the truncation error
+----------------------------------
+
+A band 15 run with a 224 ps bound, so that the truncation error would set the steps,
+rejected 3,083 of its 10,398 time points, spread the period by 1 % rms from cycle to
+cycle and stopped at 984 ns with a time step too small on node mc.
+
+Coarser step in the band table
+------------------------------
+
+The drift run of band 0 at vmid (26.7 ps) ran at 1099.72 MHz where the band table
+(17.6 ps) read 1092.90 MHz, 0.62 % apart, so the table keeps the fit's 91 steps a bound.
+
+Shorter waits in the band table
+-------------------------------
+
+With 1.5 bounds of start-up, half a bound left out after each step of vctrl and 2.5
+read, band 11 held two edges in its first window at 0.35 V, where the reading needs
+three. With three bounds read and half a bound left out, the frequencies read up to
+1.19 % low against the fit's deck, and with only the start-up cut from two bounds to
+one they moved by up to 0.28 % (band 5 at vmid). A reading that starts one bound after a
+step of vctrl therefore moves by up to 0.28 % with where the step falls in the ring's
+period, and bench vco keeps the fit's deck as it is.
+
+Top of band 0 in the table
+--------------------------
+
+Band 0's table run now steps on to VDD after 0.85 V for f_top_mhz, in place of a run
+of its own from the operating point. It reads 1357.46, 963.44 and 1846.48 MHz at tt, ss
+and ff against 1360.28, 965.20 and 1846.74 MHz from the earlier run, whose 21.3 ps steps
+were coarser than the table's 17.6 ps. The other bands and points of the table are the
+same to the last bit at all three corners.
+
+CPU time of the bench
+---------------------
+
+The bench now runs 0.5 us drift runs and no run of its own for the top, and keeps the
+fit's ring deck for the band table. Its CPU time at each corner is given below, with the
+earlier bench run the same way, on a machine that other runs loaded to between 2 and 13
+on 8 cores (commit 7ca7615 for the new bench). Each time point cost between 5.6 and 7.0
+ms of CPU time in every run.
+
+======== ============ ============== ============ ==============
+Corner   Earlier s    Earlier points New s        New points
+======== ============ ============== ============ ==============
+tt       861.3        138,203        420.8        68,852
+ss       823.6        136,775        383.4        67,887
+ff       982.1        140,198        469.2        70,391
+======== ============ ============== ============ ==============
+
+The band table holds about 34,000 of the new time points. It cannot be shortened without
+moving its frequencies by more than 0.05 %, as the notes above show, so the bench stays
+near 7 CPU-minutes a corner.

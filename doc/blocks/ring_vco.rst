@@ -52,16 +52,17 @@ transient through vctrl of 0.35 V, vmid - 0.15 V, vmid, vmid + 0.15 V and 0.85 V
 vmid = VDD/2, two period bounds of start-up, one left out after each step and three
 read at each point. This ring deck is the one the loop model's fit uses. Power is the
 ring's own supply power over the whole periods of the window on the band nearest
-800 MHz at vmid, and vctrl_800_v is read on the same band.
+800 MHz at vmid, and vctrl_800_v is read on the same band. f_top_mhz is read on band 0's
+run, where vctrl is stepped on to VDD after 0.85 V.
 
-The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
-operating point. The span is read in ten windows, each window's period is fitted to its
+The drift is measured on band 0 and band 15 at vmid over 0.5 us, started from the
+operating point. The span is read in five windows, each window's period is fitted to its
 edge times, and the slope of frequency over time is given in ppm/us of the mean. The
-larger magnitude of the two bands is printed. A 1 us span was tried on commit 2185c42
-and is not used. The first microsecond of the 2 us records read within 1 ppm/us of the
-whole span at tt and ff, but a run of its own stopped at 1 us read -31.28 ppm/us on band
-15 at tt (``signoff sim`` at tt), against 50 ppm/us. Why the shorter run reads so differently from the
-truncated record has not been traced.
+larger magnitude of the two bands is printed. Each time step is bounded by the smaller
+of 24 steps a period at the fastest run and 35 ps (26.7 ps on band 0 and 35 ps on band
+15), and the bench fails when fewer than 95 % of a drift run's steps reach that bound.
+Where the truncation error cuts the steps on the ring's edges, the drift reads the step
+pattern and not the ring.
 
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
@@ -80,6 +81,20 @@ vctrl_800_v          V        0.574     0.671     0.599
 power_uw             uW       1109.4    856.0     1516.9
 cpu_s                s        785       712       865
 ==================== ======== ========= ========= ========= ====================
+
+The drift_ppm_per_us, f_top_mhz and cpu_s figures above come from the earlier testbench,
+which ran 2 us drift runs with a 74.7 ps bound on band 15 and band 0's top in a run of its
+own. Bench vco on commit 7ca7615, run outside signoff on the schematic on a shared
+machine, gave the same band table as the earlier testbench run the same way on commit
+ae3801a, to the last bit, and the figures below.
+
+======== ================== ================= =============
+Corner   drift_ppm_per_us   f_top_mhz         cpu_s
+======== ================== ================= =============
+tt       3.46 (band 15)     1357.46           420.8
+ss       0.99 (band 0)      963.44            383.4
+ff       1.58 (band 15)     1846.48           469.2
+======== ================== ================= =============
 
 The frequency of every band at vmid at tt is given below.
 
@@ -106,9 +121,9 @@ take it up.
 The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
 1.3 x 1847 MHz at ff.
 
-The testbench takes 20 to 23 CPU-minutes a corner. Each of the two 2 us drift runs costs
-3 to 5 minutes, and the clock_buffer's flip-flops, which tick on every ring cycle, set
-most of the step count in every run.
+The band table holds about half of the testbench's time steps and the two drift runs
+the other half. The clock_buffer's flip-flops, which tick on every ring cycle, set most
+of the step count in every run.
 
 5 Caveat on layout
 ------------------
