@@ -31,8 +31,8 @@ PERIOD_SLOPE = 0.12
 FASTEST      = 0.4                     # fastest period over the bound, for the step
 DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
-DRIFT_SPAN   = 0.5e-6
-DRIFT_READS  = 5                       # windows the span is read in
+DRIFT_SPAN   = 2e-6                    # the ring_drift row reads 2 us of running
+DRIFT_READS  = 10                      # windows the span is read in
 DRIFT_STEPS  = 24                      # time steps a period at the fastest run
 DRIFT_BOUND  = 35e-12                  # longest drift step, see drift_run
 REGULAR      = 0.95                    # least share of time steps at the bound
@@ -66,7 +66,8 @@ def drift_run(band, vctrl, data):
     Where the truncation error cuts steps on the ring's edges, the step pattern changes
     over the run and the period read in each window moves with it. Over 0.5 us at ff,
     band 15 had 7.4 % of its steps cut with a 50 ps bound and read +15.0 ppm/us, and
-    2.1 % with a 35 ps bound and read -1.6 ppm/us."""
+    2.1 % with a 35 ps bound and read -1.6 ppm/us. The run keeps the 2 us that the
+    ring_drift row names."""
     step = min(period_bound(band) * FASTEST / DRIFT_STEPS, DRIFT_BOUND)
     return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, step)
 

@@ -207,7 +207,7 @@ at the corners given, on the schematic.
      - Each bank capacitor has its gate on a node that a local inverter drives
        to a rail in every band, so no bank node floats.
      - Row ring_drift from bench vco at ss, tt and ff, band 0 and band 15 at
-       vmid over 0.5 us from the operating point (2 us before commit 27f8691).
+       vmid over 2 us from the operating point, each step at its bound.
        Over 2 us the first ring gave -823 ppm/us on band 0 at tt in the same
        run, the repaired ring 0.81 ppm/us at tt, 0.74 at ss and 10.09 at ff.
    * - R13

@@ -1144,10 +1144,10 @@ of commit d9f3071 at ff came from the step pattern as well. Band 15 at 50 ps kep
 at tt and read +0.61 ppm/us over 1 us, but at ff it kept 92.6 % and read +14.97 ppm/us
 over 0.5 us. At 35 ps it kept 97.9 % at ff and read -1.58 ppm/us (bench vco at ff on
 commits 27f8691 and 7ca7615). The drift runs now bound each step by the smaller of 24
-steps a period at the fastest run and 35 ps, span 0.5 us read in five windows, and fail
-when fewer than 95 % of the steps reach their bound. A 0.5 us span reads within about 3
-ppm/us of the 2 us one, against the 50 ppm/us limit and the -823 ppm/us of the floating
-bank. The band 0 run is the first 0.52 us of the earlier 2 us run, point for point.
+steps a period at the fastest run and 35 ps, and fail when fewer than 95 % of the steps
+reach their bound. A 0.5 us span read within about 3 ppm/us of the 2 us one, but the
+ring_drift row names 2 us of running, so the span stays at 2 us read in ten windows and
+the CPU saved by the shorter span is not taken.
 
 Band 0 at a 35 ps bound
 -----------------------
@@ -1192,7 +1192,7 @@ same to the last bit at all three corners.
 CPU time of the bench
 ---------------------
 
-The bench now runs 0.5 us drift runs and no run of its own for the top, and keeps the
+The bench runs no run of its own for the top, and keeps the
 fit's ring deck for the band table. Its CPU time at each corner is given below, with the
 earlier bench run the same way, on a machine that other runs loaded to between 2 and 13
 on 8 cores (commit 7ca7615 for the new bench). Each time point cost between 5.6 and 7.0

@@ -248,7 +248,7 @@ def test_control_for_an_unusable_band_fails(rule):
 
 def test_drift_runs_span_their_reading_after_the_start_up():
     fast, slow = bench.drift_run(0, 0.6, "drift.dat"), bench.drift_run(15, 0.6, "drift.dat")
-    assert fast.stop - bench.DRIFT_START == pytest.approx(0.5e-6)
+    assert fast.stop - bench.DRIFT_START == pytest.approx(2e-6)
     assert fast.step == pytest.approx(26.67e-12, rel=1e-3)
     assert slow.step == pytest.approx(35e-12)
 

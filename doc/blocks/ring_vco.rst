@@ -55,8 +55,8 @@ ring's own supply power over the whole periods of the window on the band nearest
 800 MHz at vmid, and vctrl_800_v is read on the same band. f_top_mhz is read on band 0's
 run, where vctrl is stepped on to VDD after 0.85 V.
 
-The drift is measured on band 0 and band 15 at vmid over 0.5 us, started from the
-operating point. The span is read in five windows, each window's period is fitted to its
+The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
+operating point. The span is read in ten windows, each window's period is fitted to its
 edge times, and the slope of frequency over time is given in ppm/us of the mean. The
 larger magnitude of the two bands is printed. Each time step is bounded by the smaller
 of 24 steps a period at the fastest run and 35 ps (26.7 ps on band 0 and 35 ps on band
