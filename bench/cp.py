@@ -528,12 +528,14 @@ xfb2      fb    fb_n    vdd 0  sg13g2_inv_2
 * enable, legs and hold from kit cells, as from the logic
 xen1      en_n  vdd  vdd 0  sg13g2_inv_1
 xen2      en    en_n vdd 0  sg13g2_inv_2
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 {legs}
 vhold     hold_in 0 {pwl(steps_of(plan['hold'], vdd))}
 xhold     hold hold_in vdd 0  sg13g2_buf_1
 
 * bias, detector, pump and filter as wired in the top, hold presetting to vmid
-xbias     en ibias_cp ibias_vco vmid vdd 0  bias
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vmid vdd 0  bias
 xvco_in   ibias_vco ibias_vco 0 0  sg13_lv_nmos {VCO_DIODE}
 xpfd      ref fb en up dn up_late dn_late vdd 0  pfd
 xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump

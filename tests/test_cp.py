@@ -371,10 +371,35 @@ def test_leg_change_has_fb_late_in_every_cycle():
 
 def test_leg_change_deck_presets_vctrl_from_the_bias_block():
     deck = bench.change_deck(FakeSetup(), bench.change_schedule(), "waves.txt")
-    assert "xbias     en ibias_cp ibias_vco vmid vdd 0  bias" in deck
+    assert "xbias     en preset_lo preset_hi ibias_cp ibias_vco vmid vdd 0  bias" in deck
     assert "xfilter   vfilter vmid hold vdd 0  loop_filter" in deck
     assert "vpreset" not in deck
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
+def ports_of_cells():
+    ports = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                ports[words[1]] = len(words) - 2
+    return ports
+
+
+@pytest.mark.parametrize("deck", ["transient", "current", "change"])
+def test_every_cell_of_the_project_gets_all_its_pins(deck):
+    text = {"transient": lambda: bench.transient_deck(FakeSetup(), bench.schedule(1.2), "w.txt"),
+            "current": lambda: bench.current_deck(FakeSetup()),
+            "change": lambda: bench.change_deck(FakeSetup(), bench.change_schedule(), "w.txt")}
+    ports = ports_of_cells()
+    used = set()
+    for line in text[deck]().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in ports:
+            assert len(words) - 2 == ports[words[-1]], line
+            used.add(words[-1])
+    assert {"bias", "charge_pump"} <= used
 
 
 def test_window_charges_read_a_millivolt_a_femtocoulomb():
