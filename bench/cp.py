@@ -28,11 +28,12 @@ PRESET_LIMIT   = 0.02                    # largest start of a step or cycle away
 # Transient schedule, one run through every code
 HOLD           = 200e-9                  # hold high, vctrl and C1 preset through the vmid pin
 RELEASE        = 200e-9                  # hold release to first pulse, 14 filter time constants
-CODE_SETTLE    = 1e-6                    # leg switch to the next pulse, for the bias to settle
+CODE_SETTLE    = 20e-9                   # leg switch to the first aligned cycle
+STEP_SETTLE    = 1e-6                    # leg switch to a step, with the pump idle
 GRAY           = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 STEP_READ      = 100e-9                  # pulse to reading of the C1 node, 7 time constants
 PHASE_STEP     = 1e-9                    # ref ahead of fb for an UP step, behind for DN
-LOCK_CYCLES    = 8                       # aligned cycles a code; net charge is read in the last
+LOCK_CYCLES    = 5                       # aligned cycles a code; net charge is read in the last
 LOCK_READ      = 100e-9                  # last aligned edge to the end of its charge window
 REF_PERIOD     = 20e-9
 CLOCK_HIGH     = 10e-9
@@ -41,10 +42,11 @@ READ_EARLY     = 1e-9                    # levels are read this long before the 
 MAX_STEP       = 100e-9                  # quiet stretches; the edges set their own steps
 STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
 
-# Each pulse moves the follower's dummy node by about 60 mV, and after the idle
-# time of a leg switch the node takes about six cycles to reach its pulse-to-pulse
-# state, which is the state of the loop in lock. So each code pulses for seven
-# aligned cycles before the one that is read.
+# Each pulse moves the follower's dummy node by about 60 mV, and the node needs
+# several cycles to reach its pulse-to-pulse state, which is the state of the loop in
+# lock. Each code therefore pulses for four aligned cycles before the one that is
+# read, with its legs switched 20 ns after the previous code's charge window closes.
+# The fifth cycle reads within 0.03 fC of the eighth and of a 100-cycle run.
 
 # Stand-in for the ring's bias input, as in the fit's pump deck
 VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
@@ -105,8 +107,8 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES)
     With cycles, vctrl and C1 are preset at each lock-window edge, and every code then
     gets lock_cycles aligned cycles, in Gray order so that each switch moves one leg. With
     steps, they are preset to vmid for the UP and DN steps of STEP_CODES. A code
-    switches CODE_SETTLE before its first pulse, and a preset is released RELEASE
-    before it."""
+    switches CODE_SETTLE before its first aligned cycle and STEP_SETTLE before its
+    steps, and a preset is released RELEASE before the first pulse."""
     if not (cycles or steps):
         raise MeasureError("the transient needs its cycles, its steps or both")
     plan = {"codes": [], "hold": [], "preset": [], "ref": [], "fb": [], "steps": [],
@@ -119,11 +121,11 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES)
         plan["hold"] += [(time, 1), (time + HOLD, 0)]
         ready = max(ready, time + HOLD + RELEASE)
 
-    def code_switch(code):
+    def code_switch(code, settle):
         nonlocal ready
         if not plan["codes"] or plan["codes"][-1][1] != code:
             plan["codes"].append((time, code))
-            ready = max(ready, time + CODE_SETTLE)
+            ready = max(ready, time + settle)
 
     def step_pair(code, level):
         nonlocal time
@@ -141,7 +143,7 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES)
     for name, level in (lock_edges(vdd).items() if cycles else ()):
         preset(level)
         for code in order:
-            code_switch(code)
+            code_switch(code, CODE_SETTLE)
             time = max(time, ready)
             edges = [time + k * REF_PERIOD for k in range(lock_cycles)]
             stop = edges[-1] + LOCK_READ
@@ -157,7 +159,7 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES)
     if steps:
         preset(round(vdd / 2, 4))
         for code in STEP_CODES:
-            code_switch(code)
+            code_switch(code, STEP_SETTLE)
             step_pair(code, round(vdd / 2, 4))
     plan["stop"] = time
     return plan
@@ -230,7 +232,7 @@ xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
-.options method=trap
+.options method=trap klu
 .control
 tran 10p {plan['stop']:.9g} 0 {MAX_STEP:g}
 wrdata {wrfile} {WAVES}
@@ -316,26 +318,31 @@ def offset_ps(charges_fc, currents_ua):
 # DC deck: currents and follower
 # ------------------------------------------------------------------------------
 
-def current_deck(setup, lows=range(8), follower=True):
+def current_deck(setup, lows=range(8), follower=True, span=RANGE, step=SWEEP_STEP, upper=True,
+                 power=True):
     """DC sweeps of vctrl with up or dn held high, and idle over the lock window, in
-    one run. Each sweep steps leg3 as its outer source, so it covers a code and that
-    code plus 8. Static levels come through kit cells, because a DC sweep holds no
-    PFD state."""
+    one run. With upper, each sweep steps leg3 as its outer source, so it covers a
+    code and that code plus 8. Static levels come through kit cells, because a DC
+    sweep holds no PFD state. With power, an operating point at the nominal code
+    gives the supply current first."""
     vdd = setup.vdd
     edges = lock_edges(vdd)
+    outer = f" vleg3 0 {vdd:g} {vdd:g}" if upper else ""
     lines = []
     for low in lows:
         for k, b in enumerate(bits(low)[:3]):
             lines.append(f"alter vleg{k} dc={vdd * b:g}")
         for name, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
             lines += [f"alter vup dc={up:g}", f"alter vdn dc={dn:g}",
-                      f"dc vctrl {RANGE[0]} {RANGE[1] + 1e-6} {SWEEP_STEP} vleg3 0 {vdd:g} {vdd:g}",
+                      f"dc vctrl {span[0]:g} {span[1] + 1e-6:.7g} {step:g}{outer}",
                       f"wrdata {name}_{low}.txt i(vctrl)"]
         if follower and low in FOLLOWER_CODES:
             lines += ["alter vup dc=0", "alter vdn dc=0",
                       f"dc vctrl {edges['low']} {edges['high'] + 1e-6} {SWEEP_STEP} "
                       f"vleg3 0 {vdd:g} {vdd:g}",
                       f"wrdata idle_{low}.txt v(xpump.dummy)-v(vctrl)"]
+    if power:
+        lines = ["op", "print i(vsense) v(ibias_cp)"] + lines
     body = "\n".join(lines)
     legs = "\n".join(f"vleg{k}    leg{k}_in 0 {vdd * b:g}\n"
                      f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1"
@@ -372,9 +379,10 @@ xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
+* Every sweep and outer step of this deck starts in gmin stepping, so the direct
+* Newton attempt that fails first is left out.
+.options noopiter
 .control
-op
-print i(vsense) v(ibias_cp)
 {body}
 .endc
 .end
@@ -399,14 +407,17 @@ def split_sweep(volts, values):
     return (volts[:half], values[:half]), (volts[half:], values[half:])
 
 
-def measure_currents(setup, workdir, lows=range(8), follower=True):
-    log, _, cpu = run_timed(current_deck(setup, lows, follower), "cp_current", workdir)
-    supply = op_value(log, "i(vsense)")
+def measure_currents(setup, workdir, lows=range(8), follower=True, span=RANGE, step=SWEEP_STEP,
+                     upper=True, power=True):
+    deck = current_deck(setup, lows, follower, span, step, upper, power)
+    log, _, cpu = run_timed(deck, "cp_current", workdir)
+    supply = op_value(log, "i(vsense)") if power else float("nan")
     sweeps, idle = {}, {}
     for low in lows:
         for name in ("up", "dn"):
             volts, amps = read_wrdata(workdir / f"{name}_{low}.txt", 1)
-            for code, part in zip((low, low + 8), split_sweep(volts, amps[:, 0])):
+            parts = split_sweep(volts, amps[:, 0]) if upper else [(volts, amps[:, 0])]
+            for code, part in zip((low, low + 8), parts):
                 sweeps[name, code] = part
         if follower and low in FOLLOWER_CODES:
             volts, offset = read_wrdata(workdir / f"idle_{low}.txt", 1)
@@ -557,7 +568,7 @@ xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vmid   vmid      0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
-.options method=trap
+.options method=trap klu
 .control
 tran 10p {plan['stop']:.9g} 0 {MAX_STEP:g}
 wrdata {wrfile} {CHANGE_WAVES}
@@ -628,7 +639,7 @@ def main():
     parts.add_argument("--steps", action="store_true",
                        help="currents and steps only, for the loop's configuration")
     parts.add_argument("--offset", action="store_true",
-                       help="currents and the static offset only, for the pump's own")
+                       help="Icp at the window edges and the offset only, for the pump's own")
     parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES,
                         help="aligned cycles a code before its offset is read")
     parser.add_argument("--codes", default="",
@@ -648,15 +659,48 @@ def main():
 
     # A mismatch sample feeds only the matching row, so it sweeps the nominal code alone
     if os.environ.get("SIGNOFF_SEED"):
-        currents, _, _, cpu_dc = measure_currents(setup, workdir, [NOMINAL % 8], False)
+        currents, _, _, cpu_dc = measure_currents(setup, workdir, [NOMINAL % 8], False,
+                                                  upper=NOMINAL >= 8, power=False)
         volts, up, down = currents[NOMINAL]
         print(f"mismatch_pct = {mismatch_pct(volts, up, down, *RANGE):.3f}")
         print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
         return
+
+    # The offset divides by Icp at the two window edges alone, and the loop's
+    # configuration prints the sweeps, so the pump's own measures those two points.
+    if args.offset:
+        currents, _, _, cpu_dc = measure_currents(setup, workdir, follower=False,
+                                                  span=(edges["low"], edges["high"]),
+                                                  step=2 * LOCK_HALF, power=False)
+    else:
+        currents, idle, power_uw, cpu_dc = measure_currents(setup, workdir)
+        sweep_figures(currents, idle, edges)
+
+    plan = schedule(vdd, offset_codes, cycles=cycles, steps=steps_wanted,
+                    lock_cycles=args.lock_cycles)
+    _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
+    t, waves = read_transient(workdir / "cp_tran.txt")
+
+    steps = step_table(t, waves["c1"], plan["steps"])
+    for polarity, name in (("up", "step_mv"), ("dn", "step_down_mv")):
+        for (kind, code, level), value in steps.items():
+            if kind == polarity:
+                print(f"{name} = {value:.4f}")
+
+    if cycles:
+        offsets(t, waves, plan, currents, edges, vdd)
+    if steps_wanted:
+        cpu_change = leg_change(setup, workdir)
+        print(f"power_uw = {power_uw:.2f}")
+    print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
+    print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
+    if steps_wanted:
+        print(f"ngspice_change_cpu_s = {cpu_change:.1f}")
+
+
+def sweep_figures(currents, idle, edges):
     report = [round(RANGE[0] + k * REPORT_STEP, 3)
               for k in range(int(round((RANGE[1] - RANGE[0]) / REPORT_STEP)) + 1)]
-
-    currents, idle, power_uw, cpu_dc = measure_currents(setup, workdir)
     for code in CODES:
         volts, up, down = currents[code]
         for value in at_levels(volts, up, report):
@@ -674,27 +718,6 @@ def main():
     follower = max(follower_offset_mv(*idle[code], edges["low"], edges["high"])
                    for code in idle)
     print(f"follower_offset_mv = {follower:.3f}")
-
-    plan = schedule(vdd, offset_codes, cycles=cycles, steps=steps_wanted,
-                    lock_cycles=args.lock_cycles)
-    _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
-    t, waves = read_transient(workdir / "cp_tran.txt")
-
-    steps = step_table(t, waves["c1"], plan["steps"])
-    for polarity, name in (("up", "step_mv"), ("dn", "step_down_mv")):
-        for (kind, code, level), value in steps.items():
-            if kind == polarity:
-                print(f"{name} = {value:.4f}")
-
-    if cycles:
-        offsets(t, waves, plan, currents, edges, vdd)
-    if steps_wanted:
-        cpu_change = leg_change(setup, workdir)
-    print(f"power_uw = {power_uw:.2f}")
-    print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")
-    print(f"ngspice_tran_cpu_s = {cpu_tran:.1f}")
-    if steps_wanted:
-        print(f"ngspice_change_cpu_s = {cpu_change:.1f}")
 
 
 def offsets(t, waves, plan, currents, edges, vdd):

@@ -296,8 +296,9 @@ def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
     plan = bench.schedule(1.2, codes=[1, 5], steps=False, lock_cycles=lock_cycles)
     assert len(plan["cycles"]) == 4
     for code, name, level, start, stop in plan["cycles"]:
-        ref = sorted(rise for rise, _ in plan["ref"] if start - 0.3e-6 < rise <= stop)
-        fb = sorted(rise for rise, _ in plan["fb"] if start - 0.3e-6 < rise <= stop)
+        switch = max(time for time, _ in plan["codes"] + plan["hold"] if time <= start)
+        ref = sorted(rise for rise, _ in plan["ref"] if switch < rise <= stop)
+        fb = sorted(rise for rise, _ in plan["fb"] if switch < rise <= stop)
         assert ref == fb
         # every aligned edge of this code, and only its last inside the read window
         assert len(ref) == lock_cycles
@@ -307,7 +308,7 @@ def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
 
 
 def test_bench_pulses_before_it_reads():
-    assert bench.LOCK_CYCLES >= 7
+    assert bench.LOCK_CYCLES >= 5
 
 
 def test_schedule_edges_sit_at_vmid_plus_and_minus_the_half_window():
