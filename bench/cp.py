@@ -33,7 +33,7 @@ STEP_SETTLE    = 1e-6                    # leg switch to a step, with the pump i
 GRAY           = (1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 STEP_READ      = 100e-9                  # pulse to reading of the C1 node, 7 time constants
 PHASE_STEP     = 1e-9                    # ref ahead of fb for an UP step, behind for DN
-LOCK_CYCLES    = 5                       # aligned cycles a code; net charge is read in the last
+LOCK_CYCLES    = 7                       # aligned cycles a code; net charge is read in the last
 LOCK_READ      = 100e-9                  # last aligned edge to the end of its charge window
 REF_PERIOD     = 20e-9
 CLOCK_HIGH     = 10e-9
@@ -44,9 +44,9 @@ STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
 
 # Each pulse moves the follower's dummy node by about 60 mV, and the node needs
 # several cycles to reach its pulse-to-pulse state, which is the state of the loop in
-# lock. Each code therefore pulses for four aligned cycles before the one that is
-# read, with its legs switched 20 ns after the previous code's charge window closes.
-# The fifth cycle reads within 0.03 fC of the eighth and of a 100-cycle run.
+# lock. Each code therefore pulses for six aligned cycles before the one that is
+# read, with its legs switched 20 ns before the first. At ss the high codes at the
+# low edge still gain about 0.03 fC a cycle in the sixth, so five would read 3 ps low.
 
 # Stand-in for the ring's bias input, as in the fit's pump deck
 VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"

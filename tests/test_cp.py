@@ -308,7 +308,7 @@ def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
 
 
 def test_bench_pulses_before_it_reads():
-    assert bench.LOCK_CYCLES >= 5
+    assert bench.LOCK_CYCLES >= 7
 
 
 def test_schedule_edges_sit_at_vmid_plus_and_minus_the_half_window():
@@ -344,6 +344,73 @@ def test_current_deck_sweeps_every_code_both_ways():
     assert deck.count("vleg3 0 1.2 1.2") == 16 + len(bench.FOLLOWER_CODES)
     assert "xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias" in deck
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
+def test_current_deck_at_the_window_edges_has_two_points_a_pass_and_no_power():
+    edges = bench.lock_edges(1.2)
+    deck = bench.current_deck(FakeSetup(), follower=False, span=(edges["low"], edges["high"]),
+                              step=2 * bench.LOCK_HALF, power=False)
+    sweeps = [line for line in deck.splitlines() if line.startswith("dc ")]
+    assert sweeps == ["dc vctrl 0.45 0.750001 0.3 vleg3 0 1.2 1.2"] * 16
+    assert "op" not in deck.split() and "idle_" not in deck
+
+
+def test_current_deck_of_one_code_has_no_outer_source():
+    deck = bench.current_deck(FakeSetup(), [7], False, upper=False, power=False)
+    sweeps = [line for line in deck.splitlines() if line.startswith("dc ")]
+    assert sweeps == ["dc vctrl 0.3 0.900001 0.05"] * 2
+
+
+def write_sweep(path, volts, amps):
+    path.write_text("".join(f"{v:.6e} {a:.6e}\n" for v, a in zip(volts, amps)))
+
+
+def fake_sweeps(tmp_path, monkeypatch, upper, drop=None):
+    """Stand-in for ngspice: up sources 2 uA a leg unit, dn sinks 1 % less."""
+    volts = [0.45, 0.75]
+
+    def run_timed(deck, name, workdir):
+        for low in range(8) if upper else [7]:
+            codes = (low, low + 8) if upper else (low,)
+            for name, sign, scale in (("up", 1, 1.0), ("dn", -1, 0.99)):
+                if (name, low) == drop:
+                    continue
+                amps = [sign * scale * 2e-6 * code for code in codes for _ in volts]
+                write_sweep(tmp_path / f"{name}_{low}.txt", volts * len(codes), amps)
+        return "", {}, 1.5
+
+    monkeypatch.setattr(bench, "run_timed", run_timed)
+    return bench.measure_currents(FakeSetup(), tmp_path, range(8) if upper else [7], False,
+                                  (0.45, 0.75), 0.3, upper, power=False)
+
+
+def test_measured_currents_split_each_pass_into_its_two_codes(tmp_path, monkeypatch):
+    currents, idle, power, cpu = fake_sweeps(tmp_path, monkeypatch, upper=True)
+    assert sorted(currents) == list(range(16))
+    volts, up, down = currents[13]
+    assert list(volts) == [0.45, 0.75]
+    assert up == pytest.approx([26.0, 26.0]) and down == pytest.approx([25.74, 25.74])
+    assert currents[5][1] == pytest.approx([10.0, 10.0])
+    assert idle == {} and np.isnan(power) and cpu == 1.5
+
+
+def test_measured_currents_of_one_code_keep_the_whole_pass(tmp_path, monkeypatch):
+    currents, _, _, _ = fake_sweeps(tmp_path, monkeypatch, upper=False)
+    assert sorted(currents) == [7]
+    assert currents[7][1] == pytest.approx([14.0, 14.0])
+    assert currents[7][2] == pytest.approx([13.86, 13.86])
+
+
+def test_measured_currents_with_a_missing_sweep_fail(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        fake_sweeps(tmp_path, monkeypatch, upper=True, drop=("dn", 3))
+
+
+def test_one_pass_read_as_two_codes_fails(tmp_path, monkeypatch):
+    fake_sweeps(tmp_path, monkeypatch, upper=False)
+    with pytest.raises(MeasureError):
+        bench.measure_currents(FakeSetup(), tmp_path, [7], False, (0.45, 0.75), 0.3, True,
+                               power=False)
 
 
 # ------------------------------------------------------------------------------
