@@ -37,7 +37,7 @@ LEAST_STEP    = 2e-12                  # first step of the search at least
 SEARCH_RUNS   = 6
 TOLERANCE     = 2e-12                  # settled offset found within this; at 1 ps the
                                        # step in the charge at ff took a fifth run
-CYCLES        = 3
+CYCLES        = 5                      # three left the ss ripple 9 % from periodic
 READ_PERIODS  = 2                      # last periods the ripple is read over
 PERIODIC      = 0.03                   # spread of the one-period fundamentals allowed
 MAX_STEP      = 25e-12                 # at 100 ps two offsets 3 ps apart differed by

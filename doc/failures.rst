@@ -1119,3 +1119,60 @@ Caller left on the old leg-code signature
 Merging the leg code that takes the fit with the model's new model_offset_ps line left
 that line calling leg_code(band, n), and bench loop crashed at every corner after its
 settling run in the CI run of commit a3e6189. The line now passes the fit.
+
+22 Pump bench CPU
+=================
+
+Leg-change deck on the old bias pins
+------------------------------------
+
+The leg-change deck of bench cp still wired the bias block without preset_lo and
+preset_hi, so ngspice stopped on too few pins and bench cp in the loop's configuration
+failed at every corner (``signoff sim signoff/pll.toml cp --corner tt`` on commit
+ae3801a). The deck now ties both low through kit inverters, as the other decks do, and
+a test counts the pins of every project cell in the three decks of the bench.
+
+Five aligned cycles
+-------------------
+
+Reading the fifth aligned cycle, with the legs switched 20 ns before the first, kept
+every code at tt within 0.031 fC of the eighth and offset_ps within 0.2 ps. At ss and
+ff the high codes at the low edge were still gaining about 0.03 fC a cycle, and
+offset_ps read 153.37 ps against 156.19 ps at ss and 204.22 ps against 202.4 ps at ff
+(extracted pump, commit 7790fc3 against commit ae3801a at ss and the whole CI run of
+commit dea45b2 at ff). The bench reads the seventh cycle, which gives 156.28 and
+202.93 ps.
+
+Clock fall moved or slowed
+--------------------------
+
+About 45 % of the time points of an aligned cycle follow the fall of ref and fb at
+10 ns. Letting the clocks fall 1.5 ns after the edges saved 12 % of the points and
+moved code 14 by up to 0.01 fC, a fall at 3 ns moved it by 0.11 fC, and a 1 ns fall ramp
+by 0.45 fC (transient deck of bench cp at tt with codes 5, 13 and 14, outside signoff on
+the extracted netlist). The fall couples into the pump's recovery, so the clocks keep
+their 10 ns high time and 50 ps edges.
+
+DC sweeps in gmin stepping
+--------------------------
+
+Every dc command of the current deck, and every step of its outer source, starts with
+dynamic gmin stepping at about 700 Newton iterations, while the points after it cost
+a few each. The deck with two points a pass therefore took 43 CPU-seconds, close to the
+61 s of the full sweeps. Leaving out the direct Newton attempt saved 13 % of the
+iterations and is kept. One sweep of a single source through every code, with the leg
+inputs as piecewise-linear functions of it, still fell into gmin stepping at 25 of its
+60 points and was not taken up.
+
+Spur ripple at ss
+-----------------
+
+Bench spur failed at ss on commit ae3801a (``signoff sim signoff/pll.toml spur --corner
+ss``). Its search ended at -6.4 ps with a net charge of -0.001 fC, and the ripple of the
+two last periods read 0.0071 and 0.0065 mV, 9 % apart against the 3 % the periodic
+check allows. The ripple deck ran three cycles from its preset, which bench cp shows is
+short of the pulse-to-pulse state at ss. It now runs five. The same search at ss then
+ends at -6.6 ps with +0.005 fC, the two periods read 0.00477 and 0.00471 mV, and the
+spur is -96.55 dBc (bench spur with five cycles, outside signoff on the netlist of that
+run). The bench costs more for it: 2.28 CPU-minutes at ss and 3.02 at ff, against
+1.77 at ss with three cycles.

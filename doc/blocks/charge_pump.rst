@@ -146,19 +146,22 @@ integrator of the bench, which reads 1 mV for 1 fC and uses the simulator's own
 integration, so its charge agrees with the charge the filter receives.
 
 The transient presets vctrl and C1 to each lock-window edge (vmid - 0.15 V and vmid +
-0.15 V) and then runs every code through eight aligned cycles, in which ref and fb rise
+0.15 V) and then runs every code through seven aligned cycles, in which ref and fb rise
 together and the PFD's reset pulse is the only pulse, and reads the last of them. Each
-pulse moves the follower's dummy node by about 60 mV, and the seven cycles before the
-one that is read bring the node from its idle state to the pulse-to-pulse state it
-has in lock. The codes follow a Gray order, so
-each switch moves one leg, and every code is held for 1 us before its cycle because a
-leg switch disturbs the bias for several hundred nanoseconds (at tt, code 12 after code
-4 read up to 0.05 fC away from its settled value after 600 ns and up to 0.03 fC after
-1.5 us). The net charge of a cycle is read from 2 ns before the edges to 100 ns after
-them, so the charge that returns after the pulse is counted. The static offset of a code at an edge
-is that charge over the code's Icp, the mean of its UP and DN currents from the DC
-sweeps at the same vctrl. offset_ps is the worst magnitude over codes 1 to 15 and both
-edges.
+pulse moves the follower's dummy node by about 60 mV, and the six cycles before the one
+that is read bring the node from its idle state close to the pulse-to-pulse state it
+has in lock. The codes follow a Gray order, so each switch moves one leg. The legs
+switch 20 ns before a code's first cycle. Every leg stays biased, so a switch moves
+pbias and nbias by about 0.1 mV (section 5.2) and needs no longer wait. The net charge
+of a cycle is read from 2 ns before the edges to 100 ns after them, so the charge that
+returns after the pulse is counted. The static offset of a code at an edge is that
+charge over the code's Icp, the mean of its UP and DN currents at the same vctrl.
+offset_ps is the worst magnitude over codes 1 to 15 and both edges.
+
+In the pump's own configuration (``--offset``) the DC deck measures Icp at the two
+window edges alone. The current sweeps, the mismatch, the follower offset and the power
+are printed by the loop's configuration (``--steps``), which simulates the same
+extracted pump.
 
 The leg-change case (``--steps``) runs the pump from the PFD into the filter, with
 hold presetting vctrl to the bias block's vmid. fb is 1 ns late in every cycle, so
@@ -273,15 +276,12 @@ the samples.
 
 The figures in the table above read each code's first aligned cycle after 1 us
 without pulses. In that cycle the follower's dummy node is still in its idle state. The
-bench now reads the eighth of eight aligned cycles. The figures below come from
+bench then read the eighth of eight aligned cycles. The figures below come from
 ``signoff sim signoff/charge_pump.toml cp --corner tt`` on commit f478404 (extracted
 pump with leg enables), and the 100-cycle run is the same bench with ``--offset --lock-cycles 100
 --codes 5`` outside signoff, on the same extracted netlist as bench loop's at tt.
 
-=================== ====== ================ ================ ===================
-5.2 Leg change while pulsing
-............................
-
+=================== ====== ================ ================ ==========================
 Figure              Unit   8 cycles         100 cycles       Condition
 =================== ====== ================ ================ ==========================
 offset_ps           ps     141.46           not run          Codes 1 to 15, both edges
@@ -296,7 +296,7 @@ Transient CPU time  s      517.6            486.7            ngspice process
 
 In the 100-cycle run the charge of each 20 ns cycle at the low edge rose from +0.91 fC
 in the first cycle to +1.27 fC in the fifth and then fell by less than 0.01 fC over
-the remaining 95 cycles. The eighth cycle therefore reads within 0.02 fC (2 ps) of
+the remaining 95 cycles. The eighth cycle therefore read within 0.02 fC (2 ps) of
 the long run at both edges, while a first cycle after idle reads about 0.35 fC low at
 code 5. Read in the pulse-to-pulse state, the worst offset moves from code 1 (124.0 ps)
 to code 5 (141.5 ps at the low edge), which is the code the loop uses at N = 16 on
@@ -304,7 +304,40 @@ band 3 at tt. The row static_offset is missed by more than before.
 
 With eight cycles a code the transient costs 518 CPU-seconds at tt against 84 to 92 s
 with one, and the whole bench about 9.6 CPU-minutes a corner.
-=======
+
+The bench now reads the seventh of seven aligned cycles, with the legs switched 20 ns
+before the first. The table below compares it with the eight-cycle bench of commit
+ae3801a. Both columns come from ``signoff sim signoff/charge_pump.toml cp --corner C``
+on the extracted pump, the seven-cycle one on commit 04d54a6, and the ff figure of
+eight cycles is the one of the whole CI run of commit dea45b2. The largest change is
+taken over every code and both edges, and the CPU times are those of the ngspice
+processes, eight cycles before the slash and seven after it.
+
+====== ============ ============ =================== ============= =========
+Corner offset_ps, 8 offset_ps, 7 Largest change      Transient CPU DC CPU
+====== ============ ============ =================== ============= =========
+tt     125.88 ps    125.94 ps    0.0062 fC (0.63 ps) 456 / 321 s   61 / 37 s
+ss     156.19 ps    156.28 ps    0.033 fC (1.55 ps)  414 / 332 s   45 / 26 s
+ff     202.4 ps     202.93 ps    not run             340 s         43 s
+====== ============ ============ =================== ============= =========
+
+The largest change at ss lies at codes 8 to 11 at the low edge, which read about
+0.03 fC higher. The transient deck of bench cp on commit 7790fc3 was also run with 100
+cycles for codes 5 and 14 at tt, outside signoff on the same extracted netlist. Its
+charges are given below, and both readings stay within 0.035 fC of them.
+
+=================== ====== ============ ============ ============
+Figure              Unit   7 cycles     8 cycles     100 cycles
+=================== ====== ============ ============ ============
+Code 5, low edge    fC     +1.2648      +1.2643      +1.2549
+Code 5, high edge   fC     +0.6640      +0.6630      +0.6294
+Code 14, low edge   fC     +2.3165      +2.3172      +2.3173
+Code 14, high edge  fC     -0.0487      -0.0487      -0.0735
+=================== ====== ============ ============ ============
+
+5.2 Leg change while pulsing
+............................
+
 The leg change from code 3 to 4 is given below. The tt column comes from ``signoff sim
 signoff/pll.toml cp --corner tt`` on the extraction of commit f7431a6. The earlier pump
 with leg enables was run through the same deck outside signoff, on its schematic at tt
@@ -341,13 +374,17 @@ charge that remains is left by each leg's gate edges through its switched nodes,
 it changes by several tenths of a femtocoulomb with each routing change of the gate
 nets.
 
-The leg-change run adds 58.6 CPU-seconds to bench cp in the loop's configuration at
-every corner (tt, extracted).
+The leg-change run adds 51.0 CPU-seconds to bench cp in the loop's configuration at
+every corner (tt, extracted, commit 7790fc3).
 
 The Metal4 columns are placed from a fixed table. A net that is added gets its column
 from the placer, and the offset must then be read again on the extraction.
 
 With ``--offset`` and one aligned cycle a code, the pump bench cost 129 to 149
-CPU-seconds a run on the extracted pump, measured on the ngspice processes with three runs on the machine at once: 45 to 58 s for
-the DC sweeps and 84 to 92 s for the transient. With eight cycles it costs 575 CPU-seconds at tt (57.5 s and 517.6 s). The
-aim of one CPU-minute a run is not met.
+CPU-seconds a run on the extracted pump, measured on the ngspice processes with three
+runs on the machine at once: 45 to 58 s for the DC sweeps and 84 to 92 s for the
+transient. With seven cycles it costs 358 to 383 CPU-seconds a corner (section 5.1),
+against 458 to 518 s with eight. The aim of 3 CPU-minutes a corner is not met, because
+every aligned cycle costs about 73 time points and the high codes at ss need six
+cycles before the one that is read. Each dc command of the current deck starts in gmin
+stepping, which costs about 2.5 CPU-seconds.
