@@ -46,7 +46,7 @@ STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
 # several cycles to reach its pulse-to-pulse state, which is the state of the loop in
 # lock. Each code therefore pulses for six aligned cycles before the one that is
 # read, with its legs switched 20 ns before the first. At ss the high codes at the
-# low edge still gain about 0.03 fC a cycle in the sixth, so five would read 3 ps low.
+# low edge still gain about 0.03 fC a cycle in the sixth, and five read offset_ps 2.8 ps low.
 
 # Stand-in for the ring's bias input, as in the fit's pump deck
 VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"

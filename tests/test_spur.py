@@ -136,6 +136,10 @@ def test_ripple_needs_enough_cycles():
         bench.ripple(t, v, [0.5 * TREF, 1.5 * TREF], periods=2)
 
 
+def test_ripple_runs_pulse_before_the_periods_they_read():
+    assert bench.CYCLES >= 5 and bench.CYCLES - bench.READ_PERIODS >= 3
+
+
 # ------------------------------------------------------------------------------
 # Settled offset
 # ------------------------------------------------------------------------------
