@@ -1173,6 +1173,8 @@ two last periods read 0.0071 and 0.0065 mV, 9 % apart against the 3 % the period
 check allows. The ripple deck ran three cycles from its preset, which bench cp shows is
 short of the pulse-to-pulse state at ss. It now runs five. The same search at ss then
 ends at -6.6 ps with +0.005 fC, the two periods read 0.00477 and 0.00471 mV, and the
-spur is -96.55 dBc (bench spur with five cycles, outside signoff on the netlist of that
-run). The bench costs more for it: 2.28 CPU-minutes at ss and 3.02 at ff, against
-1.77 at ss with three cycles.
+spur is -96.55 dBc (``signoff sim signoff/pll.toml spur --corner ss`` on commit
+4416ea2). At tt the spur moved from -76.65 to -76.59 dBc and at ff from -87.16 to
+-81.03 dBc, where the search now ends at +0.001 fC instead of -0.012 fC. The bench
+costs more for it, 1.75 / 2.10 / 3.02 CPU-minutes at tt / ss / ff against 1.21 / 1.77 /
+1.49 with three cycles.
