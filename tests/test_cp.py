@@ -296,8 +296,9 @@ def test_schedule_reads_the_last_of_the_aligned_cycles(lock_cycles):
     plan = bench.schedule(1.2, codes=[1, 5], steps=False, lock_cycles=lock_cycles)
     assert len(plan["cycles"]) == 4
     for code, name, level, start, stop in plan["cycles"]:
-        ref = sorted(rise for rise, _ in plan["ref"] if start - 0.3e-6 < rise <= stop)
-        fb = sorted(rise for rise, _ in plan["fb"] if start - 0.3e-6 < rise <= stop)
+        switch = max(time for time, _ in plan["codes"] + plan["hold"] if time <= start)
+        ref = sorted(rise for rise, _ in plan["ref"] if switch < rise <= stop)
+        fb = sorted(rise for rise, _ in plan["fb"] if switch < rise <= stop)
         assert ref == fb
         # every aligned edge of this code, and only its last inside the read window
         assert len(ref) == lock_cycles
@@ -345,6 +346,73 @@ def test_current_deck_sweeps_every_code_both_ways():
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
 
 
+def test_current_deck_at_the_window_edges_has_two_points_a_pass_and_no_power():
+    edges = bench.lock_edges(1.2)
+    deck = bench.current_deck(FakeSetup(), follower=False, span=(edges["low"], edges["high"]),
+                              step=2 * bench.LOCK_HALF, power=False)
+    sweeps = [line for line in deck.splitlines() if line.startswith("dc ")]
+    assert sweeps == ["dc vctrl 0.45 0.750001 0.3 vleg3 0 1.2 1.2"] * 16
+    assert "op" not in deck.split() and "idle_" not in deck
+
+
+def test_current_deck_of_one_code_has_no_outer_source():
+    deck = bench.current_deck(FakeSetup(), [7], False, upper=False, power=False)
+    sweeps = [line for line in deck.splitlines() if line.startswith("dc ")]
+    assert sweeps == ["dc vctrl 0.3 0.900001 0.05"] * 2
+
+
+def write_sweep(path, volts, amps):
+    path.write_text("".join(f"{v:.6e} {a:.6e}\n" for v, a in zip(volts, amps)))
+
+
+def fake_sweeps(tmp_path, monkeypatch, upper, drop=None):
+    """Stand-in for ngspice: up sources 2 uA a leg unit, dn sinks 1 % less."""
+    volts = [0.45, 0.75]
+
+    def run_timed(deck, name, workdir):
+        for low in range(8) if upper else [7]:
+            codes = (low, low + 8) if upper else (low,)
+            for name, sign, scale in (("up", 1, 1.0), ("dn", -1, 0.99)):
+                if (name, low) == drop:
+                    continue
+                amps = [sign * scale * 2e-6 * code for code in codes for _ in volts]
+                write_sweep(tmp_path / f"{name}_{low}.txt", volts * len(codes), amps)
+        return "", {}, 1.5
+
+    monkeypatch.setattr(bench, "run_timed", run_timed)
+    return bench.measure_currents(FakeSetup(), tmp_path, range(8) if upper else [7], False,
+                                  (0.45, 0.75), 0.3, upper, power=False)
+
+
+def test_measured_currents_split_each_pass_into_its_two_codes(tmp_path, monkeypatch):
+    currents, idle, power, cpu = fake_sweeps(tmp_path, monkeypatch, upper=True)
+    assert sorted(currents) == list(range(16))
+    volts, up, down = currents[13]
+    assert list(volts) == [0.45, 0.75]
+    assert up == pytest.approx([26.0, 26.0]) and down == pytest.approx([25.74, 25.74])
+    assert currents[5][1] == pytest.approx([10.0, 10.0])
+    assert idle == {} and np.isnan(power) and cpu == 1.5
+
+
+def test_measured_currents_of_one_code_keep_the_whole_pass(tmp_path, monkeypatch):
+    currents, _, _, _ = fake_sweeps(tmp_path, monkeypatch, upper=False)
+    assert sorted(currents) == [7]
+    assert currents[7][1] == pytest.approx([14.0, 14.0])
+    assert currents[7][2] == pytest.approx([13.86, 13.86])
+
+
+def test_measured_currents_with_a_missing_sweep_fail(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        fake_sweeps(tmp_path, monkeypatch, upper=True, drop=("dn", 3))
+
+
+def test_one_pass_read_as_two_codes_fails(tmp_path, monkeypatch):
+    fake_sweeps(tmp_path, monkeypatch, upper=False)
+    with pytest.raises(MeasureError):
+        bench.measure_currents(FakeSetup(), tmp_path, [7], False, (0.45, 0.75), 0.3, True,
+                               power=False)
+
+
 # ------------------------------------------------------------------------------
 # Leg change under a running pump
 # ------------------------------------------------------------------------------
@@ -371,10 +439,35 @@ def test_leg_change_has_fb_late_in_every_cycle():
 
 def test_leg_change_deck_presets_vctrl_from_the_bias_block():
     deck = bench.change_deck(FakeSetup(), bench.change_schedule(), "waves.txt")
-    assert "xbias     en ibias_cp ibias_vco vmid vdd 0  bias" in deck
+    assert "xbias     en preset_lo preset_hi ibias_cp ibias_vco vmid vdd 0  bias" in deck
     assert "xfilter   vfilter vmid hold vdd 0  loop_filter" in deck
     assert "vpreset" not in deck
     assert not any(line.split()[:1] == ["ibias"] for line in deck.splitlines())
+
+
+def ports_of_cells():
+    ports = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                ports[words[1]] = len(words) - 2
+    return ports
+
+
+@pytest.mark.parametrize("deck", ["transient", "current", "change"])
+def test_every_cell_of_the_project_gets_all_its_pins(deck):
+    text = {"transient": lambda: bench.transient_deck(FakeSetup(), bench.schedule(1.2), "w.txt"),
+            "current": lambda: bench.current_deck(FakeSetup()),
+            "change": lambda: bench.change_deck(FakeSetup(), bench.change_schedule(), "w.txt")}
+    ports = ports_of_cells()
+    used = set()
+    for line in text[deck]().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in ports:
+            assert len(words) - 2 == ports[words[-1]], line
+            used.add(words[-1])
+    assert {"bias", "charge_pump"} <= used
 
 
 def test_window_charges_read_a_millivolt_a_femtocoulomb():
