@@ -6,9 +6,10 @@
 * crossed (take), and the next fb edge, delayed by the reload, clocks the held
 * code into the oscillator. Under rst the latches follow p and s. Both stages start
 * at p_init and s_init. The oscillator's own model card, osc_model, is written into
-* each deck from the fit.
+* each deck from the fit. pump_en is the pump's enable, which only sets the
+* oscillator's time steps.
 .subckt oscillator_divider vctrl band0 band1 band2 band3 ibias p0 p1 p2 p3 s load rst
-+ clk_en fb gate_closed phase shift vdd vss
++ clk_en pump_en fb gate_closed phase shift vdd vss
 + level=1.2 p_init=8 s_init=0 gate_delay=4n cross=4n reload=2.5n
 
 * ------------------------------------------------------------------------------
@@ -39,7 +40,7 @@ aout   [lp0 lp1 lp2 lp3 ls] [rp0 rp1 rp2 rp3 rs]  dac_osc
 * Oscillator and divider
 * ------------------------------------------------------------------------------
 
-nosc   vctrl band0 band1 band2 band3 ibias rp0 rp1 rp2 rp3 rs rst fb phase shift vdd vss
+nosc   vctrl band0 band1 band2 band3 ibias rp0 rp1 rp2 rp3 rs rst pump_en fb phase shift vdd vss
 +      osc_model
 
 * ------------------------------------------------------------------------------

@@ -6,11 +6,11 @@
 `include "constants.vams"
 
 module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, rst,
-                  fb, phase, shift, vdd, vss);
-  input vctrl, band0, band1, band2, band3, p0, p1, p2, p3, s, rst, shift;
+                  pump_en, fb, phase, shift, vdd, vss);
+  input vctrl, band0, band1, band2, band3, p0, p1, p2, p3, s, rst, pump_en, shift;
   inout ibias, vdd, vss;
   output fb, phase;
-  electrical vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, rst;
+  electrical vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, rst, pump_en;
   electrical fb, phase, shift, vdd, vss;
   electrical phi;
 
@@ -67,7 +67,10 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
   parameter real tref     = 20e-9;    // reference period
   parameter real tfirst   = 10e-9;    // first reference mid-edge
   parameter real finest   = 2e-12;    // time step at an edge
-  parameter real window   = 0.6e-9;   // time after an edge kept at finest
+  parameter integer falling = 1;      // steps also shrink towards falling fb edges
+  parameter real overlap  = 0.0;      // later edge to the pump pulse end, 0 for none
+  parameter real tail     = 40e-12;   // time after an edge or pulse end held at ramp
+  parameter real ramp     = 5e-12;    // time step over the pump's 20 ps pulse ramps
   parameter real ibias_vt   = 0.35;
   parameter real ibias_beta = 1e-3;
 
@@ -75,7 +78,7 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
   parameter real qscale = 1e-12;
 
   integer band, ratio, segment;
-  real level, x, lf, rate, rst_on, target, pin, vov, to_fb, to_ref, since_fb, since_ref;
+  real level, x, lf, rate, rst_on, target, pin, vov, to_fb, to_ref, since_fb, since_ref, step;
 
   analog function real curve;
     input x, l0, l1, l2, l3, l4, k0, k1, k2, k3, k4;
@@ -159,19 +162,38 @@ module oscillator(vctrl, band0, band1, band2, band3, ibias, p0, p1, p2, p3, s, r
     I(ibias, vss) <+ 0.5*ibias_beta*(vov > 0 ? vov*vov : 0.0) + 1e-9*V(ibias, vss);
 
     // edge steps
-    // Each step is at most half the time left to the next fb edge, rising or
-    // falling, or reference edge, so the steps shrink towards an edge and the PFD
-    // sees it to within finest. A long step across the falling fb edge stopped
-    // transistor runs with a time step too small. The steps stay at finest for a
-    // window after each rising edge, so that the pump pulses, whose ends carry no
-    // breakpoint of their own, are integrated exactly.
+    // Each step is at most half the time left to the next fb edge or reference
+    // edge, so the steps shrink towards an edge and the PFD sees it to within
+    // finest. A long step across the falling fb edge stopped transistor runs with
+    // a time step too small, so falling edges are approached too where falling is
+    // set. Only rising edges reach a behavioural PFD and the logic.
     since_fb  = (V(phi) - floor(V(phi)))/rate;
     since_ref = $abstime - tfirst - tref*floor(($abstime - tfirst)/tref);
-    to_fb  = (0.5 - 0.5*(2*V(phi) - floor(2*V(phi))))/rate;
-    to_ref = tref - since_ref;
-    if (since_fb < window || since_ref < window)
-      $bound_step(finest);
+    if (falling)
+      to_fb = (0.5 - 0.5*(2*V(phi) - floor(2*V(phi))))/rate;
     else
-      $bound_step(max(finest, 0.5*min(to_fb, to_ref)));
+      to_fb = (1 - (V(phi) - floor(V(phi))))/rate;
+    to_ref = tref - since_ref;
+    step = 0.5*min(to_fb, to_ref);
+
+    // pump pulse steps
+    // The behavioural pump's pulses ramp in and out without breakpoints, so the
+    // steps are held at ramp for tail after every rising edge, where a pulse starts,
+    // and for tail after overlap past it, where the pulse ends if that edge was the
+    // later one. The steps halve towards each pulse end as they do towards an edge.
+    // While pump_en is low the PFD makes no pulses and the steps are left free.
+    if (overlap > 0 && V(pump_en, vss) > level) begin
+      if (since_fb < tail || since_ref < tail)
+        step = min(step, ramp);
+      if (since_fb < overlap)
+        step = min(step, 0.5*(overlap - since_fb));
+      else if (since_fb < overlap + tail)
+        step = min(step, ramp);
+      if (since_ref < overlap)
+        step = min(step, 0.5*(overlap - since_ref));
+      else if (since_ref < overlap + tail)
+        step = min(step, ramp);
+    end
+    $bound_step(max(finest, step));
   end
 endmodule

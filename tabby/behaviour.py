@@ -27,7 +27,7 @@ GRID         = 5                       # tuning points a band in the oscillator 
 FIRST_EDGE   = 10e-9                   # first reference mid-edge
 EDGE         = 50e-12                  # reference source edge
 HOLD_CYCLES  = 2                       # cycles under hold before the step start
-WINDOW_MARGIN = 150e-12               # fine steps past the reset pulse
+PULSE_TAIL   = 40e-12                  # fine steps after each edge and each pump pulse end
 LOCK_WINDOW  = 250e-12
 LOCK_HELD    = 20
 FILTER_NODES = ("c1", "r1a", "r1b", "r1c")
@@ -75,7 +75,7 @@ def compile_models(workdir):
 
 
 def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest=2e-12,
-                    window=None, name="osc_model"):
+                    overlap=0.0, tail=PULSE_TAIL, falling=True, name="osc_model"):
     """Model card of the oscillator: ln f and kappa of every band at five points
     across the tuning window, beyond which the model holds the end frequency."""
     if latency is None and fit.divider_latency is None:
@@ -87,7 +87,8 @@ def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest
              f"+ vlow={low:.6g} vstep={step:.6g}",
              f"+ latency={fit.divider_latency if latency is None else latency:.6g} "
              f"phase0={phase0:.9g} tref={TREF:.6g} tfirst={first_edge:.6g}",
-             f"+ finest={finest:.3g} window={window:.6g}"]
+             f"+ finest={finest:.3g} falling={int(falling)} overlap={overlap:.6g} "
+             f"tail={tail:.3g}"]
     for band in range(fitting.BANDS):
         if band in fit.bands:
             values = " ".join(f"lf{band}_{k}={math.log(fitting.frequency(fit, band, v)):.9g}"
@@ -230,12 +231,14 @@ def _ratio(n):
 
 def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, start="step",
               phase_error=2e-9, vctrl0=None, cycles=500, events=(), band=None, legs=None,
-              finest=2e-12, title=None):
+              finest=2e-12, title=None, signals=None):
     """ngspice deck of the loop. Returns the deck text; its data file is loop.dat.
 
     transistors names the blocks taken from the corner's netlist; the rest are
     behavioural. events are (time, name, value) with name "n" for a ratio request
-    or "shift" for a ln f offset of the oscillator, ramped linearly between points."""
+    or "shift" for a ln f offset of the oscillator, ramped linearly between points.
+    signals names the nets written besides clk_ref, fb and vctrl, all of them where
+    not given."""
     transistors = set(transistors)
     unknown = transistors - set(BLOCKS)
     if unknown:
@@ -257,12 +260,22 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     vdd = setup.vdd if kit else fit.vdd
     p, s = _ratio(n)
     # Transistor pumps set their own steps at each pulse, so the model's fine
-    # window after each edge is needed only by the behavioural pump.
-    window = 0.0 if "charge_pump" in transistors else fit.reset_pulse + WINDOW_MARGIN
+    # steps at the pulse ends are needed only by the behavioural pump.
+    overlap = 0.0 if "charge_pump" in transistors else fit.reset_pulse
+    falling = bool(transistors)
     if band is None:
         band = fitting.choose_band(fit, n)
-    # a band search or a drift may visit any band; a preset run stays on its own
-    fit.require(bands=range(fitting.BANDS) if start == "cold" else [band])
+    # A band search counts every band at vmid, which each band holds, and locks on a
+    # band the count rule can keep, at the run's own ratios or after a drift.
+    if start == "cold":
+        needed = set()
+        for ratio in {n} | {value for _, name, value in events if name == "n"}:
+            needed.update(fitting.candidate_bands(fit, ratio))
+        for shift in {value for _, name, value in events if name == "shift" and value}:
+            needed.update(fitting.shifted_bands(fit, n, shift))
+        fit.require(bands=sorted(needed))
+    else:
+        fit.require(bands=[band])
     if legs is None:
         legs = fitting.leg_code(fit, band, n)
     if "charge_pump" not in transistors:
@@ -423,9 +436,10 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
 
     lines += ["", "* oscillator and dividers",
               f"xosc vctrl band0 band1 band2 band3 ibias_vco p0 p1 p2 p3 s ratio_load div_rst",
-              f"+ clk_en {fb_div} gate_closed phase shift vdd 0 oscillator_divider",
+              f"+ clk_en cp_en {fb_div} gate_closed phase shift vdd 0 oscillator_divider",
               f"+ level={vdd} p_init={p} s_init={s} reload={2 * TREF / n:.6g}",
-              oscillator_card(fit, phase0=phase0, finest=finest, window=window)]
+              oscillator_card(fit, phase0=phase0, finest=finest, overlap=overlap,
+                              falling=falling)]
 
     if kit:
         lines += ["", "* wire loads, 1 fF a fanout plus 0.2 fF/um of route"]
@@ -433,13 +447,17 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
                           ("ibias_vco", 8), ("fb", 5)):
             lines.append(f"xw_{net} {net} 0 cparasitic c={load}f")
 
-    probes = ["v(clk_ref)", "v(fb)", "v(vctrl)", "v(phase)", "v(up_late)", "v(dn_late)"]
-    probes += [f"v({net})" for net in ("hold", "cp_en", "clk_en")]
+    nets = ["phase", "up_late", "dn_late", "hold", "cp_en", "clk_en"]
     if controller:
-        probes.append("v(locked)")
+        nets.append("locked")
     if controller and start == "cold":
-        probes += [f"v({net})" for net in ("cal_done", "cal_fail", "band0", "band1", "band2",
-                                            "band3")]
+        nets += ["cal_done", "cal_fail", "band0", "band1", "band2", "band3"]
+    if signals is not None:
+        unknown = set(signals) - set(nets)
+        if unknown:
+            raise BehaviourError(f"this run has no signal {sorted(unknown)}")
+        nets = [net for net in nets if net in signals]
+    probes = [f"v({net})" for net in ["clk_ref", "fb", "vctrl"] + nets]
     lines += ["", ".options method=trap reltol=1e-3 klu",
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
@@ -466,9 +484,9 @@ def oscillator_deck(fit, workdir, band, n, vctrl, cycles):
     lines += ["vshift shift 0 0",
               "ibias vdd ibias_vco 20u",
               "xosc vctrl band0 band1 band2 band3 ibias_vco p0 p1 p2 p3 s ratio_load div_rst",
-              "+ clk_en fb gate_closed phase shift vdd 0 oscillator_divider",
+              "+ clk_en 0 fb gate_closed phase shift vdd 0 oscillator_divider",
               f"+ level={vdd} p_init={p} s_init={s} reload={2 * TREF / n:.6g}",
-              oscillator_card(fit, window=0.0),
+              oscillator_card(fit),
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
     lines += [f"tran {TREF / 20:.4g} {FIRST_EDGE + cycles * TREF:.6g} 0 {TREF / 20:.4g}",
@@ -564,11 +582,14 @@ def _start_time(start):
 
 RELOCK_STEPS   = tuple((n, n + step) for n in fitting.RATIOS for step in (1, -1)
                        if n + step in fitting.RATIOS)
-REQUEST_AT     = 24e-6                 # after the cold start, span included, has locked
-RELOCK_RUN     = 6e-6
+REQUEST_AT     = 20.5e-6               # after the cold start, span included, has locked
+REQUEST_MARGIN = 1e-6                  # lock held at least this long before the request
+RELOCK_RUN     = 4e-6
+RELOCK_SIGNALS = ("clk_en", "locked", "band0", "band1", "band2", "band3")
+DRIFT_SIGNALS  = ("clk_en", "locked", "cal_done", "band0", "band1", "band2", "band3")
 LANDING_CYCLES = 10                    # reference cycles the landing vctrl is averaged over
 DRIFT_RAMP     = 5e-6
-DRIFT_RUN      = 50e-6                 # room for a second search after the move
+DRIFT_RUN      = REQUEST_AT + 26e-6    # room for a second search after the move
 
 
 def _cycles(stop):
@@ -590,31 +611,79 @@ def cold_start_of(trace, n, before):
     return (enabled[0] - RESET_RELEASE) * 1e6
 
 
-def relock_step(setup, fit, workdir, log, old, new, transistors=()):
-    """Request to lock declared after a ratio step, and whether the output stayed on."""
-    request = _request_time(REQUEST_AT)
-    trace = run_loop(setup, fit, workdir, f"relock_{old}_{new}", transistors=transistors,
-                     controller=True, start="cold", n=old, events=[(request, "n", new)],
-                     cycles=_cycles(request + RELOCK_RUN))
+def lock_margin(trace, at):
+    """How long lock had been declared without a break at the given time, 0 if it
+    was not declared then."""
     t, locked = trace.signals["locked"]
-    if not locked[np.searchsorted(t, request)]:
-        raise measure.MeasureError(f"N = {old} was not locked when {new} was requested")
+    index = np.searchsorted(t, at)
+    if index >= t.size or not locked[index]:
+        return 0.0
+    cleared = np.nonzero(~locked[:index])[0]
+    since = t[cleared[-1] + 1] if cleared.size else t[0]
+    return float(at - since)
+
+
+def relock_chain(setup, fit, workdir, log, old, steps, transistors=()):
+    """Request to lock declared after each ratio step from old, and whether the output
+    stayed on: {new: (us or None, in band)}.
+
+    The steps share one cold start at old. Each step after the first follows a step
+    back to old, so that it starts as from a fresh calibration at old. A step that
+    leaves its band, or whose way back does, sends the steps after it to a run of
+    their own, because the search that follows recalibrates."""
+    requests = [_request_time(REQUEST_AT + 2 * k * RELOCK_RUN) for k in range(len(steps))]
+    events, ends = [], []
+    for k, (request, new) in enumerate(zip(requests, steps)):
+        events.append((request, "n", new))
+        if k + 1 < len(steps):
+            events.append((request + RELOCK_RUN, "n", old))
+            ends.append(request + RELOCK_RUN)
+    ends.append(requests[-1] + RELOCK_RUN)
+    tag = "_".join(str(value) for value in (old, *steps))
+    trace = run_loop(setup, fit, workdir, f"relock_{tag}", transistors=transistors,
+                     controller=True, start="cold", n=old, events=events,
+                     cycles=_cycles(ends[-1]), signals=RELOCK_SIGNALS)
     t, enabled = trace.signals["clk_en"]
-    in_band = bool(np.all(enabled[t >= request]))
-    relocked = trace.rises("locked", request)
-    value = None if relocked.size == 0 else (relocked[0] - request) * 1e6
-    landing = float(np.mean(trace.vctrl[-LANDING_CYCLES:]))
-    log(f"step {old} -> {new}: {'in band' if in_band else 'across bands'}, lock declared "
-        f"{'never' if value is None else f'{value:.3f} us'} after the request, landing "
-        f"vctrl {landing:.4f} V ({landing - fit.vmid:+.4f} V from vmid), "
-        f"{trace.cpu_s:.1f} CPU-s")
-    return value, in_band
+    band_t, band = trace.signals["band"]
+    results = {}
+    for k, (request, new, end) in enumerate(zip(requests, steps, ends)):
+        margin = lock_margin(trace, request)
+        if margin < REQUEST_MARGIN:
+            raise measure.MeasureError(f"N = {old} had held lock {margin * 1e6:.3f} us when "
+                                       f"{new} was requested, under "
+                                       f"{REQUEST_MARGIN * 1e6:.1f} us")
+        kept = int(band[np.searchsorted(band_t, request)])
+        if kept not in fit.bands:
+            raise measure.MeasureError(f"N = {old} locked on band {kept}, which has no tuning "
+                                       f"curve at {fit.corner}")
+        # the step and, before a later step, its way back
+        window = (t >= request) & (t < (requests[k + 1] if k + 1 < len(steps) else end))
+        in_band = bool(np.all(enabled[window]))
+        relocked = trace.rises("locked", request)
+        relocked = relocked[relocked < end]
+        value = None if relocked.size == 0 else (relocked[0] - request) * 1e6
+        cycles = (trace.times > request) & (trace.times <= end)
+        landing = float(np.mean(trace.vctrl[cycles][-LANDING_CYCLES:]))
+        step_in_band = bool(np.all(enabled[(t >= request) & (t < end)]))
+        results[new] = (value, step_in_band)
+        log(f"step {old} -> {new}: {'in band' if step_in_band else 'across bands'}, lock "
+            f"declared {'never' if value is None else f'{value:.3f} us'} after the request, "
+            f"landing vctrl {landing:.4f} V ({landing - fit.vmid:+.4f} V from vmid), lock "
+            f"held {margin * 1e6:.3f} us before the request"
+            + (f", {trace.cpu_s:.1f} CPU-s for {len(steps)} steps" if k == 0 else ""))
+        if not in_band and k + 1 < len(steps):
+            log(f"step {old} -> {new} or its way back left the band; "
+                f"{', '.join(str(n) for n in steps[k + 1:])} run from a cold start of their own")
+            results.update(relock_chain(setup, fit, workdir, log, old, steps[k + 1:],
+                                        transistors))
+            break
+    return results
 
 
 def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
     """Worst relock over every one-step change the logic takes in band at this corner,
     from n_req to lock declared."""
-    worst = None
+    chains = {}
     for old, new in steps:
         # A step that the span rule sends to the search on every band calibration can
         # choose at the old ratio is not run. Whether a run stays in band is the logic's.
@@ -622,13 +691,18 @@ def relock_us(setup, fit, workdir, log, steps=RELOCK_STEPS, transistors=()):
         if not any(fitting.in_band(fit, band, old, new) for band in bands):
             log(f"step {old} -> {new}: outside the span of bands {bands}, not run")
             continue
-        value, in_band = relock_step(setup, fit, workdir, log, old, new, transistors)
-        if not in_band:
-            continue
-        if value is None:
-            raise measure.MeasureError(f"step {old} -> {new} did not relock within "
-                                       f"{RELOCK_RUN * 1e6:.0f} us")
-        worst = value if worst is None else max(worst, value)
+        chains.setdefault(old, []).append(new)
+    worst = None
+    for old, news in chains.items():
+        results = relock_chain(setup, fit, workdir, log, old, news, transistors)
+        for new in news:
+            value, in_band = results[new]
+            if not in_band:
+                continue
+            if value is None:
+                raise measure.MeasureError(f"step {old} -> {new} did not relock within "
+                                           f"{RELOCK_RUN * 1e6:.0f} us")
+            worst = value if worst is None else max(worst, value)
     if worst is None:
         raise measure.MeasureError("no step of " + ", ".join(f"{a} -> {b}" for a, b in steps)
                                    + " stays inside its band at this corner")
@@ -645,12 +719,15 @@ def drift_case(setup, fit, shift, workdir, log, n=16, label="moved"):
     begin = _request_time(REQUEST_AT)
     events = [(begin, "shift", 0.0), (begin + DRIFT_RAMP, "shift", shift)]
     trace = run_loop(setup, fit, workdir, f"drift_{label}", controller=True, start="cold",
-                     n=n, events=events, cycles=_cycles(DRIFT_RUN))
+                     n=n, events=events, cycles=_cycles(DRIFT_RUN), signals=DRIFT_SIGNALS)
     cold_start = cold_start_of(trace, n, begin)
-    log(f"cold start N = {n}: output enabled {cold_start:.3f} us after reset")
+    margin = lock_margin(trace, begin)
+    log(f"cold start N = {n}: output enabled {cold_start:.3f} us after reset, lock held "
+        f"{margin * 1e6:.3f} us before the drift")
+    if margin < REQUEST_MARGIN:
+        raise measure.MeasureError(f"N = {n} had held lock {margin * 1e6:.3f} us when the "
+                                   f"drift began, under {REQUEST_MARGIN * 1e6:.1f} us")
     t, locked = trace.signals["locked"]
-    if not locked[np.searchsorted(t, begin)]:
-        raise measure.MeasureError(f"N = {n} was not locked when the drift began")
     after = t >= begin
     lost = bool(np.any(~locked[after]))
     t_done, done = trace.signals["cal_done"]
@@ -660,6 +737,10 @@ def drift_case(setup, fit, shift, workdir, log, n=16, label="moved"):
                   locked_at_end=bool(locked[-1]),
                   band_before=int(band[np.searchsorted(band_t, begin)]),
                   band_at_end=int(band[-1]), cold_start_us=cold_start, cpu_s=trace.cpu_s)
+    for name in ("band_before", "band_at_end"):
+        if result[name] not in fit.bands:
+            raise measure.MeasureError(f"the drift run's {name.replace('_', ' ')}, band "
+                                       f"{result[name]}, has no tuning curve at {fit.corner}")
     log(f"drift to {label} at N = {n}: ln f moved {result['shift_pct']:+.2f} %, lock "
         f"{'lost' if lost else 'held'}, band search {'rerun' if searched else 'not rerun'}, "
         f"band {result['band_before']} to {result['band_at_end']}, locked at the end: "

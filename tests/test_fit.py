@@ -510,7 +510,7 @@ def stand_in_blocks(monkeypatch):
     monkeypatch.setattr(fitting, "_pump_currents", currents)
     monkeypatch.setattr(fitting, "_threshold", lambda setup, workdir: 0.66e-9)
     monkeypatch.setattr(fitting, "_filter", lambda setup, workdir: (24e3, 22e-12, 0.6e-12))
-    monkeypatch.setattr(fitting, "_divider", lambda setup, workdir: 2.2e-9)
+    monkeypatch.setattr(fitting, "_divider", lambda setup, workdir, frequency=None: 2.2e-9)
     return given
 
 
