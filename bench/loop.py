@@ -454,8 +454,6 @@ def drift_figures(setup, fitted, workdir, log):
                                                       workdir / "drift_ring")
     log(f"drift case: band {band} at {vctrl:.4f} V runs {calibrated / 1e6:.2f} MHz at "
         f"{setup.vdd:g} V, {setup.temp:g} C and {drifted / 1e6:.2f} MHz at {vdd:g} V, {temp:g} C")
-    # the search after the move may land on a band that no ratio's count rule keeps
-    fitted = fitting.extend(setup, fitted, fitting.shifted_bands(fitted, RATIO, shift), log)
     result = behaviour.drift_case(setup, fitted, shift, workdir, log, n=RATIO)
     print(f"cold_start_us = {result['cold_start_us']:.4f}")
     print(f"drift_shift_pct = {result['shift_pct']:.3f}")

@@ -265,17 +265,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     falling = bool(transistors)
     if band is None:
         band = fitting.choose_band(fit, n)
-    # A band search counts every band at vmid, which each band holds, and locks on a
-    # band the count rule can keep, at the run's own ratios or after a drift.
-    if start == "cold":
-        needed = set()
-        for ratio in {n} | {value for _, name, value in events if name == "n"}:
-            needed.update(fitting.candidate_bands(fit, ratio))
-        for shift in {value for _, name, value in events if name == "shift" and value}:
-            needed.update(fitting.shifted_bands(fit, n, shift))
-        fit.require(bands=sorted(needed))
-    else:
-        fit.require(bands=[band])
+    # a band search or a drift may visit any band; a preset run stays on its own
+    fit.require(bands=range(fitting.BANDS) if start == "cold" else [band])
     if legs is None:
         legs = fitting.leg_code(fit, band, n)
     if "charge_pump" not in transistors:
@@ -612,11 +603,11 @@ def cold_start_of(trace, n, before):
 
 
 def lock_margin(trace, at):
-    """How long lock had been declared without a break at the given time, 0 if it
-    was not declared then."""
+    """How long lock had been declared without a break just before the given time, 0
+    if it was not declared then."""
     t, locked = trace.signals["locked"]
-    index = np.searchsorted(t, at)
-    if index >= t.size or not locked[index]:
+    index = np.searchsorted(t, at) - 1
+    if index < 0 or index >= t.size - 1 or not locked[index]:
         return 0.0
     cleared = np.nonzero(~locked[:index])[0]
     since = t[cleared[-1] + 1] if cleared.size else t[0]

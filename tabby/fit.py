@@ -915,6 +915,15 @@ def pfd_overlap(t, up, dn, level, start):
     return _bench("pfd").overlap(t, up, dn, level, start)
 
 
+def coarse_late_offsets(grid):
+    """The coarse offsets of the late sweep, in ps: those of the pfd bench's grid whose
+    magnitude lies between LATE_FLOOR and LATE_SPAN, so either side of the threshold."""
+    offsets = sorted(x for x in grid if LATE_FLOOR <= abs(x) <= LATE_SPAN)
+    if not any(x > 0 for x in offsets) or not any(x < 0 for x in offsets):
+        raise FitError("the coarse late sweep needs offsets of both signs")
+    return offsets
+
+
 def _threshold(setup, workdir):
     """Late-bit threshold by the pfd bench's own coarse and fine offset sweeps."""
     pfd = _bench("pfd")
@@ -922,7 +931,7 @@ def _threshold(setup, workdir):
     tables = []
     for name, offsets in (("coarse", None), ("fine", True)):
         if offsets is None:
-            offsets = [x for x in pfd.coarse_offsets() if LATE_FLOOR <= abs(x) <= LATE_SPAN]
+            offsets = coarse_late_offsets(pfd.coarse_offsets())
         else:
             up_set, up_clear = pfd.threshold(tables[-1], 3, +1)
             dn_set, dn_clear = pfd.threshold(tables[-1], 4, -1)
@@ -1030,71 +1039,13 @@ def code_lock_points(curves, codes, log=None):
     return lock
 
 
-def curve_bands(curves, ratios=RATIOS):
-    """Bands whose whole tuning curve a run can use: every band the count rule can
-    keep at each ratio, from the vmid frequencies alone."""
-    return sorted({band for n in ratios for band in candidate_bands(curves, n)})
-
-
-def shifted_bands(fit, n, shift):
-    """Bands the count rule can keep at ratio n while the ring's ln f moves from 0 to
-    shift, the band calibrated before the move included."""
-    if not math.isfinite(shift):
-        raise FitError(f"shift {shift!r} is not finite")
-    moved = SimpleNamespace(vctrl_points=fit.vctrl_points, vmid=fit.vmid,
-                            band_freq=[[f * math.exp(shift) for f in row]
-                                       for row in fit.band_freq])
-    bands = candidate_bands(fit, n) + candidate_bands(moved, n)
-    return list(range(min(bands), max(bands) + 1))
-
-
-def _vmid_index(points, vmid):
-    return [k for k, v in enumerate(points) if abs(v - round(vmid, 4)) < 1e-9][0]
-
-
-def _curve_rows(setup, workdir, bands, points, vmid_rows, workers=1):
-    """Whole rows of the given bands: the points other than vmid from ring decks of
-    their own, with the vmid frequency already read."""
-    index = _vmid_index(points, setup.vdd / 2)
-    others = [v for k, v in enumerate(points) if k != index]
-    groups = [sorted(bands[k::workers]) for k in range(workers) if bands[k::workers]]
-    with ThreadPoolExecutor(max(1, len(groups))) as pool:
-        jobs = [pool.submit(_ring, setup, workdir, group, others) for group in groups]
-        read = {}
-        for job in jobs:
-            read.update(job.result())
-    return {band: list(read[band][:index]) + [vmid_rows[band][index]] + list(read[band][index:])
-            for band in bands}
-
-
-def extend(setup, fit, bands, log=None):
-    """The fit with the tuning curves of the given bands added, each read over the
-    points other than vmid."""
-    missing = sorted(set(bands) - set(fit.bands))
-    if not missing:
-        return fit
-    start = _cpu()
-    workdir = pathlib.Path(setup.workdir) / "fit" / "extra"
-    rows = _curve_rows(setup, workdir, missing, fit.vctrl_points, fit.band_freq)
-    table = [rows.get(band, row) for band, row in enumerate(fit.band_freq)]
-    extended = dataclasses.replace(fit, band_freq=table,
-                                   bands=sorted(set(fit.bands) | set(missing)),
-                                   cpu_s=fit.cpu_s + _cpu() - start)
-    if log:
-        log(f"tuning curves added at {setup.corner}: bands {missing}, "
-            f"{(extended.cpu_s - fit.cpu_s) / 60:.2f} CPU-min")
-    return extended
-
-
 def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=True):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
-    The ring is read at vmid on every band, and over the other points only on the
-    bands that the count rule can keep at a ratio from 8 to 16, or with ratio given,
-    on the band it keeps for that ratio, whose leg code is then the only pump code.
-    The pump is fitted at the given leg codes, or at every code the logic can give.
-    Without late, the late threshold is not measured, and without divider, the
-    divider's latency."""
+    The pump is fitted at the given leg codes. With ratio given, the ring is read at
+    vmid on every band and over every point only on the band that the count rule keeps
+    for that ratio, and the pump only at that band's leg code. Without late, the late
+    threshold is not measured, and without divider, the divider's latency."""
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1107,26 +1058,32 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     def deal(items):
         return [sorted(items[k::workers]) for k in range(workers) if items[k::workers]]
 
+    bands = deal(list(range(BANDS)))
+    # with a ratio, every band at vmid first, then the chosen band's whole curve
+    ring_points = [round(vmid, 4)] if ratio else points
     table_points = pump_points(vdd, vmid)
     with ThreadPoolExecutor(workers) as pool:
-        rings = [pool.submit(_ring, setup, workdir, group, [round(vmid, 4)])
-                 for group in deal(list(range(BANDS)))]
+        rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
         table = {}
         for job in rings:
-            table.update({band: row * len(points) for band, row in job.result().items()})
-        latency = pool.submit(_divider, setup, workdir, table[0][0]) if divider else None
-
-        # whole curves only where the count rule can land
-        flat = _curves(points, vmid, vdd, table, [])
-        measured = [choose_band(flat, ratio)] if ratio else curve_bands(flat)
-        table.update(_curve_rows(setup, workdir / "curves", measured, points, table, workers))
-        curves = _curves(points, vmid, vdd, table, measured)
+            table.update(job.result())
+        # the divider run's length follows band 0 at vmid, from the ring decks
+        band0 = table[0][ring_points.index(round(vmid, 4))]
+        latency = pool.submit(_divider, setup, workdir, band0) if divider else None
+        measured = list(range(BANDS))
         if ratio:
-            codes = [leg_code(curves, measured[0], ratio)]
-            lock = {codes[0]: lock_point(curves, measured[0], ratio * REFERENCE)}
+            table = {band: row * len(points) for band, row in table.items()}
+            chosen = choose_band(_curves(points, vmid, vdd, table, []), ratio)
+            measured = [chosen]
+            table[chosen] = pool.submit(_ring, setup, workdir / "chosen", [chosen],
+                                        points).result()[chosen]
+            curves = _curves(points, vmid, vdd, table, measured)
+            codes = [leg_code(curves, chosen, ratio)]
+            lock = {codes[0]: lock_point(curves, chosen, ratio * REFERENCE)}
         else:
+            curves = _curves(points, vmid, vdd, table, measured)
             # the codes the logic can drive follow from this corner's own span
             codes = table_codes(curves) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)

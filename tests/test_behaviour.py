@@ -321,3 +321,110 @@ def test_bias_selects_are_held_low_without_the_controller(fit, tmp_path):
                 assert lines[f"v{net}"][1:] == [net, "0", low]
     assert "xfilter vctrl vpreset hold vdd 0 loop_filter" in kit
     assert "nfilter vctrl vpreset hold vdd 0 filter_model" in model
+
+
+# ------------------------------------------------------------------------------
+# Step control, probes and relock runs
+# ------------------------------------------------------------------------------
+
+def card_values(deck):
+    """Parameters of the oscillator's model card in a deck."""
+    text = deck[deck.index(".model osc_model"):]
+    text = text[:text.index("\n.control")] if "\n.control" in text else text
+    return dict(item.split("=") for item in text.replace("+", " ").split() if "=" in item)
+
+
+def test_pulse_steps_follow_the_behavioural_pump(fit, tmp_path):
+    model = card_values(behaviour.loop_deck(None, fit, tmp_path, controller=False,
+                                            start="lock", n=16, legs=4, cycles=3))
+    assert float(model["overlap"]) == pytest.approx(fit.reset_pulse, rel=1e-5)
+    assert model["falling"] == "0"
+    setup = SimpleNamespace(vdd=1.2, preamble=lambda *args, **kwargs: "* models and cells\n")
+    kit = card_values(behaviour.loop_deck(setup, fit, tmp_path, transistors={"charge_pump"},
+                                          controller=False, start="lock", n=16, legs=4,
+                                          cycles=3))
+    assert float(kit["overlap"]) == 0 and kit["falling"] == "1"
+
+
+def test_deck_writes_only_the_signals_asked_for(fit, tmp_path):
+    deck = behaviour.loop_deck(None, fit, tmp_path, controller=False, start="lock", n=16,
+                               legs=4, cycles=3, signals=("clk_en",))
+    line = [line for line in deck.splitlines() if line.startswith("wrdata")][0]
+    assert line.split()[2:] == ["v(clk_ref)", "v(fb)", "v(vctrl)", "v(clk_en)"]
+    every = behaviour.loop_deck(None, fit, tmp_path, controller=False, start="lock", n=16,
+                                legs=4, cycles=3)
+    assert "v(up_late)" in every and "v(hold)" in every
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.loop_deck(None, fit, tmp_path, controller=False, start="lock", n=16,
+                            legs=4, cycles=3, signals=("cal_done",))
+
+
+def locked_trace(t, locked):
+    trace = behaviour.Trace(np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), np.zeros(2), 0)
+    trace.signals["locked"] = (t, locked)
+    return trace
+
+
+def test_lock_margin_counts_from_the_last_declaration():
+    t = np.arange(0, 30e-6, 10e-9)
+    locked = ((t >= 15e-6) & (t < 17e-6)) | (t >= 18.5e-6)
+    trace = locked_trace(t, locked)
+    assert behaviour.lock_margin(trace, 20.5e-6) == pytest.approx(2.0e-6, abs=11e-9)
+    assert behaviour.lock_margin(trace, 16.5e-6) == pytest.approx(1.5e-6, abs=11e-9)
+    assert behaviour.lock_margin(trace, 17.5e-6) == 0.0
+    assert behaviour.lock_margin(trace, 40e-6) == 0.0
+
+
+def fake_runs(monkeypatch, leave=()):
+    """run_loop replaced by a trace that relocks 2 us after each request and, for the
+    ratios in leave, drops clk_en after the request. Returns the events of each run."""
+    runs = []
+
+    def run_loop(setup, fit, workdir, tag, **args):
+        runs.append(args["events"])
+        stop = behaviour.FIRST_EDGE + args["cycles"] * TREF
+        t = np.arange(0, stop, 10e-9)
+        locked = t >= 18e-6
+        enabled = t >= 18e-6
+        for time, _, value in args["events"]:
+            locked &= ~((t >= time) & (t < time + 2e-6))
+            if value in leave:
+                enabled &= t < time
+        times = np.arange(behaviour.FIRST_EDGE, stop, TREF)
+        trace = behaviour.Trace(times, times, times, np.zeros_like(times),
+                                np.full_like(times, 0.6), 0,
+                                {"locked": (t, locked), "clk_en": (t, enabled),
+                                 "band": (t, np.full(t.size, 5))})
+        return trace
+
+    monkeypatch.setattr(behaviour, "run_loop", run_loop)
+    return runs
+
+
+def test_relock_chain_steps_back_before_each_later_step(fit, tmp_path, monkeypatch):
+    runs = fake_runs(monkeypatch)
+    results = behaviour.relock_chain(None, fit, tmp_path, lambda text: None, 12, [13, 11])
+    assert len(runs) == 1
+    assert [value for _, _, value in runs[0]] == [13, 12, 11]
+    times = [time for time, _, _ in runs[0]]
+    assert np.diff(times) == pytest.approx([behaviour.RELOCK_RUN] * 2, abs=1e-12)
+    assert times[0] == pytest.approx(behaviour._request_time(behaviour.REQUEST_AT))
+    for new in (13, 11):
+        value, in_band = results[new]
+        assert in_band and value == pytest.approx(2.0, abs=0.011)
+
+
+def test_relock_chain_reruns_the_steps_after_one_that_left_its_band(fit, tmp_path,
+                                                                    monkeypatch):
+    runs = fake_runs(monkeypatch, leave=(13,))
+    results = behaviour.relock_chain(None, fit, tmp_path, lambda text: None, 12, [13, 11])
+    assert len(runs) == 2 and [value for _, _, value in runs[1]] == [11]
+    assert not results[13][1]
+    assert results[11][1] and results[11][0] == pytest.approx(2.0, abs=0.011)
+
+
+def test_relock_chain_needs_lock_held_before_each_request(fit, tmp_path, monkeypatch):
+    fake_runs(monkeypatch)
+    monkeypatch.setattr(behaviour, "REQUEST_MARGIN", 3e-6)
+    with pytest.raises(measure.MeasureError):
+        behaviour.relock_chain(None, fit, tmp_path, lambda text: None, 12, [13, 11])

@@ -545,3 +545,39 @@ def test_fit_of_every_code_takes_each_code_to_its_own_lock_point(monkeypatch, tm
     assert given[4] == pytest.approx(fitting.lock_point(make_fit(), band, 800e6), abs=1e-6)
     assert given[12] == 0.6
     assert result.late_threshold == 0.66e-9 and result.divider_latency == 2.2e-9
+
+
+class RailSetup(StandInSetup):
+    def preamble(self):
+        return "* models"
+
+
+@pytest.mark.parametrize("frequency", [1.0e9, 0.8e9])
+def test_divider_run_lasts_two_periods_of_the_measured_band(frequency):
+    deck = fitting.divider_deck(RailSetup(None), "divider.dat", frequency)
+    stop = float([line for line in deck.splitlines() if line.startswith("tran")][0].split()[2])
+    expected = fitting.RELEASE + (fitting.FB_PERIODS + 0.3) * 16 / (fitting.DIVIDER_LOAD
+                                                                     * frequency)
+    assert stop == pytest.approx(expected, rel=1e-3)
+    slowest = fitting.divider_deck(RailSetup(None), "divider.dat")
+    assert float([line for line in slowest.splitlines()
+                  if line.startswith("tran")][0].split()[2]) > stop
+
+
+def test_coarse_late_offsets_lie_either_side_of_the_threshold():
+    grid = list(range(-2000, 2001, 100)) + [-50, -5, 5, 50]
+    offsets = fitting.coarse_late_offsets(grid)
+    assert min(offsets) == -1500 and max(offsets) == 1500
+    assert all(300 <= abs(x) <= 1500 for x in offsets)
+    assert 300 in offsets and -300 in offsets and len(offsets) == 26
+    with pytest.raises(FitError):
+        fitting.coarse_late_offsets([x for x in grid if x > 0])
+
+
+def test_divider_run_takes_band_0_at_vmid_from_the_ring(monkeypatch, tmp_path):
+    stand_in_blocks(monkeypatch)
+    given = []
+    monkeypatch.setattr(fitting, "_divider",
+                        lambda setup, workdir, frequency=None: given.append(frequency) or 2.2e-9)
+    fitting.measure(StandInSetup(tmp_path), lambda text: None, codes=[4])
+    assert given == [pytest.approx(table()[0][2], rel=1e-12)]
