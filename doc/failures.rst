@@ -1119,3 +1119,49 @@ Caller left on the old leg-code signature
 Merging the leg code that takes the fit with the model's new model_offset_ps line left
 that line calling leg_code(band, n), and bench loop crashed at every corner after its
 settling run in the CI run of commit a3e6189. The line now passes the fit.
+
+22 Bench model run time
+=======================
+
+The notes below come from bench model and from step starts of the behavioural loop
+outside signoff, at tt on the fit of commit ae3801a.
+
+Fine steps over the whole reset pulse
+-------------------------------------
+
+Bench model took about 30 CPU-minutes a corner, two thirds of it in the relock runs.
+The oscillator held the step at 2 ps for the reset pulse plus 150 ps after every fb
+and reference edge, so one 30 us relock run wrote 908,345 time points and 466 MB of
+data, and took 84 to 111 CPU-s. The fine steps now cover only the pulse ramps, 40 ps
+after each edge and after each pulse end, at 5 ps, and only while cp_en is high.
+Behavioural runs no longer approach the falling fb edges, and a run writes only the
+signals its figures read. The same 9 to 8 relock then took 17 CPU-s and read the same
+relock, 2.215 us, and the same landing vctrl, 0.4926 V.
+
+Charge lost in the Verilog-A filter
+-----------------------------------
+
+The step control was first checked against the charge the pump waveform carries. On a
+200-cycle step start at N = 13, the settled static error was 15.2 ps with the 2 ps
+window (109,960 time points), 20.1 ps with the pulse ramps alone (28,696 points) and
+22.0 ps with no fine steps, against 27.3 ps from the charge balance of the fitted
+pump. The filter's own charge (C1 and C2) gained up to about 1 aC at a time point
+that the pump's current did not carry, 0.09 fC a cycle in all with the 2 ps window
+and 0.04 fC with the pulse ramps alone. With
+the filter written as SPICE elements both decks read 26.7 and 26.5 ps, and the charge
+of the filter and of the pump agreed to 0.0001 fC a cycle. A reltol of 1e-4, a vntol
+of 1e-9 and a zero leak in the Verilog-A filter left the error unchanged. The cause is
+not found, and the model's figures still carry this error. With fewer time points it
+is smaller.
+
+Ring read from vmid first
+-------------------------
+
+The fit read every band at vmid first and the whole curve only on the bands that the
+count rule can keep for N = 8 to 16, nine bands at tt. The vmid reading then rose by
+up to 0.59 % (band 3), and the 0.75 V point, reached from 0.45 V, fell by up to
+0.45 %, because the ring is not settled one bound after a step of vctrl. bw_min_mhz at
+tt moved from 1.287 to 1.171. Read after 10 bounds at vmid, band 3 runs 0.60 % above
+the swept reading, and with 4 bounds of settling after each step the swept points read
+0.49 to 0.57 % higher. The fit reads its sweep as before, so every stepped point of
+the ring table still reads up to 0.6 % low at tt.

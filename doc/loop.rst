@@ -53,14 +53,24 @@ bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band
 bw_max_mhz     greatest bandwidth over the same cases
 pm_min_deg     least phase margin over the same cases
 bw_spread      bw_max_mhz over bw_min_mhz, printed without a row
-relock_us      worst in-band ratio step of 8 to 9, 9 to 8, 15 to 16 and 16 to 15, from
-               the request to lock declared by the detector
+relock_us      worst one-step ratio change from 8 to 16 that the span rule takes in
+               band at the corner, from the request to lock declared by the detector
 cold_start_us  reset release to clk_en at N = 16, band search included, read from the
                drift case's run before its move
 drift_*        the drift case (Design review, section 2, case 3): the move of
                ln f in percent, and 1 or 0 for lock lost, band search rerun and locked
-               at the end of the 40 us run
+               at the end of the run, 26 us after the move began
 ============== ==========================================================================
+
+The relock steps that start from one ratio share one cold start at that ratio. The
+first request comes 20.5 us after the run starts and each step runs 4 us. A second
+step follows a step back to the first ratio, which the logic takes in band because it
+is the calibrated ratio, so that the second step starts as it would after a fresh
+calibration. A step whose run or way back leaves its band sends the steps after it to
+a run of their own. Lock must have been declared for at least 1 us before every
+request, read from the run itself, and the run fails otherwise. The drift case starts
+its move at the same time, and the bench fails where the logic locks on a band
+without a tuning curve in the fit.
 
 3 Settling run
 ==============

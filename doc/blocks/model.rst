@@ -24,11 +24,22 @@ the fitted latency. The oscillator loads ibias_vco with a square-law diode, so t
 block sees its load in the settling run.
 
 The oscillator bounds its own time step. Each step is at most half the time left to
-the next fb or reference edge and never less than 2 ps there. With the behavioural
-pump the step stays at 2 ps for the reset pulse plus 150 ps after each edge, because
-the pump pulses end between breakpoints and would otherwise be integrated coarsely.
-Without that window the static phase error of the test loop was 3.5 ps short of its
-known value.
+the next rising fb edge or reference edge and never less than 2 ps there. Runs with
+transistor blocks approach the falling fb edges in the same way. The behavioural
+pump's pulses ramp in and out over 20 ps without breakpoints, so while cp_en is high
+the step is held at 5 ps for 40 ps after each rising edge, where a pulse starts, and
+for 40 ps after the reset pulse past it, where the pulse ends if that edge was the
+later one. The steps halve towards each pulse end as they do towards an edge. The
+oscillator takes cp_en as an input for this alone.
+
+The steps were checked on a 200-cycle step start at N = 13 at tt with the filter as
+SPICE elements, so that the filter's charge could be read. Each cycle's charge agreed
+within 0.022 fC with that of a deck held at 2 ps for the reset pulse plus 150 ps after
+each edge, which is the 2 ps edge resolution at 5.9 uA, and within 0.0002 fC over the
+last 100 cycles. The static errors were 26.52 and 26.67 ps, vctrl agreed within
+0.03 mV, and the deck took 31,297 time points against 114,434. With the Verilog-A
+filter the static error depends on the number of time points (Design failures,
+section 22).
 
 The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The PFD is
 made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
