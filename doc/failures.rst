@@ -1138,6 +1138,16 @@ Behavioural runs no longer approach the falling fb edges, and a run writes only 
 signals its figures read. The same 9 to 8 relock then took 17 CPU-s and read the same
 relock, 2.215 us, and the same landing vctrl, 0.4926 V.
 
+The in-band steps from one ratio now share one cold start, with a step back to that
+ratio before the second step, and the first request comes at 20.5 us instead of 24 us.
+In bench model at ff outside signoff (commit 2120fbf) all 16 steps read the relock and
+landing vctrl of the runs of their own at commit ae3801a, to 1 ns and 0.1 mV. At tt
+the step 12 to 11 read 2.135 us against 2.115 us, both in the shared run and in a run
+of its own, so the reference cycle gained comes from the step control, as the cold
+start's 18.27 us against 18.25 us does. Bench model then took 10.6 CPU-minutes at tt
+against 30.9, 8.1 at ss and 12.7 at ff against 33.3, of which the fit took 7.1, 7.0
+and 8.6.
+
 Charge lost in the Verilog-A filter
 -----------------------------------
 
