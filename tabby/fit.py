@@ -67,12 +67,14 @@ RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55
 DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
 
 LATE_SPAN    = 1500                    # ps, coarse sweep limit, twice the threshold at tt
+LATE_FLOOR   = 300                     # ps, smallest coarse offset, under half of it
 
 # Divider run: N = 16 on band 0 at vmid, read after the reset release
 DIVIDER_N    = 16
 RELEASE      = 3e-9
 FB_PERIODS   = 2
 SLOWEST_800  = 650e6                   # band 0 at vmid is above this at every corner
+DIVIDER_LOAD = 0.9                     # bound on band 0's slowing by the divider's own loads
 DIVIDER_STEP = 25e-12
 
 # Stand-in for the ring's bias input, as bench loop_filter loads the bias block
@@ -806,8 +808,10 @@ def ring_frequencies(t, ring, level, windows, least=3):
     return values
 
 
-def divider_deck(setup, wrfile):
-    """Ring on band 0 at vmid through the prescaler and divider, fb into the PFD."""
+def divider_deck(setup, wrfile, frequency=None):
+    """Ring on band 0 at vmid through the prescaler and divider, fb into the PFD. The
+    run lasts long enough for band 0 at the given frequency, where the ring deck
+    measured it, or at the slowest of every corner."""
     vdd = setup.vdd
     program, swallow = divmod(DIVIDER_N, 2)
     codes = [("band", 0, 4), ("p", program, 4)]
@@ -817,7 +821,8 @@ def divider_deck(setup, wrfile):
             drive.append(f"x{name}{k}    {name}{k} {'0' if bit else 'vdd'} vdd 0  sg13g2_inv_1")
     drive.append(f"xs        s    {'0' if swallow else 'vdd'} vdd 0  sg13g2_inv_1")
     drive = "\n".join(drive)
-    stop = RELEASE + (FB_PERIODS + 0.3) * DIVIDER_N / SLOWEST_800
+    slowest = SLOWEST_800 if frequency is None else DIVIDER_LOAD * frequency
+    stop = RELEASE + (FB_PERIODS + 0.3) * DIVIDER_N / slowest
     return f"""* divider latency on band 0 at vmid, N = {DIVIDER_N}
 {setup.preamble()}
 vsupply   vdd   0 {vdd:g}
@@ -912,6 +917,15 @@ def pfd_overlap(t, up, dn, level, start):
     return _bench("pfd").overlap(t, up, dn, level, start)
 
 
+def coarse_late_offsets(grid):
+    """The coarse offsets of the late sweep, in ps: those of the pfd bench's grid whose
+    magnitude lies between LATE_FLOOR and LATE_SPAN, so either side of the threshold."""
+    offsets = sorted(x for x in grid if LATE_FLOOR <= abs(x) <= LATE_SPAN)
+    if not any(x > 0 for x in offsets) or not any(x < 0 for x in offsets):
+        raise FitError("the coarse late sweep needs offsets of both signs")
+    return offsets
+
+
 def _threshold(setup, workdir):
     """Late-bit threshold by the pfd bench's own coarse and fine offset sweeps."""
     pfd = _bench("pfd")
@@ -919,7 +933,7 @@ def _threshold(setup, workdir):
     tables = []
     for name, offsets in (("coarse", None), ("fine", True)):
         if offsets is None:
-            offsets = [x for x in pfd.coarse_offsets() if abs(x) <= LATE_SPAN]
+            offsets = coarse_late_offsets(pfd.coarse_offsets())
         else:
             up_set, up_clear = pfd.threshold(tables[-1], 3, +1)
             dn_set, dn_clear = pfd.threshold(tables[-1], 4, -1)
@@ -946,8 +960,8 @@ def _filter(setup, workdir):
     return bench.fit_filter(freq, data[:, 0] + 1j * data[:, 1])
 
 
-def _divider(setup, workdir):
-    run(divider_deck(setup, "divider.dat"), "divider", workdir)
+def _divider(setup, workdir, frequency=None):
+    run(divider_deck(setup, "divider.dat", frequency), "divider", workdir)
     t, data = read_wrdata(workdir / "divider.dat", 3)
     return divider_latency(t, data[:, 0], data[:, 1], data[:, 2], setup.vdd / 2, DIVIDER_N)
 
@@ -1055,10 +1069,12 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
         rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
         passives = pool.submit(_filter, setup, workdir)
-        latency = pool.submit(_divider, setup, workdir) if divider else None
         table = {}
         for job in rings:
             table.update(job.result())
+        # the divider run's length follows band 0 at vmid, from the ring decks
+        band0 = table[0][ring_points.index(round(vmid, 4))]
+        latency = pool.submit(_divider, setup, workdir, band0) if divider else None
         measured = list(range(BANDS))
         if ratio:
             table = {band: row * len(points) for band, row in table.items()}
