@@ -39,7 +39,7 @@ each edge, which is the 2 ps edge resolution at 5.9 uA, and within 0.0002 fC ove
 last 100 cycles. The static errors were 26.52 and 26.67 ps, vctrl agreed within
 0.03 mV, and the deck took 31,297 time points against 114,434. With the Verilog-A
 filter the static error depends on the number of time points (Design failures,
-section 22).
+section 24).
 
 The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The PFD is
 made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
