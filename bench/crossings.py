@@ -116,9 +116,10 @@ def report(corners, benches, out=OUT):
         "Corner crossings",
         "================",
         "",
-        "Each block's shortest bench was run once by ``signoff sim`` on the schematic",
-        "(the pump on its extracted layout) at the crossings below, outside CI. The rows",
-        "that a bench serves are judged at the crossing with the specification's limits.",
+        "Each block's shortest bench was run once by ``signoff sim`` at the crossings",
+        "below, outside CI, on the netlists that ``signoff sim`` names in each run's log",
+        "(build/crossings). The rows that a bench serves are judged at the crossing with",
+        "the specification's limits.",
         "",
         "The crossings are listed in the following table.",
         "",
@@ -149,7 +150,9 @@ def report(corners, benches, out=OUT):
             code = int((folder / "exit").read_text())
             log = (folder / "sim.log").read_text()
             figures = printed_line(log, bench, name)
-            if code != 0 or figures is None:
+            # signoff sim also exits non-zero for a missed row, so a run counts as
+            # failed only where it printed no figures
+            if figures is None:
                 last = [line for line in log.splitlines() if line.strip()][-3:]
                 lines += [f"{name}: the bench failed (exit {code}).", "", "::", ""]
                 lines += [f"   {line}" for line in last] + [""]

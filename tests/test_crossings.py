@@ -94,6 +94,14 @@ def test_report_counts_a_run_that_never_ran(tmp_path):
     assert failures == ["bias at ff_hot: not run"]
 
 
+def test_report_missed_row_with_figures_is_no_bench_failure(tmp_path):
+    for name in ("ss_cold", "ff_hot"):
+        plant(tmp_path / "bias" / name, 1, f"bias {name}: start_us=1.5\n", MISSED)
+    _, failures = crossings.report(CORNERS, ["bias"], out=tmp_path)
+    assert len(failures) == 2
+    assert all("missed" in item and "bench failed" not in item for item in failures)
+
+
 def test_report_exit_zero_without_figures_is_a_failure(tmp_path):
     for name in ("ss_cold", "ff_hot"):
         plant(tmp_path / "bias" / name, 0, "no figures here\n", TABLE)
