@@ -1207,8 +1207,12 @@ ff       982.1        140,198        469.2        70,391
 ======== ============ ============== ============ ==============
 
 The band table holds about 34,000 of the new time points. It cannot be shortened without
-moving its frequencies by more than 0.05 %, as the notes above show, so the bench stays
-near 7 CPU-minutes a corner.
+moving its frequencies by more than 0.05 %, as the notes above show, so the bench was
+near 7 CPU-minutes a corner with 0.5 us drift runs.
+With the drift runs back at the 2 us that the ring_drift row names, and every step at its
+bound, the bench took 929.9, 862.2 and 1011.3 CPU-seconds at tt, ss and ff (commit
+fbb5b1a, load about 6), about what the earlier bench took, and read 0.32, 0.05 and 0.39
+ppm/us.
 
 23 Pump bench CPU
 =================

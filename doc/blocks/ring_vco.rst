@@ -83,17 +83,17 @@ cpu_s                s        785       712       865
 ==================== ======== ========= ========= ========= ====================
 
 The drift_ppm_per_us, f_top_mhz and cpu_s figures above come from the earlier testbench,
-which ran 2 us drift runs with a 74.7 ps bound on band 15 and band 0's top in a run of its
-own. Bench vco on commit 7ca7615, run outside signoff on the schematic on a shared
-machine, gave the same band table as the earlier testbench run the same way on commit
-ae3801a, to the last bit, and the figures below.
+which ran its 2 us drift runs with a 74.7 ps bound on band 15 and band 0's top in a run of
+its own. Bench vco on commit fbb5b1a, run outside signoff on the schematic on a shared
+machine (load about 6 on 8 cores), gave the same band table to the last bit and the
+figures below. Every drift step was at its bound except 1.9 % of band 15's at ff.
 
 ======== ================== ================= =============
 Corner   drift_ppm_per_us   f_top_mhz         cpu_s
 ======== ================== ================= =============
-tt       3.46 (band 15)     1357.46           420.8
-ss       0.99 (band 0)      963.44            383.4
-ff       1.58 (band 15)     1846.48           469.2
+tt       0.32 (band 15)     1357.46           929.9
+ss       0.05 (band 0)      963.44            862.2
+ff       0.39 (band 15)     1846.48           1011.3
 ======== ================== ================= =============
 
 The frequency of every band at vmid at tt is given below.
