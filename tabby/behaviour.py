@@ -6,6 +6,7 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -261,15 +262,21 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     window = 0.0 if "charge_pump" in transistors else fit.reset_pulse + WINDOW_MARGIN
     if band is None:
         band = fitting.choose_band(fit, n)
-    # a band search or a drift may visit any band; a preset run stays on its own
-    fit.require(bands=range(fitting.BANDS) if start == "cold" else [band])
+    # A drift may move the search to any band, and a search without one keeps a band
+    # the count rule can choose for a ratio of the run. A preset run stays on its own.
+    ratios = sorted({n} | {value for _, name, value in events if name == "n"})
+    if start == "cold" and any(name == "shift" for _, name, _ in events):
+        fit.require(bands=range(fitting.BANDS))
+    elif start == "cold":
+        fit.require(bands={b for r in ratios for b in fitting.candidate_bands(fit, r)})
+    else:
+        fit.require(bands=[band])
     if legs is None:
         legs = fitting.leg_code(fit, band, n)
     if "charge_pump" not in transistors:
         fit.require(code=legs)
         if controller:
             # every code the logic may give for the ratios of this run
-            ratios = sorted({n} | {value for _, name, value in events if name == "n"})
             for code in fitting.table_codes(fit, ratios):
                 fit.require(code=code)
     if controller and "pfd" not in transistors:
@@ -665,3 +672,225 @@ def drift_case(setup, fit, shift, workdir, log, n=16, label="moved"):
         f"band {result['band_before']} to {result['band_at_end']}, locked at the end: "
         f"{result['locked_at_end']}, {trace.cpu_s:.1f} CPU-s")
     return result
+
+
+# ------------------------------------------------------------------------------
+# Operating-point sequence
+# ------------------------------------------------------------------------------
+
+SEQUENCER        = ROOT / "bench" / "dvfs" / "dvfs_sequencer.sv"
+SEQUENCE_RATIOS  = (8, 16)             # first and top ratio of the walk
+GUARD_CYCLES     = 4
+LOCKED_CYCLES    = 25                  # lock held before the next request
+SEQUENCE_SAMPLE  = TREF / 4
+SEQUENCE_FINEST  = 20e-12
+COLD_ALLOWANCE   = 30e-6
+IN_BAND_ALLOWANCE = 5e-6               # relock limit of 4 us and the lock held
+SEARCH_ALLOWANCE = 25e-6               # gated search, span and lock
+SEQUENCE_OUTPUTS = [f"dvfs_target{k}" for k in range(5)] + ["dvfs_req", "dvfs_done"]
+SEQUENCE_PROBES  = ("vctrl", "phase", "opened", "clk_en", "gate_closed", "locked", "hold",
+                    "cp_en", "cal_fail", "dvfs_req", "dvfs_done")
+SEQUENCE_CODES   = {"band_code": [f"band{k}" for k in range(4)],
+                    "ratio_code": ["s"] + [f"p{k}" for k in range(4)],
+                    "target_code": [f"dvfs_target{k}" for k in range(5)]}
+
+
+def sequence_ratios():
+    """Requested ratios after the start: one up at a time to the top and back down."""
+    first, top = SEQUENCE_RATIOS
+    return list(range(first + 1, top + 1)) + list(range(top - 1, first - 1, -1))
+
+
+def sequence_plan(fit):
+    """Steps (old, new, in band) that the span rule is expected to take on this fit,
+    for the run's length only. Which way a step goes is the logic's."""
+    old = SEQUENCE_RATIOS[0]
+    band, calibrated = fitting.choose_band(fit, old), old
+    plan = []
+    for new in sequence_ratios():
+        in_band = fitting.in_band(fit, band, calibrated, new)
+        if not in_band:
+            band, calibrated = fitting.choose_band(fit, new), new
+        plan.append((old, new, in_band))
+        old = new
+    return plan
+
+
+def sequence_stop(plan):
+    """Simulated time the run may take: every expected step at its longest, and one
+    search more, because a step judged in band can still end in a search."""
+    steps = sum(IN_BAND_ALLOWANCE if in_band else SEARCH_ALLOWANCE for _, _, in_band in plan)
+    return FIRST_EDGE + COLD_ALLOWANCE + steps + SEARCH_ALLOWANCE
+
+
+def sequence_wrapper():
+    """pll_ctrl and the sequencer in one flat module, because ngspice runs a single
+    Icarus image. The n_target and n_req ports stay, unused."""
+    ports = ([f"  input  logic {name}," for name in cosim.INPUTS]
+             + [f"  output logic {name}," for name in cosim.OUTPUTS + SEQUENCE_OUTPUTS])
+    ports[-1] = ports[-1].rstrip(",")
+
+    def join(prefix, width):
+        return "{" + ", ".join(f"{prefix}{k}" for k in reversed(range(width))) + "}"
+
+    first, top = SEQUENCE_RATIOS
+    return "\n".join([
+        "`timescale 1ns / 1ps",
+        "",
+        "module dvfs_cosim (",
+        *ports,
+        ");",
+        "",
+        "  logic [4:0] target, step;",
+        "  logic       request;",
+        "",
+        f"  assign {join('dvfs_target', 5)} = target;",
+        "  assign dvfs_req = request;",
+        "",
+        f"  dvfs_sequencer #(.FIRST({first}), .LAST({top}), .GUARD_CYCLES({GUARD_CYCLES}),",
+        f"                   .LOCKED_CYCLES({LOCKED_CYCLES})) sequencer (",
+        "    .clk_ref, .rst_n, .locked, .n_target(target), .n_req(request), .step,",
+        "    .done(dvfs_done));",
+        "",
+        "  pll_ctrl control (",
+        "    .clk_ref, .rst_n, .n_target(target), .n_req(request),",
+        "    .fb, .up_late, .dn_late, .gate_closed,",
+        f"    .cfg_we, .cfg_addr({join('cfg_addr', 4)}), .cfg_data({join('cfg_data', 4)}),",
+        f"    .band({join('band', 4)}), .legs({join('legs', 4)}), .p({join('p', 4)}),",
+        "    .s, .ratio_load, .div_rst, .hold, .preset_lo, .preset_hi,",
+        "    .cp_en, .clk_en, .bias_en,",
+        "    .locked, .cal_done, .cal_fail);",
+        "",
+        "endmodule",
+        ""])
+
+
+def sequence_image(workdir):
+    """vvp image of pll_ctrl with the sequencer."""
+    if shutil.which("iverilog") is None:
+        raise BehaviourError("iverilog is not on PATH")
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    wrapper = workdir / "dvfs_cosim.sv"
+    wrapper.write_text(sequence_wrapper())
+    image = workdir / "dvfs_cosim"
+    rtl = ROOT / "rtl"
+    command = (["iverilog", "-g2012", "-I", str(rtl), "-s", "dvfs_cosim", "-o", str(image)]
+               + [str(rtl / name) for name in cosim.RTL] + [str(SEQUENCER), str(wrapper)])
+    proc = subprocess.run(command, capture_output=True, text=True)
+    if proc.returncode != 0 or not image.exists():
+        raise BehaviourError(f"iverilog failed on the sequencer: {proc.stderr.strip()}")
+    return image
+
+
+def _replace_line(lines, start, change):
+    found = [k for k, line in enumerate(lines) if line.startswith(start)]
+    if len(found) != 1:
+        raise BehaviourError(f"the loop deck holds {len(found)} lines starting {start!r}")
+    lines[found[0]] = change(lines[found[0]])
+
+
+def sequence_deck(setup, fit, workdir, finest=SEQUENCE_FINEST, plan=None):
+    """Loop deck of the whole walk from a cold start at the first ratio, the requests
+    raised by the sequencer, stopped once it is done. Returns the deck text; its data
+    file is dvfs.dat, sampled every SEQUENCE_SAMPLE."""
+    workdir = pathlib.Path(workdir).resolve()
+    plan = sequence_plan(fit) if plan is None else plan
+    for code in fitting.table_codes(fit, fitting.RATIOS):
+        fit.require(code=code)
+    fit.require(bands={b for n in fitting.RATIOS for b in fitting.candidate_bands(fit, n)})
+    stop = sequence_stop(plan)
+    deck = loop_deck(setup, fit, workdir, controller=True, start="cold",
+                     n=SEQUENCE_RATIOS[0], cycles=int(math.ceil((stop - FIRST_EDGE) / TREF)),
+                     finest=finest, title="* Tabby-Clock operating-point walk, behavioural loop")
+    vdd = fit.vdd
+    image = sequence_image(workdir / "rtl")
+    lines = deck.splitlines()
+
+    # sequencer outputs after pll_ctrl's own
+    digital = " ".join(f"ctrl_d_{name}" for name in SEQUENCE_OUTPUTS)
+    _replace_line(lines, "actrl [", lambda line: line.replace("] ctrl_rtl", f" {digital}] ctrl_rtl"))
+    _replace_line(lines, "actrl_out [", lambda line: line.replace(
+        "] [", f" {digital}] [", 1).replace("] ctrl_dac", f" {' '.join(SEQUENCE_OUTPUTS)}] ctrl_dac"))
+    _replace_line(lines, ".model ctrl_rtl d_cosim", lambda line: re.sub(
+        r'sim_args=\["[^"]*"\]', f'sim_args=["{image}"]', line))
+
+    # Time the output gate stays open, in ns, integrated on a 1 F node, so that an
+    # opening shorter than a sample is still counted.
+    passed = ["", "* time with the output gate open",
+              f"bopened 0 opened i = 1e9 * (1 - v(gate_closed) / {vdd:g})",
+              "copened opened 0 1",
+              "ropened opened 0 1e15"]
+    end = lines.index(".control")
+    lines[end:end] = passed
+
+    # stop, samples and codes
+    tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise BehaviourError("the loop deck holds no single tran line")
+    words = lines[tran[0]].split()
+    words[1] = f"{SEQUENCE_SAMPLE:.4g}"
+    control = [f"stop when v(dvfs_done) > {vdd / 2:g}", " ".join(words),
+               "let stop_time = time[length(time) - 1]", "print stop_time",
+               "linearize " + " ".join(f"v({net})" for net in SEQUENCE_PROBES)
+               + " " + " ".join(f"v({bit})" for bits in SEQUENCE_CODES.values() for bit in bits)]
+    for name, bits in SEQUENCE_CODES.items():
+        weights = [2 ** k for k in range(len(bits))] if name != "ratio_code" else [1, 2, 4, 8, 16]
+        control.append(f"let {name} = (" + " + ".join(f"{w}*v({bit})" for w, bit in
+                                                      zip(weights, bits)) + f") / {vdd:g}")
+    control += ["set wr_singlescale",
+                "wrdata dvfs.dat " + " ".join(f"v({net})" for net in SEQUENCE_PROBES)
+                + " " + " ".join(SEQUENCE_CODES)]
+    wrdata = [k for k, line in enumerate(lines) if line.startswith("wrdata ")]
+    lines[tran[0]:wrdata[0] + 1] = control
+    return "\n".join(lines) + "\n"
+
+
+STOPPED = re.compile(r"^\s*\d+\s*: condition met: stop\s+when v\(dvfs_done\)", re.M)
+INTERRUPTED = re.compile(r"^\s*(doAnalyses: pause requested|tran simulation interrupted)\s*$",
+                         re.M)
+
+
+def run_sequence(setup, fit, workdir, tag="dvfs", finest=SEQUENCE_FINEST, plan=None):
+    """Run the walk in workdir/tag; returns the sampled signals by name, the CPU
+    seconds of ngspice and whether the sequencer finished before the run's end."""
+    workdir = pathlib.Path(workdir).resolve() / tag
+    deck = sequence_deck(setup, fit, workdir, finest=finest, plan=plan)
+    log, cpu_s = _run_stoppable(deck, "dvfs", workdir)
+    finished = bool(STOPPED.search(log))
+    # The stop on dvfs_done prints the interruption as an analysis message, so those
+    # two lines are taken out before the log is judged as any run's.
+    bad = spice.ERRORS.search(INTERRUPTED.sub("", log) if finished else log)
+    if bad:
+        raise SimulationError(f"{workdir / 'dvfs.spice'}: {bad.group(0).strip()}")
+    figures = {k.lower(): float(v) for k, v in spice.FIGURE.findall(log)}
+    if "stop_time" not in figures:
+        raise SimulationError(f"{workdir / 'dvfs.log'} gives no stop_time")
+    names = list(SEQUENCE_PROBES) + list(SEQUENCE_CODES)
+    data = np.loadtxt(workdir / "dvfs.dat", ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise SimulationError(f"dvfs.dat: {data.shape[1]} columns, expected {len(names) + 1}")
+    data = data[data[:, 0] <= figures["stop_time"]]
+    signals = {"time": data[:, 0]}
+    signals.update({name: data[:, k + 1] for k, name in enumerate(names)})
+    for name in SEQUENCE_CODES:
+        signals[name] = np.rint(signals[name]).astype(int)
+    return signals, cpu_s, finished
+
+
+def _run_stoppable(deck, name, workdir):
+    """One ngspice run in batch mode, its log and CPU seconds, with the log left for
+    the caller to judge."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spice.SPICEINIT)
+    path = workdir / f"{name}.spice"
+    path.write_text(deck)
+    output = workdir / f"{name}.log"
+    with open(output, "w") as sink:
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=sink,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SimulationError(f"ngspice exited {os.waitstatus_to_exitcode(status)} on {path}")
+    return output.read_text(), usage.ru_utime + usage.ru_stime

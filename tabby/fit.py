@@ -1025,13 +1025,18 @@ def code_lock_points(curves, codes, log=None):
     return lock
 
 
-def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=True):
+def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=True,
+            ratios=None):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
     The pump is fitted at the given leg codes. With ratio given, the ring is read at
     vmid on every band and over every point only on the band that the count rule keeps
-    for that ratio, and the pump only at that band's leg code. Without late, the late
-    threshold is not measured, and without divider, the divider's latency."""
+    for that ratio, and the pump only at that band's leg code. With ratios given, the
+    whole curve is read on every band the count rule can keep for one of them, and the
+    pump at every code the logic gives among them. Without late, the late threshold is
+    not measured, and without divider, the divider's latency."""
+    if ratio and ratios:
+        raise FitError("give ratio or ratios, not both")
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1045,8 +1050,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
         return [sorted(items[k::workers]) for k in range(workers) if items[k::workers]]
 
     bands = deal(list(range(BANDS)))
-    # with a ratio, every band at vmid first, then the chosen band's whole curve
-    ring_points = [round(vmid, 4)] if ratio else points
+    # with a ratio, every band at vmid first, then the chosen bands' whole curves
+    ring_points = [round(vmid, 4)] if ratio or ratios else points
     table_points = pump_points(vdd, vmid)
     with ThreadPoolExecutor(workers) as pool:
         rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
@@ -1066,6 +1071,18 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             curves = _curves(points, vmid, vdd, table, measured)
             codes = [leg_code(curves, chosen, ratio)]
             lock = {codes[0]: lock_point(curves, chosen, ratio * REFERENCE)}
+        elif ratios:
+            table = {band: row * len(points) for band, row in table.items()}
+            flat = _curves(points, vmid, vdd, table, [])
+            measured = sorted({band for n in ratios for band in candidate_bands(flat, n)})
+            chosen = [job.result() for job in
+                      [pool.submit(_ring, setup, workdir / "chosen", group, points)
+                       for group in deal(measured)]]
+            for rows in chosen:
+                table.update(rows)
+            curves = _curves(points, vmid, vdd, table, measured)
+            codes = table_codes(curves, ratios) if codes is None else list(codes)
+            lock = code_lock_points(curves, codes, log)
         else:
             curves = _curves(points, vmid, vdd, table, measured)
             # the codes the logic can drive follow from this corner's own span
@@ -1115,6 +1132,12 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     if ratio and choose_band(result, ratio) != measured[0]:
         raise FitError(f"N = {ratio}: band {measured[0]}'s own curve moves the count rule "
                        f"to band {choose_band(result, ratio)}")
+    if ratios:
+        moved = sorted({band for n in ratios for band in candidate_bands(result, n)}
+                       - set(measured))
+        if moved:
+            raise FitError(f"the measured curves move the count rule to bands {moved}, "
+                           "which were read at vmid only")
     threshold = ("not measured" if late_threshold is None
                  else f"{late_threshold * 1e12:.0f} ps")
     log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "

@@ -545,3 +545,25 @@ def test_fit_of_every_code_takes_each_code_to_its_own_lock_point(monkeypatch, tm
     assert given[4] == pytest.approx(fitting.lock_point(make_fit(), band, 800e6), abs=1e-6)
     assert given[12] == 0.6
     assert result.late_threshold == 0.66e-9 and result.divider_latency == 2.2e-9
+
+
+def test_fit_of_the_walk_ratios_reads_only_the_bands_they_can_choose(monkeypatch, tmp_path):
+    stand_in_blocks(monkeypatch)
+    read = []
+    ring = fitting._ring
+
+    def counted(setup, workdir, bands, points):
+        read.append((tuple(bands), len(points)))
+        return ring(setup, workdir, bands, points)
+
+    monkeypatch.setattr(fitting, "_ring", counted)
+    ratios = range(12, 17)
+    result = fitting.measure(StandInSetup(tmp_path), lambda text: None, ratios=ratios)
+    chosen = sorted({b for n in ratios for b in fitting.candidate_bands(make_fit(), n)})
+    assert result.bands == chosen and len(chosen) < 16
+    assert read == [(tuple(range(16)), 1), (tuple(chosen), len(POINTS))]
+    assert result.codes == fitting.table_codes(make_fit(), ratios)
+    for band in set(range(16)) - set(chosen):
+        assert result.band_freq[band] == [make_fit().band_freq[band][POINTS.index(0.6)]] * 5
+    with pytest.raises(fitting.FitError):
+        fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, ratios=ratios)
