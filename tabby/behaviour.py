@@ -838,7 +838,8 @@ def sequence_deck(setup, fit, workdir, finest=SEQUENCE_FINEST, plan=None):
         weights = [2 ** k for k in range(len(bits))] if name != "ratio_code" else [1, 2, 4, 8, 16]
         control.append(f"let {name} = (" + " + ".join(f"{w}*v({bit})" for w, bit in
                                                       zip(weights, bits)) + f") / {vdd:g}")
-    control += ["set wr_singlescale",
+    # twelve digits, because the open-gate time grows to some 1e5 ns over the run
+    control += ["set wr_singlescale", "set numdgt=12",
                 "wrdata dvfs.dat " + " ".join(f"v({net})" for net in SEQUENCE_PROBES)
                 + " " + " ".join(SEQUENCE_CODES)]
     wrdata = [k for k, line in enumerate(lines) if line.startswith("wrdata ")]
