@@ -1119,3 +1119,38 @@ Caller left on the old leg-code signature
 Merging the leg code that takes the fit with the model's new model_offset_ps line left
 that line calling leg_code(band, n), and bench loop crashed at every corner after its
 settling run in the CI run of commit a3e6189. The line now passes the fit.
+
+22 Ratio walk
+=============
+
+Two Icarus images in one run
+----------------------------
+
+The first walk deck put the sequencer into a second d_cosim instance on Icarus, and
+ngspice stopped with "This VVP simulation has already run and can not be reused". The
+sequencer is now compiled into the controller's image, with its outputs after the
+controller's own.
+
+Samples past the stop
+---------------------
+
+linearize fills its grid up to the tran's requested end even when the run stopped on
+dvfs_done, so the samples past the stop held made-up values. The deck prints the last
+time point as stop_time and the bench keeps only the samples up to it.
+
+Gate leak read from the phase's derivative
+------------------------------------------
+
+The first count of output cycles through the gate integrated the ratio times
+ddt(v(phase)) on a 1 F node. Over the last 2 us at N = 8, with the output running, it
+read 823.5 cycles where 800 pass, because the derivative of the B-source and the
+capacitor's trapezoidal step disagree over unequal time steps. The deck now
+integrates only the time the gate is open, and the bench multiplies it by the ring
+frequency from the phase samples.
+
+Open-gate time at eight digits
+------------------------------
+
+The open-gate time grows to some 1e5 ns over a walk, and wrdata's default digits read
+it to 1e-3 ns, which gave -0.009 output cycles over a gated step. The deck now writes
+twelve digits.

@@ -194,3 +194,65 @@ uses the two runs above. It was last run on commit 800f835, before the pump's re
 and layout, with 100 cycles and the leg table's code 5 on band 3: it locked in 0.52 us
 at tt and took 78.2 CPU-minutes. It has not been run on the drawn pump. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
 ``model/stand_in/`` for bring-up.
+
+7 Ratio walk
+============
+
+7.1 Design
+----------
+
+Bench dvfs (``bench/dvfs.py``) runs pll_ctrl in one behavioural loop run from a cold
+start at N = 8, then steps the ratio one at a time up to N = 16 and back down to 8, 16
+steps in all. The loop is the model of bench model, fitted to the blocks at the same
+corner, with every block behavioural and the RTL of pll_ctrl in Icarus through d_cosim.
+The fit reads the whole tuning curve only on the bands that the count rule can keep
+for some N from 8 to 16 (with their neighbours where the counts lie within one edge),
+every other band at vmid alone, and the pump at every code that the leg table gives
+among those bands and ratios. The late threshold and the divider latency are measured
+as for bench model, because the controller reads the late bits.
+
+The requests are raised by ``bench/dvfs/dvfs_sequencer.sv``, which is compiled into
+the controller's Icarus image. It raises n_req with the next ratio once locked has been
+high for 25 consecutive reference cycles, counted from the fourth cycle after the
+previous request, so that a request never arrives during a gated search or a span. A
+lock that drops before the count is complete starts the count again. The run stops
+25 cycles after the last step has locked. Its length is bounded by 30 us for the cold
+start, 5 us for each step that the span rule is expected to take in band, 25 us for
+each step expected across bands and 25 us more, so a step that never locks ends the
+run at that bound.
+
+The oscillator model bounds its steps to 20 ps at each edge instead of the 2 ps of
+bench model, because the walk is judged on lock, gating and frequency, which do not
+need the phase of each pump pulse to 2 ps. The deck integrates the time the output
+gate is open (gate_closed low) on a 1 F node, and the run is written every 5 ns.
+
+7.2 Figures
+-----------
+
+Each step runs from its request to the next request, or to the end of the walk. A step
+fails when no lock is declared in it, when locked is low at its end, when the ratio
+driven at its end (2P + S) is not the requested one, or when output cycles pass the gate
+while the output should be gated. The output should be gated from the first sample at
+which hold is high or the band has moved, until locked rises. The output cycles are
+the open-gate time of each sample interval times the ring frequency there, which is
+the ratio times the rise of the oscillator's phase. A step counts as across bands
+when clk_en is low at any sample of it. The cold start is judged by the same rules
+from reset release, with the output gated until the first lock, and a step that is
+never requested counts as failed. The figures are listed below.
+
+=================== ==========================================================================
+Figure              Definition
+=================== ==========================================================================
+failures            failed steps, the cold start included, with more than 0.01 output
+                    cycles through the gate counted as a leak
+peak_overshoot_pct  largest output frequency above N x 50 MHz over the in-band steps up, in
+                    percent, from reference periods beginning 3 cycles after the request
+steps_in_band       steps with clk_en high throughout
+steps_across        steps with clk_en low at some sample
+cold_start_us       reset release to the first lock declared at N = 8
+=================== ==========================================================================
+
+The journal (``dvfs_journal.txt``) gives each step's kind, its bands, the time from the
+request to lock declared, the landing vctrl (mean of the last 10 reference cycles) and
+the output cycles while gated. ``dvfs_trace.csv`` holds the ring frequency, gate, band,
+N and lock of every reference period, which ``bench/plot_dvfs.py`` plots.

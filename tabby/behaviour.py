@@ -816,11 +816,14 @@ def sequence_deck(setup, fit, workdir, finest=SEQUENCE_FINEST, plan=None):
         r'sim_args=\["[^"]*"\]', f'sim_args=["{image}"]', line))
 
     # Time the output gate stays open, in ns, integrated on a 1 F node, so that an
-    # opening shorter than a sample is still counted.
+    # opening shorter than a sample is still counted. The node starts at 0 V, because
+    # the operating point with the gate undefined put it near -1.9e8 V, where the
+    # samples lost the fractions of a ns.
     passed = ["", "* time with the output gate open",
               f"bopened 0 opened i = 1e9 * (1 - v(gate_closed) / {vdd:g})",
               "copened opened 0 1",
-              "ropened opened 0 1e15"]
+              "ropened opened 0 1e15",
+              ".ic v(opened)=0"]
     end = lines.index(".control")
     lines[end:end] = passed
 

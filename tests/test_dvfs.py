@@ -253,6 +253,7 @@ def test_deck_runs_the_sequencer_in_the_controller_image(tmp_path):
     out = [line for line in deck.splitlines() if line.startswith("actrl_out ")][0]
     assert out.rstrip().endswith("dvfs_req dvfs_done] ctrl_dac")
     assert "stop when v(dvfs_done) > 0.6" in deck
+    assert ".ic v(opened)=0" in deck
     assert re.search(r"^tran 5e-09 ", deck, re.M)
     assert "wrdata dvfs.dat" in deck and "wrdata loop.dat" not in deck
 

@@ -119,9 +119,9 @@ the ring's impulse sensitivity (charge kicks in one transient) and the device no
 noise, which reaches the ring's stage currents unfiltered, and most of the rest the
 ring's own mirrors. The logic's flow routes pll_ctrl with no violation and positive
 setup and hold slack at the slow and fast corners, in 45,808 um2 of placed cells (the
-span's divider added about 13,400 um2). The
-DVFS bench, two planted circuit faults and the corner crossings of every block are not
-built yet.
+span's divider added about 13,400 um2). Bench dvfs walks the ratio from 8 to 16
+and back in one model run (Loop bench, section 7). Two planted circuit faults and
+the corner crossings of every block are not built yet.
 
 The whole transistor loop (`make loop`) was last run on commit 800f835, before the
 pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and took
