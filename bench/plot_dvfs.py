@@ -30,7 +30,7 @@ def plot(run, out, label):
                                 gridspec_kw={"height_ratios": [3, 1.2, 1.2, 0.8]})
     axes[0].plot(t, np.where(closed, ring, np.nan), color="0.7", linewidth=0.8,
                  label="ring, output gated")
-    axes[0].plot(t, output, color="tab:blue", linewidth=0.9, label="output")
+    axes[0].plot(t, output, color="tab:blue", linewidth=1.6, label="output")
     axes[0].step(t, data[:, 4] * 50, where="post", color="tab:red", linewidth=0.7,
                  linestyle="--", label="N x 50 MHz")
     axes[0].set_ylabel("MHz")
@@ -46,6 +46,7 @@ def plot(run, out, label):
     axes[3].set_ylabel("locked")
     axes[3].set_yticks([0, 1])
     axes[3].set_xlabel("time (us)")
+    axes[3].set_xlim(t[0], t[-1])
     for axis in axes:
         axis.grid(alpha=0.3)
 

@@ -838,10 +838,9 @@ def sequence_deck(setup, fit, workdir, finest=SEQUENCE_FINEST, plan=None):
                "linearize " + " ".join(f"v({net})" for net in SEQUENCE_PROBES)
                + " " + " ".join(f"v({bit})" for bits in SEQUENCE_CODES.values() for bit in bits)]
     for name, bits in SEQUENCE_CODES.items():
-        weights = [2 ** k for k in range(len(bits))] if name != "ratio_code" else [1, 2, 4, 8, 16]
-        control.append(f"let {name} = (" + " + ".join(f"{w}*v({bit})" for w, bit in
-                                                      zip(weights, bits)) + f") / {vdd:g}")
-    # twelve digits, because the open-gate time grows to some 1e5 ns over the run
+        control.append(f"let {name} = (" + " + ".join(f"{2 ** k}*v({bit})" for k, bit in
+                                                      enumerate(bits)) + f") / {vdd:g}")
+    # twelve digits, so that the open-gate time keeps its fractions of a ns
     control += ["set wr_singlescale", "set numdgt=12",
                 "wrdata dvfs.dat " + " ".join(f"v({net})" for net in SEQUENCE_PROBES)
                 + " " + " ".join(SEQUENCE_CODES)]
