@@ -269,7 +269,12 @@ def run_bench(setup, args, log):
         print(f"cold_start_us = {start.relock_us:.4f}")
     if not any(not step.in_band for step in steps):
         raise MeasureError("no step of the walk went across bands")
-    print(f"peak_overshoot_pct = {peak_of(steps):.3f}")
+    # Where the span rule takes no step up in band, the corner has no overshoot to
+    # report, and the walk's failures still stand.
+    try:
+        print(f"peak_overshoot_pct = {peak_of(steps):.3f}")
+    except MeasureError as error:
+        log(f"peak_overshoot_pct not printed: {error}")
 
 
 def main():
