@@ -54,7 +54,8 @@ class Step:
 def check_record(record):
     """The sampled record as arrays of one length over a rising time, or MeasureError."""
     names = ("time", "vctrl", "phase", "opened", "clk_en", "gate_closed", "locked", "hold",
-             "dvfs_req", "dvfs_done", "band_code", "ratio_code", "target_code")
+             "cp_en", "dvfs_req", "dvfs_done", "band_code", "ratio_code", "target_code",
+             "legs_code")
     missing = [name for name in names if name not in record]
     if missing:
         raise MeasureError(f"the record holds no {', '.join(missing)}")
@@ -72,6 +73,13 @@ def check_record(record):
             raise MeasureError(f"{name} holds a non-finite sample")
         arrays[name] = values
     return arrays
+
+
+def unfitted_codes(arrays, vdd, fitted):
+    """Leg codes driven while the pump is on that the fit did not measure, where the
+    model pump carries no current."""
+    driven = arrays["legs_code"][arrays["cp_en"] > vdd / 2].astype(int)
+    return sorted(set(driven.tolist()) - set(fitted))
 
 
 def requests(t, strobe, target):
@@ -256,6 +264,10 @@ def run_bench(setup, args, log):
         f"sequencer {'done' if finished else 'not done at the end of the run'}")
     arrays = check_record(record)
     write_trace(setup.workdir / TRACE, arrays)
+    unfitted = unfitted_codes(arrays, fitted.vdd, fitted.codes)
+    if unfitted:
+        raise MeasureError(f"the logic drove leg codes {unfitted} with the pump on, which the "
+                           f"fit did not measure (fitted: {fitted.codes})")
 
     expected = [behaviour.SEQUENCE_RATIOS[0]] + behaviour.sequence_ratios()
     start, steps = walk(arrays, fitted.vdd, expected)

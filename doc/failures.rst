@@ -1154,3 +1154,12 @@ Open-gate time at eight digits
 The open-gate time grows to some 1e5 ns over a walk, and wrdata's default digits read
 it to 1e-3 ns, which gave -0.009 output cycles over a gated step. The deck now writes
 twelve digits.
+
+Second search on the step from 9 to 8 at ss
+-------------------------------------------
+
+In the walk of bench dvfs at ss (commits 683b66e and 3c61264) the step from 9 to 8
+calibrated band 8, but lock was not declared within the 200 cycles after hold fell, so
+clk_en stayed low and a second gated search chose band 8 again and locked, 38.6 us
+after the request. The cold start at N = 8 had locked on the same band in 17.7 us. The
+late bits were not recorded, so the cause is not found, and nothing is changed yet.

@@ -692,7 +692,8 @@ SEQUENCE_PROBES  = ("vctrl", "phase", "opened", "clk_en", "gate_closed", "locked
                     "cp_en", "cal_fail", "dvfs_req", "dvfs_done")
 SEQUENCE_CODES   = {"band_code": [f"band{k}" for k in range(4)],
                     "ratio_code": ["s"] + [f"p{k}" for k in range(4)],
-                    "target_code": [f"dvfs_target{k}" for k in range(5)]}
+                    "target_code": [f"dvfs_target{k}" for k in range(5)],
+                    "legs_code": [f"leg{k}" for k in range(4)]}
 
 
 def sequence_ratios():

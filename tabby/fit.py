@@ -995,6 +995,25 @@ def table_codes(fit, ratios=RATIOS):
     return sorted(codes)
 
 
+def misread_codes(fit, ratios=RATIOS, slack=1):
+    """table_codes, and every code the logic gives where a tap count reads up to slack
+    edges off the fit's own, as a window of the model loop can."""
+    codes = set(table_codes(fit, ratios))
+    table = _leg_table()
+    for calibrated in ratios:
+        for band in candidate_bands(fit, calibrated):
+            low, high = tap_counts(fit, band, calibrated)
+            for n in ratios:
+                if n != calibrated and not in_band(fit, band, calibrated, n):
+                    continue
+                for shift_low in range(-slack, slack + 1):
+                    for shift_high in range(-slack, slack + 1):
+                        if high + shift_high > low + shift_low:
+                            codes.add(int(table.leg_code(band, low + shift_low,
+                                                         high + shift_high, calibrated, n)))
+    return sorted(codes)
+
+
 def _curves(points, vmid, vdd, table, bands):
     """Tuning curves of a fit still being measured, enough for the band choice and
     lock points."""
@@ -1033,7 +1052,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     vmid on every band and over every point only on the band that the count rule keeps
     for that ratio, and the pump only at that band's leg code. With ratios given, the
     whole curve is read on every band the count rule can keep for one of them, and the
-    pump at every code the logic gives among them. Without late, the late threshold is
+    pump at every code the logic gives among them with a tap count up to one edge off.
+    Without late, the late threshold is
     not measured, and without divider, the divider's latency."""
     if ratio and ratios:
         raise FitError("give ratio or ratios, not both")
@@ -1081,7 +1101,7 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             for rows in chosen:
                 table.update(rows)
             curves = _curves(points, vmid, vdd, table, measured)
-            codes = table_codes(curves, ratios) if codes is None else list(codes)
+            codes = misread_codes(curves, ratios) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)
         else:
             curves = _curves(points, vmid, vdd, table, measured)

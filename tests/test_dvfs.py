@@ -78,10 +78,12 @@ def walk_record(steps, first=8, cold=18e-6, tail=3e-6, bump=None, leak=None):
     opened = np.concatenate([[0], np.cumsum((1 - gate_closed[:-1]) * SAMPLE * 1e9)])
     phase = np.concatenate([[0], np.cumsum(rate[:-1] * SAMPLE)])
     done = after(ends[-1])
+    cp_en = 1 - hold
     return {"time": t, "vctrl": vctrl, "phase": phase, "opened": opened,
             "clk_en": clk_en * VDD, "gate_closed": gate_closed * VDD, "locked": locked * VDD,
-            "hold": hold * VDD, "dvfs_req": req * VDD, "dvfs_done": done * VDD,
-            "band_code": band, "ratio_code": ratio, "target_code": target}
+            "hold": hold * VDD, "cp_en": cp_en * VDD, "dvfs_req": req * VDD,
+            "dvfs_done": done * VDD, "band_code": band, "ratio_code": ratio,
+            "target_code": target, "legs_code": np.where(hold > 0.5, 8, 3)}
 
 
 def expected_of(steps, first=8):
@@ -185,6 +187,15 @@ def test_passed_cycles_known_answer_and_order():
     assert bench.passed_between(t, opened, phase, ratio, 0.5e-6, 0.6e-6) == pytest.approx(0)
     with pytest.raises(MeasureError):
         bench.passed_between(t, opened, phase, ratio, 0.6e-6, 0.3e-6)
+
+
+def test_leg_codes_driven_with_the_pump_on_must_be_fitted():
+    arrays = bench.check_record(walk_record(STEPS))
+    # code 8 stands while hold is high and the pump is off, so it needs no fit
+    assert bench.unfitted_codes(arrays, VDD, [3]) == []
+    assert bench.unfitted_codes(arrays, VDD, [2, 4]) == [3]
+    arrays["legs_code"][arrays["time"] > 19.5e-6] = 5
+    assert bench.unfitted_codes(arrays, VDD, [3]) == [5]
 
 
 # ------------------------------------------------------------------------------

@@ -562,8 +562,21 @@ def test_fit_of_the_walk_ratios_reads_only_the_bands_they_can_choose(monkeypatch
     chosen = sorted({b for n in ratios for b in fitting.candidate_bands(make_fit(), n)})
     assert result.bands == chosen and len(chosen) < 16
     assert read == [(tuple(range(16)), 1), (tuple(chosen), len(POINTS))]
-    assert result.codes == fitting.table_codes(make_fit(), ratios)
+    assert result.codes == fitting.misread_codes(make_fit(), ratios)
+    assert set(fitting.table_codes(make_fit(), ratios)) < set(result.codes)
     for band in set(range(16)) - set(chosen):
         assert result.band_freq[band] == [make_fit().band_freq[band][POINTS.index(0.6)]] * 5
     with pytest.raises(fitting.FitError):
         fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, ratios=ratios)
+
+
+def test_misread_codes_hold_the_codes_of_a_tap_one_edge_off():
+    fit = make_fit()
+    codes = fitting.misread_codes(fit, [16])
+    band = fitting.choose_band(fit, 16)
+    low, high = fitting.tap_counts(fit, band, 16)
+    table = fitting._leg_table()
+    for pair in ((low - 1, high), (low, high + 1), (low + 1, high - 1)):
+        assert table.leg_code(band, *pair, 16, 16) in codes
+    assert fitting.table_codes(fit, [16])[0] in codes
+    assert codes == sorted(set(codes))
