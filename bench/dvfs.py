@@ -75,11 +75,10 @@ def check_record(record):
     return arrays
 
 
-def unfitted_codes(arrays, vdd, fitted):
-    """Leg codes driven while the pump is on that the fit did not measure, where the
-    model pump carries no current."""
-    driven = arrays["legs_code"][arrays["cp_en"] > vdd / 2].astype(int)
-    return sorted(set(driven.tolist()) - set(fitted))
+def driven_codes(arrays, vdd):
+    """Leg codes driven while the pump is on. The model pump carries no current at a
+    code that the fit did not measure."""
+    return sorted(set(arrays["legs_code"][arrays["cp_en"] > vdd / 2].astype(int).tolist()))
 
 
 def requests(t, strobe, target):
@@ -264,7 +263,9 @@ def run_bench(setup, args, log):
         f"sequencer {'done' if finished else 'not done at the end of the run'}")
     arrays = check_record(record)
     write_trace(setup.workdir / TRACE, arrays)
-    unfitted = unfitted_codes(arrays, fitted.vdd, fitted.codes)
+    driven = driven_codes(arrays, fitted.vdd)
+    log(f"leg codes driven with the pump on: {driven}")
+    unfitted = sorted(set(driven) - set(fitted.codes))
     if unfitted:
         raise MeasureError(f"the logic drove leg codes {unfitted} with the pump on, which the "
                            f"fit did not measure (fitted: {fitted.codes})")

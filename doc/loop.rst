@@ -208,8 +208,10 @@ corner, with every block behavioural and the RTL of pll_ctrl in Icarus through d
 The fit reads the whole tuning curve only on the bands that the count rule can keep
 for some N from 8 to 16 (with their neighbours where the counts lie within one edge),
 every other band at vmid alone, and the pump at every code that the leg table gives
-among those bands and ratios. The late threshold and the divider latency are measured
-as for bench model, because the controller reads the late bits.
+among those bands and ratios, also with either tap count read one edge off. The model
+pump carries no current at a code that was not fitted, so the bench fails when the
+logic drives such a code while cp_en is high. The late threshold and the divider
+latency are measured as for bench model, because the controller reads the late bits.
 
 The requests are raised by ``bench/dvfs/dvfs_sequencer.sv``, which is compiled into
 the controller's Icarus image. It raises n_req with the next ratio once locked has been

@@ -189,13 +189,12 @@ def test_passed_cycles_known_answer_and_order():
         bench.passed_between(t, opened, phase, ratio, 0.6e-6, 0.3e-6)
 
 
-def test_leg_codes_driven_with_the_pump_on_must_be_fitted():
+def test_leg_codes_are_read_only_with_the_pump_on():
     arrays = bench.check_record(walk_record(STEPS))
-    # code 8 stands while hold is high and the pump is off, so it needs no fit
-    assert bench.unfitted_codes(arrays, VDD, [3]) == []
-    assert bench.unfitted_codes(arrays, VDD, [2, 4]) == [3]
+    # code 8 stands while hold is high and the pump is off
+    assert bench.driven_codes(arrays, VDD) == [3]
     arrays["legs_code"][arrays["time"] > 19.5e-6] = 5
-    assert bench.unfitted_codes(arrays, VDD, [3]) == [5]
+    assert bench.driven_codes(arrays, VDD) == [3, 5]
 
 
 # ------------------------------------------------------------------------------
