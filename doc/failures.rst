@@ -1155,11 +1155,16 @@ The open-gate time grows to some 1e5 ns over a walk, and wrdata's default digits
 it to 1e-3 ns, which gave -0.009 output cycles over a gated step. The deck now writes
 twelve digits.
 
-Second search on the step from 9 to 8 at ss
--------------------------------------------
+Pump code missing from the walk's fit
+-------------------------------------
 
 In the walk of bench dvfs at ss (commits 683b66e and 3c61264) the step from 9 to 8
-calibrated band 8, but lock was not declared within the 200 cycles after hold fell, so
-clk_en stayed low and a second gated search chose band 8 again and locked, 38.6 us
-after the request. The cold start at N = 8 had locked on the same band in 17.7 us. The
-late bits were not recorded, so the cause is not found, and nothing is changed yet.
+calibrated band 8, but lock was not declared within the 200 cycles after hold fell,
+so clk_en stayed low and a second gated search ran, 38.6 us after the request. vctrl
+stayed at vmid throughout the first attempt. The logic had read the span one edge
+apart from the cold start on the same band and drove code 5, which the fit had not
+measured (codes 6 and 7), and the model pump carries no current at a code that was not
+fitted. The walk's fit now also measures every code the logic gives with either tap
+count read one edge off (codes 5 to 10 at ss, 2 to 4 at tt), and the bench fails when
+the logic drives a code the fit lacks while cp_en is high. The same walk at commit
+12008bb drove codes 5, 6 and 7 and took one search on that step, 18.4 us.

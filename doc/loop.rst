@@ -263,10 +263,10 @@ N and lock of every reference period, which ``bench/plot_dvfs.py`` plots.
 -----------
 
 The figures below come from ``signoff sim signoff/pll.toml dvfs --corner C``, with the
-model fitted to the blocks (schematic, charge_pump extracted), at tt on commit 683b66e,
-at ss on commit 3c61264 and at ff on commit fdd2635. The decks of the three commits
-are the same. Every step ended in declared lock at the requested ratio, and no output
-cycle passed the gate while it was closed.
+model fitted to the blocks (schematic, charge_pump extracted), at tt and ss on commit
+12008bb and at ff on commit a1a152a, whose decks and fits are the same. Every step
+ended in declared lock at the requested ratio, and no output cycle passed the gate
+while it was closed.
 
 =========================== ======== ======== ======== =====================================
 Figure                      tt       ss       ff       Note
@@ -276,27 +276,28 @@ steps_in_band               8        1        9        only 16 to 15 in band at 
 steps_across                8        15       7
 cold_start_us               18.31    17.71    18.53    reset release to lock at N = 8
 worst relock in band (us)   2.22     1.92     2.80     request to lock declared
-relock across bands (us)    17.9 to  17.6 to  18.4 to  38.58 at ss is two searches
-                            18.7     38.6     18.8
+relock across bands (us)    17.9 to  17.6 to  18.4 to  request to lock declared
+                            18.7     18.7     18.8
 worst landing in band (V)   -0.116   -0.062   +0.126   vctrl from vmid after the step
 peak_overshoot_pct          1.299    none     2.054    ss takes no step up in band
-walk simulated (us)         189.7    323.3    177.7
-walk CPU (s)                167.7    306.1    150.2
-fit CPU (min)               7.72     7.75     9.64
-cpu_min                     10.54    12.87    12.16    whole bench
+leg codes driven            3        5 to 7   2, 3     with cp_en high
+walk simulated (us)         189.7    303.1    177.7
+walk CPU (s)                169.0    274.8    138.8
+fit CPU (min)               8.70     10.19    8.87
+cpu_min                     11.54    14.79    11.20    whole bench
 =========================== ======== ======== ======== =====================================
 
-The step from 9 to 8 at ss needed a second search (Design failures, section 22).
 ``doc/dvfs.png`` plots the tt run (``python3 bench/plot_dvfs.py RUN doc/dvfs.png``),
-with the ring frequency in grey while the output is gated.
+with the ring frequency in grey while the output is gated. An earlier walk at ss
+needed a second search on the step from 9 to 8 (Design failures, section 22).
 
 The walk on one tt fit (a standalone fit with the schematic pump, decks of commit
 44dcc08) was also run with the 2 ps edge steps of bench model. It took 738.6 CPU-s
 against 166.0 at 20 ps over the same 191.7 us. Every relock agreed within 20 ns, every
 landing within 0.1 mV, and the peak overshoot read 1.536 against 1.537 %.
 
-The bench takes 10.5 to 12.9 CPU-minutes a corner, against the 5 CPU-minutes that the
-CI budget leaves it, and the fit takes three quarters of that. In a full fit at tt run
+The bench takes 11.2 to 14.8 CPU-minutes a corner, against the 5 CPU-minutes that the
+CI budget leaves it, and the fit takes 70 to 80 % of that. In a full fit at tt run
 alone with one worker, the ring decks took about 4.1 minutes, the late-threshold
 sweeps 2.1, the divider 1.2 and the pump at its one code 0.5. Reading the whole curve
 only on the bands the walk can choose cut the ring's time points by 17 % (28,450
