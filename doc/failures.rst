@@ -1328,3 +1328,53 @@ tt moved from 1.287 to 1.171. Read after 10 bounds at vmid, band 3 runs 0.60 % a
 the swept reading, and with 4 bounds of settling after each step the swept points read
 0.49 to 0.57 % higher. The fit reads its sweep as before, so every stepped point of
 the ring table still reads up to 0.6 % low at tt.
+
+
+25 Ratio walk
+=============
+
+Two Icarus images in one run
+----------------------------
+
+The first walk deck put the sequencer into a second d_cosim instance on Icarus, and
+ngspice stopped with "This VVP simulation has already run and can not be reused". The
+sequencer is now compiled into the controller's image, with its outputs after the
+controller's own.
+
+Samples past the stop
+---------------------
+
+linearize fills its grid up to the tran's requested end even when the run stopped on
+dvfs_done, so the samples past the stop held made-up values. The deck prints the last
+time point as stop_time and the bench keeps only the samples up to it.
+
+Gate leak read from the phase's derivative
+------------------------------------------
+
+The first count of output cycles through the gate integrated the ratio times
+ddt(v(phase)) on a 1 F node. Over the last 2 us at N = 8, with the output running, it
+read 823.5 cycles where 800 pass, because the derivative of the B-source and the
+capacitor's trapezoidal step disagree over unequal time steps. The deck now
+integrates only the time the gate is open, and the bench multiplies it by the ring
+frequency from the phase samples.
+
+Open-gate time at eight digits
+------------------------------
+
+The open-gate time grows to some 1e5 ns over a walk, and wrdata's default digits read
+it to 1e-3 ns, which gave -0.009 output cycles over a gated step. The deck now writes
+twelve digits.
+
+Pump code missing from the walk's fit
+-------------------------------------
+
+In the walk of bench dvfs at ss (commits 683b66e and 3c61264) the step from 9 to 8
+calibrated band 8, but lock was not declared within the 200 cycles after hold fell,
+so clk_en stayed low and a second gated search ran, 38.6 us after the request. vctrl
+stayed at vmid throughout the first attempt. The logic had read the span one edge
+apart from the cold start on the same band and drove code 5, which the fit had not
+measured (codes 6 and 7), and the model pump carries no current at a code that was not
+fitted. The walk's fit now also measures every code the logic gives with either tap
+count read one edge off (codes 5 to 10 at ss, 2 to 4 at tt), and the bench fails when
+the logic drives a code the fit lacks while cp_en is high. The same walk at commit
+12008bb drove codes 5, 6 and 7 and took one search on that step, 18.4 us.

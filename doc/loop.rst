@@ -204,3 +204,111 @@ uses the two runs above. It was last run on commit 800f835, before the pump's re
 and layout, with 100 cycles and the leg table's code 5 on band 3: it locked in 0.52 us
 at tt and took 78.2 CPU-minutes. It has not been run on the drawn pump. ``--stand-in`` replaces the named blocks by the behavioural stand-ins of
 ``model/stand_in/`` for bring-up.
+
+7 Ratio walk
+============
+
+7.1 Design
+----------
+
+Bench dvfs (``bench/dvfs.py``) runs pll_ctrl in one behavioural loop run from a cold
+start at N = 8, then steps the ratio one at a time up to N = 16 and back down to 8, 16
+steps in all. The loop is the model of bench model, fitted to the blocks at the same
+corner, with every block behavioural and the RTL of pll_ctrl in Icarus through d_cosim.
+The fit reads the whole tuning curve only on the bands that the count rule can keep
+for some N from 8 to 16 (with their neighbours where the counts lie within one edge),
+every other band at vmid alone, and the pump at every code that the leg table gives
+among those bands and ratios, also with either tap count read one edge off. The model
+pump carries no current at a code that was not fitted, so the bench fails when the
+logic drives such a code while cp_en is high. The late threshold and the divider
+latency are measured as for bench model, because the controller reads the late bits.
+
+The requests are raised by ``bench/dvfs/dvfs_sequencer.sv``, which is compiled into
+the controller's Icarus image. It raises n_req with the next ratio once locked has been
+high for 25 consecutive reference cycles, counted from the fourth cycle after the
+previous request, so that a request never arrives during a gated search or a span. A
+lock that drops before the count is complete starts the count again. The run stops
+25 cycles after the last step has locked. Its length is bounded by 30 us for the cold
+start, 5 us for each step that the span rule is expected to take in band, 25 us for
+each step expected across bands and 25 us more, so a step that never locks ends the
+run at that bound.
+
+The oscillator model bounds its steps to 20 ps at each edge instead of the 2 ps of
+bench model, because the walk is judged on lock, gating and frequency, which do not
+need the phase of each pump pulse to 2 ps. The deck integrates the time the output
+gate is open (gate_closed low) on a 1 F node, and the run is written every 5 ns.
+
+7.2 Figures
+-----------
+
+Each step runs from its request to the next request, or to the end of the walk. A step
+fails when no lock is declared in it, when locked is low at its end, when the ratio
+driven at its end (2P + S) is not the requested one, or when output cycles pass the gate
+while the output should be gated. The output should be gated from the first sample at
+which hold is high or the band has moved, until locked rises. The output cycles are
+the open-gate time of each sample interval times the ring frequency there, which is
+the ratio times the rise of the oscillator's phase. A step counts as across bands
+when clk_en is low at any sample of it. The cold start is judged by the same rules
+from reset release, with the output gated until the first lock, and a step that is
+never requested counts as failed. The figures are listed below.
+
+=================== ==========================================================================
+Figure              Definition
+=================== ==========================================================================
+failures            failed steps, the cold start included, with more than 0.01 output
+                    cycles through the gate counted as a leak
+peak_overshoot_pct  largest output frequency above N x 50 MHz over the in-band steps up, in
+                    percent, from reference periods beginning 3 cycles after the request
+steps_in_band       steps with clk_en high throughout
+steps_across        steps with clk_en low at some sample
+cold_start_us       reset release to the first lock declared at N = 8
+=================== ==========================================================================
+
+The journal (``dvfs_journal.txt``) gives each step's kind, its bands, the time from the
+request to lock declared, the landing vctrl (mean of the last 10 reference cycles) and
+the output cycles while gated. ``dvfs_trace.csv`` holds the ring frequency, gate, band,
+N and lock of every reference period, which ``bench/plot_dvfs.py`` plots.
+
+7.3 Results
+-----------
+
+The figures below come from ``signoff sim signoff/pll.toml dvfs --corner C``, with the
+model fitted to the blocks (schematic, charge_pump extracted), at tt and ss on commit
+12008bb and at ff on commit a1a152a, whose decks and fits are the same. Every step
+ended in declared lock at the requested ratio, and no output cycle passed the gate
+while it was closed.
+
+=========================== ======== ======== ======== =====================================
+Figure                      tt       ss       ff       Note
+=========================== ======== ======== ======== =====================================
+failures                    0        0        0        cold start and 16 steps
+steps_in_band               8        1        9        only 16 to 15 in band at ss
+steps_across                8        15       7
+cold_start_us               18.31    17.71    18.53    reset release to lock at N = 8
+worst relock in band (us)   2.22     1.92     2.80     request to lock declared
+relock across bands (us)    17.9 to  17.6 to  18.4 to  request to lock declared
+                            18.7     18.7     18.8
+worst landing in band (V)   -0.116   -0.062   +0.126   vctrl from vmid after the step
+peak_overshoot_pct          1.299    none     2.054    ss takes no step up in band
+leg codes driven            3        5 to 7   2, 3     with cp_en high
+walk simulated (us)         189.7    303.1    177.7
+walk CPU (s)                169.0    274.8    138.8
+fit CPU (min)               8.70     10.19    8.87
+cpu_min                     11.54    14.79    11.20    whole bench
+=========================== ======== ======== ======== =====================================
+
+``doc/dvfs.png`` plots the tt run (``python3 bench/plot_dvfs.py RUN doc/dvfs.png``),
+with the ring frequency in grey while the output is gated. An earlier walk at ss
+needed a second search on the step from 9 to 8 (Design failures, section 25).
+
+The walk on one tt fit (a standalone fit with the schematic pump, decks of commit
+44dcc08) was also run with the 2 ps edge steps of bench model. It took 738.6 CPU-s
+against 166.0 at 20 ps over the same 191.7 us. Every relock agreed within 20 ns, every
+landing within 0.1 mV, and the peak overshoot read 1.536 against 1.537 %.
+
+The bench takes 11.2 to 14.8 CPU-minutes a corner, against the 5 CPU-minutes that the
+CI budget leaves it, and the fit takes 70 to 80 % of that. In a full fit at tt run
+alone with one worker, the ring decks took about 4.1 minutes, the late-threshold
+sweeps 2.1, the divider 1.2 and the pump at its one code 0.5. Reading the whole curve
+only on the bands the walk can choose cut the ring's time points by 17 % (28,450
+against 34,109 at tt).
