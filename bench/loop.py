@@ -10,11 +10,12 @@ import re
 import resource
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from sweep import leg_table  # noqa: E402
 from tabby import measure, spice  # noqa: E402
 
 REFERENCE      = 50e6
@@ -26,27 +27,28 @@ WORKERS        = 1                     # ngspice runs at once besides the settli
                                        # runs the corners and benches side by side
 TSTEP          = 25e-12                # largest time step of the transistor loop runs
 
-# settling run
+# settling runs
 PHASE_STEP     = 2e-9
-STEP_RANGE     = (1.5e-9, 2.5e-9)      # initial error the start must give
+STEP_RANGE     = (1.5e-9, 2.5e-9)      # initial error the step start must give
 LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
+STEP_CYCLES    = 120                   # step run, for the lock time alone
+STATIC_CYCLES  = 40                    # each run started in lock
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
-SETTLE_CYCLES  = 170                   # reference cycles of the settling run; tt and ff settle by 170
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
 LOCK_CYCLES    = 10
 RESET_RELEASE  = 10e-9
-PILOT_START    = 25e-9                 # first compared fb edge comes after this
+PILOT_START    = RESET_RELEASE         # the first compared fb edge is the first after this
 VCTRL_SAMPLE   = 1e-9                  # vctrl is read this long before a reference edge
 REF_SOURCE     = 5e-9                  # reference delay of the pilot run
 
 # ring alone
 RING_TOLERANCE = 2e-4                  # relative frequency error accepted
 RING_STEPS     = 3                     # steps after the first run
-RING_READ      = 60e-9                 # read from PILOT_START, 9 ppm off the whole span at tt
+RING_READ      = 60e-9                 # read from PILOT_START
 SEARCH_STOP    = 60e-9
 KAPPA_GUESS    = 0.35                  # 1/V, first step where no fit exists
 
@@ -305,7 +307,7 @@ def placement(setup, cells, band, legs, vctrl, log):
 
     The pilot run is the cycle runs' own deck with the pump never enabled, so the
     divider's edges come at the same times up to the enable in every run."""
-    stop = PILOT_START + PERIOD + 2e-9
+    stop = PILOT_START + PERIOD / 2
     pilot = cycle_run(setup, cells, band, legs, vctrl, REF_SOURCE, stop + PERIOD, stop, "pilot")
     fb = pilot["fb"][pilot["fb"] > PILOT_START]
     if fb.size == 0 or pilot["ref"].size == 0 or pilot["source"].size == 0:
@@ -494,55 +496,212 @@ def model_agreement(setup, fitted, band, legs, vctrl, results, log, failed):
     print(f"model_error_pct = {worst:.2f}")
 
 
-def settling_run(setup, fitted, log, failed):
-    """PFD, pump, filter and bias on transistors, the rest behavioural, started as the
-    product starts."""
-    try:
-        from tabby import behaviour
-        from tabby import fit as fitting
-    except ImportError as error:
-        failed.append(f"settling run: {error}")
-        return
-    static = None
-    trace = behaviour.run_loop(setup, fitted, setup.workdir / "settle", "settle",
-                               transistors={"pfd", "charge_pump", "loop_filter", "bias"},
-                               controller=True, start="step", n=RATIO,
-                               phase_error=PHASE_STEP, cycles=SETTLE_CYCLES)
+# ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class LockPoint:
+    """Ratio, band, leg code and vctrl at which the loop settles after a calibration."""
+    calibrated: int
+    n: int
+    band: int
+    legs: int
+    vctrl: float
+
+    def label(self):
+        step = "centre" if self.n == self.calibrated else f"step {self.calibrated} -> {self.n}"
+        return (f"{step}, band {self.band}, leg code {self.legs}, vctrl {self.vctrl:.4f} V")
+
+
+def tap_frequencies(setup, fit, log):
+    """The bands that calibration can choose at each ratio, and the ring frequency of
+    each at the two preset taps: from the fit's curve where it has one, otherwise from
+    the fit's ring deck at the taps alone."""
+    from tabby import fit as fitting
+    candidates = {}
+    for calibrated in fitting.RATIOS:
+        try:
+            candidates[calibrated] = fitting.candidate_bands(fit, calibrated)
+        except FAILURES as error:
+            log(f"N = {calibrated}: no band ({error})")
+    bands = {band for found in candidates.values() for band in found}
+    taps = list(fitting.tap_voltages(fit.vdd))
+    table = {band: [fitting.frequency(fit, band, v) for v in taps]
+             for band in bands if band in fit.bands}
+    missing = sorted(bands - set(table))
+    if missing:
+        rows = fitting.ring_table(setup, setup.workdir / "taps", missing, taps)
+        table.update({band: [float(f) for f in rows[band][0]] for band in missing})
+        log(f"bands {missing} measured at the taps")
+    return candidates, table
+
+
+def landings(candidates, taps):
+    """(calibration ratio, new ratio, band, leg code) of every one-step change that the
+    logic takes in band, from the counts at the taps. The logic keeps the band and the
+    span it counted, and its leg code follows the new ratio."""
+    from tabby import fit as fitting
+    steps = []
+    for calibrated, bands in sorted(candidates.items()):
+        for band in bands:
+            low, high = (leg_table.window_count(f, calibrated) for f in taps[band])
+            for n in (calibrated - 1, calibrated + 1):
+                if n in fitting.RATIOS and leg_table.in_band(low, high, calibrated, n):
+                    steps.append((calibrated, n, band,
+                                  int(leg_table.leg_code(band, low, high, calibrated, n))))
+    return steps
+
+
+def with_curves(setup, fit, bands, log):
+    """The fit with the whole tuning curve of each listed band, from the fit's ring deck."""
+    from tabby import fit as fitting
+    missing = sorted(set(bands) - set(fit.bands))
+    if not missing:
+        return fit
+    rows = fitting.ring_table(setup, setup.workdir / "landings", missing, fit.vctrl_points)
+    table = [list(row) for row in fit.band_freq]
+    for band in missing:
+        table[band] = [float(f) for f in rows[band][0]]
+    extended = dataclasses.replace(fit, band_freq=table, bands=sorted(set(fit.bands) | set(missing)))
+    log(f"tuning curves of bands {missing} measured for their lock points")
+    chosen = fitting.choose_band(fit, RATIO)
+    if fitting.choose_band(extended, RATIO) != chosen:
+        raise measure.MeasureError(f"the new curves move the count rule off band {chosen}")
+    return extended
+
+
+def lock_points(fit, steps, log):
+    """The centre (N = 16 on its calibrated band) and the landing of each step."""
+    from tabby import fit as fitting
+    band = fitting.choose_band(fit, RATIO)
+    points = [LockPoint(RATIO, RATIO, band, fitting.leg_code(fit, band, RATIO),
+                        fitting.lock_point(fit, band, TARGET))]
+    for calibrated, n, band, legs in steps:
+        points.append(LockPoint(calibrated, n, band, legs,
+                                fitting.lock_point(fit, band, n * REFERENCE)))
+    for point in points[1:]:
+        log(f"lock point: {point.label()} ({point.vctrl - fit.vmid:+.4f} V from vmid)")
+    return points
+
+
+def extremes(points):
+    """The centre and, for each leg code, its lowest and highest landing vctrl."""
+    kept = [points[0]]
+    for legs in sorted({point.legs for point in points[1:]}):
+        same = [point for point in points[1:] if point.legs == legs]
+        for point in (min(same, key=lambda p: p.vctrl), max(same, key=lambda p: p.vctrl)):
+            if point not in kept:
+                kept.append(point)
+    return kept
+
+
+# ------------------------------------------------------------------------------
+# Settling runs
+# ------------------------------------------------------------------------------
+
+def step_run(setup, fit, log):
+    """From hold at vmid with a 2 ns step, as the product starts: lock time only.
+    Returns the first error's excess over the step at the PFD."""
+    from tabby import behaviour
+    trace = behaviour.run_loop(setup, fit, setup.workdir / "settle", "step",
+                               transistors=behaviour.BLOCKS, controller=True, start="step",
+                               n=RATIO, phase_error=PHASE_STEP, cycles=STEP_CYCLES)
     times = np.asarray(trace.times, dtype=float)
     errors = np.asarray(trace.errors, dtype=float)
-    log(f"settling run of {SETTLE_CYCLES} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
+    log(f"step run of {STEP_CYCLES} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
     if errors.size == 0:
-        raise measure.MeasureError("settling run gave no phase error")
+        raise measure.MeasureError("step run gave no phase error")
     if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
-        raise measure.MeasureError(f"settling run starts {errors[0] * 1e9:.3f} ns off, "
+        raise measure.MeasureError(f"step run starts {errors[0] * 1e9:.3f} ns off, "
                                    f"outside 1.5 to 2.5 ns")
-    try:
-        static = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
-    except measure.MeasureError as error:
-        log(f"{SETTLE_CYCLES} cycles: {error}")
-
     np.savetxt(setup.workdir / "settling.csv", np.column_stack([times, errors]),
-               header="reference edge (s), phase error fb - ref (s)", delimiter=",")
+               header="reference edge (s), phase error fb - ref (s), step run", delimiter=",")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     locked = measure.lock_time(times, errors, LOCK_WINDOW, HOLD_CYCLES)
     if locked is not None:
         print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
     else:
-        log("no lock: the phase error did not stay inside 250 ps")
-    if static is not None:
-        print(f"static_phase_error_ps = {static * 1e12:.2f}")
-    else:
-        log(f"no static phase error: not settled within {SETTLE_CYCLES} cycles")
-    # the static error that the fitted pump alone predicts, in the same sign, no row
-    code = fitting.leg_code(fitted, fitting.choose_band(fitted, RATIO), RATIO)
-    icp = (fitted.icp_up[code] + fitted.icp_dn[code]) / 2
-    zero = fitted.offset_charge[code] + (fitted.icp_up[code] - fitted.icp_dn[code]) * fitted.reset_pulse
-    print(f"model_offset_ps = {-zero / icp * 1e12:.2f}")
+        log(f"no lock: the phase error did not stay inside 250 ps within {STEP_CYCLES} cycles")
     declared = trace.rises("locked", after=trace.start)
     if declared.size:
         print(f"lock_declared_us = {(declared[0] - times[0]) * 1e6:.4f}")
     else:
         log("the lock detector never declared lock")
+    return float(errors[0] - PHASE_STEP)
+
+
+def static_run(setup, fit, point, start, tag, log):
+    """From lock at the point, fb start late at the PFD: the settled mean, or None."""
+    from tabby import behaviour
+    trace = behaviour.run_loop(setup, fit, setup.workdir / "settle", tag,
+                               transistors=behaviour.BLOCKS, controller=False, start="lock",
+                               n=point.n, band=point.band, legs=point.legs, vctrl0=point.vctrl,
+                               phase_error=start, cycles=STATIC_CYCLES)
+    errors = np.asarray(trace.errors, dtype=float)
+    np.savetxt(setup.workdir / f"{tag}.csv", np.column_stack([trace.times, errors]),
+               header=f"reference edge (s), phase error fb - ref (s), {point.label()}",
+               delimiter=",")
+    log(f"{tag} run of {STATIC_CYCLES} cycles from lock, {point.label()}: first error "
+        f"{errors[0] * 1e12:+.1f} ps, last {errors[-1] * 1e12:+.1f} ps, "
+        f"{trace.cpu_s / 60:.2f} CPU-minutes")
+    try:
+        return measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+    except measure.MeasureError as error:
+        log(f"{tag} run not settled within {STATIC_CYCLES} cycles: {error}")
+        return None
+
+
+def predicted_offset(fit, code):
+    """Static error that the fitted pump alone predicts at a fitted code."""
+    icp = (fit.icp_up[code] + fit.icp_dn[code]) / 2
+    zero = fit.offset_charge[code] + (fit.icp_up[code] - fit.icp_dn[code]) * fit.reset_pulse
+    return -zero / icp
+
+
+def settling_runs(setup, cells, fitted, latency, log, failed):
+    """Lock points, then with the pilot's divider latency the step run and a run from
+    lock at the centre and at each code's lowest and highest landing. PFD, pump,
+    filter and bias are transistors, the oscillator and dividers the fitted model."""
+    errors = FAILURES + (spice.SimulationError, measure.MeasureError)
+    try:
+        steps = landings(*tap_frequencies(setup, fitted, log))
+        fit = with_curves(setup, fitted, [band for _, _, band, _ in steps], log)
+        points = extremes(lock_points(fit, steps, log))
+        if len(points) == 1:
+            log("no one-step change is taken in band at this corner")
+        fit = dataclasses.replace(fit, divider_latency=latency.result())
+    except errors as error:
+        failed.append(f"lock points: {error}")
+        return
+
+    try:
+        skew = step_run(setup, fit, log)
+    except errors as error:
+        failed.append(f"step run: {error}")
+        return
+    log(f"fb at the PFD lies {skew * 1e12:+.1f} ps from the model's edge")
+
+    # every run starts at the centre's predicted error, the only code the fit measured
+    centre = points[0]
+    predicted = predicted_offset(fitted, centre.legs)
+    print(f"model_offset_ps = {predicted * 1e12:.2f}")
+    settled = []
+    for index, point in enumerate(points):
+        tag = "centre" if index == 0 else f"landing{index}"
+        try:
+            settled.append(static_run(setup, fit, point, predicted - skew, tag, log))
+        except errors as error:
+            failed.append(f"{tag} run: {error}")
+            settled.append(None)
+    if settled[0] is not None:
+        print(f"static_error_centre_ps = {settled[0] * 1e12:.2f}")
+    if None in settled:
+        log("no static_phase_error_ps, because a run from lock did not settle")
+        return
+    worst = measure.largest_magnitude(settled)
+    log(f"static_phase_error_ps from {points[worst].label()}")
+    print(f"static_phase_error_ps = {settled[worst] * 1e12:.2f}")
 
 
 # ------------------------------------------------------------------------------
@@ -713,38 +872,43 @@ def run_bench(setup, args, stand_ins, log, failed):
     if args.model:
         return
 
-    # ring alone and pilot run
-    stop = PILOT_START + RING_READ
-    if fitted is not None:
-        from tabby import fit as fitting
-        band = fitting.choose_band(fitted, RATIO)
-        guess = fitting.lock_point(fitted, band, TARGET)
-        legs = fitting.leg_code(fitted, band, RATIO)
-        slope = fitting.kappa(fitted, band, guess)
-    else:
-        band, guess = search_band(setup, cells, log)
-        legs = LEGS
-        slope = KAPPA_GUESS
-    vctrl, _ = ring_vctrl(setup, cells, band, guess, stop, log, slope)
-    print(f"band = {band}")
-    print(f"legs = {legs}")
-    print(f"preset_vctrl_v = {vctrl:.5f}")
-    fb_edge, chain, latency = placement(setup, cells, band, legs, vctrl, log)
-
-    # the settling run, with the pilot run's divider latency, goes alongside the cycles
+    # lock points and the settling runs go alongside the ring and the cycles
+    latency = Future()
     settling = None
     if fitted is not None:
-        fitted = dataclasses.replace(fitted, divider_latency=latency)
         pool = ThreadPoolExecutor(1)
-        settling = pool.submit(settling_run, setup, fitted, log, failed)
+        settling = pool.submit(settling_runs, setup, cells, fitted, latency, log, failed)
         pool.shutdown(wait=False)
+
+    # ring alone and pilot run
+    try:
+        if fitted is not None:
+            from tabby import fit as fitting
+            band = fitting.choose_band(fitted, RATIO)
+            guess = fitting.lock_point(fitted, band, TARGET)
+            legs = fitting.leg_code(fitted, band, RATIO)
+            slope = fitting.kappa(fitted, band, guess)
+        else:
+            band, guess = search_band(setup, cells, log)
+            legs = LEGS
+            slope = KAPPA_GUESS
+        vctrl, _ = ring_vctrl(setup, cells, band, guess, PILOT_START + RING_READ, log, slope)
+        print(f"band = {band}")
+        print(f"legs = {legs}")
+        print(f"preset_vctrl_v = {vctrl:.5f}")
+        fb_edge, chain, divider = placement(setup, cells, band, legs, vctrl, log)
+    except BaseException as error:
+        latency.set_exception(error)
+        raise
+    latency.set_result(divider)
 
     results = ten_cycles(setup, cells, band, legs, vctrl, fb_edge, chain)
     report_cycles(results, setup)
 
     if fitted is None:
-        failed.append("model_error_pct and the settling run, for want of a fit")
+        failed.append("model_error_pct and the settling runs, for want of a fit")
         return
+    fitted = dataclasses.replace(fitted, divider_latency=divider)
     try:
         model_agreement(setup, fitted, band, legs, vctrl, results, log, failed)
     except FAILURES as error:
@@ -752,7 +916,8 @@ def run_bench(setup, args, stand_ins, log, failed):
     try:
         settling.result()
     except FAILURES as error:
-        failed.append(f"settling run: {error}")
+        failed.append(f"settling runs: {error}")
+
 
 if __name__ == "__main__":
     try:

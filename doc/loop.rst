@@ -10,12 +10,14 @@ Loop bench
 ========
 
 The closed loop on transistors takes far longer than CI allows, so the loop is judged
-by two runs at every corner. The settling run closes the loop with the PFD, pump,
-filter and bias on transistors and the oscillator and dividers behavioural, fitted at
-the same corner, and follows the product's own start. Ten reference cycles with every
-block on transistors, started in lock with a phase offset of each sign, show that the
-divider counts right and that the loop corrects in the right direction. The model's
-response to the same offsets is compared with them cycle by cycle.
+by two kinds of run at every corner. The settling runs close the loop with the PFD,
+pump, filter and bias on transistors and the oscillator and dividers behavioural,
+fitted at the same corner. One follows the product's own start and gives the lock time,
+and two start in lock, at the centre and at the landing of an in-band step, and give
+the static error. Ten reference cycles with every block on transistors, started in lock
+with a phase offset of each sign, show that the divider counts right and that the loop
+corrects in the right direction. The model's response to the same offsets is compared
+with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
 the corner, fits the model and prints the model's rows, the cold start and the drift
@@ -23,9 +25,9 @@ case. Bench loop (no option) fits only what its own runs use: every band at vmid
 the count rule, the whole tuning curve of the band it chooses, the pump at that band's
 leg code and the filter. It then runs the ring alone and a pilot run, whose first fb
 edge after the divider's reset release gives the model its divider latency, and then
-the ten transistor cycles and the model comparison, with the settling run in parallel.
-Each bench runs one ngspice process at a time besides the settling run, because
-signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
+the ten transistor cycles and the model comparison. The lock points, their screen and
+the settling runs go in parallel. Each bench runs one ngspice process at a time besides
+the settling runs, because signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
 prints its CPU time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
@@ -62,31 +64,64 @@ drift_*        the drift case (Design review, section 2, case 3): the move of
                at the end of the 40 us run
 ============== ==========================================================================
 
-3 Settling run
-==============
+3 Settling runs
+===============
 
-The settling run starts as the product does. The band is chosen by the count rule at
+3.1 Lock points
+---------------
+
+The static error depends on the pump's code and on vctrl, so it is read where the
+product settles. The centre is N = 16 on the band that the count rule chooses, with
+the leg code of that band. A landing is the lock point after a one-step change of N
+that the logic takes in band: calibration at ratio m on any band that it can choose
+there (the chosen band and a neighbour within one count), a request for m - 1 or
+m + 1 that lies inside the span counted at the taps by one count each side, and the
+leg code that the logic gives for the new ratio from that span. The bench counts the
+taps from the fit's curve where the fit has one and otherwise from the fit's ring deck
+at the two taps alone. It then measures the whole tuning curve of each band that has a
+landing, and each landing's vctrl is that band's 800 MHz x (new N / 16) point.
+
+Each code's lowest and highest landing and the centre are then screened in one deck of
+the PFD, pump, filter and bias, a transient for each point. Hold presets vctrl and C1
+to the point for the first cycle, and fb then runs 100 ps late for four cycles and
+100 ps early for four. The zero-charge offset is read from the line through the mean
+charge of the last two cycles at each offset. The screen picks the landing with the
+largest estimate. Close to zero the charge a cycle alternated in sign from cycle to
+cycle, so the screen never reads at zero offset.
+
+3.2 Runs
+--------
+
+The step run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 170 reference cycles long. A static error that has
-not settled within them is not printed. At tt the last 20 cycles first move by less than
-0.1 ps a cycle after 162 cycles (settling.csv of the tt bench run of commit 84ce5e1), so the
-run is not shortened. The oscillator model bounds its time steps
-towards every fb edge and every reference edge, so the transistor PFD sees each edge
-to within 2 ps.
+lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a lock
+time up to 1.98 us with its 20 cycles of hold.
 
-The figures of the settling run are listed below.
+The runs from lock start with vctrl and every filter node at the point's lock voltage,
+the point's band, ratio and leg code, and fb at the screen's estimate. They carry no
+controller. Each is 40 reference cycles long and gives its static error only when the
+last 20 cycles have settled. The row takes the larger in size of the centre's and the
+landing's errors, because the screen ranks the landings but its short runs can misjudge
+the centre against them. The oscillator model bounds its time steps towards every fb
+edge and every reference edge, so the transistor PFD sees each edge to within 2 ps.
+
+The figures of the settling runs are listed below.
 
 ====================== ====================================================================
 Figure                 Definition
 ====================== ====================================================================
-initial_error_ps       error of the first compared cycle after the step
+initial_error_ps       error of the first compared cycle after the step (step run)
 lock_us                from the first compared edge to the edge from which the error stays
-                       inside 250 ps for the rest of the run, at least 20 more cycles
-static_phase_error_ps  signed mean error over the last 20 cycles, given only when a line
-                       fitted to them moves by at most 0.1 ps a cycle
+                       inside 250 ps for the rest of the step run, at least 20 more cycles
 lock_declared_us       from the first compared edge to the rise of locked from the lock
-                       detector, whose threshold is the late samplers' own
+                       detector, whose threshold is the late samplers' own (step run)
+static_phase_error_ps  signed mean error over the last 20 cycles of the centre's or the
+                       landing's run from lock, the larger in size, given only when lines
+                       fitted to both move by at most 0.1 ps a cycle
+static_error_centre_ps the same mean of the centre's run alone, printed without a row
+model_offset_ps        the static error that the fitted pump alone predicts at the centre,
+                       printed without a row
 ====================== ====================================================================
 
 4 Ten transistor cycles
@@ -100,10 +135,11 @@ and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads
 top level. A kit inverter stands for the divider's clock pins because the divider
 would triple the run's CPU time. The band is the one the fit's count rule chooses. The
 first run is at the fit's lock point, the second a step of the fit's kappa from it,
-and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read from 25 to 85 ns after the
-operating point, where the cycle runs' span begins, so that the ring is in the state it
-has there. In the ring runs of the tt bench run of commit 84ce5e1 this reading lay
-9 ppm from one over the cycle runs' whole span (to 235 ns), against the 0.02 % tolerance.
+and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is
+read from 10 to 70 ns after the operating point, where the cycle runs' span begins. In
+the last ring run of the ss bench run of commit ae3801a, 12 to 72 ns read 799.996 MHz
+against 799.997 MHz from 25 to 85 ns, and every 10 ns window from 2 ns on lay within
+0.011 % of it.
 Without a fit the band is found by a binary search of short runs at vmid.
 
 4.2 Runs
@@ -112,9 +148,12 @@ Without a fit the band is found by a binary search of short runs at vmid.
 Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctrl and
 every node of the filter are preset to the ring's 800 MHz voltage, the ring starts
 from one stage held low, and the divider leaves reset at 10 ns. A pilot run of the
-same deck, with the pump never enabled, gives the time of the first fb edge after
-25 ns, the delay of the reference inverters and the divider's latency from the fall
-of div_rst to its first fb edge at 800 MHz, which the settling run's model uses. The reference is then placed 0.5 ns
+same deck to 20 ns, with the pump never enabled, gives the time of the first fb edge
+after the reset release, the delay of the reference inverters and the divider's latency
+from the fall of div_rst to that edge, which the settling runs' model uses. The first
+compared cycle is that of the first fb edge (about 12.5 ns), so the PFD and pump are
+enabled while the divider is still in reset, and no reference edge reaches the PFD
+before the first compared one. The reference is then placed 0.5 ns
 before that edge (fb late) in one run and 0.5 ns after it (fb early) in the other. The
 PFD and pump are enabled half a reference period before the first compared reference
 edge, and each run ends half a period after its tenth edge. The two runs are made one

@@ -155,6 +155,17 @@ def settled_phase_error(errors, cycles, max_slope):
     return float(np.mean(window))
 
 
+def largest_magnitude(values):
+    """Index of the value of largest magnitude, the first of equals."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"values {values!r} are not numbers") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("values must be a non-empty 1-D array of finite numbers")
+    return int(np.argmax(np.abs(values)))
+
+
 def count_errors(fb_edges, ring_edges, n):
     """Feedback periods whose count of ring edges differs from n.
 

@@ -71,6 +71,56 @@ def test_ring_alone_is_fed_by_the_bias_block_and_loaded_by_its_stages(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+def test_landings_follow_the_counts_at_the_taps():
+    from sweep import leg_table
+    # counts 59 and 68 at N = 16 take 16 -> 15 only; 57 and 71 at N = 15 take both steps
+    taps = {2: [59 * 800e6 / 64, 68 * 800e6 / 64], 3: [57 * 750e6 / 64, 71 * 750e6 / 64]}
+    steps = loop.landings({16: [2], 15: [3]}, taps)
+    assert [step[:3] for step in steps] == [(15, 14, 3), (15, 16, 3), (16, 15, 2)]
+    code = dict(((m, n), legs) for m, n, _, legs in steps)
+    assert code[(16, 15)] == leg_table.leg_code(2, 59, 68, 16, 15)
+    assert code[(15, 16)] == leg_table.leg_code(3, 57, 71, 15, 16)
+    # the same band counted at another ratio is another case
+    assert loop.landings({9: [2]}, taps) == []
+
+
+def test_landings_refuse_taps_that_do_not_rise():
+    with pytest.raises(ValueError):
+        loop.landings({16: [2]}, {2: [68 * 800e6 / 64, 60 * 800e6 / 64]})
+
+
+class Curves:
+    vmid = 0.6
+
+
+def test_lock_points_put_the_centre_first(monkeypatch):
+    from tabby import fit as fitting
+    monkeypatch.setattr(fitting, "choose_band", lambda fit, n: 2)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n, calibrated=None: 5)
+    monkeypatch.setattr(fitting, "lock_point", lambda fit, band, target: target / 1e9 - band / 100)
+    points = loop.lock_points(Curves(), [(16, 15, 2, 6), (9, 8, 12, 3)], lambda text: None)
+    assert [(p.calibrated, p.n, p.band, p.legs) for p in points] == [
+        (16, 16, 2, 5), (16, 15, 2, 6), (9, 8, 12, 3)]
+    assert [p.vctrl for p in points] == pytest.approx([0.78, 0.73, 0.28])
+
+
+def point(legs, vctrl, n=15):
+    return loop.LockPoint(16, n, 2, legs, vctrl)
+
+
+def test_extremes_keep_the_centre_and_each_code_at_both_ends():
+    centre = point(5, 0.60, n=16)
+    others = [point(5, 0.52), point(5, 0.70), point(5, 0.61), point(3, 0.66)]
+    for order in (others, others[::-1]):
+        kept = loop.extremes([centre] + order)
+        assert kept[0] is centre
+        assert sorted((p.legs, p.vctrl) for p in kept[1:]) == [(3, 0.66), (5, 0.52), (5, 0.70)]
+
+
+# ------------------------------------------------------------------------------
 # Drift case
 # ------------------------------------------------------------------------------
 

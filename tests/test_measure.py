@@ -316,3 +316,21 @@ def test_model_error_rejects_garbled_input():
         measure.model_error_pct(np.zeros(10), np.full(10, np.nan), 0.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.model_error_pct(np.zeros(10), np.zeros(10), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+def test_largest_magnitude_in_both_orders():
+    assert measure.largest_magnitude([-30e-12, 120e-12, -80e-12]) == 1
+    assert measure.largest_magnitude([-80e-12, 120e-12, -30e-12]) == 1
+    assert measure.largest_magnitude([-130e-12, 120e-12]) == 0
+    assert measure.largest_magnitude([120e-12, -130e-12]) == 1
+    assert measure.largest_magnitude([5e-12]) == 0
+
+
+def test_largest_magnitude_rejects_garbled_input():
+    for values in ([], [1.0, float("nan")], [[1.0, 2.0]], ["a", 1.0], None):
+        with pytest.raises(measure.MeasureError):
+            measure.largest_magnitude(values)
