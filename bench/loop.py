@@ -571,22 +571,23 @@ def with_curves(setup, fit, bands, log):
     return extended
 
 
-def lock_points(fit, steps, log):
-    """The centre (N = 16 on its calibrated band) and the landing of each step."""
+def lock_points(fit, steps, taps):
+    """The centre (N = 16 on its calibrated band, at the fit's lock point) and the
+    landing of each step, its vctrl interpolated in ln f between the taps and vmid."""
     from tabby import fit as fitting
     band = fitting.choose_band(fit, RATIO)
     points = [LockPoint(RATIO, RATIO, band, fitting.leg_code(fit, band, RATIO),
                         fitting.lock_point(fit, band, TARGET))]
+    low, high = fitting.tap_voltages(fit.vdd)
     for calibrated, n, band, legs in steps:
-        points.append(LockPoint(calibrated, n, band, legs,
-                                fitting.lock_point(fit, band, n * REFERENCE)))
-    for point in points[1:]:
-        log(f"lock point: {point.label()} ({point.vctrl - fit.vmid:+.4f} V from vmid)")
+        frequencies = [taps[band][0], fitting.vmid_frequency(fit, band), taps[band][1]]
+        vctrl = np.interp(np.log(n * REFERENCE), np.log(frequencies), [low, fit.vmid, high])
+        points.append(LockPoint(calibrated, n, band, legs, float(vctrl)))
     return points
 
 
 def extremes(points):
-    """The centre and, for each leg code, its lowest and highest landing vctrl."""
+    """The centre and, for each leg code, its lowest and highest landing."""
     kept = [points[0]]
     for legs in sorted({point.legs for point in points[1:]}):
         same = [point for point in points[1:] if point.legs == legs]
@@ -665,9 +666,15 @@ def settling_runs(setup, cells, fitted, latency, log, failed):
     filter and bias are transistors, the oscillator and dividers the fitted model."""
     errors = FAILURES + (spice.SimulationError, measure.MeasureError)
     try:
-        steps = landings(*tap_frequencies(setup, fitted, log))
-        fit = with_curves(setup, fitted, [band for _, _, band, _ in steps], log)
-        points = extremes(lock_points(fit, steps, log))
+        from tabby import fit as fitting
+        candidates, taps = tap_frequencies(setup, fitted, log)
+        steps = landings(candidates, taps)
+        points = extremes(lock_points(fitted, steps, taps))
+        log(f"{len(steps)} one-step changes taken in band, {len(points) - 1} landings run")
+        fit = with_curves(setup, fitted, [point.band for point in points[1:]], log)
+        for point in points[1:]:
+            point.vctrl = fitting.lock_point(fit, point.band, point.n * REFERENCE)
+            log(f"lock point: {point.label()} ({point.vctrl - fit.vmid:+.4f} V from vmid)")
         if len(points) == 1:
             log("no one-step change is taken in band at this corner")
         fit = dataclasses.replace(fit, divider_latency=latency.result())

@@ -323,9 +323,14 @@ commit dea45b2, as stated.
      - The settling run locks only at N = 16 near vmid, where the pump's offset is
        smallest.
      - major
-     - Not built yet. The settling run still locks at N = 16 on the band that
-       calibration chooses.
-     - Listed in the pending list (key static_error_lock_point).
+     - Bench loop finds every landing of a one-step change that the logic takes
+       in band at the corner, from the counts at the taps, and runs the loop from
+       lock at the centre and at each leg code's lowest and highest landing. The
+       row takes the largest settled error in size, and the centre's is printed
+       beside it as static_error_centre_ps. The lock time comes from a step run of
+       its own.
+     - Row static_phase_error from bench loop at every corner, with each run's
+       lock point and code in its log (Loop bench, section 3).
    * - R23
      - The model's pump offset came from one-sided pulses after an idle cycle with
        vctrl on an ideal source, and bench cp read its offset from the first

@@ -1119,3 +1119,54 @@ Caller left on the old leg-code signature
 Merging the leg code that takes the fit with the model's new model_offset_ps line left
 that line calling leg_code(band, n), and bench loop crashed at every corner after its
 settling run in the CI run of commit a3e6189. The line now passes the fit.
+
+22 Static error at the lock points
+==================================
+
+Settling run from vmid at ss
+----------------------------
+
+The settling run read its static error from the end of a 170-cycle run started from
+hold at vmid with a 2 ns step. At ss the lock point lies about 0.1 V above vmid, so the
+phase error must carry C1 (24.3 pF) through that step, and the slow pole near the
+filter's zero (R1 C1 about 650 ns) still moved the error by 0.6 ps a cycle after 170
+cycles (bench loop at ss, commit ae3801a, schematic pump). The step run now gives only
+the lock time, in 120 cycles, and the static error comes from runs that start with
+every filter node at the lock point and fb near its static error. In the first such
+bench run at ss (commit ae3801a with these runs added, schematic pump) both runs had
+settled by cycle 18 of 40.
+
+Pump screen at fixed offsets
+----------------------------
+
+A short deck of the PFD, pump, filter and bias at each lock point, with fb at fixed
+offsets, was tried as a cheap way to rank the lock points. At zero offset the charge a
+cycle alternated in sign from cycle to cycle by up to 0.16 fC (code 3 at tt, schematic
+pump). With four cycles each at +100 and -100 ps the charge still moved by about 0.1 fC
+a cycle, and the slope between the two offsets was 2.5 uA at code 3 and tt and 39 uA at
+code 7 and ss, against fitted values of 5.9 and 18.7 uA. At ss this screen put the
+landing at 0.509 V at +13.4 ps and the centre at 0.668 V at +4.0 ps, and at +25 and
+-25 ps it gave -21.9 and +5.0 ps, while the runs from lock settled at -4.81 and
+-32.89 ps (the same bench run at ss). The screen was removed,
+and the runs from lock are made at the centre and at each code's lowest and highest
+landing.
+
+Curves of every band calibration can choose
+-------------------------------------------
+
+The first lock-point search measured the whole tuning curve of every band that
+calibration can choose at some ratio. At ss only one step (16 to 15 on band 1) is taken
+in band, and the eight extra curves cost 16,421 time points, about 5.6 ring-alone runs.
+The bench now counts those bands at the two taps alone and measures the whole curve
+only for bands with a landing.
+
+Longer time step in the ten cycles
+----------------------------------
+
+The ten-cycle late run of the ss bench run of commit ae3801a (schematic pump) was
+repeated with a largest time step of 40 and 50 ps instead of 25 ps, on the same deck and
+preset. The time points
+fell from 9,403 to 6,323 and 5,435, but the CPU time only to 247 and 225 s against
+276 s (at a different load), and the ring moved from 801.94 to 800.81 and 799.86 MHz
+over 25 to 85 ns. The first compared error moved from 500.0 to 557.1 and 608.4 ps, so
+the step stays at 25 ps.

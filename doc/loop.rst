@@ -73,21 +73,18 @@ drift_*        the drift case (Design review, section 2, case 3): the move of
 The static error depends on the pump's code and on vctrl, so it is read where the
 product settles. The centre is N = 16 on the band that the count rule chooses, with
 the leg code of that band. A landing is the lock point after a one-step change of N
-that the logic takes in band: calibration at ratio m on any band that it can choose
+that the logic takes in band: calibration at ratio m on a band that it can choose
 there (the chosen band and a neighbour within one count), a request for m - 1 or
 m + 1 that lies inside the span counted at the taps by one count each side, and the
 leg code that the logic gives for the new ratio from that span. The bench counts the
 taps from the fit's curve where the fit has one and otherwise from the fit's ring deck
-at the two taps alone. It then measures the whole tuning curve of each band that has a
-landing, and each landing's vctrl is that band's 800 MHz x (new N / 16) point.
-
-Each code's lowest and highest landing and the centre are then screened in one deck of
-the PFD, pump, filter and bias, a transient for each point. Hold presets vctrl and C1
-to the point for the first cycle, and fb then runs 100 ps late for four cycles and
-100 ps early for four. The zero-charge offset is read from the line through the mean
-charge of the last two cycles at each offset. The screen picks the landing with the
-largest estimate. Close to zero the charge a cycle alternated in sign from cycle to
-cycle, so the screen never reads at zero offset.
+at the two taps alone. Each landing's vctrl is first placed by interpolating ln f
+between the taps and vmid, and the lowest and highest landing of each leg code are
+kept. The bench then measures the whole tuning curve of their bands, and the landing is
+the point where that band runs at the new N times 50 MHz. On the tt fit of bench model
+(commit ae3801a, schematic pump) the interpolation lay 2 to 6 mV above the curve's
+point at all 14 landings and kept the same two. The runs are made at the centre and at
+the kept landings.
 
 3.2 Runs
 --------
@@ -99,12 +96,12 @@ lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a 
 time up to 1.98 us with its 20 cycles of hold.
 
 The runs from lock start with vctrl and every filter node at the point's lock voltage,
-the point's band, ratio and leg code, and fb at the screen's estimate. They carry no
-controller. Each is 40 reference cycles long and gives its static error only when the
-last 20 cycles have settled. The row takes the larger in size of the centre's and the
-landing's errors, because the screen ranks the landings but its short runs can misjudge
-the centre against them. The oscillator model bounds its time steps towards every fb
-edge and every reference edge, so the transistor PFD sees each edge to within 2 ps.
+on the point's band, ratio and leg code, with no controller. fb starts at the static
+error that the fitted pump predicts at the centre, corrected by the step run's first
+error for the delay of the fb inverters. Each run is 40 reference cycles long and gives
+its static error only when the last 20 cycles have settled. The oscillator model bounds
+its time steps towards every fb edge and every reference edge, so the transistor PFD
+sees each edge to within 2 ps.
 
 The figures of the settling runs are listed below.
 
@@ -116,10 +113,10 @@ lock_us                from the first compared edge to the edge from which the e
                        inside 250 ps for the rest of the step run, at least 20 more cycles
 lock_declared_us       from the first compared edge to the rise of locked from the lock
                        detector, whose threshold is the late samplers' own (step run)
-static_phase_error_ps  signed mean error over the last 20 cycles of the centre's or the
-                       landing's run from lock, the larger in size, given only when lines
-                       fitted to both move by at most 0.1 ps a cycle
-static_error_centre_ps the same mean of the centre's run alone, printed without a row
+static_phase_error_ps  the largest in size of the runs from lock, each the signed mean error
+                       over its last 20 cycles, given only when a line fitted to those
+                       cycles moves by at most 0.1 ps a cycle in every run
+static_error_centre_ps the same mean of the centre's run, printed without a row
 model_offset_ps        the static error that the fitted pump alone predicts at the centre,
                        printed without a row
 ====================== ====================================================================

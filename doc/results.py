@@ -163,8 +163,10 @@ def source(spec, entries, drawn=()):
         return "bench flow, routed logic in OpenSTA"
     if spec["figure"].endswith("area_um2"):
         return "drawn layout"
-    if bench == "loop" and spec["name"] in ("lock_typical", "lock_corners", "static_phase_error"):
-        return f"bench loop, settling run ({netlist})"
+    if bench == "loop" and spec["name"] in ("lock_typical", "lock_corners"):
+        return f"bench loop, step run ({netlist})"
+    if bench == "loop" and spec["name"] == "static_phase_error":
+        return f"bench loop, runs from lock at the lock points ({netlist})"
     if bench == "loop" and spec["name"] == "model_agreement":
         return f"bench loop, model against the ten cycles ({netlist})"
     if bench == "loop":

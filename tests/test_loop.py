@@ -2,6 +2,7 @@
 # test_loop.py : loop bench netlist surgery and code drive
 # ==============================================================================
 
+import math
 import pathlib
 import sys
 
@@ -93,18 +94,24 @@ def test_landings_refuse_taps_that_do_not_rise():
 
 
 class Curves:
+    vdd = 1.2
     vmid = 0.6
 
 
-def test_lock_points_put_the_centre_first(monkeypatch):
+def test_lock_points_put_the_centre_first_and_place_each_landing_in_ln_f(monkeypatch):
     from tabby import fit as fitting
     monkeypatch.setattr(fitting, "choose_band", lambda fit, n: 2)
     monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n, calibrated=None: 5)
-    monkeypatch.setattr(fitting, "lock_point", lambda fit, band, target: target / 1e9 - band / 100)
-    points = loop.lock_points(Curves(), [(16, 15, 2, 6), (9, 8, 12, 3)], lambda text: None)
+    monkeypatch.setattr(fitting, "lock_point", lambda fit, band, target: 0.61)
+    monkeypatch.setattr(fitting, "vmid_frequency", lambda fit, band: 900e6 - 100e6 * band)
+    # ln f through 700, 800 and 900 MHz at 0.45, 0.6 and 0.75 V on band 1
+    taps = {1: [700e6, 900e6], 2: [600e6, 800e6]}
+    points = loop.lock_points(Curves(), [(16, 15, 1, 6), (13, 14, 1, 3), (14, 13, 2, 4)], taps)
     assert [(p.calibrated, p.n, p.band, p.legs) for p in points] == [
-        (16, 16, 2, 5), (16, 15, 2, 6), (9, 8, 12, 3)]
-    assert [p.vctrl for p in points] == pytest.approx([0.78, 0.73, 0.28])
+        (16, 16, 2, 5), (16, 15, 1, 6), (13, 14, 1, 3), (14, 13, 2, 4)]
+    below = 0.45 + 0.15 * math.log(750 / 700) / math.log(800 / 700)
+    other = 0.45 + 0.15 * math.log(650 / 600) / math.log(700 / 600)
+    assert [p.vctrl for p in points] == pytest.approx([0.61, below, 0.45, other])
 
 
 def point(legs, vctrl, n=15):
@@ -118,6 +125,17 @@ def test_extremes_keep_the_centre_and_each_code_at_both_ends():
         kept = loop.extremes([centre] + order)
         assert kept[0] is centre
         assert sorted((p.legs, p.vctrl) for p in kept[1:]) == [(3, 0.66), (5, 0.52), (5, 0.70)]
+
+
+def test_predicted_offset_is_early_for_a_pump_that_sources_more():
+    from types import SimpleNamespace
+    # 10 uA up and dn with +0.2 fC left at zero offset: fb settles 20 ps early
+    fit = SimpleNamespace(icp_up=[0, 10e-6], icp_dn=[0, 10e-6], offset_charge=[0, 0.2e-15],
+                          reset_pulse=500e-12)
+    assert loop.predicted_offset(fit, 1) == pytest.approx(-20e-12)
+    # 0.4 uA more down over the 500 ps reset pulse takes 0.2 fC away
+    fit.icp_up[1], fit.icp_dn[1] = 9.8e-6, 10.2e-6
+    assert loop.predicted_offset(fit, 1) == pytest.approx(0.0, abs=1e-15)
 
 
 # ------------------------------------------------------------------------------

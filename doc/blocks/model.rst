@@ -21,7 +21,7 @@ read from p and s after the divider's reload rule, a ratio_load toggle opening h
 latches and the next fb edge clocking them in. While rst is high the phase waits one
 divider latency short of the next fb edge, so the first fb edge follows the release by
 the fitted latency. The oscillator loads ibias_vco with a square-law diode, so the bias
-block sees its load in the settling run.
+block sees its load in the settling runs.
 
 The oscillator bounds its own time step. Each step is at most half the time left to
 the next fb or reference edge and never less than 2 ps there. With the behavioural

@@ -33,8 +33,9 @@ The datasheet is `doc/datasheet.rst`.
 
 The table below is written by `doc/results.py` from one whole CI run, named in its
 first line, and the same table is section 6 of the datasheet. Bench vco, cp, bias and
-spur simulate blocks, bench loop has a settling run (PFD, pump, filter and bias on
-transistors, the oscillator and dividers as the model fitted at that corner) and ten
+spur simulate blocks, bench loop has settling runs (PFD, pump, filter and bias on
+transistors, the oscillator and dividers as the model fitted at that corner), a step
+run for the lock time and runs from lock at the lock points for the static error, and ten
 cycles with every block on transistors, and bench model, dvfs and jitter use the loop
 model fitted to the blocks at that corner. The pump is the extraction of its drawn
 layout in every bench, and every other block is a schematic with junction areas and
