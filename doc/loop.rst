@@ -81,10 +81,10 @@ taps from the fit's curve where the fit has one and otherwise from the fit's rin
 at the two taps alone. Each landing's vctrl is first placed by interpolating ln f
 between the taps and vmid, and the lowest and highest landing of each leg code are
 kept. The bench then measures the whole tuning curve of their bands, and the landing is
-the point where that band runs at the new N times 50 MHz. On the tt fit of bench model
-(commit ae3801a, schematic pump) the interpolation lay 2 to 6 mV above the curve's
-point at all 14 landings and kept the same two. The runs are made at the centre and at
-the kept landings.
+the point where that band runs at the new N times 50 MHz. In the tt bench run of commit
+f3074ca, which measured every landing's curve, the interpolation lay -4.1 to +7.7 mV
+from the curve's point at all 14 landings and kept the same two. The runs are made at
+the centre and at the kept landings.
 
 3.2 Runs
 --------
