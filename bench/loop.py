@@ -666,14 +666,15 @@ def settling_runs(setup, cells, fitted, latency, log, failed):
     filter and bias are transistors, the oscillator and dividers the fitted model."""
     errors = FAILURES + (spice.SimulationError, measure.MeasureError)
     try:
-        from tabby import fit as fitting
+        from tabby import behaviour
         candidates, taps = tap_frequencies(setup, fitted, log)
         steps = landings(candidates, taps)
         points = extremes(lock_points(fitted, steps, taps))
         log(f"{len(steps)} one-step changes taken in band, {len(points) - 1} landings run")
         fit = with_curves(setup, fitted, [point.band for point in points[1:]], log)
-        for point in points[1:]:
-            point.vctrl = fitting.lock_point(fit, point.band, point.n * REFERENCE)
+        # each run starts where the oscillator card runs at the target
+        for point in points:
+            point.vctrl = behaviour.card_lock_point(fit, point.band, point.n * REFERENCE)
             log(f"lock point: {point.label()} ({point.vctrl - fit.vmid:+.4f} V from vmid)")
         if len(points) == 1:
             log("no one-step change is taken in band at this corner")

@@ -96,7 +96,10 @@ lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a 
 time up to 1.98 us with its 20 cycles of hold.
 
 The runs from lock start with vctrl and every filter node at the point's lock voltage,
-on the point's band, ratio and leg code, with no controller. fb starts at the static
+on the point's band, ratio and leg code, with no controller. The lock voltage is the
+one at which the oscillator card itself runs at the target. Its Hermite segments lie
+on a grid of their own, and at ff on band 11 the card ran 170 ppm faster than the fit's
+curve at the fit's lock point, which moved fb by 3.4 ps a cycle. fb starts at the static
 error that the fitted pump predicts at the centre, corrected by the step run's first
 error for the delay of the fb inverters. Each run is 40 reference cycles long and gives
 its static error only when the last 20 cycles have settled. The oscillator model bounds

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 
 import numpy as np
+from scipy.optimize import brentq
 
 from tabby import cosim
 from tabby import fit as fitting
@@ -101,6 +102,32 @@ def oscillator_card(fit, latency=None, phase0=0.0, first_edge=FIRST_EDGE, finest
             slopes = " ".join(f"kp{band}_{k}=0" for k in range(GRID))
         lines += [f"+ {values}", f"+ {slopes}"]
     return "\n".join(lines)
+
+
+def card_curve(fit, band, vctrl):
+    """ln f of the oscillator card at vctrl, the cubic Hermite that the model draws
+    through its five points, held at the window's ends."""
+    low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
+    step = (high - low) / (GRID - 1)
+    x = min(max(vctrl, low), high)
+    index = min(int((x - low) // step), GRID - 2)
+    u = (x - low) / step - index
+    ends = [low + index * step, low + (index + 1) * step]
+    ya, yb = (math.log(fitting.frequency(fit, band, v)) for v in ends)
+    ka, kb = (fitting.kappa(fit, band, v) for v in ends)
+    return ((2 * u**3 - 3 * u**2 + 1) * ya + (u**3 - 2 * u**2 + u) * step * ka
+            + (3 * u**2 - 2 * u**3) * yb + (u**3 - u**2) * step * kb)
+
+
+def card_lock_point(fit, band, target):
+    """vctrl at which the oscillator card runs at target. It lies within a few mV of
+    the fit's own lock point, but off the card's points the difference is enough to
+    move a run from lock by a picosecond a cycle."""
+    guess = fitting.lock_point(fit, band, target)
+    low, high = fit.vctrl_points[0], fit.vctrl_points[-1]
+    span = (max(low, guess - 0.05), min(high, guess + 0.05))
+    return float(brentq(lambda v: card_curve(fit, band, v) - math.log(target), *span,
+                        xtol=1e-9))
 
 
 def pump_tables(fit):

@@ -66,6 +66,26 @@ def test_oscillator_holds_the_end_frequency_outside_the_window(fit, tmp_path):
 # Pump model
 # ------------------------------------------------------------------------------
 
+def test_card_lock_point_is_where_the_model_runs_at_the_target(fit, tmp_path):
+    # A strongly bent band, and a target in the card's first segment (0.35 to
+    # 0.475 V), which holds the fit's point at 0.45 V, so the two curves part there.
+    table = [list(row) for row in fit.band_freq]
+    table[4] = [300e6, 500e6, 800e6, 900e6, 1000e6]
+    bent = fitting.Fit(**{**fit.__dict__, "cpu_s": 0.0, "band_freq": table})
+    target = 400e6
+    card = behaviour.card_lock_point(bent, 4, target)
+    assert abs(card - fitting.lock_point(bent, 4, target)) > 1e-3
+    assert behaviour.card_curve(bent, 4, card) == pytest.approx(np.log(target), abs=1e-9)
+    edges = behaviour.oscillator_edges(bent, tmp_path, 4, 16, card, 40)
+    rate = (edges.size - 1) / (edges[-1] - edges[0])
+    assert rate == pytest.approx(target / 16, rel=2e-5)
+
+
+def test_card_curve_holds_the_window_ends(fit):
+    assert behaviour.card_curve(fit, 4, 0.2) == pytest.approx(np.log(fitting.frequency(fit, 4, 0.35)))
+    assert behaviour.card_curve(fit, 4, 1.0) == pytest.approx(np.log(fitting.frequency(fit, 4, 0.85)))
+
+
 def model_pump_currents(fit, tmp_path, code, up, down):
     """DC sweep of the behavioural pump with UP or DN held on, current into vctrl."""
     vdd = fit.vdd
