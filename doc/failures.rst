@@ -1170,3 +1170,16 @@ fell from 9,403 to 6,323 and 5,435, but the CPU time only to 247 and 225 s again
 276 s (at a different load), and the ring moved from 801.94 to 800.81 and 799.86 MHz
 over 25 to 85 ns. The first compared error moved from 500.0 to 557.1 and 608.4 ps, so
 the step stays at 25 ps.
+
+Runs from lock at the fit's lock point
+--------------------------------------
+
+The first runs from lock preset vctrl to the fit's lock point. The oscillator card draws
+its Hermite segments on a grid of its own (0.35 to 0.85 V in five points), and at ff the
+fit's points at vmid and vmid +/- 0.15 V fall inside those segments, so on band 11 at
+0.544 V the card ran 170 ppm fast. The landing of 10 to 9 on that band then drifted from
+-20.5 to -38.7 ps and was still moving 0.65 ps a cycle after 40 cycles, and 8 to 9 on
+band 15 moved 0.11 ps a cycle (bench loop at ff, commit f3074ca, extracted pump). The
+runs now start where the card itself runs at the target. Rerun with the data of that
+fit, the two landings settled at -19.88 and -13.32 ps, the first flat from its first
+cycle.
