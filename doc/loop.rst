@@ -222,6 +222,44 @@ stops short of it, while the model settles nearer zero. Before the pump was draw
 largest difference was 9.8 % at tt, and it is now 16.7 %. The CI run of commit d9f3071
 printed the same figures, and ``doc/ten_cycles.png`` plots its two runs at tt.
 
+5.1 Runs at the lock points
+---------------------------
+
+The settling runs in their present form were run by ``signoff sim signoff/pll.toml
+loop`` at each corner, with the extracted pump and every other block a schematic, on
+a machine with a load of 5 to 12. The tt and ff runs are of commit f3074ca, which
+started the runs from lock at the fit's lock point and measured the whole curve of
+every band with a landing. The ss run is of commit 18e1a60. The figures are listed
+below.
+
+====================== =============== =============== =============== ==================
+Figure                 ss              tt              ff              Run
+====================== =============== =============== =============== ==================
+lock_us                1.48            1.38            1.24            step run
+lock_declared_us       1.66            1.80            1.84            step run
+static_error_centre_ps -38.50          -24.45          -17.80          run from lock
+static_phase_error_ps  -49.64          -26.90          not printed     runs from lock
+worst lock point       16 to 15,       13 to 12,       10 to 9,        runs from lock
+                       band 1, code 7, band 5, code 3, band 11, code 2,
+                       0.509 V         0.484 V         0.544 V
+model_offset_ps        -19.79          -25.40          -21.61          fit, at the centre
+model_error_pct        17.84           11.74           7.54            ten cycles
+count_errors           0               0               0               ten cycles
+sign_errors            0               0               0               ten cycles
+cpu_min                26.91           36.99           44.27           whole bench
+====================== =============== =============== =============== ==================
+
+At ff two of the five runs from lock had not settled in that bench run, because they
+started at the fit's lock point (Failures, section 22). The same two runs from the
+oscillator card's own lock point, made with that run's fit data outside the bench,
+settled at -19.88 ps (10 to 9 on band 11) and -13.32 ps (8 to 9 on band 15). The other
+three had settled in the bench run, the centre at -17.80 ps and two landings ending at
+-11.7 and -14.4 ps, so the largest is -19.88 ps, which a bench run at ff has not printed
+yet. The ten cycles now start at the first fb edge after the reset release, about
+20 ns earlier than before, and at ss (schematic pump, commit ae3801a against the same
+commit with this change) every error of both runs moved by less than 1 ps and
+model_error_pct from 16.61 to 16.65 %.
+
 6 Whole transistor loop
 =======================
 
