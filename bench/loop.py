@@ -23,7 +23,7 @@ PERIOD         = 1 / REFERENCE
 RATIO          = 16
 TARGET         = RATIO * REFERENCE
 LEGS           = 7
-WORKERS        = 1                     # ngspice runs at once besides the settling run; signoff
+WORKERS        = 1                     # ngspice runs at once besides the settling runs; signoff
                                        # runs the corners and benches side by side
 TSTEP          = 25e-12                # largest time step of the transistor loop runs
 
