@@ -10,12 +10,14 @@ Loop bench
 ========
 
 The closed loop on transistors takes far longer than CI allows, so the loop is judged
-by two runs at every corner. The settling run closes the loop with the PFD, pump,
-filter and bias on transistors and the oscillator and dividers behavioural, fitted at
-the same corner, and follows the product's own start. Ten reference cycles with every
-block on transistors, started in lock with a phase offset of each sign, show that the
-divider counts right and that the loop corrects in the right direction. The model's
-response to the same offsets is compared with them cycle by cycle.
+by two kinds of run at every corner. The settling runs close the loop with the PFD,
+pump, filter and bias on transistors and the oscillator and dividers behavioural,
+fitted at the same corner. One follows the product's own start and gives the lock time,
+and two start in lock, at the centre and at the landing of an in-band step, and give
+the static error. Ten reference cycles with every block on transistors, started in lock
+with a phase offset of each sign, show that the divider counts right and that the loop
+corrects in the right direction. The model's response to the same offsets is compared
+with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
 the corner, fits the model and prints the model's rows, the cold start and the drift
@@ -23,9 +25,9 @@ case. Bench loop (no option) fits only what its own runs use: every band at vmid
 the count rule, the whole tuning curve of the band it chooses, the pump at that band's
 leg code and the filter. It then runs the ring alone and a pilot run, whose first fb
 edge after the divider's reset release gives the model its divider latency, and then
-the ten transistor cycles and the model comparison, with the settling run in parallel.
-Each bench runs one ngspice process at a time besides the settling run, because
-signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
+the ten transistor cycles and the model comparison. The lock points, their screen and
+the settling runs go in parallel. Each bench runs one ngspice process at a time besides
+the settling runs, because signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
 prints its CPU time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
@@ -72,31 +74,64 @@ request, read from the run itself, and the run fails otherwise. The drift case s
 its move at the same time, and the bench fails where the logic locks on a band
 without a tuning curve in the fit.
 
-3 Settling run
-==============
+3 Settling runs
+===============
 
-The settling run starts as the product does. The band is chosen by the count rule at
+3.1 Lock points
+---------------
+
+The static error depends on the pump's code and on vctrl, so it is read where the
+product settles. The centre is N = 16 on the band that the count rule chooses, with
+the leg code of that band. A landing is the lock point after a one-step change of N
+that the logic takes in band: calibration at ratio m on a band that it can choose
+there (the chosen band and a neighbour within one count), a request for m - 1 or
+m + 1 that lies inside the span counted at the taps by one count each side, and the
+leg code that the logic gives for the new ratio from that span. The bench counts the
+taps from the fit's curve where the fit has one and otherwise from the fit's ring deck
+at the two taps alone. Each landing's vctrl is first placed by interpolating ln f
+between the taps and vmid, and the lowest and highest landing of each leg code are
+kept. The bench then measures the whole tuning curve of their bands, and the landing is
+the point where that band runs at the new N times 50 MHz. In the tt bench run of commit
+f3074ca, which measured every landing's curve, the interpolation lay -4.1 to +7.7 mV
+from the curve's point at all 14 landings and kept the same two. The runs are made at
+the centre and at the kept landings.
+
+3.2 Runs
+--------
+
+The step run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 170 reference cycles long. A static error that has
-not settled within them is not printed. At tt the last 20 cycles first move by less than
-0.1 ps a cycle after 162 cycles (settling.csv of the tt bench run of commit 84ce5e1), so the
-run is not shortened. The oscillator model bounds its time steps
-towards every fb edge and every reference edge, so the transistor PFD sees each edge
-to within 2 ps.
+lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a lock
+time up to 1.98 us with its 20 cycles of hold.
 
-The figures of the settling run are listed below.
+The runs from lock start with vctrl and every filter node at the point's lock voltage,
+on the point's band, ratio and leg code, with no controller. The lock voltage is the
+one at which the oscillator card itself runs at the target. Its Hermite segments lie
+on a grid of their own, and at ff on band 11 the card ran 170 ppm faster than the fit's
+curve at the fit's lock point, which moved fb by 3.4 ps a cycle. fb starts at the static
+error that the fitted pump predicts at the centre, corrected by the step run's first
+error for the delay of the fb inverters. Each run is 40 reference cycles long and gives
+its static error only when the last 20 cycles have settled. The oscillator model bounds
+its time steps towards every fb edge and every reference edge, so the transistor PFD
+sees each edge to within 2 ps.
+
+The figures of the settling runs are listed below.
 
 ====================== ====================================================================
 Figure                 Definition
 ====================== ====================================================================
-initial_error_ps       error of the first compared cycle after the step
+initial_error_ps       error of the first compared cycle after the step (step run)
 lock_us                from the first compared edge to the edge from which the error stays
-                       inside 250 ps for the rest of the run, at least 20 more cycles
-static_phase_error_ps  signed mean error over the last 20 cycles, given only when a line
-                       fitted to them moves by at most 0.1 ps a cycle
+                       inside 250 ps for the rest of the step run, at least 20 more cycles
 lock_declared_us       from the first compared edge to the rise of locked from the lock
-                       detector, whose threshold is the late samplers' own
+                       detector, whose threshold is the late samplers' own (step run)
+static_phase_error_ps  the largest in size of the runs from lock, each the signed mean error
+                       over its last 20 cycles, given only when a line fitted to those
+                       cycles moves by at most 0.1 ps a cycle in every run
+static_error_centre_ps the same mean of the centre's run, printed without a row
+model_offset_ps        the static error that the fitted pump alone predicts at the centre,
+                       printed without a row
 ====================== ====================================================================
 
 4 Ten transistor cycles
@@ -110,10 +145,11 @@ and loaded by the prescaler, the clock_buffer with its 200 fF and the wire loads
 top level. A kit inverter stands for the divider's clock pins because the divider
 would triple the run's CPU time. The band is the one the fit's count rule chooses. The
 first run is at the fit's lock point, the second a step of the fit's kappa from it,
-and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is read from 25 to 85 ns after the
-operating point, where the cycle runs' span begins, so that the ring is in the state it
-has there. In the ring runs of the tt bench run of commit 84ce5e1 this reading lay
-9 ppm from one over the cycle runs' whole span (to 235 ns), against the 0.02 % tolerance.
+and secant steps follow until the ring runs within 0.02 % of 800 MHz. The frequency is
+read from 10 to 70 ns after the operating point, where the cycle runs' span begins. In
+the last ring run of the ss bench run of commit ae3801a, 12 to 72 ns read 799.996 MHz
+against 799.997 MHz from 25 to 85 ns, and every 10 ns window from 2 ns on lay within
+0.011 % of it.
 Without a fit the band is found by a binary search of short runs at vmid.
 
 4.2 Runs
@@ -122,9 +158,12 @@ Without a fit the band is found by a binary search of short runs at vmid.
 Each run contains the whole of ``tabby_pll.spice`` on the corner's netlist. vctrl and
 every node of the filter are preset to the ring's 800 MHz voltage, the ring starts
 from one stage held low, and the divider leaves reset at 10 ns. A pilot run of the
-same deck, with the pump never enabled, gives the time of the first fb edge after
-25 ns, the delay of the reference inverters and the divider's latency from the fall
-of div_rst to its first fb edge at 800 MHz, which the settling run's model uses. The reference is then placed 0.5 ns
+same deck to 20 ns, with the pump never enabled, gives the time of the first fb edge
+after the reset release, the delay of the reference inverters and the divider's latency
+from the fall of div_rst to that edge, which the settling runs' model uses. The first
+compared cycle is that of the first fb edge (about 12.5 ns), so the PFD and pump are
+enabled while the divider is still in reset, and no reference edge reaches the PFD
+before the first compared one. The reference is then placed 0.5 ns
 before that edge (fb late) in one run and 0.5 ns after it (fb early) in the other. The
 PFD and pump are enabled half a reference period before the first compared reference
 edge, and each run ends half a period after its tenth edge. The two runs are made one
@@ -192,6 +231,44 @@ extracted pump's offset charge sets, so the late run passes zero and the early r
 stops short of it, while the model settles nearer zero. Before the pump was drawn the
 largest difference was 9.8 % at tt, and it is now 16.7 %. The CI run of commit d9f3071
 printed the same figures, and ``doc/ten_cycles.png`` plots its two runs at tt.
+
+5.1 Runs at the lock points
+---------------------------
+
+The settling runs in their present form were run by ``signoff sim signoff/pll.toml
+loop`` at each corner, with the extracted pump and every other block a schematic, on
+a machine with a load of 5 to 12. The tt and ff runs are of commit f3074ca, which
+started the runs from lock at the fit's lock point and measured the whole curve of
+every band with a landing. The ss run is of commit 18e1a60. The figures are listed
+below.
+
+====================== =============== =============== =============== ==================
+Figure                 ss              tt              ff              Run
+====================== =============== =============== =============== ==================
+lock_us                1.48            1.38            1.24            step run
+lock_declared_us       1.66            1.80            1.84            step run
+static_error_centre_ps -38.50          -24.45          -17.80          run from lock
+static_phase_error_ps  -49.64          -26.90          not printed     runs from lock
+worst lock point       16 to 15,       13 to 12,       10 to 9,        runs from lock
+                       band 1, code 7, band 5, code 3, band 11, code 2,
+                       0.509 V         0.484 V         0.544 V
+model_offset_ps        -19.79          -25.40          -21.61          fit, at the centre
+model_error_pct        17.84           11.74           7.54            ten cycles
+count_errors           0               0               0               ten cycles
+sign_errors            0               0               0               ten cycles
+cpu_min                26.91           36.99           44.27           whole bench
+====================== =============== =============== =============== ==================
+
+At ff two of the five runs from lock had not settled in that bench run, because they
+started at the fit's lock point (Failures, section 26). The same two runs from the
+oscillator card's own lock point, made with that run's fit data outside the bench,
+settled at -19.88 ps (10 to 9 on band 11) and -13.32 ps (8 to 9 on band 15). The other
+three had settled in the bench run, the centre at -17.80 ps and two landings ending at
+-11.7 and -14.4 ps, so the largest is -19.88 ps, which a bench run at ff has not printed
+yet. The ten cycles now start at the first fb edge after the reset release, about
+20 ns earlier than before, and at ss (schematic pump, commit ae3801a against the same
+commit with this change) every error of both runs moved by less than 1 ps and
+model_error_pct from 16.61 to 16.65 %.
 
 6 Whole transistor loop
 =======================

@@ -2,6 +2,7 @@
 # test_loop.py : loop bench netlist surgery and code drive
 # ==============================================================================
 
+import math
 import pathlib
 import sys
 
@@ -68,6 +69,73 @@ def test_ring_alone_is_fed_by_the_bias_block_and_loaded_by_its_stages(tmp_path):
     assert by_name["vforce"][1:4] == ["vctrl", "0", "0.65"]
     bands = [by_name[f"xtie_band{k}"][2] for k in range(4)]
     assert bands == ["0", "vbench", "0", "vbench"]
+
+
+# ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+def test_landings_follow_the_counts_at_the_taps():
+    from sweep import leg_table
+    # counts 59 and 68 at N = 16 take 16 -> 15 only; 57 and 71 at N = 15 take both steps
+    taps = {2: [59 * 800e6 / 64, 68 * 800e6 / 64], 3: [57 * 750e6 / 64, 71 * 750e6 / 64]}
+    steps = loop.landings({16: [2], 15: [3]}, taps)
+    assert [step[:3] for step in steps] == [(15, 14, 3), (15, 16, 3), (16, 15, 2)]
+    code = dict(((m, n), legs) for m, n, _, legs in steps)
+    assert code[(16, 15)] == leg_table.leg_code(2, 59, 68, 16, 15)
+    assert code[(15, 16)] == leg_table.leg_code(3, 57, 71, 15, 16)
+    # the same band counted at another ratio is another case
+    assert loop.landings({9: [2]}, taps) == []
+
+
+def test_landings_refuse_taps_that_do_not_rise():
+    with pytest.raises(ValueError):
+        loop.landings({16: [2]}, {2: [68 * 800e6 / 64, 60 * 800e6 / 64]})
+
+
+class Curves:
+    vdd = 1.2
+    vmid = 0.6
+
+
+def test_lock_points_put_the_centre_first_and_place_each_landing_in_ln_f(monkeypatch):
+    from tabby import fit as fitting
+    monkeypatch.setattr(fitting, "choose_band", lambda fit, n: 2)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n, calibrated=None: 5)
+    monkeypatch.setattr(fitting, "lock_point", lambda fit, band, target: 0.61)
+    monkeypatch.setattr(fitting, "vmid_frequency", lambda fit, band: 900e6 - 100e6 * band)
+    # ln f through 700, 800 and 900 MHz at 0.45, 0.6 and 0.75 V on band 1
+    taps = {1: [700e6, 900e6], 2: [600e6, 800e6]}
+    points = loop.lock_points(Curves(), [(16, 15, 1, 6), (13, 14, 1, 3), (14, 13, 2, 4)], taps)
+    assert [(p.calibrated, p.n, p.band, p.legs) for p in points] == [
+        (16, 16, 2, 5), (16, 15, 1, 6), (13, 14, 1, 3), (14, 13, 2, 4)]
+    below = 0.45 + 0.15 * math.log(750 / 700) / math.log(800 / 700)
+    other = 0.45 + 0.15 * math.log(650 / 600) / math.log(700 / 600)
+    assert [p.vctrl for p in points] == pytest.approx([0.61, below, 0.45, other])
+
+
+def point(legs, vctrl, n=15):
+    return loop.LockPoint(16, n, 2, legs, vctrl)
+
+
+def test_extremes_keep_the_centre_and_each_code_at_both_ends():
+    centre = point(5, 0.60, n=16)
+    others = [point(5, 0.52), point(5, 0.70), point(5, 0.61), point(3, 0.66)]
+    for order in (others, others[::-1]):
+        kept = loop.extremes([centre] + order)
+        assert kept[0] is centre
+        assert sorted((p.legs, p.vctrl) for p in kept[1:]) == [(3, 0.66), (5, 0.52), (5, 0.70)]
+
+
+def test_predicted_offset_is_early_for_a_pump_that_sources_more():
+    from types import SimpleNamespace
+    # 10 uA up and dn with +0.2 fC left at zero offset: fb settles 20 ps early
+    fit = SimpleNamespace(icp_up=[0, 10e-6], icp_dn=[0, 10e-6], offset_charge=[0, 0.2e-15],
+                          reset_pulse=500e-12)
+    assert loop.predicted_offset(fit, 1) == pytest.approx(-20e-12)
+    # 0.4 uA more down over the 500 ps reset pulse takes 0.2 fC away
+    fit.icp_up[1], fit.icp_dn[1] = 9.8e-6, 10.2e-6
+    assert loop.predicted_offset(fit, 1) == pytest.approx(0.0, abs=1e-15)
 
 
 # ------------------------------------------------------------------------------
