@@ -174,6 +174,7 @@ def report(corners, benches, out=OUT):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--benches", default=",".join(b for b, _, _ in BENCHES))
+    parser.add_argument("--corners", default="", help="some crossings only, comma separated")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--report-only", action="store_true")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "crossings.rst")
@@ -181,7 +182,10 @@ def main():
     chosen = [item for item in BENCHES if item[0] in args.benches.split(",")]
     corners = crossing_corners()
     if not args.report_only:
-        run_all(chosen, [c["name"] for c in corners], args.workers)
+        names = [c["name"] for c in corners]
+        if args.corners:
+            names = [name for name in names if name in args.corners.split(",")]
+        run_all(chosen, names, args.workers)
     text, failures = report(corners, [b for b, _, _ in BENCHES])
     args.out.write_text(text)
     print(f"{len(failures)} misses, written to {args.out}")
