@@ -130,17 +130,22 @@ After rst_n rises, pll_ctrl gives the bias 64 reference cycles, then searches th
 16 bands with vctrl held at vmid. Each trial counts feedback edges over 64 cycles,
 and four binary steps with a fifth trial between neighbours choose the band whose
 count lies nearest 64. An end band whose count lies beyond its half-width sets
-cal_fail and leaves the output off. Otherwise hold falls, the legs are loaded, the
-pump starts, and clk_en rises when the lock detector declares lock (32 cycles with
+cal_fail and leaves the output off. Otherwise the chosen band is counted again with
+vctrl held at vmid - 0.15 V and vmid + 0.15 V, which gives the band's span in counts
+at the corner the tile is on. The span sets the in-band limits and the leg code,
+which holds legs x span near a fixed loop gain. Then hold falls, the legs are loaded,
+the pump starts, and clk_en rises when the lock detector declares lock (32 cycles with
 neither late bit set). The cold start to clk_en at N = 16 is the row cold_start of
 section 6. The sequence is given in full in the pll_ctrl document, section 3.
 
 5 Frequency steps
 =================
 
-A new ratio is requested with n_target and n_req. If the count predicted for the new
-ratio on the present band lies within the band's half-width, only P and S change and
-the loop relocks with the output running (row relock of section 6). During an
+A new ratio is requested with n_target and n_req. If the count that the new ratio
+needs lies inside the span measured at calibration, with one count of guard at each
+end, only P, S and the leg code change and the loop relocks with the output running
+(row relock of section 6). A relock that declares no lock within 200 reference cycles
+drops clk_en and runs the gated search. During an
 in-band step up the output frequency passes the new target before it settles, and
 the peak is reported as dvfs_overshoot, because the tile's timing must cover it.
 Otherwise the output is gated first, clk_en falls, and band, legs and hold change
