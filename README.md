@@ -181,6 +181,26 @@ steady-pulsing and current decks, bench cp's transients and bench spur's ripple 
 fit's ring wiring. One wiring function in the fit module should serve them all, so
 that a change to the top reaches every bench.
 
+The fit's ring deck, which bench vco shares, steps vctrl through its points in one run
+and reads each point one period bound after the step, before the ring has settled.
+Band 3 at tt read 0.60 % higher at vmid after ten bounds than in the sweep, and four
+bounds of settling raised the stepped points by 0.49 to 0.57 % (bench model runs outside
+signoff on the merged fit). The tuning curves of the model, and so its bandwidth and
+lock points, carry that error until the deck waits longer after each step.
+
+The Verilog-A loop filter of the model gains up to about 1 aC a time point that the pump
+did not deliver, so the model's static error depends on the deck's step count. A
+200-cycle step start at tt read 15.2 ps with the earlier 2 ps window, 20.1 ps with the
+present step control and 26.5 to 26.7 ps with the filter as SPICE elements, against
+27.3 ps from the pump's charge balance. The cause is not found.
+
+The model pump carries no current at a leg code that the fit did not measure. Bench
+dvfs fits every code that a tap count one edge off would give, and fails if the logic
+drives another, but the relock runs of bench model fit only the codes of the table and
+would stall there. bench loop's model comparison presets the model at the fit's lock
+point, which lies off the oscillator card's curve between its grid points by up to
+170 ppm at ff and may raise model_error_pct.
+
 ## 2 Sign-off
 
 `signoff` is a tool this project needs. It is installed on the project's
@@ -218,6 +238,7 @@ Other targets are listed below.
 | `make layout` | Writes the pump's GDS to `build/gds/charge_pump.gds` (`make layout_plot` draws `doc/charge_pump_layout.png`) |
 | `make flow` | Places and routes pll_ctrl with OpenROAD-flow-scripts on ihp-sg13g2 |
 | `make tables` | Regenerates the gm/ID and delay tables in `doc/tables/` |
+| `make crossings` | Each block's shortest bench at the corner crossings, into `doc/crossings.rst` |
 | `make swap` | Closes the whole loop on behavioural stand-ins and swaps in one transistor block at a time |
 
 The Python packages used are numpy, scipy, pytest, matplotlib and gdstk, all
