@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -959,14 +958,10 @@ def run_sequence(setup, fit, workdir, tag="dvfs", finest=SEQUENCE_FINEST, plan=N
     seconds of ngspice and whether the sequencer finished before the run's end."""
     workdir = pathlib.Path(workdir).resolve() / tag
     deck = sequence_deck(setup, fit, workdir, finest=finest, plan=plan)
-    log, cpu_s = _run_stoppable(deck, "dvfs", workdir)
-    finished = bool(STOPPED.search(log))
     # The stop on dvfs_done prints the interruption as an analysis message, so those
-    # two lines are taken out before the log is judged as any run's.
-    bad = spice.ERRORS.search(INTERRUPTED.sub("", log) if finished else log)
-    if bad:
-        raise SimulationError(f"{workdir / 'dvfs.spice'}: {bad.group(0).strip()}")
-    figures = {k.lower(): float(v) for k, v in spice.FIGURE.findall(log)}
+    # lines are left out when the log is judged
+    log, figures, cpu_s = spice.run_timed(deck, "dvfs", workdir, expected=INTERRUPTED)
+    finished = bool(STOPPED.search(log))
     if "stop_time" not in figures:
         raise SimulationError(f"{workdir / 'dvfs.log'} gives no stop_time")
     names = list(SEQUENCE_PROBES) + list(SEQUENCE_CODES)
@@ -981,19 +976,3 @@ def run_sequence(setup, fit, workdir, tag="dvfs", finest=SEQUENCE_FINEST, plan=N
     return signals, cpu_s, finished
 
 
-def _run_stoppable(deck, name, workdir):
-    """One ngspice run in batch mode, its log and CPU seconds, with the log left for
-    the caller to judge."""
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spice.SPICEINIT)
-    path = workdir / f"{name}.spice"
-    path.write_text(deck)
-    output = workdir / f"{name}.log"
-    with open(output, "w") as sink:
-        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=sink,
-                                stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise SimulationError(f"ngspice exited {os.waitstatus_to_exitcode(status)} on {path}")
-    return output.read_text(), usage.ru_utime + usage.ru_stime

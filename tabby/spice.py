@@ -131,9 +131,10 @@ def run(deck, name, workdir, timeout_steps=None):
     return log, figures
 
 
-def run_timed(deck, name, workdir):
+def run_timed(deck, name, workdir, expected=None):
     """run, and also the CPU seconds of this ngspice process alone, which stay apart
-    from runs that other threads start meanwhile."""
+    from runs that other threads start meanwhile. Log lines that the expected pattern
+    matches are left out before the log is judged."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     # Runs in parallel threads share a folder, so the start-up file is swapped in
@@ -154,7 +155,7 @@ def run_timed(deck, name, workdir):
     log = output.read_text()
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {path}")
-    bad = ERRORS.search(log)
+    bad = ERRORS.search(expected.sub("", log) if expected else log)
     if bad:
         raise SimulationError(f"{path}: {bad.group(0).strip()}")
     figures = {k.lower(): float(v) for k, v in FIGURE.findall(log)}
