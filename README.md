@@ -43,46 +43,46 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the whole CI run of commit d9f3071 (.ci/run on a clean clone, empty HOME), written by doc/results.py.
+Figures of the CI run of commit d5569e6, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 280.4 | 245.9 | 320.4 | 79.62 at ff | bench vco (schematic) |
 | range_high | at least 800 MHz | 1,196 | 888.2 | 1,574 | 88.17 at ss | bench vco (schematic) |
 | band_overlap | at least 5 % | 30.2 | 9.59 | 51.76 | 4.59 at ss | bench vco (schematic) |
-| ring_drift | at most 50 ppm/us | 0.81 | 0.74 | 10.09 | 39.91 at ff | bench vco (schematic) |
-| lock_typical | at most 10 us | 1.28 |  |  | 8.72 at tt | bench loop, settling run (schematic, charge_pump extracted) |
-| lock_corners | at most 10 us | 1.28 | 1.6 | 1.18 | 8.4 at ss | bench loop, settling run (schematic, charge_pump extracted) |
-| static_phase_error | at most 120 ps | -61.12 | -56.79 | -70.2 | 49.8 at ff | bench loop, settling run (schematic, charge_pump extracted) |
-| power | at most 14 mW | 2.255 |  |  | 11.74 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| ring_drift | at most 50 ppm/us | 0.32 | 0.05 | 0.39 | 49.61 at ff | bench vco (schematic) |
+| lock_typical | at most 10 us | 1.38 |  |  | 8.62 at tt | bench loop, step run (schematic, charge_pump extracted) |
+| lock_corners | at most 10 us | 1.38 | 1.48 | 1.24 | 8.52 at ss | bench loop, step run (schematic, charge_pump extracted) |
+| static_phase_error | at most 120 ps | -26.9 | -49.64 | -19.9 | 70.36 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
+| power | at most 14 mW | 2.275 |  |  | 11.72 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
-| model_agreement | at most 20 % | 16.68 | 16.96 | 9.95 | 3.04 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
-| reference_spur | at most -32 dBc | -77.52 | -84.45 | -72.04 | 40.04 at ff | bench spur (schematic, charge_pump extracted) |
-| bandwidth_low | at least 0.7 MHz | 1.665 | 0.9363 | 2.322 | 0.2363 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| bandwidth_high | at most 4.5 MHz | 2.406 | 1.207 | 3.111 | 1.389 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| phase_margin | at least 50 deg | 65.38 | 63.17 | 64.22 | 13.17 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| relock | at most 4 us | 2.215 | 2.855 | 1.955 | 1.145 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| jitter | at most 12 ps |  | 27.89 |  | missed by 15.89 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs | at most 0 |  |  |  | pending, see the pending list | bench dvfs, model fitted to the blocks (schematic) |
+| model_agreement | at most 20 % | 11.79 | 17.72 | 7.39 | 2.28 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
+| reference_spur | at most -32 dBc | -76.59 | -96.55 | -81.03 | 44.59 at tt | bench spur (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.704 | 2.401 | 1.17 | 0.4703 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_high | at most 4.5 MHz | 2.303 | 3.324 | 1.462 | 1.176 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| phase_margin | at least 50 deg | 65.47 | 63.7 | 58.77 | 8.77 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| relock | at most 4 us | 2.195 | 1.935 | 2.795 | 1.205 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter | at most 12 ps |  | 16.17 |  | missed by 4.173 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
 | logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
-| logic_cases | at least 5 | 18 |  |  | 13 at tt | bench logic, RTL in Icarus |
+| logic_cases | at least 5 | 21 |  |  | 16 at tt | bench logic, RTL in Icarus |
 | reset_unknowns | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
 | route_violations | at most 0 | 0 |  |  | 0 at tt | bench flow, routed logic in OpenSTA |
-| setup_slack_slow | at least 0 ns | 1.714 |  |  | 1.714 at tt | bench flow, routed logic in OpenSTA |
-| hold_slack_slow | at least 0 ns | 0.1698 |  |  | 0.1698 at tt | bench flow, routed logic in OpenSTA |
-| setup_slack_fast | at least 0 ns | 1.885 |  |  | 1.885 at tt | bench flow, routed logic in OpenSTA |
-| hold_slack_fast | at least 0 ns | 0.1128 |  |  | 0.1128 at tt | bench flow, routed logic in OpenSTA |
-| jitter_stretch | at most 9 ps, stretch |  | 27.89 |  | missed by 18.89 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
-| pump_mismatch | at most 2 %, stretch | 1.747 to 4.817 (10 samples) |  |  | missed by 2.817 at tt sample 3 | bench cp (schematic, charge_pump extracted) |
+| setup_slack_slow | at least 0 ns | 1.7 |  |  | 1.7 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_slow | at least 0 ns | 0.1765 |  |  | 0.1765 at tt | bench flow, routed logic in OpenSTA |
+| setup_slack_fast | at least 0 ns | 1.88 |  |  | 1.88 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_fast | at least 0 ns | 0.1002 |  |  | 0.1002 at tt | bench flow, routed logic in OpenSTA |
+| jitter_stretch | at most 9 ps, stretch |  | 16.17 |  | missed by 7.173 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| pump_mismatch | at most 2 %, stretch | 1.748 to 4.537 (10 samples) |  |  | missed by 2.537 at tt sample 2 | bench cp (schematic, charge_pump extracted) |
 | pump_up_current | reported uA, stretch | 1.983 to 30.41 | 2.339 to 36.46 | 1.871 to 28.68 |  | bench cp (schematic, charge_pump extracted) |
 | pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
-| pump_step | reported mV, stretch | 0.0914 to 1.011 | 0.1074 to 1.313 | 0.0826 to 1.101 |  | bench cp (schematic, charge_pump extracted) |
+| pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
-| cold_start | reported us, stretch | 10.53 | 11.39 | 10.53 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs_overshoot | reported %, stretch |  |  |  | no value (not run) | bench dvfs, model fitted to the blocks (schematic) |
-| pump_area | reported um2, stretch |  |  |  | 15,871 um2 | drawn layout |
-| static_offset | at most 120 ps | 124 | 146.9 | 146 | missed by 26.87 at ss | bench cp (schematic, charge_pump extracted) |
+| cold_start | reported us, stretch | 18.15 | 18.63 | 18.03 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs_overshoot | reported %, stretch |  |  |  | no value (not run) | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
+| pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
+| static_offset | at most 120 ps | 125.9 | 156.3 | 202.9 | missed by 82.93 at ff | bench cp (schematic, charge_pump extracted) |
 <!-- results: end -->
 
 Calibration measures the ring at the corner it runs at. After the band search the
@@ -91,38 +91,46 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit dea45b2 the model's bandwidth at ss spans 2.40 to 3.32 MHz over
-N and band (bw_spread 1.38 at that corner; the spread over all corners was not read
-because tt and ff had not ended), and every one-step change that the span rule takes in
-band relocked within 1.94 us at ss.
+In the CI run of commit d5569e6 the model's bandwidth spans 1.17 to 3.32 MHz over
+every corner, N and band (bw_spread 3.32 / 1.17 = 2.84, against 3.3 before the span
+rule), and every one-step change that the span rule takes in band relocked within
+2.80 us. Bench dvfs walks the ratio from 8 to 16 and back in one model run at every
+corner with no failure: 8, 1 and 9 of the 16 steps are taken in band at tt, ss and ff,
+the rest gated through a search. The peak output frequency of an in-band step up is
+1.30 % above its target at tt and 2.06 % at ff. At ss no step up is taken in band, so
+the stretch row dvfs_overshoot has no value there.
 
 The pump is drawn by `layout/charge_pump.py` (14,227 um2, DRC and LVS clean). Every
 leg stays biased and is selected by its steering gates alone, so a leg change under a
 running pump leaves -0.22 fC in its first cycle, where the earlier leg enables left
 -15.8 fC and 12 cycles of wrong charge. The extraction replaces the schematic in every
-bench of both configurations. Its own row, static_offset, is missed at 125.9 / 156.2 /
-202.4 ps at tt / ss / ff against 120 ps, now read in the follower's pulse-to-pulse state
-(whole CI run of commit dea45b2), while the schematic gives 56.0 ps at tt. Two attempts
+bench of both configurations. Its own row, static_offset, is missed at 125.9 / 156.3 /
+202.9 ps at tt / ss / ff against 120 ps, read in the follower's pulse-to-pulse state
+(CI run of commit d5569e6), while the schematic gives 56.0 ps at tt. Two attempts
 are recorded in `doc/attempts/`. The sign-off labels this row and the loop's rows as
 schematic, because the PFD, filter and bias in the same benches are not drawn.
 
 The model's pump is fitted from steady pulsing through the filter at each code's lock
 point, and follows a current table against vctrl, and the model's ring stops at the
-tuning window's ends. In the last CI run the settling run's static error is -24.6 ps at
-tt and -17.9 ps at ff, beside the fitted pump's prediction of -25.4 and -21.6 ps, and
-the model agrees with the ten transistor cycles within 11.7 / 17.8 / 7.8 % at tt / ss /
-ff (16.7 / 17.0 / 10.0 % before). At ss the settling run had not settled within its 170
-cycles, so that row stands in `signoff/pending`.
+tuning window's ends. Bench loop reads the static error where the product settles.
+Runs from lock with PFD, pump, filter and bias on transistors start at the centre
+(N = 16 on the band calibration chooses) and at each leg code's lowest and highest
+landing of an in-band step, and the row takes the largest. In the CI run of commit
+d5569e6 the row reads -26.9 / -49.6 / -19.9 ps at tt / ss / ff, at the landings of 13
+to 12, 16 to 15 and 10 to 9, beside -24.5 / -38.5 / -17.8 ps at the centre. A 120-cycle
+run from a 2 ns step gives the lock time, and the model agrees with the ten transistor
+cycles within 11.8 / 17.7 / 7.4 %.
 
-The jitter row is missed. bench jitter estimates 27.9 ps rms at ss against 12 ps, from
+The jitter row is missed. bench jitter estimates 16.2 ps rms at ss against 12 ps (CI run
+of commit d5569e6, 27.9 ps before the span rule raised the loop's gain at ss), from
 the ring's impulse sensitivity (charge kicks in one transient) and the device noise of
-.noise runs shaped by the fitted loop. Two thirds of it is the bias block's current
+.noise runs shaped by the fitted loop. Two thirds of it (68 %) is the bias block's current
 noise, which reaches the ring's stage currents unfiltered, and most of the rest the
 ring's own mirrors. The logic's flow routes pll_ctrl with no violation and positive
 setup and hold slack at the slow and fast corners, in 45,808 um2 of placed cells (the
-span's divider added about 13,400 um2). Bench dvfs walks the ratio from 8 to 16
-and back in one model run (Loop bench, section 7). Two planted circuit faults and
-the corner crossings of every block are not built yet.
+span's divider added about 13,400 um2). `make crossings` runs each block's shortest
+bench at the corner crossings outside CI (`doc/crossings.rst`), and its misses stand in
+`signoff/pending`. The two planted circuit faults are not built yet.
 
 The whole transistor loop (`make loop`) was last run on commit 800f835, before the
 pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and took
@@ -130,33 +138,36 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run started (`bash .ci/run` on a clean clone of commit dea45b2 with
-an empty HOME, 8 cores, load about 11) had not ended when this section was written.
-Its pump configuration ended OPEN, and the benches that had ended printed the CPU
-time below, in CPU-minutes. Bench model at tt and ff was still stepping through its
-relock runs, and the loop configuration's verdict was not yet given. That run reads the
-ss settling run as not settled, which the pending list now carries, so its own verdict
-cannot be SIGNOFF OPEN, and no whole CI run of the commits after it has been made.
+The last whole CI run (`bash .ci/run` on a clean clone of commit d5569e6 with an empty
+HOME, on 8 cores) exited 0 with both configurations SIGNOFF OPEN in 41.0 minutes
+(2,462 s). Its benches printed the CPU time below, in CPU-minutes, and the whole run
+took 241.0 CPU-minutes of user and system time. The commits after it change the time
+limits of three benches, the ratio walk's runner (bench dvfs at tt read the same figures
+after it, outside CI) and documents.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 105.8 | tt 35.0, ss 33.7, ff 37.1 |
-| vco | 55.1 | tt 18.9, ss 16.8, ff 19.5 |
-| cp, pump configuration | 30.0 | tt 10.0, ss 9.8, ff 10.2 (eight aligned cycles a code) |
-| model | 14.7 at ss | tt and ff not ended |
-| spur | 5.9 | three corners |
-| flow | 4.9 | once |
-| jitter | 3.4 | ss |
-| logic, bias | 3.0 | |
-| cp, loop configuration | not summed | |
+| loop | 92.7 | tt 29.6, ss 25.9, ff 37.2 |
+| vco | 45.3 | tt 15.0, ss 14.0, ff 16.3 |
+| dvfs | 30.6 | tt 9.5, ss 11.8, ff 9.3 |
+| model | 29.8 | tt 9.8, ss 7.7, ff 12.3 |
+| cp, pump configuration | 15.3 | tt 5.2, ss 5.0, ff 5.1 (ngspice alone) |
+| spur | 5.8 | tt 1.5, ss 2.0, ff 2.3 |
+| flow | 4.7 | once |
+| cp, loop configuration | 3.5 | three corners and ten samples at tt (ngspice alone) |
+| jitter | 3.5 | ss |
+| bias | 1.6 | three corners |
+| logic | 1.5 | once, and again for its planted fault |
 
-The sum of what ended is about 223 CPU-minutes, and with bench model at three corners
-and bench cp in the loop's configuration the whole is about 265, far above the 120
-CPU-minutes that a machine with two cores can finish within CI's limit. KLU in the
-transient decks saved about a fifth of each loop deck, but the steady pump fit, the
-eighth-cycle offset reading of bench cp, the span calibration's longer cold start and
-the relock run of every in-band step added more than that. This stands first in
-`signoff/pending` (key ci_cpu_time).
+The printed sum is about 234 CPU-minutes, against the 120 that a machine with two cores
+can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`.
+Without bench dvfs, which this run adds, the same benches took about 204 against about
+265 in the unfinished run of commit dea45b2. Bench model fell from about 25 to 10
+CPU-minutes a corner (fine steps only at the pump pulses' ends, shared cold starts) and
+bench cp from 10 to 5. Bench loop fell from about 35 to 31 a corner on average although
+it gained the runs from lock at every code's landings, and bench vco keeps its 2 us drift
+runs, which its row names. The fits of bench model and dvfs (7 to 10 CPU-minutes each)
+and bench loop's step run and ten cycles are the largest parts left.
 
 ### 1.2 Gaps found by reading the benches
 
