@@ -122,7 +122,8 @@ run from a 2 ns step gives the lock time, and the model agrees with the ten tran
 cycles within 11.8 / 17.7 / 7.4 %.
 
 The jitter row is missed. bench jitter estimates 16.2 ps rms at ss against 12 ps (CI run
-of commit d5569e6, 27.9 ps before the span rule raised the loop's gain at ss), from
+of commit d5569e6, 27.9 ps in that of commit 8752e65, before the span rule changed the
+loop at ss; the change was not traced further), from
 the ring's impulse sensitivity (charge kicks in one transient) and the device noise of
 .noise runs shaped by the fitted loop. Two thirds of it (68 %) is the bias block's current
 noise, which reaches the ring's stage currents unfiltered, and most of the rest the
