@@ -317,8 +317,10 @@ commit dea45b2, as stated.
      - Bench logic: ss span walks at 0.37 and 0.49 /V, where no accepted step lands
        outside the lock window, and the relock-limit case. Bench model at every
        corner: relock_us over every one-step change the span rule takes in band,
-       each landing vctrl in its log, and bw_spread. Bench bias and bench
-       loop_filter print the taps and their 1 mV settle times (1.41 us at ss).
+       each landing vctrl in its log, and bw_spread. Bench dvfs at every corner:
+       the walk from 8 to 16 and back, no failure in the CI run of commit
+       d5569e6. Bench bias and bench loop_filter print the taps and their 1 mV
+       settle times (1.41 us at ss).
    * - R22
      - The settling run locks only at N = 16 near vmid, where the pump's offset is
        smallest.
@@ -362,7 +364,10 @@ commit dea45b2, as stated.
        within CI's 120 minutes.
      - major
      - KLU in every transient deck (about 20 % on the loop decks), shorter
-       ring-alone readings. The other levers tried failed and are recorded in
-       doc/failures.rst, section 21.
+       ring-alone readings, the model's fine steps only at the pump pulses' ends
+       and shared cold starts for its relock runs, seven aligned pump cycles a
+       code. The levers that failed are recorded in doc/failures.rst, sections
+       21 to 26.
      - The CPU time printed by each bench in the whole CI run, summed in the
-       README. Not met, in the pending list (key ci_cpu_time).
+       README: about 234 CPU-minutes in the CI run of commit d5569e6, bench dvfs
+       included. Not met, in the pending list (key ci_cpu_time).
