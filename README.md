@@ -191,7 +191,9 @@ been compared with a long run yet.
 The PFD, pump, filter and bias are wired in several decks of their own, the fit's
 steady-pulsing and current decks, bench cp's transients and bench spur's ripple deck, and bench jitter repeats the
 fit's ring wiring. One wiring function in the fit module should serve them all, so
-that a change to the top reaches every bench.
+that a change to the top reaches every bench. The ratio walk's Icarus top, which compiles the
+sequencer beside pll_ctrl, repeats the d_cosim hook's instance of pll_ctrl, and bench
+dvfs repeats bench loop's journal and CPU printing.
 
 The fit's ring deck, which bench vco shares, steps vctrl through its points in one run
 and reads each point one period bound after the step, before the ring has settled.
