@@ -374,7 +374,13 @@ fit CPU (min)               8.70     10.19    8.87
 cpu_min                     11.54    14.79    11.20    whole bench
 =========================== ======== ======== ======== =====================================
 
-``doc/dvfs.png`` plots the tt run (``python3 bench/plot_dvfs.py RUN doc/dvfs.png``),
+The CI run of commit d5569e6, whose model takes fine steps only at the pump pulses'
+ends, printed the same failures (0 at every corner) and steps in band (8, 1 and 9),
+cold starts of 18.31, 17.71 and 18.53 us, peak_overshoot_pct 1.298 at tt and 2.060 at
+ff, and cpu_min 9.51, 11.78 and 9.33 at tt, ss and ff.
+
+``doc/dvfs.png`` plots the tt run of that CI run (``python3 bench/plot_dvfs.py RUN
+doc/dvfs.png``),
 with the ring frequency in grey while the output is gated. An earlier walk at ss
 needed a second search on the step from 9 to 8 (Design failures, section 25).
 
