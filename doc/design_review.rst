@@ -235,8 +235,8 @@ at the corners given, on the schematic.
        0.35 ps a cycle.
      - major
      - Settled means a fitted slope of at most 0.1 ps a cycle over the last 20
-       cycles, and the signed mean is printed. A run that has not settled
-       within its 170 cycles prints no value.
+       cycles, and the signed mean is printed. A run from lock that has not
+       settled within its 40 cycles prints no value.
      - Row static_phase_error from bench loop at every corner, and the tests
        of ``measure.settled_phase_error``.
    * - R16

@@ -264,8 +264,8 @@ started at the fit's lock point (Failures, section 26). The same two runs from t
 oscillator card's own lock point, made with that run's fit data outside the bench,
 settled at -19.88 ps (10 to 9 on band 11) and -13.32 ps (8 to 9 on band 15). The other
 three had settled in the bench run, the centre at -17.80 ps and two landings ending at
--11.7 and -14.4 ps, so the largest is -19.88 ps, which a bench run at ff has not printed
-yet. The ten cycles now start at the first fb edge after the reset release, about
+-11.7 and -14.4 ps, so the largest is -19.88 ps. The CI run of commit d5569e6 printed
+-19.90 ps at ff from the same landing, with every run from lock settled. The ten cycles now start at the first fb edge after the reset release, about
 20 ns earlier than before, and at ss (schematic pump, commit ae3801a against the same
 commit with this change) every error of both runs moved by less than 1 ps and
 model_error_pct from 16.61 to 16.65 %.
