@@ -43,7 +43,7 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit d5569e6, written by doc/results.py.
+Figures of the CI run of commit 9bf65c0, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -139,33 +139,33 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit d5569e6 with an empty
-HOME, on 8 cores) exited 0 with both configurations SIGNOFF OPEN in 41.0 minutes
-(2,462 s). Its benches printed the CPU time below, in CPU-minutes, and the whole run
-took 241.0 CPU-minutes of user and system time. The commits after it change the time
-limits of three benches, the ratio walk's runner (bench dvfs at tt read the same figures
-after it, outside CI) and documents.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 9bf65c0 with an empty
+HOME, on 8 cores) exited 0 with both configurations SIGNOFF OPEN in 41.2 minutes
+(2,473 s), and gave every figure of the run of commit d5569e6 before it. Its benches
+printed the CPU time below, in CPU-minutes, and the whole run took 242.8 CPU-minutes of
+user and system time. Bench vco's crossing runs (`make crossings`) ran beside it on
+the same machine. The commits after it change documents and the pending list only.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 92.7 | tt 29.6, ss 25.9, ff 37.2 |
-| vco | 45.3 | tt 15.0, ss 14.0, ff 16.3 |
-| dvfs | 30.6 | tt 9.5, ss 11.8, ff 9.3 |
-| model | 29.8 | tt 9.8, ss 7.7, ff 12.3 |
-| cp, pump configuration | 15.3 | tt 5.2, ss 5.0, ff 5.1 (ngspice alone) |
-| spur | 5.8 | tt 1.5, ss 2.0, ff 2.3 |
-| flow | 4.7 | once |
-| cp, loop configuration | 3.5 | three corners and ten samples at tt (ngspice alone) |
+| loop | 95.3 | tt 30.7, ss 27.2, ff 37.4 |
+| vco | 47.1 | tt 15.7, ss 14.6, ff 16.8 |
+| model | 29.9 | tt 10.2, ss 8.0, ff 11.7 |
+| dvfs | 29.3 | tt 9.0, ss 11.5, ff 8.8 |
+| cp, pump configuration | 14.6 | tt 4.8, ss 4.8, ff 4.9 (ngspice alone) |
+| spur | 6.6 | tt 1.8, ss 2.4, ff 2.4 |
+| flow | 4.3 | once |
 | jitter | 3.5 | ss |
-| bias | 1.6 | three corners |
-| logic | 1.5 | once, and again for its planted fault |
+| logic | 4.9 | 1.4 for the bench, 3.5 for its planted fault |
+| cp, loop configuration | 3.0 | three corners and ten samples at tt (ngspice alone) |
+| bias | 1.5 | three corners |
 
-The printed sum is about 234 CPU-minutes, against the 120 that a machine with two cores
+The printed sum is about 240 CPU-minutes, against the 120 that a machine with two cores
 can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`.
-Without bench dvfs, which this run adds, the same benches took about 204 against about
+Without bench dvfs, which this run adds, the same benches took about 210 against about
 265 in the unfinished run of commit dea45b2. Bench model fell from about 25 to 10
 CPU-minutes a corner (fine steps only at the pump pulses' ends, shared cold starts) and
-bench cp from 10 to 5. Bench loop fell from about 35 to 31 a corner on average although
+bench cp from 10 to 5. Bench loop fell from about 35 to 32 a corner on average although
 it gained the runs from lock at every code's landings, and bench vco keeps its 2 us drift
 runs, which its row names. The fits of bench model and dvfs (7 to 10 CPU-minutes each)
 and bench loop's step run and ten cycles are the largest parts left.
