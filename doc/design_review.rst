@@ -369,5 +369,5 @@ commit dea45b2, as stated.
        code. The levers that failed are recorded in doc/failures.rst, sections
        21 to 26.
      - The CPU time printed by each bench in the whole CI run, summed in the
-       README: about 234 CPU-minutes in the CI run of commit d5569e6, bench dvfs
+       README: about 240 CPU-minutes in the CI run of commit 9bf65c0, bench dvfs
        included. Not met, in the pending list (key ci_cpu_time).
