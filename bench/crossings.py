@@ -79,7 +79,8 @@ def printed_line(log, bench, corner):
     """The figures line that signoff sim prints for a bench at a corner, or None."""
     head = f"{bench} {corner}: "
     for line in log.splitlines():
-        if line.startswith(head):
+        # a failed command is reported on the same head
+        if line.startswith(head) and not line[len(head):].startswith("the command of bench"):
             return line[len(head):].strip()
     return None
 

@@ -41,6 +41,12 @@ def test_printed_line_of_its_own_bench_and_corner():
     assert crossings.printed_line(log, "bias", "ff_hot") == "start_us=0.1"
 
 
+def test_printed_line_of_a_failed_command_is_none():
+    log = ("cp ss_cold: the command of bench cp exited with 1: cp: code 8 high edge cycle\n"
+           "row static_offset, not measured\n")
+    assert crossings.printed_line(log, "cp", "ss_cold") is None
+
+
 def test_printed_line_missing():
     assert crossings.printed_line("bias ss: start_us=0.2\n", "bias", "ss_cold") is None
 
