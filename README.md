@@ -144,7 +144,8 @@ HOME, on 8 cores) exited 0 with both configurations SIGNOFF OPEN in 41.2 minutes
 (2,473 s), and gave every figure of the run of commit d5569e6 before it. Its benches
 printed the CPU time below, in CPU-minutes, and the whole run took 242.8 CPU-minutes of
 user and system time. Bench vco's crossing runs (`make crossings`) ran beside it on
-the same machine. The commits after it change documents and the pending list only.
+the same machine. The commits after it change documents, the pending list and the
+crossing report of `make crossings`, which CI does not run (its tests pass).
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
