@@ -1442,3 +1442,31 @@ band 15 moved 0.11 ps a cycle (bench loop at ff, commit f3074ca, extracted pump)
 runs now start where the card itself runs at the target. Rerun with the data of that
 fit, the two landings settled at -19.88 and -13.32 ps, the first flat from its first
 cycle.
+
+27 Corner crossings
+===================
+
+KLU at ss and -40 C
+-------------------
+
+Bench pfd stopped at its operating point at ss, 1.14 V and -40 C with KLU, which found
+the matrix singular at the clock node of a kit flop in the late sampler, and gmin and
+source stepping did not help. The default solver converged on the same deck, and so did
+KLU with rshunt = 1e12. Bench pfd now uses the default solver, because the deck is too
+small to gain from KLU (``signoff sim sweep/crossings.toml pfd --corner ss_cold``).
+
+Failed command read as figures
+------------------------------
+
+``signoff sim`` reports a failed bench command on the same "bench corner:" head as the
+figures, and the first crossings report took that line for figures, so bench vco and
+bench cp at ss and -40 C were not listed as failed. The report now treats a line that
+begins "the command of bench" as no figures, and a test holds that case.
+
+Time limit of bench model
+-------------------------
+
+Bench model took 30.9 and 33.3 CPU-minutes at tt and ff on commit ae3801a, run alone at
+load about 4, which under CI's load passes the 30-minute default limit of a bench, and
+the CI run of that commit failed. The bench is now about 10 CPU-minutes a corner, and
+benches vco, model and dvfs are given an hour each.
