@@ -1467,6 +1467,8 @@ Time limit of bench model
 -------------------------
 
 Bench model took 30.9 and 33.3 CPU-minutes at tt and ff on commit ae3801a, run alone at
-load about 4, which under CI's load passes the 30-minute default limit of a bench, and
-the CI run of that commit failed. The bench is now about 10 CPU-minutes a corner, and
+load about 4, which under CI's load passes the 30-minute default limit of a bench. The
+CI run of that commit failed in its spec check, whose items were not printed in what
+was read of it, and bench spur at ss failed on the same code (Design failures, section
+23), so both are likely causes. The bench is now about 10 CPU-minutes a corner, and
 benches vco, model and dvfs are given an hour each.
