@@ -152,6 +152,8 @@ def run_timed(deck, name, workdir, expected=None):
                                 stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    journal_cpu(workdir, name, cpu_s)
     log = output.read_text()
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {path}")
@@ -159,7 +161,23 @@ def run_timed(deck, name, workdir, expected=None):
     if bad:
         raise SimulationError(f"{path}: {bad.group(0).strip()}")
     figures = {k.lower(): float(v) for k, v in FIGURE.findall(log)}
-    return log, figures, usage.ru_utime + usage.ru_stime
+    return log, figures, cpu_s
+
+
+CPU_JOURNAL = "ngspice_cpu.txt"
+
+
+def journal_cpu(workdir, name, cpu_s):
+    """One line a finished ngspice run, its deck's path and CPU seconds, appended to the
+    journal of the bench's folder (signoff's, else the run's own); a line is one write,
+    so runs in parallel threads don't split it."""
+    top = pathlib.Path(os.environ.get("SIGNOFF_DIR") or workdir)
+    line = f"{pathlib.Path(workdir) / name} {cpu_s:.2f}\n".encode()
+    fd = os.open(top / CPU_JOURNAL, os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
+    try:
+        os.write(fd, line)
+    finally:
+        os.close(fd)
 
 
 def read_wrdata(path, columns):
