@@ -26,15 +26,16 @@ TARGET       = 800e6                   # power and the 800 MHz control point
 PLOT_POINTS  = 9
 
 # Drift runs at vmid, from the operating point
-PERIOD_BAND0 = 1.6e-9
-PERIOD_SLOPE = 0.12
-FASTEST      = 0.4                     # fastest period over the bound, for the step
 DRIFT_BANDS  = (0, 15)
 DRIFT_START  = 20e-9                   # start-up left out
 DRIFT_SPAN   = 2e-6                    # the ring_drift row reads 2 us of running
 DRIFT_READS  = 10                      # windows the span is read in
-DRIFT_STEPS  = 24                      # time steps a period at the fastest run
-DRIFT_BOUND  = 35e-12                  # longest drift step, see drift_run
+DRIFT_STEPS  = 12                      # least whole time steps a period at vmid
+DRIFT_BOUND  = 100e-12                 # longest drift step, see drift_run
+DRIFT_WALK   = 0.25                    # part of a step added to the period, see drift_run
+DRIFT_TRTOL  = 50                      # truncation test of the drift decks, see drift_run
+HARMONICS    = 4                       # harmonics of the step phase fitted out of the edges
+BEATS        = 10                      # least beats over the span for a harmonic to be fitted
 REGULAR      = 0.95                    # least share of time steps at the bound
 
 WORKERS      = 1                       # ngspice runs at once; signoff runs the corners side by side
@@ -56,20 +57,24 @@ def control_points(vdd):
     return sorted(round(v, 4) for v in points)
 
 
-def period_bound(band):
-    return PERIOD_BAND0 * (1 + PERIOD_SLOPE * band)
-
-
-def drift_run(band, vctrl, data):
-    """A drift run whose time steps stay at their bound.
+def drift_run(band, vctrl, data, frequency):
+    """A drift run of the band at its table frequency, every time step at its bound.
 
     Where the truncation error cuts steps on the ring's edges, the step pattern changes
     over the run and the period read in each window moves with it. Over 0.5 us at ff,
-    band 15 had 7.4 % of its steps cut with a 50 ps bound and read +15.0 ppm/us, and
-    2.1 % with a 35 ps bound and read -1.6 ppm/us. The run keeps the 2 us that the
+    band 15 had 7.4 % of its steps cut with a 50 ps bound and read +15.0 ppm/us. The
+    drift decks therefore run a loose truncation test, so that the steps stay on a
+    fixed grid, and grid_corrected takes out the error that the grid leaves on each
+    edge. The period is made a whole number of steps and a quarter, because a ring
+    whose period was close to a whole number of steps locked to the grid (band 0 at
+    ff on 48 ps steps), and then its drift cannot be read. Band 15 at ff stopped on
+    a time step too small with 150 ps steps. The run keeps the 2 us that the
     ring_drift row names."""
-    step = min(period_bound(band) * FASTEST / DRIFT_STEPS, DRIFT_BOUND)
-    return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, step)
+    if not frequency > 0:
+        raise MeasureError(f"band {band} has no frequency at {vctrl} V for its drift run")
+    period = 1 / frequency
+    steps = max(DRIFT_STEPS, math.ceil(period / DRIFT_BOUND)) + DRIFT_WALK
+    return Run(band, vctrl, data, DRIFT_START + DRIFT_SPAN, period / steps)
 
 
 def deck(setup, title, runs):
@@ -116,7 +121,7 @@ xw_ring      ring      0 cparasitic c=6f
 xw_clk_div   clk_div   0 cparasitic c={DIVIDER_NET:g}
 
 .ic v(xdut.stage1)=0
-.options method=trap klu
+.options method=trap klu trtol={DRIFT_TRTOL:g}
 .control"""]
     for item in runs:
         lines.append(f"alter vcontrol dc={item.vctrl:g}")
@@ -186,6 +191,67 @@ def regular_share(time, step):
         raise MeasureError(f"a time step exceeds the {step:.4g} s bound")
     # the last step ends on the stop time and is left out
     return float(np.mean(steps[:-1] >= step * 0.999))
+
+
+def step_phases(time, edges):
+    """Where each edge falls inside its time step, from 0 at the step's start to 1."""
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must hold two or more rising points")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be finite")
+    if np.any(edges < time[0]) or np.any(edges > time[-1]):
+        raise MeasureError("an edge lies outside the record")
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    return (edges - time[index]) / (time[index + 1] - time[index])
+
+
+def grid_corrected(edges, phases, start, stop, harmonics=HARMONICS, beats=BEATS, degree=6):
+    """Edges from start to stop with the error that follows their step phase fitted out,
+    and the harmonics fitted.
+
+    With every time step at one bound, the error of a simulated edge is a function of
+    where the edge falls in its step. That place walks through the step from cycle to
+    cycle, so the error beats against the period and a slow beat reads as drift. The
+    edge times are fitted by a polynomial in edge count and by harmonics of the phase,
+    and the harmonic part is taken out. A harmonic that beats fewer than beats times
+    over the span cannot be told from drift and is left in."""
+    edges = np.asarray(edges, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if edges.ndim != 1 or edges.shape != phases.shape:
+        raise MeasureError("edges and phases must be equal 1-D arrays")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases))):
+        raise MeasureError("edges and phases must be finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must rise")
+    if np.any(phases < 0) or np.any(phases > 1):
+        raise MeasureError("a step phase lies outside 0 to 1")
+    if not stop > start:
+        raise MeasureError("the grid fit needs a span")
+    inside = (edges >= start) & (edges < stop)
+    edges, phases = edges[inside], phases[inside]
+    if edges.size < 4 * (degree + 2 * harmonics + 1):
+        raise MeasureError(f"only {edges.size} edges between {start:.4g} and {stop:.4g} s")
+
+    # beats of each harmonic over the span
+    advance = np.diff(phases)
+    fitted = []
+    for order in range(1, harmonics + 1):
+        turn = np.angle(np.mean(np.exp(2j * np.pi * order * advance))) / (2 * np.pi)
+        if abs(turn) * edges.size >= beats:
+            fitted.append(order)
+
+    count = np.linspace(-1, 1, edges.size)
+    columns = [np.polynomial.legendre.legvander(count, degree)]
+    for order in fitted:
+        columns.append(np.cos(2 * np.pi * order * phases)[:, None])
+        columns.append(np.sin(2 * np.pi * order * phases)[:, None])
+    matrix = np.hstack(columns)
+    scale = edges[-1] - edges[0]
+    coefficients = np.linalg.lstsq(matrix, (edges - edges[0]) / scale, rcond=None)[0]
+    grid = matrix[:, degree + 1:] @ coefficients[degree + 1:] * scale
+    return edges - grid, fitted
 
 
 def drift_ppm_per_us(edges, start, stop, reads=DRIFT_READS, least=20):
@@ -276,19 +342,20 @@ def figures(setup, workdir, workers=WORKERS):
     points = control_points(vdd)
     vmid = round(vdd / 2, 4)
 
-    # drift runs, then the band table with band 0 stepped on to VDD for the top
-    drifts = [drift_run(band, vmid, f"drift_band{band}.dat") for band in DRIFT_BANDS]
-    results = simulate(setup, [(f"drift_{item.band}", [item]) for item in drifts], workdir,
-                       workers)
+    # band table with band 0 stepped on to VDD for the top, then the drift runs
     table_f, table_p, further = band_table(setup, BANDS, points, pathlib.Path(workdir) / "table",
                                            workers, {0: [round(vdd, 4)]})
-
     frequency, power = {}, {}
     for band in BANDS:
         for k, v in enumerate(points):
             frequency[band, v], power[band, v] = table_f[band, k], table_p[band, k]
     f_top = further[0][0]
-    slopes, shares = [], []
+
+    drifts = [drift_run(band, vmid, f"drift_band{band}.dat", frequency[band, vmid])
+              for band in DRIFT_BANDS]
+    results = simulate(setup, [(f"drift_{item.band}", [item]) for item in drifts], workdir,
+                       workers)
+    slopes, plain, shares, ratios = [], [], [], []
     for item in drifts:
         time, out, _ = results[item.data]
         shares.append(regular_share(time, item.step))
@@ -296,7 +363,16 @@ def figures(setup, workdir, workers=WORKERS):
             raise MeasureError(f"band {item.band} drift run has {shares[-1]:.1%} of its time "
                                f"steps at the {item.step:.4g} s bound, {REGULAR:.0%} needed")
         edges = crossings(time, out, vdd / 2, "rise")
-        slopes.append((item.band, drift_ppm_per_us(edges, DRIFT_START, item.stop)))
+        corrected, fitted = grid_corrected(edges, step_phases(time, edges), DRIFT_START,
+                                           item.stop)
+        if len(fitted) < HARMONICS:
+            raise MeasureError(f"band {item.band} drift run has a period of "
+                               f"{np.mean(np.diff(edges)) / item.step:.3f} steps, so harmonics "
+                               f"{sorted(set(range(1, HARMONICS + 1)) - set(fitted))} of its step "
+                               f"phase beat too slowly to be told from drift")
+        ratios.append(np.mean(np.diff(edges)) / item.step)
+        slopes.append((item.band, drift_ppm_per_us(corrected, DRIFT_START, item.stop)))
+        plain.append((item.band, drift_ppm_per_us(edges, DRIFT_START, item.stop)))
     drift_band, drift = worst_drift(slopes)
 
     low, high = round(vmid - LOCK_HALF, 4), round(vmid + LOCK_HALF, 4)
@@ -324,6 +400,11 @@ def figures(setup, workdir, workers=WORKERS):
              "drift at vmid (ppm/us): " + ", ".join(f"band {b} {value:+.2f}"
                                                    for b, value in slopes),
              f"worst drift on band {drift_band}",
+             "drift without the grid fit (ppm/us): " + ", ".join(f"band {b} {value:+.2f}"
+                                                              for b, value in plain),
+             f"step phase harmonics 1 to {HARMONICS} fitted out, periods of "
+             + ", ".join(f"band {item.band} {ratio:.3f}" for item, ratio in zip(drifts, ratios))
+             + " steps",
              "drift time steps at their bound: "
              + ", ".join(f"band {item.band} {share:.1%} of {item.step * 1e12:.1f} ps"
                          for item, share in zip(drifts, shares)),

@@ -242,15 +242,120 @@ def test_control_for_an_unusable_band_fails(rule):
         bench.control_for(table(rule), 0, POINTS)
 
 
+def grid_edges(frequency, ppm_per_us, step, stop, error):
+    """Chirp edges of a run on a fixed step grid, each moved by error(phase) of its step."""
+    edges = chirp_edges(frequency, ppm_per_us, stop)
+    phases = (edges / step) % 1.0
+    return edges + error(phases), phases
+
+
+def beating(phases):
+    return 3e-12 * np.sin(2 * np.pi * phases) + 1e-12 * np.cos(4 * np.pi * phases + 0.4)
+
+
+def test_step_phases_of_known_edges():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    phases = bench.step_phases(time, [0.25, 1.5, 3.5, 4.0])
+    assert phases == pytest.approx([0.25, 0.5, 0.75, 1.0])
+
+
+@pytest.mark.parametrize("case", ["before", "after", "nan", "flat_time"])
+def test_step_phases_of_a_garbled_record_fail(case):
+    time, edges = np.array([0.0, 1.0, 2.0]), np.array([0.5, 1.5])
+    if case == "before":
+        edges = np.array([-0.5, 1.5])
+    elif case == "after":
+        edges = np.array([0.5, 2.5])
+    elif case == "nan":
+        edges = np.array([0.5, math.nan])
+    else:
+        time = np.array([0.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        bench.step_phases(time, edges)
+
+
+# 800 MHz on a 50 ps grid that walks 0.013 of a step an edge, 21 beats over the span
+BEATING_STEP = 1 / (800e6 * 25.013)
+
+
+def test_a_beat_alone_reads_as_drift():
+    edges, _ = grid_edges(800e6, 0.0, BEATING_STEP, 2.1e-6, beating)
+    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) > 5
+
+
+@pytest.mark.parametrize("ppm", [40.0, -40.0, 0.0])
+def test_grid_fit_recovers_a_chirp_under_the_beat(ppm):
+    edges, phases = grid_edges(800e6, ppm, BEATING_STEP, 2.1e-6, beating)
+    corrected, fitted = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
+    assert fitted == [1, 2, 3, 4]
+    assert bench.drift_ppm_per_us(corrected, 20e-9, 2.02e-6) == pytest.approx(ppm, abs=0.05)
+
+
+def test_grid_fit_keeps_a_clean_chirp():
+    step = 1 / (343e6 * 24.3)
+    edges, phases = grid_edges(343e6, 12.0, step, 2.1e-6, lambda phases: 0 * phases)
+    corrected, _ = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
+    inside = (edges >= 20e-9) & (edges < 2.02e-6)
+    assert corrected == pytest.approx(edges[inside], abs=1e-15)
+
+
+def test_a_slow_beat_is_left_in():
+    # 0.0004 of a step an edge beats 0.6 times over the span and reads as drift
+    step = 1 / (800e6 * 25.0004)
+    edges, phases = grid_edges(800e6, 0.0, step, 2.1e-6, beating)
+    corrected, fitted = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
+    assert 1 not in fitted and 2 not in fitted
+    inside = (edges >= 20e-9) & (edges < 2.02e-6)
+    assert corrected == pytest.approx(edges[inside], abs=1e-15)
+
+
+@pytest.mark.parametrize("case", ["shapes", "outside", "nan", "falling", "span", "few"])
+def test_grid_fit_of_garbled_edges_fails(case):
+    edges, phases = grid_edges(800e6, 0.0, 50e-12, 2.1e-6, beating)
+    start, stop = 20e-9, 2.02e-6
+    if case == "shapes":
+        phases = phases[:-1]
+    elif case == "outside":
+        phases[100] = 1.2
+    elif case == "nan":
+        edges[100] = math.nan
+    elif case == "falling":
+        edges = edges[::-1].copy()
+    elif case == "span":
+        stop = start
+    else:
+        stop = start + 20e-9
+    with pytest.raises(MeasureError):
+        bench.grid_corrected(edges, phases, start, stop)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
 def test_drift_runs_span_their_reading_after_the_start_up():
-    fast, slow = bench.drift_run(0, 0.6, "drift.dat"), bench.drift_run(15, 0.6, "drift.dat")
+    fast = bench.drift_run(0, 0.6, "drift.dat", 1.4e9)
+    slow = bench.drift_run(15, 0.6, "drift.dat", 340e6)
     assert fast.stop - bench.DRIFT_START == pytest.approx(2e-6)
-    assert fast.step == pytest.approx(26.67e-12, rel=1e-3)
-    assert slow.step == pytest.approx(35e-12)
+    assert slow.stop == fast.stop
+    assert 1 / (1.4e9 * fast.step) == pytest.approx(bench.DRIFT_STEPS + bench.DRIFT_WALK)
+    # 2.94 ns over the 100 ps bound needs 30 whole steps
+    assert 1 / (340e6 * slow.step) == pytest.approx(30 + bench.DRIFT_WALK)
+    assert slow.step < bench.DRIFT_BOUND
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, math.nan])
+def test_drift_run_without_a_frequency_fails(frequency):
+    with pytest.raises(MeasureError):
+        bench.drift_run(0, 0.6, "drift.dat", frequency)
+
+
+def test_drift_deck_runs_its_own_truncation_test(tmp_path):
+    setup = Setup.standalone("tt", tmp_path)
+    item = bench.drift_run(0, 0.6, "drift.dat", 1.1e9)
+    text = bench.deck(setup, "drift", [item])
+    assert f"trtol={bench.DRIFT_TRTOL:g}" in text
+    assert f"tran {item.step:.4g} {item.stop:.4g} 0 {item.step:.4g}" in text
 
 
 def test_fit_ring_deck_is_unchanged_without_extra_points(tmp_path):
@@ -266,7 +371,7 @@ def test_extra_points_run_after_the_common_ones(tmp_path):
     setup = Setup.standalone("tt", tmp_path)
     text = fitting.ring_deck(setup, [0, 1], [0.45, 0.6], "ring_{band}.dat", {0: [1.2]})
     runs = [line for line in text.splitlines() if line.startswith(("alter @vcontrol", "tran"))]
-    bound = bench.period_bound(0)
+    bound = fitting.period_bound(0)
     assert runs[0].endswith(f"{10 * bound:.6g} 0.6 {10 * bound + 50e-12:.6g} 1.2 ]")
     assert f" {14 * bound:.6g} 0 " in runs[1]
     assert "1.2" not in runs[2].split("[")[1]
