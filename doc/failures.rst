@@ -1472,3 +1472,83 @@ CI run of that commit failed in its spec check, whose items were not printed in 
 was read of it, and bench spur at ss failed on the same code (Design failures, section
 23), so both are likely causes. The bench is now about 10 CPU-minutes a corner, and
 benches vco, model and dvfs are given an hour each.
+
+28 Oscillator drift on a fixed step grid
+========================================
+
+Each run below is a drift run of bench vco at vmid, alone outside signoff on the
+schematic, on commit 034e54a with its deck given a truncation test of trtol = 50, unless
+a bench run is named.
+
+Newton iterations on longer steps
+---------------------------------
+
+A longer step saves less CPU time than it saves time points, because every time point
+takes more Newton iterations. On band 0 at ff, a point took 4.65 iterations at 26.7 ps
+(the earlier bench's bound and truncation test), 5.24 at 40 ps, 5.58 at 43.8 ps and
+6.59 at 58.1 ps. Gear integration took 5.73 at 43.8 ps and moved the frequency by 1.3 %.
+Band 0's run at 58.1 ps took 229,000 iterations over 2 us, against about 353,000 at
+26.7 ps scaled from a 0.32 us run.
+
+Edges beating against the grid
+------------------------------
+
+With every step at one bound, the error of a simulated edge depends on where the edge
+falls in its step, and that place walks through the step from cycle to cycle. Band 15
+at ff on 70 ps steps read +796 ppm/us over 0.3 us, and each 75 ns quarter of that run
+read between +5,590 and +6,550 ppm/us. On 105 ps steps it read -0.92 ppm/us over 2 us,
+but each 0.5 us quarter read between -62 and -93 ppm/us. The bench now fits the edge
+times by a polynomial in edge count and by four harmonics of that place in the step,
+and takes the harmonic part out before the drift is read. The 105 ps run then read
+-0.15 ppm/us with quarters of -0.45 to -3.45 ppm/us, against -0.34 ppm/us from the
+earlier bench's 35 ps run read the same way (-0.39 without the fit, bench vco at ff on
+commit 034e54a).
+
+Ring locked to the grid
+-----------------------
+
+Band 0 at ff on 48 ps steps ran at 1388.876 MHz over 2 us, where exactly 15 steps a
+period give 1388.889 MHz. Its first 0.5 us read +121.6 ppm/us and the other quarters
+within 0.7 ppm/us of zero, so the grid pulled the ring in and held it. The step is
+now set from the band table's frequency so that the period is a whole number of steps
+and a quarter, and the bench fails when a harmonic of the step phase beats fewer than
+ten times over the span, because the grid error can then not be told from drift.
+
+Time step too small on node mc
+------------------------------
+
+Band 15 at ff stopped on a time step too small at node mc after 0.46 us on 206 ps steps
+and after 1.08 us on 150 ps steps, as the 224 ps run of section 22 did. Its 105 ps run
+ran the whole 2 us. The drift step is at most 100 ps.
+
+CPU time of the bench
+---------------------
+
+The bench of commit bcb9029 ran by ``signoff sim signoff/pll.toml vco`` at each corner,
+and the bench of commit 034e54a ran outside signoff beside it, on a machine that the
+other runs loaded to 6 to 8 on 8 cores. The CPU seconds of each ngspice run are given
+below. The band table is the same deck in both and gave the same figures. The next
+corner's run emptied the folder of the ss run by signoff before its band 15 line was
+read, so that figure is the whole less the other two, and the second ss row is the same
+bench run outside signoff.
+
+======== ======== ============= ============= ========== ========= ==============
+Corner   Bench    Band table    Band 0 drift  Band 15    Whole     Drift (ppm/us)
+======== ======== ============= ============= ========== ========= ==============
+tt       034e54a  205.9         412.5         286.4      904.9     0.32
+tt       bcb9029  206.4         242.8         135.6      584.9     0.12
+ss       034e54a  190.8         401.7         266.0      858.4     0.05
+ss       bcb9029  185.7         174.8         137.6      498.1     0.19
+ss       bcb9029  193.6         188.7         116.7      499.0     0.19
+ff       034e54a  221.2         435.1         269.4      925.8     0.39
+ff       bcb9029  218.8         319.1         159.1      697.0     0.40
+======== ======== ============= ============= ========== ========= ==============
+
+The new bench read band 0 and band 15 at -0.03 and +0.12 ppm/us at tt, -0.19 and
+-0.14 at ss (a run outside signoff, the same decks) and -0.10 and +0.40 at ff, against
+-0.06 and +0.32, -0.05 and -0.02, and -0.05 and -0.39 from the earlier bench. Its
+steps were 74.7 and 97.4 ps at tt, 96.9 and 98.1 ps at ss, and 58.2 and 96.2 ps at ff,
+every one at its bound. The bench is 35 % cheaper at tt and 42 % at ss but only 25 % at
+ff, where band 0's period was already near 27 steps of the earlier bound and its Newton
+iterations rise with the step, so band 0's drift run at ff is now the largest run of
+the bench.

@@ -56,13 +56,17 @@ ring's own supply power over the whole periods of the window on the band nearest
 run, where vctrl is stepped on to VDD after 0.85 V.
 
 The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
-operating point. The span is read in ten windows, each window's period is fitted to its
-edge times, and the slope of frequency over time is given in ppm/us of the mean. The
-larger magnitude of the two bands is printed. Each time step is bounded by the smaller
-of 24 steps a period at the fastest run and 35 ps (26.7 ps on band 0 and 35 ps on band
-15), and the bench fails when fewer than 95 % of a drift run's steps reach that bound.
-Where the truncation error cuts the steps on the ring's edges, the drift reads the step
-pattern and not the ring.
+operating point once the band table has run. Each drift run steps on a fixed grid. The
+band's period at vmid in the table is cut into 12.25 steps, or into a whole number and a
+quarter where a step would exceed 100 ps, and the drift deck runs a loose truncation
+test (trtol = 50) so that no step is cut on the ring's edges. The bench fails when fewer
+than 95 % of a drift run's steps reach their bound. On a fixed grid the error of each
+edge follows where the edge falls in its step, so the edge times are fitted by a
+polynomial in edge count and by four harmonics of that step phase, and the harmonic part
+is taken out. A run in which a harmonic beats fewer than ten times over the span fails,
+because its error cannot then be told from drift. The span is read in ten windows, each
+window's period is fitted to its edge times, and the slope of frequency over time is
+given in ppm/us of the mean. The larger magnitude of the two bands is printed.
 
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
@@ -96,6 +100,20 @@ ss       0.05 (band 0)      963.44            862.2
 ff       0.39 (band 15)     1846.48           1011.3
 ======== ================== ================= =============
 
+The drift runs on a fixed grid came with commit bcb9029. That bench, run by ``signoff sim
+signoff/pll.toml vco`` at each corner on the schematic, gave the same band table and the
+figures below, beside the bench of commit 034e54a run outside signoff at the same time
+(load 6 to 8 on 8 cores). The ss drift of each band is from a run outside signoff.
+
+======== ===================== ===================== ========= =========
+Corner   Drift before (ppm/us) Drift after (ppm/us)  cpu_s     cpu_s
+         band 0, band 15       band 0, band 15       before    after
+======== ===================== ===================== ========= =========
+tt       -0.06, +0.32          -0.03, +0.12          904.9     584.9
+ss       -0.05, -0.02          -0.19, -0.14          858.4     498.1
+ff       -0.05, -0.39          -0.10, +0.40          925.8     697.0
+======== ===================== ===================== ========= =========
+
 The frequency of every band at vmid at tt is given below.
 
 ====== ========= ====== ========= ====== ========= ====== =========
@@ -121,8 +139,8 @@ take it up.
 The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
 1.3 x 1847 MHz at ff.
 
-The band table holds about half of the testbench's time steps and the two drift runs
-the other half. The clock_buffer's flip-flops, which tick on every ring cycle, set most
+The band table takes about a third of the testbench's CPU time and the two drift runs
+the rest, and band 0's drift run at ff is the largest part. The clock_buffer's flip-flops, which tick on every ring cycle, set most
 of the step count in every run.
 
 5 Caveat on layout
