@@ -5,15 +5,16 @@
 .subckt ring_vco vctrl band0 band1 band2 band3 ibias out vdd vss
 
 * ------------------------------------------------------------------------------
-* Bias and V-to-I
+* Fixed share
 * ------------------------------------------------------------------------------
 
-* fixed share 3 x ibias, keeps the ring up at 0.35 V where the V-to-I is weak
+* Fixed share of 3.3 x ibias, which keeps the ring up at 0.35 V where the
+* V-to-I is weak. The 13 um copy gives the share of the earlier 0.5 um pair.
 xmb    ibias   ibias   vss     vss  sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmf    sum     fixed   vss     vss  sg13_lv_nmos w=13u l=2u ng=3 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 
-* The bias block's flicker is filtered on the share's gate, about 100 kHz at tt
-* with 260 kOhm and 5.5 pF, well below the loop bandwidth. The vctrl path stays
+* The bias block's flicker is filtered on the share's gate, near 100 kHz with
+* 260 kOhm and 5.5 pF, well below the loop bandwidth. The vctrl path stays
 * unfiltered, so the loop's phase margin does not see this pole.
 xrf    ibias   fixed   vss          rppd w=0.5u l=500u
 xcf    vss     fixed   vss     vss  sg13_lv_nmos w=50u l=10u ng=5 as=17.0p ad=17.0p ps=100.7u pd=100.7u
@@ -22,18 +23,24 @@ xcf    vss     fixed   vss     vss  sg13_lv_nmos w=50u l=10u ng=5 as=17.0p ad=17
 * Filter bypass at start-up
 * ------------------------------------------------------------------------------
 
-* Once ibias rises, xtn discharges the timer node in about 0.5 us, and the
-* gates across xrf stay closed until then. The filter therefore settles at the
-* bias block's speed rather than in several time constants. With the bias off,
-* xtp recharges the timer, so the gates close and hold the filter capacitor at
+* Once ibias rises, xtn discharges the timer node in about 0.3 us, and the
+* gates across xrf stay closed until then, so the filter charges at the bias
+* block's speed rather than in several time constants. xtp has its gate on
+* ibias, so it is weak against xtn while the bias runs and recharges the timer
+* once ibias falls. The gates then close and the filter capacitor follows
 * ibias, which xmb pulls to vss.
 xtn    timer   ibias   vss     vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtp    timer   vss     vdd     vdd  sg13_lv_pmos w=0.3u l=20u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xtp    timer   ibias   vdd     vdd  sg13_lv_pmos w=0.3u l=4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xtc    timer   vdd     cap_cmim w=26u l=26u
 xtin1  fast_n  timer   vdd     vss  sg13g2_inv_1
 xtin2  fast    fast_n  vdd     vss  sg13g2_inv_1
 xsn    ibias   fast    fixed   vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsp    ibias   fast_n  fixed   vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ------------------------------------------------------------------------------
+* V-to-I and references
+* ------------------------------------------------------------------------------
+
 * gm/ID 8.4 at 8 uA/um (about 64 uA at vmid), table gmid_nmos_tt L=1u
 xmv    sum     vctrl   source  vss  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 2.1 kOhm, so the V-to-I carries about half of the ring current at vmid and
