@@ -807,19 +807,32 @@ def bench(setup, log):
 # Figure
 # ------------------------------------------------------------------------------
 
-def plot(csv, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def _columns(csv):
     data = np.loadtxt(csv, delimiter=",")
     if data.ndim != 2 or data.shape[1] != 7:
         raise JitterError(f"{csv} does not hold the bench's seven columns")
+    return data
+
+
+def plot(csv, path, title, before=None, labels=("before", "after")):
+    """Spectra of one run, and the total of an earlier run when before is given."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = _columns(csv)
+    earlier = _columns(before) if before else None
     figure, axes = plt.subplots(figsize=(6, 4.2))
+    if earlier is not None:
+        axes.semilogx(earlier[:, 0], dbc(earlier[:, 1]), color="0.3", linestyle=":",
+                      linewidth=2, label=f"total, {labels[0]}")
+        axes.semilogx(earlier[:, 0], dbc(earlier[:, 5]), color="tab:red", linestyle=":",
+                      label=f"bias, {labels[0]}")
     axes.semilogx(data[:, 0], dbc(data[:, 6]), color="0.6", linestyle="--",
                   label="ring free-running")
     for column, name in enumerate(SOURCES, start=2):
         axes.semilogx(data[:, 0], dbc(data[:, column]), label=name)
-    axes.semilogx(data[:, 0], dbc(data[:, 1]), color="black", linewidth=2, label="total")
+    total = "total" if earlier is None else f"total, {labels[1]}"
+    axes.semilogx(data[:, 0], dbc(data[:, 1]), color="black", linewidth=2, label=total)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=9)
@@ -837,9 +850,13 @@ def main():
     parser.add_argument("--csv", type=pathlib.Path, default=SIGNOFF_RUN / "phase_noise.csv",
                         help="the run's spectra, by default signoff's run at ss")
     parser.add_argument("--title", default="bench jitter at ss, 800 MHz")
+    parser.add_argument("--before", type=pathlib.Path,
+                        help="an earlier run's spectra, whose total is drawn beside")
+    parser.add_argument("--labels", nargs=2, default=("before", "after"),
+                        help="names of the earlier and the plotted run")
     args = parser.parse_args()
     if args.plot:
-        plot(args.csv, args.plot, args.title)
+        plot(args.csv, args.plot, args.title, args.before, args.labels)
         return
 
     setup = Setup.from_env(args.corner, args.workdir or ROOT / "build" / "jitter" / args.corner)

@@ -193,8 +193,8 @@ the table.
      - Ten transistor cycles started in lock against the model, tt
      - Bench loop at tt in the CI run of section 6, pump extracted
    * - ``phase_noise.png``
-     - Phase noise by source at ss, 800 MHz, an estimate
-     - ``signoff sim signoff/pll.toml jitter --corner ss``, schematic and model
+     - Phase noise by source at ss, 800 MHz, an estimate, with the total before the ring's bias filter
+     - ``signoff sim signoff/pll.toml jitter --corner ss`` on commits 034e54a (before) and 31894f7, schematic and model
    * - ``charge_pump_layout.png``
      - Drawn charge pump
      - ``make layout_plot``

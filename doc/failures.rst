@@ -1472,3 +1472,60 @@ CI run of that commit failed in its spec check, whose items were not printed in 
 was read of it, and bench spur at ss failed on the same code (Design failures, section
 23), so both are likely causes. The bench is now about 10 CPU-minutes a corner, and
 benches vco, model and dvfs are given an hour each.
+
+28 Quiet ring bias
+==================
+
+The runs below are transients of the bias block and the ring outside signoff, with the
+supply ramped from 0 to VDD in 50 ns, en following it through kit inverters, vctrl held
+near vmid and band 2 selected, unless a bench is named.
+
+Timer pull-up on ibias
+----------------------
+
+The first bypass timer was pulled up by a PMOS with its gate on ibias. ibias sits at
+0.54 V at ss but at 0.46 V at tt and 0.41 V at ff, so that PMOS stayed on against the
+NMOS copy that discharges the timer. At ff the timer never fell and the gate stayed
+shut, which leaves the filter bypassed, and at tt it opened only at 1.28 us. The pull-up
+is now a PMOS of 0.3 uA with its gate on vss.
+
+Timer capacitor to vss
+----------------------
+
+In the first timer, which also had the pull-up above, the capacitor went to vss. The timer
+then started at 0 V under the 50 ns supply ramp, and the pull-up had not lifted it when
+ibias rose. The bypass never closed, and at ss the
+filter node was still 127 mV short of its final value at 1.28 us, the end of the logic's
+bias wait. The capacitor is now a cap_cmim to vdd, so the timer rises with the supply.
+
+Fixed share of the 2 um mirror
+------------------------------
+
+The first 2 um pair (4 um diode, 12 um copy) carried 72.6 uA of fixed share at ss and
+0.655 V against 78.1 uA for the 0.5 um pair (operating point of the bias block and the
+ring), because the short copy ran 3.28 times its diode. Band 1 slowed, the lock point of
+bench jitter at ss rose from 0.6547 to 0.6855 V, and there the ISF predicted 354.8 MHz/V
+against the measured 281.4 MHz/V, so the bench failed its 25 % check (``signoff sim
+signoff/pll.toml jitter --corner ss`` on commit 034e54a with that ring). The copy is now
+13 um, which gives the old share within 1.5 % at tt, ss and ff.
+
+Bypass gate too small
+---------------------
+
+A bypass gate of 1 um NMOS and 2 um PMOS tracked ibias too slowly at ss. The filter node
+was still 4.1 mV short at 0.8 us, after the timer had opened the gate, and from there it
+settled with the filter's own 1.6 us time constant. At 4 um and 8 um the node is within
+0.5 mV at 0.8 us at every corner.
+
+Longer summing mirror
+---------------------
+
+With the filter in place, the summing diode and its copy (xma, xmc, 64 um by 0.5 um) were
+the largest sources left, 30 % of the estimate. At 128 um by 1 um bench jitter read
+7.93 ps at ss, but the fit's ring deck then gave Kvco 363.2 MHz/V against 315.2 MHz/V and
+leg code 9 against 7, which moved the loop's closed-loop bandwidth from 2.82 to
+3.61 MHz. The middle of the three gain points read low (steps of 6.4 and 9.5 MHz), most
+likely the settling error of the deck's stepped points grown with the larger gate load on
+the sum node, which was not traced further. The change was not kept, because the jitter
+row is met without it and it would move every loop figure (``signoff sim
+signoff/pll.toml jitter --corner ss`` on commit ceb63d1 with the change applied).

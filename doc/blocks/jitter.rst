@@ -114,49 +114,58 @@ and signoff judges it at ss only.
 ---------
 
 The figures below were printed by ``signoff sim signoff/pll.toml jitter --corner ss``
-at commit b53a53e, on the schematics with junction areas and wire loads (ring, bias,
-pump and filter) and the loop computed from the fit of that run. The tt and ff columns
-come from ``python3 bench/jitter.py --corner tt`` (and ff) outside signoff, at the same
-commit, with headers written from the locked corner table. Every figure is an
-estimate.
+on the schematics with junction areas and wire loads (ring, bias, pump and filter) and
+the loop computed from the fit of each run. The first column is commit 034e54a, whose
+ring takes its fixed share straight from ibias, and the second is commit 31894f7, which
+filters that share's gate (ring oscillator document, section 1). Commit ceb63d1, with
+the timer's earlier pull-up, gave the same figures but for 3.23 CPU-minutes. Every
+figure is an estimate. The tt and ff corners were not run on either commit.
 
-================== ======== ======== ======== ======== =========================================
-Figure             Unit     tt       ss       ff       Meaning
-================== ======== ======== ======== ======== =========================================
-rms_jitter_ps      ps       28.91    25.92    28.07    Random jitter, 10 kHz to 25 MHz at 800 MHz
-ring_share_pct     %        24.93    32.00    25.33    Ring's own devices
-bias_share_pct     %        72.90    65.82    72.41    Bias block into the ring
-pump_share_pct     %        1.15     1.48     0.93     Charge pump
-r1_share_pct       %        1.03     0.70     1.33     Loop filter
-isf_dc_rad_per_fc  rad/fC   0.00020  0.00021  0.00027  DC value of h
-isf_rms_rad_per_fc rad/fC   0.00832  0.00853  0.00681  rms value of h
-isf_linearity_pct  %        2.55     2.13     2.66     2 fC kicks against the 1 fC fit
-ring_l1mhz_dbc     dBc/Hz   -85.86   -90.37   -84.77   Free-running ring's own L(1 MHz)
-bandwidth_mhz      MHz      2.630    1.190    3.223    Closed-loop bandwidth of the loop used
-kvco_mhz_per_v     MHz/V    727.9    314.0    1036.9   Ring gain at 800 MHz
-isf_kvco_mhz_per_v MHz/V    847.8    345.1    1169.6   Ring gain predicted by the ISF (step 6)
-band                        3        1        5        Band kept for N = 16
-cpu_min            min      4.23     3.68     5.20     ngspice CPU time of the bench
-================== ======== ======== ======== ======== =========================================
+================== ======== ============ ============ =========================================
+Figure             Unit     ss, 034e54a  ss, 31894f7  Meaning
+================== ======== ============ ============ =========================================
+rms_jitter_ps      ps       16.17        8.48         Random jitter, 10 kHz to 25 MHz at 800 MHz
+ring_share_pct     %        28.50        82.46        Ring's own devices
+bias_share_pct     %        68.47        6.53         Bias block into the ring
+pump_share_pct     %        2.16         7.80         Charge pump
+r1_share_pct       %        0.88         3.20         Loop filter
+isf_dc_rad_per_fc  rad/fC   0.00021      0.00022      DC value of h
+isf_rms_rad_per_fc rad/fC   0.00853      0.00853      rms value of h
+isf_linearity_pct  %        2.13         3.38         2 fC kicks against the 1 fC fit
+ring_l1mhz_dbc     dBc/Hz   -90.37       -91.47       Free-running ring's own L(1 MHz)
+bandwidth_mhz      MHz      2.808        2.821        Closed-loop bandwidth of the loop used
+kvco_mhz_per_v     MHz/V    314.02       315.20       Ring gain at 800 MHz
+isf_kvco_mhz_per_v MHz/V    345.12       344.95       Ring gain predicted by the ISF (step 6)
+band                        1            1            Band kept for N = 16
+lock_vctrl_v       V        0.65473      0.64867      vctrl of 800 MHz on that band
+cpu_min            min      3.28         3.63         ngspice CPU time of the bench
+================== ======== ============ ============ =========================================
 
-The estimate misses the specification's 12 ps (and the 9 ps stretch row) at every
-corner by more than a factor of two. The bias block's beta multiplier reaches the
-ring's stage currents without filtering, and at 1 MHz its PMOS mirror (xp2, xp1), its
-resistor xrs and xn1 are the largest sources, ahead of the ring's own mirrors (xmb,
-xmnd, xmc, xma). The free-running noise of these devices is flicker noise up to about
-1 MHz. At ss, 86 % of the integral lies between 100 kHz and 2 MHz, around the loop
-bandwidth, where the loop's high-pass no longer suppresses it.
+On commit 034e54a the bias block reached the ring's stage currents without filtering.
+Its free-running L(1 MHz) was -86.0 dBc/Hz, above the ring's own -90.4 dBc/Hz, and its
+noise is flicker noise up to about 1 MHz, so most of the integral lay around the loop
+bandwidth, where the loop's high-pass no longer suppresses it. With the low-pass near
+100 kHz on the fixed share's gate, the bias block's L(1 MHz) falls to -105.9 dBc/Hz,
+and the estimate meets both the 12 ps row and the 9 ps stretch row. The loop is
+unchanged within 0.5 % in Kvco and bandwidth, and the lock point moves by 6 mV.
 
-The ISF predicts Kvco 10 to 17 % above the measured gain at every corner. Of the CPU
-time at ss, the kick transient takes 132 s. The tt and ff runs shared the machine with
-other simulations, which raised their CPU time.
+Each device's share was read from the bench's own .noise records of commit ceb63d1,
+referred and shaped as the bench does, by a script outside the bench. The ring's
+summing diode and copy (xmc 15.4 %, xma 14.4 %) and the NMOS reference xmnd (14.2 %) are
+the largest, then the stage devices of the ring core (about 35 % together), the PMOS
+reference (xmpd 5.5 %, xmnc 3.4 %), the beta multiplier's PMOS diode xp2 (3.4 %), the
+filter resistor xrf (2.5 %) and the fixed share's copy xmf (1.8 %). Longer summing
+devices were tried and not kept (Design failures, section 28).
 
 4 Phase noise
 -------------
 
 The figure below shows the output phase noise of each source and the total at ss, with
 the free-running phase noise of the ring's own devices for comparison, from the run of
-section 3.
+commit 31894f7 in section 3. The dotted lines are the total and the bias block's share
+of the run of commit 034e54a. The figure is drawn by ``python3 bench/jitter.py --plot
+doc/phase_noise.png --csv AFTER --before BEFORE --labels 034e54a 31894f7``, with each
+run's phase_noise.csv.
 
 .. image:: ../phase_noise.png
 

@@ -13,6 +13,24 @@ window stays near 0.4 /V at ss, where the ring follows its current least. The su
 and is copied into the NMOS and PMOS references, and every starving source carries 4.7
 times the reference.
 
+ibias enters a 4 um by 2 um NMOS diode, and the fixed share is a 13 um by 2 um copy of
+it, which gives the 3.3 x ibias of the earlier 0.5 um pair within 1.5 % at every corner
+(operating point of the bias block and the ring). The copy's gate is fed through a
+low-pass of 260 kOhm of rppd and 5.5 pF of NMOS gate, with its corner near 100 kHz at
+tt, well below the loop's closed-loop bandwidth of about 2.8 MHz at ss. The flicker
+noise of the bias block and of the diode therefore reaches the stage currents only
+below the corner, where the loop suppresses it. The V-to-I path carries no filter, so
+the loop sees no added pole.
+
+A low-pass this slow would take several microseconds to charge from a cold start, so a
+transmission gate of 4 um and 8 um shorts the resistor at start-up. A timer node on a
+1 pF cap_cmim to vdd starts at vdd, and once ibias is up an NMOS copy of about 2.5 uA
+discharges it. Two kit inverters then open the gate, about 0.5 us after the supply
+ramp (section 4). A PMOS with its gate on ibias is weak against that copy while the
+bias runs and recharges the timer once ibias falls. The gate then closes, and the
+filter capacitor follows ibias, which the NMOS diode holds at vss. The timer, the gate
+drives and the filter node are thus defined with the bias on and off.
+
 Each ring node carries a 4-bit binary bank of NMOS capacitors of 0.5, 1, 2 and 4 um by
 4 um. Source and drain of each unit sit on the ring node and its gate on a bank node,
 which a local inverter drives from the inverted band bit. An asserted bit puts the gate
@@ -110,7 +128,63 @@ Band   MHz       Band   MHz       Band   MHz       Band   MHz
 The tuning curves of all 16 bands at tt, over 0.35 to 0.85 V in nine points, are plotted
 in ``doc/tuning_curves.png`` by ``python3 bench/vco.py --plot doc/tuning_curves.png``.
 
-4 Open points
+The filtered fixed share was run through the same bench outside signoff
+(``python3 bench/vco.py --corner C --workdir DIR``) on commit ceb63d1, and at tt the
+unchanged ring of commit 034e54a was run beside it on the same machine. The table below
+compares them with the rows of the CI run of commit 9bf65c0. Commit 31894f7 after it
+changes only the timer's pull-up, which is off while the bias runs.
+
+==================== ======== ========== ========== ========== ========== ==========
+Figure               Unit     tt, before tt         ss         ff         CI, ss
+==================== ======== ========== ========== ========== ========== ==========
+f_high_mhz           MHz      1195.79    1195.68    889.64     1574.63    888.2
+f_low_mhz            MHz      280.35     279.68     246.92     320.04     245.9
+overlap_min_pct      %        30.20      30.55      9.36       52.05      9.59
+drift_ppm_per_us     ppm/us   0.32       0.05       0.08       0.23       0.05
+kappa_lock_min_per_v 1/V      0.704      0.710      0.366      0.951
+vctrl_800_v          V        0.5738     0.5759     0.6661     0.5997
+power_uw             uW       1109.4     1108.2     860.7      1517.5
+cpu_s                s        919.2      943.4      871.8      1046.4
+==================== ======== ========== ========== ========== ========== ==========
+
+The "tt, before" column is commit 034e54a. The band table and the drift runs of the two
+tt runs took 167,953 and 167,963 time steps, so the filter and its timer cost no steps,
+and the CPU difference of 2.6 % lies within the load's variation. The lock point at
+800 MHz moves by +2.1 mV at tt against the run beside it, and against the earlier table
+(commit 7e943b0) by -4.9 mV at ss and +0.7 mV at ff. Every row is met at the three
+corners.
+
+4 Start-up of the fixed share
+-----------------------------
+
+The filter node was read in transients of the bias block and the ring, outside signoff,
+on commit 31894f7. The supply ramps from 0 to VDD in 50 ns with en following it
+through kit inverters, the band code is 2 and vctrl is held at vmid + 60 mV. The logic
+gives the bias 64 reference cycles (1.28 us) before its first band trial. The table
+below lists the time after the ramp at which the bypass gate opens and after which the
+filter node stays within 1 mV of its final value (its value at 3 us), and the node's
+error at the end of the bias wait. At the operating point the node sits 0.28 / 0.38 / 0.49 mV below ibias
+at ss / tt / ff, which the table's final value includes.
+
+========================= ========= ========= =========
+Figure                    tt        ss        ff
+========================= ========= ========= =========
+Gate opens (us)           0.54      0.50      0.64
+Within 1 mV (us)          0.38      0.48      0.30
+Error at 1.28 us (mV)     +0.23     -0.26     +0.23
+========================= ========= ========= =========
+
+At 1 mV the fixed share is within 0.5 % at ss and 1 % at ff (gm/ID of the copy is 5.3
+/ 7.7 / 9.8 /V at ss / tt / ff). After the gate opens, its charge leaves a few tenths of
+a millivolt, which decays with the filter's own time constant of about 1.6 us.
+
+A restart needs the timer recharged while the bias is off. With en low for 0.5 us and
+then high, the node is within 2.4 mV at tt and 0.2 mV at ff 1.28 us after en rises, but
+at ss, where the recharge is slowest, it is still 54.6 mV short, and 10.5 mV short after
+1 us off. After 3 us off it is within 0.7 mV. A reset shorter than about 3 us at ss
+therefore starts calibration on a fixed share that is still settling.
+
+5 Open points
 -------------
 
 Every row is met at the three corners. The tuning curves are steeper than the 0.3 to
@@ -121,11 +195,15 @@ take it up.
 The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
 1.3 x 1847 MHz at ff.
 
+A bias restart at ss needs en low for about 3 us before the fixed share restarts at the
+bias block's speed (section 4). Nothing in the testbenches checks the filter's start-up,
+which was read only in the transients of section 4.
+
 The band table holds about half of the testbench's time steps and the two drift runs
 the other half. The clock_buffer's flip-flops, which tick on every ring cycle, set most
 of the step count in every run.
 
-5 Caveat on layout
+6 Caveat on layout
 ------------------
 
 The ring is judged on the schematic with wire loads. An extracted ring runs at 0.45 to
