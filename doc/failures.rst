@@ -1487,7 +1487,9 @@ The first bypass timer was pulled up by a PMOS with its gate on ibias. ibias sit
 0.54 V at ss but at 0.46 V at tt and 0.41 V at ff, so that PMOS stayed on against the
 NMOS copy that discharges the timer. At ff the timer never fell and the gate stayed
 shut, which leaves the filter bypassed, and at tt it opened only at 1.28 us. The pull-up
-is now a PMOS of 0.3 uA with its gate on vss.
+became a PMOS of 0.3 uA with its gate on vss, and then, for the restart below, a PMOS of
+0.3 um by 4 um with its gate on ibias, which has under a third of the first one's W/L
+and which the NMOS copy overrides at tt, ss and ff.
 
 Timer capacitor to vss
 ----------------------
@@ -1529,3 +1531,17 @@ likely the settling error of the deck's stepped points grown with the larger gat
 the sum node, which was not traced further. The change was not kept, because the jitter
 row is met without it and it would move every loop figure (``signoff sim
 signoff/pll.toml jitter --corner ss`` on commit ceb63d1 with the change applied).
+
+Slow timer recharge after a bias-off
+------------------------------------
+
+With the 0.3 uA pull-up on vss, the timer recharged in about 3 us at ss. After en was low
+for 0.5 us the timer had reached 0.14 V, so the gate did not close. The filter node
+started partly discharged and was 54.6 mV short 1.28 us after en rose, settling with the
+filter's own time constant. After 3 us off the timer had reached only 0.73 V, the gate
+opened early on the restart, and the node was 11.3 mV short at 1.28 us (commit ceb63d1).
+With the pull-up's gate on ibias (commit 31894f7) the node is within 0.7 mV after 3 us
+off at ss and within 0.1 mV after 1 us off at tt, but after 0.5 us off at ss it is still
+54.6 mV short, which stays open (ring oscillator document, section 4). A timer of 0.5 pF
+discharged by a 0.5 um by 4 um copy was tried for a faster recharge, and at ff its
+pull-up won and the gate never opened, so it was not kept.

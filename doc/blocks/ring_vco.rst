@@ -16,16 +16,17 @@ times the reference.
 ibias enters a 4 um by 2 um NMOS diode, and the fixed share is a 13 um by 2 um copy of
 it, which gives the 3.3 x ibias of the earlier 0.5 um pair within 1.5 % at every corner
 (operating point of the bias block and the ring). The copy's gate is fed through a
-low-pass of 260 kOhm of rppd and 5.5 pF of NMOS gate, with its corner near 100 kHz at
-tt, well below the loop's closed-loop bandwidth of about 2.8 MHz at ss. The flicker
+low-pass of 260 kOhm of rppd and 5.5 pF of NMOS gate. Its corner lies near 100 kHz, as
+the bias block's L(1 MHz) in bench jitter at ss fell by 19.9 dB, well below the loop's
+closed-loop bandwidth of about 2.8 MHz there. The flicker
 noise of the bias block and of the diode therefore reaches the stage currents only
 below the corner, where the loop suppresses it. The V-to-I path carries no filter, so
 the loop sees no added pole.
 
 A low-pass this slow would take several microseconds to charge from a cold start, so a
 transmission gate of 4 um and 8 um shorts the resistor at start-up. A timer node on a
-1 pF cap_cmim to vdd starts at vdd, and once ibias is up an NMOS copy of about 2.5 uA
-discharges it. Two kit inverters then open the gate, about 0.5 us after the supply
+1 pF cap_cmim to vdd starts at vdd, and once ibias is up an NMOS copy of one eighth of
+ibias discharges it. Two kit inverters then open the gate, about 0.5 us after the supply
 ramp (section 4). A PMOS with its gate on ibias is weak against that copy while the
 bias runs and recharges the timer once ibias falls. The gate then closes, and the
 filter capacitor follows ibias, which the NMOS diode holds at vss. The timer, the gate
@@ -163,8 +164,8 @@ through kit inverters, the band code is 2 and vctrl is held at vmid + 60 mV. The
 gives the bias 64 reference cycles (1.28 us) before its first band trial. The table
 below lists the time after the ramp at which the bypass gate opens and after which the
 filter node stays within 1 mV of its final value (its value at 3 us), and the node's
-error at the end of the bias wait. At the operating point the node sits 0.28 / 0.38 / 0.49 mV below ibias
-at ss / tt / ff, which the table's final value includes.
+error at the end of the bias wait. At the operating point the node sits 0.28 / 0.38 /
+0.49 mV below ibias at ss / tt / ff, which the table's final value includes.
 
 ========================= ========= ========= =========
 Figure                    tt        ss        ff
@@ -174,7 +175,7 @@ Within 1 mV (us)          0.38      0.48      0.30
 Error at 1.28 us (mV)     +0.23     -0.26     +0.23
 ========================= ========= ========= =========
 
-At 1 mV the fixed share is within 0.5 % at ss and 1 % at ff (gm/ID of the copy is 5.3
+At 1 mV the fixed share is within about 0.5 % at ss and 1 % at ff (gm/ID of the copy is 5.3
 / 7.7 / 9.8 /V at ss / tt / ff). After the gate opens, its charge leaves a few tenths of
 a millivolt, which decays with the filter's own time constant of about 1.6 us.
 
