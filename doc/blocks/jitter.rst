@@ -151,11 +151,12 @@ unchanged within 0.5 % in Kvco and bandwidth, and the lock point moves by 6 mV.
 
 Each device's share was read from the bench's own .noise records of commit ceb63d1,
 referred and shaped as the bench does, by a script outside the bench. The ring's
-summing diode and copy (xmc 15.4 %, xma 14.4 %) and the NMOS reference xmnd (14.2 %) are
-the largest, then the stage devices of the ring core (about 35 % together), the PMOS
-reference (xmpd 5.5 %, xmnc 3.4 %), the beta multiplier's PMOS diode xp2 (3.4 %), the
-filter resistor xrf (2.5 %) and the fixed share's copy xmf (1.8 %). Longer summing
-devices were tried and not kept (Design failures, section 28).
+stage devices counted through the ISF give about 35 % together. Of the shared devices,
+the summing diode and copy (xmc 15.4 %, xma 14.4 %) and the NMOS reference xmnd (14.2 %)
+are the largest, then the PMOS reference (xmpd 5.5 %, xmnc 3.4 %), the beta
+multiplier's PMOS diode xp2 (3.4 %), the filter resistor xrf (2.5 %) and the fixed
+share's copy xmf (1.8 %). Longer summing devices were tried and not kept (Design
+failures, section 28).
 
 4 Phase noise
 -------------
