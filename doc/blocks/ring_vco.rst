@@ -133,7 +133,9 @@ The filtered fixed share was run through the same bench outside signoff
 (``python3 bench/vco.py --corner C --workdir DIR``) on commit ceb63d1, and at tt the
 unchanged ring of commit 034e54a was run beside it on the same machine. The table below
 compares them with the rows of the CI run of commit 9bf65c0. Commit 31894f7 after it
-changes only the timer's pull-up, which is off while the bias runs.
+changes only the timer's pull-up, which is off while the bias runs, and its run at ss
+repeated every figure of the table's ss column in the same 166,981 time steps, but for
+power_uw (860.6) and cpu_s (982.1).
 
 ==================== ======== ========== ========== ========== ========== ==========
 Figure               Unit     tt, before tt         ss         ff         CI, ss
