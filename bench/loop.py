@@ -32,10 +32,15 @@ PHASE_STEP     = 2e-9
 STEP_RANGE     = (1.5e-9, 2.5e-9)      # initial error the step start must give
 LOCK_WINDOW    = 250e-12
 HOLD_CYCLES    = 20
-STEP_CYCLES    = 120                   # step run, for the lock time alone
-STATIC_CYCLES  = 40                    # each run started in lock
+STEP_CYCLES    = 120                   # longest step run, for the lock time alone
+HELD_MARGIN    = 50e-12                # stop window inside LOCK_WINDOW, for the PFD's skew
+HELD_EXTRA     = 2                     # cycles held beyond HOLD_CYCLES before the stop
+STATIC_CYCLES  = 24                    # each run started in lock
+STATIC_TRIES   = 3                     # runs of a point, each from the last one's end
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
+CHANGE_GAIN    = 6                     # largest change of the static error within a leg
+                                       # code over the pump table's, 5.0 seen (ff, 9bf65c0)
 
 # ten cycles started in lock
 OFFSET         = 0.5e-9
@@ -603,14 +608,17 @@ def extremes(points):
 
 def step_run(setup, fit, log):
     """From hold at vmid with a 2 ns step, as the product starts: lock time only.
+    The run ends once lock is declared and the phase has been held inside the window.
     Returns the first error's excess over the step at the PFD."""
     from tabby import behaviour
     trace = behaviour.run_loop(setup, fit, setup.workdir / "settle", "step",
                                transistors=behaviour.BLOCKS, controller=True, start="step",
-                               n=RATIO, phase_error=PHASE_STEP, cycles=STEP_CYCLES)
+                               n=RATIO, phase_error=PHASE_STEP, cycles=STEP_CYCLES,
+                               stop_held=(LOCK_WINDOW - HELD_MARGIN, HOLD_CYCLES + HELD_EXTRA))
     times = np.asarray(trace.times, dtype=float)
     errors = np.asarray(trace.errors, dtype=float)
-    log(f"step run of {STEP_CYCLES} cycles: {trace.cpu_s / 60:.2f} CPU-minutes")
+    ended = "stopped on held lock" if trace.stopped else "not stopped before its end"
+    log(f"step run of {errors.size} cycles, {ended}: {trace.cpu_s / 60:.2f} CPU-minutes")
     if errors.size == 0:
         raise measure.MeasureError("step run gave no phase error")
     if not STEP_RANGE[0] <= errors[0] <= STEP_RANGE[1]:
@@ -623,7 +631,8 @@ def step_run(setup, fit, log):
     if locked is not None:
         print(f"lock_us = {(locked - times[0]) * 1e6:.4f}")
     else:
-        log(f"no lock: the phase error did not stay inside 250 ps within {STEP_CYCLES} cycles")
+        log(f"no lock: the phase error did not stay inside 250 ps for {HOLD_CYCLES} cycles "
+            f"within the {errors.size} cycles run")
     declared = trace.rises("locked", after=trace.start)
     if declared.size:
         print(f"lock_declared_us = {(declared[0] - times[0]) * 1e6:.4f}")
@@ -632,25 +641,38 @@ def step_run(setup, fit, log):
     return float(errors[0] - PHASE_STEP)
 
 
-def static_run(setup, fit, point, start, tag, log):
-    """From lock at the point, fb start late at the PFD: the settled mean, or None."""
+def static_run(setup, fit, point, start, tag, cycles, log):
+    """From lock at the point, fb start late at the PFD: the settled mean or None, and
+    the last error."""
     from tabby import behaviour
     trace = behaviour.run_loop(setup, fit, setup.workdir / "settle", tag,
                                transistors=behaviour.BLOCKS, controller=False, start="lock",
                                n=point.n, band=point.band, legs=point.legs, vctrl0=point.vctrl,
-                               phase_error=start, cycles=STATIC_CYCLES)
+                               phase_error=start, cycles=cycles)
     errors = np.asarray(trace.errors, dtype=float)
     np.savetxt(setup.workdir / f"{tag}.csv", np.column_stack([trace.times, errors]),
                header=f"reference edge (s), phase error fb - ref (s), {point.label()}",
                delimiter=",")
-    log(f"{tag} run of {STATIC_CYCLES} cycles from lock, {point.label()}: first error "
+    log(f"{tag} run of {cycles} cycles from lock, {point.label()}: first error "
         f"{errors[0] * 1e12:+.1f} ps, last {errors[-1] * 1e12:+.1f} ps, "
         f"{trace.cpu_s / 60:.2f} CPU-minutes")
     try:
-        return measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
+        return measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE), errors[-1]
     except measure.MeasureError as error:
-        log(f"{tag} run not settled within {STATIC_CYCLES} cycles: {error}")
-        return None
+        log(f"{tag} run not settled within {cycles} cycles: {error}")
+        return None, errors[-1]
+
+
+def settle_point(setup, fit, point, start, skew, tag, log):
+    """Runs from lock at the point until one settles, each started at the last error
+    of the one before: the settled mean, or None after STATIC_TRIES runs."""
+    for attempt in range(STATIC_TRIES):
+        name = tag if attempt == 0 else f"{tag}_{attempt + 1}"
+        value, last = static_run(setup, fit, point, start - skew, name, STATIC_CYCLES, log)
+        if value is not None:
+            return value
+        start = last
+    return None
 
 
 def predicted_offset(fit, code):
@@ -660,17 +682,59 @@ def predicted_offset(fit, code):
     return -zero / icp
 
 
+def table_offset(fit, code, vctrl):
+    """Static error that the fitted pump's current table predicts for a fitted code
+    at vctrl."""
+    from tabby import behaviour
+    if code not in fit.codes:
+        raise measure.MeasureError(f"the fit holds no pump table of leg code {code}")
+    up, down = (float(np.interp(vctrl, fit.pump_points, rows[code]))
+                for rows in behaviour.pump_tables(fit))
+    return -(fit.offset_charge[code] + (up - down) * fit.reset_pulse) / ((up + down) / 2)
+
+
+def landing_bound(measured, ratio):
+    """Largest magnitude of a landing's static error, from the settled error of a
+    point of the same leg code and the table's ratio of the landing's prediction to
+    that point's, for a change up to CHANGE_GAIN times the table's."""
+    return max(abs(measured), abs(measured * (1 + CHANGE_GAIN * (ratio - 1))))
+
+
+def landing_reference(points, tables, settled, index):
+    """The settled point a landing starts from, the nearest in vctrl of its leg code
+    or else the centre, and the bound on its error's magnitude from every settled
+    point of its code (None where there is none)."""
+    point = points[index]
+    same = [k for k in sorted(settled) if points[k].legs == point.legs]
+    if not same:
+        return 0, None
+    bound = min(landing_bound(settled[k], tables[index] / tables[k]) for k in same)
+    return min(same, key=lambda k: abs(points[k].vctrl - point.vctrl)), bound
+
+
+def search_order(points, tables):
+    """Indices of the landings: first the largest predicted magnitude of each leg
+    code, then the rest from the largest down."""
+    landings = sorted(range(1, len(points)), key=lambda k: -abs(tables[k]))
+    first = []
+    for index in landings:
+        if all(points[k].legs != points[index].legs for k in first):
+            first.append(index)
+    return first + [k for k in landings if k not in first]
+
+
 def settling_runs(setup, cells, fitted, latency, log, failed):
     """Lock points, then with the pilot's divider latency the step run and a run from
-    lock at the centre and at each code's lowest and highest landing. PFD, pump,
-    filter and bias are transistors, the oscillator and dividers the fitted model."""
+    lock at the centre and at each code's lowest and highest landing that could hold
+    the worst error. PFD, pump, filter and bias are transistors, the oscillator and
+    dividers the fitted model."""
     errors = FAILURES + (spice.SimulationError, measure.MeasureError)
     try:
         from tabby import behaviour
         candidates, taps = tap_frequencies(setup, fitted, log)
         steps = landings(candidates, taps)
         points = extremes(lock_points(fitted, steps, taps))
-        log(f"{len(steps)} one-step changes taken in band, {len(points) - 1} landings run")
+        log(f"{len(steps)} one-step changes taken in band, {len(points) - 1} landings kept")
         fit = with_curves(setup, fitted, [point.band for point in points[1:]], log)
         # each run starts where the oscillator card runs at the target
         for point in points:
@@ -679,6 +743,10 @@ def settling_runs(setup, cells, fitted, latency, log, failed):
         if len(points) == 1:
             log("no one-step change is taken in band at this corner")
         fit = dataclasses.replace(fit, divider_latency=latency.result())
+        # A code the fit has no table for takes the centre code's, for its shape in vctrl.
+        centre = points[0]
+        tables = [table_offset(fitted, point.legs if point.legs in fitted.codes
+                               else centre.legs, point.vctrl) for point in points]
     except errors as error:
         failed.append(f"lock points: {error}")
         return
@@ -690,24 +758,44 @@ def settling_runs(setup, cells, fitted, latency, log, failed):
         return
     log(f"fb at the PFD lies {skew * 1e12:+.1f} ps from the model's edge")
 
-    # every run starts at the centre's predicted error, the only code the fit measured
-    centre = points[0]
+    # the centre starts at the fitted pump's own prediction, the only code it measured
     predicted = predicted_offset(fitted, centre.legs)
     print(f"model_offset_ps = {predicted * 1e12:.2f}")
-    settled = []
-    for index, point in enumerate(points):
-        tag = "centre" if index == 0 else f"landing{index}"
+    try:
+        settled = {0: settle_point(setup, fit, centre, predicted, skew, "centre", log)}
+    except errors as error:
+        failed.append(f"centre run: {error}")
+        return
+    if settled[0] is None:
+        log("no static_phase_error_ps and no landing run, because the centre did not settle")
+        return
+    print(f"static_error_centre_ps = {settled[0] * 1e12:.2f}")
+
+    # Landings start at the settled error of a point of their code, or else the
+    # centre's, scaled by the table. One whose bound lies under the worst error
+    # already settled cannot be the worst and is not run.
+    for index in search_order(points, tables):
+        point = points[index]
+        tag = f"landing{index}"
+        reference, bound = landing_reference(points, tables, settled, index)
+        worst = max(abs(value) for value in settled.values())
+        if bound is not None and bound < worst:
+            log(f"{tag} not run, {point.label()}: its error is at most {bound * 1e12:.1f} ps "
+                f"from the settled runs of leg code {point.legs}, under the worst "
+                f"{worst * 1e12:.1f} ps")
+            continue
+        start = settled[reference] * tables[index] / tables[reference]
         try:
-            settled.append(static_run(setup, fit, point, predicted - skew, tag, log))
+            value = settle_point(setup, fit, point, start, skew, tag, log)
         except errors as error:
             failed.append(f"{tag} run: {error}")
-            settled.append(None)
-    if settled[0] is not None:
-        print(f"static_error_centre_ps = {settled[0] * 1e12:.2f}")
-    if None in settled:
-        log("no static_phase_error_ps, because a run from lock did not settle")
-        return
-    worst = measure.largest_magnitude(settled)
+            value = None
+        settled[index] = value
+        if value is None:
+            log(f"no static_phase_error_ps, because {tag} did not settle")
+            return
+    indices = sorted(settled)
+    worst = indices[measure.largest_magnitude([settled[k] for k in indices])]
     log(f"static_phase_error_ps from {points[worst].label()}")
     print(f"static_phase_error_ps = {settled[worst] * 1e12:.2f}")
 

@@ -235,8 +235,9 @@ at the corners given, on the schematic.
        0.35 ps a cycle.
      - major
      - Settled means a fitted slope of at most 0.1 ps a cycle over the last 20
-       cycles, and the signed mean is printed. A run from lock that has not
-       settled within its 40 cycles prints no value.
+       cycles, and the signed mean is printed. A lock point whose three runs
+       of 24 cycles, each from the last one's end, have not settled prints no
+       value.
      - Row static_phase_error from bench loop at every corner, and the tests
        of ``measure.settled_phase_error``.
    * - R16
@@ -327,7 +328,8 @@ commit dea45b2, as stated.
      - major
      - Bench loop finds every landing of a one-step change that the logic takes
        in band at the corner, from the counts at the taps, and runs the loop from
-       lock at the centre and at each leg code's lowest and highest landing. The
+       lock at the centre and at those of each leg code's lowest and highest
+       landing whose bound can reach the largest error (Loop bench, section 3.3). The
        row takes the largest settled error in size, and the centre's is printed
        beside it as static_error_centre_ps. The lock time comes from a step run of
        its own.

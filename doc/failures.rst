@@ -1472,3 +1472,21 @@ CI run of that commit failed in its spec check, whose items were not printed in 
 was read of it, and bench spur at ss failed on the same code (Design failures, section
 23), so both are likely causes. The bench is now about 10 CPU-minutes a corner, and
 benches vco, model and dvfs are given an hour each.
+
+28 Run lengths of bench loop
+============================
+
+Stop on held lock read as a failed run
+--------------------------------------
+
+The step run was given a breakpoint that ends it once lock is declared and held. In
+the first bench run with it (``signoff sim signoff/pll.toml loop --corner tt`` on
+commit 034e54a with the change, extracted pump) the breakpoint was met at 1.939 us,
+after 95 compared cycles, but ngspice printed "doAnalyses: Too many iterations without
+convergence" for the interruption, the bench took that line for a simulation error,
+and no run from lock followed. The same deck stopped by a breakpoint on time alone at
+30, 47.3 and 61.7 ns printed the same line every time, while the behavioural deck
+prints "pause requested". The bench now takes either line as the stop only where it
+follows the breakpoint's own line, and any other analysis message still fails the run.
+The cycles it had run gave lock_us 1.38 and lock_declared_us 1.80, as the 120-cycle
+run of commit 034e54a did, and no error differed from that run's by more than 1 ps.

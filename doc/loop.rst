@@ -94,7 +94,7 @@ kept. The bench then measures the whole tuning curve of their bands, and the lan
 the point where that band runs at the new N times 50 MHz. In the tt bench run of commit
 f3074ca, which measured every landing's curve, the interpolation lay -4.1 to +7.7 mV
 from the curve's point at all 14 landings and kept the same two. The runs are made at
-the centre and at the kept landings.
+the centre and at those kept landings that can hold the largest error (section 3.3).
 
 3.2 Runs
 --------
@@ -102,19 +102,45 @@ the centre and at the kept landings.
 The step run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a lock
-time up to 1.98 us with its 20 cycles of hold.
+lies outside 1.5 to 2.5 ns. The run ends once the lock detector has declared lock and
+the oscillator model's phase has stayed within 200 ps of the reference count for 22
+cycles, which leaves 50 ps for the delay of the fb inverters and two cycles for the
+last compared edge. The lock time is then read by its own rule from the cycles run,
+and a run that never gets there ends at 120 cycles, which holds a lock time up to
+1.98 us with its 20 cycles of hold. The stop is a breakpoint in the deck, so the run
+length is a count of cycles and not of CPU time.
 
 The runs from lock start with vctrl and every filter node at the point's lock voltage,
 on the point's band, ratio and leg code, with no controller. The lock voltage is the
 one at which the oscillator card itself runs at the target. Its Hermite segments lie
 on a grid of their own, and at ff on band 11 the card ran 170 ppm faster than the fit's
-curve at the fit's lock point, which moved fb by 3.4 ps a cycle. fb starts at the static
-error that the fitted pump predicts at the centre, corrected by the step run's first
-error for the delay of the fb inverters. Each run is 40 reference cycles long and gives
-its static error only when the last 20 cycles have settled. The oscillator model bounds
-its time steps towards every fb edge and every reference edge, so the transistor PFD
-sees each edge to within 2 ps.
+curve at the fit's lock point, which moved fb by 3.4 ps a cycle. At the centre fb starts
+at the static error that the fitted pump predicts, corrected by the step run's first
+error for the delay of the fb inverters. A landing starts at the settled error of the
+nearest point of its leg code that has run, or else of the centre, scaled by the ratio
+of the two points' errors that the fitted pump's current table predicts at their vctrl.
+Each run is 24 reference cycles long and gives its static error only when the last 20
+cycles have settled. A run that has not settled is followed by another from its last
+error, up to three runs a point, because a start a few ps off excites the filter's slow
+mode, which the next run no longer carries. The oscillator model bounds its time steps
+towards every fb edge and every reference edge, so the transistor PFD sees each edge to
+within 2 ps.
+
+3.3 Search for the largest error
+--------------------------------
+
+The static error of one leg code moves with vctrl as the pump's up and down sources
+lose headroom, and the fitted pump's current table gives the direction and size of
+that move. Each leg code's landing with the largest predicted error is run first, then
+the others from the largest down. A landing is not run when the bound on its error
+lies under the largest error already settled. The bound is taken from every settled
+point of its code as the larger end of that point's error moved by zero to six times
+the table's predicted change. In bench loop of the CI run of commit 9bf65c0 at ss and
+ff and of ``signoff sim`` on commit 034e54a at tt, every pair of settled points of one
+code moved in the table's direction, by 1.1 to 3.0 times the predicted change, and by
+5.0 times at ff between two landings of code 3 only 12 mV apart. A code that the fit
+has no table for takes the centre code's table for the shape in vctrl. Each landing
+left out is written in the bench's log with its bound.
 
 The figures of the settling runs are listed below.
 

@@ -258,14 +258,16 @@ def _ratio(n):
 
 def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, start="step",
               phase_error=2e-9, vctrl0=None, cycles=500, events=(), band=None, legs=None,
-              finest=2e-12, title=None, signals=None):
+              finest=2e-12, title=None, signals=None, stop_held=None):
     """ngspice deck of the loop. Returns the deck text; its data file is loop.dat.
 
     transistors names the blocks taken from the corner's netlist; the rest are
     behavioural. events are (time, name, value) with name "n" for a ratio request
     or "shift" for a ln f offset of the oscillator, ramped linearly between points.
     signals names the nets written besides clk_ref, fb and vctrl, all of them where
-    not given."""
+    not given. stop_held (window in s, cycles) ends a step start once lock is
+    declared and the oscillator's phase has stayed inside the window that many
+    reference cycles; cycles then bounds the run."""
     transistors = set(transistors)
     unknown = transistors - set(BLOCKS)
     if unknown:
@@ -278,6 +280,11 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
         raise BehaviourError("a start in lock runs without the controller")
     if cycles < 1:
         raise BehaviourError("cycles must be positive")
+    if stop_held is not None:
+        if start != "step" or not controller:
+            raise BehaviourError("a stop on held lock needs a step start with the controller")
+        if not (stop_held[0] > 0 and stop_held[1] >= 1):
+            raise BehaviourError(f"stop on held lock needs a window and cycles, not {stop_held}")
     fit.check()
     if fit.divider_latency is None:
         raise fitting.FitError(f"the fit at {fit.corner} holds no divider latency")
@@ -482,9 +489,26 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
             raise BehaviourError(f"this run has no signal {sorted(unknown)}")
         nets = [net for net in nets if net in signals]
     probes = [f"v({net})" for net in ["clk_ref", "fb", "vctrl"] + nets]
+    stops = []
+    if stop_held is not None:
+        # The phase node counts fb cycles from 1 at the first compared edge, so its lag
+        # behind the reference count is the phase error in cycles. The held node
+        # integrates time in ns while that error lies inside the window and drops to
+        # zero outside it.
+        window, held = stop_held
+        lines += ["", "* lock held, for the stop",
+                  f"blag lag 0 v = (time - {first:.6g}) / {TREF:.6g} + 1 - v(phase)",
+                  f"bheld 0 held i = abs(v(lag)) < {window / TREF:.6g} ? 1e9 : -1e12 * v(held)",
+                  "cheld held 0 1",
+                  "rheld held 0 1e15",
+                  f"bready ready 0 v = v(held) > {held * TREF * 1e9:.6g} && "
+                  f"v(locked) > {vdd / 2:g} ? 1 : 0",
+                  ".ic v(held)=0"]
+        stops.append("stop when v(ready) > 0.5")
     lines += ["", ".options method=trap reltol=1e-3 klu",
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
+    lines += stops
     lines += [f"tran {TREF / 20:.4g} {stop:.6g} 0 {TREF / 20:.4g}",
               f"wrdata loop.dat {' '.join(probes)}",
               "quit", ".endc", ".end"]
@@ -541,6 +565,7 @@ class Trace:
     start: float
     signals: dict = dataclasses.field(default_factory=dict)
     cpu_s: float = 0.0
+    stopped: bool = False
 
     def lock_time(self, window=LOCK_WINDOW, held=LOCK_HELD):
         """Time from the start until the phase error stays inside window for held
@@ -578,18 +603,29 @@ def trace_from(t, columns, names, vdd, start):
     return Trace(ref, fb, times, errors, vctrl, start, signals)
 
 
+# With the transistor blocks ngspice reports the interruption after a met stop as the
+# iteration limit, as it did for stops at three fixed times on the same deck. That
+# message is taken as the stop only right after the breakpoint's own line.
+HELD_STOP = re.compile(r"\d+\s*: condition met: stop\s+when v\(ready\) > 0\.5\s*\n"
+                       r"\s*doAnalyses: (pause requested|Too many iterations without convergence)"
+                       r"\s*\n\s*tran simulation interrupted\s*$", re.M)
+
+
 def run_loop(setup, fit, workdir, tag, **deck_args):
-    """Run one loop deck in workdir/tag and return its Trace."""
+    """Run one loop deck in workdir/tag and return its Trace. A run with stop_held
+    sets the trace's stopped where its stop was met."""
     workdir = pathlib.Path(workdir).resolve() / tag
     deck = loop_deck(setup, fit, workdir, **deck_args)
     names = [line.split()[1:] for line in deck.splitlines() if line.startswith("wrdata ")][0]
     names = [name[2:-1] for name in names[1:]]
-    _, _, cpu_s = spice.run_timed(deck, "loop", workdir)
+    expected = HELD_STOP if deck_args.get("stop_held") else None
+    log, _, cpu_s = spice.run_timed(deck, "loop", workdir, expected=expected)
     t, columns = spice.read_wrdata(workdir / "loop.dat", len(names))
     start = _start_time(deck_args.get("start", "step"))
     vdd = setup.vdd if deck_args.get("transistors") else fit.vdd
     trace = trace_from(t, columns, names, vdd, start)
     trace.cpu_s = cpu_s
+    trace.stopped = bool(HELD_STOP.search(log))
     return trace
 
 

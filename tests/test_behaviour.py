@@ -260,6 +260,40 @@ def test_step_start_applies_the_phase_error(fit, tmp_path):
     assert 1.9e-9 < trace.errors[0] < 2.1e-9
 
 
+def test_step_run_stops_once_lock_is_declared_and_held(fit, tmp_path):
+    whole = behaviour.run_loop(None, fit, tmp_path, "whole", controller=True, start="step",
+                               phase_error=2e-9, cycles=150)
+    held = behaviour.run_loop(None, fit, tmp_path, "held", controller=True, start="step",
+                              phase_error=2e-9, cycles=150, stop_held=(200e-12, 22))
+    assert not whole.stopped and held.stopped
+    declared = held.rises("locked")
+    assert declared.size == 1 and declared[0] < held.times[-1] < whole.times[-1] - 50 * TREF
+    # the lock and its 20 held cycles lie inside the shorter run
+    assert held.lock_time() == pytest.approx(whole.lock_time())
+    inside = np.abs(held.errors) < 200e-12
+    assert inside[-22:].all()
+
+
+STOP_TAIL = ("Reference value :  1.93872e-061 : condition met: stop  when v(ready) > 0.5\n"
+             "doAnalyses: {}\n\ntran simulation interrupted\nngspice-45 done\n")
+
+
+@pytest.mark.parametrize("message", ["pause requested",
+                                     "Too many iterations without convergence"])
+def test_held_stop_takes_the_interruption_after_its_breakpoint(message):
+    log = STOP_TAIL.format(message)
+    assert behaviour.HELD_STOP.search(log)
+    assert not spice.ERRORS.search(behaviour.HELD_STOP.sub("", log))
+
+
+@pytest.mark.parametrize("log", [
+    "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n",
+    STOP_TAIL.format("Timestep too small"),
+    STOP_TAIL.format("pause requested").replace("v(ready)", "v(held)")])
+def test_held_stop_leaves_other_failures_in_the_log(log):
+    assert spice.ERRORS.search(behaviour.HELD_STOP.sub("", log))
+
+
 # ------------------------------------------------------------------------------
 # Missing or wrong inputs
 # ------------------------------------------------------------------------------
@@ -287,7 +321,10 @@ def test_garbled_fit_fails(tmp_path):
 
 @pytest.mark.parametrize("args", [dict(start="warm"), dict(transistors={"ring_vco"}),
                                   dict(start="cold", controller=False),
-                                  dict(start="lock", controller=True), dict(n=17)])
+                                  dict(start="lock", controller=True), dict(n=17),
+                                  dict(stop_held=(200e-12, 22)),
+                                  dict(start="step", controller=True, stop_held=(0, 22)),
+                                  dict(start="step", controller=True, stop_held=(200e-12, 0))])
 def test_deck_rejects_bad_arguments(fit, tmp_path, args):
     options = dict(controller=False, start="lock")
     options.update(args)

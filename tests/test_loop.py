@@ -138,6 +138,89 @@ def test_predicted_offset_is_early_for_a_pump_that_sources_more():
     assert loop.predicted_offset(fit, 1) == pytest.approx(0.0, abs=1e-15)
 
 
+def case_fit():
+    from tabby import fit as fitting
+    return fitting.Fit.load(pathlib.Path(__file__).resolve().parent / "cases" / "fit_tt.json")
+
+
+def test_table_offset_follows_the_current_table_in_vctrl():
+    fit = case_fit()
+    # inside the table's flat part the table gives the fitted currents
+    assert loop.table_offset(fit, 4, 0.6) == pytest.approx(loop.predicted_offset(fit, 4))
+    # at 1.05 V up falls to half: 1.6e-16 C less 4.016 uA over 457 ps, over 6.048 uA
+    late = -(1.6e-16 - 4.016e-6 * 457e-12) / 6.048e-6
+    assert loop.table_offset(fit, 4, 1.05) == pytest.approx(late, rel=1e-4)
+    assert late > 250e-12
+
+
+def test_table_offset_of_an_unfitted_code_fails():
+    fit = case_fit()
+    with pytest.raises(loop.measure.MeasureError):
+        loop.table_offset(fit, 0, 0.6)
+
+
+def test_landing_bound_takes_the_larger_end_of_the_change():
+    # the table predicts 10 % less: the change may be up to six times that
+    assert loop.landing_bound(-20e-12, 0.9) == pytest.approx(20e-12)
+    assert loop.landing_bound(20e-12, 0.9) == pytest.approx(20e-12)
+    # 10 % more: six times that
+    assert loop.landing_bound(-20e-12, 1.1) == pytest.approx(32e-12)
+    # a change past zero can end larger on the other side
+    assert loop.landing_bound(-20e-12, 0.5) == pytest.approx(40e-12)
+
+
+def test_landing_reference_is_the_nearest_settled_point_of_the_code():
+    points = [point(5, 0.60, n=16), point(5, 0.50), point(5, 0.66), point(3, 0.70)]
+    tables = [-20e-12, -22e-12, -19e-12, -19e-12]
+    settled = {0: -24e-12}
+    assert loop.landing_reference(points, tables, settled, 3) == (0, None)
+    reference, bound = loop.landing_reference(points, tables, settled, 2)
+    assert reference == 0
+    assert bound == pytest.approx(24e-12)
+    settled[1] = -27e-12
+    reference, bound = loop.landing_reference(points, tables, settled, 2)
+    assert reference == 0
+    # the bound from either settled point, the smaller kept
+    from_centre = loop.landing_bound(-24e-12, 19 / 20)
+    from_low = loop.landing_bound(-27e-12, 19 / 22)
+    assert bound == pytest.approx(min(from_centre, from_low))
+    points.append(point(5, 0.64))
+    tables.append(-19.5e-12)
+    assert loop.landing_reference(points, tables, {0: -24e-12, 4: -21e-12}, 2)[0] == 4
+
+
+def test_settle_point_starts_each_run_from_the_last_error(monkeypatch):
+    calls = []
+
+    def run(setup, fit, point, start, tag, cycles, log):
+        calls.append((tag, start, cycles))
+        return (-25e-12, -24e-12) if len(calls) == 2 else (None, -20e-12 - len(calls) * 1e-12)
+
+    monkeypatch.setattr(loop, "static_run", run)
+    value = loop.settle_point(None, None, point(5, 0.6), -30e-12, 5e-12, "landing1", print)
+    assert value == -25e-12
+    assert [c[0] for c in calls] == ["landing1", "landing1_2"]
+    # each start is the model's phase, the error at the PFD less the skew
+    assert [c[1] for c in calls] == pytest.approx([-35e-12, -26e-12])
+    assert {c[2] for c in calls} == {loop.STATIC_CYCLES}
+
+
+def test_settle_point_gives_up_after_its_tries(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "static_run",
+                        lambda *args: calls.append(args[4]) or (None, -20e-12))
+    assert loop.settle_point(None, None, point(5, 0.6), -30e-12, 0.0, "centre", print) is None
+    assert calls == ["centre", "centre_2", "centre_3"]
+
+
+def test_search_order_runs_each_code_at_its_largest_prediction_first():
+    points = [point(5, 0.60, n=16), point(5, 0.50), point(5, 0.66), point(3, 0.70),
+              point(3, 0.72)]
+    for tables, expected in (([-20, -22, -19, -14, -15], [1, 4, 2, 3]),
+                             ([-20, -19, -22, -15, -14], [2, 3, 1, 4])):
+        assert loop.search_order(points, [t * 1e-12 for t in tables]) == expected
+
+
 # ------------------------------------------------------------------------------
 # Drift case
 # ------------------------------------------------------------------------------
