@@ -37,6 +37,7 @@ HELD_MARGIN    = 50e-12                # stop window inside LOCK_WINDOW, for the
 HELD_EXTRA     = 2                     # cycles held beyond HOLD_CYCLES before the stop
 STATIC_CYCLES  = 24                    # each run started in lock
 STATIC_TRIES   = 3                     # runs of a point, each from the last one's end
+START_TOLERANCE = 5e-12                # first error to settled mean of an accepted run
 SETTLED_CYCLES = 20
 SETTLED_SLOPE  = 0.1e-12               # s a cycle over the settled window
 CHANGE_GAIN    = 6                     # largest change of the static error within a leg
@@ -657,20 +658,28 @@ def static_run(setup, fit, point, start, tag, cycles, log):
         f"{errors[0] * 1e12:+.1f} ps, last {errors[-1] * 1e12:+.1f} ps, "
         f"{trace.cpu_s / 60:.2f} CPU-minutes")
     try:
-        return measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE), errors[-1]
+        value = measure.settled_phase_error(errors, SETTLED_CYCLES, SETTLED_SLOPE)
     except measure.MeasureError as error:
         log(f"{tag} run not settled within {cycles} cycles: {error}")
-        return None, errors[-1]
+        return None, errors[0], errors[-1]
+    return value, errors[0], errors[-1]
 
 
 def settle_point(setup, fit, point, start, skew, tag, log):
-    """Runs from lock at the point until one settles, each started at the last error
-    of the one before: the settled mean, or None after STATIC_TRIES runs."""
+    """Runs from lock at the point until one settles from a start near its settled
+    mean, each started at the last error of the one before: the settled mean, or None
+    after STATIC_TRIES runs."""
     for attempt in range(STATIC_TRIES):
         name = tag if attempt == 0 else f"{tag}_{attempt + 1}"
-        value, last = static_run(setup, fit, point, start - skew, name, STATIC_CYCLES, log)
-        if value is not None:
+        value, first, last = static_run(setup, fit, point, start - skew, name,
+                                        STATIC_CYCLES, log)
+        # A start far off leaves the fast transient in a short run's window, where
+        # its dip and return can pass the slope test.
+        if value is not None and abs(first - value) <= START_TOLERANCE:
             return value
+        if value is not None:
+            log(f"{name} started {abs(first - value) * 1e12:.1f} ps from its settled mean, "
+                f"so it is run again from its last error")
         start = last
     return None
 

@@ -194,7 +194,8 @@ def test_settle_point_starts_each_run_from_the_last_error(monkeypatch):
 
     def run(setup, fit, point, start, tag, cycles, log):
         calls.append((tag, start, cycles))
-        return (-25e-12, -24e-12) if len(calls) == 2 else (None, -20e-12 - len(calls) * 1e-12)
+        return (-25e-12, -26e-12, -24e-12) if len(calls) == 2 else \
+            (None, -30e-12, -20e-12 - len(calls) * 1e-12)
 
     monkeypatch.setattr(loop, "static_run", run)
     value = loop.settle_point(None, None, point(5, 0.6), -30e-12, 5e-12, "landing1", print)
@@ -208,9 +209,24 @@ def test_settle_point_starts_each_run_from_the_last_error(monkeypatch):
 def test_settle_point_gives_up_after_its_tries(monkeypatch):
     calls = []
     monkeypatch.setattr(loop, "static_run",
-                        lambda *args: calls.append(args[4]) or (None, -20e-12))
+                        lambda *args: calls.append(args[4]) or (None, -30e-12, -20e-12))
     assert loop.settle_point(None, None, point(5, 0.6), -30e-12, 0.0, "centre", print) is None
     assert calls == ["centre", "centre_2", "centre_3"]
+
+
+@pytest.mark.parametrize("first, runs", [(-19e-12, 2), (-37e-12, 1), (-45e-12, 2)])
+def test_settle_point_runs_again_after_a_start_far_from_the_mean(monkeypatch, first, runs):
+    # a settled mean of -39 ps is kept only from a start within 5 ps of it
+    calls = []
+
+    def run(setup, fit, point, start, tag, cycles, log):
+        calls.append(start)
+        return (-39e-12, first if len(calls) == 1 else -38.9e-12, -38.9e-12)
+
+    monkeypatch.setattr(loop, "static_run", run)
+    assert loop.settle_point(None, None, point(7, 0.67), first, 0.0, "centre", print) == -39e-12
+    assert len(calls) == runs
+    assert calls[1:] == [-38.9e-12] * (runs - 1)
 
 
 def test_search_order_runs_each_code_at_its_largest_prediction_first():
