@@ -1490,3 +1490,33 @@ prints "pause requested". The bench now takes either line as the stop only where
 follows the breakpoint's own line, and any other analysis message still fails the run.
 The cycles it had run gave lock_us 1.38 and lock_declared_us 1.80, as the 120-cycle
 run of commit 034e54a did, and no error differed from that run's by more than 1 ps.
+
+Short run from lock passed on its own transient
+-----------------------------------------------
+
+With 24-cycle runs from lock, the centre run at ss started at -19.2 ps, the fitted
+pump's prediction, fell to -40.7 ps by cycle 9 and came back to -38.9 ps. Its last 20
+cycles held that dip and return, so the fitted slope was -0.005 ps a cycle and the run
+passed the settled test with a mean of -39.21 ps, against -38.50 ps from the 40-cycle
+run of the CI run of commit 9bf65c0 (bench loop at ss, ``signoff sim`` on commit
+18adead, extracted pump). A run's mean now counts only when its first error lies
+within 5 ps of it, and a run that fails is followed by another from its last error.
+The landing of that run, 16 to 15 on band 1, started at -48.9 ps and was flat at
+-45.4 to -45.6 ps over its last 14 cycles, with a mean of -45.87 ps. The 40-cycle run
+of commit 9bf65c0, started at -19.2 ps, had overshot to -50.6 ps and still moved
+0.064 ps a cycle towards it when it ended at -49.0 ps. Its -49.64 ps is therefore
+read as the slow mode's tail, up to about 4 ps larger in size than the settled error.
+No longer run was made to show where that tail ends.
+
+Landing starts short of their settled error
+-------------------------------------------
+
+Every run from lock gives a first error 0.6 to 2.9 ps smaller in size than the start
+it was given (-19.2 against -19.79 ps at the ss centre, -24.1 against -25.40 ps at the
+tt centre, -18.7 against -21.61 ps at the ff centre), because the step run's skew of
+the fb inverters is not quite the skew of a run that starts in lock. At ff the landing
+of 10 to 9 on band 11 then started at -17.2 ps, 2.2 ps short of its mean, and was still
+moving 0.042 ps a cycle over its 24 cycles. Its mean of -19.36 ps lies 0.54 ps under
+the -19.90 ps of the 40-cycle run of the CI run of commit 9bf65c0 (bench loop at ff,
+``signoff sim`` on commit 29a4f8b, extracted pump). The centre run's own first-cycle
+offset is not yet taken into the landings' starts.

@@ -120,11 +120,13 @@ error for the delay of the fb inverters. A landing starts at the settled error o
 nearest point of its leg code that has run, or else of the centre, scaled by the ratio
 of the two points' errors that the fitted pump's current table predicts at their vctrl.
 Each run is 24 reference cycles long and gives its static error only when the last 20
-cycles have settled. A run that has not settled is followed by another from its last
-error, up to three runs a point, because a start a few ps off excites the filter's slow
-mode, which the next run no longer carries. The oscillator model bounds its time steps
-towards every fb edge and every reference edge, so the transistor PFD sees each edge to
-within 2 ps.
+cycles have settled and its first error lies within 5 ps of their mean. A start farther
+off leaves the fast transient in the window, and at ss a centre run started 20 ps off
+passed the slope test on the dip and return of that transient. A run that fails either
+test is followed by another from its last error, up to three runs a point. The next run
+starts near the settled error, so it excites the filter's slow mode far less. The
+oscillator model bounds its time steps towards every fb edge and every reference edge,
+so the transistor PFD sees each edge to within 2 ps.
 
 3.3 Search for the largest error
 --------------------------------
@@ -295,6 +297,43 @@ three had settled in the bench run, the centre at -17.80 ps and two landings end
 20 ns earlier than before, and at ss (schematic pump, commit ae3801a against the same
 commit with this change) every error of both runs moved by less than 1 ps and
 model_error_pct from 16.61 to 16.65 %.
+
+5.2 Run lengths
+---------------
+
+The step run stopped on held lock and the 24-cycle runs from lock with their search
+were run by ``signoff sim signoff/pll.toml loop`` at each corner, with the extracted
+pump and every other block a schematic, on a machine shared with other bench runs.
+The tt run is of the tree of commit 18adead with a search bound of three times the
+table's change instead of six, which leaves out the same landing, and its runs from
+lock pass the start test of commit 29a4f8b. The ss and ff runs are of commit 29a4f8b. The earlier figures are those
+of ``signoff sim`` on commit 034e54a at tt and of the CI run of commit 9bf65c0 at ss
+and ff. The figures are listed below.
+
+====================== =============== =============== =============== ==================
+Figure                 ss              tt              ff              Run
+====================== =============== =============== =============== ==================
+lock_us                1.48            1.38            1.24            step run, as before
+lock_declared_us       1.66            1.80            1.84            step run, as before
+step run cycles        98 (120)        95 (120)        92 (120)        step run
+static_error_centre_ps -37.35 (-38.50) -24.43 (-24.45) -17.79 (-17.80) run from lock
+static_phase_error_ps  -45.67 (-49.64) -26.87 (-26.90) -19.36 (-19.90) runs from lock
+runs from lock         3 of 24 (2 of   2 of 24 (3 of   3 of 24 (5 of   cycles
+                       40)             40)             40)
+settling CPU (min)     13.21 (13.35)   9.98 (14.09)    12.68 (20.24)   step and from lock
+cpu_min                28.73 (27.19)   24.22 (26.65)   30.55 (37.41)   whole bench
+====================== =============== =============== =============== ==================
+
+The earlier figure stands in parentheses. Every other figure of the bench (band, legs,
+initial error, count_errors, sign_errors, power_mw and model_error_pct) is unchanged.
+The machine's load was higher than in the earlier runs, by 13 % at tt in the CPU time
+of the unchanged runs, so the CPU figures compare only roughly. At ss the centre
+started 20 ps from its error and was run twice, and the 40-cycle runs of commit 9bf65c0
+had ended still moving 0.05 and 0.06 ps a cycle towards the new values, which are
+flat over their last 20 cycles (Failures, section 28). At ff the landing of 10 to 9
+was still moving 0.04 ps a cycle in its 24 cycles, which puts its mean 0.54 ps under
+the earlier one. The landings left out were 15 to 16 on band 4 at tt, and 12 to 13 on
+band 9 and 8 to 9 on band 15 at ff, each with its bound in the bench's log.
 
 6 Whole transistor loop
 =======================
