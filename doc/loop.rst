@@ -94,7 +94,7 @@ kept. The bench then measures the whole tuning curve of their bands, and the lan
 the point where that band runs at the new N times 50 MHz. In the tt bench run of commit
 f3074ca, which measured every landing's curve, the interpolation lay -4.1 to +7.7 mV
 from the curve's point at all 14 landings and kept the same two. The runs are made at
-the centre and at the kept landings.
+the centre and at those kept landings that can hold the largest error (section 3.3).
 
 3.2 Runs
 --------
@@ -102,19 +102,47 @@ the centre and at the kept landings.
 The step run starts as the product does. The band is chosen by the count rule at
 vmid, vctrl and C1 are held at vmid through the filter's hold switches until hold
 falls, and the 2 ns phase error is then applied. The bench fails when the first error
-lies outside 1.5 to 2.5 ns. The run is 120 reference cycles long, which holds a lock
-time up to 1.98 us with its 20 cycles of hold.
+lies outside 1.5 to 2.5 ns. The run ends once the lock detector has declared lock and
+the oscillator model's phase has stayed within 200 ps of the reference count for 22
+cycles, which leaves 50 ps for the delay of the fb inverters and two cycles for the
+last compared edge. The lock time is then read by its own rule from the cycles run,
+and a run that never gets there ends at 120 cycles, which holds a lock time up to
+1.98 us with its 20 cycles of hold. The stop is a breakpoint in the deck, so the run
+length is a count of cycles and not of CPU time.
 
 The runs from lock start with vctrl and every filter node at the point's lock voltage,
 on the point's band, ratio and leg code, with no controller. The lock voltage is the
 one at which the oscillator card itself runs at the target. Its Hermite segments lie
 on a grid of their own, and at ff on band 11 the card ran 170 ppm faster than the fit's
-curve at the fit's lock point, which moved fb by 3.4 ps a cycle. fb starts at the static
-error that the fitted pump predicts at the centre, corrected by the step run's first
-error for the delay of the fb inverters. Each run is 40 reference cycles long and gives
-its static error only when the last 20 cycles have settled. The oscillator model bounds
-its time steps towards every fb edge and every reference edge, so the transistor PFD
-sees each edge to within 2 ps.
+curve at the fit's lock point, which moved fb by 3.4 ps a cycle. At the centre fb starts
+at the static error that the fitted pump predicts, corrected by the step run's first
+error for the delay of the fb inverters. A landing starts at the settled error of the
+nearest point of its leg code that has run, or else of the centre, scaled by the ratio
+of the two points' errors that the fitted pump's current table predicts at their vctrl.
+Each run is 24 reference cycles long and gives its static error only when the last 20
+cycles have settled and its first error lies within 5 ps of their mean. A start farther
+off leaves the fast transient in the window, and at ss a centre run started 20 ps off
+passed the slope test on the dip and return of that transient. A run that fails either
+test is followed by another from its last error, up to three runs a point. The next run
+starts near the settled error, so it excites the filter's slow mode far less. The
+oscillator model bounds its time steps towards every fb edge and every reference edge,
+so the transistor PFD sees each edge to within 2 ps.
+
+3.3 Search for the largest error
+--------------------------------
+
+The static error of one leg code moves with vctrl as the pump's up and down sources
+lose headroom, and the fitted pump's current table gives the direction and size of
+that move. Each leg code's landing with the largest predicted error is run first, then
+the others from the largest down. A landing is not run when the bound on its error
+lies under the largest error already settled. The bound is taken from every settled
+point of its code as the larger end of that point's error moved by zero to six times
+the table's predicted change. In bench loop of the CI run of commit 9bf65c0 at ss and
+ff and of ``signoff sim`` on commit 034e54a at tt, every pair of settled points of one
+code moved in the table's direction, by 1.1 to 3.0 times the predicted change, and by
+5.0 times at ff between two landings of code 3 only 12 mV apart. A code that the fit
+has no table for takes the centre code's table for the shape in vctrl. Each landing
+left out is written in the bench's log with its bound.
 
 The figures of the settling runs are listed below.
 
@@ -269,6 +297,43 @@ three had settled in the bench run, the centre at -17.80 ps and two landings end
 20 ns earlier than before, and at ss (schematic pump, commit ae3801a against the same
 commit with this change) every error of both runs moved by less than 1 ps and
 model_error_pct from 16.61 to 16.65 %.
+
+5.2 Run lengths
+---------------
+
+The step run stopped on held lock and the 24-cycle runs from lock with their search
+were run by ``signoff sim signoff/pll.toml loop`` at each corner, with the extracted
+pump and every other block a schematic, on a machine shared with other bench runs.
+The tt run is of the tree of commit 18adead with a search bound of three times the
+table's change instead of six, which leaves out the same landing, and its runs from
+lock pass the start test of commit 29a4f8b. The ss and ff runs are of commit 29a4f8b. The earlier figures are those
+of ``signoff sim`` on commit 034e54a at tt and of the CI run of commit 9bf65c0 at ss
+and ff. The figures are listed below.
+
+====================== =============== =============== =============== ==================
+Figure                 ss              tt              ff              Run
+====================== =============== =============== =============== ==================
+lock_us                1.48            1.38            1.24            step run, as before
+lock_declared_us       1.66            1.80            1.84            step run, as before
+step run cycles        98 (120)        95 (120)        92 (120)        step run
+static_error_centre_ps -37.35 (-38.50) -24.43 (-24.45) -17.79 (-17.80) run from lock
+static_phase_error_ps  -45.67 (-49.64) -26.87 (-26.90) -19.36 (-19.90) runs from lock
+runs from lock         3 of 24 (2 of   2 of 24 (3 of   3 of 24 (5 of   cycles
+                       40)             40)             40)
+settling CPU (min)     13.21 (13.35)   9.98 (14.09)    12.68 (20.24)   step and from lock
+cpu_min                28.73 (27.19)   24.22 (26.65)   30.55 (37.41)   whole bench
+====================== =============== =============== =============== ==================
+
+The earlier figure stands in parentheses. Every other figure of the bench (band, legs,
+initial error, count_errors, sign_errors, power_mw and model_error_pct) is unchanged.
+The machine's load was higher than in the earlier runs, by 13 % at tt in the CPU time
+of the unchanged runs, so the CPU figures compare only roughly. At ss the centre
+started 20 ps from its error and was run twice, and the 40-cycle runs of commit 9bf65c0
+had ended still moving 0.05 and 0.06 ps a cycle towards the new values, which are
+flat over their last 20 cycles (Failures, section 28). At ff the landing of 10 to 9
+was still moving 0.04 ps a cycle in its 24 cycles, which puts its mean 0.54 ps under
+the earlier one. The landings left out were 15 to 16 on band 4 at tt, and 12 to 13 on
+band 9 and 8 to 9 on band 15 at ff, each with its bound in the bench's log.
 
 6 Whole transistor loop
 =======================
