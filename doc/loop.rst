@@ -330,7 +330,7 @@ The machine's load was higher than in the earlier runs, by 13 % at tt in the CPU
 of the unchanged runs, so the CPU figures compare only roughly. At ss the centre
 started 20 ps from its error and was run twice, and the 40-cycle runs of commit 9bf65c0
 had ended still moving 0.05 and 0.06 ps a cycle towards the new values, which are
-flat over their last 20 cycles (Failures, section 28). At ff the landing of 10 to 9
+flat over their last 20 cycles (Design failures, section 30). At ff the landing of 10 to 9
 was still moving 0.04 ps a cycle in its 24 cycles, which puts its mean 0.54 ps under
 the earlier one. The landings left out were 15 to 16 on band 4 at tt, and 12 to 13 on
 band 9 and 8 to 9 on band 15 at ff, each with its bound in the bench's log.
