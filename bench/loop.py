@@ -397,7 +397,8 @@ def model_figures(setup, log, failed, behavioural=True):
     try:
         from tabby import fit as fitting
         if behavioural:
-            fitted = fitting.measure(setup, log, workers=WORKERS)
+            fitted = fitting.measure(setup, log, workers=WORKERS, ratios=fitting.RATIOS,
+                                     misread=False)
             fitted.save(setup.workdir / "fit.json")
         else:
             fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False,

@@ -63,13 +63,13 @@ def fb_pwl(vdd, period, offsets_ps):
     return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
 
 
-def deck(setup, title, period, fb_source, en_time, stop, wrfile):
+def deck(setup, title, period, fb_source, en_time, stop, wrfile, reltol="1e-4"):
     vdd = setup.vdd
     return f"""* pfd {title}
 {setup.preamble()}
 * KLU finds the operating point singular at ss and -40 C (a kit flop's clock node),
 * where the default solver converges, and this deck is too small to gain from it
-.options reltol=1e-4
+.options reltol={reltol}
 
 vsupply   vdd 0 {vdd}
 vdut      vdd vdd_pfd 0
@@ -103,13 +103,17 @@ def zero_deck(setup, wrfile):
                 START + ZERO_CYCLES * TREF, wrfile)
 
 
-def sweep_deck(setup, title, offsets_ps, wrfile):
-    """Cycles at the given offsets, after the HELD cycles with en low."""
+def sweep_deck(setup, title, offsets_ps, wrfile, reltol="1e-4"):
+    """Cycles at the given offsets, after the HELD cycles with en low.
+
+    The pulse widths need the tight relative tolerance. A sweep that only brackets
+    the late thresholds on the coarse grid can take ngspice's default (reltol="1e-3"),
+    which needs about a third of the time points."""
     offsets = HELD + list(offsets_ps)
     source = fb_pwl(setup.vdd, TSWEEP, offsets)
     en_time = START + (len(HELD) - 0.5) * TSWEEP
     return deck(setup, title, TSWEEP, source, en_time,
-                START + (len(offsets) + 0.5) * TSWEEP, wrfile)
+                START + (len(offsets) + 0.5) * TSWEEP, wrfile, reltol)
 
 
 def coarse_offsets():

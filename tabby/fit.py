@@ -66,8 +66,15 @@ RING_MEASURE = 3.0                     # bounds read at each point
 RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55 bound
 DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
 
-LATE_SPAN    = 1500                    # ps, coarse sweep limit, twice the threshold at tt
-LATE_FLOOR   = 300                     # ps, smallest coarse offset, under half of it
+# Late threshold by the pfd bench's sweeps. The coarse grid spans the thresholds of
+# every corner (490 to 961 ps) and runs at the default tolerance, which reads the
+# fine thresholds up to 40 ps low, so the fine sweep keeps the bench's tolerance and
+# widens its window wherever the bracket falls short.
+LATE_SPAN    = 1200                    # ps, coarse sweep limit
+LATE_FLOOR   = 400                     # ps, smallest coarse offset
+LATE_COARSE_RELTOL = "1e-3"
+LATE_WIDEN   = 100                     # ps, added to a fine window that misses its bit
+LATE_TRIES   = 3                       # fine sweeps before the search gives up
 
 # Divider run: N = 16 on band 0 at vmid, read after the reset release
 DIVIDER_N    = 16
@@ -926,31 +933,65 @@ def coarse_late_offsets(grid):
     return offsets
 
 
-def _threshold(setup, workdir):
-    """Late-bit threshold by the pfd bench's own coarse and fine offset sweeps."""
+def late_table(setup, workdir, name, offsets, reltol="1e-4"):
+    """Offset, widths and late bits of each cycle of one sweep of the pfd bench's deck."""
     pfd = _bench("pfd")
+    wrfile = f"late_{name}.dat"
+    run(pfd.sweep_deck(setup, f"late threshold, {name} sweep", offsets, wrfile, reltol),
+        f"late_{name}", workdir)
+    t, data = read_wrdata(pathlib.Path(workdir) / wrfile, pfd.COLUMNS)
+    ref, fb, en, up, dn, up_late, dn_late = data.T[:7]
     level = setup.vdd / 2
-    tables = []
-    for name, offsets in (("coarse", None), ("fine", True)):
-        if offsets is None:
-            offsets = coarse_late_offsets(pfd.coarse_offsets())
-        else:
-            up_set, up_clear = pfd.threshold(tables[-1], 3, +1)
-            dn_set, dn_clear = pfd.threshold(tables[-1], 4, -1)
-            offsets = pfd.fine_offsets((up_clear, up_set), (dn_clear, dn_set))
-        wrfile = f"late_{name}.dat"
-        run(pfd.sweep_deck(setup, f"late threshold, {name} sweep", offsets, wrfile),
-            f"late_{name}", workdir)
-        t, data = read_wrdata(workdir / wrfile, pfd.COLUMNS)
-        ref, fb, en, up, dn, up_late, dn_late = data.T[:7]
-        enabled = waveform.crossings(t, en, level, "rise")
-        if enabled.size != 1:
-            raise FitError("en must rise once in the threshold sweep")
-        tables.append(pfd.cycles(t, ref, fb, up, dn, up_late, dn_late, level, pfd.TSWEEP,
-                                 enabled[0]))
-    up_fine, _ = pfd.threshold(tables[-1], 3, +1)
-    dn_fine, _ = pfd.threshold(tables[-1], 4, -1)
-    return min(up_fine, dn_fine) * 1e-12
+    enabled = waveform.crossings(t, en, level, "rise")
+    if enabled.size != 1:
+        raise FitError("en must rise once in the threshold sweep")
+    return pfd.cycles(t, ref, fb, up, dn, up_late, dn_late, level, pfd.TSWEEP, enabled[0])
+
+
+def late_misses(table, column, sign):
+    """Where a fine window falls short of one late bit: 'low' when the bit is set at
+    its smallest offset, 'high' when clear at its largest, or None."""
+    offset = sign * table[:, 0]
+    side = offset > 0
+    if not np.any(side):
+        raise FitError("the fine sweep holds no offset on one side")
+    bits = table[side, column] > 0.5
+    order = np.argsort(offset[side])
+    if not bits[order[-1]]:
+        return "high"
+    if bits[order[0]]:
+        return "low"
+    return None
+
+
+def _threshold(setup, workdir):
+    """Late-bit threshold, the smaller of the up_late and dn_late thresholds on the
+    pfd bench's fine grid."""
+    pfd = _bench("pfd")
+    coarse = late_table(setup, workdir, "coarse", coarse_late_offsets(pfd.coarse_offsets()),
+                        LATE_COARSE_RELTOL)
+    # Each bracket is taken at its programmed offsets, so that the fine grid holds the
+    # whole 10 ps steps and not the coarse cycles' measured offsets, which read a
+    # picosecond or so off and moved a threshold by a whole step.
+    brackets = []
+    for column, sign in ((3, +1), (4, -1)):
+        found, clear = pfd.threshold(coarse, column, sign)
+        brackets.append([round(clear, -1), round(found, -1)])
+    for attempt in range(LATE_TRIES):
+        name = "fine" if attempt == 0 else f"fine_{attempt + 1}"
+        fine = late_table(setup, workdir, name, pfd.fine_offsets(*brackets))
+        misses = [late_misses(fine, 3, +1), late_misses(fine, 4, -1)]
+        if not any(misses):
+            up_fine, _ = pfd.threshold(fine, 3, +1)
+            dn_fine, _ = pfd.threshold(fine, 4, -1)
+            return min(up_fine, dn_fine) * 1e-12
+        for bracket, miss in zip(brackets, misses):
+            if miss == "low":
+                bracket[0] = max(0.0, bracket[0] - LATE_WIDEN)
+            elif miss == "high":
+                bracket[1] += LATE_WIDEN
+    raise FitError(f"the fine late sweeps did not bracket both thresholds in {LATE_TRIES} "
+                   f"tries (last window {brackets})")
 
 
 def _filter(setup, workdir):
@@ -1062,16 +1103,16 @@ def code_lock_points(curves, codes, log=None):
 
 
 def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=True,
-            ratios=None):
+            ratios=None, misread=True):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
     The pump is fitted at the given leg codes. With ratio given, the ring is read at
     vmid on every band and over every point only on the band that the count rule keeps
     for that ratio, and the pump only at that band's leg code. With ratios given, the
     whole curve is read on every band the count rule can keep for one of them, and the
-    pump at every code the logic gives among them with a tap count up to one edge off.
-    Without late, the late threshold is
-    not measured, and without divider, the divider's latency."""
+    pump at every code the logic gives among them with a tap count up to one edge off,
+    or without misread only at the codes of the table. Without late, the late threshold
+    is not measured, and without divider, the divider's latency."""
     if ratio and ratios:
         raise FitError("give ratio or ratios, not both")
     start = _cpu()
@@ -1120,13 +1161,17 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             for rows in chosen:
                 table.update(rows)
             curves = _curves(points, vmid, vdd, table, measured)
-            codes = misread_codes(curves, ratios) if codes is None else list(codes)
+            if codes is None:
+                codes = misread_codes(curves, ratios) if misread else table_codes(curves, ratios)
+            codes = list(codes)
             lock = code_lock_points(curves, codes, log)
         else:
             curves = _curves(points, vmid, vdd, table, measured)
             # the codes the logic can drive follow from this corner's own span
             codes = table_codes(curves) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)
+        if ratio or ratios:
+            log(f"ring: bands {measured} read at every point, the others at vmid only")
         # the pump runs at each code's lock point, which the rings give
         pumps = [pool.submit(_pump, setup, workdir, g, lock, log) for g in deal(list(codes))]
         currents = pool.submit(_pump_currents, setup, workdir, list(codes), table_points)

@@ -567,11 +567,96 @@ def test_divider_run_lasts_two_periods_of_the_measured_band(frequency):
 def test_coarse_late_offsets_lie_either_side_of_the_threshold():
     grid = list(range(-2000, 2001, 100)) + [-50, -5, 5, 50]
     offsets = fitting.coarse_late_offsets(grid)
-    assert min(offsets) == -1500 and max(offsets) == 1500
-    assert all(300 <= abs(x) <= 1500 for x in offsets)
-    assert 300 in offsets and -300 in offsets and len(offsets) == 26
+    assert min(offsets) == -1200 and max(offsets) == 1200
+    assert all(400 <= abs(x) <= 1200 for x in offsets)
+    assert 400 in offsets and -400 in offsets and len(offsets) == 18
     with pytest.raises(FitError):
         fitting.coarse_late_offsets([x for x in grid if x > 0])
+
+
+# ------------------------------------------------------------------------------
+# Late threshold search
+# ------------------------------------------------------------------------------
+
+def late_rows(offsets, up_threshold, dn_threshold, jitter=0.0):
+    """Cycles of an ideal detector: a late bit set from its threshold (ps) on, and each
+    measured offset read jitter ps off its programmed one, alternately high and low."""
+    rows = []
+    for k, offset in enumerate(offsets):
+        measured = offset + (jitter if k % 2 else -jitter)
+        rows.append((measured * 1e-12, 0.5e-9, 0.5e-9,
+                     float(offset >= up_threshold), float(-offset >= dn_threshold)))
+    return np.array(rows, dtype=float)
+
+
+def stand_in_sweeps(monkeypatch, up, dn, coarse_shift=0.0, jitter=1.3):
+    """late_table replaced by the ideal detector; the coarse sweep at the loose
+    tolerance sees both thresholds coarse_shift ps lower. Returns the sweeps made."""
+    sweeps = []
+
+    def table(setup, workdir, name, offsets, reltol="1e-4"):
+        sweeps.append((name, list(offsets), reltol))
+        shift = coarse_shift if name == "coarse" else 0.0
+        return late_rows(offsets, up - shift, dn - shift, jitter)
+
+    monkeypatch.setattr(fitting, "late_table", table)
+    return sweeps
+
+
+@pytest.mark.parametrize("up, dn, expected", [(683, 655, 660), (655, 683, 660),
+                                              (904, 961, 910), (961, 904, 910)])
+def test_late_threshold_is_the_smaller_side_on_the_whole_fine_grid(monkeypatch, tmp_path,
+                                                                  up, dn, expected):
+    sweeps = stand_in_sweeps(monkeypatch, up, dn)
+    value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
+    assert value == pytest.approx(expected * 1e-12, abs=2e-12)
+    assert [(name, reltol) for name, _, reltol in sweeps] == [("coarse", "1e-3"),
+                                                               ("fine", "1e-4")]
+    fine = sweeps[1][1]
+    assert all(x % 10 == 0 for x in fine)
+    assert max(fine) >= max(up, dn) and min(fine) <= -min(up, dn)
+
+
+def test_late_threshold_read_low_by_the_coarse_sweep_widens_the_fine_window(monkeypatch,
+                                                                           tmp_path):
+    sweeps = stand_in_sweeps(monkeypatch, 739, 700, coarse_shift=40)
+    value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
+    assert value == pytest.approx(700e-12, abs=2e-12)
+    assert [name for name, _, _ in sweeps] == ["coarse", "fine", "fine_2"]
+    assert max(sweeps[2][1]) > max(sweeps[1][1])
+
+
+def test_late_threshold_read_high_by_the_coarse_sweep_widens_downwards(monkeypatch, tmp_path):
+    sweeps = stand_in_sweeps(monkeypatch, 690, 800, coarse_shift=-40)
+    value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
+    assert value == pytest.approx(690e-12, abs=2e-12)
+    assert [name for name, _, _ in sweeps] == ["coarse", "fine", "fine_2"]
+    assert min(x for x in sweeps[2][1] if x > 0) < min(x for x in sweeps[1][1] if x > 0)
+
+
+def test_late_threshold_that_no_fine_sweep_brackets_fails(monkeypatch, tmp_path):
+    stand_in_sweeps(monkeypatch, 700, 700, coarse_shift=500)
+    with pytest.raises(FitError):
+        fitting._threshold(StandInSetup(tmp_path), tmp_path)
+
+
+def test_late_threshold_beyond_the_coarse_grid_fails(monkeypatch, tmp_path):
+    stand_in_sweeps(monkeypatch, 1250, 700)
+    with pytest.raises(ValueError):
+        fitting._threshold(StandInSetup(tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_late_misses_name_the_side_a_window_falls_short(order):
+    offsets = [-720, -700, -680, 680, 700, 720][::order]
+    assert fitting.late_misses(late_rows(offsets, 700, 700), 3, +1) is None
+    assert fitting.late_misses(late_rows(offsets, 700, 700), 4, -1) is None
+    assert fitting.late_misses(late_rows(offsets, 730, 650), 3, +1) == "high"
+    assert fitting.late_misses(late_rows(offsets, 730, 650), 4, -1) == "low"
+    assert fitting.late_misses(late_rows(offsets, 650, 730), 3, +1) == "low"
+    assert fitting.late_misses(late_rows(offsets, 650, 730), 4, -1) == "high"
+    with pytest.raises(FitError):
+        fitting.late_misses(late_rows([680, 700], 700, 700), 4, -1)
 
 
 def test_divider_run_takes_band_0_at_vmid_from_the_ring(monkeypatch, tmp_path):
@@ -604,6 +689,16 @@ def test_fit_of_the_walk_ratios_reads_only_the_bands_they_can_choose(monkeypatch
         assert result.band_freq[band] == [make_fit().band_freq[band][POINTS.index(0.6)]] * 5
     with pytest.raises(fitting.FitError):
         fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, ratios=ratios)
+
+
+def test_fit_of_the_ratios_without_misread_fits_the_table_codes_alone(monkeypatch, tmp_path):
+    stand_in_blocks(monkeypatch)
+    said = []
+    ratios = range(12, 17)
+    result = fitting.measure(StandInSetup(tmp_path), said.append, ratios=ratios, misread=False)
+    assert result.codes == fitting.table_codes(make_fit(), ratios)
+    assert any(line.startswith(f"ring: bands {result.bands} read at every point")
+               for line in said)
 
 
 def test_misread_codes_hold_the_codes_of_a_tap_one_edge_off():

@@ -185,3 +185,17 @@ def test_feedback_source_rejects_overlap():
     assert bench.fb_pwl(VDD, PERIOD, [0, 100, 200]).startswith("pwl(")
     with pytest.raises(MeasureError):
         bench.fb_pwl(VDD, PERIOD, [0, -6000])
+
+
+def test_sweep_deck_keeps_the_tight_tolerance_unless_given_another(tmp_path):
+    class Corner:
+        vdd = 1.2
+
+        def preamble(self):
+            return "* models\n"
+
+    tight = bench.sweep_deck(Corner(), "sweep", [-100, 100], "x.txt")
+    loose = bench.sweep_deck(Corner(), "sweep", [-100, 100], "x.txt", reltol="1e-3")
+    assert ".options reltol=1e-4\n" in tight and "reltol=1e-3" not in tight
+    assert ".options reltol=1e-3\n" in loose and "reltol=1e-4" not in loose
+    assert tight.replace("reltol=1e-4", "reltol=1e-3") == loose
