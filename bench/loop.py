@@ -397,8 +397,7 @@ def model_figures(setup, log, failed, behavioural=True):
     try:
         from tabby import fit as fitting
         if behavioural:
-            fitted = fitting.measure(setup, log, workers=WORKERS, ratios=fitting.RATIOS,
-                                     misread=False)
+            fitted = fitting.measure(setup, log, workers=WORKERS)
             fitted.save(setup.workdir / "fit.json")
         else:
             fitted = fitting.measure(setup, log, workers=WORKERS, ratio=RATIO, late=False,

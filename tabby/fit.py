@@ -67,13 +67,14 @@ RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55
 DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
 
 # Late threshold by the pfd bench's sweeps. The coarse grid spans the thresholds of
-# every corner (490 to 961 ps) and runs at the default tolerance, which reads the
-# fine thresholds up to 40 ps low, so the fine sweep keeps the bench's tolerance and
-# widens its window wherever the bracket falls short.
+# every corner (490 to 961 ps). It runs at the default tolerance, which reads the
+# thresholds a coarse step off, so the fine sweep runs tighter and is extended on a
+# side whose bracket falls short.
 LATE_SPAN    = 1200                    # ps, coarse sweep limit
 LATE_FLOOR   = 400                     # ps, smallest coarse offset
 LATE_COARSE_RELTOL = "1e-3"
-LATE_WIDEN   = 100                     # ps, added to a fine window that misses its bit
+LATE_FINE_RELTOL   = "3e-4"
+LATE_WIDEN   = 100                     # ps, swept beyond a fine window that misses its bit
 LATE_TRIES   = 3                       # fine sweeps before the search gives up
 
 # Divider run: N = 16 on band 0 at vmid, read after the reset release
@@ -970,28 +971,44 @@ def _threshold(setup, workdir):
     pfd = _bench("pfd")
     coarse = late_table(setup, workdir, "coarse", coarse_late_offsets(pfd.coarse_offsets()),
                         LATE_COARSE_RELTOL)
+
     # Each bracket is taken at its programmed offsets, so that the fine grid holds the
     # whole 10 ps steps and not the coarse cycles' measured offsets, which read a
     # picosecond or so off and moved a threshold by a whole step.
     brackets = []
     for column, sign in ((3, +1), (4, -1)):
         found, clear = pfd.threshold(coarse, column, sign)
-        brackets.append([round(clear, -1), round(found, -1)])
-    for attempt in range(LATE_TRIES):
-        name = "fine" if attempt == 0 else f"fine_{attempt + 1}"
-        fine = late_table(setup, workdir, name, pfd.fine_offsets(*brackets))
-        misses = [late_misses(fine, 3, +1), late_misses(fine, 4, -1)]
-        if not any(misses):
-            up_fine, _ = pfd.threshold(fine, 3, +1)
-            dn_fine, _ = pfd.threshold(fine, 4, -1)
-            return min(up_fine, dn_fine) * 1e-12
-        for bracket, miss in zip(brackets, misses):
+        brackets.append((round(clear, -1), round(found, -1)))
+    swept = pfd.fine_offsets(*brackets)
+    fine = late_table(setup, workdir, "fine", swept, LATE_FINE_RELTOL)
+
+    # a side that the window misses is swept further on its own
+    for attempt in range(2, LATE_TRIES + 1):
+        extra = []
+        for column, sign in ((3, +1), (4, -1)):
+            miss = late_misses(fine, column, sign)
+            magnitudes = [sign * x for x in swept if sign * x > 0]
             if miss == "low":
-                bracket[0] = max(0.0, bracket[0] - LATE_WIDEN)
+                low = min(magnitudes)
+                extra += [sign * m for m in range(max(low - LATE_WIDEN, pfd.FINE_STEP), low,
+                                                  pfd.FINE_STEP)]
             elif miss == "high":
-                bracket[1] += LATE_WIDEN
-    raise FitError(f"the fine late sweeps did not bracket both thresholds in {LATE_TRIES} "
-                   f"tries (last window {brackets})")
+                high = max(magnitudes)
+                extra += [sign * m for m in range(high + pfd.FINE_STEP,
+                                                  high + LATE_WIDEN + 1, pfd.FINE_STEP)]
+        if not extra:
+            break
+        swept = sorted(set(swept) | set(extra))
+        fine = np.vstack([fine, late_table(setup, workdir, f"fine_{attempt}", sorted(extra),
+                                           LATE_FINE_RELTOL)])
+    misses = [late_misses(fine, 3, +1), late_misses(fine, 4, -1)]
+    if any(misses):
+        raise FitError(f"the fine late sweeps missed a threshold in {LATE_TRIES} sweeps "
+                       f"(up {misses[0] or 'found'}, dn {misses[1] or 'found'}, offsets "
+                       f"{min(swept)} to {max(swept)} ps)")
+    up_fine, _ = pfd.threshold(fine, 3, +1)
+    dn_fine, _ = pfd.threshold(fine, 4, -1)
+    return min(up_fine, dn_fine) * 1e-12
 
 
 def _filter(setup, workdir):

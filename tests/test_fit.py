@@ -611,7 +611,7 @@ def test_late_threshold_is_the_smaller_side_on_the_whole_fine_grid(monkeypatch, 
     value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
     assert value == pytest.approx(expected * 1e-12, abs=2e-12)
     assert [(name, reltol) for name, _, reltol in sweeps] == [("coarse", "1e-3"),
-                                                               ("fine", "1e-4")]
+                                                               ("fine", "3e-4")]
     fine = sweeps[1][1]
     assert all(x % 10 == 0 for x in fine)
     assert max(fine) >= max(up, dn) and min(fine) <= -min(up, dn)
@@ -623,15 +623,15 @@ def test_late_threshold_read_low_by_the_coarse_sweep_widens_the_fine_window(monk
     value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
     assert value == pytest.approx(700e-12, abs=2e-12)
     assert [name for name, _, _ in sweeps] == ["coarse", "fine", "fine_2"]
-    assert max(sweeps[2][1]) > max(sweeps[1][1])
+    assert min(sweeps[2][1]) > max(sweeps[1][1]) and len(sweeps[2][1]) == 10
 
 
 def test_late_threshold_read_high_by_the_coarse_sweep_widens_downwards(monkeypatch, tmp_path):
-    sweeps = stand_in_sweeps(monkeypatch, 690, 800, coarse_shift=-40)
+    sweeps = stand_in_sweeps(monkeypatch, 690, 850, coarse_shift=-40)
     value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
     assert value == pytest.approx(690e-12, abs=2e-12)
     assert [name for name, _, _ in sweeps] == ["coarse", "fine", "fine_2"]
-    assert min(x for x in sweeps[2][1] if x > 0) < min(x for x in sweeps[1][1] if x > 0)
+    assert sweeps[2][1] == list(range(600, 700, 10))
 
 
 def test_late_threshold_that_no_fine_sweep_brackets_fails(monkeypatch, tmp_path):
