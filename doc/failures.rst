@@ -1472,3 +1472,41 @@ CI run of that commit failed in its spec check, whose items were not printed in 
 was read of it, and bench spur at ss failed on the same code (Design failures, section
 23), so both are likely causes. The bench is now about 10 CPU-minutes a corner, and
 benches vco, model and dvfs are given an hour each.
+
+28 Cost of the fit
+==================
+
+Late bits at the default tolerance
+----------------------------------
+
+Both late sweeps of the fit were first run at ngspice's default relative tolerance
+(1e-3) in place of the pfd bench's 1e-4. The coarse sweep kept its bits at tt, but the
+fine sweep read 650 ps on both sides where 1e-4 and 1e-5 read 680 ps (up_late) and
+660 ps (dn_late), and at ss the coarse sweep put the up_late bracket one step high
+(1,000 to 1,100 ps where 1e-4 sets the bit at 1,000 ps). Only the coarse sweep now runs
+at 1e-3, the fine sweep runs at 3e-4, and a side whose fine window misses the threshold
+is swept further on its own. At 3e-4 the fine bits matched those at 1e-4 at tt, and at
+ss the up_late threshold read 990 ps against 1,000 ps while dn_late, the smaller, read
+960 ps in both (late sweeps of the fit run alone on the netlists of the tt and ss
+bench model runs of commit 034e54a). A sweep cycle of 5 ns in place of 10 ns saved a
+fifth of the coarse sweep's time and nothing of the fine sweep's, whose time points
+gather at the edges, so the cycle stays at 10 ns.
+
+Fine grid off the whole steps
+-----------------------------
+
+The fine sweep started at the offset that the coarse cycle measured, 599 ps for a
+programmed 600 ps at tt, so its grid stood 1 ps off the whole 10 ps steps. The up_late
+threshold, which lies between 679 and 680 ps at tt, then read 690 ps, against 680 ps
+on the whole steps. The fine grid now starts from the programmed offsets.
+
+Bench model on the walk's bands
+-------------------------------
+
+Bench model's fit was given the ratios 8 to 16, so that it read the whole tuning curve
+only on the nine bands that the count rule can keep at tt, as bench dvfs does. Its
+rows bw_min_mhz, bw_max_mhz, pm_min_deg and relock_us came out as before, but the cold
+start and drift case stopped, because a cold start with a drift needs every band's
+curve (bands 0, 1, 2, 11, 13, 14 and 15 had none), since the drift may move the search
+to any band (bench model at tt, commit 0800240). The ring runs took 177 s against 200 s
+of the whole fit, and bench model keeps the whole fit.

@@ -21,8 +21,7 @@ with them cycle by cycle.
 
 ``bench/loop.py`` serves two benches. Bench model (``--model``) measures the blocks at
 the corner, fits the model and prints the model's rows, the cold start and the drift
-case. Its fit reads the whole tuning curve on the bands that the count rule can keep
-for N = 8 to 16, as bench dvfs does, and the pump at the codes of the leg table. Bench loop (no option) fits only what its own runs use: every band at vmid for
+case. Bench loop (no option) fits only what its own runs use: every band at vmid for
 the count rule, the whole tuning curve of the band it chooses, the pump at that band's
 leg code and the filter. It then runs the ring alone and a pilot run, whose first fb
 edge after the divider's reset release gives the model its divider latency, and then

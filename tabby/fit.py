@@ -67,9 +67,9 @@ RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55
 DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
 
 # Late threshold by the pfd bench's sweeps. The coarse grid spans the thresholds of
-# every corner (490 to 961 ps). It runs at the default tolerance, which reads the
-# thresholds a coarse step off, so the fine sweep runs tighter and is extended on a
-# side whose bracket falls short.
+# every corner (490 to 961 ps in bench pfd). It runs at the default tolerance, which
+# can put a threshold one coarse step off, so the fine sweep runs tighter and is
+# extended on a side whose bracket falls short.
 LATE_SPAN    = 1200                    # ps, coarse sweep limit
 LATE_FLOOR   = 400                     # ps, smallest coarse offset
 LATE_COARSE_RELTOL = "1e-3"
@@ -1120,16 +1120,16 @@ def code_lock_points(curves, codes, log=None):
 
 
 def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=True,
-            ratios=None, misread=True):
+            ratios=None):
     """Fit of the blocks at setup's corner, from transistor decks on its netlist.
 
     The pump is fitted at the given leg codes. With ratio given, the ring is read at
     vmid on every band and over every point only on the band that the count rule keeps
     for that ratio, and the pump only at that band's leg code. With ratios given, the
     whole curve is read on every band the count rule can keep for one of them, and the
-    pump at every code the logic gives among them with a tap count up to one edge off,
-    or without misread only at the codes of the table. Without late, the late threshold
-    is not measured, and without divider, the divider's latency."""
+    pump at every code the logic gives among them with a tap count up to one edge off.
+    Without late, the late threshold is not measured, and without divider, the
+    divider's latency."""
     if ratio and ratios:
         raise FitError("give ratio or ratios, not both")
     start = _cpu()
@@ -1178,9 +1178,7 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             for rows in chosen:
                 table.update(rows)
             curves = _curves(points, vmid, vdd, table, measured)
-            if codes is None:
-                codes = misread_codes(curves, ratios) if misread else table_codes(curves, ratios)
-            codes = list(codes)
+            codes = misread_codes(curves, ratios) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)
         else:
             curves = _curves(points, vmid, vdd, table, measured)

@@ -691,14 +691,15 @@ def test_fit_of_the_walk_ratios_reads_only_the_bands_they_can_choose(monkeypatch
         fitting.measure(StandInSetup(tmp_path), lambda text: None, ratio=16, ratios=ratios)
 
 
-def test_fit_of_the_ratios_without_misread_fits_the_table_codes_alone(monkeypatch, tmp_path):
+def test_fit_of_the_ratios_names_the_bands_it_read_whole(monkeypatch, tmp_path):
     stand_in_blocks(monkeypatch)
     said = []
-    ratios = range(12, 17)
-    result = fitting.measure(StandInSetup(tmp_path), said.append, ratios=ratios, misread=False)
-    assert result.codes == fitting.table_codes(make_fit(), ratios)
-    assert any(line.startswith(f"ring: bands {result.bands} read at every point")
-               for line in said)
+    result = fitting.measure(StandInSetup(tmp_path), said.append, ratios=range(12, 17))
+    assert len(result.bands) < 16
+    assert f"ring: bands {result.bands} read at every point, the others at vmid only" in said
+    said.clear()
+    fitting.measure(StandInSetup(tmp_path), said.append, codes=[4])
+    assert not any(line.startswith("ring: bands") for line in said)
 
 
 def test_misread_codes_hold_the_codes_of_a_tap_one_edge_off():

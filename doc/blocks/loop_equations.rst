@@ -63,9 +63,8 @@ offset_charge    Intercept of that line (net charge a cycle at zero phase error)
                  UP and DN
 reset_pulse      Time UP and DN are both high, mean over the pump runs
 late_threshold   The pfd bench's own offset sweeps, coarse in 100 ps steps from
-                 0.4 to 1.2 ns at ngspice's default tolerance and then in 10 ps
-                 steps at the bench's tolerance, the smaller of the up_late and
-                 dn_late thresholds
+                 0.4 to 1.2 ns and then in 10 ps steps, the smaller of the up_late
+                 and dn_late thresholds
 r1, c1, c2       Admittance of the loop filter with hold low, fitted by the loop
                  filter bench's own function
 divider_latency  Ring on band 0 at vmid through the prescaler and divider at N = 16,
@@ -81,16 +80,11 @@ nanoseconds, which would be read as charge.
 
 The coarse late sweep only has to bracket each threshold on its 100 ps grid, so it runs
 at ngspice's default relative tolerance, which takes about a third of the time points.
-That tolerance reads the thresholds themselves 10 to 30 ps low at tt, so the fine sweep
-keeps the bench's 1e-4. The fine grid starts from the programmed coarse offsets. Where
-the fine sweep finds a late bit set at its lowest offset or clear at its highest, that
-side's window is widened by 100 ps and swept again, three sweeps at most.
-
-Bench model and bench dvfs read the whole tuning curve only on the bands that the count
-rule can keep for N = 8 to 16 at the corner, and every other band at vmid alone, which
-is all that a band search reads of it. The bands read are named in the bench's log.
-Bench model fits the pump at the codes of the leg table, and bench dvfs also at the
-codes that a tap count one edge off would give.
+That tolerance can put a threshold one coarse step off, so the fine sweep runs at 3e-4,
+whose bits matched those at 1e-4 at tt and gave the up_late threshold one step lower at
+ss. The fine grid starts from the programmed coarse offsets. A side on which the fine
+sweep finds its late bit set at the lowest offset or clear at the highest is swept on
+its own for 100 ps further, three sweeps at most, and the search fails beyond that.
 
 3 Figures
 =========
