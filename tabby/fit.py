@@ -68,12 +68,12 @@ DIVIDER_NET  = 30e-15                  # divider clock pins and route on the pre
 
 # Late threshold by the pfd bench's sweeps. The coarse grid spans the thresholds of
 # every corner (490 to 961 ps in bench pfd). It runs at the default tolerance, which
-# can put a threshold one coarse step off, so the fine sweep runs tighter and is
-# extended on a side whose bracket falls short.
+# can put a threshold one coarse step off, so the fine sweep keeps the bench's own and
+# is extended on a side whose bracket falls short.
 LATE_SPAN    = 1200                    # ps, coarse sweep limit
 LATE_FLOOR   = 400                     # ps, smallest coarse offset
 LATE_COARSE_RELTOL = "1e-3"
-LATE_FINE_RELTOL   = "3e-4"
+LATE_FINE_RELTOL   = "1e-4"
 LATE_WIDEN   = 100                     # ps, swept beyond a fine window that misses its bit
 LATE_TRIES   = 3                       # fine sweeps before the search gives up
 

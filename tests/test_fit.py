@@ -611,7 +611,7 @@ def test_late_threshold_is_the_smaller_side_on_the_whole_fine_grid(monkeypatch, 
     value = fitting._threshold(StandInSetup(tmp_path), tmp_path)
     assert value == pytest.approx(expected * 1e-12, abs=2e-12)
     assert [(name, reltol) for name, _, reltol in sweeps] == [("coarse", "1e-3"),
-                                                               ("fine", "3e-4")]
+                                                               ("fine", "1e-4")]
     fine = sweeps[1][1]
     assert all(x % 10 == 0 for x in fine)
     assert max(fine) >= max(up, dn) and min(fine) <= -min(up, dn)
