@@ -1484,13 +1484,13 @@ Both late sweeps of the fit were first run at ngspice's default relative toleran
 fine sweep read 650 ps on both sides where 1e-4 and 1e-5 read 680 ps (up_late) and
 660 ps (dn_late), and at ss the coarse sweep put the up_late bracket one step high
 (1,000 to 1,100 ps where 1e-4 sets the bit at 1,000 ps). Only the coarse sweep now runs
-at 1e-3, the fine sweep runs at 3e-4, and a side whose fine window misses the threshold
-is swept further on its own. At 3e-4 the fine bits matched those at 1e-4 at tt, and at
-ss the up_late threshold read 990 ps against 1,000 ps while dn_late, the smaller, read
-960 ps in both (late sweeps of the fit run alone on the netlists of the tt and ss
-bench model runs of commit 034e54a). A sweep cycle of 5 ns in place of 10 ns saved a
-fifth of the coarse sweep's time and nothing of the fine sweep's, whose time points
-gather at the edges, so the cycle stays at 10 ns.
+at 1e-3, and a side whose fine window misses the threshold is swept further on its own.
+A fine sweep at 3e-4 took about 30 % less time. Its bits matched those at 1e-4 at tt,
+but it read up_late 990 ps against 1,000 ps at ss and dn_late, the smaller, 490 ps
+against 500 ps at ff, so the fine sweep keeps 1e-4 (late sweeps of the fit run alone
+on the netlists of the bench model runs of commit 034e54a). A sweep cycle of 5 ns in
+place of 10 ns saved a fifth of the coarse sweep's time and nothing of the fine
+sweep's, whose time points gather at the edges, so the cycle stays at 10 ns.
 
 Fine grid off the whole steps
 -----------------------------

@@ -80,9 +80,8 @@ nanoseconds, which would be read as charge.
 
 The coarse late sweep only has to bracket each threshold on its 100 ps grid, so it runs
 at ngspice's default relative tolerance, which takes about a third of the time points.
-That tolerance can put a threshold one coarse step off, so the fine sweep runs at 3e-4,
-whose bits matched those at 1e-4 at tt and gave the up_late threshold one step lower at
-ss. The fine grid starts from the programmed coarse offsets. A side on which the fine
+That tolerance can put a threshold one coarse step off, so the fine sweep keeps the
+bench's 1e-4. The fine grid starts from the programmed coarse offsets. A side on which the fine
 sweep finds its late bit set at the lowest offset or clear at the highest is swept on
 its own for 100 ps further, three sweeps at most, and the search fails beyond that.
 
