@@ -66,8 +66,16 @@ RING_MEASURE = 3.0                     # bounds read at each point
 RING_STEPS   = 91                      # time steps a bound, 50 a period at 0.55 bound
 DIVIDER_NET  = 30e-15                  # divider clock pins and route on the prescaler
 
-LATE_SPAN    = 1500                    # ps, coarse sweep limit, twice the threshold at tt
-LATE_FLOOR   = 300                     # ps, smallest coarse offset, under half of it
+# Late threshold by the pfd bench's sweeps. The coarse grid spans the thresholds of
+# every corner (490 to 961 ps in bench pfd). It runs at the default tolerance, which
+# can put a threshold one coarse step off, so the fine sweep keeps the bench's own and
+# is extended on a side whose bracket falls short.
+LATE_SPAN    = 1200                    # ps, coarse sweep limit
+LATE_FLOOR   = 400                     # ps, smallest coarse offset
+LATE_COARSE_RELTOL = "1e-3"
+LATE_FINE_RELTOL   = "1e-4"
+LATE_WIDEN   = 100                     # ps, swept beyond a fine window that misses its bit
+LATE_TRIES   = 3                       # fine sweeps before the search gives up
 
 # Divider run: N = 16 on band 0 at vmid, read after the reset release
 DIVIDER_N    = 16
@@ -926,30 +934,80 @@ def coarse_late_offsets(grid):
     return offsets
 
 
-def _threshold(setup, workdir):
-    """Late-bit threshold by the pfd bench's own coarse and fine offset sweeps."""
+def late_table(setup, workdir, name, offsets, reltol="1e-4"):
+    """Offset, widths and late bits of each cycle of one sweep of the pfd bench's deck."""
     pfd = _bench("pfd")
+    wrfile = f"late_{name}.dat"
+    run(pfd.sweep_deck(setup, f"late threshold, {name} sweep", offsets, wrfile, reltol),
+        f"late_{name}", workdir)
+    t, data = read_wrdata(pathlib.Path(workdir) / wrfile, pfd.COLUMNS)
+    ref, fb, en, up, dn, up_late, dn_late = data.T[:7]
     level = setup.vdd / 2
-    tables = []
-    for name, offsets in (("coarse", None), ("fine", True)):
-        if offsets is None:
-            offsets = coarse_late_offsets(pfd.coarse_offsets())
-        else:
-            up_set, up_clear = pfd.threshold(tables[-1], 3, +1)
-            dn_set, dn_clear = pfd.threshold(tables[-1], 4, -1)
-            offsets = pfd.fine_offsets((up_clear, up_set), (dn_clear, dn_set))
-        wrfile = f"late_{name}.dat"
-        run(pfd.sweep_deck(setup, f"late threshold, {name} sweep", offsets, wrfile),
-            f"late_{name}", workdir)
-        t, data = read_wrdata(workdir / wrfile, pfd.COLUMNS)
-        ref, fb, en, up, dn, up_late, dn_late = data.T[:7]
-        enabled = waveform.crossings(t, en, level, "rise")
-        if enabled.size != 1:
-            raise FitError("en must rise once in the threshold sweep")
-        tables.append(pfd.cycles(t, ref, fb, up, dn, up_late, dn_late, level, pfd.TSWEEP,
-                                 enabled[0]))
-    up_fine, _ = pfd.threshold(tables[-1], 3, +1)
-    dn_fine, _ = pfd.threshold(tables[-1], 4, -1)
+    enabled = waveform.crossings(t, en, level, "rise")
+    if enabled.size != 1:
+        raise FitError("en must rise once in the threshold sweep")
+    return pfd.cycles(t, ref, fb, up, dn, up_late, dn_late, level, pfd.TSWEEP, enabled[0])
+
+
+def late_misses(table, column, sign):
+    """Where a fine window falls short of one late bit: 'low' when the bit is set at
+    its smallest offset, 'high' when clear at its largest, or None."""
+    offset = sign * table[:, 0]
+    side = offset > 0
+    if not np.any(side):
+        raise FitError("the fine sweep holds no offset on one side")
+    bits = table[side, column] > 0.5
+    order = np.argsort(offset[side])
+    if not bits[order[-1]]:
+        return "high"
+    if bits[order[0]]:
+        return "low"
+    return None
+
+
+def _threshold(setup, workdir):
+    """Late-bit threshold, the smaller of the up_late and dn_late thresholds on the
+    pfd bench's fine grid."""
+    pfd = _bench("pfd")
+    coarse = late_table(setup, workdir, "coarse", coarse_late_offsets(pfd.coarse_offsets()),
+                        LATE_COARSE_RELTOL)
+
+    # Each bracket is taken at its programmed offsets, so that the fine grid holds the
+    # whole 10 ps steps and not the coarse cycles' measured offsets, which read a
+    # picosecond or so off and moved a threshold by a whole step.
+    brackets = []
+    for column, sign in ((3, +1), (4, -1)):
+        found, clear = pfd.threshold(coarse, column, sign)
+        brackets.append((round(clear, -1), round(found, -1)))
+    swept = pfd.fine_offsets(*brackets)
+    fine = late_table(setup, workdir, "fine", swept, LATE_FINE_RELTOL)
+
+    # a side that the window misses is swept further on its own
+    for attempt in range(2, LATE_TRIES + 1):
+        extra = []
+        for column, sign in ((3, +1), (4, -1)):
+            miss = late_misses(fine, column, sign)
+            magnitudes = [sign * x for x in swept if sign * x > 0]
+            if miss == "low":
+                low = min(magnitudes)
+                extra += [sign * m for m in range(max(low - LATE_WIDEN, pfd.FINE_STEP), low,
+                                                  pfd.FINE_STEP)]
+            elif miss == "high":
+                high = max(magnitudes)
+                extra += [sign * m for m in range(high + pfd.FINE_STEP,
+                                                  high + LATE_WIDEN + 1, pfd.FINE_STEP)]
+        if not extra:
+            break
+        swept = sorted(set(swept) | set(extra))
+        fine = np.vstack([fine, late_table(setup, workdir, f"fine_{attempt}", sorted(extra),
+                                           LATE_FINE_RELTOL)])
+    misses = [late_misses(fine, 3, +1), late_misses(fine, 4, -1)]
+    if any(misses):
+        raise FitError(f"the fine late sweeps missed a threshold in {LATE_TRIES} sweeps "
+                       f"(up {misses[0] or 'found'}, dn {misses[1] or 'found'}, offsets "
+                       f"{min(swept)} to {max(swept)} ps)")
+    up_fine, _ = pfd.threshold(fine, 3, +1)
+    dn_fine, _ = pfd.threshold(fine, 4, -1)
     return min(up_fine, dn_fine) * 1e-12
 
 
@@ -1070,8 +1128,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     for that ratio, and the pump only at that band's leg code. With ratios given, the
     whole curve is read on every band the count rule can keep for one of them, and the
     pump at every code the logic gives among them with a tap count up to one edge off.
-    Without late, the late threshold is
-    not measured, and without divider, the divider's latency."""
+    Without late, the late threshold is not measured, and without divider, the
+    divider's latency."""
     if ratio and ratios:
         raise FitError("give ratio or ratios, not both")
     start = _cpu()
@@ -1127,6 +1185,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             # the codes the logic can drive follow from this corner's own span
             codes = table_codes(curves) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)
+        if ratio or ratios:
+            log(f"ring: bands {measured} read at every point, the others at vmid only")
         # the pump runs at each code's lock point, which the rings give
         pumps = [pool.submit(_pump, setup, workdir, g, lock, log) for g in deal(list(codes))]
         currents = pool.submit(_pump_currents, setup, workdir, list(codes), table_points)

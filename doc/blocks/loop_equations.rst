@@ -62,8 +62,9 @@ offset_charge    Intercept of that line (net charge a cycle at zero phase error)
                  for the PFD's pulse widths adds this charge during the overlap of
                  UP and DN
 reset_pulse      Time UP and DN are both high, mean over the pump runs
-late_threshold   The pfd bench's own offset sweeps, coarse to 1.5 ns and then in
-                 10 ps steps, the smaller of the up_late and dn_late thresholds
+late_threshold   The pfd bench's own offset sweeps, coarse in 100 ps steps from
+                 0.4 to 1.2 ns and then in 10 ps steps, the smaller of the up_late
+                 and dn_late thresholds
 r1, c1, c2       Admittance of the loop filter with hold low, fitted by the loop
                  filter bench's own function
 divider_latency  Ring on band 0 at vmid through the prescaler and divider at N = 16,
@@ -76,6 +77,13 @@ still recovering into the next cycle, which moved the next cycle's charge by up 
 fC (Design failures, "Block fits"). Each leg code starts from its own operating point.
 A leg switched on during a running transient leaves a tail of about 1 uA for tens of
 nanoseconds, which would be read as charge.
+
+The coarse late sweep only has to bracket each threshold on its 100 ps grid, so it runs
+at ngspice's default relative tolerance, which takes about a third of the time points.
+That tolerance can put a threshold one coarse step off, so the fine sweep keeps the
+bench's 1e-4. The fine grid starts from the programmed coarse offsets. A side on which the fine
+sweep finds its late bit set at the lowest offset or clear at the highest is swept on
+its own for 100 ps further, three sweeps at most, and the search fails beyond that.
 
 3 Figures
 =========
