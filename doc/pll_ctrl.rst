@@ -200,7 +200,11 @@ judged against the same span.
 
 A request during start-up, during a search or span, or after cal_fail is latched, and
 the latest one is served by a full search when the current step ends. After cal_fail
-the bias is restarted first.
+the bias is restarted first, and not before it has been off for 200 reference cycles
+(4 us). The ring's filtered fixed share needs about 3 us with the bias off at ss
+before its start-up bypass is ready again (ring oscillator document, section 4).
+bias_en stays high through reset, so a failed calibration is the only time the
+controller turns the bias off.
 
 3.6 Gating
 ----------
@@ -362,6 +366,10 @@ failures. The cases and their results are listed below.
    * - request_after_fail
      - Request for N = 12 after cal_fail ends in lock
      - pass
+   * - restart_after_fail
+     - Request for N = 12 in the cycle after cal_fail: bias_en stays low at least 4 us,
+       then lock
+     - pass
    * - request_during_search
      - Requests for N = 9 then 11 during the first search end in lock at 11
      - pass
@@ -388,8 +396,10 @@ failures. The cases and their results are listed below.
      - Reset test values (section 5.2)
      - pass
 
-The last run (``python3 bench/logic.py`` on the RTL of commit 31ab9d3) printed
-failures = 0, cases = 21 and reset_unknowns = 0 in 147 s of CPU time. The peak output
+The last run (``python3 bench/logic.py`` on the RTL of the bias-off wait, run alone
+outside signoff) printed failures = 0, cases = 22 and reset_unknowns = 0 in 114 s of
+CPU time, and the same testbench on the RTL before that wait missed restart_after_fail
+at its bias-off check. The peak output
 frequency during the in-band step from 750 to 800 MHz is 970.9 MHz (peak_inband_mhz),
 which the tile's timing must cover. This peak comes from the model without C2, so it
 is an upper estimate. With a test of the earlier kind put in place of the span rule

@@ -24,6 +24,7 @@ module pll_ctrl (
   localparam int WINDOW_CYCLES = 64;
   localparam int DONE_TIMEOUT  = 32;
   localparam int RELOCK_LIMIT  = 200;
+  localparam int BIAS_OFF      = 200;
   localparam logic [7:0]  TARGET      = 8'd64;
   localparam logic [3:0]  RESET_BAND  = 4'd8;
   localparam logic [4:0]  RESET_RATIO = 5'd16;
@@ -334,10 +335,13 @@ module pll_ctrl (
         end
 
         // output off until a new request
+        // The ring's filtered fixed share needs the bias off for about 3 us at ss
+        // before its start-up bypass is ready again, so a request waits BIAS_OFF.
         FAIL: begin
-          timer   <= '0;
           retried <= 1'b0;
-          if (request) begin
+          if (timer == 11'(BIAS_OFF - 1)) timer <= timer;
+          if (request && timer == 11'(BIAS_OFF - 1)) begin
+            timer   <= '0;
             bias_en <= 1'b1;
             state   <= BIAS;
           end
@@ -357,6 +361,7 @@ module pll_ctrl (
   endtask
 
   task automatic fail_calibration;
+    timer    <= '0;
     cal_fail <= 1'b1;
     bias_en  <= 1'b0;
     div_rst  <= 1'b1;

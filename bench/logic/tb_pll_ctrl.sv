@@ -274,6 +274,31 @@ module tb_pll_ctrl;
     expect_running(n2, "after_fail");
   endtask
 
+  task automatic restart_after_fail;
+    real failed_at;
+    int  waited;
+    start(n1);
+    waited = 0;
+    while (cal_fail !== 1'b1 && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    check("restart_fail_flag", cal_fail === 1'b1 && bias_en === 1'b0,
+          $sformatf("cal_fail %b bias_en %b", cal_fail, bias_en));
+    failed_at = $realtime;
+    request(n2);
+    waited = 0;
+    while (bias_en !== 1'b1 && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    check("restart_bias_off", bias_en === 1'b1 && $realtime - failed_at >= 3990.0,
+          $sformatf("bias off for %0.2f us", ($realtime - failed_at) / 1000.0));
+    wait_output(60.0, taken);
+    settle_locked(2.0);
+    expect_running(n2, "restart_after_fail");
+  endtask
+
   task automatic during_search;
     start(n1);
     #(3000);
@@ -433,6 +458,7 @@ module tb_pll_ctrl;
     else if (scenario == "in_band")       in_band();
     else if (scenario == "cross_band")    cross_band();
     else if (scenario == "after_fail")    after_fail();
+    else if (scenario == "restart_after_fail") restart_after_fail();
     else if (scenario == "during_search") during_search();
     else if (scenario == "loss")          loss();
     else if (scenario == "reset_running") reset_running();

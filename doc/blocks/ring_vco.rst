@@ -202,8 +202,9 @@ a millivolt, which decays with the filter's own time constant of about 1.6 us.
 A restart needs the timer recharged while the bias is off. With en low for 0.5 us and
 then high, the node is within 2.4 mV at tt and 0.2 mV at ff 1.28 us after en rises, but
 at ss, where the recharge is slowest, it is still 54.6 mV short, and 10.5 mV short after
-1 us off. After 3 us off it is within 0.7 mV. A reset shorter than about 3 us at ss
-therefore starts calibration on a fixed share that is still settling.
+1 us off. After 3 us off it is within 0.7 mV. The controller therefore keeps the bias
+off for at least 4 us after a failed calibration before it restarts it, and keeps it
+on through reset.
 
 5 Open points
 -------------
@@ -217,8 +218,10 @@ The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must r
 1.3 x 1847 MHz at ff.
 
 A bias restart at ss needs en low for about 3 us before the fixed share restarts at the
-bias block's speed (section 4). Nothing in the testbenches checks the filter's start-up,
-which was read only in the transients of section 4.
+bias block's speed (section 4), which the controller's 4 us wait after a failed
+calibration gives. A tile that drives bias_en by other means must keep that wait.
+Nothing in the testbenches checks the filter's start-up, which was read only in the
+transients of section 4.
 
 The band table takes about a third of the testbench's CPU time and the two drift runs
 the rest, and band 0's drift run at ff is the largest part. The clock_buffer's flip-flops, which tick on every ring cycle, set most
