@@ -313,8 +313,9 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     if "charge_pump" not in transistors:
         fit.require(code=legs)
         if controller:
-            # every code the logic may give for the ratios of this run
-            for code in fitting.table_codes(fit, ratios):
+            # every code the logic may give for the ratios of this run, with a tap count
+            # one edge off among them; an unfitted code would run with no pump current
+            for code in fitting.misread_codes(fit, ratios):
                 fit.require(code=code)
     if controller and "pfd" not in transistors:
         fit.require(late=True)
@@ -931,7 +932,7 @@ def sequence_deck(setup, fit, workdir, finest=SEQUENCE_FINEST, plan=None):
     file is dvfs.dat, sampled every SEQUENCE_SAMPLE."""
     workdir = pathlib.Path(workdir).resolve()
     plan = sequence_plan(fit) if plan is None else plan
-    for code in fitting.table_codes(fit, fitting.RATIOS):
+    for code in fitting.misread_codes(fit, fitting.RATIOS):
         fit.require(code=code)
     fit.require(bands={b for n in fitting.RATIOS for b in fitting.candidate_bands(fit, n)})
     stop = sequence_stop(plan)

@@ -1128,6 +1128,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     for that ratio, and the pump only at that band's leg code. With ratios given, the
     whole curve is read on every band the count rule can keep for one of them, and the
     pump at every code the logic gives among them with a tap count up to one edge off.
+    Without either, every band is read at every point, and the pump at every code the
+    logic gives for N = 8 to 16, a tap count one edge off included.
     Without late, the late threshold is not measured, and without divider, the
     divider's latency."""
     if ratio and ratios:
@@ -1182,8 +1184,9 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             lock = code_lock_points(curves, codes, log)
         else:
             curves = _curves(points, vmid, vdd, table, measured)
-            # the codes the logic can drive follow from this corner's own span
-            codes = table_codes(curves) if codes is None else list(codes)
+            # the codes the logic can drive follow from this corner's own span, and a
+            # tap count one edge off gives the code next to it
+            codes = misread_codes(curves) if codes is None else list(codes)
             lock = code_lock_points(curves, codes, log)
         if ratio or ratios:
             log(f"ring: bands {measured} read at every point, the others at vmid only")
