@@ -1711,3 +1711,29 @@ start and drift case stopped, because a cold start with a drift needs every band
 curve (bands 0, 1, 2, 11, 13, 14 and 15 had none), since the drift may move the search
 to any band (bench model at tt, commit 0800240). The ring runs took 177 s against 200 s
 of the whole fit, and bench model keeps the whole fit.
+
+32 Merged runs of the quiet ring
+================================
+
+Unfitted leg code at ss
+-----------------------
+
+In the CI run of commit 16f9c42, the first with the ring's filtered fixed share, bench
+model failed at ss. Its cold start at N = 16 calibrated band 1 and loaded leg code 9,
+where its fit had predicted code 7 from tap counts of 58 and 65, and bench model's fit
+had measured the pump at codes 6 and 7 only. The model pump carries no current at an
+unfitted code, so vctrl stayed at vmid, lock was never declared, and the relock runs
+that start from that cold start could not run. The count at one tap lay within an edge
+of its neighbour, and the new ring moved it across. Bench dvfs already fitted every code
+that a tap count one edge off gives. Bench model's fit now does the same (codes 5 to 10
+at ss), and a run with the controller fails before it starts if its fit lacks one of
+those codes.
+
+Bias restart after a failed calibration
+---------------------------------------
+
+The filtered fixed share needs the bias off for about 3 us at ss before its start-up
+bypass is ready again (section 29). The controller turned the bias off only after a
+failed calibration and restarted it at the next request, which could come in the next
+cycle. It now keeps the bias off for 200 reference cycles first, and the logic case
+restart_after_fail checks that wait, which the controller before it missed.
