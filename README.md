@@ -210,9 +210,9 @@ present step control and 26.5 to 26.7 ps with the filter as SPICE elements, agai
 27.3 ps from the pump's charge balance. The cause is not found.
 
 The model pump carries no current at a leg code that the fit did not measure. Bench
-dvfs fits every code that a tap count one edge off would give, and fails if the logic
-drives another, but the relock runs of bench model fit only the codes of the table and
-would stall there. bench loop's model comparison presets the model at the fit's lock
+model and bench dvfs fit every code that a tap count one edge off would give, and a
+run with the controller fails before it starts if its fit lacks one of them. A tap
+count further off would still stall the model loop. bench loop's model comparison presets the model at the fit's lock
 point, which lies off the oscillator card's curve between its grid points by up to
 170 ppm at ff and may raise model_error_pct.
 
