@@ -371,5 +371,6 @@ commit dea45b2, as stated.
        code. The levers that failed are recorded in doc/failures.rst, sections
        21 to 26.
      - The CPU time printed by each bench in the whole CI run, summed in the
-       README: about 240 CPU-minutes in the CI run of commit 9bf65c0, bench dvfs
-       included. Not met, in the pending list (key ci_cpu_time).
+       README: about 277 CPU-minutes in the CI run of commit f5357c3 (about 240 in
+       that of commit 9bf65c0), with two attempts in doc/attempts/. Not met, in the
+       pending list (key ci_cpu_time).

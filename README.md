@@ -43,44 +43,44 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit 9bf65c0, written by doc/results.py.
+Figures of the CI run of commit f5357c3, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 280.4 | 245.9 | 320.4 | 79.62 at ff | bench vco (schematic) |
-| range_high | at least 800 MHz | 1,196 | 888.2 | 1,574 | 88.17 at ss | bench vco (schematic) |
-| band_overlap | at least 5 % | 30.2 | 9.59 | 51.76 | 4.59 at ss | bench vco (schematic) |
-| ring_drift | at most 50 ppm/us | 0.32 | 0.05 | 0.39 | 49.61 at ff | bench vco (schematic) |
-| lock_typical | at most 10 us | 1.38 |  |  | 8.62 at tt | bench loop, step run (schematic, charge_pump extracted) |
-| lock_corners | at most 10 us | 1.38 | 1.48 | 1.24 | 8.52 at ss | bench loop, step run (schematic, charge_pump extracted) |
-| static_phase_error | at most 120 ps | -26.9 | -49.64 | -19.9 | 70.36 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
-| power | at most 14 mW | 2.275 |  |  | 11.72 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| range_low | at most 400 MHz | 279.7 | 246.9 | 320.1 | 79.95 at ff | bench vco (schematic) |
+| range_high | at least 800 MHz | 1,196 | 889.6 | 1,575 | 89.64 at ss | bench vco (schematic) |
+| band_overlap | at least 5 % | 30.55 | 9.36 | 52.05 | 4.36 at ss | bench vco (schematic) |
+| ring_drift | at most 50 ppm/us | 0.17 | 0.56 | 0.3 | 49.44 at ss | bench vco (schematic) |
+| lock_typical | at most 10 us | 1.36 |  |  | 8.64 at tt | bench loop, step run (schematic, charge_pump extracted) |
+| lock_corners | at most 10 us | 1.36 | 1.46 | 1.24 | 8.54 at ss | bench loop, step run (schematic, charge_pump extracted) |
+| static_phase_error | at most 120 ps | -26.83 | -47.49 | -19.41 | 72.51 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
+| power | at most 14 mW | 2.276 |  |  | 11.72 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
-| model_agreement | at most 20 % | 11.79 | 17.72 | 7.39 | 2.28 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
-| reference_spur | at most -32 dBc | -76.59 | -96.55 | -81.03 | 44.59 at tt | bench spur (schematic, charge_pump extracted) |
-| bandwidth_low | at least 0.7 MHz | 1.704 | 2.401 | 1.17 | 0.4703 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| bandwidth_high | at most 4.5 MHz | 2.303 | 3.324 | 1.462 | 1.176 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| phase_margin | at least 50 deg | 65.47 | 63.7 | 58.77 | 8.77 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| relock | at most 4 us | 2.195 | 1.935 | 2.795 | 1.205 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| jitter | at most 12 ps |  | 16.17 |  | missed by 4.173 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| model_agreement | at most 20 % | 12.18 | 17.81 | 7.4 | 2.19 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
+| reference_spur | at most -32 dBc | -76.52 | -97.26 | -80.86 | 44.52 at tt | bench spur (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.75 | 2.331 | 1.173 | 0.4726 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_high | at most 4.5 MHz | 2.31 | 3.291 | 1.464 | 1.209 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| phase_margin | at least 50 deg | 65.55 | 63.79 | 58.8 | 8.803 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| relock | at most 4 us | 2.195 | 1.915 | 2.995 | 1.005 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter | at most 12 ps |  | 8.475 |  | 3.525 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
 | dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
 | logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
-| logic_cases | at least 5 | 21 |  |  | 16 at tt | bench logic, RTL in Icarus |
+| logic_cases | at least 5 | 22 |  |  | 17 at tt | bench logic, RTL in Icarus |
 | reset_unknowns | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
 | route_violations | at most 0 | 0 |  |  | 0 at tt | bench flow, routed logic in OpenSTA |
-| setup_slack_slow | at least 0 ns | 1.7 |  |  | 1.7 at tt | bench flow, routed logic in OpenSTA |
-| hold_slack_slow | at least 0 ns | 0.1765 |  |  | 0.1765 at tt | bench flow, routed logic in OpenSTA |
-| setup_slack_fast | at least 0 ns | 1.88 |  |  | 1.88 at tt | bench flow, routed logic in OpenSTA |
-| hold_slack_fast | at least 0 ns | 0.1002 |  |  | 0.1002 at tt | bench flow, routed logic in OpenSTA |
-| jitter_stretch | at most 9 ps, stretch |  | 16.17 |  | missed by 7.173 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| setup_slack_slow | at least 0 ns | 1.711 |  |  | 1.711 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_slow | at least 0 ns | 0.2983 |  |  | 0.2983 at tt | bench flow, routed logic in OpenSTA |
+| setup_slack_fast | at least 0 ns | 1.884 |  |  | 1.884 at tt | bench flow, routed logic in OpenSTA |
+| hold_slack_fast | at least 0 ns | 0.1044 |  |  | 0.1044 at tt | bench flow, routed logic in OpenSTA |
+| jitter_stretch | at most 9 ps, stretch |  | 8.475 |  | 0.5247 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_mismatch | at most 2 %, stretch | 1.748 to 4.537 (10 samples) |  |  | missed by 2.537 at tt sample 2 | bench cp (schematic, charge_pump extracted) |
 | pump_up_current | reported uA, stretch | 1.983 to 30.41 | 2.339 to 36.46 | 1.871 to 28.68 |  | bench cp (schematic, charge_pump extracted) |
 | pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
 | pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
-| cold_start | reported us, stretch | 18.15 | 18.63 | 18.03 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs_overshoot | reported %, stretch |  |  |  | no value (not run) | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
+| cold_start | reported us, stretch | 18.21 | 18.69 | 18.13 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs_overshoot | reported %, stretch | 1.296 | 0.65 | 2.505 |  | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
 | static_offset | at most 120 ps | 125.9 | 156.3 | 202.9 | missed by 82.93 at ff | bench cp (schematic, charge_pump extracted) |
 <!-- results: end -->
@@ -114,20 +114,23 @@ The model's pump is fitted from steady pulsing through the filter at each code's
 point, and follows a current table against vctrl, and the model's ring stops at the
 tuning window's ends. Bench loop reads the static error where the product settles.
 Runs from lock with PFD, pump, filter and bias on transistors start at the centre
-(N = 16 on the band calibration chooses) and at each leg code's lowest and highest
-landing of an in-band step, and the row takes the largest. In the CI run of commit
-d5569e6 the row reads -26.9 / -49.6 / -19.9 ps at tt / ss / ff, at the landings of 13
-to 12, 16 to 15 and 10 to 9, beside -24.5 / -38.5 / -17.8 ps at the centre. A 120-cycle
-run from a 2 ns step gives the lock time, and the model agrees with the ten transistor
-cycles within 11.8 / 17.7 / 7.4 %.
+(N = 16 on the band calibration chooses) and at the landings of an in-band step whose
+bound can exceed the worst error already settled, and the row takes the largest. A run
+counts once its last 20 of 24 cycles are flat and it started within 5 ps of their mean.
+In the CI run of commit f5357c3 the row reads -26.8 / -47.5 / -19.4 ps at tt / ss / ff,
+beside -24.3 / -37.3 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
+is declared and held, gives the lock time, and the model agrees with the ten transistor
+cycles within 12.2 / 17.8 / 7.4 %.
 
-The jitter row is missed. bench jitter estimates 16.2 ps rms at ss against 12 ps (CI run
-of commit d5569e6, 27.9 ps in that of commit 8752e65, before the span rule changed the
-loop at ss; the change was not traced further), from
-the ring's impulse sensitivity (charge kicks in one transient) and the device noise of
-.noise runs shaped by the fitted loop. Two thirds of it (68 %) is the bias block's current
-noise, which reaches the ring's stage currents unfiltered, and most of the rest the
-ring's own mirrors. The logic's flow routes pll_ctrl with no violation and positive
+The jitter row is met: bench jitter estimates 8.48 ps rms at ss against 12 ps (CI run
+of commit f5357c3, 16.2 ps before), from the ring's impulse sensitivity (charge kicks in
+one transient) and the device noise of .noise runs shaped by the fitted loop. The
+ring's fixed-share gate is now filtered by an rppd and a MOS capacitor near 100 kHz,
+with a self-timed bypass at start-up, so the bias block's share fell from 68 % to 7 %
+and the ring's own mirrors and stages give most of the rest. The controller keeps the
+bias off 4 us after a failed calibration, which the filter's start-up needs at ss.
+
+The logic's flow routes pll_ctrl with no violation and positive
 setup and hold slack at the slow and fast corners, in 45,808 um2 of placed cells (the
 span's divider added about 13,400 um2). `make crossings` runs each block's shortest
 bench at the corner crossings outside CI (`doc/crossings.rst`), and its misses stand in
@@ -139,37 +142,38 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 9bf65c0 with an empty
-HOME, on 8 cores) exited 0 with both configurations SIGNOFF OPEN in 41.2 minutes
-(2,473 s), and gave every figure of the run of commit d5569e6 before it. Its benches
-printed the CPU time below, in CPU-minutes, and the whole run took 242.8 CPU-minutes of
-user and system time. Bench vco's crossing runs (`make crossings`) ran beside it on
-the same machine. The commits after it change documents, the pending list and the
-crossing report of `make crossings`, which CI does not run (its tests pass).
+The last whole CI run (`bash .ci/run` on a clean clone of commit f5357c3 with an empty
+HOME, on 8 cores) exited 0 in 49.4 minutes (2,961 s). The configuration pll gave
+SIGNOFF PASS, and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches
+printed the CPU time below, in CPU-minutes, and the whole run took 278.4 CPU-minutes of
+user and system time.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 95.3 | tt 30.7, ss 27.2, ff 37.4 |
-| vco | 47.1 | tt 15.7, ss 14.6, ff 16.8 |
-| model | 29.9 | tt 10.2, ss 8.0, ff 11.7 |
-| dvfs | 29.3 | tt 9.0, ss 11.5, ff 8.8 |
-| cp, pump configuration | 14.6 | tt 4.8, ss 4.8, ff 4.9 (ngspice alone) |
-| spur | 6.6 | tt 1.8, ss 2.4, ff 2.4 |
-| flow | 4.3 | once |
-| jitter | 3.5 | ss |
-| logic | 4.9 | 1.4 for the bench, 3.5 for its planted fault |
-| cp, loop configuration | 3.0 | three corners and ten samples at tt (ngspice alone) |
-| bias | 1.5 | three corners |
+| loop | 99.9 | tt 31.0, ss 32.2, ff 36.7 |
+| model | 45.3 | tt 14.2, ss 14.8, ff 16.3 |
+| dvfs | 40.1 | tt 12.7, ss 15.7, ff 11.7 |
+| vco | 37.7 | tt 12.5, ss 10.4, ff 14.9 |
+| cp, pump configuration | 19.8 | tt 6.7, ss 6.3, ff 6.8 (ngspice alone) |
+| spur | 7.4 | tt 2.0, ss 2.6, ff 2.9 |
+| cp, loop configuration | 7.4 | three corners and ten samples at tt (ngspice alone) |
+| flow | 6.5 | once |
+| logic | 6.2 | 2.1 for the bench, 4.1 for its planted fault |
+| jitter | 4.5 | ss |
+| bias | 2.0 | three corners |
 
-The printed sum is about 240 CPU-minutes, against the 120 that a machine with two cores
+The printed sum is about 277 CPU-minutes, against the 120 that a machine with two cores
 can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`.
-Without bench dvfs, which this run adds, the same benches took about 210 against about
-265 in the unfinished run of commit dea45b2. Bench model fell from about 25 to 10
-CPU-minutes a corner (fine steps only at the pump pulses' ends, shared cold starts) and
-bench cp from 10 to 5. Bench loop fell from about 35 to 32 a corner on average although
-it gained the runs from lock at every code's landings, and bench vco keeps its 2 us drift
-runs, which its row names. The fits of bench model and dvfs (7 to 10 CPU-minutes each)
-and bench loop's step run and ten cycles are the largest parts left.
+Every ngspice run now writes its CPU time to `ngspice_cpu.txt` in its bench's folder.
+The same work costs more CPU time the busier the machine is: bench loop's ten-cycle run
+took 256 CPU-s at tt on a lightly loaded machine and 352 CPU-s inside a CI run, so sums
+of different runs compare only roughly. Measured at equal load, bench vco fell by 25 to
+42 % (drift runs on a fixed step grid), bench loop's step run and runs from lock by 29 to
+37 % at tt and ff (the step run stops once lock is held, runs from lock start near their
+settled error), and the fits by 4 to 12 % (a narrower late-bit sweep). Bench model now
+fits the pump at every code a tap count one edge off gives (six codes at ss), which
+costs about 3 CPU-minutes a corner. Both attempts at this row are recorded in
+`doc/attempts/`.
 
 ### 1.2 Gaps found by reading the benches
 
