@@ -146,7 +146,7 @@ The last whole CI run (`bash .ci/run` on a clean clone of commit f5357c3 with an
 HOME, on 8 cores) exited 0 in 49.4 minutes (2,961 s). The configuration pll gave
 SIGNOFF PASS, and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches
 printed the CPU time below, in CPU-minutes, and the whole run took 278.4 CPU-minutes of
-user and system time.
+user and system time. The commits after it change documents and the pending list only.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
