@@ -220,6 +220,11 @@ count further off would still stall the model loop. bench loop's model compariso
 point, which lies off the oscillator card's curve between its grid points by up to
 170 ppm at ff and may raise model_error_pct.
 
+The ring's fixed-share filter (about 1,200 um2 of MOS capacitance and a 500 um rppd)
+is not yet counted in `doc/area.rst`, and its start-up was read only in transients
+outside the benches (ring oscillator document, section 4). Bench jitter was run at ss
+only, and the corner crossings were not rerun with the filtered ring.
+
 ## 2 Sign-off
 
 `signoff` is a tool this project needs. It is installed on the project's
