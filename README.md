@@ -91,14 +91,13 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit d5569e6 the model's bandwidth spans 1.17 to 3.32 MHz over
-every corner, N and band (bw_spread 3.32 / 1.17 = 2.84, against 3.3 before the span
-rule), and every one-step change that the span rule takes in band relocked within
-2.80 us. Bench dvfs walks the ratio from 8 to 16 and back in one model run at every
-corner with no failure: 8, 1 and 9 of the 16 steps are taken in band at tt, ss and ff,
-the rest gated through a search. The peak output frequency of an in-band step up is
-1.30 % above its target at tt and 2.06 % at ff. At ss no step up is taken in band, so
-the stretch row dvfs_overshoot has no value there.
+In the CI run of commit f5357c3 the model's bandwidth spans 1.17 to 3.29 MHz over
+every corner, N and band (against a spread of 3.3 before the span rule), and every
+one-step change that the span rule takes in band relocked within 3.00 us. Bench dvfs
+walks the ratio from 8 to 16 and back in one model run at every corner with no failure:
+8, 2 and 9 of the 16 steps are taken in band at tt, ss and ff, the rest gated through a
+search. The peak output frequency of an in-band step up is 1.30 % above its target at
+tt, 0.65 % at ss and 2.51 % at ff.
 
 The pump is drawn by `layout/charge_pump.py` (14,227 um2, DRC and LVS clean). Every
 leg stays biased and is selected by its steering gates alone, so a leg change under a
@@ -224,6 +223,14 @@ The ring's fixed-share filter (about 1,200 um2 of MOS capacitance and a 500 um r
 is not yet counted in `doc/area.rst`, and its start-up was read only in transients
 outside the benches (ring oscillator document, section 4). Bench jitter was run at ss
 only, and the corner crossings were not rerun with the filtered ring.
+
+The logic case restart_after_fail waits for cal_fail and then for bias_en in two loops
+of the same shape, which one waiting task could serve. Bench loop's step run stops
+through a behavioural timer of held lock beside the loop, and ngspice reports that stop
+as an iteration limit, which the bench accepts only right after the stop's own line.
+Its landing runs are skipped where the fitted pump's table bounds their error below
+the worst already settled, which assumes the error moves the way the table predicts, as
+it did in all eight pairs of earlier runs.
 
 ## 2 Sign-off
 
