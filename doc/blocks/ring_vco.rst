@@ -206,6 +206,12 @@ at ss, where the recharge is slowest, it is still 54.6 mV short, and 10.5 mV sho
 off for at least 4 us after a failed calibration before it restarts it, and keeps it
 on through reset.
 
+While the bias runs, xtp's pull-up must stay weaker than xtn, or the bypass would
+stay on and short the filter. Operating points of the bias block and the ring at vmid
+(run alone outside signoff on the corner headers and cells of the CI run of commit
+f5357c3) put the timer node at 34 / 12 / 81 mV at tt / ss / ff, with fast at 0 V, so
+both bypass gates are off at every corner.
+
 5 Open points
 -------------
 
