@@ -621,7 +621,7 @@ xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
-.options method=trap
+.options method=trap klu
 .control
 {body}
 .endc
