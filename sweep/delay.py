@@ -1,5 +1,5 @@
 # ==============================================================================
-# delay.py : inverter and kit cell delay tables
+# delay.py : inverter, latch and kit cell delay tables
 # ==============================================================================
 
 import argparse
@@ -22,6 +22,13 @@ STARVE_LENGTH   = 0.26
 STARVE_SWITCH   = 1.0
 STARVE_SOURCE   = 2.0
 
+LATCH_TG       = (0.42, 0.64)   # transmission gate NMOS and PMOS widths
+LATCH_INVERTER = (0.42, 0.64)   # data driver and latch output inverter
+LATCH_KEEPERS  = (("weak", 0.15, 0.5), ("weak", 0.15, 1.0), ("weak", 0.15, 2.0),
+                  ("weak", 0.3, 0.5), ("weak", 0.3, 1.0), ("clocked", 0.42, 0.13))
+LATCH_LOAD     = 5
+LATCH_PERIOD   = 2e-9           # enable period, open for the second half
+
 CELLS      = ("sg13g2_inv_1", "sg13g2_inv_2")
 CELL_LOAD  = 5
 EDGE       = 50e-12
@@ -33,6 +40,9 @@ INVERTER_FORMATS = ("{:.2f}", "{:.2f}", "{:.2f}", "{:g}",
 STARVED_COLUMNS  = ("istarve_ua", "cload_ff",
                     "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
 STARVED_FORMATS  = ("{:g}", "{:g}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}")
+LATCH_COLUMNS    = ("keeper", "keeper_w_um", "keeper_l_um", "cload_ff",
+                    "open_to_fall_ps", "open_to_rise_ps", "fall_ps", "rise_ps")
+LATCH_FORMATS    = ("{}", "{:.2f}", "{:.2f}", "{:g}", "{:.1f}", "{:.1f}", "{:.1f}", "{:.1f}")
 CELL_COLUMNS     = ("cell", "pin_in", "edge_in", "pin_out", "edge_out", "cload_ff",
                     "delay_ps", "transition_ps")
 CELL_FORMATS     = ("{}", "{}", "{}", "{}", "{}", "{:g}", "{:.2f}", "{:.2f}")
@@ -71,6 +81,36 @@ def inverter_figures(t, vin, vout, vdd):
     fall = edge_time(t, vout, low, high, "fall")[-1]
     rise = edge_time(t, vout, low, high, "rise")[-1]
     return tuple(1e12 * x for x in (tphl, tplh, (tphl + tplh) / 2, fall, rise))
+
+
+def latch_figures(t, enable, q, vdd, period=LATCH_PERIOD):
+    """Enable rise to output fall and to output rise, and the output edges, in ps, from
+    the last two openings, which write opposite data into the latch.
+
+    Each output edge must come while the latch is open, otherwise the keeper has won."""
+    half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    opens = crossings(t, enable, half, "rise")
+    if opens.size < 2:
+        raise MeasureError("the latch opens fewer than two times")
+    figures = {}
+    for start in opens[-2:]:
+        window = (t > start - period / 4) & (t < start + period / 2)
+        falls = edge_delays(t[window], enable[window], q[window], half, "rise", "fall") \
+            if crossings(t[window], q[window], half, "fall").size else None
+        rises = edge_delays(t[window], enable[window], q[window], half, "rise", "rise") \
+            if crossings(t[window], q[window], half, "rise").size else None
+        if (falls is None) == (rises is None):
+            raise MeasureError(f"the latch output makes no single edge after the opening "
+                               f"at {start:.4g} s")
+        if falls is not None:
+            figures["open_to_fall"] = falls[-1]
+            figures["fall"] = edge_time(t[window], q[window], low, high, "fall")[-1]
+        else:
+            figures["open_to_rise"] = rises[-1]
+            figures["rise"] = edge_time(t[window], q[window], low, high, "rise")[-1]
+    if len(figures) != 4:
+        raise MeasureError("the last two openings do not write opposite data")
+    return tuple(1e12 * figures[k] for k in ("open_to_fall", "open_to_rise", "fall", "rise"))
 
 
 # ------------------------------------------------------------------------------
@@ -140,6 +180,40 @@ def starved_deck(setup, current, wrfile):
     return "\n".join(lines) + "\n"
 
 
+def latch_deck(setup, wrfile):
+    """One transmission-gate latch a keeper, each written through its gate by a driver
+    inverter whose data changes while the latch is closed."""
+    wn_gate, wp_gate = LATCH_TG
+    wn, wp = LATCH_INVERTER
+    period = LATCH_PERIOD
+    lines = ["* latch write table", setup.preamble(), *supply(),
+             pulse("data", "data_src", period / 4, period - EDGE, 2 * period),
+             pulse("open", "open_src", period / 2, period / 2 - EDGE, period),
+             "Xopen1 open_n open_src vdd vss sg13g2_inv_2",
+             "Xopen2 open open_n vdd vss sg13g2_inv_2",
+             "Xdata d_n data_src vdd vss sg13g2_inv_1"]
+    vectors = ["v(open)"]
+    for k, (kind, width, length) in enumerate(LATCH_KEEPERS):
+        lines += [mos(f"dn{k}", f"d{k}", "d_n", "vss", "vss", "sg13_lv_nmos", wn, 0.13),
+                  mos(f"dp{k}", f"d{k}", "d_n", "vdd", "vdd", "sg13_lv_pmos", wp, 0.13),
+                  mos(f"tn{k}", f"d{k}", "open", f"x{k}", "vss", "sg13_lv_nmos", wn_gate, 0.13),
+                  mos(f"tp{k}", f"d{k}", "open_n", f"x{k}", "vdd", "sg13_lv_pmos", wp_gate, 0.13),
+                  mos(f"qn{k}", f"q{k}", f"x{k}", "vss", "vss", "sg13_lv_nmos", wn, 0.13),
+                  mos(f"qp{k}", f"q{k}", f"x{k}", "vdd", "vdd", "sg13_lv_pmos", wp, 0.13),
+                  f"Cq{k} q{k} 0 {LATCH_LOAD}f"]
+        if kind == "weak":
+            lines += [mos(f"kn{k}", f"x{k}", f"q{k}", "vss", "vss", "sg13_lv_nmos", width, length),
+                      mos(f"kp{k}", f"x{k}", f"q{k}", "vdd", "vdd", "sg13_lv_pmos", width, length)]
+        else:
+            lines += [mos(f"kn{k}", f"x{k}", "open_n", f"kns{k}", "vss", "sg13_lv_nmos", width, length),
+                      mos(f"knd{k}", f"kns{k}", f"q{k}", "vss", "vss", "sg13_lv_nmos", width, length),
+                      mos(f"kp{k}", f"x{k}", "open", f"kps{k}", "vdd", "sg13_lv_pmos", width, length),
+                      mos(f"kpd{k}", f"kps{k}", f"q{k}", "vdd", "vdd", "sg13_lv_pmos", width, length)]
+        vectors.append(f"v(q{k})")
+    lines += control(period / 2 + 4 * period, 0.5e-12, wrfile, vectors)
+    return "\n".join(lines) + "\n", vectors
+
+
 def cell_deck(setup, wrfile):
     """Kit inverters driven by an identical cell, and a toggling flop with a late reset."""
     lines = ["* kit cell delays", setup.preamble(), *supply(),
@@ -193,6 +267,15 @@ def starved_table(setup, workdir):
     return rows
 
 
+def latch_table(setup, workdir):
+    text, vectors = latch_deck(setup, "delay_latch.txt")
+    run(text, "delay_latch", workdir)
+    t, data = read_wrdata(workdir / "delay_latch.txt", len(vectors))
+    return [(kind, width, length, LATCH_LOAD)
+            + latch_figures(t, data[:, 0], data[:, k + 1], setup.vdd)
+            for k, (kind, width, length) in enumerate(LATCH_KEEPERS)]
+
+
 def cell_table(setup, workdir):
     text, vectors = cell_deck(setup, "delay_cells.txt")
     run(text, "delay_cells", workdir)
@@ -230,11 +313,12 @@ TABLES_MADE = {
     "inv":     (inverter_table, INVERTER_COLUMNS, INVERTER_FORMATS),
     "starved": (starved_table, STARVED_COLUMNS, STARVED_FORMATS),
     "cells":   (cell_table, CELL_COLUMNS, CELL_FORMATS),
+    "latch":   (latch_table, LATCH_COLUMNS, LATCH_FORMATS),
 }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="inverter, starved inverter and kit cell delays")
+    parser = argparse.ArgumentParser(description="inverter, starved inverter, latch and kit cell delays")
     parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--table", nargs="+", default=list(TABLES_MADE))
     parser.add_argument("--out", type=pathlib.Path, default=TABLES)

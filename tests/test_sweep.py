@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sweep import TABLES, TableError, mos, read_table, write_table
-from sweep.delay import edge_delays, inverter_figures
+from sweep.delay import edge_delays, inverter_figures, latch_figures
 from sweep.gmid import derive
 from tabby.measure import MeasureError
 from tabby.spice import Setup
@@ -127,6 +127,73 @@ def test_non_inverting_output_fails():
         inverter_figures(t, vin, np.roll(vin, 300), 1.2)
 
 
+# ------------------------------------------------------------------------------
+# Latch writes
+# ------------------------------------------------------------------------------
+
+def latch_wave(to_fall, to_rise, fall, rise, vdd=1.2, period=2e-9, openings=4, extra=()):
+    """Enable opening at period/2 + k period for half a period, and an output that
+    falls and rises in turn after each opening, edges given 0 to 100 %. extra adds
+    (time, level) steps to the output."""
+    t = np.arange(0, (openings + 0.5) * period, 0.1e-12)
+    edge = 20e-12
+    points_en, steps = [(0, 0.0)], []
+    level = vdd
+    for k in range(openings):
+        start = period / 2 + k * period
+        points_en += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
+                      (start + period / 2 - edge / 2, vdd), (start + period / 2 + edge / 2, 0.0)]
+        if level > vdd / 2:
+            steps.append((start + to_fall, fall, vdd, 0.0))
+        else:
+            steps.append((start + to_rise, rise, 0.0, vdd))
+        level = vdd - level
+    enable = np.interp(t, *zip(*points_en))
+    q = np.full_like(t, vdd)
+    for middle, width, old, new in steps + [(time, edge, vdd - new, new) for time, new in extra]:
+        share = np.clip((t - middle) / width + 0.5, 0, 1)
+        q = np.where(t >= middle - width / 2, old + (new - old) * share, q)
+    return t, enable, q
+
+
+@pytest.mark.parametrize("to_fall, to_rise", [(120e-12, 90e-12), (90e-12, 120e-12)])
+def test_latch_figures(to_fall, to_rise):
+    t, enable, q = latch_wave(to_fall, to_rise, 100e-12, 60e-12)
+    opened_fall, opened_rise, fall, rise = latch_figures(t, enable, q, 1.2)
+    assert opened_fall == pytest.approx(1e12 * to_fall, abs=0.2)
+    assert opened_rise == pytest.approx(1e12 * to_rise, abs=0.2)
+    assert fall == pytest.approx(0.8 * 100, abs=0.2)
+    assert rise == pytest.approx(0.8 * 60, abs=0.2)
+
+
+def test_latch_held_by_keeper_fails():
+    t, enable, _ = latch_wave(100e-12, 100e-12, 50e-12, 50e-12)
+    with pytest.raises(MeasureError):
+        latch_figures(t, enable, np.full_like(t, 1.2), 1.2)
+
+
+def test_latch_written_after_closing_fails():
+    t, enable, q = latch_wave(1.1e-9, 100e-12, 50e-12, 50e-12)
+    with pytest.raises(MeasureError):
+        latch_figures(t, enable, q, 1.2)
+
+
+def test_latch_runt_in_opening_fails():
+    t, enable, q = latch_wave(100e-12, 100e-12, 50e-12, 50e-12,
+                              extra=((7.3e-9, 0.0), (7.4e-9, 1.2)))
+    with pytest.raises(MeasureError):
+        latch_figures(t, enable, q, 1.2)
+
+
+def test_latch_same_data_twice_fails():
+    t, enable, _ = latch_wave(100e-12, 100e-12, 50e-12, 50e-12, openings=3)
+    # falls after the openings at 3 and 5 ns, with a rise between them while closed
+    q = np.interp(t, [0, 3.09e-9, 3.11e-9, 4.19e-9, 4.21e-9, 5.09e-9, 5.11e-9],
+                  [1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0])
+    with pytest.raises(MeasureError):
+        latch_figures(t, enable, q, 1.2)
+
+
 def test_junction_areas():
     line = mos("m1", "d", "g", "s", "b", "sg13_lv_nmos", 2.0, 0.26)
     assert line.startswith("Xm1 d g s b sg13_lv_nmos w=2u l=0.26u ng=1 ")
@@ -173,7 +240,8 @@ CORNERS = ("tt", "ss", "ff")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("stem", ["gmid_nmos", "gmid_pmos", "delay_inv", "delay_starved", "delay_cells"])
+@pytest.mark.parametrize("stem", ["gmid_nmos", "gmid_pmos", "delay_inv", "delay_starved", "delay_cells",
+                                  "delay_latch"])
 def test_table_note(stem, corner):
     path = TABLES / f"{stem}_{corner}.csv"
     note = path.read_text().splitlines()[0]
