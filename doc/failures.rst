@@ -1737,3 +1737,22 @@ bypass is ready again (section 29). The controller turned the bias off only afte
 failed calibration and restarted it at the next request, which could come in the next
 cycle. It now keeps the bias off for 200 reference cycles first, and the logic case
 restart_after_fail checks that wait, which the controller before it missed.
+
+33 Hand-written clock buffer
+============================
+
+Keeper stronger than the written one
+------------------------------------
+
+The first hand-written buffer gave its weak keepers 0.3 um at L = 0.5 um. Bench
+clock_buffer passed at tt, ss and ff with the latencies of the kit-cell buffer, but
+the internal nodes of its gating run at tt showed the slave latch of the second flop
+writing a one for about 470 ps. The master's inverter and the gate's PMOS pull the
+storage node up against the keeper's NMOS, and the node stayed near 0.5 V, close to
+the next inverter's threshold, for most of the high phase. ``sync2`` then fell late in
+the cycle instead of just after the edge. The latch write table (Sizing tables,
+section 5) was added for this case. It gives 491 ps for that keeper at tt and 123 ps
+for 0.15 um at L = 1 um, the size now used. With it ``sync2`` changes at least 90 ps
+after ``clk_n`` falls and settles within the same half cycle (gating run at tt,
+commit baeffe6, schematic). A keeper of 0.15 um at L = 0.13 um is not overwritten at
+all.

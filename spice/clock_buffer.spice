@@ -13,7 +13,8 @@ xen    clk_early_n in          vss  vss  sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.
 xep    clk_early_n in          vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u pd=2.68u
 
 * clk and clk_n run every latch. The gate's NOR takes clk_early_n, so it is off
-* before any latch opens.
+* before any latch opens. inv_2 size, 28 ps into 5 fF (table delay_cells_tt), for
+* about 15 fF on each phase.
 xcn    clk         clk_early_n vss  vss  sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
 xcp    clk         clk_early_n vdd  vdd  sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u
 xcbn   clk_n       clk         vss  vss  sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
@@ -45,8 +46,9 @@ xs1fnd s1fn        sync1       vss  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.
 xs1fp  s1          clk         s1fp vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 xs1fpd s1fp        sync1       vdd  vdd  sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 
-* Second flop with weak keepers at 0.15u x 1u, overridden through the transmission
-* gate by the stage before.
+* Second flop with weak keepers, overridden through the transmission gate by the
+* stage before. 0.15u x 1u writes a one in 123 ps (table delay_latch_tt), where
+* 0.3u x 0.5u took 491 ps.
 * master
 xm2tn  sync1       clk_n       m2   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 xm2tp  sync1       clk         m2   vdd  sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
@@ -55,7 +57,7 @@ xm2ip  m2_n        m2          vdd  vdd  sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.
 xm2kn  m2          m2_n        vss  vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p  ad=0.051p  ps=0.98u pd=0.98u
 xm2kp  m2          m2_n        vdd  vdd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p  ad=0.051p  ps=0.98u pd=0.98u
 
-* slave
+* slave, larger output for the gate latch and gate_closed
 xs2tn  m2_n        clk         s2   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 xs2tp  m2_n        clk_n       s2   vdd  sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 xs2in  sync2       s2          vss  vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -68,7 +70,8 @@ xs2kp  s2          sync2       vdd  vdd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.
 * ------------------------------------------------------------------------------
 
 * The latch is transparent while clk is low, so sync2 may arrive any time within
-* a full period and the gated clock only ever loses or gains whole pulses.
+* a full period and the gated clock only ever loses or gains whole pulses. open_n
+* drives the NOR and the held latch.
 xgtn   sync2       clk_n       open   vss  sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 xgtp   sync2       clk         open   vdd  sg13_lv_pmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 xgin   open_n      open        vss    vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
