@@ -113,6 +113,28 @@ load alone takes 230 uW at tt, and the output stages take most of the rest.
 The clk_en phases are 114 ps apart, so deep metastability of the first flop is not
 exercised by this bench. The corner crossings were not run.
 
+The ring sees the buffer's input through the same first stage as before. Driven by an
+ideal source with 50 ps edges at tt, ``in`` takes 3.30 fF of charge on a rising edge
+and 3.08 fF on a falling edge, against 3.30 fF and 3.24 fF for the kit-cell buffer
+(schematic, commit baeffe6). Bench vco at tt with this buffer (commit baeffe6) gave
+the figures below, against the CI run of commit f5357c3 with the kit-cell buffer.
+
+============== ======= ================ =================
+Row            Unit    Commit f5357c3   Commit baeffe6
+============== ======= ================ =================
+range_low      MHz     279.69           279.69
+range_high     MHz     1195.68          1195.67
+band_overlap   %       30.55            30.56
+ring_drift     ppm/us  0.17             0.35
+============== ======= ================ =================
+
+The band frequencies at vmid moved by at most 0.15 MHz. ring_drift is read from two
+drift runs whose time step follows each band's frequency in the table. With the
+kit-cell buffer, the band 15 run on this run's step (97.45 ps against 97.48 ps) reads
++0.27 ppm/us where the CI run read -0.17 ppm/us, so a step change of 0.03 % moves
+the figure by more than the buffer does. On the same steps the kit-cell buffer gives
+-0.06 and +0.27 ppm/us on bands 0 and 15, and this buffer +0.24 and +0.35 ppm/us.
+
 4 Timing inside the block
 -------------------------
 
@@ -136,11 +158,12 @@ open_n after clk falls, least          ps     136    187    98     NOR already o
 
 A clk_en edge is sampled later in the ring cycle than by the earlier kit-cell buffer,
 because the first latch closes on ``clk_n`` three inverters after ``in``. In runs of the
-gating deck at tt with both netlists at the same time, a clk_en edge 21 ps after the
+gating deck at tt, ss and ff with both netlists, a clk_en edge 14 to 33 ps after the
 ring edge at the pins was taken by that ring edge here, and by the next one in the
 kit-cell buffer. Such an edge reaches out and gate_closed one ring cycle sooner. The
-worst-case latencies above are those of the kit-cell buffer, and the ring-to-out delay at
-tt is 302 ps against 381 ps.
+other ten phases of each edge give the same cycle counts in both. The worst-case
+latencies above are those of the kit-cell buffer. The delay from ``in`` to a rising
+``out`` is 302, 426 and 217 ps at tt, ss and ff, against 381, 536 and 274 ps.
 
 5 Simulation cost
 -----------------
@@ -158,5 +181,13 @@ clock_buffer were run for each netlist one after the other, within two minutes.
 Deck                           Kit cells This one  Iterations, kit cells / this one
 ============================== ========= ========= ===================================
 ring deck, landing run at tt   23.0 s    16.9 s    18745 / 18739
+bench vco drift run, band 0    219.5 s   157.6 s   175631 / 166340
+bench vco drift run, band 15   135.5 s   103.5 s
 bench clock_buffer at tt       61.3 s    30.1 s    89387 / 87551 (gating run)
 ============================== ========= ========= ===================================
+
+The drift runs are the two 2 us decks of bench vco at tt, taken from the run at commit
+baeffe6. The two kit-cell runs were run side by side, and the two runs of this buffer
+side by side five minutes later. Both versions take 27035 time points on band 0, on
+the fixed step of the drift deck. A second kit-cell run of band 0, made later for its
+iteration count, took 211.4 s.
