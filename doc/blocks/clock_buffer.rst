@@ -116,21 +116,22 @@ exercised by this bench. The corner crossings were not run.
 The ring sees the buffer's input through the same first stage as before. Driven by an
 ideal source with 50 ps edges at tt, ``in`` takes 3.30 fF of charge on a rising edge
 and 3.08 fF on a falling edge, against 3.30 fF and 3.24 fF for the kit-cell buffer
-(schematic, commit baeffe6). Bench vco at tt with this buffer (commit baeffe6) gave
-the figures below, against the CI run of commit f5357c3 with the kit-cell buffer.
+(schematic, commit baeffe6). Bench vco with this buffer (commit baeffe6, one corner
+at a time) gave the figures below, against the CI run of commit f5357c3 with the
+kit-cell buffer. Each entry gives commit f5357c3 first and commit baeffe6 second.
 
-============== ======= ================ =================
-Row            Unit    Commit f5357c3   Commit baeffe6
-============== ======= ================ =================
-range_low      MHz     279.69           279.69
-range_high     MHz     1195.68          1195.67
-band_overlap   %       30.55            30.56
-ring_drift     ppm/us  0.17             0.35
-============== ======= ================ =================
+============== ======= ================= ================= =================
+Row            Unit    tt                ss                ff
+============== ======= ================= ================= =================
+range_low      MHz     279.69 / 279.69   246.92 / 246.95   320.05 / 320.01
+range_high     MHz     1195.68 / 1195.67 889.64 / 889.67   1574.63 / 1574.63
+band_overlap   %       30.55 / 30.56     9.36 / 9.37       52.05 / 52.07
+ring_drift     ppm/us  0.17 / 0.35       0.56 / 0.34       0.30 / 0.20
+============== ======= ================= ================= =================
 
-The band frequencies at vmid moved by at most 0.15 MHz. ring_drift is read from two
-drift runs whose time step follows each band's frequency in the table. With the
-kit-cell buffer, the band 15 run on this run's step (97.45 ps against 97.48 ps) reads
+The band frequencies at vmid moved by at most 0.15 MHz at tt. ring_drift is read from
+two drift runs whose time step follows each band's frequency in the table. At tt with
+the kit-cell buffer, the band 15 run on this run's step (97.45 ps against 97.48 ps) reads
 +0.27 ppm/us where the CI run read -0.17 ppm/us, so a step change of 0.03 % moves
 the figure by more than the buffer does. On the same steps the kit-cell buffer gives
 -0.06 and +0.27 ppm/us on bands 0 and 15, and this buffer +0.24 and +0.35 ppm/us.
@@ -157,13 +158,30 @@ open_n after clk falls, least          ps     136    187    98     NOR already o
 ====================================== ====== ====== ====== ====== =====================
 
 A clk_en edge is sampled later in the ring cycle than by the earlier kit-cell buffer,
-because the first latch closes on ``clk_n`` three inverters after ``in``. In runs of the
-gating deck at tt, ss and ff with both netlists, a clk_en edge 14 to 33 ps after the
-ring edge at the pins was taken by that ring edge here, and by the next one in the
-kit-cell buffer. Such an edge reaches out and gate_closed one ring cycle sooner. The
-other ten phases of each edge give the same cycle counts in both. The worst-case
-latencies above are those of the kit-cell buffer. The delay from ``in`` to a rising
-``out`` is 302, 426 and 217 ps at tt, ss and ff, against 381, 536 and 274 ps.
+because the first latch closes on ``clk_n`` three inverters after ``in``, and a falling
+clk_en passes the gate's NMOS until ``clk_n`` is low. The instants were found with the
+bench's deck and a clk_en that steps its edges by 6 ps from 20 ps before to 160 ps after
+a ring edge at the pins, each edge held for eight ring cycles (run outside the bench at
+commit baeffe6, schematic). An edge later than the instant below is taken by the next
+ring edge. Each instant lies between the two offsets given, which gave different counts.
+
+================================ ====== ========== ========== ==========
+Edge                             Unit   tt         ss         ff
+================================ ====== ========== ========== ==========
+clk_en rising, this buffer       ps     41 to 47   58 to 64   28 to 34
+clk_en falling, this buffer      ps     88 to 94   130 to 135 61 to 67
+clk_en rising, kit-cell buffer   ps     -9 to -4   -18 to -12 -10 to -4
+clk_en falling, kit-cell buffer  ps     1 to 7     1 to 6     5 to 11
+================================ ====== ========== ========== ==========
+
+The ring cycles from a clk_en edge at the pin therefore come out as follows. This
+buffer gives an enable latency of 2 or 3 cycles, a disable latency of 1 or 2, and
+gate_closed 2 or 3 edges after clk_en falls and 1 or 2 after it rises. The kit-cell
+buffer gave 3 or 4, 1 or 2, 2 or 3 and 2 or 3, and its enable latency of 4 came only for
+an edge within the few picoseconds before the ring edge, which the bench's eleven
+phases do not reach. Every run of the sweep gave no glitch and no gate_closed error. The
+delay from ``in`` to a rising ``out`` is 302, 426 and 217 ps at tt, ss and ff, against
+381, 536 and 274 ps.
 
 5 Simulation cost
 -----------------
