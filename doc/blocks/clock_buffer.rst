@@ -202,6 +202,7 @@ ring deck, landing run at tt   23.0 s    16.9 s    18745 / 18739
 bench vco drift run, band 0    219.5 s   157.6 s   175631 / 166340
 bench vco drift run, band 15   135.5 s   103.5 s
 bench clock_buffer at tt       61.3 s    30.1 s    89387 / 87551 (gating run)
+ten cycles, whole IP at tt     266.1 s   254.0 s   39165 / 40030
 ============================== ========= ========= ===================================
 
 The drift runs are the two 2 us decks of bench vco at tt, taken from the run at commit
@@ -209,3 +210,12 @@ baeffe6. The two kit-cell runs were run side by side, and the two runs of this b
 side by side five minutes later. Both versions take 27035 time points on band 0, on
 the fixed step of the drift deck. A second kit-cell run of band 0, made later for its
 iteration count, took 211.4 s.
+
+The ten-cycle run is the early run of bench loop's ten transistor cycles at tt (every
+block on transistors, 203 ns), taken from the CI run of commit f5357c3 with only the
+clock_buffer subcircuit swapped, and both versions were run side by side. There the
+buffer is 62 of 1,288 transistors against 146 of 1,372, and the run is 4.5 % shorter.
+Its fb edges moved by at most 10.6 ps over the ten cycles, and the supply power was
+2.229 mW against 2.221 mW. The buffer came up from the operating point with the gate
+open, where the kit-cell buffer came up closed and opened after its flush, so out made
+162 rising edges against 160.
