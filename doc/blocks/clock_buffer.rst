@@ -212,10 +212,11 @@ the fixed step of the drift deck. A second kit-cell run of band 0, made later fo
 iteration count, took 211.4 s.
 
 The ten-cycle run is the early run of bench loop's ten transistor cycles at tt (every
-block on transistors, 203 ns), taken from the CI run of commit f5357c3 with only the
-clock_buffer subcircuit swapped, and both versions were run side by side. There the
-buffer is 62 of 1,288 transistors against 146 of 1,372, and the run is 4.5 % shorter.
-Its fb edges moved by at most 10.6 ps over the ten cycles, and the supply power was
-2.229 mW against 2.221 mW. The buffer came up from the operating point with the gate
-open, where the kit-cell buffer came up closed and opened after its flush, so out made
-162 rising edges against 160.
+block on transistors and the pump extracted, 203 ns), taken from the CI run of commit
+f5357c3 with only the clock_buffer subcircuit swapped, and both versions were run side
+by side. There the buffer is 62 of the deck's 1,297 sg13_lv transistors against 146 of
+1,381, counted in its netlist, and the run is 4.5 % shorter. Its fb edges moved by at
+most 10.6 ps over the ten cycles, and the supply power was 2.229 mW against 2.221 mW.
+The buffer came up from the operating point with the gate open, where the kit-cell
+buffer came up closed and opened after its flush, so out made 162 rising edges against
+160.
