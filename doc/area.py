@@ -55,35 +55,82 @@ def cell_areas(liberty):
     return areas
 
 
-def device_area(text, cells):
-    """Summed device area in um2 of one subcircuit's text.
-
-    A transistor counts its gate (w x l) and both diffusions (as + ad), a plate
-    device its w x l, and a kit cell its Liberty area. Wire loads count nothing."""
-    total = 0.0
+def subcircuits(text):
+    """Lines of each .subckt in a netlist, and the lines outside every one."""
+    bodies, outside, name = {}, [], None
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("+"):
-            raise AreaError("a continued line is not read; put each device on one line")
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next((word for word in words[1:] if "=" not in word
-                      and (word in MOS or word in PLATES or word in cells
-                           or word == "cparasitic")), None)
-        if model is None:
-            continue
-        if model in MOS:
-            for key in ("w", "l", "as", "ad"):
-                if key not in params:
-                    raise AreaError(f"{words[0]} has no {key}")
-            total += (value(params["w"]) * value(params["l"]) + value(params["as"])
-                      + value(params["ad"])) * 1e12
-        elif model in PLATES:
-            total += value(params["w"]) * value(params["l"]) * 1e12
-        elif model in cells:
-            total += cells[model]
-    return total
+        if words and words[0].lower() == ".subckt":
+            if name is not None:
+                raise AreaError(f"subcircuit {words[1]} opens inside {name}")
+            name = words[1]
+            bodies[name] = []
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(line)
+        else:
+            outside.append(line)
+    if name is not None:
+        raise AreaError(f"subcircuit {name} has no .ends")
+    return bodies, outside
+
+
+def device_area(text, cells):
+    """Summed device area in um2 of one block's netlist.
+
+    A transistor counts its gate (w x l) and both diffusions (as + ad), a plate
+    device its w x l, and a kit cell its Liberty area. Wire loads count nothing. A
+    subcircuit defined in the same text counts once for each instance of it, and
+    only the subcircuits that no other one instantiates are summed."""
+    bodies, outside = subcircuits(text)
+    done, open_now = {}, set()
+
+    def block(name):
+        if name in open_now:
+            raise AreaError(f"subcircuit {name} instantiates itself")
+        if name not in done:
+            open_now.add(name)
+            done[name] = lines_area(bodies[name])
+            open_now.discard(name)
+        return done[name]
+
+    def lines_area(lines):
+        total = 0.0
+        for line in lines:
+            words = line.split()
+            if words and words[0].startswith("+"):
+                raise AreaError("a continued line is not read; put each device on one line")
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            model = next((word for word in words[1:] if "=" not in word
+                          and (word in MOS or word in PLATES or word in cells
+                               or word in bodies or word == "cparasitic")), None)
+            if model is None:
+                continue
+            if model in MOS:
+                for key in ("w", "l", "as", "ad"):
+                    if key not in params:
+                        raise AreaError(f"{words[0]} has no {key}")
+                total += (value(params["w"]) * value(params["l"]) + value(params["as"])
+                          + value(params["ad"])) * 1e12
+            elif model in PLATES:
+                total += value(params["w"]) * value(params["l"]) * 1e12
+            elif model in cells:
+                total += cells[model]
+            elif model in bodies:
+                total += block(model)
+        return total
+
+    used = {word for lines in bodies.values() for line in lines
+            if line.split() and line.split()[0].lower().startswith("x")
+            for word in line.split()[1:] if word in bodies}
+    areas = {name: block(name) for name in bodies}
+    roots = [name for name in bodies if name not in used]
+    if bodies and not roots:
+        raise AreaError("every subcircuit is instantiated by another one")
+    return lines_area(outside) + sum(areas[name] for name in roots)
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# delay.py : inverter and kit cell delay tables
+# delay.py : inverter, kit cell and divider flop delay tables
 # ==============================================================================
 
 import argparse
@@ -25,6 +25,12 @@ STARVE_SOURCE   = 2.0
 CELLS      = ("sg13g2_inv_1", "sg13g2_inv_2")
 CELL_LOAD  = 5
 EDGE       = 50e-12
+
+# The divider's own flops, clocked as in the divider: ck from a kit inverter and
+# ckb from the divider's ckb inverter
+FLOPS      = ("divider_flop_r", "divider_flop_s", "divider_flop")
+FLOP_LOADS = (2, 5, 10)
+CKB_WIDTH  = 2.0
 
 INVERTER_COLUMNS = ("wn_um", "wp_um", "l_um", "cload_ff",
                     "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
@@ -169,6 +175,33 @@ def cell_deck(setup, wrfile):
     return "\n".join(lines) + "\n", vectors
 
 
+def flop_deck(setup, wrfile):
+    """Each divider flop toggling through a kit inverter at every load. The reset of
+    the flops that have one is released before the first clock and asserted again
+    1 ns after the third rise."""
+    lines = ["* divider flop delays", setup.preamble(),
+             f".include {ROOT / 'spice' / 'divider.spice'}", *supply(),
+             f"Vclk clk_src 0 PULSE(0 {{vdd}} 2n {EDGE:g} {EDGE:g} {1.5e-9 - EDGE:g} 3e-9)",
+             "Xclk1 clk_b clk_src vdd vss sg13g2_inv_1",
+             "Xclk2 ck clk_b vdd vss sg13g2_inv_1",
+             mos("ckbn", "ckb", "ck", "vss", "vss", "sg13_lv_nmos", CKB_WIDTH, 0.13),
+             mos("ckbp", "ckb", "ck", "vdd", "vdd", "sg13_lv_pmos", 2 * CKB_WIDTH, 0.13),
+             "Vrst rst 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 9n 0 9.05n {vdd})",
+             "Xrstb rstb rst vdd vss sg13g2_inv_1"]
+    cases, vectors = [], ["v(ck)", "v(rst)"]
+    for flop in FLOPS:
+        for load in FLOP_LOADS:
+            k = len(cases)
+            pins = "ck ckb" if flop == "divider_flop" else "ck ckb rst rstb"
+            lines += [f"Xflop{k} d{k} q{k} qb{k} {pins} vdd vss {flop}",
+                      f"Xback{k} d{k} q{k} vdd vss sg13g2_inv_1",
+                      f"Cq{k} q{k} 0 {load}f"]
+            cases.append((flop, load))
+            vectors.append(f"v(q{k})")
+    lines += control(11e-9, 0.5e-12, wrfile, vectors)
+    return "\n".join(lines) + "\n", cases, vectors
+
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -222,6 +255,42 @@ def cell_table(setup, workdir):
     return rows
 
 
+def flop_table(setup, workdir):
+    text, cases, vectors = flop_deck(setup, "delay_flops.txt")
+    run(text, "delay_flops", workdir)
+    t, data = read_wrdata(workdir / "delay_flops.txt", len(vectors))
+    vdd = setup.vdd
+    low, half, high = 0.1 * vdd, vdd / 2, 0.9 * vdd
+    ck, rst = data[:, 0], data[:, 1]
+    clock = t < 9e-9
+
+    rows = []
+    for k, (flop, load) in enumerate(cases):
+        q = data[:, 2 + k]
+        to_q = edge_delays(t[clock], ck[clock], q[clock], half, "rise", "both")
+        if to_q.size != 3:
+            raise MeasureError(f"{flop} gave {to_q.size} output edges for 3 clocks")
+        rise = edge_time(t[clock], q[clock], low, high, "rise")
+        fall = edge_time(t[clock], q[clock], low, high, "fall")
+        if rise.size == 0 or fall.size == 0:
+            raise MeasureError(f"{flop} output does not both rise and fall")
+        settled_high = q[clock][-1] > half
+        rows += [(flop, "CK", "rise", "Q", "rise" if settled_high else "fall", load,
+                  1e12 * to_q[2], 1e12 * (rise[-1] if settled_high else fall[-1])),
+                 (flop, "CK", "rise", "Q", "fall" if settled_high else "rise", load,
+                  1e12 * to_q[1], 1e12 * (fall[-1] if settled_high else rise[-1]))]
+        if flop != "divider_flop":
+            edge = "fall" if flop == "divider_flop_r" else "rise"
+            reset = edge_delays(t, rst, q, half, "rise", edge)
+            if reset.size == 0:
+                raise MeasureError(f"{flop} gave no output edge on reset")
+            done = edge_time(t[~clock], q[~clock], low, high, edge)
+            if done.size != 1:
+                raise MeasureError(f"{flop} output moved {done.size} times under reset")
+            rows.append((flop, "RST", "rise", "Q", edge, load, 1e12 * reset[-1], 1e12 * done[0]))
+    return rows
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -230,11 +299,12 @@ TABLES_MADE = {
     "inv":     (inverter_table, INVERTER_COLUMNS, INVERTER_FORMATS),
     "starved": (starved_table, STARVED_COLUMNS, STARVED_FORMATS),
     "cells":   (cell_table, CELL_COLUMNS, CELL_FORMATS),
+    "flops":   (flop_table, CELL_COLUMNS, CELL_FORMATS),
 }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="inverter, starved inverter and kit cell delays")
+    parser = argparse.ArgumentParser(description="inverter, starved inverter, kit cell and divider flop delays")
     parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--table", nargs="+", default=list(TABLES_MADE))
     parser.add_argument("--out", type=pathlib.Path, default=TABLES)

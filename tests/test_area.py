@@ -52,3 +52,22 @@ def test_liberty_without_areas_raises(tmp_path):
     path.write_text("library (x) {\n}\n")
     with pytest.raises(area.AreaError):
         area.cell_areas(path)
+
+
+def test_own_subcircuit_counts_each_instance():
+    text = """.subckt half a vss
+XM1  a a vss vss  sg13_lv_nmos  w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends half
+.subckt block a b vss
+Xone  a vss  half
+Xtwo  b vss  half
+XM2  a b vss vss  sg13_lv_nmos  w=2u l=1u ng=1 as=0.5p ad=0.5p ps=2.68u pd=2.68u
+.ends block"""
+    assert area.device_area(text, CELLS) == pytest.approx(2 * 2.68 + 3.0)
+
+
+@pytest.mark.parametrize("text", [".subckt a x\nXself x a\n.ends a",
+                                  ".subckt a x\nXM1 x x x x sg13_lv_nmos w=1u l=1u as=1p ad=1p"])
+def test_broken_subcircuits_raise(text):
+    with pytest.raises(area.AreaError):
+        area.device_area(text, CELLS)
