@@ -59,7 +59,7 @@ Xm2k  n6  in  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.170p  ad=0.170
 * about 6 fF on a, 48 ps at 5 fF, table delay_inv_tt Wn=0.5u
 Xm3a  a    ab  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 Xm3b  a    ab  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u
-* divider clock net about 35 fF (ten clock pins), 76 ps at 20 fF, table delay_inv_tt Wn=1.0u
+* divider clock net about 45 fF (nine flops, the ckb inverter and the wire), 76 ps at 20 fF, table delay_inv_tt Wn=1.0u
 Xm4a  out  a   vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=1  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u
 Xm4b  out  a   vss  vss  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 

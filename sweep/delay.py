@@ -31,6 +31,7 @@ EDGE       = 50e-12
 FLOPS      = ("divider_flop_r", "divider_flop_s", "divider_flop")
 FLOP_LOADS = (2, 5, 10)
 CKB_WIDTH  = 2.0
+FLOP_RESET = 9e-9       # rst rises again here, after the third clock
 
 INVERTER_COLUMNS = ("wn_um", "wp_um", "l_um", "cload_ff",
                     "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
@@ -186,7 +187,8 @@ def flop_deck(setup, wrfile):
              "Xclk2 ck clk_b vdd vss sg13g2_inv_1",
              mos("ckbn", "ckb", "ck", "vss", "vss", "sg13_lv_nmos", CKB_WIDTH, 0.13),
              mos("ckbp", "ckb", "ck", "vdd", "vdd", "sg13_lv_pmos", 2 * CKB_WIDTH, 0.13),
-             "Vrst rst 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 9n 0 9.05n {vdd})",
+             f"Vrst rst 0 PWL(0 {{vdd}} 1n {{vdd}} 1.05n 0 {FLOP_RESET:g} 0 "
+             f"{FLOP_RESET + EDGE:g} {{vdd}})",
              "Xrstb rstb rst vdd vss sg13g2_inv_1"]
     cases, vectors = [], ["v(ck)", "v(rst)"]
     for flop in FLOPS:
@@ -255,39 +257,40 @@ def cell_table(setup, workdir):
     return rows
 
 
+def flop_rows(flop, load, t, ck, rst, q, vdd):
+    """Clock-to-Q rows of one toggling flop, each output edge on its own row, and the
+    reset-to-Q row of a flop with a reset (Q falls for divider_flop_r, rises for
+    divider_flop_s). The last two clocks before FLOP_RESET give one edge each."""
+    low, half, high = 0.1 * vdd, vdd / 2, 0.9 * vdd
+    clock = t < FLOP_RESET
+    to_q = edge_delays(t[clock], ck[clock], q[clock], half, "rise", "both")
+    if to_q.size != 3:
+        raise MeasureError(f"{flop} gave {to_q.size} output edges for 3 clocks")
+    rise = edge_time(t[clock], q[clock], low, high, "rise")
+    fall = edge_time(t[clock], q[clock], low, high, "fall")
+    if rise.size == 0 or fall.size == 0:
+        raise MeasureError(f"{flop} output does not both rise and fall")
+    last, before = ("rise", "fall") if q[clock][-1] > half else ("fall", "rise")
+    edges = {"rise": rise[-1], "fall": fall[-1]}
+    rows = [(flop, "CK", "rise", "Q", last, load, 1e12 * to_q[2], 1e12 * edges[last]),
+            (flop, "CK", "rise", "Q", before, load, 1e12 * to_q[1], 1e12 * edges[before])]
+    if flop != "divider_flop":
+        edge = "fall" if flop == "divider_flop_r" else "rise"
+        reset = edge_delays(t[~clock], rst[~clock], q[~clock], half, "rise", edge)
+        done = edge_time(t[~clock], q[~clock], low, high, edge)
+        if reset.size != 1 or done.size != 1:
+            raise MeasureError(f"{flop} output moved {done.size} times under reset")
+        rows.append((flop, "RST", "rise", "Q", edge, load, 1e12 * reset[0], 1e12 * done[0]))
+    return rows
+
+
 def flop_table(setup, workdir):
     text, cases, vectors = flop_deck(setup, "delay_flops.txt")
     run(text, "delay_flops", workdir)
     t, data = read_wrdata(workdir / "delay_flops.txt", len(vectors))
-    vdd = setup.vdd
-    low, half, high = 0.1 * vdd, vdd / 2, 0.9 * vdd
-    ck, rst = data[:, 0], data[:, 1]
-    clock = t < 9e-9
-
     rows = []
     for k, (flop, load) in enumerate(cases):
-        q = data[:, 2 + k]
-        to_q = edge_delays(t[clock], ck[clock], q[clock], half, "rise", "both")
-        if to_q.size != 3:
-            raise MeasureError(f"{flop} gave {to_q.size} output edges for 3 clocks")
-        rise = edge_time(t[clock], q[clock], low, high, "rise")
-        fall = edge_time(t[clock], q[clock], low, high, "fall")
-        if rise.size == 0 or fall.size == 0:
-            raise MeasureError(f"{flop} output does not both rise and fall")
-        settled_high = q[clock][-1] > half
-        rows += [(flop, "CK", "rise", "Q", "rise" if settled_high else "fall", load,
-                  1e12 * to_q[2], 1e12 * (rise[-1] if settled_high else fall[-1])),
-                 (flop, "CK", "rise", "Q", "fall" if settled_high else "rise", load,
-                  1e12 * to_q[1], 1e12 * (fall[-1] if settled_high else rise[-1]))]
-        if flop != "divider_flop":
-            edge = "fall" if flop == "divider_flop_r" else "rise"
-            reset = edge_delays(t, rst, q, half, "rise", edge)
-            if reset.size == 0:
-                raise MeasureError(f"{flop} gave no output edge on reset")
-            done = edge_time(t[~clock], q[~clock], low, high, edge)
-            if done.size != 1:
-                raise MeasureError(f"{flop} output moved {done.size} times under reset")
-            rows.append((flop, "RST", "rise", "Q", edge, load, 1e12 * reset[-1], 1e12 * done[0]))
+        rows += flop_rows(flop, load, t, data[:, 0], data[:, 1], data[:, 2 + k], setup.vdd)
     return rows
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sweep import TABLES, TableError, mos, read_table, write_table
-from sweep.delay import edge_delays, inverter_figures
+from sweep.delay import FLOP_RESET, edge_delays, flop_rows, inverter_figures
 from sweep.gmid import derive
 from tabby.measure import MeasureError
 from tabby.spice import Setup
@@ -127,6 +127,60 @@ def test_non_inverting_output_fails():
         inverter_figures(t, vin, np.roll(vin, 300), 1.2)
 
 
+def flop_wave(to_rise, to_fall, reset_delay, start_high=False, vdd=1.2, edge=40e-12):
+    """A flop toggling on three clock rises at 2, 5 and 8 ns, then reset 9 ns in."""
+    t = np.arange(0, 11e-9, 0.5e-12)
+    rises = [2e-9, 5e-9, 8e-9]
+    ck_points = [(0, 0.0)]
+    for rise in rises:
+        ck_points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd),
+                      (rise + 1.5e-9 - 10e-12, vdd), (rise + 1.5e-9 + 10e-12, 0.0)]
+    ck = np.interp(t, *zip(*ck_points))
+    rst = np.where(t > FLOP_RESET, vdd, 0.0)
+    level = vdd if start_high else 0.0
+    q_points = [(0, level)]
+    for rise in rises:
+        delay = to_fall if level else to_rise
+        centre = rise + delay
+        q_points += [(centre - edge / 2, level), (centre + edge / 2, vdd - level)]
+        level = vdd - level
+    final = 0.0 if not start_high else vdd
+    centre = FLOP_RESET + reset_delay
+    q_points += [(centre - edge / 2, level), (centre + edge / 2, final)]
+    return t, ck, rst, np.interp(t, *zip(*q_points))
+
+
+@pytest.mark.parametrize("to_rise, to_fall", [(150e-12, 220e-12), (220e-12, 150e-12)])
+def test_flop_rows_reset_low(to_rise, to_fall):
+    t, ck, rst, q = flop_wave(to_rise, to_fall, 70e-12)
+    rows = flop_rows("divider_flop_r", 5, t, ck, rst, q, 1.2)
+    delays = {(row[1], row[4]): row[6] for row in rows}
+    assert delays[("CK", "rise")] == pytest.approx(1e12 * to_rise, abs=0.5)
+    assert delays[("CK", "fall")] == pytest.approx(1e12 * to_fall, abs=0.5)
+    assert delays[("RST", "fall")] == pytest.approx(70, abs=0.5)
+    assert all(row[7] == pytest.approx(32, abs=0.5) for row in rows)
+
+
+def test_flop_rows_reset_high():
+    t, ck, rst, q = flop_wave(150e-12, 220e-12, 110e-12, start_high=True)
+    rows = flop_rows("divider_flop_s", 5, t, ck, rst, q, 1.2)
+    delays = {(row[1], row[4]): row[6] for row in rows}
+    assert delays == pytest.approx({("CK", "rise"): 150, ("CK", "fall"): 220,
+                                    ("RST", "rise"): 110}, abs=0.5)
+
+
+def test_flop_rows_stuck_output_fails():
+    t, ck, rst, _ = flop_wave(150e-12, 220e-12, 70e-12)
+    with pytest.raises(MeasureError):
+        flop_rows("divider_flop_r", 5, t, ck, rst, np.zeros_like(t), 1.2)
+
+
+def test_flop_rows_reset_on_wrong_edge_fails():
+    t, ck, rst, q = flop_wave(150e-12, 220e-12, 70e-12)
+    with pytest.raises(MeasureError):
+        flop_rows("divider_flop_s", 5, t, ck, rst, q, 1.2)
+
+
 def test_junction_areas():
     line = mos("m1", "d", "g", "s", "b", "sg13_lv_nmos", 2.0, 0.26)
     assert line.startswith("Xm1 d g s b sg13_lv_nmos w=2u l=0.26u ng=1 ")
@@ -173,7 +227,8 @@ CORNERS = ("tt", "ss", "ff")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("stem", ["gmid_nmos", "gmid_pmos", "delay_inv", "delay_starved", "delay_cells"])
+@pytest.mark.parametrize("stem", ["gmid_nmos", "gmid_pmos", "delay_inv", "delay_starved", "delay_cells",
+                                  "delay_flops"])
 def test_table_note(stem, corner):
     path = TABLES / f"{stem}_{corner}.csv"
     note = path.read_text().splitlines()[0]
