@@ -1746,12 +1746,13 @@ Late fb from a reset-high flop
 
 The first hand-written divider stored the terminal bit inverted in a flop that resets
 high and drove ``fb`` through an inverter from its output, as the kit flop's Q_N did.
-``fb`` then rose 345 ps after ``clk`` at tt, against 288 ps from the kit-cell divider
-(bench divider's 800 MHz deck with a 5 ps step, outside signoff). That flop's slave node
-rises when ``fb`` is to rise, and a rising level passes the slave's transmission gate
-only once ``ckb`` has fallen and turned its PMOS on, so the edge waited for the clock
-inverter. The terminal bit is now stored true in a flop that resets low, and ``fb`` is
+``fb`` then rose 345 ps after ``clk`` at tt, against 289 ps from the kit-cell divider
+(bench divider's 800 MHz deck at its own 62.5 ps step, outside signoff). That flop's
+slave node rises when ``fb`` is to rise, and a rising level passes the slave's
+transmission gate mainly through its PMOS, which turns on only once ``ckb`` has fallen,
+90 ps after ``clk`` in the same deck. The terminal bit is now stored true in a flop that resets low, and ``fb`` is
 driven from its slave node, which falls through the pass gate's NMOS as soon as ``clk``
-rises. ``fb`` now rises 255 ps after ``clk`` at tt, and the divider latency of the fit's
-deck is 526 ps against 568 ps (tt, commit be93e2e). A slower ``fb`` inverter of 0.26 um
-length put the edge at 356 ps, so the minimum length was kept.
+rises. With a 5 ps step the same deck gives 255 ps against 288 ps from the kit cells,
+and the divider latency of the fit's deck is 526 ps against 568 ps (tt, commit
+be93e2e). A slower ``fb`` inverter of 0.26 um length put the edge at 356 ps, so the
+minimum length was kept.

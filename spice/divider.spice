@@ -96,9 +96,9 @@ Xkp   x    en    kp    vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad
 Xdp   kp   y     vdd   vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u  pd=1.28u
 .ends divider_latch
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Divider
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 .subckt divider clk p0 p1 p2 p3 s load rst mc fb vdd vss
 
@@ -109,12 +109,13 @@ Xdp   kp   y     vdd   vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad
 * ------------------------------------------------------------------------------
 
 * The flops take ck from the pin itself, so clk keeps about the capacitance of
-* the kit flops it replaced. ckb drives 18 gates and its wire, 48 ps at 20 fF
-* (table delay_inv_tt, Wn=2.0u), and lags ck by that much at every edge.
+* the kit flops it replaced. ckb carries 36 gates and its wire, 48 ps at 20 fF
+* (table delay_inv_tt, Wn=2.0u). It lags ck by about 90 ps at tt, less than the
+* fastest clock-to-Q of 134 ps (table delay_flops_tt).
 Xckbn   ckb    clk    vss    vss  sg13_lv_nmos  w=2.0u   l=0.13u  ng=2  as=0.680p   ad=0.680p   ps=4.68u  pd=4.68u
 Xckbp   ckb    clk    vdd    vdd  sg13_lv_pmos  w=4.0u   l=0.13u  ng=2  as=1.360p   ad=1.360p   ps=8.68u  pd=8.68u
 
-* rstb and rst_d each reach six flops, 78 ps at 10 fF (table delay_inv_tt, Wn=1.0u)
+* rstb and rst_d each reach six flops, 48 ps at 10 fF (table delay_inv_tt, Wn=1.0u)
 Xrstbn  rstb   rst    vss    vss  sg13_lv_nmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 Xrstbp  rstb   rst    vdd    vdd  sg13_lv_pmos  w=2.0u   l=0.13u  ng=2  as=0.680p   ad=0.680p   ps=4.68u  pd=4.68u
 Xrstdn  rst_d  rstb   vss    vss  sg13_lv_nmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
@@ -220,15 +221,17 @@ Xat1p   at1    u2_b     vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.3
 Xat2p   at2    u1       at1    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 Xat3p   at_two u0_b     at2    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 
-* fb is taken from the slave node, which falls through the pass gate's NMOS as
-* soon as ck rises, so that fb rises about as late after clk as from the kit flop.
+* fb is driven from the slave node of T, which falls through the pass gate's
+* NMOS as soon as ck rises. From the Q of a reset-high flop, fb rose 57 ps later
+* than from the kit flop at tt.
 Xterm   at_two t        fb_b   clk  ckb  rst_d  rstb  vdd  vss  divider_flop_r
 
 * t_b for the reload pass gates, 78 ps at 10 fF (table delay_inv_tt, Wn=0.5u)
 Xtn     t_b    t        vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.170p   ad=0.170p   ps=1.68u  pd=1.68u
 Xtp     t_b    t        vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 
-* fb drives two clock pins and about 50 um of wire, 76 ps at 20 fF (table delay_inv_tt, Wn=1.0u)
+* fb drives two clock pins and about 50 um of wire, 136 ps at 20 fF (table
+* delay_inv_tt, Wn=0.5u)
 Xfbn    fb     fb_b     vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.170p   ad=0.170p   ps=1.68u  pd=1.68u
 Xfbp    fb     fb_b     vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 
@@ -236,7 +239,7 @@ Xfbp    fb     fb_b     vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.3
 * Swallow, reloaded with P
 * ------------------------------------------------------------------------------
 
-* stored inverted as sw_b, the slave node gives S
+* stored inverted as sw_b
 Xhsan   held_sb  t      ds     vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.1428p  ad=0.1428p  ps=1.52u  pd=1.52u
 Xhsap   held_sb  t_b    ds     vdd  sg13_lv_pmos  w=0.42u  l=0.13u  ng=1  as=0.1428p  ad=0.1428p  ps=1.52u  pd=1.52u
 Xhsbn   sw_b     t_b    ds     vss  sg13_lv_nmos  w=0.42u  l=0.13u  ng=1  as=0.1428p  ad=0.1428p  ps=1.52u  pd=1.52u
