@@ -112,7 +112,7 @@ Xdp   kp   y     vdd   vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad
 * the kit flops it replaced. ckb carries 36 gates and its wire, 48 ps at 20 fF
 * (table delay_inv_tt, Wn=2.0u). Its fall lags ck by 96 ps at tt, 142 ps at ss and
 * 66 ps at ff, short of the fastest clock-to-Q of 134, 189 and 94 ps (tables
-* delay_flops), which is the hold margin of a flop fed straight from another.
+* delay_flops), for a flop fed straight from another.
 Xckbn   ckb    clk    vss    vss  sg13_lv_nmos  w=2.0u   l=0.13u  ng=2  as=0.680p   ad=0.680p   ps=4.68u  pd=4.68u
 Xckbp   ckb    clk    vdd    vdd  sg13_lv_pmos  w=4.0u   l=0.13u  ng=2  as=1.360p   ad=1.360p   ps=8.68u  pd=8.68u
 

@@ -188,8 +188,8 @@ At the speed run's 1550 MHz at ss the prescaler cycle is 1.29 ns, so the slowest
 next-state node (the multiplexer of U bit 2) settles with 0.42 ns to spare. The fall of
 ``ckb`` lags the rise of ``clk`` by 96, 142 and 66 ps at tt, ss and ff (same deck, 1 ps
 step). The fastest clock-to-Q of the three flops is 134, 189 and 94 ps (2 fF, sizing
-tables delay_flops), so a flop fed straight from another, as in the synchroniser, holds
-with 38, 47 and 28 ps to spare. The
+tables delay_flops), 38, 48 and 29 ps more. This is the margin of a flop fed straight
+from another, as in the synchroniser, before the master's pass gate closes. The
 ``clk`` pin takes 44.8 fF at tt against 55.5 fF for the kit-cell divider, 18 fF of wire
 load included in both. The fit's ring decks and bench vco stand 30 fF for it.
 
