@@ -108,8 +108,8 @@ Xdp   kp   y     vdd   vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p   ad
 * Clock and reset
 * ------------------------------------------------------------------------------
 
-* The flops take ck from the pin itself, so clk keeps about the capacitance of
-* the kit flops it replaced. ckb carries 36 gates and its wire, 48 ps at 20 fF
+* The flops take ck from the pin itself, so clk keeps most of the capacitance of
+* the kit flops it replaced, 44.8 fF against 55.5 fF at tt with the wire load. ckb carries 36 gates and its wire, 48 ps at 20 fF
 * (table delay_inv_tt, Wn=2.0u). Its fall lags ck by 96 ps at tt, 142 ps at ss and
 * 66 ps at ff, short of the fastest clock-to-Q of 134, 189 and 94 ps (tables
 * delay_flops), for a flop fed straight from another.
