@@ -221,6 +221,10 @@ model_error_pct     %      12.82        12.18        Model against the ten cycle
 power_mw            mW     2.185        2.276        Ten cycles on transistors
 =================== ====== ============ ============ =========================================
 
+Bench dvfs at tt on the same commit walked the ratio from 8 to 16 and back on the model
+fitted with this divider with no failure, 8 of the 16 steps taken in band and a peak
+overshoot of 1.30 %, as in the CI run of commit f5357c3.
+
 5 Corner crossings
 ------------------
 
