@@ -231,10 +231,11 @@ Xterm   at_two t        fb_b   clk  ckb  rst_d  rstb  vdd  vss  divider_flop_r
 Xtn     t_b    t        vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.170p   ad=0.170p   ps=1.68u  pd=1.68u
 Xtp     t_b    t        vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
 
-* fb drives two clock pins and about 50 um of wire, 136 ps at 20 fF (table
-* delay_inv_tt, Wn=0.5u)
-Xfbn    fb     fb_b     vss    vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  as=0.170p   ad=0.170p   ps=1.68u  pd=1.68u
-Xfbp    fb     fb_b     vdd    vdd  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
+* fb drives two clock pins, the PFD's delay line and about 50 um of wire, 76 ps
+* at 20 fF (table delay_inv_tt, Wn=1.0u). With Wn = 0.5u the ten transistor cycles
+* at ss drifted about 40 ps from the kit-cell divider's in ten cycles.
+Xfbn    fb     fb_b     vss    vss  sg13_lv_nmos  w=1.0u   l=0.13u  ng=1  as=0.340p   ad=0.340p   ps=2.68u  pd=2.68u
+Xfbp    fb     fb_b     vdd    vdd  sg13_lv_pmos  w=2.0u   l=0.13u  ng=2  as=0.680p   ad=0.680p   ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Swallow, reloaded with P
