@@ -1756,3 +1756,20 @@ rises. With a 5 ps step the same deck gives 255 ps against 288 ps from the kit c
 and the divider latency of the fit's deck is 526 ps against 568 ps (tt, commit
 be93e2e). A slower ``fb`` inverter of 0.26 um length put the edge at 356 ps, so the
 minimum length was kept.
+
+Weak fb driver in the ten transistor cycles
+-------------------------------------------
+
+To bring the ``fb`` edge back towards the kit flop's time, the ``fb`` inverter was
+narrowed to Wn = 0.5 um (255 ps after ``clk`` at tt against 288 ps). Bench divider
+passed at every corner, but bench loop at ss missed model_agreement with 21.5 % against
+20 % (17.81 % with the kit cells in the same bench run on the same day). The model's
+records were the same in both runs, while the ten transistor cycles ended 39 and 40 ps
+further negative in the late and early runs (-65.0 and -82.7 ps against -26.1 and
+-43.3 ps). The ring alone at the preset ran at 800.41 MHz with the kit inverter stand-in,
+the kit-cell divider and this divider alike, so the divider's load on the ring was not
+the cause. The late run repeated with an ``fb`` inverter of Wn = 1.0 um fell by
+526.1 ps over its ten cycles, as the kit-cell divider's did, against 564.9 ps with
+Wn = 0.5 um. The ``fb`` net also carries the PFD's delay line, and the weak driver's
+slow edge moved the PFD's response. ``fb`` is driven by Wn = 1.0 um again, so ``fb``
+rises about 35 ps earlier than from the kit flop.
