@@ -1770,6 +1770,7 @@ further negative in the late and early runs (-65.0 and -82.7 ps against -26.1 an
 the kit-cell divider and this divider alike, so the divider's load on the ring was not
 the cause. The late run repeated with an ``fb`` inverter of Wn = 1.0 um fell by
 526.1 ps over its ten cycles, as the kit-cell divider's did, against 564.9 ps with
-Wn = 0.5 um. The ``fb`` net also carries the PFD's delay line, and the weak driver's
-slow edge moved the PFD's response. ``fb`` is driven by Wn = 1.0 um again, so ``fb``
-rises about 35 ps earlier than from the kit flop.
+Wn = 0.5 um (outside signoff, the same deck with its cells edited). The ``fb`` net also
+carries the PFD's delay line, and how the weaker edge moved the PFD's response was not
+traced further. ``fb`` is driven by Wn = 1.0 um again, so it rises earlier than from
+the kit flop (divider datasheet, section 4).
