@@ -1739,7 +1739,7 @@ cycle. It now keeps the bias off for 200 reference cycles first, and the logic c
 restart_after_fail checks that wait, which the controller before it missed.
 
 33 Hand-written clock buffer
-============================
+=====================
 
 Keeper stronger than the written one
 ------------------------------------
@@ -1756,3 +1756,40 @@ for 0.15 um at L = 1 um, the size now used. With it ``sync2`` changes at least 9
 after ``clk_n`` falls and settles within the same half cycle (gating run at tt,
 commit baeffe6, schematic). A keeper of 0.15 um at L = 0.13 um is not overwritten at
 all.
+=======
+34 Hand-written divider
+=======================
+
+Late fb from a reset-high flop
+------------------------------
+
+The first hand-written divider stored the terminal bit inverted in a flop that resets
+high and drove ``fb`` through an inverter from its output, as the kit flop's Q_N did.
+``fb`` then rose 345 ps after ``clk`` at tt, against 289 ps from the kit-cell divider
+(bench divider's 800 MHz deck at its own 62.5 ps step, outside signoff). That flop's
+slave node rises when ``fb`` is to rise, and a rising level passes the slave's
+transmission gate mainly through its PMOS, which turns on only once ``ckb`` has fallen,
+90 ps after ``clk`` in the same deck. The terminal bit is now stored true in a flop that resets low, and ``fb`` is
+driven from its slave node, which falls through the pass gate's NMOS as soon as ``clk``
+rises. With a 5 ps step the same deck gives 255 ps against 288 ps from the kit cells,
+and the divider latency of the fit's deck is 526 ps against 568 ps (tt, commit
+be93e2e). A slower ``fb`` inverter of 0.26 um length put the edge at 356 ps, so the
+minimum length was kept.
+
+Weak fb driver in the ten transistor cycles
+-------------------------------------------
+
+To bring the ``fb`` edge back towards the kit flop's time, the ``fb`` inverter was
+narrowed to Wn = 0.5 um (255 ps after ``clk`` at tt against 288 ps). Bench divider
+passed at every corner, but bench loop at ss missed model_agreement with 21.5 % against
+20 % (17.81 % with the kit cells in the same bench run on the same day). The model's
+records were the same in both runs, while the ten transistor cycles ended 39 and 40 ps
+further negative in the late and early runs (-65.0 and -82.7 ps against -26.1 and
+-43.3 ps). The ring alone at the preset ran at 800.41 MHz with the kit inverter stand-in,
+the kit-cell divider and this divider alike, so the divider's load on the ring was not
+the cause. The late run repeated with an ``fb`` inverter of Wn = 1.0 um fell by
+526.1 ps over its ten cycles, as the kit-cell divider's did, against 564.9 ps with
+Wn = 0.5 um (outside signoff, the same deck with its cells edited). The ``fb`` net also
+carries the PFD's delay line, and how the weaker edge moved the PFD's response was not
+traced further. ``fb`` is driven by Wn = 1.0 um again, so it rises earlier than from
+the kit flop (divider datasheet, section 4).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# delay.py : inverter, latch and kit cell delay tables
+# delay.py : inverter, latch, kit cell and divider flop delay tables
 # ==============================================================================
 
 import argparse
@@ -32,6 +32,13 @@ LATCH_PERIOD   = 2e-9           # enable period, open for the second half
 CELLS      = ("sg13g2_inv_1", "sg13g2_inv_2")
 CELL_LOAD  = 5
 EDGE       = 50e-12
+
+# The divider's own flops, clocked as in the divider: ck from a kit inverter and
+# ckb from the divider's ckb inverter
+FLOPS      = ("divider_flop_r", "divider_flop_s", "divider_flop")
+FLOP_LOADS = (2, 5, 10)
+CKB_WIDTH  = 2.0
+FLOP_RESET = 9e-9       # rst rises again here, after the third clock
 
 INVERTER_COLUMNS = ("wn_um", "wp_um", "l_um", "cload_ff",
                     "tphl_ps", "tplh_ps", "tpd_ps", "fall_ps", "rise_ps")
@@ -243,6 +250,34 @@ def cell_deck(setup, wrfile):
     return "\n".join(lines) + "\n", vectors
 
 
+def flop_deck(setup, wrfile):
+    """Each divider flop toggling through a kit inverter at every load. The reset of
+    the flops that have one is released before the first clock and asserted again
+    1 ns after the third rise."""
+    lines = ["* divider flop delays", setup.preamble(),
+             f".include {ROOT / 'spice' / 'divider.spice'}", *supply(),
+             f"Vclk clk_src 0 PULSE(0 {{vdd}} 2n {EDGE:g} {EDGE:g} {1.5e-9 - EDGE:g} 3e-9)",
+             "Xclk1 clk_b clk_src vdd vss sg13g2_inv_1",
+             "Xclk2 ck clk_b vdd vss sg13g2_inv_1",
+             mos("ckbn", "ckb", "ck", "vss", "vss", "sg13_lv_nmos", CKB_WIDTH, 0.13),
+             mos("ckbp", "ckb", "ck", "vdd", "vdd", "sg13_lv_pmos", 2 * CKB_WIDTH, 0.13),
+             f"Vrst rst 0 PWL(0 {{vdd}} 1n {{vdd}} 1.05n 0 {FLOP_RESET:g} 0 "
+             f"{FLOP_RESET + EDGE:g} {{vdd}})",
+             "Xrstb rstb rst vdd vss sg13g2_inv_1"]
+    cases, vectors = [], ["v(ck)", "v(rst)"]
+    for flop in FLOPS:
+        for load in FLOP_LOADS:
+            k = len(cases)
+            pins = "ck ckb" if flop == "divider_flop" else "ck ckb rst rstb"
+            lines += [f"Xflop{k} d{k} q{k} qb{k} {pins} vdd vss {flop}",
+                      f"Xback{k} d{k} q{k} vdd vss sg13g2_inv_1",
+                      f"Cq{k} q{k} 0 {load}f"]
+            cases.append((flop, load))
+            vectors.append(f"v(q{k})")
+    lines += control(11e-9, 0.5e-12, wrfile, vectors)
+    return "\n".join(lines) + "\n", cases, vectors
+
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -305,6 +340,43 @@ def cell_table(setup, workdir):
     return rows
 
 
+def flop_rows(flop, load, t, ck, rst, q, vdd):
+    """Clock-to-Q rows of one toggling flop, each output edge on its own row, and the
+    reset-to-Q row of a flop with a reset (Q falls for divider_flop_r, rises for
+    divider_flop_s). The last two clocks before FLOP_RESET give one edge each."""
+    low, half, high = 0.1 * vdd, vdd / 2, 0.9 * vdd
+    clock = t < FLOP_RESET
+    to_q = edge_delays(t[clock], ck[clock], q[clock], half, "rise", "both")
+    if to_q.size != 3:
+        raise MeasureError(f"{flop} gave {to_q.size} output edges for 3 clocks")
+    rise = edge_time(t[clock], q[clock], low, high, "rise")
+    fall = edge_time(t[clock], q[clock], low, high, "fall")
+    if rise.size == 0 or fall.size == 0:
+        raise MeasureError(f"{flop} output does not both rise and fall")
+    last, before = ("rise", "fall") if q[clock][-1] > half else ("fall", "rise")
+    edges = {"rise": rise[-1], "fall": fall[-1]}
+    rows = [(flop, "CK", "rise", "Q", last, load, 1e12 * to_q[2], 1e12 * edges[last]),
+            (flop, "CK", "rise", "Q", before, load, 1e12 * to_q[1], 1e12 * edges[before])]
+    if flop != "divider_flop":
+        edge = "fall" if flop == "divider_flop_r" else "rise"
+        reset = edge_delays(t[~clock], rst[~clock], q[~clock], half, "rise", edge)
+        done = edge_time(t[~clock], q[~clock], low, high, edge)
+        if reset.size != 1 or done.size != 1:
+            raise MeasureError(f"{flop} output moved {done.size} times under reset")
+        rows.append((flop, "RST", "rise", "Q", edge, load, 1e12 * reset[0], 1e12 * done[0]))
+    return rows
+
+
+def flop_table(setup, workdir):
+    text, cases, vectors = flop_deck(setup, "delay_flops.txt")
+    run(text, "delay_flops", workdir)
+    t, data = read_wrdata(workdir / "delay_flops.txt", len(vectors))
+    rows = []
+    for k, (flop, load) in enumerate(cases):
+        rows += flop_rows(flop, load, t, data[:, 0], data[:, 1], data[:, 2 + k], setup.vdd)
+    return rows
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -314,11 +386,13 @@ TABLES_MADE = {
     "starved": (starved_table, STARVED_COLUMNS, STARVED_FORMATS),
     "cells":   (cell_table, CELL_COLUMNS, CELL_FORMATS),
     "latch":   (latch_table, LATCH_COLUMNS, LATCH_FORMATS),
+    "flops":   (flop_table, CELL_COLUMNS, CELL_FORMATS),
 }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="inverter, starved inverter, latch and kit cell delays")
+    parser = argparse.ArgumentParser(description="inverter, starved inverter, latch, kit cell and "
+                                                 "divider flop delays")
     parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--table", nargs="+", default=list(TABLES_MADE))
     parser.add_argument("--out", type=pathlib.Path, default=TABLES)
