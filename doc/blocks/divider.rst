@@ -48,7 +48,7 @@ P of 0 to 3 or 9 to 15 would not give 2P + S, and pll_ctrl sends none (N is 8 to
 glitch, and it has almost two input cycles to settle at the prescaler (prescaler
 datasheet, section 1). ``fb`` is driven by an inverter from the slave node of T. That
 node falls through the NMOS of the slave's pass gate as soon as ``clk`` rises, so
-``fb`` rises 33 ps earlier than from the kit flop at tt (section 4). The paths run
+``fb`` rises 35 ps earlier than from the kit flop at tt (section 4). The paths run
 from a count bit through one complex gate and a multiplexer into a master, and from
 sync2 through the take gate and a held-code latch into the same multiplexer.
 The last of the multiplexer outputs settles 873 ps after ``clk`` at ss (section 4),
@@ -134,7 +134,7 @@ four phases spread over one prescaler cycle at N = 16 and 800 MHz, and counts ``
 edges while rst is high.
 
 The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml divider --corner CORNER`` on commit be93e2e.
+``signoff sim signoff/pll.toml divider --corner CORNER`` on commit e8443a4.
 
 =================== ====== ====== ====== ====== ========================================
 Figure              Unit   tt     ss     ff     Meaning
@@ -153,15 +153,15 @@ fmax_mhz            MHz    2170   1550   2950   Highest of 1.3 and 1.6 times
                                                 ring_top_mhz at which N = 8 and 16
                                                 divide correctly
 fmax_over_top              1.60   1.61   1.60   fmax_mhz over ring_top_mhz, at least 1.3
-latency_ns          ns     1.86   2.11   1.68   rst fall to first fb rise, mean of the
+latency_ns          ns     1.85   2.11   1.68   rst fall to first fb rise, mean of the
                                                 four release phases
-latency_min_ns      ns     0.92   1.17   0.74   Least of the four
-latency_max_ns      ns     2.79   3.05   2.62   Greatest of the four
+latency_min_ns      ns     0.91   1.17   0.74   Least of the four
+latency_max_ns      ns     2.79   3.04   2.62   Greatest of the four
 fb_edges_in_reset          0      0      0      fb rising edges while rst is high
 power_prescaler_uw  uW     62.8   56.8   67.6   Prescaler supply at 800 MHz, N = 16
-power_divider_uw    uW     60.3   54.9   67.6   Divider supply at 800 MHz, N = 16
-power_uw            uW     123    112    135    Prescaler and divider together
-cpu_s               s      95     92     103    CPU time of the bench
+power_divider_uw    uW     61.9   55.1   67.8   Divider supply at 800 MHz, N = 16
+power_uw            uW     125    112    135    Prescaler and divider together
+cpu_s               s      103    90     101    CPU time of the bench
 =================== ====== ====== ====== ====== ========================================
 
 ring_top_mhz and the speed runs follow the ring netlist, so they move whenever the
@@ -176,7 +176,7 @@ charge the pin takes on a 100 ps rising edge over VDD, wire load included.
 =================== ====== ====== ====== ====== ====== ====== ====== ================================
 Figure              Unit   tt     ss     ff     kit tt kit ss kit ff Meaning
 =================== ====== ====== ====== ====== ====== ====== ====== ================================
-clk to fb rise      ps     255    375    177    288    407    201    50 % of clk to 50 % of fb
+clk to fb rise      ps     253    370    178    288    407    201    50 % of clk to 50 % of fb
 clk to mc rise      ps     137    200    95     265    373    185    Start of the swallow cycle
 clk to mc fall      ps     221    322    151    240    343    171    End of the swallow cycle
 next state settled  ps     596    873    404                         Last edge of the multiplexer
@@ -195,7 +195,8 @@ load included in both. The fit's ring decks and bench vco stand 30 fF for it.
 
 The divider cuts CPU time wherever it is simulated on transistors. The decks below were
 run in pairs at the same time at tt, each with the kit-cell divider and with this one,
-outside signoff, on commit be93e2e.
+outside signoff, on commit be93e2e, whose ``fb`` inverter had Wn = 0.5 um against
+1.0 um now.
 
 =============================================== ========== ========== =================
 Deck                                            Kit cells  This block Time points
@@ -204,24 +205,28 @@ Fit's divider deck (divider latency, 59.6 ns)   59.6 s     43.2 s     2486 and 2
 Bench loop's late ten-cycle run (whole IP)      261.5 s    201.4 s    8718 and 8717
 =============================================== ========== ========== =================
 
-The divider latency of the fit's deck is 526 ps against 568 ps with the kit cells.
+The divider latency of the fit's deck was 526 ps against 568 ps with the kit cells on
+that commit.
 
-Bench loop (``signoff sim signoff/pll.toml loop --corner tt``, commit be93e2e, schematic
-with the extracted pump) gave the figures below with this divider, beside those of the
-CI run of commit f5357c3 with the kit cells.
+Bench loop (``signoff sim signoff/pll.toml loop --corner C``, schematic with the extracted
+pump) gave the figures below with this divider, at tt on commit be93e2e (``fb`` inverter
+of Wn = 0.5 um) and at ss on commit e8443a4. The kit-cell figures are those of the CI run
+of commit f5357c3, and at ss the same bench on the kit cells run on the same day gave the
+same values. Note that model_agreement at ss is met with 0.7 % to spare, against 2.2 %
+with the kit cells (failures, section 33).
 
-=================== ====== ============ ============ =========================================
-Figure              Unit   This block   Kit cells    Run
-=================== ====== ============ ============ =========================================
-count_errors               0            0            Ten cycles on transistors
-sign_errors                0            0            Ten cycles on transistors
-static_phase_error  ps     -26.9        -26.83       Runs from lock at the lock points
-lock_us             us     1.36         1.36         Step run
-model_error_pct     %      12.82        12.18        Model against the ten cycles
-power_mw            mW     2.185        2.276        Ten cycles on transistors
-=================== ====== ============ ============ =========================================
+=================== ====== ====== ====== ====== ====== =====================================
+Figure              Unit   tt     kit tt ss     kit ss Run
+=================== ====== ====== ====== ====== ====== =====================================
+count_errors               0      0      0      0      Ten cycles on transistors
+sign_errors                0      0      0      0      Ten cycles on transistors
+static_phase_error  ps     -26.9  -26.83 -47.49 -47.49 Runs from lock at the lock points
+lock_us             us     1.36   1.36   1.46   1.46   Step run
+model_error_pct     %      12.82  12.18  19.3   17.81  Model against the ten cycles
+power_mw            mW     2.185  2.276  1.954  2.033  Ten cycles on transistors
+=================== ====== ====== ====== ====== ====== =====================================
 
-Bench dvfs at tt on the same commit walked the ratio from 8 to 16 and back on the model
+Bench dvfs at tt on commit be93e2e walked the ratio from 8 to 16 and back on the model
 fitted with this divider with no failure, 8 of the 16 steps taken in band and a peak
 overshoot of 1.30 %, as in the CI run of commit f5357c3.
 
