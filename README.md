@@ -183,7 +183,7 @@ the charge pump itself should be its load. With the pump itself as that load, ba
 at tt ran the same five frequencies to 1 kHz and took 66 % more CPU time (fit ring
 deck, run outside signoff), so the stand-in stays for now. The same decks stand a
 30 fF capacitor or a kit inverter for the divider's clock pins on the prescaler
-output, which are about 35 fF. Both are listed in `signoff/pending`.
+output, which are about 45 fF with their wire. Both are listed in `signoff/pending`.
 
 Bench spur reads a state close to its start rather than a long-running one. It presets
 vctrl and the filter nodes with `.ic` and steers its offset search by the net charge of
