@@ -381,7 +381,7 @@ xw_ibias  ibias_cp  0  cparasitic c=8f
 
 * Every sweep and outer step of this deck starts in gmin stepping, so the direct
 * Newton attempt that fails first is left out.
-.options noopiter klu
+.options noopiter
 .control
 {body}
 .endc
