@@ -1793,3 +1793,19 @@ Wn = 0.5 um (outside signoff, the same deck with its cells edited). The ``fb`` n
 carries the PFD's delay line, and how the weaker edge moved the PFD's response was not
 traced further. ``fb`` is driven by Wn = 1.0 um again, so it rises earlier than from
 the kit flop (divider datasheet, section 4).
+
+35 Solver of the pump's current sweeps
+======================================
+
+KLU in the current sweeps
+-------------------------
+
+KLU was given to the DC sweeps of bench cp after a run at tt, where it took 31.6
+against 34.6 CPU-seconds on the same points and the currents agreed within 0.1 pA.
+In the CI run of commit cc11264 the same deck stopped at ff in both configurations.
+The first operating point failed through gmin and source stepping with a singular
+matrix at a node of the extracted pump, and ngspice exited 1, so bench cp printed
+nothing at ff. The sweeps are back on the default solver. Note that signoff still
+gave SIGNOFF PASS for pll in that run, because the rows that bench cp feeds there are
+stretch rows, and the pump's own configuration stood open on its pending static
+offset, so a solver change of this bench must be run at every corner by hand.
