@@ -43,27 +43,27 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit f5357c3, written by doc/results.py.
+Figures of the CI run of commit 05eb156, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 279.7 | 246.9 | 320.1 | 79.95 at ff | bench vco (schematic) |
-| range_high | at least 800 MHz | 1,196 | 889.6 | 1,575 | 89.64 at ss | bench vco (schematic) |
-| band_overlap | at least 5 % | 30.55 | 9.36 | 52.05 | 4.36 at ss | bench vco (schematic) |
-| ring_drift | at most 50 ppm/us | 0.17 | 0.56 | 0.3 | 49.44 at ss | bench vco (schematic) |
+| range_low | at most 400 MHz | 279.7 | 246.9 | 320 | 79.99 at ff | bench vco (schematic) |
+| range_high | at least 800 MHz | 1,196 | 889.7 | 1,575 | 89.67 at ss | bench vco (schematic) |
+| band_overlap | at least 5 % | 30.56 | 9.37 | 52.07 | 4.37 at ss | bench vco (schematic) |
+| ring_drift | at most 50 ppm/us | 0.35 | 0.34 | 0.2 | 49.65 at tt | bench vco (schematic) |
 | lock_typical | at most 10 us | 1.36 |  |  | 8.64 at tt | bench loop, step run (schematic, charge_pump extracted) |
 | lock_corners | at most 10 us | 1.36 | 1.46 | 1.24 | 8.54 at ss | bench loop, step run (schematic, charge_pump extracted) |
-| static_phase_error | at most 120 ps | -26.83 | -47.49 | -19.41 | 72.51 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
-| power | at most 14 mW | 2.276 |  |  | 11.72 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
+| static_phase_error | at most 120 ps | -26.89 | -47.49 | -19.2 | 72.51 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
+| power | at most 14 mW | 2.147 |  |  | 11.85 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
-| model_agreement | at most 20 % | 12.18 | 17.81 | 7.4 | 2.19 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
-| reference_spur | at most -32 dBc | -76.52 | -97.26 | -80.86 | 44.52 at tt | bench spur (schematic, charge_pump extracted) |
-| bandwidth_low | at least 0.7 MHz | 1.75 | 2.331 | 1.173 | 0.4726 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| bandwidth_high | at most 4.5 MHz | 2.31 | 3.291 | 1.464 | 1.209 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| phase_margin | at least 50 deg | 65.55 | 63.79 | 58.8 | 8.803 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| relock | at most 4 us | 2.195 | 1.915 | 2.995 | 1.005 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| jitter | at most 12 ps |  | 8.475 |  | 3.525 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| model_agreement | at most 20 % | 11.7 | 19.04 | 8.97 | 0.96 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
+| reference_spur | at most -32 dBc | -76.51 | -97.35 | -80.88 | 44.51 at tt | bench spur (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.756 | 2.326 | 1.169 | 0.4694 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_high | at most 4.5 MHz | 2.309 | 3.291 | 1.464 | 1.209 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| phase_margin | at least 50 deg | 65.56 | 63.79 | 58.76 | 8.759 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| relock | at most 4 us | 2.195 | 1.955 | 2.995 | 1.005 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter | at most 12 ps |  | 8.463 |  | 3.537 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
 | dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
 | logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
 | logic_cases | at least 5 | 22 |  |  | 17 at tt | bench logic, RTL in Icarus |
@@ -73,14 +73,14 @@ Figures of the CI run of commit f5357c3, written by doc/results.py.
 | hold_slack_slow | at least 0 ns | 0.2983 |  |  | 0.2983 at tt | bench flow, routed logic in OpenSTA |
 | setup_slack_fast | at least 0 ns | 1.884 |  |  | 1.884 at tt | bench flow, routed logic in OpenSTA |
 | hold_slack_fast | at least 0 ns | 0.1044 |  |  | 0.1044 at tt | bench flow, routed logic in OpenSTA |
-| jitter_stretch | at most 9 ps, stretch |  | 8.475 |  | 0.5247 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter_stretch | at most 9 ps, stretch |  | 8.463 |  | 0.5366 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_mismatch | at most 2 %, stretch | 1.748 to 4.537 (10 samples) |  |  | missed by 2.537 at tt sample 2 | bench cp (schematic, charge_pump extracted) |
 | pump_up_current | reported uA, stretch | 1.983 to 30.41 | 2.339 to 36.46 | 1.871 to 28.68 |  | bench cp (schematic, charge_pump extracted) |
 | pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
 | pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
-| cold_start | reported us, stretch | 18.21 | 18.69 | 18.13 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs_overshoot | reported %, stretch | 1.296 | 0.65 | 2.505 |  | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
+| cold_start | reported us, stretch | 18.21 | 18.67 | 18.09 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs_overshoot | reported %, stretch | 1.297 | 0.648 | 2.513 |  | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
 | static_offset | at most 120 ps | 125.9 | 156.3 | 202.9 | missed by 82.93 at ff | bench cp (schematic, charge_pump extracted) |
 <!-- results: end -->
@@ -91,7 +91,7 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit f5357c3 the model's bandwidth spans 1.17 to 3.29 MHz over
+In the CI run of commit 05eb156 the model's bandwidth spans 1.17 to 3.29 MHz over
 every corner, N and band (against a spread of 3.3 before the span rule), and every
 one-step change that the span rule takes in band relocked within 3.00 us. Bench dvfs
 walks the ratio from 8 to 16 and back in one model run at every corner with no failure:
@@ -116,13 +116,13 @@ Runs from lock with PFD, pump, filter and bias on transistors start at the centr
 (N = 16 on the band calibration chooses) and at the landings of an in-band step whose
 bound can exceed the worst error already settled, and the row takes the largest. A run
 counts once its last 20 of 24 cycles are flat and it started within 5 ps of their mean.
-In the CI run of commit f5357c3 the row reads -26.8 / -47.5 / -19.4 ps at tt / ss / ff,
+In the CI run of commit 05eb156 the row reads -26.9 / -47.5 / -19.2 ps at tt / ss / ff,
 beside -24.3 / -37.3 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
 is declared and held, gives the lock time, and the model agrees with the ten transistor
-cycles within 12.2 / 17.8 / 7.4 %.
+cycles within 11.7 / 19.0 / 9.0 %.
 
-The jitter row is met: bench jitter estimates 8.48 ps rms at ss against 12 ps (CI run
-of commit f5357c3, 16.2 ps before), from the ring's impulse sensitivity (charge kicks in
+The jitter row is met: bench jitter estimates 8.46 ps rms at ss against 12 ps (CI run
+of commit 05eb156, 16.2 ps before), from the ring's impulse sensitivity (charge kicks in
 one transient) and the device noise of .noise runs shaped by the fitted loop. The
 ring's fixed-share gate is now filtered by an rppd and a MOS capacitor near 100 kHz,
 with a self-timed bypass at start-up, so the bias block's share fell from 68 % to 7 %
@@ -141,38 +141,35 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit f5357c3 with an empty
-HOME, on 8 cores) exited 0 in 49.4 minutes (2,961 s). The configuration pll gave
-SIGNOFF PASS, and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches
-printed the CPU time below, in CPU-minutes, and the whole run took 278.4 CPU-minutes of
-user and system time. The commits after it change documents and the pending list only.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 05eb156 with an empty
+HOME, on 8 cores) exited 0 in 34.8 minutes. The configuration pll gave SIGNOFF PASS,
+and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches printed the CPU
+time below, in CPU-minutes, and the whole run took 199.9 CPU-minutes of user and system
+time. The run before it, on commit cc11264, stopped bench cp at ff on a solver change
+that was then reverted (design failures, section 35).
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 99.9 | tt 31.0, ss 32.2, ff 36.7 |
-| model | 45.3 | tt 14.2, ss 14.8, ff 16.3 |
-| dvfs | 40.1 | tt 12.7, ss 15.7, ff 11.7 |
-| vco | 37.7 | tt 12.5, ss 10.4, ff 14.9 |
-| cp, pump configuration | 19.8 | tt 6.7, ss 6.3, ff 6.8 (ngspice alone) |
-| spur | 7.4 | tt 2.0, ss 2.6, ff 2.9 |
-| cp, loop configuration | 7.4 | three corners and ten samples at tt (ngspice alone) |
-| flow | 6.5 | once |
-| logic | 6.2 | 2.1 for the bench, 4.1 for its planted fault |
-| jitter | 4.5 | ss |
-| bias | 2.0 | three corners |
+| loop | 75.7 | tt 23.7, ss 23.7, ff 28.3 |
+| model | 31.8 | tt 10.7, ss 10.4, ff 10.7 |
+| dvfs | 25.6 | tt 8.2, ss 10.3, ff 7.1 |
+| vco | 22.6 | tt 7.7, ss 6.3, ff 9.0 |
+| cp, pump configuration | 16.5 | tt 5.5, ss 5.3, ff 5.6 (ngspice alone) |
+| spur | 6.0 | tt 1.4, ss 2.0, ff 2.6 |
+| logic | 5.4 | 1.5 for the bench, 3.9 for its planted fault |
+| cp, loop configuration | 5.2 | three corners and ten samples at tt (ngspice alone) |
+| flow | 5.0 | once |
+| jitter | 3.0 | ss |
+| bias | 1.5 | three corners |
 
-The printed sum is about 277 CPU-minutes, against the 120 that a machine with two cores
-can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`.
-Every ngspice run now writes its CPU time to `ngspice_cpu.txt` in its bench's folder.
-The same work costs more CPU time the busier the machine is: bench loop's ten-cycle run
-took 256 CPU-s at tt on a lightly loaded machine and 352 CPU-s inside a CI run, so sums
-of different runs compare only roughly. Measured at equal load, bench vco fell by 25 to
-42 % (drift runs on a fixed step grid), bench loop's step run and runs from lock by 29 to
-37 % at tt and ff (the step run stops once lock is held, runs from lock start near their
-settled error), and the fits by 4 to 12 % (a narrower late-bit sweep). Bench model now
-fits the pump at every code a tap count one edge off gives (six codes at ss), which
-costs about 3 CPU-minutes a corner. Both attempts at this row are recorded in
-`doc/attempts/`.
+The printed sum is about 198 CPU-minutes, against the 120 that a machine with two cores
+can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`
+after three recorded attempts (`doc/attempts/`). The third attempt replaced the kit-cell
+clock buffer (146 transistors) and divider (564) with hand-written static circuits of 62
+and 276 transistors, and the fit's pump deck solves with KLU. A hand-written PFD of 102
+devices was built but not merged, because it moved the pump's static offset from 125.9
+to 206.6 ps at tt. CPU time of the same work rises with the machine's load, so sums of
+different runs compare only roughly.
 
 ### 1.2 Gaps found by reading the benches
 
