@@ -170,6 +170,9 @@ relation (block document of the spur bench).
 7 Area
 ======
 
+The placed area of pll_ctrl is that of bench flow in the CI run of commit 05eb156, and
+the pump's is that of its drawn layout.
+
 .. include:: area.rst
 
 8 Plots

@@ -130,8 +130,8 @@ and the ring's own mirrors and stages give most of the rest. The controller keep
 bias off 4 us after a failed calibration, which the filter's start-up needs at ss.
 
 The logic's flow routes pll_ctrl with no violation and positive
-setup and hold slack at the slow and fast corners, in 45,808 um2 of placed cells (the
-span's divider added about 13,400 um2). `make crossings` runs each block's shortest
+setup and hold slack at the slow and fast corners, in 48,025 um2 of placed cells (bench
+flow in the CI run of commit 05eb156). `make crossings` runs each block's shortest
 bench at the corner crossings outside CI (`doc/crossings.rst`), and its misses stand in
 `signoff/pending`. The two planted circuit faults are not built yet.
 
@@ -146,7 +146,8 @@ HOME, on 8 cores) exited 0 in 34.8 minutes. The configuration pll gave SIGNOFF P
 and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches printed the CPU
 time below, in CPU-minutes, and the whole run took 199.9 CPU-minutes of user and system
 time. The run before it, on commit cc11264, stopped bench cp at ff on a solver change
-that was then reverted (design failures, section 35).
+that was then reverted (design failures, section 35). The commits after commit 05eb156 change
+documents and the pending list only, and CI was not run again after them.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
@@ -172,6 +173,10 @@ to 206.6 ps at tt. CPU time of the same work rises with the machine's load, so s
 different runs compare only roughly.
 
 ### 1.2 Gaps found by reading the benches
+
+The prescaler is a TSPC 2/3 divider that keeps its count on dynamic nodes, so those
+nodes float whenever the ring stops (bias off at start-up and after a failed
+calibration). It is listed in `signoff/pending` and was not redesigned.
 
 The bias block's pump output is loaded by a diode-connected NMOS of the pump's
 input size in the fit's ring and divider decks (which bench vco shares), bench
