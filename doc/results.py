@@ -155,8 +155,10 @@ def source(spec, entries, drawn=()):
     netlist = " and ".join(sorted({netlist for _, _, netlist in entries}) or ["schematic"])
     if drawn and netlist == "schematic":
         netlist = "schematic, " + " and ".join(drawn) + " extracted"
-    if bench == "model" or bench in ("dvfs", "jitter"):
+    if bench in ("model", "jitter"):
         return f"bench {bench}, model fitted to the blocks ({netlist})"
+    if bench == "bandwidth":
+        return f"bench bandwidth, linear loop fitted to the blocks ({netlist})"
     if bench == "logic":
         return "bench logic, RTL in Icarus"
     if bench == "flow":

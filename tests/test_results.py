@@ -133,3 +133,13 @@ def test_signed_figure_is_judged_by_its_size(order):
     entries = [("tt", order[0], "schematic"), ("ss", order[1], "schematic")]
     assert results.worst(row, entries)[1] == -70.0
     assert results.margin(row, -70.0) == 50.0
+
+
+@pytest.mark.parametrize("figure, text", [
+    ("bandwidth.bw_min_mhz", "bench bandwidth, linear loop fitted to the blocks (schematic)"),
+    ("model.dvfs_failures", "bench model, model fitted to the blocks (schematic)"),
+    ("drift.drift_ppm_per_us", "bench drift (schematic)"),
+])
+def test_source_names_each_bench(figure, text):
+    row = {"name": "x", "figure": figure, "max": 1}
+    assert results.source(row, [("tt", 0.5, "schematic")]) == text
