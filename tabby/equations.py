@@ -157,3 +157,99 @@ def sweep(fit, ratios=fitting.RATIOS):
     return dict(bw_min_mhz=narrow["bw_hz"] / 1e6, bw_max_mhz=wide["bw_hz"] / 1e6,
                 pm_min_deg=margin["pm_deg"], bw_min_case=narrow, bw_max_case=wide,
                 pm_min_case=margin, cases=cases)
+
+
+# ------------------------------------------------------------------------------
+# Sweep over every case the logic drives
+# ------------------------------------------------------------------------------
+
+SHIFTS = (-1, 0, 1)                    # tap count read one edge low or high
+
+
+def count_pairs(low, high, shifts=SHIFTS):
+    """Every (low, high, shift) with each count moved by a shift and the span still
+    rising, as a window's phase can read them."""
+    pairs = []
+    for shift_low in shifts:
+        for shift_high in shifts:
+            if high + shift_high > low + shift_low:
+                pairs.append((low + shift_low, high + shift_high, (shift_low, shift_high)))
+    return pairs
+
+
+def driven_cases(fit, ratios=fitting.RATIOS):
+    """Every (N, calibration ratio, band, code, shift) the logic can drive at the
+    fit's corner: each band the count rule can choose for the calibration ratio, each
+    tap count pair one edge off, and each ratio the logic then takes in band."""
+    table = fitting._leg_table()
+    cases = []
+    for calibrated in ratios:
+        for band in fitting.candidate_bands(fit, calibrated):
+            low, high = fitting.tap_counts(fit, band, calibrated)
+            for count_low, count_high, shift in count_pairs(low, high):
+                for n in ratios:
+                    if n != calibrated and not table.in_band(count_low, count_high,
+                                                             calibrated, n):
+                        continue
+                    code = int(table.leg_code(band, count_low, count_high, calibrated, n))
+                    cases.append(dict(n=n, calibrated=calibrated, band=band, code=code,
+                                      shift=shift, counts=(count_low, count_high)))
+    return cases
+
+
+def driven_point(fit, case):
+    """Loop arguments of one driven case at its own lock point, and the case with its
+    lock point, gain and current filled in."""
+    n, band, code = case["n"], case["band"], case["code"]
+    if code not in fitting.CODES:
+        raise LoopError(f"leg code {code} lies outside 1 to 15")
+    target = n * fitting.REFERENCE
+    vctrl = fitting.lock_point(fit, band, target)
+    kvco = fitting.kappa(fit, band, vctrl) * target
+    icp = fit.pump_current(code, vctrl)
+    loop = (icp, fit.r1, fit.c1, fit.c2, kvco, n, fitting.TREF)
+    return loop, dict(case, vctrl=vctrl, kvco_hz_per_v=kvco, icp=icp)
+
+
+def sweep_driven(fit, ratios=fitting.RATIOS, log=None):
+    """Least and greatest bandwidth and least margin over every driven case.
+
+    A case whose code or lock point the loop cannot take is logged and then fails the
+    sweep as a whole, because the logic drives it."""
+    cases, problems, solved = [], [], {}
+    for case in driven_cases(fit, ratios):
+        key = (case["n"], case["band"], case["code"])
+        try:
+            if key not in solved:
+                loop, point = driven_point(fit, case)
+                solved[key] = dict(vctrl=point["vctrl"], kvco_hz_per_v=point["kvco_hz_per_v"],
+                                   icp=point["icp"], bw_hz=closed_loop_bandwidth(*loop),
+                                   pm_deg=phase_margin(*loop), crossover_hz=crossover(*loop))
+        except (LoopError, fitting.FitError) as error:
+            problems.append(f"N = {case['n']}, calibrated at {case['calibrated']}, band "
+                            f"{case['band']}, code {case['code']}, shift {case['shift']}: "
+                            f"{error}")
+            continue
+        cases.append(dict(case, **solved[key]))
+    if problems:
+        for line in problems:
+            if log:
+                log(f"driven case not solved: {line}")
+        raise LoopError(f"{len(problems)} of {len(problems) + len(cases)} driven cases "
+                        f"could not be solved, the first: {problems[0]}")
+    narrow = worst(cases, "bw_hz")
+    wide = worst(cases, "bw_hz", largest=True)
+    margin = worst(cases, "pm_deg")
+    return dict(bw_min_mhz=narrow["bw_hz"] / 1e6, bw_max_mhz=wide["bw_hz"] / 1e6,
+                pm_min_deg=margin["pm_deg"], bw_min_case=narrow, bw_max_case=wide,
+                pm_min_case=margin, cases=cases, points=len(solved))
+
+
+def describe(case):
+    """One line naming a driven case."""
+    low, high = case["shift"]
+    return (f"N = {case['n']}, calibrated at {case['calibrated']}, band {case['band']}, "
+            f"code {case['code']}, counts {case['counts'][0]} and {case['counts'][1]} "
+            f"(shift {low:+d} and {high:+d}), vctrl {case['vctrl']:.4f} V, "
+            f"Icp {case['icp'] * 1e6:.3f} uA, Kvco {case['kvco_hz_per_v'] / 1e6:.1f} MHz/V: "
+            f"bandwidth {case['bw_hz'] / 1e6:.3f} MHz, margin {case['pm_deg']:.2f} deg")

@@ -1248,3 +1248,156 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
         f"{'not measured' if divider is None else f'{divider * 1e12:.0f} ps'}, "
         f"cpu {result.cpu_s / 60:.2f} min")
     return result
+
+
+# ------------------------------------------------------------------------------
+# Linear loop fit
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LoopFit:
+    corner: str
+    vdd: float
+    vmid: float
+    vctrl_points: list[float]
+    band_freq: list[list[float]]
+    bands: list[int]
+    pump_points: list[float]
+    pump_up_table: list[list[float]]
+    pump_dn_table: list[list[float]]
+    r1: float
+    c1: float
+    c2: float
+    cpu_s: float = 0.0
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Raise FitError on any field the loop equations could not use."""
+        if not isinstance(self.corner, str) or not self.corner:
+            raise FitError("corner must be a name")
+        for name in ("vdd", "vmid", "r1", "c1", "c2"):
+            value = getattr(self, name)
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise FitError(f"{name} must be a positive number, not {value!r}")
+        if not 0 < self.vmid < self.vdd:
+            raise FitError("vmid must lie between 0 and vdd")
+
+        # the tuning curves as a full fit holds them
+        points = np.asarray(self.vctrl_points, dtype=float)
+        if points.ndim != 1 or points.size < 3 or not np.all(np.isfinite(points)):
+            raise FitError("vctrl_points must hold three or more finite voltages")
+        if np.any(np.diff(points) <= 0):
+            raise FitError("vctrl_points must be ascending")
+        if points[0] > WINDOW[0] + 1e-9 or points[-1] < WINDOW[1] - 1e-9:
+            raise FitError(f"vctrl_points must span {WINDOW[0]} to {WINDOW[1]} V")
+        if not any(abs(v - self.vmid) < 1e-9 for v in points):
+            raise FitError("vctrl_points must hold vmid")
+        bands = list(self.bands) if isinstance(self.bands, (list, tuple)) else None
+        if (not bands or any(not isinstance(b, int) or not 0 <= b < BANDS for b in bands)
+                or bands != sorted(set(bands))):
+            raise FitError("bands must list measured bands from 0 to 15, ascending")
+        if len(self.band_freq) != BANDS:
+            raise FitError(f"band_freq must hold {BANDS} bands")
+        for band, row in enumerate(self.band_freq):
+            row = np.asarray(row, dtype=float)
+            if row.shape != points.shape or not np.all(np.isfinite(row)) or np.any(row <= 0):
+                raise FitError(f"band_freq[{band}] must hold {points.size} positive numbers")
+            if band in bands and np.any(np.diff(row) <= 0):
+                raise FitError(f"band {band} frequency must rise with vctrl")
+            if band not in bands and np.any(row != row[0]):
+                raise FitError(f"band {band} is not measured and must hold one frequency")
+
+        # pump current table, row 0 unused
+        table = np.asarray(self.pump_points, dtype=float)
+        if (table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table))
+                or np.any(np.diff(table) <= 0)):
+            raise FitError("pump_points must hold two or more ascending voltages")
+        if table[0] > WINDOW[0] or table[-1] < WINDOW[1]:
+            raise FitError(f"pump_points must span {WINDOW[0]} to {WINDOW[1]} V")
+        for name in ("pump_up_table", "pump_dn_table"):
+            rows = np.asarray(getattr(self, name), dtype=float)
+            if rows.shape != (BANDS, table.size) or not np.all(np.isfinite(rows)):
+                raise FitError(f"{name} must hold {BANDS} rows of {table.size} currents")
+            if np.any(rows[0] != 0):
+                raise FitError(f"{name} must be 0 at code 0")
+
+    def require(self, code=None, late=False, bands=()):
+        missing = sorted(set(bands) - set(self.bands))
+        if missing:
+            raise FitError(f"bands {missing} have no tuning curve at {self.corner}")
+
+    def pump_current(self, code, vctrl):
+        """Mean of the UP and DN current of a code at vctrl, from the DC table."""
+        if isinstance(code, bool) or code not in CODES:
+            raise FitError(f"leg code {code!r} lies outside 1 to 15")
+        if not self.pump_points[0] <= vctrl <= self.pump_points[-1]:
+            raise FitError(f"vctrl {vctrl!r} lies outside the pump table")
+        up = float(np.interp(vctrl, self.pump_points, self.pump_up_table[code]))
+        down = float(np.interp(vctrl, self.pump_points, self.pump_dn_table[code]))
+        if not (up > 0 and down > 0):
+            raise FitError(f"code {code} has no pump current at {vctrl:.4f} V "
+                           f"(up {up:.3g} A, dn {down:.3g} A)")
+        return (up + down) / 2
+
+    def save(self, path):
+        pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(pathlib.Path(path).read_text())
+            return cls(**data)
+        except (OSError, json.JSONDecodeError, TypeError, ValueError) as error:
+            raise FitError(f"{path}: {error}") from error
+
+
+def measure_loop(setup, log, ratios=RATIOS):
+    """Ring curves, the pump's DC current table at every code and the filter, all that
+    the linear loop needs at setup's corner.
+
+    Every band is read at vmid for the count rule, and the whole curve on each band it
+    can choose for one of the ratios. The current table comes from the deck that wires
+    the bias block into the pump as the top does."""
+    start = _cpu()
+    workdir = pathlib.Path(setup.workdir) / "fit"
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = setup.vdd
+    vmid = vdd / 2
+    points = sorted({WINDOW[0], round(vmid - LOCK_HALF, 4), round(vmid, 4),
+                     round(vmid + LOCK_HALF, 4), WINDOW[1]})
+
+    # count rule at vmid, then the curves it can need
+    at_vmid = _ring(setup, workdir, list(range(BANDS)), [round(vmid, 4)])
+    table = {band: row * len(points) for band, row in at_vmid.items()}
+    flat = _curves(points, vmid, vdd, table, [])
+    measured = sorted({band for n in ratios for band in candidate_bands(flat, n)})
+    table.update(_ring(setup, workdir / "chosen", measured, points))
+    log(f"ring: bands {measured} read at every point, the others at vmid only")
+
+    table_points = pump_points(vdd, vmid)
+    currents = _pump_currents(setup, workdir, list(CODES), table_points)
+    up_table = [[0.0] * PUMP_POINTS] + [currents[code][0] for code in CODES]
+    dn_table = [[0.0] * PUMP_POINTS] + [currents[code][1] for code in CODES]
+    for code in CODES:
+        log(f"code {code:2d} current table, up (uA): "
+            + " ".join(f"{v * 1e6:.3f}" for v in up_table[code]))
+        log(f"code {code:2d} current table, dn (uA): "
+            + " ".join(f"{v * 1e6:.3f}" for v in dn_table[code]))
+
+    r1, c1, c2 = _filter(setup, workdir)
+    result = LoopFit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
+                     band_freq=[table[band] for band in range(BANDS)], bands=measured,
+                     pump_points=table_points, pump_up_table=up_table,
+                     pump_dn_table=dn_table, r1=r1, c1=c1, c2=c2)
+    moved = sorted({band for n in ratios for band in candidate_bands(result, n)}
+                   - set(measured))
+    if moved:
+        raise FitError(f"the measured curves move the count rule to bands {moved}, "
+                       "which were read at vmid only")
+    result.cpu_s = _cpu() - start
+    log(f"loop fit at {setup.corner}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
+        f"C2 {c2 * 1e12:.3f} pF, cpu {result.cpu_s / 60:.2f} min")
+    return result

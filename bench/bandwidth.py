@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# bandwidth.py : linear loop over every driven operating point
+# ==============================================================================
+
+import argparse
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tabby import equations, spice  # noqa: E402
+from tabby import fit as fitting  # noqa: E402
+
+FAILURES = (spice.SimulationError, fitting.FitError, equations.LoopError, ValueError,
+            OSError, RuntimeError)
+
+
+def cpu_minutes():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def run_bench(setup, log):
+    fitted = fitting.measure_loop(setup, log, ratios=fitting.RATIOS)
+    fitted.save(setup.workdir / "loop_fit.json")
+
+    result = equations.sweep_driven(fitted, fitting.RATIOS, log)
+    cases = result["cases"]
+    codes = sorted({case["code"] for case in cases})
+    log(f"{len(cases)} driven cases swept, {result['points']} distinct operating points, "
+        f"leg codes {codes}")
+    for name in ("bw_min_case", "bw_max_case", "pm_min_case"):
+        log(f"{name.replace('_', ' ')}: {equations.describe(result[name])}")
+
+    print(f"bw_min_mhz = {result['bw_min_mhz']:.4f}")
+    print(f"bw_max_mhz = {result['bw_max_mhz']:.4f}")
+    print(f"pm_min_deg = {result['pm_min_deg']:.4f}")
+    print(f"bw_spread = {result['bw_max_mhz'] / result['bw_min_mhz']:.3f}")
+    print(f"cases = {len(cases)}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", help="corner of a run outside signoff")
+    parser.add_argument("--workdir", help="run folder outside signoff")
+    args = parser.parse_args()
+
+    setup = spice.Setup.from_env(args.corner, args.workdir)
+    setup.workdir.mkdir(parents=True, exist_ok=True)
+    journal = open(setup.workdir / "bandwidth_journal.txt", "w")
+
+    def log(text):
+        journal.write(text + "\n")
+        journal.flush()
+        print("# " + text)
+
+    try:
+        run_bench(setup, log)
+    finally:
+        print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FAILURES as error:
+        print(f"bandwidth bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
