@@ -388,3 +388,34 @@ against 458 to 518 s with eight. The aim of 3 CPU-minutes a corner is not met, b
 every aligned cycle costs about 73 time points and the high codes at ss need six
 cycles before the one that is read. Each dc command of the current deck starts in gmin
 stepping, which costs about 2.5 CPU-seconds.
+
+7 Planted fault
+---------------
+
+The planted fault ``tests/faults/fault_reversed_legs.patch`` wires the leg inputs in
+reversed bit order in the schematic and in the drawing alike. Every select gate and
+inverter of leg k takes leg(3-k), so the ports keep their names and order and LVS
+still matches (``signoff run signoff/charge_pump.toml --only lvs`` on a patched clone
+of commit a196a20, 187 devices and 11 ports). A code then steers the legs of its bit
+reversal, and code 7 drives 14 units where code 8 drives one.
+
+Bench bandwidth catches the fault through the pump's DC current table, which its fit
+takes from the product's own wiring of the bias block and the pump. The figures below
+were printed by ``signoff sim signoff/pll.toml bandwidth --corner C`` on commit a196a20
+and on a patched clone of it, both from the loop model fitted to the schematic blocks
+and the extracted pump.
+
+====== ============= ================== ================== ==================
+Corner Run           bw_min_mhz         bw_max_mhz         pm_min_deg
+====== ============= ================== ================== ==================
+tt     Product       1.125              2.024              62.16
+tt     Fault         0.807              9.340              46.59
+ss     Product       1.511              3.620              62.87
+ss     Fault         0.398              6.769              44.91
+ff     Product       0.932              1.582              54.49
+ff     Fault         1.676              7.338              55.90
+====== ============= ================== ================== ==================
+
+The row bandwidth_high fails at every corner, so the fault entry of ``signoff/pll.toml``
+names it. The row phase_margin also fails at tt and ss, and bandwidth_low at ss, where
+code 8 carries 2.4 uA in place of 19.3 uA at vmid.

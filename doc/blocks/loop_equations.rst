@@ -11,10 +11,11 @@ Loop equations
 
 The bandwidth and phase margin rows are judged on the linear charge-pump loop of the
 Tabby-Clock architecture, section 2, with every parameter fitted to the transistor
-blocks at the corner being judged. ``tabby/equations.py`` evaluates the loop at every
-ratio N = 8 to 16 and at every band that the band search can keep for that ratio, and
-reports the least bandwidth, the largest bandwidth and the least margin with the ratio
-and band at which each occurs.
+blocks at the corner being judged. Bench bandwidth (``bench/bandwidth.py``) fits what
+the linear loop needs and evaluates it at every operating point that the logic can
+drive at that corner. It prints the least bandwidth (``bw_min_mhz``), the greatest
+bandwidth (``bw_max_mhz``) and the least margin (``pm_min_deg``), and its log names the
+case of each.
 
 The filter impedance, the open-loop gain and the closed-loop phase transfer are::
 
@@ -23,9 +24,11 @@ The filter impedance, the open-loop gain and the closed-loop phase transfer are:
     H(s) = G(s) / (1 + G(s))
 
 Kvco is in Hz/V and is taken as kappa times N x 50 MHz, with kappa read from the fitted
-tuning curve of the band at its lock point. Icp is the mean of the UP and DN currents at
-the leg code that the leg table gives for that band and ratio. The factor exp(-s Tref/2)
-is the sampling delay of the PFD (design review R2, R3).
+tuning curve of the band at its lock point. The factor exp(-s Tref/2) is the sampling
+delay of the PFD (design review R2, R3). In bench bandwidth Icp is the mean of the UP
+and DN currents of the pump's DC table at the driven leg code, interpolated at the lock
+point. Bench model's own sweep (``equations.sweep``) takes Icp from its steady-pulsing
+pump fit at the leg code of the nominal tap counts.
 
 The bandwidth is the frequency at which ``|H|`` last falls through 1/sqrt(2). The last
 crossing is used because the loop peaks above its zero, and ``|H|`` is checked to be 1 at
@@ -72,6 +75,17 @@ divider_latency  Ring on band 0 at vmid through the prescaler and divider at N =
                  Each later fb period is checked to hold 16 ring edges
 ================ ==================================================================
 
+Bench bandwidth runs only part of this fit (``fit.measure_loop``). Every band is read
+at vmid for the count rule, and the whole curve is read on each band that the rule can
+choose for some N from 8 to 16 at that corner (``fit.candidate_bands``). The pump's
+current table comes from ``fit.pump_current_deck`` at every leg code from 1 to 15,
+with the bias block feeding the pump and the leg inputs driven through kit buffers as
+in the top, so a fault in the pump's leg wiring reaches the table. Each code is swept
+in vctrl with UP and then DN held on, and the table keeps 11 points from 50 mV above
+ground to 50 mV below the supply. R1, C1 and C2 are the filter's AC fit above. The
+bench runs no steady-pulsing pump transient, no late-bit sweep and no divider run, and
+writes its fit to ``loop_fit.json`` in its run folder.
+
 The pump runs use the loop's own 20 ns period. At 10 ns a pulse's switched nodes were
 still recovering into the next cycle, which moved the next cycle's charge by up to 0.9
 fC (Design failures, "Block fits"). Each leg code starts from its own operating point.
@@ -85,8 +99,78 @@ bench's 1e-4. The fine grid starts from the programmed coarse offsets. A side on
 sweep finds its late bit set at the lowest offset or clear at the highest is swept on
 its own for 100 ps further, three sweeps at most, and the search fails beyond that.
 
-3 Figures
+3 Driven operating points
+=========================
+
+The sweep (``equations.sweep_driven``) follows the logic's own rules in
+``sweep/leg_table.py``. For every calibration ratio c from 8 to 16 and every band b
+that the count rule can choose for it, the tap counts (low, high) are those a window
+gives at 3/8 and 5/8 of VDD on the fitted curve. A tap count can read one edge high or
+low by the window's phase (design review R27), so each count is also moved by -1, 0
+and +1, and every pair whose high count stays above its low count is kept. For each
+pair the sweep takes the ratio c itself and every ratio N that ``leg_table.in_band``
+accepts with those counts, and the leg code is ``leg_table.leg_code(b, low, high, c,
+N)``. Each case is evaluated at its own lock point, the vctrl at which band b runs at
+N x 50 MHz, with Kvco and Icp read there.
+
+A case whose code lies outside 1 to 15, whose lock point lies outside the tuning window
+(0.35 to 0.85 V) or whose code carries no current in the table is one the logic drives,
+so it is written to the log and the bench then fails with no figure. Cases that share
+N, band and code share one evaluation.
+
+4 Figures
 =========
+
+4.1 Bench bandwidth
+-------------------
+
+The figures below were printed by ``signoff sim signoff/pll.toml bandwidth --corner C``
+at each corner on commit a196a20. They are model figures, from the linear loop fitted
+to the schematic blocks with the pump's extraction from its drawn layout. Each worst
+case gives N, the calibration ratio, the band, the leg code, the count shift of the low
+and high tap, and the lock point.
+
+========================= ======== ========== ========== ==========
+Figure                    Unit     tt         ss         ff
+========================= ======== ========== ========== ==========
+bw_min_mhz                MHz      1.125      1.511      0.932
+bw_max_mhz                MHz      2.024      3.620      1.582
+pm_min_deg                degrees  62.16      62.87      54.49
+bw_spread                 -        1.80       2.40       1.70
+Cases swept               -        225        114        327
+Distinct N, band, code    -        38         46         42
+Leg codes driven          -        2 to 4     5 to 10    2 to 3
+Bands with whole curves   -        3 to 12    1 to 9     5 to 15
+CPU time of the bench     min      3.54       2.87       3.85
+========================= ======== ========== ========== ==========
+
+The worst cases are listed below. The shift is that of the low and the high tap count
+against the nominal counts.
+
+====== ============ ==== ==== ===== ===== ====== ======== ======== ============
+Corner Figure       N    c    Band  Code  Shift  vctrl V  Icp uA   Value
+====== ============ ==== ==== ===== ===== ====== ======== ======== ============
+tt     bw_min, pm   15   13   5     3     -1 +1  0.7416   6.012    1.125 MHz,
+                                                                   62.16 deg
+tt     bw_max       16   16   3     4     +1 -1  0.5726   8.026    2.024 MHz
+ss     bw_min       15   15   1     5     -1 +1  0.5021   12.059   1.511 MHz
+ss     bw_max, pm   14   14   2     10    +1 -1  0.5498   24.102   3.620 MHz,
+                                                                   62.87 deg
+ff     bw_min, pm   9    8    15    2     -1 0   0.7560   3.766    0.932 MHz,
+                                                                   54.49 deg
+ff     bw_max       12   15   6     2     -1 -1  0.4689   3.777    1.582 MHz
+====== ============ ==== ==== ===== ===== ====== ======== ======== ============
+
+Every row is met at every corner. The least margin is at ff, where kappa is highest
+and the code lowest. The ss bw_max case is a span read two counts narrow, which gives
+code 10 where the nominal counts give about 7. The tt run was made on the working tree
+just before it was committed as a196a20, with the same bench and fit sources. The
+capacitance that the extracted pump and the ring add to vctrl is not in the equations.
+Design review R33 puts it at 0.19 to 0.33 pF and estimates that 0.34 pF more on vctrl
+takes about 5 degrees off the ss margin.
+
+4.2 Full fit
+------------
 
 The fitted values are shown below. Each comes from ``fit.measure`` run by hand at the
 named corner with ``Setup.standalone`` and one worker, on the schematic blocks of the
