@@ -121,10 +121,9 @@ def test_driven_point_reads_the_table_at_the_lock_point():
     up[9] = [12e-6 - 5e-6 * v / 0.6 for v in points]
     down[9] = [8e-6 + 3e-6 * v / 0.6 for v in points]
     fit = loop_fit(pump_up_table=up, pump_dn_table=down)
-    target_band = 3
-    n = 14
-    vctrl = fitting.lock_point(fit, target_band, n * 50e6)
-    loop, case = equations.driven_point(fit, dict(n=n, calibrated=n, band=target_band, code=9,
+    band, n = 3, 14
+    vctrl = fitting.lock_point(fit, band, n * 50e6)
+    loop, case = equations.driven_point(fit, dict(n=n, calibrated=n, band=band, code=9,
                                                   shift=(0, 0), counts=(62, 70)))
     expected = (12e-6 - 5e-6 * vctrl / 0.6 + 8e-6 + 3e-6 * vctrl / 0.6) / 2
     assert case["vctrl"] == pytest.approx(vctrl)

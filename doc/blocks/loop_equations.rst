@@ -140,7 +140,8 @@ bw_spread                 -        1.80       2.40       1.70
 Cases swept               -        225        114        327
 Distinct N, band, code    -        38         46         42
 Leg codes driven          -        2 to 4     5 to 10    2 to 3
-Bands with whole curves   -        3 to 12    1 to 9     5 to 15
+Bands with whole curves   -        3 to 10,   1 to 9     5 to 11,
+                                   12                    13, 15
 CPU time of the bench     min      3.54       2.87       3.85
 ========================= ======== ========== ========== ==========
 
@@ -163,11 +164,11 @@ ff     bw_max       12   15   6     2     -1 -1  0.4689   3.777    1.582 MHz
 
 Every row is met at every corner. The least margin is at ff, where kappa is highest
 and the code lowest. The ss bw_max case is a span read two counts narrow, which gives
-code 10 where the nominal counts give about 7. The tt run was made on the working tree
+code 10 where the nominal counts give 7. The tt run was made on the working tree
 just before it was committed as a196a20, with the same bench and fit sources. The
 capacitance that the extracted pump and the ring add to vctrl is not in the equations.
-Design review R33 puts it at 0.19 to 0.33 pF and estimates that 0.34 pF more on vctrl
-takes about 5 degrees off the ss margin.
+Design review R33 puts the pump's part at 0.19 to 0.33 pF and estimates that 0.34 pF
+more on vctrl takes about 5 degrees off the ss margin.
 
 4.2 Full fit
 ------------
