@@ -163,38 +163,8 @@ def sweep(fit, ratios=fitting.RATIOS):
 # Sweep over every case the logic drives
 # ------------------------------------------------------------------------------
 
-SHIFTS = (-1, 0, 1)                    # tap count read one edge low or high
-
-
-def count_pairs(low, high, shifts=SHIFTS):
-    """Every (low, high, shift) with each count moved by a shift and the span still
-    rising, as a window's phase can read them."""
-    pairs = []
-    for shift_low in shifts:
-        for shift_high in shifts:
-            if high + shift_high > low + shift_low:
-                pairs.append((low + shift_low, high + shift_high, (shift_low, shift_high)))
-    return pairs
-
-
-def driven_cases(fit, ratios=fitting.RATIOS):
-    """Every (N, calibration ratio, band, code, shift) the logic can drive at the
-    fit's corner: each band the count rule can choose for the calibration ratio, each
-    tap count pair one edge off, and each ratio the logic then takes in band."""
-    table = fitting._leg_table()
-    cases = []
-    for calibrated in ratios:
-        for band in fitting.candidate_bands(fit, calibrated):
-            low, high = fitting.tap_counts(fit, band, calibrated)
-            for count_low, count_high, shift in count_pairs(low, high):
-                for n in ratios:
-                    if n != calibrated and not table.in_band(count_low, count_high,
-                                                             calibrated, n):
-                        continue
-                    code = int(table.leg_code(band, count_low, count_high, calibrated, n))
-                    cases.append(dict(n=n, calibrated=calibrated, band=band, code=code,
-                                      shift=shift, counts=(count_low, count_high)))
-    return cases
+count_pairs  = fitting.count_pairs
+driven_cases = fitting.driven_cases
 
 
 def driven_point(fit, case):

@@ -1070,23 +1070,45 @@ def table_codes(fit, ratios=RATIOS):
     return sorted(codes)
 
 
-def misread_codes(fit, ratios=RATIOS, slack=1):
-    """table_codes, and every code the logic gives where a tap count reads up to slack
-    edges off the fit's own, as a window of the model loop can."""
-    codes = set(table_codes(fit, ratios))
+SHIFTS = (-1, 0, 1)                    # tap count read one edge low or high
+
+
+def count_pairs(low, high, shifts=SHIFTS):
+    """Every (low, high, shift) with each count moved by a shift and the span still
+    rising, as a window's phase can read them."""
+    pairs = []
+    for shift_low in shifts:
+        for shift_high in shifts:
+            if high + shift_high > low + shift_low:
+                pairs.append((low + shift_low, high + shift_high, (shift_low, shift_high)))
+    return pairs
+
+
+def driven_cases(fit, ratios=RATIOS):
+    """Every (N, calibration ratio, band, code, shift) the logic can drive at the
+    fit's corner: each band the count rule can choose for the calibration ratio, each
+    tap count pair one edge off, and each ratio the logic then takes in band."""
     table = _leg_table()
+    cases = []
     for calibrated in ratios:
         for band in candidate_bands(fit, calibrated):
             low, high = tap_counts(fit, band, calibrated)
-            for n in ratios:
-                if n != calibrated and not in_band(fit, band, calibrated, n):
-                    continue
-                for shift_low in range(-slack, slack + 1):
-                    for shift_high in range(-slack, slack + 1):
-                        if high + shift_high > low + shift_low:
-                            codes.add(int(table.leg_code(band, low + shift_low,
-                                                         high + shift_high, calibrated, n)))
-    return sorted(codes)
+            for count_low, count_high, shift in count_pairs(low, high):
+                for n in ratios:
+                    if n != calibrated and not table.in_band(count_low, count_high,
+                                                             calibrated, n):
+                        continue
+                    code = int(table.leg_code(band, count_low, count_high, calibrated, n))
+                    cases.append(dict(n=n, calibrated=calibrated, band=band, code=code,
+                                      shift=shift, counts=(count_low, count_high)))
+    return cases
+
+
+def misread_codes(fit, ratios=RATIOS):
+    """table_codes, and every code the logic gives where a tap count reads one edge
+    off the fit's own, as a window of the model loop can."""
+    return sorted(set(table_codes(fit, ratios)) | {case["code"]
+                                                   for case in driven_cases(fit, ratios)})
 
 
 def _curves(points, vmid, vdd, table, bands):
