@@ -22,49 +22,8 @@ VDD    = 1.2
 POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
 
 
-def square(frequency, cycles=20, steps=100, duty=0.5):
-    time = np.arange(cycles * steps) / (frequency * steps)
-    phase = (time * frequency) % 1.0
-    return time, np.where(phase < duty, VDD, 0.0)
-
-
 def table(rule):
     return {(band, v): rule(band, v) for band in bench.BANDS for v in POINTS}
-
-
-# ------------------------------------------------------------------------------
-# Time steps of a run
-# ------------------------------------------------------------------------------
-
-def test_share_of_steps_at_the_bound():
-    steps = np.full(101, 50e-12)
-    steps[::10] = 20e-12                                # 11 of the 101 steps cut
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time[-1] = time[-2] + 5e-12                         # last step ends on the stop time
-    assert bench.regular_share(time, 50e-12) == pytest.approx(90 / 100)
-
-
-def test_a_uniform_record_is_wholly_regular():
-    time = np.arange(200) * 26.67e-12
-    assert bench.regular_share(time, 26.67e-12) == 1.0
-    assert bench.regular_share(time, 2 * 26.67e-12) == 0.0
-
-
-@pytest.mark.parametrize("case", ["nan", "falling", "over_bound", "no_bound", "short"])
-def test_a_garbled_time_record_fails(case):
-    time, step = np.arange(100) * 50e-12, 50e-12
-    if case == "nan":
-        time[40] = np.nan
-    elif case == "falling":
-        time = time[::-1]
-    elif case == "over_bound":
-        step = 25e-12
-    elif case == "no_bound":
-        step = 0.0
-    else:
-        time = time[:2]
-    with pytest.raises(MeasureError):
-        bench.regular_share(time, step)
 
 
 # ------------------------------------------------------------------------------
@@ -139,6 +98,124 @@ def test_nearest_band_to_the_target_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
+# Band order
+# ------------------------------------------------------------------------------
+
+def vmid_table(values, vmid=0.6):
+    return {(band, vmid): value for band, value in zip(bench.BANDS, values)}
+
+
+def test_falling_bands_are_in_order():
+    values = [1e9 * 0.9 ** band for band in bench.BANDS]
+    assert bench.unordered_pairs(vmid_table(values), 0.6) == []
+
+
+def test_a_band_faster_than_the_one_before_is_counted_wherever_it_is():
+    for band in (0, 7, 14):
+        values = [1e9 * 0.9 ** k for k in bench.BANDS]
+        values[band], values[band + 1] = values[band + 1], values[band]
+        pairs = bench.unordered_pairs(vmid_table(values), 0.6)
+        assert (band, band + 1) in pairs
+        assert len(pairs) == 1
+
+
+def test_a_top_bit_sized_as_the_bit_below_breaks_one_pair():
+    # unit capacitance of each code with the bank's top bit at 4 units instead of 8
+    units = [(code & 7) + 4 * (code >> 3) for code in bench.BANDS]
+    values = [1e9 / (1 + 0.1 * unit) for unit in units]
+    assert bench.unordered_pairs(vmid_table(values), 0.6) == [(7, 8)]
+
+
+def test_equal_and_rising_bands_count_as_errors():
+    assert len(bench.unordered_pairs(vmid_table([5e8] * 16), 0.6)) == 15
+    rising = [3e8 * 1.05 ** band for band in bench.BANDS]
+    assert len(bench.unordered_pairs(vmid_table(rising), 0.6)) == 15
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf, None])
+def test_band_order_without_a_frequency_fails(value):
+    frequency = vmid_table([1e9 * 0.9 ** band for band in bench.BANDS])
+    if value is None:
+        del frequency[9, 0.6]
+    else:
+        frequency[9, 0.6] = value
+    with pytest.raises(MeasureError):
+        bench.unordered_pairs(frequency, 0.6)
+
+
+def test_band_order_at_another_control_point_fails():
+    frequency = vmid_table([1e9 * 0.9 ** band for band in bench.BANDS], vmid=0.57)
+    with pytest.raises(MeasureError):
+        bench.unordered_pairs(frequency, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Overlap in the lock window
+# ------------------------------------------------------------------------------
+
+SS_POINTS = [0.35, 0.42, 0.57, 0.72, 0.85]
+SS_TAPS   = (3 * 1.14 / 8, 5 * 1.14 / 8)
+
+
+def exponential_table(points, kappa, ratio, gap_band=None, gap=1.0):
+    """Bands exp(kappa v) apart by ratio, with an extra step of gap below gap_band."""
+    def rule(band, v):
+        step = gap if gap_band is not None and band > gap_band else 1.0
+        return 1e9 * ratio ** band * step * math.exp(kappa * v)
+    return {(band, v): rule(band, v) for band in bench.BANDS for v in points}
+
+
+def test_lock_overlap_of_known_bands_between_the_points():
+    # log f is straight, so the cubic reads it exactly at taps off the points
+    frequency = exponential_table(SS_POINTS, 0.8, 0.9)
+    expected = (0.9 * math.exp(0.8 * (SS_TAPS[1] - SS_TAPS[0])) - 1) * 100
+    worst, _ = bench.lock_overlap(frequency, SS_POINTS, SS_TAPS)
+    assert worst == pytest.approx(expected, rel=1e-9)
+
+
+def test_lock_overlap_on_the_points_matches_the_table():
+    frequency = exponential_table(POINTS, 0.8, 0.9)
+    worst, _ = bench.lock_overlap(frequency, POINTS, (0.45, 0.75))
+    expected = (frequency[1, 0.75] - frequency[0, 0.45]) / frequency[0, 0.45] * 100
+    assert worst == pytest.approx(expected, rel=1e-12)
+    assert worst < bench.overlap_pct(frequency, POINTS)
+
+
+def test_lock_overlap_takes_the_worst_pair_wherever_it_is():
+    for gap_band in (0, 14):
+        frequency = exponential_table(SS_POINTS, 0.8, 0.95, gap_band, 0.85)
+        expected = (0.95 * 0.85 * math.exp(0.8 * (SS_TAPS[1] - SS_TAPS[0])) - 1) * 100
+        worst, band = bench.lock_overlap(frequency, SS_POINTS, SS_TAPS)
+        assert worst == pytest.approx(expected, rel=1e-9)
+        assert band == gap_band
+
+
+def test_lock_overlap_reads_a_gap_as_negative():
+    frequency = exponential_table(POINTS, 0.8, 0.7)
+    worst, _ = bench.lock_overlap(frequency, POINTS, (0.45, 0.75))
+    assert worst == pytest.approx((0.7 * math.exp(0.8 * 0.3) - 1) * 100)
+    assert worst < 0
+
+
+@pytest.mark.parametrize("taps", [(0.75, 0.45), (0.3, 0.75), (0.45, 0.9), (0.6, 0.6)])
+def test_lock_overlap_with_taps_off_the_window_fails(taps):
+    frequency = exponential_table(POINTS, 0.8, 0.9)
+    with pytest.raises(MeasureError):
+        bench.lock_overlap(frequency, POINTS, taps)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, None])
+def test_lock_overlap_without_a_frequency_fails(value):
+    frequency = exponential_table(POINTS, 0.8, 0.9)
+    if value is None:
+        del frequency[12, 0.85]
+    else:
+        frequency[12, 0.85] = value
+    with pytest.raises(MeasureError):
+        bench.lock_overlap(frequency, POINTS, (0.45, 0.75))
+
+
+# ------------------------------------------------------------------------------
 # Control points
 # ------------------------------------------------------------------------------
 
@@ -149,75 +226,6 @@ def test_nearest_band_to_the_target_in_both_orders():
 ])
 def test_control_points_hold_the_window_and_the_lock_edges(vdd, points):
     assert bench.control_points(vdd) == pytest.approx(points)
-
-
-# ------------------------------------------------------------------------------
-# Drift
-# ------------------------------------------------------------------------------
-
-def chirp_edges(frequency, ppm_per_us, stop):
-    """Rising edges of a clock whose frequency moves linearly with time."""
-    rate = ppm_per_us * 1e-6 / 1e-6
-    cycles = np.arange(int(frequency * stop * 1.01))
-    # phase f0 (t + rate t^2 / 2) reaches each whole cycle
-    edges = (-1 + np.sqrt(1 + 2 * rate * cycles / frequency)) / rate if rate else cycles / frequency
-    return edges[edges <= stop]
-
-
-@pytest.mark.parametrize("ppm", [1500.0, -1500.0, 40.0, -40.0])
-def test_drift_of_a_known_chirp(ppm):
-    edges = chirp_edges(800e6, ppm, 2.1e-6)
-    assert bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6) == pytest.approx(ppm, rel=0.02)
-
-
-def test_steady_clock_has_no_drift():
-    edges = chirp_edges(343e6, 0.0, 2.1e-6)
-    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) < 0.1
-
-
-def test_drift_ignores_edge_noise_at_window_ends():
-    # 20 ps of alternating error on every edge is 100 ppm over a 200 ns window read end to end
-    edges = chirp_edges(800e6, 0.0, 2.1e-6)
-    edges = edges + np.where(np.arange(edges.size) % 2, 20e-12, -20e-12)
-    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) < 5
-
-
-def test_drift_from_a_sampled_waveform():
-    time = np.arange(0, 2.1e-6, 20e-12)
-    phase = 400e6 * (time + 1500e-6 / 1e-6 * time ** 2 / 2)
-    out = np.where(phase % 1.0 < 0.5, VDD, 0.0)
-    edges = bench.crossings(time, out, VDD / 2, "rise")
-    assert bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6) == pytest.approx(1500, rel=0.03)
-
-
-@pytest.mark.parametrize("case", ["stopped", "short_span", "nan", "backwards", "few_windows"])
-def test_drift_without_a_clock_fails(case):
-    edges = chirp_edges(800e6, 0.0, 2.1e-6)
-    start, stop, reads = 20e-9, 2.02e-6, 10
-    if case == "stopped":
-        edges = edges[edges < 1e-6]
-    elif case == "short_span":
-        stop = start
-    elif case == "nan":
-        edges[100] = np.nan
-    elif case == "backwards":
-        edges = edges[::-1]
-    else:
-        reads = 2
-    with pytest.raises(MeasureError):
-        bench.drift_ppm_per_us(edges, start, stop, reads)
-
-
-def test_worst_drift_in_both_orders():
-    assert bench.worst_drift([(0, -1500.0), (15, 1.0)]) == (0, 1500.0)
-    assert bench.worst_drift([(0, 1.0), (15, -1500.0)]) == (15, 1500.0)
-    assert bench.worst_drift([(0, 30.0), (15, -20.0)]) == (0, 30.0)
-
-
-@pytest.mark.parametrize("drifts", [[], [(0, float("nan")), (15, 1.0)]])
-def test_worst_drift_of_nothing_fails(drifts):
-    with pytest.raises(MeasureError):
-        bench.worst_drift(drifts)
 
 
 # ------------------------------------------------------------------------------
@@ -242,121 +250,9 @@ def test_control_for_an_unusable_band_fails(rule):
         bench.control_for(table(rule), 0, POINTS)
 
 
-def grid_edges(frequency, ppm_per_us, step, stop, error):
-    """Chirp edges of a run on a fixed step grid, each moved by error(phase) of its step."""
-    edges = chirp_edges(frequency, ppm_per_us, stop)
-    phases = (edges / step) % 1.0
-    return edges + error(phases), phases
-
-
-def beating(phases):
-    return 3e-12 * np.sin(2 * np.pi * phases) + 1e-12 * np.cos(4 * np.pi * phases + 0.4)
-
-
-def test_step_phases_of_known_edges():
-    time = np.array([0.0, 1.0, 2.0, 4.0])
-    phases = bench.step_phases(time, [0.25, 1.5, 3.5, 4.0])
-    assert phases == pytest.approx([0.25, 0.5, 0.75, 1.0])
-
-
-@pytest.mark.parametrize("case", ["before", "after", "nan", "flat_time"])
-def test_step_phases_of_a_garbled_record_fail(case):
-    time, edges = np.array([0.0, 1.0, 2.0]), np.array([0.5, 1.5])
-    if case == "before":
-        edges = np.array([-0.5, 1.5])
-    elif case == "after":
-        edges = np.array([0.5, 2.5])
-    elif case == "nan":
-        edges = np.array([0.5, math.nan])
-    else:
-        time = np.array([0.0, 1.0, 1.0])
-    with pytest.raises(MeasureError):
-        bench.step_phases(time, edges)
-
-
-# 800 MHz on a 50 ps grid that walks 0.013 of a step an edge, 21 beats over the span
-BEATING_STEP = 1 / (800e6 * 25.013)
-
-
-def test_a_beat_alone_reads_as_drift():
-    edges, _ = grid_edges(800e6, 0.0, BEATING_STEP, 2.1e-6, beating)
-    assert abs(bench.drift_ppm_per_us(edges, 20e-9, 2.02e-6)) > 5
-
-
-@pytest.mark.parametrize("ppm", [40.0, -40.0, 0.0])
-def test_grid_fit_recovers_a_chirp_under_the_beat(ppm):
-    edges, phases = grid_edges(800e6, ppm, BEATING_STEP, 2.1e-6, beating)
-    corrected, fitted = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
-    assert fitted == [1, 2, 3, 4]
-    assert bench.drift_ppm_per_us(corrected, 20e-9, 2.02e-6) == pytest.approx(ppm, abs=0.05)
-
-
-def test_grid_fit_keeps_a_clean_chirp():
-    step = 1 / (343e6 * 24.3)
-    edges, phases = grid_edges(343e6, 12.0, step, 2.1e-6, lambda phases: 0 * phases)
-    corrected, _ = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
-    inside = (edges >= 20e-9) & (edges < 2.02e-6)
-    assert corrected == pytest.approx(edges[inside], abs=1e-15)
-
-
-def test_a_slow_beat_is_left_in():
-    # 0.0004 of a step an edge beats 0.6 times over the span and reads as drift
-    step = 1 / (800e6 * 25.0004)
-    edges, phases = grid_edges(800e6, 0.0, step, 2.1e-6, beating)
-    corrected, fitted = bench.grid_corrected(edges, phases, 20e-9, 2.02e-6)
-    assert 1 not in fitted and 2 not in fitted
-    inside = (edges >= 20e-9) & (edges < 2.02e-6)
-    assert corrected == pytest.approx(edges[inside], abs=1e-15)
-
-
-@pytest.mark.parametrize("case", ["shapes", "outside", "nan", "falling", "span", "few"])
-def test_grid_fit_of_garbled_edges_fails(case):
-    edges, phases = grid_edges(800e6, 0.0, 50e-12, 2.1e-6, beating)
-    start, stop = 20e-9, 2.02e-6
-    if case == "shapes":
-        phases = phases[:-1]
-    elif case == "outside":
-        phases[100] = 1.2
-    elif case == "nan":
-        edges[100] = math.nan
-    elif case == "falling":
-        edges = edges[::-1].copy()
-    elif case == "span":
-        stop = start
-    else:
-        stop = start + 20e-9
-    with pytest.raises(MeasureError):
-        bench.grid_corrected(edges, phases, start, stop)
-
-
 # ------------------------------------------------------------------------------
-# Runs
+# Fit ring deck
 # ------------------------------------------------------------------------------
-
-def test_drift_runs_span_their_reading_after_the_start_up():
-    fast = bench.drift_run(0, 0.6, "drift.dat", 1.4e9)
-    slow = bench.drift_run(15, 0.6, "drift.dat", 340e6)
-    assert fast.stop - bench.DRIFT_START == pytest.approx(2e-6)
-    assert slow.stop == fast.stop
-    assert 1 / (1.4e9 * fast.step) == pytest.approx(bench.DRIFT_STEPS + bench.DRIFT_WALK)
-    # 2.94 ns over the 100 ps bound needs 30 whole steps
-    assert 1 / (340e6 * slow.step) == pytest.approx(30 + bench.DRIFT_WALK)
-    assert slow.step < bench.DRIFT_BOUND
-
-
-@pytest.mark.parametrize("frequency", [0.0, -1e9, math.nan])
-def test_drift_run_without_a_frequency_fails(frequency):
-    with pytest.raises(MeasureError):
-        bench.drift_run(0, 0.6, "drift.dat", frequency)
-
-
-def test_drift_deck_runs_its_own_truncation_test(tmp_path):
-    setup = Setup.standalone("tt", tmp_path)
-    item = bench.drift_run(0, 0.6, "drift.dat", 1.1e9)
-    text = bench.deck(setup, "drift", [item])
-    assert f"trtol={bench.DRIFT_TRTOL:g}" in text
-    assert f"tran {item.step:.4g} {item.stop:.4g} 0 {item.step:.4g}" in text
-
 
 def test_fit_ring_deck_is_unchanged_without_extra_points(tmp_path):
     setup = Setup.standalone("tt", tmp_path)
