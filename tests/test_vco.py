@@ -18,7 +18,6 @@ SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "bench" / "vco
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-VDD    = 1.2
 POINTS = [0.35, 0.45, 0.6, 0.75, 0.85]
 
 

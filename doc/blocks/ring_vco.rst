@@ -74,8 +74,20 @@ ring's own supply power over the whole periods of the window on the band nearest
 800 MHz at vmid, and vctrl_800_v is read on the same band. f_top_mhz is read on band 0's
 run, where vctrl is stepped on to VDD after 0.85 V.
 
-The drift is measured on band 0 and band 15 at vmid over 2 us, started from the
-operating point once the band table has run. Each drift run steps on a fixed grid. The
+Bench vco also counts the adjacent band pairs whose frequency at vmid does not fall as
+the band code rises (band_order_errors), because every step of the binary band search
+needs the bands in order. It prints, with no row, the least overlap of adjacent bands
+between the calibration taps at 3/8 and 5/8 of VDD, where calibration accepts a band
+(overlap_lock_min_pct). The taps equal vmid -/+ 0.15 V at tt only, so a band's
+frequency at a tap is read off its curve through the five table points by the monotonic
+cubic in log f that the fit uses, and the log names the band pair that sets the figure.
+
+The drift is measured by bench drift on band 0 and band 15 at vmid over 2 us, each run
+started from the operating point. The bench reads each band's frequency at vmid itself
+from the same ring deck, with vctrl stepped through 0.35 V and vmid - 0.15 V as in the
+band table, so that it sets the same grid as the band table would. From its operating
+point at vmid, band 0 at tt read 1101.0 MHz against 1092.2 MHz after the steps (fit ring
+deck run outside signoff on commit 83c9198). Each drift run steps on a fixed grid. The
 band's period at vmid in the table is cut into 12.25 steps, or into a whole number and a
 quarter where a step would exceed 100 ps, and the drift deck runs a loose truncation
 test (trtol = 50) so that no step is cut on the ring's edges. The bench fails when fewer
@@ -86,6 +98,10 @@ is taken out. A run in which a harmonic beats fewer than ten times over the span
 because its error cannot then be told from drift. The span is read in ten windows, each
 window's period is fitted to its edge times, and the slope of frequency over time is
 given in ppm/us of the mean. The larger magnitude of the two bands is printed.
+
+The runs in the tables of this section held the drift runs in bench vco, up to the
+split at the section's end. Their drift figures come from that bench, and their cpu_s
+covers the band table and both drift runs.
 
 ==================== ======== ========= ========= ========= ====================
 Figure               Unit     tt        ss        ff        Limit
@@ -175,6 +191,30 @@ and the CPU difference of 2.6 % lies within the load's variation. The lock point
 (commit 7e943b0) by -4.9 mV at ss and +0.7 mV at ff. Every row is met at the three
 corners.
 
+Bench vco and bench drift of commit d749874 were run by ``signoff sim`` on the schematic,
+after bench vco of commit 83c9198 (which still held the drift runs) at tt on the same
+machine. At tt the band table repeated every earlier figure to the last printed digit,
+and the drift runs took the same steps and read the same drift on both bands (+0.24 and
++0.35 ppm/us, -0.04 and -0.20 without the grid fit). The other figures of bench vco at ss
+and ff differ from the columns of commit ceb63d1 above by at most 0.03 MHz, 0.02 % of
+overlap, 0.1 mV and 0.6 uW. The new figures are given below, and cpu_min counts the
+bench's own process and its children.
+
+==================== ======== ======== ========= ========= ========= ==============
+Figure               Unit     Bench    tt        ss        ff        Limit
+==================== ======== ======== ========= ========= ========= ==============
+band_order_errors             vco      0         0         0         at most 0
+overlap_lock_min_pct %        vco      13.70     1.94      23.43
+drift_ppm_per_us     ppm/us   drift    0.35      0.34      0.20      at most 50
+cpu_min              min      vco      2.99      3.12      3.42
+cpu_min              min      drift    5.27      4.28      6.57
+==================== ======== ======== ========= ========= ========= ==============
+
+Bench vco of commit 83c9198 printed cpu_s = 457.5 (7.63 CPU-minutes) at tt for the band
+table and the drift runs together. The least lock-window overlap is set by bands 0 and 1
+at every corner. At ss and ff bench drift read the ring_drift figures of the CI run of
+commit 05eb156 (band 15 sets both).
+
 4 Start-up of the fixed share
 -----------------------------
 
@@ -212,7 +252,42 @@ stay on and short the filter. Operating points of the bias block and the ring at
 f5357c3) put the timer node at 34 / 12 / 81 mV at tt / ss / ff, with fast at 0 V, so
 both bypass gates are off at every corner.
 
-5 Open points
+5 Planted fault on the bank
+---------------------------
+
+The planted fault ``tests/faults/fault_bank_top_bit.patch`` sizes the bank's top bit
+(band3) as the bit below it (band2), with 2 um units and drivers instead of 4 um. Bands
+8 to 11 then nearly repeat bands 4 to 7, so band 8 runs faster than band 7 and a binary
+band search can settle on the wrong band. Row band_order must fail on it. Bench vco was
+run by ``signoff sim`` on a patched clone of commit d749874 at tt and ss, and the table
+below compares it with the unpatched bench of the same commit.
+
+==================== ======== ========= ========= ========= =========
+Figure               Unit     tt        tt        ss        ss
+                              unpatched patched   unpatched patched
+==================== ======== ========= ========= ========= =========
+band_order_errors             0         1         0         1
+f_low_mhz            MHz      279.69    359.78    246.95    315.84
+f_high_mhz           MHz      1195.67   1234.20   889.67    918.79
+overlap_min_pct      %        30.56     29.95     9.37      9.13
+overlap_lock_min_pct %        13.70     13.69     1.94      1.71
+band_7_vmid_mhz      MHz      562.09    572.97    447.42    458.03
+band_8_vmid_mhz      MHz      520.06    771.54    414.43    603.87
+band_15_vmid_mhz     MHz      328.37    422.60    267.23    341.59
+f_top_mhz            MHz      1357.69   1397.58   964.30    994.83
+kappa_lock_min_per_v 1/V      0.710     0.709     0.366     0.365
+vctrl_800_v          V        0.5757    0.6504    0.6660    0.5755
+power_uw             uW       1108.3    1113.2    860.6     864.7
+cpu_min              min      2.99      3.02      3.12      2.74
+==================== ======== ========= ========= ========= =========
+
+Only band_order fails. range_low moves by 80.1 MHz at tt and 68.9 MHz at ss and is still
+met, range_high rises by about 3.2 % because an off top bit loads every band less, and
+band_overlap falls by 0.61 and 0.24 points. vctrl_800_v and power_uw move because band 8
+replaces band 3 as the band nearest 800 MHz at tt, and because band 1 runs 3.6 % faster
+at ss. Bench drift was not run on the patched copy.
+
+6 Open points
 -------------
 
 Every row is met at the three corners. The tuning curves are steeper than the 0.3 to
@@ -229,11 +304,15 @@ calibration gives. A tile that drives bias_en by other means must keep that wait
 Nothing in the testbenches checks the filter's start-up, which was read only in the
 transients of section 4.
 
-The band table takes about a third of the testbench's CPU time and the two drift runs
-the rest, and band 0's drift run at ff is the largest part. The clock_buffer's flip-flops, which tick on every ring cycle, set most
-of the step count in every run.
+Bench drift takes about 1.8 times the CPU time of bench vco at tt (5.27 against 2.99
+CPU-minutes), and band 0's drift run is its largest part. The clock_buffer's flip-flops,
+which tick on every ring cycle, set most of the step count in every run.
 
-6 Caveat on layout
+Between the calibration taps at ss, bands 0 and 1 overlap by only 1.94 %
+(overlap_lock_min_pct), against 9.37 % over the whole tuning window, and no row bounds
+that figure.
+
+7 Caveat on layout
 ------------------
 
 The ring is judged on the schematic with wire loads. An extracted ring runs at 0.45 to
