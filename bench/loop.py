@@ -397,9 +397,9 @@ FAILURES = (ImportError, AttributeError, ValueError, RuntimeError)
 
 
 def model_figures(setup, log, failed, behavioural=True):
-    """Fit and, for bench model, the linear loop and the behavioural runs; returns
-    the fit, or None. Bench loop fits only what its own runs use: the ring, the pump
-    at the code of its band, the filter and the divider."""
+    """Fit and, for bench model, the behavioural runs; returns the fit, or None.
+    Bench loop fits only what its own runs use: the ring, the pump at the code of its
+    band, the filter and the divider."""
     try:
         from tabby import fit as fitting
         if behavioural:
@@ -414,17 +414,6 @@ def model_figures(setup, log, failed, behavioural=True):
     if not behavioural:
         return fitted
 
-    try:
-        from tabby import equations
-        sweep = equations.sweep(fitted)
-        for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
-            print(f"{name} = {sweep[name]:.4f}")
-        print(f"bw_spread = {sweep['bw_max_mhz'] / sweep['bw_min_mhz']:.3f}")
-        for name in ("bw_min_case", "bw_max_case", "pm_min_case"):
-            log(f"{name.replace('_', ' ')}: {sweep[name]}")
-    except FAILURES as error:
-        failed.append(f"linear loop: {error}")
-
     workdir = setup.workdir / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     try:
@@ -436,6 +425,10 @@ def model_figures(setup, log, failed, behavioural=True):
         drift_figures(setup, fitted, workdir, log)
     except FAILURES as error:
         failed.append(f"cold start and drift case: {error}")
+    try:
+        walk_figures(setup, fitted, workdir, log, failed)
+    except FAILURES as error:
+        failed.append(f"ratio walk: {error}")
     return fitted
 
 
@@ -468,6 +461,23 @@ def drift_figures(setup, fitted, workdir, log):
     print(f"drift_lock_lost = {int(result['lost'])}")
     print(f"drift_band_search_rerun = {int(result['searched'])}")
     print(f"drift_locked_at_end = {int(result['locked_at_end'])}")
+
+
+def walk_figures(setup, fitted, workdir, log, failed):
+    """Ratio walk from N = 8 to 16 and back on the same fit, with its trace for the plot."""
+    from tabby import dvfs
+    arrays = dvfs.run(setup, fitted, workdir, log)
+    dvfs.write_trace(setup.workdir / dvfs.TRACE, arrays)
+    result = dvfs.figures(arrays, fitted, log)
+    print(f"dvfs_failures = {result.failures}")
+    print(f"steps_in_band = {result.in_band}")
+    print(f"steps_across = {result.across}")
+    if result.overshoot_pct is not None:
+        print(f"dvfs_overshoot_pct = {result.overshoot_pct:.3f}")
+    if result.failures:
+        failed.append(f"ratio walk: {result.failures} failed steps")
+    if result.across == 0:
+        failed.append("ratio walk: no step went across bands")
 
 
 def model_agreement(setup, fitted, band, legs, vctrl, results, log, failed):

@@ -2,7 +2,6 @@
 # test_dvfs.py : ratio walk sequencer, deck and step measurements
 # ==============================================================================
 
-import importlib.util
 import pathlib
 import re
 import shutil
@@ -11,15 +10,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from tabby import behaviour
+from tabby import behaviour, dvfs
 from tabby import fit as fitting
 from tabby.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SPEC = importlib.util.spec_from_file_location("dvfs_bench", ROOT / "bench" / "dvfs.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 
 VDD    = 1.2
 TREF   = 20e-9
@@ -95,8 +91,8 @@ STEPS = [(9, False, 18e-6, 0.61, 10), (10, True, 2.1e-6, 0.66, 10),
 
 
 def judged(record, expected):
-    arrays = bench.check_record(record)
-    return bench.walk(arrays, VDD, expected)
+    arrays = dvfs.check_record(record)
+    return dvfs.walk(arrays, VDD, expected)
 
 
 # ------------------------------------------------------------------------------
@@ -106,7 +102,7 @@ def judged(record, expected):
 def test_clean_walk_has_no_failure_and_reads_each_step():
     expected = expected_of(STEPS)
     start, steps = judged(walk_record(STEPS), expected)
-    assert bench.failures(start, steps, expected) == 0
+    assert dvfs.failures(start, steps, expected) == 0
     assert start.relock_us == pytest.approx(18 - 0.1, abs=0.01)
     assert [step.in_band for step in steps] == [False, True, True, False]
     for step, (new, _, relock, landing, band_after) in zip(steps, STEPS):
@@ -124,7 +120,7 @@ def test_output_edges_while_gated_fail_the_step():
     # 10 ns open at N = 8 and a 50 MHz fb is 4 output cycles
     assert steps[3].passed == pytest.approx(4.0, rel=0.02)
     assert steps[3].failed and not any(step.failed for step in steps[:3])
-    assert bench.failures(start, steps, expected) == 1
+    assert dvfs.failures(start, steps, expected) == 1
 
 
 def test_step_ending_at_another_ratio_or_unlocked_fails():
@@ -135,7 +131,7 @@ def test_step_ending_at_another_ratio_or_unlocked_fails():
     expected = expected_of(STEPS)
     start, steps = judged(record, expected)
     assert steps[-1].ratio_at_end == 10 and steps[-1].failed
-    assert bench.failures(start, steps, expected) == 1
+    assert dvfs.failures(start, steps, expected) == 1
 
     record = walk_record(STEPS)
     record["locked"] = np.where(record["time"] > end, 0.0, record["locked"])
@@ -147,7 +143,7 @@ def test_steps_never_requested_count_as_failures():
     expected = expected_of(STEPS) + [9, 10]
     start, steps = judged(walk_record(STEPS), expected)
     assert len(steps) == 4
-    assert bench.failures(start, steps, expected) == 2
+    assert dvfs.failures(start, steps, expected) == 2
 
 
 def test_requests_out_of_order_fail():
@@ -164,16 +160,16 @@ def test_peak_overshoot_is_the_worst_in_band_step_up(bumps):
     assert judged_steps[0].peak_pct == pytest.approx(100 * bumps[0], abs=0.1)
     assert judged_steps[1].peak_pct == pytest.approx(100 * bumps[1], abs=0.1)
     assert judged_steps[2].peak_pct is None
-    assert bench.peak_of(judged_steps) == pytest.approx(100 * max(bumps), abs=0.1)
+    assert dvfs.peak_of(judged_steps) == pytest.approx(100 * max(bumps), abs=0.1)
 
 
 def test_peak_overshoot_below_target_is_zero_and_no_step_up_fails():
     t = np.arange(0, 2e-6, SAMPLE)
     phase = 0.97 * FB * t
-    assert bench.peak_overshoot_pct(t, phase, 12, 0.1e-6, 1.9e-6) == 0
-    assert bench.peak_overshoot_pct(t, 1.03 * FB * t, 12, 0.1e-6, 1.9e-6) == pytest.approx(3.0)
+    assert dvfs.peak_overshoot_pct(t, phase, 12, 0.1e-6, 1.9e-6) == 0
+    assert dvfs.peak_overshoot_pct(t, 1.03 * FB * t, 12, 0.1e-6, 1.9e-6) == pytest.approx(3.0)
     with pytest.raises(MeasureError):
-        bench.peak_of([])
+        dvfs.peak_of([])
 
 
 def test_passed_cycles_known_answer_and_order():
@@ -183,18 +179,18 @@ def test_passed_cycles_known_answer_and_order():
     phase = FB * t
     ratio = np.full(t.size, 16)
     # 20 ns open at 800 MHz
-    assert bench.passed_between(t, opened, phase, ratio, 0.3e-6, 0.6e-6) == pytest.approx(16)
-    assert bench.passed_between(t, opened, phase, ratio, 0.5e-6, 0.6e-6) == pytest.approx(0)
+    assert dvfs.passed_between(t, opened, phase, ratio, 0.3e-6, 0.6e-6) == pytest.approx(16)
+    assert dvfs.passed_between(t, opened, phase, ratio, 0.5e-6, 0.6e-6) == pytest.approx(0)
     with pytest.raises(MeasureError):
-        bench.passed_between(t, opened, phase, ratio, 0.6e-6, 0.3e-6)
+        dvfs.passed_between(t, opened, phase, ratio, 0.6e-6, 0.3e-6)
 
 
 def test_leg_codes_are_read_only_with_the_pump_on():
-    arrays = bench.check_record(walk_record(STEPS))
+    arrays = dvfs.check_record(walk_record(STEPS))
     # code 8 stands while hold is high and the pump is off
-    assert bench.driven_codes(arrays, VDD) == [3]
+    assert dvfs.driven_codes(arrays, VDD) == [3]
     arrays["legs_code"][arrays["time"] > 19.5e-6] = 5
-    assert bench.driven_codes(arrays, VDD) == [3, 5]
+    assert dvfs.driven_codes(arrays, VDD) == [3, 5]
 
 
 # ------------------------------------------------------------------------------
@@ -215,7 +211,7 @@ def test_garbled_record_fails(garble):
     else:
         record = {name: values[:1] for name, values in record.items()}
     with pytest.raises(MeasureError):
-        bench.check_record(record)
+        dvfs.check_record(record)
 
 
 # ------------------------------------------------------------------------------

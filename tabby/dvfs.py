@@ -1,32 +1,25 @@
-#!/usr/bin/env python3
 # ==============================================================================
-# dvfs.py : ratio walk from 8 to 16 and back on the loop model
+# dvfs.py : ratio walk run and its step measurements
 # ==============================================================================
 
-import argparse
 import dataclasses
-import pathlib
-import resource
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tabby import measure, spice  # noqa: E402
-from tabby.measure import MeasureError  # noqa: E402
+from tabby import behaviour, measure
+from tabby.measure import MeasureError
 
-REFERENCE      = 50e6
-TREF           = 1 / REFERENCE
-RESET_RELEASE  = 100e-9
+REFERENCE      = behaviour.REFERENCE
+TREF           = behaviour.TREF
+RESET_RELEASE  = behaviour.RESET_RELEASE
 SETTLE_CYCLES  = 3                     # reference cycles before the new ratio is read
 LANDING_CYCLES = 10
 PASSED_FLOOR   = 0.01                  # output cycles through the gate counted as a leak
-WORKERS        = 1
 TRACE          = "dvfs_trace.csv"
 
 
 # ------------------------------------------------------------------------------
-# Measurements
+# Step measurements
 # ------------------------------------------------------------------------------
 
 @dataclasses.dataclass
@@ -207,8 +200,9 @@ def peak_of(steps):
     return max(peaks)
 
 
+
 # ------------------------------------------------------------------------------
-# Report
+# Walk
 # ------------------------------------------------------------------------------
 
 def describe(step, vmid, label=None):
@@ -240,83 +234,44 @@ def write_trace(path, arrays):
                header="time (s), ring frequency (Hz), gate closed, band, N, locked")
 
 
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
+@dataclasses.dataclass
+class Figures:
+    failures: int
+    in_band: int
+    across: int
+    overshoot_pct: float | None
 
 
-def run_bench(setup, args, log):
-    from tabby import behaviour
-    from tabby import fit as fitting
-
-    fitted = fitting.measure(setup, log, workers=WORKERS, ratios=fitting.RATIOS)
-    log(f"fit: full curves on bands {fitted.bands}, pump codes {fitted.codes}")
-    plan = behaviour.sequence_plan(fitted)
-    log("expected: " + ", ".join(f"{a} -> {b} {'in band' if c else 'across'}"
-                                 for a, b, c in plan))
-    record, cpu_s, finished = behaviour.run_sequence(setup, fitted, setup.workdir, "walk",
-                                                     finest=args.finest, plan=plan)
+def run(setup, fit, workdir, log, tag="walk"):
+    """The walk on fit, with the sequencer in the controller's image, as checked arrays."""
+    plan = behaviour.sequence_plan(fit)
+    log("walk expected: " + ", ".join(f"{old} -> {new} {'in band' if kept else 'across'}"
+                                      for old, new, kept in plan))
+    record, cpu_s, finished = behaviour.run_sequence(setup, fit, workdir, tag, plan=plan)
     log(f"walk: {record['time'][-1] * 1e6:.2f} us simulated, {cpu_s:.1f} CPU-s, "
         f"sequencer {'done' if finished else 'not done at the end of the run'}")
-    arrays = check_record(record)
-    write_trace(setup.workdir / TRACE, arrays)
-    driven = driven_codes(arrays, fitted.vdd)
-    log(f"leg codes driven with the pump on: {driven}")
-    unfitted = sorted(set(driven) - set(fitted.codes))
+    return check_record(record)
+
+
+def figures(arrays, fit, log):
+    """Failures, steps in band and across, and the worst overshoot of an in-band step
+    up (None where the span rule takes none) of a checked walk record."""
+    driven = driven_codes(arrays, fit.vdd)
+    log(f"walk: leg codes driven with the pump on: {driven}")
+    unfitted = sorted(set(driven) - set(fit.codes))
     if unfitted:
         raise MeasureError(f"the logic drove leg codes {unfitted} with the pump on, which the "
-                           f"fit did not measure (fitted: {fitted.codes})")
+                           f"fit did not measure (fitted: {fit.codes})")
 
     expected = [behaviour.SEQUENCE_RATIOS[0]] + behaviour.sequence_ratios()
-    start, steps = walk(arrays, fitted.vdd, expected)
-    log(describe(start, fitted.vmid, f"cold start N = {expected[0]}"))
+    start, steps = walk(arrays, fit.vdd, expected)
+    log(describe(start, fit.vmid, f"walk cold start N = {expected[0]}"))
     for step in steps:
-        log(describe(step, fitted.vmid))
-    print(f"failures = {failures(start, steps, expected)}")
-    print(f"steps_in_band = {sum(step.in_band for step in steps)}")
-    print(f"steps_across = {sum(not step.in_band for step in steps)}")
-    if start.relock_us is not None:
-        print(f"cold_start_us = {start.relock_us:.4f}")
-    if not any(not step.in_band for step in steps):
-        raise MeasureError("no step of the walk went across bands")
-    # Where the span rule takes no step up in band, the corner has no overshoot to
-    # report, and the walk's failures still stand.
+        log(describe(step, fit.vmid))
     try:
-        print(f"peak_overshoot_pct = {peak_of(steps):.3f}")
+        overshoot = peak_of(steps)
     except MeasureError as error:
-        log(f"peak_overshoot_pct not printed: {error}")
-
-
-def main():
-    from tabby import behaviour
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", help="corner of a run outside signoff")
-    parser.add_argument("--workdir", help="run folder outside signoff")
-    parser.add_argument("--finest", type=float, default=behaviour.SEQUENCE_FINEST,
-                        help="time step at each edge, s")
-    args = parser.parse_args()
-
-    setup = spice.Setup.from_env(args.corner, args.workdir)
-    setup.workdir.mkdir(parents=True, exist_ok=True)
-    journal = open(setup.workdir / "dvfs_journal.txt", "w")
-
-    def log(text):
-        journal.write(text + "\n")
-        journal.flush()
-        print("# " + text)
-
-    try:
-        run_bench(setup, args, log)
-    finally:
-        print(f"cpu_min = {cpu_minutes():.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, MeasureError, OSError, ValueError, RuntimeError) as error:
-        print(f"dvfs bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        log(f"dvfs_overshoot_pct not printed: {error}")
+        overshoot = None
+    return Figures(failures(start, steps, expected), sum(step.in_band for step in steps),
+                   sum(not step.in_band for step in steps), overshoot)
