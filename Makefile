@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop cycles model plots swap bench crossings
+.PHONY: deps check test signoff loop cycles model dvfs_plot plots swap bench crossings
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -42,6 +42,12 @@ loop: deps models
 # Loop model at one corner, as bench model runs in CI
 model: deps models
 	$(PYTHON) bench/loop.py --model --corner $(CORNER) --workdir build/model_run/$(CORNER)
+
+# Bench model at one corner, with its ratio walk drawn
+dvfs_plot: deps models
+	$(SIGNOFF) sim signoff/pll.toml model --corner $(CORNER)
+	$(PYTHON) bench/plot_dvfs.py build/signoff/pll.sim.model/spec/model/$(CORNER) doc/dvfs.png \
+	  --label "bench model, signoff sim at $(CORNER) on commit $$(git rev-parse --short HEAD)"
 
 # Bench loop in its two runs, with the ten cycles against the model
 cycles: deps models

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_dvfs.py : ratio walk plot from a dvfs bench run
+# plot_dvfs.py : ratio walk plot from a bench model run
 # ==============================================================================
 
 import argparse
@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 def load(path):
     data = np.loadtxt(path, delimiter=",", ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 6:
-        raise SystemExit(f"{path}: not a dvfs trace of six columns")
+        raise SystemExit(f"{path}: not a ratio walk trace of six columns")
     return data
 
 
@@ -50,21 +50,22 @@ def plot(run, out, label):
     for axis in axes:
         axis.grid(alpha=0.3)
 
-    figure.suptitle("Ratio walk N = 8 to 16 and back, behavioural loop model", fontsize=9)
-    figure.text(0.99, 0.005, f"bench/plot_dvfs.py from {label}", ha="right", va="bottom",
-                fontsize=6, color="gray")
+    figure.suptitle("Ratio walk N = 8 to 16 and back, loop model fitted to the blocks\n"
+                    + label, fontsize=9)
+    figure.text(0.99, 0.005, "bench/plot_dvfs.py", ha="right", va="bottom", fontsize=6,
+                color="gray")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="run folder of bench dvfs")
+    parser.add_argument("run", help="run folder of bench model")
     parser.add_argument("out", help="PNG to write")
-    parser.add_argument("--label", help="run named in the footnote")
+    parser.add_argument("--label", help="run named in the title")
     args = parser.parse_args()
     run = pathlib.Path(args.run)
-    plot(run, pathlib.Path(args.out), args.label or f"the dvfs run in {run.name}")
+    plot(run, pathlib.Path(args.out), args.label or f"bench model, run folder {run}")
 
 
 if __name__ == "__main__":

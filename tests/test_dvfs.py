@@ -194,6 +194,47 @@ def test_leg_codes_are_read_only_with_the_pump_on():
 
 
 # ------------------------------------------------------------------------------
+# Figures of a whole walk
+# ------------------------------------------------------------------------------
+
+def whole_walk():
+    """The 16 steps of the sequencer, the first and last across bands."""
+    ratios = behaviour.sequence_ratios()
+    return [(new, 0 < k < len(ratios) - 1, 2.1e-6 if 0 < k < len(ratios) - 1 else 18e-6,
+             0.6, 12 if 0 < k < len(ratios) - 1 else 8) for k, new in enumerate(ratios)]
+
+
+class WalkFit:
+    vdd, vmid, codes = VDD, VDD / 2, [3, 8]
+
+
+def test_figures_of_a_whole_walk():
+    arrays = dvfs.check_record(walk_record(whole_walk(), bump={3: 0.03}))
+    result = dvfs.figures(arrays, WalkFit, lambda text: None)
+    assert (result.failures, result.in_band, result.across) == (0, 14, 2)
+    # step 3 is 11 -> 12, an in-band step up
+    assert result.overshoot_pct == pytest.approx(3.0, abs=0.1)
+
+
+def test_figures_without_an_in_band_step_up_give_no_overshoot():
+    steps = [(new, False, 18e-6, 0.6, 12) for new in behaviour.sequence_ratios()]
+    arrays = dvfs.check_record(walk_record(steps))
+    result = dvfs.figures(arrays, WalkFit, lambda text: None)
+    assert result.overshoot_pct is None
+    assert (result.failures, result.in_band, result.across) == (0, 0, 16)
+
+
+def test_figures_refuse_a_code_the_fit_lacks():
+    arrays = dvfs.check_record(walk_record(whole_walk()))
+
+    class Fewer(WalkFit):
+        codes = [8]
+
+    with pytest.raises(MeasureError, match="leg codes \\[3\\]"):
+        dvfs.figures(arrays, Fewer, lambda text: None)
+
+
+# ------------------------------------------------------------------------------
 # Garbled records
 # ------------------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 import loop  # noqa: E402
+import test_dvfs  # noqa: E402
 
 
 class FakeSetup:
@@ -274,3 +275,42 @@ def test_moved_setup_of_a_header_without_temperature_fails(tmp_path):
                         tmp_path)
     with pytest.raises(spice.SimulationError):
         setup.moved(1.14, 125, tmp_path / "moved")
+
+
+# ------------------------------------------------------------------------------
+# Ratio walk
+# ------------------------------------------------------------------------------
+
+def walk_run(monkeypatch, tmp_path, record):
+    from types import SimpleNamespace
+    from tabby import dvfs
+    monkeypatch.setattr(dvfs, "run", lambda setup, fit, workdir, log: dvfs.check_record(record))
+    failed = []
+    loop.walk_figures(SimpleNamespace(workdir=tmp_path), test_dvfs.WalkFit, tmp_path,
+                      lambda text: None, failed)
+    return failed
+
+
+def test_clean_walk_prints_its_figures_and_trace(monkeypatch, tmp_path, capsys):
+    failed = walk_run(monkeypatch, tmp_path,
+                      test_dvfs.walk_record(test_dvfs.whole_walk(), bump={3: 0.03}))
+    out = capsys.readouterr().out
+    assert failed == []
+    assert "dvfs_failures = 0" in out and "steps_in_band = 14" in out
+    assert "steps_across = 2" in out
+    assert "dvfs_overshoot_pct = 3.0" in out
+    assert (tmp_path / "dvfs_trace.csv").exists()
+
+
+def test_failed_walk_fails_the_bench(monkeypatch, tmp_path, capsys):
+    failed = walk_run(monkeypatch, tmp_path,
+                      test_dvfs.walk_record(test_dvfs.whole_walk(), leak=(0, 10e-9)))
+    assert "dvfs_failures = 1" in capsys.readouterr().out
+    assert failed == ["ratio walk: 1 failed steps"]
+
+
+def test_walk_without_a_step_across_fails_the_bench(monkeypatch, tmp_path, capsys):
+    steps = [(new, True, 2.1e-6, 0.6, 12) for new in test_dvfs.behaviour.sequence_ratios()]
+    failed = walk_run(monkeypatch, tmp_path, test_dvfs.walk_record(steps))
+    assert "steps_across = 0" in capsys.readouterr().out
+    assert failed == ["ratio walk: no step went across bands"]

@@ -230,3 +230,44 @@ so a 10 us settling run takes about 30 CPU-minutes in this form. The drift case 
 no second fit: bench model measures the ring's own change on its band at the lock point
 at the other supply and temperature extreme and moves ln f by it (Loop bench,
 section 2).
+
+6 Bench model
+-------------
+
+Bench model (``bench/loop.py --model``) fits the model once at its corner and runs every
+behavioural figure on that fit. The fit reads the whole tuning curve of every band and
+the pump at every code that the logic gives for N = 8 to 16, a tap count one edge off
+included. On the fit it runs the relock of every one-step change that the span rule
+takes in band, the cold start and drift case at N = 16, and the ratio walk.
+
+The ratio walk runs pll_ctrl with the sequencer of ``bench/dvfs/`` in one Icarus image,
+from a cold start at N = 8 up to 16 and back down, and ``tabby/dvfs.py`` judges each
+step (Loop bench, section 7). A walk that drove a leg code the fit lacks, a failed step
+or a walk with no step across bands is put in the bench's failed list, so the bench
+exits non-zero as it does for a failed relock or drift run. The run folder holds
+``dvfs_trace.csv``, which ``bench/plot_dvfs.py`` draws into ``doc/dvfs.png``
+(``make dvfs_plot CORNER=tt``).
+
+The figures printed by bench model are listed below.
+
+======================== ======================================================
+Figure                   Definition
+======================== ======================================================
+relock_us                worst relock in band, request to lock declared
+cold_start_us            reset release to clk_en at N = 16, band search included
+drift_shift_pct          move of ln f in the drift case
+drift_lock_lost          1 where the drift case lost lock
+drift_band_search_rerun  1 where the drift case searched again
+drift_locked_at_end      1 where the drift case ends locked
+dvfs_failures            failed steps of the walk, the cold start included
+dvfs_overshoot_pct       peak output frequency above the target over the in-band
+                         steps up, not printed where the span rule takes none
+steps_in_band            steps of the walk with clk_en high throughout
+steps_across             steps of the walk with clk_en low at some sample
+======================== ======================================================
+
+The lighter fit of the former walk bench, with whole curves only on the bands that the
+count rule can choose, is not used. The drift case may send the search to any band,
+and its deck refuses a fit without every band's curve. At tt that fit would lack the
+curves of bands 0, 1, 2, 11, 13, 14 and 15. Its saving would lie in the ring deck
+alone, which took 172 CPU-s of the 7.5 CPU-minute fit at tt.
