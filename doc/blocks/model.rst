@@ -266,6 +266,36 @@ steps_in_band            steps of the walk with clk_en high throughout
 steps_across             steps of the walk with clk_en low at some sample
 ======================== ======================================================
 
+The figures below come from ``signoff sim signoff/pll.toml model --corner C`` on commit
+3d455af, with the model fitted to the blocks (schematic, charge_pump extracted). Every
+step of the walk ended in declared lock at the requested ratio, and no output cycle
+passed the gate while it was closed. The relock, cold start, walk failures, steps in
+band and overshoot equal those of the CI run of commit 05eb156, where the walk ran in a
+bench of its own on a fit of its own.
+
+======================== ========= ========= ========= ================================
+Figure                   tt        ss        ff        Note
+======================== ========= ========= ========= ================================
+relock_us                2.195     1.955     2.995     limit 4 us
+cold_start_us            18.21     18.67     18.09
+drift_shift_pct          -7.123    12.765    -12.965
+drift lost, search, end  1, 1, 1   1, 1, 1   1, 1, 1   lock lost, searched, locked
+dvfs_failures            0         0         0         cold start and 16 steps
+steps_in_band            8         2         9
+steps_across             8         14        7
+dvfs_overshoot_pct       1.297     0.648     2.513
+leg codes driven         3         6 to 8    2         walk, with cp_en high
+walk simulated (us)      189.9     284.9     178.5
+walk CPU (s)             109.7     134.7     107.3
+fit CPU (min)            7.52      11.01     6.89
+cpu_min                  13.16     14.40     13.09     whole bench
+======================== ========= ========= ========= ================================
+
+The CI run of commit 05eb156 printed 10.7, 10.4 and 10.7 CPU-minutes for bench model
+and 8.2, 10.3 and 7.1 for the walk's own bench at tt, ss and ff, 57.4 in all against
+40.7 here. CPU time of the same work rises with the machine's load, so the two sums
+compare only roughly.
+
 The lighter fit of the former walk bench, with whole curves only on the bands that the
 count rule can choose, is not used. The drift case may send the search to any band,
 and its deck refuses a fit without every band's curve. At tt that fit would lack the
