@@ -111,24 +111,8 @@ def phase_margin(icp, r1, c1, c2, kvco_hz_per_v, n, tref):
 
 
 # ------------------------------------------------------------------------------
-# Sweep over ratio and band
+# Worst case
 # ------------------------------------------------------------------------------
-
-def operating_point(fit, n, band):
-    """Loop arguments at the lock point of one ratio and band, and its details."""
-    target = n * fitting.REFERENCE
-    vctrl = fitting.lock_point(fit, band, target)
-    kvco = fitting.kappa(fit, band, vctrl) * target
-    code = fitting.leg_code(fit, band, n)
-    if code not in fitting.CODES:
-        raise LoopError(f"leg code {code} for band {band}, N = {n} lies outside 1 to 15")
-    if code not in fit.codes:
-        raise LoopError(f"leg code {code} for band {band}, N = {n} was not fitted")
-    icp = (fit.icp_up[code] + fit.icp_dn[code]) / 2
-    loop = (icp, fit.r1, fit.c1, fit.c2, kvco, n, fitting.TREF)
-    case = dict(n=n, band=band, vctrl=vctrl, kvco_hz_per_v=kvco, code=code, icp=icp)
-    return loop, case
-
 
 def worst(cases, key, largest=False):
     """The case with the least (or largest) value of key, first one on a tie."""
@@ -139,24 +123,6 @@ def worst(cases, key, largest=False):
         raise LoopError(f"{key} holds a value that is not a finite number")
     pick = max if largest else min
     return cases[values.index(pick(values))]
-
-
-def sweep(fit, ratios=fitting.RATIOS):
-    """Bandwidth and margin at every ratio and every band calibration can choose for it."""
-    cases = []
-    for n in ratios:
-        for band in fitting.candidate_bands(fit, n):
-            loop, case = operating_point(fit, n, band)
-            case["bw_hz"] = closed_loop_bandwidth(*loop)
-            case["pm_deg"] = phase_margin(*loop)
-            case["crossover_hz"] = crossover(*loop)
-            cases.append(case)
-    narrow = worst(cases, "bw_hz")
-    wide = worst(cases, "bw_hz", largest=True)
-    margin = worst(cases, "pm_deg")
-    return dict(bw_min_mhz=narrow["bw_hz"] / 1e6, bw_max_mhz=wide["bw_hz"] / 1e6,
-                pm_min_deg=margin["pm_deg"], bw_min_case=narrow, bw_max_case=wide,
-                pm_min_case=margin, cases=cases)
 
 
 # ------------------------------------------------------------------------------
