@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from tabby import equations, fit as fitting
+from tabby import equations
 
 # ------------------------------------------------------------------------------
 # Hand-worked loop
