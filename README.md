@@ -32,12 +32,12 @@ The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The table below is written by `doc/results.py` from one whole CI run, named in its
-first line, and the same table is section 6 of the datasheet. Bench vco, cp, bias and
-spur simulate blocks, bench loop has settling runs (PFD, pump, filter and bias on
+first line, and the same table is section 6 of the datasheet. Bench vco, drift, cp, bias
+and spur simulate blocks, bench loop has settling runs (PFD, pump, filter and bias on
 transistors, the oscillator and dividers as the model fitted at that corner), a step
 run for the lock time and runs from lock at the lock points for the static error, and ten
-cycles with every block on transistors, and bench model, dvfs and jitter use the loop
-model fitted to the blocks at that corner. The pump is the extraction of its drawn
+cycles with every block on transistors. Bench model and jitter use the loop model
+fitted to the blocks at that corner, and bench bandwidth the linear loop fitted to them. The pump is the extraction of its drawn
 layout in every bench, and every other block is a schematic with junction areas and
 estimated wire loads. Rows that are not met, and the parts not built yet, stand in
 `signoff/pending` with their reasons, and CI prints that list.
@@ -93,7 +93,7 @@ leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner.
 relock that declares no lock within 200 reference cycles gates the output and searches.
 In the CI run of commit 05eb156 the model's bandwidth spans 1.17 to 3.29 MHz over
 every corner, N and band (against a spread of 3.3 before the span rule), and every
-one-step change that the span rule takes in band relocked within 3.00 us. Bench dvfs
+one-step change that the span rule takes in band relocked within 3.00 us. Bench model
 walks the ratio from 8 to 16 and back in one model run at every corner with no failure:
 8, 2 and 9 of the 16 steps are taken in band at tt, ss and ff, the rest gated through a
 search. The peak output frequency of an in-band step up is 1.30 % above its target at
@@ -199,9 +199,9 @@ steady-pulsing and current decks, bench cp's transients and bench spur's ripple 
 fit's ring wiring. One wiring function in the fit module should serve them all, so
 that a change to the top reaches every bench. The ratio walk's Icarus top, which compiles the
 sequencer beside pll_ctrl, repeats the d_cosim hook's instance of pll_ctrl, and bench
-dvfs repeats bench loop's journal and CPU printing.
+bandwidth repeats bench loop's journal and CPU printing.
 
-The fit's ring deck, which bench vco shares, steps vctrl through its points in one run
+The fit's ring deck, which bench vco, drift and bandwidth share, steps vctrl through its points in one run
 and reads each point one period bound after the step, before the ring has settled.
 Band 3 at tt read 0.60 % higher at vmid after ten bounds than in the sweep, and four
 bounds of settling raised the stepped points by 0.49 to 0.57 % (bench model runs outside
@@ -215,7 +215,7 @@ present step control and 26.5 to 26.7 ps with the filter as SPICE elements, agai
 27.3 ps from the pump's charge balance. The cause is not found.
 
 The model pump carries no current at a leg code that the fit did not measure. Bench
-model and bench dvfs fit every code that a tap count one edge off would give, and a
+model fits every code that a tap count one edge off would give, and a
 run with the controller fails before it starts if its fit lacks one of them. A tap
 count further off would still stall the model loop. bench loop's model comparison presets the model at the fit's lock
 point, which lies off the oscillator card's curve between its grid points by up to
@@ -264,7 +264,8 @@ Other targets are listed below.
 | `make signoff` | `signoff run` on each configuration, then the pending list |
 | `make bench BENCH=vco CORNER=ss` | One bench at one corner |
 | `make cycles CORNER=tt` | Bench loop in its two runs, and the ten cycles against the model in `doc/ten_cycles.png` |
-| `make model CORNER=tt` | Bench model at one corner: the fitted loop model's rows, the cold start and the drift case |
+| `make model CORNER=tt` | Bench model at one corner: the fitted loop model's rows, the cold start and the drift case, and the ratio walk |
+| `make dvfs_plot CORNER=tt` | Bench model at one corner, and its ratio walk in `doc/dvfs.png` |
 | `make models` | Compiles the Verilog-A oscillator and filter with OpenVAF into `build/model/` |
 | `make logic` | The pll_ctrl testbench and reset test in Icarus |
 | `make logic_lint logic_synth` | Verilator lint and a Yosys synthesis check of pll_ctrl |
