@@ -374,3 +374,96 @@ commit dea45b2, as stated.
        README: about 277 CPU-minutes in the CI run of commit f5357c3 (about 240 in
        that of commit 9bf65c0), with two attempts in doc/attempts/. Not met, in the
        pending list (key ci_cpu_time).
+
+5 Findings after calibration at every corner
+============================================
+
+The landed design was read again once calibration measured the span at every corner:
+the span logic and sequencer, the bias taps and the ring's fixed-share filter, the pump
+with every leg biased, the model's linear sweep and relock runs, and the logs of a whole
+CI run. The findings whose fix is not built yet say so in the fix column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The bandwidth and margin rows were read only at the leg code of the nominal
+       tap counts. A tap count reads one edge high or low by the window's phase,
+       so at ss the code runs 6 to 10 around the nominal 7, and in-band steps
+       change the code again.
+     - serious
+     - Bench bandwidth sweeps the loop equations over every case the logic can
+       drive: each band the count rule can choose for N = 8 to 16, each pair of
+       tap counts one edge off, and each ratio the logic then takes in band, at
+       its own lock point and code, with the pump's DC current table measured
+       through the product's wiring (Loop equations, section on the driven
+       operating points).
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench bandwidth
+       at every corner. By signoff sim on commit a196a20 (linear loop fitted to
+       the schematic blocks and the extracted pump) they read 1.13 / 1.51 / 0.93
+       MHz, 2.02 / 3.62 / 1.58 MHz and 62.2 / 62.9 / 54.5 degrees at tt / ss /
+       ff, over 225, 114 and 327 cases with codes 2 to 4, 5 to 10 and 2 to 3.
+       The planted fault on reversed pump legs moves bandwidth_high to 9.34 /
+       6.77 / 7.34 MHz and fails it at every corner (charge pump document,
+       section 7).
+   * - R28
+     - A reset while the bias is off after a failed calibration sets bias_en at
+       once, so the ring's fixed-share filter does not re-arm its start-up bypass.
+     - serious
+     - Not built yet.
+     - None yet.
+   * - R29
+     - Inside the lock window adjacent bands overlap by much less than over the
+       tuning window, and the static error is not read at the first-lock points
+       of every ratio.
+     - moderate
+     - Bench vco prints overlap_lock_min_pct beside band_overlap. The search for
+       the worst lock point is not widened yet.
+     - Bench vco by signoff sim on commit d749874 (schematic): 13.70 / 1.94 /
+       23.43 % between the taps at tt / ss / ff, set by bands 0 and 1, against
+       30.56 / 9.37 / 52.07 % for band_overlap.
+   * - R30
+     - Small sequencer gaps: reachable has no clearance, retried survives a new
+       request, the controller document's span constants, and the follower's
+       DN-only case.
+     - minor
+     - Not built yet.
+     - None yet.
+   * - R31
+     - CI cost about 227 CPU-minutes, and the two circuit faults not yet planted
+       would rerun bench vco and bench model at every corner. Bench dvfs
+       repeated bench model's fit, and two thirds of bench vco was its drift
+       runs.
+     - major
+     - The locked rows were regrouped. Bench model runs the ratio walk on its own
+       fit and bench dvfs is gone, the drift runs stand in bench drift, and the
+       linear loop's rows stand in bench bandwidth, which fits only the rings,
+       the pump's DC table and the filter. The fault on the bank's top bit is
+       caught by band_order on bench vco (about 3 CPU-minutes a corner), and the
+       fault on reversed legs by bandwidth_high on bench bandwidth (about 3.7).
+       Bench loop runs one ngspice process at a time.
+     - The CPU time printed by each bench in the whole CI run, faults included,
+       summed in the README (section 1.1) and in the fourth attempt record.
+   * - R32
+     - The transistor loop's first corrections are about half the model's.
+     - serious
+     - Not built yet.
+     - None yet.
+   * - R33
+     - Neither the model's filter nor the loop equations carry the capacitance
+       that the pump and ring add to vctrl (about 0.34 pF beside C2 at tt).
+     - serious
+     - Not built yet.
+     - None yet.
+   * - R34
+     - The fit's pump current, the slope between two offsets, reads 5 to 30 %
+       above the DC table and is not monotonic at the major carry.
+     - moderate
+     - Not built yet. Bench bandwidth already takes the DC table.
+     - None yet.
