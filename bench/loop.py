@@ -10,7 +10,6 @@ import re
 import resource
 import sys
 import tomllib
-from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,8 +22,8 @@ PERIOD         = 1 / REFERENCE
 RATIO          = 16
 TARGET         = RATIO * REFERENCE
 LEGS           = 7
-WORKERS        = 1                     # ngspice runs at once besides the settling runs; signoff
-                                       # runs the corners and benches side by side
+WORKERS        = 1                     # ngspice runs at once, as signoff runs the corners
+                                       # and benches side by side
 TSTEP          = 25e-12                # largest time step of the transistor loop runs
 
 # settling runs
@@ -35,6 +34,7 @@ HOLD_CYCLES    = 20
 STEP_CYCLES    = 120                   # longest step run, for the lock time alone
 HELD_MARGIN    = 50e-12                # stop window inside LOCK_WINDOW, for the PFD's skew
 HELD_EXTRA     = 2                     # cycles held beyond HOLD_CYCLES before the stop
+STEP_RELTOL    = 3e-3                  # solver tolerance of the step run alone
 STATIC_CYCLES  = 24                    # each run started in lock
 STATIC_TRIES   = 3                     # runs of a point, each from the last one's end
 START_TOLERANCE = 5e-12                # first error to settled mean of an accepted run
@@ -343,13 +343,10 @@ def ten_cycles(setup, cells, band, legs, vctrl, fb_edge, chain):
         first_ref = fb_edge - sign * OFFSET
         cases[name] = (first_ref, reference_delay(first_ref, chain))
 
-    def one(name):
-        first_ref, delay = cases[name]
-        return cycle_run(setup, cells, band, legs, vctrl, delay, first_ref, cycle_stop(first_ref),
-                         f"cycles_{name}")
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = dict(zip(cases, pool.map(one, cases)))
+    runs = {}
+    for name, (first_ref, delay) in cases.items():
+        runs[name] = cycle_run(setup, cells, band, legs, vctrl, delay, first_ref,
+                               cycle_stop(first_ref), f"cycles_{name}")
 
     results = {}
     for name, run in runs.items():
@@ -610,12 +607,18 @@ def extremes(points):
 def step_run(setup, fit, log):
     """From hold at vmid with a 2 ns step, as the product starts: lock time only.
     The run ends once lock is declared and the phase has been held inside the window.
-    Returns the first error's excess over the step at the PFD."""
+    Returns the first error's excess over the step at the PFD.
+
+    The solver's relative tolerance is loosened to 3e-3 here alone. At tt the errors
+    moved by at most 2.8 ps up to the lock edge and 6.4 ps after it, and both lock
+    times stayed the same, while 5e-3 moved the fifth cycle by 12 ps. The runs from
+    lock keep 1e-3, because their static error is read to a picosecond."""
     from tabby import behaviour
     trace = behaviour.run_loop(setup, fit, setup.workdir / "settle", "step",
                                transistors=behaviour.BLOCKS, controller=True, start="step",
                                n=RATIO, phase_error=PHASE_STEP, cycles=STEP_CYCLES,
-                               stop_held=(LOCK_WINDOW - HELD_MARGIN, HOLD_CYCLES + HELD_EXTRA))
+                               stop_held=(LOCK_WINDOW - HELD_MARGIN, HOLD_CYCLES + HELD_EXTRA),
+                               reltol=STEP_RELTOL)
     times = np.asarray(trace.times, dtype=float)
     errors = np.asarray(trace.errors, dtype=float)
     ended = "stopped on held lock" if trace.stopped else "not stopped before its end"
@@ -751,7 +754,7 @@ def settling_runs(setup, cells, fitted, latency, log, failed):
             log(f"lock point: {point.label()} ({point.vctrl - fit.vmid:+.4f} V from vmid)")
         if len(points) == 1:
             log("no one-step change is taken in band at this corner")
-        fit = dataclasses.replace(fit, divider_latency=latency.result())
+        fit = dataclasses.replace(fit, divider_latency=latency)
         # A code the fit has no table for takes the centre code's, for its shape in vctrl.
         centre = points[0]
         tables = [table_offset(fitted, point.legs if point.legs in fitted.codes
@@ -977,36 +980,31 @@ def run_bench(setup, args, stand_ins, log, failed):
     if args.model:
         return
 
-    # lock points and the settling runs go alongside the ring and the cycles
-    latency = Future()
-    settling = None
-    if fitted is not None:
-        pool = ThreadPoolExecutor(1)
-        settling = pool.submit(settling_runs, setup, cells, fitted, latency, log, failed)
-        pool.shutdown(wait=False)
-
     # ring alone and pilot run
-    try:
-        if fitted is not None:
-            from tabby import fit as fitting
-            band = fitting.choose_band(fitted, RATIO)
-            guess = fitting.lock_point(fitted, band, TARGET)
-            legs = fitting.leg_code(fitted, band, RATIO)
-            slope = fitting.kappa(fitted, band, guess)
-        else:
-            band, guess = search_band(setup, cells, log)
-            legs = LEGS
-            slope = KAPPA_GUESS
-        vctrl, _ = ring_vctrl(setup, cells, band, guess, PILOT_START + RING_READ, log, slope)
-        print(f"band = {band}")
-        print(f"legs = {legs}")
-        print(f"preset_vctrl_v = {vctrl:.5f}")
-        fb_edge, chain, divider = placement(setup, cells, band, legs, vctrl, log)
-    except BaseException as error:
-        latency.set_exception(error)
-        raise
-    latency.set_result(divider)
+    if fitted is not None:
+        from tabby import fit as fitting
+        band = fitting.choose_band(fitted, RATIO)
+        guess = fitting.lock_point(fitted, band, TARGET)
+        legs = fitting.leg_code(fitted, band, RATIO)
+        slope = fitting.kappa(fitted, band, guess)
+    else:
+        band, guess = search_band(setup, cells, log)
+        legs = LEGS
+        slope = KAPPA_GUESS
+    vctrl, _ = ring_vctrl(setup, cells, band, guess, PILOT_START + RING_READ, log, slope)
+    print(f"band = {band}")
+    print(f"legs = {legs}")
+    print(f"preset_vctrl_v = {vctrl:.5f}")
+    fb_edge, chain, divider = placement(setup, cells, band, legs, vctrl, log)
 
+    # settling runs, which need the pilot's divider latency
+    if fitted is not None:
+        try:
+            settling_runs(setup, cells, fitted, divider, log, failed)
+        except FAILURES as error:
+            failed.append(f"settling runs: {error}")
+
+    # ten cycles and model comparison
     results = ten_cycles(setup, cells, band, legs, vctrl, fb_edge, chain)
     report_cycles(results, setup)
 
@@ -1018,10 +1016,6 @@ def run_bench(setup, args, stand_ins, log, failed):
         model_agreement(setup, fitted, band, legs, vctrl, results, log, failed)
     except FAILURES as error:
         failed.append(str(error))
-    try:
-        settling.result()
-    except FAILURES as error:
-        failed.append(f"settling runs: {error}")
 
 
 if __name__ == "__main__":

@@ -258,7 +258,7 @@ def _ratio(n):
 
 def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, start="step",
               phase_error=2e-9, vctrl0=None, cycles=500, events=(), band=None, legs=None,
-              finest=2e-12, title=None, signals=None, stop_held=None):
+              finest=2e-12, title=None, signals=None, stop_held=None, reltol=None):
     """ngspice deck of the loop. Returns the deck text; its data file is loop.dat.
 
     transistors names the blocks taken from the corner's netlist; the rest are
@@ -267,7 +267,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
     signals names the nets written besides clk_ref, fb and vctrl, all of them where
     not given. stop_held (window in s, cycles) ends a step start once lock is
     declared and the oscillator's phase has stayed inside the window that many
-    reference cycles; cycles then bounds the run."""
+    reference cycles; cycles then bounds the run. reltol replaces the solver's 1e-3 in
+    a deck with transistor blocks."""
     transistors = set(transistors)
     unknown = transistors - set(BLOCKS)
     if unknown:
@@ -285,6 +286,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
             raise BehaviourError("a stop on held lock needs a step start with the controller")
         if not (stop_held[0] > 0 and stop_held[1] >= 1):
             raise BehaviourError(f"stop on held lock needs a window and cycles, not {stop_held}")
+    if reltol is not None and not (transistors and 0 < reltol < 0.1):
+        raise BehaviourError(f"reltol {reltol} needs transistor blocks and a value under 0.1")
     fit.check()
     if fit.divider_latency is None:
         raise fitting.FitError(f"the fit at {fit.corner} holds no divider latency")
@@ -506,7 +509,8 @@ def loop_deck(setup, fit, workdir, *, transistors=(), controller=True, n=16, sta
                   f"v(locked) > {vdd / 2:g} ? 1 : 0",
                   ".ic v(held)=0"]
         stops.append("stop when v(ready) > 0.5")
-    lines += ["", ".options method=trap reltol=1e-3 klu",
+    tolerance = "1e-3" if reltol is None else f"{reltol:g}"
+    lines += ["", f".options method=trap reltol={tolerance} klu",
               ".control"]
     lines += [f"pre_osdi {models[name]}" for name in VERILOG_A]
     lines += stops

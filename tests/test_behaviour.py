@@ -324,7 +324,8 @@ def test_garbled_fit_fails(tmp_path):
                                   dict(start="lock", controller=True), dict(n=17),
                                   dict(stop_held=(200e-12, 22)),
                                   dict(start="step", controller=True, stop_held=(0, 22)),
-                                  dict(start="step", controller=True, stop_held=(200e-12, 0))])
+                                  dict(start="step", controller=True, stop_held=(200e-12, 0)),
+                                  dict(reltol=3e-3)])
 def test_deck_rejects_bad_arguments(fit, tmp_path, args):
     options = dict(controller=False, start="lock")
     options.update(args)
@@ -401,6 +402,22 @@ def test_pulse_steps_follow_the_behavioural_pump(fit, tmp_path):
                                           controller=False, start="lock", n=16, legs=4,
                                           cycles=3))
     assert float(kit["overlap"]) == 0 and kit["falling"] == "1"
+
+
+def test_reltol_reaches_only_a_deck_with_transistor_blocks(fit, tmp_path):
+    setup = SimpleNamespace(vdd=1.2, preamble=lambda *args, **kwargs: "* models and cells\n")
+    kit = dict(transistors=behaviour.BLOCKS, controller=False, start="lock", n=16, legs=4,
+               cycles=3)
+    model = behaviour.loop_deck(None, fit, tmp_path, controller=False, start="lock", n=16,
+                                legs=4, cycles=3)
+    assert ".options method=trap reltol=1e-3 klu\n" in model
+    assert ".options method=trap reltol=1e-3 klu\n" in behaviour.loop_deck(setup, fit, tmp_path,
+                                                                          **kit)
+    loose = behaviour.loop_deck(setup, fit, tmp_path, reltol=3e-3, **kit)
+    assert ".options method=trap reltol=0.003 klu\n" in loose
+    for wrong in (0, 0.5):
+        with pytest.raises(behaviour.BehaviourError):
+            behaviour.loop_deck(setup, fit, tmp_path, reltol=wrong, **kit)
 
 
 def test_deck_writes_only_the_signals_asked_for(fit, tmp_path):

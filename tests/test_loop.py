@@ -274,3 +274,63 @@ def test_moved_setup_of_a_header_without_temperature_fails(tmp_path):
                         tmp_path)
     with pytest.raises(spice.SimulationError):
         setup.moved(1.14, 125, tmp_path / "moved")
+
+
+# ------------------------------------------------------------------------------
+# Run order of bench loop
+# ------------------------------------------------------------------------------
+
+class Arguments:
+    full = False
+    model = False
+
+
+def bench_calls(monkeypatch, placement=None):
+    """run_bench with every run replaced by a recorder of its name, its thread count
+    and the divider latency it was given."""
+    import threading
+    from tabby import fit as fitting
+    calls = []
+
+    def record(name, result=None):
+        def run(*args, **kwargs):
+            calls.append((name, threading.active_count(), args))
+            return result
+        return run
+
+    monkeypatch.setattr(loop, "build_cells", record("cells", "cells.spice"))
+    monkeypatch.setattr(loop, "model_figures", record("fit", "fitted"))
+    for name in ("choose_band", "lock_point", "leg_code", "kappa"):
+        monkeypatch.setattr(fitting, name, record(name, 3))
+    monkeypatch.setattr(loop, "ring_vctrl", record("ring", (0.56, 800e6)))
+    monkeypatch.setattr(loop, "placement", placement or record("pilot", (12.2e-9, 61e-12, 2.17e-9)))
+    monkeypatch.setattr(loop, "settling_runs", record("settling"))
+    monkeypatch.setattr(loop, "ten_cycles", record("cycles", {}))
+    monkeypatch.setattr(loop, "report_cycles", record("report"))
+    monkeypatch.setattr(loop.dataclasses, "replace", lambda fit, **changes: fit)
+    monkeypatch.setattr(loop, "model_agreement", record("agreement"))
+    return calls
+
+
+def test_bench_runs_one_simulation_at_a_time_in_data_order(monkeypatch):
+    calls = bench_calls(monkeypatch)
+    failed = []
+    loop.run_bench(None, Arguments(), [], print, failed)
+    order = ["ring", "pilot", "settling", "cycles", "agreement"]
+    assert [name for name, _, _ in calls if name in order] == order
+    assert {threads for _, threads, _ in calls} == {1}
+    # the settling runs get the pilot's divider latency
+    settling = next(args for name, _, args in calls if name == "settling")
+    assert settling[3] == pytest.approx(2.17e-9)
+    assert failed == []
+
+
+def test_failed_pilot_runs_no_settling_run(monkeypatch):
+    def placement(*args):
+        raise loop.measure.MeasureError("pilot run gave no fb or reference edge")
+
+    calls = bench_calls(monkeypatch, placement)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.run_bench(None, Arguments(), [], print, [])
+    assert "settling" not in [name for name, _, _ in calls]
+    assert "cycles" not in [name for name, _, _ in calls]
