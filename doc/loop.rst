@@ -25,10 +25,10 @@ case. Bench loop (no option) fits only what its own runs use: every band at vmid
 the count rule, the whole tuning curve of the band it chooses, the pump at that band's
 leg code and the filter. It then runs the ring alone and a pilot run, whose first fb
 edge after the divider's reset release gives the model its divider latency, and then
-the ten transistor cycles and the model comparison. The lock points, their screen and
-the settling runs go in parallel. Each bench runs one ngspice process at a time besides
-the settling runs, because signoff runs the benches and corners side by side. Neither bench reads a result of the other, and each
-prints its CPU time (own and children) as ``cpu_min``.
+the lock points, their screen and the settling runs, and last the ten transistor cycles
+and the model comparison. Each bench runs one ngspice process at a time, because
+signoff runs the benches and corners side by side. Neither bench reads a result of the
+other, and each prints its CPU time (own and children) as ``cpu_min``.
 
 Every run is at 800 MHz with N = 16 (P = 8, S = 0), on the band the fit's count rule
 chooses and with the leg table's pump code for that band. The reference is a
@@ -108,7 +108,9 @@ cycles, which leaves 50 ps for the delay of the fb inverters and two cycles for 
 last compared edge. The lock time is then read by its own rule from the cycles run,
 and a run that never gets there ends at 120 cycles, which holds a lock time up to
 1.98 us with its 20 cycles of hold. The stop is a breakpoint in the deck, so the run
-length is a count of cycles and not of CPU time.
+length is a count of cycles and not of CPU time. The step run alone is solved with a
+relative tolerance of 3e-3 instead of 1e-3, which cut its time points by 26 % at tt
+and left both lock times the same (section 5.3).
 
 The runs from lock start with vctrl and every filter node at the point's lock voltage,
 on the point's band, ratio and leg code, with no controller. The lock voltage is the
@@ -334,6 +336,34 @@ flat over their last 20 cycles (Design failures, section 30). At ff the landing 
 was still moving 0.04 ps a cycle in its 24 cycles, which puts its mean 0.54 ps under
 the earlier one. The landings left out were 15 to 16 on band 4 at tt, and 12 to 13 on
 band 9 and 8 to 9 on band 15 at ff, each with its bound in the bench's log.
+
+5.3 One run at a time and the step run's tolerance
+--------------------------------------------------
+
+Bench loop was run by ``signoff sim signoff/pll.toml loop --corner tt`` on commit
+83c9198, with the settling runs in a thread beside the ring-alone, pilot and ten-cycle
+runs, and on commit 612bdbf, with every run in turn and the step run at a relative
+tolerance of 3e-3. Both ran on the schematic as signoff labels it, on a machine shared
+with other benches. The figures are listed below, the earlier in parentheses.
+
+====================== =============== ==================
+Figure                 tt              Run
+====================== =============== ==================
+initial_error_ps       2017.1 (2016.4) step run
+lock_us                1.36 (1.36)     step run
+lock_declared_us       1.78 (1.78)     step run
+step run cycles        94 (94)         step run
+static_error_centre_ps -24.23 (-24.28) run from lock
+static_phase_error_ps  -26.83 (-26.89) runs from lock
+model_error_pct        11.7 (11.7)     ten cycles
+step run CPU (s)       389.1 (527.0)   step run
+cpu_min                22.07 (25.18)   whole bench
+====================== =============== ==================
+
+Band, leg code, count_errors, sign_errors, power_mw and every error of the ten-cycle
+runs read the same. The step run wrote 20,509 time points instead of 27,715 when its
+deck was run alone, and its errors lay within 2.8 ps of the earlier run up to the lock
+edge and within 6.4 ps after it.
 
 6 Whole transistor loop
 =======================
