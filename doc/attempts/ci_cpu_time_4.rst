@@ -172,6 +172,43 @@ The step run's first error sets the start of every run from lock, and it moved b
 0.7 ps, so the runs from lock started 0.7 ps apart and settled within 0.1 ps of the
 earlier means.
 
+The same command at ss on commit 612bdbf, with only documents edited beside it, printed cpu_min 26.71, against 23.7 for bench loop at ss in the CI
+run of commit 05eb156. No run before the change was made at ss, so the two compare
+only as totals under different loads. Here the centre and the landing of 16 to 15 on
+band 1 each needed a second run from lock, which took 458.6 CPU-s for four runs. The
+other runs took 108.0 CPU-s for the fit, 42.5 for the ring alone, 35.1 for the taps,
+25.2 for the pilot run, 405.7 for the step run of 96 cycles and 525.6 for the two
+ten-cycle runs. The figures read are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - ss
+     - Run
+   * - initial_error_ps
+     - 2024.9
+     - step run
+   * - lock_us
+     - 1.44
+     - step run
+   * - lock_declared_us
+     - 1.62
+     - step run
+   * - static_error_centre_ps
+     - -37.52
+     - run from lock
+   * - static_phase_error_ps
+     - -47.45
+     - runs from lock
+   * - model_error_pct
+     - 19.04
+     - ten cycles
+
+Every row of pll was met at ss. model_error_pct reads as in the CI run of commit
+05eb156, as the ten-cycle runs and their model are unchanged.
+
 5 What is left
 ==============
 
@@ -179,5 +216,6 @@ Bench loop printed 22.07 CPU-minutes at tt against 25.18 before, 12 % less. The
 ten-cycle runs (about 8.5 CPU-minutes) and the step run (6.5) remain its largest
 parts. In the step run the time step stays near 20 ps for about 2 ns after every
 reference and fb edge, about the delay of the PFD's two chains of kit delay cells, and
-the kit-cell PFD sits in both. The ss and ff corners were not run. The
-row stays unmet, and the whole CI run's total is not part of this record.
+the kit-cell PFD sits in both. The ff corner was not run, and ss was not run before
+the change. The row stays unmet, and the whole CI run's total is not part of this
+record.
