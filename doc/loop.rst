@@ -50,11 +50,6 @@ below.
 ============== ==========================================================================
 Figure         Definition
 ============== ==========================================================================
-bw_min_mhz     least closed-loop -3 dB bandwidth over N = 8 to 16 and every band the
-               search can choose, with the Tref/2 sampling delay
-bw_max_mhz     greatest bandwidth over the same cases
-pm_min_deg     least phase margin over the same cases
-bw_spread      bw_max_mhz over bw_min_mhz, printed without a row
 relock_us      worst one-step ratio change from 8 to 16 that the span rule takes in
                band at the corner, from the request to lock declared by the detector
 cold_start_us  reset release to clk_en at N = 16, band search included, read from the
@@ -62,7 +57,11 @@ cold_start_us  reset release to clk_en at N = 16, band search included, read fro
 drift_*        the drift case (Design review, section 2, case 3): the move of
                ln f in percent, and 1 or 0 for lock lost, band search rerun and locked
                at the end of the run, 26 us after the move began
+dvfs_*         the ratio walk (section 7)
 ============== ==========================================================================
+
+The linear loop's bandwidth and margin are read by bench bandwidth over every leg code
+the logic can drive (Loop equations document), not by bench model.
 
 The relock steps that start from one ratio share one cold start at that ratio. The
 first request comes 20.5 us after the run starts and each step runs 4 us. A second
@@ -383,17 +382,13 @@ at tt and took 78.2 CPU-minutes. It has not been run on the drawn pump. ``--stan
 7.1 Design
 ----------
 
-Bench dvfs (``bench/dvfs.py``) runs pll_ctrl in one behavioural loop run from a cold
-start at N = 8, then steps the ratio one at a time up to N = 16 and back down to 8, 16
-steps in all. The loop is the model of bench model, fitted to the blocks at the same
-corner, with every block behavioural and the RTL of pll_ctrl in Icarus through d_cosim.
-The fit reads the whole tuning curve only on the bands that the count rule can keep
-for some N from 8 to 16 (with their neighbours where the counts lie within one edge),
-every other band at vmid alone, and the pump at every code that the leg table gives
-among those bands and ratios, also with either tap count read one edge off. The model
-pump carries no current at a code that was not fitted, so the bench fails when the
-logic drives such a code while cp_en is high. The late threshold and the divider
-latency are measured as for bench model, because the controller reads the late bits.
+After its drift case, bench model runs pll_ctrl in one behavioural loop run from a
+cold start at N = 8, then steps the ratio one at a time up to N = 16 and back down to
+8, 16 steps in all, on the same fit as its other runs (``tabby/dvfs.py``). Every block
+is behavioural and the RTL of pll_ctrl runs in Icarus through d_cosim. The fit holds
+every code the logic can drive with either tap count read one edge off. The model pump
+carries no current at a code that was not fitted, so the bench fails when the logic
+drives such a code while cp_en is high.
 
 The requests are raised by ``bench/dvfs/dvfs_sequencer.sv``, which is compiled into
 the controller's Icarus image. It raises n_req with the next ratio once locked has been
@@ -427,16 +422,15 @@ never requested counts as failed. The figures are listed below.
 =================== ==========================================================================
 Figure              Definition
 =================== ==========================================================================
-failures            failed steps, the cold start included, with more than 0.01 output
+dvfs_failures       failed steps, the cold start included, with more than 0.01 output
                     cycles through the gate counted as a leak
-peak_overshoot_pct  largest output frequency above N x 50 MHz over the in-band steps up, in
+dvfs_overshoot_pct  largest output frequency above N x 50 MHz over the in-band steps up, in
                     percent, from reference periods beginning 3 cycles after the request
 steps_in_band       steps with clk_en high throughout
 steps_across        steps with clk_en low at some sample
-cold_start_us       reset release to the first lock declared at N = 8
 =================== ==========================================================================
 
-The journal (``dvfs_journal.txt``) gives each step's kind, its bands, the time from the
+The bench's journal gives each step's kind, its bands, the time from the
 request to lock declared, the landing vctrl (mean of the last 10 reference cycles) and
 the output cycles while gated. ``dvfs_trace.csv`` holds the ring frequency, gate, band,
 N and lock of every reference period, which ``bench/plot_dvfs.py`` plots.
@@ -444,38 +438,31 @@ N and lock of every reference period, which ``bench/plot_dvfs.py`` plots.
 7.3 Results
 -----------
 
-The figures below come from ``signoff sim signoff/pll.toml dvfs --corner C``, with the
-model fitted to the blocks (schematic, charge_pump extracted), at tt and ss on commit
-12008bb and at ff on commit a1a152a, whose decks and fits are the same. Every step
-ended in declared lock at the requested ratio, and no output cycle passed the gate
+The figures below come from ``signoff sim signoff/pll.toml model --corner C`` on commit
+3d455af, with the model fitted to the blocks (schematic, charge_pump extracted). Every
+step ended in declared lock at the requested ratio, and no output cycle passed the gate
 while it was closed.
 
 =========================== ======== ======== ======== =====================================
 Figure                      tt       ss       ff       Note
 =========================== ======== ======== ======== =====================================
-failures                    0        0        0        cold start and 16 steps
-steps_in_band               8        1        9        only 16 to 15 in band at ss
-steps_across                8        15       7
-cold_start_us               18.31    17.71    18.53    reset release to lock at N = 8
-worst relock in band (us)   2.22     1.92     2.80     request to lock declared
-relock across bands (us)    17.9 to  17.6 to  18.4 to  request to lock declared
-                            18.7     18.7     18.8
-worst landing in band (V)   -0.116   -0.062   +0.126   vctrl from vmid after the step
-peak_overshoot_pct          1.299    none     2.054    ss takes no step up in band
-leg codes driven            3        5 to 7   2, 3     with cp_en high
-walk simulated (us)         189.7    303.1    177.7
-walk CPU (s)                169.0    274.8    138.8
-fit CPU (min)               8.70     10.19    8.87
-cpu_min                     11.54    14.79    11.20    whole bench
+dvfs_failures               0        0        0        cold start and 16 steps
+steps_in_band               8        2        9
+steps_across                8        14       7
+dvfs_overshoot_pct          1.297    0.648    2.513
+leg codes driven            3        6 to 8   2        with cp_en high
+walk CPU (s)                109.7    134.7    107.3
+fit CPU (min)               7.52     11.01    6.89     shared with the other model runs
+cpu_min                     13.16    14.40    13.09    whole bench model
 =========================== ======== ======== ======== =====================================
 
-The CI run of commit d5569e6, whose model takes fine steps only at the pump pulses'
+Bench dvfs, which ran the same walk on a fit of its own before it was folded into bench
+model, gave in the CI run of commit d5569e6, whose model takes fine steps only at the pump pulses'
 ends, printed the same failures (0 at every corner) and steps in band (8, 1 and 9),
 cold starts of 18.31, 17.71 and 18.53 us, peak_overshoot_pct 1.298 at tt and 2.060 at
 ff, and cpu_min 9.51, 11.78 and 9.33 at tt, ss and ff.
 
-``doc/dvfs.png`` plots the tt run of that CI run (``python3 bench/plot_dvfs.py RUN
-doc/dvfs.png``),
+``doc/dvfs.png`` plots the tt run of bench model on commit 3d455af (``make dvfs_plot``),
 with the ring frequency in grey while the output is gated. An earlier walk at ss
 needed a second search on the step from 9 to 8 (Design failures, section 25).
 
@@ -484,9 +471,8 @@ The walk on one tt fit (a standalone fit with the schematic pump, decks of commi
 against 166.0 at 20 ps over the same 191.7 us. Every relock agreed within 20 ns, every
 landing within 0.1 mV, and the peak overshoot read 1.536 against 1.537 %.
 
-The bench takes 11.2 to 14.8 CPU-minutes a corner, against the 5 CPU-minutes that the
-CI budget leaves it, and the fit takes 70 to 80 % of that. In a full fit at tt run
-alone with one worker, the ring decks took about 4.1 minutes, the late-threshold
-sweeps 2.1, the divider 1.2 and the pump at its one code 0.5. Reading the whole curve
-only on the bands the walk can choose cut the ring's time points by 17 % (28,450
-against 34,109 at tt).
+Run as bench dvfs on a fit of its own, the walk took 11.2 to 14.8 CPU-minutes a corner,
+and the fit 70 to 80 % of that. In bench model the walk adds 107 to 135 CPU-seconds a
+corner to the shared fit and runs (table above). The lighter fit of bench dvfs, with whole
+curves only on the bands the count rule can choose, is not used, because the drift
+case's cold start needs every band's tuning curve.
