@@ -133,7 +133,15 @@ The logic's flow routes pll_ctrl with no violation and positive
 setup and hold slack at the slow and fast corners, in 48,025 um2 of placed cells (bench
 flow in the CI run of commit 05eb156). `make crossings` runs each block's shortest
 bench at the corner crossings outside CI (`doc/crossings.rst`), and its misses stand in
-`signoff/pending`. The two planted circuit faults are not built yet.
+`signoff/pending`.
+
+Four faults are planted, each a patch under `tests/faults/` that the sign-off applies
+to a copy. The pump's leg inputs wired in reversed bit order, in the schematic and the
+drawing alike so that LVS still matches, fail bandwidth_high on bench bandwidth (9.34 /
+6.77 / 7.34 MHz at tt / ss / ff against 4.5, signoff sim on commit a196a20). The bank's
+top bit sized as the bit below fails band_order on bench vco (bands 7 and 8 out of
+order at tt and ss, signoff sim on commit d749874). A slip in the band search fails
+logic_failures, and one leg unit drawn for the wrong leg fails the pump's LVS.
 
 The whole transistor loop (`make loop`) was last run on commit 800f835, before the
 pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and took
@@ -199,7 +207,9 @@ steady-pulsing and current decks, bench cp's transients and bench spur's ripple 
 fit's ring wiring. One wiring function in the fit module should serve them all, so
 that a change to the top reaches every bench. The ratio walk's Icarus top, which compiles the
 sequencer beside pll_ctrl, repeats the d_cosim hook's instance of pll_ctrl, and bench
-bandwidth repeats bench loop's journal and CPU printing.
+bandwidth repeats bench loop's journal and CPU printing. The linear loop's fit (`LoopFit`) repeats the
+checks of the tuning curves in the full fit, and bench drift repeats bench vco's
+command line and its deck's bias wiring.
 
 The fit's ring deck, which bench vco, drift and bandwidth share, steps vctrl through its points in one run
 and reads each point one period bound after the step, before the ring has settled.
