@@ -449,7 +449,11 @@ CI run. The findings whose fix is not built yet say so in the fix column.
        fault on reversed legs by bandwidth_high on bench bandwidth (about 3.7).
        Bench loop runs one ngspice process at a time.
      - The CPU time printed by each bench in the whole CI run, faults included,
-       summed in the README (section 1.1) and in the fourth attempt record.
+       summed in the README (section 1.1) and in the fourth attempt record: the
+       CI run of commit 343ce52 printed about 218 CPU-minutes from its benches and
+       about 26 from its faults (245.4 of user and system time), so the aim is not
+       met and the row ci_cpu_time stays in the pending list. Both circuit
+       faults were caught by their rows at every corner in that run.
    * - R32
      - The transistor loop's first corrections are about half the model's.
      - serious

@@ -216,6 +216,69 @@ Bench loop printed 22.07 CPU-minutes at tt against 25.18 before, 12 % less. The
 ten-cycle runs (about 8.5 CPU-minutes) and the step run (6.5) remain its largest
 parts. In the step run the time step stays near 20 ps for about 2 ns after every
 reference and fb edge, about the delay of the PFD's two chains of kit delay cells, and
-the kit-cell PFD sits in both. The ff corner was not run, and ss was not run before
-the change. The row stays unmet, and the whole CI run's total is not part of this
-record.
+the kit-cell PFD sits in both. The ff corner was not run by signoff sim, and ss was not run before the change.
+
+6 Regrouped benches and the whole CI run
+========================================
+
+Beside the changes to bench loop, the rows were regrouped in the locked limits. Bench
+model runs the ratio walk on its own fit, so the whole fit of the old bench dvfs is
+gone. The two drift runs of bench vco stand in bench drift, and the linear loop's rows
+in bench bandwidth, which fits only the rings, the pump's DC current table and the
+filter. The fault on the bank's top bit then reruns bench vco without its drift runs,
+and the fault on reversed pump legs reruns bench bandwidth.
+
+The whole CI run (``bash .ci/run`` on a clean clone of commit 343ce52 with an empty
+HOME, on 8 cores) exited 0 in 49.0 minutes and took 245.4 CPU-minutes of user and
+system time. The CPU-minutes that each bench printed are listed below beside those of
+the CI run of commit 05eb156.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - Commit 05eb156
+     - Commit 343ce52
+     - Note
+   * - loop
+     - 75.7
+     - 83.3
+     - one ngspice process at a time
+   * - model and dvfs
+     - 57.4
+     - 45.4
+     - one fit for both
+   * - vco and drift
+     - 22.6
+     - 28.6
+     - two benches
+   * - bandwidth
+     - none
+     - 10.7
+     - new
+   * - cp, both configurations
+     - 21.7
+     - 28.7
+     - unchanged
+   * - spur, flow, jitter, logic, bias
+     - 17.0
+     - 21.2
+     - unchanged
+   * - Benches
+     - about 194
+     - about 218
+     -
+   * - Planted faults
+     - 3.9
+     - 25.9
+     - two circuit faults added
+
+The benches that were not changed (cp, spur, flow, jitter, logic and bias) printed
+29 % more than in the run of commit 05eb156, and bench loop 10 % more, although its runs
+alone at tt took 12 % less. The regrouping saved 12 CPU-minutes on the fits of bench
+model and bench dvfs, and the two circuit faults cost 21.4 CPU-minutes, where each
+would have cost about 38 to 45 on the old benches. Neither aim is reached: the benches
+print about 218 CPU-minutes against 120, and the whole run about 244 against 150. The
+row stays unmet, and the largest parts left are bench loop's ten transistor cycles and
+step run and bench model's whole fit.

@@ -43,28 +43,29 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit 05eb156, written by doc/results.py.
+Figures of the CI run of commit 343ce52, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 279.7 | 246.9 | 320 | 79.99 at ff | bench vco (schematic) |
 | range_high | at least 800 MHz | 1,196 | 889.7 | 1,575 | 89.67 at ss | bench vco (schematic) |
 | band_overlap | at least 5 % | 30.56 | 9.37 | 52.07 | 4.37 at ss | bench vco (schematic) |
-| ring_drift | at most 50 ppm/us | 0.35 | 0.34 | 0.2 | 49.65 at tt | bench vco (schematic) |
+| ring_drift | at most 50 ppm/us | 0.35 | 0.34 | 0.2 | 49.65 at tt | bench drift (schematic) |
+| band_order | at most 0 | 0 | 0 | 0 | 0 at tt | bench vco (schematic) |
 | lock_typical | at most 10 us | 1.36 |  |  | 8.64 at tt | bench loop, step run (schematic, charge_pump extracted) |
-| lock_corners | at most 10 us | 1.36 | 1.46 | 1.24 | 8.54 at ss | bench loop, step run (schematic, charge_pump extracted) |
-| static_phase_error | at most 120 ps | -26.89 | -47.49 | -19.2 | 72.51 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
+| lock_corners | at most 10 us | 1.36 | 1.44 | 1.24 | 8.56 at ss | bench loop, step run (schematic, charge_pump extracted) |
+| static_phase_error | at most 120 ps | -26.83 | -47.45 | -19.74 | 72.55 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
 | power | at most 14 mW | 2.147 |  |  | 11.85 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | model_agreement | at most 20 % | 11.7 | 19.04 | 8.97 | 0.96 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
 | reference_spur | at most -32 dBc | -76.51 | -97.35 | -80.88 | 44.51 at tt | bench spur (schematic, charge_pump extracted) |
-| bandwidth_low | at least 0.7 MHz | 1.756 | 2.326 | 1.169 | 0.4694 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| bandwidth_high | at most 4.5 MHz | 2.309 | 3.291 | 1.464 | 1.209 at ss | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| phase_margin | at least 50 deg | 65.56 | 63.79 | 58.76 | 8.759 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.125 | 1.511 | 0.9319 | 0.2319 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_high | at most 4.5 MHz | 2.024 | 3.62 | 1.582 | 0.8802 at ss | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
+| phase_margin | at least 50 deg | 62.16 | 62.87 | 54.49 | 4.492 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
 | relock | at most 4 us | 2.195 | 1.955 | 2.995 | 1.005 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | jitter | at most 12 ps |  | 8.463 |  | 3.537 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
 | logic_cases | at least 5 | 22 |  |  | 17 at tt | bench logic, RTL in Icarus |
 | reset_unknowns | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
@@ -80,7 +81,7 @@ Figures of the CI run of commit 05eb156, written by doc/results.py.
 | pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
 | cold_start | reported us, stretch | 18.21 | 18.67 | 18.09 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| dvfs_overshoot | reported %, stretch | 1.297 | 0.648 | 2.513 |  | bench dvfs, model fitted to the blocks (schematic, charge_pump extracted) |
+| dvfs_overshoot | reported %, stretch | 1.297 | 0.648 | 2.513 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
 | static_offset | at most 120 ps | 125.9 | 156.3 | 202.9 | missed by 82.93 at ff | bench cp (schematic, charge_pump extracted) |
 <!-- results: end -->
@@ -91,10 +92,13 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit 05eb156 the model's bandwidth spans 1.17 to 3.29 MHz over
-every corner, N and band (against a spread of 3.3 before the span rule), and every
-one-step change that the span rule takes in band relocked within 3.00 us. Bench model
-walks the ratio from 8 to 16 and back in one model run at every corner with no failure:
+In the CI run of commit 343ce52 bench bandwidth reads the linear loop's bandwidth
+at 0.93 to 3.62 MHz and its phase margin at 54.5 degrees or more over every corner, N,
+band and leg code that the logic can drive, each tap count read one edge high or low
+included (225, 114 and 327 cases at tt, ss and ff, codes 2 to 4, 5 to 10 and 2 to 3).
+Every one-step change that the span rule takes in band relocked within 3.00 us. Bench
+model walks the ratio from 8 to 16 and back in one model run at every corner with no
+failure:
 8, 2 and 9 of the 16 steps are taken in band at tt, ss and ff, the rest gated through a
 search. The peak output frequency of an in-band step up is 1.30 % above its target at
 tt, 0.65 % at ss and 2.51 % at ff.
@@ -116,8 +120,8 @@ Runs from lock with PFD, pump, filter and bias on transistors start at the centr
 (N = 16 on the band calibration chooses) and at the landings of an in-band step whose
 bound can exceed the worst error already settled, and the row takes the largest. A run
 counts once its last 20 of 24 cycles are flat and it started within 5 ps of their mean.
-In the CI run of commit 05eb156 the row reads -26.9 / -47.5 / -19.2 ps at tt / ss / ff,
-beside -24.3 / -37.3 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
+In the CI run of commit 343ce52 the row reads -26.8 / -47.5 / -19.7 ps at tt / ss / ff,
+beside -24.2 / -37.5 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
 is declared and held, gives the lock time, and the model agrees with the ten transistor
 cycles within 11.7 / 19.0 / 9.0 %.
 
@@ -149,36 +153,45 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 05eb156 with an empty
-HOME, on 8 cores) exited 0 in 34.8 minutes. The configuration pll gave SIGNOFF PASS,
-and charge_pump SIGNOFF OPEN on the pump's static offset. Its benches printed the CPU
-time below, in CPU-minutes, and the whole run took 199.9 CPU-minutes of user and system
-time. The run before it, on commit cc11264, stopped bench cp at ff on a solver change
-that was then reverted (design failures, section 35). The commits after commit 05eb156 change
-documents and the pending list only, and CI was not run again after them.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 343ce52 with an empty
+HOME, on 8 cores) exited 0 in 49.0 minutes. The configuration pll gave SIGNOFF PASS
+with its three planted faults caught, and charge_pump SIGNOFF OPEN on the pump's static
+offset, with its planted layout fault caught by LVS. The whole run took 245.4
+CPU-minutes of user and system time, and its benches printed the CPU time below, in
+CPU-minutes. The commits after commit 343ce52 change documents and the pending list
+only, and CI was not run again after them.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 75.7 | tt 23.7, ss 23.7, ff 28.3 |
-| model | 31.8 | tt 10.7, ss 10.4, ff 10.7 |
-| dvfs | 25.6 | tt 8.2, ss 10.3, ff 7.1 |
-| vco | 22.6 | tt 7.7, ss 6.3, ff 9.0 |
-| cp, pump configuration | 16.5 | tt 5.5, ss 5.3, ff 5.6 (ngspice alone) |
-| spur | 6.0 | tt 1.4, ss 2.0, ff 2.6 |
-| logic | 5.4 | 1.5 for the bench, 3.9 for its planted fault |
-| cp, loop configuration | 5.2 | three corners and ten samples at tt (ngspice alone) |
-| flow | 5.0 | once |
-| jitter | 3.0 | ss |
-| bias | 1.5 | three corners |
+| loop | 83.3 | tt 25.9, ss 27.6, ff 29.9 |
+| model | 45.4 | tt 14.4, ss 16.0, ff 15.1, the ratio walk included |
+| cp, pump configuration | 21.9 | tt 7.4, ss 7.2, ff 7.3 (ngspice alone) |
+| drift | 18.6 | tt 5.9, ss 5.1, ff 7.6 |
+| bandwidth | 10.7 | tt 3.5, ss 3.0, ff 4.2 |
+| vco | 10.0 | tt 3.3, ss 2.9, ff 3.8 |
+| spur | 7.6 | tt 2.1, ss 2.9, ff 2.7 |
+| cp, loop configuration | 6.8 | three corners and ten samples at tt (ngspice alone) |
+| flow | 6.5 | once |
+| jitter | 3.3 | ss |
+| logic | 1.9 | once |
+| bias | 1.9 | three corners |
+| fault on reversed pump legs | 11.2 | bench bandwidth, tt 3.5, ss 3.4, ff 4.2 |
+| fault on the bank's top bit | 10.2 | bench vco, tt 3.3, ss 3.0, ff 3.9 |
+| fault in the band search | 4.5 | bench logic |
 
-The printed sum is about 198 CPU-minutes, against the 120 that a machine with two cores
-can finish within CI's limit, so the row ci_cpu_time stands first in `signoff/pending`
-after three recorded attempts (`doc/attempts/`). The third attempt replaced the kit-cell
-clock buffer (146 transistors) and divider (564) with hand-written static circuits of 62
-and 276 transistors, and the fit's pump deck solves with KLU. A hand-written PFD of 102
-devices was built but not merged, because it moved the pump's static offset from 125.9
-to 206.6 ps at tt. CPU time of the same work rises with the machine's load, so sums of
-different runs compare only roughly.
+The benches printed about 218 CPU-minutes and the faults about 26, 244 in all, against
+the 120 for the benches and 150 for the whole run that a machine with two cores can
+finish within CI's limit. The row ci_cpu_time therefore stands first in
+`signoff/pending`, with four recorded attempts (`doc/attempts/`). The fourth attempt
+regrouped the rows so that bench model's fit also serves the ratio walk (bench model
+and the old bench dvfs printed 57.4 CPU-minutes in the CI run of commit 05eb156), put
+the drift runs into bench drift and the linear loop into the short bench bandwidth, so
+that each circuit fault reruns a bench of 3 to 4 CPU-minutes a corner, and made bench
+loop run one ngspice process at a time with a looser solver tolerance in its step run.
+These changes did not lower the total. Bench loop printed 22.1 CPU-minutes at tt by
+signoff sim on the same code (commit 612bdbf, 25.2 before the change) and 25.9 in this
+run, where the load average read 8.3 on 8 cores in its middle. CPU time of the same work
+rises with the machine's load, so sums of different runs compare only roughly.
 
 ### 1.2 Gaps found by reading the benches
 
