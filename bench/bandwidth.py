@@ -5,7 +5,6 @@
 
 import argparse
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -14,14 +13,6 @@ from tabby import fit as fitting  # noqa: E402
 
 FAILURES = (spice.SimulationError, fitting.FitError, equations.LoopError, ValueError,
             OSError, RuntimeError)
-
-
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def run_bench(setup, log):
@@ -61,7 +52,7 @@ def main():
     try:
         run_bench(setup, log)
     finally:
-        print(f"cpu_min = {cpu_minutes():.2f}")
+        print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

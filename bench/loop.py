@@ -7,7 +7,6 @@ import argparse
 import dataclasses
 import pathlib
 import re
-import resource
 import sys
 import tomllib
 
@@ -936,14 +935,6 @@ def full_loop(setup, cells, cycles, log):
 # Main
 # ------------------------------------------------------------------------------
 
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="model figures only")
@@ -974,7 +965,7 @@ def main():
     try:
         run_bench(setup, args, stand_ins, log, failed)
     finally:
-        print(f"cpu_min = {cpu_minutes():.2f}")
+        print(f"cpu_min = {spice.cpu_minutes():.2f}")
     if failed:
         print("failed or not run: " + "; ".join(failed), file=sys.stderr)
         sys.exit(1)

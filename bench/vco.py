@@ -6,7 +6,6 @@
 import argparse
 import math
 import pathlib
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -17,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tabby import fit as fitting                                    # noqa: E402
 from tabby.measure import MeasureError                              # noqa: E402
-from tabby.spice import ROOT, SimulationError, Setup                # noqa: E402
+from tabby.spice import ROOT, SimulationError, Setup, cpu_minutes   # noqa: E402
 
 BANDS        = range(16)
 WINDOW       = (0.35, 0.85)            # tuning window at every corner
@@ -142,14 +141,6 @@ def nearest_band(frequency, vmid, target=TARGET):
 # ------------------------------------------------------------------------------
 # Figures and plot
 # ------------------------------------------------------------------------------
-
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
 
 def figures(setup, workdir, workers=WORKERS):
     vdd = setup.vdd

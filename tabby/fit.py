@@ -7,7 +7,6 @@ import importlib.util
 import json
 import math
 import pathlib
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from types import SimpleNamespace
@@ -17,7 +16,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from tabby import measure as waveform
-from tabby.spice import ROOT, read_wrdata, run
+from tabby.spice import ROOT, cpu_minutes, read_wrdata, run
 
 REFERENCE    = 50e6
 TREF         = 1 / REFERENCE
@@ -93,6 +92,37 @@ class FitError(ValueError):
     pass
 
 
+def check_curves(vctrl_points, vmid, band_freq, bands):
+    """Raise FitError where the tuning curves of a fit are not usable: the points must
+    span the tuning window with vmid among them, every band must hold a positive
+    frequency at each point, rising on the measured bands and flat on the others."""
+    points = np.asarray(vctrl_points, dtype=float)
+    if points.ndim != 1 or points.size < 3 or not np.all(np.isfinite(points)):
+        raise FitError("vctrl_points must hold three or more finite voltages")
+    if np.any(np.diff(points) <= 0):
+        raise FitError("vctrl_points must be ascending")
+    if points[0] > WINDOW[0] + 1e-9 or points[-1] < WINDOW[1] - 1e-9:
+        raise FitError(f"vctrl_points must span {WINDOW[0]} to {WINDOW[1]} V")
+    if len(band_freq) != BANDS:
+        raise FitError(f"band_freq must hold {BANDS} bands")
+    bands = list(bands) if isinstance(bands, (list, tuple)) else None
+    if (not bands or any(not isinstance(b, int) or not 0 <= b < BANDS for b in bands)
+            or bands != sorted(set(bands))):
+        raise FitError("bands must list measured bands from 0 to 15, ascending")
+    if not any(abs(v - vmid) < 1e-9 for v in points):
+        raise FitError("vctrl_points must hold vmid")
+    for band, row in enumerate(band_freq):
+        row = np.asarray(row, dtype=float)
+        if row.shape != points.shape or not np.all(np.isfinite(row)):
+            raise FitError(f"band_freq[{band}] must hold {points.size} finite numbers")
+        if np.any(row <= 0):
+            raise FitError(f"band {band} frequency must be positive")
+        if band in bands and np.any(np.diff(row) <= 0):
+            raise FitError(f"band {band} frequency must rise with vctrl")
+        if band not in bands and np.any(row != row[0]):
+            raise FitError(f"band {band} is not measured and must hold one frequency")
+
+
 # ------------------------------------------------------------------------------
 # Fitted parameters
 # ------------------------------------------------------------------------------
@@ -153,29 +183,7 @@ class Fit:
         if not 0 < self.vmid < self.vdd:
             raise FitError("vmid must lie between 0 and vdd")
 
-        points = np.asarray(self.vctrl_points, dtype=float)
-        if points.ndim != 1 or points.size < 3 or not np.all(np.isfinite(points)):
-            raise FitError("vctrl_points must hold three or more finite voltages")
-        if np.any(np.diff(points) <= 0):
-            raise FitError("vctrl_points must be ascending")
-        if points[0] > WINDOW[0] + 1e-9 or points[-1] < WINDOW[1] - 1e-9:
-            raise FitError(f"vctrl_points must span {WINDOW[0]} to {WINDOW[1]} V")
-        if len(self.band_freq) != BANDS:
-            raise FitError(f"band_freq must hold {BANDS} bands")
-        bands = list(self.bands) if isinstance(self.bands, (list, tuple)) else None
-        if (not bands or any(not isinstance(b, int) or not 0 <= b < BANDS for b in bands)
-                or bands != sorted(set(bands))):
-            raise FitError("bands must list measured bands from 0 to 15, ascending")
-        if not any(abs(v - self.vmid) < 1e-9 for v in points):
-            raise FitError("vctrl_points must hold vmid")
-        for band, row in enumerate(self.band_freq):
-            row = numbers(f"band_freq[{band}]", row, points.size)
-            if np.any(row <= 0):
-                raise FitError(f"band {band} frequency must be positive")
-            if band in bands and np.any(np.diff(row) <= 0):
-                raise FitError(f"band {band} frequency must rise with vctrl")
-            if band not in bands and np.any(row != row[0]):
-                raise FitError(f"band {band} is not measured and must hold one frequency")
+        check_curves(self.vctrl_points, self.vmid, self.band_freq, self.bands)
 
         codes = list(self.codes) if isinstance(self.codes, (list, tuple)) else None
         if (not codes or any(not isinstance(c, int) or c not in CODES for c in codes)
@@ -1053,9 +1061,7 @@ def ring_shift(setup, moved, band, vctrl, workdir):
 
 
 def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return cpu_minutes() * 60
 
 
 def table_codes(fit, ratios=RATIOS):
@@ -1307,30 +1313,7 @@ class LoopFit:
         if not 0 < self.vmid < self.vdd:
             raise FitError("vmid must lie between 0 and vdd")
 
-        # the tuning curves as a full fit holds them
-        points = np.asarray(self.vctrl_points, dtype=float)
-        if points.ndim != 1 or points.size < 3 or not np.all(np.isfinite(points)):
-            raise FitError("vctrl_points must hold three or more finite voltages")
-        if np.any(np.diff(points) <= 0):
-            raise FitError("vctrl_points must be ascending")
-        if points[0] > WINDOW[0] + 1e-9 or points[-1] < WINDOW[1] - 1e-9:
-            raise FitError(f"vctrl_points must span {WINDOW[0]} to {WINDOW[1]} V")
-        if not any(abs(v - self.vmid) < 1e-9 for v in points):
-            raise FitError("vctrl_points must hold vmid")
-        bands = list(self.bands) if isinstance(self.bands, (list, tuple)) else None
-        if (not bands or any(not isinstance(b, int) or not 0 <= b < BANDS for b in bands)
-                or bands != sorted(set(bands))):
-            raise FitError("bands must list measured bands from 0 to 15, ascending")
-        if len(self.band_freq) != BANDS:
-            raise FitError(f"band_freq must hold {BANDS} bands")
-        for band, row in enumerate(self.band_freq):
-            row = np.asarray(row, dtype=float)
-            if row.shape != points.shape or not np.all(np.isfinite(row)) or np.any(row <= 0):
-                raise FitError(f"band_freq[{band}] must hold {points.size} positive numbers")
-            if band in bands and np.any(np.diff(row) <= 0):
-                raise FitError(f"band {band} frequency must rise with vctrl")
-            if band not in bands and np.any(row != row[0]):
-                raise FitError(f"band {band} is not measured and must hold one frequency")
+        check_curves(self.vctrl_points, self.vmid, self.band_freq, self.bands)
 
         # pump current table, row 0 unused
         table = np.asarray(self.pump_points, dtype=float)

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -189,3 +190,12 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     return data[:, 0], data[:, 1::2]
+
+
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
