@@ -450,8 +450,8 @@ CI run. The findings whose fix is not built yet say so in the fix column.
        Bench loop runs one ngspice process at a time.
      - The CPU time printed by each bench in the whole CI run, faults included,
        summed in the README (section 1.1) and in the fourth attempt record: the
-       CI run of commit 343ce52 printed about 218 CPU-minutes from its benches and
-       about 26 from its faults (245.4 of user and system time), so the aim is not
+       CI run of commit b4a33a4 printed about 225 CPU-minutes from its benches and
+       about 29 from its faults (255.8 of user and system time), so the aim is not
        met and the row ci_cpu_time stays in the pending list. Both circuit
        faults were caught by their rows at every corner in that run.
    * - R32

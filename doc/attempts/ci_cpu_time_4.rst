@@ -282,3 +282,9 @@ would have cost about 38 to 45 on the old benches. Neither aim is reached: the b
 print about 218 CPU-minutes against 120, and the whole run about 244 against 150. The
 row stays unmet, and the largest parts left are bench loop's ten transistor cycles and
 step run and bench model's whole fit.
+
+A second whole CI run, on commit b4a33a4, whose code differs from commit 343ce52 only in
+shared checks of the fits and a shared CPU counter, exited 0 in 51.2 minutes with every
+row the same. Its benches printed about 225 CPU-minutes and its faults about 29, and it
+took 255.8 CPU-minutes of user and system time, so two runs of nearly the same code
+differed by 4 %.

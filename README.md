@@ -43,7 +43,7 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit 343ce52, written by doc/results.py.
+Figures of the CI run of commit b4a33a4, written by doc/results.py.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit 343ce52 bench bandwidth reads the linear loop's bandwidth
+In the CI run of commit b4a33a4 bench bandwidth reads the linear loop's bandwidth
 at 0.93 to 3.62 MHz and its phase margin at 54.5 degrees or more over every corner, N,
 band and leg code that the logic can drive, each tap count read one edge high or low
 included (225, 114 and 327 cases at tt, ss and ff, codes 2 to 4, 5 to 10 and 2 to 3).
@@ -120,7 +120,7 @@ Runs from lock with PFD, pump, filter and bias on transistors start at the centr
 (N = 16 on the band calibration chooses) and at the landings of an in-band step whose
 bound can exceed the worst error already settled, and the row takes the largest. A run
 counts once its last 20 of 24 cycles are flat and it started within 5 ps of their mean.
-In the CI run of commit 343ce52 the row reads -26.8 / -47.5 / -19.7 ps at tt / ss / ff,
+In the CI run of commit b4a33a4 the row reads -26.8 / -47.5 / -19.7 ps at tt / ss / ff,
 beside -24.2 / -37.5 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
 is declared and held, gives the lock time, and the model agrees with the ten transistor
 cycles within 11.7 / 19.0 / 9.0 %.
@@ -153,33 +153,34 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 343ce52 with an empty
-HOME, on 8 cores) exited 0 in 49.0 minutes. The configuration pll gave SIGNOFF PASS
+The last whole CI run (`bash .ci/run` on a clean clone of commit b4a33a4 with an empty
+HOME, on 8 cores) exited 0 in 51.2 minutes. The configuration pll gave SIGNOFF PASS
 with its three planted faults caught, and charge_pump SIGNOFF OPEN on the pump's static
-offset, with its planted layout fault caught by LVS. The whole run took 245.4
+offset, with its planted layout fault caught by LVS. The whole run took 255.8
 CPU-minutes of user and system time, and its benches printed the CPU time below, in
-CPU-minutes. The commits after commit 343ce52 change documents and the pending list
-only, and CI was not run again after them.
+CPU-minutes. Every row read the same as in the run of commit 343ce52 before it, whose
+code differs only in shared checks and CPU counting. The commits after commit b4a33a4
+change documents and the pending list only, and CI was not run again after them.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
-| loop | 83.3 | tt 25.9, ss 27.6, ff 29.9 |
-| model | 45.4 | tt 14.4, ss 16.0, ff 15.1, the ratio walk included |
-| cp, pump configuration | 21.9 | tt 7.4, ss 7.2, ff 7.3 (ngspice alone) |
-| drift | 18.6 | tt 5.9, ss 5.1, ff 7.6 |
-| bandwidth | 10.7 | tt 3.5, ss 3.0, ff 4.2 |
-| vco | 10.0 | tt 3.3, ss 2.9, ff 3.8 |
-| spur | 7.6 | tt 2.1, ss 2.9, ff 2.7 |
-| cp, loop configuration | 6.8 | three corners and ten samples at tt (ngspice alone) |
-| flow | 6.5 | once |
-| jitter | 3.3 | ss |
-| logic | 1.9 | once |
-| bias | 1.9 | three corners |
-| fault on reversed pump legs | 11.2 | bench bandwidth, tt 3.5, ss 3.4, ff 4.2 |
-| fault on the bank's top bit | 10.2 | bench vco, tt 3.3, ss 3.0, ff 3.9 |
-| fault in the band search | 4.5 | bench logic |
+| loop | 86.4 | tt 26.7, ss 28.5, ff 31.2 |
+| model | 45.3 | tt 14.5, ss 15.6, ff 15.2, the ratio walk included |
+| cp, pump configuration | 21.0 | tt 7.1, ss 6.8, ff 7.1 (ngspice alone) |
+| drift | 18.9 | tt 6.1, ss 5.1, ff 7.7 |
+| bandwidth | 12.7 | tt 4.3, ss 3.7, ff 4.8 |
+| vco | 10.7 | tt 3.4, ss 3.3, ff 4.0 |
+| spur | 8.4 | tt 2.0, ss 2.9, ff 3.5 |
+| cp, loop configuration | 7.5 | three corners and ten samples at tt (ngspice alone) |
+| flow | 6.6 | once |
+| jitter | 3.5 | ss |
+| logic | 2.2 | once |
+| bias | 2.0 | three corners |
+| fault on reversed pump legs | 12.4 | bench bandwidth, tt 4.0, ss 3.5, ff 4.9 |
+| fault on the bank's top bit | 11.3 | bench vco, tt 3.5, ss 3.3, ff 4.5 |
+| fault in the band search | 5.1 | bench logic |
 
-The benches printed about 218 CPU-minutes and the faults about 26, 244 in all, against
+The benches printed about 225 CPU-minutes and the faults about 29, 254 in all, against
 the 120 for the benches and 150 for the whole run that a machine with two cores can
 finish within CI's limit. The row ci_cpu_time therefore stands first in
 `signoff/pending`, with four recorded attempts (`doc/attempts/`). The fourth attempt
@@ -189,8 +190,8 @@ the drift runs into bench drift and the linear loop into the short bench bandwid
 that each circuit fault reruns a bench of 3 to 4 CPU-minutes a corner, and made bench
 loop run one ngspice process at a time with a looser solver tolerance in its step run.
 These changes did not lower the total. Bench loop printed 22.1 CPU-minutes at tt by
-signoff sim on the same code (commit 612bdbf, 25.2 before the change) and 25.9 in this
-run, where the load average read 8.3 on 8 cores in its middle. CPU time of the same work
+signoff sim on the same code (commit 612bdbf, 25.2 before the change), 25.9 in the CI
+run of commit 343ce52 and 26.7 in this one. CPU time of the same work
 rises with the machine's load, so sums of different runs compare only roughly.
 
 ### 1.2 Gaps found by reading the benches
@@ -220,9 +221,8 @@ steady-pulsing and current decks, bench cp's transients and bench spur's ripple 
 fit's ring wiring. One wiring function in the fit module should serve them all, so
 that a change to the top reaches every bench. The ratio walk's Icarus top, which compiles the
 sequencer beside pll_ctrl, repeats the d_cosim hook's instance of pll_ctrl, and bench
-bandwidth repeats bench loop's journal and CPU printing. The linear loop's fit (`LoopFit`) repeats the
-checks of the tuning curves in the full fit, and bench drift repeats bench vco's
-command line and its deck's bias wiring.
+bandwidth repeats bench loop's journal. Bench drift repeats bench vco's command line
+and the fit's ring deck's bias wiring.
 
 The fit's ring deck, which bench vco, drift and bandwidth share, steps vctrl through its points in one run
 and reads each point one period bound after the step, before the ring has settled.
