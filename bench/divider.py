@@ -200,7 +200,7 @@ xtie_hi  preset_hi vdd    vdd 0 sg13g2_inv_1
 * bias and ring
 xbias    bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias
 xcp      ibias_cp ibias_cp 0 0 sg13_lv_nmos {CP_DIODE}
-xvco     vdd band0 band1 band2 band3 ibias_vco in vdd 0 ring_vco
+xvco     vdd band0 band1 band2 band3 ibias_vco bias_en in vdd 0 ring_vco
 
 * routes as in the top
 xw_vpreset   vpreset   0 cparasitic c=6f

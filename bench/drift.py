@@ -116,7 +116,7 @@ xbias    bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias
 xcp      ibias_cp ibias_cp 0 0 sg13_lv_nmos {CP_DIODE}
 
 * ring and its next stages
-xdut     vctrl band0 band1 band2 band3 ibias_vco ring vdd_dut 0 ring_vco
+xdut     vctrl band0 band1 band2 band3 ibias_vco bias_en ring vdd_dut 0 ring_vco
 xpre     ring mc clk_div vdd 0 prescaler
 xbuf     ring clk_en clk_out gate_closed vdd 0 clock_buffer
 

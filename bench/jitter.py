@@ -403,7 +403,7 @@ xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
 * bias, ring and its next stages as wired in the top
 xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
 xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvco      vctrl band0 band1 band2 band3 ibias_vco ring vdd 0  ring_vco
+xvco      vctrl band0 band1 band2 band3 ibias_vco en ring vdd 0  ring_vco
 xpre      ring mc clk_div vdd 0  prescaler
 xbuf      ring en clk_out gate_closed vdd 0  clock_buffer
 

@@ -192,7 +192,7 @@ def ring_deck(setup, cells, band, vctrl, stop, out):
         "",
         "* ring, bias and next stages as wired in tabby_pll",
         "xbias   bias_en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0 bias",
-        "xvco    vctrl band0 band1 band2 band3 ibias_vco ring vdd 0 ring_vco",
+        "xvco    vctrl band0 band1 band2 band3 ibias_vco bias_en ring vdd 0 ring_vco",
         "xpre    ring mc clk_div vdd 0 prescaler",
         "xbuf    ring clk_en clk_out gate_closed vdd 0 clock_buffer",
         "cload   clk_out 0 200f",

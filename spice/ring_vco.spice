@@ -2,7 +2,7 @@
 * ring_vco.spice : three-stage current-starved ring with 16 bands
 * ==============================================================================
 
-.subckt ring_vco vctrl band0 band1 band2 band3 ibias out vdd vss
+.subckt ring_vco vctrl band0 band1 band2 band3 ibias en out vdd vss
 
 * ------------------------------------------------------------------------------
 * Fixed share
@@ -32,6 +32,10 @@ xcf    vss     fixed   vss     vss  sg13_lv_nmos w=50u l=10u ng=5 as=17.0p ad=17
 xtn    timer   ibias   vss     vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtp    timer   ibias   vdd     vdd  sg13_lv_pmos w=0.3u l=4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xtc    timer   vdd     cap_cmim w=26u l=26u
+
+* xtr recharges the timer whenever the bias is off, so a restart after any time
+* off finds the bypass ready, where xtp alone needs about 3 us at ss.
+xtr    timer   en      vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtin1  fast_n  timer   vdd     vss  sg13g2_inv_1
 xtin2  fast    fast_n  vdd     vss  sg13g2_inv_1
 xsn    ibias   fast    fixed   vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -24,7 +24,7 @@ xfilter vctrl vpreset hold vdd vss  loop_filter
 * Oscillator, dividers and output
 * ------------------------------------------------------------------------------
 
-xvco    vctrl band0 band1 band2 band3 ibias_vco ring vdd vss  ring_vco
+xvco    vctrl band0 band1 band2 band3 ibias_vco bias_en ring vdd vss  ring_vco
 xpre    ring mc clk_div vdd vss  prescaler
 xdiv    clk_div p0 p1 p2 p3 s ratio_load div_rst mc fb vdd vss  divider
 xbuf    ring clk_en clk_out gate_closed vdd vss  clock_buffer
