@@ -136,10 +136,11 @@ module pll_ctrl (
                                                    : 7'(SETTLE_CYCLES - 1);
 
   // The vmid count must lie strictly between the tap counts, or a window was
-  // misread, for example while fb stopped. An end band is kept while the
-  // target lies inside its span, so the loop can still lock in the lock window.
+  // misread, for example while fb stopped. The target must clear each tap count
+  // by one, as in the in-band test, so a loop started on a reachable span takes
+  // a request for its own ratio in band. An end band is kept while it is reachable.
   assign span_sound = !span_missed && count_low < search_count && search_count < count_high;
-  assign reachable  = count_low <= TARGET && TARGET <= count_high;
+  assign reachable  = count_low < TARGET && TARGET < count_high;
   assign end_band   = trial == 4'd0 || trial == 4'd15;
 
   // ---------------------------------------------------------------------------
@@ -216,6 +217,7 @@ module pll_ctrl (
           if (gate_sync && !clk_en) begin
             if (request && !(n_req && valid_target)) begin
               request       <= 1'b0;
+              retried       <= 1'b0;
               ratio         <= request_ratio;
               ratio_changed <= request_ratio != ratio;
             end
@@ -335,8 +337,9 @@ module pll_ctrl (
         end
 
         // output off until a new request
-        // The ring's filtered fixed share needs the bias off for about 3 us at ss
-        // before its start-up bypass is ready again, so a request waits BIAS_OFF.
+        // A request restarts the bias only after BIAS_OFF cycles off. The ring
+        // re-arms its start-up bypass from bias_en within nanoseconds, so the
+        // wait is margin, and a reset restarts the bias at once.
         FAIL: begin
           retried <= 1'b0;
           if (timer == 11'(BIAS_OFF - 1)) timer <= timer;

@@ -116,9 +116,9 @@ def window_count(frequency_hz, n):
 
 
 def reachable(count_low, count_high):
-    """The calibration ratio's target lies between the two tap counts."""
+    """The calibration ratio's target clears both tap counts by one, as in in_band."""
     _span(count_low, count_high, RATIOS.start)
-    return count_low <= TARGET_COUNT <= count_high
+    return count_low < TARGET_COUNT < count_high
 
 
 def in_band(count_low, count_high, calibrated, n):

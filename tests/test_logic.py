@@ -180,6 +180,16 @@ def test_in_band_needs_one_count_either_side():
     assert leg_table.reachable(58, 74) and not leg_table.reachable(65, 80)
 
 
+def test_reachable_clears_each_tap_by_one_count():
+    assert leg_table.reachable(63, 65)
+    assert not leg_table.reachable(64, 80) and not leg_table.reachable(50, 64)
+    assert not leg_table.reachable(70, 90) and not leg_table.reachable(40, 60)
+    # the calibration ratio is in band exactly when its target is reachable
+    for low, high in [(63, 65), (64, 80), (50, 64), (58, 74), (62, 63)]:
+        for n in (8, 12, 16):
+            assert leg_table.reachable(low, high) == leg_table.in_band(low, high, n, n)
+
+
 @pytest.mark.parametrize("call", [
     lambda: leg_table.leg_code(3, 74, 58, 16, 16),        # a span that falls
     lambda: leg_table.leg_code(3, 60, 60, 16, 16),

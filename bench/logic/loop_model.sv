@@ -96,6 +96,9 @@ module loop_model (
       if (vc1 < 0.0)   vc1 = 0.0;
       if (vc1 > VDD)   vc1 = VDD;
 
+      // The ring runs at its band's frequency as soon as bias_en is high. The
+      // netlist re-arms its start-up bypass during any time with the bias off,
+      // so a restart after a short time off needs no wait here either.
       frequency_mhz = (bias_en === 1'b1)
                       ? band_frequency(band) * scale * $exp(kappa * (vctrl - vmid)) : 0.0;
       last_phase = phase;

@@ -106,6 +106,9 @@ module tb_pll_ctrl;
 
   always @(posedge clk_en) enable_rises++;
 
+  int fail_rises = 0;
+  always @(posedge cal_fail) fail_rises++;
+
   int preset_misuse = 0;
   always @(posedge clk_ref)
     if ((preset_lo === 1'b1 || preset_hi === 1'b1) && (hold !== 1'b1 || (preset_lo && preset_hi)))
@@ -299,6 +302,84 @@ module tb_pll_ctrl;
     expect_running(n2, "restart_after_fail");
   endtask
 
+  // A reset 0.5 us after cal_fail restarts the bias at once, and the first
+  // trial of the new search must count the ring at its settled frequency.
+  task automatic reset_after_fail;
+    real failed_at, bias_at, first_expected;
+    int  waited, first_count, first_band;
+    start(n1);
+    waited = 0;
+    while (cal_fail !== 1'b1 && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    check("reset_fail_flag", cal_fail === 1'b1 && bias_en === 1'b0,
+          $sformatf("cal_fail %b bias_en %b", cal_fail, bias_en));
+    failed_at = $realtime;
+
+    #(500);
+    n_target = 5'(n2);
+    rst_n    = 1'b0;
+    #(1);
+    bias_at = $realtime;
+    check("reset_bias_on", bias_en === 1'b1 && cal_fail === 1'b0,
+          $sformatf("bias_en %b cal_fail %b in reset", bias_en, cal_fail));
+    $display("figure bias_off_us = %0.2f", (bias_at - failed_at) / 1000.0);
+    #(99);
+    rst_n = 1'b1;
+
+    waited = 0;
+    while (dut.window !== 1'b1 && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    $display("figure first_window_us = %0.2f", ($realtime - bias_at) / 1000.0);
+    while (!dut.arrived && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    first_count    = dut.fb_count;
+    first_band     = dut.trial;
+    first_expected = expected_count(first_band, dut.ratio);
+    check("reset_first_trial", dut.arrived && $abs(real'(first_count) - first_expected) <= 1.5,
+          $sformatf("band %0d read %0d against %0.2f", first_band, first_count, first_expected));
+    wait_output(60.0, taken);
+    settle_locked(2.0);
+    expect_running(n2, "reset_after_fail");
+  endtask
+
+  // A request during the search that a misread span sent round again must get
+  // its own retry, so its first misread span does not fail calibration.
+  task automatic retry_then_request;
+    int misreads = 0, waited;
+    fork
+      forever begin
+        @(posedge preset_lo);
+        if (misreads < 2) begin
+          fb_stop = 1'b1;
+          @(negedge preset_hi);
+          fb_stop = 1'b0;
+          misreads++;
+        end
+      end
+    join_none
+    start(n1);
+    waited = 0;
+    while (misreads < 1 && waited < 2000) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    #(4000);
+    check("retry_searching", hold === 1'b1 && cal_fail === 1'b0 && cp_en === 1'b0,
+          $sformatf("hold %b cal_fail %b cp_en %b", hold, cal_fail, cp_en));
+    request(n2);
+    wait_output(80.0, taken);
+    settle_locked(2.0);
+    check("retry_misreads", misreads == 2, $sformatf("%0d spans misread", misreads));
+    check("retry_never_failed", fail_rises == 0, $sformatf("cal_fail rose %0d times", fail_rises));
+    expect_running(n2, "retry_request");
+  endtask
+
   task automatic during_search;
     start(n1);
     #(3000);
@@ -459,6 +540,8 @@ module tb_pll_ctrl;
     else if (scenario == "cross_band")    cross_band();
     else if (scenario == "after_fail")    after_fail();
     else if (scenario == "restart_after_fail") restart_after_fail();
+    else if (scenario == "reset_after_fail")   reset_after_fail();
+    else if (scenario == "retry_request") retry_then_request();
     else if (scenario == "during_search") during_search();
     else if (scenario == "loss")          loss();
     else if (scenario == "reset_running") reset_running();
