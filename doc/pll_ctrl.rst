@@ -40,10 +40,10 @@ each, are listed below.
 The RTL passes ``verilator --lint-only -Wall`` with no warning and synthesises with
 ``yosys -p "read_slang ...; synth -top pll_ctrl"`` with no error and no latch
 (``make -f rtl/rtl.mk logic_lint logic_synth``). The stock flow (``signoff sim
-signoff/pll.toml flow --corner tt`` on the RTL of commit 31ab9d3) routed it with no
-violation in 46,721 um2 of placed cells, up from 32,387 um2 before the span, with
-setup and hold slack of 1.713 and 0.179 ns at the slow corner and 1.885 and 0.109 ns
-at the fast corner.
+signoff/pll.toml flow`` on the RTL of commit 1d824f0) routed it with no violation in
+47,309 um2 of placed cells, up from 32,387 um2 before the span, with setup and hold
+slack of 1.705 and 0.278 ns at the slow corner and 1.882 and 0.113 ns at the fast
+corner, in 6.53 CPU-minutes.
 
 2 Ports
 =======
@@ -138,7 +138,7 @@ count is read only after it arrives. A window whose toggle has not arrived 32 cy
 after it closed reads as zero, so a stopped divider looks slow. A count above 64 means
 the ring is too fast at vmid and a slower band is needed.
 
-Four successive-approximation steps from band 8 find the fastest band that still
+Four successive-approximation steps from band 8 find the slowest band that still
 counts above 64. A fifth trial measures the neighbour that the steps did not measure,
 and the band whose count is nearer 64 is kept, the faster on a tie. The first trial
 after the loop has run waits 80 cycles instead of 8, because vctrl may start up to
@@ -152,7 +152,7 @@ then with preset_hi. Each tap read waits 80 cycles (1.6 us) for C1 to reach the 
 through the hold switch and opens the same 64-cycle window. The time constant of that
 path is about 0.2 us, so the wait is eight time constants. Both presets then fall, and
 vmid is preset for another 80 cycles while the span's reciprocal is divided out. The
-span takes about 7.5 us, and a cold start reaches lock in about 18.5 us (section 5.1).
+span takes about 7.5 us, and a cold start reaches lock in 18.1 to 19.2 us (section 5.1).
 
 The taps lie at vmid -/+ VDD/8, which is the lock window (vmid -/+ 0.15 V) at 1.2 V,
 -/+ 0.1425 V at 1.14 V and -/+ 0.1575 V at 1.26 V. The counts at the low tap, vmid and
@@ -161,11 +161,15 @@ the high tap (count_low, the search count and count_high) give the verdict below
 * If count_low < search count < count_high does not hold, or a tap window timed out,
   a window was misread (for example while fb stopped). The search and span run once
   more, and a second misread sets cal_fail.
-* If 64 lies outside count_low to count_high on band 0 or band 15, the end band cannot
-  lock inside the lock window, and cal_fail is set. bias_en falls, div_rst rises and
-  the output stays off.
-* If 64 lies outside the span on an inner band, the search runs once more, and the
-  second result is taken.
+* The target is reachable if count_low < 64 < count_high, so it clears each tap count
+  by one. This is the in-band rule of section 3.5 at the calibration ratio, and a
+  request for that ratio is then taken in band.
+* If the target is not reachable on band 0 or band 15, the end band cannot lock inside
+  the lock window with a count to spare, and cal_fail is set. bias_en falls, div_rst
+  rises and the output stays off.
+* If the target is not reachable on an inner band, the search runs once more, and the
+  second result is taken even if it is still not reachable. A request for the same
+  ratio is then not in band and runs the search again.
 * Otherwise hold falls, the legs are loaded, and cp_en and cal_done rise.
 
 The products count_low x N and count_high x N are kept with the calibration ratio N
@@ -199,11 +203,13 @@ recalibration. The products do not depend on the ratio, so a later in-band step 
 judged against the same span.
 
 A request during start-up, during a search or span, or after cal_fail is latched, and
-the latest one is served by a full search when the current step ends. After cal_fail
+the latest one is served by a full search when the current step ends. Taking it clears
+the second run of section 3.3, so the new ratio's search gets its own. After cal_fail
 the bias is restarted first, and not before it has been off for 200 reference cycles
-(4 us). The ring's filtered fixed share needs about 3 us with the bias off at ss
-before its start-up bypass is ready again (ring oscillator document, section 4).
-bias_en stays high through reset, so a failed calibration is the only time the
+(4 us). bias_en is set by rst_n, so a reset while the bias is off after cal_fail
+restarts it at once. The ring re-arms its start-up bypass from the enable whenever the
+bias is off (Ring oscillator document, section 4), so neither restart waits for the
+ring, and the 200 cycles are margin. A failed calibration is the only time the
 controller turns the bias off.
 
 3.6 Gating
@@ -222,7 +228,7 @@ once, which only moves the preset to vmid.
 The leg table holds one writable 4-bit base code for each band. The legs driven are
 given by
 
-  recip = min((39936 + W / 2) / W, 4095)
+  recip = min((26624 + W / 2) / W, 4095)
 
   legs = clamp((base x N' x recip + 2048) >> 12, 1, 15)
 
@@ -235,7 +241,8 @@ the model's bandwidth at 3.8 to 4.4 MHz at ss with the pump fitted from steady p
 (bench model in an unfinished CI run of commit a3e6189),
 close to the 4.5 MHz limit, so 52 aims at the middle of the range. Each base step is
 one eighth of that gain, and bases are written through cfg_we, cfg_addr and cfg_data.
-Before the first span the reciprocal is 98, the typical value of band 0 at N = 16.
+Before the first span the reciprocal is 104, the typical value at N = 16 of band 3,
+the band nearest 800 MHz.
 
 The reset values are generated by ``python3 -m sweep.leg_table`` (``make -f
 rtl/rtl.mk leg_table``) from the printed output of the oscillator bench at tt, which
@@ -316,12 +323,14 @@ own codes.
 testbench closes the loop around a behavioural model: a ring whose frequency is the
 band's frequency at vmid times exp(kappa (vctrl - vmid)), a divider that loads P and S
 at a reload after ratio_load, a tri-state PFD with a 0.35 ns reset, a pump of 2 uA a leg
-into R1 = 24 kOhm and C1 = 22 pF, late samplers with a 0.6 ns threshold, and the
+into R1 = 24 kOhm and C1 = 22 pF, late samplers with a 0.66 ns threshold, and the
 clock_buffer's three flops and latch. The model takes 50 ps steps, and C2 is left out,
 so each pump pulse moves the ring by the full R1 step. While hold is high, vctrl and
 C1 approach the level that preset_lo and preset_hi choose with a time constant of
-0.2 us. The band frequencies are the tt ones of this release's ring, scaled in some
-cases, with kappa = 0.85 /V.
+0.2 us. The ring runs at its band's frequency as soon as bias_en rises, because the
+ring re-arms its start-up bypass during any time with the bias off, so no start-up
+wait is modelled. The band frequencies are the tt ones of this release's ring, scaled
+in some cases, with kappa = 0.85 /V.
 
 Every case also checks that band and hold never change while gate_closed is low, that
 every count read lies within 1.5 of the model's count for that band and tap, that no
@@ -337,7 +346,7 @@ failures. The cases and their results are listed below.
      - Result
    * - cold_n8, cold_n16
      - Cold start to lock at N = 8 and 16 on the nearest band, vctrl inside 0.35 to 0.85 V
-     - pass, 18.7 and 18.3 us
+     - pass, 18.8 and 18.8 us
    * - cal_fail_n16
      - Ring scaled by 0.6: cal_fail set, clk_en and cp_en never rise, no output edge
      - pass
@@ -347,6 +356,14 @@ failures. The cases and their results are listed below.
    * - end_band_15_beyond
      - Band 15 at 463 MHz (count 74.1, low tap above 64) sets cal_fail
      - pass
+   * - end_band_15_at_tap
+     - Band 15 at 456 MHz (low tap count 64.3, read as 64) sets cal_fail, because the
+       target does not clear the tap by one count
+     - pass
+   * - same_ratio_15_n8
+     - Band 15 at 447 MHz (low tap count 62.9): lock at N = 8, then two requests for
+       N = 8 are taken in band with no search and clk_en kept high
+     - pass, relock 0.65 us
    * - end_band_0_n16
      - Band 0 at 755 MHz (count 60.4) is kept and locks
      - pass
@@ -362,13 +379,22 @@ failures. The cases and their results are listed below.
      - pass, 2.1 and 2.3 us
    * - cross_band_8_10, cross_band_13_9
      - Gated change across bands, no output period under 95 % of the old one
-     - pass, 19.2 and 18.3 us
+     - pass, 19.2 and 18.7 us
    * - request_after_fail
      - Request for N = 12 after cal_fail ends in lock
      - pass
    * - restart_after_fail
      - Request for N = 12 in the cycle after cal_fail: bias_en stays low at least 4 us,
        then lock
+     - pass
+   * - reset_after_fail
+     - rst_n low for 100 ns from 0.5 us after cal_fail, with n_target = 12: bias_en high
+       in reset, the first trial's count within 1.5 of the ring's settled count, lock
+     - pass, first window 1.58 us after bias_en, band 8 read 33 against 33.31
+   * - retry_then_request
+     - fb stopped through the first span read at N = 12, so the search runs again. A
+       request for N = 9 during that search is served by its own search, whose span is
+       also misread, and the second run for N = 9 ends in lock with cal_fail never set
      - pass
    * - request_during_search
      - Requests for N = 9 then 11 during the first search end in lock at 11
@@ -391,17 +417,19 @@ failures. The cases and their results are listed below.
        N = 16, then 15, 16, 15, 14 and down to 8 and back to 11. Every step kept in
        band must land with vctrl within vmid +/- 0.15 V, keep its band and the output
      - pass. 3 and 4 steps in band, 10 and 9 searched, worst landing 0.107 and
-       0.110 V from vmid, worst relock 2.25 and 2.23 us
+       0.110 V from vmid, worst relock 2.27 and 2.27 us
    * - reset_values
      - Reset test values (section 5.2)
      - pass
 
-The last run (``python3 bench/logic.py`` on the RTL of the bias-off wait, run alone
-outside signoff) printed failures = 0, cases = 22 and reset_unknowns = 0 in 114 s of
-CPU time, and the same testbench on the RTL before that wait missed restart_after_fail
-at its bias-off check. The peak output
-frequency during the in-band step from 750 to 800 MHz is 970.9 MHz (peak_inband_mhz),
-which the tile's timing must cover. This peak comes from the model without C2, so it
+The last run (``signoff sim signoff/pll.toml logic`` on commit 1d824f0) printed
+failures = 0, cases = 26 and reset_unknowns = 0 in 147 s of CPU time. The cases
+end_band_15_at_tap and retry_then_request, run alone on the RTL of commit d474533,
+where the target needed no clearance and a request left the second run spent, both
+missed. There band 15 locked with its low tap at 64, and the search for N = 9 set
+cal_fail at its first misread span. The peak output frequency during the in-band
+step from 750 to 800 MHz is 900.9 MHz (peak_inband_mhz), which the tile's timing
+must cover. This peak comes from the model without C2, so it
 is an upper estimate. With a test of the earlier kind put in place of the span rule
 in a copy of the RTL (the target within the typical half-width of 8 counts of the
 span's middle product), the walk at kappa 0.37 /V took 9 steps in band, and 4 of them
@@ -420,8 +448,9 @@ prints reset_unknowns, which is 0.
 -----------------
 
 ``tests/faults/fault_band_search.patch`` keeps a search bit when the count is not above
-64. Applied to a copy of the RTL of commit 31ab9d3, it makes the testbench print
-failures = 19 of 21 cases.
+64. Applied to a copy of commit 1d824f0, it makes ``signoff sim signoff/pll.toml
+logic`` print failures = 24 of 26 cases (only fb_dead and reset_values pass), so row
+logic_failures is missed, in 327 s of CPU time.
 
 6 Co-simulation
 ===============
