@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# bias.py : bias start-up, enable, currents, presets and power
+# bias.py : bias start-up, enable, currents, presets, power and ring restart
 # ==============================================================================
 
 import pathlib
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tabby.measure import MeasureError, average_power, settle_time  # noqa: E402
+from tabby.measure import MeasureError, average_power, crossings, settle_time  # noqa: E402
 from tabby.spice import SimulationError, Setup, read_wrdata, run_timed  # noqa: E402
 
 RAMP       = 50e-9     # fast supply ramp, 0 to VDD, the hardest case for timing
@@ -30,6 +30,26 @@ CP_DIODE  = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
 VECTORS = ("i(vsense_cp)", "i(vsense_vco)", "i(vsense_vdd)", "v(vpreset)", "v(xbias.kick)")
+
+# Restart after a failed calibration. A reset 0.5 us after cal_fail raises bias_en at
+# once, and the first band trial counts band 8 at vmid in a window that opens 73
+# reference cycles after the first clk_ref edge past the reset and counts for 64.
+TREF           = 20e-9
+RESTART_BAND   = 8
+RESTART_OFF    = 0.5e-6     # bias off, cal_fail to reset
+SETTLED        = (50e-9, 240e-9)
+OFF_AT         = 250e-9     # en falls, after the settled read
+FIRST_WINDOW   = (73 * TREF, 137 * TREF)
+RESTART_MARGIN = 10e-9      # run past the window's end
+RESTART_STEPS  = 45         # time steps a period bound of band 8
+RESTART_TRTOL  = 50         # loose truncation test, see restart_deck
+PERIOD_BOUND   = 3.2e-9     # longer than band 8's period at every corner
+COUNT_TARGET   = 64
+RESTART_BOUND  = 0.5 / COUNT_TARGET   # half a count of the search
+BYPASS_OFF     = 0.1        # share of VDD under which fast leaves the bypass off
+
+RESTART_VECTORS = ("v(ring)", "v(xvco.timer)", "v(xvco.fast)", "v(xvco.fast_n)",
+                   "v(xvco.fixed)", "v(vctrl)")
 
 
 # ------------------------------------------------------------------------------
@@ -104,6 +124,63 @@ def toggle_deck(setup, wrfile):
     enable = f"pulse({vdd} 0 {OFF_START:g} 50p 50p {width:g} 1)"
     return deck(setup, "bias enable toggled off and on", f"dc {vdd}", enable,
                 TOGGLE_END, "2n", wrfile)
+
+
+def restart_deck(setup, wrfile):
+    """Bias, ring and its next stages, the bias turned off once the ring has settled and
+    then restarted. vctrl is held at the bias block's vmid through the loop filter's
+    hold switches, as in the first band trial.
+
+    Gear is used because trap rings on the stopped ring's nodes while en is low. The
+    loose truncation test keeps the time steps at their bound, which took the run at
+    ff from 82,507 to 49,249 steps and moved its restart figure by 0.008 %."""
+    vdd = setup.vdd
+    on_at = OFF_AT + RESTART_OFF
+    stop = on_at + FIRST_WINDOW[1] + RESTART_MARGIN
+    width = RESTART_OFF - 50e-12
+    enable = f"pulse({vdd:g} 0 {OFF_AT:g} 50p 50p {width:g} 1)"
+    bands = "\n".join(f"vband{k}    band{k}_n 0 {0 if (RESTART_BAND >> k) & 1 else vdd:g}\n"
+                      f"xband{k}    band{k} band{k}_n vdd 0  sg13g2_inv_1" for k in range(4))
+    step = PERIOD_BOUND / RESTART_STEPS
+    return f"""* ring restart on band {RESTART_BAND} after {RESTART_OFF * 1e6:g} us with the bias off
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+
+* enable, codes and selects through kit inverters, as from the logic
+venable   en_in 0 {enable}
+xdrive1   en_n  en_in vdd 0  sg13g2_inv_1
+xdrive2   en    en_n  vdd 0  sg13g2_inv_2
+{bands}
+vhold     hold_n 0 0
+xhold     hold   hold_n vdd 0  sg13g2_inv_1
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
+xmc       mc     vdd  vdd 0  sg13g2_inv_1
+xclk_en   clk_en vdd  vdd 0  sg13g2_inv_1
+
+* bias, filter under hold, ring and its next stages as wired in the top
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
+xcp_in    ibias_cp ibias_cp 0 0  sg13_lv_nmos {CP_DIODE}
+xfilter   vctrl vpreset hold vdd 0  loop_filter
+xvco      vctrl band0 band1 band2 band3 ibias_vco en ring vdd 0  ring_vco
+xpre      ring mc clk_div vdd 0  prescaler
+xbuf      ring clk_en clk_out gate_closed vdd 0  clock_buffer
+
+* routes as in the top
+xw_vpreset   vpreset   0 cparasitic c=6f
+xw_ibias_cp  ibias_cp  0 cparasitic c=8f
+xw_ibias_vco ibias_vco 0 cparasitic c=8f
+xw_ring      ring      0 cparasitic c=6f
+xw_clk_div   clk_div   0 cparasitic c=30f
+
+.ic v(xvco.stage1)=0
+.options method=gear klu trtol={RESTART_TRTOL:g}
+.control
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {wrfile} {" ".join(RESTART_VECTORS)}
+.endc
+.end
+"""
 
 
 # ------------------------------------------------------------------------------
@@ -186,6 +263,94 @@ def toggle_figures(t, data, vdd):
     }
 
 
+def window_frequency(t, v, level, start, stop, least=20):
+    """Mean frequency over the rising edges of v between start and stop."""
+    if not stop > start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"record does not cover {start:.4g} to {stop:.4g} s")
+    edges = crossings(t, v, level, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise MeasureError(f"only {inside.size} rising edges between {start:.4g} and "
+                           f"{stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def crossing_after(t, v, start, level, edge, name):
+    """Time after start at which v first crosses level in the direction of edge ("rise"
+    or "fall"). v must lie on the other side of level at start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not t[0] <= start < t[-1]:
+        raise MeasureError(f"{name} record does not cover {start:.4g} s")
+    if (np.interp(start, t, v) > level) != (edge == "fall"):
+        raise MeasureError(f"{name} is already past {level:g} V at {start:.4g} s")
+    later = crossings(t, v, level, edge)
+    later = later[later > start]
+    if later.size == 0:
+        raise MeasureError(f"{name} never crosses {level:g} V after {start:.4g} s")
+    return float(later[0] - start)
+
+
+def node_range(t, v, start, stop):
+    """Lowest and highest value of v between start and stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if t.shape != v.shape or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    if not np.all(np.isfinite(v[inside])):
+        raise MeasureError("node record holds a non-finite value")
+    return float(np.min(v[inside])), float(np.max(v[inside]))
+
+
+def restart_figures(t, data, vdd, on_at):
+    """Ring frequency in the first band trial's window against the settled ring before
+    the bias went off, with the timer and bypass nodes."""
+    ring, timer, fast, fast_n, fixed, vctrl = (data[:, k] for k in range(6))
+    level = vdd / 2
+    first = (on_at + FIRST_WINDOW[0], on_at + FIRST_WINDOW[1])
+    settled = window_frequency(t, ring, level, *SETTLED)
+    window = window_frequency(t, ring, level, *first)
+    off_end = (on_at - 100e-9, on_at)
+
+    figures = {
+        "ring_settled_mhz": settled * 1e-6,
+        "ring_window_mhz": window * 1e-6,
+        "ring_restart_pct": (window / settled - 1) * 100,
+        "timer_off_v": node_range(t, timer, *off_end)[0],
+        "timer_on_mv": node_range(t, timer, *SETTLED)[1] * 1e3,
+        "bypass_armed_ns": crossing_after(t, fast, OFF_AT, level, "rise", "fast") * 1e9,
+        "bypass_open_us": crossing_after(t, fast, on_at, level, "fall", "fast") * 1e6,
+    }
+
+    # filter node and vctrl at the window's opening, against the settled read
+    for name, node in (("fixed", fixed), ("vctrl", vctrl)):
+        inside = (t >= SETTLED[0]) & (t <= SETTLED[1])
+        before = np.trapezoid(node[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        figures[f"{name}_error_mv"] = (np.interp(first[0], t, node) - before) * 1e3
+
+    # bypass gates off in both reads
+    worst = max(max(node_range(t, fast, *span)[1], vdd - node_range(t, fast_n, *span)[0])
+                for span in (SETTLED, first))
+    figures["bypass_on_mv"] = worst * 1e3
+    return figures
+
+
+def restart_failures(figures, vdd):
+    """Reasons the restart case fails, none when it passes."""
+    failures = []
+    if abs(figures["ring_restart_pct"]) > RESTART_BOUND * 100:
+        failures.append(f"ring in the first window is {figures['ring_restart_pct']:+.3f} % off "
+                        f"its settled frequency, beyond {RESTART_BOUND * 100:.3f} %")
+    if figures["bypass_on_mv"] > BYPASS_OFF * vdd * 1e3:
+        failures.append(f"the start-up bypass gates reach {figures['bypass_on_mv']:.1f} mV from "
+                        "their off level while the bias runs")
+    return failures
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -196,12 +361,12 @@ def main():
     figures = {}
     cpu = 0.0
 
-    def simulate(deck, name):
+    def simulate(deck, name, vectors=VECTORS):
         nonlocal cpu
         wrfile = f"{name}.txt"
         _, _, seconds = run_timed(deck(wrfile), name, work)
         cpu += seconds
-        return read_wrdata(work / wrfile, len(VECTORS))
+        return read_wrdata(work / wrfile, len(vectors))
 
     t, data = simulate(lambda wrfile: ramp_deck(setup, RAMP, wrfile), "bias_ramp")
     figures.update(ramp_figures(t, data, setup.vdd, RAMP))
@@ -215,9 +380,19 @@ def main():
     t, data = simulate(lambda wrfile: level_deck(setup, wrfile), "bias_levels")
     figures.update(preset_levels(t, data[:, 3]))
 
+    t, data = simulate(lambda wrfile: restart_deck(setup, wrfile), "bias_restart",
+                       RESTART_VECTORS)
+    figures.update(restart_figures(t, data, setup.vdd, OFF_AT + RESTART_OFF))
+
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    failures = restart_failures(figures, setup.vdd)
+    for reason in failures:
+        print(f"bias: {reason}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

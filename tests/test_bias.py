@@ -163,6 +163,122 @@ def test_preset_levels_reject_short_or_garbled_record():
 
 
 # ------------------------------------------------------------------------------
+# Ring restart
+# ------------------------------------------------------------------------------
+
+VDD = 1.2
+ON_AT = bench.OFF_AT + bench.RESTART_OFF
+BYPASS_FALL = 0.4e-6
+ARMING = 20e-9
+
+
+def ring_wave(t, before, after):
+    """Sine ring at before until the bias goes off, stopped while off, at after since."""
+    frequency = np.where(t < bench.OFF_AT, before, np.where(t < ON_AT, 0.0, after))
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    return VDD / 2 + VDD / 2 * np.sin(2 * np.pi * phase)
+
+
+def restart_record(before=500e6, after=500e6, fast_level=0.0):
+    t = np.arange(0, ON_AT + bench.FIRST_WINDOW[1] + bench.RESTART_MARGIN, 10e-12)
+    off = (t >= bench.OFF_AT) & (t < ON_AT)
+    armed = (t >= bench.OFF_AT + ARMING) & (t < ON_AT + BYPASS_FALL)
+    timer = np.where(off, 1.18, 0.02)
+    fast = np.where(armed, VDD, fast_level)
+    data = np.column_stack([ring_wave(t, before, after), timer, fast, VDD - fast,
+                            np.full_like(t, 0.45), np.full_like(t, 0.6)])
+    return t, data
+
+
+def test_window_frequency_reads_each_side_of_a_step():
+    t = np.arange(0, 2e-6, 10e-12)
+    v = ring_wave(t, 500e6, 400e6)
+    assert bench.window_frequency(t, v, 0.6, 50e-9, 450e-9) == pytest.approx(500e6, rel=1e-4)
+    assert bench.window_frequency(t, v, 0.6, 1.0e-6, 1.9e-6) == pytest.approx(400e6, rel=1e-4)
+
+
+def test_window_frequency_rejects_short_or_garbled_record():
+    t = np.arange(0, 1e-6, 10e-12)
+    v = ring_wave(t, 500e6, 500e6)
+    with pytest.raises(MeasureError):
+        bench.window_frequency(t, v, 0.6, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        bench.window_frequency(t, v, 0.6, 0.5e-6, 0.51e-6)
+    with pytest.raises(MeasureError):
+        bench.window_frequency(t, v, 0.6, 0.6e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        bench.window_frequency(t, np.full_like(t, 0.2), 0.6, 0.1e-6, 0.9e-6)
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        bench.window_frequency(t, v, 0.6, 0.1e-6, 0.9e-6)
+
+
+@pytest.mark.parametrize("before, after", [(500e6, 495e6), (495e6, 500e6)])
+def test_restart_figures_in_both_orders(before, after):
+    t, data = restart_record(before, after)
+    figures = bench.restart_figures(t, data, VDD, ON_AT)
+    assert figures["ring_settled_mhz"] == pytest.approx(before * 1e-6, rel=1e-4)
+    assert figures["ring_window_mhz"] == pytest.approx(after * 1e-6, rel=1e-4)
+    assert figures["ring_restart_pct"] == pytest.approx((after / before - 1) * 100, abs=2e-3)
+    assert figures["timer_off_v"] == pytest.approx(1.18)
+    assert figures["timer_on_mv"] == pytest.approx(20)
+    assert figures["bypass_armed_ns"] == pytest.approx(ARMING * 1e9, abs=0.1)
+    assert figures["bypass_open_us"] == pytest.approx(BYPASS_FALL * 1e6, abs=1e-4)
+    assert figures["bypass_on_mv"] == pytest.approx(0.0)
+    assert figures["fixed_error_mv"] == pytest.approx(0.0)
+    # a 1 % step is beyond the bound of half a count in 64
+    assert bench.restart_failures(figures, VDD)
+
+
+@pytest.mark.parametrize("after", [500.5e6, 499.5e6])
+def test_restart_within_half_a_count_passes(after):
+    t, data = restart_record(500e6, after)
+    figures = bench.restart_figures(t, data, VDD, ON_AT)
+    assert bench.restart_failures(figures, VDD) == []
+
+
+def test_restart_fails_on_a_bypass_left_on():
+    t, data = restart_record(fast_level=0.3)
+    figures = bench.restart_figures(t, data, VDD, ON_AT)
+    assert figures["bypass_on_mv"] == pytest.approx(300)
+    assert bench.restart_failures(figures, VDD)
+
+
+def test_crossing_after_finds_each_edge_of_the_bypass():
+    t = np.linspace(0, 2e-6, 2001)
+    fast = np.where((t > 0.5e-6) & (t < 0.8e-6), VDD, 0.0)
+    assert bench.crossing_after(t, fast, 0.6e-6, 0.6, "fall", "fast") == pytest.approx(
+        0.2e-6, abs=1e-9)
+    assert bench.crossing_after(t, fast, 0.2e-6, 0.6, "rise", "fast") == pytest.approx(
+        0.3e-6, abs=1e-9)
+
+
+def test_crossing_after_rejects_a_bypass_not_re_armed_or_garbled():
+    t = np.linspace(0, 2e-6, 2001)
+    fast = np.where((t > 0.5e-6) & (t < 0.8e-6), VDD, 0.0)
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, fast, 1.0e-6, 0.6, "fall", "fast")
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, fast, 0.6e-6, 0.6, "rise", "fast")
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, np.full_like(t, VDD), 0.6e-6, 0.6, "fall", "fast")
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, fast[:-1], 0.6e-6, 0.6, "fall", "fast")
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, fast, 3e-6, 0.6, "fall", "fast")
+    fast[1500] = np.nan
+    with pytest.raises(MeasureError):
+        bench.crossing_after(t, fast, 0.6e-6, 0.6, "fall", "fast")
+
+
+def test_restart_figures_reject_a_stopped_ring():
+    t, data = restart_record()
+    data[t > ON_AT, 0] = 0.0
+    with pytest.raises(MeasureError):
+        bench.restart_figures(t, data, VDD, ON_AT)
+
+
+# ------------------------------------------------------------------------------
 # Wiring in every deck
 # ------------------------------------------------------------------------------
 
@@ -193,6 +309,7 @@ def decks(tmp_path):
     return {
         "bias ramp": bench.ramp_deck(setup, bench.RAMP, "x.txt"),
         "bias levels": bench.level_deck(setup, "x.txt"),
+        "bias restart": bench.restart_deck(setup, "x.txt"),
         "filter ac": filters.ac_deck(setup, "x.txt"),
         "filter taps": filters.tap_deck(setup, "x.txt"),
         "filter leak": filters.leak_deck(setup),
@@ -230,7 +347,7 @@ def test_every_bias_instance_takes_the_block_ports(tmp_path):
         assert found[0][6] == "vpreset", name
 
 
-STATIC = ("filter ac", "filter leak", "bias ramp", "cp transient", "cp currents", "spur ripple",
+STATIC = ("filter ac", "filter leak", "bias ramp", "bias restart", "cp transient", "cp currents", "spur ripple",
           "divider top", "jitter ring", "jitter loop noise", "fit pump", "fit ring",
           "fit divider", "loop", "loop ring")
 
@@ -251,6 +368,17 @@ def test_static_decks_tie_both_selects_low_through_kit_inverters(tmp_path):
             level = [words for words in (line.split() for line in texts[name].splitlines())
                      if len(words) > 1 and words[0][0] in "vV" and words[1] == first[0][2]]
             assert len(level) == 1 and level[0][3:] == ["dc", "0"], (name, net)
+
+
+def test_restart_deck_enables_ring_and_bias_from_one_node(tmp_path):
+    lines = instances(decks(tmp_path)["bias restart"])
+    ring = [line for line in lines if line[-1] == "ring_vco"]
+    bias = [line for line in lines if line[-1] == "bias"]
+    assert len(ring) == 1 and len(bias) == 1
+    ports = subckt_ports("ring_vco")
+    assert len(ring[0]) == len(ports) + 2
+    assert ring[0][1 + ports.index("en")] == bias[0][1] == "en"
+    assert ring[0][1 + ports.index("ibias")] == "ibias_vco"
 
 
 def test_loop_deck_wires_every_port_of_the_top(tmp_path):
