@@ -33,8 +33,9 @@ xtn    timer   ibias   vss     vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.
 xtp    timer   ibias   vdd     vdd  sg13_lv_pmos w=0.3u l=4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xtc    timer   vdd     cap_cmim w=26u l=26u
 
-* xtr recharges the timer whenever the bias is off, so a restart after any time
-* off finds the bypass ready, where xtp alone needs about 3 us at ss.
+* xtr recharges the timer whenever the bias is off, where xtp alone needs about
+* 3 us at ss, so a restart finds the bypass ready. At minimum length it closes
+* the bypass within 11 ns of en falling at ss, and it is off while the bias runs.
 xtr    timer   en      vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtin1  fast_n  timer   vdd     vss  sg13g2_inv_1
 xtin2  fast    fast_n  vdd     vss  sg13g2_inv_1

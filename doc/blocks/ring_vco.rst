@@ -27,10 +27,13 @@ A low-pass this slow would take several microseconds to charge from a cold start
 transmission gate of 4 um and 8 um shorts the resistor at start-up. A timer node on a
 1 pF cap_cmim to vdd starts at vdd, and once ibias is up an NMOS copy of one eighth of
 ibias discharges it. Two kit inverters then open the gate, about 0.5 us after the supply
-ramp (section 4). A PMOS with its gate on ibias is weak against that copy while the
-bias runs and recharges the timer once ibias falls. The gate then closes, and the
-filter capacitor follows ibias, which the NMOS diode holds at vss. The timer, the gate
-drives and the filter node are thus defined with the bias on and off.
+ramp (section 4.1). A PMOS with its gate on ibias is weak against that copy while the
+bias runs and recharges the timer once ibias falls. A second PMOS (xtr, 0.5 um by
+0.13 um) with its gate on en, the bias block's enable, recharges the timer whenever en
+is low, and the gate closes again within 11 ns at ss, so a restart finds the bypass
+ready (section 4.2). With the gate closed, the filter capacitor follows ibias, which
+the NMOS diode holds at vss. The timer, the gate drives and the filter node are thus
+defined with the bias on and off.
 
 Each ring node carries a 4-bit binary bank of NMOS capacitors of 0.5, 1, 2 and 4 um by
 4 um. Source and drain of each unit sit on the ring node and its gate on a bank node,
@@ -55,6 +58,7 @@ Port        Dir    Function
 vctrl       in     Control voltage, tuning window 0.35 to 0.85 V, rising frequency
 band0..3    in     Band code, band0 is the LSB, band 0 fastest and band 15 slowest
 ibias       in     ibias_vco of the bias block, received in a diode-connected NMOS
+en          in     bias_en, the bias block's enable. Low re-arms the start-up bypass
 out         out    Full-swing clock into the prescaler and clock_buffer inputs
 vdd, vss    supply 1.2 V supply and ground
 =========== ====== ================================================================
@@ -218,6 +222,9 @@ commit 05eb156 (band 15 sets both).
 4 Start-up of the fixed share
 -----------------------------
 
+4.1 Cold start
+~~~~~~~~~~~~~~
+
 The filter node was read in transients of the bias block and the ring, outside signoff,
 on commit 31894f7. The supply ramps from 0 to VDD in 50 ns with en following it
 through kit inverters, the band code is 2 and vctrl is held at vmid + 60 mV. The logic
@@ -239,18 +246,88 @@ At 1 mV the fixed share is within about 0.5 % at ss and 1 % at ff (gm/ID of the 
 / 7.7 / 9.8 /V at ss / tt / ff). After the gate opens, its charge leaves a few tenths of
 a millivolt, which decays with the filter's own time constant of about 1.6 us.
 
-A restart needs the timer recharged while the bias is off. With en low for 0.5 us and
-then high, the node is within 2.4 mV at tt and 0.2 mV at ff 1.28 us after en rises, but
-at ss, where the recharge is slowest, it is still 54.6 mV short, and 10.5 mV short after
-1 us off. After 3 us off it is within 0.7 mV. The controller therefore keeps the bias
-off for at least 4 us after a failed calibration before it restarts it, and keeps it
-on through reset.
+These runs predate the enable port and were not repeated. en follows the supply
+through the kit inverters during the ramp, so xtr has its gate near its source, and the
+timer starts at vdd on its capacitor in either case.
 
-While the bias runs, xtp's pull-up must stay weaker than xtn, or the bypass would
-stay on and short the filter. Operating points of the bias block and the ring at vmid
-(run alone outside signoff on the corner headers and cells of the CI run of commit
-f5357c3) put the timer node at 34 / 12 / 81 mV at tt / ss / ff, with fast at 0 V, so
-both bypass gates are off at every corner.
+4.2 Restart after a failed calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller drops bias_en at cal_fail, and a reset raises it again at once. The
+first band trial then counts band 8 at vmid with hold high (controller document,
+sections 3.1 and 3.2). Its window opens 73 reference cycles after the first clk_ref edge
+past the reset and counts for 64 cycles, as an Icarus run of pll_ctrl around its loop
+model shows (outside signoff, on commit 050dba8). The window therefore runs from
+1.46 us to 2.74 us after en rises at the earliest. It crosses into the fb domain
+through two flops at each end, which moves it about two fb periods later and keeps its
+length.
+
+The timer must be back at vdd before en rises. Through xtp alone it took about 3 us at
+ss, and in the transients of commit 31894f7 the filter node was still 54.6 mV short
+1.28 us after a restart that followed 0.5 us off. xtr now pulls the timer up whenever
+en is low, and it is off while the bias runs.
+
+Bench bias runs this restart on the schematic with wire loads. Its deck holds the bias
+block, the loop filter with hold high, so that vctrl is the bias block's vmid through
+the hold switches, and the ring on band 8. The ring drives the prescaler (mc low) and
+the clock_buffer (clk_en low), with 30 fF on the prescaler output as in the other ring
+decks, and en reaches the bias block and the ring through two kit inverters. The run
+starts from the operating point and reads the settled ring from 50 to 240 ns. en is
+low from 0.25 to 0.75 us, and the run ends 10 ns after the window closes. The ring's
+frequency in each read is the mean over the rising edges inside it, and the time steps
+are bounded at 71 ps under Gear integration.
+
+A trial's count is read one edge high or low, and one count is 1/64 (1.56 %) of the
+frequency at the target. The bench fails when the ring in the window lies more than
+half a count (0.78 %) from its settled frequency, so that the restart adds less than
+the count's own resolution. It also fails when fast does not rise through VDD/2 after
+en falls and fall through it after en rises, and when fast or fast_n lies more than a
+tenth of VDD from its off level in either read.
+
+The figures below were printed by ``signoff sim signoff/pll.toml bias --corner CORNER``
+on commit 050dba8. The last column is the same deck at ss with xtr removed from the
+ring and the default truncation test, run outside signoff on that commit. cpu_s is
+the restart run's own ngspice process.
+
+================ ====== ======== ======== ======== ======== ===================================
+Figure           Unit   tt       ss       ff       ss, no   Meaning
+                                                   xtr
+================ ====== ======== ======== ======== ======== ===================================
+ring_settled_mhz MHz    516.5    413.0    631.0    413.7    Ring from 50 to 240 ns
+ring_window_mhz  MHz    516.7    412.8    631.3    396.1    Ring in the first trial's window
+ring_restart_pct %      +0.035   -0.047   +0.043   -4.27    Window against settled
+timer_off_v      V      1.200    1.139    1.260    0.312    Timer at the end of the time off
+timer_on_mv      mV     33.9     12.4     81.0     12.4     Timer in the settled read
+bypass_armed_ns  ns     6.8      10.9     4.0      none     en falls to fast above VDD/2
+bypass_open_us   us     0.545    0.517    0.650    none     en rises to fast below VDD/2
+fixed_error_mv   mV     +0.27    -0.45    +0.25    -50.0    Filter node at the window's opening
+vctrl_error_mv   mV     -0.23    -1.09    -0.03    -1.09    vctrl at the window's opening
+bypass_on_mv     mV     0.0002   0.0006   0.0005   0.0007   fast or fast_n from its off level
+cpu_s            s      297.8    278.4    370.1    388.7    Restart run alone
+================ ====== ======== ======== ======== ======== ===================================
+
+The ring in the window is within 0.05 % of its settled frequency at every corner, about
+a thirtieth of a count. When the window opens, the filter node is within 0.5 mV, and
+vctrl, which falls to vss with the preset while en is low, is within 1.1 mV. Without
+xtr the timer reaches only 0.31 V in the 0.5 us off, the bypass never conducts, and the
+ring runs 4.27 % (2.7 counts) slow in the window. The bench fails on that deck, because
+fast does not rise after en falls.
+
+While the bias runs, xtr has its gate at vdd, and xtp's pull-up must stay weaker than
+xtn, or the bypass would stay on and short the filter. The settled read puts the timer
+at 33.9 / 12.4 / 81.0 mV at tt / ss / ff, which matches the operating points of the
+bias block and the ring at vmid (34 / 12 / 81 mV, run alone outside signoff on the
+corner headers and cells of the CI run of commit f5357c3), and fast and fast_n stay
+within 1 uV of their off levels. Both bypass gates are therefore off at every corner.
+
+The controller keeps the bias off for 200 reference cycles (4 us) after a failed
+calibration before a request restarts it (controller document, section 3.5). With xtr
+the ring passes the restart above without that wait, and the bypass conducts again
+within 11 ns of en falling.
+
+The enable port leaves the band table as it was. Bench vco at ss, run by ``signoff
+sim`` on commit 050dba8, repeated every figure of the unpatched ss column of section 5
+to the printed digits, but for cpu_min (2.66).
 
 5 Planted fault on the bank
 ---------------------------
@@ -298,11 +375,11 @@ take it up.
 The top of band 0 at vctrl = VDD (f_top_mhz) sets the speed the prescaler must reach,
 1.3 x 1847 MHz at ff.
 
-A bias restart at ss needs en low for about 3 us before the fixed share restarts at the
-bias block's speed (section 4), which the controller's 4 us wait after a failed
-calibration gives. A tile that drives bias_en by other means must keep that wait.
-Nothing in the testbenches checks the filter's start-up, which was read only in the
-transients of section 4.
+Bench bias checks the restart after 0.5 us with the bias off at every corner (section
+4.2). Other times off were not run, and the cold start was read only in the transients
+of section 4.1, which predate the enable port. The controller document (section 3.5)
+still gives the ring's 3 us as the reason for the 4 us wait after a failed calibration.
+The restart run takes about 5 CPU-minutes a corner, nearly all of bench bias.
 
 Bench drift takes about 1.8 times the CPU time of bench vco at tt (5.27 against 2.99
 CPU-minutes), and band 0's drift run is its largest part. The clock_buffer's flip-flops,
