@@ -309,7 +309,11 @@ def node_range(t, v, start, stop):
 def restart_figures(t, data, vdd, on_at):
     """Ring frequency in the first band trial's window against the settled ring before
     the bias went off, with the timer and bypass nodes."""
-    ring, timer, fast, fast_n, fixed, vctrl = (data[:, k] for k in range(6))
+    t = np.asarray(t, dtype=float)
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape != (t.size, len(RESTART_VECTORS)):
+        raise MeasureError(f"restart record must hold {len(RESTART_VECTORS)} columns")
+    ring, timer, fast, fast_n, fixed, vctrl = data.T
     level = vdd / 2
     first = (on_at + FIRST_WINDOW[0], on_at + FIRST_WINDOW[1])
     settled = window_frequency(t, ring, level, *SETTLED)
@@ -336,6 +340,8 @@ def restart_figures(t, data, vdd, on_at):
     worst = max(max(node_range(t, fast, *span)[1], vdd - node_range(t, fast_n, *span)[0])
                 for span in (SETTLED, first))
     figures["bypass_on_mv"] = worst * 1e3
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise MeasureError("a restart figure is not finite")
     return figures
 
 

@@ -271,8 +271,16 @@ def test_crossing_after_rejects_a_bypass_not_re_armed_or_garbled():
         bench.crossing_after(t, fast, 0.6e-6, 0.6, "fall", "fast")
 
 
-def test_restart_figures_reject_a_stopped_ring():
+def test_restart_figures_reject_a_stopped_ring_or_garbled_record():
     t, data = restart_record()
+    with pytest.raises(MeasureError):
+        bench.restart_figures(t, data[:, :5], VDD, ON_AT)
+    with pytest.raises(MeasureError):
+        bench.restart_figures(t[:-1], data, VDD, ON_AT)
+    garbled = data.copy()
+    garbled[t > ON_AT + 0.1e-6, 4] = np.nan
+    with pytest.raises(MeasureError):
+        bench.restart_figures(t, garbled, VDD, ON_AT)
     data[t > ON_AT, 0] = 0.0
     with pytest.raises(MeasureError):
         bench.restart_figures(t, data, VDD, ON_AT)
