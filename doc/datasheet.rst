@@ -131,8 +131,9 @@ After rst_n rises, pll_ctrl gives the bias 64 reference cycles, then searches th
 and four binary steps with a fifth trial between neighbours choose the band whose
 count lies nearest 64. An end band whose count lies beyond its half-width sets
 cal_fail, turns the bias off and leaves the output off. A later request restarts the
-bias only after it has been off for 200 reference cycles, which the ring's filtered
-bias needs at ss (about 3 us). Otherwise the chosen band is counted again with
+bias only after it has been off for 200 reference cycles. The ring re-arms its
+start-up bypass from the bias enable within 11 ns of the bias going off, so this wait
+is margin, and a reset restarts the bias at once. Otherwise the chosen band is counted again with
 vctrl held at vmid - 0.15 V and vmid + 0.15 V, which gives the band's span in counts
 at the corner the tile is on. The span sets the in-band limits and the leg code,
 which holds legs x span near a fixed loop gain. Then hold falls, the legs are loaded,

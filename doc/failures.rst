@@ -1809,3 +1809,43 @@ nothing at ff. The sweeps are back on the default solver. Note that signoff stil
 gave SIGNOFF PASS for pll in that run, because the rows that bench cp feeds there are
 stretch rows, and the pump's own configuration stood open on its pending static
 offset, so a solver change of this bench must be run at every corner by hand.
+
+36 Restart and sequencer gaps
+=============================
+
+Reset while the bias is off
+---------------------------
+
+The controller's 200-cycle wait after a failed calibration (section 32) did not cover
+a reset, because rst_n sets bias_en at once. With the bias off for 0.5 us at ss, the
+timer node that re-arms the fixed share's start-up bypass reached only 0.31 V, since
+xtp (its gate on ibias) needs about 3 us to recharge it. The bypass never conducted,
+the filter node was 50.0 mV short when the first band trial's window opened, and the
+ring ran 4.27 % (2.7 counts) slow (bench bias's restart case at ss with xtr removed,
+outside signoff). The ring now has an enable port, and xtr recharges the timer
+whenever the bias is off, within 6.8 / 10.9 / 4.0 ns at tt / ss / ff. The same case
+reads -0.047 % at ss (signoff sim bias, commit 050dba8).
+
+Request for the ratio just calibrated
+-------------------------------------
+
+A request for the ratio just calibrated went to a whole search when a tap count lay
+exactly on the target, because the span verdict (reachable) accepted a target on a tap
+count while the in-band test clears each count by one. reachable now clears each tap
+count by one as well (logic case same_ratio_15_n8, commit 1d824f0).
+
+Second search kept across a request
+-----------------------------------
+
+A request taken while the controller ran its second search kept the retried flag, so
+the new ratio's first misread span set cal_fail without its own second run. The flag
+is now cleared where a request is taken (logic case retry_then_request, commit
+1d824f0).
+
+Stale constants in the controller document
+------------------------------------------
+
+The controller document quoted the span numerator 39936 and the reset reciprocal 98
+after the include had moved to 26624 and 104. Both now come from
+rtl/leg_table_reset.svh, and the document's other constants were checked against the
+RTL, the logic bench and the runs of commit 1d824f0.

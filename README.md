@@ -130,8 +130,10 @@ of commit 05eb156, 16.2 ps before), from the ring's impulse sensitivity (charge 
 one transient) and the device noise of .noise runs shaped by the fitted loop. The
 ring's fixed-share gate is now filtered by an rppd and a MOS capacitor near 100 kHz,
 with a self-timed bypass at start-up, so the bias block's share fell from 68 % to 7 %
-and the ring's own mirrors and stages give most of the rest. The controller keeps the
-bias off 4 us after a failed calibration, which the filter's start-up needs at ss.
+and the ring's own mirrors and stages give most of the rest. The ring re-arms that
+bypass from the bias enable whenever the bias is off, so a restart after 0.5 us off
+counts a settled ring in the first band trial (bench bias, section 4 of the ring
+oscillator document).
 
 The logic's flow routes pll_ctrl with no violation and positive
 setup and hold slack at the slow and fast corners, in 48,025 um2 of placed cells (bench
