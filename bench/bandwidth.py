@@ -18,6 +18,8 @@ FAILURES = (spice.SimulationError, fitting.FitError, equations.LoopError, ValueE
 def run_bench(setup, log):
     fitted = fitting.measure_loop(setup, log, ratios=fitting.RATIOS)
     fitted.save(setup.workdir / "loop_fit.json")
+    if fitted.filter_c2 is None:
+        raise fitting.FitError("the fit holds the node's C2 but not the filter's own")
 
     result = equations.sweep_driven(fitted, fitting.RATIOS, log)
     cases = result["cases"]
@@ -32,6 +34,8 @@ def run_bench(setup, log):
     print(f"pm_min_deg = {result['pm_min_deg']:.4f}")
     print(f"bw_spread = {result['bw_max_mhz'] / result['bw_min_mhz']:.3f}")
     print(f"cases = {len(cases)}")
+    print(f"node_c2_pf = {fitted.c2 * 1e12:.4f}")
+    print(f"filter_c2_pf = {fitted.filter_c2 * 1e12:.4f}")
 
 
 def main():

@@ -407,6 +407,8 @@ def model_figures(setup, log, failed, behavioural=True):
     except FAILURES as error:
         failed.append(f"fit: {error}")
         return None
+    print(f"node_c2_pf = {fitted.c2 * 1e12:.4f}")
+    print(f"filter_c2_pf = {fitted.filter_c2 * 1e12:.4f}")
     if not behavioural:
         return fitted
 

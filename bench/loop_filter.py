@@ -31,6 +31,15 @@ TREF       = 20e-9
 TAP_PHASES    = (("low", 0.5e-6, 3.5e-6), ("high", 3.5e-6, 6.5e-6), ("mid", 6.5e-6, 9.5e-6))
 TAP_TOLERANCE = 1e-3
 
+# vctrl as wired. The pump's follower adds more capacitance from about 3 MHz on,
+# with a dip in conductance near its own crossover, so the node is fitted only up to
+# twice the greatest loop bandwidth allowed, with the looser residual this leaves.
+NODE_STOP     = 10e6
+NODE_RESIDUAL = 0.03
+ADDED_LOW     = 1e6    # added capacitance read here
+ADDED_HIGH    = 10e6   # and averaged from here to the sweep's end
+VCTRL_ROUTE   = 8e-15  # top-level route on vctrl
+
 # Bias outputs go into the consumers' diodes
 CP_DIODE  = "w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 VCO_DIODE = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
@@ -89,6 +98,75 @@ ac dec 20 {F_START:g} {F_STOP:g}
 let y_real = real(-i(vtest))
 let y_imag = imag(-i(vtest))
 wrdata {wrfile} y_real y_imag
+.endc
+.end
+"""
+
+
+def node_deck(setup, points, wrfile):
+    """vctrl as the top wires it, with the filter alone beside it, an AC sweep at each
+    point. A point is (vctrl, code, band): the source at vctrl holds the lock point,
+    UP and DN stay low so that the follower sits in its locked state, and the legs and
+    bands come from kit cells as from the logic."""
+    vdd = setup.vdd
+    if not points:
+        raise MeasureError("the node deck needs at least one point")
+    runs = []
+    for index, (vctrl, code, band) in enumerate(points):
+        if not (0 < vctrl < vdd and 1 <= code <= 15 and 0 <= band <= 15):
+            raise MeasureError(f"point {vctrl!r}, code {code!r}, band {band!r} is not usable")
+        runs += [f"alter vnode dc={vctrl:.6g}", f"alter valone dc={vctrl:.6g}"]
+        runs += [f"alter vleg{k} dc={vdd * ((code >> k) & 1):g}" for k in range(4)]
+        runs += [f"alter vband{k} dc={0 if (band >> k) & 1 else vdd:g}" for k in range(4)]
+        runs += [f"ac dec 20 {F_START:g} {F_STOP:g}",
+                 f"wrdata {wrfile.format(point=index)} real(-i(vnode)) imag(-i(vnode)) "
+                 "real(-i(valone)) imag(-i(valone))",
+                 "destroy all"]
+    legs = "\n".join(f"vleg{k}     leg{k}_in 0 0\n"
+                     f"xleg{k}     leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
+    bands = "\n".join(f"vband{k}    band{k}_n 0 {vdd:g}\n"
+                      f"xband{k}    band{k} band{k}_n vdd 0  sg13g2_inv_1" for k in range(4))
+    body = "\n".join(runs)
+    return f"""* vctrl admittance with the filter, the idle pump and the ring input
+{setup.preamble()}
+vsupply   vdd 0 {vdd:g}
+
+* enables, preset selects, hold, UP and DN from kit cells, all idle
+xen1      en_n  vdd  vdd 0  sg13g2_inv_1
+xen2      en    en_n vdd 0  sg13g2_inv_2
+xtie_lo   preset_lo vdd vdd 0  sg13g2_inv_1
+xtie_hi   preset_hi vdd vdd 0  sg13g2_inv_1
+xhold     hold  vdd  vdd 0  sg13g2_inv_1
+xup       up    vdd  vdd 0  sg13g2_inv_2
+xdn       dn    vdd  vdd 0  sg13g2_inv_2
+
+* legs and bands, as from the logic
+{legs}
+{bands}
+
+* bias, pump, filter and ring as wired in the top
+xbias     en preset_lo preset_hi ibias_cp ibias_vco vpreset vdd 0  bias
+xpump     up dn leg0 leg1 leg2 leg3 en ibias_cp vctrl vdd 0  charge_pump
+xfilter   vctrl vpreset hold vdd 0  loop_filter
+xvco      vctrl band0 band1 band2 band3 ibias_vco en ring vdd 0  ring_vco
+vnode     vctrl 0 dc {vdd / 2:g} ac 1
+
+* routes as in the top
+xw_vctrl  vctrl     0  cparasitic c={VCTRL_ROUTE * 1e15:g}f
+xw_vpreset vpreset  0  cparasitic c=6f
+xw_cp     ibias_cp  0  cparasitic c=8f
+xw_vco    ibias_vco 0  cparasitic c=8f
+xw_up     up        0  cparasitic c=5f
+xw_dn     dn        0  cparasitic c=5f
+
+* the filter alone, on its own hold and vmid
+xhold_alone hold_alone vdd vdd 0  sg13g2_inv_1
+vmid_alone  mid_alone  0 {vdd / 2:g}
+xalone      alone mid_alone hold_alone vdd 0  loop_filter
+valone      alone 0 dc {vdd / 2:g} ac 1
+
+.control
+{body}
 .endc
 .end
 """
@@ -204,6 +282,52 @@ def fit_filter(freq, admittance, residual_limit=0.01):
     if corner[0] > 0.3 or corner[-1] < 3:
         raise MeasureError("sweep does not span the filter zero")
     return float(r1), float(c1), float(c2)
+
+
+def fit_residual(freq, admittance, r1, c1, c2):
+    """RMS of the fit's error relative to the admittance, real and imaginary parts."""
+    y = np.asarray(admittance, dtype=complex)
+    error = (filter_admittance(freq, r1, c1, c2) - y) / np.abs(y)
+    return float(np.sqrt(np.mean(np.concatenate((error.real, error.imag)) ** 2)))
+
+
+def added_capacitance(freq, node, alone, low=ADDED_LOW, high=ADDED_HIGH):
+    """Capacitance the node holds beyond the filter alone: at low, interpolated on a
+    log frequency scale, and the mean from high to the sweep's end."""
+    freq = np.asarray(freq, dtype=float)
+    node = np.asarray(node, dtype=complex)
+    alone = np.asarray(alone, dtype=complex)
+    if freq.ndim != 1 or node.shape != freq.shape or alone.shape != freq.shape:
+        raise MeasureError("frequency and both admittances must be equal 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(node))
+            and np.all(np.isfinite(alone))):
+        raise MeasureError("admittance holds a non-finite value")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    if not freq[0] <= low <= freq[-1]:
+        raise MeasureError(f"sweep does not reach {low:g} Hz")
+    above = freq >= high
+    if np.count_nonzero(above) < 2:
+        raise MeasureError(f"sweep holds under two points from {high:g} Hz")
+    added = (node - alone).imag / (2 * np.pi * freq)
+    at_low = float(np.interp(np.log(low), np.log(freq), added))
+    return at_low, float(np.mean(added[above]))
+
+
+def node_figures(freq, node, alone, stop=NODE_STOP, residual_limit=NODE_RESIDUAL):
+    """R1, C1 and C2 of the node fitted up to stop, the filter's own C2, the
+    capacitance the other blocks add at ADDED_LOW and above ADDED_HIGH, and the node
+    fit's residual."""
+    freq = np.asarray(freq, dtype=float)
+    low, high = added_capacitance(freq, node, alone)
+    _, _, own = fit_filter(freq, alone)
+    band = freq <= stop * (1 + 1e-9)
+    node = np.asarray(node, dtype=complex)
+    r1, c1, c2 = fit_filter(freq[band], node[band], residual_limit)
+    if not (low > 0 and c2 > own):
+        raise MeasureError("the node holds no more capacitance than the filter alone")
+    return dict(r1=r1, c1=c1, c2=c2, filter_c2=own, added_low=low, added_high=high,
+                residual=fit_residual(freq[band], node[band], r1, c1, c2))
 
 
 def settled(t, vctrl, c1, vmid, tolerance=TOLERANCE):

@@ -12,6 +12,7 @@ module loop_filter(vctrl, vmid, hold, vdd, vss);
 
   parameter real r1     = 24e3;
   parameter real c1_f   = 22e-12;
+  // the whole vctrl node, with the pump and ring input wired to it
   parameter real c2_f   = 0.6e-12;
   parameter real r_hold_vctrl = 3.9e3;   // vctrl switch, on
   parameter real r_hold_c1    = 450;     // C1 switch, on

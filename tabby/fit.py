@@ -154,6 +154,9 @@ class Fit:
     pump_up_table: list[list[float]] = dataclasses.field(default_factory=list)
     pump_dn_table: list[list[float]] = dataclasses.field(default_factory=list)
     pump_vctrl: list[float] = dataclasses.field(default_factory=list)
+    # c2 is the whole vctrl node's, fitted with the pump and ring wired to it; this is
+    # the filter's own, None in a fit of the filter alone
+    filter_c2: float | None = None
 
     def __post_init__(self):
         self.check()
@@ -168,9 +171,10 @@ class Fit:
 
         if not isinstance(self.corner, str) or not self.corner:
             raise FitError("corner must be a name")
-        for name in ("vdd", "vmid", "reset_pulse", "late_threshold", "r1", "c1", "c2"):
+        for name in ("vdd", "vmid", "reset_pulse", "late_threshold", "r1", "c1", "c2",
+                     "filter_c2"):
             value = getattr(self, name)
-            if name == "late_threshold" and value is None:
+            if name in ("late_threshold", "filter_c2") and value is None:
                 continue
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise FitError(f"{name} must be a positive number, not {value!r}")
@@ -1026,6 +1030,59 @@ def _filter(setup, workdir):
     return bench.fit_filter(freq, data[:, 0] + 1j * data[:, 1])
 
 
+def _node(setup, workdir, points, log=None):
+    """R1, C1 and C2 of vctrl as wired, with the filter's own C2, from an AC sweep at
+    each (vctrl, code, band) point. The point with the largest node C2 gives all three,
+    because more capacitance lowers the phase margin and widens the bandwidth."""
+    bench = _bench("loop_filter")
+    points = sorted(set(points))
+    run(bench.node_deck(setup, points, "node_{point}.dat"), "node_ac", workdir)
+    fits = []
+    for index, (vctrl, code, band) in enumerate(points):
+        freq, data = read_wrdata(pathlib.Path(workdir) / f"node_{index}.dat", 4)
+        fits.append(bench.node_figures(freq, data[:, 0] + 1j * data[:, 1],
+                                       data[:, 2] + 1j * data[:, 3]))
+        if log:
+            item = fits[-1]
+            log(f"vctrl node at {vctrl:.4f} V, code {code}, band {band}: "
+                f"R1 {item['r1'] / 1e3:.3f} kOhm, C1 {item['c1'] * 1e12:.3f} pF, "
+                f"C2 {item['c2'] * 1e12:.4f} pF (filter's own {item['filter_c2'] * 1e12:.4f}), "
+                f"added {item['added_low'] * 1e15:.1f} fF at "
+                f"{bench.ADDED_LOW / 1e6:g} MHz and {item['added_high'] * 1e15:.1f} fF from "
+                f"{bench.ADDED_HIGH / 1e6:g} MHz, fit residual {item['residual'] * 100:.2f} %")
+    return max(fits, key=lambda item: item["c2"])
+
+
+def node_points(cases, lock):
+    """Node points of the driven cases: each code at the lowest and the highest lock
+    point among its cases, with that case's band. lock gives a case's lock point."""
+    found = {}
+    for case in cases:
+        vctrl = round(lock(case), 4)
+        found.setdefault(case["code"], []).append((vctrl, case["band"]))
+    if not found:
+        raise FitError("no driven case to measure the vctrl node at")
+    points = set()
+    for code, items in found.items():
+        for vctrl, band in (min(items), max(items)):
+            points.add((vctrl, code, band))
+    return sorted(points)
+
+
+def code_bands(curves, codes, ratios=RATIOS):
+    """Band that calibration picks for the first ratio whose leg code is the code, or
+    for the last ratio where none is."""
+    bands = {}
+    for n in ratios:
+        try:
+            band = choose_band(curves, n)
+            bands.setdefault(leg_code(curves, band, n), band)
+        except FitError:
+            continue
+    fallback = choose_band(curves, list(ratios)[-1])
+    return {code: bands.get(code, fallback) for code in codes}
+
+
 def _divider(setup, workdir, frequency=None):
     run(divider_deck(setup, "divider.dat", frequency), "divider", workdir)
     t, data = read_wrdata(workdir / "divider.dat", 3)
@@ -1181,7 +1238,6 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     with ThreadPoolExecutor(workers) as pool:
         rings = [pool.submit(_ring, setup, workdir, b, ring_points) for b in bands]
         threshold = pool.submit(_threshold, setup, workdir) if late else None
-        passives = pool.submit(_filter, setup, workdir)
         table = {}
         for job in rings:
             table.update(job.result())
@@ -1221,6 +1277,10 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
         # the pump runs at each code's lock point, which the rings give
         pumps = [pool.submit(_pump, setup, workdir, g, lock, log) for g in deal(list(codes))]
         currents = pool.submit(_pump_currents, setup, workdir, list(codes), table_points)
+        bands_of = code_bands(curves, codes)
+        passives = pool.submit(_node, setup, workdir,
+                               [(round(lock[code], 4), code, bands_of[code]) for code in codes],
+                               log)
         pump, pulses = {}, []
         for job in pumps:
             cycles, pulse = job.result()
@@ -1228,7 +1288,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
             pulses.append(pulse)
         currents = currents.result()
         late_threshold = threshold.result() if late else None
-        r1, c1, c2 = passives.result()
+        node = passives.result()
+        r1, c1, c2 = node["r1"], node["c1"], node["c2"]
         divider = latency.result() if divider else None
 
     reset_pulse = float(np.mean(pulses))
@@ -1257,7 +1318,7 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
                  late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
                  divider_latency=divider, codes=sorted(pump), bands=measured,
                  pump_points=table_points, pump_up_table=up_table, pump_dn_table=dn_table,
-                 pump_vctrl=pump_vctrl)
+                 pump_vctrl=pump_vctrl, filter_c2=node["filter_c2"])
     result.cpu_s = _cpu() - start
     if ratio and choose_band(result, ratio) != measured[0]:
         raise FitError(f"N = {ratio}: band {measured[0]}'s own curve moves the count rule "
@@ -1272,7 +1333,8 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
                  else f"{late_threshold * 1e12:.0f} ps")
     log(f"fit at {setup.corner}: reset pulse {reset_pulse * 1e12:.0f} ps, late threshold "
         f"{threshold}, R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-        f"C2 {c2 * 1e12:.3f} pF, divider latency "
+        f"node C2 {c2 * 1e12:.3f} pF (filter's own {node['filter_c2'] * 1e12:.3f} pF), "
+        f"divider latency "
         f"{'not measured' if divider is None else f'{divider * 1e12:.0f} ps'}, "
         f"cpu {result.cpu_s / 60:.2f} min")
     return result
@@ -1297,6 +1359,9 @@ class LoopFit:
     c1: float
     c2: float
     cpu_s: float = 0.0
+    # c2 is the whole vctrl node's; this is the filter's own, None in a fit of the
+    # filter alone
+    filter_c2: float | None = None
 
     def __post_init__(self):
         self.check()
@@ -1305,8 +1370,10 @@ class LoopFit:
         """Raise FitError on any field the loop equations could not use."""
         if not isinstance(self.corner, str) or not self.corner:
             raise FitError("corner must be a name")
-        for name in ("vdd", "vmid", "r1", "c1", "c2"):
+        for name in ("vdd", "vmid", "r1", "c1", "c2", "filter_c2"):
             value = getattr(self, name)
+            if name == "filter_c2" and value is None:
+                continue
             if (isinstance(value, bool) or not isinstance(value, (int, float))
                     or not math.isfinite(value) or value <= 0):
                 raise FitError(f"{name} must be a positive number, not {value!r}")
@@ -1392,11 +1459,18 @@ def measure_loop(setup, log, ratios=RATIOS):
         log(f"code {code:2d} current table, dn (uA): "
             + " ".join(f"{v * 1e6:.3f}" for v in dn_table[code]))
 
-    r1, c1, c2 = _filter(setup, workdir)
+    # the node at every driven code's extreme lock points
+    curves = _curves(points, vmid, vdd, table, measured)
+    node = _node(setup, workdir,
+                 node_points(driven_cases(curves, ratios),
+                             lambda case: lock_point(curves, case["band"],
+                                                     case["n"] * REFERENCE)), log)
+    r1, c1, c2 = node["r1"], node["c1"], node["c2"]
     result = LoopFit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
                      band_freq=[table[band] for band in range(BANDS)], bands=measured,
                      pump_points=table_points, pump_up_table=up_table,
-                     pump_dn_table=dn_table, r1=r1, c1=c1, c2=c2)
+                     pump_dn_table=dn_table, r1=r1, c1=c1, c2=c2,
+                     filter_c2=node["filter_c2"])
     moved = sorted({band for n in ratios for band in candidate_bands(result, n)}
                    - set(measured))
     if moved:
@@ -1404,5 +1478,6 @@ def measure_loop(setup, log, ratios=RATIOS):
                        "which were read at vmid only")
     result.cpu_s = _cpu() - start
     log(f"loop fit at {setup.corner}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-        f"C2 {c2 * 1e12:.3f} pF, cpu {result.cpu_s / 60:.2f} min")
+        f"node C2 {c2 * 1e12:.3f} pF (filter's own {node['filter_c2'] * 1e12:.3f} pF), "
+        f"cpu {result.cpu_s / 60:.2f} min")
     return result

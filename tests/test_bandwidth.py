@@ -273,7 +273,8 @@ class StandInSetup:
 
 
 def test_bench_prints_the_figures_of_the_fit(monkeypatch, tmp_path, capsys, no_delay):
-    monkeypatch.setattr(fitting, "measure_loop", lambda setup, log, ratios: loop_fit())
+    monkeypatch.setattr(fitting, "measure_loop",
+                        lambda setup, log, ratios: loop_fit(filter_c2=0.3e-12))
     said = []
     bench.run_bench(StandInSetup(tmp_path), said.append)
     out = capsys.readouterr().out
@@ -284,10 +285,20 @@ def test_bench_prints_the_figures_of_the_fit(monkeypatch, tmp_path, capsys, no_d
     assert int(figures["cases"]) > 9
     assert any(line.startswith("bw max case: N = ") for line in said)
     assert (tmp_path / "loop_fit.json").exists()
+    assert float(figures["node_c2_pf"]) == pytest.approx(0, abs=1e-4)
+    assert float(figures["filter_c2_pf"]) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_bench_fails_without_the_filters_own_c2(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(fitting, "measure_loop", lambda setup, log, ratios: loop_fit())
+    with pytest.raises(FitError):
+        bench.run_bench(StandInSetup(tmp_path), lambda text: None)
+    assert "bw_min_mhz" not in capsys.readouterr().out
 
 
 def test_bench_prints_no_figure_when_a_case_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(fitting, "measure_loop", lambda setup, log, ratios: loop_fit())
+    monkeypatch.setattr(fitting, "measure_loop",
+                        lambda setup, log, ratios: loop_fit(filter_c2=0.3e-12))
     monkeypatch.setattr(leg_table, "leg_code", lambda *args, **kwargs: 16)
     with pytest.raises(equations.LoopError):
         bench.run_bench(StandInSetup(tmp_path), lambda text: None)

@@ -509,7 +509,8 @@ def stand_in_blocks(monkeypatch):
     monkeypatch.setattr(fitting, "_pump", pump)
     monkeypatch.setattr(fitting, "_pump_currents", currents)
     monkeypatch.setattr(fitting, "_threshold", lambda setup, workdir: 0.66e-9)
-    monkeypatch.setattr(fitting, "_filter", lambda setup, workdir: (24e3, 22e-12, 0.6e-12))
+    monkeypatch.setattr(fitting, "_node", lambda setup, workdir, points, log=None: dict(
+        r1=24e3, c1=22e-12, c2=0.6e-12, filter_c2=0.3e-12))
     monkeypatch.setattr(fitting, "_divider", lambda setup, workdir, frequency=None: 2.2e-9)
     return given
 
@@ -712,3 +713,58 @@ def test_misread_codes_hold_the_codes_of_a_tap_one_edge_off():
         assert table.leg_code(band, *pair, 16, 16) in codes
     assert fitting.table_codes(fit, [16])[0] in codes
     assert codes == sorted(set(codes))
+
+
+# ------------------------------------------------------------------------------
+# vctrl node
+# ------------------------------------------------------------------------------
+
+def test_node_points_take_each_codes_extreme_lock_points():
+    cases = [dict(code=7, band=3, at=0.62), dict(code=7, band=2, at=0.48),
+             dict(code=7, band=3, at=0.55), dict(code=4, band=5, at=0.70)]
+    points = fitting.node_points(cases, lambda case: case["at"])
+    assert points == [(0.48, 7, 2), (0.62, 7, 3), (0.7, 4, 5)]
+    with pytest.raises(FitError):
+        fitting.node_points([], lambda case: 0.6)
+
+
+def test_code_bands_follow_the_band_choice(monkeypatch):
+    monkeypatch.setattr(fitting, "choose_band", lambda fit, n: 20 - n)
+    monkeypatch.setattr(fitting, "leg_code", lambda fit, band, n: 4 if n < 12 else 9)
+    assert fitting.code_bands(None, [4, 6, 9]) == {4: 12, 6: 4, 9: 8}
+
+
+def node_files(workdir, extras):
+    """Node and filter admittance files of a known filter with a capacitor added at
+    each point."""
+    bench = fitting._bench("loop_filter")
+    freq = np.logspace(3, math.log10(30e6), 91)
+    alone = bench.filter_admittance(freq, 24e3, 22e-12, 0.3e-12)
+    for index, extra in enumerate(extras):
+        node = alone + 2j * np.pi * freq * extra
+        data = np.column_stack([freq, node.real, freq, node.imag, freq, alone.real,
+                                freq, alone.imag])
+        np.savetxt(workdir / f"node_{index}.dat", data)
+
+
+@pytest.mark.parametrize("extras", [(0.2e-12, 0.35e-12), (0.35e-12, 0.2e-12)])
+def test_node_takes_the_point_with_the_most_capacitance(monkeypatch, tmp_path, extras):
+    monkeypatch.setattr(fitting, "run", lambda deck, name, workdir: node_files(tmp_path, extras))
+    said = []
+    node = fitting._node(DeckSetup(), tmp_path, [(0.5, 7, 3), (0.7, 7, 3)], said.append)
+    assert node["c2"] == pytest.approx(0.65e-12, rel=1e-4)
+    assert node["filter_c2"] == pytest.approx(0.3e-12, rel=1e-4)
+    assert len(said) == 2
+
+
+def test_node_fails_when_a_sweep_is_missing(monkeypatch, tmp_path):
+    monkeypatch.setattr(fitting, "run", lambda deck, name, workdir: node_files(tmp_path, [0.2e-12]))
+    with pytest.raises(Exception, match="not written"):
+        fitting._node(DeckSetup(), tmp_path, [(0.5, 7, 3), (0.7, 7, 3)])
+
+
+class DeckSetup:
+    vdd = 1.2
+
+    def preamble(self):
+        return "* models"

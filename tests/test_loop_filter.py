@@ -66,6 +66,98 @@ def test_fit_needs_sweep_across_zero():
 
 
 # ------------------------------------------------------------------------------
+# Node as wired
+# ------------------------------------------------------------------------------
+
+NODE_FREQ = np.logspace(3, math.log10(30e6), 91)
+
+
+def added_step(freq, low, high, corner=3e6):
+    """Admittance of a capacitance that steps from low to high at corner."""
+    return 2j * np.pi * freq * np.where(freq < corner, low, high)
+
+
+def test_node_with_a_plain_capacitor_added():
+    alone = bench.filter_admittance(NODE_FREQ, 24e3, 22e-12, 0.3e-12)
+    node = alone + 2j * np.pi * NODE_FREQ * 0.3e-12
+    figures = bench.node_figures(NODE_FREQ, node, alone)
+    assert figures["c2"] == pytest.approx(0.6e-12, rel=1e-4)
+    assert figures["filter_c2"] == pytest.approx(0.3e-12, rel=1e-4)
+    assert figures["r1"] == pytest.approx(24e3, rel=1e-4)
+    assert figures["c1"] == pytest.approx(22e-12, rel=1e-4)
+    assert figures["added_low"] == pytest.approx(0.3e-12, rel=1e-6)
+    assert figures["added_high"] == pytest.approx(0.3e-12, rel=1e-6)
+    assert figures["residual"] < 1e-6
+
+
+def test_added_capacitance_reads_each_end_of_the_sweep():
+    alone = bench.filter_admittance(NODE_FREQ, 24e3, 22e-12, 0.3e-12)
+    node = alone + added_step(NODE_FREQ, 0.2e-12, 0.4e-12)
+    low, high = bench.added_capacitance(NODE_FREQ, node, alone)
+    assert low == pytest.approx(0.2e-12, rel=1e-6)
+    assert high == pytest.approx(0.4e-12, rel=1e-6)
+
+
+def test_node_fit_stops_below_the_follower():
+    # a capacitance that only appears above the fit's stop leaves the node's C2 alone
+    alone = bench.filter_admittance(NODE_FREQ, 24e3, 22e-12, 0.3e-12)
+    node = alone + added_step(NODE_FREQ, 0.3e-12, 1.3e-12, corner=12e6)
+    figures = bench.node_figures(NODE_FREQ, node, alone)
+    assert figures["c2"] == pytest.approx(0.6e-12, rel=1e-4)
+    assert figures["added_high"] > 1e-12
+
+
+def test_node_rejects_swapped_admittances():
+    alone = bench.filter_admittance(NODE_FREQ, 24e3, 22e-12, 0.3e-12)
+    node = alone + 2j * np.pi * NODE_FREQ * 0.3e-12
+    with pytest.raises(MeasureError):
+        bench.node_figures(NODE_FREQ, alone, node)
+
+
+def test_node_rejects_garbled_input():
+    alone = bench.filter_admittance(NODE_FREQ, 24e3, 22e-12, 0.3e-12)
+    node = alone + 2j * np.pi * NODE_FREQ * 0.3e-12
+    with pytest.raises(MeasureError):
+        bench.node_figures(NODE_FREQ, node[:-1], alone)
+    bad = node.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        bench.node_figures(NODE_FREQ, bad, alone)
+    short = NODE_FREQ <= 5e6
+    with pytest.raises(MeasureError):
+        bench.node_figures(NODE_FREQ[short], node[short], alone[short])
+    with pytest.raises(MeasureError):
+        bench.node_figures(NODE_FREQ, np.zeros(NODE_FREQ.shape, dtype=complex), alone)
+
+
+class DeckSetup:
+    vdd = 1.2
+
+    def preamble(self):
+        return "* models"
+
+
+def test_node_deck_sets_each_points_legs_and_bands():
+    deck = bench.node_deck(DeckSetup(), [(0.5734, 5, 3), (0.7, 12, 8)], "node_{point}.dat")
+    lines = deck.splitlines()
+    first = lines.index("alter vnode dc=0.5734")
+    second = lines.index("alter vnode dc=0.7")
+    run = lines[first:second]
+    for name, value in (("vleg0", 1.2), ("vleg1", 0), ("vleg2", 1.2), ("vleg3", 0),
+                        ("vband0", 0), ("vband1", 0), ("vband2", 1.2), ("vband3", 1.2)):
+        assert f"alter {name} dc={value:g}" in run
+    assert "alter valone dc=0.5734" in run
+    assert any(line.startswith("wrdata node_0.dat") for line in run)
+    assert "alter vleg2 dc=1.2" in lines[second:] and "alter vband3 dc=0" in lines[second:]
+
+
+@pytest.mark.parametrize("points", [[], [(0.6, 0, 3)], [(0.6, 7, 16)], [(1.3, 7, 3)]])
+def test_node_deck_rejects_unusable_points(points):
+    with pytest.raises(MeasureError):
+        bench.node_deck(DeckSetup(), points, "node_{point}.dat")
+
+
+# ------------------------------------------------------------------------------
 # Preset
 # ------------------------------------------------------------------------------
 
