@@ -15,7 +15,7 @@ xr1c   r1b    r1c   vss  rppd w=2u l=46.2u
 xr1d   r1c    c1    vss  rppd w=2u l=46.2u
 
 * ------------------------------------------------------------------------------
-* C1, 22 pF, and C2, 0.6 pF
+* C1, 22 pF, and C2, 0.6 pF at the node
 * ------------------------------------------------------------------------------
 
 * 5.5 pF each, 60.5 um sides within the 75 um limit
@@ -24,7 +24,10 @@ xc1b   c1     vss  cap_cmim w=60.5u l=60.5u
 xc1c   c1     vss  cap_cmim w=60.5u l=60.5u
 xc1d   c1     vss  cap_cmim w=60.5u l=60.5u
 
-xc2    vctrl  vss  cap_cmim w=19.5u l=19.5u
+* 0.26 pF, because C2 is the whole vctrl node. The idle pump (its follower's input
+* pairs and the switch junctions), the ring's V-to-I gate and the top route add
+* 0.30 to 0.33 pF at tt in the node's fit up to 10 MHz, so the node stays near 0.6 pF.
+xc2    vctrl  vss  cap_cmim w=13u l=13u
 
 * ------------------------------------------------------------------------------
 * Hold switches
