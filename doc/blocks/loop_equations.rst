@@ -68,8 +68,10 @@ reset_pulse      Time UP and DN are both high, mean over the pump runs
 late_threshold   The pfd bench's own offset sweeps, coarse in 100 ps steps from
                  0.4 to 1.2 ns and then in 10 ps steps, the smaller of the up_late
                  and dn_late thresholds
-r1, c1, c2       Admittance of the loop filter with hold low, fitted by the loop
-                 filter bench's own function
+r1, c1, c2       Admittance of the vctrl node as the top wires it, fitted by the
+                 loop filter bench's own function from 1 kHz to 10 MHz at each
+                 point of section 2.1. c2 is the node's whole capacitance
+filter_c2        The filter's own C2, fitted to the filter alone in the same deck
 divider_latency  Ring on band 0 at vmid through the prescaler and divider at N = 16,
                  fb loaded by the PFD, from rst falling to the first fb rising edge.
                  Each later fb period is checked to hold 16 ring edges
@@ -82,7 +84,7 @@ current table comes from ``fit.pump_current_deck`` at every leg code from 1 to 1
 with the bias block feeding the pump and the leg inputs driven through kit buffers as
 in the top, so a fault in the pump's leg wiring reaches the table. Each code is swept
 in vctrl with UP and then DN held on, and the table keeps 11 points from 50 mV above
-ground to 50 mV below the supply. R1, C1 and C2 are the filter's AC fit above. The
+ground to 50 mV below the supply. R1, C1 and C2 are the node's fit of section 2.1. The
 bench runs no steady-pulsing pump transient, no late-bit sweep and no divider run, and
 writes its fit to ``loop_fit.json`` in its run folder.
 
@@ -98,6 +100,61 @@ That tolerance can put a threshold one coarse step off, so the fine sweep keeps 
 bench's 1e-4. The fine grid starts from the programmed coarse offsets. A side on which the fine
 sweep finds its late bit set at the lowest offset or clear at the highest is swept on
 its own for 100 ps further, three sweeps at most, and the search fails beyond that.
+
+2.1 The vctrl node
+------------------
+
+The capacitance that the equations call C2 belongs to the whole vctrl node, and not
+to the filter alone. The node deck (``node_deck`` in the loop filter bench) wires the
+filter, the pump, the ring and the bias block as the top does, with the top's 8 fF
+route on vctrl. Hold, UP and DN stay low, so the pump's follower sits in its locked
+state with every leg steered into dummy. The leg code and band come from kit cells as
+from the logic, and a source at vctrl holds the lock point and carries the 1 V AC
+drive. A second copy of the filter on its own hold and vmid sources sits in the same
+deck, so the filter's own C2 and the capacitance the other blocks add are read at the
+same point. One ngspice process runs every point in turn, each an operating point and
+a sweep from 1 kHz to 30 MHz at 20 points a decade, about 2.5 CPU-seconds a point.
+
+Bench bandwidth measures the node at the lowest and the highest lock point of each leg
+code among the driven cases of section 3, with the band of that case. Bench model and
+bench loop measure it at each fitted code's lock point, with the band that calibration
+picks for the first ratio giving that code. R1, C1 and C2 of the fit are those of the
+point with the largest node C2, because more capacitance lowers the margin and widens
+the bandwidth. Each point is logged with the filter's own C2, the added capacitance at
+1 MHz and its mean from 10 MHz to 30 MHz, and the fit's residual.
+
+The added capacitance rises with frequency. At tt it holds near 0.23 pF up to about
+2 MHz and reaches 0.37 pF above 10 MHz, with a conductance dip of up to 4.6 uS near
+10 MHz. The rise lies where the follower's loop crosses over (4.5 to 10 MHz), above
+which dummy no longer follows vctrl and the follower's input pairs are no longer
+bootstrapped. A fit of R1, C1 and C2 over the whole sweep leaves a relative residual
+of 1.7 % rms at tt with the earlier 19.5 um capacitor, against the 1 % limit of the
+filter's own fit. The node is
+therefore fitted from 1 kHz to 10 MHz, twice the greatest bandwidth that the rows
+allow, with a residual limit of 3 %. The fit absorbs the conductance dip into R1,
+which reads 2 to 3 % above the filter alone.
+
+The choice was checked by hand at tt, outside signoff, on the netlist that bench
+bandwidth ran on commit d474533 (C2's capacitor still 19.5 um), with the node at
+0.573 V and code 7. The loop gain was computed with the measured admittance itself,
+interpolated on the sweep, and with the fitted R1, C1 and C2. The table below lists
+the margin for the tt bw_max case (Icp 8.03 uA, Kvco 714 MHz/V, N = 16) and a case of
+higher gain (14 uA, 1.2 GHz/V, N = 13).
+
+=========================== =========== ============ =========== ============
+Node model                  Margin,     Bandwidth,   Margin,     Bandwidth,
+                            bw_max      bw_max       high gain   high gain
+=========================== =========== ============ =========== ============
+Measured admittance         63.18 deg   2.117 MHz    40.78 deg   8.06 MHz
+Fit to 5 MHz                63.08 deg   2.119 MHz    42.57 deg   8.01 MHz
+Fit to 10 MHz (used)        62.60 deg   2.164 MHz    41.15 deg   7.92 MHz
+Fit to 30 MHz               62.16 deg   2.186 MHz    40.23 deg   7.82 MHz
+Filter alone                65.80 deg   2.024 MHz    48.49 deg   8.83 MHz
+=========================== =========== ============ =========== ============
+
+The fit to 10 MHz stays within 0.6 degrees of the measured node on the side of less
+margin in the case that the rows see, and within 0.4 degrees in the high-gain case.
+The filter alone overstates the margin by 2.6 to 7.7 degrees.
 
 3 Driven operating points
 =========================
@@ -125,24 +182,28 @@ N, band and code share one evaluation.
 -------------------
 
 The figures below were printed by ``signoff sim signoff/pll.toml bandwidth --corner C``
-at each corner on commit a196a20. They are model figures, from the linear loop fitted
-to the schematic blocks with the pump's extraction from its drawn layout. Each worst
-case gives N, the calibration ratio, the band, the leg code, the count shift of the low
-and high tap, and the lock point.
+at each corner on the working tree just before it was committed as e31f2ad, with the
+same bench, fit and netlist sources. They are model figures, from the linear loop
+fitted to the schematic blocks with the pump's extraction from its drawn layout, and
+C2 is the node's (section 2.1). Each worst case gives N, the calibration ratio, the
+band, the leg code, the count shift of the low and high tap, and the lock point.
 
 ========================= ======== ========== ========== ==========
 Figure                    Unit     tt         ss         ff
 ========================= ======== ========== ========== ==========
-bw_min_mhz                MHz      1.125      1.511      0.932
-bw_max_mhz                MHz      2.024      3.620      1.582
-pm_min_deg                degrees  62.16      62.87      54.49
-bw_spread                 -        1.80       2.40       1.70
+bw_min_mhz                MHz      1.147      1.545      0.947
+bw_max_mhz                MHz      2.082      3.726      1.624
+pm_min_deg                degrees  62.64      62.52      55.46
+bw_spread                 -        1.82       2.41       1.71
+node_c2_pf                pF       0.612      0.654      0.551
+filter_c2_pf              pF       0.283      0.309      0.256
+R1 of the node fit        kOhm     24.58      27.53      22.09
 Cases swept               -        225        114        327
 Distinct N, band, code    -        38         46         42
 Leg codes driven          -        2 to 4     5 to 10    2 to 3
 Bands with whole curves   -        3 to 10,   1 to 9     5 to 11,
                                    12                    13, 15
-CPU time of the bench     min      3.54       2.87       3.85
+CPU time of the bench     min      4.26       3.96       3.97
 ========================= ======== ========== ========== ==========
 
 The worst cases are listed below. The shift is that of the low and the high tap count
@@ -151,24 +212,51 @@ against the nominal counts.
 ====== ============ ==== ==== ===== ===== ====== ======== ======== ============
 Corner Figure       N    c    Band  Code  Shift  vctrl V  Icp uA   Value
 ====== ============ ==== ==== ===== ===== ====== ======== ======== ============
-tt     bw_min, pm   15   13   5     3     -1 +1  0.7416   6.012    1.125 MHz,
-                                                                   62.16 deg
-tt     bw_max       16   16   3     4     +1 -1  0.5726   8.026    2.024 MHz
-ss     bw_min       15   15   1     5     -1 +1  0.5021   12.059   1.511 MHz
-ss     bw_max, pm   14   14   2     10    +1 -1  0.5498   24.102   3.620 MHz,
-                                                                   62.87 deg
-ff     bw_min, pm   9    8    15    2     -1 0   0.7560   3.766    0.932 MHz,
-                                                                   54.49 deg
-ff     bw_max       12   15   6     2     -1 -1  0.4689   3.777    1.582 MHz
+tt     bw_min, pm   15   13   5     3     -1 +1  0.7416   6.012    1.147 MHz,
+                                                                   62.64 deg
+tt     bw_max       16   16   3     4     +1 -1  0.5726   8.026    2.082 MHz
+ss     bw_min       15   15   1     5     -1 +1  0.5021   12.059   1.545 MHz
+ss     bw_max, pm   14   14   2     10    +1 -1  0.5498   24.102   3.726 MHz,
+                                                                   62.52 deg
+ff     bw_min, pm   9    8    15    2     -1 0   0.7557   3.766    0.947 MHz,
+                                                                   55.46 deg
+ff     bw_max       12   15   6     2     -1 -1  0.4689   3.777    1.624 MHz
 ====== ============ ==== ==== ===== ===== ====== ======== ======== ============
 
 Every row is met at every corner. The least margin is at ff, where kappa is highest
 and the code lowest. The ss bw_max case is a span read two counts narrow, which gives
-code 10 where the nominal counts give 7. The tt run was made on the working tree
-just before it was committed as a196a20, with the same bench and fit sources. The
-capacitance that the extracted pump and the ring add to vctrl is not in the equations.
-Design review R33 puts the pump's part at 0.19 to 0.33 pF and estimates that 0.34 pF
-more on vctrl takes about 5 degrees off the ss margin.
+code 10 where the nominal counts give 7.
+
+The table below shows how the node moved the rows. The first column is the CI run of
+commit b4a33a4, with C2 from the filter alone and its capacitor at 19.5 um. The second
+is bench bandwidth on commit 3f70d92, which fits the node on the same 19.5 um
+capacitor. The third is the table above, with the capacitor at 13 um.
+
+============== ================= ================= =================
+Figure         Filter alone,     Node, 19.5 um     Node, 13 um
+               19.5 um
+============== ================= ================= =================
+pm_min_deg     62.16 / 62.87 /   60.39 / 57.05 /   62.64 / 62.52 /
+               54.49             53.77             55.46
+bw_max_mhz     2.024 / 3.620 /   2.157 / 3.711 /   2.082 / 3.726 /
+               1.582             1.657             1.624
+bw_min_mhz     1.125 / 1.511 /   1.167 / 1.601 /   1.147 / 1.545 /
+               0.932             0.953             0.947
+C2 used, pF    0.601 / 0.659 /   0.926 / 0.999 /   0.612 / 0.654 /
+               0.543             0.833             0.551
+============== ================= ================= =================
+
+Each cell gives tt / ss / ff. The node on the 19.5 um capacitor took 5.8 degrees off
+the ss margin, where the pm_min case runs near 3.7 MHz, and less at tt and ff, where
+the least margin lies at the low-bandwidth end. The node's R1 reads 2 to 3 % above the
+filter alone (section 2.1), so the bandwidths stay 2 to 3 % above the first column
+with the node's C2 back near its design value.
+
+At ss the loop gain of the pm_min case computed with the measured admittance itself
+(the two node points of code 10 of the run above, by hand with the same equations)
+gives 63.65 to 64.13 degrees and 3.80 to 3.84 MHz, against 62.52 degrees and
+3.726 MHz from the fit. The fit thus reads the margin 1.1 to 1.6 degrees low and the
+bandwidth 2 to 3 % low at that case, which leaves 0.66 MHz to the 4.5 MHz limit.
 
 4.2 Full fit
 ------------
@@ -190,7 +278,7 @@ Reset pulse               ps       475        659        339
 Late threshold            ps       659        961        500
 R1                        kOhm     23.99      26.92      21.42
 C1                        pF       22.07      24.28      19.87
-C2                        pF       0.601      0.659      0.543
+C2, filter alone          pF       0.601      0.659      0.543
 Divider latency           ps       2049       1682       1138
 bw_min_mhz (model)        MHz      1.01       0.75       1.72
 at N, band                -        11, 9      16, 0      9, 13

@@ -6,9 +6,13 @@ Loop filter
 
 The loop filter is a second-order passive network. R1 is four 6 kOhm rppd segments of
 2 um width in series with C1, which is four cap_cmim squares of 60.5 um (5.5 pF each)
-to vss. C2 is one cap_cmim square of 19.5 um from vctrl to vss. Its size is trimmed so
-that the capacitance of the whole block at vctrl, with switch junctions and wire,
-measures 0.6 pF. The zero lies at 300 kHz at tt.
+to vss. The zero lies at 300 kHz at tt.
+
+C2 is the capacitance of the whole vctrl node, designed at 0.6 pF. Every gate and
+junction wired to vctrl belongs to it: the idle pump's follower input pairs (NMOS 8u/2u
+and PMOS 16u/2u) and steering switches, the ring's V-to-I gate and the top-level route.
+Together they add 0.28 to 0.35 pF to the node (section 4), so the capacitor itself is
+one cap_cmim square of 13 um (0.26 pF) from vctrl to vss.
 
 Two transmission gates tie vctrl and the C1 node to the preset level at the vmid port
 while hold is high, so C1 is preset directly and not through R1. In the top that port is
@@ -41,40 +45,76 @@ vdd, vss     supply 1.2 V supply and ground
 ---------
 
 The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml loop_filter --corner CORNER`` on commit f5a334e. The
+``signoff sim signoff/pll.toml loop_filter --corner CORNER`` on commit e31f2ad. The
 preset level comes from the bias block itself. R1, C1 and C2 are fitted to the
-admittance at vctrl from 1 kHz to 30 MHz with hold low. The preset starts with vctrl and
-C1 at 0.3 V and hold rising through kit inverters, with vctrl loaded by a copy of a ring
-input device and the idle pump switches. The power-up preset ramps the supply in 1 us
-with hold already high. Leakage is the DC current into the filter with hold low and
-vctrl held 0.15 V either side of vmid, at the corner temperature and again at 125 C. Its
-phase error is the hot leakage times the 20 ns reference period over the nominal 14 uA
-pump current.
+admittance at vctrl from 1 kHz to 30 MHz with hold low, so c2_pf is the filter's own
+part of the node. The preset starts with vctrl and C1 at 0.3 V and hold rising through
+kit inverters, with vctrl loaded by a copy of a ring input device and the idle pump
+switches. The power-up preset ramps the supply in 1 us with hold already high. Leakage
+is the DC current into the filter with hold low and vctrl held 0.15 V either side of
+vmid, at the corner temperature and again at 125 C. Its phase error is the hot leakage
+times the 20 ns reference period over the nominal 14 uA pump current.
 
 =============== ====== ======= ======= ======= ====================================
 Figure          Unit   tt      ss      ff      Meaning
 =============== ====== ======= ======= ======= ====================================
-r1_kohm         kOhm   23.99   26.92   21.42   R1
+r1_kohm         kOhm   23.99   26.91   21.42   R1
 c1_pf           pF     22.07   24.28   19.87   C1 with its switch and wire
-c2_pf           pF     0.601   0.659   0.543   C2 with switches and wire
+c2_pf           pF     0.283   0.309   0.256   C2 with switches and wire, the
+                                               filter alone
 zero_khz        kHz    300.5   243.5   374.0   1 / (2 pi R1 C1)
-preset_ns       ns     759     935     612     vctrl and C1 within 5 mV of vmid
+preset_ns       ns     749     923     604     vctrl and C1 within 5 mV of vmid
                                                after hold rises, from 0.3 V
-preset_cold_ns  ns     597     794     438     The same after the end of the supply
+preset_cold_ns  ns     587     781     430     The same after the end of the supply
                                                ramp, with hold high from the start
 vmid_v          V      0.6002  0.5704  0.6309  vmid at the end of the preset
 leak_pa         pA     2.4     342     5.7     Worst leakage at the corner
 leak_hot_pa     pA     386     342     438     Worst leakage at 125 C
 leak_hot_ps     ps     0.55    0.49    0.63    Static phase error from leak_hot_pa
+cpu_s           s      17.0    11.8    11.3    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= ====================================
 
-The preset takes 0.61 to 0.94 us, set by the divider resistance that the bias power
+The preset takes 0.60 to 0.92 us, set by the divider resistance that the bias power
 budget allows. At the start-up sequencer's 64 reference cycles (1.28 us) it leaves
 room at every corner. The bias block's selector adds 5 to 9 % to these times, because
-its gate sits in series with the divider source. The previous revision of this table,
-without the selector, gave 720 / 879 / 585 ns for preset_ns.
+its gate sits in series with the divider source. The revision without the selector gave
+720 / 879 / 585 ns for preset_ns, and the revision with C2's capacitor at 19.5 um gave
+759 / 935 / 612 ns (commit f5a334e).
 
-4 Calibration presets
+4 The vctrl node
+---------------
+
+The loop sees the capacitance of the whole vctrl node, and the fit of every loop bench
+measures it as the top wires it (Loop equations, section 2.1). The figures below come
+from ``signoff sim signoff/pll.toml bandwidth --corner CORNER``, with the filter, ring
+and bias as schematics and the pump extracted from its drawn layout. Each bench run
+measured the node at the lowest and highest lock point of every leg code it drives, 6
+points at tt, 12 at ss and 4 at ff, over 0.43 to 0.76 V. The node's C2 is fitted from
+1 kHz to 10 MHz. The added capacitance is the node's less the filter alone, read at
+1 MHz and averaged from 10 to 30 MHz.
+
+================== ====== ============= ============= ============= ===========================
+Figure             Unit   tt            ss            ff            Meaning
+================== ====== ============= ============= ============= ===========================
+node_c2_pf         pF     0.590, 0.612  0.639, 0.654  0.538, 0.551  Node's C2, least and
+                                                                    greatest over the points
+filter_c2_pf       pF     0.283         0.309         0.256         The filter's own C2
+Added at 1 MHz     fF     234 to 266    242 to 275    230 to 239    Pump, ring input and route
+Added from 10 MHz  fF     366 to 370    365 to 369    372 to 383    The same, above the
+                                                                    follower's crossover
+Residual           %      1.27 to 1.70  1.18 to 1.65  1.53 to 1.68  Node fit, rms, limit 3 %
+================== ====== ============= ============= ============= ===========================
+
+These runs were made on the working tree just before it was committed as e31f2ad, with
+the same netlists and bench sources. The same bench on commit 3f70d92, with C2's
+capacitor still at 19.5 um, read a node of 0.902 to 0.926 pF at tt, 0.982 to 0.999 pF
+at ss and 0.820 to 0.833 pF at ff against a filter alone of 0.601, 0.659 and 0.543 pF.
+The added capacitance did not move with the capacitor. At 1 MHz it grows with vctrl,
+by 32 to 33 fF over the points at tt and ss and by 9 fF at ff, and the leg code and
+band leave it unchanged to within 0.1 fF at one lock point (codes 6 to 10 at ss in these runs, and
+bands 0, 3 and 15 with codes 3 and 7 at tt in a hand run of the same deck).
+
+5 Calibration presets
 ---------------------
 
 Calibration counts the chosen band with vctrl held at the low tap and then at the high
@@ -84,7 +124,7 @@ replaces it at 3.5 us and falls at 6.5 us, each select driven through two kit
 inverters. A settle time runs from the select's edge at the bias block until vctrl and C1
 both stay within 1 mV of the level that vpreset reaches at the end of the step. The
 steps are 0.15 V to the low tap, 0.3 V from the low tap to the high tap and 0.15 V back
-to vmid. The figures are from the same runs as the table above.
+to vmid. The figures are from the same runs as the table of section 3.
 
 ================== ====== ======= ======= ======= ================================
 Figure             Unit   tt      ss      ff      Meaning
@@ -92,9 +132,9 @@ Figure             Unit   tt      ss      ff      Meaning
 tap_low_v          V      0.4523  0.4303  0.4753  Low tap (3/8 of VDD)
 tap_high_v         V      0.7482  0.7105  0.7865  High tap (5/8 of VDD)
 tap_mid_v          V      0.6002  0.5704  0.6309  vmid after the high tap
-tap_low_settle_ns  ns     872     1,088   698     From vmid to the low tap
-tap_high_settle_ns ns     1,106   1,414   847     From the low tap to the high tap
-tap_mid_settle_ns  ns     972     1,231   758     From the high tap back to vmid
+tap_low_settle_ns  ns     860     1,074   688     From vmid to the low tap
+tap_high_settle_ns ns     1,093   1,398   837     From the low tap to the high tap
+tap_mid_settle_ns  ns     959     1,216   748     From the high tap back to vmid
 ================== ====== ======= ======= ======= ================================
 
 The step to the high tap is the slowest at every corner, because it is twice as large
@@ -104,7 +144,7 @@ of the switch alone, outside signoff). The logic must wait at least 1.42 us (71
 reference cycles) after each select change before it counts, which covers the ss figure.
 The tap steps have not been run at the corner crossings.
 
-5 Corner crossings
+6 Corner crossings
 ------------------
 
 The bench was run once outside CI at the crossings of the specification's ranges, with a

@@ -41,7 +41,11 @@ last 100 cycles. The static errors were 26.52 and 26.67 ps, vctrl agreed within
 filter the static error depends on the number of time points (Design failures,
 section 24).
 
-The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The PFD is
+The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. Its C2 is
+the whole vctrl node's, fitted with the idle pump and the ring input wired to it (Loop
+equations, section 2.1), because the behavioural pump and oscillator carry no
+capacitance of their own. A run that puts the pump on transistors beside the model
+filter therefore counts the pump's part of the node twice. The PFD is
 made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
 carries the fitted reset pulse, and each late sampler clocks at the fitted threshold
 plus the reset pulse after its input edge. The pump is a B-source whose UP and DN
@@ -63,8 +67,8 @@ Part                File                         Parameters
 =================== ============================ =============================================
 Oscillator, divider model/oscillator.va,         band_freq at five points a band (lf, kp),
                     model/oscillator.spice       divider_latency, vdd
-Loop filter         model/loop_filter.va         r1, c1, c2, hold switches 3.9 kOhm and
-                                                 450 Ohm
+Loop filter         model/loop_filter.va         r1, c1, c2 of the vctrl node, hold
+                                                 switches 3.9 kOhm and 450 Ohm
 PFD                 model/pfd.spice              reset_pulse, late_threshold
 Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge, pump_vctrl
                                                  per leg code, pump_up_table and
