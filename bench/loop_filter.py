@@ -105,9 +105,8 @@ wrdata {wrfile} y_real y_imag
 
 def node_deck(setup, points, wrfile):
     """vctrl as the top wires it, with the filter alone beside it, an AC sweep at each
-    point. A point is (vctrl, code, band): the source at vctrl holds the lock point,
-    UP and DN stay low so that the follower sits in its locked state, and the legs and
-    bands come from kit cells as from the logic."""
+    (vctrl, code, band) point. The source at vctrl holds the lock point, and UP and DN
+    stay low so that the follower sits in its locked state."""
     vdd = setup.vdd
     if not points:
         raise MeasureError("the node deck needs at least one point")

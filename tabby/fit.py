@@ -154,8 +154,8 @@ class Fit:
     pump_up_table: list[list[float]] = dataclasses.field(default_factory=list)
     pump_dn_table: list[list[float]] = dataclasses.field(default_factory=list)
     pump_vctrl: list[float] = dataclasses.field(default_factory=list)
-    # c2 is the whole vctrl node's, fitted with the pump and ring wired to it; this is
-    # the filter's own, None in a fit of the filter alone
+    # c2 is the whole vctrl node's, with the pump and ring wired to it, and this the
+    # filter's own C2 (None in a fit of the filter alone)
     filter_c2: float | None = None
 
     def __post_init__(self):
@@ -1054,8 +1054,9 @@ def _node(setup, workdir, points, log=None):
 
 
 def node_points(cases, lock):
-    """Node points of the driven cases: each code at the lowest and the highest lock
-    point among its cases, with that case's band. lock gives a case's lock point."""
+    """(vctrl, code, band) points of the node, each driven code at the lowest and the
+    highest lock point among its cases with that case's band. lock gives a case's
+    lock point."""
     found = {}
     for case in cases:
         vctrl = round(lock(case), 4)
@@ -1359,8 +1360,8 @@ class LoopFit:
     c1: float
     c2: float
     cpu_s: float = 0.0
-    # c2 is the whole vctrl node's; this is the filter's own, None in a fit of the
-    # filter alone
+    # c2 is the whole vctrl node's, with the pump and ring wired to it, and this the
+    # filter's own C2 (None in a fit of the filter alone)
     filter_c2: float | None = None
 
     def __post_init__(self):
