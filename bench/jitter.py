@@ -751,14 +751,14 @@ def bench(setup, log):
     with ThreadPoolExecutor(2) as pool:
         pump = pool.submit(fitting._pump, setup, workdir, [legs])
         kicked = kicked_ring(setup, band, vctrl, log, cpu)
-        passives = fitting._filter(setup, workdir)
+        node = fitting._node(setup, workdir, [(round(vctrl, 4), legs, band)], log)
         cycles, pulse = pump.result()
     icp_up, icp_dn, _, _ = fitting.pump_fit(cycles[legs], pulse)
     icp = (icp_up + icp_dn) / 2
-    r1, c1, c2 = passives
+    r1, c1, c2 = node["r1"], node["c1"], node["c2"]
     log(f"pump code {legs}: up {icp_up * 1e6:.3f} uA, dn {icp_dn * 1e6:.3f} uA, reset pulse "
         f"{pulse * 1e12:.0f} ps; R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, "
-        f"C2 {c2 * 1e12:.3f} pF")
+        f"node C2 {c2 * 1e12:.3f} pF (filter's own {node['filter_c2'] * 1e12:.3f} pF)")
 
     freq, ring, bias, core, predicted = ring_noise(setup, band, vctrl, kicked, kvco, log, cpu)
     pump_freq, pump_noise, filter_noise = loop_noise(setup, legs, vctrl, pulse / TREF, log,

@@ -103,7 +103,9 @@ and signoff judges it at ss only.
    hold low and its vctrl node tied to the lock point through a noiseless 10 GOhm
    resistor. One deck gives both spectra.
 5. The pump is fitted at that one code by the fit's pump deck (Icp and the PFD's reset
-   pulse), and R1, C1 and C2 by the fit's filter deck. tabby.equations gives the loop.
+   pulse), and R1, C1 and C2 by the fit's vctrl node deck at the lock point and that
+   code, so C2 is the whole node's (Loop equations, section 2.1). tabby.equations
+   gives the loop.
 6. At each of the 12 phases an AC point at 1 kHz gives the current that vctrl drives
    into stage1 (g, in A/V), in the same deck as step 3. The ISF then predicts the ring's gain as three times the
    mean of h g over the cycle, divided by 2 pi. It must lie within 25 % of the
