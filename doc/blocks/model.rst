@@ -295,6 +295,31 @@ fit CPU (min)            7.52      11.01     6.89
 cpu_min                  13.16     14.40     13.09     whole bench
 ======================== ========= ========= ========= ================================
 
+With C2 taken from the vctrl node (Loop equations, section 2.1) and C2's capacitor at
+13 um, bench model was run once at ss on commit 924c687 (``signoff sim`` from a
+scratch copy whose d_cosim image paths were made relative, because ngspice lowercases
+the absolute path and the copy's path holds a capital). The fit read a node C2 of
+0.648 pF beside the filter's own 0.309 pF. The figures below were printed.
+
+======================== ========= ================================================
+Figure                   ss        Note
+======================== ========= ================================================
+relock_us                1.975     limit 4 us
+cold_start_us            18.69
+drift lost, search, end  1, 1, 1   lock lost, searched, locked
+dvfs_failures            0         cold start and 16 steps
+steps_in_band            2
+steps_across             14
+dvfs_overshoot_pct       0.636
+cpu_min                  16.34     whole bench
+======================== ========= ================================================
+
+Bench loop at ss on the same commit (``signoff sim signoff/pll.toml loop --corner ss``)
+printed model_error_pct 15.17 % against 19.04 % in the CI run of commit b4a33a4. The
+late run's first four corrections were 52, 73, 80 and 76 ps a cycle on transistors
+against 76, 91, 85 and 72 ps in the model, so the first cycle still lags. Bench
+tt and ff were not run.
+
 The CI run of commit 05eb156 printed 10.7, 10.4 and 10.7 CPU-minutes for bench model
 and 8.2, 10.3 and 7.1 for the walk's own bench at tt, ss and ff, 57.4 in all against
 40.7 here. CPU time of the same work rises with the machine's load, so the two sums
