@@ -129,10 +129,9 @@ The added capacitance rises with frequency. At tt it holds near 0.23 pF up to ab
 which dummy no longer follows vctrl and the follower's input pairs are no longer
 bootstrapped. A fit of R1, C1 and C2 over the whole sweep leaves a relative residual
 of 1.7 % rms at tt with the earlier 19.5 um capacitor, against the 1 % limit of the
-filter's own fit. The node is
-therefore fitted from 1 kHz to 10 MHz, twice the greatest bandwidth that the rows
-allow, with a residual limit of 3 %. The fit absorbs the conductance dip into R1,
-which reads 2 to 3 % above the filter alone.
+filter's own fit. The node is therefore fitted from 1 kHz to 10 MHz, twice the
+greatest bandwidth that the rows allow, with a residual limit of 3 %. The fit absorbs
+the conductance dip into R1, which reads 2 to 3 % above the filter alone.
 
 The choice was checked by hand at tt, outside signoff, on the netlist that bench
 bandwidth ran on commit d474533 (C2's capacitor still 19.5 um), with the node at

@@ -317,8 +317,8 @@ cpu_min                  16.34     whole bench
 Bench loop at ss on the same commit (``signoff sim signoff/pll.toml loop --corner ss``)
 printed model_error_pct 15.17 % against 19.04 % in the CI run of commit b4a33a4. The
 late run's first four corrections were 52, 73, 80 and 76 ps a cycle on transistors
-against 76, 91, 85 and 72 ps in the model, so the first cycle still lags. Bench
-tt and ff were not run.
+against 76, 91, 85 and 72 ps in the model, so the first cycle still lags. Neither
+bench was run at tt or ff.
 
 The CI run of commit 05eb156 printed 10.7, 10.4 and 10.7 CPU-minutes for bench model
 and 8.2, 10.3 and 7.1 for the walk's own bench at tt, ss and ff, 57.4 in all against
