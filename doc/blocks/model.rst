@@ -41,7 +41,11 @@ last 100 cycles. The static errors were 26.52 and 26.67 ps, vctrl agreed within
 filter the static error depends on the number of time points (Design failures,
 section 24).
 
-The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. The PFD is
+The filter is a Verilog-A R1, C1 and C2 with the two hold switches to vmid. Its C2 is
+the whole vctrl node's, fitted with the idle pump and the ring input wired to it (Loop
+equations, section 2.1), because the behavioural pump and oscillator carry no
+capacitance of their own. A run that puts the pump on transistors beside the model
+filter therefore counts the pump's part of the node twice. The PFD is
 made of XSPICE flip-flops and gates with every delay in picoseconds. Its reset path
 carries the fitted reset pulse, and each late sampler clocks at the fitted threshold
 plus the reset pulse after its input edge. The pump is a B-source whose UP and DN
@@ -63,8 +67,8 @@ Part                File                         Parameters
 =================== ============================ =============================================
 Oscillator, divider model/oscillator.va,         band_freq at five points a band (lf, kp),
                     model/oscillator.spice       divider_latency, vdd
-Loop filter         model/loop_filter.va         r1, c1, c2, hold switches 3.9 kOhm and
-                                                 450 Ohm
+Loop filter         model/loop_filter.va         r1, c1, c2 of the vctrl node, hold
+                                                 switches 3.9 kOhm and 450 Ohm
 PFD                 model/pfd.spice              reset_pulse, late_threshold
 Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge, pump_vctrl
                                                  per leg code, pump_up_table and
@@ -290,6 +294,31 @@ walk CPU (s)             109.7     134.7     107.3
 fit CPU (min)            7.52      11.01     6.89
 cpu_min                  13.16     14.40     13.09     whole bench
 ======================== ========= ========= ========= ================================
+
+With C2 taken from the vctrl node (Loop equations, section 2.1) and C2's capacitor at
+13 um, bench model was run once at ss on commit 924c687 (``signoff sim`` from a
+scratch copy whose d_cosim image paths were made relative, because ngspice lowercases
+the absolute path and the copy's path holds a capital). The fit read a node C2 of
+0.648 pF beside the filter's own 0.309 pF. The figures below were printed.
+
+======================== ========= ================================================
+Figure                   ss        Note
+======================== ========= ================================================
+relock_us                1.975     limit 4 us
+cold_start_us            18.69
+drift lost, search, end  1, 1, 1   lock lost, searched, locked
+dvfs_failures            0         cold start and 16 steps
+steps_in_band            2
+steps_across             14
+dvfs_overshoot_pct       0.636
+cpu_min                  16.34     whole bench
+======================== ========= ================================================
+
+Bench loop at ss on the same commit (``signoff sim signoff/pll.toml loop --corner ss``)
+printed model_error_pct 15.17 % against 19.04 % in the CI run of commit b4a33a4. The
+late run's first four corrections were 52, 73, 80 and 76 ps a cycle on transistors
+against 76, 91, 85 and 72 ps in the model, so the first cycle still lags. Neither
+bench was run at tt or ff.
 
 The CI run of commit 05eb156 printed 10.7, 10.4 and 10.7 CPU-minutes for bench model
 and 8.2, 10.3 and 7.1 for the walk's own bench at tt, ss and ff, 57.4 in all against
