@@ -259,6 +259,12 @@ Its landing runs are skipped where the fitted pump's table bounds their error be
 the worst already settled, which assumes the error moves the way the table predicts, as
 it did in all eight pairs of earlier runs.
 
+ngspice lowercases the d_cosim image path that `tabby/cosim.py` and
+`tabby/behaviour.py` write into the deck as an absolute path, so bench model and bench
+loop's step run cannot find pll_ctrl's image when the checkout's path holds a capital
+letter (bench model failed every run in such a checkout, outside signoff). CI's clone
+path is lowercase. The image path should be written relative to the deck's run folder.
+
 ## 2 Sign-off
 
 `signoff` is a tool this project needs. It is installed on the project's
