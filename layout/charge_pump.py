@@ -81,7 +81,7 @@ UNIT = {
     "follower_p": ("pmos", 8.0, 2.0),
     "output":     ("pmos", 8.0, 1.0),
 }
-SWITCH_W    = (0.3, 0.9, 1.2, 1.8)     # steering gates of legs 0 to 3
+SWITCH_W    = (0.3, 0.6, 1.2, 2.4)     # steering gates of legs 0 to 3
 SWITCH_L    = 0.13
 SWITCH_INSET = 20.1                    # steering row's first gate from the row's left end
 DELAY_W     = {"nmos": 0.8, "pmos": 1.12}
@@ -350,6 +350,10 @@ def rows():
 PORTS = ["up", "dn", "leg0", "leg1", "leg2", "leg3", "en", "ibias", "vctrl", "vdd", "vss"]
 
 
+# Gate-net pairs of every leg and path: the vctrl gate's NMOS net, then its complement
+PAIR_ORDER = [(f"sw_{path}{k}", f"sw_{path}b{k}") for path in ("up", "dn") for k in range(4)]
+
+
 def is_drive(net):
     return net.startswith("sw_")
 
@@ -523,22 +527,28 @@ def build(out):
                     return x
         raise SystemExit(f"no room for the column of {net}")
 
+    # A drive column gets a vss column on each side, drawn over its whole length.
+    # Two columns 1.3 um apart over 28 um coupled 1.2 fF from leg 2's gate net into
+    # leg 0's sink node, which doubled the residue of codes that switch both legs.
     placed = {net for net, *_ in columns}
+    guards = {}                        # x of a drive's vss column: the drive net
     for net in sorted((n for n in span if span[n][0] < span[n][1] and n not in placed),
                       key=lambda n: span[n][0] - span[n][1]):
         low, high = span[net]
         x = place(net, low, high)
-        if net == "vctrl":
+        if net == "vctrl" or is_drive(net):
             for shield in (x - PITCH, x + PITCH):
                 if free(shield, low, high):
                     columns.append(("vss", shield, low, high))
+                    if is_drive(net):
+                        guards[shield] = net
 
     # --------------------------------------------------------------------------
     # Tracks: drives nearest the row, vctrl last between two vss shields, the
     # rest packed in between
     # --------------------------------------------------------------------------
 
-    channel_tracks = []
+    all_intervals = []
     for index, terminals in enumerate(channels):
         reach = {}
         for x, _, net in terminals:
@@ -546,8 +556,34 @@ def build(out):
         for net, x, low, high in columns:
             if net in reach and low <= index <= high:
                 reach[net].append(x)
-        intervals = {net: (min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3) for net, xs in reach.items()}
-        drives = pack([(n, *intervals[n]) for n in intervals if is_drive(n)])
+        all_intervals.append({net: (min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3)
+                              for net, xs in reach.items()})
+
+    # The two gate nets of a leg's path take adjacent tracks at the same place in
+    # both steering channels, the vctrl gate's net below in each. Every switched
+    # node then runs beside both nets of its pair for the same length, so their
+    # opposite edges cancel. Tracks packed apart in the two channels left leg 0's
+    # source node 0.26 fF nearer one net of its pair than the other.
+    steering = [index for index, (kind, _) in enumerate(layout_rows)
+                if kind in ("nmos", "pmos") and any(is_drive(n) and n in all_intervals[index] for n in PAIR_ORDER[0])]
+    union = {}
+    for on, off in PAIR_ORDER:
+        ends = [all_intervals[i][n] for i in steering for n in (on, off) if n in all_intervals[i]]
+        if ends:
+            union[on, off] = (min(e[0] for e in ends), max(e[1] for e in ends))
+    pair_tracks = pack([(pair, *union[pair]) for pair in PAIR_ORDER if pair in union])
+
+    channel_tracks = []
+    for index, intervals in enumerate(all_intervals):
+        if index in steering:
+            lower_on = layout_rows[index][0] == "nmos"
+            drives = []
+            for track in pair_tracks:
+                lower = [on if lower_on else off for on, off in track]
+                upper = [off if lower_on else on for on, off in track]
+                drives += [lower, upper]
+        else:
+            drives = pack([(n, *intervals[n]) for n in intervals if is_drive(n)])
         plain = pack([(n, *intervals[n]) for n in intervals if not is_drive(n) and n not in ("vss", "vctrl")])
         # one empty track keeps the drives off the switched nodes' tracks
         tracks = drives + [[]] + plain if drives and plain else drives + plain
@@ -611,11 +647,18 @@ def build(out):
         return [y_t for name, y_t in track_y[index].items() if name.rstrip("#") == net]
 
     anchor = {"vss": y_cap - 0.8, "fz": y_cap - 0.8, "dummy": y_island}
+    extent = {}
     for net, x, low, high in columns:
         levels = [y_t for index in range(low, min(high, cap_level - 1) + 1) for y_t in ends(index, net)]
         if high == cap_level:
             levels.append(anchor[net])
-        bottom, top = min(levels), max(levels)
+        extent[net, x] = (min(levels), max(levels))
+    drive_x = {net: x for net, x, *_ in columns if is_drive(net)}
+    for net, x, low, high in columns:
+        bottom, top = extent[net, x]
+        if net == "vss" and x in guards:
+            guarded = extent[guards[x], drive_x[guards[x]]]
+            bottom, top = min(bottom, guarded[0]), max(top, guarded[1])
         block.rect(METAL4, x - WIRE / 2, bottom - 0.15, x + WIRE / 2, top + 0.15)
 
     # --------------------------------------------------------------------------

@@ -134,14 +134,14 @@ XMdn_o0p   snk0    sw_dnb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0
 XMdn_d0n   snk0    sw_dnb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdn_d0p   snk0    sw_dn0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-XMup_o1n   src1    sw_up1  vctrl   vss  sg13_lv_nmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMup_o1p   src1    sw_upb1 vctrl   vdd  sg13_lv_pmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMup_d1n   src1    sw_upb1 dummy   vss  sg13_lv_nmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMup_d1p   src1    sw_up1  dummy   vdd  sg13_lv_pmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMdn_o1n   snk1    sw_dn1  vctrl   vss  sg13_lv_nmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMdn_o1p   snk1    sw_dnb1 vctrl   vdd  sg13_lv_pmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMdn_d1n   snk1    sw_dnb1 dummy   vss  sg13_lv_nmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMdn_d1p   snk1    sw_dn1  dummy   vdd  sg13_lv_pmos  w=0.9u  l=0.13u ng=1  as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMup_o1n   src1    sw_up1  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_o1p   src1    sw_upb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1n   src1    sw_upb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMup_d1p   src1    sw_up1  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1n   snk1    sw_dn1  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_o1p   snk1    sw_dnb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1n   snk1    sw_dnb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn_d1p   snk1    sw_dn1  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 XMup_o2n   src2    sw_up2  vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMup_o2p   src2    sw_upb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -152,14 +152,14 @@ XMdn_o2p   snk2    sw_dnb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0
 XMdn_d2n   snk2    sw_dnb2 dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMdn_d2p   snk2    sw_dn2  dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-XMup_o3n   src3    sw_up3  vctrl   vss  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMup_o3p   src3    sw_upb3 vctrl   vdd  sg13_lv_pmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMup_d3n   src3    sw_upb3 dummy   vss  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMup_d3p   src3    sw_up3  dummy   vdd  sg13_lv_pmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMdn_o3n   snk3    sw_dn3  vctrl   vss  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMdn_o3p   snk3    sw_dnb3 vctrl   vdd  sg13_lv_pmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMdn_d3n   snk3    sw_dnb3 dummy   vss  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMdn_d3p   snk3    sw_dn3  dummy   vdd  sg13_lv_pmos  w=1.8u  l=0.13u ng=1  as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMup_o3n   src3    sw_up3  vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_o3p   src3    sw_upb3 vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3n   src3    sw_upb3 dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMup_d3p   src3    sw_up3  dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3n   snk3    sw_dn3  vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_o3p   snk3    sw_dnb3 vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3n   snk3    sw_dnb3 dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMdn_d3p   snk3    sw_dn3  dummy   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * ------------------------------------------------------------------------------
 * Dummy follower
