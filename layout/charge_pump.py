@@ -93,9 +93,9 @@ CDUMMY      = (18.0, 18.0)             # cap_cmim W, L
 CC          = (32.0, 32.0)
 
 # Metal4 columns of every net at the x where the pump drawn with leg enables had
-# them, the placement on which the gate widths were set. Left to the placer once
-# the enable nets were gone, leg 3's drive columns moved 12 um and leg 3 left
-# 1.8 fC a cycle (extracted, tt). A net not listed goes as near its stubs as it can.
+# them. Left to the placer once the enable nets were gone, and before the drive
+# columns had vss guards, leg 3's drive columns moved 12 um and leg 3 left 1.8 fC
+# a cycle (extracted, tt). A net not listed goes as near its stubs as it can.
 COLUMN_AT = {
     "sw_upb3": 13, "sw_up3": 14, "fp_s": 14, "sw_upb2": 15, "up_d": 22.5, "up_n": 23.5,
     "snk_s0": 26, "sw_upb1": 27.5, "sw_up1": 28.5, "sw_upb0": 29.5, "vdd": 31,
@@ -426,6 +426,17 @@ def place_row(block, kind, groups, y, cells, x_cells=X0):
     return x, pad_top
 
 
+def paired_tracks(spans, kind):
+    """Two adjacent tracks for each gate-net pair from its span {(on, off): (left, right)},
+    the net of the row's vctrl gate below: on in an NMOS row, off in a PMOS row."""
+    tracks = []
+    for track in pack([(pair, *span) for pair, span in spans.items()]):
+        lower = [on if kind == "nmos" else off for on, off in track]
+        upper = [off if kind == "nmos" else on for on, off in track]
+        tracks += [lower, upper]
+    return tracks
+
+
 def check_stubs(terminals):
     """Stubs of one row must keep the Metal2 pitch."""
     xs = sorted(x for x, _, _ in terminals)
@@ -528,8 +539,8 @@ def build(out):
         raise SystemExit(f"no room for the column of {net}")
 
     # A drive column gets a vss column on each side, drawn over its whole length.
-    # Two columns 1.3 um apart over 28 um coupled 1.2 fF from leg 2's gate net into
-    # leg 0's sink node, which doubled the residue of codes that switch both legs.
+    # Unguarded, leg 2's drive column ran 1.3 um from leg 0's sink column for 28 um
+    # (1.2 fF), and code 5 left 0.73 fC more than legs 0 and 2 apart (extracted, tt).
     placed = {net for net, *_ in columns}
     guards = {}                        # x of a drive's vss column: the drive net
     for net in sorted((n for n in span if span[n][0] < span[n][1] and n not in placed),
@@ -571,17 +582,11 @@ def build(out):
         ends = [all_intervals[i][n] for i in steering for n in (on, off) if n in all_intervals[i]]
         if ends:
             union[on, off] = (min(e[0] for e in ends), max(e[1] for e in ends))
-    pair_tracks = pack([(pair, *union[pair]) for pair in PAIR_ORDER if pair in union])
 
     channel_tracks = []
     for index, intervals in enumerate(all_intervals):
         if index in steering:
-            lower_on = layout_rows[index][0] == "nmos"
-            drives = []
-            for track in pair_tracks:
-                lower = [on if lower_on else off for on, off in track]
-                upper = [off if lower_on else on for on, off in track]
-                drives += [lower, upper]
+            drives = paired_tracks(union, layout_rows[index][0])
         else:
             drives = pack([(n, *intervals[n]) for n in intervals if is_drive(n)])
         plain = pack([(n, *intervals[n]) for n in intervals if not is_drive(n) and n not in ("vss", "vctrl")])

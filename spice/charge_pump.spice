@@ -27,6 +27,9 @@ XMdly_dnp  dn_n    vss     dn_d    vdd  sg13_lv_pmos  w=2.24u l=0.13u ng=2  as=0
 * A nand2 or nor2 selects the leg and an inv_2 drives the gate net, so both phases
 * end in the same stage. With the nor2 driving a drawn gate net directly, its slow rise
 * kept a vctrl NMOS on up to 240 ps less than the PMOS beside it (extracted, tt).
+* Every leg keeps the same inv_2, because each drawn gate net carries 19 to 27 fF of
+* wire and guard, more than the gates it drives. Drivers scaled with the leg (inv_1 to
+* inv_8) left leg 0 +0.17 fC at the high edge, 85 ps (extracted, tt).
 * The nand2 path gives the phase that turns the vctrl TG on, the nor2 path its complement.
 Xsel_up0   pre_upb0  up_p   leg0     vdd vss  sg13g2_nand2_1
 Xdrv_up0   sw_up0    pre_upb0        vdd vss  sg13g2_inv_2
@@ -122,9 +125,10 @@ XMcas3     snk3    ibias   snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=1
 * ------------------------------------------------------------------------------
 
 * Equal NMOS and PMOS widths keep their injected charge opposite and alike.
-* TGs of 0.3u, 0.9u, 1.2u and 1.8u for 2, 4, 8 and 16 uA, set from the pump bench's
-* aligned cycles on the extracted pump at tt: leg 0 alone left -0.48 fC a cycle with
-* 0.6u and -0.25 fC with 0.3u at the low lock-window edge.
+* The widths scale with the leg current, so a leg's residue scales with its current
+* and its offset in time is alike at every code. With 0.3u, 0.9u, 1.2u and 1.8u, leg 0
+* alone left -0.19 fC over 2 uA at the low lock-window edge (96 ps, extracted, tt).
+* leg 0, 2 uA: 0.3u, the least width that holds a contact in the drawn diffusion
 XMup_o0n   src0    sw_up0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMup_o0p   src0    sw_upb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMup_d0n   src0    sw_upb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -134,6 +138,7 @@ XMdn_o0p   snk0    sw_dnb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0
 XMdn_d0n   snk0    sw_dnb0 dummy   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdn_d0p   snk0    sw_dn0  dummy   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* leg 1, 4 uA: 0.6u, twice leg 0
 XMup_o1n   src1    sw_up1  vctrl   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMup_o1p   src1    sw_upb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMup_d1n   src1    sw_upb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -143,6 +148,7 @@ XMdn_o1p   snk1    sw_dnb1 vctrl   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0
 XMdn_d1n   snk1    sw_dnb1 dummy   vss  sg13_lv_nmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMdn_d1p   snk1    sw_dn1  dummy   vdd  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* leg 2, 8 uA: 1.2u, four times leg 0
 XMup_o2n   src2    sw_up2  vctrl   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMup_o2p   src2    sw_upb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMup_d2n   src2    sw_upb2 dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -152,6 +158,7 @@ XMdn_o2p   snk2    sw_dnb2 vctrl   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0
 XMdn_d2n   snk2    sw_dnb2 dummy   vss  sg13_lv_nmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMdn_d2p   snk2    sw_dn2  dummy   vdd  sg13_lv_pmos  w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
+* leg 3, 16 uA: 2.4u, eight times leg 0
 XMup_o3n   src3    sw_up3  vctrl   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMup_o3p   src3    sw_upb3 vctrl   vdd  sg13_lv_pmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMup_d3n   src3    sw_upb3 dummy   vss  sg13_lv_nmos  w=2.4u  l=0.13u ng=1  as=0.816p ad=0.816p ps=5.48u pd=5.48u

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_layout.py : track packing, net kinds, stub pitch and the layout plot
+# test_layout.py : track packing, gate-net pairs, stub pitch and the plot
 # ==============================================================================
 
 import pathlib
@@ -33,6 +33,31 @@ def test_pack_separates_overlapping_and_close_spans():
 def test_pack_refills_the_first_free_track():
     tracks = charge_pump.pack([("a", 0.0, 3.0), ("b", 1.0, 2.0), ("c", 4.0, 5.0), ("d", 4.0, 6.0)])
     assert tracks == [["a", "c"], ["b", "d"]]
+
+
+# ------------------------------------------------------------------------------
+# Gate-net pairs
+# ------------------------------------------------------------------------------
+
+def test_pairs_hold_every_gate_net_once():
+    nets = [net for pair in charge_pump.PAIR_ORDER for net in pair]
+    assert len(nets) == len(set(nets)) == 16
+    assert all(charge_pump.is_drive(net) for net in nets)
+    assert ("sw_up0", "sw_upb0") in charge_pump.PAIR_ORDER
+    assert ("sw_dn3", "sw_dnb3") in charge_pump.PAIR_ORDER
+
+
+def test_vctrl_gate_net_is_below_in_both_rows():
+    spans = {("sw_up0", "sw_upb0"): (0.0, 2.0)}
+    assert charge_pump.paired_tracks(spans, "nmos") == [["sw_up0"], ["sw_upb0"]]
+    assert charge_pump.paired_tracks(spans, "pmos") == [["sw_upb0"], ["sw_up0"]]
+
+
+def test_pairs_share_tracks_only_when_apart():
+    apart = {("sw_up0", "sw_upb0"): (0.0, 2.0), ("sw_dn0", "sw_dnb0"): (5.0, 7.0)}
+    assert charge_pump.paired_tracks(apart, "nmos") == [["sw_up0", "sw_dn0"], ["sw_upb0", "sw_dnb0"]]
+    overlapping = {("sw_dn0", "sw_dnb0"): (1.0, 3.0), ("sw_up0", "sw_upb0"): (0.0, 2.0)}
+    assert charge_pump.paired_tracks(overlapping, "pmos") == [["sw_upb0"], ["sw_up0"], ["sw_dnb0"], ["sw_dn0"]]
 
 
 # ------------------------------------------------------------------------------

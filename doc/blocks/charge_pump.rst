@@ -19,15 +19,19 @@ phase then passes an inv_2 and the other an always-on TG sized to the same delay
 leg has its own four gate drivers. A nand2_1 or nor2_1 takes the phase and the leg
 select, and an inv_2 drives the gate net, so both phases of every gate end in the same
 stage. A leg that is not selected therefore keeps its vctrl gates off and its dummy gates
-on, and its switched nodes never share charge with vctrl. The drawn gate nets carry 11 to
-22 fF. When a nor2 drove such a net directly, its slow rise kept a vctrl NMOS on up to
-240 ps less than the PMOS beside it, and with the inverters the vctrl phases of every
-leg's UP and DN gates agree within 15 ps in width (extracted, code 15 at tt).
+on, and its switched nodes never share charge with vctrl. The drawn gate nets carry 19 to
+27 fF, about half of it to vss (section 3). When a nor2 drove such a net directly, its
+slow rise kept a vctrl NMOS on up to 240 ps less than the PMOS beside it, and with the
+inverters the vctrl phases of every leg's UP and DN gates agree within 15 ps in width
+(extracted, code 15 at tt).
 
-The gate widths are 0.3u, 0.9u, 1.2u and 1.8u for legs 0 to 3. They are not scaled with
-the leg current, because the net charge that a leg injects in a cycle changes sign with
-the gate width. They are set on the extracted pump at tt. Leg 0 alone left -0.48 fC a
-cycle at the low lock-window edge with a 0.6u gate and -0.25 fC with 0.3u.
+The gate widths are 0.3u, 0.6u, 1.2u and 2.4u for legs 0 to 3, in proportion to the leg
+current, so the charge that a leg's gates leave in a cycle scales with its current and
+its offset in time is alike at every code (section 5.3). 0.3u is the least width that
+holds a contact in the drawn diffusion. Every leg keeps the same nand2_1, nor2_1 and
+inv_2 drivers, because a drawn gate net outweighs the gates it drives. With drivers
+scaled with the leg (inv_1 to inv_8, and nand2_2 and nor2_2 for legs 2 and 3), leg 0
+left +0.17 fC at the high edge (85 ps, extracted, tt).
 
 The bias block sources ibias into the cascode gate node of a wide-swing reference. The
 10 uA across a 15 kOhm rppd sets the cascode gates above the sink gates, so the sinks run
@@ -107,6 +111,19 @@ leg 0 left 4.2 fC a cycle (2,084 ps at tt). The rules below hold now.
 * A gate-net column keeps 1.5 um from every column of another net except vss, and 1 um
   from another gate net's column.
 * The drain stub of each steering gate steps 0.3 um away from the gate stub beside it.
+* Every gate-net column has a vss column 0.5 um to each side over its whole length.
+* The two gate nets of a leg's UP or DN path take adjacent tracks at the same place in
+  both steering channels, with the net of the row's vctrl gate below. Every switched
+  node then runs beside both nets of its pair for the same length, so their opposite
+  edges cancel.
+
+Unguarded, leg 2's drive column ran 1.3 um from leg 0's sink column for 28 um (1.2 fF),
+and code 5 left 0.73 fC more than legs 0 and 2 apart (extracted, tt). With the guards
+the largest coupling from a gate net into another leg's switched node fell from 1.21 to
+0.19 fF. With the paired tracks the largest difference between a switched node's
+coupling to the two nets of its own pair fell from 0.26 to 0.06 fF. Both figures are
+sums of the capacitors between the two nets in the extracted netlists of commits
+ffea5af and 93de784.
 
 The leg gates join pbias, nbias and ibias in their own rows. The Metal4 columns keep
 the places they had in the drawing with leg enables, and the steering rows keep their
@@ -114,19 +131,21 @@ the places they had in the drawing with leg enables, and the steering rows keep 
 the rows drawn from the left end and the columns left to the placer, leg 3's drive
 columns moved 12 um and the extracted offset at tt was 481.9 ps. With the rows inset but
 the columns still placed afresh it was 152.5 ps, leg 3 alone leaving 1.8 fC a cycle.
+Both runs preceded the guards and the paired tracks, and the columns have not been
+placed afresh since.
 
 The layout figures are given below. DRC, LVS and the area come from ``signoff run
 signoff/charge_pump.toml --only drc,lvs``, and the wiring is the sum of the wiring
 capacitors in the netlist extracted by ``signoff sim signoff/charge_pump.toml cp``. Both
-were run on the drawing of commit f7431a6. With the leg enables the pump took 15,871 um2
-and 1,834 fF.
+were run on the drawing of commit 93de784. With the leg enables the pump took 15,871 um2
+and 1,834 fF, and the drawing of commit f7431a6 took 14,227 um2 and 1,255 fF.
 
 =================== ================= ==========================================
 Figure              Value             Note
 =================== ================= ==========================================
-Size                126.5 x 112.5 um  Including the capacitors
-area_um2            14,227            Drawn area
-wiring_fF           1,255             Extracted wiring capacitance
+Size                126.5 x 114.2 um  Including the capacitors
+area_um2            14,442            Drawn area
+wiring_fF           1,437             Extracted wiring capacitance
 drc, lvs            clean             Kit deck, and matched to the schematic
 =================== ================= ==========================================
 
@@ -359,6 +378,73 @@ ngspice_change_cpu_s    s      58.6                  76.5
 The first cycle after the change carries 3 % less than the settled charge and the
 second 1.2 % less. The bias nets no longer move.
 
+5.3 Static offset by leg code
+.............................
+
+The loop's static phase error may not exceed 120 ps. The plan keeps 8 % UP/DN mismatch
+over the PFD's reset pulse and 2 ps of leakage out of it, and the rest is the pump's
+offset, the net charge of a cycle over Icp. The measured rings at tt and ff are two to
+three times as steep as the plan's 0.38 /V, so the span rule (legs x span = 52) drives
+codes 2 to 4 there instead of the nominal 7. The plan's 0.5 fC a cycle at 12 uA is
+therefore 62 to 125 ps at the codes driven at tt, and 250 ps at code 1, which the row
+static_offset also judges. The budget is held in time instead, the same for every code,
+and each leg may leave a share of charge in proportion to its current.
+
+The budget at each corner is given below. kappa is bench vco's over the lock window
+(Ring oscillator, section 6). The codes are those that bench bandwidth sweeps in the CI
+run of commit b4a33a4, with each tap count read one edge high or low. The reset pulse
+is the UP width that bench cp prints on commit 93de784, and the unit is 2 uA.
+
+================= ============ ======= ======== ============= ============ ========== ==========
+Corner            kappa        Codes   Icp      0.5 fC / Icp  Reset pulse  Offset     Charge a
+                  (1/V)        driven  (uA)     (ps)          (ns)         budget     unit (fC)
+================= ============ ======= ======== ============= ============ ========== ==========
+tt                0.70 to 0.92 2 to 4  4 to 8   62 to 125     0.497        78 ps      0.157
+ss                0.37 to 0.49 5 to 10 10 to 20 25 to 50      0.681        64 ps      0.127
+ff                0.95 to 1.23 2 to 3  4 to 6   83 to 125     0.361        89 ps      0.178
+static_offset row              1 to 15 2 to 30  17 to 250                  120 ps     0.240
+================= ============ ======= ======== ============= ============ ========== ==========
+
+A residue fixed in charge for every leg gives an offset that grows as 1/Icp, so code 1
+sets its bar. The steering gates are therefore sized with the leg (section 1). A leg of
+2^k units then leaves 2^k times the charge of leg 0, the offset in time is alike at every
+code, and the charge a unit of the table holds for each code.
+
+The figures below come from ``signoff sim signoff/charge_pump.toml cp --corner C`` on
+commit 93de784, on the extracted pump. Codes 1, 2, 4 and 8 show each leg alone, low edge
+before the slash and high edge after it. The tt run was repeated in a second copy of the
+same commit and gave the same figures.
+
+========================== ====== ================ ================ ================
+Figure                     Unit   tt, extracted    ss, extracted    ff, extracted
+========================== ====== ================ ================ ================
+offset_ps                  ps     55.06            79.69            50.62
+offset_code                       13               12               8
+offset, low edge           ps     +41.22           +79.69           +50.62
+offset, high edge          ps     -55.06           +53.02           -21.36
+Worst of the codes driven  ps     -39.72 (4)       +72.49 (8)       +11.99 (2)
+Leg 0 (code 1)             ps     -38.24 / +2.82   +37.67 / +53.02  +9.46 / -12.57
+Leg 1 (code 2)             ps     -35.23 / -2.94   -9.33 / +30.71   +11.99 / +0.42
+Leg 2 (code 4)             ps     -39.72 / -18.97  +45.78 / +1.45   +32.89 / -9.01
+Leg 3 (code 8)             ps     +14.01 / -27.70  +72.49 / -24.62  +50.62 / -11.29
+ngspice_tran_cpu_s         s      378.8            369.7            398.1
+ngspice_dc_cpu_s           s      42.1             42.3             44.7
+========================== ====== ================ ================ ================
+
+The row is met at every corner, against 125.9 / 156.3 / 202.9 ps with fixed gate widths.
+At tt legs 0 to 2 leave -0.077, -0.142 and -0.319 fC at the low edge, in proportion to
+their current within 10 %. Leg 3 leaves +0.225 fC there and does not follow the other
+legs at any corner. At ss it leaves +1.40 fC at the low edge, and code 8 is the one code
+driven at a corner that exceeds its budget. The schematic was run only outside signoff,
+with codes 1, 2, 4, 5 and 8 at tt, where it gives 26.95 ps at worst (code 2).
+
+The loop's configuration, ``signoff sim signoff/pll.toml cp --corner tt`` on commit
+93de784, gives the DC currents as before (1.98 to 30.41 uA up and 1.99 to 30.17 uA
+down), mismatch_pct of 1.87 % and 1.85 to 3.49 % over the ten mismatch samples, eight
+of them above 2 %. The first cycle after the leg change of section 5.2 now carries 5.5 %
+less than the settled 8.07 fC (leg_change_error_fc -0.44 fC, leg_change_cycles 1), where
+it carried 3 % less.
+
 6 Limitations
 -------------
 
@@ -368,11 +454,10 @@ vctrl, and the next pulse carries extra charge. This occurs during acquisition a
 in lock. The follower offset grows outside the lock window, to about 20 mV at 0.9 V at
 ss and 35 mV at 0.3 V at ff, where one input pair runs out of headroom.
 
-The static offset of the extracted pump is 109.2 to 167.3 ps, above the 120 ps row at
-ss and ff. The
-charge that remains is left by each leg's gate edges through its switched nodes, and
-it changes by several tenths of a femtocoulomb with each routing change of the gate
-nets.
+The static offset of the extracted pump is 50.6 to 79.7 ps over the three corners
+(section 5.3). Leg 3 does not scale with the other legs, and at ss it leaves +1.40 fC
+at the low edge, so code 8 reads 72.5 ps against the 64 ps budget of the codes that the
+loop drives there.
 
 The leg-change run adds 51.0 CPU-seconds to bench cp in the loop's configuration at
 every corner (tt, extracted, commit 7790fc3).
