@@ -128,6 +128,7 @@ XMcas3     snk3    ibias   snk_s3  vss  sg13_lv_nmos  w=32u   l=1u    ng=8  as=1
 * The widths scale with the leg current, so a leg's residue scales with its current
 * and its offset in time is alike at every code. With 0.3u, 0.9u, 1.2u and 1.8u, leg 0
 * alone left -0.19 fC over 2 uA at the low lock-window edge (96 ps, extracted, tt).
+
 * leg 0, 2 uA: 0.3u, the least width that holds a contact in the drawn diffusion
 XMup_o0n   src0    sw_up0  vctrl   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMup_o0p   src0    sw_upb0 vctrl   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -101,14 +101,20 @@ over those codes only. The worst code is in brackets.
      - 79.69 (12)
      - 50.62 (8)
      - 93de784
+   * - Widths scaled, inv_2 drivers, schematic, full run
+     - 31.18 (15)
+     - not run
+     - not run
+     - cf36cb1
 
 The scaled drivers were inv_1, inv_2, inv_4 and inv_8 for legs 0 to 3, with nand2_2 and
 nor2_2 selecting legs 2 and 3. On the schematic they moved leg 2 from +0.17 to -0.49 fC
 at the low edge, and on the extraction they left leg 0 +0.17 fC at the high edge. With
 an inv_4 on leg 3 alone, code 8 read -45.7 and +37.0 ps at the two edges, where it reads
 -27.7 and +14.0 ps with the inv_2. The full tt run was repeated in a second copy of
-commit 93de784 and gave the same figures. A full schematic run, the 100-cycle check and
-the loop's other benches on the new pump were not run.
+commit 93de784 and gave the same figures. The full schematic run used ``--schematic``
+with the same command. The 100-cycle check and the loop's other benches on the new pump
+were not run.
 
 4 Findings
 ==========

@@ -435,8 +435,8 @@ The row is met at every corner, against 125.9 / 156.3 / 202.9 ps with fixed gate
 At tt legs 0 to 2 leave -0.077, -0.142 and -0.319 fC at the low edge, in proportion to
 their current within 10 %. Leg 3 leaves +0.225 fC there and does not follow the other
 legs at any corner. At ss it leaves +1.40 fC at the low edge, and code 8 is the one code
-driven at a corner that exceeds its budget. The schematic was run only outside signoff,
-with codes 1, 2, 4, 5 and 8 at tt, where it gives 26.95 ps at worst (code 2).
+driven at a corner that exceeds its budget. The same command with ``--schematic`` gives
+31.18 ps at tt (code 15, commit cf36cb1), against 56.0 ps with fixed gate widths.
 
 The loop's configuration, ``signoff sim signoff/pll.toml cp --corner tt`` on commit
 93de784, gives the DC currents as before (1.98 to 30.41 uA up and 1.99 to 30.17 uA
