@@ -350,8 +350,16 @@ commit dea45b2, as stated.
    * - R24
      - The static-offset budget no longer fits the codes the leg table uses.
      - major
-     - Not built yet. It belongs to the pump's next redesign.
-     - Row static_offset, in the pending list.
+     - The budget is re-derived in time for each code from the measured kappa
+       and the codes driven at each corner (Charge pump document, section 5.3).
+       Each leg's steering and dummy gates scale with its current (0.3 to
+       2.4 um), every gate-net column has a vss column on each side, and each
+       leg's two gate nets run on adjacent tracks (third attempt record).
+     - Row static_offset by signoff sim cp on the charge pump configuration,
+       commit 93de784 (extracted layout): 55.06 / 79.69 / 50.62 ps at tt / ss /
+       ff against 120 ps (125.9 / 156.3 / 202.9 ps before). The schematic gives
+       31.18 ps at tt. The leg change's first cycle at code 3 to 4 is 5.5 % short
+       (-0.44 fC) against 3 % before.
    * - R25
      - Enabling a leg under a running pump dumped its gate charge onto pbias and
        nbias, and two cycles carried charge of the wrong sign.
@@ -416,8 +424,18 @@ CI run. The findings whose fix is not built yet say so in the fix column.
      - A reset while the bias is off after a failed calibration sets bias_en at
        once, so the ring's fixed-share filter does not re-arm its start-up bypass.
      - serious
-     - Not built yet.
-     - None yet.
+     - The ring takes the bias enable, and a PMOS on it recharges the start-up
+       timer whenever the bias is off, so the bypass is ready within 11 ns at
+       every corner (Ring oscillator document, section 4). The controller still
+       restarts the bias at reset, and its 200-cycle wait after cal_fail is
+       margin.
+     - Bench bias's restart case by signoff sim on commit 050dba8 (schematic):
+       after 0.5 us off, the ring in the first band trial's window reads
+       +0.035 / -0.047 / +0.043 % from its settled frequency at tt / ss / ff,
+       within half a count (0.78 %). With the PMOS removed the same case at ss
+       read 4.27 % slow and the bench failed (outside signoff). Logic case
+       reset_after_fail (rst_n pulsed 0.5 us after cal_fail) passes in bench
+       logic on commit 1d824f0.
    * - R29
      - Inside the lock window adjacent bands overlap by much less than over the
        tuning window, and the static error is not read at the first-lock points
@@ -433,8 +451,14 @@ CI run. The findings whose fix is not built yet say so in the fix column.
        request, the controller document's span constants, and the follower's
        DN-only case.
      - minor
-     - Not built yet.
-     - None yet.
+     - reachable clears each tap count by one as the in-band test does, retried
+       is cleared when a request is taken, and the controller document takes its
+       constants from the RTL and its include. Bench cp prints dummy - vctrl in
+       a DN-only interval at the highest code the logic drives at its corner.
+     - Logic cases same_ratio_15_n8, end_band_15_at_tap and retry_then_request
+       pass in bench logic on commit 1d824f0 (the last two miss on the RTL
+       before it), and bench flow routes it with positive slack. The follower's
+       DN-only figure is printed by bench cp in the CI run (README, section 1).
    * - R31
      - CI cost about 227 CPU-minutes, and the two circuit faults not yet planted
        would rerun bench vco and bench model at every corner. Bench dvfs
