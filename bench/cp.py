@@ -41,6 +41,12 @@ LEAD           = 2e-9                    # charge window opens this long before 
 READ_EARLY     = 1e-9                    # levels are read this long before the next edge
 MAX_STEP       = 100e-9                  # quiet stretches; the edges set their own steps
 STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
+DN_ONLY        = 2e-9                    # fb ahead of ref in the DN-only interval
+
+# Highest leg code the logic drives at each corner, from the driven cases that bench
+# bandwidth logs. The follower's output stage sinks 16 uA, which a DN-only interval
+# at a code of 8 or more exceeds while the selected sources run into dummy.
+TOP_CODES      = {"tt": 4, "ss": 10, "ff": 3}
 
 # Each pulse moves the follower's dummy node by about 60 mV, and the node needs
 # several cycles to reach its pulse-to-pulse state, which is the state of the loop in
@@ -51,8 +57,8 @@ STEP_CODES     = (1, 7, 15)              # codes stepped at vmid
 # Stand-in for the ring's bias input, as in the fit's pump deck
 VCO_DIODE      = "w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
 
-WAVES          = "v(xfilter.c1) v(charge) v(up) v(dn) v(vctrl)"
-COLUMNS        = 5
+WAVES          = "v(xfilter.c1) v(charge) v(up) v(dn) v(vctrl) v(xpump.dummy)-v(vctrl)"
+COLUMNS        = 6
 
 
 # ------------------------------------------------------------------------------
@@ -101,18 +107,19 @@ def clock_points(vdd, pulses):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES):
+def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES, top=None):
     """Times of every preset, leg switch, clock edge and reading of the transient run.
 
     With cycles, vctrl and C1 are preset at each lock-window edge, and every code then
     gets lock_cycles aligned cycles, in Gray order so that each switch moves one leg. With
-    steps, they are preset to vmid for the UP and DN steps of STEP_CODES. A code
+    steps, they are preset to vmid for the UP and DN steps of STEP_CODES, and with top
+    as well, code top then gets one cycle with fb DN_ONLY ahead of ref. A code
     switches CODE_SETTLE before its first aligned cycle and STEP_SETTLE before its
     steps, and a preset is released RELEASE before the first pulse."""
     if not (cycles or steps):
         raise MeasureError("the transient needs its cycles, its steps or both")
     plan = {"codes": [], "hold": [], "preset": [], "ref": [], "fb": [], "steps": [],
-            "cycles": []}
+            "cycles": [], "dn_only": None}
     time = ready = 0.0
 
     def preset(level):
@@ -161,6 +168,15 @@ def schedule(vdd, codes=CODES, cycles=True, steps=True, lock_cycles=LOCK_CYCLES)
         for code in STEP_CODES:
             code_switch(code, STEP_SETTLE)
             step_pair(code, round(vdd / 2, 4))
+        if top is not None:
+            code_switch(top, STEP_SETTLE)
+            time = max(time, ready)
+            plan["fb"].append((time, time + CLOCK_HIGH))
+            plan["ref"].append((time + DN_ONLY, time + DN_ONLY + CLOCK_HIGH))
+            plan["dn_only"] = (top, time, time + REF_PERIOD)
+            time += REF_PERIOD
+    elif top is not None:
+        raise MeasureError("the DN-only interval runs with the steps")
     plan["stop"] = time
     return plan
 
@@ -243,7 +259,8 @@ wrdata {wrfile} {WAVES}
 
 def read_transient(path):
     t, data = read_wrdata(path, COLUMNS)
-    return t, {name: data[:, k] for k, name in enumerate(("c1", "charge", "up", "dn", "vctrl"))}
+    names = ("c1", "charge", "up", "dn", "vctrl", "follower")
+    return t, {name: data[:, k] for k, name in enumerate(names)}
 
 
 def value_at(t, v, time):
@@ -283,6 +300,23 @@ def cycle_charges(t, integral, vctrl, cycles):
             raise MeasureError(f"code {code} {name} edge cycle at {held:.3f} V, not {level} V")
         charges[code, name] = (value_at(t, integral, stop) - value_at(t, integral, start)) * 1e3
     return charges
+
+
+def largest_excursion(t, v, start, stop):
+    """Signed value of v farthest from zero between start and stop, and its time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no point between {start:.4g} and {stop:.4g} s")
+    if not np.all(np.isfinite(v[inside])):
+        raise MeasureError("waveform holds a non-finite value")
+    k = np.argmax(np.abs(v[inside]))
+    return float(v[inside][k]), float(t[inside][k])
 
 
 def pulse_width(t, v, level, start, stop):
@@ -676,8 +710,13 @@ def main():
         currents, idle, power_uw, cpu_dc = measure_currents(setup, workdir)
         sweep_figures(currents, idle, edges)
 
+    top = None
+    if steps_wanted:
+        if setup.corner not in TOP_CODES:
+            raise MeasureError(f"no highest driven code is known at corner {setup.corner}")
+        top = TOP_CODES[setup.corner]
     plan = schedule(vdd, offset_codes, cycles=cycles, steps=steps_wanted,
-                    lock_cycles=args.lock_cycles)
+                    lock_cycles=args.lock_cycles, top=top)
     _, _, cpu_tran = run_timed(transient_deck(setup, plan, "cp_tran.txt"), "cp_tran", workdir)
     t, waves = read_transient(workdir / "cp_tran.txt")
 
@@ -690,6 +729,11 @@ def main():
     if cycles:
         offsets(t, waves, plan, currents, edges, vdd)
     if steps_wanted:
+        code, start, stop = plan["dn_only"]
+        peak, when = largest_excursion(t, waves["follower"], start, stop)
+        print(f"# code {code}: dummy - vctrl reaches {peak * 1e3:+.2f} mV "
+              f"{(when - start) * 1e9:.2f} ns after fb, {DN_ONLY * 1e9:g} ns ahead of ref")
+        print(f"follower_dn_only_mv = {peak * 1e3:.3f}")
         cpu_change = leg_change(setup, workdir)
         print(f"power_uw = {power_uw:.2f}")
     print(f"ngspice_dc_cpu_s = {cpu_dc:.1f}")

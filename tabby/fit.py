@@ -29,22 +29,26 @@ LOCK_HALF    = 0.15                    # lock window is vmid +/- this
 RATIOS       = range(8, 17)
 NOMINAL_LEGS = 7
 
-# Pump runs: steady pulsing at the loop's period with vctrl through the filter.
-# Each pulse moves the follower's dummy node by about 60 mV, and the node reaches
-# its pulse-to-pulse state only after several cycles, so the first cycles at each
-# offset are left out and the rest averaged.
-WIDTH        = 0.25e-9                 # phase offset either side of zero
-PUMP_ORDER   = (WIDTH, -WIDTH)
+# Pump runs: steady pulsing at the loop's period with vctrl through the filter, fb
+# stepped through one-sided offsets from the longest UP pulse to the longest DN pulse.
+# The follower's dummy node reaches its pulse-to-pulse state only after several
+# cycles, so the first cycles at each offset are left out. The longest offset stays
+# under the least late threshold of any corner (490 ps), so the late samplers never
+# switch during a run.
+PUMP_WIDTHS  = (50, 200, 400)          # ps of one-sided pulse
+LINE_FROM    = 150                     # ps, the charge line takes the widths from here
+NEAR_LOCK    = 50                      # ps, the offsets either side of zero
 PUMP_HOLD    = 1                       # zero-offset cycle under hold before the offsets
-PUMP_SETTLE  = 6                       # cycles left out after each change of offset
-PUMP_READ    = 4                       # cycles averaged at each offset
+PUMP_FIRST   = 6                       # cycles left out at the first offset, from idle
+PUMP_SETTLE  = 3                       # cycles left out after each later step
+PUMP_READ    = 1                       # cycles averaged at each offset
 EDGE         = 50e-12
 FIRST_EDGE   = 5e-9
 PUMP_PERIOD  = TREF                    # the loop's period, for the recovery between pulses
-PUMP_STEP    = 10e-12
-PUMP_MAX_STEP = 1e-9                   # steady charges within 0.01 fC of a 200 ps bound at tt
-PUMP_OFFSETS = ([0] * PUMP_HOLD + [offset * 1e12 for offset in PUMP_ORDER
-                                   for _ in range(PUMP_SETTLE + PUMP_READ)])
+# With a 1 ns bound on the time step, some cycles at 400 to 500 ps read their offset
+# up to 20 ps long and their charge up to 0.3 fC off, so the bound is 0.2 ns.
+PUMP_STEP    = 2e-12
+PUMP_MAX_STEP = 0.2e-9
 OFFSET_TOLERANCE = 20e-12              # measured against programmed offset
 EARLY        = 0.15                    # share of a period each charge window opens early, 3 ns
 
@@ -415,37 +419,41 @@ def in_band(fit, band, calibrated, n):
 # ------------------------------------------------------------------------------
 
 def charge_line(offsets, charges):
-    """Slope and intercept of charge against phase offset, from exactly two points."""
+    """Least-squares slope and intercept of charge against phase offset, from two or
+    more points at distinct offsets."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if offsets.shape != (2,) or charges.shape != (2,):
-        raise FitError("a charge line needs exactly two offsets and two charges")
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise FitError("a charge line needs two or more offsets, each with a charge")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise FitError("offset or charge is not finite")
-    if abs(offsets[1] - offsets[0]) < 1e-12:
-        raise FitError("the two offsets must differ")
-    slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    return float(slope), float(charges[0] - slope * offsets[0])
+    if np.ptp(offsets) < 1e-12 or np.min(np.diff(np.sort(offsets))) < 1e-12:
+        raise FitError("the offsets must differ")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    return float(slope), float(intercept)
 
 
-def pump_fit(cycles, reset_pulse, balance=0.0):
+def pump_fit(cycles, reset_pulse, balance=0.0, line_from=LINE_FROM):
     """Icp up, Icp dn, offset charge and net charge at zero offset of one code, from
-    its steady (offset, charge) cycles, one with fb late and one with fb early.
+    its steady (offset, charge) points.
 
-    The line through the two is Icp as its slope and the net charge at zero phase
-    error as its intercept. Icp is split into up and dn by balance, (Iup - Idn) /
-    (Iup + Idn) from the current table at the lock point. The offset charge is what
-    remains of the intercept once the two currents over the reset pulse are taken
-    out, because a model that pulses its pump for the measured widths makes that
-    part itself."""
+    The line through the points from line_from ps either side gives Icp as its slope
+    and the net charge at zero phase error as its intercept. The points nearer zero
+    are left out, because there the charge departs from the line by up to a few
+    femtocoulombs, where the UP and DN edges meet. Icp is split into up and dn by
+    balance, (Iup - Idn) / (Iup + Idn) from the current table at the lock point. The
+    offset charge is what remains of the intercept once the two currents over the
+    reset pulse are taken out, because a model that pulses its pump for the measured
+    widths makes that part itself."""
     cycles = sorted(cycles)
-    late = [(x, q) for x, q in cycles if x > 0]
-    early = [(x, q) for x, q in cycles if x < 0]
-    if len(late) != 1 or len(early) != 1:
-        raise FitError(f"need one late and one early cycle, got {len(late)} and {len(early)}")
+    late = [(x, q) for x, q in cycles if x >= line_from * 1e-12 - OFFSET_TOLERANCE]
+    early = [(x, q) for x, q in cycles if x <= -line_from * 1e-12 + OFFSET_TOLERANCE]
+    if not late or not early:
+        raise FitError(f"need points beyond {line_from} ps on both sides, got {len(late)} "
+                       f"late and {len(early)} early")
     if not (math.isfinite(balance) and abs(balance) < 0.5):
         raise FitError(f"balance {balance!r} is not a plausible current mismatch")
-    icp, zero = charge_line(*zip(early[0], late[0]))
+    icp, zero = charge_line(*zip(*(early + late)))
     if not icp > 0:
         raise FitError(f"pump slope is not positive ({icp:.3g} A)")
     icp_up, icp_dn = icp * (1 + balance), icp * (1 - balance)
@@ -480,48 +488,115 @@ def cycle_charges(t, current, ref_edges, fb_edges, period, early=EARLY):
     return rows
 
 
-def steady_charges(rows, offsets_ps, settle=PUMP_SETTLE, tolerance=OFFSET_TOLERANCE):
-    """(offset, mean charge) of each run of equal nonzero programmed offsets.
+def charge_offsets(widths=PUMP_WIDTHS, first=PUMP_FIRST, settle=PUMP_SETTLE,
+                   read=PUMP_READ, hold=PUMP_HOLD):
+    """Programmed offset of every cycle of a charge run in ps: the hold cycles at zero,
+    then each width late, zero and each width early, from the longest UP pulse to the
+    longest DN pulse."""
+    widths = sorted(widths, reverse=True)
+    if not widths or len(set(widths)) != len(widths) or widths[-1] <= 0:
+        raise FitError("charge widths must be distinct and positive")
+    if first < 0 or settle < 0 or read < 1 or hold < 1:
+        raise FitError("a charge run needs a hold cycle and a read cycle a width")
+    steps = widths + [0] + [-width for width in reversed(widths)]
+    offsets = [0] * hold
+    for k, step in enumerate(steps):
+        offsets += [step] * ((first if k == 0 else settle) + read)
+    return offsets
 
-    rows are a record's (offset, charge) cycles, one for each programmed offset in
-    offsets_ps. The first settle cycles of each run are left out, and at least two
-    must remain."""
-    if len(rows) != len(offsets_ps):
-        raise FitError(f"{len(rows)} cycles in the record, {len(offsets_ps)} programmed")
+
+def charge_runs(offsets_ps, hold=PUMP_HOLD, first=PUMP_FIRST, settle=PUMP_SETTLE):
+    """(programmed offset, kept cycle indices) of each run of equal offsets after the
+    hold cycles. The first run leaves out first cycles and each later run settle."""
     runs = []
-    for (offset, charge), wanted in zip(rows, offsets_ps):
-        if not (math.isfinite(offset) and math.isfinite(charge)):
-            raise FitError("a cycle's offset or charge is not finite")
-        if abs(offset - wanted * 1e-12) > tolerance:
-            raise FitError(f"cycle offset {offset * 1e12:.1f} ps, {wanted:.1f} ps programmed")
+    for index, wanted in enumerate(offsets_ps):
+        if index < hold:
+            continue
         if not runs or runs[-1][0] != wanted:
             runs.append((wanted, []))
-        runs[-1][1].append((offset, charge))
-    steady = []
-    for wanted, cycles in runs:
+        runs[-1][1].append(index)
+    kept = []
+    for number, (wanted, indices) in enumerate(runs):
+        left_out = first if number == 0 else settle
+        if len(indices) <= left_out:
+            raise FitError(f"{len(indices)} cycles at {wanted:.0f} ps leave none after "
+                           f"{left_out} left out")
+        kept.append((wanted, indices[left_out:]))
+    if len({wanted for wanted, _ in kept}) != len(kept):
+        raise FitError("a programmed offset recurs in the charge run")
+    return kept
+
+
+def width_charges(rows, offsets_ps, peaks=None, tolerance=OFFSET_TOLERANCE, **leave_out):
+    """(programmed ps, mean offset, mean charge, mean dummy peak) of each run of a
+    charge record, from its (offset, charge) cycles and each cycle's dummy peak."""
+    if len(rows) != len(offsets_ps) or (peaks is not None and len(peaks) != len(rows)):
+        raise FitError(f"{len(rows)} cycles in the record, {len(offsets_ps)} programmed")
+    peaks = [0.0] * len(rows) if peaks is None else list(peaks)
+    for (offset, charge), peak, wanted in zip(rows, peaks, offsets_ps):
+        if not (math.isfinite(offset) and math.isfinite(charge) and math.isfinite(peak)):
+            raise FitError("a cycle's offset, charge or dummy peak is not finite")
+        if abs(offset - wanted * 1e-12) > tolerance:
+            raise FitError(f"cycle offset {offset * 1e12:.1f} ps, {wanted:.1f} ps programmed")
+    table = []
+    for wanted, indices in charge_runs(offsets_ps, **leave_out):
+        table.append((wanted, float(np.mean([rows[k][0] for k in indices])),
+                      float(np.mean([rows[k][1] for k in indices])),
+                      float(np.mean([peaks[k] for k in indices]))))
+    return table
+
+
+def charge_slopes(table, near=NEAR_LOCK, line_from=LINE_FROM):
+    """Slopes of charge against offset of a width_charges table, in A: near, through
+    the offsets -near and +near, and line, the least-squares line through the widths
+    from line_from ps either side. Also zero, the charge at zero offset."""
+    by_width = {row[0]: row[1:3] for row in table}
+    for wanted in (0, near, -near):
+        if wanted not in by_width:
+            raise FitError(f"the charge run has no cycles at {wanted} ps")
+    (x_high, q_high), (x_low, q_low) = by_width[near], by_width[-near]
+    if x_high - x_low < near * 1e-12:
+        raise FitError("the offsets near zero lie too close together")
+    line = pump_fit([by_width[w] for w in by_width], 0.0, line_from=line_from)[0]
+    return dict(near=(q_high - q_low) / (x_high - x_low), line=line, zero=by_width[0][1])
+
+
+def delivered_shares(table, up, down):
+    """Charge of each one-sided width from zero offset's, over Icp x t with the DC
+    current of its side: {programmed ps: share}."""
+    by_width = {row[0]: row[1:3] for row in table}
+    if 0 not in by_width:
+        raise FitError("the charge run has no cycles at zero offset")
+    if not (up > 0 and down > 0):
+        raise FitError(f"DC currents {up:.3g} and {down:.3g} A are not both positive")
+    x_zero, q_zero = by_width[0]
+    shares = {}
+    for wanted, (x, q) in by_width.items():
         if wanted == 0:
             continue
-        kept = cycles[settle:]
-        if len(kept) < 2:
-            raise FitError(f"{len(cycles)} cycles at {wanted:.0f} ps leave under two after "
-                           f"{settle} left out")
-        steady.append((float(np.mean([x for x, _ in kept])),
-                       float(np.mean([q for _, q in kept]))))
-    return steady
+        current = up if wanted > 0 else down
+        shares[wanted] = float((q - q_zero) / (current * (x - x_zero)))
+    return shares
 
 
-def charge_drift(rows, offsets_ps, settle=PUMP_SETTLE):
-    """Largest change of charge a cycle over the kept cycles of any offset, a check
-    that the record reached its pulse-to-pulse state."""
-    worst, run, previous = 0.0, [], None
-    for (_, charge), wanted in list(zip(rows, offsets_ps)) + [((0.0, 0.0), None)]:
-        if wanted != previous:
-            kept = run[settle:]
-            if previous and len(kept) >= 2:
-                worst = max(worst, abs(np.polyfit(np.arange(len(kept)), kept, 1)[0]))
-            run, previous = [], wanted
-        run.append(charge)
-    return float(worst)
+def cycle_peaks(t, wave, ref_edges, period, early=EARLY):
+    """Signed largest excursion of wave in each charge window of cycle_charges."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.shape != wave.shape or t.size < 2 or not np.all(np.isfinite(wave)):
+        raise FitError("the dummy record is garbled")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[ref_edges + (1 - early) * period <= t[-1]]
+    peaks = []
+    for edge in ref_edges:
+        start = edge - early * period
+        if start < t[0]:
+            continue
+        inside = wave[(t >= start) & (t <= start + period)]
+        if inside.size == 0:
+            raise FitError(f"no sample of the dummy record in the cycle at {edge:.4g} s")
+        peaks.append(float(inside[np.argmax(np.abs(inside))]))
+    return peaks
 
 
 def divider_latency(t, reset, ring, fb, level, n):
@@ -559,19 +634,22 @@ def _bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def pump_deck(setup, codes, wrfile, lock=None):
+def pump_deck(setup, codes, wrfile, lock=None, offsets=None, dummy=False):
     """Transistor PFD into the pump and the loop filter, fb stepped through the offsets.
 
     Hold presets vctrl and C1 to each code's lock point (lock, {code: V}, vmid where
     absent) for the first cycles and is then released. The source at the vctrl pin
-    is the ammeter of the bench, not part of the IP."""
+    is the ammeter of the bench, not part of the IP. With dummy, the record also
+    holds dummy - vctrl."""
     pfd = _bench("pfd")
     if pfd.START != FIRST_EDGE:
         raise FitError("the pfd bench's first edge has moved")
     vdd = setup.vdd
     lock = lock or {}
-    fb = pfd.fb_pwl(vdd, PUMP_PERIOD, PUMP_OFFSETS)
-    stop = FIRST_EDGE + (len(PUMP_OFFSETS) - EARLY + 0.02) * PUMP_PERIOD
+    offsets = charge_offsets() if offsets is None else offsets
+    fb = pfd.fb_pwl(vdd, PUMP_PERIOD, offsets)
+    stop = FIRST_EDGE + (len(offsets) - EARLY + 0.02) * PUMP_PERIOD
+    waves = "v(ref) v(fb) v(up) v(dn) i(vammeter)" + (" v(xpump.dummy)-v(vctrl)" if dummy else "")
     release = FIRST_EDGE + (PUMP_HOLD - 0.5) * PUMP_PERIOD
     legs = "\n".join(f"vleg{k}    leg{k}_in 0 0\n"
                      f"xleg{k}    leg{k} leg{k}_in vdd 0  sg13g2_buf_1" for k in range(4))
@@ -582,7 +660,7 @@ def pump_deck(setup, codes, wrfile, lock=None):
         runs += [f"alter vleg{k} dc={vdd * bit:g}" for k, bit in enumerate(_bits(code))]
         runs += [f"alter vpreset dc={lock.get(code, vdd / 2):.6g}",
                  f"tran {PUMP_STEP:g} {stop:g} 0 {PUMP_MAX_STEP:g}",
-                 f"wrdata {wrfile.format(code=code)} v(ref) v(fb) v(up) v(dn) i(vammeter)",
+                 f"wrdata {wrfile.format(code=code)} {waves}",
                  "destroy all"]
     body = "\n".join(runs)
     return f"""* pump charge in steady pulsing, codes {codes[0]} to {codes[-1]}
@@ -888,30 +966,56 @@ wrdata {wrfile} v(rst) v(ring) v(fb)
 # Block measurements
 # ------------------------------------------------------------------------------
 
-def _pump(setup, workdir, codes, lock=None, log=None):
-    """Steady (offset, charge) cycles of each code, two a direction, and the mean reset
-    pulse. lock gives each code's lock point ({code: V}), vmid where absent."""
+def _charges(setup, workdir, codes, lock=None):
+    """Charge run of each code at its lock point ({code: V}, vmid where absent):
+    {code: width_charges table with dummy - vctrl as the peak}, and the mean reset
+    pulse."""
+    offsets = charge_offsets()
     name = f"pump_{codes[0]}_{codes[-1]}"
-    run(pump_deck(setup, codes, "pump_{code}.dat", lock), name, workdir)
+    run(pump_deck(setup, codes, "pump_{code}.dat", lock, offsets, dummy=True), name, workdir)
     level = setup.vdd / 2
-    results, pulses = {}, []
+    tables, pulses = {}, []
     for code in codes:
-        t, data = read_wrdata(pathlib.Path(workdir) / f"pump_{code}.dat", 5)
-        ref, fb, up, dn, current = data.T
+        t, data = read_wrdata(pathlib.Path(workdir) / f"pump_{code}.dat", 6)
+        ref, fb, up, dn, current, follow = data.T
         ref_edges = waveform.crossings(t, ref, level, "rise")
         fb_edges = waveform.crossings(t, fb, level, "rise")
         rows = cycle_charges(t, current, ref_edges, fb_edges, PUMP_PERIOD)
-        if len(rows) != len(PUMP_OFFSETS):
+        peaks = cycle_peaks(t, follow, ref_edges, PUMP_PERIOD)
+        if len(rows) != len(offsets) or len(peaks) != len(offsets):
             raise FitError(f"code {code}: {len(rows)} whole cycles in the record, "
-                           f"{len(PUMP_OFFSETS)} expected")
+                           f"{len(offsets)} expected")
         released = ref_edges[PUMP_HOLD] - PUMP_PERIOD / 2
         pulses.append(pfd_overlap(t, up, dn, level, released))
-        results[code] = steady_charges(rows, PUMP_OFFSETS)
-        if log:
-            log(f"code {code}: steady pulsing from {lock.get(code, level) if lock else level:.4f} V, "
-                f"charge drift {charge_drift(rows, PUMP_OFFSETS) * 1e15:.4f} fC a cycle "
-                f"over the kept cycles")
-    return results, float(np.mean(pulses))
+        tables[code] = width_charges(rows, offsets, peaks)
+    return tables, float(np.mean(pulses))
+
+
+def describe_charges(code, vctrl, table, up, down):
+    """Log lines of one code's charge run beside its DC currents at the lock point."""
+    slopes = charge_slopes(table)
+    shares = delivered_shares(table, up, down)
+    mean = (up + down) / 2
+    lines = [f"code {code:2d} at {vctrl:.4f} V: charge slope {slopes['line'] * 1e6:7.3f} uA "
+             f"beside DC {mean * 1e6:7.3f} uA ({slopes['line'] / mean:.3f}), "
+             f"{slopes['near'] * 1e6:.3f} uA within {NEAR_LOCK} ps of zero, "
+             f"{slopes['zero'] * 1e15:+.3f} fC at zero"]
+    lines.append(f"code {code:2d} charge (fC), Q over Icp x t and dummy - vctrl (mV) by offset: "
+                 + ", ".join(f"{wanted:+d} ps {q * 1e15:+.3f} "
+                             f"{shares[wanted] if wanted else float('nan'):.3f} {peak * 1e3:+.1f}"
+                             for wanted, _, q, peak in table))
+    return lines
+
+
+def _pump(setup, workdir, codes, lock=None, log=None):
+    """Steady (offset, charge) points of each code and the mean reset pulse."""
+    tables, pulse = _charges(setup, workdir, codes, lock)
+    if log:
+        for code in codes:
+            log(f"code {code}: charge run from "
+                f"{lock.get(code, setup.vdd / 2) if lock else setup.vdd / 2:.4f} V, "
+                + ", ".join(f"{wanted:+d} ps {q * 1e15:+.3f} fC" for wanted, _, q, _ in tables[code]))
+    return {code: [(x, q) for _, x, q, _ in tables[code]] for code in codes}, pulse
 
 
 def _pump_currents(setup, workdir, codes, points):
@@ -1242,8 +1346,11 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
         balance = balance_at(table_points, *currents[code], lock[code])
         icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse,
                                                                   balance)
+        dc = (np.interp(lock[code], table_points, currents[code][0])
+              + np.interp(lock[code], table_points, currents[code][1])) / 2
         log(f"code {code:2d} at {lock[code]:.4f} V: up {icp_up[code] * 1e6:6.3f} uA, "
-            f"dn {icp_dn[code] * 1e6:6.3f} uA, net charge at zero offset {zero * 1e15:+.3f} fC, "
+            f"dn {icp_dn[code] * 1e6:6.3f} uA beside DC {dc * 1e6:6.3f} uA, "
+            f"net charge at zero offset {zero * 1e15:+.3f} fC, "
             f"offset charge {offset[code] * 1e15:+.3f} fC, "
             f"{zero / ((icp_up[code] + icp_dn[code]) / 2) * 1e12:+.1f} ps")
         log(f"code {code:2d} current table, up (uA): "
@@ -1297,6 +1404,10 @@ class LoopFit:
     c1: float
     c2: float
     cpu_s: float = 0.0
+    # charge slope of each driven code in steady pulsing, and the lock point it was
+    # read at; 0 at codes not run, and empty in a fit without charge runs
+    pump_slope: list[float] = dataclasses.field(default_factory=list)
+    pump_vctrl: list[float] = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         self.check()
@@ -1329,23 +1440,47 @@ class LoopFit:
             if np.any(rows[0] != 0):
                 raise FitError(f"{name} must be 0 at code 0")
 
+        if not (self.pump_slope or self.pump_vctrl):
+            return
+        slope = np.asarray(self.pump_slope, dtype=float)
+        lock = np.asarray(self.pump_vctrl, dtype=float)
+        if (slope.shape != (BANDS,) or lock.shape != (BANDS,) or not np.all(np.isfinite(slope))
+                or not np.all(np.isfinite(lock))):
+            raise FitError(f"pump_slope and pump_vctrl must hold {BANDS} finite numbers each")
+        done = slope != 0
+        if slope[0] != 0 or np.any(slope < 0) or np.any(lock[~done] != 0):
+            raise FitError("pump_slope must be positive at the codes run and 0 elsewhere, "
+                           "with pump_vctrl 0 where it is")
+        if np.any(lock[done] < table[0]) or np.any(lock[done] > table[-1]):
+            raise FitError("pump_vctrl lies outside the pump table")
+
     def require(self, code=None, late=False, bands=()):
         missing = sorted(set(bands) - set(self.bands))
         if missing:
             raise FitError(f"bands {missing} have no tuning curve at {self.corner}")
 
-    def pump_current(self, code, vctrl):
-        """Mean of the UP and DN current of a code at vctrl, from the DC table."""
-        if isinstance(code, bool) or code not in CODES:
-            raise FitError(f"leg code {code!r} lies outside 1 to 15")
-        if not self.pump_points[0] <= vctrl <= self.pump_points[-1]:
-            raise FitError(f"vctrl {vctrl!r} lies outside the pump table")
+    def _dc_current(self, code, vctrl):
         up = float(np.interp(vctrl, self.pump_points, self.pump_up_table[code]))
         down = float(np.interp(vctrl, self.pump_points, self.pump_dn_table[code]))
         if not (up > 0 and down > 0):
             raise FitError(f"code {code} has no pump current at {vctrl:.4f} V "
                            f"(up {up:.3g} A, dn {down:.3g} A)")
         return (up + down) / 2
+
+    def pump_current(self, code, vctrl):
+        """Icp of a code at vctrl: the mean of its UP and DN DC currents, scaled by its
+        charge slope over the DC current at the lock point the slope was read at. A
+        fit without charge runs gives the DC current alone."""
+        if isinstance(code, bool) or code not in CODES:
+            raise FitError(f"leg code {code!r} lies outside 1 to 15")
+        if not self.pump_points[0] <= vctrl <= self.pump_points[-1]:
+            raise FitError(f"vctrl {vctrl!r} lies outside the pump table")
+        current = self._dc_current(code, vctrl)
+        if not self.pump_slope:
+            return current
+        if not self.pump_slope[code] > 0:
+            raise FitError(f"code {code} has no charge slope at {self.corner}")
+        return current * self.pump_slope[code] / self._dc_current(code, self.pump_vctrl[code])
 
     def save(self, path):
         pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
@@ -1360,12 +1495,14 @@ class LoopFit:
 
 
 def measure_loop(setup, log, ratios=RATIOS):
-    """Ring curves, the pump's DC current table at every code and the filter, all that
-    the linear loop needs at setup's corner.
+    """Ring curves, the pump's DC current table at every code, its charge slope at
+    every code the logic drives, and the filter, all that the linear loop needs at
+    setup's corner.
 
     Every band is read at vmid for the count rule, and the whole curve on each band it
     can choose for one of the ratios. The current table comes from the deck that wires
-    the bias block into the pump as the top does."""
+    the bias block into the pump as the top does, and the charge slopes from steady
+    pulsing at each driven code's lock point."""
     start = _cpu()
     workdir = pathlib.Path(setup.workdir) / "fit"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1392,11 +1529,26 @@ def measure_loop(setup, log, ratios=RATIOS):
         log(f"code {code:2d} current table, dn (uA): "
             + " ".join(f"{v * 1e6:.3f}" for v in dn_table[code]))
 
+    # charge slope at each driven code's lock point
+    curves = _curves(points, vmid, vdd, table, measured)
+    codes = misread_codes(curves, ratios)
+    lock = code_lock_points(curves, codes, log)
+    tables, _ = _charges(setup, workdir, codes, lock)
+    slope, slope_vctrl = [0.0] * BANDS, [0.0] * BANDS
+    for code in codes:
+        up = float(np.interp(lock[code], table_points, up_table[code]))
+        down = float(np.interp(lock[code], table_points, dn_table[code]))
+        for line in describe_charges(code, lock[code], tables[code], up, down):
+            log(line)
+        slope[code] = charge_slopes(tables[code])["line"]
+        slope_vctrl[code] = lock[code]
+
     r1, c1, c2 = _filter(setup, workdir)
     result = LoopFit(corner=setup.corner, vdd=vdd, vmid=vmid, vctrl_points=points,
                      band_freq=[table[band] for band in range(BANDS)], bands=measured,
                      pump_points=table_points, pump_up_table=up_table,
-                     pump_dn_table=dn_table, r1=r1, c1=c1, c2=c2)
+                     pump_dn_table=dn_table, r1=r1, c1=c1, c2=c2, pump_slope=slope,
+                     pump_vctrl=slope_vctrl)
     moved = sorted({band for n in ratios for band in candidate_bands(result, n)}
                    - set(measured))
     if moved:

@@ -531,3 +531,45 @@ def test_settle_figures_of_a_negative_charge():
 def test_settle_figures_reject_missing_or_unsettled_input(charges):
     with pytest.raises(MeasureError):
         bench.settle_figures(charges)
+
+
+# ------------------------------------------------------------------------------
+# DN-only interval
+# ------------------------------------------------------------------------------
+
+def test_schedule_ends_the_steps_with_a_dn_only_interval_at_the_top_code():
+    plan = bench.schedule(1.2, steps=True, cycles=False, top=10)
+    code, start, stop = plan["dn_only"]
+    assert code == 10 and stop - start == pytest.approx(bench.REF_PERIOD)
+    assert plan["codes"][-1][1] == 10
+    assert start - plan["codes"][-1][0] >= bench.STEP_SETTLE - 1e-12
+    fb = [rise for rise, _ in plan["fb"] if start <= rise < stop]
+    ref = [rise for rise, _ in plan["ref"] if start <= rise < stop]
+    # fb leads, so the interval is DN alone
+    assert fb == [pytest.approx(start)] and ref == [pytest.approx(start + bench.DN_ONLY)]
+    assert plan["stop"] >= stop
+    assert bench.schedule(1.2, steps=True, cycles=False)["dn_only"] is None
+    with pytest.raises(MeasureError):
+        bench.schedule(1.2, steps=False, top=10)
+
+
+def test_top_codes_cover_every_corner_of_the_loop():
+    assert set(bench.TOP_CODES) == {"tt", "ss", "ff"}
+    assert all(code in bench.CODES for code in bench.TOP_CODES.values())
+
+
+def test_largest_excursion_keeps_its_sign_and_window():
+    t = np.linspace(0, 40e-9, 4001)
+    v = np.where((t > 5e-9) & (t < 6e-9), 0.012, 0.0) + np.where((t > 25e-9) & (t < 26e-9), -0.03, 0.0)
+    peak, when = bench.largest_excursion(t, v, 0.0, 20e-9)
+    assert peak == pytest.approx(0.012) and 5e-9 < when < 6e-9
+    peak, _ = bench.largest_excursion(t, v, 0.0, 40e-9)
+    assert peak == pytest.approx(-0.03)
+    peak, _ = bench.largest_excursion(t, -v, 0.0, 40e-9)
+    assert peak == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        bench.largest_excursion(t, v, 30e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        bench.largest_excursion(t, v[:-1], 0.0, 20e-9)
+    with pytest.raises(MeasureError):
+        bench.largest_excursion(t, np.where(t > 10e-9, np.nan, v), 0.0, 20e-9)

@@ -2,6 +2,8 @@
 # test_fit.py : tuning curves, band choice and block fits
 # ==============================================================================
 
+import dataclasses
+import json
 import math
 
 import numpy as np
@@ -186,10 +188,20 @@ def test_charge_line_in_both_orders():
         assert intercept == pytest.approx(1e-15, rel=1e-9)
 
 
+def test_charge_line_is_the_least_squares_line():
+    offsets = (-0.4e-9, -0.2e-9, 0.2e-9, 0.4e-9)
+    charges = (-4.9e-15, -2.1e-15, 2.9e-15, 5.1e-15)
+    slope, intercept = fitting.charge_line(offsets, charges)
+    assert slope == pytest.approx(12.5e-6, rel=1e-9)
+    assert intercept == pytest.approx(0.25e-15, rel=1e-9)
+    assert fitting.charge_line(offsets[::-1], charges[::-1]) == pytest.approx((slope, intercept))
+
+
 @pytest.mark.parametrize("offsets, charges", [
     ((1e-9, 1e-9), (1e-15, 2e-15)),
     ((1e-9,), (1e-15,)),
-    ((1e-9, 2e-9, 3e-9), (1e-15, 2e-15, 3e-15)),
+    ((1e-9, 2e-9, 2e-9), (1e-15, 2e-15, 3e-15)),
+    ((1e-9, 2e-9, 3e-9), (1e-15, 2e-15)),
     ((1e-9, float("nan")), (1e-15, 2e-15)),
 ])
 def test_garbled_charge_line_raises(offsets, charges):
@@ -198,8 +210,9 @@ def test_garbled_charge_line_raises(offsets, charges):
 
 
 def steady_pair(icp, zero, width=0.25e-9):
-    """Steady cycles of a pump whose charge is a line through zero offset."""
-    return [(width, zero + icp * width), (-width, zero - icp * width)]
+    """Steady points of a pump whose charge is a line through zero offset, one either
+    side, and a point near zero that lies off the line."""
+    return [(width, zero + icp * width), (-width, zero - icp * width), (50e-12, zero - 1e-15)]
 
 
 def test_pump_fit_of_a_known_line_in_both_orders():
@@ -224,8 +237,9 @@ def test_pump_fit_splits_icp_by_the_table_balance():
 
 
 @pytest.mark.parametrize("cycles, balance", [
-    (steady_pair(10e-6, 0.0)[:1], 0.0),                          # early cycle missing
-    (steady_pair(10e-6, 0.0) * 2, 0.0),                          # two of each
+    (steady_pair(10e-6, 0.0)[::2], 0.0),                         # early point missing
+    (steady_pair(10e-6, 0.0)[1:], 0.0),                          # late point missing
+    (steady_pair(10e-6, 0.0) * 2, 0.0),                          # two at one offset
     ([(x, -q) for x, q in steady_pair(10e-6, 0.0)], 0.0),        # charge of the wrong sign
     (steady_pair(10e-6, 0.0), float("nan")),
     (steady_pair(10e-6, 0.0), 0.7),
@@ -235,47 +249,131 @@ def test_garbled_pump_fit_raises(cycles, balance):
         fitting.pump_fit(cycles, 0.45e-9, balance)
 
 
-def steady_record(settle=3, read=4):
-    """Cycles whose charge decays to 3 fC at +250 ps and -2.5 fC at -250 ps."""
-    offsets = [0] + [250] * (settle + read) + [-250] * (settle + read)
-    rows = [(0.0, 1.0e-15)]
-    for target, sign in ((3e-15, 1), (-2.5e-15, -1)):
-        for k in range(settle + read):
-            rows.append((sign * 250e-12, target * (1 - 0.5 * 0.25 ** k)))
-    return rows, offsets
+def charge_record(late_amps=12e-6, early_amps=10e-6, zero=1e-15, settle_error=2e-15):
+    """A charge run whose steady charge is zero + Iup x t late and zero + Idn x t early,
+    with an error that the left-out cycles of each run carry, and dummy peaks of
+    -0.1 mV a ps."""
+    offsets = fitting.charge_offsets()
+    runs = fitting.charge_runs(offsets)
+    kept = {k for _, indices in runs for k in indices}
+    rows, peaks = [], []
+    for index, wanted in enumerate(offsets):
+        x = wanted * 1e-12
+        q = zero + (late_amps if x > 0 else early_amps) * x
+        rows.append((x, q if index in kept else q + settle_error))
+        peaks.append(-1e-4 * wanted)
+    return rows, offsets, peaks
 
 
-def test_steady_charges_leave_out_the_first_cycles():
-    rows, offsets = steady_record()
-    steady = fitting.steady_charges(rows, offsets, settle=3)
-    assert [x for x, _ in steady] == pytest.approx([250e-12, -250e-12], abs=1e-15)
-    late = np.mean([3e-15 * (1 - 0.5 * 0.25 ** k) for k in range(3, 7)])
-    early = np.mean([-2.5e-15 * (1 - 0.5 * 0.25 ** k) for k in range(3, 7)])
-    assert [q for _, q in steady] == pytest.approx([late, early], rel=1e-9)
-    # with none left out, the first cycles pull the mean away
-    assert fitting.steady_charges(rows, offsets, settle=0)[0][1] < late
-    assert fitting.charge_drift(rows, offsets, settle=3) < 0.01e-15
-    assert fitting.charge_drift(rows, offsets, settle=0) > 0.01e-15
-
-
-def test_steady_charges_of_a_garbled_record_raise():
-    rows, offsets = steady_record()
+def test_charge_offsets_step_from_the_longest_up_to_the_longest_dn_pulse():
+    offsets = fitting.charge_offsets((50, 500, 200), first=4, settle=2, read=1, hold=1)
+    assert offsets == [0] + [500] * 5 + [200] * 3 + [50] * 3 + [0] * 3 + [-50] * 3 \
+        + [-200] * 3 + [-500] * 3
+    for widths in ((), (50, 50), (0, 50), (-50, 100)):
+        with pytest.raises(FitError):
+            fitting.charge_offsets(widths)
     with pytest.raises(FitError):
-        fitting.steady_charges(rows[:-1], offsets, settle=3)
-    with pytest.raises(FitError):
-        fitting.steady_charges(rows, offsets, settle=6)
-    shifted = [(x + 50e-12, q) for x, q in rows]
-    with pytest.raises(FitError):
-        fitting.steady_charges(shifted, offsets, settle=3)
-    with pytest.raises(FitError):
-        fitting.steady_charges(rows[:5] + [(250e-12, float("nan"))] + rows[6:], offsets, settle=3)
+        fitting.charge_offsets(read=0)
 
 
-def test_pump_schedule_reads_enough_cycles_either_side():
-    late = sum(1 for x in fitting.PUMP_OFFSETS if x > 0)
-    early = sum(1 for x in fitting.PUMP_OFFSETS if x < 0)
-    assert late == early == fitting.PUMP_SETTLE + fitting.PUMP_READ
-    assert late + early >= 20 and fitting.PUMP_READ >= 2
+def test_width_charges_leave_out_the_settling_cycles():
+    rows, offsets, peaks = charge_record()
+    table = fitting.width_charges(rows, offsets, peaks)
+    widths = sorted(fitting.PUMP_WIDTHS)
+    assert [row[0] for row in table] == widths[::-1] + [0] + [-w for w in widths]
+    for wanted, x, q, peak in table:
+        amps = 12e-6 if wanted > 0 else 10e-6
+        assert x == pytest.approx(wanted * 1e-12, abs=1e-18)
+        assert q == pytest.approx(1e-15 + amps * x, abs=1e-21)
+        assert peak == pytest.approx(-1e-4 * wanted)
+    # with none left out, the settling error reaches the means
+    loose = fitting.width_charges(rows, offsets, peaks, first=0, settle=0)
+    assert loose[0][2] > table[0][2] + 0.5e-15
+
+
+def test_garbled_charge_record_raises():
+    rows, offsets, peaks = charge_record()
+    with pytest.raises(FitError):
+        fitting.width_charges(rows[:-1], offsets, peaks)
+    with pytest.raises(FitError):
+        fitting.width_charges(rows, offsets, peaks[:-1])
+    with pytest.raises(FitError):
+        fitting.width_charges([(x + 50e-12, q) for x, q in rows], offsets, peaks)
+    with pytest.raises(FitError):
+        fitting.width_charges(rows[:9] + [(rows[9][0], float("nan"))] + rows[10:], offsets)
+    with pytest.raises(FitError):
+        fitting.width_charges(rows, offsets, peaks, settle=fitting.PUMP_SETTLE
+                              + fitting.PUMP_READ)
+    with pytest.raises(FitError):
+        fitting.charge_runs([0, 100, 100, 0, 0, 100, 100], first=1, settle=1)
+
+
+def test_charge_slopes_of_a_known_pump_on_either_side():
+    rows, offsets, peaks = charge_record(late_amps=12e-6, early_amps=10e-6)
+    slopes = fitting.charge_slopes(fitting.width_charges(rows, offsets, peaks))
+    assert slopes["near"] == pytest.approx(11e-6, rel=1e-6)
+    assert slopes["zero"] == pytest.approx(1e-15, rel=1e-6)
+    # the line through 200 and 400 ps either side: 12 and 10 uA give 11 uA, and the
+    # kink at zero leaves it
+    assert slopes["line"] == pytest.approx(11e-6, rel=1e-6)
+    twice = fitting.charge_slopes(fitting.width_charges(
+        *charge_record(late_amps=24e-6, early_amps=20e-6, zero=-3e-15)))
+    assert twice["line"] == pytest.approx(22e-6, rel=1e-6)
+    assert twice["zero"] == pytest.approx(-3e-15, rel=1e-6)
+
+
+def test_charge_slope_leaves_out_the_widths_near_zero():
+    rows, offsets, peaks = charge_record()
+    table = fitting.width_charges(rows, offsets, peaks)
+    bent = [(w, x, q + (4e-15 if abs(w) <= fitting.NEAR_LOCK else 0.0), p)
+            for w, x, q, p in table]
+    slopes = fitting.charge_slopes(bent)
+    assert slopes["line"] == pytest.approx(11e-6, rel=1e-6)
+    assert slopes["zero"] == pytest.approx(5e-15, rel=1e-6)
+
+
+def test_garbled_charge_slopes_raise():
+    rows, offsets, peaks = charge_record()
+    table = fitting.width_charges(rows, offsets, peaks)
+    with pytest.raises(FitError):
+        fitting.charge_slopes([row for row in table if row[0] != 0])
+    with pytest.raises(FitError):
+        fitting.charge_slopes([row for row in table if row[0] != -fitting.NEAR_LOCK])
+    with pytest.raises(FitError):
+        fitting.charge_slopes([row for row in table if row[0] > -fitting.LINE_FROM])
+    # a pump whose charge falls with the offset
+    with pytest.raises(FitError):
+        fitting.charge_slopes([(w, x, -q, p) for w, x, q, p in table])
+
+
+def test_delivered_shares_of_each_side():
+    rows, offsets, peaks = charge_record(late_amps=12e-6, early_amps=10e-6)
+    table = fitting.width_charges(rows, offsets, peaks)
+    shares = fitting.delivered_shares(table, 10e-6, 10e-6)
+    for width in fitting.PUMP_WIDTHS:
+        assert shares[width] == pytest.approx(1.2, rel=1e-6)
+        assert shares[-width] == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(FitError):
+        fitting.delivered_shares(table, 0.0, 10e-6)
+    with pytest.raises(FitError):
+        fitting.delivered_shares([row for row in table if row[0] != 0], 10e-6, 10e-6)
+
+
+def test_cycle_peaks_keep_the_sign_of_the_largest_excursion():
+    period = 20e-9
+    t = np.linspace(0, 100e-9, 10001)
+    edges = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+    wave = np.zeros_like(t)
+    wave[(t > 31e-9) & (t < 32e-9)] = -0.06
+    wave[(t > 33e-9) & (t < 34e-9)] = 0.02
+    wave[(t > 51e-9) & (t < 52e-9)] = 0.05
+    wave[(t > 53e-9) & (t < 54e-9)] = -0.01
+    peaks = fitting.cycle_peaks(t, wave, edges, period)
+    assert peaks == pytest.approx([0.0, -0.06, 0.05, 0.0])
+    with pytest.raises(FitError):
+        fitting.cycle_peaks(t, wave[:-1], edges, period)
+    with pytest.raises(FitError):
+        fitting.cycle_peaks(t, np.where(t > 40e-9, np.nan, wave), edges, period)
 
 
 # ------------------------------------------------------------------------------
@@ -712,3 +810,91 @@ def test_misread_codes_hold_the_codes_of_a_tap_one_edge_off():
         assert table.leg_code(band, *pair, 16, 16) in codes
     assert fitting.table_codes(fit, [16])[0] in codes
     assert codes == sorted(set(codes))
+
+
+# ------------------------------------------------------------------------------
+# Linear loop fit with charge slopes
+# ------------------------------------------------------------------------------
+
+def stand_in_loop(monkeypatch, ratio=1.1):
+    """measure_loop's runs replaced: a DC table of 2 uA a unit that falls by 10 % from
+    0.35 to 0.85 V, and charge runs whose line is ratio times the DC current at the
+    lock point. Returns the codes and lock points the charge runs were given."""
+    rows = dict(enumerate(table()))
+    given = {}
+
+    def amps(code, v):
+        return 2e-6 * code * (1 - 0.2 * (v - 0.35))
+
+    def ring(setup, workdir, bands, points):
+        return {b: [rows[b][POINTS.index(round(v, 4))] for v in points] for b in bands}
+
+    def currents(setup, workdir, codes, points):
+        return {c: ([amps(c, v) for v in points], [amps(c, v) for v in points]) for c in codes}
+
+    def charges(setup, workdir, codes, lock=None):
+        given.update(lock)
+        widths = list(dict.fromkeys(fitting.charge_offsets()[fitting.PUMP_HOLD:]))
+        tables = {}
+        for code in codes:
+            slope = ratio * amps(code, lock[code])
+            tables[code] = [(w, w * 1e-12, 0.2e-15 + slope * w * 1e-12, 0.0) for w in widths]
+        return tables, 0.45e-9
+
+    monkeypatch.setattr(fitting, "_ring", ring)
+    monkeypatch.setattr(fitting, "_pump_currents", currents)
+    monkeypatch.setattr(fitting, "_charges", charges)
+    monkeypatch.setattr(fitting, "_filter", lambda setup, workdir: (24e3, 22e-12, 0.6e-12))
+    return given, amps
+
+
+def test_loop_fit_carries_the_charge_slope_of_every_driven_code(monkeypatch, tmp_path):
+    given, amps = stand_in_loop(monkeypatch, ratio=1.1)
+    said = []
+    result = fitting.measure_loop(StandInSetup(tmp_path), said.append)
+    driven = {case["code"] for case in fitting.driven_cases(result)}
+    assert driven <= set(given)
+    for code in range(16):
+        if code in given:
+            assert result.pump_slope[code] == pytest.approx(1.1 * amps(code, given[code]),
+                                                            rel=1e-6)
+            assert result.pump_vctrl[code] == given[code]
+            # the slope scales the DC table at every vctrl
+            assert result.pump_current(code, 0.45) == pytest.approx(1.1 * amps(code, 0.45),
+                                                                    rel=1e-6)
+        else:
+            assert result.pump_slope[code] == 0
+    assert any("charge slope" in line and "(1.100)" in line for line in said)
+    missing = next(code for code in fitting.CODES if code not in given)
+    with pytest.raises(FitError):
+        result.pump_current(missing, 0.6)
+
+
+def test_loop_fit_without_charge_slopes_keeps_the_dc_current(monkeypatch, tmp_path):
+    stand_in_loop(monkeypatch)
+    result = fitting.measure_loop(StandInSetup(tmp_path), lambda text: None)
+    path = tmp_path / "old.json"
+    result.save(path)
+    data = json.loads(path.read_text())
+    del data["pump_slope"], data["pump_vctrl"]
+    path.write_text(json.dumps(data))
+    old = fitting.LoopFit.load(path)
+    assert old.pump_current(7, 0.6) == pytest.approx(2e-6 * 7 * (1 - 0.2 * 0.25), rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(pump_slope=[0.0] * 15, pump_vctrl=[0.0] * 15),
+    dict(pump_slope=[0.0] * 16, pump_vctrl=[0.0] * 15),
+    dict(pump_slope=[1e-6] + [0.0] * 15, pump_vctrl=[0.6] + [0.0] * 15),
+    dict(pump_slope=[0.0, -1e-6] + [0.0] * 14, pump_vctrl=[0.0, 0.6] + [0.0] * 14),
+    dict(pump_slope=[0.0, 1e-6] + [0.0] * 14, pump_vctrl=[0.0, 1.3] + [0.0] * 14),
+    dict(pump_slope=[0.0, 1e-6] + [0.0] * 14, pump_vctrl=[0.0, 0.6, 0.6] + [0.0] * 13),
+    dict(pump_slope=[0.0, float("nan")] + [0.0] * 14, pump_vctrl=[0.0, 0.6] + [0.0] * 14),
+])
+def test_garbled_charge_slopes_of_a_loop_fit_raise(monkeypatch, tmp_path, changes):
+    stand_in_loop(monkeypatch)
+    result = fitting.measure_loop(StandInSetup(tmp_path), lambda text: None)
+    values = dataclasses.asdict(result)
+    values.update(changes)
+    with pytest.raises(FitError):
+        fitting.LoopFit(**values)
