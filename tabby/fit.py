@@ -49,6 +49,7 @@ PUMP_PERIOD  = TREF                    # the loop's period, for the recovery bet
 # up to 20 ps long and their charge up to 0.3 fC off, so the bound is 0.2 ns.
 PUMP_STEP    = 2e-12
 PUMP_MAX_STEP = 0.2e-9
+PUMP_RELTOL  = "1e-4"
 OFFSET_TOLERANCE = 20e-12              # measured against programmed offset
 EARLY        = 0.15                    # share of a period each charge window opens early, 3 ns
 
@@ -707,7 +708,9 @@ xw_vctrl  vctrl     0  cparasitic c=8f
 xw_vpreset vpreset  0  cparasitic c=6f
 xw_ibias  ibias_cp  0  cparasitic c=8f
 
-.options method=trap klu
+* At the default reltol of 1e-3 a cycle's charge moved by up to 1 fC between offsets
+* 10 ps apart, either way, and the charge at zero offset changed sign at tt code 4.
+.options method=trap klu reltol={PUMP_RELTOL}
 .control
 {body}
 .endc
