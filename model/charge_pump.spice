@@ -5,10 +5,10 @@
 * The UP and DN currents follow a table against vctrl for each leg code: iupC_J and
 * idnC_J are the currents at code C and table point vpJ, fitted to the transistor
 * pump's own headroom. Each row is the DC sweep scaled to the charge slope of steady
-* pulsing at the code's lock point (200 and 400 ps either side), because that slope
-* and not the DC current is the gain the loop sees. qC is the offset charge a cycle at
-* code C, which flows while UP and DN overlap, as they do for the reset pulse
-* (overlap) in every cycle.
+* pulsing within 50 ps of zero offset at the code's lock point, because that slope and
+* not the DC current is the gain the loop sees in lock. qC is the offset charge a
+* cycle at code C, which flows while UP and DN overlap, as they do for the reset
+* pulse (overlap) in every cycle.
 .subckt charge_pump_model up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd vss
 + overlap=457p ibias_vt=0.31 ibias_beta=1e-3
 + vp0=0.05 vp1=0.15 vp2=0.25 vp3=0.35 vp4=0.45 vp5=0.6 vp6=0.75 vp7=0.85 vp8=0.95 vp9=1.05 vp10=1.15

@@ -35,9 +35,8 @@ NOMINAL_LEGS = 7
 # cycles, so the first cycles at each offset are left out. The longest offset stays
 # under the least late threshold of any corner (490 ps), so the late samplers never
 # switch during a run.
-PUMP_WIDTHS  = (50, 200, 400)          # ps of one-sided pulse
-LINE_FROM    = 150                     # ps, the charge line takes the widths from here
-NEAR_LOCK    = 50                      # ps, the offsets either side of zero
+PUMP_WIDTHS  = (50, 200)               # ps of one-sided pulse
+NEAR_LOCK    = 50                      # ps, Icp is the slope within this of zero
 PUMP_HOLD    = 1                       # zero-offset cycle under hold before the offsets
 PUMP_FIRST   = 6                       # cycles left out at the first offset, from idle
 PUMP_SETTLE  = 3                       # cycles left out after each later step
@@ -434,27 +433,30 @@ def charge_line(offsets, charges):
     return float(slope), float(intercept)
 
 
-def pump_fit(cycles, reset_pulse, balance=0.0, line_from=LINE_FROM):
+def pump_fit(cycles, reset_pulse, balance=0.0, near=NEAR_LOCK):
     """Icp up, Icp dn, offset charge and net charge at zero offset of one code, from
     its steady (offset, charge) points.
 
-    The line through the points from line_from ps either side gives Icp as its slope
-    and the net charge at zero phase error as its intercept. The points nearer zero
-    are left out, because there the charge departs from the line by up to a few
-    femtocoulombs, where the UP and DN edges meet. Icp is split into up and dn by
-    balance, (Iup - Idn) / (Iup + Idn) from the current table at the lock point. The
-    offset charge is what remains of the intercept once the two currents over the
-    reset pulse are taken out, because a model that pulses its pump for the measured
-    widths makes that part itself."""
+    The least-squares line through the points within near ps of zero gives Icp as its
+    slope and the net charge at zero phase error as its intercept. The points farther
+    out are left out, because beyond about 100 ps each further picosecond carries
+    about the DC current, while within 50 ps of zero, where the loop locks, it carries
+    about 1.4 times as much. Icp is split into up and dn by balance, (Iup - Idn) /
+    (Iup + Idn) from the current table at the lock point. The offset charge is what
+    remains of the intercept once the two currents over the reset pulse are taken out,
+    because a model that pulses its pump for the measured widths makes that part
+    itself."""
     cycles = sorted(cycles)
-    late = [(x, q) for x, q in cycles if x >= line_from * 1e-12 - OFFSET_TOLERANCE]
-    early = [(x, q) for x, q in cycles if x <= -line_from * 1e-12 + OFFSET_TOLERANCE]
+    reach = near * 1e-12 + OFFSET_TOLERANCE
+    inside = [(x, q) for x, q in cycles if abs(x) <= reach]
+    late = [x for x, _ in inside if x > 0]
+    early = [x for x, _ in inside if x < 0]
     if not late or not early:
-        raise FitError(f"need points beyond {line_from} ps on both sides, got {len(late)} "
-                       f"late and {len(early)} early")
+        raise FitError(f"need points within {near} ps on both sides of zero, got "
+                       f"{len(late)} late and {len(early)} early")
     if not (math.isfinite(balance) and abs(balance) < 0.5):
         raise FitError(f"balance {balance!r} is not a plausible current mismatch")
-    icp, zero = charge_line(*zip(*(early + late)))
+    icp, zero = charge_line(*zip(*inside))
     if not icp > 0:
         raise FitError(f"pump slope is not positive ({icp:.3g} A)")
     icp_up, icp_dn = icp * (1 + balance), icp * (1 - balance)
@@ -547,19 +549,23 @@ def width_charges(rows, offsets_ps, peaks=None, tolerance=OFFSET_TOLERANCE, **le
     return table
 
 
-def charge_slopes(table, near=NEAR_LOCK, line_from=LINE_FROM):
-    """Slopes of charge against offset of a width_charges table, in A: near, through
-    the offsets -near and +near, and line, the least-squares line through the widths
-    from line_from ps either side. Also zero, the charge at zero offset."""
+def charge_slopes(table, near=NEAR_LOCK):
+    """Slopes of charge against offset of a width_charges table, in A: near, the
+    least-squares line within near ps of zero, and far, the mean of the slopes
+    between the two longest offsets on either side. Also zero, the charge at zero
+    offset."""
     by_width = {row[0]: row[1:3] for row in table}
-    for wanted in (0, near, -near):
-        if wanted not in by_width:
-            raise FitError(f"the charge run has no cycles at {wanted} ps")
-    (x_high, q_high), (x_low, q_low) = by_width[near], by_width[-near]
-    if x_high - x_low < near * 1e-12:
-        raise FitError("the offsets near zero lie too close together")
-    line = pump_fit([by_width[w] for w in by_width], 0.0, line_from=line_from)[0]
-    return dict(near=(q_high - q_low) / (x_high - x_low), line=line, zero=by_width[0][1])
+    if 0 not in by_width:
+        raise FitError("the charge run has no cycles at zero offset")
+    far = []
+    for sign in (1, -1):
+        side = sorted((w for w in by_width if sign * w > 0), key=abs)
+        if len(side) < 2:
+            raise FitError("the charge run holds under two offsets on one side")
+        (x_inner, q_inner), (x_outer, q_outer) = by_width[side[-2]], by_width[side[-1]]
+        far.append((q_outer - q_inner) / (x_outer - x_inner))
+    slope = pump_fit(list(by_width.values()), 0.0, near=near)[0]
+    return dict(near=slope, far=float(np.mean(far)), zero=by_width[0][1])
 
 
 def delivered_shares(table, up, down):
@@ -999,9 +1005,10 @@ def describe_charges(code, vctrl, table, up, down):
     slopes = charge_slopes(table)
     shares = delivered_shares(table, up, down)
     mean = (up + down) / 2
-    lines = [f"code {code:2d} at {vctrl:.4f} V: charge slope {slopes['line'] * 1e6:7.3f} uA "
-             f"beside DC {mean * 1e6:7.3f} uA ({slopes['line'] / mean:.3f}), "
-             f"{slopes['near'] * 1e6:.3f} uA within {NEAR_LOCK} ps of zero, "
+    lines = [f"code {code:2d} at {vctrl:.4f} V: charge slope {slopes['near'] * 1e6:7.3f} uA "
+             f"within {NEAR_LOCK} ps of zero beside DC {mean * 1e6:7.3f} uA "
+             f"({slopes['near'] / mean:.3f}), {slopes['far'] * 1e6:.3f} uA "
+             f"({slopes['far'] / mean:.3f}) between the longest offsets, "
              f"{slopes['zero'] * 1e15:+.3f} fC at zero"]
     lines.append(f"code {code:2d} charge (fC), Q over Icp x t and dummy - vctrl (mV) by offset: "
                  + ", ".join(f"{wanted:+d} ps {q * 1e15:+.3f} "
@@ -1543,7 +1550,7 @@ def measure_loop(setup, log, ratios=RATIOS):
         down = float(np.interp(lock[code], table_points, dn_table[code]))
         for line in describe_charges(code, lock[code], tables[code], up, down):
             log(line)
-        slope[code] = charge_slopes(tables[code])["line"]
+        slope[code] = charge_slopes(tables[code])["near"]
         slope_vctrl[code] = lock[code]
 
     r1, c1, c2 = _filter(setup, workdir)

@@ -209,10 +209,11 @@ def test_garbled_charge_line_raises(offsets, charges):
         fitting.charge_line(offsets, charges)
 
 
-def steady_pair(icp, zero, width=0.25e-9):
+def steady_pair(icp, zero, width=50e-12):
     """Steady points of a pump whose charge is a line through zero offset, one either
-    side, and a point near zero that lies off the line."""
-    return [(width, zero + icp * width), (-width, zero - icp * width), (50e-12, zero - 1e-15)]
+    side of zero, and a point far out that lies off the line."""
+    return [(width, zero + icp * width), (-width, zero - icp * width),
+            (400e-12, zero + 0.5 * icp * 400e-12)]
 
 
 def test_pump_fit_of_a_known_line_in_both_orders():
@@ -311,25 +312,32 @@ def test_garbled_charge_record_raises():
 def test_charge_slopes_of_a_known_pump_on_either_side():
     rows, offsets, peaks = charge_record(late_amps=12e-6, early_amps=10e-6)
     slopes = fitting.charge_slopes(fitting.width_charges(rows, offsets, peaks))
+    # the line through -50, 0 and +50 ps, and the mean of 12 and 10 uA far out
     assert slopes["near"] == pytest.approx(11e-6, rel=1e-6)
+    assert slopes["far"] == pytest.approx(11e-6, rel=1e-6)
     assert slopes["zero"] == pytest.approx(1e-15, rel=1e-6)
-    # the line through 200 and 400 ps either side: 12 and 10 uA give 11 uA, and the
-    # kink at zero leaves it
-    assert slopes["line"] == pytest.approx(11e-6, rel=1e-6)
     twice = fitting.charge_slopes(fitting.width_charges(
         *charge_record(late_amps=24e-6, early_amps=20e-6, zero=-3e-15)))
-    assert twice["line"] == pytest.approx(22e-6, rel=1e-6)
+    assert twice["near"] == pytest.approx(22e-6, rel=1e-6)
     assert twice["zero"] == pytest.approx(-3e-15, rel=1e-6)
 
 
-def test_charge_slope_leaves_out_the_widths_near_zero():
+def test_near_and_far_slopes_keep_apart():
     rows, offsets, peaks = charge_record()
     table = fitting.width_charges(rows, offsets, peaks)
-    bent = [(w, x, q + (4e-15 if abs(w) <= fitting.NEAR_LOCK else 0.0), p)
+    # a step of 2 fC across zero steepens the line near zero alone
+    stepped = [(w, x, q + (1e-15 if w > 0 else -1e-15 if w < 0 else 0.0), p)
+               for w, x, q, p in table]
+    slopes = fitting.charge_slopes(stepped)
+    assert slopes["near"] == pytest.approx(11e-6 + 2e-15 / 100e-12, rel=1e-6)
+    assert slopes["far"] == pytest.approx(11e-6, rel=1e-6)
+    # a bend far out moves the far slope alone
+    bent = [(w, x, q + (1e-15 if abs(w) == max(fitting.PUMP_WIDTHS) else 0.0) * np.sign(w), p)
             for w, x, q, p in table]
     slopes = fitting.charge_slopes(bent)
-    assert slopes["line"] == pytest.approx(11e-6, rel=1e-6)
-    assert slopes["zero"] == pytest.approx(5e-15, rel=1e-6)
+    assert slopes["near"] == pytest.approx(11e-6, rel=1e-6)
+    inner, outer = sorted(fitting.PUMP_WIDTHS)[-2:]
+    assert slopes["far"] == pytest.approx(11e-6 + 1e-15 / ((outer - inner) * 1e-12), rel=1e-6)
 
 
 def test_garbled_charge_slopes_raise():
@@ -340,7 +348,7 @@ def test_garbled_charge_slopes_raise():
     with pytest.raises(FitError):
         fitting.charge_slopes([row for row in table if row[0] != -fitting.NEAR_LOCK])
     with pytest.raises(FitError):
-        fitting.charge_slopes([row for row in table if row[0] > -fitting.LINE_FROM])
+        fitting.charge_slopes([row for row in table if row[0] != -max(fitting.PUMP_WIDTHS)])
     # a pump whose charge falls with the offset
     with pytest.raises(FitError):
         fitting.charge_slopes([(w, x, -q, p) for w, x, q, p in table])
