@@ -441,7 +441,7 @@ def pump_fit(cycles, reset_pulse, balance=0.0, near=NEAR_LOCK):
     slope and the net charge at zero phase error as its intercept. The points farther
     out are left out, because beyond about 100 ps each further picosecond carries
     about the DC current, while within 50 ps of zero, where the loop locks, it carries
-    about 1.4 times as much. Icp is split into up and dn by balance, (Iup - Idn) /
+    1.25 to 1.47 times as much. Icp is split into up and dn by balance, (Iup - Idn) /
     (Iup + Idn) from the current table at the lock point. The offset charge is what
     remains of the intercept once the two currents over the reset pulse are taken out,
     because a model that pulses its pump for the measured widths makes that part

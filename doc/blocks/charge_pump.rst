@@ -158,6 +158,21 @@ returns after the pulse is counted. The static offset of a code at an edge is th
 charge over the code's Icp, the mean of its UP and DN currents at the same vctrl.
 offset_ps is the worst magnitude over codes 1 to 15 and both edges.
 
+The charge runs are made by the fit that bench bandwidth and bench model share, at
+every code the logic drives at the corner and at that code's lock point (the mean over
+the ratios whose chosen band takes it, vmid where none does). The fit's deck drives
+the same PFD, pump, filter and bias block as the transient above, with fb stepped
+through one-sided offsets of +200, +50, 0, -50 and -200 ps in steady pulsing at the
+20 ns reference period. A positive offset is an UP-only pulse beside the reset overlap.
+The first offset follows one cycle under hold and leaves out six cycles, each later
+offset leaves out three, and the next cycle is read. The charge of a cycle is read over
+one period from 3 ns before the reference edge, and dummy - vctrl is recorded beside it.
+The deck runs at a relative tolerance of 1e-4 with a 0.2 ns bound on the time step
+(section 5.3). Offsets stay under the least late threshold of any corner (490 ps), so
+the late samplers never switch. The pump's Icp is the slope of the least-squares line
+through the charges at -50, 0 and +50 ps, and its intercept is the net charge at zero
+phase error.
+
 In the pump's own configuration (``--offset``) the DC deck measures Icp at the two
 window edges alone. The current sweeps, the mismatch, the follower offset and the power
 are printed by the loop's configuration (``--steps``), which simulates the same
@@ -174,7 +189,13 @@ lies within 5 %. leg_change_pbias_mv and leg_change_nbias_mv are the largest mov
 the bias nets after the switch.
 
 Steps are one cycle with ref 1 ns ahead of fb (UP) and one with fb 1 ns ahead (DN) at
-vmid, for codes 1, 7 and 15, read at the C1 node 100 ns after each pulse. Currents are
+vmid, for codes 1, 7 and 15, read at the C1 node 100 ns after each pulse. The steps
+are followed by one DN-only interval at the highest code the logic drives at the
+corner, which is 4 at tt, 10 at ss and 3 at ff (the driven cases of bench bandwidth).
+Its legs switch 1 us before, and fb rises 2 ns ahead of ref, as in the loop bench's
+phase step. follower_dn_only_mv is the signed largest dummy - vctrl from the fb edge
+to 20 ns after it. The follower's output stage sinks 16 uA, which the selected
+sources exceed from code 8 on while they run into dummy. Currents are
 DC sweeps of a voltage source on vctrl from 0.3 to 0.9 V in 50 mV steps with up or dn
 held high through kit inverters, since a DC sweep holds no PFD state. The follower
 offset is dummy - vctrl with the pump idle, swept over the lock window at codes 1, 7, 9
@@ -359,13 +380,157 @@ ngspice_change_cpu_s    s      58.6                  76.5
 The first cycle after the change carries 3 % less than the settled charge and the
 second 1.2 % less. The bias nets no longer move.
 
+5.3 Delivered charge against pulse width
+........................................
+
+The loop integrates the charge that the pump delivers in each reference cycle, so its
+gain is the slope of that charge against the phase offset, read in steady pulsing at
+each driven code's lock point (section 4). The charge runs below were made outside
+signoff with the fit's deck of commit 0adb57e, on the netlists of bench bandwidth at tt
+and ss (extracted pump, schematic PFD, filter and bias block), with offsets of 50 to
+400 ps either side and two cycles read at each. The charges are given below, with the
+DC current (the mean of UP and DN at the same vctrl) in the heading.
+
+========= ==================== =====================
+Offset    tt, code 4, 0.6000 V ss, code 10, 0.5700 V
+(ps)      DC 8.024 uA (fC)     DC 24.096 uA (fC)
+========= ==================== =====================
++400      +3.249               +9.691
++300      +2.408               +7.305
++200      +1.607               +4.652
++100      +0.764               +1.992
++50       +0.330               +0.379
+0         -0.223               -1.398
+-50       -0.788               -3.030
+-100      -1.275               -4.643
+-200      -2.129               -7.125
+-300      -2.914               -9.547
+-400      -3.705               -11.826
+========= ==================== =====================
+
+Between 200 and 400 ps each further picosecond carries 0.98 to 1.05 times the DC
+current at tt and 0.95 to 1.09 times at ss. Within 50 ps of zero it carries 1.39 times
+the DC current at both. The charge at zero offset of both codes is negative, so the
+loop locks with fb late by about 20 ps at tt and 42 ps at ss, inside that steeper part. The excess is therefore
+a small-signal effect. It adds a charge of about 0.5 fC at tt and 2 fC at ss across
+zero. A pulse of several hundred picoseconds carries that charge as well, and each
+picosecond beyond about 100 ps carries the DC current.
+
+The loop in lock sees the slope within 50 ps of zero and not the DC current, so the fit
+takes Icp as the least-squares line through the charges at -50, 0 and +50 ps. Bench
+bandwidth scales each driven code's DC table by that slope over its DC current at the
+lock point, and bench model scales its behavioural pump to the same slope. The linear
+margin changes with it.
+
+These runs need a relative tolerance of 1e-4. At the default of 1e-3 the same deck
+moved a cycle's charge by up to 1 fC between offsets 10 ps apart, either way, and gave
+the charge at zero offset the wrong sign at tt code 4. The table below compares the two
+at tt code 4, from the fit's deck of commit 6b61207 with the offsets listed and the
+same deck at 1e-4 (as in commit 0adb57e), both outside signoff. The earlier fit, a line
+through +250 and -250 ps at the default tolerance, could be 2 uA off on top of the
+excess above. That is enough to account for its reading of 5 to 30 % over the DC
+current and for its step down from code 7 to code 8 at ss.
+
+========= =================== ===================
+Offset    reltol 1e-3 (fC)    reltol 1e-4 (fC)
+(ps)
+========= =================== ===================
++100      +0.414              +0.767
++50       -0.111              +0.329
++25       -0.150              +0.081
+0         +0.279              -0.220
+-10       -0.725              -0.324
+-20       -0.413              -0.437
+-30       -0.998              -0.545
+-50       -1.072              -0.785
+-100      -0.961              -1.273
+========= =================== ===================
+
+With a 1 ns bound on the time step in place of 0.2 ns, and the tolerance at 1e-4, the
+charges at 50 and 200 ps stayed within 0.07 fC at both corners.
+
+The figures below come from ``signoff sim signoff/pll.toml bandwidth --corner C`` on
+commit 701a8b0, which runs every driven code at offsets of 200, 50 and 0 ps either side
+with one cycle read. Near is the slope through -50, 0 and +50 ps, and far the mean slope
+from 50 to 200 ps on the two sides.
+
+==== ====== ======= ======= ======= ========= ======= ======== ======== ===========
+Code Corner Lock    DC      Near    Near / DC Far     Far / DC Q at 0   Dummy +-200
+            (V)     (uA)    (uA)              (uA)             (fC)     ps (mV)
+==== ====== ======= ======= ======= ========= ======= ======== ======== ===========
+2    tt     0.6000  4.014   5.362   1.336     4.461   1.111    -0.053   -2.8 -2.8
+3    tt     0.5919  6.020   8.140   1.352     6.670   1.108    +0.025   -2.0 -2.8
+4    tt     0.6000  8.024   11.065  1.379     8.765   1.092    -0.227   -3.6 -3.3
+5    ss     0.5700  12.050  16.189  1.343     13.377  1.110    +0.091   -3.1 +4.8
+6    ss     0.5813  14.464  21.273  1.471     16.357  1.131    -0.299   -4.0 +5.1
+7    ss     0.5925  16.871  23.107  1.370     19.580  1.161    +0.219   -4.9 +6.3
+8    ss     0.5700  19.273  26.804  1.391     22.678  1.177    -1.003   -5.8 +7.5
+9    ss     0.5700  21.682  29.752  1.372     24.407  1.126    -0.440   -6.9 +8.5
+10   ss     0.5700  24.096  34.029  1.412     27.333  1.134    -1.409   -7.0 +9.8
+2    ff     0.6334  3.772   4.785   1.269     4.022   1.066    +0.011   -3.0 -2.8
+3    ff     0.6300  5.658   7.075   1.250     5.995   1.059    +0.082   -2.1 +2.8
+==== ====== ======= ======= ======= ========= ======= ======== ======== ===========
+
+The slope near zero is 1.34 to 1.38 times the DC current at tt, 1.34 to 1.47 at ss and
+1.25 to 1.27 at ff. The PFD's UP width less its DN width follows the offset within
+7 ps at 50 and 200 ps (tt code 4 and ss code 10 of the same runs), so the excess lies in
+the pump. Its cause was not found. The codes rise monotonically in slope at every
+corner. dummy - vctrl stays within 10 mV at 200 ps.
+
+The loop figures of bench bandwidth are compared below, with the DC current on commit
+d474533 and with the slope near zero on commit 701a8b0, each from ``signoff sim
+signoff/pll.toml bandwidth --corner C``. The ff run on the DC current was not made on
+d474533. The CPU time is that of the whole bench, and the charge runs take 323 s at tt,
+622 s at ss and 239 s at ff of it.
+
+====== ========== =========== ========== ========== ========== =========
+Corner Icp        Commit      bw_min_mhz bw_max_mhz pm_min_deg CPU (min)
+====== ========== =========== ========== ========== ========== =========
+tt     DC         d474533     1.126      2.024      62.17      3.57
+tt     Near zero  701a8b0     1.486      2.927      64.79      8.49
+ss     DC         d474533     1.511      3.620      62.87      3.07
+ss     Near zero  701a8b0     2.083      5.451      57.16      13.25
+ff     Near zero  701a8b0     1.124      1.993      58.09      7.90
+====== ========== =========== ========== ========== ========== =========
+
+With the slope near zero the row bandwidth_high is missed at ss, where N = 14 on band 2
+at code 10 reaches 5.451 MHz against 4.5 MHz, and its margin falls to 57.16 degrees.
+
+The DN-only figure of bench cp comes from ``signoff sim signoff/pll.toml cp --corner C
+--samples 0`` on commit 6b61207 (extracted pump). Every figure is positive, because
+dummy rises while the selected sources run into it, and its peak falls about 1 ns after
+the DN-only interval ends.
+
+====== ==== ===================
+Corner Code follower_dn_only_mv
+====== ==== ===================
+tt     4    +26.76
+ss     10   +82.50
+ff     3    +20.12
+====== ==== ===================
+
 6 Limitations
 -------------
 
 The follower's output stage sinks at most 16 uA, and its loop crosses at 4.5 to 10 MHz.
 A one-sided pulse of a few nanoseconds at a high code therefore moves dummy away from
 vctrl, and the next pulse carries extra charge. This occurs during acquisition and not
-in lock. The follower offset grows outside the lock window, to about 20 mV at 0.9 V at
+in lock. A DN-only interval of 2 ns lifts dummy 82.5 mV above vctrl at ss code 10 and
+27 mV at tt code 4 (section 5.3).
+
+Within 50 ps of zero offset the pump delivers 1.25 to 1.47 times its DC current per
+picosecond, and beyond about 100 ps the DC current. The cause of the excess was not
+found, and with it the loop exceeds the 4.5 MHz bandwidth limit at ss (section 5.3). The charge runs read each driven code at one
+lock point, so a code's slope at the other lock points of its driven cases is taken
+from the DC table's shape.
+
+Bench cp's transient decks run at the default relative tolerance of 1e-3, at which the
+fit's deck moved a cycle's charge by up to 1 fC (section 5.3). Its net charges and
+offset_ps have not been read again at 1e-4.
+
+The charge runs at 1e-4 cost 107 CPU-seconds a code at tt and 104 s at ss, so bench
+bandwidth takes 8 to 13 CPU-minutes a corner where it took 3 to 4, and bench model's
+fit runs the same deck at the same codes. The follower offset grows outside the lock window, to about 20 mV at 0.9 V at
 ss and 35 mV at 0.3 V at ff, where one input pair runs out of headroom.
 
 The static offset of the extracted pump is 109.2 to 167.3 ps, above the 120 ps row at
