@@ -10,8 +10,8 @@ module loop_filter(vctrl, vmid, hold, vdd, vss);
   electrical vctrl, vmid, hold, vdd, vss;
   electrical c1;
 
-  parameter real r1     = 24e3;
-  parameter real c1_f   = 22e-12;
+  parameter real r1     = 16.8e3;
+  parameter real c1_f   = 31.4e-12;
   // the whole vctrl node, with the pump and ring input wired to it
   parameter real c2_f   = 0.6e-12;
   parameter real r_hold_vctrl = 3.9e3;   // vctrl switch, on

@@ -5,24 +5,28 @@
 .subckt loop_filter vctrl vmid hold vdd vss
 
 * ------------------------------------------------------------------------------
-* R1, 24 kOhm
+* R1, 16.8 kOhm
 * ------------------------------------------------------------------------------
 
-* four 6 kOhm segments, 2 um wide for flicker noise and matching
-xr1a   vctrl  r1a   vss  rppd w=2u l=46.2u
-xr1b   r1a    r1b   vss  rppd w=2u l=46.2u
-xr1c   r1b    r1c   vss  rppd w=2u l=46.2u
-xr1d   r1c    c1    vss  rppd w=2u l=46.2u
+* The pump delivers 1.45 to 1.6 times its DC current per picosecond near zero
+* offset, so R1 and C1 are 0.7 and 1/0.7 of the loop's first values, which keeps
+* the zero and brings the bandwidth at ss under 4.5 MHz.
+* four 4.2 kOhm segments, 2 um wide for flicker noise and matching
+xr1a   vctrl  r1a   vss  rppd w=2u l=32.34u
+xr1b   r1a    r1b   vss  rppd w=2u l=32.34u
+xr1c   r1b    r1c   vss  rppd w=2u l=32.34u
+xr1d   r1c    c1    vss  rppd w=2u l=32.34u
 
 * ------------------------------------------------------------------------------
-* C1, 22 pF, and C2, 0.6 pF at the node
+* C1, 31.4 pF, and C2, 0.6 pF at the node
 * ------------------------------------------------------------------------------
 
-* 5.5 pF each, 60.5 um sides within the 75 um limit
-xc1a   c1     vss  cap_cmim w=60.5u l=60.5u
-xc1b   c1     vss  cap_cmim w=60.5u l=60.5u
-xc1c   c1     vss  cap_cmim w=60.5u l=60.5u
-xc1d   c1     vss  cap_cmim w=60.5u l=60.5u
+* 6.29 pF each, 64.7 um sides within the 75 um limit
+xc1a   c1     vss  cap_cmim w=64.7u l=64.7u
+xc1b   c1     vss  cap_cmim w=64.7u l=64.7u
+xc1c   c1     vss  cap_cmim w=64.7u l=64.7u
+xc1d   c1     vss  cap_cmim w=64.7u l=64.7u
+xc1e   c1     vss  cap_cmim w=64.7u l=64.7u
 
 * 0.26 pF, because C2 is the whole vctrl node. The idle pump (its follower's input
 * pairs and the switch junctions), the ring's V-to-I gate and the top route add
