@@ -1739,7 +1739,7 @@ cycle. It now keeps the bias off for 200 reference cycles first, and the logic c
 restart_after_fail checks that wait, which the controller before it missed.
 
 33 Hand-written clock buffer
-=====================
+============================
 
 Keeper stronger than the written one
 ------------------------------------
@@ -1756,7 +1756,7 @@ for 0.15 um at L = 1 um, the size now used. With it ``sync2`` changes at least 9
 after ``clk_n`` falls and settles within the same half cycle (gating run at tt,
 commit baeffe6, schematic). A keeper of 0.15 um at L = 0.13 um is not overwritten at
 all.
-=======
+
 34 Hand-written divider
 =======================
 
@@ -1849,3 +1849,63 @@ The controller document quoted the span numerator 39936 and the reset reciprocal
 after the include had moved to 26624 and 104. Both now come from
 rtl/leg_table_reset.svh, and the document's other constants were checked against the
 RTL, the logic bench and the runs of commit 1d824f0.
+
+37 Control node and pump gain
+=============================
+
+Filter alone taken for the node
+-------------------------------
+
+The fit, the loop equations and the model took C2 from the filter alone. The node
+also carries 0.28 to 0.35 pF from the pump's follower input pairs and switches, the
+ring's V-to-I gate and the route. Fitted as wired with the earlier 19.5 um capacitor,
+the node's C2 read 0.926 / 0.999 / 0.833 pF at tt / ss / ff, and the least phase
+margin of bench bandwidth fell from 62.87 to 57.05 degrees at ss (commit 3f70d92).
+The fit now reads the node as the top wires it, and C2's capacitor is 13 um, so the
+node stays near 0.6 pF (Loop filter document).
+
+Charge runs at the default tolerance
+------------------------------------
+
+At ngspice's default relative tolerance of 1e-3 the fit's pump deck moved a cycle's
+charge by up to 1 fC between offsets 10 ps apart, and gave the charge at zero offset
+the wrong sign at tt code 4. The earlier pump current, a line through offsets of
++250 and -250 ps, read 5 to 30 % above the DC table and stepped down from code 7 to
+code 8 at ss for that reason. The charge runs now use 1e-4 with a 0.2 ns bound on
+the time step, with which one ff run no longer reads an offset 20 ps long (Charge
+pump document, section 5.4). Bench cp's own transients still run at 1e-3.
+
+Bandwidth with the pump's gain near zero offset
+-----------------------------------------------
+
+The pump delivers more than its DC current per picosecond within 50 ps of zero
+offset, where the loop locks: 1.25 to 1.47 times on the pump with fixed gate widths
+(commit 701a8b0) and 1.44 to 1.59 times on the pump whose gates scale with the leg
+(commit 378ef1b). With that slope as Icp, bench bandwidth read 5.92 MHz at ss
+against 4.5 MHz (N = 14, band 2, code 10). The cause of the excess was not found.
+R1 and C1 are now 0.7 and 1/0.7 of their values before (16.8 kOhm, 31.4 pF), which
+keeps the zero. The loop equations on the fit of that run gave 3.82 MHz for it before
+the change was simulated.
+
+Steering drivers scaled with the leg
+------------------------------------
+
+In the third attempt at the pump's static offset, each leg's gate drivers were first
+scaled with its current (inv_1 to inv_8, with nand2_2 and nor2_2 on legs 2 and 3).
+The schematic's worst offset rose to 61.3 ps, and leg 0 of the extraction left
++0.17 fC (85 ps). Each drawn gate net carries 19 to 27 fF of wire and guard, more
+than the gates it drives, so the scaled inverters gave unequal edges, and the larger
+select gates loaded the shared UP and DN nets unevenly. Every leg keeps the same
+inv_2, and only the steering and dummy gates scale (Static offset of the drawn pump,
+try 3).
+
+Coupled gate columns
+--------------------
+
+In the same attempt leg 2's gate column coupled 1.21 fF into leg 0's sink column,
+1.3 um away over 28 um, and code 5 left 0.73 fC more than legs 0 and 2 apart. A leg's
+two gate nets also passed its switched node unequally (0.26 fF apart), because their
+tracks were packed differently in the two steering channels. A vss column now runs
+beside every gate column (0.19 fF), and each leg's two gate nets run on adjacent
+tracks at the same place in both channels (0.06 fF), so the codes add up within
+0.03 fC at tt.
