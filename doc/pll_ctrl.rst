@@ -141,17 +141,18 @@ the ring is too fast at vmid and a slower band is needed.
 Four successive-approximation steps from band 8 find the slowest band that still
 counts above 64. A fifth trial measures the neighbour that the steps did not measure,
 and the band whose count is nearer 64 is kept, the faster on a tie. The first trial
-after the loop has run waits 80 cycles instead of 8, because vctrl may start up to
+after the loop has run waits 112 cycles instead of 8, because vctrl may start up to
 VDD/4 from vmid. The search takes about 8 us.
 
 3.3 Span
 --------
 
 The chosen band is then counted twice more with hold high, first with preset_lo and
-then with preset_hi. Each tap read waits 80 cycles (1.6 us) for C1 to reach the tap
-through the hold switch and opens the same 64-cycle window. The time constant of that
-path is about 0.2 us, so the wait is eight time constants. Both presets then fall, and
-vmid is preset for another 80 cycles while the span's reciprocal is divided out. The
+then with preset_hi. Each tap read waits 112 cycles (2.24 us) for C1 to reach the tap
+through the hold switch and opens the same 64-cycle window. The step to the high tap
+settles within 1 mV in 1.96 us at ss with C1 at 31.4 pF (Loop filter document,
+section 5), so the wait keeps about 14 % in hand. Both presets then fall, and
+vmid is preset for another 112 cycles while the span's reciprocal is divided out. The
 span takes about 7.5 us, and a cold start reaches lock in 18.1 to 19.2 us (section 5.1).
 
 The taps lie at vmid -/+ VDD/8, which is the lock window (vmid -/+ 0.15 V) at 1.2 V,

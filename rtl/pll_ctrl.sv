@@ -20,7 +20,7 @@ module pll_ctrl (
 
   localparam int BIAS_CYCLES   = 64;
   localparam int SETTLE_CYCLES = 8;
-  localparam int PRESET_CYCLES = 80;
+  localparam int PRESET_CYCLES = 112;
   localparam int WINDOW_CYCLES = 64;
   localparam int DONE_TIMEOUT  = 32;
   localparam int RELOCK_LIMIT  = 200;

@@ -4,9 +4,13 @@ Loop filter
 1 Design
 --------
 
-The loop filter is a second-order passive network. R1 is four 6 kOhm rppd segments of
-2 um width in series with C1, which is four cap_cmim squares of 60.5 um (5.5 pF each)
-to vss. The zero lies at 300 kHz at tt.
+The loop filter is a second-order passive network. R1 is four 4.2 kOhm rppd segments of
+2 um width in series with C1, which is five cap_cmim squares of 64.7 um (6.29 pF each)
+to vss. The zero lies at 300 kHz at tt. R1 and C1 are 0.7 and 1/0.7 of the loop's first
+values (24 kOhm, 22 pF), because the pump delivers 1.45 to 1.6 times its DC current per
+picosecond near zero offset (Charge pump document, section 5.4). With the first values
+bench bandwidth read 5.92 MHz at ss against 4.5 MHz (signoff sim on commit 378ef1b),
+and with these 3.73 MHz (commit 1eaadcc).
 
 C2 is the capacitance of the whole vctrl node, designed at 0.6 pF. Every gate and
 junction wired to vctrl belongs to it: the idle pump's follower input pairs (NMOS 8u/2u
@@ -45,7 +49,7 @@ vdd, vss     supply 1.2 V supply and ground
 ---------
 
 The figures below are from the schematic with junction areas and wire loads, made by
-``signoff sim signoff/pll.toml loop_filter --corner CORNER`` on commit e31f2ad. The
+``signoff sim signoff/pll.toml loop_filter --corner CORNER`` on commit 1eaadcc. The
 preset level comes from the bias block itself. R1, C1 and C2 are fitted to the
 admittance at vctrl from 1 kHz to 30 MHz with hold low, so c2_pf is the filter's own
 part of the node. The preset starts with vctrl and C1 at 0.3 V and hold rising through
@@ -58,25 +62,26 @@ times the 20 ns reference period over the nominal 14 uA pump current.
 =============== ====== ======= ======= ======= ====================================
 Figure          Unit   tt      ss      ff      Meaning
 =============== ====== ======= ======= ======= ====================================
-r1_kohm         kOhm   23.99   26.91   21.42   R1
-c1_pf           pF     22.07   24.28   19.87   C1 with its switch and wire
-c2_pf           pF     0.283   0.309   0.256   C2 with switches and wire, the
+r1_kohm         kOhm   16.84   18.88   15.04   R1
+c1_pf           pF     31.51   34.67   28.36   C1 with its switch and wire
+c2_pf           pF     0.279   0.305   0.252   C2 with switches and wire, the
                                                filter alone
-zero_khz        kHz    300.5   243.5   374.0   1 / (2 pi R1 C1)
-preset_ns       ns     749     923     604     vctrl and C1 within 5 mV of vmid
+zero_khz        kHz    299.8   243.1   373.0   1 / (2 pi R1 C1)
+preset_ns       ns     1,063   1,306   857     vctrl and C1 within 5 mV of vmid
                                                after hold rises, from 0.3 V
-preset_cold_ns  ns     587     781     430     The same after the end of the supply
+preset_cold_ns  ns     911     1,169   681     The same after the end of the supply
                                                ramp, with hold high from the start
 vmid_v          V      0.6002  0.5704  0.6309  vmid at the end of the preset
 leak_pa         pA     2.4     342     5.7     Worst leakage at the corner
 leak_hot_pa     pA     386     342     438     Worst leakage at 125 C
 leak_hot_ps     ps     0.55    0.49    0.63    Static phase error from leak_hot_pa
-cpu_s           s      17.0    11.8    11.3    ngspice CPU time of the bench
+cpu_s           s      11.6    12.2    11.4    ngspice CPU time of the bench
 =============== ====== ======= ======= ======= ====================================
 
-The preset takes 0.60 to 0.92 us, set by the divider resistance that the bias power
-budget allows. At the start-up sequencer's 64 reference cycles (1.28 us) it leaves
-room at every corner. The bias block's selector adds 5 to 9 % to these times, because
+The preset takes 0.86 to 1.31 us, set by the divider resistance that the bias power
+budget allows. The power-up preset (preset_cold_ns) ends within the start-up
+sequencer's 64 reference cycles (1.28 us) at every corner, by 0.11 us at ss. With C1 at
+22 pF the preset took 0.60 to 0.92 us. The bias block's selector adds 5 to 9 % to these times, because
 its gate sits in series with the divider source. The revision without the selector gave
 720 / 879 / 585 ns for preset_ns, and the revision with C2's capacitor at 19.5 um gave
 759 / 935 / 612 ns (commit f5a334e).
@@ -132,16 +137,18 @@ Figure             Unit   tt      ss      ff      Meaning
 tap_low_v          V      0.4523  0.4303  0.4753  Low tap (3/8 of VDD)
 tap_high_v         V      0.7482  0.7105  0.7865  High tap (5/8 of VDD)
 tap_mid_v          V      0.6002  0.5704  0.6309  vmid after the high tap
-tap_low_settle_ns  ns     860     1,074   688     From vmid to the low tap
-tap_high_settle_ns ns     1,093   1,398   837     From the low tap to the high tap
-tap_mid_settle_ns  ns     959     1,216   748     From the high tap back to vmid
+tap_low_settle_ns  ns     1,220   1,520   976     From vmid to the low tap
+tap_high_settle_ns ns     1,548   1,961   1,186   From the low tap to the high tap
+tap_mid_settle_ns  ns     1,360   1,715   1,061   From the high tap back to vmid
 ================== ====== ======= ======= ======= ================================
 
 The step to the high tap is the slowest at every corner, because it is twice as large
 and the C1 switch is weakest there. Its NMOS has only 0.45 V of gate drive at 5/8 of
 VDD, which gives about 1.1 kOhm at tt against 450 Ohm at midrail (an operating-point run
-of the switch alone, outside signoff). The logic must wait at least 1.42 us (71
-reference cycles) after each select change before it counts, which covers the ss figure.
+of the switch alone, outside signoff). The logic must wait at least 1.96 us (98
+reference cycles) after each select change before it counts, and it waits 112 cycles
+(2.24 us). With C1 at 22 pF the ss figure was 1.40 us, within the 80 cycles the logic
+waited then.
 The tap steps have not been run at the corner crossings.
 
 6 Corner crossings
