@@ -153,7 +153,7 @@ through the hold switch and opens the same 64-cycle window. The step to the high
 settles within 1 mV in 1.96 us at ss with C1 at 31.4 pF (Loop filter document,
 section 5), so the wait keeps about 14 % in hand. Both presets then fall, and
 vmid is preset for another 112 cycles while the span's reciprocal is divided out. The
-span takes about 7.5 us, and a cold start reaches lock in 18.1 to 19.2 us (section 5.1).
+span takes about 9.4 us, and a cold start reaches lock in 20.7 to 20.9 us (section 5.1).
 
 The taps lie at vmid -/+ VDD/8, which is the lock window (vmid -/+ 0.15 V) at 1.2 V,
 -/+ 0.1425 V at 1.14 V and -/+ 0.1575 V at 1.26 V. The counts at the low tap, vmid and
@@ -380,7 +380,7 @@ failures. The cases and their results are listed below.
      - pass, 2.1 and 2.3 us
    * - cross_band_8_10, cross_band_13_9
      - Gated change across bands, no output period under 95 % of the old one
-     - pass, 19.2 and 18.7 us
+     - pass, 20.9 and 21.7 us
    * - request_after_fail
      - Request for N = 12 after cal_fail ends in lock
      - pass
@@ -423,8 +423,11 @@ failures. The cases and their results are listed below.
      - Reset test values (section 5.2)
      - pass
 
-The last run (``signoff sim signoff/pll.toml logic`` on commit 1d824f0) printed
-failures = 0, cases = 26 and reset_unknowns = 0 in 147 s of CPU time. The cases
+The last run (``signoff sim signoff/pll.toml logic`` on the RTL of commit 1d824f0
+with the 112-cycle preset wait, committed next as the preset change) printed
+failures = 0, cases = 26 and reset_unknowns = 0 in 137 s of CPU time. The cold starts
+and the gated band changes in the table come from that run, and the other times from
+the run of commit 1d824f0. The cases
 end_band_15_at_tap and retry_then_request, run alone on the RTL of commit d474533,
 where the target needed no clearance and a request left the second run spent, both
 missed. There band 15 locked with its low tap at 64, and the search for N = 9 set
