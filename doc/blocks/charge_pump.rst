@@ -582,6 +582,33 @@ ff     Near zero  701a8b0     1.124      1.993      58.09      7.90
 With the slope near zero the row bandwidth_high is missed at ss, where N = 14 on band 2
 at code 10 reaches 5.451 MHz against 4.5 MHz, and its margin falls to 57.16 degrees.
 
+The same bench on the pump whose steering gates scale with the leg (section 5.3,
+commit 378ef1b, before the filter change below) reads the slopes given next. The
+excess is larger than with fixed gate widths at every corner.
+
+==== ====== ======= ======= ======= ========= ======= ======== ========
+Code Corner Lock    DC      Near    Near / DC Far     Far / DC Q at 0
+            (V)     (uA)    (uA)              (uA)             (fC)
+==== ====== ======= ======= ======= ========= ======= ======== ========
+2    tt     0.6000  4.012   6.006   1.497     4.880   1.216    -0.053
+3    tt     0.5919  6.018   8.971   1.491     7.298   1.213    -0.067
+4    tt     0.6000  8.024   11.557  1.440     9.270   1.155    -0.263
+5    ss     0.5700  12.050  17.502  1.452     14.883  1.235    -0.291
+6    ss     0.5813  14.460  22.133  1.531     18.289  1.265    -0.272
+7    ss     0.5925  16.867  26.823  1.590     21.596  1.280    -0.143
+8    ss     0.5700  19.286  28.071  1.455     22.795  1.182    -1.002
+9    ss     0.5700  21.696  32.453  1.496     25.699  1.185    -1.047
+10   ss     0.5700  24.106  36.066  1.496     28.552  1.184    -1.153
+2    ff     0.6334  3.771   5.642   1.496     4.429   1.174    -0.039
+3    ff     0.6300  5.657   8.308   1.469     6.658   1.177    -0.060
+==== ====== ======= ======= ======= ========= ======= ======== ========
+
+On that pump bench bandwidth read 1.677 / 2.345 / 1.319 MHz to 3.196 / 5.924 / 2.454 MHz
+at tt / ss / ff with margins of 64.12 / 55.16 / 60.92 degrees, so bandwidth_high was
+missed at ss by 1.42 MHz. R1 and C1 were then set to 0.7 and 1/0.7 of their values
+(Loop filter document, section 1), and on commit 1eaadcc the bench reads 1.177 / 1.520
+/ 0.978 MHz to 2.038 / 3.730 / 1.669 MHz with margins of 64.39 / 65.76 / 57.06 degrees.
+
 The DN-only figure of bench cp comes from ``signoff sim signoff/pll.toml cp --corner C
 --samples 0`` on commit 6b61207 (extracted pump). Every figure is positive, because
 dummy rises while the selected sources run into it, and its peak falls about 1 ns after
