@@ -5,10 +5,11 @@
 * The UP and DN currents follow a table against vctrl for each leg code: iupC_J and
 * idnC_J are the currents at code C and table point vpJ, fitted to the transistor
 * pump's own headroom. Each row is the DC sweep scaled to the charge slope of steady
-* pulsing within 50 ps of zero offset at the code's lock point, because that slope and
-* not the DC current is the gain the loop sees in lock. qC is the offset charge a
-* cycle at code C, which flows while UP and DN overlap, as they do for the reset
-* pulse (overlap) in every cycle.
+* pulsing between 50 and 200 ps of offset at the code's lock point. Within 50 ps of
+* zero the transistor pump delivers more, so xC is added for the first xwidth of every
+* one-sided pulse, and the slope near zero, the gain the loop sees in lock, is that of
+* the fit. qC is the offset charge a cycle at code C, which flows while UP and DN
+* overlap, as they do for the reset pulse (overlap) in every cycle.
 .subckt charge_pump_model up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd vss
 + overlap=457p ibias_vt=0.31 ibias_beta=1e-3
 + vp0=0.05 vp1=0.15 vp2=0.25 vp3=0.35 vp4=0.45 vp5=0.6 vp6=0.75 vp7=0.85 vp8=0.95 vp9=1.05 vp10=1.15
@@ -45,6 +46,7 @@
 + idn14_0=0 idn14_1=0 idn14_2=0 idn14_3=0 idn14_4=0 idn14_5=0 idn14_6=0 idn14_7=0 idn14_8=0 idn14_9=0 idn14_10=0
 + idn15_0=0 idn15_1=0 idn15_2=0 idn15_3=0 idn15_4=0 idn15_5=0 idn15_6=0 idn15_7=0 idn15_8=0 idn15_9=0 idn15_10=0
 + q0=0 q1=0 q2=0 q3=0 q4=0 q5=0 q6=0 q7=0 q8=0 q9=0 q10=0 q11=0 q12=0 q13=0 q14=0 q15=0
++ xwidth=0.05 x0=0 x1=0 x2=0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0 x10=0 x11=0 x12=0 x13=0 x14=0 x15=0
 
 * ------------------------------------------------------------------------------
 * Code and switches
@@ -110,6 +112,19 @@ bq     q     vss v = pwl(v(code), 0,{q0}, 1,{q1}, 2,{q2}, 3,{q3}, 4,{q4}, 5,{q5}
 bpump  vss   vctrl i = v(on)*(v(iup)*v(upon) - v(idn)*v(dnon) + v(q)/{overlap}*v(upon)*v(dnon))
 
 * ------------------------------------------------------------------------------
+* Extra current at the start of a one-sided pulse
+* ------------------------------------------------------------------------------
+
+* side is +1 while UP runs alone and -1 while DN does. age counts 1 V a nanosecond
+* of one-sided pulse, held at 1 V, and returns to 0 in about 0.1 ns once the pulse
+* ends, so xC flows for the first xwidth (in ns) of each pulse.
+bside  side  vss v = v(upon)*(1 - v(dnon)) - v(dnon)*(1 - v(upon))
+bage   vss   age i = 1e-3*abs(v(side))*u(1 - v(age)) - 1e-2*(1 - abs(v(side)))*v(age)
+cage   age   vss 1p
+bxq    xq    vss v = pwl(v(code), 0,{x0}, 1,{x1}, 2,{x2}, 3,{x3}, 4,{x4}, 5,{x5}, 6,{x6}, 7,{x7}, 8,{x8}, 9,{x9}, 10,{x10}, 11,{x11}, 12,{x12}, 13,{x13}, 14,{x14}, 15,{x15})
+bextra vss   vctrl i = v(on)*v(xq)*v(side)*u({xwidth} - v(age))
+
+* ------------------------------------------------------------------------------
 * Bias input, a square-law diode
 * ------------------------------------------------------------------------------
 
@@ -123,6 +138,9 @@ rcode  code  vss 1meg
 ron    on    vss 1meg
 rupon  upon  vss 1meg
 rdnon  dnon  vss 1meg
+rside  side  vss 1meg
+rage   age   vss 1g
+rxq    xq    vss 1meg
 rx     x     vss 1meg
 rw0    w0    vss 1meg
 rw1    w1    vss 1meg

@@ -131,12 +131,22 @@ def card_lock_point(fit, band, target):
                         xtol=1e-9))
 
 
+def far_ratios(fit):
+    """Far slope over Icp of every code, 1 where the fit holds none."""
+    if not len(fit.pump_far):
+        return [1.0] * fitting.BANDS
+    return [float(value) if code in fit.codes else 1.0
+            for code, value in enumerate(fit.pump_far)]
+
+
 def pump_tables(fit):
     """UP and DN currents of every code at the table points, scaled so that each
-    fitted code carries its fitted Icp at the lock point it was fitted at."""
+    fitted code carries its far slope (its fitted Icp times far_ratios) at the lock
+    point it was fitted at."""
     if not fit.pump_points:
         raise fitting.FitError(f"the fit at {fit.corner} holds no pump current table")
     points = np.asarray(fit.pump_points, dtype=float)
+    ratios = far_ratios(fit)
     tables = []
     for icp, table in ((fit.icp_up, fit.pump_up_table), (fit.icp_dn, fit.pump_dn_table)):
         rows = np.zeros((fitting.BANDS, points.size))
@@ -144,9 +154,18 @@ def pump_tables(fit):
             row = np.asarray(table[code], dtype=float)
             # a leakage of the wrong sign near a rail is read as no current
             row = np.maximum(row, 0.0)
-            rows[code] = icp[code] * row / np.interp(fit.pump_vctrl[code], points, row)
+            rows[code] = ratios[code] * icp[code] * row / np.interp(fit.pump_vctrl[code],
+                                                                   points, row)
         tables.append(rows)
     return tables
+
+
+def extra_currents(fit):
+    """Current added for the first NEAR_LOCK ps of a one-sided pulse at every code, so
+    that the slope near zero offset is the fitted Icp."""
+    ratios = far_ratios(fit)
+    return [(1 - ratios[code]) * (fit.icp_up[code] + fit.icp_dn[code]) / 2
+            if code in fit.codes else 0.0 for code in range(fitting.BANDS)]
 
 
 def pump_parameters(fit):
@@ -158,6 +177,8 @@ def pump_parameters(fit):
         for code, row in enumerate(rows):
             parts.append(" ".join(f"{prefix}{code}_{j}={v:.6g}" for j, v in enumerate(row)))
     parts.append(" ".join(f"q{code}={value:.6g}" for code, value in enumerate(fit.offset_charge)))
+    parts.append(f"xwidth={fitting.NEAR_LOCK * 1e-3:.6g} "
+                 + " ".join(f"x{code}={value:.6g}" for code, value in enumerate(extra_currents(fit))))
     return "\n".join("+ " + part for part in parts)
 
 

@@ -161,6 +161,9 @@ class Fit:
     # c2 is the whole vctrl node's, with the pump and ring wired to it, and this the
     # filter's own C2 (None in a fit of the filter alone)
     filter_c2: float | None = None
+    # slope between 50 and 200 ps of offset over Icp, the slope near zero, at each
+    # fitted code; empty in a fit without it, which the model takes as 1
+    pump_far: list[float] = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         self.check()
@@ -205,6 +208,11 @@ class Fit:
         charge = numbers("offset_charge", self.offset_charge, BANDS)
         if np.any(charge[~fitted] != 0):
             raise FitError("offset_charge must be 0 at codes not fitted")
+        if len(self.pump_far):
+            far = numbers("pump_far", self.pump_far, BANDS)
+            if np.any(far[~fitted] != 0) or np.any(far[fitted] < 0.3) or np.any(far[fitted] > 1.5):
+                raise FitError("pump_far must lie between 0.3 and 1.5 at the fitted codes "
+                               "and be 0 elsewhere")
         self._check_pump_table(fitted)
 
     def _check_pump_table(self, fitted):
@@ -465,6 +473,28 @@ def pump_fit(cycles, reset_pulse, balance=0.0, near=NEAR_LOCK):
         raise FitError(f"pump slope is not positive ({icp:.3g} A)")
     icp_up, icp_dn = icp * (1 + balance), icp * (1 - balance)
     return icp_up, icp_dn, zero - (icp_up - icp_dn) * reset_pulse, zero
+
+
+def far_slope(cycles):
+    """Mean slope of charge against offset, in A, between the two longest offsets on
+    either side of zero. Cycles at the same offset are averaged."""
+    by_offset = {}
+    for offset, charge in cycles:
+        if not (math.isfinite(offset) and math.isfinite(charge)):
+            raise FitError(f"cycle ({offset!r}, {charge!r}) is not a pair of numbers")
+        by_offset.setdefault(round(offset * 1e12), []).append(charge)
+    slopes = []
+    for sign in (1, -1):
+        side = sorted((ps for ps in by_offset if sign * ps > 0), key=abs)
+        if len(side) < 2:
+            raise FitError("need two offsets on each side of zero for the far slope")
+        inner, outer = side[-2], side[-1]
+        rise = np.mean(by_offset[outer]) - np.mean(by_offset[inner])
+        slopes.append(rise / ((outer - inner) * 1e-12))
+    slope = float(np.mean(slopes))
+    if not slope > 0:
+        raise FitError(f"far slope is not positive ({slope:.3g} A)")
+    return slope
 
 
 def balance_at(points, up, down, vctrl):
@@ -1412,19 +1442,22 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
     up_table = [[0.0] * PUMP_POINTS for _ in range(BANDS)]
     dn_table = [[0.0] * PUMP_POINTS for _ in range(BANDS)]
     pump_vctrl = [0.0] * BANDS
+    pump_far = [0.0] * BANDS
     for code in sorted(pump):
         up_table[code], dn_table[code] = currents[code]
         pump_vctrl[code] = lock[code]
         balance = balance_at(table_points, *currents[code], lock[code])
         icp_up[code], icp_dn[code], offset[code], zero = pump_fit(pump[code], reset_pulse,
                                                                   balance)
+        pump_far[code] = far_slope(pump[code]) / ((icp_up[code] + icp_dn[code]) / 2)
         dc = (np.interp(lock[code], table_points, currents[code][0])
               + np.interp(lock[code], table_points, currents[code][1])) / 2
         log(f"code {code:2d} at {lock[code]:.4f} V: up {icp_up[code] * 1e6:6.3f} uA, "
             f"dn {icp_dn[code] * 1e6:6.3f} uA beside DC {dc * 1e6:6.3f} uA, "
             f"net charge at zero offset {zero * 1e15:+.3f} fC, "
             f"offset charge {offset[code] * 1e15:+.3f} fC, "
-            f"{zero / ((icp_up[code] + icp_dn[code]) / 2) * 1e12:+.1f} ps")
+            f"{zero / ((icp_up[code] + icp_dn[code]) / 2) * 1e12:+.1f} ps, "
+            f"far slope {pump_far[code]:.3f} of Icp")
         log(f"code {code:2d} current table, up (uA): "
             + " ".join(f"{v * 1e6:.3f}" for v in up_table[code]))
         log(f"code {code:2d} current table, dn (uA): "
@@ -1436,7 +1469,7 @@ def measure(setup, log, workers=1, ratio=None, late=True, codes=None, divider=Tr
                  late_threshold=late_threshold, r1=r1, c1=c1, c2=c2,
                  divider_latency=divider, codes=sorted(pump), bands=measured,
                  pump_points=table_points, pump_up_table=up_table, pump_dn_table=dn_table,
-                 pump_vctrl=pump_vctrl, filter_c2=node["filter_c2"])
+                 pump_vctrl=pump_vctrl, filter_c2=node["filter_c2"], pump_far=pump_far)
     result.cpu_s = _cpu() - start
     if ratio and choose_band(result, ratio) != measured[0]:
         raise FitError(f"N = {ratio}: band {measured[0]}'s own curve moves the count rule "

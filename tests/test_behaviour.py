@@ -150,6 +150,58 @@ def test_pump_parameters_without_a_current_table_fail(fit):
         behaviour.pump_parameters(bare)
 
 
+def model_pump_charge(fit, tmp_path, code, width, sign):
+    """Charge into vctrl at 0.6 V of one UP (sign 1) or DN (sign -1) pulse of width
+    alone, in C."""
+    vdd = fit.vdd
+    bits = " ".join(f"vleg{k} leg{k} 0 {vdd * ((code >> k) & 1)}\n" for k in range(4))
+    pulse = f"pulse(0 {vdd} 1n 5p 5p {width - 5e-12:.6g} 100n)"
+    up, down = (pulse, "0") if sign > 0 else ("0", pulse)
+    deck = f"""* model pump pulse
+.include {behaviour.MODEL / 'charge_pump.spice'}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vup up 0 {up}
+vdn dn 0 {down}
+{bits}
+vbias vdd ibias 0
+vctrl vctrl 0 0.6
+xpump up dn leg0 leg1 leg2 leg3 en ibias vctrl vdd 0 charge_pump_model
+{behaviour.pump_parameters(fit)}
+.control
+tran 1p 3n 0 1p
+wrdata pulse.dat i(vctrl)
+.endc
+.end
+"""
+    spice.run(deck, "pulse", tmp_path)
+    t, amps = spice.read_wrdata(tmp_path / "pulse.dat", 1)
+    return float(np.trapezoid(amps[:, 0], t))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_pump_slope_is_icp_near_zero_and_the_far_slope_beyond(fit, tmp_path, sign):
+    code = 4
+    far = [0.75 if c in fit.codes else 0.0 for c in range(16)]
+    bent = fitting.Fit(**{**fit.__dict__, "cpu_s": 0.0, "pump_far": far})
+    icp = fit.icp_up[code] if sign > 0 else fit.icp_dn[code]
+    charge = {w: model_pump_charge(bent, tmp_path / f"w{w}", code, w * 1e-12, sign)
+              for w in (30, 150, 350)}
+    near_slope = charge[30] / 30e-12
+    far_slope = (charge[350] - charge[150]) / 200e-12
+    assert sign * near_slope == pytest.approx(icp, rel=0.05)
+    assert sign * far_slope == pytest.approx(0.75 * icp, rel=0.03)
+    # the same pump without a far slope carries Icp throughout
+    plain = model_pump_charge(fit, tmp_path / "plain", code, 350e-12, sign)
+    assert sign * plain == pytest.approx(icp * 350e-12, rel=0.03)
+
+
+def test_garbled_far_slopes_of_a_fit_raise(fit):
+    for far in ([0.75] * 16, [0.0] * 15, [0.0] + [2.0] * 15):
+        with pytest.raises(fitting.FitError):
+            fitting.Fit(**{**fit.__dict__, "cpu_s": 0.0, "pump_far": far})
+
+
 # ------------------------------------------------------------------------------
 # Trace measurements on known signals
 # ------------------------------------------------------------------------------

@@ -211,9 +211,9 @@ def test_garbled_charge_line_raises(offsets, charges):
 
 def steady_pair(icp, zero, width=50e-12):
     """Steady points of a pump whose charge is a line through zero offset, one either
-    side of zero, and a point far out that lies off the line."""
+    side of zero, and a point far out either side that lies off the line."""
     return [(width, zero + icp * width), (-width, zero - icp * width),
-            (400e-12, zero + 0.5 * icp * 400e-12)]
+            (400e-12, zero + 0.5 * icp * 400e-12), (-400e-12, zero - 0.5 * icp * 400e-12)]
 
 
 def test_pump_fit_of_a_known_line_in_both_orders():
@@ -963,3 +963,42 @@ def test_garbled_charge_slopes_of_a_loop_fit_raise(monkeypatch, tmp_path, change
     values.update(changes)
     with pytest.raises(FitError):
         fitting.LoopFit(**values)
+
+
+# ------------------------------------------------------------------------------
+# Far slope
+# ------------------------------------------------------------------------------
+
+def far_cycles(near, far, zero=-0.2e-15):
+    """Charge of a pump whose slope is near within 50 ps of zero and far beyond."""
+    def charge(ps):
+        inside = max(-50, min(50, ps))
+        return zero + (near * inside + far * (ps - inside)) * 1e-12
+    return [(ps * 1e-12, charge(ps)) for ps in (200, 50, 0, -50, -200)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_far_slope_of_a_known_pump_in_both_orders(order):
+    cycles = far_cycles(12e-6, 9e-6)[::order]
+    assert fitting.far_slope(cycles) == pytest.approx(9e-6, rel=1e-9)
+    near = fitting.pump_fit(cycles, 0.45e-9)[0]
+    assert near == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_far_slope_averages_repeated_offsets_and_takes_unequal_sides():
+    cycles = far_cycles(12e-6, 9e-6)
+    # the early side steeper than the late one: the mean of both
+    cycles[-1] = (-200e-12, cycles[-1][1] - 150e-12 * 2e-6)
+    cycles.append((200e-12, cycles[0][1]))
+    assert fitting.far_slope(cycles) == pytest.approx(10e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("cycles", [
+    [],
+    far_cycles(12e-6, 9e-6)[:3],
+    [(x, -q) for x, q in far_cycles(12e-6, 9e-6)],
+    far_cycles(12e-6, 9e-6)[:-1] + [(float("nan"), 0.0)],
+])
+def test_garbled_far_slope_raises(cycles):
+    with pytest.raises(FitError):
+        fitting.far_slope(cycles)
