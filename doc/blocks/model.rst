@@ -52,9 +52,16 @@ plus the reset pulse after its input edge. The pump is a B-source whose UP and D
 currents are looked up by leg code and interpolated linearly in vctrl from a table of
 eleven points between 50 mV from either rail, and whose offset charge flows while UP
 and DN overlap. The table follows the transistor pump's DC current, scaled so that each
-code carries its fitted Icp at the lock point it was fitted at, so the model pump
-loses current where the transistor pump loses headroom. Beyond the outer points the
-current stays at their values. The bias model sources 10 uA and 20 uA and gives vmid
+code carries its far slope (the charge slope of steady pulsing between 50 and 200 ps of
+offset) at the lock point it was fitted at, so the model pump loses current where the
+transistor pump loses headroom. Within 50 ps of zero the transistor pump delivers
+1.44 to 1.59 times its DC current per picosecond, and beyond that 1.15 to 1.28 times
+(Charge pump, section 5.4). The model therefore adds the difference between the fitted
+Icp, the slope near zero, and the far slope for the first 50 ps of every one-sided
+pulse, timed by an internal node that counts the pulse's length. A pulse shorter than
+50 ps then carries Icp a picosecond, the gain the loop sees in lock, and a longer one
+carries the far slope beyond its first 50 ps plus that fixed extra charge. Beyond the
+outer points the current stays at their values. The bias model sources 10 uA and 20 uA and gives vmid
 through 7.4 kOhm.
 
 2 Parts and parameters
@@ -70,8 +77,8 @@ Oscillator, divider model/oscillator.va,         band_freq at five points a band
 Loop filter         model/loop_filter.va         r1, c1, c2 of the vctrl node, hold
                                                  switches 3.9 kOhm and 450 Ohm
 PFD                 model/pfd.spice              reset_pulse, late_threshold
-Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge, pump_vctrl
-                                                 per leg code, pump_up_table and
+Charge pump         model/charge_pump.spice      icp_up, icp_dn, offset_charge, pump_vctrl,
+                                                 pump_far per leg code, pump_up_table and
                                                  pump_dn_table at pump_points, reset_pulse
 Bias                model/bias.spice             10 uA, 20 uA, vmid = VDD/2 through 7.4 kOhm
 pll_ctrl            rtl/ through tabby/cosim.py  none, the RTL as it is
@@ -89,10 +96,11 @@ The pump is fitted in the state it has in lock, where both phases pulse for abou
 60 mV, is in its pulse-to-pulse state. The transistor PFD drives the pump, whose output
 passes a 0 V ammeter into the loop_filter block. Hold presets vctrl and C1 to the lock
 point through the filter's vmid pin for the first cycle and is then released. fb is
-then 0.25 ns late for ten cycles and 0.25 ns early for ten more. The first six cycles
-at each offset are left out and the net charge of the other four is averaged. The line
-through the two averages gives Icp as its slope and the net charge at zero phase error
-as its intercept. Icp is split into Icp_up and Icp_dn by the ratio of the two DC
+then stepped through offsets of +200, +50, 0, -50 and -200 ps in steady pulsing at a
+relative tolerance of 1e-4 (Charge pump, section 5.4). The least-squares line through
+the charges within 50 ps of zero gives Icp as its slope and the net charge at zero
+phase error as its intercept, and the mean slope from 50 to 200 ps on the two sides
+gives the far slope, kept as its ratio to Icp (pump_far). Icp is split into Icp_up and Icp_dn by the ratio of the two DC
 currents at the lock point, and the offset charge is the intercept less (Icp_up -
 Icp_dn) x reset_pulse, which the model's own pulse widths add.
 
