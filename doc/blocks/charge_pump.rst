@@ -505,8 +505,12 @@ picosecond beyond about 100 ps carries the DC current.
 The loop in lock sees the slope within 50 ps of zero and not the DC current, so the fit
 takes Icp as the least-squares line through the charges at -50, 0 and +50 ps. Bench
 bandwidth scales each driven code's DC table by that slope over its DC current at the
-lock point, and bench model scales its behavioural pump to the same slope. The linear
-margin changes with it.
+lock point. The linear margin changes with it. The loop model's pump carries that
+slope for the first 50 ps of each one-sided pulse and the far slope beyond, so that
+the long pulses of acquisition carry what the transistor pump carries (Loop model,
+section 1). With the slope near zero throughout, bench loop's model_agreement read
+22.1 % at ss against 20 % (signoff sim loop at ss on commit 1eaadcc), because the
+model's first corrections then ran about a quarter above the transistors'.
 
 These runs need a relative tolerance of 1e-4. At the default of 1e-3 the same deck
 moved a cycle's charge by up to 1 fC between offsets 10 ps apart, either way, and gave
