@@ -510,7 +510,8 @@ slope for the first 50 ps of each one-sided pulse and the far slope beyond, so t
 the long pulses of acquisition carry what the transistor pump carries (Loop model,
 section 1). With the slope near zero throughout, bench loop's model_agreement read
 22.1 % at ss against 20 % (signoff sim loop at ss on commit 1eaadcc), because the
-model's first corrections then ran about a quarter above the transistors'.
+model's first three corrections of the late run were 81, 86 and 75 ps a cycle against
+the transistors' 48, 61 and 67 ps.
 
 These runs need a relative tolerance of 1e-4. At the default of 1e-3 the same deck
 moved a cycle's charge by up to 1 fC between offsets 10 ps apart, either way, and gave
