@@ -6,6 +6,7 @@
 import argparse
 import csv
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT  = ROOT / "build" / "crossings"
 
-# each block's shortest bench, and the configuration that holds it
+# each block's shortest bench, the ring's drift and the loop model, with their configurations
 BENCHES = [
     ("pfd",          "sweep/crossings.toml",      "crossings"),
     ("loop_filter",  "sweep/crossings.toml",      "crossings"),
@@ -23,11 +24,14 @@ BENCHES = [
     ("clock_buffer", "sweep/crossings.toml",      "crossings"),
     ("divider",      "sweep/crossings.toml",      "crossings"),
     ("vco",          "sweep/crossings.toml",      "crossings"),
+    ("drift",        "sweep/crossings.toml",      "crossings"),
     ("cp",           "sweep/crossings_pump.toml", "crossings_pump"),
+    ("model",        "sweep/crossings.toml",      "crossings"),
 ]
 BLOCKS = {"pfd": "pfd", "loop_filter": "loop_filter", "bias": "bias",
           "clock_buffer": "clock_buffer", "divider": "prescaler and divider",
-          "vco": "ring_vco", "cp": "charge_pump (extracted)"}
+          "vco": "ring_vco", "drift": "ring_vco", "cp": "charge_pump (extracted)",
+          "model": "loop model"}
 
 
 class CrossingError(RuntimeError):
@@ -47,12 +51,33 @@ def crossing_corners(config=ROOT / "sweep/crossings.toml"):
 # Runs
 # ------------------------------------------------------------------------------
 
+def commit_here():
+    """Short hash of the checkout, marked where tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD")
+    return head + ("+" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def commit_of(folder):
+    """The commit that a kept run was made on, from its commit file."""
+    path = pathlib.Path(folder) / "commit"
+    if not path.exists():
+        raise CrossingError(f"{path} is missing")
+    commit = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}\+?", commit):
+        raise CrossingError(f"{path}: unreadable commit {commit!r}")
+    return commit
+
+
 def run_one(bench, config, name, corner):
     """One signoff sim run, its folder kept under build/crossings before the next run
     of the same bench empties it."""
     keep = OUT / bench / corner
     shutil.rmtree(keep, ignore_errors=True)
     keep.mkdir(parents=True)
+    (keep / "commit").write_text(commit_here() + "\n")
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
                             cwd=ROOT, capture_output=True, text=True)
     (keep / "sim.log").write_text(result.stdout + result.stderr)
@@ -117,10 +142,12 @@ def report(corners, benches, out=OUT):
         "Corner crossings",
         "================",
         "",
-        "Each block's shortest bench was run once by ``signoff sim`` at the crossings",
+        "Each block's shortest bench, bench drift for the ring's drift and bench model",
+        "for the loop model's rows were run once by ``signoff sim`` at the crossings",
         "below, outside CI, on the netlists that ``signoff sim`` names in each run's log",
-        "(build/crossings). The rows that a bench serves are judged at the crossing with",
-        "the specification's limits.",
+        "(build/crossings). Each run is headed by the commit it was made on, marked",
+        "with + where tracked files differed from that commit. The rows that a bench",
+        "serves are judged at the crossing with the specification's limits.",
         "",
         "The crossings are listed in the following table.",
         "",
@@ -150,16 +177,18 @@ def report(corners, benches, out=OUT):
                 continue
             code = int((folder / "exit").read_text())
             log = (folder / "sim.log").read_text()
+            commit = commit_of(folder)
             figures = printed_line(log, bench, name)
             # signoff sim also exits non-zero for a missed row, so a run counts as
             # failed only where it printed no figures
             if figures is None:
                 last = [line for line in log.splitlines() if line.strip()][-3:]
-                lines += [f"{name}: the bench failed (exit {code}).", "", "::", ""]
+                lines += [f"{name}, commit {commit}: the bench failed (exit {code}).",
+                          "", "::", ""]
                 lines += [f"   {line}" for line in last] + [""]
                 failures.append(f"{bench} at {name}: bench failed (exit {code})")
                 continue
-            lines += [f"{name}:", "", "::", "", f"   {figures}", ""]
+            lines += [f"{name}, commit {commit}:", "", "::", "", f"   {figures}", ""]
             table = statuses(folder / "spec" / "table.md")
             for about, (limit, worst, unit, status) in table.items():
                 lines.append(f"- {about}: {worst} {unit} against {limit}, {status}.")

@@ -4,6 +4,7 @@
 
 import importlib.util
 import pathlib
+import subprocess
 
 import pytest
 
@@ -22,9 +23,10 @@ CORNERS = [{"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res":
            {"name": "ff_hot", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs"}]
 
 
-def plant(folder, code, log, table=None):
+def plant(folder, code, log, table=None, commit="e854a71"):
     folder.mkdir(parents=True)
     (folder / "exit").write_text(f"{code}\n")
+    (folder / "commit").write_text(f"{commit}\n")
     (folder / "sim.log").write_text(log)
     if table is not None:
         (folder / "spec").mkdir()
@@ -114,3 +116,37 @@ def test_report_exit_zero_without_figures_is_a_failure(tmp_path):
     _, failures = crossings.report(CORNERS, ["bias"], out=tmp_path)
     assert failures == ["bias at ss_cold: bench failed (exit 0)",
                         "bias at ff_hot: bench failed (exit 0)"]
+
+
+# ------------------------------------------------------------------------------
+# Commits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("commit", ["e854a71", "378ef1b+"])
+def test_commit_heads_the_run(tmp_path, commit):
+    plant(tmp_path / "bias" / "ss_cold", 0, "bias ss_cold: start_us=0.2\n", TABLE, commit)
+    plant(tmp_path / "bias" / "ff_hot", 0, "bias ff_hot: start_us=0.1\n", TABLE, "0000000")
+    text, _ = crossings.report(CORNERS, ["bias"], out=tmp_path)
+    assert f"ss_cold, commit {commit}:" in text
+    assert "ff_hot, commit 0000000:" in text
+
+
+@pytest.mark.parametrize("commit", ["", "e854a7", "main", "e854a71 dirty"])
+def test_commit_garbled_fails(tmp_path, commit):
+    plant(tmp_path / "bias" / "ss_cold", 0, "bias ss_cold: start_us=0.2\n", TABLE, commit)
+    with pytest.raises(crossings.CrossingError):
+        crossings.commit_of(tmp_path / "bias" / "ss_cold")
+
+
+def test_commit_missing_fails(tmp_path):
+    plant(tmp_path / "bias" / "ss_cold", 0, "bias ss_cold: start_us=0.2\n", TABLE)
+    (tmp_path / "bias" / "ss_cold" / "commit").unlink()
+    with pytest.raises(crossings.CrossingError):
+        crossings.report(CORNERS, ["bias"], out=tmp_path)
+
+
+def test_commit_here_reads_back(tmp_path):
+    (tmp_path / "commit").write_text(crossings.commit_here() + "\n")
+    assert crossings.commit_of(tmp_path).rstrip("+") == subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+        check=True).stdout.strip()
