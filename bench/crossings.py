@@ -149,6 +149,9 @@ def report(corners, benches, out=OUT):
         "with + where tracked files differed from that commit. The rows that a bench",
         "serves are judged at the crossing with the specification's limits.",
         "",
+        "1 Crossings",
+        "-----------",
+        "",
         "The crossings are listed in the following table.",
         "",
         ".. list-table::",
@@ -166,8 +169,9 @@ def report(corners, benches, out=OUT):
                   f"     - {corner.get('res', 'typ')}"]
     lines.append("")
     failures = []
-    for bench in benches:
-        lines += [f"{bench} ({BLOCKS[bench]})", "-" * (len(bench) + len(BLOCKS[bench]) + 3), ""]
+    for number, bench in enumerate(benches, 2):
+        title = f"{number} {bench} ({BLOCKS[bench]})"
+        lines += [title, "-" * len(title), ""]
         for corner in corners:
             name = corner["name"]
             folder = out / bench / name
@@ -196,7 +200,8 @@ def report(corners, benches, out=OUT):
                     failures.append(f"{bench} at {name}: {about} {worst} {unit} ({status})")
             if table:
                 lines.append("")
-    lines += ["Misses", "------", ""]
+    title = f"{len(benches) + 2} Misses"
+    lines += [title, "-" * len(title), ""]
     lines += [f"- {item}" for item in failures] or ["No bench failed and no row was missed."]
     return "\n".join(lines) + "\n", failures
 

@@ -150,3 +150,15 @@ def test_commit_here_reads_back(tmp_path):
     assert crossings.commit_of(tmp_path).rstrip("+") == subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
         check=True).stdout.strip()
+
+
+def test_report_numbers_its_sections(tmp_path):
+    for name in ("ss_cold", "ff_hot"):
+        plant(tmp_path / "bias" / name, 0, f"bias {name}: start_us=0.2\n", TABLE)
+        plant(tmp_path / "pfd" / name, 0, f"pfd {name}: gain=1.0\n")
+    text, _ = crossings.report(CORNERS, ["pfd", "bias"], out=tmp_path)
+    lines = text.splitlines()
+    for title in ("1 Crossings", "2 pfd (pfd)", "3 bias (bias)", "4 Misses"):
+        at = lines.index(title)
+        assert lines[at + 1] == "-" * len(title)
+    assert text.index("2 pfd (pfd)") < text.index("3 bias (bias)")
