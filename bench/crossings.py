@@ -195,9 +195,10 @@ def report(corners, benches, out=OUT):
             lines += [f"{name}, commit {commit}:", "", "::", "", f"   {figures}", ""]
             table = statuses(folder / "spec" / "table.md")
             for about, (limit, worst, unit, status) in table.items():
-                lines.append(f"- {about}: {worst} {unit} against {limit}, {status}.")
-                if "missed" in status or "fail" in status:
-                    failures.append(f"{bench} at {name}: {about} {worst} {unit} ({status})")
+                figure = f"{worst} {unit}".strip() if worst else "no figure"
+                lines.append(f"- {about}: {figure} against {limit}, {status}.")
+                if any(word in status for word in ("missed", "fail", "not measured")):
+                    failures.append(f"{bench} at {name}: {about} {figure} ({status})")
             if table:
                 lines.append("")
     title = f"{len(benches) + 2} Misses"

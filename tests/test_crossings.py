@@ -162,3 +162,14 @@ def test_report_numbers_its_sections(tmp_path):
         at = lines.index(title)
         assert lines[at + 1] == "-" * len(title)
     assert text.index("2 pfd (pfd)") < text.index("3 bias (bias)")
+
+
+def test_report_counts_a_row_not_measured(tmp_path):
+    blank = TABLE.replace("0.2287 | us | ss_cold | 0.2287 | 0.2287 | met on the schematic",
+                          " | us |  |  |  | not measured")
+    plant(tmp_path / "bias" / "ss_cold", 0, "bias ss_cold: start_us=0.2\n", blank)
+    plant(tmp_path / "bias" / "ff_hot", 0, "bias ff_hot: start_us=0.1\n", TABLE)
+    text, failures = crossings.report(CORNERS, ["bias"], out=tmp_path)
+    assert failures == ["bias at ss_cold: Bias start-up (bias bench) no figure "
+                        "(not measured (stretch))"]
+    assert "no figure against at most 1, not measured (stretch)." in text
