@@ -668,7 +668,7 @@ def _start_time(start):
 
 RELOCK_STEPS   = tuple((n, n + step) for n in fitting.RATIOS for step in (1, -1)
                        if n + step in fitting.RATIOS)
-REQUEST_AT     = 20.5e-6               # after the cold start, span included, has locked
+REQUEST_AT     = 23e-6                 # after the cold start, span included, has locked
 REQUEST_MARGIN = 1e-6                  # lock held at least this long before the request
 RELOCK_RUN     = 4e-6
 RELOCK_SIGNALS = ("clk_en", "locked", "band0", "band1", "band2", "band3")
