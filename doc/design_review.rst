@@ -481,17 +481,41 @@ CI run. The findings whose fix is not built yet say so in the fix column.
    * - R32
      - The transistor loop's first corrections are about half the model's.
      - serious
-     - Not built yet.
-     - None yet.
+     - Two causes were measured and put into the model (R33, R34): the node's
+       capacitance, and a pump whose charge slope is 1.44 to 1.59 times its DC
+       current within 50 ps of zero offset and 1.15 to 1.28 times beyond. The
+       model's pump carries the far slope and adds the excess for the first
+       50 ps of each one-sided pulse. The first transistor cycle still corrects
+       less than the model's, and its cause is not found.
+     - Row model_agreement from bench loop at every corner in the whole CI run
+       (README, section 1). With the slope near zero throughout the model, it
+       read 22.1 % at ss (signoff sim on commit 1eaadcc).
    * - R33
      - Neither the model's filter nor the loop equations carry the capacitance
        that the pump and ring add to vctrl (about 0.34 pF beside C2 at tt).
      - serious
-     - Not built yet.
-     - None yet.
+     - The fit measures vctrl as the top wires it (filter, idle extracted pump at
+       its code, ring input at its band) at each driven code's extreme lock
+       points, and the loop equations and the model's filter take that node's
+       C2. C2's capacitor went from 19.5 to 13 um, so the node stays near 0.6 pF
+       (Loop filter document, sections 1 and 4).
+     - Bench bandwidth by signoff sim on commit 3f70d92: the node read 0.926 /
+       0.999 / 0.833 pF with the 19.5 um capacitor and the least margin fell to
+       57.05 degrees at ss. On commit 1eaadcc the node reads 0.617 / 0.659 /
+       0.554 pF and the rows phase_margin, bandwidth_low and bandwidth_high hold
+       at every corner (64.39 / 65.76 / 57.06 degrees).
    * - R34
      - The fit's pump current, the slope between two offsets, reads 5 to 30 %
        above the DC table and is not monotonic at the major carry.
      - moderate
-     - Not built yet. Bench bandwidth already takes the DC table.
-     - None yet.
+     - The charge runs at a relative tolerance of 1e-4 read the delivered charge
+       from 50 to 400 ps either side at every driven code. The default 1e-3 had
+       caused the old fit's scatter. The slope within 50 ps of zero is the gain
+       the loop sees in lock, and bench bandwidth and the model take it. With it
+       bandwidth_high read 5.92 MHz at ss, so R1 and C1 went to 0.7 and 1/0.7 of
+       their values (16.8 kOhm, 31.4 pF), and the controller's tap wait to 112
+       cycles, which the larger C1 needs at ss.
+     - Each code's slope beside its DC current in bench bandwidth's journal at
+       every corner (Charge pump document, section 5.4). Bench bandwidth on
+       commit 1eaadcc reads 2.04 / 3.73 / 1.67 MHz for bandwidth_high at tt / ss
+       / ff.
