@@ -107,15 +107,29 @@ The pump is drawn by `layout/charge_pump.py` (14,227 um2, DRC and LVS clean). Ev
 leg stays biased and is selected by its steering gates alone, so a leg change under a
 running pump leaves -0.22 fC in its first cycle, where the earlier leg enables left
 -15.8 fC and 12 cycles of wrong charge. The extraction replaces the schematic in every
-bench of both configurations. Its own row, static_offset, is missed at 125.9 / 156.3 /
-202.9 ps at tt / ss / ff against 120 ps, read in the follower's pulse-to-pulse state
-(CI run of commit d5569e6), while the schematic gives 56.0 ps at tt. Two attempts
-are recorded in `doc/attempts/`. The sign-off labels this row and the loop's rows as
-schematic, because the PFD, filter and bias in the same benches are not drawn.
+bench of both configurations. Each leg's steering and dummy gates scale with its
+current (0.3 to 2.4 um), every gate-net column runs between two vss columns, and each
+leg's two gate nets run on adjacent tracks, so each leg's residue scales with its
+current. Its own row, static_offset, is met on the extraction at 55.1 / 79.7 / 50.6 ps
+at tt / ss / ff against 120 ps (signoff sim on commit 93de784, the third attempt in
+`doc/attempts/`), where it read 125.9 / 156.3 / 202.9 ps before, and the schematic
+gives 31.2 ps at tt. The sign-off labels this row and the loop's rows as schematic,
+because the PFD, filter and bias in the same benches are not drawn, so the pump's own
+configuration stays open with the row in `signoff/pending`.
 
-The model's pump is fitted from steady pulsing through the filter at each code's lock
-point, and follows a current table against vctrl, and the model's ring stops at the
-tuning window's ends. Bench loop reads the static error where the product settles.
+The pump delivers 1.44 to 1.59 times its DC current per picosecond within 50 ps of
+zero offset, where the loop locks, and 1.15 to 1.28 times beyond (charge runs at a
+relative tolerance of 1e-4 at every driven code, Charge pump document, section 5.4).
+Bench bandwidth takes the slope near zero as Icp, and the model's pump carries the far
+slope with the excess added for the first 50 ps of each one-sided pulse. With that
+gain R1 and C1 are 16.8 kOhm and 31.4 pF (0.7 and 1/0.7 of the first values), which
+keeps the zero and the bandwidth at ss under 4.5 MHz, and the controller waits 112
+cycles at each tap for the larger C1. The fit and the model take the whole vctrl
+node's capacitance, the filter's C2 with the idle pump, the ring input and the route
+(0.62 / 0.66 / 0.55 pF at tt / ss / ff), and C2's own capacitor is 13 um so that the
+node stays near 0.6 pF. The model's pump is fitted from steady pulsing through the
+filter at each code's lock point, and follows a current table against vctrl, and the
+model's ring stops at the tuning window's ends. Bench loop reads the static error where the product settles.
 Runs from lock with PFD, pump, filter and bias on transistors start at the centre
 (N = 16 on the band calibration chooses) and at the landings of an in-band step whose
 bound can exceed the worst error already settled, and the row takes the largest. A run
@@ -258,6 +272,14 @@ as an iteration limit, which the bench accepts only right after the stop's own l
 Its landing runs are skipped where the fitted pump's table bounds their error below
 the worst already settled, which assumes the error moves the way the table predicts, as
 it did in all eight pairs of earlier runs.
+
+Bench cp's own transients run at ngspice's default relative tolerance of 1e-3, at
+which the fit's pump deck moved a cycle's charge by up to 1 fC between offsets 10 ps
+apart, so its net charges and static offset have not been read again at 1e-4. Bench
+cp's DN-only figure takes the highest code the logic drives from a table per corner
+that bench bandwidth's runs gave, because bench cp holds no ring, and it fails at any
+other corner. A run that puts the pump on transistors beside the model filter counts
+the pump's part of the node twice, because the model filter's C2 is the whole node's.
 
 ngspice lowercases the d_cosim image path that `tabby/cosim.py` and
 `tabby/behaviour.py` write into the deck as an absolute path, so bench model and bench
