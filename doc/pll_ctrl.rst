@@ -324,7 +324,8 @@ own codes.
 testbench closes the loop around a behavioural model: a ring whose frequency is the
 band's frequency at vmid times exp(kappa (vctrl - vmid)), a divider that loads P and S
 at a reload after ratio_load, a tri-state PFD with a 0.35 ns reset, a pump of 2 uA a leg
-into R1 = 24 kOhm and C1 = 22 pF, late samplers with a 0.66 ns threshold, and the
+into R1 = 24 kOhm and C1 = 22 pF (the filter's first values, where it now has 16.8 kOhm
+and 31.4 pF), late samplers with a 0.66 ns threshold, and the
 clock_buffer's three flops and latch. The model takes 50 ps steps, and C2 is left out,
 so each pump pulse moves the ring by the full R1 step. While hold is high, vctrl and
 C1 approach the level that preset_lo and preset_hi choose with a time constant of

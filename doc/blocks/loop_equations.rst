@@ -251,6 +251,14 @@ the least margin lies at the low-bandwidth end. The node's R1 reads 2 to 3 % abo
 filter alone (section 2.1), so the bandwidths stay 2 to 3 % above the first column
 with the node's C2 back near its design value.
 
+These three columns take the pump's DC current as Icp. The equations now take each
+driven code's charge slope within 50 ps of zero offset, 1.44 to 1.59 times the DC
+current on the pump with scaled steering gates, and with it bandwidth_high read
+5.92 MHz at ss. R1 and C1 were then set to 16.8 kOhm and 31.4 pF, and bench bandwidth
+on commit 1eaadcc reads 1.177 / 1.520 / 0.978 MHz to 2.038 / 3.730 / 1.669 MHz with
+least margins of 64.39 / 65.76 / 57.06 degrees at tt / ss / ff (Charge pump document,
+section 5.4).
+
 At ss the loop gain of the pm_min case computed with the measured admittance itself
 (the two node points of code 10 of the run above, by hand with the same equations)
 gives 63.65 to 64.13 degrees and 3.80 to 3.84 MHz, against 62.52 degrees and
