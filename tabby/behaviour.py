@@ -670,7 +670,7 @@ RELOCK_STEPS   = tuple((n, n + step) for n in fitting.RATIOS for step in (1, -1)
                        if n + step in fitting.RATIOS)
 REQUEST_AT     = 23e-6                 # after the cold start, span included, has locked
 REQUEST_MARGIN = 1e-6                  # lock held at least this long before the request
-RELOCK_RUN     = 4e-6
+RELOCK_RUN     = 5e-6                  # the relock limit and REQUEST_MARGIN of held lock
 RELOCK_SIGNALS = ("clk_en", "locked", "band0", "band1", "band2", "band3")
 DRIFT_SIGNALS  = ("clk_en", "locked", "cal_done", "band0", "band1", "band2", "band3")
 LANDING_CYCLES = 10                    # reference cycles the landing vctrl is averaged over
