@@ -1909,3 +1909,35 @@ tracks were packed differently in the two steering channels. A vss column now ru
 beside every gate column (0.19 fF), and each leg's two gate nets run on adjacent
 tracks at the same place in both channels (0.06 fF), so the codes add up within
 0.03 fC at tt.
+
+Tap wait with the larger C1
+---------------------------
+
+With C1 at 31.4 pF the step of the calibration preset to the high tap settles within
+1 mV in 1.96 us at ss (bench loop_filter by signoff sim on commit 1eaadcc), where the
+controller waited 80 cycles (1.6 us) before counting, so a span read at ss would have
+counted the ring short of the tap. The figure was read from the bench's print before
+any loop run used it. Each tap read and the vmid preset now wait 112 cycles (2.24 us).
+
+Model pump with the slope near zero throughout
+----------------------------------------------
+
+With the behavioural pump scaled to the slope near zero at every pulse width, bench
+loop's model_agreement read 22.1 % at ss against 20 % (signoff sim on commit
+1eaadcc). The model's first three corrections of the late run were 81, 86 and 75 ps a
+cycle against the transistors' 48, 61 and 67 ps, because the long pulses of a 2 ns
+step carry the far slope on transistors. The model's pump now carries the far slope
+and adds the excess for the first 50 ps of each one-sided pulse, and the same bench at
+ss reads 12.84 % (signoff sim loop at ss on commit 9498d0c), with first corrections of
+66, 73 and 66 ps.
+
+Model bench schedule
+--------------------
+
+Bench model requested the first ratio step at 20.5 us after reset and ran each relock
+for 4 us. The 112-cycle tap wait ends the cold start about 1.9 us later, so at ff the
+loop had held lock 0.225 us when the drift case began, and a relock of 3.04 us left
+0.965 us of held lock before the step back, under the 1 us the bench requires
+(signoff sim model at ff on commits 9498d0c and ec411a6). A relock between 3 and 4 us,
+inside the 4 us limit, therefore stopped the bench. The first request is now at 23 us,
+and each relock run lasts 5 us.
