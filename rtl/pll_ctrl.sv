@@ -104,7 +104,7 @@ module pll_ctrl (
   logic [3:0] chosen_band;
   logic [7:0] chosen_count;
   logic [6:0] settle_limit;
-  logic       span_sound, reachable, end_band;
+  logic       span_sound, reachable, spanned, end_band;
 
   assign valid_target = n_target >= 5'd8 && n_target <= 5'd16;
   assign arrived      = state == COLLECT && done_sync != done_seen;
@@ -138,9 +138,11 @@ module pll_ctrl (
   // The vmid count must lie strictly between the tap counts, or a window was
   // misread, for example while fb stopped. The target must clear each tap count
   // by one, as in the in-band test, so a loop started on a reachable span takes
-  // a request for its own ratio in band. An end band is kept while it is reachable.
+  // a request for its own ratio in band. An end band is kept while the target
+  // lies inside its span, tap counts included, because no band lies beyond it.
   assign span_sound = !span_missed && count_low < search_count && search_count < count_high;
   assign reachable  = count_low < TARGET && TARGET < count_high;
+  assign spanned    = count_low <= TARGET && TARGET <= count_high;
   assign end_band   = trial == 4'd0 || trial == 4'd15;
 
   // ---------------------------------------------------------------------------
@@ -301,7 +303,7 @@ module pll_ctrl (
               end else begin
                 start_loop();
               end
-            end else if (!reachable) begin
+            end else if (!spanned) begin
               fail_calibration();
             end else begin
               start_loop();
