@@ -165,8 +165,10 @@ the high tap (count_low, the search count and count_high) give the verdict below
 * The target is reachable if count_low < 64 < count_high, so it clears each tap count
   by one. This is the in-band rule of section 3.5 at the calibration ratio, and a
   request for that ratio is then taken in band.
-* If the target is not reachable on band 0 or band 15, the end band cannot lock inside
-  the lock window with a count to spare, and cal_fail is set. bias_en falls, div_rst
+* On band 0 or band 15 the target must only lie inside the span, count_low <= 64 <=
+  count_high, because no band lies beyond an end band. A target on a tap count locks
+  at that tap. Beyond the span the end band cannot lock inside the lock window, and
+  cal_fail is set. bias_en falls, div_rst
   rises and the output stays off.
 * If the target is not reachable on an inner band, the search runs once more, and the
   second result is taken even if it is still not reachable. A request for the same
@@ -359,8 +361,8 @@ failures. The cases and their results are listed below.
      - Band 15 at 463 MHz (count 74.1, low tap above 64) sets cal_fail
      - pass
    * - end_band_15_at_tap
-     - Band 15 at 456 MHz (low tap count 64.3, read as 64) sets cal_fail, because the
-       target does not clear the tap by one count
+     - Band 15 at 456 MHz (low tap count 64.3, read as 64) locks on band 15, because an
+       end band keeps its whole span
      - pass
    * - same_ratio_15_n8
      - Band 15 at 447 MHz (low tap count 62.9): lock at N = 8, then two requests for
@@ -428,11 +430,13 @@ The last run (``signoff sim signoff/pll.toml logic`` on the RTL of commit 1d824f
 with the 112-cycle preset wait, committed next as the preset change) printed
 failures = 0, cases = 26 and reset_unknowns = 0 in 137 s of CPU time. The cold starts
 and the gated band changes in the table come from that run, and the other times from
-the run of commit 1d824f0. The cases
-end_band_15_at_tap and retry_then_request, run alone on the RTL of commit d474533,
-where the target needed no clearance and a request left the second run spent, both
-missed. There band 15 locked with its low tap at 64, and the search for N = 9 set
-cal_fail at its first misread span. The peak output frequency during the in-band
+the run of commit 1d824f0. The case
+retry_then_request, run alone on the RTL of commit d474533, where a request left the
+second run spent, missed, because the search for N = 9 set cal_fail at its first
+misread span. With the one-count clearance on end bands as well (commit 1d824f0),
+band 0 at ss set cal_fail in bench model's ratio walk at N = 16, where its low tap
+counted 64, so an end band keeps its whole span (commit 4a8d9d4), and
+end_band_15_at_tap checks that it locks there. The peak output frequency during the in-band
 step from 750 to 800 MHz is 900.9 MHz (peak_inband_mhz), which the tile's timing
 must cover. This peak comes from the model without C2, so it
 is an upper estimate. With a test of the earlier kind put in place of the span rule
