@@ -1941,3 +1941,14 @@ loop had held lock 0.225 us when the drift case began, and a relock of 3.04 us l
 (signoff sim model at ff on commits 9498d0c and ec411a6). A relock between 3 and 4 us,
 inside the 4 us limit, therefore stopped the bench. The first request is now at 23 us,
 and each relock run lasts 5 us.
+
+End band with the one-count clearance
+-------------------------------------
+
+With the span verdict's one-count clearance applied to end bands as well, the search
+for N = 16 in bench model's ratio walk at ss chose band 0 and set cal_fail, so the
+bias went off and the walk failed (signoff sim model at ss on commit ec411a6). 800 MHz
+lies at the edge of band 0 there, where adjacent bands overlap by only 1.94 % between
+the taps (Design review, R29). The clearance exists so that a request for the
+calibrated ratio is taken in band, and it cost an end band the target on its tap,
+beyond which no band lies. An end band now keeps its whole span, tap counts included.

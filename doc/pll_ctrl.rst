@@ -434,8 +434,9 @@ the run of commit 1d824f0. The case
 retry_then_request, run alone on the RTL of commit d474533, where a request left the
 second run spent, missed, because the search for N = 9 set cal_fail at its first
 misread span. With the one-count clearance on end bands as well (commit 1d824f0),
-band 0 at ss set cal_fail in bench model's ratio walk at N = 16, where its low tap
-counted 64, so an end band keeps its whole span (commit 4a8d9d4), and
+the search for N = 16 in bench model's ratio walk at ss chose band 0 and set cal_fail
+(signoff sim model at ss on commit ec411a6), with 800 MHz at band 0's edge. An end
+band now keeps its whole span (commit 4a8d9d4), and
 end_band_15_at_tap checks that it locks there. The peak output frequency during the in-band
 step from 750 to 800 MHz is 900.9 MHz (peak_inband_mhz), which the tile's timing
 must cover. This peak comes from the model without C2, so it
