@@ -92,10 +92,11 @@ block's divider, through the filter's hold switches. A new ratio is taken in ban
 when its target count lies inside that span by one count on each side, and the pump's
 leg code holds legs x span at 52, so Icp x Kvco / N is the same at every corner. A
 relock that declares no lock within 200 reference cycles gates the output and searches.
-In the CI run of commit b4a33a4 bench bandwidth reads the linear loop's bandwidth
-at 0.93 to 3.62 MHz and its phase margin at 54.5 degrees or more over every corner, N,
+In the CI run of commit 4a8d9d4 bench bandwidth reads the linear loop's bandwidth
+at 0.98 to 3.73 MHz and its phase margin at 57.1 degrees or more over every corner, N,
 band and leg code that the logic can drive, each tap count read one edge high or low
-included (225, 114 and 327 cases at tt, ss and ff, codes 2 to 4, 5 to 10 and 2 to 3).
+included (225, 114 and 327 cases at tt, ss and ff, codes 2 to 4, 5 to 10 and 2 to 3),
+with each code's charge slope near zero as Icp and the whole node's C2.
 Every one-step change that the span rule takes in band relocked within 3.00 us. Bench
 model walks the ratio from 8 to 16 and back in one model run at every corner with no
 failure:
