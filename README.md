@@ -170,6 +170,18 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
+The table of section 1 and the CPU figures below are from the CI run of commit b4a33a4.
+The whole CI run of commit 4a8d9d4 (clean clone, empty HOME, 8 cores) was still
+running its planted faults when this was written. Its pll spec check had failed
+lock_corners and static_phase_error at ff, where bench loop's step run did not lock
+within 121 cycles and its centre runs did not settle after R1 and C1 went to 16.8 kOhm
+and 31.4 pF (both in `signoff/pending`), and its charge_pump configuration gave SIGNOFF
+OPEN on the met static offset. Its benches read model_agreement 4.41 / 12.84 / 8.88 %
+at tt / ss / ff, relock 2.275 / 2.135 / 3.675 us, bandwidth 1.177 / 1.520 / 0.978 to
+2.038 / 3.730 / 1.669 MHz with least margins of 64.39 / 65.76 / 57.06 degrees, jitter
+8.85 ps at ss, and bench bandwidth printed 9.3 / 13.4 / 7.8 CPU-minutes, where it
+printed 4.3 / 3.7 / 4.8 before its charge runs.
+
 The last whole CI run (`bash .ci/run` on a clean clone of commit b4a33a4 with an empty
 HOME, on 8 cores) exited 0 in 51.2 minutes. The configuration pll gave SIGNOFF PASS
 with its three planted faults caught, and charge_pump SIGNOFF OPEN on the pump's static
