@@ -294,6 +294,10 @@ that bench bandwidth's runs gave, because bench cp holds no ring, and it fails a
 other corner. A run that puts the pump on transistors beside the model filter counts
 the pump's part of the node twice, because the model filter's C2 is the whole node's.
 
+The logic testbench's cases for a retried search and for a request during it repeat
+one block of waits (bench/logic/tb_pll_ctrl.sv), and the model pump's pulse test in
+tests/test_behaviour.py repeats its DC sweep's pump wiring; both should share a helper.
+
 ngspice lowercases the d_cosim image path that `tabby/cosim.py` and
 `tabby/behaviour.py` write into the deck as an absolute path, so bench model and bench
 loop's step run cannot find pll_ctrl's image when the checkout's path holds a capital
