@@ -616,7 +616,7 @@ def extremes(points):
 # ------------------------------------------------------------------------------
 
 def step_run(setup, fit, log):
-    """From hold at vmid with a 2 ns step, as the product starts: lock time only.
+    """From hold at vmid, as the product starts, with a 2 ns step: lock time only.
     The run ends once lock is declared and the phase has been held inside the window.
     Returns the first error's excess over the step at the PFD.
 

@@ -90,8 +90,7 @@ input delay.
 3 Operating points
 ==================
 
-The IP is specified at the three corners below, and every figure of section 6 is
-given at each of them.
+The IP is specified at the three corners below, where section 6 gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +116,13 @@ given at each of them.
      - 1.26
      - -40
      - best case
+
+The specification's range is 1.14 to 1.26 V and -40 to 125 C, and at its crossings
+(Corner crossings document, runs outside CI) band_overlap is missed at ff, 1.14 V and
+125 C with 4.34 % against 5 %, while at ss, 1.14 V and -40 C bench vco, drift, cp and
+model stop before reading their rows, and at ff, 1.26 V and -40 C with worst-case
+passives bench bias fails because the ring's start-up bypass opens after the first band
+trial's window.
 
 The output frequency is N x 50 MHz for N = 8 to 16, so 400 to 800 MHz in steps of
 50 MHz. The band search chooses the ring band for each ratio, and the leg table sets
@@ -164,7 +170,9 @@ The jitter figure is an estimate from the ring's impulse sensitivity, found from
 charge kicks in a transient, and the device noise of .noise runs, shaped by the loop
 model fitted at that corner (block document of the jitter bench). The reference spur
 is estimated from the vctrl ripple at the settled offset by the narrow-band FM
-relation (block document of the spur bench).
+relation (block document of the spur bench). The lock rows start from a 2 ns phase
+step, while in the product the divider runs free after the band search, so the phase
+error when the pump starts is arbitrary.
 
 .. include:: results.rst
 
@@ -197,7 +205,7 @@ the table.
      - ``make loop`` (100 cycles) on commit 800f835, before the pump's repair, schematic
    * - ``ten_cycles.png``
      - Ten transistor cycles started in lock against the model, tt
-     - Bench loop at tt in the CI run of section 6, pump extracted
+     - Bench loop at tt in the CI run of commit 05eb156, pump extracted
    * - ``phase_noise.png``
      - Phase noise by source at ss, 800 MHz, an estimate, with the total before the ring's bias filter
      - ``signoff sim signoff/pll.toml jitter --corner ss`` on commits 034e54a (before) and 31894f7, schematic and model

@@ -350,7 +350,7 @@ failures. The cases and their results are listed below.
      - Result
    * - cold_n8, cold_n16
      - Cold start to lock at N = 8 and 16 on the nearest band, vctrl inside 0.35 to 0.85 V
-     - pass, 18.8 and 18.8 us
+     - pass, 20.9 and 20.7 us
    * - cal_fail_n16
      - Ring scaled by 0.6: cal_fail set, clk_en and cp_en never rise, no output edge
      - pass
@@ -426,11 +426,12 @@ failures. The cases and their results are listed below.
      - Reset test values (section 5.2)
      - pass
 
-The last run (``signoff sim signoff/pll.toml logic`` on the RTL of commit 1d824f0
-with the 112-cycle preset wait, committed next as the preset change) printed
-failures = 0, cases = 26 and reset_unknowns = 0 in 137 s of CPU time. The cold starts
-and the gated band changes in the table come from that run, and the other times from
-the run of commit 1d824f0. The case
+The run of ``signoff sim signoff/pll.toml logic`` on the RTL of commit 1d824f0
+with the 112-cycle preset wait, committed next as the preset change, printed
+failures = 0, cases = 26 and reset_unknowns = 0 in 137 s of CPU time. The gated band
+changes in the table come from that run, the cold starts from the same bench on commit
+a16f296, whose RTL is that of commit 4a8d9d4, and the other times from the run of
+commit 1d824f0. The case
 retry_then_request, run alone on the RTL of commit d474533, where a request left the
 second run spent, missed, because the search for N = 9 set cal_fail at its first
 misread span. With the one-count clearance on end bands as well (commit 1d824f0),

@@ -166,9 +166,11 @@ def source(spec, entries, drawn=()):
     if spec["figure"].endswith("area_um2"):
         return "drawn layout"
     if bench == "loop" and spec["name"] in ("lock_typical", "lock_corners"):
-        return f"bench loop, step run ({netlist})"
+        return ("bench loop, step run from a 2 ns phase step, ring and dividers as the model"
+                f" ({netlist})")
     if bench == "loop" and spec["name"] == "static_phase_error":
-        return f"bench loop, runs from lock at the lock points ({netlist})"
+        return ("bench loop, runs from lock at the lock points, ring and dividers as the model"
+                f" ({netlist})")
     if bench == "loop" and spec["name"] == "model_agreement":
         return f"bench loop, model against the ten cycles ({netlist})"
     if bench == "loop":

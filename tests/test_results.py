@@ -143,3 +143,13 @@ def test_signed_figure_is_judged_by_its_size(order):
 def test_source_names_each_bench(figure, text):
     row = {"name": "x", "figure": figure, "max": 1}
     assert results.source(row, [("tt", 0.5, "schematic")]) == text
+
+
+@pytest.mark.parametrize("name, text", [
+    ("lock_corners", "bench loop, step run from a 2 ns phase step, ring and dividers as the model"),
+    ("static_phase_error",
+     "bench loop, runs from lock at the lock points, ring and dividers as the model"),
+])
+def test_settling_rows_name_the_start_and_the_model(name, text):
+    row = {"name": name, "figure": "loop.x", "max": 1}
+    assert results.source(row, [("tt", 0.5, "schematic")]) == text + " (schematic)"

@@ -303,6 +303,10 @@ fit CPU (min)            7.52      11.01     6.89
 cpu_min                  13.16     14.40     13.09     whole bench
 ======================== ========= ========= ========= ================================
 
+These runs predate the filter's 16.8 kOhm and 31.4 pF, the 112-cycle tap wait, which
+ends the cold start about 1.9 us later, and the model pump's far slope. The datasheet,
+section 6, gives the later figures.
+
 With C2 taken from the vctrl node (Loop equations, section 2.1) and C2's capacitor at
 13 um, bench model was run once at ss on commit 924c687 (``signoff sim`` from a
 scratch copy whose d_cosim image paths were made relative, because ngspice lowercases

@@ -32,7 +32,8 @@ The datasheet is `doc/datasheet.rst`.
 ## 1 Results
 
 The table below is written by `doc/results.py` from one whole CI run, named in its
-first line, and the same table is section 6 of the datasheet. Bench vco, drift, cp, bias
+first line, with later figures in the rows whose source names a later run, and the same
+table is section 6 of the datasheet. Bench vco, drift, cp, bias
 and spur simulate blocks, bench loop has settling runs (PFD, pump, filter and bias on
 transistors, the oscillator and dividers as the model fitted at that corner), a step
 run for the lock time and runs from lock at the lock points for the static error, and ten
@@ -43,7 +44,7 @@ estimated wire loads. Rows that are not met, and the parts not built yet, stand 
 `signoff/pending` with their reasons, and CI prints that list.
 
 <!-- results: begin -->
-Figures of the CI run of commit b4a33a4, written by doc/results.py.
+Figures of the CI run of commit b4a33a4, except in the rows whose source names a later run, written by doc/results.py and edited in those rows.
 
 | Row | Limit | tt | ss | ff | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -52,19 +53,19 @@ Figures of the CI run of commit b4a33a4, written by doc/results.py.
 | band_overlap | at least 5 % | 30.56 | 9.37 | 52.07 | 4.37 at ss | bench vco (schematic) |
 | ring_drift | at most 50 ppm/us | 0.35 | 0.34 | 0.2 | 49.65 at tt | bench drift (schematic) |
 | band_order | at most 0 | 0 | 0 | 0 | 0 at tt | bench vco (schematic) |
-| lock_typical | at most 10 us | 1.36 |  |  | 8.64 at tt | bench loop, step run (schematic, charge_pump extracted) |
-| lock_corners | at most 10 us | 1.36 | 1.44 | 1.24 | 8.56 at ss | bench loop, step run (schematic, charge_pump extracted) |
-| static_phase_error | at most 120 ps | -26.83 | -47.45 | -19.74 | 72.55 at ss | bench loop, runs from lock at the lock points (schematic, charge_pump extracted) |
+| lock_typical | at most 10 us | 1.44 |  |  | 8.56 at tt | bench loop, step run from a 2 ns phase step, ring and dividers as the model (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| lock_corners | at most 10 us | 1.44 | 1.56 | no lock within 121 cycles | missed at ff | bench loop, step run from a 2 ns phase step, ring and dividers as the model (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| static_phase_error | at most 120 ps | -18.02 | -32.87 | not read, runs unsettled after 24 cycles | 87.13 at ss, not read at ff | bench loop, runs from lock at the lock points, ring and dividers as the model (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
 | power | at most 14 mW | 2.147 |  |  | 11.85 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_count | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
 | lock_correction | at most 0 | 0 | 0 | 0 | 0 at tt | bench loop, ten cycles (schematic, charge_pump extracted) |
-| model_agreement | at most 20 % | 11.7 | 19.04 | 8.97 | 0.96 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted) |
+| model_agreement | at most 20 % | 4.41 | 12.84 | 8.88 | 7.16 at ss | bench loop, model against the ten cycles (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
 | reference_spur | at most -32 dBc | -76.51 | -97.35 | -80.88 | 44.51 at tt | bench spur (schematic, charge_pump extracted) |
-| bandwidth_low | at least 0.7 MHz | 1.125 | 1.511 | 0.9319 | 0.2319 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
-| bandwidth_high | at most 4.5 MHz | 2.024 | 3.62 | 1.582 | 0.8802 at ss | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
-| phase_margin | at least 50 deg | 62.16 | 62.87 | 54.49 | 4.492 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted) |
-| relock | at most 4 us | 2.195 | 1.955 | 2.995 | 1.005 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
-| jitter | at most 12 ps |  | 8.463 |  | 3.537 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| bandwidth_low | at least 0.7 MHz | 1.177 | 1.52 | 0.978 | 0.278 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| bandwidth_high | at most 4.5 MHz | 2.038 | 3.73 | 1.669 | 0.77 at ss | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| phase_margin | at least 50 deg | 64.39 | 65.76 | 57.06 | 7.06 at ff | bench bandwidth, linear loop fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| relock | at most 4 us | 2.275 | 2.135 | 3.675 | 0.325 at ff | bench model, model fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
+| jitter | at most 12 ps |  | 8.85 |  | 3.15 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
 | dvfs | at most 0 | 0 | 0 | 0 | 0 at tt | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | logic_failures | at most 0 | 0 |  |  | 0 at tt | bench logic, RTL in Icarus |
 | logic_cases | at least 5 | 22 |  |  | 17 at tt | bench logic, RTL in Icarus |
@@ -74,16 +75,16 @@ Figures of the CI run of commit b4a33a4, written by doc/results.py.
 | hold_slack_slow | at least 0 ns | 0.2983 |  |  | 0.2983 at tt | bench flow, routed logic in OpenSTA |
 | setup_slack_fast | at least 0 ns | 1.884 |  |  | 1.884 at tt | bench flow, routed logic in OpenSTA |
 | hold_slack_fast | at least 0 ns | 0.1044 |  |  | 0.1044 at tt | bench flow, routed logic in OpenSTA |
-| jitter_stretch | at most 9 ps, stretch |  | 8.463 |  | 0.5366 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted) |
+| jitter_stretch | at most 9 ps, stretch |  | 8.85 |  | 0.15 at ss | bench jitter, model fitted to the blocks (schematic, charge_pump extracted), CI run of commit 4a8d9d4 |
 | pump_mismatch | at most 2 %, stretch | 1.748 to 4.537 (10 samples) |  |  | missed by 2.537 at tt sample 2 | bench cp (schematic, charge_pump extracted) |
 | pump_up_current | reported uA, stretch | 1.983 to 30.41 | 2.339 to 36.46 | 1.871 to 28.68 |  | bench cp (schematic, charge_pump extracted) |
 | pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
 | pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
-| cold_start | reported us, stretch | 18.21 | 18.67 | 18.09 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
+| cold_start | reported us, stretch | 20.71 |  |  |  | bench logic, RTL in Icarus around a behavioural loop model with the tt bands, N = 16, signoff sim on commit a16f296; bench model's figure on this design was not recorded |
 | dvfs_overshoot | reported %, stretch | 1.297 | 0.648 | 2.513 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
-| static_offset | at most 120 ps | 125.9 | 156.3 | 202.9 | missed by 82.93 at ff | bench cp (schematic, charge_pump extracted) |
+| static_offset | at most 120 ps | 55.1 | 79.7 | 50.6 | 40.3 at ss | bench cp (schematic, charge_pump extracted), signoff sim on commit 93de784; its configuration stays open because the PFD, filter and bias in the bench have no layout |
 <!-- results: end -->
 
 Calibration measures the ring at the corner it runs at. After the band search the
@@ -97,10 +98,10 @@ at 0.98 to 3.73 MHz and its phase margin at 57.1 degrees or more over every corn
 band and leg code that the logic can drive, each tap count read one edge high or low
 included (225, 114 and 327 cases at tt, ss and ff, codes 2 to 4, 5 to 10 and 2 to 3),
 with each code's charge slope near zero as Icp and the whole node's C2.
-Every one-step change that the span rule takes in band relocked within 3.00 us. Bench
-model walks the ratio from 8 to 16 and back in one model run at every corner with no
-failure:
-8, 2 and 9 of the 16 steps are taken in band at tt, ss and ff, the rest gated through a
+In the same run every one-step change that the span rule takes in band relocked within
+3.675 us. In the CI run of commit b4a33a4 bench model walked the ratio from 8 to 16 and
+back in one model run at every corner with no failure:
+8, 2 and 9 of the 16 steps were taken in band at tt, ss and ff, the rest gated through a
 search. The peak output frequency of an in-band step up is 1.30 % above its target at
 tt, 0.65 % at ss and 2.51 % at ff.
 
@@ -113,10 +114,10 @@ current (0.3 to 2.4 um), every gate-net column runs between two vss columns, and
 leg's two gate nets run on adjacent tracks, so each leg's residue scales with its
 current. Its own row, static_offset, is met on the extraction at 55.1 / 79.7 / 50.6 ps
 at tt / ss / ff against 120 ps (signoff sim on commit 93de784, the third attempt in
-`doc/attempts/`), where it read 125.9 / 156.3 / 202.9 ps before, and the schematic
-gives 31.2 ps at tt. The sign-off labels this row and the loop's rows as schematic,
-because the PFD, filter and bias in the same benches are not drawn, so the pump's own
-configuration stays open with the row in `signoff/pending`.
+`doc/attempts/`), and the schematic gives 31.2 ps at tt. The sign-off labels this row
+and the loop's rows as schematic, because the PFD, filter and bias in the same benches
+are not drawn, so the pump's own configuration stays open with the row in
+`signoff/pending`.
 
 The pump delivers 1.44 to 1.59 times its DC current per picosecond within 50 ps of
 zero offset, where the loop locks, and 1.15 to 1.28 times beyond (charge runs at a
@@ -135,13 +136,16 @@ Runs from lock with PFD, pump, filter and bias on transistors start at the centr
 (N = 16 on the band calibration chooses) and at the landings of an in-band step whose
 bound can exceed the worst error already settled, and the row takes the largest. A run
 counts once its last 20 of 24 cycles are flat and it started within 5 ps of their mean.
-In the CI run of commit b4a33a4 the row reads -26.8 / -47.5 / -19.7 ps at tt / ss / ff,
-beside -24.2 / -37.5 / -17.8 ps at the centre. A run from a 2 ns step, stopped once lock
-is declared and held, gives the lock time, and the model agrees with the ten transistor
-cycles within 11.7 / 19.0 / 9.0 %.
+In the CI run of commit 4a8d9d4 the row reads -18.0 / -32.9 ps at tt / ss. At ff it was
+not read, because the centre runs (band 5, leg code 2) were still moving by 31 to 37 ps
+a cycle after 24 cycles. A run from a 2 ns step, stopped once lock is declared and held,
+gives the lock time, and at ff in that run it declared no lock within its 121 cycles.
+The phase error when the product's pump starts is arbitrary, because the divider runs
+free after the band search. The model agrees with the ten transistor cycles within
+4.4 / 12.8 / 8.9 %.
 
-The jitter row is met: bench jitter estimates 8.46 ps rms at ss against 12 ps (CI run
-of commit 05eb156, 16.2 ps before), from the ring's impulse sensitivity (charge kicks in
+The jitter row is met: bench jitter estimates 8.85 ps rms at ss against 12 ps (CI run
+of commit 4a8d9d4), from the ring's impulse sensitivity (charge kicks in
 one transient) and the device noise of .noise runs shaped by the fitted loop. The
 ring's fixed-share gate is now filtered by an rppd and a MOS capacitor near 100 kHz,
 with a self-timed bypass at start-up, so the bias block's share fell from 68 % to 7 %
@@ -170,26 +174,22 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The table of section 1 and the CPU figures below are from the CI run of commit b4a33a4.
-The whole CI run of commit 4a8d9d4 (clean clone, empty HOME, 8 cores) was still
-running its planted faults when this was written. Its pll spec check had failed
-lock_corners and static_phase_error at ff, where bench loop's step run did not lock
-within 121 cycles and its centre runs did not settle after R1 and C1 went to 16.8 kOhm
-and 31.4 pF (both in `signoff/pending`), and its charge_pump configuration gave SIGNOFF
-OPEN on the met static offset. Its benches read model_agreement 4.41 / 12.84 / 8.88 %
-at tt / ss / ff, relock 2.275 / 2.135 / 3.675 us, bandwidth 1.177 / 1.520 / 0.978 to
-2.038 / 3.730 / 1.669 MHz with least margins of 64.39 / 65.76 / 57.06 degrees, jitter
-8.85 ps at ss, and bench bandwidth printed 9.3 / 13.4 / 7.8 CPU-minutes, where it
-printed 4.3 / 3.7 / 4.8 before its charge runs.
+The CPU figures below, and the rows of the table of section 1 whose source names no
+later run, are from the CI run of commit b4a33a4. The rows that name the whole CI run
+of commit 4a8d9d4 (clean clone, empty HOME, 8 cores) were read from its output while it
+was still running its planted faults, and its other figures were not recorded. Its pll
+spec check failed lock_corners and static_phase_error at ff (both in
+`signoff/pending`), its charge_pump configuration gave SIGNOFF OPEN on the met static
+offset, and bench bandwidth printed 9.3 / 13.4 / 7.8 CPU-minutes, where it printed
+4.3 / 3.7 / 4.8 before its charge runs.
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit b4a33a4 with an empty
+The whole CI run of commit b4a33a4 (`bash .ci/run` on a clean clone with an empty
 HOME, on 8 cores) exited 0 in 51.2 minutes. The configuration pll gave SIGNOFF PASS
 with its three planted faults caught, and charge_pump SIGNOFF OPEN on the pump's static
 offset, with its planted layout fault caught by LVS. The whole run took 255.8
 CPU-minutes of user and system time, and its benches printed the CPU time below, in
 CPU-minutes. Every row read the same as in the run of commit 343ce52 before it, whose
-code differs only in shared checks and CPU counting. The commits after commit b4a33a4
-change documents and the pending list only, and CI was not run again after them.
+code differs only in shared checks and CPU counting.
 
 | Bench | CPU-minutes | Runs |
 |---|---|---|
