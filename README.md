@@ -81,10 +81,10 @@ Figures of the CI run of commit b4a33a4, except in the rows whose source names a
 | pump_down_current | reported uA, stretch | 1.99 to 30.17 | 2.383 to 36.35 | 1.866 to 28.26 |  | bench cp (schematic, charge_pump extracted) |
 | pump_step | reported mV, stretch | 0.0899 to 1.048 | 0.0965 to 1.081 | 0.0807 to 1.001 |  | bench cp (schematic, charge_pump extracted) |
 | bias_start | at most 1 us, stretch | 0.2102 | 0.2552 | 0.1717 | 0.7448 at ss | bench bias (schematic) |
-| cold_start | reported us, stretch | 20.71 |  |  |  | bench logic, RTL in Icarus around a behavioural loop model with the tt bands, N = 16, signoff sim on commit a16f296; bench model's figure on this design was not recorded |
+| cold_start | reported us, stretch | 19.79 | 20.59 | 20.19 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted), CI run of commit a61b319 |
 | dvfs_overshoot | reported %, stretch | 1.297 | 0.648 | 2.513 |  | bench model, model fitted to the blocks (schematic, charge_pump extracted) |
 | pump_area | reported um2, stretch |  |  |  | 14,227 um2 | drawn layout |
-| static_offset | at most 120 ps | 55.1 | 79.7 | 50.6 | 40.3 at ss | bench cp (schematic, charge_pump extracted), signoff sim on commit 93de784; its configuration stays open because the PFD, filter and bias in the bench have no layout |
+| static_offset | at most 120 ps | 48.76 | 74.02 | 42.48 | 45.98 at ss | bench cp (schematic, charge_pump extracted), CI run of commit a61b319; its configuration stays open because the PFD, filter and bias in the bench have no layout |
 <!-- results: end -->
 
 Calibration measures the ring at the corner it runs at. After the band search the
@@ -112,12 +112,12 @@ running pump leaves -0.22 fC in its first cycle, where the earlier leg enables l
 bench of both configurations. Each leg's steering and dummy gates scale with its
 current (0.3 to 2.4 um), every gate-net column runs between two vss columns, and each
 leg's two gate nets run on adjacent tracks, so each leg's residue scales with its
-current. Its own row, static_offset, is met on the extraction at 55.1 / 79.7 / 50.6 ps
-at tt / ss / ff against 120 ps (signoff sim on commit 93de784, the third attempt in
-`doc/attempts/`), and the schematic gives 31.2 ps at tt. The sign-off labels this row
-and the loop's rows as schematic, because the PFD, filter and bias in the same benches
-are not drawn, so the pump's own configuration stays open with the row in
-`signoff/pending`.
+current. Its own row, static_offset, is met on the extraction at 48.8 / 74.0 / 42.5 ps
+at tt / ss / ff against 120 ps (CI run of commit a61b319), first met in the third attempt
+in `doc/attempts/`, and the schematic gave 31.2 ps at tt on commit cf36cb1. The
+sign-off labels this row and the loop's rows as schematic, because the PFD, filter and
+bias in the same benches are not drawn, so the pump's own configuration stays open with
+the row in `signoff/pending`.
 
 The pump delivers 1.44 to 1.59 times its DC current per picosecond within 50 ps of
 zero offset, where the loop locks, and 1.15 to 1.28 times beyond (charge runs at a
@@ -174,7 +174,19 @@ pump was repaired and drawn: it locked in 0.52 us at tt from a 2 ns step and too
 
 ### 1.1 CI time
 
-The CPU figures below, and the rows of the table of section 1 whose source names no
+The last whole CI run (`bash .ci/run` on a clean clone of commit a61b319 with an empty
+HOME, on 8 cores), whose circuits and logic are those of commit 4a8d9d4 and whose bench
+code differs in one docstring, exited 0 in 74.4 minutes and took 371.2 CPU-minutes of
+user and system time. Its benches printed about 312 CPU-minutes (loop 108.2, model 70.6,
+bandwidth 36.9, cp 30.1 in its two configurations, bias 21.0, drift 15.5, vco 8.8, flow
+7.2, spur 6.2, jitter 4.5, logic 2.7) and its planted faults about 56 (reversed pump
+legs 38.3, bank top bit 11.7, band search 6.0). The configuration pll gave SIGNOFF OPEN
+on lock_corners and static_phase_error at ff with its three faults caught, and
+charge_pump SIGNOFF OPEN on the met static offset with its layout fault caught. Every
+row that the table of section 1 names with the CI run of commit 4a8d9d4 read the same in
+it. The commits after it change documents and the pending list only.
+
+The CPU table below, and the rows of the table of section 1 whose source names no
 later run, are from the CI run of commit b4a33a4. The rows that name the whole CI run
 of commit 4a8d9d4 (clean clone, empty HOME, 8 cores) were read from its output while it
 was still running its planted faults, and its other figures were not recorded. Its pll
