@@ -119,10 +119,10 @@ The IP is specified at the three corners below, where section 6 gives its figure
 
 The specification's range is 1.14 to 1.26 V and -40 to 125 C, and at its crossings
 (Corner crossings document, runs outside CI) band_overlap is missed at ff, 1.14 V and
-125 C with 4.34 % against 5 %, while at ss, 1.14 V and -40 C bench vco, drift, cp and
-model stop before reading their rows, and at ff, 1.26 V and -40 C with worst-case
-passives bench bias fails because the ring's start-up bypass opens after the first band
-trial's window.
+125 C with 4.34 % against 5 % (bench vco on commit 74732e1), while at ss, 1.14 V and -40
+C bench vco, drift, cp and model stop before reading their rows, and at ff, 1.26 V and
+-40 C with worst-case passives bench bias fails because the ring's start-up bypass opens
+after the first band trial's window.
 
 The output frequency is N x 50 MHz for N = 8 to 16, so 400 to 800 MHz in steps of
 50 MHz. The band search chooses the ring band for each ratio, and the leg table sets
